@@ -1,0 +1,20 @@
+dubcp behavioural loop at the plan's values
+.include benches/behav/phase_osc.spice
+.include benches/behav/pfd_pump.spice
+
+Vdd vdd 0 {vdd}
+Vref refi 0 pulse(0 {vdd} 0 50p 50p {0.5/312.5meg-50p} {1/312.5meg})
+Rref refi ref 50
+Xosc vctrl fb vdd 0 phase_osc phi0=0.031
+Xpp ref fb vctrl vdd 0 pfd_pump_behav
+Xfilter vctrl vc1 0 filter
+.ic v(vctrl)=0.65 v(vc1)=0.65
+
+.tran 10p 2u uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.dat ref fb vctrl
+.endc
+.end
