@@ -61,13 +61,22 @@ Ikick 0 xdut.tankp pulse(0 0.5m 1n 10p 10p 20p 1)
 
 .tran 2p {tstop}
 .option method=trap
+.csparam vdd_v={vdd}
+.csparam trelease={trelease}
 .control
 set wr_singlescale
 set wr_vecnames
 run
 rusage trantime
 rusage tranpoints
-wrdata loop.dat xdut.ref xdut.fb xdut.vctrl
+let ref = v(xdut.ref)
+let fb = v(xdut.fb)
+let vctrl = v(xdut.vctrl)
+wrdata loop.dat ref fb vctrl
+echo "vdd = $&vdd_v" > loop.env
+echo "window_ps = 30" >> loop.env
+echo "hold_cycles = 64" >> loop.env
+echo "t_preset_release = $&trelease" >> loop.env
 meas tran i_vdd avg i(vdd) from=1.1u to=1.3u
 meas tran i_vcc avg i(vcc) from=1.1u to=1.3u
 let power_mw = -1000*(i_vdd*{vdd} + i_vcc*{vcc})

@@ -10,11 +10,19 @@ Xpp ref fb vctrl vdd 0 pfd_pump_behav
 Xfilter vctrl vc1 0 filter
 .ic v(vctrl)=0.65 v(vc1)=0.65
 
-.tran 10p 2u uic
+.tran 10p 1.3u uic
+.csparam vdd_v={vdd}
 .control
 set wr_singlescale
 set wr_vecnames
 run
+let ref = v(ref)
+let fb = v(fb)
+let vctrl = v(vctrl)
 wrdata loop.dat ref fb vctrl
+echo "vdd = $&vdd_v" > loop.env
+echo "window_ps = 30" >> loop.env
+echo "hold_cycles = 64" >> loop.env
+echo "t_preset_release = 0" >> loop.env
 .endc
 .end
