@@ -1,0 +1,256 @@
+div bench: CML divider chain to the feedback clock, reference buffer and logic clock divider
+
+* supplies, split so each group's power can be read
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+Vcc1 vcc vcc1 0
+Vcc2 vcc vcc2 0
+Vcc3 vcc vcc3 0
+Vcc4 vcc vcc4 0
+Vccconv vcc vccconv 0
+Vccbias vcc vccbias 0
+Vddconv vdd vddconv 0
+Vddtspc vdd vddtspc 0
+Vddref vdd vddref 0
+
+* oscillator buffer stand-in: 50 ohm differential source, AC coupled onto vcc - 0.2 V
+.param fin=10G amp=0.175
+Vinp srcp 0 dc 0 sin(0 {amp} {fin})
+Vinn srcn 0 dc 0 sin(0 {-amp} {fin})
+Rsrcp srcp xp 50
+Rsrcn srcn xn 50
+Cacp xp inp 2p
+Cacn xn inn 2p
+Vcm cm 0 {vcc-0.2}
+Rcmp cm inp 1k
+Rcmn cm inn 1k
+XCwinp inp 0 cparasitic c=15f
+XCwinn inn 0 cparasitic c=15f
+
+* feedback divider as in the top level
+Xbias vb vccbias 0 bias
+Xfbdiv1 inp inn d1p d1n vb vcc1 0 cml_div2 itail=3m
+Xfbdiv2 d1p d1n d2p d2n vb vcc2 0 cml_div2 itail=2m
+Xfbdiv3 d2p d2n d3p d3n vb vcc3 0 cml_div2 itail=1.5m
+Xfbdiv4 d3p d3n d4p d4n vb vcc4 0 cml_div2 itail=1m
+Xconv d4p d4n fbclk vb vccconv vddconv 0 cml2cmos
+Xtspc fbclk fb fbb vddtspc 0 tspc_div2
+
+* PFD input on fb: two gates of 1 and 2 um
+XMlfn1 lf1 fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMlfp1 lf1 fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMlfn2 lf2 fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMlfp2 lf2 fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XCwfb fb 0 cparasitic c=10f
+
+* reference: 50 ohm source, 50 ps edges, 312.5 MHz
+Vref refsrc 0 pulse(0 {vdd} 0.5n 50p 50p 1.55n 3.2n)
+Rref refsrc ref_in 50
+XCwref ref_in 0 cparasitic c=20f
+Xrefbuf ref_in ref vddref 0 refbuf
+Xclkdiv ref clk_dig vddref 0 div4
+
+* PFD input on ref
+XMlrn1 lr1 ref 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMlrp1 lr1 ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMlrn2 lr2 ref 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMlrp2 lr2 ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* logic clock tree stand-in: one 2/4 um inverter and 30 fF of wire
+XMlcn lc clk_dig 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMlcp lc clk_dig vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XCwclk clk_dig 0 cparasitic c=30f
+
+.options method=trap
+
+.control
+let failed = 0
+let vcemax = 0
+let mosmax = 0
+set frequencies = ( 9.4e9 10.9e9 10e9 )
+set figures = ( fb_mhz_at_9p4 fb_mhz_at_10p9 fb_mhz_at_10p0 )
+set stops = ( 14n 14n 36n )
+set dividers = ( xfbdiv1 xfbdiv2 xfbdiv3 xfbdiv4 )
+set outp = ( d1p d2p d3p d4p )
+set outn = ( d1n d2n d3n d4n )
+set mosnodes = ( xconv.vt xconv.gp xconv.gn xconv.ap xconv.an xconv.bp xconv.bn xconv.dp fbclk xtspc.n1 xtspc.x1 xtspc.x2 xtspc.n2 xtspc.x3 xtspc.n3 xtspc.y fb fbb ref_in xrefbuf.a ref xclkdiv.n1a xclkdiv.x1a xclkdiv.x2a xclkdiv.n2a xclkdiv.x3a xclkdiv.n3a xclkdiv.ya xclkdiv.ck2 xclkdiv.n1b xclkdiv.x1b xclkdiv.x2b xclkdiv.n2b xclkdiv.x3b xclkdiv.n3b xclkdiv.yb clk_dig )
+let run = 0
+
+foreach f $frequencies
+  let run = run + 1
+  alter @vinp[sin] = [ 0 0.175 $f ]
+  alter @vinn[sin] = [ 0 -0.175 $f ]
+  tran 2p $stops[$&run]
+  let half = v(vdd)[0]/2
+
+  * division: two fb periods against fin/32
+  let tfb2 = -1
+  let tfb4 = -1
+  meas tran tfb2 when v(fb)=$&half rise=2 > /dev/null
+  meas tran tfb4 when v(fb)=$&half rise=4 > /dev/null
+  let fbmhz = 2/(tfb4 - tfb2)/1e6
+  let expect = $f/32/1e6
+  if (tfb2 le 0) or (tfb4 le tfb2) or (abs(fbmhz/expect - 1) gt 1e-3)
+    echo "error: fb at $f Hz runs at $&fbmhz MHz, not $&expect MHz"
+    let failed = 1
+  end
+  echo "$figures[$&run] = $&fbmhz"
+
+  * Vce of every HBT: switching pairs, clock pairs, tails, reference
+  let j = 0
+  foreach x $dividers
+    let j = j + 1
+    let mhi = (v({$x}.mp) + v({$x}.mn) + abs(v({$x}.mp) - v({$x}.mn)))/2
+    let mlo = (v({$x}.me) + v({$x}.ml) - abs(v({$x}.me) - v({$x}.ml)))/2
+    let mce = (v({$x}.me) + v({$x}.ml) + abs(v({$x}.me) - v({$x}.ml)))/2
+    let shi = (v($outp[$&j]) + v($outn[$&j]) + abs(v($outp[$&j]) - v($outn[$&j])))/2
+    let slo = (v({$x}.se) + v({$x}.sl) - abs(v({$x}.se) - v({$x}.sl)))/2
+    let sce = (v({$x}.se) + v({$x}.sl) + abs(v({$x}.se) - v({$x}.sl)))/2
+    let vce1 = mhi - mlo
+    let vce2 = mce - v({$x}.tm)
+    let vce3 = v({$x}.tm) - v({$x}.tme)
+    let vce4 = shi - slo
+    let vce5 = sce - v({$x}.ts)
+    let vce6 = v({$x}.ts) - v({$x}.tse)
+    foreach g vce1 vce2 vce3 vce4 vce5 vce6
+      let top = vecmax($g)
+      if top gt vcemax
+        let vcemax = top
+      end
+    end
+  end
+  let top = vecmax(v(vb) - v(xbias.e1))
+  if top gt vcemax
+    let vcemax = top
+  end
+
+  * largest voltage between any two MOS nodes at one time, a bound on every device
+  let hi = v(vdd)
+  let lo = v(vdd)*0
+  foreach n $mosnodes
+    let hi = (hi + v($n) + abs(hi - v($n)))/2
+    let lo = (lo + v($n) - abs(lo - v($n)))/2
+  end
+  let spread = vecmax(hi - lo)
+  if spread gt mosmax
+    let mosmax = spread
+  end
+end
+
+* power over two fb periods of the last run
+let vccv = v(vcc)[0]
+let vddv = v(vdd)[0]
+foreach m i1 i2 i3 i4 iconvcc iconvdd ibias itspc iref
+  let $m = -1
+end
+meas tran i1 avg i(vcc1) from=$&tfb2 to=$&tfb4 > /dev/null
+meas tran i2 avg i(vcc2) from=$&tfb2 to=$&tfb4 > /dev/null
+meas tran i3 avg i(vcc3) from=$&tfb2 to=$&tfb4 > /dev/null
+meas tran i4 avg i(vcc4) from=$&tfb2 to=$&tfb4 > /dev/null
+meas tran iconvcc avg i(vccconv) from=$&tfb2 to=$&tfb4 > /dev/null
+meas tran iconvdd avg i(vddconv) from=$&tfb2 to=$&tfb4 > /dev/null
+meas tran ibias avg i(vccbias) from=$&tfb2 to=$&tfb4 > /dev/null
+meas tran itspc avg i(vddtspc) from=$&tfb2 to=$&tfb4 > /dev/null
+let pdiv1 = vccv*i1*1e3
+let pdiv2 = vccv*i2*1e3
+let pdiv3 = vccv*i3*1e3
+let pdiv4 = vccv*i4*1e3
+let pdiv = pdiv1 + pdiv2 + pdiv3 + pdiv4
+let pconv = (vccv*iconvcc + vddv*iconvdd)*1e3
+let pbias = vccv*ibias*1e3
+if (i1 le 0) or (i2 le 0) or (i3 le 0) or (i4 le 0) or (ibias le 0) or (iconvdd le 0) or (itspc le 0)
+  echo "error: a supply current is missing"
+  let failed = 1
+end
+echo "power_div1_mw = $&pdiv1"
+echo "power_div2_mw = $&pdiv2"
+echo "power_div3_mw = $&pdiv3"
+echo "power_div4_mw = $&pdiv4"
+echo "power_div_mw = $&pdiv"
+echo "power_conv_mw = $&pconv"
+echo "power_bias_mw = $&pbias"
+
+* logic clock: two periods against ref/4
+let tclk1 = -1
+let tclk5 = -1
+meas tran tclk1 when v(clk_dig)=$&half cross=1 > /dev/null
+meas tran tclk5 when v(clk_dig)=$&half cross=5 > /dev/null
+let clkmhz = 2/(tclk5 - tclk1)/1e6
+if (tclk1 le 0) or (tclk5 le tclk1) or (abs(clkmhz/78.125 - 1) gt 1e-3)
+  echo "error: clk_dig runs at $&clkmhz MHz, not 78.125 MHz"
+  let failed = 1
+end
+echo "clk_dig_mhz = $&clkmhz"
+meas tran iref avg i(vddref) from=$&tclk1 to=$&tclk5 > /dev/null
+let pcmos = vddv*(itspc + iref)*1e3
+if iref le 0
+  echo "error: no vdd current in the CMOS cells"
+  let failed = 1
+end
+echo "power_cmos_mw = $&pcmos"
+
+* delays at 10 GHz, each stage from the input crossing that moves it
+let vin = v(inp) - v(inn)
+let vd1 = v(d1p) - v(d1n)
+let vd2 = v(d2p) - v(d2n)
+let vd3 = v(d3p) - v(d3n)
+let vd4 = v(d4p) - v(d4n)
+let t4 = -1
+let t3 = -1
+let t2 = -1
+let t1 = -1
+let t0 = -1
+let tck = -1
+let tfb = -1
+meas tran t4 when vd4=0 rise=1 td=8n > /dev/null
+let td = t4 - 400p
+meas tran t3 when vd3=0 cross=1 td=$&td > /dev/null
+let td = t3 - 200p
+meas tran t2 when vd2=0 cross=1 td=$&td > /dev/null
+let td = t2 - 100p
+meas tran t1 when vd1=0 cross=1 td=$&td > /dev/null
+let td = t1 - 50p
+meas tran t0 when vin=0 cross=1 td=$&td > /dev/null
+meas tran tck when v(fbclk)=$&half rise=1 td=$&t4 > /dev/null
+meas tran tfb when v(fb)=$&half cross=1 td=$&tck > /dev/null
+let dcml = (t4 - t0)*1e12
+let dconv = (tck - t4)*1e12
+let dtspc = (tfb - tck)*1e12
+let dfb = (tfb - t0)*1e12
+if (t0 le 0) or (t1 le t0) or (t2 le t1) or (t3 le t2) or (t4 le t3) or (dconv le 0) or (dconv ge 800) or (dtspc le 0) or (dtspc ge 800)
+  echo "error: feedback path delays out of range"
+  let failed = 1
+end
+echo "delay_cml_ps = $&dcml"
+echo "delay_conv_ps = $&dconv"
+echo "delay_tspc_ps = $&dtspc"
+echo "delay_fb_ps = $&dfb"
+
+let tr = -1
+let tri = -1
+let tcd = -1
+let trc = -1
+meas tran tr when v(ref)=$&half rise=1 td=8n > /dev/null
+let td = tr - 1.6n
+meas tran tri when v(ref_in)=$&half rise=1 td=$&td > /dev/null
+meas tran tcd when v(clk_dig)=$&half cross=1 td=8n > /dev/null
+let td = tcd - 1.6n
+meas tran trc when v(ref)=$&half rise=1 td=$&td > /dev/null
+let dref = (tr - tri)*1e12
+let dclk = (tcd - trc)*1e12
+if (tri le 0) or (dref le 0) or (dref ge 1600) or (trc le 0) or (dclk le 0) or (dclk ge 1600)
+  echo "error: reference path delays out of range"
+  let failed = 1
+end
+echo "delay_ref_ps = $&dref"
+echo "delay_clk_dig_ps = $&dclk"
+
+* headroom over all three runs
+echo "vce_max_v = $&vcemax"
+echo "mos_max_v = $&mosmax"
+if failed gt 0
+  echo "error: div bench failed"
+end
+rusage
+.endc
+.end

@@ -1,0 +1,26 @@
+* ten reference cycles on the whole transistor deck, started in lock
+* needs .param vlock tstop, and the controls' parameters
+
+Xdut ref_in outp outn clk_dig band3 band2 band1 band0 code4 code3 code2 code1 code0
++ pump_en preset_en sel1 sel0 vcc vdd 0 dubcp
+.include benches/loop/loads.cir
+.ic v(xdut.vctrl)={vlock} v(xdut.vc1)={vlock}
+
+.tran 2p {tstop}
+.option method=trap klu
+.csparam vdd_v={vdd}
+.csparam vcc_v={vcc}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage trantime
+rusage tranpoints
+let ref = v(xdut.ref)
+let fb = v(xdut.fb)
+let vctrl = v(xdut.vctrl)
+let tank = v(xdut.tankp) - v(xdut.tankn)
+let supply_mw = -1000*(i(vdd)*vdd_v + i(vcc)*vcc_v)
+wrdata cycles.dat ref fb vctrl tank supply_mw
+.endc
+.end

@@ -1,0 +1,75 @@
+* Bias-controlled charge pump: current-steering switches, replica leg, 5-bit bias DAC
+* (Jo et al., Low Phase-Noise Dual-Band Frequency Synthesizer, section 3.2)
+.subckt pump up upb dn dnb code4 code3 code2 code1 code0 en vctrl vref vdd vss
+
+* step reference, vdd - vref = vdd/4 across rppd, so Icp x R tracks the filter R
+XRvi vdd s vss rppd w=2u l=112.6u b=0 $ 14.6 kOhm, same width as the filter R
+Xmvi s gvi vss vss sg13_lv_nmos w=1.2u l=3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ carries the 20 uA reference, narrow so gvi sits well above the amplifier tail
+Xmcopy vbd gvi vss vss sg13_lv_nmos w=1.2u l=3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ copy of mvi into the pmos mirror
+Xmota1 oa s ot vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ error amplifier pair, s is the non-inverting input
+Xmota2 gvi vref ot vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xmload1 oa oa vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ wide, leaves the pair in saturation
+Xmload2 gvi oa vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XRtail ot vss vss rppd w=1u l=78u b=0 $ 20 kOhm tail, the amplifier needs no other bias
+XCc gvi vss cap_cmim w=36.5u l=36.5u $ 2 pF, dominant pole of the reference loop
+
+* binary DAC, 5 uA a unit into the half-size master, so 10 uA a step at the output
+Xmpd vbd vbd vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ four units, 20 uA
+Xmb0 b0 vbd vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit per lsb
+Xmb1 b1 vbd vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xmb2 b2 vbd vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xmb3 b3 vbd vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+Xmb4 b4 vbd vdd vdd sg13_lv_pmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+Xms0 b0 cb0 dsum vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pmos code switches stay fully on with dsum near 0.5 V
+Xms1 b1 cb1 dsum vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xms2 b2 cb2 dsum vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xms3 b3 cb3 dsum vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xms4 b4 cb4 dsum vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xmic0p cb0 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmic0n cb0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xmic1p cb1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmic1n cb1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xmic2p cb2 code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmic2n cb2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xmic3p cb3 code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmic3n cb3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xmic4p cb4 code4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmic4n cb4 code4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* enable
+Xmpen enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmnen enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xmon dsum enb vbn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ passes the DAC sum to the master
+Xmoffn vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sources off when disabled
+Xmoffp vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* master sink, half the output sink
+Xmnm vbn vbn vss vss sg13_lv_nmos w=50u l=4u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ long nmos, output conductance is the largest ratio error
+
+* replica leg, the diode through the switch copies sets vbp for equal currents at vctrl = vbp
+Xmpr xpr vbp vdd vdd sg13_lv_pmos w=400u l=3u ng=40 as=79p ad=76p ps=435.8u pd=415.2u $ same as mpo
+Xspr vbp vss xpr vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ same as spo, always on
+Xsnr vbp vdd xnr vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same as sno, always on
+Xmnr xnr vbn vss vss sg13_lv_nmos w=100u l=4u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ same as mno
+
+* output leg
+Xmpo xp vbp vdd vdd sg13_lv_pmos w=400u l=3u ng=40 as=79p ad=76p ps=435.8u pd=415.2u $ wide and long, saturated with 0.24 V left at code 31
+Xspo vctrl upb xp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ output switch, short for low charge
+Xspd dump up xp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ dump switch, same size
+Xmno xn vbn vss vss sg13_lv_nmos w=100u l=4u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ long, 0.25 V left at the bottom of the window
+Xsno vctrl dn xn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xsnd dump dnb xn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* dump node follower, complementary inputs cover 0.3 to 0.9 V
+Xmfn1 fa vctrl ftn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ nmos pair, works above about 0.5 V
+Xmfn2 dump dump ftn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+Xmftn ftn gvi vss vss sg13_lv_nmos w=6u l=3u ng=5 as=1.32p ad=1.32p ps=9.4u pd=9.4u $ five times mvi, 100 uA
+Xmfl1 fa fa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ wide, keeps the pair out of triode at 0.9 V
+Xmfl2 dump fa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+Xmfp1 fpl vctrl ftp vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ pmos pair, works below about 0.6 V
+Xmfp2 dump dump ftp vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+Xmftp ftp vbd vdd vdd sg13_lv_pmos w=40u l=2u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u $ twenty units, 100 uA
+Xmfl3 fpl fpl vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide, keeps the pair out of triode at 0.3 V
+Xmfl4 dump fpl vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XCd dump vss cap_cmim w=25.8u l=25.8u $ 1 pF, holds the dump node during the switching
+.ends pump

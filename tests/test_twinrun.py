@@ -1,0 +1,129 @@
+import math
+
+import numpy as np
+import pytest
+
+from tools import twinrun
+
+
+def linear_table(f_mid_low=9.6e9, step=100e6, gain=330e6):
+    table = {}
+    vctrl = np.array([0.3, 0.6, 0.9])
+    for band in range(16):
+        table[band] = (vctrl, f_mid_low + band * step + gain * (vctrl - 0.6))
+    return table
+
+
+def write_table(path, table):
+    lines = ["band vctrl_v frequency_hz"]
+    for band, (vctrl, frequency) in table.items():
+        lines += [f"{band} {v:.2f} {f:.6e}" for v, f in zip(vctrl, frequency)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_fit_recovers_quadratic():
+    vctrl = np.array([0.3, 0.6, 0.9])
+    a0, a1, a2 = twinrun.fit_band(vctrl, 9.8e9 + 300e6 * vctrl - 100e6 * vctrl ** 2)
+    assert a0 == pytest.approx(9.8e9, rel=1e-9)
+    assert a1 == pytest.approx(300e6, rel=1e-6)
+    assert a2 == pytest.approx(-100e6, rel=1e-6)
+
+
+def test_lock_point_linear():
+    assert twinrun.lock_point((9.8e9, 330e6, 0.0), 10e9) == pytest.approx(0.2 / 0.33, abs=1e-4)
+    assert twinrun.lock_point((9.8e9, 330e6, 0.0), 11e9) is None
+
+
+def test_choose_band_keeps_distance_from_preset():
+    table = linear_table(f_mid_low=9.8e9, step=50e6)
+    # band 4 locks exactly at 0.6 V, too close to the preset; bands 3 and 5 lock 0.15 V away
+    band, vlock = twinrun.choose_band(table, 10e9, 0.6, 0.06)
+    assert band in (3, 5)
+    assert abs(vlock - 0.6) == pytest.approx(50e6 / 330e6, abs=1e-3)
+
+
+def test_choose_band_prefers_nearest_in_both_orders():
+    table = linear_table(f_mid_low=9.62e9)
+    # band 4 locks at 0.6 - 20/330 = 0.539 V (61 mV away), band 3 at 0.842 V
+    band, vlock = twinrun.choose_band(table, 10e9, 0.6, 0.06)
+    assert band == 4
+    assert vlock == pytest.approx(0.6 - 20e6 / 330e6, abs=1e-3)
+    reversed_table = {15 - k: value for k, value in table.items()}
+    band, _ = twinrun.choose_band(reversed_table, 10e9, 0.6, 0.06)
+    assert band == 11
+
+
+def test_choose_band_fails_out_of_reach():
+    with pytest.raises(ValueError):
+        twinrun.choose_band(linear_table(), 20e9, 0.6, 0.06)
+
+
+def test_local_model_sign():
+    f0, kvco, k2 = twinrun.local_model((9.8e9, 330e6, 50e6), 0.5)
+    assert f0 == pytest.approx(9.8e9 + 165e6 + 12.5e6)
+    assert kvco == pytest.approx(380e6)
+    with pytest.raises(ValueError):
+        twinrun.local_model((9.8e9, -330e6, 0.0), 0.5)
+
+
+def test_start_phase_places_edge_after_reference():
+    fref, ndiv, f = 312.5e6, 32, 10.1e9
+    lag = 250e-12
+    phi0 = twinrun.start_phase(f, ndiv, fref, 30e-9, 1.025e-9, lag)
+    # the edge of the divided phase nearest the first reference edge after release
+    reference = 1.025e-9 + math.ceil((30e-9 - 1.025e-9) * fref) / fref
+    phase = phi0 + f / ndiv * (reference + lag)
+    assert phase == pytest.approx(round(phase), abs=1e-9)
+    early = phi0 + f / ndiv * reference
+    assert early - math.floor(early) > 0.5
+
+
+def test_start_phase_lag_sign():
+    a = twinrun.start_phase(10e9, 32, 312.5e6, 30e-9, 1e-9, 100e-12)
+    b = twinrun.start_phase(10e9, 32, 312.5e6, 30e-9, 1e-9, -100e-12)
+    assert (b - a) % 1 == pytest.approx((2 * 100e-12 * 10e9 / 32) % 1, abs=1e-9)
+
+
+def test_divider_counts():
+    time = np.linspace(0, 20e-9, 200001)
+    tank = np.sin(2 * np.pi * 10e9 * time + 0.1)
+    fb = np.arange(1, 6) * 3.2e-9 + 0.01e-9
+    counts = twinrun.divider_counts(time, tank, fb)
+    assert list(counts) == [32, 32, 32, 32]
+    counts = twinrun.divider_counts(time, tank, fb[::2])
+    assert list(counts) == [64, 64]
+
+
+def test_correction_sign_both_ways():
+    times = np.arange(10) * 3.2e-9
+    vtime = np.linspace(0, 40e-9, 100)
+    rising = 0.5 + 1e-3 * vtime / 40e-9
+    falling = 0.5 - 1e-3 * vtime / 40e-9
+    lag = np.full(10, 60e-12)
+    assert twinrun.correction(times, lag, vtime, rising) == 1
+    assert twinrun.correction(times, lag, vtime, falling) == -1
+    assert twinrun.correction(times, -lag, vtime, falling) == 1
+    assert twinrun.correction(times, -lag, vtime, rising) == -1
+
+
+def test_read_tuning(tmp_path):
+    table = linear_table()
+    path = tmp_path / "osc_tuning.txt"
+    write_table(path, table)
+    read = twinrun.read_tuning(path)
+    assert read[7][1][1] == pytest.approx(table[7][1][1], rel=1e-6)
+
+
+def test_read_tuning_rejects_bad_input(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        twinrun.read_tuning(tmp_path / "missing.txt")
+    table = linear_table()
+    del table[9]
+    path = tmp_path / "short.txt"
+    write_table(path, table)
+    with pytest.raises(ValueError):
+        twinrun.read_tuning(path)
+    path = tmp_path / "garbled.txt"
+    path.write_text("band vctrl_v frequency_hz\n0 0.3 ten\n")
+    with pytest.raises(ValueError):
+        twinrun.read_tuning(path)
