@@ -12,11 +12,11 @@ Vccbias vcc vccbias 0
 Vddconv vdd vddconv 0
 Vddtspc vdd vddtspc 0
 Vddref vdd vddref 0
+Vssc gndc 0 0
 
-* oscillator buffer stand-in: 50 ohm differential source, AC coupled onto vcc - 0.2 V
-.param fin=10G amp=0.175
-Vinp srcp 0 dc 0 sin(0 {amp} {fin})
-Vinn srcn 0 dc 0 sin(0 {-amp} {fin})
+* oscillator buffer stand-in: 50 ohm differential source, AC coupled onto vcc - 0.2 V, 0.35 V single-ended
+Vinp srcp 0 dc 0 sin(0 0.175 10G)
+Vinn srcn 0 dc 0 sin(0 -0.175 10G)
 Rsrcp srcp xp 50
 Rsrcn srcn xn 50
 Cacp xp inp 2p
@@ -28,13 +28,14 @@ XCwinp inp 0 cparasitic c=15f
 XCwinn inn 0 cparasitic c=15f
 
 * feedback divider as in the top level
+* No .ic is needed: the dividers leave their symmetric operating point within the first input cycles.
 Xbias vb vccbias 0 bias
 Xfbdiv1 inp inn d1p d1n vb vcc1 0 cml_div2 itail=3m
 Xfbdiv2 d1p d1n d2p d2n vb vcc2 0 cml_div2 itail=2m
 Xfbdiv3 d2p d2n d3p d3n vb vcc3 0 cml_div2 itail=1.5m
 Xfbdiv4 d3p d3n d4p d4n vb vcc4 0 cml_div2 itail=1m
-Xconv d4p d4n fbclk vb vccconv vddconv 0 cml2cmos
-Xtspc fbclk fb fbb vddtspc 0 tspc_div2
+Xconv d4p d4n fbclk vb vccconv vddconv gndc cml2cmos
+Xtspc fbclk fb fbb vddtspc gndc tspc_div2
 
 * PFD input on fb: two gates of 1 and 2 um
 XMlfn1 lf1 fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -47,8 +48,8 @@ XCwfb fb 0 cparasitic c=10f
 Vref refsrc 0 pulse(0 {vdd} 0.5n 50p 50p 1.55n 3.2n)
 Rref refsrc ref_in 50
 XCwref ref_in 0 cparasitic c=20f
-Xrefbuf ref_in ref vddref 0 refbuf
-Xclkdiv ref clk_dig vddref 0 div4
+Xrefbuf ref_in ref vddref gndc refbuf
+Xclkdiv ref clk_dig vddref gndc div4
 
 * PFD input on ref
 XMlrn1 lr1 ref 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -66,14 +67,17 @@ XCwclk clk_dig 0 cparasitic c=30f
 .control
 let failed = 0
 let vcemax = 0
+let vcemin = 10
 let mosmax = 0
 set frequencies = ( 9.4e9 10.9e9 10e9 )
 set figures = ( fb_mhz_at_9p4 fb_mhz_at_10p9 fb_mhz_at_10p0 )
-set stops = ( 14n 14n 36n )
+set stops = ( 17n 15n 36n )
 set dividers = ( xfbdiv1 xfbdiv2 xfbdiv3 xfbdiv4 )
 set outp = ( d1p d2p d3p d4p )
 set outn = ( d1n d2n d3n d4n )
-set mosnodes = ( xconv.vt xconv.gp xconv.gn xconv.ap xconv.an xconv.bp xconv.bn xconv.dp fbclk xtspc.n1 xtspc.x1 xtspc.x2 xtspc.n2 xtspc.x3 xtspc.n3 xtspc.y fb fbb ref_in xrefbuf.a ref xclkdiv.n1a xclkdiv.x1a xclkdiv.x2a xclkdiv.n2a xclkdiv.x3a xclkdiv.n3a xclkdiv.ya xclkdiv.ck2 xclkdiv.n1b xclkdiv.x1b xclkdiv.x2b xclkdiv.n2b xclkdiv.x3b xclkdiv.n3b xclkdiv.yb clk_dig )
+* terminal pairs of every MOS in cml2cmos, tspc_div2, refbuf and div4
+set mosa = ( gndc vddconv xconv.ap gndc gndc vddconv vddconv xconv.an gndc gndc vddconv vddconv xconv.ap gndc vddconv xconv.an gndc vddconv xconv.bn fbclk fbclk fbclk xconv.bp gndc vddconv fbclk gndc vddtspc fbclk xtspc.ckb xtspc.m gndc xtspc.ckb gndc fbclk vddtspc fbclk vddtspc xtspc.m gndc vddtspc xtspc.mb gndc vddtspc fbclk xtspc.m xtspc.ckb fbclk xtspc.mb fbclk gndc xtspc.ckb xtspc.ckb vddtspc xtspc.s gndc vddtspc xtspc.sb xtspc.s fb fb fb fbb fbb fbb ref_in gndc gndc vddref ref_in ref gndc ref ref gndc vddref xclkdiv.ckba xclkdiv.ma gndc xclkdiv.ckba gndc ref vddref ref vddref xclkdiv.ma gndc vddref xclkdiv.mba gndc vddref ref xclkdiv.ma xclkdiv.ckba ref xclkdiv.mba ref gndc xclkdiv.ckba xclkdiv.ckba vddref xclkdiv.sa gndc vddref xclkdiv.sba xclkdiv.sa xclkdiv.ck2 gndc vddref xclkdiv.ck2 gndc vddref xclkdiv.ckbb xclkdiv.mb gndc xclkdiv.ckbb gndc xclkdiv.ck2 vddref xclkdiv.ck2 vddref xclkdiv.mb gndc vddref xclkdiv.mbb gndc vddref xclkdiv.ck2 xclkdiv.mb xclkdiv.ckbb xclkdiv.ck2 xclkdiv.mbb xclkdiv.ck2 gndc xclkdiv.ckbb xclkdiv.ckbb vddref xclkdiv.sb gndc vddref xclkdiv.sbb xclkdiv.sb clk_dig clk_dig clk_dig )
+set mosb = ( xconv.vt xconv.vt xconv.gp xconv.ap xconv.gp xconv.ap xconv.gp xconv.gn xconv.an xconv.gn xconv.an xconv.gn xconv.bp xconv.bp xconv.bp xconv.bn xconv.bn xconv.bn xconv.bp xconv.bn gndc vddconv xconv.dp xconv.dp xconv.dp xtspc.ckb xtspc.ckb xtspc.ckb vddtspc xtspc.sk xtspc.sk xtspc.sk xtspc.m xtspc.m xtspc.sk xtspc.sk xtspc.m xtspc.m xtspc.mb xtspc.mb xtspc.mb xtspc.mk xtspc.mk xtspc.mk xtspc.mk xtspc.mk xtspc.mk xtspc.mb xtspc.s xtspc.s xtspc.s xtspc.mb xtspc.s xtspc.s xtspc.sb xtspc.sb xtspc.sb xtspc.sk xtspc.sk xtspc.sb gndc vddtspc xtspc.sk gndc vddtspc xrefbuf.a xrefbuf.a ref_in xrefbuf.a vddref xrefbuf.a ref vddref xclkdiv.ckba xclkdiv.ckba xclkdiv.ckba xclkdiv.ska xclkdiv.ska xclkdiv.ska xclkdiv.ma xclkdiv.ma xclkdiv.ska xclkdiv.ska xclkdiv.ma xclkdiv.ma xclkdiv.mba xclkdiv.mba xclkdiv.mba xclkdiv.mka xclkdiv.mka xclkdiv.mka xclkdiv.mka xclkdiv.mka xclkdiv.mka xclkdiv.mba xclkdiv.sa xclkdiv.sa xclkdiv.sa xclkdiv.mba xclkdiv.sa xclkdiv.sa xclkdiv.sba xclkdiv.sba xclkdiv.sba xclkdiv.ska xclkdiv.ska xclkdiv.sba xclkdiv.ck2 xclkdiv.ck2 xclkdiv.ckbb xclkdiv.ckbb xclkdiv.ckbb xclkdiv.skb xclkdiv.skb xclkdiv.skb xclkdiv.mb xclkdiv.mb xclkdiv.skb xclkdiv.skb xclkdiv.mb xclkdiv.mb xclkdiv.mbb xclkdiv.mbb xclkdiv.mbb xclkdiv.mkb xclkdiv.mkb xclkdiv.mkb xclkdiv.mkb xclkdiv.mkb xclkdiv.mkb xclkdiv.mbb xclkdiv.sb xclkdiv.sb xclkdiv.sb xclkdiv.mbb xclkdiv.sb xclkdiv.sb xclkdiv.sbb xclkdiv.sbb xclkdiv.sbb xclkdiv.skb xclkdiv.skb xclkdiv.sbb gndc vddref )
 let run = 0
 
 foreach f $frequencies
@@ -83,7 +87,7 @@ foreach f $frequencies
   tran 2p $stops[$&run]
   let half = v(vdd)[0]/2
 
-  * division: two fb periods against fin/32
+  * division: two fb periods against the input over 32
   let tfb2 = -1
   let tfb4 = -1
   meas tran tfb2 when v(fb)=$&half rise=2 > /dev/null
@@ -96,7 +100,7 @@ foreach f $frequencies
   end
   echo "$figures[$&run] = $&fbmhz"
 
-  * Vce of every HBT: switching pairs, clock pairs, tails, reference
+  * Vce of every HBT: switching pairs, clock pairs, tails, reference, and the lowest of clock pairs and tails
   let j = 0
   foreach x $dividers
     let j = j + 1
@@ -118,29 +122,36 @@ foreach f $frequencies
         let vcemax = top
       end
     end
+    let low1 = vecmin(mlo - v({$x}.tm))
+    let low2 = vecmin(slo - v({$x}.ts))
+    foreach g low1 low2 vce3 vce6
+      let bottom = vecmin($g)
+      if bottom lt vcemin
+        let vcemin = bottom
+      end
+    end
   end
   let top = vecmax(v(vb) - v(xbias.e1))
   if top gt vcemax
     let vcemax = top
   end
 
-  * largest voltage between any two MOS nodes at one time, a bound on every device
-  let hi = v(vdd)
-  let lo = v(vdd)*0
-  foreach n $mosnodes
-    let hi = (hi + v($n) + abs(hi - v($n)))/2
-    let lo = (lo + v($n) - abs(lo - v($n)))/2
-  end
-  let spread = vecmax(hi - lo)
-  if spread gt mosmax
-    let mosmax = spread
+  * largest voltage across any two terminals of every MOS
+  let i = 0
+  foreach a $mosa
+    let i = i + 1
+    let top = vecmax(abs(v($a) - v($mosb[$&i])))
+    if top gt mosmax
+      let mosmax = top
+      set mosworst = "$a $mosb[$&i]"
+    end
   end
 end
 
 * power over two fb periods of the last run
 let vccv = v(vcc)[0]
 let vddv = v(vdd)[0]
-foreach m i1 i2 i3 i4 iconvcc iconvdd ibias itspc iref
+foreach m i1 i2 i3 i4 iconvcc iconvdd ibias itspc iref vbavg
   let $m = -1
 end
 meas tran i1 avg i(vcc1) from=$&tfb2 to=$&tfb4 > /dev/null
@@ -151,6 +162,7 @@ meas tran iconvcc avg i(vccconv) from=$&tfb2 to=$&tfb4 > /dev/null
 meas tran iconvdd avg i(vddconv) from=$&tfb2 to=$&tfb4 > /dev/null
 meas tran ibias avg i(vccbias) from=$&tfb2 to=$&tfb4 > /dev/null
 meas tran itspc avg i(vddtspc) from=$&tfb2 to=$&tfb4 > /dev/null
+meas tran vbavg avg v(vb) from=$&tfb2 to=$&tfb4 > /dev/null
 let pdiv1 = vccv*i1*1e3
 let pdiv2 = vccv*i2*1e3
 let pdiv3 = vccv*i3*1e3
@@ -158,7 +170,7 @@ let pdiv4 = vccv*i4*1e3
 let pdiv = pdiv1 + pdiv2 + pdiv3 + pdiv4
 let pconv = (vccv*iconvcc + vddv*iconvdd)*1e3
 let pbias = vccv*ibias*1e3
-if (i1 le 0) or (i2 le 0) or (i3 le 0) or (i4 le 0) or (ibias le 0) or (iconvdd le 0) or (itspc le 0)
+if (i1 le 0) or (i2 le 0) or (i3 le 0) or (i4 le 0) or (ibias le 0) or (iconvdd le 0) or (itspc le 0) or (vbavg le 0)
   echo "error: a supply current is missing"
   let failed = 1
 end
@@ -169,6 +181,7 @@ echo "power_div4_mw = $&pdiv4"
 echo "power_div_mw = $&pdiv"
 echo "power_conv_mw = $&pconv"
 echo "power_bias_mw = $&pbias"
+echo "vb_v = $&vbavg"
 
 * logic clock: two periods against ref/4
 let tclk1 = -1
@@ -247,7 +260,9 @@ echo "delay_clk_dig_ps = $&dclk"
 
 * headroom over all three runs
 echo "vce_max_v = $&vcemax"
+echo "vce_min_v = $&vcemin"
 echo "mos_max_v = $&mosmax"
+echo "largest MOS voltage between $mosworst"
 if failed gt 0
   echo "error: div bench failed"
 end

@@ -24,6 +24,15 @@ SETTLE_STOP = 1.6e-6
 START_LAG = 250e-12
 CYCLE_LAG = 60e-12
 CYCLES = 10
+SWEEP_POINTS = 9
+SWEEP_START = 4e-9
+SWEEP_SLOT = 4e-9
+SWEEP_SETTLE = 1.5e-9
+PRESET_DISTANCE = 0.05
+BAND_DISTANCE = 0.05
+STARTUP_ATTEMPTS = 3
+STARTUP_TOLERANCE = 2e6
+START_WINDOW_PS = 100
 WINDOW_PS = 30
 HOLD_CYCLES = 64
 KIT = "ihp-sg13g2"
@@ -90,17 +99,29 @@ def tuning(base):
     return twinrun.read_tuning(folder / "osc_tuning.txt")
 
 
-def settle(base, vdd, band, coefficients, vlock):
+def sweep(base, band):
+    """Tuning curve of the whole transistor deck in the chosen band, at this corner."""
+    folder = base / "sweep"
+    points = np.linspace(0.3, 0.9, SWEEP_POINTS)
+    values = " ".join(f"v{k}={v:.4f}" for k, v in enumerate(points))
+    parts = [".include circuits/dubcp.spice", controls(band, 1e-9, 0, 1.0),
+             f".param tstart={SWEEP_START} tslot={SWEEP_SLOT} {values}",
+             (ROOT / "benches/loop/sweep.cir").read_text()]
+    run_deck(folder, "sweep", "dubcp loop bench, control sweep of the whole deck", parts)
+    data = measure.read_wrdata(folder / "sweep.dat", ["tank", "vctrl"])
+    return twinrun.sweep_table(data["time"], data["tank"], data["vctrl"], SWEEP_START,
+                               SWEEP_SLOT, SWEEP_SETTLE, SWEEP_POINTS)
+
+
+def settle(base, vdd, band, volts, hertz):
     folder = base / "settle"
-    f0, kvco, k2 = twinrun.local_model(coefficients, vlock)
-    vpreset = 0.5 * vdd
-    a0, a1, a2 = coefficients
-    f_preset = a0 + a1 * vpreset + a2 * vpreset ** 2
+    f_preset = float(np.interp(0.5 * vdd, volts, hertz))
     first_edge = 1e-9 + 25e-12
     phi0 = twinrun.start_phase(f_preset, NDIV, FREF, T_RELEASE, first_edge, START_LAG)
     parts = [".include benches/behav/phase_osc.spice",
+             twinrun.ftune_line(volts, hertz),
              controls(band, 1e-9, 1, T_RELEASE),
-             f".param f0={f0} v0={vlock} kvco={kvco} k2={k2} phi0={phi0} tstop={SETTLE_STOP}",
+             f".param phi0={phi0} tstop={SETTLE_STOP}",
              (ROOT / "benches/loop/settle.cir").read_text()]
     run_deck(folder, "settle", "dubcp loop bench, settling run", parts)
     (folder / "loop.env").write_text(f"vdd = {vdd}\nwindow_ps = {WINDOW_PS}\n"
@@ -110,28 +131,39 @@ def settle(base, vdd, band, coefficients, vlock):
     figures["start_error_ps"] = float(figures["errors"][0]) * 1e12
     data = figures["data"]
     figures["vctrl_release_v"] = float(np.interp(T_RELEASE, data["time"], data["vctrl"]))
-    return figures, kvco
+    return figures
 
 
-def cycles(base, vdd, band, vlock):
-    """Ten reference cycles on the whole transistor deck, started in lock."""
-    stop_pre = T_RELEASE + 2e-9
-    pre = base / "cycles_pre"
+def startup(base, band, vlock, vdd, attempt):
+    folder = base / f"cycles_pre{attempt}"
     parts = [".include circuits/dubcp.spice", controls(band, 1e-9, 0, T_RELEASE),
-             f".param vlock={vlock} tstop={stop_pre}",
+             f".param vlock={vlock} tstop={T_RELEASE + 2e-9}",
              (ROOT / "benches/loop/cycles.cir").read_text()]
-    run_deck(pre, "cycles", "dubcp loop bench, transistor start-up", parts)
-    data = measure.read_wrdata(pre / "cycles.dat", ["ref", "fb"])
+    run_deck(folder, "cycles", "dubcp loop bench, transistor start-up", parts)
+    data = measure.read_wrdata(folder / "cycles.dat", ["ref", "fb"])
     ref = measure.crossings(data["time"], data["ref"], vdd / 2, "rise")
     fb = measure.crossings(data["time"], data["fb"], vdd / 2, "rise")
-    ref_delay = ref[0] - (1e-9 + 25e-12)
     fb = fb[fb > 0.5 * T_RELEASE]
     if fb.size < 3:
         raise RuntimeError("the feedback divider gave fewer than three edges before release")
-    period = float(np.mean(np.diff(fb)))
+    return ref, fb, NDIV * (fb.size - 1) / (fb[-1] - fb[0])
+
+
+def cycles(base, vdd, band, vlock, gain):
+    """Ten reference cycles on the whole transistor deck, started in lock."""
+    target = NDIV * FREF
+    for attempt in range(STARTUP_ATTEMPTS):
+        ref, fb, f_pre = startup(base, band, vlock, vdd, attempt)
+        if abs(f_pre - target) <= STARTUP_TOLERANCE:
+            break
+        vlock += (target - f_pre) / gain
+    else:
+        raise RuntimeError(f"start-up runs ended {(f_pre - target) / 1e6:.1f} MHz off target")
+    ref_delay = ref[0] - (1e-9 + 25e-12)
+    period = 1 / FREF
     ahead = fb[-1] + period * np.ceil((T_RELEASE - fb[-1]) / period)
     reference_edge = ahead - CYCLE_LAG
-    tref_delay = (reference_edge - ref_delay - 25e-12) % (1 / FREF)
+    tref_delay = (reference_edge - ref_delay - 25e-12) % period
 
     main = base / "cycles"
     stop = T_RELEASE + (CYCLES + 0.6) / FREF
@@ -153,8 +185,9 @@ def cycles(base, vdd, band, vlock):
     counts = twinrun.divider_counts(time, data["tank"], fb[fb > T_RELEASE - 2 / FREF])
     sign = twinrun.correction(times, errors, time, data["vctrl"])
     last = time > time[-1] - 5 / FREF
-    power = float(np.mean(data["supply_mw"][last]))
+    power = float(np.trapezoid(data["supply_mw"][last], time[last]) / (time[last][-1] - time[last][0]))
     return {
+        "vlock": vlock,
         "cycles": int(times.size),
         "count_min": int(counts.min()),
         "count_max": int(counts.max()),
@@ -173,18 +206,26 @@ def main():
     target = NDIV * FREF
 
     table = tuning(base)
-    band, vlock = twinrun.choose_band(table, target, 0.5 * vdd, 0.06)
-    coefficients = twinrun.fit_band(*table[band])
-    settled, kvco = settle(base, vdd, band, coefficients, vlock)
-    transistor = cycles(base, vdd, band, settled["vctrl_final_v"])
+    band, _ = twinrun.choose_band(table, target, 0.5 * vdd, BAND_DISTANCE)
+    volts, hertz = sweep(base, band)
+    vlock = twinrun.table_lock_point(volts, hertz, target)
+    if vlock is None:
+        raise RuntimeError(f"band {band} does not reach {target / 1e9:.4f} GHz on the whole deck")
+    gain = twinrun.table_gain(volts, hertz, vlock)
+    settled = settle(base, vdd, band, volts, hertz)
+    transistor = cycles(base, vdd, band, settled["vctrl_final_v"], gain)
 
     right_count = transistor["count_min"] == NDIV and transistor["count_max"] == NDIV
-    locked = int(settled["locked"] and right_count and transistor["correction"] == 1
-                 and abs(settled["start_error_ps"]) >= 100)
+    in_lock = abs(transistor["error_first_ps"]) <= START_WINDOW_PS
+    far_enough = abs(vlock - settled["vctrl_release_v"]) >= PRESET_DISTANCE
+    locked = int(settled["locked"] and right_count and in_lock and far_enough
+                 and transistor["correction"] == 1 and abs(settled["start_error_ps"]) >= 100)
 
     print(f"band = {band}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
-    print(f"vctrl_lock_fit_v = {vlock:.4f}")
+    print(f"kvco_mhz_v = {gain / 1e6:.1f}")
+    for volt, hert in zip(volts, hertz):
+        print(f"# sweep {volt:.4f} V {hert / 1e9:.5f} GHz")
+    print(f"vctrl_lock_sweep_v = {vlock:.4f}")
     print(f"settle_vctrl_release_v = {settled['vctrl_release_v']:.4f}")
     print(f"settle_start_error_ps = {settled['start_error_ps']:.1f}")
     print(f"settle_locked = {int(settled['locked'])}")
@@ -192,6 +233,7 @@ def main():
         print(f"lock_us = {settled['lock_us']:.4f}")
     print(f"settle_error_final_ps = {settled['phase_error_final_ps']:.2f}")
     print(f"settle_vctrl_final_v = {settled['vctrl_final_v']:.4f}")
+    print(f"tr_vctrl_start_v = {transistor['vlock']:.4f}")
     print(f"tr_cycles = {transistor['cycles']}")
     print(f"tr_count_min = {transistor['count_min']}")
     print(f"tr_count_max = {transistor['count_max']}")

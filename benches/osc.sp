@@ -39,8 +39,16 @@ Xdiv bufp bufn d1p d1n vb vccl 0 cml_div2 itail=3m
 XCd1p d1p 0 cparasitic c=20f
 XCd1n d1n 0 cparasitic c=20f
 
-* small imbalance to start the oscillator
-.ic v(tankp)=2.25 v(tankn)=2.15
+* small imbalance about the tank bias to start the oscillator
+.ic v(tankp)={vcc-0.28} v(tankn)={vcc-0.36}
+
+* keep only what the control section reads
+.save v(tankp) v(tankn) v(vc0) v(b3) v(b2) v(b1) v(b0) v(vctrl) v(band3) v(band2) v(band1) v(band0)
+.save v(vccv) i(vccv) v(vddv) i(vddv) v(vccb) i(vccb) v(vcco) i(vcco) v(vb) v(xbias.e1)
+.save v(xvco.emit) v(xvco.te) v(xvco.gp) v(xvco.gn) v(xvco.vg) v(xvco.vgx)
+.save v(xvco.d0p) v(xvco.d0n) v(xvco.d1p) v(xvco.d1n) v(xvco.d2p) v(xvco.d2n) v(xvco.d3p) v(xvco.d3n)
+.save v(bufp) v(bufn) v(xbuf.cfp) v(xbuf.fp) v(xbuf.cfn) v(xbuf.fn) v(xbuf.sp) v(xbuf.sep) v(xbuf.sn) v(xbuf.sen) v(xbuf.ce) v(xbuf.te)
+.save v(outp) v(outn) v(xout.cfp) v(xout.fp) v(xout.cfn) v(xout.fn) v(xout.sp) v(xout.sep) v(xout.sn) v(xout.sen) v(xout.ce) v(xout.te)
 
 .tran 2p 243n 0 2p
 .options method=trap
@@ -117,6 +125,11 @@ echo "mos xvco.xmvp $&x $&y $&z" >> osc_stress.txt
 let x = vecmax(abs(v(xvco.gn) - v(vctrl)))
 let y = vecmax(abs(v(xvco.gn)))
 echo "mos xvco.xmvn $&x $&y $&z" >> osc_stress.txt
+* gate bias replica
+let x = vecmax(abs(v(xvco.vg) - v(xvco.vgx)))
+let y = vecmax(abs(v(xvco.vg)))
+let z = vecmax(abs(v(xvco.vgx)))
+echo "mos xvco.xmgd $&x $&y $&z" >> osc_stress.txt
 * bit 0: series switch and its two shunts
 let a = vecmax(abs(v(xvco.d0p) - v(xvco.d0n)))
 let b = vecmax(abs(v(band0) - v(xvco.d0p)))

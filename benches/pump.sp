@@ -1,8 +1,8 @@
 pump bench: static phase error of pfd, pump and filter across the control window
 
 * the deck is run once a sample; every point starts from an operating point with
-* vctrl and the C1 node set by .ic, then steps the fb offset 0, +dlt, -dlt each cycle
-.param vset=0.6 code=20 dlt=50p skew=-80p
+* vctrl and the C1 node set by .ic, then steps the fb offset 0, 0, +dlt, -dlt, +big, -big
+.param vset=0.6 code=20 dlt=50p big=200p
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -21,31 +21,25 @@ Rref refsrc ref_in 50
 Xrefbuf ref_in ref vdd 0 refbuf
 Xclkdiv ref clk_dig vdd 0 div4
 
-* feedback, 625 MHz clock through 50 ohm into the TSPC divider; each fb cycle owns two
-* clock cycles, both shifted by that cycle's offset
-Vclk clksrc 0 PWL(0 0
-+ {0.4n+skew-25p} 0 {0.4n+skew+25p} {vdd} {0.4n+skew+775p} {vdd} {0.4n+skew+825p} 0
-+ {2.0n+skew-25p} 0 {2.0n+skew+25p} {vdd} {2.0n+skew+775p} {vdd} {2.0n+skew+825p} 0
-+ {3.6n+skew-25p} 0 {3.6n+skew+25p} {vdd} {3.6n+skew+775p} {vdd} {3.6n+skew+825p} 0
-+ {5.2n+skew-25p} 0 {5.2n+skew+25p} {vdd} {5.2n+skew+775p} {vdd} {5.2n+skew+825p} 0
-+ {6.8n+skew+dlt-25p} 0 {6.8n+skew+dlt+25p} {vdd} {6.8n+skew+dlt+775p} {vdd} {6.8n+skew+dlt+825p} 0
-+ {8.4n+skew+dlt-25p} 0 {8.4n+skew+dlt+25p} {vdd} {8.4n+skew+dlt+775p} {vdd} {8.4n+skew+dlt+825p} 0
-+ {10.0n+skew-dlt-25p} 0 {10.0n+skew-dlt+25p} {vdd} {10.0n+skew-dlt+775p} {vdd} {10.0n+skew-dlt+825p} 0
-+ {11.6n+skew-dlt-25p} 0 {11.6n+skew-dlt+25p} {vdd} {11.6n+skew-dlt+775p} {vdd} {11.6n+skew-dlt+825p} 0
-+ {13.2n+skew-25p} 0 {13.2n+skew+25p} {vdd} {13.2n+skew+775p} {vdd} {13.2n+skew+825p} 0
-+ {14.8n+skew-25p} 0 {14.8n+skew+25p} {vdd} {14.8n+skew+775p} {vdd} {14.8n+skew+825p} 0
+* feedback, the same 50 ohm source and input stage as the reference; each fb cycle
+* has its own offset, so the PWL lists every edge
+Vfb fbsrc 0 PWL(0 0
++ {2.0n-25p} 0 {2.0n+25p} {vdd} {2.0n+1575p} {vdd} {2.0n+1625p} 0
++ {5.2n-25p} 0 {5.2n+25p} {vdd} {5.2n+1575p} {vdd} {5.2n+1625p} 0
++ {8.4n+dlt-25p} 0 {8.4n+dlt+25p} {vdd} {8.4n+dlt+1575p} {vdd} {8.4n+dlt+1625p} 0
++ {11.6n-dlt-25p} 0 {11.6n-dlt+25p} {vdd} {11.6n-dlt+1575p} {vdd} {11.6n-dlt+1625p} 0
++ {14.8n+big-25p} 0 {14.8n+big+25p} {vdd} {14.8n+big+1575p} {vdd} {14.8n+big+1625p} 0
++ {18.0n-big-25p} 0 {18.0n-big+25p} {vdd} {18.0n-big+1575p} {vdd} {18.0n-big+1625p} 0
 + )
-Rclk clksrc fbclk 50
-Xtspc fbclk fb fbb vdd 0 tspc_div2
-.ic v(xtspc.x3)=0
-.ic v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd} v(xpfd.au)={vdd} v(xpfd.ad)=0
+Rfb fbsrc fb_in 50
+Xfbbuf fb_in fb vdd 0 refbuf
 
 * detector, pump, filter and preset
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb code4 code3 code2 code1 code0 en vctrl vref vdd 0 pump
 Xfilter vctrl vc1 0 filter
 Xpreset vctrl vc1 vref sel1 sel0 preset_en vdd 0 preset
-XCwctrl vctrl 0 cparasitic c=20f
+.ic v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd} v(xpfd.au)={vdd} v(xpfd.ad)={vdd}
 .ic v(vctrl)={vset} v(vc1)={vset}
 
 * cap corner, read back for the charge arithmetic
@@ -62,7 +56,7 @@ foreach code 20 31
     alterparam code=$code
     alterparam vset=$vs
     reset
-    tran 5p 17.4n 0 20p
+    tran 5p 20.6n 0 20p
     let ref = v(ref)
     let fb = v(fb)
     let up = v(up)

@@ -1,5 +1,6 @@
 * CML to CMOS converter, 625 MHz
 .subckt cml2cmos inp inn out vb vcc vdd vss
+* vb and vcc are unused: the CML levels reach the CMOS side only through the coupling capacitors
 
 * trip-point replica
 * same devices as the input inverters, input tied to output, so the bias follows their threshold

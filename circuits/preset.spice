@@ -53,4 +53,8 @@ Xmg75n t75 e75 vctrl vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.6
 Xmg75p t75 e75b vctrl vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 Xmh75n t75 e75 vc1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xmh75p t75 e75b vc1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* wire loads
+XCwc vctrl vss cparasitic c=10f
+XCw1 vc1 vss cparasitic c=10f
 .ends preset

@@ -4,7 +4,7 @@
 
 * step reference, vdd - vref = vdd/4 across rppd, so Icp x R tracks the filter R
 XRvi vdd s vss rppd w=2u l=112.6u b=0 $ 14.6 kOhm, same width as the filter R
-Xmvi s gvi vss vss sg13_lv_nmos w=1.2u l=3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ carries the 20 uA reference, narrow so gvi sits well above the amplifier tail
+Xmvi s gvi vss vss sg13_lv_nmos w=1.2u l=3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 20 uA, narrow so gvi sits near oa
 Xmcopy vbd gvi vss vss sg13_lv_nmos w=1.2u l=3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ copy of mvi into the pmos mirror
 Xmota1 oa s ot vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ error amplifier pair, s is the non-inverting input
 Xmota2 gvi vref ot vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -47,29 +47,36 @@ Xmoffp vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 Xmnm vbn vbn vss vss sg13_lv_nmos w=50u l=4u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ long nmos, output conductance is the largest ratio error
 
 * replica leg, the diode through the switch copies sets vbp for equal currents at vctrl = vbp
-Xmpr xpr vbp vdd vdd sg13_lv_pmos w=400u l=3u ng=40 as=79p ad=76p ps=435.8u pd=415.2u $ same as mpo
+Xmpr xpr vbp vdd vdd sg13_lv_pmos w=600u l=3u ng=60 as=117p ad=114p ps=643.4u pd=622.8u $ same as mpo
 Xspr vbp vss xpr vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ same as spo, always on
-Xsnr vbp vdd xnr vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same as sno, always on
+Xsnr vbp vdd xnr vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ same as sno, always on
 Xmnr xnr vbn vss vss sg13_lv_nmos w=100u l=4u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ same as mno
 
 * output leg
-Xmpo xp vbp vdd vdd sg13_lv_pmos w=400u l=3u ng=40 as=79p ad=76p ps=435.8u pd=415.2u $ wide and long, saturated with 0.24 V left at code 31
+Xmpo xp vbp vdd vdd sg13_lv_pmos w=600u l=3u ng=60 as=117p ad=114p ps=643.4u pd=622.8u $ wide and long, saturated with 0.24 V left at code 31
 Xspo vctrl upb xp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ output switch, short for low charge
 Xspd dump up xp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ dump switch, same size
 Xmno xn vbn vss vss sg13_lv_nmos w=100u l=4u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ long, 0.25 V left at the bottom of the window
-Xsno vctrl dn xn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-Xsnd dump dnb xn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xsno vctrl dn xn vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as wide as spo, so both pairs switch alike
+Xsnd dump dnb xn vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * dump node follower, complementary inputs cover 0.3 to 0.9 V
-Xmfn1 fa vctrl ftn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ nmos pair, works above about 0.5 V
-Xmfn2 dump dump ftn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+Xmfn1 fa vctrl ftn vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ nmos pair, works above about 0.5 V
+Xmfn2 dump dump ftn vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 Xmftn ftn gvi vss vss sg13_lv_nmos w=6u l=3u ng=5 as=1.32p ad=1.32p ps=9.4u pd=9.4u $ five times mvi, 100 uA
-Xmfl1 fa fa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ wide, keeps the pair out of triode at 0.9 V
-Xmfl2 dump fa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-Xmfp1 fpl vctrl ftp vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ pmos pair, works below about 0.6 V
-Xmfp2 dump dump ftp vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+Xmfl1 fa fa vdd vdd sg13_lv_pmos w=160u l=1u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u $ wide, keeps the pair out of triode at 0.9 V
+Xmfl2 dump fa vdd vdd sg13_lv_pmos w=160u l=1u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+Xmfp1 fpl vctrl ftp vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ pmos pair, works below about 0.6 V
+Xmfp2 dump dump ftp vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 Xmftp ftp vbd vdd vdd sg13_lv_pmos w=40u l=2u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u $ twenty units, 100 uA
-Xmfl3 fpl fpl vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide, keeps the pair out of triode at 0.3 V
-Xmfl4 dump fpl vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+Xmfl3 fpl fpl vss vss sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ wide, keeps the pair out of triode at 0.3 V
+Xmfl4 dump fpl vss vss sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 XCd dump vss cap_cmim w=25.8u l=25.8u $ 1 pF, holds the dump node during the switching
+
+* wire loads
+XCwp xp vss cparasitic c=10f
+XCwn xn vss cparasitic c=10f
+XCwbp vbp vss cparasitic c=20f
+XCwbn vbn vss cparasitic c=20f
+XCwc vctrl vss cparasitic c=20f
 .ends pump

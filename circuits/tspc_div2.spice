@@ -36,8 +36,9 @@ XCwsk sk vss cparasitic c=2f
 * outputs, q drives the PFD
 XMOqn q sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMOqp q sb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMObn qb sk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMObp qb sk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+* qb has only its wire, so its driver is minimum size
+XMObn qb sk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMObp qb sk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XCwq q vss cparasitic c=10f
 XCwqb qb vss cparasitic c=3f
 .ends tspc_div2

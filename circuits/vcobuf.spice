@@ -26,7 +26,7 @@ XCbb vbb vss cap_cmim w=10u l=10u
 XRbp vbb bp vss rppd w=0.5u l=19u b=0
 XRbn vbb bn vss rppd w=0.5u l=19u b=0
 
-* CML stage, 1.2 mA, 0.4 V single-ended swing into 330 ohm
+* CML stage, 1.1 mA, 0.35 V single-ended swing into 340 ohm at vcc - 0.2 V, as the divider expects
 XQcp outn bp ce vss npn13G2 Nx=2
 XQcn outp bn ce vss npn13G2 Nx=2
 XRlp vcc outp vss rppd w=2u l=2.5u b=0

@@ -7,7 +7,7 @@ PERIOD = pump_post.PERIOD
 FIRST = 2.0e-9
 EDGE = 40e-12
 DELAY = 220e-12
-OFFSETS_PS = (0, 0, 50, -50, 0)
+OFFSETS_PS = (0, 0, 50, -50, 200, -200)
 
 
 def _pulse(times, values, start, stop, high):
@@ -80,6 +80,18 @@ def test_capacitor_corner_scales_currents_only(tmp_path):
     point = pump_post.analyse_point(write_point(tmp_path / "p.dat", idn=210e-6, scale=1.1))
     assert point["phase_error"] * 1e12 == pytest.approx(7.5, abs=0.3)
     assert point["iup"] * 1e6 == pytest.approx(200, rel=0.01)
+
+
+def test_currents_from_late_and_early_cycles():
+    iup, idn = pump_post.pump_currents((5e-12, 1e-15), (205e-12, 41e-15), (-195e-12, -43e-15))
+    assert iup * 1e6 == pytest.approx(200)
+    assert idn * 1e6 == pytest.approx(220)
+
+
+def test_offsets_need_one_late_and_one_early_cycle():
+    offset = np.array([0.0, 50e-12, -50e-12, 200e-12, 210e-12])
+    with pytest.raises(ValueError):
+        pump_post.split_offsets(offset, np.arange(5) * 1e-15, np.full(5, 150e-12))
 
 
 def test_zero_crossing_known_line():

@@ -127,3 +127,42 @@ def test_read_tuning_rejects_bad_input(tmp_path):
     path.write_text("band vctrl_v frequency_hz\n0 0.3 ten\n")
     with pytest.raises(ValueError):
         twinrun.read_tuning(path)
+
+
+def stepped_sweep(freqs, start=4e-9, slot=4e-9):
+    time = np.arange(0, start + len(freqs) * slot, 1e-12)
+    slot_index = np.clip(((time - start) // slot).astype(int), 0, len(freqs) - 1)
+    frequency = np.asarray(freqs)[slot_index]
+    vctrl = 0.3 + 0.075 * slot_index
+    phase = np.cumsum(frequency) * 1e-12
+    return time, np.sin(2 * np.pi * phase), vctrl
+
+
+def test_sweep_table_known_answer():
+    freqs = [9.9e9, 9.95e9, 10.0e9]
+    time, tank, vctrl = stepped_sweep(freqs)
+    volts, hertz = twinrun.sweep_table(time, tank, vctrl, 4e-9, 4e-9, 1.5e-9, 3)
+    assert volts == pytest.approx([0.3, 0.375, 0.45], abs=1e-3)
+    assert hertz == pytest.approx(freqs, rel=2e-4)
+
+
+def test_sweep_table_short_run_fails():
+    time, tank, vctrl = stepped_sweep([9.9e9, 9.95e9])
+    with pytest.raises(ValueError):
+        twinrun.sweep_table(time, tank, vctrl, 4e-9, 4e-9, 1.5e-9, 3)
+
+
+def test_table_lock_point_and_gain():
+    volts = [0.3, 0.45, 0.6, 0.75, 0.9]
+    hertz = [9.90e9, 9.95e9, 10.05e9, 10.10e9, 10.12e9]
+    assert twinrun.table_lock_point(volts, hertz, 10.0e9) == pytest.approx(0.525)
+    assert twinrun.table_gain(volts, hertz, 0.525) == pytest.approx(0.1e9 / 0.15)
+    assert twinrun.table_gain(volts, hertz, 0.8) == pytest.approx(0.02e9 / 0.15)
+    assert twinrun.table_lock_point(volts, hertz, 10.2e9) is None
+    with pytest.raises(ValueError):
+        twinrun.table_lock_point(volts, hertz[::-1], 10.0e9)
+
+
+def test_ftune_line():
+    line = twinrun.ftune_line([0.3, 0.9], [9.9e9, 10.1e9])
+    assert line == ".func ftune(x) {pwl(x, 0.30000, 9.900000e+09, 0.90000, 1.010000e+10)}"

@@ -19,6 +19,7 @@ COLUMNS = ("ref", "fb", "up", "dn", "vctrl", "vc1", "cscale", "vddv")
 SETTLE_CYCLES = 1
 SAME_OFFSET = 10e-12
 MAX_EXTRAPOLATION = 150e-12
+INNER_OFFSET = 120e-12
 
 
 def point_file(folder, code, vctrl):
@@ -64,8 +65,10 @@ def cycle_table(data):
         offsets.append(nearest - edge)
     offsets = np.array(offsets)
 
-    up = _pulses(t, data["up"], level, np.minimum(ref, ref + offsets))
-    dn = _pulses(t, data["dn"], level, np.minimum(ref, ref + offsets))
+    # the settling cycles are left out here, since a pulse may be missing there
+    first = np.minimum(ref, ref + offsets)[SETTLE_CYCLES:]
+    up = _pulses(t, data["up"], level, first)
+    dn = _pulses(t, data["dn"], level, first)
 
     # total filter charge is C1 v(vc1) + C2 v(vctrl); sample it a quarter period before
     # each reference edge, where the pump is idle
@@ -81,9 +84,9 @@ def cycle_table(data):
     return {
         "offset": offsets[keep],
         "charge": np.diff(charge)[keep],
-        "up_width": (up[:, 1] - up[:, 0])[keep],
-        "dn_width": (dn[:, 1] - dn[:, 0])[keep],
-        "overlap": (np.minimum(up[:, 1], dn[:, 1]) - np.maximum(up[:, 0], dn[:, 0]))[keep],
+        "up_width": up[:, 1] - up[:, 0],
+        "dn_width": dn[:, 1] - dn[:, 0],
+        "overlap": np.minimum(up[:, 1], dn[:, 1]) - np.maximum(up[:, 0], dn[:, 0]),
     }
 
 
@@ -129,27 +132,33 @@ def zero_crossing(offset, charge):
     return float(result)
 
 
-def pump_currents(up_width, dn_width, charge):
-    """Least-squares UP and DN currents from charge = Iup x up_width - Idn x dn_width + q0."""
-    up_width = np.asarray(up_width, dtype=float)
-    dn_width = np.asarray(dn_width, dtype=float)
-    charge = np.asarray(charge, dtype=float)
-    if not (up_width.size == dn_width.size == charge.size) or charge.size < 3:
-        raise ValueError("need three cycles or more with equal-length inputs")
-    matrix = np.column_stack((up_width, -dn_width, np.ones_like(charge)))
-    if np.linalg.matrix_rank(matrix) < 3:
-        raise ValueError("the offsets do not separate the UP and DN currents")
-    (iup, idn, _), *_ = np.linalg.lstsq(matrix, charge, rcond=None)
-    if not (iup > 0 and idn > 0):
+def split_offsets(offset, charge, overlap):
+    """Small offsets for the zero crossing, and the single large late and early cycles."""
+    offset, charge, overlap = group_offsets(offset, charge, overlap)
+    inner = np.abs(offset) < INNER_OFFSET
+    late = offset >= INNER_OFFSET
+    early = offset <= -INNER_OFFSET
+    if inner.sum() < 2 or late.sum() != 1 or early.sum() != 1:
+        raise ValueError(f"offsets {np.round(offset * 1e12, 1)} ps are not small ones plus one late and one early")
+    return (offset[inner], charge[inner], overlap[inner]), (offset[late][0], charge[late][0]), (offset[early][0], charge[early][0])
+
+
+def pump_currents(centre, late, early):
+    """UP current from the charge added by a late fb edge, DN current from an early one."""
+    (offset0, charge0), (offset_late, charge_late), (offset_early, charge_early) = centre, late, early
+    iup = (charge_late - charge0) / (offset_late - offset0)
+    idn = (charge0 - charge_early) / (offset0 - offset_early)
+    if not (np.isfinite(iup) and np.isfinite(idn) and iup > 0 and idn > 0):
         raise ValueError(f"pump currents read {iup:.3g} and {idn:.3g} A")
     return float(iup), float(idn)
 
 
 def analyse_point(path):
     table = cycle_table(read_wrdata(path, COLUMNS))
-    offset, charge, overlap = group_offsets(table["offset"], table["charge"], table["overlap"])
+    (offset, charge, overlap), late, early = split_offsets(table["offset"], table["charge"], table["overlap"])
     error = zero_crossing(offset, charge)
-    iup, idn = pump_currents(table["up_width"], table["dn_width"], table["charge"])
+    centre = int(np.argmin(np.abs(offset)))
+    iup, idn = pump_currents((offset[centre], charge[centre]), late, early)
     return {
         "phase_error": error,
         "overlap": float(np.interp(error, offset, overlap)),

@@ -137,3 +137,46 @@ def correction(times, errors, vctrl_time, vctrl):
     if lag == 0 or moved == 0:
         raise ValueError("no phase error or no movement to judge")
     return 1 if (moved > 0) == (lag > 0) else -1
+
+
+def sweep_table(time, tank, vctrl, start, slot, settle, points):
+    """Control voltage and tank frequency in each slot of a stepped sweep."""
+    if not (slot > settle > 0 and start >= 0 and points >= 2):
+        raise ValueError("sweep schedule is inconsistent")
+    if time[-1] < start + points * slot - 1e-12:
+        raise ValueError("run ends before the last sweep point")
+    volts, hertz = [], []
+    for k in range(points):
+        begin = start + k * slot + settle
+        end = start + (k + 1) * slot
+        inside = (time >= begin) & (time <= end)
+        volts.append(float(np.mean(vctrl[inside])))
+        hertz.append(measure.frequency(time, tank, 0.0, begin, end))
+    return np.array(volts), np.array(hertz)
+
+
+def table_lock_point(volts, hertz, target):
+    """Control voltage where a measured, rising tuning curve crosses target (linear between points)."""
+    volts = np.asarray(volts, dtype=float)
+    hertz = np.asarray(hertz, dtype=float)
+    if volts.size < 2 or volts.size != hertz.size:
+        raise ValueError("a tuning curve needs two or more points")
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(hertz) <= 0):
+        raise ValueError("tuning curve is not rising in control voltage")
+    if not hertz[0] <= target <= hertz[-1]:
+        return None
+    return float(np.interp(target, hertz, volts))
+
+
+def table_gain(volts, hertz, vlock):
+    """Local gain in Hz/V of the segment that holds vlock."""
+    volts = np.asarray(volts, dtype=float)
+    hertz = np.asarray(hertz, dtype=float)
+    k = int(np.clip(np.searchsorted(volts, vlock) - 1, 0, volts.size - 2))
+    return float((hertz[k + 1] - hertz[k]) / (volts[k + 1] - volts[k]))
+
+
+def ftune_line(volts, hertz):
+    """ngspice .func of the tuning curve, held flat beyond its ends."""
+    pairs = ", ".join(f"{v:.5f}, {f:.6e}" for v, f in zip(volts, hertz))
+    return f".func ftune(x) {{pwl(x, {pairs})}}"

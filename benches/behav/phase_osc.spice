@@ -8,3 +8,11 @@ Cphase phase vss 1 ic={phi0}
 Bout fbi vss V=v(vdd)*(0.5+0.5*tanh(8*sin(2*pi*v(phase))))
 Rout fbi fb 200
 .ends phase_osc
+
+* the same with a measured tuning curve, ftune(v) in Hz defined by the deck with .func
+.subckt phase_osc_table vctrl fb vdd vss ndiv=32 phi0=0
+Bphase vss phase I=ftune(v(vctrl))/{ndiv}
+Cphase phase vss 1 ic={phi0}
+Bout fbi vss V=v(vdd)*(0.5+0.5*tanh(8*sin(2*pi*v(phase))))
+Rout fbi fb 200
+.ends phase_osc_table

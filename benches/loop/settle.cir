@@ -1,18 +1,19 @@
 * settling run: transistor reference path, PFD, pump, filter and preset
 * around the phase-domain oscillator and dividers fitted at this corner
-* needs .param f0 v0 kvco k2 phi0 tstop, and the controls' parameters
+* needs .func ftune, .param phi0 tstop, and the controls' parameters
 
 Xrefbuf ref_in ref vdd 0 refbuf
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb code4 code3 code2 code1 code0 pump_en vctrl vref vdd 0 pump
 Xfilter vctrl vc1 0 filter
 Xpreset vctrl vc1 vref sel1 sel0 preset_en vdd 0 preset
-Xosc vctrl fb vdd 0 phase_osc f0={f0} v0={v0} kvco={kvco} k2={k2} phi0={phi0}
+Xosc vctrl fb vdd 0 phase_osc_table phi0={phi0}
 XCfb fb 0 cparasitic c=5f
 XCdiv4 ref 0 cparasitic c=8f
 
 .save v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn)
-.tran 25p {tstop} uic
+.ic v(xosc.phase)={phi0}
+.tran 25p {tstop}
 .option method=trap klu
 .control
 set wr_singlescale
