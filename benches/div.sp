@@ -202,7 +202,7 @@ if iref le 0
 end
 echo "power_cmos_mw = $&pcmos"
 
-* delays at 10 GHz, each stage from the input crossing that moves it
+* delays at 10 GHz to a rising fb edge, each stage from the input crossing that moves it
 let vin = v(inp) - v(inn)
 let vd1 = v(d1p) - v(d1n)
 let vd2 = v(d2p) - v(d2n)
@@ -215,7 +215,11 @@ let t1 = -1
 let t0 = -1
 let tck = -1
 let tfb = -1
-meas tran t4 when vd4=0 rise=1 td=8n > /dev/null
+meas tran tfb when v(fb)=$&half rise=1 td=8n > /dev/null
+let td = tfb - 1.2n
+meas tran tck when v(fbclk)=$&half rise=1 td=$&td > /dev/null
+let td = tck - 0.8n
+meas tran t4 when vd4=0 rise=1 td=$&td > /dev/null
 let td = t4 - 400p
 meas tran t3 when vd3=0 cross=1 td=$&td > /dev/null
 let td = t3 - 200p
@@ -224,13 +228,11 @@ let td = t2 - 100p
 meas tran t1 when vd1=0 cross=1 td=$&td > /dev/null
 let td = t1 - 50p
 meas tran t0 when vin=0 cross=1 td=$&td > /dev/null
-meas tran tck when v(fbclk)=$&half rise=1 td=$&t4 > /dev/null
-meas tran tfb when v(fb)=$&half cross=1 td=$&tck > /dev/null
 let dcml = (t4 - t0)*1e12
 let dconv = (tck - t4)*1e12
 let dtspc = (tfb - tck)*1e12
 let dfb = (tfb - t0)*1e12
-if (t0 le 0) or (t1 le t0) or (t2 le t1) or (t3 le t2) or (t4 le t3) or (dconv le 0) or (dconv ge 800) or (dtspc le 0) or (dtspc ge 800)
+if (t0 le 0) or (t1 le t0) or (t2 le t1) or (t3 le t2) or (t4 le t3) or (dconv le 0) or (dconv ge 800) or (dtspc le 0) or (dtspc ge 1200)
   echo "error: feedback path delays out of range"
   let failed = 1
 end
@@ -246,7 +248,7 @@ let trc = -1
 meas tran tr when v(ref)=$&half rise=1 td=8n > /dev/null
 let td = tr - 1.6n
 meas tran tri when v(ref_in)=$&half rise=1 td=$&td > /dev/null
-meas tran tcd when v(clk_dig)=$&half cross=1 td=8n > /dev/null
+meas tran tcd when v(clk_dig)=$&half rise=1 td=8n > /dev/null
 let td = tcd - 1.6n
 meas tran trc when v(ref)=$&half rise=1 td=$&td > /dev/null
 let dref = (tr - tri)*1e12

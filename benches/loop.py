@@ -29,7 +29,6 @@ SWEEP_START = 4e-9
 SWEEP_SLOT = 4e-9
 SWEEP_SETTLE = 1.5e-9
 PRESET_DISTANCE = 0.05
-BAND_DISTANCE = 0.05
 STARTUP_ATTEMPTS = 3
 STARTUP_TOLERANCE = 2e6
 START_WINDOW_PS = 100
@@ -206,7 +205,7 @@ def main():
     target = NDIV * FREF
 
     table = tuning(base)
-    band, _ = twinrun.choose_band(table, target, 0.5 * vdd, BAND_DISTANCE)
+    band, _ = twinrun.choose_band(table, target, 0.5 * vdd, PRESET_DISTANCE)
     volts, hertz = sweep(base, band)
     vlock = twinrun.table_lock_point(volts, hertz, target)
     if vlock is None:

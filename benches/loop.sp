@@ -1,9 +1,9 @@
 dubcp closed loop, whole transistor deck from a preset band, preset vctrl and a phase error
 .include circuits/dubcp.spice
 
-* band 11 with the mid tap, code 20
-.param fref=312.5meg tref_delay=1n trelease=30n tstop=0.9u hold=1
-.param b3=1 b2=0 b1=1 b0=1
+* band 8 with the mid tap, code 20
+.param fref=312.5meg tref_delay=1n trelease=30n tstop=1.1u hold=1
+.param b3=1 b2=0 b1=0 b0=0
 .param c4=1 c3=0 c2=1 c1=0 c0=0
 .param s1=1 s0=0
 .include benches/loop/controls.cir

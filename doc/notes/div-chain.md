@@ -6,24 +6,24 @@ The feedback path takes the 10 GHz oscillator down to the 312.5 MHz feedback clo
 
 Each cml_div2 is a master-slave pair of CML latches. Every latch has a clocked pair at the bottom, a data pair and a cross-coupled pair above it, and rppd loads sized for 0.3 V single-ended swing. The master takes its data from the inverted slave output, so the slave outputs toggle once per clock period.
 
-The clock inputs are AC coupled (200 fF and 20 kohm a side) onto a bias at 0.76 vcc, about 0.6 V below the data levels. This is the level shift between one stage's outputs and the next stage's clock pair. An emitter follower would shift by a full Vbe, which leaves the tail about 0.1 V at typical and saturates it at the fast corner. With the AC coupling the clock pair keeps about 0.45 V and the tail about 0.65 V, and no follower sits under vcc. The coupling time constant of 4 ns is ten half periods of the slowest clock (1.25 GHz into the fourth stage).
+The clock inputs are AC coupled (200 fF a side) onto a bias at 0.78 vcc, about 0.55 V below the data levels. This is the level shift between one stage's outputs and the next stage's clock pair. An emitter follower would shift by a full Vbe, which leaves the tail about 0.1 V at typical and saturates it at the fast corner. With the AC coupling the clock pair and the tail keep 0.43 V or more at the operating point of every corner, and no follower sits under vcc. The bias resistor of each side scales inversely with the latch current (6.7 kohm in the 3 mA stage, 20 kohm in the 1 mA stage), which holds the clock pair's base-current drop near 35 mV at the slow corner and still gives the slowest clock (1.25 GHz into the fourth stage) a 4 ns coupling time constant.
 
 Each latch tail is an npn13G2 with its base on vb and 0.5 V across an rppd emitter resistor, at the bias reference's density of 200 uA an emitter. The emitter count is rounded, and the resistor width follows the current, so itail alone sets the stage.
 
 | Instance | itail | Latch tail | Load | Tail | Power at typical |
 |---|---|---|---|---|---|
-| fbdiv1 (10 GHz in) | 3 mA | 1.5 mA | 200 ohm | Nx=8 | 7.64 mW |
-| fbdiv2 | 2 mA | 1.0 mA | 300 ohm | Nx=5 | 5.12 mW |
+| fbdiv1 (10 GHz in) | 3 mA | 1.5 mA | 200 ohm | Nx=8 | 7.65 mW |
+| fbdiv2 | 2 mA | 1.0 mA | 300 ohm | Nx=5 | 5.13 mW |
 | fbdiv3 | 1.5 mA | 0.75 mA | 400 ohm | Nx=4 | 3.89 mW |
 | fbdiv4 | 1 mA | 0.5 mA | 600 ohm | Nx=3 | 2.66 mW |
 
-Each stage also draws 50 uA through its clock-bias divider, which puts the stages 2 to 6% over their power budget. The dividers need no .ic: in every run they leave their symmetric operating point within the first input cycles.
+Each stage also draws 50 uA through its clock-bias divider, which puts the stages 2 to 6% over their power budget (7.5, 5, 3.8 and 2.5 mW). The dividers need no .ic: in every run they leave their symmetric operating point within the first input cycles.
 
 ## Converter, divide-by-2 and divide-by-4
 
 cml2cmos couples the last CML outputs (150 fF a side) onto the trip point of two 0.5/1 um inverters. A replica inverter with its input tied to its output sets that level through 40 kohm, so it follows process, supply and temperature. A second inverter pair with a weak cross-coupled pair keeps the two sides complementary, and the output is taken from the inn side so that out follows inp. vb and vcc are not used.
 
-tspc_div2 and div4 keep their names but use static transmission-gate flip-flops, because the TSPC version broke the 1.32 V device limit (see the TSPC overshoot note). Every CMOS node is sized for a fan-out near four to hold edge overshoot to about 40 mV at the fast corner.
+tspc_div2 and div4 keep their names but use static transmission-gate flip-flops, because the TSPC version broke the 1.32 V device limit (see the TSPC overshoot note). Every node that sees a fast edge is sized for a fan-out near four, which holds the edge overshoot to about 40 mV at the fast corner.
 
 ## Reference buffer and bias
 
@@ -37,22 +37,24 @@ The div bench (`signoff sim signoff/dubcp.toml div --corner CORNER`) runs the fo
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| fb at 9.4 / 10.9 / 10 GHz (MHz) | 293.79 / 340.68 / 312.55 | 293.85 / 340.75 / 312.61 | 293.71 / 340.66 / 312.46 |
+| fb at 9.4 / 10.9 / 10 GHz (MHz) | 293.80 / 340.68 / 312.55 | 293.65 / 340.57 / 312.40 | 293.71 / 340.66 / 312.54 |
 | clk_dig (MHz) | 78.125 | 78.125 | 78.125 |
-| power_div_mw | 19.32 | 15.67 | 23.79 |
+| power_div_mw | 19.32 | 15.68 | 23.80 |
 | power_conv_mw | 0.05 | 0.04 | 0.08 |
 | power_bias_mw | 1.53 | 1.28 | 1.86 |
-| power_cmos_mw | 0.09 | 0.08 | 0.09 |
-| vce_max_v | 0.96 | 0.97 | 1.00 |
+| power_cmos_mw | 0.08 | 0.08 | 0.09 |
+| vb_v | 1.324 | 1.213 | 1.407 |
+| vce_max_v | 0.96 | 0.91 | 1.00 |
+| vce_min_v (tails and clock pairs) | 0.28 | 0.33 | 0.27 |
 | mos_max_v | 1.26 | 1.19 | 1.31 |
-| delay_cml_ps (input to fbdiv4 output) | 54 | 73 | 41 |
-| delay_conv_ps | 189 | 279 | 124 |
-| delay_tspc_ps | 188 | 278 | 174 |
-| delay_fb_ps (input to fb) | 431 | 630 | 339 |
+| delay_cml_ps (input to fbdiv4 output) | 54 | 73 | 40 |
+| delay_conv_ps | 188 | 273 | 126 |
+| delay_tspc_ps (to the rising fb edge) | 254 | 387 | 175 |
+| delay_fb_ps (input to rising fb) | 496 | 733 | 340 |
 | delay_ref_ps | 128 | 185 | 93 |
 | delay_clk_dig_ps | 489 | 746 | 336 |
 
-The fb figures differ from the exact 293.75, 340.625 and 312.5 MHz by the interpolation of two periods, at most 0.04%.
+The fb figures differ from the exact 293.75, 340.625 and 312.5 MHz by the interpolation of two periods, at most 0.04%. The lowest Vce is reached for a moment at the clock peaks, when the clock pair's emitters rise; at the operating point every tail and clock pair keeps 0.43 V or more.
 
 ## Input range
 

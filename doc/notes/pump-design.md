@@ -42,15 +42,15 @@ These come from a DC operating point of pump and preset with vctrl held at 0.6 V
 
 | Corner | Icp, code 20 | Icp, code 31 | Supply current, code 20 |
 |---|---|---|---|
-| tt | 200 uA | 303 uA | 0.86 mA with the preset ladder |
-| slow | 156 uA | 236 uA | |
-| fast | 247 uA | 375 uA | |
+| tt | 201 uA | 305 uA | 0.86 mA with the preset ladder |
+| slow | 157 uA | 237 uA | |
+| fast | 249 uA | 377 uA | |
 
-Icp x R / vdd is 8% low at the slow corner and 5% high at the fast corner, against typical. The up/down mismatch is about 1% at 0.6 V and reaches +4.6% at 0.3 V and -6.7% at 0.9 V (slow, code 31).
+Icp x R / vdd is 8% low at the slow corner and 5% high at the fast corner, against typical. The up/down mismatch is within 2% at 0.6 V. At 0.3 V the up current is 6 to 9% higher than the down current at every corner, and at 0.9 V it is 1 to 6% lower, the most at the slow corner and code 31.
 
 ## Pump bench
 
-benches/pump.sp runs pfd, pump, filter and preset, with ref and fb each from a 50 ohm source with 50 ps edges through its own refbuf, and ref also loaded by div4. Every point starts from an operating point with vctrl and the C1 node set by .ic, and then runs six reference cycles at 312.5 MHz with fb offsets of 0, 0, +50, -50, +200 and -200 ps. The total filter charge, C1 v(vc1) + C2 v(vctrl), is sampled a quarter period before each reference edge, where the pump is idle, and its step over a cycle is the net charge. tools/pump_post.py takes the offset at the PFD pins where that net charge crosses zero as the static phase error, and reads the overlap from up and dn at vdd/2. The first cycle is left out. The ±200 ps cycles give the charge per unit of fb delay, printed as icp_c20_ua and icp_c31_ua. This effective gain is 14 to 21% below the DC current, because a long single pulse disturbs the dump node. The points are codes 20 and 31 at 0.3, 0.6 and 0.9 V, and one sample takes about 40 s of CPU.
+benches/pump.sp runs pfd, pump, filter and preset, with ref and fb each from a 50 ohm source with 50 ps edges through its own refbuf, and ref also loaded by div4. Every point starts from an operating point with vctrl and the C1 node set by .ic, and then runs six reference cycles at 312.5 MHz with fb offsets of 0, 0, +50, -50, +200 and -200 ps. The total filter charge, C1 v(vc1) + C2 v(vctrl), is sampled a quarter period before each reference edge, where the pump is idle, and its step over a cycle is the net charge. tools/pump_post.py takes the offset at the PFD pins where that net charge crosses zero as the static phase error, and reads the overlap from up and dn at vdd/2. The first cycle is left out. The ±200 ps cycles give the charge per unit of fb delay, printed as icp_c20_ua and icp_c31_ua. This effective gain is 14 to 22% below the DC current, because a long single pulse disturbs the dump node. The points are codes 20 and 31 at 0.3, 0.6 and 0.9 V, and one sample takes about 40 s of CPU.
 
 ## Results
 
@@ -58,10 +58,12 @@ These are from `signoff sim signoff/dubcp.toml pump --corner C --samples 12`, on
 
 | Corner | Phase error, worst sample | Samples over 30 ps | Overlap | Icp from the bench, codes 20 and 31 |
 |---|---|---|---|---|
-| tt | 49.3 ps | 2 of 12 | 101 to 135 ps | 156 to 165 uA, 232 to 246 uA |
-| slow | 64.8 ps | 12 of 12 | 156 to 241 ps | 130 to 138 uA, 193 to 203 uA |
-| fast | 41.9 ps | 2 of 12 | 74 to 97 ps | 190 to 202 uA, 285 to 302 uA |
+| tt | 53.0 ps | 4 of 12 | 100 to 133 ps | 157 to 166 uA, 234 to 248 uA |
+| slow | 62.3 ps | 12 of 12 | 155 to 241 ps | 131 to 139 uA, 194 to 204 uA |
+| fast | 44.7 ps | 4 of 12 | 74 to 97 ps | 192 to 203 uA, 287 to 304 uA |
 
-The error is negative at 0.3 V (fb early) and positive at 0.9 V, and mismatch moves it by 7 to 10 ps rms as a whole, the same in time for both codes, so that part comes from timing in the PFD and its drivers. The overlap is outside 120 to 200 ps at the slow and fast corners, because every part of the reset path is a gate delay.
+The worst point is 0.3 V at every corner, and at the slow corner 0.9 V with code 31 is close behind (27 to 57 ps). The smallest figures are 18.7 ps (tt), 42.9 ps (slow) and 13.0 ps (fast).
 
-The largest single term is the follower. With the dump node driven by an ideal copy of vctrl in a scratch run, the nominal error at the slow corner, code 31, 0.9 V falls from 48 ps to 3 ps, and at typical, 0.3 V, from -32 ps to -17 ps. The follower is 10 to 32 mV off at the ends of the window, partly from its own mirrors and partly from the up/down mismatch current that the dump node carries, and the steering nodes hold about 0.3 pF. A follower with a second gain stage, or one that keeps its mirror drains at equal voltage, is the next step.
+The error is most negative at 0.3 V (fb early) and rises toward 0.9 V, and mismatch moves it by 6 to 14 ps rms as a whole, the same in time for both codes, so that part comes from timing in the PFD and its drivers. The overlap is outside 120 to 200 ps at the slow and fast corners, because every part of the reset path is a gate delay.
+
+The largest single term is the follower. With the dump node driven by an ideal copy of vctrl in a scratch run, the nominal error at the slow corner, code 31, 0.9 V falls from 41 ps to 0.4 ps, and at typical, 0.3 V, from -36 ps to -19 ps. The follower is 7 to 27 mV off at the ends of the window, partly from its own mirrors and partly from the up/down mismatch current that the dump node carries, and the steering nodes hold about 0.3 pF. A follower with a second gain stage, or one that keeps its mirror drains at equal voltage, is the next step.
