@@ -2,10 +2,12 @@ pump bench: static phase error of pfd, pump and filter across the control window
 
 * the deck is run once a sample; every point starts from an operating point with
 * vctrl and the C1 node set by .ic, then steps the fb offset 0, 0, +dlt, -dlt, +big, -big
-.param vset=0.6 code=20 dlt=50p big=200p
+.param vset=0.6 code=20 dlt=50p big=200p enstart=1 ton=1n
 
 Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
+
+* en stays high unless enstart=0, then it rises at ton
+Ven en 0 PULSE({vdd*enstart} {vdd} {ton} 100p 100p 1 2)
 Vpre preset_en 0 0
 Vsel1 sel1 0 {vdd}
 Vsel0 sel0 0 {vdd}
@@ -22,8 +24,9 @@ Xrefbuf ref_in ref vdd 0 refbuf
 Xclkdiv ref clk_dig vdd 0 div4
 
 * feedback, the same 50 ohm source and input stage as the reference; each fb cycle
-* has its own offset, so the PWL lists every edge
-Vfb fbsrc 0 PWL(0 0
+* has its own offset, so the PWL lists every edge, and Vfbrun keeps fb aligned with ref
+* after the sixth cycle for the enable run
+Vfb fbsrc fbmid PWL(0 0
 + {2.0n-25p} 0 {2.0n+25p} {vdd} {2.0n+1575p} {vdd} {2.0n+1625p} 0
 + {5.2n-25p} 0 {5.2n+25p} {vdd} {5.2n+1575p} {vdd} {5.2n+1625p} 0
 + {8.4n+dlt-25p} 0 {8.4n+dlt+25p} {vdd} {8.4n+dlt+1575p} {vdd} {8.4n+dlt+1625p} 0
@@ -31,6 +34,7 @@ Vfb fbsrc 0 PWL(0 0
 + {14.8n+big-25p} 0 {14.8n+big+25p} {vdd} {14.8n+big+1575p} {vdd} {14.8n+big+1625p} 0
 + {18.0n-big-25p} 0 {18.0n-big+25p} {vdd} {18.0n-big+1575p} {vdd} {18.0n-big+1625p} 0
 + )
+Vfbrun fbmid 0 PULSE(0 {vdd} {21.2n-25p} 50p 50p 1.55n 3.2n)
 Rfb fbsrc fb_in 50
 Xfbbuf fb_in fb vdd 0 refbuf
 
@@ -51,6 +55,7 @@ Rcscale cscale 0 1meg
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+
 foreach code 20 31
   foreach vs 0.3 0.6 0.9
     alterparam code=$code
@@ -69,5 +74,21 @@ foreach code 20 31
     echo point code $code vset $vs done
   end
 end
+
+* enable run: ref and fb aligned, en rising at 30 ns, vctrl read 30 ns later
+alterparam code=20
+alterparam vset=0.6
+alterparam dlt=0
+alterparam big=0
+alterparam enstart=0
+alterparam ton=30n
+reset
+tran 10p 63.2n 0 40p
+let ref = v(ref)
+let en = v(en)
+let vctrl = v(vctrl)
+let vddv = v(vdd)
+wrdata pump_enable.dat ref en vctrl vddv
+echo enable run done
 .endc
 .end

@@ -20,11 +20,11 @@ Xmb1 b1 vbd vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.
 Xmb2 b2 vbd vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xmb3 b3 vbd vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 Xmb4 b4 vbd vdd vdd sg13_lv_pmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-Xms0 b0 cb0 dsum vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pmos code switches stay fully on with dsum near 0.5 V
-Xms1 b1 cb1 dsum vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xms2 b2 cb2 dsum vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xms3 b3 cb3 dsum vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xms4 b4 cb4 dsum vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xms0 b0 cb0 vbn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pmos code switches stay fully on with vbn near 0.5 V
+Xms1 b1 cb1 vbn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xms2 b2 cb2 vbn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xms3 b3 cb3 vbn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xms4 b4 cb4 vbn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 Xmic0p cb0 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xmic0n cb0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xmic1p cb1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -37,11 +37,14 @@ Xmic4p cb4 code4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 Xmic4n cb4 code4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * enable
+* With en low the bias, the replica and both sources keep running into the dump node and
+* only the output gate opens, so enabling the pump moves no bias node.
 Xmpen enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xmnen enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xmon dsum enb vbn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ passes the DAC sum to the master
-Xmoffn vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sources off when disabled
-Xmoffp vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmgon out en vctrl vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ output gate, both halves alike so their gate feedthrough cancels
+Xmgop out enb vctrl vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+Xmgdn out enb dump vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ parks out on the dump node while disabled
+Xmgdp out en dump vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * master sink, half the output sink
 Xmnm vbn vbn vss vss sg13_lv_nmos w=50u l=4u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ long nmos, output conductance is the largest ratio error
@@ -54,23 +57,23 @@ Xmnr xnr vbn vss vss sg13_lv_nmos w=100u l=4u ng=20 as=20.5p ad=19p ps=118.2u pd
 
 * output leg
 Xmpo xp vbp vdd vdd sg13_lv_pmos w=600u l=3u ng=60 as=117p ad=114p ps=643.4u pd=622.8u $ wide and long, saturated with 0.24 V left at code 31
-Xspo vctrl upb xp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ output switch, short for low charge
+Xspo out upb xp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ output switch, short for low charge
 Xspd dump up xp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ dump switch, same size
 Xmno xn vbn vss vss sg13_lv_nmos w=100u l=4u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ long, 0.25 V left at the bottom of the window
-Xsno vctrl dn xn vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as wide as spo, so both pairs switch alike
+Xsno out dn xn vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as wide as spo, so both pairs switch alike
 Xsnd dump dnb xn vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * dump node follower, complementary inputs cover 0.3 to 0.9 V
 Xmfn1 fa vctrl ftn vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ nmos pair, works above about 0.5 V
 Xmfn2 dump dump ftn vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-Xmftn ftn gvi vss vss sg13_lv_nmos w=6u l=3u ng=5 as=1.32p ad=1.32p ps=9.4u pd=9.4u $ five times mvi, 100 uA
-Xmfl1 fa fa vdd vdd sg13_lv_pmos w=160u l=1u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u $ wide, keeps the pair out of triode at 0.9 V
-Xmfl2 dump fa vdd vdd sg13_lv_pmos w=160u l=1u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+Xmftn ftn gvi vss vss sg13_lv_nmos w=18u l=3u ng=15 as=3.6p ad=3.6p ps=25.2u pd=25.2u $ fifteen times mvi, 300 uA, so the pair carries the dump node's mismatch current with a few mV
+Xmfl1 fa fa vdd vdd sg13_lv_pmos w=480u l=1u ng=96 as=92.7p ad=91.2p ps=527.1u pd=516.5u $ wide, keeps the pair out of triode at 0.9 V with 150 uA
+Xmfl2 dump fa vdd vdd sg13_lv_pmos w=480u l=1u ng=96 as=92.7p ad=91.2p ps=527.1u pd=516.5u
 Xmfp1 fpl vctrl ftp vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ pmos pair, works below about 0.6 V
 Xmfp2 dump dump ftp vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-Xmftp ftp vbd vdd vdd sg13_lv_pmos w=40u l=2u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u $ twenty units, 100 uA
-Xmfl3 fpl fpl vss vss sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ wide, keeps the pair out of triode at 0.3 V
-Xmfl4 dump fpl vss vss sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+Xmftp ftp vbd vdd vdd sg13_lv_pmos w=120u l=2u ng=60 as=23.4p ad=22.8p ps=147.4u pd=142.8u $ sixty units, 300 uA
+Xmfl3 fpl fpl vss vss sg13_lv_nmos w=240u l=1u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u $ wide, keeps the pair out of triode at 0.3 V with 150 uA
+Xmfl4 dump fpl vss vss sg13_lv_nmos w=240u l=1u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u
 XCd dump vss cap_cmim w=25.8u l=25.8u $ 1 pF, holds the dump node during the switching
 
 * wire loads
@@ -79,4 +82,5 @@ XCwn xn vss cparasitic c=10f
 XCwbp vbp vss cparasitic c=20f
 XCwbn vbn vss cparasitic c=20f
 XCwc vctrl vss cparasitic c=20f
+XCwo out vss cparasitic c=10f
 .ends pump

@@ -18,41 +18,49 @@ XCwe emit vss cparasitic c=10f
 XQt emit vb te vss npn13G2 Nx=10
 XRt te vss vss rppd w=5u l=1.95u b=0
 
-* fixed tank capacitance, 305 fF across the tank
-XCfix tankp tankn cap_cmim w=14.26u l=14.26u
+* fixed tank capacitance, 330 fF across the tank
+XCfix tankp tankn cap_cmim w=14.83u l=14.83u
 XCwp tankp vss cparasitic c=15f
 XCwn tankn vss cparasitic c=15f
 
-* varactor gate bias, a replica of the varactor's threshold above a 0.53 V tap
-* the diode-connected device at the varactor's length follows its threshold over temperature
-* and process, which cuts the drift of the mid-window frequency from -40 to 125 C by a third
-* 550 ohm feeds the replica 0.32 mA, near its threshold, and keeps vg stiff against control steps
-XRg1 vdd vg vss rppd w=4u l=8.4u b=0
-XMgd vg vg vgx vss sg13_lv_nmos w=100u l=0.2u ng=50 as=30p ad=30p ps=120u pd=120u
-* 300 ohm tap, so the replica's current moves it little
-XRx1 vdd vgx vss rppd w=4u l=12.2u b=0
-XRx2 vgx vss vss rppd w=4u l=7.0u b=0
-XCvgx vgx vss cap_cmim w=20u l=20u
-* 2 pF takes the charge that control steps push through both varactors
-XCvg vg vss cap_cmim w=36.5u l=36.5u
+* varactor gate bias, 0.98 and 0.67 of vdd
+* every gate voltage stays at or below vdd, so no gate sees more than 1.26 V to bulk at the fast corner
+* 60 uA through the ladder, and 2 pF on each tap takes the common-mode charge of both halves
+XRl1 vdd vgt vss rppd w=1u l=1.17u b=0
+XRl2 vgt vgl vss rppd w=1u l=23.6u b=0
+XRl3 vgl vss vss rppd w=1u l=51.8u b=0
+XCgt vgt vss cap_cmim w=36.5u l=36.5u
+XCgl vgl vss cap_cmim w=36.5u l=36.5u
 
 * bank drain bias, vdd/2
 XRs1 vdd vsw vss rppd w=0.5u l=19u b=0
 XRs2 vsw vss vss rppd w=0.5u l=19u b=0
 XCvsw vsw vss cap_cmim w=10u l=10u
 
-* varactor
-* 300 fF coupling against about 600 fF of varactor keeps the gate swing near a third of the
-* tank's, so gate to bulk stays under 1.32 V with the gate biased where the window is centred
-XCvp tankp gp cap_cmim w=14.1u l=14.1u
-XCvn tankn gn cap_cmim w=14.1u l=14.1u
-* 500 ohm settles the gate in 0.45 ns after a control step and costs about 3% of tank Q
-XRgp vg gp vss rppd w=1u l=1.8u b=0
-XRgn vg gn vss rppd w=1u l=1.8u b=0
-* 240 x 1 um fingers at 0.2 um, Q about 9 at 10 GHz
-XMvp vctrl gp vctrl vss sg13_lv_nmos w=240u l=0.2u ng=240 as=72p ad=72p ps=288u pd=288u rfmode=1
-XMvn vctrl gn vctrl vss sg13_lv_nmos w=240u l=0.2u ng=240 as=72p ad=72p ps=288u pd=288u rfmode=1
-* holds the source-drain node against the second harmonic
+* varactor, two slices with the gate on a fixed tap and the source-drain AC-coupled to the tank
+* the source-drain node sits at vctrl through its resistor, so raising vctrl depletes the channel
+* the slices turn off around 0.45 and 0.7 V, and the tank swing on the source-drain spreads each
+* step over about 0.4 V, so their sum is close to a straight line from 0.35 to 0.85 V
+* high slice: 158 fF coupling against about 90 fF of channel lets most of the swing reach the
+* source-drain, which carries this slice's step up to the top of the window
+XCvhp tankp shp cap_cmim w=10.22u l=10.22u
+XCvhn tankn shn cap_cmim w=10.22u l=10.22u
+* 950 ohm settles the source-drain in 0.25 ns after a control step
+XRvhp vctrl shp vss rppd w=1u l=3.55u b=0
+XRvhn vctrl shn vss rppd w=1u l=3.55u b=0
+* 36 x 1 um fingers at 0.2 um
+XMvhp shp vgt shp vss sg13_lv_nmos w=36u l=0.2u ng=36 as=10.8p ad=10.8p ps=43.2u pd=43.2u rfmode=1
+XMvhn shn vgt shn vss sg13_lv_nmos w=36u l=0.2u ng=36 as=10.8p ad=10.8p ps=43.2u pd=43.2u rfmode=1
+* low slice: 99 fF coupling against about 130 fF of channel keeps its step narrower, in the lower half
+XCvlp tankp slp cap_cmim w=8.12u l=8.12u
+XCvln tankn sln cap_cmim w=8.12u l=8.12u
+* 1.5 kOhm settles it in 0.35 ns
+XRvlp vctrl slp vss rppd w=1u l=5.69u b=0
+XRvln vctrl sln vss rppd w=1u l=5.69u b=0
+* 53 x 1 um fingers at 0.2 um
+XMvlp slp vgl slp vss sg13_lv_nmos w=53u l=0.2u ng=53 as=15.9p ad=15.9p ps=63.6u pd=63.6u rfmode=1
+XMvln sln vgl sln vss sg13_lv_nmos w=53u l=0.2u ng=53 as=15.9p ad=15.9p ps=63.6u pd=63.6u rfmode=1
+* holds vctrl against the common mode of the tank
 XCvt vctrl vss cap_cmim w=8u l=8u
 
 * band bank, binary, each bit a pair of coupling capacitors and a series switch

@@ -63,17 +63,30 @@ def test_bad_table_raises(table):
 
 
 def gray_points():
-    return [(code ^ (code >> 1), vctrl) for code in range(16) for vctrl in VCTRL]
+    points = []
+    for code in range(16):
+        band = code ^ (code >> 1)
+        steps = osc_post.GAIN_POINTS if band == 8 else VCTRL
+        points += [(band, vctrl) for vctrl in steps]
+    return points
 
 
-def synthetic_run(tmp_path, table, drop_point=None, flat_point=None, power_mw=(10.0, 4.0, 12.0)):
+def extra_points(table, bow=0.0):
+    # band 8 at 0.45 and 0.75 V, on the straight line plus a bow in Hz
+    line = {vctrl: np.interp(vctrl, VCTRL, table[8]) for vctrl in (0.45, 0.75)}
+    return {(8, 0.45): line[0.45] + bow, (8, 0.75): line[0.75] + bow}
+
+
+def synthetic_run(tmp_path, table, drop_point=None, flat_point=None, power_mw=(10.0, 4.0, 12.0), bow=0.0):
     points = gray_points()
+    extra = extra_points(table, bow)
     time = np.arange(0, START + len(points) * SLOT, 2e-12)
     slot = np.clip(((time - START) // SLOT).astype(int), 0, len(points) - 1)
     band = np.array([points[i][0] for i in slot])
     vctrl = np.array([points[i][1] for i in slot])
-    column = np.searchsorted(VCTRL, vctrl - 1e-6)
-    freq = table[band, column]
+    point_freq = [extra[point] if point in extra else table[point[0], list(VCTRL).index(point[1])]
+                  for point in points]
+    freq = np.array(point_freq)[slot]
     vd = 0.4 * np.sin(2 * np.pi * np.cumsum(freq) * 2e-12)
     if flat_point is not None:
         vd[slot == flat_point] = 0.01 * vd[slot == flat_point]
@@ -89,7 +102,7 @@ def synthetic_run(tmp_path, table, drop_point=None, flat_point=None, power_mw=(1
         handle.write(" ".join(columns) + "\n")
         np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.10e")
     (tmp_path / "osc_schedule.txt").write_text(
-        f"start_s {START}\nslot_s {SLOT}\nsettle_s {SETTLE}\npoints 48\nband_high_v 1.2\n"
+        f"start_s {START}\nslot_s {SLOT}\nsettle_s {SETTLE}\npoints {len(points)}\nband_high_v 1.2\n"
     )
     (tmp_path / "osc_stress.txt").write_text(
         "hbt xvco.xq1 0.9\nhbt xbuf.xqfp 1.45\nhbt xvco.xqt 1.2\n"
@@ -109,9 +122,11 @@ def test_tuning_table_recovers_frequencies(tmp_path, known_table):
     folder = synthetic_run(tmp_path, known_table)
     schedule = osc_post.read_keyed(folder / "osc_schedule.txt")
     wave = osc_post.read_wrdata(folder / "osc_wave.txt", ("vd", "vctrl_set") + osc_post.BAND_BITS)
-    table, drift = osc_post.tuning_table(wave, schedule)
+    table, drift, extra = osc_post.tuning_table(wave, schedule)
     assert table == pytest.approx(known_table, rel=2e-5)
     assert np.abs(drift).max() < 1e6
+    assert sorted(extra) == [(8, 0.45), (8, 0.75)]
+    assert extra[(8, 0.45)] == pytest.approx(known_table[8, 0] + 0.15 * 330e6, rel=2e-5)
 
 
 def test_main_prints_figures(tmp_path, known_table, monkeypatch, capsys):
@@ -125,7 +140,38 @@ def test_main_prints_figures(tmp_path, known_table, monkeypatch, capsys):
     assert float(lines["mos_max_v"]) == pytest.approx(1.25)
     assert float(lines["power_osc_mw"]) == pytest.approx(26.0, rel=1e-6)
     assert float(lines["power_outbuf_mw"]) == pytest.approx(12.0, rel=1e-6)
-    assert (folder / "osc_tuning.txt").read_text().count("\n") == 49
+    assert float(lines["kvco_spread"]) == pytest.approx(0.0, abs=2e-3)
+    assert (folder / "osc_tuning.txt").read_text().count("\n") == 51
+
+
+def test_main_prints_gain_spread(tmp_path, known_table, monkeypatch, capsys):
+    # band 8 bowed up by 20 MHz at 0.45 and 0.75 V: steps of 49.5 MHz become 69.5, 29.5, 29.5, 69.5
+    folder = synthetic_run(tmp_path, known_table, bow=20e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    osc_post.main()
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["kvco_local_max"]) == pytest.approx(69.5 / 49.5, abs=2e-3)
+    assert float(lines["kvco_local_min"]) == pytest.approx(29.5 / 49.5, abs=2e-3)
+    assert float(lines["kvco_spread"]) == pytest.approx(20 / 49.5, abs=2e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_local_gain_known_answer(sign):
+    table = linear_table(kvco=sign * 330e6)
+    # band 8 steeper in the middle: 30, 60, 60, 30 MHz per 0.15 V step
+    table[8] = table[8, 0] + sign * np.array([0.0, 90e6, 180e6])
+    extra = {(8, 0.45): table[8, 0] + sign * 30e6, (8, 0.75): table[8, 0] + sign * 150e6}
+    gains = osc_post.local_gain(table, extra)
+    assert list(gains) == [8]
+    assert gains[8] == pytest.approx([2 / 3, 4 / 3, 4 / 3, 2 / 3])
+
+
+def test_local_gain_missing_point_raises():
+    table = linear_table()
+    with pytest.raises(ValueError, match="lacks"):
+        osc_post.local_gain(table, {(8, 0.45): table[8, 0]})
+    with pytest.raises(ValueError):
+        osc_post.local_gain(table, {})
 
 
 def test_repeated_point_raises(tmp_path, known_table):

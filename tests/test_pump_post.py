@@ -121,20 +121,76 @@ def test_worst_picks_largest_magnitude(order):
 
 
 def test_figures_report_the_worst_point(tmp_path):
-    for code in pump_post.CODES:
-        for vctrl in pump_post.CONTROL_VOLTAGES:
+    for code, voltages in pump_post.POINTS.items():
+        for vctrl in voltages:
             idn = 220e-6 if (code, vctrl) == (31, 0.9) else 204e-6
             write_point(pump_post.point_file(tmp_path, code, vctrl), idn=idn)
+    write_enable(tmp_path / pump_post.ENABLE_FILE, step=-1.5e-3)
     figures = dict(line.split(" = ") for line in pump_post.figures(tmp_path))
     assert float(figures["phase_error_ps"]) == pytest.approx(15.0, abs=0.3)
-    assert float(figures["phase_error_c31_v9_ps"]) == pytest.approx(15.0, abs=0.3)
-    assert float(figures["phase_error_c20_v3_ps"]) == pytest.approx(3.0, abs=0.3)
+    assert float(figures["phase_error_c31_v90_ps"]) == pytest.approx(15.0, abs=0.3)
+    assert float(figures["phase_error_c20_v30_ps"]) == pytest.approx(3.0, abs=0.3)
+    assert float(figures["phase_error_c20_v60_ps"]) == pytest.approx(3.0, abs=0.3)
     assert float(figures["icp_c20_ua"]) == pytest.approx(202, abs=2)
     assert float(figures["overlap_ps"]) == pytest.approx(150, abs=1)
+    assert float(figures["enable_step_mv"]) == pytest.approx(-1.5, abs=0.01)
+
+
+def write_enable(path, step, enable_at=30e-9, ripple=5e-3, vdd=1.2, rises=1):
+    """An enable run: ref edges, en rising once, and vctrl with a step just after en plus
+    pulse ripple that has died out by each idle instant."""
+    time = np.arange(0.0, 64e-9, 5e-12)
+    ref_phase = (time - FIRST) % PERIOD
+    ref = np.where(ref_phase < PERIOD / 2, vdd, 0.0) * (time >= FIRST)
+    en = np.zeros_like(time)
+    for index in range(rises):
+        en = np.where(time >= enable_at + index * 20e-9, vdd, en)
+        if index + 1 < rises:
+            en = np.where(time >= enable_at + index * 20e-9 + 10e-9, 0.0, en)
+    vctrl = 0.6 + step * (time >= enable_at + 200e-12)
+    vctrl = vctrl + ripple * ((ref_phase < 500e-12) & (time >= FIRST))
+    data = {"time": time, "ref": ref, "en": en, "vctrl": vctrl, "vddv": np.full_like(time, vdd)}
+    with open(path, "w") as handle:
+        handle.write(" ".join(f"{name:<14}" for name in data) + "\n")
+        for row in np.column_stack(list(data.values())):
+            handle.write(" ".join(f"{value: .10e}" for value in row) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("step", [-1.5e-3, 2.0e-3])
+def test_enable_step_known_answer(tmp_path, step):
+    data = pump_post.read_wrdata(write_enable(tmp_path / "e.dat", step), pump_post.ENABLE_COLUMNS)
+    assert pump_post.enable_step(data) == pytest.approx(step, abs=1e-6)
+
+
+def test_enable_step_ignores_pulse_ripple(tmp_path):
+    data = pump_post.read_wrdata(write_enable(tmp_path / "e.dat", 0.0, ripple=40e-3), pump_post.ENABLE_COLUMNS)
+    assert abs(pump_post.enable_step(data)) < 1e-6
+
+
+def test_enable_step_needs_one_rising_edge(tmp_path):
+    for rises in (0, 2):
+        data = pump_post.read_wrdata(write_enable(tmp_path / "e.dat", 1e-3, rises=rises), pump_post.ENABLE_COLUMNS)
+        with pytest.raises(ValueError):
+            pump_post.enable_step(data)
+
+
+def test_enable_step_needs_30_ns_after_the_edge(tmp_path):
+    data = pump_post.read_wrdata(write_enable(tmp_path / "e.dat", 1e-3, enable_at=40e-9), pump_post.ENABLE_COLUMNS)
+    with pytest.raises(ValueError):
+        pump_post.enable_step(data)
+
+
+def test_missing_enable_run_fails(tmp_path):
+    for code, voltages in pump_post.POINTS.items():
+        for vctrl in voltages:
+            write_point(pump_post.point_file(tmp_path, code, vctrl))
+    with pytest.raises(OSError):
+        pump_post.figures(tmp_path)
 
 
 def test_missing_point_fails(tmp_path):
-    for vctrl in pump_post.CONTROL_VOLTAGES[1:]:
+    for vctrl in pump_post.POINTS[20][1:]:
         write_point(pump_post.point_file(tmp_path, 20, vctrl))
     with pytest.raises(OSError):
         pump_post.figures(tmp_path)

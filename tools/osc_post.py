@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tools.measure import crossings, frequency, read_wrdata  # noqa: E402
 
 VCTRL_POINTS = (0.3, 0.6, 0.9)
+GAIN_POINTS = (0.3, 0.45, 0.6, 0.75, 0.9)
 BANDS = 16
 BAND_BITS = ("band3_set", "band2_set", "band1_set", "band0_set")
 POWER_COLUMNS = {"vco": "p_vco", "vcobuf": "p_vcobuf", "outbuf": "p_outbuf"}
@@ -82,10 +83,11 @@ def band_code(levels, threshold):
 
 
 def tuning_table(wave, schedule):
-    """Frequency in Hz for every band and control point, shape (16, 3), and its drift.
+    """Frequency in Hz for every band and control point, shape (16, 3), its drift, and the extra points.
 
     The drift is the second half of each window's frequency less the first half's, which
-    shows what had not settled when the window opened.
+    shows what had not settled when the window opened. Points at control voltages outside
+    VCTRL_POINTS come back as a dict keyed by (band, vctrl).
     """
     start = schedule["start_s"][0]
     slot = schedule["slot_s"][0]
@@ -94,14 +96,15 @@ def tuning_table(wave, schedule):
     high = schedule["band_high_v"][0]
     if not (slot > settle > 0 and start >= 0 and high > 0.5):
         raise ValueError("schedule is inconsistent")
-    if points != BANDS * len(VCTRL_POINTS):
-        raise ValueError(f"schedule has {points} points, expected {BANDS * len(VCTRL_POINTS)}")
+    if points < BANDS * len(VCTRL_POINTS):
+        raise ValueError(f"schedule has {points} points, expected at least {BANDS * len(VCTRL_POINTS)}")
     time = wave["time"]
     if time[-1] < start + points * slot - EDGE_GUARD_S:
         raise ValueError("run ends before the last point")
 
     table = np.full((BANDS, len(VCTRL_POINTS)), np.nan)
     drift = np.zeros_like(table)
+    extra = {}
     for point in range(points):
         begin = start + point * slot + settle
         end = start + (point + 1) * slot - EDGE_GUARD_S
@@ -110,17 +113,49 @@ def tuning_table(wave, schedule):
         band = band_code(levels, high / 2)
         inside = (time >= begin) & (time <= end)
         vctrl = float(np.mean(wave["vctrl_set"][inside]))
-        matches = [k for k, v in enumerate(VCTRL_POINTS) if abs(v - vctrl) < VCTRL_TOLERANCE_V]
+        matches = [v for v in GAIN_POINTS if abs(v - vctrl) < VCTRL_TOLERANCE_V]
         if len(matches) != 1:
             raise ValueError(f"point {point}: vctrl {vctrl:.3f} V is not a set point")
-        if not np.isnan(table[band, matches[0]]):
+        value = window_frequency(time, wave["vd"], begin, end)
+        if matches[0] not in VCTRL_POINTS:
+            if (band, matches[0]) in extra:
+                raise ValueError(f"point {point}: band {band} at {vctrl:.2f} V appears twice")
+            extra[(band, matches[0])] = value
+            continue
+        column = VCTRL_POINTS.index(matches[0])
+        if not np.isnan(table[band, column]):
             raise ValueError(f"point {point}: band {band} at {vctrl:.1f} V appears twice")
-        table[band, matches[0]] = window_frequency(time, wave["vd"], begin, end)
-        drift[band, matches[0]] = (window_frequency(time, wave["vd"], middle, end)
-                                   - window_frequency(time, wave["vd"], begin, middle))
+        table[band, column] = value
+        drift[band, column] = (window_frequency(time, wave["vd"], middle, end)
+                               - window_frequency(time, wave["vd"], begin, middle))
     if np.any(np.isnan(table)):
         raise ValueError("some band and control point was never run")
-    return table, drift
+    return table, drift, extra
+
+
+def local_gain(table, extra):
+    """Local gain over each 0.15 V step, in units of the band's 0.3 to 0.9 V average.
+
+    Returns {band: array of four ratios} for every band that has all of GAIN_POINTS.
+    """
+    gains = {}
+    for band in sorted({band for band, _ in extra}):
+        curve = []
+        for vctrl in GAIN_POINTS:
+            if vctrl in VCTRL_POINTS:
+                curve.append(table[band, VCTRL_POINTS.index(vctrl)])
+            elif (band, vctrl) in extra:
+                curve.append(extra[(band, vctrl)])
+            else:
+                raise ValueError(f"band {band} lacks the point at {vctrl:.2f} V")
+        curve = np.array(curve)
+        average = (curve[-1] - curve[0]) / (GAIN_POINTS[-1] - GAIN_POINTS[0])
+        if average == 0:
+            raise ValueError(f"band {band} does not tune")
+        gains[band] = np.diff(curve) / np.diff(GAIN_POINTS) / average
+    if not gains:
+        raise ValueError("no band has the local gain points")
+    return gains
 
 
 def band_figures(table):
@@ -170,12 +205,14 @@ def average_power_mw(wave, start):
     return powers
 
 
-def write_tuning(path, table):
+def write_tuning(path, table, extra):
+    rows = [(band, vctrl, table[band, index]) for band in range(BANDS)
+            for index, vctrl in enumerate(VCTRL_POINTS)]
+    rows += [(band, vctrl, value) for (band, vctrl), value in extra.items()]
     with open(path, "w") as handle:
         handle.write("band vctrl_v frequency_hz\n")
-        for band in range(BANDS):
-            for index, vctrl in enumerate(VCTRL_POINTS):
-                handle.write(f"{band} {vctrl:.2f} {table[band, index]:.6e}\n")
+        for band, vctrl, value in sorted(rows):
+            handle.write(f"{band} {vctrl:.2f} {value:.6e}\n")
 
 
 def main():
@@ -185,9 +222,10 @@ def main():
     wave = read_wrdata(os.path.join(folder, "osc_wave.txt"), columns)
     (vce, hbt), (vmos, mos) = read_stress(os.path.join(folder, "osc_stress.txt"))
 
-    table, drift = tuning_table(wave, schedule)
-    write_tuning(os.path.join(folder, "osc_tuning.txt"), table)
+    table, drift, extra = tuning_table(wave, schedule)
+    write_tuning(os.path.join(folder, "osc_tuning.txt"), table, extra)
     figures = band_figures(table)
+    gains = local_gain(table, extra)
     powers = average_power_mw(wave, schedule["start_s"][0])
 
     print(f"f_low_ghz = {figures['f_low_ghz']:.4f}")
@@ -196,6 +234,13 @@ def main():
     print(f"overlap_worst_pair = {figures['overlap_worst_band']}")
     for band, value in enumerate(figures["kvco_mhz_v"]):
         print(f"kvco_b{band}_mhz_v = {value:.1f}")
+    for band, ratios in gains.items():
+        print(f"# band {band} local gain over average, 0.3 to 0.9 V in 0.15 V steps: "
+              + " ".join(f"{ratio:.3f}" for ratio in ratios))
+    ratios = np.concatenate(list(gains.values()))
+    print(f"kvco_local_min = {ratios.min():.4f}")
+    print(f"kvco_local_max = {ratios.max():.4f}")
+    print(f"kvco_spread = {np.abs(ratios - 1).max():.4f}")
     print(f"step_min_mhz = {figures['step_min_mhz']:.1f}")
     print(f"step_max_mhz = {figures['step_max_mhz']:.1f}")
     print(f"settle_drift_mhz = {np.abs(drift).max() / 1e6:.2f}")

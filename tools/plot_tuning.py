@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def read_tuning(path):
-    """Return (bands, vctrl points, frequency in Hz with shape (bands, points))."""
+    """Return {band: (vctrl points, frequency in Hz)}, points ascending."""
     with open(path) as handle:
         header = handle.readline().split()
         if header != ["band", "vctrl_v", "frequency_hz"]:
@@ -23,14 +23,15 @@ def read_tuning(path):
             rows.append((int(fields[0]), float(fields[1]), float(fields[2])))
     if not rows:
         raise ValueError(f"{path}: no data")
-    bands = sorted({row[0] for row in rows})
-    points = sorted({row[1] for row in rows})
-    table = np.full((len(bands), len(points)), np.nan)
-    for band, vctrl, freq in rows:
-        table[bands.index(band), points.index(vctrl)] = freq
-    if np.any(~np.isfinite(table)) or np.any(table <= 0):
-        raise ValueError(f"{path}: incomplete or invalid table")
-    return bands, np.array(points), table
+    curves = {}
+    for band in sorted({row[0] for row in rows}):
+        points = sorted((vctrl, freq) for b, vctrl, freq in rows if b == band)
+        vctrl = np.array([point[0] for point in points])
+        freq = np.array([point[1] for point in points])
+        if len(vctrl) < 2 or np.any(np.diff(vctrl) <= 0) or np.any(~np.isfinite(freq)) or np.any(freq <= 0):
+            raise ValueError(f"{path}: band {band} has a repeated, missing or invalid point")
+        curves[band] = (vctrl, freq)
+    return curves
 
 
 def main():
@@ -44,20 +45,43 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    bands, points, table = read_tuning(args.data)
-    figure, axes = plt.subplots(figsize=(6.4, 4.6), dpi=100)
-    colours = plt.cm.viridis(np.linspace(0, 0.9, len(bands)))
-    for index, band in enumerate(bands):
-        axes.plot(points, table[index] / 1e9, "o-", color=colours[index], markersize=3, linewidth=1)
-        axes.annotate(str(band), (points[-1], table[index, -1] / 1e9), xytext=(4, 0),
+    curves = read_tuning(args.data)
+    detailed = [band for band, (vctrl, _) in curves.items() if len(vctrl) > 3]
+    columns = 2 if detailed else 1
+    figure, panels = plt.subplots(1, columns, figsize=(6.4 * columns, 4.6), dpi=100, squeeze=False)
+    axes = panels[0, 0]
+    colours = plt.cm.viridis(np.linspace(0, 0.9, len(curves)))
+    for index, (band, (vctrl, freq)) in enumerate(curves.items()):
+        axes.plot(vctrl, freq / 1e9, "o-", color=colours[index], markersize=3, linewidth=1)
+        axes.annotate(str(band), (vctrl[-1], freq[-1] / 1e9), xytext=(4, 0),
                       textcoords="offset points", fontsize=7, va="center")
     axes.axhspan(9.9, 10.4, color="0.85", zorder=0, label="9.9 to 10.4 GHz")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_xlim(points[0] - 0.05, points[-1] + 0.1)
+    low = min(vctrl[0] for vctrl, _ in curves.values())
+    high = max(vctrl[-1] for vctrl, _ in curves.values())
+    axes.set_xlim(low - 0.05, high + 0.1)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="lower right", fontsize=8)
     axes.set_title(f"Oscillator bands 0 to 15, schematic osc bench at {args.corner}", fontsize=10)
+
+    # local gain of the bands with more than three points
+    if detailed:
+        gain_axes = panels[0, 1]
+        for band in detailed:
+            vctrl, freq = curves[band]
+            average = (freq[-1] - freq[0]) / (vctrl[-1] - vctrl[0]) / 1e6
+            gain_axes.stairs(np.diff(freq) / np.diff(vctrl) / 1e6, vctrl, label=f"band {band}")
+            gain_axes.axhspan(0.75 * average, 1.25 * average, color="0.9", zorder=0)
+            gain_axes.axhline(average, color="0.5", linewidth=0.8, linestyle="--")
+        gain_axes.set_xlim(low, high)
+        gain_axes.set_ylim(bottom=0)
+        gain_axes.set_xlabel("vctrl (V)")
+        gain_axes.set_ylabel("local gain (MHz/V)")
+        gain_axes.grid(True, linewidth=0.3)
+        gain_axes.legend(loc="lower right", fontsize=8)
+        gain_axes.set_title("gain over each step, band average dashed, 0.75 to 1.25 of it shaded",
+                            fontsize=10)
     figure.tight_layout()
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
     figure.savefig(args.out, dpi=100)

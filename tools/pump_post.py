@@ -13,9 +13,11 @@ from tools.measure import crossings, read_wrdata  # noqa: E402
 PERIOD = 3.2e-9
 C1 = 50e-12
 C2 = 3.9e-12
-CODES = (20, 31)
-CONTROL_VOLTAGES = (0.3, 0.6, 0.9)
+POINTS = {20: (0.3, 0.6, 0.9), 31: (0.3, 0.6, 0.9)}
 COLUMNS = ("ref", "fb", "up", "dn", "vctrl", "vc1", "cscale", "vddv")
+ENABLE_FILE = "pump_enable.dat"
+ENABLE_COLUMNS = ("ref", "en", "vctrl", "vddv")
+ENABLE_SPAN = 30e-9
 SETTLE_CYCLES = 1
 SAME_OFFSET = 10e-12
 MAX_EXTRAPOLATION = 150e-12
@@ -24,6 +26,10 @@ INNER_OFFSET = 120e-12
 
 def point_file(folder, code, vctrl):
     return os.path.join(folder, f"pump_c{code}_v{vctrl:g}.dat")
+
+
+def point_tag(code, vctrl):
+    return f"c{code}_v{round(vctrl * 100):02d}"
 
 
 def _pulses(t, v, level, edges):
@@ -167,6 +173,29 @@ def analyse_point(path):
     }
 
 
+def enable_step(data):
+    """Change of vctrl from the last idle instant before en rises to the first one 30 ns later."""
+    t = data["time"]
+    vdd = float(np.median(data["vddv"]))
+    if not vdd > 0.5:
+        raise ValueError(f"supply reads {vdd} V")
+    level = 0.5 * vdd
+
+    enable = crossings(t, data["en"], level, "rise")
+    if enable.size != 1:
+        raise ValueError(f"en rises {enable.size} times")
+    if crossings(t, data["en"], level, "fall").size:
+        raise ValueError("en falls during the enable run")
+
+    # idle instants a quarter period before each reference edge, as for the charge samples
+    idle = crossings(t, data["ref"], level, "rise") - 0.25 * PERIOD
+    before = idle[(idle < enable[0]) & (idle >= t[0])]
+    after = idle[idle >= enable[0] + ENABLE_SPAN]
+    if before.size == 0 or after.size == 0:
+        raise ValueError("no idle instant before en rises or 30 ns after it")
+    return float(np.interp(after[0], t, data["vctrl"]) - np.interp(before[-1], t, data["vctrl"]))
+
+
 def worst(points, key):
     """The point with the largest magnitude of key."""
     if not points:
@@ -176,15 +205,15 @@ def worst(points, key):
 
 def figures(folder):
     points = []
-    for code in CODES:
-        for vctrl in CONTROL_VOLTAGES:
+    for code, voltages in POINTS.items():
+        for vctrl in voltages:
             point = analyse_point(point_file(folder, code, vctrl))
             point.update(code=code, vctrl=vctrl)
             points.append(point)
 
     lines = []
     for point in points:
-        tag = f"c{point['code']}_v{point['vctrl'] * 10:.0f}"
+        tag = point_tag(point["code"], point["vctrl"])
         mismatch = 200 * (point["iup"] - point["idn"]) / (point["iup"] + point["idn"])
         lines += [
             f"phase_error_{tag}_ps = {point['phase_error'] * 1e12:.2f}",
@@ -193,7 +222,7 @@ def figures(folder):
             f"idn_{tag}_ua = {point['idn'] * 1e6:.1f}",
             f"mismatch_{tag}_pct = {mismatch:.2f}",
         ]
-    for code in CODES:
+    for code in POINTS:
         middle = [p for p in points if p["code"] == code and p["vctrl"] == 0.6]
         if len(middle) != 1:
             raise ValueError(f"no mid-window point for code {code}")
@@ -203,6 +232,9 @@ def figures(folder):
     lines.append(f"phase_error_ps = {abs(worst_error['phase_error']) * 1e12:.2f}")
     lines.append(f"overlap_ps = {max(p['overlap'] for p in points) * 1e12:.1f}")
     lines.append(f"overlap_min_ps = {min(p['overlap'] for p in points) * 1e12:.1f}")
+
+    step = enable_step(read_wrdata(os.path.join(folder, ENABLE_FILE), ENABLE_COLUMNS))
+    lines.append(f"enable_step_mv = {step * 1e3:.2f}")
     return lines
 
 

@@ -4,9 +4,9 @@ The pump follows the bias-controlled charge pump of Jo et al., Low Phase-Noise D
 
 ## Blocks
 
-**pfd** has two dynamic TSPC latches, one clocked by ref and one by fb. A NOR of the two latch nodes, followed by two inverters, resets both latches, so UP and DN overlap by about 125 ps at typical. Each latch drives its steering pair through a pass gate path and an inverter path, so that the complementary gate signals arrive together. The last stage is skewed (see pump-switch-drivers.md), so each switch pair makes before it breaks.
+**pfd** has two dynamic TSPC latches, one clocked by ref and one by fb. A NOR of the two latch nodes, followed by two inverters, resets both latches, so UP and DN overlap by about 110 ps at typical. Each latch drives its steering pair through a pass gate path and an inverter path, so that the complementary gate signals arrive together. The last stage is mildly skewed (see pump-switch-drivers.md), so each switch pair makes before it breaks. Every device is three times as wide as speed alone needs, because delay mismatch between the up and down paths is the largest random term in the static phase error.
 
-**pump** steers a PMOS source (600 um by 3 um) and an NMOS sink (100 um by 4 um) either to vctrl or to a dump node. A complementary-input follower holds the dump node at vctrl, so the steering nodes do not move when a switch pair changes over. The follower only holds that node and sets no ratio. The replica leg repeats the source, both switches (always on) and the sink, and the PMOS source is diode-connected through its switch copy, so the up and down currents are equal when vctrl equals vbp (about 0.65 V at typical).
+**pump** steers a PMOS source (600 um by 3 um) and an NMOS sink (100 um by 4 um) either to an output node (out) or to a dump node. A transmission gate joins out to vctrl while en is high. A complementary-input follower (300 uA a half) holds the dump node at vctrl, so the steering nodes do not move when a switch pair changes over. The follower only holds that node and sets no ratio. The replica leg repeats the source, both switches (always on) and the sink, and the PMOS source is diode-connected through its switch copy, so the up and down currents are equal when vctrl equals vbp (about 0.65 V at typical).
 
 The step current comes from the preset ladder. An amplifier forces vdd - vref, which is vdd/4, across a 14.6 kOhm rppd resistor of the filter R's width, and the resulting 20 uA reference feeds a PMOS mirror with binary branches of 5 uA units. The selected branches sum into a master NMOS of half the sink's width, so one code step is 10 uA at the output. Icp x R therefore tracks the resistor corner and scales with vdd.
 
@@ -30,11 +30,11 @@ With en low all six gates are off. We made 00 select the middle tap so that a pr
 | up, upb | in | UP and its complement, upb drives the output switch |
 | dn, dnb | in | DN and its complement, dn drives the output switch |
 | code4 ... code0 | in | bias code, CMOS levels, code4 is the MSB, Icp = code x 10 uA at typical |
-| en | in | high runs the pump, low turns both sources off and leaves vctrl floating |
+| en | in | high joins the pump output to vctrl, low sends both currents to the dump node and leaves vctrl floating |
 | vctrl | out | pump output |
 | vref | in | 0.75 vdd reference from the preset ladder |
 
-With en low the DAC is disconnected, vbn is pulled to vss and vbp to vdd, while the reference and the follower stay biased so the pump starts within a few ns. The output then leaks 24 nA at typical and 0.32 uA at the slow corner (125 C).
+With en low the bias, the replica and both sources keep running, and a small gate parks out on the dump node, so enabling the pump moves no bias node (see pump-enable-transient.md).
 
 ## DC checks
 

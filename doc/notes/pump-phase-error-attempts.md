@@ -19,3 +19,27 @@ This is the first complete version described in pump-design.md. The PFD has TSPC
 The error is most negative at 0.3 V and rises toward 0.9 V. Mismatch moves it by 6 to 14 ps rms, by the same time for both codes, which points at timing in the PFD and its drivers rather than at the current ratio. The follower is 7 to 27 mV off vctrl at the ends of the window. With an ideal copy of vctrl on the dump node (a scratch run only), the nominal error at slow, code 31, 0.9 V fell from 41 ps to 0.4 ps, and at tt, 0.3 V from -36 ps to -19 ps.
 
 In the closed loop, vctrl dropped by about 40 mV in the 20 to 40 ns after en rose, because the 600/3 um source and 100/4 um sink gates had to recover from the rails, and not at the same rate.
+
+## Attempt 2
+
+Three changes went in together.
+
+The last driver stages in the PFD were made less skewed (the weak device of each, the pull-up on up and upb and the pull-down on dn and dnb, went from 1.5 um to 3 um). The switching instant of a pair is where the slow edge crosses the switch threshold, and that threshold follows the source node of the switch. At 0.3 V the PMOS switches run saturated with their source near 0.69 V, while at 0.9 V it sits near 0.93 V, and the NMOS switches do the reverse. With the slow edges this moved the switching instant by tens of ps across the window. In nominal runs at tt, the error at 0.3 V went from -36 ps to -14 ps with this change alone, and the bench's effective Icp came up from 162 uA to 192 uA at code 20, since less of each pulse was lost in slow edges.
+
+The follower tails went from 100 uA to 300 uA a half, with the loads three times wider. Its offset at the slow corner and code 31 with the pump idle went from 21 mV to 10 mV at 0.3 V and from -27 mV to -18 mV at 0.9 V (DC sweep). About 8 mV of it remains with no load current at all, so more current alone will not remove it. Wider input pairs were tried and dropped, because their gate capacitance adds to C2 and lowered the bench's Icp by 15%.
+
+With en low the bias now keeps running and both currents go to the dump node. The switch outputs meet at a node (out) that a transmission gate joins to vctrl while en is high and to the dump node while en is low. The NMOS and PMOS halves of that gate are the same size so that their gate feedthrough cancels. In a scratch deck (pfd, pump, filter and preset at 0.6 V, ref and fb aligned, en rising at 30 ns) vctrl moved by -0.6 mV (fast), -0.9 mV (tt) and -2.8 mV (slow) over the 32 ns after en rose, against -0.3, -0.4 and -1.6 mV in the same run with en high from the start. The step due to enabling is therefore 0.3 to 1.3 mV, against about 60 mV with the first version.
+
+| Corner | Worst sample | Best sample | Worst point | Overlap | Icp, codes 20 and 31 |
+|---|---|---|---|---|---|
+| tt | 33.4 ps | 6.5 ps | 0.3 V, code 31 (mid-window in 7 of 12) | 117 to 144 ps | 174 to 206 uA, 261 to 307 uA |
+| slow | 42.9 ps | 16.8 ps | 0.9 V, code 31 (11 of 12) | 175 to 220 ps | 141 to 174 uA, 213 to 262 uA |
+| fast | 27.9 ps | 6.8 ps | 0.9 V, code 20 | 84 to 104 ps | 210 to 240 uA, 317 to 358 uA |
+
+Mismatch still moves every point by 8 to 14 ps rms, the same at every control voltage, and the overlap itself varies by 5 to 11 ps rms. Both point at the PFD latches and drivers, which are minimum-size devices. Note that the means over the 12 samples differ from the nominal runs (slow, code 31, 0.9 V: +25 ps mean against +7 ps nominal).
+
+## Attempt 3
+
+Every device in the PFD was made three times wider, last stages included, so that the up and down paths keep their relative delays and the edges into the switches keep their shape. Uniform scaling by two or three left the nominal errors within 2 ps of attempt 2, while scaling only the stages before the last one moved the mid-window error to +25 to +34 ps at tt. The pump is that of attempt 2.
+
+The bench now also has the enable run (code 20, 0.6 V, ref and fb aligned, en rising at 30 ns). The quarter points 0.45 and 0.75 V were tried, for code 20 at all five voltages and code 31 at three: that made 94 s of CPU a sample with the enable run, so they were left out and a sample now takes about 75 s.
