@@ -66,14 +66,14 @@ Xsnd dump dnb xn vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u
 * dump node follower, complementary inputs cover 0.3 to 0.9 V
 Xmfn1 fa vctrl ftn vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ nmos pair, works above about 0.5 V
 Xmfn2 dump dump ftn vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-Xmftn ftn gvi vss vss sg13_lv_nmos w=18u l=3u ng=15 as=3.6p ad=3.6p ps=25.2u pd=25.2u $ fifteen times mvi, 300 uA, so the pair carries the dump node's mismatch current with a few mV
-Xmfl1 fa fa vdd vdd sg13_lv_pmos w=480u l=1u ng=96 as=92.7p ad=91.2p ps=527.1u pd=516.5u $ wide, keeps the pair out of triode at 0.9 V with 150 uA
-Xmfl2 dump fa vdd vdd sg13_lv_pmos w=480u l=1u ng=96 as=92.7p ad=91.2p ps=527.1u pd=516.5u
+Xmftn ftn gvi vss vss sg13_lv_nmos w=30u l=3u ng=25 as=5.88p ad=5.88p ps=41u pd=41u $ twenty-five times mvi, 500 uA, for gm against the dump node's mismatch current
+Xmfl1 fa fa vdd vdd sg13_lv_pmos w=800u l=1u ng=160 as=153.5p ad=152p ps=871.4u pd=860.8u $ wide, keeps the pair out of triode at 0.9 V with 250 uA
+Xmfl2 dump fa vdd vdd sg13_lv_pmos w=800u l=1u ng=160 as=153.5p ad=152p ps=871.4u pd=860.8u
 Xmfp1 fpl vctrl ftp vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ pmos pair, works below about 0.6 V
 Xmfp2 dump dump ftp vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-Xmftp ftp vbd vdd vdd sg13_lv_pmos w=120u l=2u ng=60 as=23.4p ad=22.8p ps=147.4u pd=142.8u $ sixty units, 300 uA
-Xmfl3 fpl fpl vss vss sg13_lv_nmos w=240u l=1u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u $ wide, keeps the pair out of triode at 0.3 V with 150 uA
-Xmfl4 dump fpl vss vss sg13_lv_nmos w=240u l=1u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u
+Xmftp ftp vbd vdd vdd sg13_lv_pmos w=200u l=2u ng=100 as=38.6p ad=38p ps=242.6u pd=238u $ a hundred units, 500 uA
+Xmfl3 fpl fpl vss vss sg13_lv_nmos w=400u l=1u ng=80 as=77.5p ad=76p ps=441u pd=430.4u $ wide, keeps the pair out of triode at 0.3 V with 250 uA
+Xmfl4 dump fpl vss vss sg13_lv_nmos w=400u l=1u ng=80 as=77.5p ad=76p ps=441u pd=430.4u
 XCd dump vss cap_cmim w=25.8u l=25.8u $ 1 pF, holds the dump node during the switching
 
 * wire loads

@@ -134,11 +134,12 @@ def test_figures_report_the_worst_point(tmp_path):
     assert float(figures["icp_c20_ua"]) == pytest.approx(202, abs=2)
     assert float(figures["overlap_ps"]) == pytest.approx(150, abs=1)
     assert float(figures["enable_step_mv"]) == pytest.approx(-1.5, abs=0.01)
+    assert float(figures["enable_change_mv"]) == pytest.approx(-1.5, abs=0.01)
 
 
-def write_enable(path, step, enable_at=30e-9, ripple=5e-3, vdd=1.2, rises=1):
-    """An enable run: ref edges, en rising once, and vctrl with a step just after en plus
-    pulse ripple that has died out by each idle instant."""
+def write_enable(path, step, enable_at=30e-9, ripple=5e-3, vdd=1.2, rises=1, drift=0.0):
+    """An enable run: ref edges, en rising once, and vctrl with a step just after en, a drift
+    per cycle from then on, and pulse ripple that has died out by each idle instant."""
     time = np.arange(0.0, 64e-9, 5e-12)
     ref_phase = (time - FIRST) % PERIOD
     ref = np.where(ref_phase < PERIOD / 2, vdd, 0.0) * (time >= FIRST)
@@ -148,6 +149,7 @@ def write_enable(path, step, enable_at=30e-9, ripple=5e-3, vdd=1.2, rises=1):
         if index + 1 < rises:
             en = np.where(time >= enable_at + index * 20e-9 + 10e-9, 0.0, en)
     vctrl = 0.6 + step * (time >= enable_at + 200e-12)
+    vctrl = vctrl + drift * np.maximum(np.ceil((time - enable_at - 2.4e-9) / PERIOD), 0.0)
     vctrl = vctrl + ripple * ((ref_phase < 500e-12) & (time >= FIRST))
     data = {"time": time, "ref": ref, "en": en, "vctrl": vctrl, "vddv": np.full_like(time, vdd)}
     with open(path, "w") as handle:
@@ -160,12 +162,23 @@ def write_enable(path, step, enable_at=30e-9, ripple=5e-3, vdd=1.2, rises=1):
 @pytest.mark.parametrize("step", [-1.5e-3, 2.0e-3])
 def test_enable_step_known_answer(tmp_path, step):
     data = pump_post.read_wrdata(write_enable(tmp_path / "e.dat", step), pump_post.ENABLE_COLUMNS)
-    assert pump_post.enable_step(data) == pytest.approx(step, abs=1e-6)
+    change, edge = pump_post.enable_step(data)
+    assert change == pytest.approx(step, abs=1e-6)
+    assert edge == pytest.approx(step, abs=1e-6)
 
 
 def test_enable_step_ignores_pulse_ripple(tmp_path):
     data = pump_post.read_wrdata(write_enable(tmp_path / "e.dat", 0.0, ripple=40e-3), pump_post.ENABLE_COLUMNS)
-    assert abs(pump_post.enable_step(data)) < 1e-6
+    assert np.all(np.abs(pump_post.enable_step(data)) < 1e-6)
+
+
+@pytest.mark.parametrize("drift", [-0.4e-3, 0.3e-3])
+def test_enable_step_removes_static_drift(tmp_path, drift):
+    # the ten cycles of drift up to 30 ns after the edge show in the change but not in the step
+    data = pump_post.read_wrdata(write_enable(tmp_path / "e.dat", -1e-3, drift=drift), pump_post.ENABLE_COLUMNS)
+    change, edge = pump_post.enable_step(data)
+    assert edge == pytest.approx(-1e-3, abs=1e-6)
+    assert change == pytest.approx(-1e-3 + 10 * drift, abs=1e-6)
 
 
 def test_enable_step_needs_one_rising_edge(tmp_path):

@@ -174,7 +174,8 @@ def analyse_point(path):
 
 
 def enable_step(data):
-    """Change of vctrl from the last idle instant before en rises to the first one 30 ns later."""
+    """Change of vctrl from the last idle instant before en rises to the first one 30 ns later,
+    and the step across the en edge alone."""
     t = data["time"]
     vdd = float(np.median(data["vddv"]))
     if not vdd > 0.5:
@@ -189,11 +190,19 @@ def enable_step(data):
 
     # idle instants a quarter period before each reference edge, as for the charge samples
     idle = crossings(t, data["ref"], level, "rise") - 0.25 * PERIOD
-    before = idle[(idle < enable[0]) & (idle >= t[0])]
+    # idle instants within half a nanosecond of the en edge are skipped, since en may still be moving
+    before = idle[(idle < enable[0] - 0.5e-9) & (idle >= t[0])]
+    first = idle[idle > enable[0] + 0.5e-9][:2]
     after = idle[idle >= enable[0] + ENABLE_SPAN]
-    if before.size == 0 or after.size == 0:
+    if before.size == 0 or first.size < 2 or after.size == 0:
         raise ValueError("no idle instant before en rises or 30 ns after it")
-    return float(np.interp(after[0], t, data["vctrl"]) - np.interp(before[-1], t, data["vctrl"]))
+    vctrl = lambda when: float(np.interp(when, t, data["vctrl"]))
+    change = vctrl(after[0]) - vctrl(before[-1])
+
+    # the static phase error adds a charge every cycle; the cycle after the edge cycle
+    # carries only that, so it is taken off the edge cycle
+    step = (vctrl(first[0]) - vctrl(before[-1])) - (vctrl(first[1]) - vctrl(first[0]))
+    return change, step
 
 
 def worst(points, key):
@@ -233,7 +242,8 @@ def figures(folder):
     lines.append(f"overlap_ps = {max(p['overlap'] for p in points) * 1e12:.1f}")
     lines.append(f"overlap_min_ps = {min(p['overlap'] for p in points) * 1e12:.1f}")
 
-    step = enable_step(read_wrdata(os.path.join(folder, ENABLE_FILE), ENABLE_COLUMNS))
+    change, step = enable_step(read_wrdata(os.path.join(folder, ENABLE_FILE), ENABLE_COLUMNS))
+    lines.append(f"enable_change_mv = {change * 1e3:.2f}")
     lines.append(f"enable_step_mv = {step * 1e3:.2f}")
     return lines
 

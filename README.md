@@ -35,3 +35,20 @@ built is listed in `signoff/pending`.
 | cml2cmos, tspc_div2, div4 | vcc, vdd | CML to CMOS, TSPC divide-by-2, ref/4 logic clock |
 | bias | vcc | resistor-referenced HBT reference for every tail |
 
+## Using it
+
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with
+numpy, matplotlib and pytest, and `signoff`, the project's sign-off command. signoff runs every
+bench at the typical, slow and fast corners and holds each figure to the specification. Only a run
+whose last line reads SIGNOFF PASS is signed off. While rows are still open the last line reads
+SIGNOFF OPEN, and the open rows are listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the closed loop at typical (loop bench, two-run form) and writes `doc/plots/lock_tt.png` |
+| `make test` | what CI runs: the pytest suite, then `signoff run signoff/dubcp.toml`, then prints `signoff/pending` |
+| `make loop-full` | the whole transistor loop at typical in one run (about 80 minutes), writes `doc/records/loop_full_tt.txt` and `doc/plots/lock_full_tt.png` |
+| `make osc`, `make pump`, `make div` | one block bench at typical |
+
+`bash .ci/run` installs what the project uses and runs `make test`.
+

@@ -6,7 +6,7 @@ The pump follows the bias-controlled charge pump of Jo et al., Low Phase-Noise D
 
 **pfd** has two dynamic TSPC latches, one clocked by ref and one by fb. A NOR of the two latch nodes, followed by two inverters, resets both latches, so UP and DN overlap by about 110 ps at typical. Each latch drives its steering pair through a pass gate path and an inverter path, so that the complementary gate signals arrive together. The last stage is mildly skewed (see pump-switch-drivers.md), so each switch pair makes before it breaks. Every device is three times as wide as speed alone needs, because delay mismatch between the up and down paths is the largest random term in the static phase error.
 
-**pump** steers a PMOS source (600 um by 3 um) and an NMOS sink (100 um by 4 um) either to an output node (out) or to a dump node. A transmission gate joins out to vctrl while en is high. A complementary-input follower (300 uA a half) holds the dump node at vctrl, so the steering nodes do not move when a switch pair changes over. The follower only holds that node and sets no ratio. The replica leg repeats the source, both switches (always on) and the sink, and the PMOS source is diode-connected through its switch copy, so the up and down currents are equal when vctrl equals vbp (about 0.65 V at typical).
+**pump** steers a PMOS source (600 um by 3 um) and an NMOS sink (100 um by 4 um) either to an output node (out) or to a dump node. A transmission gate joins out to vctrl while en is high. A complementary-input follower (500 uA a half) holds the dump node at vctrl, so the steering nodes do not move when a switch pair changes over. The follower only holds that node and sets no ratio. With the pump idle it sits 6 mV above vctrl at 0.3 V and 18 mV below at 0.9 V (slow corner, code 31, DC). About 10 mV of that remains with no load current at all, so it is not only the up/down mismatch current that the dump node carries. The replica leg repeats the source, both switches (always on) and the sink, and the PMOS source is diode-connected through its switch copy, so the up and down currents are equal when vctrl equals vbp (about 0.65 V at typical).
 
 The step current comes from the preset ladder. An amplifier forces vdd - vref, which is vdd/4, across a 14.6 kOhm rppd resistor of the filter R's width, and the resulting 20 uA reference feeds a PMOS mirror with binary branches of 5 uA units. The selected branches sum into a master NMOS of half the sink's width, so one code step is 10 uA at the output. Icp x R therefore tracks the resistor corner and scales with vdd.
 
@@ -38,32 +38,32 @@ With en low the bias, the replica and both sources keep running, and a small gat
 
 ## DC checks
 
-These come from a DC operating point of pump and preset with vctrl held at 0.6 V, nominal devices.
+These come from DC operating points of pump and preset with vctrl held at 0.6 V and one switch pair steered to vctrl, nominal devices. The supply current is that of pump and preset with both currents going to the dump node.
 
-| Corner | Icp, code 20 | Icp, code 31 | Supply current, code 20 |
+| Corner | UP and DN, code 20 | UP and DN, code 31 | Supply current, codes 20 and 31 |
 |---|---|---|---|
-| tt | 201 uA | 305 uA | 0.86 mA with the preset ladder |
-| slow | 157 uA | 237 uA | |
-| fast | 249 uA | 377 uA | |
+| tt | 203 uA, 200 uA | 307 uA, 304 uA | 1.17 mA, 1.43 mA |
+| slow | 158 uA, 157 uA | 240 uA, 239 uA | 0.88 mA, 1.09 mA |
+| fast | 253 uA, 246 uA | 382 uA, 374 uA | 1.57 mA, 1.89 mA |
 
-Icp x R / vdd is 8% low at the slow corner and 5% high at the fast corner, against typical. The up/down mismatch is within 2% at 0.6 V. At 0.3 V the up current is 6 to 9% higher than the down current at every corner, and at 0.9 V it is 1 to 6% lower, the most at the slow corner and code 31.
+Icp x R / vdd is 8% low at the slow corner and 5% high at the fast corner, against typical. At 0.3 V the up current is 6 to 7% higher than the down current, and at 0.9 V it is 2 to 5% lower, the most at the slow corner and code 31 (tt and slow, DC with both switch pairs on vctrl).
 
 ## Pump bench
 
-benches/pump.sp runs pfd, pump, filter and preset, with ref and fb each from a 50 ohm source with 50 ps edges through its own refbuf, and ref also loaded by div4. Every point starts from an operating point with vctrl and the C1 node set by .ic, and then runs six reference cycles at 312.5 MHz with fb offsets of 0, 0, +50, -50, +200 and -200 ps. The total filter charge, C1 v(vc1) + C2 v(vctrl), is sampled a quarter period before each reference edge, where the pump is idle, and its step over a cycle is the net charge. tools/pump_post.py takes the offset at the PFD pins where that net charge crosses zero as the static phase error, and reads the overlap from up and dn at vdd/2. The first cycle is left out. The ±200 ps cycles give the charge per unit of fb delay, printed as icp_c20_ua and icp_c31_ua. This effective gain is 14 to 22% below the DC current, because a long single pulse disturbs the dump node. The points are codes 20 and 31 at 0.3, 0.6 and 0.9 V, and one sample takes about 40 s of CPU.
+benches/pump.sp runs pfd, pump, filter and preset, with ref and fb each from a 50 ohm source with 50 ps edges through its own refbuf, and ref also loaded by div4. Every point starts from an operating point with vctrl and the C1 node set by .ic, and then runs six reference cycles at 312.5 MHz with fb offsets of 0, 0, +50, -50, +200 and -200 ps. The total filter charge, C1 v(vc1) + C2 v(vctrl), is sampled a quarter period before each reference edge, where the pump is idle, and its step over a cycle is the net charge. tools/pump_post.py takes the offset at the PFD pins where that net charge crosses zero as the static phase error, and reads the overlap from up and dn at vdd/2. The first cycle is left out. The ±200 ps cycles give the charge per unit of fb delay, printed as icp_c20_ua and icp_c31_ua. This effective gain is a few percent below the DC current at typical, because the charge held on the follower's input gates is not counted. The points are codes 20 and 31 at 0.3, 0.6 and 0.9 V.
+
+A last run starts with en low at 0.6 V and code 20, keeps ref and fb aligned and raises en at 30 ns. The post script prints the change of vctrl from the last idle instant before en rises to the first idle instant 30 ns later (`enable_change_mv`), and the step across the en edge alone (`enable_step_mv`), which is the change over the edge cycle less the change over the next cycle. The second figure leaves out the charge that the static phase error adds every cycle. One sample takes about 75 s of CPU.
 
 ## Results
 
-These are from `signoff sim signoff/dubcp.toml pump --corner C --samples 12`, on the schematic with mismatch.
+These are from `signoff sim signoff/dubcp.toml pump --corner C --samples 12 -j 3`, on the schematic with mismatch. The history of the design is in pump-phase-error-attempts.md.
 
-| Corner | Phase error, worst sample | Samples over 30 ps | Overlap | Icp from the bench, codes 20 and 31 |
-|---|---|---|---|---|
-| tt | 53.0 ps | 4 of 12 | 100 to 133 ps | 157 to 166 uA, 234 to 248 uA |
-| slow | 62.3 ps | 12 of 12 | 155 to 241 ps | 131 to 139 uA, 194 to 204 uA |
-| fast | 44.7 ps | 4 of 12 | 74 to 97 ps | 192 to 203 uA, 287 to 304 uA |
+| Corner | Phase error, worst sample | Samples over 30 ps | Overlap | Icp from the bench, codes 20 and 31 | Enable step |
+|---|---|---|---|---|---|
+| tt | 24.4 ps | 0 of 12 | 100 to 124 ps | 180 to 202 uA, 270 to 300 uA | 0.21 to 0.41 mV |
+| slow | 30.6 ps | 1 of 12 | 142 to 181 ps | 151 to 174 uA, 227 to 262 uA | 0.19 to 0.29 mV |
+| fast | 22.1 ps | 0 of 12 | 73 to 93 ps | 208 to 232 uA, 312 to 346 uA | 0.18 to 0.42 mV |
 
-The worst point is 0.3 V at every corner, and at the slow corner 0.9 V with code 31 is close behind (27 to 57 ps). The smallest figures are 18.7 ps (tt), 42.9 ps (slow) and 13.0 ps (fast).
+The error is most negative at 0.3 V and close to zero or slightly positive at mid-window, and mismatch moves every point of a sample together by 6 to 9 ps rms. The worst sample at every corner is the same one (sample 7), which sits about 20 ps below the mean. At the slow corner, code 31 runs from -11 ps (mean at 0.3 V) to +15 ps (mean at 0.9 V). That spread is the up/down current ratio moving across the window, multiplied by the overlap, which is longest at the slow corner.
 
-The error is most negative at 0.3 V (fb early) and rises toward 0.9 V, and mismatch moves it by 6 to 14 ps rms as a whole, the same in time for both codes, so that part comes from timing in the PFD and its drivers. The overlap is outside 120 to 200 ps at the slow and fast corners, because every part of the reset path is a gate delay.
-
-The largest single term is the follower. With the dump node driven by an ideal copy of vctrl in a scratch run, the nominal error at the slow corner, code 31, 0.9 V falls from 41 ps to 0.4 ps, and at typical, 0.3 V, from -36 ps to -19 ps. The follower is 7 to 27 mV off at the ends of the window, partly from its own mirrors and partly from the up/down mismatch current that the dump node carries, and the steering nodes hold about 0.3 pF. A follower with a second gain stage, or one that keeps its mirror drains at equal voltage, is the next step.
+The overlap is inside 120 to 200 ps only at the slow corner, and it is 73 to 93 ps at the fast corner. Every part of the reset path is a gate delay, so the overlap moves with the corner by a factor of about two, and no single reset delay fits the whole range.

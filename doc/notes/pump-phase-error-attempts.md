@@ -43,3 +43,35 @@ Mismatch still moves every point by 8 to 14 ps rms, the same at every control vo
 Every device in the PFD was made three times wider, last stages included, so that the up and down paths keep their relative delays and the edges into the switches keep their shape. Uniform scaling by two or three left the nominal errors within 2 ps of attempt 2, while scaling only the stages before the last one moved the mid-window error to +25 to +34 ps at tt. The pump is that of attempt 2.
 
 The bench now also has the enable run (code 20, 0.6 V, ref and fb aligned, en rising at 30 ns). The quarter points 0.45 and 0.75 V were tried, for code 20 at all five voltages and code 31 at three: that made 94 s of CPU a sample with the enable run, so they were left out and a sample now takes about 75 s.
+
+| Corner | Worst sample | Best sample | Worst point | Overlap | Icp, codes 20 and 31 |
+|---|---|---|---|---|---|
+| tt | 26.7 ps | 4.5 ps | 0.3 V, code 31 (0.3 V or mid-window, code 20, in 10 of 12) | 100 to 125 ps | 179 to 202 uA, 270 to 300 uA |
+| slow | 33.7 ps | 11.7 ps | 0.3 V, code 31 (0.9 V, code 31 in 8 of 12) | 141 to 183 ps | 149 to 173 uA, 224 to 260 uA |
+| fast | 22.8 ps | 7.5 ps | 0.3 V, code 20 | 73 to 93 ps | 211 to 236 uA, 318 to 352 uA |
+
+Mismatch now moves each point by 6 to 9 ps rms, against 8 to 14 ps in attempt 2. That is less than the factor of 1.7 that tripled widths would give, so part of the random error comes from elsewhere. Only one slow sample is over the limit. At the slow corner code 31 spans from -14 ps (mean at 0.3 V) to +16 ps (mean at 0.9 V), which is the up/down current ratio moving across the window times the overlap of 150 to 170 ps. Code 20 spans half that.
+
+The overlap is shorter than in attempt 2 because the tripled last stages drive the same switch gates faster. It is now inside 120 to 200 ps only at the slow corner.
+
+The enable run gives an edge step (the change of vctrl across the en edge less the change over the next cycle, which takes out the static phase error's charge) of 0.23 to 0.48 mV over all samples and corners. The raw change of vctrl over the 30 ns after en ranges from -9.5 to +12.3 mV, because with mismatch each sample has its own static phase error and ref and fb stay aligned, so 10 to 20 ps of error pumps 20 to 40 fC into C2 over the ten cycles. The post script that printed these two figures was written after this run and was applied to its waveform files.
+
+## Attempt 4
+
+The follower tails went from 300 uA to 500 uA a half, with the loads widened in proportion. In nominal runs this moved the 0.3 V errors by 1.5 to 3 ps toward zero (slow, code 31: -19.1 ps to -16.0 ps; tt, code 20: -13.9 ps to -12.1 ps), and left the other points within 1 ps. Two other changes were tried in nominal runs at the slow corner and dropped. PFD widths five times the first version moved every point by about -20 ps (the edges into the switch gates got too fast for the make-before-break). Output and replica switches of 24 um instead of 16 um moved 0.3 V from -13.5 ps to -22.4 ps at code 20.
+
+| Corner | Worst sample | Best sample | Worst point | Overlap | Icp, codes 20 and 31 |
+|---|---|---|---|---|---|
+| tt | 24.4 ps | 4.7 ps | 0.3 V, code 31 (0.3 V or mid-window, code 20, in 10 of 12) | 100 to 124 ps | 180 to 202 uA, 270 to 300 uA |
+| slow | 30.6 ps | 10.8 ps | 0.3 V, code 31 (0.9 V, code 31 in 8 of 12) | 142 to 181 ps | 151 to 174 uA, 227 to 262 uA |
+| fast | 22.1 ps | 6.4 ps | 0.9 V, code 20 (0.3 V, code 20 in 7 of 12) | 73 to 93 ps | 208 to 232 uA, 312 to 346 uA |
+
+The limit is met at tt and fast. At the slow corner one sample of 12 is over, by 0.6 ps, and it is the same sample that is worst at every corner, with all its points about 20 ps below the mean. The stretch limit of 15 ps is missed at every corner (2, 10 and 3 samples over at tt, slow and fast).
+
+The enable step is 0.21 to 0.41 mV (tt), 0.19 to 0.29 mV (slow) and 0.18 to 0.42 mV (fast) over the samples. The raw change of vctrl over the 30 ns after en is -8.1 to +12.0 mV with mismatch, for the reason given under attempt 3. In nominal runs of the same bench, where the static error at 0.6 V is small, the raw change is -0.84 mV (tt), -2.30 mV (slow) and +0.25 mV (fast). The slow figure is mostly the +3.7 ps static error at that point, which pumps about 0.65 fC a cycle.
+
+DC checks at 0.6 V (nominal devices) give UP and DN of 203 and 200 uA at code 20 and 307 and 304 uA at code 31 at tt. The follower with the pump idle is +6 mV off at 0.3 V and -18 mV at 0.9 V at the slow corner and code 31, and about 10 mV of that stays with no load current.
+
+## What is left
+
+The random part (6 to 9 ps rms, the same for every point of a sample) is now the largest term. Wider PFD devices helped less than their area predicts, and going past three times the first widths breaks the make-before-break balance of the last stages, so the next step is to find the rest of the random term (the switch drivers' slow edges and the follower offset are the candidates) before scaling further. The systematic part left is the tilt of code 31 at the slow corner (up/down ratio times an overlap of 150 to 180 ps) and about -10 ps at 0.3 V at every corner. A follower without the systematic offset of about 10 mV at the window ends, and a reset delay built partly from an rppd resistor so that the overlap moves less with the corner, are the two changes expected to pay next.
