@@ -122,8 +122,10 @@ under the key given in the last column.
      - serious
      - Measure the drift with the band frozen from -40 to 125 C, and size Kvco or compensate
        the varactor bias so that half a step plus the drift stays inside the window.
-     - See ``doc/notes/osc-temperature-drift.md`` for the measured drift. Pending as
-       ``temperature_drift`` until the logic and model check both directions.
+     - The osc bench at typical process at -40 and 125 C (``signoff sim ... osc --corner tt
+       --at temp=-40,125``) gives 64.9 MHz of drift in band 8 at 0.6 V, so a lock survives the
+       whole swing only between 0.52 and 0.69 V (``doc/notes/osc-temperature-drift.md``).
+       Still open, pending as ``temperature_drift``.
    * - S4
      - What follows loss of lock, and what clears lost_lock, is undefined, so a host and the RTL
        can wait on each other forever after a reference change.

@@ -48,13 +48,17 @@ def _pulses(t, v, level, edges):
     return np.array(result)
 
 
-def cycle_table(data):
-    """Per reference cycle: fb offset, net charge, UP and DN widths and their overlap."""
-    t = data["time"]
+def half_supply(data):
     vdd = float(np.median(data["vddv"]))
     if not vdd > 0.5:
         raise ValueError(f"supply reads {vdd} V")
-    level = 0.5 * vdd
+    return 0.5 * vdd
+
+
+def cycle_table(data):
+    """Per reference cycle: fb offset, net charge, UP and DN widths and their overlap."""
+    t = data["time"]
+    level = half_supply(data)
 
     ref = crossings(t, data["ref"], level, "rise")
     fb = crossings(t, data["fb"], level, "rise")
@@ -177,10 +181,7 @@ def enable_step(data):
     """Change of vctrl from the last idle instant before en rises to the first one 30 ns later,
     and the step across the en edge alone."""
     t = data["time"]
-    vdd = float(np.median(data["vddv"]))
-    if not vdd > 0.5:
-        raise ValueError(f"supply reads {vdd} V")
-    level = 0.5 * vdd
+    level = half_supply(data)
 
     enable = crossings(t, data["en"], level, "rise")
     if enable.size != 1:

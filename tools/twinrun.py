@@ -6,8 +6,9 @@ import numpy as np
 
 from tools import measure
 
-VCTRL_LOW = 0.4
-VCTRL_HIGH = 0.8
+# a lock point this far inside the 0.3 to 0.9 V window keeps the pump in saturation
+VCTRL_LOW = 0.32
+VCTRL_HIGH = 0.88
 
 
 def _finite(*values):
@@ -72,7 +73,7 @@ def lock_point(coefficients, target):
 
 
 def choose_band(table, target, preset_v, distance_v):
-    """Band whose lock point lies inside 0.4 to 0.8 V, at least distance_v from the preset,
+    """Band whose lock point lies inside the window, at least distance_v from the preset,
     and otherwise nearest the preset. Returns (band, lock voltage)."""
     _finite(target, preset_v, distance_v)
     best = None
