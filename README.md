@@ -68,8 +68,9 @@ otherwise. Random jitter and phase noise are not estimated yet.
 | Largest LV MOS voltage, oscillator and buffers | at most 1.32 V | 1.213 | 1.154 | 1.273 | schematic, osc bench |
 | Static phase error, worst of 12 mismatch samples | at most 30 ps (stretch 15) | 24.4 | 30.6 (unmet) | 22.1 | schematic, pump bench |
 | UP/DN overlap | 120 to 200 ps (plan) | 106 to 124 | 163 to 181 | 78 to 93 | schematic, pump bench |
-| Reaches and holds lock | 1 | 1 | 1 (loop bench run alone) | see below | schematic, loop bench, two-run form |
-| Power, both supplies, in lock | at most 100 mW | 49.4 | 39.0 | | schematic, loop bench, transistor run |
+| Reaches and holds lock | 1 | 1 | 1 | 1 | schematic, loop bench, two-run form |
+| Lock time after preset release (settling run) | | 0.53 us | 0.50 us | 0.38 us | phase-domain oscillator, loop bench |
+| Power, both supplies, in lock | at most 100 mW at tt | 49.4 | 39.0 | 61.3 | schematic, loop bench, transistor run |
 
 The lock row at typical is met in CI. The whole transistor loop at typical, in one run without
 the phase-domain oscillator, is recorded separately below.
