@@ -61,8 +61,10 @@ under the key given in the last column.
      - serious
      - Time the deck, record seconds per step, and use the two-run form at any corner that
        would exceed 30 minutes.
-     - The loop bench prints its CPU seconds per simulated nanosecond and per step; the README's
-       CPU table records them.
+     - The whole deck takes 3.9 s of CPU a simulated nanosecond (7.8 ms a step), so the loop
+       bench uses the two-run form at every corner and prints its transistor run's CPU figures.
+       The whole transistor run at typical (``make loop-full``, 72 minutes) is recorded in the
+       README.
    * - R7
      - A late or dead feedback clock leaves a wrong band or a hang, with no calibration error.
      - serious

@@ -63,7 +63,7 @@ otherwise. Random jitter and phase noise are not estimated yet.
 | Lowest frequency, all bands | at most 9.9 GHz | 9.368 | 8.944 | 9.836 | schematic, osc bench |
 | Highest frequency, all bands | at least 10.4 GHz | 11.007 | 10.532 | 11.447 | schematic, osc bench |
 | Smallest band overlap | at least 0.333 step | 0.838 | 0.689 | 0.744 | schematic, osc bench |
-| Band step | about 80 to 125 MHz | 73.8 to 125.0 | 72.0 to 123.7 | 74.5 to 119.3 | schematic, osc bench |
+| Band step | 80 to 125 MHz (plan) | 73.8 to 125.0 | 72.0 to 123.7 | 74.5 to 119.3 | schematic, osc bench |
 | Largest HBT collector-emitter voltage, oscillator and buffers | at most 1.6 V | 1.483 | 1.373 | 1.588 | schematic, osc bench |
 | Largest LV MOS voltage, oscillator and buffers | at most 1.32 V | 1.213 | 1.154 | 1.273 | schematic, osc bench |
 | Static phase error, worst of 12 mismatch samples | at most 30 ps (stretch 15) | 24.4 | 30.6 (unmet) | 22.1 | schematic, pump bench |
@@ -72,12 +72,14 @@ otherwise. Random jitter and phase noise are not estimated yet.
 | Lock time after preset release (settling run) | | 0.53 us | 0.50 us | 0.38 us | phase-domain oscillator, loop bench |
 | Power, both supplies, in lock | at most 100 mW at tt | 49.4 | 39.0 | 61.3 | schematic, loop bench, transistor run |
 
-The lock row at typical is met in CI. The whole transistor loop at typical, in one run without
-the phase-domain oscillator, is recorded separately below.
+Both lock rows are met in CI. The whole transistor loop at typical, in one run without the
+phase-domain oscillator, is recorded separately below.
+
+![settling run of the loop bench at typical](doc/plots/lock_tt.png)
 
 ### How the loop bench decides lock
 
-A whole transistor run takes about 3.8 s of CPU for each simulated nanosecond, so a run that
+A whole transistor run takes 3 to 4 s of CPU for each simulated nanosecond, so a run that
 settles from the preset is over an hour a corner. The loop bench therefore uses the two-run form
 at every corner. It first runs the osc bench at the corner to choose a band, then sweeps vctrl
 in nine steps on the whole transistor deck in that band. The settling run puts the transistor
@@ -90,6 +92,19 @@ count 32 oscillator cycles in every feedback cycle, and vctrl must move against 
 `locked = 1` needs all of these, and every figure is printed under the name of its run (`settle_`
 or `tr_`).
 
+### The whole transistor loop in one run
+
+`make loop-full` runs the whole transistor deck (`benches/loop.sp`) at typical for 1.1 us: band 8,
+code 20, the preset holding vctrl and the C1 node at the mid tap (0.600 V) until 30 ns, then the
+pump enabled. The run starts 1.39 ns of phase error from lock and 98 mV from the lock point. It
+locked 0.435 us after release (error inside 30 ps for the last 64 reference cycles and more),
+with a final error of -1.8 ps at vctrl = 0.5015 V and 49.35 mW from both supplies. vctrl swings
+down to 0.19 V during acquisition, below the control window, before it settles. The run took
+4335 s of CPU for 554,161 time points (7.8 ms a step). Its record is
+`doc/records/loop_full_tt.txt` and its plot `doc/plots/lock_full_tt.png`, both from the schematic.
+
+![whole transistor loop at typical](doc/plots/lock_full_tt.png)
+
 ## CPU time
 
 One ngspice run uses one thread. The step figures are ngspice's own transient analysis time
@@ -99,12 +114,40 @@ divided by its time points, with KLU and a 2 ps maximum step.
 |---|---|---|---|
 | Whole deck, first 20 ns timing run (first pump) | 7.6 ms | 3.9 s | |
 | Oscillator, buffers and dividers alone, 20 ns | 3.1 ms | 1.6 s | |
-| Loop bench, ten cycles on transistors (tt, CI) | 6.6 ms | 3.3 s | |
+| Loop bench, ten cycles on transistors (CI: tt, slow, fast) | 5.7, 5.8, 8.2 ms | 2.9, 2.9, 4.2 s | |
 | osc bench, 253 ns | | | 3.5 |
 | pump bench, one mismatch sample | | | 1 to 1.5 (12 samples a corner) |
-| loop bench, all of its runs | | | 16 to 19 |
-| `make loop-full`, 1.1 us | | 3.8 s | about 70 |
+| loop bench, all of its runs | | | 16 to 21 |
+| `make loop-full`, 1.1 us | 7.8 ms | 3.9 s | 72 |
 
-The whole of CI (`bash .ci/run`, pytest and `signoff run` with the planted fault) took 1497 s of
+The whole of CI (`bash .ci/run`, pytest and `signoff run` with the planted fault) took 1588 s of
 wall time on 8 cores.
 
+## Open items
+
+`signoff/pending` is the one list of what is not met or not built, and CI prints it. The binding
+row still missed on transistors is the static phase error at the slow corner: the worst of 12
+mismatch samples reads 30.6 ps against 30 ps, after four recorded attempts
+(`doc/notes/pump-phase-error-attempts.md`). The spur, model, jitter, logic, monitor and flow rows
+wait for their benches in later releases, as do the window detector, the logic, the model, the
+jitter budget, the layout and three of the four planted faults. Three design findings stay open
+with their figures: the tuning gain inside a band still varies by -13% to +20% at typical and
+-47% to +31% at slow, the UP/DN overlap is below 120 ps at typical and fast, and the drift over
+temperature leaves only 0.52 to 0.69 V as lock points that survive the whole range.
+
+The design review of the plan and the cases found since are in `doc/design_review.rst`, and every
+design failure met so far is a short note in `doc/notes/`.
+
+## Tuning curves
+
+![tuning curves at typical](doc/plots/tuning_tt.png)
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one subcircuit a file, and the top level `dubcp.spice` |
+| `benches/` | the ngspice decks and the loop bench script; `benches/behav/` holds the behavioural stand-ins used only by benches |
+| `tools/` | measurement code, the loop calculator and plot generators, tested in `tests/` |
+| `signoff/` | the configuration, the locked limits copy and the pending list |
+| `doc/` | design review, design notes, records and plots |
