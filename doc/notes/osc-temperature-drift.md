@@ -1,6 +1,6 @@
 # Oscillator temperature drift
 
-The oscillator loses frequency as it warms, mostly because the varactor's threshold falls and more of its channel inverts at a given vctrl. We measured band 8 on the schematic osc bench at typical process and supplies at both ends of the temperature range:
+The oscillator loses frequency as it warms, mostly because the varactor's threshold falls and more of its channel inverts at a given vctrl. Band 8 was measured on the schematic osc bench at typical process and supplies at both ends of the temperature range:
 
     signoff sim signoff/dubcp.toml osc --corner tt --at temp=-40,125
 
