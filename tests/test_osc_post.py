@@ -174,19 +174,15 @@ def test_local_gain_missing_point_raises():
         osc_post.local_gain(table, {})
 
 
-def test_repeated_point_raises(tmp_path, known_table):
-    folder = synthetic_run(tmp_path, known_table, drop_point=20)
+@pytest.mark.parametrize("fault, message", [
+    ({"drop_point": 20}, "twice"),
+    ({"flat_point": 30}, "no oscillation"),
+])
+def test_bad_point_raises(tmp_path, known_table, fault, message):
+    folder = synthetic_run(tmp_path, known_table, **fault)
     schedule = osc_post.read_keyed(folder / "osc_schedule.txt")
     wave = osc_post.read_wrdata(folder / "osc_wave.txt", ("vd", "vctrl_set") + osc_post.BAND_BITS)
-    with pytest.raises(ValueError, match="twice"):
-        osc_post.tuning_table(wave, schedule)
-
-
-def test_dead_oscillator_raises(tmp_path, known_table):
-    folder = synthetic_run(tmp_path, known_table, flat_point=30)
-    schedule = osc_post.read_keyed(folder / "osc_schedule.txt")
-    wave = osc_post.read_wrdata(folder / "osc_wave.txt", ("vd", "vctrl_set") + osc_post.BAND_BITS)
-    with pytest.raises(ValueError, match="no oscillation"):
+    with pytest.raises(ValueError, match=message):
         osc_post.tuning_table(wave, schedule)
 
 

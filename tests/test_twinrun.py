@@ -58,14 +58,6 @@ def test_choose_band_fails_out_of_reach():
         twinrun.choose_band(linear_table(), 20e9, 0.6, 0.06)
 
 
-def test_local_model_sign():
-    f0, kvco, k2 = twinrun.local_model((9.8e9, 330e6, 50e6), 0.5)
-    assert f0 == pytest.approx(9.8e9 + 165e6 + 12.5e6)
-    assert kvco == pytest.approx(380e6)
-    with pytest.raises(ValueError):
-        twinrun.local_model((9.8e9, -330e6, 0.0), 0.5)
-
-
 def test_start_phase_places_edge_after_reference():
     fref, ndiv, f = 312.5e6, 32, 10.1e9
     lag = 250e-12

@@ -1,4 +1,4 @@
-"""Arithmetic of the two-run loop bench: band choice, tuning fit, start phase and cycle checks."""
+"""Arithmetic of the two-run loop bench: band choice, tuning curve, start phase and cycle checks."""
 
 import math
 
@@ -89,16 +89,6 @@ def choose_band(table, target, preset_v, distance_v):
     if best is None:
         raise ValueError(f"no band locks {target / 1e9:.4f} GHz inside the window")
     return best[0], best[1]
-
-
-def local_model(coefficients, vlock):
-    """f0, Kvco and the curvature about vlock, for the phase-domain oscillator."""
-    a0, a1, a2 = coefficients
-    f0 = a0 + a1 * vlock + a2 * vlock ** 2
-    kvco = a1 + 2 * a2 * vlock
-    if kvco <= 0:
-        raise ValueError("fitted gain is not positive at the lock point")
-    return f0, kvco, a2
 
 
 def start_phase(f_preset, ndiv, fref, t_release, first_ref_edge, lag_s):

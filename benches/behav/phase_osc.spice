@@ -1,7 +1,7 @@
 * phase-domain oscillator and feedback divider, loop stand-in only
-.subckt phase_osc vctrl fb vdd vss f0=10g v0=0.6 kvco=330meg k2=0 ndiv=32 phi0=0
+.subckt phase_osc vctrl fb vdd vss f0=10g v0=0.6 kvco=330meg ndiv=32 phi0=0
 * divided phase in cycles of fb, a 1 F integrator
-Bphase vss phase I={f0/ndiv}+{kvco/ndiv}*(v(vctrl)-{v0})+{k2/ndiv}*(v(vctrl)-{v0})^2
+Bphase vss phase I={f0/ndiv}+{kvco/ndiv}*(v(vctrl)-{v0})
 Cphase phase vss 1 ic={phi0}
 
 * CMOS-level output with about 50 ps edges
