@@ -35,7 +35,7 @@ Xfbdiv2 d1p d1n d2p d2n vb vcc2 0 cml_div2 itail=2m
 Xfbdiv3 d2p d2n d3p d3n vb vcc3 0 cml_div2 itail=1.5m
 Xfbdiv4 d3p d3n d4p d4n vb vcc4 0 cml_div2 itail=1m
 Xconv d4p d4n fbclk vb vccconv vddconv gndc cml2cmos
-Xtspc fbclk fb fbb vddtspc gndc tspc_div2
+Xtspc fbclk fb fbb fb_logic vddtspc gndc tspc_div2
 
 * PFD input on fb: two gates of 1 and 2 um
 XMlfn1 lf1 fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -8,7 +8,7 @@ dubcp closed loop, whole transistor deck from a preset band, preset vctrl and a 
 .param s1=1 s0=0
 .include benches/loop/controls.cir
 
-Xdut ref_in outp outn clk_dig band3 band2 band1 band0 code4 code3 code2 code1 code0
+Xdut ref_in outp outn clk_dig fb_logic band3 band2 band1 band0 code4 code3 code2 code1 code0
 + pump_en preset_en sel1 sel0 vcc vdd 0 dubcp
 .include benches/loop/loads.cir
 

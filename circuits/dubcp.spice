@@ -1,5 +1,5 @@
 * dubcp top level
-.subckt dubcp ref_in outp outn clk_dig band3 band2 band1 band0 code4 code3 code2 code1 code0
+.subckt dubcp ref_in outp outn clk_dig fb_logic band3 band2 band1 band0 code4 code3 code2 code1 code0
 + pump_en preset_en sel1 sel0 vcc vdd vss
 
 * reference path and detector
@@ -25,5 +25,5 @@ Xfbdiv2 d1p d1n d2p d2n vb vcc vss cml_div2 itail=2m
 Xfbdiv3 d2p d2n d3p d3n vb vcc vss cml_div2 itail=1.5m
 Xfbdiv4 d3p d3n d4p d4n vb vcc vss cml_div2 itail=1m
 Xconv d4p d4n fbclk vb vcc vdd vss cml2cmos
-Xtspc fbclk fb fbb vdd vss tspc_div2
+Xtspc fbclk fb fbb fb_logic vdd vss tspc_div2
 .ends dubcp

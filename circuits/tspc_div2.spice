@@ -1,5 +1,5 @@
 * divide-by-2 for the feedback clock, 625 to 312.5 MHz
-.subckt tspc_div2 clk q qb vdd vss
+.subckt tspc_div2 clk q qb ql vdd vss
 * The stages are static transmission-gate latches, not TSPC. TSPC's floating nodes were pumped
 * 0.2 to 0.3 V past the rails by the clock and broke the 1.32 V device limit at the fast corner.
 
@@ -44,4 +44,9 @@ XMObn qb sk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9
 XMObp qb sk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XCwq q vss cparasitic c=10f
 XCwqb qb vss cparasitic c=3f
+
+* ql, own stage for the logic's counters and the monitor's div4, so q carries the PFD alone
+XMOln ql sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMOlp ql sb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XCwql ql vss cparasitic c=10f
 .ends tspc_div2

@@ -1,7 +1,7 @@
 * ten reference cycles on the whole transistor deck, started in lock
 * needs .param vlock tstop, and the controls' parameters
 
-Xdut ref_in outp outn clk_dig band3 band2 band1 band0 code4 code3 code2 code1 code0
+Xdut ref_in outp outn clk_dig fb_logic band3 band2 band1 band0 code4 code3 code2 code1 code0
 + pump_en preset_en sel1 sel0 vcc vdd 0 dubcp
 .include benches/loop/loads.cir
 .ic v(xdut.vctrl)={vlock} v(xdut.vc1)={vlock}

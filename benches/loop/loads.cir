@@ -4,6 +4,7 @@
 XCoutp outp 0 cparasitic c=60f
 XCoutn outn 0 cparasitic c=60f
 XCdig clk_dig 0 cparasitic c=20f
+XCfbl fb_logic 0 cparasitic c=20f
 
 .save v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.vc1) v(xdut.tankp) v(xdut.tankn) i(vdd) i(vcc)
 

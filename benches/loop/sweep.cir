@@ -1,7 +1,7 @@
 * control sweep of the whole transistor deck in the chosen band, pump off
 * needs .param tstart tslot and the nine set points v0 to v8, and the controls' parameters
 
-Xdut ref_in outp outn clk_dig band3 band2 band1 band0 code4 code3 code2 code1 code0
+Xdut ref_in outp outn clk_dig fb_logic band3 band2 band1 band0 code4 code3 code2 code1 code0
 + pump_en preset_en sel1 sel0 vcc vdd 0 dubcp
 .include benches/loop/loads.cir
 
