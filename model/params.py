@@ -1,0 +1,235 @@
+"""Reader and writer of the model's parameter file, and the synthetic parameter set for tests."""
+
+import argparse
+import dataclasses
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+SCALARS = (
+    "vdd", "r_ohm", "c1_f", "c2_f", "div_delay_s", "div4_delay_s",
+    "window_s", "vctrl_low_v", "vctrl_high_v",
+)
+OPTIONAL_SCALARS = {"overlap_s": 1.2e-10}
+MIN_TUNE_POINTS = 5
+MIN_PUMP_POINTS = 2
+
+
+@dataclasses.dataclass
+class Params:
+    header: str
+    corner: str
+    scalars: dict
+    preset_tap: dict  # sel -> (voltage, resistance)
+    tune: dict  # band -> (vctrl, freq)
+    pump: dict  # code -> (vctrl, i_up, i_dn)
+    pulse: dict  # code -> (vctrl, icp_eff, offset)
+
+    def __getattr__(self, name):
+        scalars = self.__dict__.get("scalars", {})
+        if name in scalars:
+            return scalars[name]
+        raise AttributeError(name)
+
+
+def _number(word, where):
+    try:
+        value = float(word)
+    except ValueError:
+        raise ValueError(f"{where}: '{word}' is not a number") from None
+    if not np.isfinite(value):
+        raise ValueError(f"{where}: '{word}' is not finite")
+    return value
+
+
+def _integer(word, where, low, high):
+    try:
+        value = int(word)
+    except ValueError:
+        raise ValueError(f"{where}: '{word}' is not an integer") from None
+    if not low <= value <= high:
+        raise ValueError(f"{where}: {value} outside {low} to {high}")
+    return value
+
+
+def _table(rows, name, columns, min_points):
+    tables = {}
+    for key in sorted(rows):
+        points = np.array(rows[key], dtype=float).reshape(-1, columns)
+        if len(points) < min_points:
+            raise ValueError(f"{name} {key} has {len(points)} points, needs {min_points}")
+        if np.any(np.diff(points[:, 0]) <= 0):
+            raise ValueError(f"{name} {key}: vctrl is not rising")
+        tables[key] = tuple(points[:, column] for column in range(columns))
+    return tables
+
+
+def parse(text, source="<text>"):
+    lines = text.splitlines()
+    header = lines[0][1:].strip() if lines and lines[0].startswith("#") else ""
+    corner = None
+    scalars = {}
+    taps = {}
+    rows = {"tune": {}, "pump": {}, "pulse": {}}
+
+    for number, line in enumerate(lines, 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        where = f"{source} line {number}"
+        key, values = words[0], words[1:]
+
+        if key == "corner":
+            if len(values) != 1 or corner is not None:
+                raise ValueError(f"{where}: corner takes one word, once")
+            corner = values[0]
+        elif key in SCALARS or key in OPTIONAL_SCALARS:
+            if len(values) != 1:
+                raise ValueError(f"{where}: {key} takes one number")
+            if key in scalars:
+                raise ValueError(f"{where}: {key} given twice")
+            scalars[key] = _number(values[0], where)
+        elif key == "preset_tap":
+            if len(values) != 3:
+                raise ValueError(f"{where}: preset_tap takes sel, voltage and resistance")
+            sel = _integer(values[0], where, 1, 3)
+            if sel in taps:
+                raise ValueError(f"{where}: preset_tap {sel} given twice")
+            voltage, resistance = (_number(word, where) for word in values[1:])
+            if resistance <= 0:
+                raise ValueError(f"{where}: preset_tap resistance must be positive")
+            taps[sel] = (voltage, resistance)
+        elif key == "tune":
+            if len(values) != 3:
+                raise ValueError(f"{where}: tune takes band, vctrl and frequency")
+            band = _integer(values[0], where, 0, 15)
+            vctrl, freq = (_number(word, where) for word in values[1:])
+            if freq <= 0:
+                raise ValueError(f"{where}: frequency must be positive")
+            rows["tune"].setdefault(band, []).append((vctrl, freq))
+        elif key in ("pump", "pulse"):
+            if len(values) != 4:
+                raise ValueError(f"{where}: {key} takes code, vctrl and two numbers")
+            code = _integer(values[0], where, 1, 31)
+            rows[key].setdefault(code, []).append(tuple(_number(word, where) for word in values[1:]))
+        else:
+            raise ValueError(f"{where}: unknown key '{key}'")
+
+    missing = [key for key in SCALARS if key not in scalars]
+    missing += [f"preset_tap {sel}" for sel in (1, 2, 3) if sel not in taps]
+    missing += [key for key in ("tune", "pump", "pulse") if not rows[key]]
+    if corner is None:
+        missing.insert(0, "corner")
+    if missing:
+        raise ValueError(f"{source} lacks {', '.join(missing)}")
+    for key, default in OPTIONAL_SCALARS.items():
+        scalars.setdefault(key, default)
+    for key in ("vdd", "r_ohm", "c1_f", "c2_f", "overlap_s"):
+        if scalars[key] <= 0:
+            raise ValueError(f"{source}: {key} must be positive")
+
+    return Params(
+        header=header,
+        corner=corner,
+        scalars=scalars,
+        preset_tap=taps,
+        tune=_table(rows["tune"], "tune band", 2, MIN_TUNE_POINTS),
+        pump=_table(rows["pump"], "pump code", 3, MIN_PUMP_POINTS),
+        pulse=_table(rows["pulse"], "pulse code", 3, MIN_PUMP_POINTS),
+    )
+
+
+def read(path):
+    path = pathlib.Path(path)
+    return parse(path.read_text(), str(path))
+
+
+def format_params(params):
+    lines = [f"# {params.header}", f"corner {params.corner}"]
+    for key in SCALARS[:6]:
+        lines.append(f"{key} {params.scalars[key]:.9g}")
+    for sel in sorted(params.preset_tap):
+        voltage, resistance = params.preset_tap[sel]
+        lines.append(f"preset_tap {sel} {voltage:.6g} {resistance:.6g}")
+    for band in sorted(params.tune):
+        for vctrl, freq in zip(*params.tune[band]):
+            lines.append(f"tune {band} {vctrl:.6g} {freq:.12g}")
+    for code in sorted(params.pump):
+        for vctrl, i_up, i_dn in zip(*params.pump[code]):
+            lines.append(f"pump {code} {vctrl:.6g} {i_up:.9g} {i_dn:.9g}")
+    for code in sorted(params.pulse):
+        for vctrl, icp, offset in zip(*params.pulse[code]):
+            lines.append(f"pulse {code} {vctrl:.6g} {icp:.9g} {offset:.9g}")
+    for key in SCALARS[6:] + tuple(OPTIONAL_SCALARS):
+        if key in params.scalars:
+            lines.append(f"{key} {params.scalars[key]:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def write(params, path):
+    pathlib.Path(path).write_text(format_params(params))
+
+
+def synthetic():
+    """Linear bands 100 MHz apart at 330 MHz/V and a pump of 10 uA a code, with the nominal filter."""
+    vdd = 1.2
+    grid = np.round(np.arange(0.10, 1.1001, 0.05), 3)
+    tune = {band: (grid, 10.9e9 - 100e6 * band + 330e6 * (grid - 0.6)) for band in range(16)}
+
+    # the switches leave saturation within 0.2 V of either rail
+    pump_grid = np.round(np.arange(0.05, 1.1501, 0.05), 3)
+    pulse_grid = np.round(np.arange(0.30, 0.9001, 0.05), 3)
+    pump, pulse = {}, {}
+    for code in (1, 4, 8, 12, 16, 20, 24, 28, 31):
+        unit = 10e-6 * code
+        pump[code] = (
+            pump_grid,
+            unit * np.minimum(1.0, (vdd - pump_grid) / 0.2),
+            unit * np.minimum(1.0, pump_grid / 0.2),
+        )
+        pulse[code] = (pulse_grid, np.full(pulse_grid.size, unit), np.zeros(pulse_grid.size))
+
+    scalars = {
+        "vdd": vdd, "r_ohm": 6000.0, "c1_f": 50e-12, "c2_f": 3.9e-12,
+        "div_delay_s": 450e-12, "div4_delay_s": 200e-12,
+        "window_s": 100e-12, "vctrl_low_v": 0.4, "vctrl_high_v": 0.8,
+    }
+    return Params(
+        header="generated by model/params.py synthetic, corner tt: linear bands 100 MHz apart at 330 MHz/V, "
+               "pump of 10 uA a code, nominal filter",
+        corner="tt",
+        scalars=scalars,
+        preset_tap={1: (0.25 * vdd, 2300.0), 2: (0.5 * vdd, 2300.0), 3: (0.75 * vdd, 2300.0)},
+        tune=tune,
+        pump=pump,
+        pulse=pulse,
+    )
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    check = commands.add_parser("check", help="read a parameter file and print its size")
+    check.add_argument("path")
+    make = commands.add_parser("synthetic", help="write the synthetic parameter set")
+    make.add_argument("path")
+    options = parser.parse_args(argv)
+
+    if options.command == "synthetic":
+        write(synthetic(), options.path)
+        return 0
+    try:
+        params = read(options.path)
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"corner {params.corner}: {len(params.tune)} bands, {len(params.pump)} pump codes, "
+          f"{len(params.pulse)} pulse codes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

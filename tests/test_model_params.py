@@ -1,0 +1,149 @@
+import numpy as np
+import pytest
+
+from model import params
+
+SYNTHETIC = params.ROOT / "tests" / "cases" / "model_synthetic.params"
+
+
+def synthetic_text():
+    return SYNTHETIC.read_text()
+
+
+def test_synthetic_file_matches_its_generator():
+    assert synthetic_text() == params.format_params(params.synthetic())
+
+
+def test_synthetic_values():
+    read = params.read(SYNTHETIC)
+    assert read.corner == "tt"
+    assert read.vdd == 1.2
+    assert read.r_ohm == 6000 and read.c1_f == 50e-12 and read.c2_f == 3.9e-12
+    assert read.overlap_s == params.OPTIONAL_SCALARS["overlap_s"]
+    assert sorted(read.tune) == list(range(16))
+    vctrl, freq = read.tune[8]
+    assert vctrl.size == 21 and vctrl[0] == pytest.approx(0.1) and vctrl[-1] == pytest.approx(1.1)
+    assert np.interp(0.6, vctrl, freq) == pytest.approx(10.1e9)
+    assert np.interp(0.6, *read.tune[0]) - np.interp(0.6, *read.tune[15]) == pytest.approx(1.5e9)
+    assert np.polyfit(vctrl, freq, 1)[0] == pytest.approx(330e6)
+    vctrl, i_up, i_dn = read.pump[20]
+    assert np.interp(0.6, vctrl, i_up) == pytest.approx(200e-6)
+    assert np.interp(0.1, vctrl, i_dn) == pytest.approx(100e-6)
+    assert np.interp(1.1, vctrl, i_up) == pytest.approx(100e-6)
+    vctrl, icp, offset = read.pulse[12]
+    assert np.all(icp == pytest.approx(120e-6)) and np.all(offset == 0)
+    assert read.preset_tap == {1: (0.3, 2300.0), 2: (0.6, 2300.0), 3: (0.9, 2300.0)}
+
+
+def test_round_trip(tmp_path):
+    first = params.read(SYNTHETIC)
+    first.scalars["overlap_s"] = 1.5e-10
+    first.pulse[20][2][:] = 7e-12
+    path = tmp_path / "copy.params"
+    params.write(first, path)
+    second = params.read(path)
+    assert second.overlap_s == 1.5e-10
+    assert np.all(second.pulse[20][2] == 7e-12)
+    assert params.format_params(second) == path.read_text()
+
+
+def test_rows_of_one_band_may_be_apart():
+    lines = synthetic_text().splitlines()
+    rows = [line for line in lines if line.startswith("tune 3 ")]
+    others = [line for line in lines if not line.startswith("tune 3 ")]
+    read = params.parse("\n".join(others + rows))
+    assert read.tune[3][0].size == 21
+
+
+def replace_line(text, start, new):
+    lines = text.splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith(start))
+    if new is None:
+        del lines[index]
+    else:
+        lines[index] = new
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize(
+    "start, new, message",
+    [
+        ("vdd ", "vdd 1.2 volts", "takes one number"),
+        ("vdd ", "vdd one", "not a number"),
+        ("r_ohm ", "r_ohm nan", "not finite"),
+        ("tune 4 0.1 ", "tune 4 0.1", "tune takes"),
+        ("tune 4 0.1 ", "tune 4.5 0.1 9e9", "not an integer"),
+        ("tune 4 0.1 ", "tune 16 0.1 9e9", "outside 0 to 15"),
+        ("pump 20 0.05 ", "pump 0 0.05 1e-6 1e-6", "outside 1 to 31"),
+        ("pulse 20 0.3 ", "pulse 20 0.3 2e-4", "pulse takes"),
+        ("preset_tap 2 ", "preset_tap 2 0.6 -5", "must be positive"),
+        ("window_s ", "window_z 1e-10", "unknown key"),
+        ("corner ", "corner tt ss", "corner takes one word"),
+    ],
+)
+def test_garbled_line_raises(start, new, message):
+    with pytest.raises(ValueError, match=message):
+        params.parse(replace_line(synthetic_text(), start, new))
+
+
+@pytest.mark.parametrize("key", ["corner ", "vdd ", "c2_f ", "div_delay_s ", "window_s ", "vctrl_high_v ", "preset_tap 3 "])
+def test_missing_key_raises(key):
+    with pytest.raises(ValueError, match="lacks"):
+        params.parse(replace_line(synthetic_text(), key, None))
+
+
+@pytest.mark.parametrize("kind", ["tune ", "pump ", "pulse "])
+def test_missing_table_raises(kind):
+    kept = [line for line in synthetic_text().splitlines() if not line.startswith(kind)]
+    with pytest.raises(ValueError, match=f"lacks .*{kind.strip()}"):
+        params.parse("\n".join(kept))
+
+
+def test_duplicate_key_raises():
+    with pytest.raises(ValueError, match="given twice"):
+        params.parse(synthetic_text() + "vdd 1.1\n")
+
+
+def test_band_with_four_points_raises():
+    kept = [line for line in synthetic_text().splitlines()
+            if not (line.startswith("tune 7 ") and float(line.split()[2]) > 0.26)]
+    with pytest.raises(ValueError, match="tune band 7 has 4 points"):
+        params.parse("\n".join(kept))
+
+
+def test_band_with_five_points_passes():
+    kept = [line for line in synthetic_text().splitlines()
+            if not (line.startswith("tune 7 ") and float(line.split()[2]) > 0.31)]
+    assert params.parse("\n".join(kept)).tune[7][0].size == 5
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_unsorted_vctrl_raises(swap):
+    lines = synthetic_text().splitlines()
+    low = lines.index(next(line for line in lines if line.startswith("tune 5 0.4 ")))
+    if swap:
+        lines[low], lines[low + 1] = lines[low + 1], lines[low]
+        with pytest.raises(ValueError, match="tune band 5: vctrl is not rising"):
+            params.parse("\n".join(lines))
+    else:
+        assert params.parse("\n".join(lines)).tune[5][0].size == 21
+
+
+def test_repeated_vctrl_raises():
+    text = synthetic_text().replace("pump 8 0.1 ", "pump 8 0.05 ")
+    with pytest.raises(ValueError, match="pump code 8: vctrl is not rising"):
+        params.parse(text)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(OSError):
+        params.read(tmp_path / "none.params")
+
+
+def test_check_command(tmp_path, capsys):
+    assert params.main(["check", str(SYNTHETIC)]) == 0
+    assert "16 bands, 9 pump codes, 9 pulse codes" in capsys.readouterr().out
+    broken = tmp_path / "broken.params"
+    broken.write_text(synthetic_text().replace("c1_f 5e-11", "c1_f"))
+    assert params.main(["check", str(broken)]) == 1
+    assert params.main(["check", str(tmp_path / "none.params")]) == 1
