@@ -1,4 +1,4 @@
-* osc bench: oscillator, coil and buffers, every band at 0.3, 0.6 and 0.9 V, band 8 also at 0.45 and 0.75 V
+* osc bench: oscillator, coil and buffers, every band at 0.3, 0.6 and 0.9 V, bands 0, 8 and 15 in 0.05 V steps
 
 * supplies, one a block so each block's power can be read
 Vccv vccv 0 {vcc}
@@ -10,14 +10,14 @@ Vddv vddv 0 {vdd}
 
 * control voltage and band code
 * points are 5 ns apart after a 3 ns start, bands in Gray order, each band at 0.3, 0.6 then 0.9 V
-* band 8 comes last and also stops at 0.45 and 0.75 V for the local gain
-* every point is reached the same way, so what has not settled is alike in every band
+* bands 0, 15 and 8 (the fastest, the slowest and the last) also stop every 0.05 V from 0.4 to 0.8 V
+* for the local gain, so their 0.6 and 0.9 V points come after a smaller step than the others'
 * vctrl ramps over 1.5 ns, as a loop filter would move it, and the bits switch in 50 ps
-Vctl vc0 0 PWL(0.000n 0.3 8.000n 0.3 9.500n 0.6 13.000n 0.6 14.500n 0.9 18.000n 0.9 19.500n 0.3 23.000n 0.3 24.500n 0.6 28.000n 0.6 29.500n 0.9 33.000n 0.9 34.500n 0.3 38.000n 0.3 39.500n 0.6 43.000n 0.6 44.500n 0.9 48.000n 0.9 49.500n 0.3 53.000n 0.3 54.500n 0.6 58.000n 0.6 59.500n 0.9 63.000n 0.9 64.500n 0.3 68.000n 0.3 69.500n 0.6 73.000n 0.6 74.500n 0.9 78.000n 0.9 79.500n 0.3 83.000n 0.3 84.500n 0.6 88.000n 0.6 89.500n 0.9 93.000n 0.9 94.500n 0.3 98.000n 0.3 99.500n 0.6 103.000n 0.6 104.500n 0.9 108.000n 0.9 109.500n 0.3 113.000n 0.3 114.500n 0.6 118.000n 0.6 119.500n 0.9 123.000n 0.9 124.500n 0.3 128.000n 0.3 129.500n 0.6 133.000n 0.6 134.500n 0.9 138.000n 0.9 139.500n 0.3 143.000n 0.3 144.500n 0.6 148.000n 0.6 149.500n 0.9 153.000n 0.9 154.500n 0.3 158.000n 0.3 159.500n 0.6 163.000n 0.6 164.500n 0.9 168.000n 0.9 169.500n 0.3 173.000n 0.3 174.500n 0.6 178.000n 0.6 179.500n 0.9 183.000n 0.9 184.500n 0.3 188.000n 0.3 189.500n 0.6 193.000n 0.6 194.500n 0.9 198.000n 0.9 199.500n 0.3 203.000n 0.3 204.500n 0.6 208.000n 0.6 209.500n 0.9 213.000n 0.9 214.500n 0.3 218.000n 0.3 219.500n 0.6 223.000n 0.6 224.500n 0.9 228.000n 0.9 229.500n 0.3 233.000n 0.3 234.500n 0.45 238.000n 0.45 239.500n 0.6 243.000n 0.6 244.500n 0.75 248.000n 0.75 249.500n 0.9)
-Vb3 b3 0 PWL(0.000n 0 123.000n 0 123.050n {vdd})
-Vb2 b2 0 PWL(0.000n 0 63.000n 0 63.050n {vdd} 183.000n {vdd} 183.050n 0)
-Vb1 b1 0 PWL(0.000n 0 33.000n 0 33.050n {vdd} 93.000n {vdd} 93.050n 0 153.000n 0 153.050n {vdd} 213.000n {vdd} 213.050n 0)
-Vb0 b0 0 PWL(0.000n 0 18.000n 0 18.050n {vdd} 48.000n {vdd} 48.050n 0 78.000n 0 78.050n {vdd} 108.000n {vdd} 108.050n 0 138.000n 0 138.050n {vdd} 168.000n {vdd} 168.050n 0 198.000n 0 198.050n {vdd} 228.000n {vdd} 228.050n 0)
+Vctl vc0 0 PWL(0.000n 0.3 8.000n 0.3 9.500n 0.4 13.000n 0.4 14.500n 0.45 18.000n 0.45 19.500n 0.5 23.000n 0.5 24.500n 0.55 28.000n 0.55 29.500n 0.6 33.000n 0.6 34.500n 0.65 38.000n 0.65 39.500n 0.7 43.000n 0.7 44.500n 0.75 48.000n 0.75 49.500n 0.8 53.000n 0.8 54.500n 0.9 58.000n 0.9 59.500n 0.3 63.000n 0.3 64.500n 0.6 68.000n 0.6 69.500n 0.9 73.000n 0.9 74.500n 0.3 78.000n 0.3 79.500n 0.6 83.000n 0.6 84.500n 0.9 88.000n 0.9 89.500n 0.3 93.000n 0.3 94.500n 0.6 98.000n 0.6 99.500n 0.9 103.000n 0.9 104.500n 0.3 108.000n 0.3 109.500n 0.6 113.000n 0.6 114.500n 0.9 118.000n 0.9 119.500n 0.3 123.000n 0.3 124.500n 0.6 128.000n 0.6 129.500n 0.9 133.000n 0.9 134.500n 0.3 138.000n 0.3 139.500n 0.6 143.000n 0.6 144.500n 0.9 148.000n 0.9 149.500n 0.3 153.000n 0.3 154.500n 0.6 158.000n 0.6 159.500n 0.9 163.000n 0.9 164.500n 0.3 168.000n 0.3 169.500n 0.6 173.000n 0.6 174.500n 0.9 178.000n 0.9 179.500n 0.3 183.000n 0.3 184.500n 0.6 188.000n 0.6 189.500n 0.9 193.000n 0.9 194.500n 0.3 198.000n 0.3 199.500n 0.4 203.000n 0.4 204.500n 0.45 208.000n 0.45 209.500n 0.5 213.000n 0.5 214.500n 0.55 218.000n 0.55 219.500n 0.6 223.000n 0.6 224.500n 0.65 228.000n 0.65 229.500n 0.7 233.000n 0.7 234.500n 0.75 238.000n 0.75 239.500n 0.8 243.000n 0.8 244.500n 0.9 248.000n 0.9 249.500n 0.3 253.000n 0.3 254.500n 0.6 258.000n 0.6 259.500n 0.9 263.000n 0.9 264.500n 0.3 268.000n 0.3 269.500n 0.6 273.000n 0.6 274.500n 0.9 278.000n 0.9 279.500n 0.3 283.000n 0.3 284.500n 0.6 288.000n 0.6 289.500n 0.9 293.000n 0.9 294.500n 0.3 298.000n 0.3 299.500n 0.6 303.000n 0.6 304.500n 0.9 308.000n 0.9 309.500n 0.3 313.000n 0.3 314.500n 0.4 318.000n 0.4 319.500n 0.45 323.000n 0.45 324.500n 0.5 328.000n 0.5 329.500n 0.55 333.000n 0.55 334.500n 0.6 338.000n 0.6 339.500n 0.65 343.000n 0.65 344.500n 0.7 348.000n 0.7 349.500n 0.75 353.000n 0.75 354.500n 0.8 358.000n 0.8 359.500n 0.9)
+Vb3 b3 0 PWL(0.000n 0 163.000n 0 163.050n {vdd})
+Vb2 b2 0 PWL(0.000n 0 103.000n 0 103.050n {vdd} 263.000n {vdd} 263.050n 0)
+Vb1 b1 0 PWL(0.000n 0 73.000n 0 73.050n {vdd} 133.000n {vdd} 133.050n 0 193.000n 0 193.050n {vdd} 293.000n {vdd} 293.050n 0)
+Vb0 b0 0 PWL(0.000n 0 58.000n 0 58.050n {vdd} 88.000n {vdd} 88.050n 0 118.000n 0 118.050n {vdd} 148.000n {vdd} 148.050n 0 178.000n 0 178.050n {vdd} 248.000n {vdd} 248.050n 0 278.000n 0 278.050n {vdd} 308.000n {vdd} 308.050n 0)
 Rctl vc0 vctrl 50
 Rb3 b3 band3 1k
 Rb2 b2 band2 1k
@@ -46,13 +46,14 @@ XCd1n d1n 0 cparasitic c=20f
 * keep only what the control section reads
 .save v(tankp) v(tankn) v(vc0) v(b3) v(b2) v(b1) v(b0) v(vctrl) v(band3) v(band2) v(band1) v(band0)
 .save v(vccv) i(vccv) v(vddv) i(vddv) v(vccb) i(vccb) v(vcco) i(vcco) v(vb) v(xbias.e1)
-.save v(xvco.emit) v(xvco.te) v(xvco.shp) v(xvco.shn) v(xvco.slp) v(xvco.sln) v(xvco.vgt) v(xvco.vgl)
+.save v(xvco.emit) v(xvco.te) v(xvco.vsa) v(xvco.vsb) v(xvco.vg1) v(xvco.vg2) v(xvco.vg3) v(xvco.vg4) v(xvco.vg5)
+.save v(xvco.v1p) v(xvco.v1n) v(xvco.v2p) v(xvco.v2n) v(xvco.v3p) v(xvco.v3n) v(xvco.v4p) v(xvco.v4n) v(xvco.v5p) v(xvco.v5n) v(xvco.v6p) v(xvco.v6n) v(xvco.v7p) v(xvco.v7n) v(xvco.v8p) v(xvco.v8n)
 .save v(xvco.d0p) v(xvco.d0n) v(xvco.d1p) v(xvco.d1n) v(xvco.d2p) v(xvco.d2n) v(xvco.d3p) v(xvco.d3n)
 .save v(bufp) v(bufn) v(xbuf.cfp) v(xbuf.fp) v(xbuf.cfn) v(xbuf.fn) v(xbuf.sp) v(xbuf.sep) v(xbuf.sn) v(xbuf.sen) v(xbuf.ce) v(xbuf.te)
 .save v(outp) v(outn) v(xout.cfp) v(xout.fp) v(xout.cfn) v(xout.fn) v(xout.sp) v(xout.sep) v(xout.sn) v(xout.sen) v(xout.ce) v(xout.te)
 
-.tran 2p 253n 0 2p
-.options method=trap
+.tran 2p 363n 0 2p
+.options method=trap klu
 
 .control
 run
@@ -75,7 +76,8 @@ wrdata osc_wave.txt vd vctrl_set band3_set band2_set band1_set band0_set p_vco p
 echo "start_s 3e-9" > osc_schedule.txt
 echo "slot_s 5e-9" >> osc_schedule.txt
 echo "settle_s 3.5e-9" >> osc_schedule.txt
-echo "points 50" >> osc_schedule.txt
+echo "points 72" >> osc_schedule.txt
+echo "gain_bands 0 8 15" >> osc_schedule.txt
 let x = vecmax(v(b3))
 echo "band_high_v $&x" >> osc_schedule.txt
 
@@ -118,21 +120,79 @@ let x = vecmax(v(vb) - v(xbias.e1))
 echo "hbt xbias.xqref $&x" >> osc_stress.txt
 
 * largest voltage between any two terminals of every LV MOS (bulk is vss)
-* varactors: source and drain are one node, the gate sits on a tap
-let y = vecmax(abs(v(xvco.vgt)))
-let x = vecmax(abs(v(xvco.vgt) - v(xvco.shp)))
-let z = vecmax(abs(v(xvco.shp)))
-echo "mos xvco.xmvhp $&x $&y $&z" >> osc_stress.txt
-let x = vecmax(abs(v(xvco.vgt) - v(xvco.shn)))
-let z = vecmax(abs(v(xvco.shn)))
-echo "mos xvco.xmvhn $&x $&y $&z" >> osc_stress.txt
-let y = vecmax(abs(v(xvco.vgl)))
-let x = vecmax(abs(v(xvco.vgl) - v(xvco.slp)))
-let z = vecmax(abs(v(xvco.slp)))
-echo "mos xvco.xmvlp $&x $&y $&z" >> osc_stress.txt
-let x = vecmax(abs(v(xvco.vgl) - v(xvco.sln)))
-let z = vecmax(abs(v(xvco.sln)))
-echo "mos xvco.xmvln $&x $&y $&z" >> osc_stress.txt
+* varactor slices: source and drain are one node, the gate sits on a tap
+let y = vecmax(abs(v(xvco.vg1)))
+let x = vecmax(abs(v(xvco.vg1) - v(xvco.v1p)))
+let z = vecmax(abs(v(xvco.v1p)))
+echo "mos xvco.xmv1p $&x $&y $&z" >> osc_stress.txt
+let x = vecmax(abs(v(xvco.vg1) - v(xvco.v1n)))
+let z = vecmax(abs(v(xvco.v1n)))
+echo "mos xvco.xmv1n $&x $&y $&z" >> osc_stress.txt
+let y = vecmax(abs(v(xvco.vg2)))
+let x = vecmax(abs(v(xvco.vg2) - v(xvco.v2p)))
+let z = vecmax(abs(v(xvco.v2p)))
+echo "mos xvco.xmv2p $&x $&y $&z" >> osc_stress.txt
+let x = vecmax(abs(v(xvco.vg2) - v(xvco.v2n)))
+let z = vecmax(abs(v(xvco.v2n)))
+echo "mos xvco.xmv2n $&x $&y $&z" >> osc_stress.txt
+let y = vecmax(abs(v(xvco.vg3)))
+let x = vecmax(abs(v(xvco.vg3) - v(xvco.v3p)))
+let z = vecmax(abs(v(xvco.v3p)))
+echo "mos xvco.xmv3p $&x $&y $&z" >> osc_stress.txt
+let x = vecmax(abs(v(xvco.vg3) - v(xvco.v3n)))
+let z = vecmax(abs(v(xvco.v3n)))
+echo "mos xvco.xmv3n $&x $&y $&z" >> osc_stress.txt
+let y = vecmax(abs(v(xvco.vg4)))
+let x = vecmax(abs(v(xvco.vg4) - v(xvco.v4p)))
+let z = vecmax(abs(v(xvco.v4p)))
+echo "mos xvco.xmv4p $&x $&y $&z" >> osc_stress.txt
+let x = vecmax(abs(v(xvco.vg4) - v(xvco.v4n)))
+let z = vecmax(abs(v(xvco.v4n)))
+echo "mos xvco.xmv4n $&x $&y $&z" >> osc_stress.txt
+let y = vecmax(abs(v(xvco.vg5)))
+let x = vecmax(abs(v(xvco.vg5) - v(xvco.v5p)))
+let z = vecmax(abs(v(xvco.v5p)))
+echo "mos xvco.xmv5p $&x $&y $&z" >> osc_stress.txt
+let x = vecmax(abs(v(xvco.vg5) - v(xvco.v5n)))
+let z = vecmax(abs(v(xvco.v5n)))
+echo "mos xvco.xmv5n $&x $&y $&z" >> osc_stress.txt
+let y = vecmax(abs(v(xvco.vg3)))
+let x = vecmax(abs(v(xvco.vg3) - v(xvco.v6p)))
+let z = vecmax(abs(v(xvco.v6p)))
+echo "mos xvco.xmv6p $&x $&y $&z" >> osc_stress.txt
+let x = vecmax(abs(v(xvco.vg3) - v(xvco.v6n)))
+let z = vecmax(abs(v(xvco.v6n)))
+echo "mos xvco.xmv6n $&x $&y $&z" >> osc_stress.txt
+let y = vecmax(abs(v(xvco.vg4)))
+let x = vecmax(abs(v(xvco.vg4) - v(xvco.v7p)))
+let z = vecmax(abs(v(xvco.v7p)))
+echo "mos xvco.xmv7p $&x $&y $&z" >> osc_stress.txt
+let x = vecmax(abs(v(xvco.vg4) - v(xvco.v7n)))
+let z = vecmax(abs(v(xvco.v7n)))
+echo "mos xvco.xmv7n $&x $&y $&z" >> osc_stress.txt
+let y = vecmax(abs(v(xvco.vg5)))
+let x = vecmax(abs(v(xvco.vg5) - v(xvco.v8p)))
+let z = vecmax(abs(v(xvco.v8p)))
+echo "mos xvco.xmv8p $&x $&y $&z" >> osc_stress.txt
+let x = vecmax(abs(v(xvco.vg5) - v(xvco.v8n)))
+let z = vecmax(abs(v(xvco.v8n)))
+echo "mos xvco.xmv8n $&x $&y $&z" >> osc_stress.txt
+* control follower a: drain on vdd, gate on vctrl, source on vsa
+let a = vecmax(abs(v(vddv) - v(vctrl)))
+let b = vecmax(abs(v(vddv) - v(xvco.vsa)))
+let c = vecmax(abs(v(vctrl) - v(xvco.vsa)))
+let x = vecmax(abs(v(vddv)))
+let y = vecmax(abs(v(vctrl)))
+let z = vecmax(abs(v(xvco.vsa)))
+echo "mos xvco.xmfa $&a $&b $&c $&x $&y $&z" >> osc_stress.txt
+* control follower b: drain on vdd, gate on vctrl, source on vsb
+let a = vecmax(abs(v(vddv) - v(vctrl)))
+let b = vecmax(abs(v(vddv) - v(xvco.vsb)))
+let c = vecmax(abs(v(vctrl) - v(xvco.vsb)))
+let x = vecmax(abs(v(vddv)))
+let y = vecmax(abs(v(vctrl)))
+let z = vecmax(abs(v(xvco.vsb)))
+echo "mos xvco.xmfb $&a $&b $&c $&x $&y $&z" >> osc_stress.txt
 * bit 0: series switch and its two shunts
 let a = vecmax(abs(v(xvco.d0p) - v(xvco.d0n)))
 let b = vecmax(abs(v(band0) - v(xvco.d0p)))

@@ -18,48 +18,109 @@ XCwe emit vss cparasitic c=10f
 XQt emit vb te vss npn13G2 Nx=10
 XRt te vss vss rppd w=5u l=1.95u b=0
 
-* fixed tank capacitance, 330 fF across the tank
-XCfix tankp tankn cap_cmim w=14.83u l=14.83u
+* fixed tank capacitance, 277 fF across the tank
+XCfix tankp tankn cap_cmim w=13.538u l=13.538u
 XCwp tankp vss cparasitic c=15f
 XCwn tankn vss cparasitic c=15f
 
-* varactor gate bias, 0.98 and 0.67 of vdd
-* every gate voltage stays at or below vdd, so no gate sees more than 1.26 V to bulk at the fast corner
-* 60 uA through the ladder, and 2 pF on each tap takes the common-mode charge of both halves
-XRl1 vdd vgt vss rppd w=1u l=1.17u b=0
-XRl2 vgt vgl vss rppd w=1u l=23.6u b=0
-XRl3 vgl vss vss rppd w=1u l=51.8u b=0
-XCgt vgt vss cap_cmim w=36.5u l=36.5u
-XCgl vgl vss cap_cmim w=36.5u l=36.5u
+* varactor gate taps, 0.40, 0.50, 0.66, 0.80 and 0.94 of vdd
+* 600 uA holds each tap within about 400 ohm, so with 2 pF a tap settles in under 1 ns from the
+* charge that a control step pushes through the slices
+XRl1 vdd vg5 vss rppd w=3u l=1.08u b=0
+XRl2 vg5 vg4 vss rppd w=3u l=3.00u b=0
+XRl3 vg4 vg3 vss rppd w=3u l=2.98u b=0
+XRl4 vg3 vg2 vss rppd w=3u l=3.62u b=0
+XRl5 vg2 vg1 vss rppd w=3u l=2.08u b=0
+XRl6 vg1 vss vss rppd w=3u l=9.08u b=0
+XCg1 vg1 vss cap_cmim w=36.5u l=36.5u
+XCg2 vg2 vss cap_cmim w=36.5u l=36.5u
+XCg3 vg3 vss cap_cmim w=36.5u l=36.5u
+XCg4 vg4 vss cap_cmim w=36.5u l=36.5u
+XCg5 vg5 vss cap_cmim w=36.5u l=36.5u
 
 * bank drain bias, vdd/2
 XRs1 vdd vsw vss rppd w=0.5u l=19u b=0
 XRs2 vsw vss vss rppd w=0.5u l=19u b=0
 XCvsw vsw vss cap_cmim w=10u l=10u
 
-* varactor, two slices with the gate on a fixed tap and the source-drain AC-coupled to the tank
-* the source-drain node sits at vctrl through its resistor, so raising vctrl depletes the channel
-* the slices turn off around 0.45 and 0.7 V, and the tank swing on the source-drain spreads each
-* step over about 0.4 V, so their sum is close to a straight line from 0.35 to 0.85 V
-* high slice: 158 fF coupling against about 90 fF of channel lets most of the swing reach the
-* source-drain, which carries this slice's step up to the top of the window
-XCvhp tankp shp cap_cmim w=10.22u l=10.22u
-XCvhn tankn shn cap_cmim w=10.22u l=10.22u
-* 950 ohm settles the source-drain in 0.25 ns after a control step
-XRvhp vctrl shp vss rppd w=1u l=3.55u b=0
-XRvhn vctrl shn vss rppd w=1u l=3.55u b=0
-* 36 x 1 um fingers at 0.2 um
-XMvhp shp vgt shp vss sg13_lv_nmos w=36u l=0.2u ng=36 as=10.8p ad=10.8p ps=43.2u pd=43.2u rfmode=1
-XMvhn shn vgt shn vss sg13_lv_nmos w=36u l=0.2u ng=36 as=10.8p ad=10.8p ps=43.2u pd=43.2u rfmode=1
-* low slice: 99 fF coupling against about 130 fF of channel keeps its step narrower, in the lower half
-XCvlp tankp slp cap_cmim w=8.12u l=8.12u
-XCvln tankn sln cap_cmim w=8.12u l=8.12u
-* 1.5 kOhm settles it in 0.35 ns
-XRvlp vctrl slp vss rppd w=1u l=5.69u b=0
-XRvln vctrl sln vss rppd w=1u l=5.69u b=0
-* 53 x 1 um fingers at 0.2 um
-XMvlp slp vgl slp vss sg13_lv_nmos w=53u l=0.2u ng=53 as=15.9p ad=15.9p ps=63.6u pd=63.6u rfmode=1
-XMvln sln vgl sln vss sg13_lv_nmos w=53u l=0.2u ng=53 as=15.9p ad=15.9p ps=63.6u pd=63.6u rfmode=1
+* control followers for the upper slices
+* A follower's source sits a threshold below vctrl, so a slice fed from it steps with vctrl a
+* threshold above its gate tap, which no gate under 1.32 V reaches directly. The follower's
+* threshold cancels the slice's over process and temperature, so it has the slices' 1 um fingers.
+XMfa vdd vctrl vsa vss sg13_lv_nmos w=60u l=0.2u ng=60 as=18p ad=18p ps=72u pd=72u
+* 2 kOhm sink, about 200 uA at the top of the window, settles the source in about 1 ns
+XRsa vsa vss vss rppd w=1u l=7.57u b=0
+XCsa vsa vss cap_cmim w=10u l=10u
+* The second follower stops at 0.2 V (10 kOhm up, 2 kOhm down), which keeps the 0.80 and
+* 0.94 vdd gates under 1.32 V to their source-drain when vctrl is low.
+XMfb vdd vctrl vsb vss sg13_lv_nmos w=60u l=0.2u ng=60 as=18p ad=18p ps=72u pd=72u
+XRub vdd vsb vss rppd w=1u l=38.97u b=0
+XRsb vsb vss vss rppd w=1u l=7.57u b=0
+XCsb vsb vss cap_cmim w=10u l=10u
+
+* varactor, eight slices of sg13_lv_nmos (rfmode=1)
+* Each slice is a pair with its gate on a tap and its source-drain AC-coupled to the tank and fed
+* from vctrl (slices 1 to 5), vsa (6) or vsb (7 and 8), so raising vctrl depletes the channel and
+* the frequency rises. The steps sit 0.1 to 0.17 V apart from 0.1 to 1.1 V of vctrl, which keeps
+* the sum flat over the window while the corners move the steps by up to 0.06 V.
+* Slices 6 to 8 couple harder (about 4.4 times their channel against 1.9) to spread the upper steps.
+* Feed resistors scale inversely with size, so every slice settles in about 0.3 ns.
+* slice 1: step near 0.1 V, large to hold the bottom of the window, 70 fF, 2.1 kOhm, 37 fingers
+XCv1p tankp v1p cap_cmim w=6.768u l=6.768u
+XCv1n tankn v1n cap_cmim w=6.768u l=6.768u
+XRv1p vctrl v1p vss rppd w=1u l=8.13u b=0
+XRv1n vctrl v1n vss rppd w=1u l=8.13u b=0
+XMv1p v1p vg1 v1p vss sg13_lv_nmos w=37u l=0.2u ng=37 as=11.1p ad=11.1p ps=44.4u pd=44.4u rfmode=1
+XMv1n v1n vg1 v1n vss sg13_lv_nmos w=37u l=0.2u ng=37 as=11.1p ad=11.1p ps=44.4u pd=44.4u rfmode=1
+* slice 2: step near 0.2 V, 67 fF, 2.2 kOhm, 36 fingers
+XCv2p tankp v2p cap_cmim w=6.646u l=6.646u
+XCv2n tankn v2n cap_cmim w=6.646u l=6.646u
+XRv2p vctrl v2p vss rppd w=1u l=8.43u b=0
+XRv2n vctrl v2n vss rppd w=1u l=8.43u b=0
+XMv2p v2p vg2 v2p vss sg13_lv_nmos w=36u l=0.2u ng=36 as=10.8p ad=10.8p ps=43.2u pd=43.2u rfmode=1
+XMv2n v2n vg2 v2n vss sg13_lv_nmos w=36u l=0.2u ng=36 as=10.8p ad=10.8p ps=43.2u pd=43.2u rfmode=1
+* slice 3: step near 0.37 V, 55 fF, 2.7 kOhm, 29 fingers
+XCv3p tankp v3p cap_cmim w=6.000u l=6.000u
+XCv3n tankn v3n cap_cmim w=6.000u l=6.000u
+XRv3p vctrl v3p vss rppd w=1u l=10.35u b=0
+XRv3n vctrl v3n vss rppd w=1u l=10.35u b=0
+XMv3p v3p vg3 v3p vss sg13_lv_nmos w=29u l=0.2u ng=29 as=8.7p ad=8.7p ps=34.8u pd=34.8u rfmode=1
+XMv3n v3n vg3 v3n vss sg13_lv_nmos w=29u l=0.2u ng=29 as=8.7p ad=8.7p ps=34.8u pd=34.8u rfmode=1
+* slice 4: step near 0.5 V, 48 fF, 3.1 kOhm, 25 fingers
+XCv4p tankp v4p cap_cmim w=5.605u l=5.605u
+XCv4n tankn v4n cap_cmim w=5.605u l=5.605u
+XRv4p vctrl v4p vss rppd w=1u l=11.85u b=0
+XRv4n vctrl v4n vss rppd w=1u l=11.85u b=0
+XMv4p v4p vg4 v4p vss sg13_lv_nmos w=25u l=0.2u ng=25 as=7.5p ad=7.5p ps=30.0u pd=30.0u rfmode=1
+XMv4n v4n vg4 v4n vss sg13_lv_nmos w=25u l=0.2u ng=25 as=7.5p ad=7.5p ps=30.0u pd=30.0u rfmode=1
+* slice 5: step near 0.64 V, small because slice 6 overlaps it, 26 fF, 5.6 kOhm, 14 fingers
+XCv5p tankp v5p cap_cmim w=4.125u l=4.125u
+XCv5n tankn v5n cap_cmim w=4.125u l=4.125u
+XRv5p vctrl v5p vss rppd w=1u l=21.88u b=0
+XRv5n vctrl v5n vss rppd w=1u l=21.88u b=0
+XMv5p v5p vg5 v5p vss sg13_lv_nmos w=14u l=0.2u ng=14 as=4.2p ad=4.2p ps=16.8u pd=16.8u rfmode=1
+XMv5n v5n vg5 v5n vss sg13_lv_nmos w=14u l=0.2u ng=14 as=4.2p ad=4.2p ps=16.8u pd=16.8u rfmode=1
+* slice 6: step near 0.78 V, 70 fF, 2.1 kOhm, 16 fingers
+XCv6p tankp v6p cap_cmim w=6.779u l=6.779u
+XCv6n tankn v6n cap_cmim w=6.779u l=6.779u
+XRv6p vsa v6p vss rppd w=1u l=8.07u b=0
+XRv6n vsa v6n vss rppd w=1u l=8.07u b=0
+XMv6p v6p vg3 v6p vss sg13_lv_nmos w=16u l=0.2u ng=16 as=4.8p ad=4.8p ps=19.2u pd=19.2u rfmode=1
+XMv6n v6n vg3 v6n vss sg13_lv_nmos w=16u l=0.2u ng=16 as=4.8p ad=4.8p ps=19.2u pd=19.2u rfmode=1
+* slice 7: step near 0.95 V, 73 fF, 2.0 kOhm, 17 fingers
+XCv7p tankp v7p cap_cmim w=6.932u l=6.932u
+XCv7n tankn v7n cap_cmim w=6.932u l=6.932u
+XRv7p vsb v7p vss rppd w=1u l=7.72u b=0
+XRv7n vsb v7n vss rppd w=1u l=7.72u b=0
+XMv7p v7p vg4 v7p vss sg13_lv_nmos w=17u l=0.2u ng=17 as=5.1p ad=5.1p ps=20.4u pd=20.4u rfmode=1
+XMv7n v7n vg4 v7n vss sg13_lv_nmos w=17u l=0.2u ng=17 as=5.1p ad=5.1p ps=20.4u pd=20.4u rfmode=1
+* slice 8: step near 1.1 V, whose lower half holds the top of the window, 72 fF, 2.1 kOhm, 16 fingers
+XCv8p tankp v8p cap_cmim w=6.856u l=6.856u
+XCv8n tankn v8n cap_cmim w=6.856u l=6.856u
+XRv8p vsb v8p vss rppd w=1u l=7.89u b=0
+XRv8n vsb v8n vss rppd w=1u l=7.89u b=0
+XMv8p v8p vg5 v8p vss sg13_lv_nmos w=16u l=0.2u ng=16 as=4.8p ad=4.8p ps=19.2u pd=19.2u rfmode=1
+XMv8n v8n vg5 v8n vss sg13_lv_nmos w=16u l=0.2u ng=16 as=4.8p ad=4.8p ps=19.2u pd=19.2u rfmode=1
 * holds vctrl against the common mode of the tank
 XCvt vctrl vss cap_cmim w=8u l=8u
 

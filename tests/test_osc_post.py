@@ -5,6 +5,7 @@ from tools import osc_post
 
 VCTRL = np.array(osc_post.VCTRL_POINTS)
 START, SLOT, SETTLE = 3e-9, 5e-9, 3.5e-9
+GAIN_BANDS = (0, 8, 15)
 
 
 def linear_table(top=10.9e9, step=100e6, kvco=330e6):
@@ -66,20 +67,32 @@ def gray_points():
     points = []
     for code in range(16):
         band = code ^ (code >> 1)
-        steps = osc_post.GAIN_POINTS if band == 8 else VCTRL
+        steps = osc_post.GAIN_POINTS if band in GAIN_BANDS else VCTRL
         points += [(band, vctrl) for vctrl in steps]
     return points
 
 
-def extra_points(table, bow=0.0):
-    # band 8 at 0.45 and 0.75 V, on the straight line plus a bow in Hz
-    line = {vctrl: np.interp(vctrl, VCTRL, table[8]) for vctrl in (0.45, 0.75)}
-    return {(8, 0.45): line[0.45] + bow, (8, 0.75): line[0.75] + bow}
+def bump(height, centre=0.6):
+    # triangle 0.1 V wide, so the local gain moves by height / 0.05 V either side of centre
+    return lambda vctrl: height * max(0.0, 1 - abs(vctrl - centre) / 0.05)
 
 
-def synthetic_run(tmp_path, table, drop_point=None, flat_point=None, power_mw=(10.0, 4.0, 12.0), bow=0.0):
+def extra_points(table, bumps=None):
+    # the gain bands between their set points, on the straight line plus a bump in Hz
+    bumps = bumps or {}
+    extra = {}
+    for band in GAIN_BANDS:
+        shape = bumps.get(band, bump(0.0))
+        for vctrl in osc_post.GAIN_POINTS:
+            if vctrl not in osc_post.VCTRL_POINTS:
+                extra[(band, vctrl)] = np.interp(vctrl, VCTRL, table[band]) + shape(vctrl)
+    return extra
+
+
+def synthetic_run(tmp_path, table, drop_point=None, flat_point=None, power_mw=(10.0, 4.0, 12.0), bumps=None,
+                  gain_bands=GAIN_BANDS):
     points = gray_points()
-    extra = extra_points(table, bow)
+    extra = extra_points(table, bumps)
     time = np.arange(0, START + len(points) * SLOT, 2e-12)
     slot = np.clip(((time - START) // SLOT).astype(int), 0, len(points) - 1)
     band = np.array([points[i][0] for i in slot])
@@ -103,6 +116,7 @@ def synthetic_run(tmp_path, table, drop_point=None, flat_point=None, power_mw=(1
         np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.10e")
     (tmp_path / "osc_schedule.txt").write_text(
         f"start_s {START}\nslot_s {SLOT}\nsettle_s {SETTLE}\npoints {len(points)}\nband_high_v 1.2\n"
+        + "gain_bands " + " ".join(str(band) for band in gain_bands) + "\n"
     )
     (tmp_path / "osc_stress.txt").write_text(
         "hbt xvco.xq1 0.9\nhbt xbuf.xqfp 1.45\nhbt xvco.xqt 1.2\n"
@@ -125,8 +139,10 @@ def test_tuning_table_recovers_frequencies(tmp_path, known_table):
     table, drift, extra = osc_post.tuning_table(wave, schedule)
     assert table == pytest.approx(known_table, rel=2e-5)
     assert np.abs(drift).max() < 1e6
-    assert sorted(extra) == [(8, 0.45), (8, 0.75)]
+    assert sorted(extra) == sorted((band, vctrl) for band in GAIN_BANDS for vctrl in osc_post.GAIN_POINTS
+                                   if vctrl not in osc_post.VCTRL_POINTS)
     assert extra[(8, 0.45)] == pytest.approx(known_table[8, 0] + 0.15 * 330e6, rel=2e-5)
+    assert extra[(15, 0.8)] == pytest.approx(known_table[15, 0] + 0.5 * 330e6, rel=2e-5)
 
 
 def test_main_prints_figures(tmp_path, known_table, monkeypatch, capsys):
@@ -141,37 +157,85 @@ def test_main_prints_figures(tmp_path, known_table, monkeypatch, capsys):
     assert float(lines["power_osc_mw"]) == pytest.approx(26.0, rel=1e-6)
     assert float(lines["power_outbuf_mw"]) == pytest.approx(12.0, rel=1e-6)
     assert float(lines["kvco_spread"]) == pytest.approx(0.0, abs=2e-3)
-    assert (folder / "osc_tuning.txt").read_text().count("\n") == 51
+    assert (folder / "osc_tuning.txt").read_text().count("\n") == 1 + 48 + 3 * 8
 
 
-def test_main_prints_gain_spread(tmp_path, known_table, monkeypatch, capsys):
-    # band 8 bowed up by 20 MHz at 0.45 and 0.75 V: steps of 49.5 MHz become 69.5, 29.5, 29.5, 69.5
-    folder = synthetic_run(tmp_path, known_table, bow=20e6)
+def read_figures(folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     osc_post.main()
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(lines["kvco_local_max"]) == pytest.approx(69.5 / 49.5, abs=2e-3)
-    assert float(lines["kvco_local_min"]) == pytest.approx(29.5 / 49.5, abs=2e-3)
-    assert float(lines["kvco_spread"]) == pytest.approx(20 / 49.5, abs=2e-3)
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+@pytest.mark.parametrize("dip, peak", [(0, 15), (15, 0), (8, 0)])
+def test_main_prints_gain_spread_either_order(tmp_path, known_table, monkeypatch, capsys, dip, peak):
+    # bumps at the window's ends move one step each: 1.65 MHz at 0.4 V lowers the 0.4 to 0.45 V gain
+    # by a tenth of 330 MHz/V, 2.475 MHz at 0.8 V raises the 0.75 to 0.8 V gain by 0.15
+    bumps = {dip: bump(1.65e6, 0.4), peak: bump(2.475e6, 0.8)}
+    lines = read_figures(synthetic_run(tmp_path, known_table, bumps=bumps), monkeypatch, capsys)
+    assert float(lines["kvco_local_min"]) == pytest.approx(0.9, abs=2e-3)
+    assert float(lines["kvco_local_max"]) == pytest.approx(1.15, abs=2e-3)
+    assert float(lines["kvco_spread"]) == pytest.approx(0.15, abs=2e-3)
+
+
+def test_main_spread_takes_the_larger_side(tmp_path, known_table, monkeypatch, capsys):
+    # band 8 alone, 0.8 at 0.4 to 0.45 V and 1.05 at 0.75 to 0.8 V, so the spread is 0.2
+    bumps = {8: lambda vctrl: bump(3.3e6, 0.4)(vctrl) + bump(0.825e6, 0.8)(vctrl)}
+    lines = read_figures(synthetic_run(tmp_path, known_table, bumps=bumps), monkeypatch, capsys)
+    assert float(lines["kvco_local_min"]) == pytest.approx(0.8, abs=2e-3)
+    assert float(lines["kvco_local_max"]) == pytest.approx(1.05, abs=2e-3)
+    assert float(lines["kvco_spread"]) == pytest.approx(0.2, abs=2e-3)
+
+
+def test_main_fails_when_schedule_lists_other_gain_bands(tmp_path, known_table, monkeypatch):
+    folder = synthetic_run(tmp_path, known_table, gain_bands=(0, 8))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    with pytest.raises(ValueError, match="schedule lists"):
+        osc_post.main()
+
+
+@pytest.mark.parametrize("listed", [(0, 8, 16), (0, 8.5, 15)])
+def test_main_fails_on_garbled_gain_bands(tmp_path, known_table, monkeypatch, listed):
+    folder = synthetic_run(tmp_path, known_table, gain_bands=listed)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    with pytest.raises(ValueError, match="not band numbers"):
+        osc_post.main()
+
+
+def fine_extra(table, band, curve):
+    points = [vctrl for vctrl in osc_post.GAIN_POINTS if vctrl not in osc_post.VCTRL_POINTS]
+    return {(band, vctrl): curve(vctrl) for vctrl in points}
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_local_gain_known_answer(sign):
     table = linear_table(kvco=sign * 330e6)
-    # band 8 steeper in the middle: 30, 60, 60, 30 MHz per 0.15 V step
-    table[8] = table[8, 0] + sign * np.array([0.0, 90e6, 180e6])
-    extra = {(8, 0.45): table[8, 0] + sign * 30e6, (8, 0.75): table[8, 0] + sign * 150e6}
-    gains = osc_post.local_gain(table, extra)
+    # band 8 at half the gain below 0.6 V and one and a half times above, same 0.3 to 0.9 V chord
+    start = table[8, 0]
+    curve = lambda vctrl: start + sign * 330e6 * (0.5 * (vctrl - 0.3) if vctrl <= 0.6
+                                                  else 0.15 + 1.5 * (vctrl - 0.6))
+    table[8] = [curve(vctrl) for vctrl in osc_post.VCTRL_POINTS]
+    gains = osc_post.local_gain(table, fine_extra(table, 8, curve), [8])
     assert list(gains) == [8]
-    assert gains[8] == pytest.approx([2 / 3, 4 / 3, 4 / 3, 2 / 3])
+    assert gains[8] == pytest.approx([0.5] * 4 + [1.5] * 4)
 
 
 def test_local_gain_missing_point_raises():
     table = linear_table()
+    extra = fine_extra(table, 8, lambda vctrl: np.interp(vctrl, VCTRL, table[8]))
+    del extra[(8, 0.55)]
     with pytest.raises(ValueError, match="lacks"):
-        osc_post.local_gain(table, {(8, 0.45): table[8, 0]})
+        osc_post.local_gain(table, extra, [8])
     with pytest.raises(ValueError):
-        osc_post.local_gain(table, {})
+        osc_post.local_gain(table, {}, [])
+    with pytest.raises(ValueError, match="schedule lists"):
+        osc_post.local_gain(table, fine_extra(table, 8, lambda vctrl: 1e10), [0, 8])
+
+
+def test_local_gain_flat_band_raises():
+    table = linear_table()
+    table[8] = 1e10
+    with pytest.raises(ValueError, match="does not tune"):
+        osc_post.local_gain(table, fine_extra(table, 8, lambda vctrl: 1e10), [8])
 
 
 @pytest.mark.parametrize("fault, message", [

@@ -11,7 +11,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tools.measure import crossings, frequency, read_wrdata  # noqa: E402
 
 VCTRL_POINTS = (0.3, 0.6, 0.9)
-GAIN_POINTS = (0.3, 0.45, 0.6, 0.75, 0.9)
+GAIN_POINTS = (0.3, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9)
+GAIN_WINDOW = (0.4, 0.8)
 BANDS = 16
 BAND_BITS = ("band3_set", "band2_set", "band1_set", "band0_set")
 POWER_COLUMNS = {"vco": "p_vco", "vcobuf": "p_vcobuf", "outbuf": "p_outbuf"}
@@ -133,28 +134,29 @@ def tuning_table(wave, schedule):
     return table, drift, extra
 
 
-def local_gain(table, extra):
-    """Local gain over each 0.15 V step, in units of the band's 0.3 to 0.9 V average.
+def local_gain(table, extra, bands):
+    """Local gain over each step of GAIN_POINTS inside GAIN_WINDOW, in units of the band's average.
 
-    Returns {band: array of four ratios} for every band that has all of GAIN_POINTS.
+    The average is the 0.3 to 0.9 V chord that the gain trim sees. Returns {band: array of
+    ratios} for each of bands, which must be exactly the bands that have extra points.
     """
+    inside = [v for v in GAIN_POINTS if GAIN_WINDOW[0] - 1e-9 <= v <= GAIN_WINDOW[1] + 1e-9]
+    if not bands:
+        raise ValueError("no band has the local gain points")
+    measured = sorted({band for band, _ in extra})
+    if sorted(bands) != measured:
+        raise ValueError(f"extra points in bands {measured}, schedule lists {sorted(bands)}")
     gains = {}
-    for band in sorted({band for band, _ in extra}):
-        curve = []
+    for band in sorted(bands):
         for vctrl in GAIN_POINTS:
-            if vctrl in VCTRL_POINTS:
-                curve.append(table[band, VCTRL_POINTS.index(vctrl)])
-            elif (band, vctrl) in extra:
-                curve.append(extra[(band, vctrl)])
-            else:
+            if vctrl not in VCTRL_POINTS and (band, vctrl) not in extra:
                 raise ValueError(f"band {band} lacks the point at {vctrl:.2f} V")
-        curve = np.array(curve)
-        average = (curve[-1] - curve[0]) / (GAIN_POINTS[-1] - GAIN_POINTS[0])
+        curve = np.array([table[band, VCTRL_POINTS.index(vctrl)] if vctrl in VCTRL_POINTS
+                          else extra[(band, vctrl)] for vctrl in inside])
+        average = (table[band, -1] - table[band, 0]) / (VCTRL_POINTS[-1] - VCTRL_POINTS[0])
         if average == 0:
             raise ValueError(f"band {band} does not tune")
-        gains[band] = np.diff(curve) / np.diff(GAIN_POINTS) / average
-    if not gains:
-        raise ValueError("no band has the local gain points")
+        gains[band] = np.diff(curve) / np.diff(inside) / average
     return gains
 
 
@@ -225,7 +227,10 @@ def main():
     table, drift, extra = tuning_table(wave, schedule)
     write_tuning(os.path.join(folder, "osc_tuning.txt"), table, extra)
     figures = band_figures(table)
-    gains = local_gain(table, extra)
+    gain_bands = schedule.get("gain_bands", [])
+    if not all(value in range(BANDS) for value in gain_bands):
+        raise ValueError(f"gain_bands {gain_bands} are not band numbers")
+    gains = local_gain(table, extra, [int(band) for band in gain_bands])
     powers = average_power_mw(wave, schedule["start_s"][0])
 
     print(f"f_low_ghz = {figures['f_low_ghz']:.4f}")
@@ -235,12 +240,15 @@ def main():
     for band, value in enumerate(figures["kvco_mhz_v"]):
         print(f"kvco_b{band}_mhz_v = {value:.1f}")
     for band, ratios in gains.items():
-        print(f"# band {band} local gain over average, 0.3 to 0.9 V in 0.15 V steps: "
+        print(f"# band {band} local gain over its 0.3 to 0.9 V average, "
+              f"{GAIN_WINDOW[0]} to {GAIN_WINDOW[1]} V in 0.05 V steps: "
               + " ".join(f"{ratio:.3f}" for ratio in ratios))
-    ratios = np.concatenate(list(gains.values()))
-    print(f"kvco_local_min = {ratios.min():.4f}")
-    print(f"kvco_local_max = {ratios.max():.4f}")
-    print(f"kvco_spread = {np.abs(ratios - 1).max():.4f}")
+    lowest = min(gains, key=lambda band: gains[band].min())
+    highest = max(gains, key=lambda band: gains[band].max())
+    print(f"kvco_local_min = {gains[lowest].min():.4f}")
+    print(f"kvco_local_max = {gains[highest].max():.4f}")
+    print(f"kvco_spread = {max(1 - gains[lowest].min(), gains[highest].max() - 1):.4f}")
+    print(f"# lowest local gain in band {lowest}, highest in band {highest}")
     print(f"step_min_mhz = {figures['step_min_mhz']:.1f}")
     print(f"step_max_mhz = {figures['step_max_mhz']:.1f}")
     print(f"settle_drift_mhz = {np.abs(drift).max() / 1e6:.2f}")

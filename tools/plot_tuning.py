@@ -36,10 +36,12 @@ def read_tuning(path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="osc_tuning.txt from an osc bench run folder")
-    parser.add_argument("--out", default=os.path.join(ROOT, "doc", "plots", "tuning_tt.png"))
+    parser.add_argument("data", help="an osc bench run folder or its osc_tuning.txt")
+    parser.add_argument("out", nargs="?", default=os.path.join(ROOT, "doc", "plots", "tuning_tt.png"))
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
+    if os.path.isdir(args.data):
+        args.data = os.path.join(args.data, "osc_tuning.txt")
 
     import matplotlib
     matplotlib.use("Agg")
@@ -65,23 +67,24 @@ def main():
     axes.legend(loc="lower right", fontsize=8)
     axes.set_title(f"Oscillator bands 0 to 15, schematic osc bench at {args.corner}", fontsize=10)
 
-    # local gain of the bands with more than three points
+    # local gain of the bands with more than three points, against each band's own average
     if detailed:
         gain_axes = panels[0, 1]
-        for band in detailed:
+        for index, band in enumerate(detailed):
             vctrl, freq = curves[band]
-            average = (freq[-1] - freq[0]) / (vctrl[-1] - vctrl[0]) / 1e6
-            gain_axes.stairs(np.diff(freq) / np.diff(vctrl) / 1e6, vctrl, label=f"band {band}")
-            gain_axes.axhspan(0.75 * average, 1.25 * average, color="0.9", zorder=0)
-            gain_axes.axhline(average, color="0.5", linewidth=0.8, linestyle="--")
+            average = (freq[-1] - freq[0]) / (vctrl[-1] - vctrl[0])
+            gain_axes.stairs(np.diff(freq) / np.diff(vctrl) / average, vctrl, label=f"band {band}",
+                             color=plt.cm.tab10(index))
+        gain_axes.axhspan(0.92, 1.08, color="0.9", zorder=0, label="0.92 to 1.08")
+        gain_axes.axvspan(low, 0.4, color="0.97", zorder=0)
+        gain_axes.axvspan(0.8, high, color="0.97", zorder=0)
         gain_axes.set_xlim(low, high)
-        gain_axes.set_ylim(bottom=0)
+        gain_axes.set_ylim(0, 1.5)
         gain_axes.set_xlabel("vctrl (V)")
-        gain_axes.set_ylabel("local gain (MHz/V)")
+        gain_axes.set_ylabel("local gain / band average")
         gain_axes.grid(True, linewidth=0.3)
-        gain_axes.legend(loc="lower right", fontsize=8)
-        gain_axes.set_title("gain over each step, band average dashed, 0.75 to 1.25 of it shaded",
-                            fontsize=10)
+        gain_axes.legend(loc="lower center", fontsize=8)
+        gain_axes.set_title("gain over each step against the 0.3 to 0.9 V average", fontsize=10)
     figure.tight_layout()
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
     figure.savefig(args.out, dpi=100)

@@ -21,3 +21,29 @@ A loop that calibrates and locks at 0.6 V at -40 C needs 0.79 V after warming to
 ## Earlier varactors
 
 With a gate-fed varactor on a fixed 0.83 vdd tap, the same run gave 120.6 MHz of drift at 0.6 V. The next version biased the gates from a diode-connected replica of the varactor device above a 0.53 V tap, so the bias fell with the threshold as it warmed. It drifted 79.5 MHz at 0.6 V (9.9202 GHz to 9.8806 GHz at 0.3 V, 10.0485 to 9.9690 GHz at 0.6 V and 10.1167 to 10.0753 GHz at 0.9 V). Its ends moved only about 40 MHz because the varactor was fully on or off there, which gave a wider safe landing range (0.43 to 0.72 V against 0.52 to 0.69 V now). Its local gain, though, ran from 60 to 850 MHz/V (see osc-tuning-linearity.md).
+
+## Eight-slice varactor
+
+The eight-slice varactor (osc-tuning-linearity.md) was measured the same way, on the schematic
+osc bench at typical process and supplies with its band-8 points every 0.05 V from 0.4 to 0.8 V:
+
+    signoff sim signoff/dubcp.toml osc --corner tt --at temp=-40
+    signoff sim signoff/dubcp.toml osc --corner tt --at temp=125
+    signoff sim signoff/dubcp.toml osc --corner tt
+
+| Band 8 | 0.3 V | 0.4 V | 0.5 V | 0.6 V | 0.7 V | 0.8 V | 0.9 V |
+|---|---|---|---|---|---|---|---|
+| -40 C | 9.9310 GHz | 9.9575 GHz | 9.9890 GHz | 10.0169 GHz | 10.0450 GHz | 10.0745 GHz | 10.1071 GHz |
+| 27 C | 9.9146 GHz | 9.9421 GHz | 9.9740 GHz | 10.0052 GHz | 10.0366 GHz | 10.0680 GHz | 10.1006 GHz |
+| 125 C | 9.8735 GHz | 9.9033 GHz | 9.9368 GHz | 9.9715 GHz | 10.0062 GHz | 10.0406 GHz | 10.0736 GHz |
+
+At 0.6 V the frequency falls by 45.4 MHz from -40 to 125 C (64.9 MHz with two slices), and by 58 MHz
+at 0.3 V down to 34 MHz at 0.9 V. The upper slices hang from the vctrl followers, whose threshold
+cancels theirs, so the top of the window hardly moves. The lower slices still follow their own
+threshold.
+
+A loop that locks at 0.6 V at -40 C needs 0.73 V after warming to 125 C, and one that locks at
+0.6 V at 125 C needs 0.44 V after cooling to -40 C. A lock at -40 C survives the warming from 0.3 to
+0.80 V, and a lock at 125 C survives the cooling from 0.48 to 0.9 V. So lock points between 0.48 and
+0.80 V survive the whole swing in either direction, against 0.52 to 0.69 V with two slices. Outside
+that range the loss-of-lock detection and a new band search still have to take over.

@@ -57,3 +57,31 @@ The band rows are met at every corner (overlap 0.69 to 0.84 steps), and no LV MO
 The target was a local gain within 25% of the average from 0.35 to 0.85 V, and the 10% of the plan's budget is not reached at any corner. At tt and fast the gain stays within -13% to +20%. At the slow corner the top of the window falls to 0.53 of the average at 0.8 to 0.85 V, because the high slice's tap follows vdd (1.14 V) down. A tap taken from vcc instead would be held to about 1.23 V at tt by the 1.32 V rule at fast, which buys little. A Vth-tracking tap would move the steps with process but cannot lift the high tap above vdd. At -40 C the 0.6 to 0.75 V step reads 1.27 of the average, just outside 25%.
 
 Two margins got smaller. The fixed gate taps do not follow the threshold, so the ends of the window now drift as much as the middle (58 to 75 MHz from -40 to 125 C against about 40 MHz before), and the range where a lock survives the full temperature swing shrank from 0.43 to 0.72 V to 0.52 to 0.69 V (osc-temperature-drift.md). The outbuf follower now reaches 1.588 V collector-emitter at the fast corner (1.567 V before), 12 mV under the limit.
+
+## Eight slices and two followers
+
+The two-slice varactor has been replaced by eight slices whose steps sit 0.1 to 0.17 V apart from
+about 0.1 to 1.1 V of vctrl, so the window lies well inside the flat part of their sum and a shift
+of up to 0.06 V at a corner does not reach its ends. Slices 1 to 5 are fed from vctrl, with their
+gates on five taps of a 600 uA vdd ladder (0.40 to 0.94 of vdd). The upper three steps have to sit
+higher than any gate under 1.32 V allows, so slices 6 to 8 are fed from two source followers of
+vctrl made of the same 1 um fingers. A follower-fed slice steps where vctrl is a follower
+threshold above its gate tap, and since both thresholds move together over process and temperature,
+those steps stay where they are at every corner (0.78 to 0.80 V for a 0.8 V gate, against 0.67 to
+0.75 V for a slice fed from vctrl). The follower under slices 7 and 8 stops at 0.2 V, so their
+gates see at most 1.21 V to the source-drain at the fast corner.
+
+| Slice | Fed from | Gate tap | Fingers a side | Coupling | Feed |
+|---|---|---|---|---|---|
+| 1 | vctrl | vg1, 0.40 vdd | 37 | 70 fF | 2.1 kOhm |
+| 2 | vctrl | vg2, 0.50 vdd | 36 | 67 fF | 2.2 kOhm |
+| 3 | vctrl | vg3, 0.66 vdd | 29 | 55 fF | 2.7 kOhm |
+| 4 | vctrl | vg4, 0.80 vdd | 25 | 48 fF | 3.1 kOhm |
+| 5 | vctrl | vg5, 0.94 vdd | 14 | 26 fF | 5.6 kOhm |
+| 6 | vsa | vg3 | 16 | 70 fF | 2.1 kOhm |
+| 7 | vsb, at least 0.2 V | vg4 | 17 | 73 fF | 2.0 kOhm |
+| 8 | vsb, at least 0.2 V | vg5 | 16 | 72 fF | 2.1 kOhm |
+
+Fingers are 1 um wide at l = 0.2 um. The fixed capacitance across the tank went from 330 to
+277 fF to hold the bands where they were. The attempts and their figures are in
+osc-varactor-gain-attempts.md.
