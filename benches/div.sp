@@ -37,12 +37,18 @@ Xfbdiv4 d3p d3n d4p d4n vb vcc4 0 cml_div2 itail=1m
 Xconv d4p d4n fbclk vb vccconv vddconv gndc cml2cmos
 Xtspc fbclk fb fbb fb_logic vddtspc gndc tspc_div2
 
-* PFD input on fb: two gates of 1 and 2 um
-XMlfn1 lf1 fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMlfp1 lf1 fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMlfn2 lf2 fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMlfp2 lf2 fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XCwfb fb 0 cparasitic c=10f
+* logic loads on fb_logic: two flop clock pins (the first two clock inverters of the kit's
+* sg13g2_dfrbp_1, 0.74/1.12 um), the monitor's div4 and 20 fF of wire
+XMf1n f1 fb_logic 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMf1p f1 fb_logic vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMg1n g1 f1 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMg1p g1 f1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMf2n f2 fb_logic 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMf2p f2 fb_logic vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMg2n g2 f2 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMg2p g2 f2 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+Xmondiv fb_logic fb_mon vdd 0 div4
+XCwfbl fb_logic 0 cparasitic c=20f
 
 * reference: 50 ohm source, 50 ps edges, 312.5 MHz
 Vref refsrc 0 pulse(0 {vdd} 0.5n 50p 50p 1.55n 3.2n)
@@ -51,11 +57,8 @@ XCwref ref_in 0 cparasitic c=20f
 Xrefbuf ref_in ref vddref gndc refbuf
 Xclkdiv ref clk_dig vddref gndc div4
 
-* PFD input on ref
-XMlrn1 lr1 ref 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMlrp1 lr1 ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMlrn2 lr2 ref 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMlrp2 lr2 ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* the PFD loads both fb and ref, its outputs only with their own wire
+Xpfd ref fb up upb dn dnb vdd 0 pfd
 
 * logic clock tree stand-in: one 2/4 um inverter and 30 fF of wire
 XMlcn lc clk_dig 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -69,15 +72,19 @@ let failed = 0
 let vcemax = 0
 let vcemin = 10
 let mosmax = 0
+foreach m maxconv maxtspc maxrefbuf maxdiv4
+  let $m = 0
+end
 set frequencies = ( 9.4e9 10.9e9 10e9 )
 set figures = ( fb_mhz_at_9p4 fb_mhz_at_10p9 fb_mhz_at_10p0 )
 set stops = ( 17n 15n 36n )
 set dividers = ( xfbdiv1 xfbdiv2 xfbdiv3 xfbdiv4 )
 set outp = ( d1p d2p d3p d4p )
 set outn = ( d1n d2n d3n d4n )
-* terminal pairs of every MOS in cml2cmos, tspc_div2, refbuf and div4
-set mosa = ( gndc vddconv xconv.ap gndc gndc vddconv vddconv xconv.an gndc gndc vddconv vddconv xconv.ap gndc vddconv xconv.an gndc vddconv xconv.bn fbclk fbclk fbclk xconv.bp gndc vddconv fbclk gndc vddtspc fbclk xtspc.ckb xtspc.m gndc xtspc.ckb gndc fbclk vddtspc fbclk vddtspc xtspc.m gndc vddtspc xtspc.mb gndc vddtspc fbclk xtspc.m xtspc.ckb fbclk xtspc.mb fbclk gndc xtspc.ckb xtspc.ckb vddtspc xtspc.s gndc vddtspc xtspc.sb xtspc.s fb fb fb fbb fbb fbb ref_in gndc gndc vddref ref_in ref gndc ref ref gndc vddref xclkdiv.ckba xclkdiv.ma gndc xclkdiv.ckba gndc ref vddref ref vddref xclkdiv.ma gndc vddref xclkdiv.mba gndc vddref ref xclkdiv.ma xclkdiv.ckba ref xclkdiv.mba ref gndc xclkdiv.ckba xclkdiv.ckba vddref xclkdiv.sa gndc vddref xclkdiv.sba xclkdiv.sa xclkdiv.ck2 gndc vddref xclkdiv.ck2 gndc vddref xclkdiv.ckbb xclkdiv.mb gndc xclkdiv.ckbb gndc xclkdiv.ck2 vddref xclkdiv.ck2 vddref xclkdiv.mb gndc vddref xclkdiv.mbb gndc vddref xclkdiv.ck2 xclkdiv.mb xclkdiv.ckbb xclkdiv.ck2 xclkdiv.mbb xclkdiv.ck2 gndc xclkdiv.ckbb xclkdiv.ckbb vddref xclkdiv.sb gndc vddref xclkdiv.sbb xclkdiv.sb clk_dig clk_dig clk_dig )
-set mosb = ( xconv.vt xconv.vt xconv.gp xconv.ap xconv.gp xconv.ap xconv.gp xconv.gn xconv.an xconv.gn xconv.an xconv.gn xconv.bp xconv.bp xconv.bp xconv.bn xconv.bn xconv.bn xconv.bp xconv.bn gndc vddconv xconv.dp xconv.dp xconv.dp xtspc.ckb xtspc.ckb xtspc.ckb vddtspc xtspc.sk xtspc.sk xtspc.sk xtspc.m xtspc.m xtspc.sk xtspc.sk xtspc.m xtspc.m xtspc.mb xtspc.mb xtspc.mb xtspc.mk xtspc.mk xtspc.mk xtspc.mk xtspc.mk xtspc.mk xtspc.mb xtspc.s xtspc.s xtspc.s xtspc.mb xtspc.s xtspc.s xtspc.sb xtspc.sb xtspc.sb xtspc.sk xtspc.sk xtspc.sb gndc vddtspc xtspc.sk gndc vddtspc xrefbuf.a xrefbuf.a ref_in xrefbuf.a vddref xrefbuf.a ref vddref xclkdiv.ckba xclkdiv.ckba xclkdiv.ckba xclkdiv.ska xclkdiv.ska xclkdiv.ska xclkdiv.ma xclkdiv.ma xclkdiv.ska xclkdiv.ska xclkdiv.ma xclkdiv.ma xclkdiv.mba xclkdiv.mba xclkdiv.mba xclkdiv.mka xclkdiv.mka xclkdiv.mka xclkdiv.mka xclkdiv.mka xclkdiv.mka xclkdiv.mba xclkdiv.sa xclkdiv.sa xclkdiv.sa xclkdiv.mba xclkdiv.sa xclkdiv.sa xclkdiv.sba xclkdiv.sba xclkdiv.sba xclkdiv.ska xclkdiv.ska xclkdiv.sba xclkdiv.ck2 xclkdiv.ck2 xclkdiv.ckbb xclkdiv.ckbb xclkdiv.ckbb xclkdiv.skb xclkdiv.skb xclkdiv.skb xclkdiv.mb xclkdiv.mb xclkdiv.skb xclkdiv.skb xclkdiv.mb xclkdiv.mb xclkdiv.mbb xclkdiv.mbb xclkdiv.mbb xclkdiv.mkb xclkdiv.mkb xclkdiv.mkb xclkdiv.mkb xclkdiv.mkb xclkdiv.mkb xclkdiv.mbb xclkdiv.sb xclkdiv.sb xclkdiv.sb xclkdiv.mbb xclkdiv.sb xclkdiv.sb xclkdiv.sbb xclkdiv.sbb xclkdiv.sbb xclkdiv.skb xclkdiv.skb xclkdiv.sbb gndc vddref )
+* terminal pairs of every MOS in cml2cmos, tspc_div2, refbuf and div4, and the cell of each
+set mosa = ( xconv.vt xconv.vt xconv.ap xconv.ap xconv.gp xconv.ap xconv.gp xconv.an xconv.an xconv.gn xconv.an xconv.gn xconv.bp xconv.bp xconv.bp xconv.bn xconv.bn xconv.bn xconv.bp fbclk fbclk fbclk xconv.dp xconv.dp xconv.dp xtspc.ckb xtspc.ckb xtspc.ckb fbclk xtspc.sk xtspc.sk xtspc.sk xtspc.ckb xtspc.m xtspc.sk xtspc.sk fbclk xtspc.m xtspc.mb xtspc.mb xtspc.mb xtspc.mk xtspc.mk xtspc.mk xtspc.mk xtspc.mk xtspc.mk xtspc.mb xtspc.mb fbclk xtspc.s xtspc.mb xtspc.ckb xtspc.s xtspc.sb xtspc.sb xtspc.sb xtspc.sk xtspc.sk xtspc.qd xtspc.qd xtspc.qd fb fb fb xtspc.ld xtspc.ld xtspc.ld fb_logic fb_logic fb_logic fbb fbb fbb xrefbuf.a xrefbuf.a ref_in xrefbuf.a ref_in ref ref ref xclkdiv.ckba xclkdiv.ckba xclkdiv.ckba xclkdiv.ska xclkdiv.ska xclkdiv.ska xclkdiv.ckba xclkdiv.ma xclkdiv.ska xclkdiv.ska ref xclkdiv.ma xclkdiv.mba xclkdiv.mba xclkdiv.mba xclkdiv.mka xclkdiv.mka xclkdiv.mka xclkdiv.mka xclkdiv.mka xclkdiv.mka xclkdiv.mba xclkdiv.mba ref xclkdiv.sa xclkdiv.mba xclkdiv.ckba xclkdiv.sa xclkdiv.sba xclkdiv.sba xclkdiv.sba xclkdiv.ska xclkdiv.ska xclkdiv.ck2 xclkdiv.ck2 xclkdiv.ck2 xclkdiv.ckbb xclkdiv.ckbb xclkdiv.ckbb xclkdiv.skb xclkdiv.skb xclkdiv.skb xclkdiv.ckbb xclkdiv.mb xclkdiv.skb xclkdiv.skb xclkdiv.ck2 xclkdiv.mb xclkdiv.mbb xclkdiv.mbb xclkdiv.mbb xclkdiv.mkb xclkdiv.mkb xclkdiv.mkb xclkdiv.mkb xclkdiv.mkb xclkdiv.mkb xclkdiv.mbb xclkdiv.mbb xclkdiv.ck2 xclkdiv.sb xclkdiv.mbb xclkdiv.ckbb xclkdiv.sb xclkdiv.sbb xclkdiv.sbb xclkdiv.sbb xclkdiv.skb xclkdiv.skb clk_dig clk_dig clk_dig )
+set mosb = ( gndc vddconv xconv.gp gndc gndc vddconv vddconv xconv.gn gndc gndc vddconv vddconv xconv.ap gndc vddconv xconv.an gndc vddconv xconv.bn xconv.bn gndc vddconv xconv.bp gndc vddconv fbclk gndc vddtspc vddtspc xtspc.ckb xtspc.m gndc xtspc.m gndc fbclk vddtspc xtspc.m vddtspc xtspc.m gndc vddtspc xtspc.mb gndc vddtspc fbclk xtspc.m xtspc.ckb fbclk xtspc.s xtspc.s gndc xtspc.ckb xtspc.s vddtspc xtspc.s gndc vddtspc xtspc.sb xtspc.s xtspc.sb gndc vddtspc xtspc.qd gndc vddtspc xtspc.sb gndc vddtspc xtspc.ld gndc vddtspc xtspc.sk gndc vddtspc ref_in gndc gndc vddref vddref xrefbuf.a gndc vddref ref gndc vddref xclkdiv.ckba xclkdiv.ma gndc xclkdiv.ma gndc ref vddref xclkdiv.ma vddref xclkdiv.ma gndc vddref xclkdiv.mba gndc vddref ref xclkdiv.ma xclkdiv.ckba ref xclkdiv.sa xclkdiv.sa gndc xclkdiv.ckba xclkdiv.sa vddref xclkdiv.sa gndc vddref xclkdiv.sba xclkdiv.sa xclkdiv.sba gndc vddref xclkdiv.ck2 gndc vddref xclkdiv.ckbb xclkdiv.mb gndc xclkdiv.mb gndc xclkdiv.ck2 vddref xclkdiv.mb vddref xclkdiv.mb gndc vddref xclkdiv.mbb gndc vddref xclkdiv.ck2 xclkdiv.mb xclkdiv.ckbb xclkdiv.ck2 xclkdiv.sb xclkdiv.sb gndc xclkdiv.ckbb xclkdiv.sb vddref xclkdiv.sb gndc vddref xclkdiv.sbb xclkdiv.sb xclkdiv.sbb gndc vddref )
+set mosc = ( maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxconv maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxtspc maxrefbuf maxrefbuf maxrefbuf maxrefbuf maxrefbuf maxrefbuf maxrefbuf maxrefbuf maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 maxdiv4 )
 let run = 0
 
 foreach f $frequencies
@@ -141,6 +148,9 @@ foreach f $frequencies
   foreach a $mosa
     let i = i + 1
     let top = vecmax(abs(v($a) - v($mosb[$&i])))
+    if top gt $mosc[$&i]
+      let $mosc[$&i] = top
+    end
     if top gt mosmax
       let mosmax = top
       set mosworst = "$a $mosb[$&i]"
@@ -265,6 +275,10 @@ echo "vce_max_v = $&vcemax"
 echo "vce_min_v = $&vcemin"
 echo "mos_max_v = $&mosmax"
 echo "largest MOS voltage between $mosworst"
+echo "mos_max_conv_v = $&maxconv"
+echo "mos_max_tspc_v = $&maxtspc"
+echo "mos_max_refbuf_v = $&maxrefbuf"
+echo "mos_max_div4_v = $&maxdiv4"
 if failed gt 0
   echo "error: div bench failed"
 end

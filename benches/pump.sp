@@ -23,27 +23,55 @@ Rref refsrc ref_in 50
 Xrefbuf ref_in ref vdd 0 refbuf
 Xclkdiv ref clk_dig vdd 0 div4
 
-* feedback, the same 50 ohm source and input stage as the reference; each fb cycle
-* has its own offset, so the PWL lists every edge, and Vfbrun keeps fb aligned with ref
-* after the sixth cycle for the enable run
-Vfb fbsrc fbmid PWL(0 0
-+ {2.0n-25p} 0 {2.0n+25p} {vdd} {2.0n+1575p} {vdd} {2.0n+1625p} 0
-+ {5.2n-25p} 0 {5.2n+25p} {vdd} {5.2n+1575p} {vdd} {5.2n+1625p} 0
-+ {8.4n+dlt-25p} 0 {8.4n+dlt+25p} {vdd} {8.4n+dlt+1575p} {vdd} {8.4n+dlt+1625p} 0
-+ {11.6n-dlt-25p} 0 {11.6n-dlt+25p} {vdd} {11.6n-dlt+1575p} {vdd} {11.6n-dlt+1625p} 0
-+ {14.8n+big-25p} 0 {14.8n+big+25p} {vdd} {14.8n+big+1575p} {vdd} {14.8n+big+1625p} 0
-+ {18.0n-big-25p} 0 {18.0n-big+25p} {vdd} {18.0n-big+1575p} {vdd} {18.0n-big+1625p} 0
+* feedback from tspc_div2, clocked at twice the rate from a 50 ohm source with 50 ps edges
+* The clock edge at t - lead sets the rising fb edge of the cycle at t, and the one halfway to
+* the next cycle sets the falling edge. lead is the divider's delay less refbuf's, read from a
+* short run at the start of each sample, so the offsets hold at the PFD pins. Vckrun keeps the
+* clock going in step with ref after the sixth cycle for the enable run.
+.param lead=0 extra=0
+.param t1=2.0n t2=5.2n t3={8.4n+dlt} t4={11.6n-dlt} t5={14.8n+big} t6={18.0n-big} t7=21.2n
+Vck cksrc ckmid PWL(0 0
++ {0.5n-25p} 0 {0.5n+25p} {vdd*extra} {1.0n-25p} {vdd*extra} {1.0n+25p} 0
++ {t1-lead-25p} 0 {t1-lead+25p} {vdd} {0.75*t1+0.25*t2-lead-25p} {vdd} {0.75*t1+0.25*t2-lead+25p} 0
++ {0.5*t1+0.5*t2-lead-25p} 0 {0.5*t1+0.5*t2-lead+25p} {vdd} {0.25*t1+0.75*t2-lead-25p} {vdd} {0.25*t1+0.75*t2-lead+25p} 0
++ {t2-lead-25p} 0 {t2-lead+25p} {vdd} {0.75*t2+0.25*t3-lead-25p} {vdd} {0.75*t2+0.25*t3-lead+25p} 0
++ {0.5*t2+0.5*t3-lead-25p} 0 {0.5*t2+0.5*t3-lead+25p} {vdd} {0.25*t2+0.75*t3-lead-25p} {vdd} {0.25*t2+0.75*t3-lead+25p} 0
++ {t3-lead-25p} 0 {t3-lead+25p} {vdd} {0.75*t3+0.25*t4-lead-25p} {vdd} {0.75*t3+0.25*t4-lead+25p} 0
++ {0.5*t3+0.5*t4-lead-25p} 0 {0.5*t3+0.5*t4-lead+25p} {vdd} {0.25*t3+0.75*t4-lead-25p} {vdd} {0.25*t3+0.75*t4-lead+25p} 0
++ {t4-lead-25p} 0 {t4-lead+25p} {vdd} {0.75*t4+0.25*t5-lead-25p} {vdd} {0.75*t4+0.25*t5-lead+25p} 0
++ {0.5*t4+0.5*t5-lead-25p} 0 {0.5*t4+0.5*t5-lead+25p} {vdd} {0.25*t4+0.75*t5-lead-25p} {vdd} {0.25*t4+0.75*t5-lead+25p} 0
++ {t5-lead-25p} 0 {t5-lead+25p} {vdd} {0.75*t5+0.25*t6-lead-25p} {vdd} {0.75*t5+0.25*t6-lead+25p} 0
++ {0.5*t5+0.5*t6-lead-25p} 0 {0.5*t5+0.5*t6-lead+25p} {vdd} {0.25*t5+0.75*t6-lead-25p} {vdd} {0.25*t5+0.75*t6-lead+25p} 0
++ {t6-lead-25p} 0 {t6-lead+25p} {vdd} {0.75*t6+0.25*t7-lead-25p} {vdd} {0.75*t6+0.25*t7-lead+25p} 0
++ {0.5*t6+0.5*t7-lead-25p} 0 {0.5*t6+0.5*t7-lead+25p} {vdd} {0.25*t6+0.75*t7-lead-25p} {vdd} {0.25*t6+0.75*t7-lead+25p} 0
 + )
-Vfbrun fbmid 0 PULSE(0 {vdd} {21.2n-25p} 50p 50p 1.55n 3.2n)
-Rfb fbsrc fb_in 50
-Xfbbuf fb_in fb vdd 0 refbuf
+Vckrun ckmid 0 PULSE(0 {vdd} {t7-lead-25p} 50p 50p 0.75n 1.6n)
+Rck cksrc fbclk 50
+XCwck fbclk 0 cparasitic c=5f
+Xfbdiv fbclk fb fbb fb_logic vdd 0 tspc_div2
+
+* logic loads on fb_logic: two flop clock pins (the first two clock inverters of the kit's
+* sg13g2_dfrbp_1, 0.74/1.12 um), the monitor's div4 and 20 fF of wire
+XMf1n f1 fb_logic 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMf1p f1 fb_logic vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMg1n g1 f1 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMg1p g1 f1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMf2n f2 fb_logic 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMf2p f2 fb_logic vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMg2n g2 f2 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMg2p g2 f2 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+Xmondiv fb_logic fb_mon vdd 0 div4
+XCwfbl fb_logic 0 cparasitic c=20f
 
 * detector, pump, filter and preset
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb code4 code3 code2 code1 code0 en vctrl vref vdd 0 pump
 Xfilter vctrl vc1 0 filter
 Xpreset vctrl vc1 vref sel1 sel0 preset_en vdd 0 preset
-.ic v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd} v(xpfd.au)={vdd} v(xpfd.ad)={vdd}
+* With fb high at the operating point, the down latch starts as if that edge had already been
+* seen and reset. Otherwise it fires at once and the long DN pulse leaves vctrl off vc1 for
+* the whole run.
+.ic v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd} v(xpfd.au)={vdd} v(xpfd.ad)={vdd*(1-extra)}
 .ic v(vctrl)={vset} v(vc1)={vset}
 
 * cap corner, read back for the charge arithmetic
@@ -55,40 +83,107 @@ Rcscale cscale 0 1meg
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+let failed = 0
 
-foreach code 20 31
-  foreach vs 0.3 0.6 0.9
-    alterparam code=$code
-    alterparam vset=$vs
-    reset
-    tran 5p 20.6n 0 20p
-    let ref = v(ref)
-    let fb = v(fb)
-    let up = v(up)
-    let dn = v(dn)
-    let vctrl = v(vctrl)
-    let vc1 = v(vc1)
-    let cscale = v(cscale)
-    let vddv = v(vdd)
-    wrdata pump_c{$code}_v{$vs}.dat ref fb up dn vctrl vc1 cscale vddv
-    echo point code $code vset $vs done
-  end
-end
+* The divider's state at the operating point is not set by its ports. When fb starts high, an
+* extra clock pulse before the first cycle puts its rising edges on the intended clock edges,
+* so every run first reads fb at the operating point.
 
-* enable run: ref and fb aligned, en rising at 30 ns, vctrl read 30 ns later
+* lead, from the second cycle at code 20 and 0.6 V
 alterparam code=20
 alterparam vset=0.6
-alterparam dlt=0
-alterparam big=0
-alterparam enstart=0
-alterparam ton=30n
 reset
-tran 10p 63.2n 0 40p
-let ref = v(ref)
-let en = v(en)
-let vctrl = v(vctrl)
-let vddv = v(vdd)
-wrdata pump_enable.dat ref en vctrl vddv
-echo enable run done
+tran 1p 2p
+if v(fb)[0] gt v(vdd)[0]/2
+  alterparam extra=1
+else
+  alterparam extra=0
+end
+reset
+tran 5p 6.4n
+let half = v(vdd)[0]/2
+let tref = -1
+let tfb = -1
+meas tran tref when v(ref)=$&half rise=2 > /dev/null
+meas tran tfb when v(fb)=$&half rise=1 td=4.4n > /dev/null
+let skew = tfb - tref
+if (tref lt 5e-9) or (tfb lt 5e-9) or (abs(skew) gt 0.8e-9)
+  echo "error: no fb edge near the second ref edge, skew $&skew s"
+  let failed = 1
+end
+let fbpre = -1
+meas tran fbpre find v(fb) at=1.2n > /dev/null
+if (fbpre lt -0.1) or (fbpre gt half)
+  echo "error: fb is not low before the first cycle"
+  let failed = 1
+end
+alterparam lead=$&skew
+let leadps = skew*1e12
+echo "lead_ps = $&leadps"
+
+if failed eq 0
+  foreach code 20 31
+    foreach vs 0.3 0.6 0.9
+      alterparam code=$code
+      alterparam vset=$vs
+      reset
+      tran 1p 2p
+      if v(fb)[0] gt v(vdd)[0]/2
+        alterparam extra=1
+      else
+        alterparam extra=0
+      end
+      reset
+      tran 5p 20.6n 0 20p
+      let half = v(vdd)[0]/2
+      let fbpre = -1
+      meas tran fbpre find v(fb) at=1.2n > /dev/null
+      if (fbpre lt -0.1) or (fbpre gt half)
+        echo "error: fb is not low before the first cycle, code $code vset $vs"
+        quit 1
+      end
+      let ref = v(ref)
+      let fb = v(fb)
+      let up = v(up)
+      let dn = v(dn)
+      let vctrl = v(vctrl)
+      let vc1 = v(vc1)
+      let cscale = v(cscale)
+      let vddv = v(vdd)
+      wrdata pump_c{$code}_v{$vs}.dat ref fb up dn vctrl vc1 cscale vddv
+      echo point code $code vset $vs done
+    end
+  end
+
+  * enable run: ref and fb aligned, en rising at 30 ns, vctrl read 30 ns later
+  alterparam code=20
+  alterparam vset=0.6
+  alterparam dlt=0
+  alterparam big=0
+  alterparam enstart=0
+  alterparam ton=30n
+  reset
+  tran 1p 2p
+  if v(fb)[0] gt v(vdd)[0]/2
+    alterparam extra=1
+  else
+    alterparam extra=0
+  end
+  reset
+  tran 10p 63.2n 0 40p
+  let half = v(vdd)[0]/2
+  let fbpre = -1
+  meas tran fbpre find v(fb) at=1.2n > /dev/null
+  if (fbpre lt -0.1) or (fbpre gt half)
+    echo "error: fb is not low before the first cycle in the enable run"
+    quit 1
+  end
+  let ref = v(ref)
+  let en = v(en)
+  let vctrl = v(vctrl)
+  let vddv = v(vdd)
+  wrdata pump_enable.dat ref en vctrl vddv
+  echo enable run done
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 * divide-by-2 for the feedback clock, 625 to 312.5 MHz
 .subckt tspc_div2 clk q qb ql vdd vss
-* The stages are static transmission-gate latches, not TSPC. TSPC's floating nodes were pumped
-* 0.2 to 0.3 V past the rails by the clock and broke the 1.32 V device limit at the fast corner.
+* The stages are static transmission-gate latches, not TSPC. Every TSPC version tried broke the
+* 1.32 V device limit at the fast corner (doc/notes/div-tspc-attempts.md).
 
 * clock phase, minimum size with 2 fF of wire so its edge stays under 1.32 V
 XMCkn ckb clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
@@ -35,18 +35,26 @@ XCwck ckb vss cparasitic c=2f
 XCwmb mb vss cparasitic c=2f
 XCwsk sk vss cparasitic c=2f
 
-* outputs, q drives the PFD
-* 1/2 um for a fan-out near 3 into the PFD input and 10 fF
-XMOqn q sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMOqp q sb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* q, the PFD's input alone
+* refbuf's two stages and its 20 fF of wire, so fb reaches the PFD with the reference's edge
+XMQ1n qd sb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMQ1p qd sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMQ2n q qd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMQ2p q qd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XCwqd qd vss cparasitic c=3f
+XCwq q vss cparasitic c=20f
+
+* ql, the logic's counters and the monitor's div4
+* its own two stages, so that load never reaches the PFD's edge; the driver is q's size
+* because its load (two flop clock pins, a div4 input and 20 fF of wire) is as large
+XMLn ld sb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMLp ld sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMOln ql ld vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMOlp ql ld vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XCwld ld vss cparasitic c=3f
+
 * qb has only its wire, so its driver is minimum size
 XMObn qb sk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
 XMObp qb sk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XCwq q vss cparasitic c=10f
 XCwqb qb vss cparasitic c=3f
-
-* ql, own stage for the logic's counters and the monitor's div4, so q carries the PFD alone
-XMOln ql sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMOlp ql sb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XCwql ql vss cparasitic c=10f
 .ends tspc_div2

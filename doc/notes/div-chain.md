@@ -25,6 +25,14 @@ cml2cmos couples the last CML outputs (150 fF a side) onto the trip point of two
 
 tspc_div2 and div4 keep their names but use static transmission-gate flip-flops, because the TSPC version broke the 1.32 V device limit (see the TSPC overshoot note). Every node that sees a fast edge is sized for a fan-out near four, which holds the edge overshoot to about 40 mV at the fast corner.
 
+tspc_div2 has three outputs. q drives the PFD's fb input alone, through two stages sized like refbuf (0.5/1 um, then 2/4 um) and with the same 20 fF of wire, so fb reaches the PFD with the reference's edge. ql feeds the logic's calibration counters and the monitor's div4 (fb_logic at the top level) through its own two stages of the same size, so that load never shows in fb's edge. qb is a minimum inverter with only its wire. The three TSPC stages drawn for this release are in div-tspc-attempts.md.
+
+| Output | Stages | Load | Use |
+|---|---|---|---|
+| q | 0.5/1 um, 2/4 um | PFD fb input, 20 fF wire inside the cell | fb |
+| ql | 0.5/1 um, 2/4 um | two flop clock pins, a div4 input, 20 fF wire | fb_logic |
+| qb | 0.15/0.3 um | 3 fF wire | spare |
+
 ## Reference buffer and bias
 
 refbuf is two inverters (0.5/1 um, then 2/4 um) that drive the PFD's ref input, div4 and 20 fF of wire.

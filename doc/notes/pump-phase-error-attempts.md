@@ -72,6 +72,30 @@ The enable step is 0.21 to 0.41 mV (tt), 0.19 to 0.29 mV (slow) and 0.18 to 0.42
 
 DC checks at 0.6 V (nominal devices) give UP and DN of 203 and 200 uA at code 20 and 307 and 304 uA at code 31 at tt. The follower with the pump idle is +6 mV off at 0.3 V and -18 mV at 0.9 V at the slow corner and code 31, and about 10 mV of that stays with no load current.
 
+## Attempt 5
+
+Nothing changed in the PFD or the pump. The bench now takes fb from a tspc_div2 instance instead of a refbuf copy. The divider is clocked at 625 MHz from a 50 ohm source with 50 ps edges, and each fb cycle's rising edge comes from its own clock edge, so the per-cycle offsets are those of the earlier attempts. Its q output is the new PFD-only stage (two stages sized like refbuf, with 20 fF of wire) and its ql output carries the logic's loads: two flop clock pins, modelled as the first two clock inverters of the kit's sg13g2_dfrbp_1, the monitor's div4 and 20 fF of wire. The clock edges lead the intended fb edges by the divider's delay less refbuf's, which each sample reads from a short run of its own (102 to 125 ps at tt, 144 to 181 ps at slow, 74 to 89 ps at fast), so the offsets at the PFD pins stay within 2 ps of 0, ±50 and ±200 ps. How the bench handles the divider's state at the operating point is in div-pump-bench-start.md.
+
+| Corner | Worst sample | Best sample | Worst point | Overlap | Icp, codes 20 and 31 |
+|---|---|---|---|---|---|
+| tt | 37.7 ps | 7.0 ps | 0.3 V, code 31 (0.9 V, code 20 in 5 of 12) | 97 to 127 ps | 174 to 203 uA, 262 to 303 uA |
+| slow | 40.1 ps | 15.8 ps | 0.3 V, code 31 (the same in 9 of 12) | 136 to 186 ps | 147 to 177 uA, 222 to 266 uA |
+| fast | 33.7 ps | 9.1 ps | 0.3 V, code 20 (0.3 or 0.9 V, code 20 in 11 of 12) | 70 to 92 ps | 203 to 233 uA, 307 to 348 uA |
+
+The limit is missed at every corner, each time by sample 7 alone (one sample of 12 over 30 ps at each corner). All six points of that sample sit 16 to 28 ps below the means (at -21 to -40 ps), which is again a random timing offset in the PFD and its drivers that moves every point of a sample alike. The other samples are within 24.9 ps at tt, 28.1 ps at slow and 24.0 ps at fast. The stretch limit of 15 ps is missed by 5 samples at tt, all 12 at slow and 6 at fast. Over the 12 samples each point moves by 9.7 to 12.3 ps rms at tt, 10.0 to 13.1 ps at slow and 7.7 to 10.6 ps at fast, and the means lie between -19 and +6 ps. The enable step is 0.20 to 0.52 mV over all samples and corners.
+
+The figures come from `signoff sim signoff/dubcp.toml pump --corner C --samples 12 -j 3 --out build/divider/pump_C`. The divider and its loads now come ahead of the PFD and the pump in the netlist, so each sample draws other mismatch values for the PFD and the pump than the sample of the same number in attempt 4 (at seed 1 the DAC node vbd moves from 522.0 to 517.1 mV at the operating point). The samples can therefore be compared only as a spread. Nominal runs of the six points (no mismatch) in the old and the new bench isolate the change of feedback path:
+
+| Corner | Change of static phase error, new bench less old | Icp and overlap |
+|---|---|---|
+| tt | -0.7 to -1.5 ps | within 1 uA and 1 ps |
+| slow | -0.1 to -1.1 ps | within 1 uA and 1 ps |
+| fast | -0.6 to -1.2 ps | within 1 uA and 1 ps |
+
+The divider's own output stage therefore moves the error by about 1 ps, and the higher worst figures come with the new draw, in which sample 7 is an outlier at every corner. Each point now moves by 8 to 13 ps rms over the samples, against 6 to 9 ps in attempt 4. With 12 samples that difference is near the limit of what another draw can explain, so more samples would be needed to tell the two apart.
+
+Measured against code times unit (10 uA a step at the output at 1.2 V, so 200 uA at code 20 and 310 uA at code 31), the pulsed Icp over the 12 samples is 0.87 to 1.02 (code 20) and 0.85 to 0.98 (code 31) at tt, 0.74 to 0.89 and 0.71 to 0.86 at slow, and 1.02 to 1.16 and 0.99 to 1.12 at fast. R13 asks for it close to code times unit. Note that the unit itself follows vdd and the rppd corner, so at slow and fast part of the ratio is the unit moving and not the pulse shape.
+
 ## What is left
 
 The random part (6 to 9 ps rms, the same for every point of a sample) is now the largest term. Wider PFD devices helped less than their area predicts, and going past three times the first widths breaks the make-before-break balance of the last stages, so the next step is to find the rest of the random term (the switch drivers' slow edges and the follower offset are the candidates) before scaling further. The systematic part left is the tilt of code 31 at the slow corner (up/down ratio times an overlap of 150 to 180 ps) and about -10 ps at 0.3 V at every corner. A follower without the systematic offset of about 10 mV at the window ends, and a reset delay built partly from an rppd resistor so that the overlap moves less with the corner, are the two changes expected to pay next.
