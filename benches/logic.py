@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Logic bench: closed-loop cases around the model, the logic's own checks, the reset test."""
+
+import concurrent.futures
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+WORKERS = 2
+CPU_LIMIT_S = 120
+WALL_LIMIT_S = 600
+MEMORY_LIMIT_BYTES = 4 << 30
+
+NOMINAL = "model/nominal.params"
+SLOW = "model/slow.params"
+
+# closed-loop cases of tb/logic_tb.sv and the parameter file each one runs on
+CASES = [
+    ("cold_start_312", NOMINAL),
+    ("cold_start_322", NOMINAL),
+    ("band4_inside_high", NOMINAL),
+    ("band4_inside_low", NOMINAL),
+    ("band4_outside_high", NOMINAL),
+    ("band4_outside_low", NOMINAL),
+    ("band8_inside_high", NOMINAL),
+    ("band8_inside_low", NOMINAL),
+    ("band8_outside_high", NOMINAL),
+    ("band8_outside_low", NOMINAL),
+    ("band12_inside_high", NOMINAL),
+    ("band12_inside_low", NOMINAL),
+    ("band12_outside_high", NOMINAL),
+    ("band12_outside_low", NOMINAL),
+    ("slow_band8_step95_above", SLOW),
+    ("slow_band8_10mhz_below", SLOW),
+    ("slow_band5_step95_above", SLOW),
+    ("slow_band5_10mhz_below", SLOW),
+    ("feedback_late_3us", NOMINAL),
+    ("feedback_never", NOMINAL),
+    ("tuning_frozen", NOMINAL),
+    ("target_above_reach", NOMINAL),
+    ("target_below_reach", NOMINAL),
+    ("reference_change", NOMINAL),
+    ("drift_low_end_rising", NOMINAL),
+    ("drift_low_end_falling", NOMINAL),
+    ("drift_high_end_rising", NOMINAL),
+    ("drift_high_end_falling", NOMINAL),
+]
+
+# the logic's own benches: top module, file and the cases each must report
+PHASES = [f"{phase:02d}" for phase in range(16)]
+CHECKS = [
+    ("trim_check", "tb/trim_check.sv",
+     [f"threshold_{code:02d}" for code in range(1, 33)]
+     + ["design_point", "highest_code", "lowest_code", "not_rising"]),
+    ("counter_check", "tb/counter_check.sv",
+     [f"search_phase_{phase}" for phase in PHASES] + [f"trim_phase_{phase}" for phase in PHASES]
+     + [f"nominal_phase_{phase}" for phase in PHASES[::5]]
+     + ["nominal_known_answer", "stopped_clear", "stopped_gate", "started_in_gate",
+        "running_before_gate"]),
+]
+RESET = ("reset_tb", "tb/reset_tb.sv",
+         ["fb_running", "fb_stopped_low", "fb_stopped_high", "fb_stopped_low_error",
+          "fb_stopped_high_error"])
+
+CASE_LINE = re.compile(r"^case (\S+) (pass|FAIL)(?: (.*))?$")
+RESET_LINE = re.compile(r"^reset_unknown_outputs = (\d+)$")
+CRASH_LINE = re.compile(r"^(FATAL|VVP ERROR|Segmentation fault|.*internal error)")
+ASSERTION_LINE = re.compile(r"^ERROR: ")
+
+
+class BenchError(Exception):
+    """A tool or file that the bench needs is missing."""
+
+
+def tally(text, expected, only_expected=False):
+    """Case lines of one simulator run: (lines to print, failed names, failures).
+
+    A FAIL line, an expected case that never reported, a case reported twice and a garbled
+    case line each count one failure. With only_expected, a name outside expected is garbled.
+    """
+    lines, failed, seen = [], [], {}
+    failures = 0
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line != "case" and not line.startswith("case "):
+            continue
+        match = CASE_LINE.match(line)
+        if not match or (only_expected and match.group(1) not in expected):
+            lines.append(f"{line}  <- garbled case line")
+            failed.append(line.split()[1] if len(line.split()) > 1 else "?")
+            failures += 1
+            continue
+        name, verdict = match.group(1), match.group(2)
+        lines.append(line)
+        if name in seen:
+            lines.append(f"case {name} reported twice")
+            failed.append(name)
+            failures += 1
+            continue
+        seen[name] = verdict
+        if verdict == "FAIL":
+            failed.append(name)
+            failures += 1
+    for name in expected:
+        if name not in seen:
+            lines.append(f"case {name} FAIL never reported")
+            failed.append(name)
+            failures += 1
+    if not expected and not seen:
+        lines.append("no case line at all")
+        failures += 1
+    return lines, failed, failures
+
+
+def reset_figure(text):
+    """The reset test's count of unknown outputs; a missing or repeated figure is an error."""
+    found = [int(match.group(1)) for match in map(RESET_LINE.match, text.splitlines()) if match]
+    if len(found) != 1:
+        raise ValueError(f"the reset test printed {len(found)} reset_unknown_outputs lines, not one")
+    return found[0]
+
+
+def simulator_trouble(result):
+    """Why a run counts as a crash, or None.
+
+    The logic's own benches stop with $fatal after a FAIL line. Such an exit is their verdict,
+    which the FAIL line has already counted, so it is no crash.
+    """
+    verdict = any(CASE_LINE.match(line.strip()) and line.split()[2] == "FAIL"
+                  for line in result.stdout.splitlines())
+    if result.returncode is None:
+        return "simulator timed out"
+    if result.returncode != 0 and not verdict:
+        return f"simulator exit status {result.returncode}"
+    for line in (result.stdout + result.stderr).splitlines():
+        if CRASH_LINE.match(line.strip()) and not (verdict and line.startswith("FATAL")):
+            return f"simulator reported: {line.strip()}"
+    return None
+
+
+def assertions(result):
+    """Distinct $error messages of a run, each a failed check."""
+    found = []
+    for line in (result.stdout + result.stderr).splitlines():
+        if ASSERTION_LINE.match(line.strip()) and line.strip() not in found:
+            found.append(line.strip())
+    return found
+
+
+class Outcome:
+    def __init__(self, returncode, stdout, stderr):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, stderr
+
+
+def limit_run():
+    resource.setrlimit(resource.RLIMIT_CPU, (CPU_LIMIT_S, CPU_LIMIT_S))
+    resource.setrlimit(resource.RLIMIT_AS, (MEMORY_LIMIT_BYTES, MEMORY_LIMIT_BYTES))
+
+
+def run(command, folder, log_name):
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                              timeout=WALL_LIMIT_S, preexec_fn=limit_run)
+        outcome = Outcome(done.returncode, done.stdout, done.stderr)
+    except subprocess.TimeoutExpired as expired:
+        outcome = Outcome(None, expired.stdout or "", expired.stderr or "")
+        if isinstance(outcome.stdout, bytes):
+            outcome.stdout = outcome.stdout.decode(errors="replace")
+            outcome.stderr = outcome.stderr.decode(errors="replace")
+    (folder / log_name).write_text(" ".join(map(str, command)) + "\n" + outcome.stdout + outcome.stderr)
+    return outcome
+
+
+def sources(root):
+    """Model and RTL sources, packages first; testbench tops stay out."""
+    files = sorted((root / "model").glob("*.sv")) + sorted((root / "rtl").glob("*.sv"))
+    files = [path for path in files if not path.name.endswith("_tb.sv")]
+    if not any(path.name == "dubcp_logic.sv" for path in files):
+        raise BenchError("rtl/dubcp_logic.sv is missing")
+    if not any(path.name == "dubcp_model.sv" for path in files):
+        raise BenchError("model/dubcp_model.sv is missing")
+    packages = [path for path in files if re.search(r"^\s*package\b", path.read_text(), re.M)]
+    return packages + [path for path in files if path not in packages]
+
+
+def compile_top(folder, top, files):
+    image = folder / f"{top}.vvp"
+    image.unlink(missing_ok=True)
+    outcome = run(["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(path) for path in files],
+                  folder, f"{top}.compile.log")
+    trouble = None if outcome.returncode == 0 and image.exists() else "compile error"
+    if trouble:
+        print(f"{top}: {trouble}\n{outcome.stdout}{outcome.stderr}", file=sys.stderr)
+    return image, trouble
+
+
+def main():
+    root = pathlib.Path.cwd()
+    if "SIGNOFF_DIR" not in os.environ:
+        raise BenchError("SIGNOFF_DIR is not set")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+    needed = [NOMINAL, SLOW, "tb/closed_loop.sv", "tb/logic_tb.sv", RESET[1]] + [path for _, path, _ in CHECKS]
+    missing = [path for path in needed if not (root / path).is_file()]
+    if missing:
+        raise BenchError("missing " + ", ".join(missing))
+
+    design = sources(root)
+    crashes = []
+
+    # compile
+    logic_image, logic_trouble = compile_top(folder, "logic_tb", design + [root / "tb/closed_loop.sv",
+                                                                           root / "tb/logic_tb.sv"])
+    if logic_trouble:
+        crashes.append(f"logic_tb: {logic_trouble}")
+    checks = []
+    for top, path, expected in CHECKS:
+        image, trouble = compile_top(folder, top, design + [root / path])
+        if trouble:
+            crashes.append(f"{top}: {trouble}")
+        checks.append((top, image, expected, trouble))
+    reset_image, reset_trouble = compile_top(folder, RESET[0], design + [root / RESET[1]])
+    if reset_trouble:
+        crashes.append(f"{RESET[0]}: {reset_trouble}")
+
+    # run
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        if not logic_trouble:
+            for name, params in CASES:
+                command = ["vvp", "-n", str(logic_image), f"+case={name}", f"+params={root / params}"]
+                jobs[name] = pool.submit(run, command, folder, f"{name}.log")
+        for top, image, _, trouble in checks:
+            if not trouble:
+                jobs[top] = pool.submit(run, ["vvp", "-n", str(image), f"+params={root / NOMINAL}"],
+                                        folder, f"{top}.log")
+        if not reset_trouble:
+            jobs[RESET[0]] = pool.submit(run, ["vvp", "-n", str(reset_image)], folder, f"{RESET[0]}.log")
+
+    # count
+    failures, failed, printed = 0, [], []
+    runs = [(name, [name], True) for name, _ in CASES]
+    runs += [(top, expected, False) for top, _, expected, _ in checks]
+    runs += [(RESET[0], RESET[2], False)]
+    for name, expected, only_expected in runs:
+        text = ""
+        if name in jobs:
+            outcome = jobs[name].result()
+            text = outcome.stdout
+            trouble = simulator_trouble(outcome)
+            if trouble:
+                crashes.append(f"{name}: {trouble}")
+            for message in assertions(outcome):
+                printed.append(f"assertion in {name}: {message}")
+                failed.append(name)
+                failures += 1
+        lines, names, count = tally(text, expected, only_expected)
+        printed += lines
+        failed += names
+        failures += count
+
+    reset_unknown = None
+    if RESET[0] in jobs:
+        outcome = jobs[RESET[0]].result()
+        try:
+            reset_unknown = reset_figure(outcome.stdout)
+        except ValueError as error:
+            crashes.append(f"{RESET[0]}: {error}")
+
+    failures += len(crashes)
+    for line in printed:
+        print(line)
+    for crash in crashes:
+        print(f"crash: {crash}")
+    if failed:
+        print("failed cases: " + " ".join(dict.fromkeys(failed)))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"simulator CPU time: {usage.ru_utime + usage.ru_stime:.1f} s")
+    print(f"failures = {failures}")
+    if reset_unknown is not None:
+        print(f"reset_unknown_outputs = {reset_unknown}")
+    return 1 if crashes else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,467 @@
+`timescale 1ps/1fs
+
+// Self-checking logic bench around the model. One case a run (+case=NAME), one result line.
+module logic_tb;
+
+  localparam real FREF_LOW_HZ = 312.5e6;
+  localparam real FREF_HIGH_HZ = 322.265625e6;
+  localparam int  N = 32;
+  localparam real FIRST_EDGE_S = 1.0e-9;
+  localparam real RESET_START_S = 2.0e-9;
+  localparam real RESET_RELEASE_S = 100.0e-9;
+  localparam real POLL_S = 10.0e-9;
+  localparam real HOLD_S = 2.0e-6;
+  localparam real LOCK_TIME_MAX_S = 20.0e-6;
+  localparam real LANDING_LOW_V = 0.35;
+  localparam real LANDING_HIGH_V = 0.85;
+  localparam real WINDOW_LOW_V = 0.3;
+  localparam real WINDOW_HIGH_V = 0.9;
+
+  logic rst_n = 1'b1;
+  logic osc_on = 1'b1;
+  logic tuning_frozen = 1'b0;
+  real  drift_hz = 0.0;
+
+  closed_loop loop (
+    .rst_n         (rst_n),
+    .osc_on        (osc_on),
+    .tuning_frozen (tuning_frozen),
+    .drift_hz      (drift_hz)
+  );
+
+  function automatic real now_s();
+    return $realtime * 1.0e-12;
+  endfunction
+
+  task automatic wait_until(input real time_s);
+    if (time_s > now_s())
+      #((time_s - now_s()) * 1.0e12);
+  endtask
+
+  // tuning table from the parameter file
+  real   mid_tap_v = -1.0;
+  int    tune_band[$];
+  real   tune_vctrl[$];
+  real   tune_freq[$];
+
+  task automatic read_table(input string path);
+    integer fd;
+    string  line;
+    int     band;
+    int     sel;
+    real    vctrl;
+    real    freq;
+
+    fd = $fopen(path, "r");
+    if (fd == 0)
+      $fatal(1, "logic_tb: cannot read %s", path);
+    while ($fgets(line, fd) != 0) begin
+      if ($sscanf(line, "tune %d %f %f", band, vctrl, freq) == 3) begin
+        tune_band.push_back(band);
+        tune_vctrl.push_back(vctrl);
+        tune_freq.push_back(freq);
+      end else if ($sscanf(line, "preset_tap %d %f", sel, vctrl) == 2) begin
+        if (sel == 2)
+          mid_tap_v = vctrl;
+      end
+    end
+    $fclose(fd);
+    if (mid_tap_v < 0.0)
+      $fatal(1, "logic_tb: %s has no preset_tap 2", path);
+    for (int b = 0; b < 16; b++)
+      if (band_rows(b) < 2)
+        $fatal(1, "logic_tb: %s has fewer than two tune rows for band %0d", path, b);
+  endtask
+
+  function automatic int band_rows(input int band);
+    int count = 0;
+    foreach (tune_band[i])
+      if (tune_band[i] == band)
+        count++;
+    return count;
+  endfunction
+
+  // Linear in vctrl between rows, held at the ends.
+  function automatic real band_freq(input int band, input real vctrl);
+    real v_below = -1.0e9, f_below = 0.0, v_above = 1.0e9, f_above = 0.0;
+    real v_first = 1.0e9, f_first = 0.0, v_last = -1.0e9, f_last = 0.0;
+    foreach (tune_band[i]) begin
+      if (tune_band[i] != band)
+        continue;
+      if (tune_vctrl[i] <= vctrl && tune_vctrl[i] > v_below) begin
+        v_below = tune_vctrl[i];
+        f_below = tune_freq[i];
+      end
+      if (tune_vctrl[i] >= vctrl && tune_vctrl[i] < v_above) begin
+        v_above = tune_vctrl[i];
+        f_above = tune_freq[i];
+      end
+      if (tune_vctrl[i] < v_first) begin
+        v_first = tune_vctrl[i];
+        f_first = tune_freq[i];
+      end
+      if (tune_vctrl[i] > v_last) begin
+        v_last = tune_vctrl[i];
+        f_last = tune_freq[i];
+      end
+    end
+    if (vctrl <= v_first)
+      return f_first;
+    if (vctrl >= v_last)
+      return f_last;
+    if (v_above == v_below)
+      return f_below;
+    return f_below + (f_above - f_below) * (vctrl - v_below) / (v_above - v_below);
+  endfunction
+
+  function automatic real mid_freq(input int band);
+    return band_freq(band, mid_tap_v);
+  endfunction
+
+  function automatic int nearest_band(input real target_hz);
+    int  best = 0;
+    real best_error = 1.0e30;
+    for (int b = 0; b < 16; b++)
+      if ((mid_freq(b) - target_hz) ** 2 < best_error) begin
+        best = b;
+        best_error = (mid_freq(b) - target_hz) ** 2;
+      end
+    return best;
+  endfunction
+
+  // Band b falls in frequency as b rises, so the gap above band b is to band b - 1.
+  function automatic real gap_above(input int band);
+    return band > 0 ? mid_freq(band - 1) - mid_freq(band) : mid_freq(band) - mid_freq(band + 1);
+  endfunction
+
+  function automatic real gap_below(input int band);
+    return band < 15 ? mid_freq(band) - mid_freq(band + 1) : mid_freq(band - 1) - mid_freq(band);
+  endfunction
+
+  // Offset that puts the target at a fraction of the gap from band b at the mid tap.
+  function automatic real drift_for(input real fref_hz, input int band, input real fraction);
+    real table_hz;
+    table_hz = mid_freq(band) + fraction * (fraction > 0.0 ? gap_above(band) : gap_below(band));
+    return N * fref_hz - table_hz;
+  endfunction
+
+  // start and reset
+  // The model checks its controls for unknowns on every change, so a case's own oscillator
+  // controls are applied only once the reset has made the logic's outputs known.
+  localparam real CONTROLS_S = 20.0e-9;
+
+  task automatic start(input real fref_hz, input logic oscillator_on = 1'b1,
+                       input logic frozen = 1'b0);
+    loop.start_reference(fref_hz, FIRST_EDGE_S);
+    wait_until(RESET_START_S);
+    rst_n = 1'b0;
+    wait_until(CONTROLS_S);
+    osc_on = oscillator_on;
+    tuning_frozen = frozen;
+    wait_until(RESET_RELEASE_S);
+    rst_n = 1'b1;
+  endtask
+
+  // observation
+  real first_lock_s = -1.0;
+  real last_search_s = -1.0;
+
+  always @(posedge loop.locked)
+    if (first_lock_s < 0.0 && rst_n)
+      first_lock_s = now_s();
+
+  always @(posedge loop.clk_dig)
+    if (rst_n && loop.state == 3'd2)
+      last_search_s = now_s();
+
+  localparam int TIMEOUT = 0, LOCKED = 1, ERROR = 2;
+
+  // Polled in simulated time, so a stopped clk_dig cannot hang a case.
+  task automatic wait_outcome(input real limit_s, output int outcome);
+    real held_from = -1.0;
+    outcome = TIMEOUT;
+    while (outcome == TIMEOUT && now_s() < limit_s) begin
+      #(POLL_S * 1.0e12);
+      if (loop.cal_error) begin
+        outcome = ERROR;
+      end else if (loop.locked) begin
+        if (held_from < 0.0)
+          held_from = now_s();
+        if (now_s() - held_from >= HOLD_S)
+          outcome = LOCKED;
+      end else begin
+        held_from = -1.0;
+      end
+    end
+  endtask
+
+  function automatic string outcome_name(input int outcome);
+    case (outcome)
+      LOCKED:  return "lock";
+      ERROR:   return "calibration error";
+      default: return "neither lock nor calibration error";
+    endcase
+  endfunction
+
+  function automatic real lock_time_us();
+    return (first_lock_s - RESET_RELEASE_S) * 1.0e6;
+  endfunction
+
+  function automatic string lock_detail();
+    return $sformatf("band %0d code %0d vctrl %.3f V", loop.band, loop.code, loop.vctrl);
+  endfunction
+
+  function automatic string landing_problem(input int expected_band);
+    if (loop.vctrl < LANDING_LOW_V || loop.vctrl > LANDING_HIGH_V)
+      return $sformatf("locked at %.3f V, outside %.2f to %.2f V (band %0d)", loop.vctrl,
+                       LANDING_LOW_V, LANDING_HIGH_V, loop.band);
+    if (expected_band >= 0 && loop.band != expected_band)
+      return $sformatf("band %0d, expected %0d (vctrl %.3f V)", loop.band, expected_band, loop.vctrl);
+    return "";
+  endfunction
+
+  // result line
+  string case_name;
+
+  task automatic report(input string problem, input string detail);
+    if (problem == "" && loop.unknown_cycles != 0)
+      problem = $sformatf("%0d clk_dig cycles with unknown outputs", loop.unknown_cycles);
+    if (problem == "")
+      $display("case %s pass %s", case_name, detail);
+    else
+      $display("case %s FAIL %s", case_name, problem);
+    $finish;
+  endtask
+
+  // Cold start: lock within 20 us, held, landing inside the window, right band when given.
+  task automatic cold_start_case(input real fref_hz, input int expected_band, input real limit_s);
+    int outcome;
+    string problem;
+    start(fref_hz);
+    wait_outcome(limit_s, outcome);
+    if (outcome != LOCKED)
+      report($sformatf("%s within %.0f us", outcome_name(outcome), limit_s * 1.0e6), "");
+    problem = landing_problem(expected_band);
+    if (problem == "" && lock_time_us() > LOCK_TIME_MAX_S * 1.0e6)
+      problem = $sformatf("lock took %.2f us", lock_time_us());
+    if (problem == "" && loop.lost_lock)
+      problem = "lost_lock set during a cold start";
+    report(problem, $sformatf("%s lock %.2f us", lock_detail(), lock_time_us()));
+  endtask
+
+  // Targets either side of a band's reach at the mid tap (S2, R5)
+  task automatic band_case(input real fref_hz, input int band, input real fraction);
+    int expected;
+    drift_hz = drift_for(fref_hz, band, fraction);
+    expected = nearest_band(N * fref_hz - drift_hz);
+    cold_start_case(fref_hz, expected, 40.0e-6);
+  endtask
+
+  // Calibration that may fail (R7): lock inside the window or a calibration error with the loop open.
+  task automatic ending_case(input bit error_required, input real limit_s);
+    int outcome;
+    string problem = "";
+    wait_outcome(limit_s, outcome);
+    case (outcome)
+      LOCKED: begin
+        if (error_required)
+          problem = $sformatf("lock reported where none is possible (%s)", lock_detail());
+        else
+          problem = landing_problem(-1);
+      end
+      ERROR: begin
+        if (loop.locked)
+          problem = "cal_error with locked set";
+        else if (loop.state != 3'd7)
+          problem = $sformatf("cal_error in state %0d", loop.state);
+        else if (loop.pump_en)
+          problem = "cal_error with the pump still enabled";
+      end
+      default:
+        problem = $sformatf("neither lock nor calibration error within %.0f us", limit_s * 1.0e6);
+    endcase
+    report(problem, $sformatf("%s at %.2f us (%s)", outcome_name(outcome), now_s() * 1.0e6,
+                              lock_detail()));
+  endtask
+
+  // Reference change, recalibration and the sticky lost_lock (S4)
+  real relock_s = -1.0;
+  real relock_after_s = 1.0e9;
+
+  always @(posedge loop.locked)
+    if (now_s() > relock_after_s && relock_s < 0.0)
+      relock_s = now_s();
+
+  task automatic reference_change_case();
+    int outcome;
+    real change_s;
+    logic [15:0] value;
+    string problem;
+
+    start(FREF_LOW_HZ);
+    wait_outcome(30.0e-6, outcome);
+    if (outcome != LOCKED)
+      report($sformatf("first lock: %s", outcome_name(outcome)), "");
+    if (loop.lost_lock)
+      report("lost_lock set before the reference change", "");
+
+    change_s = now_s();
+    relock_after_s = change_s;
+    loop.change_frequency(FREF_HIGH_HZ);
+    wait_until(change_s + 5.0e-6);
+    if (!loop.lost_lock)
+      report("lost_lock not set 5 us after the reference change", "");
+    wait_outcome(change_s + 40.0e-6, outcome);
+    if (outcome != LOCKED)
+      report($sformatf("after the change: %s within 40 us", outcome_name(outcome)), "");
+    if (last_search_s < change_s)
+      report("relocked without a new band search", "");
+    problem = landing_problem(-1);
+    if (problem != "")
+      report(problem, "");
+    if (!loop.lost_lock)
+      report("lost_lock cleared by the recalibration", "");
+
+    // writes that must leave lost_lock alone
+    loop.host_write(loop.STATUS, 16'h0000);
+    loop.host_write(loop.STATUS, 16'hfffd);
+    loop.host_write(loop.CTRL, 16'h0001);
+    loop.host_write(loop.FREQ_COUNT, 16'hffff);
+    loop.host_write(loop.TRIM, 16'hffff);
+    loop.host_write(3'd6, 16'hffff);
+    loop.host_write(3'd7, 16'hffff);
+    loop.host_read(loop.STATUS, value);
+    loop.host_read(loop.STATUS, value);
+    if (!value[1])
+      report($sformatf("lost_lock cleared by another write or a read (STATUS %h)", value), "");
+    if (!value[0] || value[2] || value[7:5] != 3'd6)
+      report($sformatf("writes that clear nothing disturbed the loop (STATUS %h)", value), "");
+
+    // the one write that clears it
+    loop.host_write(loop.STATUS, 16'h0002);
+    loop.host_read(loop.STATUS, value);
+    if (value[1])
+      report($sformatf("write of one to STATUS bit 1 left lost_lock set (STATUS %h)", value), "");
+    if (!value[0] || value[2] || value[7:5] != 3'd6)
+      report($sformatf("clearing lost_lock changed other STATUS bits (STATUS %h)", value), "");
+    report("", $sformatf("relocked %.2f us after the change, %s", (relock_s - change_s) * 1.0e6,
+                         lock_detail()));
+  endtask
+
+  // Band 8 drift over temperature applied after lock (S3)
+  localparam real DRIFT_SPAN_HZ = 65.0e6;
+  localparam real DRIFT_RAMP_S = 30.0e-6;
+
+  task automatic drift_case(input real fraction, input real direction);
+    int outcome;
+    real start_hz;
+    real ramp_start_s;
+    real lock_v;
+    string problem;
+    string path;
+
+    start_hz = drift_for(FREF_LOW_HZ, 8, fraction);
+    drift_hz = start_hz;
+    start(FREF_LOW_HZ);
+    wait_outcome(30.0e-6, outcome);
+    if (outcome != LOCKED)
+      report($sformatf("first lock: %s", outcome_name(outcome)), "");
+    lock_v = loop.vctrl;
+
+    ramp_start_s = now_s();
+    while (now_s() < ramp_start_s + DRIFT_RAMP_S) begin
+      #(POLL_S * 1.0e12);
+      drift_hz = start_hz + direction * DRIFT_SPAN_HZ * (now_s() - ramp_start_s) / DRIFT_RAMP_S;
+    end
+    drift_hz = start_hz + direction * DRIFT_SPAN_HZ;
+
+    wait_outcome(now_s() + 40.0e-6, outcome);
+    if (outcome != LOCKED)
+      report($sformatf("after the drift: %s within 40 us", outcome_name(outcome)), "");
+    problem = landing_problem(-1);
+    path = last_search_s > ramp_start_s ? "recalibrated" : "held";
+    report(problem, $sformatf("locked at %.3f V, %s (lost_lock %b), %s", lock_v, path,
+                              loop.lost_lock, lock_detail()));
+  endtask
+
+  // case table
+  initial begin
+    string params_path;
+    if (!$value$plusargs("case=%s", case_name))
+      $fatal(1, "logic_tb: +case=NAME is required");
+    if (!$value$plusargs("params=%s", params_path))
+      $fatal(1, "logic_tb: +params=PATH is required");
+    read_table(params_path);
+
+    if (case_name == "cold_start_312")
+      cold_start_case(FREF_LOW_HZ, -1, 30.0e-6);
+    else if (case_name == "cold_start_322")
+      cold_start_case(FREF_HIGH_HZ, -1, 30.0e-6);
+    else if (case_name == "band4_inside_high")
+      band_case(FREF_LOW_HZ, 4, 0.3);
+    else if (case_name == "band4_inside_low")
+      band_case(FREF_LOW_HZ, 4, -0.3);
+    else if (case_name == "band4_outside_high")
+      band_case(FREF_LOW_HZ, 4, 0.7);
+    else if (case_name == "band4_outside_low")
+      band_case(FREF_LOW_HZ, 4, -0.7);
+    else if (case_name == "band8_inside_high")
+      band_case(FREF_LOW_HZ, 8, 0.3);
+    else if (case_name == "band8_inside_low")
+      band_case(FREF_LOW_HZ, 8, -0.3);
+    else if (case_name == "band8_outside_high")
+      band_case(FREF_LOW_HZ, 8, 0.7);
+    else if (case_name == "band8_outside_low")
+      band_case(FREF_LOW_HZ, 8, -0.7);
+    else if (case_name == "band12_inside_high")
+      band_case(FREF_LOW_HZ, 12, 0.3);
+    else if (case_name == "band12_inside_low")
+      band_case(FREF_LOW_HZ, 12, -0.3);
+    else if (case_name == "band12_outside_high")
+      band_case(FREF_LOW_HZ, 12, 0.7);
+    else if (case_name == "band12_outside_low")
+      band_case(FREF_LOW_HZ, 12, -0.7);
+    // slow-corner table: 0.95 of a step above a band, and 10 MHz below one
+    else if (case_name == "slow_band8_step95_above")
+      band_case(FREF_LOW_HZ, 8, 0.95);
+    else if (case_name == "slow_band8_10mhz_below")
+      band_case(FREF_LOW_HZ, 8, -10.0e6 / gap_below(8));
+    else if (case_name == "slow_band5_step95_above")
+      band_case(FREF_LOW_HZ, 5, 0.95);
+    else if (case_name == "slow_band5_10mhz_below")
+      band_case(FREF_LOW_HZ, 5, -10.0e6 / gap_below(5));
+    else if (case_name == "feedback_late_3us") begin
+      start(FREF_LOW_HZ, 1'b0);
+      wait_until(RESET_RELEASE_S + 3.0e-6);
+      osc_on = 1'b1;
+      ending_case(1'b0, 100.0e-6);
+    end else if (case_name == "feedback_never") begin
+      start(FREF_LOW_HZ, 1'b0);
+      ending_case(1'b1, 100.0e-6);
+    end else if (case_name == "tuning_frozen") begin
+      start(FREF_LOW_HZ, 1'b1, 1'b1);
+      ending_case(1'b1, 100.0e-6);
+    end else if (case_name == "target_above_reach") begin
+      drift_hz = N * FREF_LOW_HZ - (band_freq(0, WINDOW_HIGH_V) + gap_above(0));
+      start(FREF_LOW_HZ);
+      ending_case(1'b1, 100.0e-6);
+    end else if (case_name == "target_below_reach") begin
+      drift_hz = N * FREF_LOW_HZ - (band_freq(15, WINDOW_LOW_V) - gap_below(15));
+      start(FREF_LOW_HZ);
+      ending_case(1'b1, 100.0e-6);
+    end else if (case_name == "reference_change")
+      reference_change_case();
+    else if (case_name == "drift_low_end_rising")
+      drift_case(-0.4, 1.0);
+    else if (case_name == "drift_low_end_falling")
+      drift_case(-0.4, -1.0);
+    else if (case_name == "drift_high_end_rising")
+      drift_case(0.4, 1.0);
+    else if (case_name == "drift_high_end_falling")
+      drift_case(0.4, -1.0);
+    else
+      report("no such case", "");
+    report("case ended without a verdict", "");
+  end
+
+endmodule
