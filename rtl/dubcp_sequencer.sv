@@ -141,7 +141,8 @@ module dubcp_sequencer (
   assign drift_now   = state_q == LOCKED && drift_armed_q && (vctrl_low || vctrl_high)
                        && drift_q == 8'(DRIFT_CYCLES - 1);
   assign auto_start  = enable && ((state_q == IDLE) || loss_now || drift_now);
-  assign lost_lock_set = loss_now;
+  // a drift recalibration drops the clock as well, so the host sees it in lost_lock too
+  assign lost_lock_set = loss_now || (enable && drift_now);
   assign settle_failed = state_q == SETTLE && timer_q == 10'(SETTLE_LIMIT - 1);
 
   // gate strobes, decoded from state (they only feed clk_dig flops)

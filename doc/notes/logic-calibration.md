@@ -129,8 +129,9 @@ by two skipped cycles, so this takes at least 21 cycles of flags with no clean l
 
 ## Loss of lock and drift
 
-Both loss of lock and drift start a new calibration while CTRL.enable is set. Loss of lock
-also sets STATUS.lost_lock, which stays set until the host writes a one to it. Without enable a
+Both loss of lock and drift start a new calibration while CTRL.enable is set, and both set
+STATUS.lost_lock, because either one drops the output clock for a whole calibration. The bit stays
+set until the host writes a one to it. Without enable a
 loss of lock opens the loop and waits in idle, and drift is ignored.
 
 The trim measures the average gain over 0.3 to 0.9 V, and the varactor's local gain is held
