@@ -1,18 +1,22 @@
 #!/usr/bin/env python3
-"""Loop bench, two-run form: settling around the fitted oscillator, then ten cycles on transistors."""
+"""Loop bench, two-run form: settling around the fitted oscillator, then a phase step on the
+whole transistor deck, compared cycle by cycle with the model."""
 
+import concurrent.futures
 import os
 import pathlib
 import re
 import subprocess
 import sys
+import threading
+import time
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import measure, twinrun  # noqa: E402
+from tools import measure, stepcompare, twinrun  # noqa: E402
 from tools.loop_post import analyse  # noqa: E402
 
 NDIV = 32
@@ -22,33 +26,60 @@ TAP_MID = (1, 0)
 T_RELEASE = 30e-9
 SETTLE_STOP = 1.5e-6
 START_LAG = 450e-12
-CYCLE_LAG = 60e-12
-CYCLES = 10
 SWEEP_POINTS = 9
 SWEEP_START = 4e-9
 SWEEP_SLOT = 4e-9
 SWEEP_SETTLE = 1.5e-9
 PRESET_DISTANCE = 0.05
-STARTUP_ATTEMPTS = 3
-STARTUP_TOLERANCE = 2e6
 START_WINDOW_PS = 100
 WINDOW_PS = 30
 HOLD_CYCLES = 64
 KIT = "ihp-sg13g2"
+
+# free-running runs of the whole deck, pump and preset off
+FREE_SETTLE = 4e-9
+FREE_STOP = 36e-9
+FREE_TOLERANCE = 0.1e6
+FREE_TRIES = 5
+FREE_OFFSET = 0.01
+
+# phase step on the whole deck
+STEP_RELEASE = 10e-9
+STEP_S = 200e-12
+STEP_CYCLE = 4
+CYCLES_AFTER = 32
+START_ERROR = 0.0
+SIGN_CYCLES = 8
+POWER_CYCLES = 5
+REFERENCE_EDGE = 50e-12
+REFERENCE_DELAY = 1e-9
+
+MODEL_DIR = ROOT / "model"
+WORKERS = 2
+SLOTS = threading.BoundedSemaphore(WORKERS)
+
+# CPU seconds of every ngspice run, by deck
+CPU_S = {}
+CPU_LOCK = threading.Lock()
 
 
 def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def controls(band, tref_delay, hold, t_release):
+def parameters(band, hold, t_release):
     b = bits(band, 4)
     c = bits(CODE, 5)
-    return (f".param fref={FREF} tref_delay={tref_delay} trelease={t_release} hold={hold}\n"
+    return (f".param trelease={t_release} hold={hold}\n"
             f".param b3={b[0]} b2={b[1]} b1={b[2]} b0={b[3]}\n"
             f".param c4={c[0]} c3={c[1]} c2={c[2]} c1={c[3]} c0={c[4]}\n"
-            f".param s1={TAP_MID[0]} s0={TAP_MID[1]}\n"
-            ".include benches/loop/controls.cir\n")
+            f".param s1={TAP_MID[0]} s0={TAP_MID[1]}\n")
+
+
+def controls(band, tref_delay, hold, t_release):
+    return (parameters(band, hold, t_release)
+            + f".param fref={FREF} tref_delay={tref_delay}\n"
+            + ".include benches/loop/controls.cir\n")
 
 
 def run_deck(folder, name, title, parts):
@@ -59,11 +90,15 @@ def run_deck(folder, name, title, parts):
             f".include {os.environ['SIGNOFF_NETLIST']}"] + parts
     deck.write_text("\n".join(text) + "\n")
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
+    with SLOTS, open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with CPU_LOCK:
+        CPU_S[deck] = usage.ru_utime + usage.ru_stime
     output = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE):
+    if process.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE):
         raise RuntimeError(f"ngspice failed in {deck}, see {log}")
     return output
 
@@ -133,92 +168,186 @@ def settle(base, vdd, band, volts, hertz):
     return figures
 
 
-def startup(base, band, vlock, vdd, attempt):
-    folder = base / f"cycles_pre{attempt}"
-    parts = [".include circuits/dubcp.spice", controls(band, 1e-9, 0, T_RELEASE),
-             f".param vlock={vlock} tstop={T_RELEASE + 2e-9}",
+def free_run(base, band, vctrl, tag):
+    """Whole deck with pump and preset off, both filter nodes at vctrl: tank frequency after
+    FREE_SETTLE, and the edges for placing the reference."""
+    folder = base / f"free{tag}"
+    parts = [".include circuits/dubcp.spice", controls(band, REFERENCE_DELAY, 0, 1.0),
+             f".param vlock={vctrl:.6f} tstop={FREE_STOP}",
              (ROOT / "benches/loop/cycles.cir").read_text()]
-    run_deck(folder, "cycles", "dubcp loop bench, transistor start-up", parts)
-    data = measure.read_wrdata(folder / "cycles.dat", ["ref", "fb"])
+    run_deck(folder, "cycles", "dubcp loop bench, free-running whole deck", parts)
+    data = measure.read_wrdata(folder / "cycles.dat", ["ref", "fb", "tank"])
+    frequency = measure.frequency(data["time"], data["tank"], 0.0, FREE_SETTLE, FREE_STOP)
+    return {"vctrl": vctrl, "frequency": frequency, "data": data}
+
+
+def free_pair(base, band, vstart):
+    """The first two free-running runs, FREE_OFFSET apart, side by side."""
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        return list(pool.map(lambda k: free_run(base, band, vstart + k * FREE_OFFSET, k), (0, 1)))
+
+
+def refine(base, band, runs, gain):
+    """Secant steps on the measured frequency until the whole deck runs within FREE_TOLERANCE
+    of target."""
+    target = NDIV * FREF
+    runs = list(runs)
+    while True:
+        best = min(runs, key=lambda run: abs(run["frequency"] - target))
+        if abs(best["frequency"] - target) <= FREE_TOLERANCE:
+            return best, runs
+        if len(runs) >= FREE_TRIES:
+            raise RuntimeError(f"after {len(runs)} free-running runs the whole deck is still "
+                               f"{(best['frequency'] - target) / 1e6:.3f} MHz off target")
+        points = [(run["vctrl"], run["frequency"]) for run in runs]
+        vctrl = twinrun.secant_next(points, target, gain)
+        if not 0.2 <= vctrl <= 1.0:
+            raise RuntimeError(f"the secant left the control range at {vctrl:.3f} V")
+        runs.append(free_run(base, band, vctrl, len(runs)))
+
+
+def reference_placement(run, vdd):
+    data = run["data"]
     ref = measure.crossings(data["time"], data["ref"], vdd / 2, "rise")
     fb = measure.crossings(data["time"], data["fb"], vdd / 2, "rise")
-    fb = fb[fb > 0.5 * T_RELEASE]
-    if fb.size < 3:
-        raise RuntimeError("the feedback divider gave fewer than three edges before release")
-    return ref, fb, NDIV * (fb.size - 1) / (fb[-1] - fb[0])
+    return twinrun.reference_start(ref, fb, 1 / FREF, REFERENCE_DELAY, REFERENCE_EDGE, FREE_SETTLE,
+                                   STEP_RELEASE, START_ERROR)
 
 
-def cycles(base, vdd, band, vlock, gain):
-    """Ten reference cycles on the whole transistor deck, started in lock."""
-    target = NDIV * FREF
-    for attempt in range(STARTUP_ATTEMPTS):
-        ref, fb, f_pre = startup(base, band, vlock, vdd, attempt)
-        if abs(f_pre - target) <= STARTUP_TOLERANCE:
-            break
-        vlock += (target - f_pre) / gain
-    else:
-        raise RuntimeError(f"start-up runs ended {(f_pre - target) / 1e6:.1f} MHz off target")
-    ref_delay = ref[0] - (1e-9 + 25e-12)
+def step(base, vdd, band, vctrl, first_start, delay):
+    """The whole deck released in lock at STEP_RELEASE, with the reference moved later by STEP_S
+    from cycle STEP_CYCLE on."""
     period = 1 / FREF
-    ahead = fb[-1] + period * np.ceil((T_RELEASE - fb[-1]) / period)
-    reference_edge = ahead - CYCLE_LAG
-    tref_delay = (reference_edge - ref_delay - 25e-12) % period
-
-    main = base / "cycles"
-    stop = T_RELEASE + (CYCLES + 0.6) / FREF
-    parts = [".include circuits/dubcp.spice", controls(band, tref_delay, 0, T_RELEASE),
-             f".param vlock={vlock} tstop={stop}",
+    earlier = int((first_start - REFERENCE_DELAY) // period)
+    last = STEP_CYCLE + CYCLES_AFTER
+    starts = twinrun.reference_starts(first_start - earlier * period, period, earlier + last + 2,
+                                      earlier + STEP_CYCLE, STEP_S)
+    source = twinrun.pwl_source("Vref", "refsrc", "0",
+                                twinrun.reference_pwl(starts, period, vdd, REFERENCE_EDGE))
+    stop = first_start + REFERENCE_EDGE / 2 + delay + (last + 0.5) * period + STEP_S
+    folder = base / "step"
+    parts = [".include circuits/dubcp.spice", parameters(band, 0, STEP_RELEASE),
+             "* reference, 50 ohm source with 50 ps edges, later by the step from the step cycle on",
+             source, "Rref refsrc ref_in 50", ".include benches/loop/static.cir",
+             f".param vlock={vctrl:.6f} tstop={stop}",
              (ROOT / "benches/loop/cycles.cir").read_text()]
-    output = run_deck(main, "cycles", "dubcp loop bench, ten cycles on transistors", parts)
+    output = run_deck(folder, "cycles", "dubcp loop bench, phase step on the whole deck", parts)
     seconds, points = analysis_time(output)
 
-    data = measure.read_wrdata(main / "cycles.dat", ["ref", "fb", "vctrl", "tank", "supply_mw"])
+    data = measure.read_wrdata(folder / "cycles.dat", ["ref", "fb", "vctrl", "tank", "supply_mw"])
     time = data["time"]
     ref = measure.crossings(time, data["ref"], vdd / 2, "rise")
     fb = measure.crossings(time, data["fb"], vdd / 2, "rise")
-    times, errors = measure.phase_errors(ref, fb)
-    keep = times > T_RELEASE - 0.5 / FREF
-    times, errors = times[keep], errors[keep]
-    if times.size < CYCLES:
-        raise RuntimeError(f"only {times.size} paired cycles after release")
-    counts = twinrun.divider_counts(time, data["tank"], fb[fb > T_RELEASE - 2 / FREF])
-    sign = twinrun.correction(times, errors, time, data["vctrl"])
-    last = time > time[-1] - 5 / FREF
-    power = float(np.trapezoid(data["supply_mw"][last], time[last]) / (time[last][-1] - time[last][0]))
+    first_ref = first_start + REFERENCE_EDGE / 2 + delay
+    times, errors = twinrun.step_errors(ref, fb, first_ref, last + 1, STEP_CYCLE, STEP_S)
+
+    edges = times + errors
+    counted = fb[(fb > edges[0] - 1.5 * period) & (fb <= edges[-1])]
+    counts = twinrun.divider_counts(time, data["tank"], counted)
+    window = slice(STEP_CYCLE, STEP_CYCLE + SIGN_CYCLES)
+    sign = twinrun.correction(times[window], errors[window], time, data["vctrl"])
+    tail = time > times[-1] - POWER_CYCLES * period
+    power = float(np.trapezoid(data["supply_mw"][tail], time[tail]) / (time[tail][-1] - time[tail][0]))
+
+    sequence = folder / "step_transistor.txt"
+    stepcompare.write_sequence(sequence, np.arange(times.size), times, edges,
+                               np.interp(times, time, data["vctrl"]))
     return {
-        "vlock": vlock,
+        "sequence": sequence,
         "cycles": int(times.size),
+        "cycles_after_step": int(times.size - 1 - STEP_CYCLE),
         "count_min": int(counts.min()),
         "count_max": int(counts.max()),
         "correction": sign,
-        "error_first_ps": float(errors[0]) * 1e12,
-        "error_last_ps": float(errors[-1]) * 1e12,
+        "errors": errors,
         "power_mw": power,
+        "cpu_s": seconds,
         "cpu_s_per_ns": seconds / (time[-1] * 1e9),
         "cpu_ms_per_step": 1e3 * seconds / points if points else float("nan"),
     }
 
 
-def main():
+def model_step(base, params, band, vctrl, error0, cycles):
+    """The model's step_tb from the transistors' start, one line a reference cycle."""
+    folder = base / "model_step"
+    folder.mkdir(parents=True, exist_ok=True)
+    files = [path for path in sorted(MODEL_DIR.glob("*.sv"))
+             if not path.name.endswith("_tb.sv") or path.name == "step_tb.sv"]
+    if not any(path.name == "step_tb.sv" for path in files):
+        raise RuntimeError(f"no step_tb.sv in {MODEL_DIR}")
+    # packages compile first
+    packages = [path for path in files if re.search(r"^\s*package\b", path.read_text(), re.M)]
+    sources = [str(path) for path in packages + [path for path in files if path not in packages]]
+    program = folder / "step_tb.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-s", "step_tb", "-o", str(program), *sources],
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise RuntimeError(f"iverilog failed on the model: {built.stderr.strip()}")
+
+    output = folder / "step_model.txt"
+    output.unlink(missing_ok=True)
+    arguments = [f"+params={params}", f"+fref_hz={FREF:.1f}", f"+band={band}", f"+code={CODE}",
+                 f"+vctrl0={vctrl:.6f}", f"+error0_s={error0:.6e}", f"+step_s={STEP_S:.6e}",
+                 f"+step_cycle={STEP_CYCLE}", f"+cycles={cycles}", f"+out={output}"]
+    log = folder / "vvp.log"
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["vvp", "-n", str(program), *arguments], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    if process.returncode != 0 or "FATAL" in text or not output.exists():
+        raise RuntimeError(f"the model's step run failed, see {log}")
+    settled = re.search(r"^step_settled = ([01])$", text, re.MULTILINE)
+    return output, (int(settled.group(1)) if settled else None), usage.ru_utime + usage.ru_stime
+
+
+def main(characterise):
+    """The loop bench at the corner in SIGNOFF_*, with characterise(base, bands, codes) giving
+    the model's parameter file."""
+    started = time.monotonic()
     base = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     target = NDIV * FREF
 
     table = tuning(base)
     band, _ = twinrun.choose_band(table, target, 0.5 * vdd, PRESET_DISTANCE)
-    volts, hertz = sweep(base, band)
-    vlock = twinrun.table_lock_point(volts, hertz, target)
-    if vlock is None:
-        raise RuntimeError(f"band {band} does not reach {target / 1e9:.4f} GHz on the whole deck")
-    gain = twinrun.table_gain(volts, hertz, vlock)
-    settled = settle(base, vdd, band, volts, hertz)
-    transistor = cycles(base, vdd, band, settled["vctrl_final_v"], gain)
+
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        fitted = pool.submit(characterise, base / "model_fit", bands=[band], codes=[CODE])
+        volts, hertz = sweep(base, band)
+        vlock = twinrun.table_lock_point(volts, hertz, target)
+        if vlock is None:
+            raise RuntimeError(f"band {band} does not reach {target / 1e9:.4f} GHz on the whole deck")
+        gain = twinrun.table_gain(volts, hertz, vlock)
+        # the settling run waits for the first free-running pair, which is on the critical path
+        pair = free_pair(base, band, vlock)
+        settling = pool.submit(settle, base, vdd, band, volts, hertz)
+        chosen, free_runs = refine(base, band, pair, gain)
+        first_start, delay = reference_placement(chosen, vdd)
+        transistor = step(base, vdd, band, chosen["vctrl"], first_start, delay)
+        settled = settling.result()
+        params = fitted.result()
+
+    error0 = float(transistor["errors"][0])
+    model_file, model_settled, model_cpu = model_step(base, params, band, chosen["vctrl"], error0,
+                                                      transistor["cycles"])
+    transistor_sequence = stepcompare.read_sequence(transistor["sequence"])
+    model_sequence = stepcompare.read_sequence(model_file)
+    agreement = stepcompare.compare(transistor_sequence, model_sequence, STEP_CYCLE)
+
+    # error drift before the step, which shows a start off the model's own lock point
+    def drift(sequence):
+        return (sequence["error_s"][STEP_CYCLE - 1] - sequence["error_s"][0]) / (STEP_CYCLE - 1)
 
     right_count = transistor["count_min"] == NDIV and transistor["count_max"] == NDIV
-    in_lock = abs(transistor["error_first_ps"]) <= START_WINDOW_PS
+    in_lock = abs(error0) * 1e12 <= START_WINDOW_PS
     far_enough = abs(vlock - settled["vctrl_release_v"]) >= PRESET_DISTANCE
     locked = int(settled["locked"] and right_count and in_lock and far_enough
                  and transistor["correction"] == 1 and abs(settled["start_error_ps"]) >= 100)
+
+    def cpu(folder):
+        return sum(seconds for deck, seconds in CPU_S.items() if deck.parent == base / folder)
 
     print(f"band = {band}")
     print(f"kvco_mhz_v = {gain / 1e6:.1f}")
@@ -232,22 +361,53 @@ def main():
         print(f"lock_us = {settled['lock_us']:.4f}")
     print(f"settle_error_final_ps = {settled['phase_error_final_ps']:.2f}")
     print(f"settle_vctrl_final_v = {settled['vctrl_final_v']:.4f}")
-    print(f"tr_vctrl_start_v = {transistor['vlock']:.4f}")
+    for k, run in enumerate(free_runs):
+        print(f"# free run {k}: {run['vctrl']:.6f} V {(run['frequency'] - target) / 1e6:+.3f} MHz")
+    print(f"tr_free_runs = {len(free_runs)}")
+    print(f"tr_vctrl_start_v = {chosen['vctrl']:.6f}")
+    print(f"tr_free_running_error_mhz = {(chosen['frequency'] - target) / 1e6:.4f}")
+    print(f"tr_step_ps = {STEP_S * 1e12:.0f}")
+    print(f"tr_step_cycle = {STEP_CYCLE}")
     print(f"tr_cycles = {transistor['cycles']}")
+    print(f"tr_cycles_after_step = {transistor['cycles_after_step']}")
     print(f"tr_count_min = {transistor['count_min']}")
     print(f"tr_count_max = {transistor['count_max']}")
     print(f"tr_correction = {transistor['correction']}")
-    print(f"tr_error_first_ps = {transistor['error_first_ps']:.2f}")
-    print(f"tr_error_last_ps = {transistor['error_last_ps']:.2f}")
+    print(f"tr_error_first_ps = {error0 * 1e12:.2f}")
+    print(f"tr_error_step_ps = {transistor['errors'][STEP_CYCLE] * 1e12:.2f}")
+    print(f"tr_error_last_ps = {transistor['errors'][-1] * 1e12:.2f}")
     print(f"power_mw = {transistor['power_mw']:.2f}")
+    print(f"tr_drift_before_step_ps = {drift(transistor_sequence) * 1e12:.3f}")
+    print(f"model_drift_before_step_ps = {drift(model_sequence) * 1e12:.3f}")
+    if model_settled is not None:
+        print(f"model_step_settled = {model_settled}")
+    print(f"step_peak_ps = {agreement['peak_s'] * 1e12:.2f}")
+    print(f"step_difference_ps = {agreement['difference_s'] * 1e12:.2f}")
+    print(f"step_worst_cycle = {agreement['worst_cycle']}")
+    print(f"step_error_pct = {agreement['step_error_pct']:.2f}")
     print(f"cpu_s_per_ns = {transistor['cpu_s_per_ns']:.3f}")
     print(f"cpu_ms_per_step = {transistor['cpu_ms_per_step']:.3f}")
+    print(f"cpu_osc_s = {cpu('tuning'):.0f}")
+    print(f"cpu_sweep_s = {cpu('sweep'):.0f}")
+    print(f"cpu_settle_s = {cpu('settle'):.0f}")
+    print(f"cpu_free_runs_s = {sum(cpu(f'free{k}') for k in range(len(free_runs))):.0f}")
+    print(f"cpu_step_s = {cpu('step'):.0f}")
+    print(f"cpu_model_step_s = {model_cpu:.2f}")
+    print(f"wall_min = {(time.monotonic() - started) / 60:.1f}")
     print(f"locked = {locked}")
 
 
+def characterise_from_model_bench(base, bands, codes):
+    import model
+    return model.characterise(base, bands=bands, codes=codes)
+
+
 if __name__ == "__main__":
+    # The model bench imports this file as loop, and its runs must share our slots.
+    sys.modules.setdefault("loop", sys.modules["__main__"])
+    sys.path.insert(0, str(ROOT / "benches"))
     try:
-        main()
-    except (OSError, ValueError, RuntimeError, KeyError) as error:
+        main(characterise_from_model_bench)
+    except (OSError, ValueError, RuntimeError, KeyError, ImportError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -238,7 +238,7 @@ def run_dividers(base, band, vset, vdd):
     fb = edges("fb", 0.5 * vdd, "rise")
     if fb.size < 3:
         raise RuntimeError("fewer than three fb edges in the divider deck")
-    counts = np.histogram(tank, bins=fb)[0]
+    counts = twinrun.edge_counts(tank, fb)
     if np.any(counts != NDIV):
         raise RuntimeError(f"the divider counts {sorted(set(counts.tolist()))} oscillator cycles")
     _, skews = measure.phase_errors(fb, edges("fb_logic", 0.5 * vdd, "rise"))

@@ -86,6 +86,29 @@ def test_divider_counts():
     assert list(counts) == [64, 64]
 
 
+def test_edge_counts_with_feedback_on_the_tank_edge():
+    tank = np.arange(400) * 100e-12
+    jitter = np.array([0.3, -0.2, 0.1, -0.4, 0.2, -0.1]) * 1e-12
+    fb = 1e-9 + np.arange(6) * 3.2e-9 + jitter
+    assert list(twinrun.edge_counts(tank, fb)) == [32] * 5
+    assert list(np.histogram(tank, bins=fb)[0]) != [32] * 5
+
+
+def test_edge_counts_sees_a_lost_cycle_either_way():
+    tank = np.arange(400) * 100e-12
+    short = 1e-9 + np.array([0, 32, 63, 95, 127]) * 100e-12
+    assert list(twinrun.edge_counts(tank, short)) == [32, 31, 32, 32]
+    long = 1e-9 + np.array([0, 33, 65, 97, 129]) * 100e-12
+    assert list(twinrun.edge_counts(tank, long)) == [33, 32, 32, 32]
+
+
+def test_edge_counts_rejects_short_input():
+    with pytest.raises(ValueError):
+        twinrun.edge_counts(np.arange(400) * 100e-12, [1e-9])
+    with pytest.raises(ValueError):
+        twinrun.edge_counts([1e-10, 2e-10], [1e-9, 4.2e-9])
+
+
 def test_correction_sign_both_ways():
     times = np.arange(10) * 3.2e-9
     vtime = np.linspace(0, 40e-9, 100)
@@ -158,3 +181,114 @@ def test_table_lock_point_and_gain():
 def test_ftune_line():
     line = twinrun.ftune_line([0.3, 0.9], [9.9e9, 10.1e9])
     assert line == ".func ftune(x) {pwl(x, 0.30000, 9.900000e+09, 0.90000, 1.010000e+10)}"
+
+
+# refinement and the stepped reference
+
+def test_secant_first_step_uses_gain():
+    assert twinrun.secant_next([(0.5, 10.0e9 - 3.3e6)], 10e9, 330e6) == pytest.approx(0.51)
+    assert twinrun.secant_next([(0.5, 10.0e9 + 3.3e6)], 10e9, 330e6) == pytest.approx(0.49)
+
+
+def test_secant_uses_measured_chord():
+    # the curve is 200 MHz/V, so the given 330 MHz/V must give way to the chord
+    curve = [(0.50, 10e9 - 4e6), (0.51, 10e9 - 2e6), (0.40, 10e9 - 30e6)]
+    assert twinrun.secant_next(curve, 10e9, 330e6) == pytest.approx(0.52)
+    assert twinrun.secant_next(curve[::-1], 10e9, 330e6) == pytest.approx(0.52)
+
+
+def test_secant_flat_chord_and_limit():
+    flat = [(0.50, 10e9 - 1e6), (0.51, 10e9 - 1e6)]
+    assert twinrun.secant_next(flat, 10e9, 100e6) == pytest.approx(0.50 + 0.01)
+    assert twinrun.secant_next([(0.5, 9.9e9)], 10e9, 330e6) == pytest.approx(0.55)
+    with pytest.raises(ValueError):
+        twinrun.secant_next([], 10e9, 330e6)
+    with pytest.raises(ValueError):
+        twinrun.secant_next([(0.5, float("nan"))], 10e9, 330e6)
+    with pytest.raises(ValueError):
+        twinrun.secant_next([(0.5, 9.9e9)], 10e9, -330e6)
+
+
+def test_reference_starts_step_later():
+    starts = twinrun.reference_starts(20e-9, 3.2e-9, 8, 5, 200e-12)
+    assert np.diff(starts) == pytest.approx([3.2e-9] * 4 + [3.4e-9] + [3.2e-9] * 2, abs=1e-18)
+    assert starts[0] == pytest.approx(20e-9)
+    earlier = twinrun.reference_starts(20e-9, 3.2e-9, 8, 5, -200e-12)
+    assert earlier[5] - earlier[4] == pytest.approx(3.0e-9)
+    for step_cycle in (0, 8):
+        with pytest.raises(ValueError):
+            twinrun.reference_starts(20e-9, 3.2e-9, 8, step_cycle, 200e-12)
+
+
+def test_reference_pwl_shape():
+    points = twinrun.reference_pwl([1e-9, 4.2e-9], 3.2e-9, 1.2)
+    assert points[:5] == [(0.0, 0.0), (1e-9, 0.0), (pytest.approx(1.05e-9), 1.2),
+                          (pytest.approx(2.6e-9), 1.2), (pytest.approx(2.65e-9), 0.0)]
+    times = [point[0] for point in points]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    line = twinrun.pwl_source("Vref", "refsrc", "0", points)
+    assert line.startswith("Vref refsrc 0 pwl(\n+ 0.000000000e+00 0 1.000000000e-09 0")
+    assert line.endswith("\n+ )")
+    with pytest.raises(ValueError):
+        twinrun.reference_pwl([0.0, 3.2e-9], 3.2e-9, 1.2)
+    with pytest.raises(ValueError):
+        twinrun.reference_pwl([1e-9, 3e-9], 3.2e-9, 1.2)
+
+
+def test_reference_start_known_answer():
+    period = 3.2e-9
+    ref = 1e-9 + 25e-12 + 130e-12 + period * np.arange(12)
+    fb = 0.7e-9 + period * np.arange(12)
+    first_start, delay = twinrun.reference_start(ref, fb, period, 1e-9, 50e-12, 4e-9, 10e-9, 0.0)
+    assert delay == pytest.approx(130e-12, abs=1e-15)
+    # first feedback edge after 10.5 ns is 0.7 + 4 * 3.2 = 13.5 ns
+    assert first_start == pytest.approx(13.5e-9 - 130e-12 - 25e-12, abs=1e-15)
+    later, _ = twinrun.reference_start(ref, fb, period, 1e-9, 50e-12, 4e-9, 10e-9, 20e-12)
+    assert later == pytest.approx(first_start - 20e-12, abs=1e-15)
+
+
+def test_reference_start_needs_edges():
+    period = 3.2e-9
+    ref = 1.155e-9 + period * np.arange(12)
+    with pytest.raises(ValueError):
+        twinrun.reference_start(ref[:2], ref, period, 1e-9, 50e-12, 0.0, 10e-9, 0.0)
+    with pytest.raises(ValueError):
+        twinrun.reference_start(ref, ref[:3], period, 1e-9, 50e-12, 4e-9, 10e-9, 0.0)
+
+
+def stepped_edges(errors_ps, step_s=200e-12, step_cycle=4, first=13.5e-9, before=3):
+    period = 3.2e-9
+    cycles = np.arange(-before, len(errors_ps))
+    ref = first + cycles * period + np.where(cycles >= step_cycle, step_s, 0.0)
+    fb = ref + np.concatenate((np.zeros(before), np.asarray(errors_ps) * 1e-12))
+    return ref, fb
+
+
+def test_step_errors_known_answer():
+    errors_ps = [5, 5, 4, 4, -195, -170, -140, -110, -80, -60]
+    ref, fb = stepped_edges(errors_ps)
+    times, errors = twinrun.step_errors(ref, fb, 13.5e-9, 10, 4, 200e-12)
+    assert times[0] == pytest.approx(13.5e-9)
+    assert errors * 1e12 == pytest.approx(errors_ps, abs=1e-3)
+    assert times[4] - times[3] == pytest.approx(3.4e-9)
+
+
+def test_step_errors_wrong_step():
+    errors_ps = [5, 5, 4, 4, 205, 170, 140, 110, 80, 60]
+    ref, fb = stepped_edges(errors_ps, step_s=-200e-12)
+    with pytest.raises(ValueError, match="step cycle"):
+        twinrun.step_errors(ref, fb, 13.5e-9, 10, 4, 200e-12)
+    ref, fb = stepped_edges([5] * 10, step_s=0.0)
+    with pytest.raises(ValueError, match="step cycle"):
+        twinrun.step_errors(ref, fb, 13.5e-9, 10, 4, 200e-12)
+
+
+def test_step_errors_missing_cycles():
+    errors_ps = [5, 5, 4, 4, -195, -170, -140, -110, -80, -60]
+    ref, fb = stepped_edges(errors_ps)
+    with pytest.raises(ValueError, match="expected 11"):
+        twinrun.step_errors(ref, fb, 13.5e-9, 11, 4, 200e-12)
+    with pytest.raises(ValueError, match="feedback edge"):
+        twinrun.step_errors(ref, np.delete(fb, 8), 13.5e-9, 10, 4, 200e-12)
+    with pytest.raises(ValueError, match="off its place"):
+        twinrun.step_errors(ref, fb, 13.45e-9, 10, 4, 200e-12)

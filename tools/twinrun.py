@@ -105,12 +105,34 @@ def start_phase(f_preset, ndiv, fref, t_release, first_ref_edge, lag_s):
 
 
 def divider_counts(time, tank, fb_edges):
-    """Oscillator cycles between consecutive feedback rising edges."""
+    """Oscillator cycles between consecutive feedback rising edges.
+
+    The divider's delay can put every feedback edge within a picosecond of a tank edge, and
+    then jitter moves single tank edges from one cycle to the next (31 and 33). The count
+    boundaries are therefore moved by the mean lag so that they fall midway between tank edges.
+    """
     tank_edges = measure.crossings(time, tank, 0.0, "rise")
+    return edge_counts(tank_edges, fb_edges)
+
+
+def edge_counts(tank_edges, fb_edges):
+    """Tank edges in each feedback cycle, counted between boundaries midway between tank edges."""
+    tank_edges = np.asarray(tank_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
     if fb_edges.size < 2:
         raise ValueError("fewer than two feedback edges")
-    counts = np.histogram(tank_edges, bins=fb_edges)[0]
+    if tank_edges.size < 3:
+        raise ValueError("fewer than three tank edges")
+    period = float(np.median(np.diff(tank_edges)))
+    after = np.searchsorted(tank_edges, fb_edges)
+    inside = (after > 0) & (after < tank_edges.size)
+    if not np.any(inside):
+        raise ValueError("no feedback edge lies between two tank edges")
+    lag = (fb_edges[inside] - tank_edges[after[inside] - 1]) / period
+    angle = np.angle(np.mean(np.exp(2j * np.pi * lag)))
+    mean_lag = (angle / (2 * np.pi)) % 1.0
+    boundaries = fb_edges + (0.5 - mean_lag) * period
+    counts = np.histogram(tank_edges, bins=boundaries)[0]
     return counts.astype(int)
 
 
@@ -171,3 +193,101 @@ def ftune_line(volts, hertz):
     """ngspice .func of the tuning curve, held flat beyond its ends."""
     pairs = ", ".join(f"{v:.5f}, {f:.6e}" for v, f in zip(volts, hertz))
     return f".func ftune(x) {{pwl(x, {pairs})}}"
+
+
+def secant_next(points, target, gain, largest_step=0.05):
+    """Next control voltage toward target from measured (vctrl, frequency) points. One point
+    takes a Newton step on gain; more take a secant through the two nearest target."""
+    if not points:
+        raise ValueError("no measured point to start from")
+    _finite(target, gain, largest_step, *[value for point in points for value in point])
+    if gain <= 0:
+        raise ValueError("the tuning gain must be positive")
+    nearest = sorted(points, key=lambda point: abs(point[1] - target))
+    volts, hertz = nearest[0]
+    slope = gain
+    if len(nearest) > 1:
+        other_volts, other_hertz = nearest[1]
+        if other_volts != volts:
+            chord = (hertz - other_hertz) / (volts - other_volts)
+            # a flat or falling chord is noise between two close points, not the curve
+            if chord > 0:
+                slope = chord
+    step = float(np.clip((target - hertz) / slope, -largest_step, largest_step))
+    return volts + step
+
+
+def reference_starts(first_start, period, count, step_cycle, step_s):
+    """Start times of the reference's rising edges, cycle 0 first, every edge from step_cycle
+    on moved later by step_s."""
+    _finite(first_start, period, step_s)
+    if period <= 0 or count < 1 or not 0 < step_cycle < count:
+        raise ValueError("reference schedule is inconsistent")
+    cycles = np.arange(count)
+    return first_start + cycles * period + np.where(cycles >= step_cycle, step_s, 0.0)
+
+
+def reference_pwl(starts, period, high, edge=50e-12):
+    """Points of a PWL reference with edge-long ramps and half a period high from each start."""
+    starts = np.asarray(starts, dtype=float)
+    if starts.size < 1 or starts[0] <= 0:
+        raise ValueError("the first reference edge must start after time zero")
+    if np.any(np.diff(starts) < period - 1e-15):
+        raise ValueError("reference edges closer than a period")
+    if not 0 < edge < period / 2:
+        raise ValueError("edge must be shorter than half a period")
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += [(start, 0.0), (start + edge, high), (start + period / 2, high),
+                   (start + period / 2 + edge, 0.0)]
+    return points
+
+
+def pwl_source(name, positive, negative, points, per_line=4):
+    """ngspice PWL voltage source over several lines."""
+    pairs = [f"{time:.9e} {value:.6g}" for time, value in points]
+    lines = [f"{name} {positive} {negative} pwl("]
+    for k in range(0, len(pairs), per_line):
+        lines.append("+ " + " ".join(pairs[k:k + per_line]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def reference_start(ref_edges, fb_edges, period, source_delay, edge, settle, release, start_error):
+    """Start of the source edge for cycle 0, whose reference reaches the PFD start_error before
+    the first feedback edge half a nanosecond after release, and the delay from the middle of a
+    source edge to the PFD. The source's edges start at source_delay plus whole periods."""
+    _finite(period, source_delay, edge, settle, release, start_error)
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    ref = ref[ref > settle]
+    if ref.size < 3:
+        raise ValueError("fewer than three reference edges after settling")
+    middles = source_delay + edge / 2 + period * np.round((ref - source_delay - edge / 2) / period)
+    delay = float(np.median(ref - middles))
+    after = fb[fb > release + 0.5e-9]
+    if after.size == 0:
+        raise ValueError("no feedback edge after release")
+    return float(after[0] - start_error - delay - edge / 2), delay
+
+
+def step_errors(ref_edges, fb_edges, first_ref, count, step_cycle, step_s):
+    """Reference edges at the PFD from cycle 0 (the one at first_ref) on, and fb minus ref in each
+    of count cycles, checked for a feedback edge in every cycle and for the step at step_cycle."""
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.size < 2:
+        raise ValueError("fewer than two reference edges")
+    period = float(np.median(np.diff(ref)))
+    ref = ref[ref > first_ref - period / 2][:count]
+    if ref.size != count:
+        raise ValueError(f"{ref.size} reference edges from cycle 0 on, expected {count}")
+    if abs(ref[0] - first_ref) > 20e-12:
+        raise ValueError(f"cycle 0 reached the PFD {(ref[0] - first_ref) * 1e12:.1f} ps off its place")
+    times, errors = measure.phase_errors(ref, fb_edges)
+    if times.size != ref.size:
+        raise ValueError(f"only {times.size} of {ref.size} cycles have a feedback edge within half a period")
+    jump = errors[step_cycle] - errors[step_cycle - 1]
+    if abs(jump + step_s) > abs(step_s) / 4:
+        raise ValueError(f"the error moved {jump * 1e12:.1f} ps at the step cycle, "
+                         f"not {-step_s * 1e12:.0f} ps")
+    return times, errors

@@ -1,5 +1,5 @@
-* ten reference cycles on the whole transistor deck, started in lock
-* needs .param vlock tstop, and the controls' parameters
+* whole transistor deck started in lock, vctrl and the C1 node set by .ic
+* needs .param vlock tstop, a reference source into ref_in and the static controls
 
 Xdut ref_in outp outn clk_dig fb_logic band3 band2 band1 band0 code4 code3 code2 code1 code0
 + pump_en preset_en sel1 sel0 vcc vdd 0 dubcp

@@ -13,6 +13,10 @@ Vsweep sweep 0 pwl(0 {v0} {tstart+1*tslot-1n} {v0} {tstart+1*tslot} {v1}
 + {tstart+8*tslot-1n} {v7} {tstart+8*tslot} {v8})
 Rsweep sweep xdut.vctrl 200
 
+* The operating point fails to converge with the control node left to the sweep source alone,
+* so both filter nodes start at the first set point.
+.ic v(xdut.vctrl)={v0} v(xdut.vc1)={v0}
+
 .tran 2p {tstart+9*tslot}
 .option method=trap klu
 .control
