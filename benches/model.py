@@ -339,13 +339,13 @@ def pulse_point(wave, filt, vdd, cycles):
 def predicted_codes(table, bands, taps):
     """Codes the trim can pick in these bands at either reference, from the preset taps."""
     low, high = taps[1][1]["volts"], taps[3][1]["volts"]
+    constant = model_fit.trim_constant(ROOT / "rtl/dubcp_gain_code.sv")
     codes = set()
     for band in bands:
         volts, hertz = table[band]
         f_low, f_high = np.interp(low, volts, hertz), np.interp(high, volts, hertz)
         for fref in REFERENCES:
-            code = model_fit.trim_code(f_low, f_high, high - low)
-            codes.add(int(np.clip(round(code * fref / REFERENCES[0]), 1, 31)))
+            codes.add(model_fit.trim_code(f_low, f_high, fref, constant))
     return codes
 
 

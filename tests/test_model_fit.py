@@ -124,10 +124,23 @@ def test_search_bands_pick_targets_within_a_step():
 
 
 def test_trim_code_known_values_and_order():
-    assert model_fit.trim_code(9.9e9, 10.098e9, 0.6) == 20
-    assert model_fit.trim_code(9.9e9, 10.2e9, 0.6) == 13
+    # 198 MHz over the taps at 312.5 MHz is a difference of 40.55 counts
+    assert model_fit.trim_code(9.9e9, 10.098e9, 312.5e6, 811) == 20
+    assert model_fit.trim_code(9.9e9, 10.2e9, 312.5e6, 811) == 13
+    assert model_fit.trim_code(9.9e9, 10.098e9, 312.5e6, 640) == 16
     with pytest.raises(ValueError):
-        model_fit.trim_code(10.098e9, 9.9e9, 0.6)
+        model_fit.trim_code(10.098e9, 9.9e9, 312.5e6, 811)
+
+
+def test_trim_constant_from_the_logic(tmp_path):
+    source = tmp_path / "gain.sv"
+    source.write_text("module m;\n  localparam int K = 640;\nendmodule\n")
+    assert model_fit.trim_constant(source) == 640
+    source.write_text("module m;\n  localparam int J = 640;\nendmodule\n")
+    with pytest.raises(ValueError):
+        model_fit.trim_constant(source)
+    with pytest.raises(FileNotFoundError):
+        model_fit.trim_constant(tmp_path / "missing.sv")
 
 
 def test_interpolate_pulse_between_codes_and_voltages():

@@ -1,6 +1,7 @@
 """Fits and figures of the model bench: filter, pump, preset, dividers, tuning and the loop."""
 
 import math
+import pathlib
 import re
 
 import numpy as np
@@ -212,12 +213,21 @@ def local_slope(volts, hertz, vctrl):
     return float((hertz[k + 1] - hertz[k]) / (volts[k + 1] - volts[k]))
 
 
-def trim_code(f_low, f_high, span_v, gain_nominal=330e6, code_nominal=20):
-    """Code that holds Icp times the average gain between the trim taps at its nominal."""
-    gain = (f_high - f_low) / span_v
-    if not gain > 0:
+def trim_code(f_low, f_high, fref, constant):
+    """Code the logic's trim picks: the nearest integer to its constant K over the difference of
+    the two both-edge counts over 1024 reference cycles (64 times the frequency step over fref)."""
+    difference = 64.0 * (f_high - f_low) / fref
+    if not difference > 0:
         raise ValueError("the band does not tune between the trim taps")
-    return int(np.clip(round(code_nominal * gain_nominal / gain), 1, 31))
+    return int(np.clip(round(constant / difference), 1, 31))
+
+
+def trim_constant(path):
+    """The trim constant K as the logic states it (localparam int K in rtl/dubcp_gain_code.sv)."""
+    found = re.findall(r"localparam\s+int\s+K\s*=\s*([0-9]+)\s*;", pathlib.Path(path).read_text())
+    if len(found) != 1:
+        raise ValueError(f"no single trim constant K in {path}")
+    return int(found[0])
 
 
 # pump table

@@ -99,3 +99,7 @@ Measured against code times unit (10 uA a step at the output at 1.2 V, so 200 uA
 ## What is left
 
 The random part (6 to 9 ps rms, the same for every point of a sample) is now the largest term. Wider PFD devices helped less than their area predicts, and going past three times the first widths breaks the make-before-break balance of the last stages, so the next step is to find the rest of the random term (the switch drivers' slow edges and the follower offset are the candidates) before scaling further. The systematic part left is the tilt of code 31 at the slow corner (up/down ratio times an overlap of 150 to 180 ps) and about -10 ps at 0.3 V at every corner. A follower without the systematic offset of about 10 mV at the window ends, and a reset delay built partly from an rppd resistor so that the overlap moves less with the corner, are the two changes expected to pay next.
+
+## Overlap and the upper end of the window
+
+The PFD versions tried for device stress (pfd-stress-attempts.md) show how much the error depends on the overlap. In nominal pump bench runs with a slower reset loop, the overlap at tt grew from 105 to 115 ps to 240 to 265 ps, and every point at 0.6 V and 0.9 V moved from between -10 and -1 ps to between +31 and +42 ps. At those points the pulsed up current also reads 2 to 18% below the down current, but the shift is not simply overlap times that difference, and its cause is not yet separated. A longer overlap, as the plan's 120 to 200 ps asks for at tt and fast, should therefore not be taken without a nominal run of the six points. None of those versions was kept, so there is no attempt 6.
