@@ -82,25 +82,30 @@ The trim counts over 256 cycles at the low tap (sel 01, 0.3 V) and then at the h
 11, 0.9 V). The target must lie at least two counts inside, that is low + 2 <= 2048 <= high - 2.
 If the target is below the low-tap count the band steps up by one, if it is above the high-tap
 count it steps down by one, and the trim runs again. The pump code is the nearest integer to
-K / D with D = high - low and K = 811 (code 20 at D = 40.6, which is Kvco 330 MHz/V over the
-0.6 V span at 312.5 MHz). The code comes from comparing D with the constants 2K / (2c - 1), so
-no divider is needed. The resulting ranges are:
+K / D with D = high - low and K = 610 (code 16 at D = 38, which is Kvco 310 MHz/V over the
+0.6 V span at 312.5 MHz). K was first 811, code 20 at 330 MHz/V for a pump of code x 10 uA. The
+model bench then measured the pump's charge near lock at 1.17 to 1.45 times code x 10 uA at tt,
+which put the widest trimmed loop at 4.10 MHz (tt), 3.91 MHz (slow) and 4.12 MHz (fast), so K was
+lowered to centre the bandwidth range between its limits (2.99 to 3.41 MHz at tt with K = 650).
+The code comes from comparing D with the constants 2K / (2c - 1), so no divider is needed. Near
+the top of the range two codes (26 and 30) fall between thresholds and are never chosen, a step
+of 5% at most. The resulting ranges are:
 
 | Code | D | Code | D | Code | D |
 |---|---|---|---|---|---|
-| 1 | 541 to 1622 | 2 | 325 to 540 | 3 | 232 to 324 |
-| 4 | 181 to 231 | 5 | 148 to 180 | 6 | 125 to 147 |
-| 7 | 109 to 124 | 8 | 96 to 108 | 9 | 86 to 95 |
-| 10 | 78 to 85 | 11 | 71 to 77 | 12 | 65 to 70 |
-| 13 | 61 to 64 | 14 | 56 to 60 | 15 | 53 to 55 |
-| 16 | 50 to 52 | 17 | 47 to 49 | 18 | 44 to 46 |
-| 19 | 42 to 43 | 20 | 40 to 41 | 21 | 38 to 39 |
-| 22 | 37 | 23 | 35 to 36 | 24 | 34 |
-| 25 | 32 to 33 | 26 | 31 | 27 | 30 |
-| 28 | 29 | 29 | 28 | 30 | 27 |
-| 31 | 26 | | | | |
+| 1 | 407 to 1220 | 2 | 245 to 406 | 3 | 175 to 244 |
+| 4 | 136 to 174 | 5 | 111 to 135 | 6 | 94 to 110 |
+| 7 | 82 to 93 | 8 | 72 to 81 | 9 | 65 to 71 |
+| 10 | 59 to 64 | 11 | 54 to 58 | 12 | 49 to 53 |
+| 13 | 46 to 48 | 14 | 43 to 45 | 15 | 40 to 42 |
+| 16 | 37 to 39 | 17 | 35 to 36 | 18 | 33 to 34 |
+| 19 | 32 | 20 | 30 to 31 | 21 | 29 |
+| 22 | 28 | 23 | 26 to 27 | 24 | 25 |
+| 25 | 24 | 26 | none | 27 | 23 |
+| 28 | 22 | 29 | 21 | 30 | none |
+| 31 | 20 |  |  |  |  |
 
-A difference of zero or less, a D outside 26 to 1622 (a code outside 1 to 31) or a target
+A difference of zero or less, a D outside 20 to 1220 (a code outside 1 to 31) or a target
 outside the window is a failed try. A settle that times out is a failed try too, and it
 repeats the trim. The third failed try ends in error with the loop open (pump off, preset at
 the mid tap).
