@@ -4,7 +4,7 @@ CONFIG := signoff/dubcp.toml
 PYTHON ?= python3
 SIM = build/signoff/dubcp.sim
 
-.PHONY: test pytest signoff pending sim loop-full behav osc pump div plots clean
+.PHONY: test pytest signoff pending sim loop-full behav osc pump div model logic cold-start params plots clean
 
 test: pytest
 	@status=0; $(SIGNOFF) run $(CONFIG) -j 8 || status=$$?; \
@@ -41,8 +41,19 @@ loop-full:
 behav:
 	$(SIGNOFF) sim $(CONFIG) behav --corner tt
 
-osc pump div:
+osc pump div model:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+# model bench at typical, then its traced cold start as a plot
+cold-start: model
+	$(PYTHON) tools/plot_cold_start.py $(SIM).model/spec/model/tt/cold/trace.txt doc/plots/cold_start_tt.png
+
+# the logic bench's parameter files, from the model bench at tt and slow
+params:
+	$(PYTHON) tools/nominal_params.py --corner tt --corner slow
 
 plots: sim
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt

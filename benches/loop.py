@@ -16,7 +16,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import measure, stepcompare, twinrun  # noqa: E402
+from tools import measure, stepcompare, stress, twinrun  # noqa: E402
 from tools.loop_post import analyse  # noqa: E402
 
 NDIV = 32
@@ -53,6 +53,7 @@ SIGN_CYCLES = 8
 POWER_CYCLES = 5
 REFERENCE_EDGE = 50e-12
 REFERENCE_DELAY = 1e-9
+STRESS_RELEASE = 1e-9
 
 MODEL_DIR = ROOT / "model"
 WORKERS = 2
@@ -325,9 +326,13 @@ def main(characterise):
         settling = pool.submit(settle, base, vdd, band, volts, hertz)
         chosen, free_runs = refine(base, band, pair, gain)
         first_start, delay = reference_placement(chosen, vdd)
+        # device stress of every block, the whole deck in lock at this corner
+        stressed = pool.submit(stress.run, base / "stress", run_deck,
+                               controls(band, REFERENCE_DELAY, 0, STRESS_RELEASE), chosen["vctrl"])
         transistor = step(base, vdd, band, chosen["vctrl"], first_start, delay)
         settled = settling.result()
         params = fitted.result()
+        stress_lines = stressed.result()["lines"]
 
     error0 = float(transistor["errors"][0])
     model_file, model_settled, model_cpu = model_step(base, params, band, chosen["vctrl"], error0,
@@ -393,6 +398,9 @@ def main(characterise):
     print(f"cpu_free_runs_s = {sum(cpu(f'free{k}') for k in range(len(free_runs))):.0f}")
     print(f"cpu_step_s = {cpu('step'):.0f}")
     print(f"cpu_model_step_s = {model_cpu:.2f}")
+    for line in stress_lines:
+        print(line)
+    print(f"cpu_stress_s = {cpu('stress'):.0f}")
     print(f"wall_min = {(time.monotonic() - started) / 60:.1f}")
     print(f"locked = {locked}")
 

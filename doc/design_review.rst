@@ -3,7 +3,8 @@ Design review of the dubcp plan
 
 The plan was reviewed before any circuit work by reviewers who had no part in it and saw only the
 specification and the plan. They worked concrete cases by hand and with the kit's model and Liberty
-numbers, and ran no circuit simulation. A second reading of the plan later added cases S1 to S4.
+numbers, and ran no circuit simulation. A second reading of the plan later added cases S1 to S4, and
+a review of what release 0.1 measured on transistors added R13 to R17.
 The table keeps each fault with its failing case, its severity, the fix, and the test or run that
 covers it now. Where the covering part is not built yet, the fault stands in ``signoff/pending``
 under the key given in the last column.
@@ -25,8 +26,9 @@ under the key given in the last column.
      - Bandwidth is the closed-loop -3 dB frequency of the jitter transfer, margin is taken at
        crossover. New loop: 6.0 kOhm, 50 pF, 3.9 pF at 200 uA, giving 2.87 MHz, 1.84 MHz
        crossover and 60 degrees.
-     - ``tests/test_loopcalc.py`` holds both loops' known answers. The model bench that reports
-       the closed-loop figure per band is pending (``dubcp:spec:bandwidth_low``).
+     - ``tests/test_loopcalc.py`` holds both loops' known answers. The model bench prints the
+       closed-loop figure (``bandwidth_min_mhz``, ``bandwidth_max_mhz``) and the margin at
+       crossover at every lock point of its cold starts, at every corner.
    * - R2
      - A PFD of kit flip-flops overlaps UP and DN for 0.38 to 0.77 ns, so 8% up/down mismatch
        gives 40 to 59 ps of static phase error.
@@ -40,22 +42,29 @@ under the key given in the last column.
      - serious
      - The steering node is held near vctrl by a follower that sets no ratio, and the switches
        sit small beside the sources.
-     - Pump bench at 0.3 and 0.9 V at the slow corner. The spur bench at slow and 0.9 V is
-       pending (``dubcp:spec:spur``).
+     - Pump bench at 0.3 and 0.9 V at the slow corner. The spur bench at slow and 0.9 V comes
+       with the drawn pump (``dubcp:spec:spur``).
    * - R4
      - Gain-trim counts of about 20 differ by up to 2 counts, so the code lands 13% high at fast
        and the bandwidth reaches 3.8 to 4.0 MHz.
      - serious
      - Count both feedback edges, start each gate on a feedback edge, choose the code against 31
        thresholds, budget the terms as a product.
-     - Not built (logic and model). Pending as ``trim_counting``.
+     - ``rtl/dubcp_edge_count.sv`` counts both edges and ``rtl/dubcp_gain_code.sv`` compares the
+       difference with 31 thresholds. The logic bench runs ``tb/trim_check.sv`` (counts one apart
+       in both directions around every threshold). The model bench trims at every lock point of
+       128 cold starts (both references, 8 start phases, 8 targets across a band step) at every
+       corner. See R15 for the gate.
    * - R5
      - A binary search that compares with 512 ends a whole step to one side, so lock lands at
        0.24 to 0.27 V or 0.92 to 0.95 V.
      - serious
      - End on the band with the smallest count error, then confirm in the trim that the target
        lies two counts inside the window. See S2, which replaces the plan's "last two bands".
-     - Not built (logic). Pending as ``band_search``.
+     - Logic bench: targets either side of bands 4, 8 and 12, and the slow-corner table with the
+       target 0.95 of a step above a band and 10 MHz below one, each asserting lock between 0.35
+       and 0.85 V. The model bench prints the landing range of its cold starts at every corner
+       (0.449 to 0.734 V at tt) and fails its own check outside 0.35 to 0.85 V.
    * - R6
      - The whole transistor loop may take over 30 minutes a corner at 2 ms a step.
      - serious
@@ -70,7 +79,10 @@ under the key given in the last column.
      - serious
      - Plausibility window on the first count, timeouts in the clk_dig domain, asynchronous
        clear of the fb-domain counters, a zero trim difference as an error.
-     - Not built (logic). Pending as ``dead_feedback``.
+     - Logic bench: feedback 3 us late (locks), feedback never starting, a frequency that ignores
+       vctrl, targets out of reach above and below (each a calibration error within a fixed time).
+       The Icarus reset test counts unknown outputs with the feedback running and stopped. The
+       longest calibration ends in 5120 clk_dig cycles (65.5 us at 312.5 MHz).
    * - R8
      - At the fast corner a vcobuf follower puts 1.66 V across a collector-emitter, and a bank
        switch drain biased to vdd sees 1.56 V.
@@ -83,13 +95,14 @@ under the key given in the last column.
      - The TRIM register cannot hold two 11-bit counts in 16 bits.
      - minor
      - Each count is stored as its offset from nominal.
-     - Not built (registers). Pending as ``registers``.
+     - TRIM holds each count as a signed, saturated 8-bit offset from 2048
+       (``rtl/dubcp_regs.sv``), read in the logic bench.
    * - R10
      - C1 still holds about 0.77 V when a 0.1 us preset releases after the 0.9 V trim.
      - minor
      - The preset drives the C1 node too and holds 1 us.
-     - The preset cell drives vctrl and the C1 node. The model's cold start that prints vctrl
-       at release is pending (``dubcp:spec:cold_lock``).
+     - The preset cell drives vctrl and the C1 node, and the logic holds the mid tap for at least
+       1 us. The model bench prints ``vctrl_release_v`` at every corner (0.600 V at tt).
    * - R11
      - At vdd 1.14 V only 0.24 V is left above the window, and the preset taps follow vdd.
      - minor
@@ -109,15 +122,18 @@ under the key given in the last column.
      - The window cell holds its flag until the logic has sampled and cleared it, and its
        minimum and maximum window width are stated and measured with the clk_dig sampling flop
        at every corner.
-     - Not built. Pending as ``window``.
+     - The logic samples the flag with a clk_dig flop and clears it after the sample
+       (``rtl/dubcp_window_sample.sv``), and the window's width must lie between 50 and 150 ps
+       (``doc/notes/logic-calibration.md``). The window cell itself is a model until it is
+       drawn, pending as ``window``.
    * - S2
      - Keeping the last two counted bands misses the nearest band when it is 4, 8 or 12: a target
        10 MHz below band 8 ends on band 7, 90 MHz away, and the retry overruns 20 us.
      - serious
      - Keep the band and count with the smallest absolute error over all four search steps and
        end on that band.
-     - Not built. Pending as ``band_search``, with logic-bench targets either side of bands 4, 8
-       and 12.
+     - The search keeps the smallest count error of its four steps. Logic bench: targets either
+       side of bands 4, 8 and 12 land in the right band between 0.35 and 0.85 V.
    * - S3
      - A loop calibrated at one end of the temperature range keeps its band frozen while the
        oscillator drifts across the range, so vctrl can leave 0.3 to 0.9 V.
@@ -126,12 +142,62 @@ under the key given in the last column.
        the varactor bias so that half a step plus the drift stays inside the window.
      - The osc bench at typical process at -40 and 125 C (``signoff sim ... osc --corner tt
        --at temp=-40,125``) gives 64.9 MHz of drift in band 8 at 0.6 V, so a lock survives the
-       whole swing only between 0.52 and 0.69 V (``doc/notes/osc-temperature-drift.md``).
-       Still open, pending as ``temperature_drift``.
+       whole swing only between 0.52 and 0.69 V (``doc/notes/osc-temperature-drift.md``). The
+       eight-slice varactor (R13) lowered the drift to 45.4 MHz, so locks from 0.48 to 0.80 V
+       survive it. A lock that drifts below 0.4 V or above 0.8 V recalibrates through the vctrl
+       comparators, and the logic bench applies the drift slowly at both ends of the landing
+       range in both directions. The comparators are models until their cell is drawn
+       (``vctrl_monitor``).
    * - S4
      - What follows loss of lock, and what clears lost_lock, is undefined, so a host and the RTL
        can wait on each other forever after a reference change.
      - serious
      - Loss of lock restarts calibration by itself while CTRL.enable is set, and lost_lock is
        cleared only by writing a one to its STATUS bit.
-     - Not built. Pending as ``loss_of_lock``, with a logic-bench reference change.
+     - Logic bench: a reference change loses lock, recalibrates and locks again, and only a write
+       of one to STATUS bit 1 clears lost_lock.
+   * - R13
+     - The trim holds the window's average gain, but the loop runs on the local gain and the
+       pulsed pump current. At slow band 8 reads 0.53 to 1.31 of its average, so a lock lands
+       between about 1.5 and 3.9 MHz of bandwidth.
+     - serious
+     - An eight-slice varactor whose upper slices are fed through followers, so their steps do
+       not move with vdd. The pump's charge near lock was not mended: the trim constant is
+       centred on the measured loop instead. Recalibration when vctrl leaves 0.4 to 0.8 V.
+     - The osc bench prints ``kvco_local_min`` and ``kvco_local_max``: 0.975 to 1.056 at tt,
+       0.961 to 1.068 at slow, 0.932 to 1.078 at fast, 0.986 to 1.047 at 125 C, and 0.927 to
+       1.082 at -40 C (unmet by 0.002, pending as ``kvco_linearity``). The bandwidth rows are the
+       judge. The pump's pulsed charge stays a finding (``pump_pulsed_gain``).
+   * - R14
+     - A model fitted at three voltages a band misses the local slope by up to 70%, and
+       acquisition leaves the window.
+     - serious
+     - Tuning tables at 0.05 V steps from 0.1 to 1.1 V in the bands the search can pick, pump
+       currents from 0.05 to 1.15 V, pulsed charge at the codes the trim picks, and the local
+       slope at the running vctrl in the model.
+     - The model bench prints each fit's residual and checks the tuning table read up and down.
+       The loop bench's phase step compares the model with the transistors (R16).
+   * - R15
+     - Both-edge counting gains nothing when both gate ends fall on feedback edges.
+     - serious
+     - Free-running Gray counters of both edges, each sampled at both gate ends in the clk_dig
+       domain through its own two-flop synchronizer.
+     - Logic bench: ``tb/counter_check.sv`` steps the feedback's phase over 16 values against
+       clk_dig and checks every count against the exact edge count.
+   * - R16
+     - A ten-cycle comparison after a 60 ps step cannot resolve 20% between model and
+       transistors.
+     - serious
+     - A 200 ps reference step for 32 cycles from a start refined to 0.1 MHz, compared every
+       cycle.
+     - The loop bench prints ``step_error_pct`` at every corner (``tools/stepcompare.py``, with
+       known-answer tests).
+   * - R17
+     - The feedback edge at the PFD is not the edge that the phase-error row measures, and the
+       logic and the monitor would load the PFD's fb net.
+     - serious
+     - tspc_div2 drives the PFD alone through an output stage like refbuf's, and the logic and the
+       monitor from their own output (ql, exported as fb_logic).
+     - The pump bench drives fb through the real tspc_div2 with the logic's loads on ql. Its 12
+       samples were rerun at three corners (attempt 5 in
+       ``doc/notes/pump-phase-error-attempts.md``).

@@ -7,9 +7,13 @@ bias-controlled charge pump into a second-order rppd and MIM filter. The pump ke
 currents equal through a replica leg sized like its output switches, with no matching amplifier,
 and a 5-bit binary bias sets its current so that one filter serves every oscillator band.
 
-Release 0.1 closes the whole loop on transistors at typical. The start-up logic, the calibrations,
-the real-number model, the monitor and the layout come in later releases, and everything not yet
-built is listed in `signoff/pending`.
+The loop calibrates itself. After reset the logic in `rtl/` picks one of 16 oscillator bands by
+counting feedback edges, trims the pump code so that pump current times tuning gain stays constant,
+closes the loop and reports lock. Real-number SystemVerilog models of the analog blocks (`model/`),
+fitted at every corner to that corner's transistor benches, close the loop around the RTL for cold
+starts, bandwidth and phase margin. The monitor, the window detector's transistors, the jitter
+budget and the pump layout come in later releases, and everything not yet built or met is listed in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -18,7 +22,8 @@ built is listed in `signoff/pending`.
                            |     ^              ^ code[4:0]   |      ^ band[3:0]
                            |     |              |     filter, preset       |
                            |     +-- fb <- tspc_div2 <- cml2cmos <- cml_div2 x4 <- vcobuf <-+
-                           +--> div4 --> clk_dig
+                           +--> div4 --> clk_dig --> logic (rtl/) --> band, code, preset, pump_en
+                                                      ^-- fb_logic (tspc_div2's own output), window flag
 ```
 
 | Cell | Supply | Contents |
@@ -28,17 +33,18 @@ built is listed in `signoff/pending`.
 | pump | vdd | current-steering switches, replica leg, dump-node follower, 5-bit bias DAC from the preset ladder |
 | filter | vdd | rppd R = 6.0 kOhm, cap_cmim C1 = 50 pF and C2 = 3.9 pF |
 | preset | vdd | rppd ladder at 0.25, 0.5 and 0.75 vdd, switched onto vctrl and the C1 node |
-| vco | vcc | npn13G2 cross-coupled pair, 4-bit cap_cmim bank, AC-coupled sg13_lv_nmos varactor |
+| vco | vcc | npn13G2 cross-coupled pair, 4-bit cap_cmim bank, eight-slice AC-coupled sg13_lv_nmos varactor |
 | coil | none | pi model, Q = 10 at 10 GHz, outside the drawn cells |
 | vcobuf, outbuf | vcc | followers and CML stages, outbuf into 60 fF a side |
 | cml_div2 | vcc | HBT master-slave divide-by-2, four instances with scaled tails |
-| cml2cmos, tspc_div2, div4 | vcc, vdd | CML to CMOS, TSPC divide-by-2, ref/4 logic clock |
+| cml2cmos, tspc_div2, div4 | vcc, vdd | CML to CMOS, divide-by-2 with separate outputs for the PFD (fb) and the logic (fb_logic), ref/4 logic clock |
 | bias | vcc | resistor-referenced HBT reference for every tail |
 
 ## Using it
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with
-numpy, matplotlib and pytest, and `signoff`, the project's sign-off command. signoff runs every
+The project needs ngspice 45, Icarus Verilog (12 or newer, for the logic and the model), the IHP
+SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with numpy, matplotlib and pytest, and
+`signoff`, the project's sign-off command. signoff runs every
 bench at the typical, slow and fast corners and holds each figure to the specification. Only a run
 whose last line reads SIGNOFF PASS is signed off. While rows are still open the last line reads
 SIGNOFF OPEN, and the open rows are listed in `signoff/pending`.
@@ -48,9 +54,64 @@ SIGNOFF OPEN, and the open rows are listed in `signoff/pending`.
 | `make sim` | runs the closed loop at typical (loop bench, two-run form) and writes `doc/plots/lock_tt.png` |
 | `make test` | what CI runs: the pytest suite, then `signoff run signoff/dubcp.toml`, then prints `signoff/pending` |
 | `make loop-full` | the whole transistor loop at typical in one run (about 80 minutes), writes `doc/records/loop_full_tt.txt` and `doc/plots/lock_full_tt.png` |
-| `make osc`, `make pump`, `make div` | one block bench at typical |
+| `make osc`, `make pump`, `make div`, `make model` | one bench at typical |
+| `make logic` | the self-checking logic bench around the model and the Icarus reset test |
+| `make cold-start` | the model bench at typical and `doc/plots/cold_start_tt.png` from its traced cold start |
+| `make params` | `model/nominal.params` and `model/slow.params` (the logic bench's model) from the model bench at tt and slow |
 
 `bash .ci/run` installs what the project uses and runs `make test`.
+
+## Calibration
+
+After reset the logic in `rtl/` (module `dubcp_logic`, clocked by clk_dig, the reference divided
+by 4) calibrates the loop by itself, because CTRL.enable resets to one. It holds vctrl and the C1
+node at the mid tap of the preset ladder, finds the band by counting feedback edges, trims the pump
+code from two counts at the ends of the control window, closes the loop and waits until the window
+detector stays quiet for 256 reference cycles. The counters are free-running Gray counters of both
+feedback edges (fb_logic, tspc_div2's own output), sampled at both ends of a gate in the clk_dig
+domain, so each count is within one edge of the truth.
+
+| Step | STATUS.state | What happens | clk_dig cycles | At 312.5 MHz |
+|---|---|---|---|---|
+| Preset | 1 | band 8, mid tap on vctrl and C1, pump off | 56 | 0.72 us |
+| Band search | 2 | four binary steps from band 8, each counting 512 reference cycles (1024 edges nominal); it ends on the band with the smallest count error of the four | 540 | 6.91 us |
+| Gain trim | 3 | counts of 1024 reference cycles at the 0.3 V and 0.9 V taps; the target must lie two counts inside them, otherwise the band steps and the trim runs again; the code is the nearest integer to 610 / (high - low) | 625 | 8.00 us |
+| Close loop | 4 | final band and code, the mid tap holds for at least 1 us | 84 | 1.08 us |
+| Settle and detect | 5 | preset off, pump on, lock after 65 clean looks at the window flag | 110 to 130 | 1.4 to 1.6 us |
+| Locked | 6 | loop closed, loss of lock and drift watched | | |
+
+A late, dead or stuck oscillator never hangs the sequence. The first search count must lie
+between 768 and 1280, every gate and the settling have their own limit in clk_dig cycles, the
+feedback-domain counters clear asynchronously, and every retry is counted. The third failed try
+ends in STATUS.cal_error with the loop open, at the latest 5120 clk_dig cycles (65.5 us) after the
+calibration started.
+
+While locked, a window flag seen in 8 looks in a row is a loss of lock. It sets the sticky
+STATUS.lost_lock, which only a write of one to that bit clears, and starts a new calibration while
+CTRL.enable is set. Drift starts a new calibration too. The trim holds the average tuning gain of
+the window, while the loop runs on the local gain, which is only held near that average between
+about 0.4 and 0.8 V. So two comparators on vctrl at one third and two thirds of vdd are watched,
+and vctrl outside that range for 128 clk_dig cycles (1.6 us) recalibrates. The comparators and the
+window detector are models until their cells are drawn. Their required behaviour is in
+`doc/notes/logic-calibration.md`: the window cell flags an UP/DN width difference above a window
+of at least 50 ps and at most 150 ps, and holds the flag until window_clear.
+
+## Registers
+
+The register port is synchronous to clk_dig (addr[2:0], wdata[15:0], write, rdata[15:0]).
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0 | CTRL | RW | 0 enable (reset 1), 1 calibrate (write 1 to start a calibration, reads 0), 2 force_band, 3 force_code, 4 monitor_enable |
+| 1 | BAND | RW | 3:0 forced band on write, band in use on read |
+| 2 | CODE | RW | 4:0 forced code on write, code in use on read |
+| 3 | STATUS | RO, bit 1 W1C | 0 locked, 1 lost_lock (sticky), 2 cal_error, 3 freq_alarm (0 until the monitor exists), 4 phase_alarm (0 until the window detector is drawn), 7:5 state |
+| 4 | FREQ_COUNT | RO | 14:0 monitor count, reads 0 until the monitor exists |
+| 5 | TRIM | RO | 7:0 low-tap count minus 2048, 15:8 high-tap count minus 2048, each signed and saturated |
+
+STATUS.state reads 0 idle, 1 preset, 2 search, 3 trim, 4 close, 5 settle, 6 locked, 7 error.
+
+![cold start at typical, model](doc/plots/cold_start_tt.png)
 
 ## Results
 
@@ -77,20 +138,33 @@ phase-domain oscillator, is recorded separately below.
 
 ![settling run of the loop bench at typical](doc/plots/lock_tt.png)
 
-### How the loop bench decides lock
+### How the loop bench decides lock and compares the model
 
-A whole transistor run takes 3 to 4 s of CPU for each simulated nanosecond, so a run that
-settles from the preset is over an hour a corner. The loop bench therefore uses the two-run form
-at every corner. It first runs the osc bench at the corner to choose a band, then sweeps vctrl
-in nine steps on the whole transistor deck in that band. The settling run puts the transistor
-reference buffer, PFD, pump, filter and preset around a phase-domain oscillator and divider that
-follow that sweep, starting from the mid tap of the preset (at least 50 mV from the lock point)
-with at least 100 ps of phase error. It is locked when the error at the PFD inputs stays inside
-30 ps for the last 64 reference cycles. Then the whole transistor deck starts at the lock voltage
-with the reference placed 60 ps ahead of the feedback and runs ten reference cycles. It must
-count 32 oscillator cycles in every feedback cycle, and vctrl must move against the phase error.
-`locked = 1` needs all of these, and every figure is printed under the name of its run (`settle_`
-or `tr_`).
+A whole transistor run takes 3 to 4 s of CPU for each simulated nanosecond, so the loop bench uses
+the two-run form at every corner. It runs as the second bench of the model bench script
+(`python3 benches/model.py --loop`). It first runs the osc bench at the corner to choose a band,
+then sweeps vctrl in nine steps on the whole transistor deck in that band, while the model bench's
+characterisation measures the same band and code 20 for the model. The settling run puts the
+transistor reference buffer, PFD, pump, filter and preset around a phase-domain oscillator and
+divider that follow that sweep, starting from the mid tap of the preset (at least 50 mV from the
+lock point) with at least 100 ps of phase error. It is locked when the error at the PFD inputs
+stays inside 30 ps for the last 64 reference cycles.
+
+The transistor run starts the whole deck in lock. Its vctrl is refined first: the deck runs
+free (pump and preset off, vctrl and the C1 node held by `.ic`) for 36 ns, and the tank frequency
+after 4 ns is timed. Two runs 10 mV apart start at the sweep's lock point, and secant steps follow
+until the deck runs within 0.1 MHz of 32 times the reference (five runs at most). The pump is then
+enabled at 10 ns, the reference (50 ohm source, 50 ps edges) is placed on the first feedback edge
+after release (cycle 0), and from cycle 4 on every reference edge comes 200 ps later. The run goes
+on for 32 reference cycles after the step cycle. Every feedback cycle must count 32 oscillator
+cycles, and vctrl must fall over the eight cycles from the step, since the feedback now leads.
+`locked = 1` needs all of these and the settling run's lock.
+
+The model's `step_tb` then runs from the same band, code, start vctrl, cycle-0 error and step.
+`tools/stepcompare.py` compares the two error sequences cycle by cycle. `step_error_pct` is the
+largest difference over the step cycle and the 32 after it, as a percentage of the transistors'
+largest excursion from their last error before the step. Every figure is printed under the name of
+its run (`settle_`, `tr_`, `model_`, `step_`).
 
 ### The whole transistor loop in one run
 
@@ -147,7 +221,10 @@ design failure met so far is a short note in `doc/notes/`.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, and the top level `dubcp.spice` |
-| `benches/` | the ngspice decks and the loop bench script; `benches/behav/` holds the behavioural stand-ins used only by benches |
+| `benches/` | the ngspice decks, the model and loop bench script (`model.py`, `loop.py`) and the logic bench script; `benches/behav/` holds the behavioural stand-ins used only by benches |
+| `rtl/` | the calibration logic and register block, synthesisable SystemVerilog |
+| `tb/` | the closed-loop harness, the logic bench, the counter and trim checks and the reset test |
+| `model/` | real-number SystemVerilog models of the analog blocks, their parameter reader, and the parameter files at tt and slow |
 | `tools/` | measurement code, the loop calculator and plot generators, tested in `tests/` |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
 | `doc/` | design review, design notes, records and plots |
