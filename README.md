@@ -200,14 +200,25 @@ wall time on 8 cores.
 ## Open items
 
 `signoff/pending` is the one list of what is not met or not built, and CI prints it. The binding
-row still missed on transistors is the static phase error at the slow corner: the worst of 12
-mismatch samples reads 30.6 ps against 30 ps, after four recorded attempts
-(`doc/notes/pump-phase-error-attempts.md`). The spur, model, jitter, logic, monitor and flow rows
-wait for their benches in later releases, as do the window detector, the logic, the model, the
-jitter budget, the layout and three of the four planted faults. Three design findings stay open
-with their figures: the tuning gain inside a band still varies by -13% to +20% at typical and
--47% to +31% at slow, the UP/DN overlap is below 120 ps at typical and fast, and the drift over
-temperature leaves only 0.52 to 0.69 V as lock points that survive the whole range.
+row missed on transistors is the static phase error. With the feedback now driven through the real
+divider (R17) the worst of 12 mismatch samples reads 37.7 ps at tt, 40.1 ps at slow and 33.7 ps at
+fast against 30 ps, each set by one sample, after five recorded attempts
+(`doc/notes/pump-phase-error-attempts.md`). The spur row waits for the drawn pump, and the jitter,
+monitor and flow rows wait for their benches. The window detector, the vctrl comparators and the
+monitor's divider are models or not built yet, and so are the jitter budget, the layout and the
+crossed-replica fault.
+
+Five design findings stay open with their figures:
+- The PFD's floating stack nodes put up to 1.48 V (tt), 1.40 V (slow) and 1.54 V (fast) across an
+  LV MOS, and kick ref and fb to 1.335 V at fast, against 1.32 V. The loop bench prints the stress
+  of every block at every corner, and nine PFD tries are recorded in
+  `doc/notes/pfd-stress-attempts.md`.
+- Near lock the pump delivers 1.17 to 1.45 times code x 10 uA, so the trim constant is centred on
+  the measured loop instead of the pump's DC design current.
+- The local tuning gain holds 0.92 to 1.08 of its band average at every corner and at 125 C, but
+  reads 1.082 at -40 C.
+- The UP/DN overlap is below 120 ps at tt and fast.
+- The feedback's last stage is a static divide-by-2, because no TSPC stage held 1.32 V at fast.
 
 The design review of the plan and the cases found since are in `doc/design_review.rst`, and every
 design failure met so far is a short note in `doc/notes/`.
