@@ -602,7 +602,17 @@ def step_check(base, params_path, values, pulses, case):
     args = [f"+params={params_path}", f"+fref_hz={float(fref)!r}", f"+band={band}", f"+code={code}",
             f"+vctrl0={float(vlock)!r}", f"+error0_s={float(error0)!r}", f"+step_s={STEP_SIZE!r}",
             f"+step_cycle={STEP_CYCLE}", f"+cycles={STEP_CYCLES}", f"+out={folder / 'step.txt'}"]
-    booked("step", simulate, image, args, folder, "step")
+    try:
+        booked("step", simulate, image, args, folder, "step")
+        settled = 1
+    except RuntimeError:
+        # a loop that does not settle after the step is a result of the check, not a failed run
+        log = (folder / "step.log").read_text()
+        errors = [line for line in log.splitlines() if line.startswith("ERROR")]
+        if not (re.search(r"^step_settled = 0$", log, re.M) and len(errors) == 1
+                and "outside the window" in errors[0]):
+            raise
+        settled = 0
     rows = np.loadtxt(folder / "step.txt", comments="#", ndmin=2)
     if rows.shape[1] != 5 or rows.shape[0] < STEP_CYCLES - 5:
         raise RuntimeError(f"step_tb wrote {rows.shape[0]} rows of {rows.shape[1]} columns")
@@ -612,7 +622,7 @@ def step_check(base, params_path, values, pulses, case):
     figures = loop_at(values, pulses, case)
     linear = model_fit.linear_step(figures["icp"], figures["kvco"], values.r_ohm, values.c1_f,
                                    values.c2_f, fref, STEP_SIZE, after.size - 1, NDIV)
-    return model_fit.step_deviation_pct(after, linear, STEP_SIZE)
+    return model_fit.step_deviation_pct(after, linear, STEP_SIZE), settled
 
 
 def add_pulse_codes(base, params_path, codes, vdd):
@@ -740,7 +750,9 @@ def main(argv=None):
     locked, outside = report(results, values, pulses, vdd)
     middle = min((case for case in locked if case["fref"] == REFERENCES[0] and case["drift_hz"] == 0),
                  key=lambda case: abs(case["vctrl_lock_v"] - 0.5 * vdd))
-    print(f"step_check_pct = {step_check(base, params_path, values, pulses, middle):.2f}")
+    deviation, settled = step_check(base, params_path, values, pulses, middle)
+    print(f"step_check_pct = {deviation:.2f}")
+    print(f"step_settled = {settled}")
     print(f"# step check at {middle['name']}, band {middle['band']:.0f}, code {middle['code']:.0f}")
 
     print_cpu()

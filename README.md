@@ -115,26 +115,47 @@ STATUS.state reads 0 idle, 1 preset, 2 search, 3 trim, 4 close, 5 settle, 6 lock
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the `signoff run
-signoff/dubcp.toml` made by `.ci/run` in a clean clone of this release, unless the row says
-otherwise. Random jitter and phase noise are not estimated yet.
+Every figure below comes from the `signoff run signoff/dubcp.toml` that `.ci/run` made in a clean
+clone of this release (commit 0e905b5, the last one before these documents were filled in). The
+blocks are schematics with estimated wire loads, since none is drawn yet. Model figures come from
+the real-number model fitted at that corner to that corner's transistor benches, with the RTL
+around it. Random jitter and phase noise are not estimated yet.
 
-| Figure | Limit | tt | slow | fast | Source, run |
+| Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency, all bands | at most 9.9 GHz | 9.368 | 8.944 | 9.836 | schematic, osc bench |
-| Highest frequency, all bands | at least 10.4 GHz | 11.007 | 10.532 | 11.447 | schematic, osc bench |
-| Smallest band overlap | at least 0.333 step | 0.838 | 0.689 | 0.744 | schematic, osc bench |
-| Band step | 80 to 125 MHz (plan) | 73.8 to 125.0 | 72.0 to 123.7 | 74.5 to 119.3 | schematic, osc bench |
-| Largest HBT collector-emitter voltage, oscillator and buffers | at most 1.6 V | 1.483 | 1.373 | 1.588 | schematic, osc bench |
-| Largest LV MOS voltage, oscillator and buffers | at most 1.32 V | 1.213 | 1.154 | 1.273 | schematic, osc bench |
-| Static phase error, worst of 12 mismatch samples | at most 30 ps (stretch 15) | 24.4 | 30.6 (unmet) | 22.1 | schematic, pump bench |
-| UP/DN overlap | 120 to 200 ps (plan) | 106 to 124 | 163 to 181 | 78 to 93 | schematic, pump bench |
-| Reaches and holds lock | 1 | 1 | 1 | 1 | schematic, loop bench, two-run form |
-| Lock time after preset release (settling run) | | 0.53 us | 0.50 us | 0.38 us | phase-domain oscillator, loop bench |
-| Power, both supplies, in lock | at most 100 mW at tt | 49.4 | 39.0 | 61.3 | schematic, loop bench, transistor run |
+| Lowest frequency, all bands | at most 9.9 GHz | 9.352 | 8.957 | 9.784 | schematic, osc |
+| Highest frequency, all bands | at least 10.4 GHz | 10.981 | 10.563 | 11.416 | schematic, osc |
+| Smallest band overlap | at least 0.333 step | 0.771 | 0.712 | 0.855 | schematic, osc |
+| Band step | 80 to 125 MHz (plan) | 72.7 to 125.0 | 71.6 to 124.6 | 72.8 to 125.2 | schematic, osc |
+| Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (plan) | 0.975 to 1.056 | 0.961 to 1.068 | 0.932 to 1.078 | schematic, osc |
+| Static phase error, worst of 12 mismatch samples | at most 30 ps (stretch 15) | 37.7 (unmet) | 40.1 (unmet) | 33.7 (unmet) | schematic, pump |
+| UP/DN overlap | 120 to 200 ps (plan) | 97 to 127 | 136 to 186 | 70 to 92 | schematic, pump |
+| Closed-loop bandwidth after trim, smallest | at least 2.25 MHz | 2.82 | 2.76 | 2.79 | model, model |
+| Closed-loop bandwidth after trim, largest | at most 3.75 MHz | 3.24 | 3.00 | 3.28 | model, model |
+| Phase margin after trim, smallest | at least 55 deg | 59.8 | 59.5 | 58.8 | model, model |
+| Cold start to lock, worst of 128 | at most 20 us | 18.35 | 18.42 | 18.34 | model with the RTL, model |
+| Lock points of the cold starts | 0.35 to 0.85 V | 0.449 to 0.734 | 0.451 to 0.740 | 0.505 to 0.757 | model with the RTL, model |
+| vctrl when the preset releases | | 0.601 V | 0.571 V | 0.630 V | model, model |
+| Reaches and holds lock | 1 | 1 | 1 | 1 | schematic, loop, two-run form |
+| Lock time after preset release (settling run) | | 0.52 us | 0.38 us | 0.69 us | phase-domain oscillator, loop |
+| Model against transistors, 200 ps phase step | at most 20% | 14.0 | 12.8 | 10.7 | schematic and model, loop |
+| Power, both supplies, in lock | at most 100 mW at tt | 50.5 | 39.8 | 62.5 | schematic, loop, transistor run |
+| Largest HBT collector-emitter voltage, oscillator and buffers, every band | at most 1.6 V | 1.479 | 1.370 | 1.580 | schematic, osc |
+| Largest LV MOS voltage, oscillator and buffers, every band | at most 1.32 V | 1.211 | 1.151 | 1.271 | schematic, osc |
+| Largest LV MOS voltage, PFD | at most 1.32 V | 1.483 (unmet) | 1.398 (unmet) | 1.551 (unmet) | schematic, loop, stress run |
+| Largest LV MOS voltage, refbuf, div4, tspc_div2 | at most 1.32 V | 1.268 | 1.198 | 1.333 (unmet) | schematic, loop, stress run |
+| Largest LV MOS voltage, pump, preset, cml2cmos | at most 1.32 V | 1.246 | 1.198 | 1.308 | schematic, loop, stress run |
+| Largest HBT collector-emitter voltage, dividers and bias | at most 1.6 V | 0.991 | 0.899 | 1.042 | schematic, loop, stress run |
+| Failed checks of the logic bench | 0 | 0 of 110 cases | | | model with the RTL, logic (no corners) |
+| Outputs unknown after reset, feedback running and stopped | 0 | 0 | | | Icarus, logic (no corners) |
 
-Both lock rows are met in CI. The whole transistor loop at typical, in one run without the
-phase-domain oscillator, is recorded separately below.
+The stress run is 20 ns of the whole transistor deck in lock at the loop bench's band, so its
+oscillator and buffer figures hold for that band alone. The osc bench's rows cover every band. The
+cold starts are both references, eight start phases and eight targets across one band step. In the
+same run the bank-weight fault broke band_overlap and the band-search fault broke logic_bench
+(16 failed cases). The swapped-C2 fault dropped the phase margin to 0.7 degrees, but the model
+bench then stopped on its own step check, so signoff did not count the catch. That stop is mended
+and the fault was rerun with `signoff sim` at the three corners (below), not in a whole CI run.
 
 ![settling run of the loop bench at typical](doc/plots/lock_tt.png)
 
@@ -175,7 +196,9 @@ locked 0.435 us after release (error inside 30 ps for the last 64 reference cycl
 with a final error of -1.8 ps at vctrl = 0.5015 V and 49.35 mW from both supplies. vctrl swings
 down to 0.19 V during acquisition, below the control window, before it settles. The run took
 4335 s of CPU for 554,161 time points (7.8 ms a step). Its record is
-`doc/records/loop_full_tt.txt` and its plot `doc/plots/lock_full_tt.png`, both from the schematic.
+`doc/records/loop_full_tt.txt` and its plot `doc/plots/lock_full_tt.png`, both from the schematic
+of release 0.1. It was not run again on this release's varactor, divider outputs and pump bench,
+because it takes over an hour.
 
 ![whole transistor loop at typical](doc/plots/lock_full_tt.png)
 
@@ -186,16 +209,23 @@ divided by its time points, with KLU and a 2 ps maximum step.
 
 | Run | CPU per step | CPU per simulated ns | Minutes per corner |
 |---|---|---|---|
-| Whole deck, first 20 ns timing run (first pump) | 7.6 ms | 3.9 s | |
-| Oscillator, buffers and dividers alone, 20 ns | 3.1 ms | 1.6 s | |
-| Loop bench, ten cycles on transistors (CI: tt, slow, fast) | 5.7, 5.8, 8.2 ms | 2.9, 2.9, 4.2 s | |
-| osc bench, 253 ns | | | 3.5 |
+| Whole deck, first 20 ns timing run (release 0.1, first pump) | 7.6 ms | 3.9 s | |
+| Oscillator, buffers and dividers alone, 20 ns (release 0.1) | 3.1 ms | 1.6 s | |
+| Loop bench, phase-step run on transistors (CI: tt, slow, fast) | 9.3, 8.9, 10.7 ms | 4.7, 4.5, 5.4 s | |
+| osc bench, 363 ns with 72 points | | | 5 |
 | pump bench, one mismatch sample | | | 1 to 1.5 (12 samples a corner) |
-| loop bench, all of its runs | | | 16 to 21 |
-| `make loop-full`, 1.1 us | 7.8 ms | 3.9 s | 72 |
+| model bench, wall time with two ngspice runs at once (CI) | | | 11 to 15 |
+| loop bench, wall time of all its runs (CI: tt, slow, fast) | | | 25.6, 24.8, 31.1 |
+| logic bench, no corners | | | 1.5 of CPU |
+| `make loop-full`, 1.1 us (release 0.1) | 7.8 ms | 3.9 s | 72 |
 
-The whole of CI (`bash .ci/run`, pytest and `signoff run` with the planted fault) took 1588 s of
-wall time on 8 cores.
+The whole of CI (`bash .ci/run`: pytest, then `signoff run` with its three planted faults) took
+4389 s of wall time on 8 cores in a clean clone, which is over the 60 minutes it must stay under.
+The rows took 2577 s, and the loop bench at fast alone ran 31 minutes of that. The fault reruns
+took 1751 s, most of it the model bench at three corners under the swapped-C2 fault. In that run
+the swapped-C2 fault was not counted as caught, because the model bench stopped when the broken
+loop's step check did not settle. The bench now prints that check as a result (`step_settled`)
+and goes on.
 
 ## Open items
 
@@ -209,8 +239,9 @@ monitor's divider are models or not built yet, and so are the jitter budget, the
 crossed-replica fault.
 
 Five design findings stay open with their figures:
-- The PFD's floating stack nodes put up to 1.48 V (tt), 1.40 V (slow) and 1.54 V (fast) across an
-  LV MOS, and kick ref and fb to 1.335 V at fast, against 1.32 V. The loop bench prints the stress
+- The PFD's floating stack nodes put up to 1.48 V (tt), 1.40 V (slow) and 1.55 V (fast) across an
+  LV MOS, and their kick on ref and fb puts 1.33 V on refbuf, div4 and tspc_div2 at fast, against
+  1.32 V. The loop bench prints the stress
   of every block at every corner, and nine PFD tries are recorded in
   `doc/notes/pfd-stress-attempts.md`.
 - Near lock the pump delivers 1.17 to 1.45 times code x 10 uA, so the trim constant is centred on
