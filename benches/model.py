@@ -748,12 +748,19 @@ def main(argv=None):
             raise RuntimeError("the trim picked a code whose pulsed charge was not measured")
 
     locked, outside = report(results, values, pulses, vdd)
-    middle = min((case for case in locked if case["fref"] == REFERENCES[0] and case["drift_hz"] == 0),
-                 key=lambda case: abs(case["vctrl_lock_v"] - 0.5 * vdd))
-    deviation, settled = step_check(base, params_path, values, pulses, middle)
-    print(f"step_check_pct = {deviation:.2f}")
-    print(f"step_settled = {settled}")
-    print(f"# step check at {middle['name']}, band {middle['band']:.0f}, code {middle['code']:.0f}")
+    # the step check starts from the locked cold start nearest mid-window, at 312.5 MHz if one locked
+    preferred = [case for case in locked if case["fref"] == REFERENCES[0] and case["drift_hz"] == 0]
+    candidates = preferred or locked
+    if candidates:
+        middle = min(candidates, key=lambda case: abs(case["vctrl_lock_v"] - 0.5 * vdd))
+        deviation, settled = step_check(base, params_path, values, pulses, middle)
+        print(f"step_check_pct = {deviation:.2f}")
+        print(f"step_settled = {settled}")
+        print(f"# step check at {middle['name']}, band {middle['band']:.0f}, code {middle['code']:.0f}")
+    else:
+        # no lock point to step from; the cold-start figures above already show the failure
+        print("step_settled = 0")
+        print("# step check not run: no cold start locked")
 
     print_cpu()
     if outside:
