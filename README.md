@@ -154,8 +154,11 @@ oscillator and buffer figures hold for that band alone. The osc bench's rows cov
 cold starts are both references, eight start phases and eight targets across one band step. In the
 same run the bank-weight fault broke band_overlap and the band-search fault broke logic_bench
 (16 failed cases). The swapped-C2 fault dropped the phase margin to 0.7 degrees, but the model
-bench then stopped on its own step check, so signoff did not count the catch. That stop is mended
-and the fault was rerun with `signoff sim` at the three corners (below), not in a whole CI run.
+bench then stopped on its own step check, so signoff did not count the catch. That stop is mended.
+A rerun of the fault with `signoff sim` on a patched copy gave a phase margin of 0.66 degrees at
+tt with the step check reported as not settled, while slow and fast still stopped because no cold
+start locked at 312.5 MHz, which the bench now handles too. No whole CI run was made after these
+two mends.
 
 ![settling run of the loop bench at typical](doc/plots/lock_tt.png)
 
