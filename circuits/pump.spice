@@ -76,11 +76,4 @@ Xmfl3 fpl fpl vss vss sg13_lv_nmos w=400u l=1u ng=80 as=77.5p ad=76p ps=441u pd=
 Xmfl4 dump fpl vss vss sg13_lv_nmos w=400u l=1u ng=80 as=77.5p ad=76p ps=441u pd=430.4u
 XCd dump vss cap_cmim w=25.8u l=25.8u $ 1 pF, holds the dump node during the switching
 
-* wire loads
-XCwp xp vss cparasitic c=10f
-XCwn xn vss cparasitic c=10f
-XCwbp vbp vss cparasitic c=20f
-XCwbn vbn vss cparasitic c=20f
-XCwc vctrl vss cparasitic c=20f
-XCwo out vss cparasitic c=10f
 .ends pump

@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Merge the parallel MOS fingers of an extracted netlist into multi-finger devices."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
+SUMMED = ("ad", "as", "pd", "ps")
+
+
+def value(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def spice_number(number):
+    return f"{number:.6g}"
+
+
+def logical_lines(text):
+    """Lines with their '+' continuations joined, comments kept as they are."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def parse_mos(line):
+    """(name, drain, gate, source, bulk, model, params) of one MOS instance line, or None."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0][0] in "Xx" or fields[5] not in MOS_MODELS:
+        return None
+    params = {}
+    for field in fields[6:]:
+        if "=" not in field:
+            raise ValueError(f"positional field {field!r} after the model in: {line}")
+        key, text = field.split("=", 1)
+        params[key.lower()] = text
+    for key in ("w", "l"):
+        if key not in params:
+            raise ValueError(f"no {key}= in: {line}")
+    return fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], params
+
+
+def merge(text):
+    """The netlist text with every group of parallel, equal fingers written as one device."""
+    lines = logical_lines(text)
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise ValueError("no .subckt in the netlist")
+    if not any(line.lower().startswith(".ends") for line in lines):
+        raise ValueError("no .ends in the netlist")
+
+    groups = {}
+    order = []
+    out = []
+    for line in lines:
+        device = parse_mos(line)
+        if device is None:
+            out.append(line)
+            continue
+        name, drain, gate, source, bulk, model, params = device
+        fingers = int(value(params.get("ng", "1")))
+        width = value(params["w"])
+        others = tuple(sorted((key, text) for key, text in params.items()
+                              if key not in SUMMED + ("w", "ng", "m")))
+        if value(params.get("m", "1")) != 1:
+            raise ValueError(f"m= is not merged: {line}")
+        key = (model, gate, bulk, frozenset((drain, source)), round(width / fingers * 1e12), others)
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+            out.append(key)
+        groups[key].append((name, drain, source, fingers, width, params))
+
+    merged = []
+    for item in out:
+        if isinstance(item, str):
+            merged.append(item)
+            continue
+        members = groups[item]
+        model, gate, bulk, _, _, others = item
+        name, drain, source = members[0][0], members[0][1], members[0][2]
+        area = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+        for _, finger_drain, finger_source, _, _, params in members:
+            drain_area = value(params.get("ad", "0")), value(params.get("pd", "0"))
+            source_area = value(params.get("as", "0")), value(params.get("ps", "0"))
+            # a finger drawn the other way round brings its source area to our drain
+            if finger_drain != drain:
+                drain_area, source_area = source_area, drain_area
+            area["ad"] += drain_area[0]
+            area["pd"] += drain_area[1]
+            area["as"] += source_area[0]
+            area["ps"] += source_area[1]
+        width = sum(member[4] for member in members)
+        fingers = sum(member[3] for member in members)
+        fields = [name, drain, gate, source, bulk, model, f"w={spice_number(width)}",
+                  f"ng={fingers}"]
+        fields += [f"{key}={spice_number(area[key])}" for key in ("ad", "as", "pd", "ps")]
+        fields += [f"{key}={text}" for key, text in others]
+        merged.append(" ".join(fields))
+    return "\n".join(merged) + "\n", sum(len(members) for members in groups.values()), len(groups)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", type=pathlib.Path)
+    parser.add_argument("output", type=pathlib.Path)
+    options = parser.parse_args(argv)
+    text, before, after = merge(options.netlist.read_text())
+    if before == 0:
+        raise ValueError(f"no MOS device in {options.netlist}")
+    header = (f"* generated by tools/merge_fingers.py from {options.netlist}: "
+              f"{before} MOS fingers merged into {after} devices\n")
+    options.output.parent.mkdir(parents=True, exist_ok=True)
+    options.output.write_text(header + text)
+    print(f"merge_fingers: {before} fingers, {after} devices")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, ValueError) as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        sys.exit(1)
