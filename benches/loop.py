@@ -56,7 +56,7 @@ REFERENCE_DELAY = 1e-9
 STRESS_RELEASE = 1e-9
 
 MODEL_DIR = ROOT / "model"
-WORKERS = 2
+WORKERS = 3
 SLOTS = threading.BoundedSemaphore(WORKERS)
 
 # CPU seconds of every ngspice run, by deck

@@ -21,7 +21,7 @@ for folder in (ROOT, ROOT / "benches"):
 import loop as loopbench  # noqa: E402
 from tools import measure, model_fit, osc_post, twinrun  # noqa: E402
 
-WORKERS = 2
+WORKERS = 3
 NDIV = 32
 REFERENCES = (312.5e6, 322.265625e6)
 FINE_POINTS = tuple(round(0.1 + 0.05 * k, 2) for k in range(21))
