@@ -20,12 +20,14 @@ Xmn5d qbd fb n2d vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u
 Xmn6d n2d ad vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 
 * reset, NOR of both latch nodes and a delay chain that sets the overlap
+* The first delay inverter sees rst0 through XRd (listed last), so part of the loop delay is
+* an rppd RC and the overlap moves less with the MOS corner.
 Xmpr1 nr1 qbu vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ series NOR pull-up, twice the nmos
 Xmpr2 rst0 qbd nr1 vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Xmnr1 rst0 qbu vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Xmnr2 rst0 qbd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xmpd1 rd1 rst0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ delay stages
-Xmnd1 rd1 rst0 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+Xmpd1 rd1 rr vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ delay stages, gate of about 7 fF for the RC
+Xmnd1 rd1 rr vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
 Xmpd2 rst rd1 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ drives both reset gates
 Xmnd2 rst rd1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
@@ -61,4 +63,7 @@ XCwub upb vss cparasitic c=10f
 XCwd dn vss cparasitic c=10f
 XCwdb dnb vss cparasitic c=10f
 XCwr rst vss cparasitic c=3f
+
+* reset delay resistor, last so that the other devices keep their mismatch draws
+XRd rst0 rr vss rppd w=0.5u l=3.58u b=0 $ 2 kOhm, about 15 ps with the inverter gate
 .ends pfd

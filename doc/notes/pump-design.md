@@ -4,7 +4,7 @@ The pump follows the bias-controlled charge pump of Jo et al., Low Phase-Noise D
 
 ## Blocks
 
-**pfd** has two dynamic TSPC latches, one clocked by ref and one by fb. A NOR of the two latch nodes, followed by two inverters, resets both latches, so UP and DN overlap by about 110 ps at typical. Each latch drives its steering pair through a pass gate path and an inverter path, so that the complementary gate signals arrive together. The last stage is mildly skewed (see pump-switch-drivers.md), so each switch pair makes before it breaks. Every device is three times as wide as speed alone needs, because delay mismatch between the up and down paths is the largest random term in the static phase error.
+**pfd** has two dynamic TSPC latches, one clocked by ref and one by fb. A NOR of the two latch nodes, followed by a 2 kOhm rppd and two inverters, resets both latches, so UP and DN overlap by about 119 ps at typical (96 ps at fast, 158 ps at slow, nominal devices). Each latch drives its steering pair through a pass gate path and an inverter path, so that the complementary gate signals arrive together. The last stage is mildly skewed (see pump-switch-drivers.md), so each switch pair makes before it breaks. Every device is three times as wide as speed alone needs, because delay mismatch between the up and down paths is the largest random term in the static phase error.
 
 **pump** steers a PMOS source (600 um by 3 um) and an NMOS sink (100 um by 4 um) either to an output node (out) or to a dump node. A transmission gate joins out to vctrl while en is high. A complementary-input follower (500 uA a half) holds the dump node at vctrl, so the steering nodes do not move when a switch pair changes over. The follower only holds that node and sets no ratio. With the pump idle it sits 6 mV above vctrl at 0.3 V and 18 mV below at 0.9 V (slow corner, code 31, DC). About 10 mV of that remains with no load current at all, so it is not only the up/down mismatch current that the dump node carries. The replica leg repeats the source, both switches (always on) and the sink, and the PMOS source is diode-connected through its switch copy, so the up and down currents are equal when vctrl equals vbp (about 0.65 V at typical).
 
@@ -56,14 +56,14 @@ A last run starts with en low at 0.6 V and code 20, keeps ref and fb aligned and
 
 ## Results
 
-These are from `signoff sim signoff/dubcp.toml pump --corner C --samples 12 -j 3`, on the schematic with mismatch. The history of the design is in pump-phase-error-attempts.md.
+The figures of every attempt, the present one (attempt 7) included, are in
+pump-phase-error-attempts.md. Attempt 7 on the extracted pump (`signoff sim signoff/dubcp.toml
+pump --corner C --samples 12 -j 3`) gives a worst sample of 25.6 ps at tt, 34.9 ps at slow (2 of
+12 over 30 ps) and 24.6 ps at fast. The overlap with mismatch is 106 to 141 ps at tt, 137 to
+186 ps at slow and 84 to 112 ps at fast on the schematic.
 
-| Corner | Phase error, worst sample | Samples over 30 ps | Overlap | Icp from the bench, codes 20 and 31 | Enable step |
-|---|---|---|---|---|---|
-| tt | 24.4 ps | 0 of 12 | 100 to 124 ps | 180 to 202 uA, 270 to 300 uA | 0.21 to 0.41 mV |
-| slow | 30.6 ps | 1 of 12 | 142 to 181 ps | 151 to 174 uA, 227 to 262 uA | 0.19 to 0.29 mV |
-| fast | 22.1 ps | 0 of 12 | 73 to 93 ps | 208 to 232 uA, 312 to 346 uA | 0.18 to 0.42 mV |
-
-The error is most negative at 0.3 V and close to zero or slightly positive at mid-window, and mismatch moves every point of a sample together by 6 to 9 ps rms. The worst sample at every corner is the same one (sample 7), which sits about 20 ps below the mean. At the slow corner, code 31 runs from -11 ps (mean at 0.3 V) to +15 ps (mean at 0.9 V). That spread is the up/down current ratio moving across the window, multiplied by the overlap, which is longest at the slow corner.
-
-The overlap is inside 120 to 200 ps only at the slow corner, and it is 73 to 93 ps at the fast corner. Every part of the reset path is a gate delay, so the overlap moves with the corner by a factor of about two, and no single reset delay fits the whole range.
+The error is most negative at 0.3 V and close to zero or slightly positive at mid-window, and
+mismatch moves every point of a sample together. The random part comes from the PFD's driver
+chains, whose first stages are still mid-swing when the reset arrives, and the worst sample at
+every corner is the same one (sample 7). The overlap still moves with the corner, by a factor of
+about 1.65 from fast to slow, because only part of the reset delay is the rppd.
