@@ -62,7 +62,7 @@ cold-start: model
 	$(PYTHON) tools/plot_cold_start.py $(SIM).model/spec/model/tt/cold/trace.txt doc/plots/cold_start_tt.png
 
 # the logic bench's parameter files, from the model bench at tt and slow
-params:
+params: extract
 	$(PYTHON) tools/nominal_params.py --corner tt --corner slow
 
 plots: sim
