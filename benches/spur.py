@@ -4,26 +4,25 @@
 import concurrent.futures
 import os
 import pathlib
-import re
 import shutil
-import subprocess
 import sys
-import threading
 import time
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+for folder in (ROOT, ROOT / "benches"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
 
+import loop as loopbench  # noqa: E402
 from tools import model_fit, osc_post, spur  # noqa: E402
 from tools.measure import read_wrdata  # noqa: E402
 
-KIT = "ihp-sg13g2"
-WORKERS = 3
-SLOTS = threading.BoundedSemaphore(WORKERS)
-CPU_S = {}
-CPU_LOCK = threading.Lock()
+# the loop bench's ngspice runner, with its three slots
+run_deck = loopbench.run_deck
+CPU_S = loopbench.CPU_S
+WORKERS = loopbench.WORKERS
 
 NDIV = 32
 # The lock runs use the lower reference: a ripple of the same size gives the higher sideband there.
@@ -70,37 +69,6 @@ def bits(value, width):
 
 def tag(code, vctrl):
     return f"c{code}_v{round(vctrl * 100):02d}"
-
-
-# ngspice
-
-def write_spiceinit(folder):
-    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in
-              ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run_deck(folder, name, title, parts):
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
-    deck = folder / f"{name}.sp"
-    text = [title, f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}"] + parts
-    deck.write_text("\n".join(text) + "\n")
-    log = folder / f"{name}.log"
-    with SLOTS, open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        returncode = os.waitstatus_to_exitcode(status)
-    with CPU_LOCK:
-        CPU_S[deck] = usage.ru_utime + usage.ru_stime
-    output = log.read_text(errors="replace")
-    if returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE):
-        raise RuntimeError(f"ngspice failed in {deck}, see {log}")
-    return output
 
 
 # lock

@@ -4,21 +4,9 @@ import math
 
 import numpy as np
 
-from tools.measure import crossings, read_wrdata
+from tools.measure import _number as _finite, crossings, read_wrdata
 
 MIN_SAMPLES_PER_CYCLE = 20
-
-
-def _finite(value, name, positive=False):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise ValueError(f"{name} is not finite")
-    if positive and number <= 0:
-        raise ValueError(f"{name} must be positive")
-    return number
 
 
 def _window(time, value, fref, start, cycles):
