@@ -42,8 +42,10 @@ under the key given in the last column.
      - serious
      - The steering node is held near vctrl by a follower that sets no ratio, and the switches
        sit small beside the sources.
-     - Pump bench at 0.3 and 0.9 V at the slow corner. The spur bench at slow and 0.9 V comes
-       with the drawn pump (``dubcp:spec:spur``).
+     - Pump bench at 0.3 and 0.9 V at the slow corner. The spur bench (``benches/spur.py``)
+       locks the PFD, the extracted pump and the filter at 0.3, 0.6 and 0.9 V and codes 20 and
+       31 at the slow corner and prints each point's ripple and sideband. The worst point is
+       code 31 at 0.9 V, where the steering node's charge sharing would show first.
    * - R4
      - Gain-trim counts of about 20 differ by up to 2 counts, so the code lands 13% high at fast
        and the bandwidth reaches 3.8 to 4.0 MHz.
@@ -108,7 +110,8 @@ under the key given in the last column.
      - minor
      - Size the up source and switch for 0.24 V at code 31 at slow, and take the step current
        from the preset ladder so that the supply cancels.
-     - Pump bench at the slow corner, 0.9 V and code 31.
+     - Pump bench at the slow corner, 0.9 V and code 31, and the spur bench at the same point
+       on the extracted pump, which holds lock there with the up source near its edge.
    * - R12
      - Trap at a 2 ps step lowers a 10 GHz tank by about 0.13%.
      - minor

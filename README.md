@@ -11,8 +11,9 @@ The loop calibrates itself. After reset the logic in `rtl/` picks one of 16 osci
 counting feedback edges, trims the pump code so that pump current times tuning gain stays constant,
 closes the loop and reports lock. Real-number SystemVerilog models of the analog blocks (`model/`),
 fitted at every corner to that corner's transistor benches, close the loop around the RTL for cold
-starts, bandwidth and phase margin. The monitor, the window detector's transistors, the jitter
-budget and the pump layout come in later releases, and everything not yet built or met is listed in
+starts, bandwidth and phase margin. The pump is drawn from the kit's PCells, and every bench that
+uses it simulates its extraction. The monitor, the window detector's transistors and the jitter
+budget come in a later release, and everything not yet built or met is listed in
 `signoff/pending`.
 
 ## Block diagram
@@ -30,7 +31,7 @@ budget and the pump layout come in later releases, and everything not yet built 
 |---|---|---|
 | refbuf | vdd | CMOS inverter chain for the PFD and div4 |
 | pfd | vdd | dynamic tri-state PFD with a short NOR reset path |
-| pump | vdd | current-steering switches, replica leg, dump-node follower, 5-bit bias DAC from the preset ladder |
+| pump | vdd | current-steering switches, replica leg, dump-node follower, 5-bit bias DAC from the preset ladder; drawn (`layout/pump.py`) |
 | filter | vdd | rppd R = 6.0 kOhm, cap_cmim C1 = 50 pF and C2 = 3.9 pF |
 | preset | vdd | rppd ladder at 0.25, 0.5 and 0.75 vdd, switched onto vctrl and the C1 node |
 | vco | vcc | npn13G2 cross-coupled pair, 4-bit cap_cmim bank, eight-slice AC-coupled sg13_lv_nmos varactor |
@@ -42,8 +43,9 @@ budget and the pump layout come in later releases, and everything not yet built 
 
 ## Using it
 
-The project needs ngspice 45, Icarus Verilog (12 or newer, for the logic and the model), the IHP
-SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with numpy, matplotlib and pytest, and
+The project needs ngspice 45, Icarus Verilog (12 or newer, for the logic and the model), KLayout
+with its Python module, Magic and Netgen (for the pump's layout, DRC, LVS and extraction), the
+IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with numpy, matplotlib and pytest, and
 `signoff`, the project's sign-off command. signoff runs every
 bench at the typical, slow and fast corners and holds each figure to the specification. Only a run
 whose last line reads SIGNOFF PASS is signed off. While rows are still open the last line reads
@@ -52,9 +54,11 @@ SIGNOFF OPEN, and the open rows are listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the closed loop at typical (loop bench, two-run form) and writes `doc/plots/lock_tt.png` |
-| `make test` | what CI runs: the pytest suite, then `signoff run signoff/dubcp.toml`, then prints `signoff/pending` |
+| `make test` | what CI runs: the pytest suite, the pump's layout and extraction, then `signoff run` on `signoff/dubcp.toml` and on `signoff/dubcp_pump.toml` side by side, then prints `signoff/pending` |
+| `make layout` | draws the pump into `build/layout/pump.gds` |
+| `make extract` | the pump's extraction for simulation, `build/layout/pump_extracted.spice` |
 | `make loop-full` | the whole transistor loop at typical in one run (about 80 minutes), writes `doc/records/loop_full_tt.txt` and `doc/plots/lock_full_tt.png` |
-| `make osc`, `make pump`, `make div`, `make model` | one bench at typical |
+| `make osc`, `make pump`, `make div`, `make model`, `make spur` | one bench at typical |
 | `make logic` | the self-checking logic bench around the model and the Icarus reset test |
 | `make cold-start` | the model bench at typical and `doc/plots/cold_start_tt.png` from its traced cold start |
 | `make params` | `model/nominal.params` and `model/slow.params` (the logic bench's model) from the model bench at tt and slow |
@@ -112,6 +116,40 @@ The register port is synchronous to clk_dig (addr[2:0], wdata[15:0], write, rdat
 STATUS.state reads 0 idle, 1 preset, 2 search, 3 trim, 4 close, 5 settle, 6 locked, 7 error.
 
 ![cold start at typical, model](doc/plots/cold_start_tt.png)
+
+## Pump layout
+
+The pump is drawn by one script, `layout/pump.py`, which places every device of
+`circuits/pump.spice` as a kit PCell (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, with ntap1 and
+ptap1 ties) and draws its own straight wires. It reads each device's nets and sizes from the
+schematic, so a size change there flows into the layout, and it stops when a device is missing.
+The devices sit in twelve rows. The output source and sink sit beside their replica copies, the
+sources as a common centroid over two rows and the sinks interdigitated in parts of five fingers,
+each with dummies at its ends. The bias DAC is 35 identical 2 um by 2 um units mirrored about its
+LSB, and the switch pairs are mirrored about one channel that carries only vdd, dump, fpl, out and
+vbp, so the steering (dump) node's stubs between the switches stay short. Only vss taps the
+substrate. The floor plan and the failures met while drawing it are in
+`doc/notes/layout-floorplan.md` and `doc/notes/layout-failures.md`.
+
+| Figure | Value |
+|---|---|
+| pump.area_um2 | 73588 (295.1 um by 249.4 um) |
+| pump.wiring_fF | 3375 |
+| Wiring on xp, xn, out, dump, vctrl | 166, 60, 16, 373 (XCd aside), 85 fF |
+| DRC (kit KLayout deck) | no errors |
+| LVS | match |
+
+These are signoff's figures for this layout (`signoff run signoff/dubcp_pump.toml`, Magic's
+extraction, capacitance only). Magic keeps every transistor finger as its own device (928 where
+the schematic has 54 instances), which made one pump-bench sample five times slower, so
+`make extract` merges each group of parallel fingers of equal gate, bulk, length and width into one
+device with `ng` set (`tools/merge_fingers.py`) and keeps every capacitor. That netlist is the
+pump's `extracted` netlist in both configurations, and signoff's pex check holds it to the
+schematic and to Magic's capacitance. The planted crossed-replica fault (a strap that puts the
+replica sources' drains on the output leg's node) is a patch to the layout script, and LVS
+catches it.
+
+![pump layout](doc/plots/pump_layout.png)
 
 ## Results
 
@@ -233,25 +271,27 @@ and goes on.
 ## Open items
 
 `signoff/pending` is the one list of what is not met or not built, and CI prints it. The binding
-row missed on transistors is the static phase error. With the feedback now driven through the real
-divider (R17) the worst of 12 mismatch samples reads 37.7 ps at tt, 40.1 ps at slow and 33.7 ps at
-fast against 30 ps, each set by one sample, after five recorded attempts
-(`doc/notes/pump-phase-error-attempts.md`). The spur row waits for the drawn pump, and the jitter,
-monitor and flow rows wait for their benches. The window detector, the vctrl comparators and the
-monitor's divider are models or not built yet, and so are the jitter budget, the layout and the
-crossed-replica fault.
+row still missed on transistors is the static phase error at the slow corner. With a 2 kOhm rppd
+in the PFD's reset delay (attempt 7) the worst of 12 mismatch samples on the extracted pump reads
+25.6 ps at tt and 24.6 ps at fast, inside 30 ps, and 34.9 ps at slow, where two samples are over.
+The seven attempts are in `doc/notes/pump-phase-error-attempts.md`. The random part comes from the
+PFD's driver chains, whose first stages are still mid-swing when the reset arrives, and the dump
+node's follower keeps about 10 mV of offset at the slow corner, which no size change removed. The
+jitter, monitor and flow rows wait for their benches, and the window detector, the vctrl
+comparators, the monitor's divider and the jitter budget are models or not built yet.
 
-Five design findings stay open with their figures:
-- The PFD's floating stack nodes put up to 1.48 V (tt), 1.40 V (slow) and 1.55 V (fast) across an
-  LV MOS, and their kick on ref and fb puts 1.33 V on refbuf, div4 and tspc_div2 at fast, against
-  1.32 V. The loop bench prints the stress
-  of every block at every corner, and nine PFD tries are recorded in
-  `doc/notes/pfd-stress-attempts.md`.
+Six design findings stay open with their figures:
+- The PFD's floating stack node puts up to 1.48 V (tt), 1.39 V (slow) and 1.54 V (fast) across an
+  LV MOS, and its kick on ref and fb puts 1.33 V on refbuf, div4 and tspc_div2 at fast, against
+  1.32 V. The loop bench prints the stress of every block at every corner, and nine PFD tries are
+  recorded in `doc/notes/pfd-stress-attempts.md`.
 - Near lock the pump delivers 1.17 to 1.45 times code x 10 uA, so the trim constant is centred on
   the measured loop instead of the pump's DC design current.
 - The local tuning gain holds 0.92 to 1.08 of its band average at every corner and at 125 C, but
   reads 1.082 at -40 C.
 - The UP/DN overlap is below 120 ps at tt and fast.
+- On the extracted pump the step of vctrl when the pump is enabled is -0.86 to -0.44 mV with
+  mismatch, against +0.2 to +0.4 mV on the schematic, for a reason not yet found.
 - The feedback's last stage is a static divide-by-2, because no TSPC stage held 1.32 V at fast.
 
 The design review of the plan and the cases found since are in `doc/design_review.rst`, and every
@@ -271,5 +311,6 @@ design failure met so far is a short note in `doc/notes/`.
 | `tb/` | the closed-loop harness, the logic bench, the counter and trim checks and the reset test |
 | `model/` | real-number SystemVerilog models of the analog blocks, their parameter reader, and the parameter files at tt and slow |
 | `tools/` | measurement code, the loop calculator and plot generators, tested in `tests/` |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
+| `layout/` | the pump's layout script and the configuration that `make extract` hands to `signoff extract` |
+| `signoff/` | the two configurations, the locked limits copies and the pending list |
 | `doc/` | design review, design notes, records and plots |
