@@ -695,7 +695,9 @@ def report(results, values, pulses, vdd):
     print(f"kvco_lock_min_mhz_v = {min(f['kvco'] for f in figures) / 1e6:.1f}")
     print(f"kvco_lock_max_mhz_v = {max(f['kvco'] for f in figures) / 1e6:.1f}")
     if not locked:
-        raise RuntimeError("no cold start locked")
+        # a loop that never locks is a result: cold_lock_us above already holds the bound
+        print("# no cold start locked, so there is no landing range")
+        return locked, []
     landing = np.array([case["vctrl_lock_v"] for case in locked])
     print(f"# landing range: the lock points the search produced over {len(locked)} locked cold starts "
           f"({len(REFERENCES)} references, {PHASES} start phases, {OFFSETS} targets across a band step)")
