@@ -153,9 +153,11 @@ catches it.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/dubcp.toml` that `.ci/run` made in a clean
-clone of this release (commit 0e905b5, the last one before these documents were filled in). The
-blocks are schematics with estimated wire loads, since none is drawn yet. Model figures come from
+Every figure below comes from the `signoff run` on `signoff/dubcp.toml` and
+`signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of this release (commit 506a6c6,
+the last one before these documents were filled in). The pump is its extracted layout (Magic's
+capacitance-only extraction with its fingers merged) in every bench that uses it: pump, spur,
+model and loop. The other blocks are schematics with estimated wire loads. Model figures come from
 the real-number model fitted at that corner to that corner's transistor benches, with the RTL
 around it. Random jitter and phase noise are not estimated yet.
 
@@ -166,37 +168,48 @@ around it. Random jitter and phase noise are not estimated yet.
 | Smallest band overlap | at least 0.333 step | 0.771 | 0.712 | 0.855 | schematic, osc |
 | Band step | 80 to 125 MHz (plan) | 72.7 to 125.0 | 71.6 to 124.6 | 72.8 to 125.2 | schematic, osc |
 | Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (plan) | 0.975 to 1.056 | 0.961 to 1.068 | 0.932 to 1.078 | schematic, osc |
-| Static phase error, worst of 12 mismatch samples | at most 30 ps (stretch 15) | 37.7 (unmet) | 40.1 (unmet) | 33.7 (unmet) | schematic, pump |
-| UP/DN overlap | 120 to 200 ps (plan) | 97 to 127 | 136 to 186 | 70 to 92 | schematic, pump |
-| Closed-loop bandwidth after trim, smallest | at least 2.25 MHz | 2.82 | 2.76 | 2.79 | model, model |
-| Closed-loop bandwidth after trim, largest | at most 3.75 MHz | 3.24 | 3.00 | 3.28 | model, model |
-| Phase margin after trim, smallest | at least 55 deg | 59.8 | 59.5 | 58.8 | model, model |
-| Cold start to lock, worst of 128 | at most 20 us | 18.35 | 18.42 | 18.34 | model with the RTL, model |
-| Lock points of the cold starts | 0.35 to 0.85 V | 0.449 to 0.734 | 0.451 to 0.740 | 0.505 to 0.757 | model with the RTL, model |
+| Static phase error, worst of 12 mismatch samples | at most 30 ps (stretch 15) | 25.6 | 34.9 (unmet, 2 of 12) | 24.6 | extracted pump, pump (both configurations) |
+| UP/DN overlap | 120 to 200 ps (plan) | 107 to 139 | 141 to 186 | 83 to 111 | extracted pump, pump |
+| Reference spur, worst of codes 20 and 31 at 0.3, 0.6 and 0.9 V | at most -40 dBc (stretch -45) | | -86.4 | | extracted pump, spur |
+| Closed-loop bandwidth after trim, smallest | at least 2.25 MHz | 2.43 | 2.70 | 2.31 | model, model |
+| Closed-loop bandwidth after trim, largest | at most 3.75 MHz | 2.84 | 3.07 | 2.73 | model, model |
+| Phase margin after trim, smallest | at least 55 deg | 59.3 | 59.4 | 57.0 | model, model |
+| Cold start to lock, worst of 128 | at most 20 us | 18.43 | 18.43 | 18.38 | model with the RTL, model |
+| Lock points of the cold starts | 0.35 to 0.85 V | 0.450 to 0.734 | 0.451 to 0.740 | 0.504 to 0.756 | model with the RTL, model |
 | vctrl when the preset releases | | 0.601 V | 0.571 V | 0.630 V | model, model |
-| Reaches and holds lock | 1 | 1 | 1 | 1 | schematic, loop, two-run form |
-| Lock time after preset release (settling run) | | 0.52 us | 0.38 us | 0.69 us | phase-domain oscillator, loop |
-| Model against transistors, 200 ps phase step | at most 20% | 14.0 | 12.8 | 10.7 | schematic and model, loop |
-| Power, both supplies, in lock | at most 100 mW at tt | 50.5 | 39.8 | 62.5 | schematic, loop, transistor run |
+| Reaches and holds lock | 1 | 1 | 1 | 1 | extracted pump, loop, two-run form |
+| Lock time after preset release (settling run) | | 0.59 us | 0.40 us | 0.76 us | phase-domain oscillator, loop |
+| Model against transistors, 200 ps phase step | at most 20% | 10.3 | 11.8 | 7.7 | extracted pump and model, loop |
+| Power, both supplies, in lock | at most 100 mW at tt | 50.5 | 39.8 | 62.5 | extracted pump, loop, transistor run |
 | Largest HBT collector-emitter voltage, oscillator and buffers, every band | at most 1.6 V | 1.479 | 1.370 | 1.580 | schematic, osc |
 | Largest LV MOS voltage, oscillator and buffers, every band | at most 1.32 V | 1.211 | 1.151 | 1.271 | schematic, osc |
-| Largest LV MOS voltage, PFD | at most 1.32 V | 1.483 (unmet) | 1.398 (unmet) | 1.551 (unmet) | schematic, loop, stress run |
-| Largest LV MOS voltage, refbuf, div4, tspc_div2 | at most 1.32 V | 1.268 | 1.198 | 1.333 (unmet) | schematic, loop, stress run |
-| Largest LV MOS voltage, pump, preset, cml2cmos | at most 1.32 V | 1.246 | 1.198 | 1.308 | schematic, loop, stress run |
+| Largest LV MOS voltage, PFD | at most 1.32 V | 1.475 (unmet) | 1.390 (unmet) | 1.550 (unmet) | schematic, loop, stress run |
+| Largest LV MOS voltage, pump | at most 1.32 V | 1.472 (unmet) | 1.429 (unmet) | 1.508 (unmet) | extracted pump, loop, stress run |
+| Largest LV MOS voltage, refbuf, div4, tspc_div2 | at most 1.32 V | 1.267 | 1.198 | 1.333 (unmet) | schematic, loop, stress run |
+| Largest LV MOS voltage, preset, cml2cmos | at most 1.32 V | 1.246 | 1.178 | 1.308 | schematic, loop, stress run |
 | Largest HBT collector-emitter voltage, dividers and bias | at most 1.6 V | 0.991 | 0.899 | 1.042 | schematic, loop, stress run |
+| pump.area_um2, pump.wiring_fF | | 73588 um2, 3375 fF | | | extracted pump, dubcp_pump |
 | Failed checks of the logic bench | 0 | 0 of 110 cases | | | model with the RTL, logic (no corners) |
 | Outputs unknown after reset, feedback running and stopped | 0 | 0 | | | Icarus, logic (no corners) |
 
-The stress run is 20 ns of the whole transistor deck in lock at the loop bench's band, so its
-oscillator and buffer figures hold for that band alone. The osc bench's rows cover every band. The
-cold starts are both references, eight start phases and eight targets across one band step. In the
-same run the bank-weight fault broke band_overlap and the band-search fault broke logic_bench
-(16 failed cases). The swapped-C2 fault dropped the phase margin to 0.7 degrees, but the model
-bench then stopped on its own step check, so signoff did not count the catch. That stop is mended.
-A rerun of the fault with `signoff sim` on a patched copy gave a phase margin of 0.66 degrees at
-tt with the step check reported as not settled, while slow and fast still stopped because no cold
-start locked at 312.5 MHz, which the bench now handles too. No whole CI run was made after these
-two mends.
+The bandwidth rows are met, but the range sits lower than in release 0.2 (2.82 to 3.28 MHz),
+because the new PFD and the extracted pump give about 12 uA a code near lock where the trim
+constant was centred on the old pump. The spur's worst point is code 31 at 0.9 V, at the first
+harmonic, with 74.9 uV of ripple and 400.5 MHz/V of local gain. The pump's stress figure is the
+enable inverter's nmos (mnen) in the first 0.2 ns after pump_en rises, which read 1.25 V on the
+schematic. Both are open findings in `signoff/pending`. The stress run is 20 ns of the whole
+transistor deck in lock at the loop bench's band, so its oscillator and buffer figures hold for
+that band alone, and the osc bench's rows cover every band. The cold starts are both references,
+eight start phases and eight targets across one band step.
+
+In the same run the bank-weight fault broke band_overlap, the band-search fault broke logic_bench,
+and the crossed-replica fault in the pump's configuration failed LVS. The swapped-C2 fault dropped
+the phase margin to 0.62 degrees at tt and 0.71 degrees at slow, but at slow no cold start locked
+at all, and the model bench stopped there instead of reporting, so signoff did not count the catch
+and `dubcp` ended SIGNOFF FAIL (`dubcp_pump` ended SIGNOFF OPEN). The bench now reports a loop
+that never locks as a result (cold_lock_us at its 30 us bound, no landing range) and goes on. That
+mend was checked by rerunning the model bench at slow on a patched copy (`signoff sim signoff/dubcp.toml model --corner slow` with the patch applied: phase margin 0.709 degrees, no cold start locked, cold_lock_us 30, and the bench finished), not by a
+whole CI run.
 
 ![settling run of the loop bench at typical](doc/plots/lock_tt.png)
 
@@ -246,27 +259,30 @@ because it takes over an hour.
 ## CPU time
 
 One ngspice run uses one thread. The step figures are ngspice's own transient analysis time
-divided by its time points, with KLU and a 2 ps maximum step.
+divided by its time points, with KLU and a 2 ps maximum step. The CI figures come from the run
+named under Results, on 8 cores.
 
 | Run | CPU per step | CPU per simulated ns | Minutes per corner |
 |---|---|---|---|
 | Whole deck, first 20 ns timing run (release 0.1, first pump) | 7.6 ms | 3.9 s | |
 | Oscillator, buffers and dividers alone, 20 ns (release 0.1) | 3.1 ms | 1.6 s | |
-| Loop bench, phase-step run on transistors (CI: tt, slow, fast) | 9.3, 8.9, 10.7 ms | 4.7, 4.5, 5.4 s | |
+| Loop bench, phase-step run on transistors with the extracted pump (CI: tt, slow, fast) | 11.6, 11.6, 13.2 ms | 5.9, 5.8, 6.7 s | |
 | osc bench, 363 ns with 72 points | | | 5 |
-| pump bench, one mismatch sample | | | 1 to 1.5 (12 samples a corner) |
-| model bench, wall time with two ngspice runs at once (CI) | | | 11 to 15 |
-| loop bench, wall time of all its runs (CI: tt, slow, fast) | | | 25.6, 24.8, 31.1 |
+| pump bench, one mismatch sample on the extracted pump | | | about 2.4 of CPU (12 samples a corner, in both configurations) |
+| spur bench at slow, three ngspice runs at once (CI) | | | 5.3 (10.7 of CPU) |
+| model bench, wall time with three ngspice runs at once (CI: tt, slow, fast) | | | 15.3, 14.4, 18.0 |
+| loop bench, wall time of all its runs (CI: tt, slow, fast) | | | 36.2, 35.5, 42.0 |
 | logic bench, no corners | | | 1.5 of CPU |
 | `make loop-full`, 1.1 us (release 0.1) | 7.8 ms | 3.9 s | 72 |
 
-The whole of CI (`bash .ci/run`: pytest, then `signoff run` with its three planted faults) took
-4389 s of wall time on 8 cores in a clean clone, which is over the 60 minutes it must stay under.
-The rows took 2577 s, and the loop bench at fast alone ran 31 minutes of that. The fault reruns
-took 1751 s, most of it the model bench at three corners under the swapped-C2 fault. In that run
-the swapped-C2 fault was not counted as caught, because the model bench stopped when the broken
-loop's step check did not settle. The bench now prints that check as a result (`step_settled`)
-and goes on.
+The whole of CI (`bash .ci/run`: pytest, the pump's layout and extraction, then `signoff run` on
+both configurations side by side) took 4881 s of wall time in that clean clone, well over the 60
+minutes it must stay under. The rows of `dubcp` took 3493 s and its three fault reruns 1323 s. The
+pump's own configuration ran beside it at a lower priority and spent 3176 s on its 36 samples,
+which take the same pump bench again on the same extraction, and 77 s on DRC, LVS and pex. The
+loop bench cannot start before signoff reaches its rows, and at fast it alone ran 42 minutes. The
+time is CPU-bound: the pump bench now runs 72 samples of about 2.4 minutes of CPU, and the model
+and loop benches together take about 3.5 hours of CPU at three corners.
 
 ## Open items
 
