@@ -296,7 +296,7 @@ node's follower keeps about 10 mV of offset at the slow corner, which no size ch
 jitter, monitor and flow rows wait for their benches, and the window detector, the vctrl
 comparators, the monitor's divider and the jitter budget are models or not built yet.
 
-Six design findings stay open with their figures:
+Seven design findings stay open with their figures:
 - The PFD's floating stack node puts up to 1.48 V (tt), 1.39 V (slow) and 1.54 V (fast) across an
   LV MOS, and its kick on ref and fb puts 1.33 V on refbuf, div4 and tspc_div2 at fast, against
   1.32 V. The loop bench prints the stress of every block at every corner, and nine PFD tries are
@@ -307,7 +307,10 @@ Six design findings stay open with their figures:
   reads 1.082 at -40 C.
 - The UP/DN overlap is below 120 ps at tt and fast.
 - On the extracted pump the step of vctrl when the pump is enabled is -0.86 to -0.44 mV with
-  mismatch, against +0.2 to +0.4 mV on the schematic, for a reason not yet found.
+  mismatch, against +0.2 to +0.4 mV on the schematic, and the enable inverter's nmos sees 1.47 V
+  (tt) to 1.51 V (fast) for about 0.2 ns after pump_en rises, for a reason not yet found.
+- The bandwidth after trim reaches down to 2.31 MHz at fast against 2.25 MHz, because the trim
+  constant was centred on the release-0.2 pump and PFD.
 - The feedback's last stage is a static divide-by-2, because no TSPC stage held 1.32 V at fast.
 
 The design review of the plan and the cases found since are in `doc/design_review.rst`, and every
