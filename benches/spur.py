@@ -17,6 +17,7 @@ for folder in (ROOT, ROOT / "benches"):
 
 import loop as loopbench  # noqa: E402
 from tools import model_fit, osc_post, spur  # noqa: E402
+from tools.pump_post import C1, C2  # noqa: E402
 from tools.measure import read_wrdata  # noqa: E402
 
 # the loop bench's ngspice runner, with its three slots
@@ -45,8 +46,6 @@ MAX_RUNS = 8
 OFFSET_TOLERANCE = 0.5e-12
 SLOPE_SPAN = 2e-12
 MAX_STEP = 20e-12
-C1 = 50e-12
-C2 = 3.9e-12
 UNIT_GUESS = 14e-6
 
 # tuning runs
