@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Logic bench: closed-loop cases around the model, the logic's own checks, the reset test."""
+"""Logic bench: closed-loop cases around the model, the logic's own checks, the frequency
+monitor and the reset test."""
 
 import concurrent.futures
 import os
@@ -44,6 +45,7 @@ CASES = [
     ("target_above_reach", NOMINAL),
     ("target_below_reach", NOMINAL),
     ("reference_change", NOMINAL),
+    ("phase_alarm", NOMINAL),
     ("drift_low_end_rising", NOMINAL),
     ("drift_low_end_falling", NOMINAL),
     ("drift_high_end_rising", NOMINAL),
@@ -64,12 +66,27 @@ CHECKS = [
 ]
 RESET = ("reset_tb", "tb/reset_tb.sv",
          ["fb_running", "fb_stopped_low", "fb_stopped_high", "fb_stopped_low_error",
-          "fb_stopped_high_error"])
+          "fb_stopped_high_error", "monitor_running", "monitor_stopped_low",
+          "monitor_stopped_high"])
+
+# frequency monitor: one run a reference, each reporting one gate a deviation and start phase
+MONITOR_TOP, MONITOR_FILE = "monitor_tb", "tb/monitor_tb.sv"
+MONITOR_REFERENCES = [("312", 312.5e6), ("322", 322.265625e6)]
+MONITOR_PPM = [0] + [sign * ppm for ppm in (500, 999, 1000, 1500, 1999, 2000, 2001, 2500, 5000)
+                     for sign in (1, -1)]
+MONITOR_PHASES = 4
+MONITOR_CASES = ["monitor_registers", "monitor_counts", "monitor_alarm_rule", "monitor_hold",
+                 "monitor_setup", "monitor_stopped"]
+# the specification's bounds: every deviation beyond the first is flagged, none under the second
+MONITOR_FLAG_ABOVE_PPM = 2000
+MONITOR_SPARE_BELOW_PPM = 1000
 
 CASE_LINE = re.compile(r"^case (\S+) (pass|FAIL)(?: (.*))?$")
 RESET_LINE = re.compile(r"^reset_unknown_outputs = (\d+)$")
 CRASH_LINE = re.compile(r"^(FATAL|VVP ERROR|Segmentation fault|.*internal error)")
 ASSERTION_LINE = re.compile(r"^ERROR: ")
+MONITOR_LINE = re.compile(r"^monitor reference=(\S+) ppm=(-?\d+) phase=(\d+) start=(-?[0-9.]+) "
+                          r"count=(\d+) alarm=([01])$")
 
 
 class BenchError(Exception):
@@ -122,6 +139,60 @@ def reset_figure(text):
     if len(found) != 1:
         raise ValueError(f"the reset test printed {len(found)} reset_unknown_outputs lines, not one")
     return found[0]
+
+
+def monitor_results(texts):
+    """Monitor gates of every reference run: {(reference, ppm, phase): (count, alarm)}.
+
+    texts maps a reference name to the output of its run. Every deviation and start phase must be
+    reported exactly once; a garbled, unexpected or repeated monitor line is an error.
+    """
+    results = {}
+    for reference, text in texts.items():
+        for raw in text.splitlines():
+            line = raw.strip()
+            if line != "monitor" and not line.startswith("monitor "):
+                continue
+            match = MONITOR_LINE.match(line)
+            if not match:
+                raise ValueError(f"garbled monitor line: {line}")
+            key = (match.group(1), int(match.group(2)), int(match.group(3)))
+            if key[0] != reference or key[1] not in MONITOR_PPM or not 0 <= key[2] < MONITOR_PHASES:
+                raise ValueError(f"unexpected monitor line in the {reference} run: {line}")
+            if key in results:
+                raise ValueError(f"monitor gate reported twice: {line}")
+            results[key] = (int(match.group(5)), int(match.group(6)))
+    if not texts:
+        raise ValueError("no monitor run")
+    missing = [(reference, ppm, phase) for reference in texts for ppm in MONITOR_PPM
+               for phase in range(MONITOR_PHASES) if (reference, ppm, phase) not in results]
+    if missing:
+        reference, ppm, phase = missing[0]
+        raise ValueError(f"{len(missing)} monitor gates not reported, first {reference} {ppm} ppm "
+                         f"phase {phase}")
+    return results
+
+
+def monitor_figures(results):
+    """(missed, false, lines): unflagged gates beyond 2000 ppm, flagged gates under 1000 ppm."""
+    missed = false = 0
+    lines = []
+    for reference in dict.fromkeys(key[0] for key in results):
+        for ppm in MONITOR_PPM:
+            gates = [results[(reference, ppm, phase)] for phase in range(MONITOR_PHASES)]
+            alarms = [alarm for _, alarm in gates]
+            if abs(ppm) > MONITOR_FLAG_ABOVE_PPM:
+                judged = "must flag"
+                missed += alarms.count(0)
+            elif abs(ppm) < MONITOR_SPARE_BELOW_PPM:
+                judged = "must not flag"
+                false += alarms.count(1)
+            else:
+                judged = "not judged"
+            lines.append(f"monitor {reference} {ppm:+5d} ppm: counts "
+                         + " ".join(str(count) for count, _ in gates)
+                         + "  alarms " + "".join(map(str, alarms)) + f"  ({judged})")
+    return missed, false, lines
 
 
 def simulator_trouble(result):
@@ -207,7 +278,8 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
-    needed = [NOMINAL, SLOW, "tb/closed_loop.sv", "tb/logic_tb.sv", RESET[1]] + [path for _, path, _ in CHECKS]
+    needed = [NOMINAL, SLOW, "tb/closed_loop.sv", "tb/logic_tb.sv", RESET[1], MONITOR_FILE]
+    needed += [path for _, path, _ in CHECKS]
     missing = [path for path in needed if not (root / path).is_file()]
     if missing:
         raise BenchError("missing " + ", ".join(missing))
@@ -229,10 +301,21 @@ def main():
     reset_image, reset_trouble = compile_top(folder, RESET[0], design + [root / RESET[1]])
     if reset_trouble:
         crashes.append(f"{RESET[0]}: {reset_trouble}")
+    monitor_image, monitor_trouble = compile_top(folder, MONITOR_TOP,
+                                                 design + [root / MONITOR_FILE])
+    if monitor_trouble:
+        crashes.append(f"{MONITOR_TOP}: {monitor_trouble}")
+    monitor_runs = [f"{MONITOR_TOP}_{reference}" for reference, _ in MONITOR_REFERENCES]
 
     # run
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # the monitor runs are the longest, so they start first
+        if not monitor_trouble:
+            for (reference, fref_hz), name in zip(MONITOR_REFERENCES, monitor_runs):
+                command = ["vvp", "-n", str(monitor_image), f"+params={root / NOMINAL}",
+                           f"+fref_hz={fref_hz!r}", f"+reference={reference}"]
+                jobs[name] = pool.submit(run, command, folder, f"{name}.log")
         if not logic_trouble:
             for name, params in CASES:
                 command = ["vvp", "-n", str(logic_image), f"+case={name}", f"+params={root / params}"]
@@ -249,6 +332,8 @@ def main():
     runs = [(name, [name], True) for name, _ in CASES]
     runs += [(top, expected, False) for top, _, expected, _ in checks]
     runs += [(RESET[0], RESET[2], False)]
+    runs += [(name, [f"{case}_{reference}" for case in MONITOR_CASES], False)
+             for (reference, _), name in zip(MONITOR_REFERENCES, monitor_runs)]
     for name, expected, only_expected in runs:
         text = ""
         if name in jobs:
@@ -274,6 +359,16 @@ def main():
         except ValueError as error:
             crashes.append(f"{RESET[0]}: {error}")
 
+    monitor = None
+    if not monitor_trouble:
+        try:
+            texts = {reference: jobs[name].result().stdout
+                     for (reference, _), name in zip(MONITOR_REFERENCES, monitor_runs)}
+            monitor = monitor_figures(monitor_results(texts))
+            printed += monitor[2]
+        except ValueError as error:
+            crashes.append(f"{MONITOR_TOP}: {error}")
+
     failures += len(crashes)
     for line in printed:
         print(line)
@@ -286,6 +381,9 @@ def main():
     print(f"failures = {failures}")
     if reset_unknown is not None:
         print(f"reset_unknown_outputs = {reset_unknown}")
+    if monitor is not None:
+        print(f"monitor_missed = {monitor[0]}")
+        print(f"monitor_false = {monitor[1]}")
     return 1 if crashes else 0
 
 

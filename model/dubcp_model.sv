@@ -15,6 +15,7 @@ module dubcp_model (
   output logic       fb,
   output logic       fb_logic,
   output logic       clk_dig,
+  output logic       fb_monitor,
   output logic       window_flag,
   output logic       vctrl_low,
   output logic       vctrl_high,
@@ -57,7 +58,9 @@ module dubcp_model (
 
   model_compare u_compare (.vctrl(vctrl), .vctrl_low(vctrl_low), .vctrl_high(vctrl_high));
 
-  model_div4 u_div4 (.ref_clk(ref_clk), .clk_dig(clk_dig));
+  model_div4 u_div4 (.clk_in(ref_clk), .clk_out(clk_dig));
+
+  model_div4 u_monitor_div4 (.clk_in(fb_logic), .clk_out(fb_monitor));
 
   // assertions on the controls and on vctrl
   always @(band)

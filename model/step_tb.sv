@@ -11,7 +11,7 @@ module step_tb;
   logic       ref_clk = 1'b0;
   logic [3:0] band;
   logic [4:0] code;
-  logic       fb, fb_logic, clk_dig, window_flag, vctrl_low, vctrl_high;
+  logic       fb, fb_logic, clk_dig, fb_monitor, window_flag, vctrl_low, vctrl_high;
   real        vctrl, vc1, phase_error_s;
   real        drift_hz = 0.0;
 
@@ -29,8 +29,8 @@ module step_tb;
     .ref_clk(ref_clk), .band(band), .code(code), .pump_en(1'b1), .preset_en(1'b0),
     .preset_sel(2'b10), .window_clear(1'b0), .osc_on(1'b1), .tuning_frozen(1'b0),
     .drift_hz(drift_hz), .fb(fb), .fb_logic(fb_logic), .clk_dig(clk_dig),
-    .window_flag(window_flag), .vctrl_low(vctrl_low), .vctrl_high(vctrl_high),
-    .vctrl(vctrl), .vc1(vc1), .phase_error_s(phase_error_s)
+    .fb_monitor(fb_monitor), .window_flag(window_flag), .vctrl_low(vctrl_low),
+    .vctrl_high(vctrl_high), .vctrl(vctrl), .vc1(vc1), .phase_error_s(phase_error_s)
   );
 
   task automatic require_real(input string name, output real value);

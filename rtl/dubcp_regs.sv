@@ -13,6 +13,7 @@ module dubcp_regs (
   output logic        force_code,
   output logic [3:0]  band_forced,
   output logic [4:0]  code_forced,
+  output logic        monitor_enable,
   input  logic [3:0]  band,
   input  logic [4:0]  code,
   input  logic [2:0]  state,
@@ -20,7 +21,10 @@ module dubcp_regs (
   input  logic        cal_error,
   input  logic        lost_lock_set,
   input  logic [12:0] trim_low,
-  input  logic [12:0] trim_high
+  input  logic [12:0] trim_high,
+  input  logic [14:0] freq_count,
+  input  logic        freq_alarm,
+  input  logic        phase_alarm_set
 );
 
   localparam logic [2:0] ADDR_CTRL   = 3'd0;
@@ -41,7 +45,7 @@ module dubcp_regs (
       return 8'(count - 13'(TRIM_TARGET));
   endfunction
 
-  logic monitor_enable, lost_lock;
+  logic lost_lock, phase_alarm;
 
   always_ff @(posedge clk_dig or negedge rst_n) begin
     if (!rst_n) begin
@@ -53,6 +57,7 @@ module dubcp_regs (
       band_forced    <= 4'd8;
       code_forced    <= 5'd20;
       lost_lock      <= 1'b0;
+      phase_alarm    <= 1'b0;
     end else begin
       calibrate <= write && addr == ADDR_CTRL && wdata[1];
       if (write && addr == ADDR_CTRL) begin
@@ -66,11 +71,15 @@ module dubcp_regs (
       if (write && addr == ADDR_CODE)
         code_forced <= wdata[4:0];
 
-      // a loss of lock in the same cycle as the host's clear wins
+      // an event in the same cycle as the host's clear wins
       if (lost_lock_set)
         lost_lock <= 1'b1;
       else if (write && addr == ADDR_STATUS && wdata[1])
         lost_lock <= 1'b0;
+      if (phase_alarm_set)
+        phase_alarm <= 1'b1;
+      else if (write && addr == ADDR_STATUS && wdata[4])
+        phase_alarm <= 1'b0;
     end
   end
 
@@ -79,8 +88,8 @@ module dubcp_regs (
       ADDR_CTRL:   rdata = {11'd0, monitor_enable, force_code, force_band, 1'b0, enable};
       ADDR_BAND:   rdata = {12'd0, band};
       ADDR_CODE:   rdata = {11'd0, code};
-      ADDR_STATUS: rdata = {8'd0, state, 1'b0, 1'b0, cal_error, lost_lock, locked};
-      ADDR_FREQ:   rdata = 16'd0;
+      ADDR_STATUS: rdata = {8'd0, state, phase_alarm, freq_alarm, cal_error, lost_lock, locked};
+      ADDR_FREQ:   rdata = {1'b0, freq_count};
       ADDR_TRIM:   rdata = {offset(trim_high), offset(trim_low)};
       default:     rdata = 16'd0;
     endcase

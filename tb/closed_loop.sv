@@ -52,6 +52,7 @@ module closed_loop (
   logic       fb;
   logic       fb_logic;
   logic       clk_dig;
+  logic       fb_monitor;
   logic       window_flag;
   logic       vctrl_low;
   logic       vctrl_high;
@@ -73,6 +74,7 @@ module closed_loop (
     .fb            (fb),
     .fb_logic      (fb_logic),
     .clk_dig       (clk_dig),
+    .fb_monitor    (fb_monitor),
     .window_flag   (window_flag),
     .vctrl_low     (vctrl_low),
     .vctrl_high    (vctrl_high),
@@ -91,6 +93,7 @@ module closed_loop (
     .clk_dig      (clk_dig),
     .rst_n        (rst_n),
     .fb           (fb_logic),
+    .fb_monitor   (fb_monitor),
     .window_flag  (window_flag),
     .window_clear (window_clear),
     .vctrl_low    (vctrl_low),
@@ -147,6 +150,8 @@ module closed_loop (
   wire       locked = status[0];
   wire       lost_lock = status[1];
   wire       cal_error = status[2];
+  wire       freq_alarm = status[3];
+  wire       phase_alarm = status[4];
   wire [2:0] state = status[7:5];
 
   // unknown outputs, counted once reset has been asserted

@@ -187,9 +187,9 @@ module counter_check;
     #1;
     clear = 1'b1;
     repeat (4) @(posedge clk_dig);
-    if (dut.rise_sync !== '0 || dut.fall_sync !== '0)
+    if (dut.rise_counter.synced !== '0 || dut.fall_counter.synced !== '0)
       report("stopped_clear", $sformatf("synchronized counts %0h and %0h after clear",
-                                         dut.rise_sync, dut.fall_sync));
+                                         dut.rise_counter.synced, dut.fall_counter.synced));
     else
       report("stopped_clear", "");
     #1;

@@ -246,6 +246,8 @@ module logic_tb;
       problem = $sformatf("lock took %.2f us", lock_time_us());
     if (problem == "" && loop.lost_lock)
       problem = "lost_lock set during a cold start";
+    if (problem == "" && loop.phase_alarm)
+      problem = "phase_alarm set during a cold start";
     report(problem, $sformatf("%s lock %.2f us", lock_detail(), lock_time_us()));
   endtask
 
@@ -346,6 +348,57 @@ module logic_tb;
       report($sformatf("clearing lost_lock changed other STATUS bits (STATUS %h)", value), "");
     report("", $sformatf("relocked %.2f us after the change, %s", (relock_s - change_s) * 1.0e6,
                          lock_detail()));
+  endtask
+
+  // Phase alarm: a reference step while locked flags without loss of lock, and only a write of
+  // one to STATUS bit 4 clears it
+  localparam real ALARM_STEP_S = 300.0e-12;
+
+  task automatic phase_alarm_case();
+    int outcome;
+    logic [15:0] value;
+
+    start(FREF_LOW_HZ);
+    wait_outcome(30.0e-6, outcome);
+    if (outcome != LOCKED)
+      report($sformatf("lock: %s", outcome_name(outcome)), "");
+    loop.host_read(loop.STATUS, value);
+    if (value[4])
+      report($sformatf("phase_alarm set in a steady lock (STATUS %h)", value), "");
+
+    loop.shift_phase(ALARM_STEP_S);
+    wait_until(now_s() + 1.0e-6);
+    loop.host_read(loop.STATUS, value);
+    if (!value[4])
+      report($sformatf("no phase_alarm 1 us after a %.0f ps step (STATUS %h)",
+                       ALARM_STEP_S * 1.0e12, value), "");
+    if (!value[0] || value[1] || value[2] || value[7:5] != 3'd6)
+      report($sformatf("the step disturbed the lock (STATUS %h)", value), "");
+
+    // writes that must leave phase_alarm alone
+    loop.host_write(loop.STATUS, 16'h0000);
+    loop.host_write(loop.STATUS, 16'hffef);
+    loop.host_write(loop.CTRL, 16'h0001);
+    loop.host_write(loop.FREQ_COUNT, 16'hffff);
+    loop.host_write(loop.TRIM, 16'hffff);
+    loop.host_write(3'd6, 16'hffff);
+    loop.host_write(3'd7, 16'hffff);
+    loop.host_read(loop.STATUS, value);
+    if (!value[4])
+      report($sformatf("phase_alarm cleared by another write (STATUS %h)", value), "");
+
+    loop.host_write(loop.STATUS, 16'h0010);
+    loop.host_read(loop.STATUS, value);
+    if (value[4])
+      report($sformatf("write of one to STATUS bit 4 left phase_alarm set (STATUS %h)", value), "");
+    if (!value[0] || value[1] || value[2] || value[7:5] != 3'd6)
+      report($sformatf("clearing phase_alarm changed other STATUS bits (STATUS %h)", value), "");
+
+    wait_until(now_s() + 2.0e-6);
+    loop.host_read(loop.STATUS, value);
+    if (value[4] || !value[0])
+      report($sformatf("phase_alarm set again in a steady lock (STATUS %h)", value), "");
+    report("", lock_detail());
   endtask
 
   // Band 8 drift over temperature applied after lock (S3)
@@ -451,6 +504,8 @@ module logic_tb;
       ending_case(1'b1, 100.0e-6);
     end else if (case_name == "reference_change")
       reference_change_case();
+    else if (case_name == "phase_alarm")
+      phase_alarm_case();
     else if (case_name == "drift_low_end_rising")
       drift_case(-0.4, 1.0);
     else if (case_name == "drift_low_end_falling")

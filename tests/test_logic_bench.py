@@ -76,6 +76,83 @@ def test_reset_figure_missing_or_garbled(text):
         logic.reset_figure(text)
 
 
+# monitor lines
+
+def monitor_text(reference, alarm_of=None, count_of=None):
+    """Every gate of one reference run, flagged by the monitor's own rule unless alarm_of says."""
+    lines = []
+    for ppm in logic.MONITOR_PPM:
+        for phase in range(logic.MONITOR_PHASES):
+            count = count_of(ppm, phase) if count_of else 4096 + round(4096 * ppm * 1e-6)
+            alarm = alarm_of(ppm, phase) if alarm_of else int(abs(count - 4096) >= 7)
+            lines.append(f"monitor reference={reference} ppm={ppm} phase={phase} start=0.125 "
+                         f"count={count} alarm={alarm}")
+    return "\n".join(lines) + "\n"
+
+
+def test_monitor_known_answer():
+    results = logic.monitor_results({"312": "case x pass\n" + monitor_text("312")})
+    assert len(results) == len(logic.MONITOR_PPM) * logic.MONITOR_PHASES
+    assert results[("312", -2000, 3)] == (4088, 1)
+    assert results[("312", 999, 0)] == (4100, 0)
+    missed, false, lines = logic.monitor_figures(results)
+    assert (missed, false) == (0, 0)
+    assert len(lines) == len(logic.MONITOR_PPM)
+    assert any("+1500 ppm" in line and "not judged" in line for line in lines)
+
+
+def test_monitor_missed_and_false_in_both_orders():
+    # one unflagged gate beyond 2000 ppm in each sign, two flagged gates under 1000 ppm
+    def alarm_of(ppm, phase):
+        if (ppm, phase) in ((2001, 1), (-5000, 3)):
+            return 0
+        if (ppm, phase) in ((-999, 0), (0, 2)):
+            return 1
+        return int(abs(ppm) >= 1500)
+
+    texts = {"322": monitor_text("322", alarm_of), "312": monitor_text("312")}
+    missed, false, _ = logic.monitor_figures(logic.monitor_results(texts))
+    assert (missed, false) == (2, 2)
+    texts = {"312": monitor_text("312", alarm_of), "322": monitor_text("322", alarm_of)}
+    missed, false, _ = logic.monitor_figures(logic.monitor_results(texts))
+    assert (missed, false) == (4, 4)
+
+
+def test_monitor_edges_of_the_judged_ranges():
+    # 1000 and 2000 ppm either way are judged by neither figure, 999 and 2001 by one each
+    for ppm, figures in ((1000, (0, 0)), (-2000, (0, 0)), (999, (0, 4)), (-2001, (4, 0))):
+        def alarm_of(value, phase, ppm=ppm):
+            flagged = abs(value) > 1000
+            return int(not flagged if value == ppm else flagged)
+
+        results = logic.monitor_results({"312": monitor_text("312", alarm_of)})
+        assert logic.monitor_figures(results)[:2] == figures, ppm
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("alarm=1", "alarm=2", 1),
+    lambda text: text.replace("count=4088", "count=", 1),
+    lambda text: text.replace("ppm=-2000 phase=3", "ppm=-2000  phase=3", 1),
+    lambda text: text.replace("reference=312 ppm=5000 phase=0", "reference=322 ppm=5000 phase=0", 1),
+    lambda text: text.replace("ppm=500 phase=1", "ppm=501 phase=1", 1),
+    lambda text: text.replace("ppm=500 phase=1", "ppm=500 phase=4", 1),
+    lambda text: text.replace("ppm=500 phase=1", "ppm=500 phase=0", 1),
+    lambda text: "\n".join(line for line in text.splitlines() if "ppm=-5000 phase=2" not in line),
+    lambda text: text + "monitor\n",
+    lambda text: "",
+])
+def test_monitor_garbled_or_missing_fails(edit):
+    with pytest.raises(ValueError):
+        logic.monitor_results({"312": edit(monitor_text("312"))})
+
+
+def test_monitor_no_run_fails():
+    with pytest.raises(ValueError):
+        logic.monitor_results({})
+    with pytest.raises(ValueError):
+        logic.monitor_results({"312": monitor_text("312"), "322": ""})
+
+
 # simulator runs
 
 def test_simulator_trouble():
@@ -115,7 +192,22 @@ if top == "logic_tb":
     verdict = "FAIL band 9, expected 8" if case + ":fail" in plan else "pass"
     print(f"case {case} {verdict}")
     sys.exit(0)
+if top == "monitor_tb":
+    reference = next(a[11:] for a in sys.argv if a.startswith("+reference="))
+    if "monitor_" + reference + ":crash" in plan:
+        sys.exit(1)
+    for ppm in json.loads(os.environ["FAKE_PPM"]):
+        for phase in range(int(os.environ["FAKE_PHASES"])):
+            if "monitor_" + reference + ":short" in plan and ppm == 5000 and phase == 0:
+                continue
+            count = 4096 + round(4096 * ppm * 1e-6)
+            alarm = int(abs(count - 4096) >= 7)
+            if "monitor_" + reference + ":miss" in plan and ppm == 2500:
+                alarm = 0
+            print(f"monitor reference={reference} ppm={ppm} phase={phase} start=0.1 count={count} alarm={alarm}")
 names = json.loads(os.environ["FAKE_NAMES"])[top]
+if top == "monitor_tb":
+    names = [name for name in names if name.endswith("_" + reference)]
 failing = [name for name in names if name + ":fail" in plan]
 for name in names:
     if name + ":silent" not in plan:
@@ -133,7 +225,7 @@ def project(tmp_path):
     root = tmp_path / "root"
     for path in ["model/nominal.params", "model/slow.params", "model/dubcp_model.sv", "rtl/dubcp_logic.sv",
                  "tb/closed_loop.sv", "tb/logic_tb.sv", "tb/reset_tb.sv", "tb/trim_check.sv",
-                 "tb/counter_check.sv"]:
+                 "tb/counter_check.sv", "tb/monitor_tb.sv"]:
         (root / path).parent.mkdir(parents=True, exist_ok=True)
         (root / path).write_text("// stand-in\n")
     tools = tmp_path / "tools"
@@ -147,8 +239,11 @@ def project(tmp_path):
     def bench(plan="", broken_tops="", path=None):
         broken.write_text(broken_tops)
         names = {top: expected for top, _, expected in logic.CHECKS + [logic.RESET]}
+        names["monitor_tb"] = [f"{case}_{reference}" for case in logic.MONITOR_CASES
+                               for reference, _ in logic.MONITOR_REFERENCES]
         environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"), FAKE_PLAN=plan,
-                           FAKE_NAMES=json.dumps(names),
+                           FAKE_NAMES=json.dumps(names), FAKE_PPM=json.dumps(logic.MONITOR_PPM),
+                           FAKE_PHASES=str(logic.MONITOR_PHASES),
                            FAKE_BROKEN=str(broken),
                            PATH=path if path is not None else f"{tools}{os.pathsep}{os.environ['PATH']}")
         done = subprocess.run([sys.executable, str(ROOT / "benches/logic.py")], cwd=root,
@@ -170,8 +265,42 @@ def test_script_clean(project):
     assert returncode == 0, stdout
     assert figure(stdout, "failures") == 0
     assert figure(stdout, "reset_unknown_outputs") == 0
+    assert figure(stdout, "monitor_missed") == 0
+    assert figure(stdout, "monitor_false") == 0
     checks = sum(len(expected) for _, _, expected in logic.CHECKS + [logic.RESET])
+    checks += len(logic.MONITOR_CASES) * len(logic.MONITOR_REFERENCES)
     assert stdout.count("\ncase ") + stdout.startswith("case ") == len(logic.CASES) + checks
+
+
+def test_script_monitor_miss_is_a_figure(project):
+    returncode, stdout = project("monitor_322:miss")
+    assert returncode == 0, stdout
+    assert figure(stdout, "monitor_missed") == logic.MONITOR_PHASES
+    assert figure(stdout, "monitor_false") == 0
+    assert figure(stdout, "failures") == 0
+
+
+def test_script_monitor_case_failure_counts(project):
+    returncode, stdout = project("monitor_counts_312:fail monitor_stopped_322:silent")
+    assert returncode == 0, stdout
+    assert figure(stdout, "failures") == 2
+    assert "failed cases: monitor_counts_312 monitor_stopped_322" in stdout
+
+
+@pytest.mark.parametrize("plan", ["monitor_312:short", "monitor_322:crash"])
+def test_script_monitor_gate_missing_gives_no_figure(project, plan):
+    returncode, stdout = project(plan)
+    assert returncode == 1
+    assert figure(stdout, "failures") >= 1
+    assert not any(line.startswith("monitor_missed =") for line in stdout.splitlines())
+    assert not any(line.startswith("monitor_false =") for line in stdout.splitlines())
+
+
+def test_script_monitor_compile_error(project):
+    returncode, stdout = project(broken_tops="monitor_tb")
+    assert returncode == 1
+    assert figure(stdout, "failures") == len(logic.MONITOR_CASES) * len(logic.MONITOR_REFERENCES) + 1
+    assert not any(line.startswith("monitor_missed =") for line in stdout.splitlines())
 
 
 def test_script_counts_fail_and_silent_case(project):

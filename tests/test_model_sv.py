@@ -456,19 +456,26 @@ CONTROL_BENCH = """
 module bench;
   import dubcp_model_params::*;
   logic ref_clk = 1'b0, osc_on = 1'b1, tuning_frozen = 1'b0, preset_en = 1'b1;
-  logic fb, fb_logic, clk_dig, window_flag, vctrl_low, vctrl_high;
+  logic fb, fb_logic, clk_dig, fb_monitor, window_flag, vctrl_low, vctrl_high;
   real vctrl, vc1, phase_error_s, drift_hz = 0.0;
   real last_rise = 0.0, period = 0.0, ref_rise = 0.0, dig_rise = 0.0, dig_period = 0.0;
-  real dig_delay = 0.0;
+  real dig_delay = 0.0, logic_rise = 0.0, monitor_rise = 0.0, monitor_period = 0.0;
+  real monitor_delay = 0.0;
   int rises = 0;
   logic [1:0] sel = 2'b10;
   dubcp_model dut (
     .ref_clk(ref_clk), .band(4'd9), .code(5'd20), .pump_en(1'b0), .preset_en(preset_en),
     .preset_sel(sel), .window_clear(1'b0), .osc_on(osc_on), .tuning_frozen(tuning_frozen),
     .drift_hz(drift_hz), .fb(fb), .fb_logic(fb_logic), .clk_dig(clk_dig),
-    .window_flag(window_flag), .vctrl_low(vctrl_low), .vctrl_high(vctrl_high),
-    .vctrl(vctrl), .vc1(vc1), .phase_error_s(phase_error_s));
+    .fb_monitor(fb_monitor), .window_flag(window_flag), .vctrl_low(vctrl_low),
+    .vctrl_high(vctrl_high), .vctrl(vctrl), .vc1(vc1), .phase_error_s(phase_error_s));
   always #1600 ref_clk = ~ref_clk;
+  always @(posedge fb_logic) logic_rise = $realtime * 1.0e-12;
+  always @(posedge fb_monitor) begin
+    if (monitor_rise > 0.0) monitor_period = $realtime * 1.0e-12 - monitor_rise;
+    monitor_rise = $realtime * 1.0e-12;
+    monitor_delay = monitor_rise - logic_rise;
+  end
   always @(posedge ref_clk) ref_rise = $realtime * 1.0e-12;
   always @(posedge clk_dig) begin
     if (dig_rise > 0.0) dig_period = $realtime * 1.0e-12 - dig_rise;
@@ -490,6 +497,8 @@ module bench;
   initial begin
     #1 $display("start_low = %0d", vctrl_low);
     #1999999 report("mid");
+    $display("monitor_period = %.9e", monitor_period);
+    $display("monitor_delay = %.9e", monitor_delay);
     sel = 2'b01;
     #2000000 report("low");
     tuning_frozen = 1'b1;
@@ -531,6 +540,9 @@ def test_preset_comparators_and_oscillator_controls(tmp_path):
     assert figure("off_rises") == 0
     assert figure("div4_period") == pytest.approx(4 * 3.2e-9, abs=1e-16)
     assert figure("div4_delay") == pytest.approx(200e-12, abs=1e-16)
+    # fb_monitor is fb_logic divided by 4, one div4 delay after the fb_logic edge
+    assert figure("monitor_period") == pytest.approx(4 * 32 / figure("mid_freq"), rel=1e-6)
+    assert figure("monitor_delay") == pytest.approx(200e-12, abs=1e-15)
 
 
 ASSERT_BENCH = """
@@ -538,14 +550,14 @@ module bench;
   logic ref_clk = 1'b0, pump_en = 1'b0, preset_en = 1'b1;
   logic [3:0] band = 4'd9;
   logic [4:0] code = 5'd20;
-  logic fb, fb_logic, clk_dig, window_flag, vctrl_low, vctrl_high;
+  logic fb, fb_logic, clk_dig, fb_monitor, window_flag, vctrl_low, vctrl_high;
   real vctrl, vc1, phase_error_s;
   dubcp_model dut (
     .ref_clk(ref_clk), .band(band), .code(code), .pump_en(pump_en), .preset_en(preset_en),
     .preset_sel(2'b11), .window_clear(1'b0), .osc_on(1'b1), .tuning_frozen(1'b0),
     .drift_hz(0.0), .fb(fb), .fb_logic(fb_logic), .clk_dig(clk_dig),
-    .window_flag(window_flag), .vctrl_low(vctrl_low), .vctrl_high(vctrl_high),
-    .vctrl(vctrl), .vc1(vc1), .phase_error_s(phase_error_s));
+    .fb_monitor(fb_monitor), .window_flag(window_flag), .vctrl_low(vctrl_low),
+    .vctrl_high(vctrl_high), .vctrl(vctrl), .vc1(vc1), .phase_error_s(phase_error_s));
   initial begin
     string mode;
     void'($value$plusargs("mode=%s", mode));
