@@ -13,10 +13,10 @@ module dubcp_gain_code #(
   output logic             in_range
 );
 
-  // code 16 at D = 38 (310 MHz/V over the 0.6 V span, both edges over 1024 cycles). Near lock
-  // the pump delivers about 1.3 times code x 10 uA, so K is set from the model bench's measured
-  // loop bandwidth, not from the pump's DC design current.
-  localparam int K = 610;
+  // code 17 at D = 38 (310 MHz/V over the 0.6 V span, both edges over 1024 cycles). Near lock
+  // the pump delivers about 1.2 to 1.45 times code x 10 uA, so K is set from the model bench's
+  // measured loop bandwidth, not from the pump's DC design current.
+  localparam int K = 660;
 
   logic signed [WIDTH+1:0] difference;
   logic [32:1] reached;

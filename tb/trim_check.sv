@@ -2,8 +2,8 @@
 // Gain trim code check: counts one apart around every threshold
 module trim_check;
 
-  // design point: code 16 at a difference of 38 counts
-  localparam real K = 610.0;
+  // design point: code 17 at a difference of 38 counts
+  localparam real K = 660.0;
   localparam int LOW_BASE = 2028;
   localparam int HIGH_BASE = 2068;
 
@@ -84,26 +84,26 @@ module trim_check;
     why = "";
     try_counts(2028, 2066, why);
     try_counts(2028, 2067, why);
-    if (why == "" && code !== 5'd16)
-      why = $sformatf("D = 39 gave code %0d, expected 16", code);
+    if (why == "" && code !== 5'd17)
+      why = $sformatf("D = 39 gave code %0d, expected 17", code);
     report("design_point", why);
 
     why = "";
-    try_counts(2035, 2055, why);
+    try_counts(2035, 2056, why);
     if (why == "" && (code !== 5'd31 || in_range !== 1'b1))
-      why = $sformatf("D = 20 gave code %0d, expected 31", code);
-    try_counts(2035, 2054, why);
+      why = $sformatf("D = 21 gave code %0d, expected 31", code);
+    try_counts(2035, 2055, why);
     if (why == "" && in_range !== 1'b0)
-      why = "D = 19 was accepted";
+      why = "D = 20 was accepted";
     report("highest_code", why);
 
     why = "";
-    try_counts(1000, 2220, why);
+    try_counts(1000, 2320, why);
     if (why == "" && (code !== 5'd1 || in_range !== 1'b1))
-      why = $sformatf("D = 1220 gave code %0d, expected 1", code);
-    try_counts(1000, 2221, why);
+      why = $sformatf("D = 1320 gave code %0d, expected 1", code);
+    try_counts(1000, 2321, why);
     if (why == "" && in_range !== 1'b0)
-      why = "D = 1221 was accepted";
+      why = "D = 1321 was accepted";
     report("lowest_code", why);
 
     // a difference of zero or less is never a code

@@ -10,7 +10,9 @@ watches for loss of lock and for vctrl drifting out of the range where the trim 
 |---|---|---|
 | `rtl/dubcp_logic.sv` | dubcp_logic | top level with the fixed ports |
 | `rtl/dubcp_sequencer.sv` | dubcp_sequencer | states, band search, trim decisions, lock, drift |
-| `rtl/dubcp_edge_count.sv` | dubcp_edge_count | Gray counters of both fb edges and their gate |
+| `rtl/dubcp_edge_count.sv` | dubcp_edge_count | counts of both fb edges and their gate |
+| `rtl/dubcp_gray_count.sv` | dubcp_gray_count | free-running Gray counter of one clock edge and its synchronizer |
+| `rtl/dubcp_freq_monitor.sv` | dubcp_freq_monitor | frequency monitor on fb_monitor (doc/notes/logic-monitor.md) |
 | `rtl/dubcp_gain_code.sv` | dubcp_gain_code | pump code from the trim difference |
 | `rtl/dubcp_window_sample.sv` | dubcp_window_sample | window flag sampling and window_clear |
 | `rtl/dubcp_regs.sv` | dubcp_regs | host registers |
@@ -82,30 +84,32 @@ The trim counts over 256 cycles at the low tap (sel 01, 0.3 V) and then at the h
 11, 0.9 V). The target must lie at least two counts inside, that is low + 2 <= 2048 <= high - 2.
 If the target is below the low-tap count the band steps up by one, if it is above the high-tap
 count it steps down by one, and the trim runs again. The pump code is the nearest integer to
-K / D with D = high - low and K = 610 (code 16 at D = 38, which is Kvco 310 MHz/V over the
+K / D with D = high - low and K = 660 (code 17 at D = 38, which is Kvco 310 MHz/V over the
 0.6 V span at 312.5 MHz). K was first 811, code 20 at 330 MHz/V for a pump of code x 10 uA. The
 model bench then measured the pump's charge near lock at 1.17 to 1.45 times code x 10 uA at tt,
 which put the widest trimmed loop at 4.10 MHz (tt), 3.91 MHz (slow) and 4.12 MHz (fast), so K was
-lowered to centre the bandwidth range between its limits (2.99 to 3.41 MHz at tt with K = 650).
+lowered to 610. With the attempt-7 PFD and the extracted pump that left the narrowest loop at
+2.31 MHz (fast), so K was raised to 660, which the model bench puts at 2.42 to 3.24 MHz over the
+three corners.
 The code comes from comparing D with the constants 2K / (2c - 1), so no divider is needed. Near
-the top of the range two codes (26 and 30) fall between thresholds and are never chosen, a step
-of 5% at most. The resulting ranges are:
+the top of the range code 27 falls between thresholds and is never chosen, a step of 7% at most.
+The resulting ranges are:
 
 | Code | D | Code | D | Code | D |
 |---|---|---|---|---|---|
-| 1 | 407 to 1220 | 2 | 245 to 406 | 3 | 175 to 244 |
-| 4 | 136 to 174 | 5 | 111 to 135 | 6 | 94 to 110 |
-| 7 | 82 to 93 | 8 | 72 to 81 | 9 | 65 to 71 |
-| 10 | 59 to 64 | 11 | 54 to 58 | 12 | 49 to 53 |
-| 13 | 46 to 48 | 14 | 43 to 45 | 15 | 40 to 42 |
-| 16 | 37 to 39 | 17 | 35 to 36 | 18 | 33 to 34 |
-| 19 | 32 | 20 | 30 to 31 | 21 | 29 |
-| 22 | 28 | 23 | 26 to 27 | 24 | 25 |
-| 25 | 24 | 26 | none | 27 | 23 |
-| 28 | 22 | 29 | 21 | 30 | none |
-| 31 | 20 |  |  |  |  |
+| 1 | 441 to 1320 | 2 | 265 to 440 | 3 | 189 to 264 |
+| 4 | 147 to 188 | 5 | 121 to 146 | 6 | 102 to 120 |
+| 7 | 89 to 101 | 8 | 78 to 88 | 9 | 70 to 77 |
+| 10 | 63 to 69 | 11 | 58 to 62 | 12 | 53 to 57 |
+| 13 | 49 to 52 | 14 | 46 to 48 | 15 | 43 to 45 |
+| 16 | 41 to 42 | 17 | 38 to 40 | 18 | 36 to 37 |
+| 19 | 34 to 35 | 20 | 33 | 21 | 31 to 32 |
+| 22 | 30 | 23 | 29 | 24 | 27 to 28 |
+| 25 | 26 | 26 | 25 | 27 | none |
+| 28 | 24 | 29 | 23 | 30 | 22 |
+| 31 | 21 |  |  |  |  |
 
-A difference of zero or less, a D outside 20 to 1220 (a code outside 1 to 31) or a target
+A difference of zero or less, a D outside 21 to 1320 (a code outside 1 to 31) or a target
 outside the window is a failed try. A settle that times out is a failed try too, and it
 repeats the trim. The third failed try ends in error with the loop open (pump off, preset at
 the mid tap).
@@ -126,6 +130,11 @@ flop:
 |---|---|---|
 | minimum | 50 ps | the worst static phase error is 30 ps, and 20 ps more covers the cell's own offset and the small cycle-to-cycle ripple, so a good lock never flags |
 | maximum | 150 ps | a loop that stays inside 150 ps for 256 reference cycles is within 2 x 150 ps / 819 ns = 366 ppm of its target, so a slipping loop always flags, and a settling loop at 2.9 MHz falls from 150 ps to 30 ps within about 0.2 us of being reported locked |
+
+While locked, every flagged look also sets STATUS.phase_alarm, which stays set until the host
+writes a one to it (a flag in the same cycle wins). It reports a static phase error wider than
+the window and does not take part in lock or loss of lock. One flagged look is enough, so a
+phase step wider than the window sets it too (doc/notes/logic-monitor.md).
 
 While locked, loss of lock is the flag seen in 8 looks in a row. A flagged look is followed
 by two skipped cycles, so this takes at least 21 cycles of flags with no clean look, about
@@ -174,8 +183,10 @@ and passes a two-flop synchronizer into clk_dig, so the flow must not treat thos
 false paths without a bound. The Gray buses need a maximum datapath delay of one fb period (2.8
 ns at the fastest feedback) so that only one bit is in flight. The counter clear is a clk_dig
 flop that resets the fb-domain flops asynchronously, and its release may fall in their recovery
-window, which is harmless because it is released 56 cycles before a gate opens. window_flag,
-vctrl_low and vctrl_high are asynchronous inputs with their own synchronizers.
+window, which is harmless because it is released 56 cycles before a gate opens. fb_monitor
+clocks only the frequency monitor's counter, which crosses in the same way
+(doc/notes/logic-monitor.md). window_flag, vctrl_low and vctrl_high are asynchronous inputs
+with their own synchronizers.
 
 ## Registers
 
@@ -184,8 +195,8 @@ vctrl_low and vctrl_high are asynchronous inputs with their own synchronizers.
 | 0 | CTRL | enable[0] (reset 1), calibrate[1] (write 1 to start, reads 0), force_band[2], force_code[3], monitor_enable[4] |
 | 1 | BAND | [3:0] forced value on write, the band driven on read |
 | 2 | CODE | [4:0] forced value on write, the code driven on read |
-| 3 | STATUS | locked[0], lost_lock[1] (write 1 to clear), cal_error[2], freq_alarm[3] (0), phase_alarm[4] (0), state[7:5] |
-| 4 | FREQ_COUNT | reads 0 |
+| 3 | STATUS | locked[0], lost_lock[1] (write 1 to clear), cal_error[2], freq_alarm[3] (last finished monitor count 7 or more from 4096), phase_alarm[4] (write 1 to clear), state[7:5] |
+| 4 | FREQ_COUNT | [14:0] last finished monitor count, 4096 nominal, 0 after reset |
 | 5 | TRIM | high-tap count - 2048 [15:8], low-tap count - 2048 [7:0], signed and saturated |
 
 With force_band set the search is skipped and the trim never steps the band. With force_code
@@ -200,9 +211,10 @@ Each check is an Icarus testbench (`iverilog -g2012`, then `vvp -n`) that prints
 
 | Testbench | Sources | Cases | Result |
 |---|---|---|---|
-| `tb/counter_check.sv` | `rtl/dubcp_edge_count.sv`, `rtl/dubcp_sync.sv` | 16 phases of fb against clk_dig in a search gate and in a trim gate, an exact ratio of 4, a clear and a gate with fb stopped, fb starting inside a gate | 41 pass |
+| `tb/counter_check.sv` | `rtl/dubcp_edge_count.sv`, `rtl/dubcp_gray_count.sv`, `rtl/dubcp_sync.sv` | 16 phases of fb against clk_dig in a search gate and in a trim gate, an exact ratio of 4, a clear and a gate with fb stopped, fb starting inside a gate | 41 pass |
 | `tb/trim_check.sv` | `rtl/dubcp_gain_code.sv` | D one below, at and one above each of the 32 thresholds, moving the high and the low count, known answers, D of zero or less | 36 pass |
-| `tb/reset_tb.sv` | `rtl/*.sv` | fb running, stopped low and stopped high, 54 checks of every output bit (rdata at all six addresses), plus the error state with fb stopped | `reset_unknown_outputs = 0` |
+| `tb/reset_tb.sv` | `rtl/*.sv` | fb and fb_monitor running, stopped low and stopped high, 107 checks of every output bit (rdata at all six addresses) through the first monitor gate, the error state with fb stopped, and the monitor's count (4096, or 0 with freq_alarm) | `reset_unknown_outputs = 0` |
+| `tb/monitor_tb.sv` | model and `rtl/*.sv` | the frequency monitor at 19 deviations and 4 start phases for each reference (doc/notes/logic-monitor.md) | `monitor_missed = 0`, `monitor_false = 0` |
 
 In the counter check fb runs about 3% off the nominal ratio with a 40% high time, so the
 counts move between 528 and 529 (993 and 994 in the trim gate) with phase, and the rising and
