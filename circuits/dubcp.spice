@@ -1,11 +1,12 @@
 * dubcp top level
 .subckt dubcp ref_in outp outn clk_dig fb_logic band3 band2 band1 band0 code4 code3 code2 code1 code0
-+ pump_en preset_en sel1 sel0 vcc vdd vss
++ pump_en preset_en sel1 sel0 window_clear window_flag fb_monitor vcc vdd vss
 
 * reference path and detector
 Xrefbuf ref_in ref vdd vss refbuf
 Xpfd ref fb up upb dn dnb vdd vss pfd
 Xclkdiv ref clk_dig vdd vss div4
+Xwindow up dn window_clear window_flag vdd vss window
 
 * pump, filter and preset
 Xpump up upb dn dnb code4 code3 code2 code1 code0 pump_en vctrl vref vdd vss pump
@@ -26,4 +27,7 @@ Xfbdiv3 d2p d2n d3p d3n vb vcc vss cml_div2 itail=1.5m
 Xfbdiv4 d3p d3n d4p d4n vb vcc vss cml_div2 itail=1m
 Xconv d4p d4n fbclk vb vcc vdd vss cml2cmos
 Xtspc fbclk fb fbb fb_logic vdd vss tspc_div2
+
+* frequency monitor's divider
+Xmondiv fb_logic fb_monitor vdd vss div4
 .ends dubcp

@@ -2,8 +2,14 @@
 * needs .param tstart tslot and the nine set points v0 to v8, and the controls' parameters
 
 Xdut ref_in outp outn clk_dig fb_logic band3 band2 band1 band0 code4 code3 code2 code1 code0
-+ pump_en preset_en sel1 sel0 vcc vdd 0 dubcp
++ pump_en preset_en sel1 sel0 window_clear window_flag fb_monitor vcc vdd 0 dubcp
 .include benches/loop/loads.cir
+
+* window_clear held low by the logic, window_flag and fb_monitor into logic inputs
+Vwclear wclears 0 0
+Rwclear wclears window_clear 1k
+XCwflag window_flag 0 cparasitic c=20f
+XCfbmon fb_monitor 0 cparasitic c=20f
 
 * control voltage steps through 200 ohm into the filter node, 1 ns ramps
 Vsweep sweep 0 pwl(0 {v0} {tstart+1*tslot-1n} {v0} {tstart+1*tslot} {v1}

@@ -46,9 +46,17 @@ Xpump up upb dn dnb code4 code3 code2 code1 code0 en vctrl vref vdd 0 pump
 Xfilter vctrl vc1 0 filter
 Xpreset vctrl vc1 vref sel1 sel0 preset_en vdd 0 preset
 
+* window detector, the PFD's second load, its clear held low by the logic
+* placed last so that the other devices keep their mismatch draws
+Xwindow up dn window_clear window_flag vdd 0 window
+Vclear clears 0 0
+Rclear clears window_clear 1k
+XCwflag window_flag 0 cparasitic c=20f
+
 * With fb high at the operating point, the down latch starts as if that edge had been seen and reset.
 .ic v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd} v(xpfd.au)={vdd} v(xpfd.ad)={vdd*(1-extra)}
 .ic v(vctrl)={vset} v(vc1)={vset}
+.ic v(xwindow.qn)={vdd} v(xwindow.q)=0
 
 * cap corner, for the charge arithmetic
 Vcscale cscale 0 {cap_carea/1.5e-15}

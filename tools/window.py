@@ -1,0 +1,173 @@
+"""Window detector measurements: flag state, threshold search and the sampled-flag sequence."""
+
+import numpy as np
+
+from tools.measure import crossings
+
+RAIL_FRACTION = 0.15
+
+
+def _waves(time, *waves):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise ValueError("time needs at least two points")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise ValueError("time is not finite and sorted")
+    arrays = []
+    for wave in waves:
+        array = np.asarray(wave, dtype=float)
+        if array.shape != time.shape:
+            raise ValueError("a wave differs in length from time")
+        if not np.all(np.isfinite(array)):
+            raise ValueError("a wave contains a non-finite value")
+        arrays.append(array)
+    return time, arrays
+
+
+def flagged(time, flag, vdd, start):
+    """True when the flag is set at the end of the run. It must be low at start, and its last
+    point must sit near a rail."""
+    time, (flag,) = _waves(time, flag)
+    if not vdd > 0:
+        raise ValueError("vdd must be positive")
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start} lies outside the run")
+    margin = RAIL_FRACTION * vdd
+    if np.interp(start, time, flag) > margin:
+        raise ValueError("the flag is not low at the start of the run")
+    last = flag[-1]
+    if margin < last < vdd - margin:
+        raise ValueError(f"the flag ends at {last:.3f} V, between the rails")
+    return bool(last >= vdd - margin)
+
+
+def mean_offset(offsets, spread):
+    """Mean of the per-cycle fb offsets, which must agree within spread."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 1 or not np.all(np.isfinite(offsets)):
+        raise ValueError("no usable offsets")
+    if np.ptp(offsets) > spread:
+        raise ValueError(f"offsets wander by {np.ptp(offsets) * 1e12:.2f} ps")
+    return float(np.mean(offsets))
+
+
+def threshold(tries, sign):
+    """Smallest offset magnitude that flags on one side, from [(measured offset, flagged), ...],
+    and the largest magnitude below it that did not flag. The zero try counts on both sides, so
+    the smallest can be a hair below zero. The tries must be monotonic: no flag below an offset
+    that stays quiet."""
+    if sign not in (1, -1):
+        raise ValueError("sign must be 1 or -1")
+    side = [(sign * offset, bool(hit)) for offset, hit in tries if sign * offset >= -1e-12]
+    if not side:
+        raise ValueError("no tries on this side")
+    hits = [size for size, hit in side if hit]
+    quiet = [size for size, hit in side if not hit]
+    if not hits:
+        raise ValueError(f"no try flags, the largest reaches {max(size for size, _ in side) * 1e12:.1f} ps")
+    smallest = min(hits)
+    if quiet and max(quiet) > smallest:
+        raise ValueError(f"{max(quiet) * 1e12:.1f} ps stays quiet above a flag at {smallest * 1e12:.1f} ps")
+    below = max([size for size in quiet if size < smallest], default=None)
+    return smallest, below
+
+
+def bisect(run, low, high, resolution):
+    """Bisection on a commanded offset: run(offset) gives (measured offset, flagged). low must
+    stay quiet and high must flag. Returns every try in order."""
+    if not resolution > 0 or not abs(high) > abs(low):
+        raise ValueError("needs a positive resolution and |high| above |low|")
+    tries = [run(low), run(high)]
+    if tries[0][1]:
+        return tries
+    if not tries[1][1]:
+        raise ValueError(f"no flag at the top of the search, {tries[1][0] * 1e12:.1f} ps")
+    quiet, hit = low, high
+    while abs(hit - quiet) > resolution:
+        middle = 0.5 * (quiet + hit)
+        result = run(middle)
+        tries.append(result)
+        if result[1]:
+            hit = middle
+        else:
+            quiet = middle
+    return tries
+
+
+def last_pulses(time, up, dn, vdd, after):
+    """Widths of the last complete UP and DN pulses that start after `after`, and the time both
+    are high."""
+    time, (up, dn) = _waves(time, up, dn)
+    level = 0.5 * vdd
+    pulses = []
+    for name, wave in (("UP", up), ("DN", dn)):
+        rises = _rises(time, wave, level)
+        falls = _falls(time, wave, level)
+        rises = rises[rises > after]
+        complete = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+        if not complete:
+            raise ValueError(f"no complete {name} pulse after {after * 1e9:.3f} ns")
+        pulses.append(complete[-1])
+    (up_rise, up_fall), (dn_rise, dn_fall) = pulses
+    overlap = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+    return up_fall - up_rise, dn_fall - dn_rise, overlap
+
+
+def _rises(time, wave, level):
+    return crossings(time, wave, level, "rise")
+
+
+def _falls(time, wave, level):
+    return crossings(time, wave, level, "fall")
+
+
+def sampled_sequence(time, flag, sample, clear, clock, vdd, t_zero, t_stop):
+    """The flag through the sampling flop: offset on until t_zero, removed until t_stop, then fb
+    stopped. Returns the event times and the 0/1 outcomes."""
+    time, (flag, sample, clear, clock) = _waves(time, flag, sample, clear, clock)
+    if not time[0] < t_zero < t_stop < time[-1]:
+        raise ValueError("t_zero and t_stop must lie in order inside the run")
+    level = 0.5 * vdd
+    edges = _rises(time, clock, level)
+    if edges.size < 4:
+        raise ValueError(f"{edges.size} clock edges, the run is too short")
+    period = float(np.median(np.diff(edges)))
+    flag_up, flag_down = _rises(time, flag, level), _falls(time, flag, level)
+    sample_up = _rises(time, sample, level)
+    clear_up = _rises(time, clear, level)
+
+    result = {"caught": 0, "stopped": 0, "sets": int(flag_up.size)}
+    first = flag_up[flag_up < t_zero]
+    if first.size == 0:
+        return result
+    result["set_s"] = float(first[0])
+
+    # caught: the sample rises on the first clock edge after the flag, the clear follows
+    # one edge later and the flag falls while the clear is high
+    catch = edges[edges > first[0]]
+    taken = sample_up[sample_up > first[0]]
+    if catch.size < 2 or taken.size == 0 or not 0 <= taken[0] - catch[0] < 0.25 * period:
+        return result
+    cleared = clear_up[clear_up > taken[0]]
+    if cleared.size == 0 or not 0 <= cleared[0] - catch[1] < 0.25 * period:
+        return result
+    drop = flag_down[flag_down > cleared[0]]
+    if drop.size == 0 or drop[0] - cleared[0] > period:
+        return result
+    result["clear_s"] = float(drop[0] - cleared[0])
+
+    # stays clear: no flag, sample or clear rise in the last two clock periods before t_stop,
+    # and all three low there
+    quiet_from = t_stop - 2 * period
+    window = (time >= quiet_from) & (time <= t_stop)
+    events = np.concatenate([flag_up, sample_up, clear_up])
+    low = all(np.max(wave[window]) < level for wave in (flag, sample, clear))
+    stays = low and not np.any((events >= quiet_from) & (events <= t_stop))
+    result["caught"] = int(stays)
+
+    # stopped feedback flags and is sampled again
+    again = flag_up[flag_up > t_stop]
+    if again.size and np.any(sample_up > again[0]):
+        result["stopped"] = 1
+        result["stopped_s"] = float(again[0] - t_stop)
+    return result
