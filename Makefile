@@ -4,7 +4,7 @@ CONFIG := signoff/dubcp.toml
 PYTHON ?= python3
 SIM = build/signoff/dubcp.sim
 
-.PHONY: test pytest signoff pending sim loop-full behav osc pump div model spur logic cold-start params plots layout extract clean
+.PHONY: test pytest signoff pending sim loop-full behav osc pump div model spur jitter window mondiv logic flow cold-start params plots layout extract clean
 
 PUMP_CONFIG := signoff/dubcp_pump.toml
 
@@ -51,11 +51,18 @@ loop-full: extract
 behav: extract
 	$(SIGNOFF) sim $(CONFIG) behav --corner tt
 
-osc pump div model spur: extract
+osc pump div model spur window mondiv: extract
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
-logic:
-	$(SIGNOFF) sim $(CONFIG) logic
+logic flow:
+	$(SIGNOFF) sim $(CONFIG) $@
+
+# jitter bench at typical and its phase noise by source, at the worse reference
+JITTER = $(SIM).jitter/spec/jitter/tt
+jitter: extract
+	$(SIGNOFF) sim $(CONFIG) jitter --corner tt
+	$(PYTHON) tools/plot_phase_noise.py $(JITTER)/jitter_$$(cat $(JITTER)/jitter_worst.txt).dat \
+		doc/plots/phase_noise_tt.png "jitter bench, tt, worse reference (schematic, extracted pump)"
 
 # model bench at typical, then its traced cold start as a plot
 cold-start: model

@@ -4,10 +4,13 @@ Design review of the dubcp plan
 The plan was reviewed before any circuit work by reviewers who had no part in it and saw only the
 specification and the plan. They worked concrete cases by hand and with the kit's model and Liberty
 numbers, and ran no circuit simulation. A second reading of the plan later added cases S1 to S4, and
-a review of what release 0.1 measured on transistors added R13 to R17.
+a review of what release 0.1 measured on transistors added R13 to R17. No requirement was eased.
+
 The table keeps each fault with its failing case, its severity, the fix, and the test or run that
-covers it now. Where the covering part is not built yet, the fault stands in ``signoff/pending``
-under the key given in the last column.
+covers it now. Where the covering part is not built or not yet met, the fault stands in
+``signoff/pending`` under the key given in the last column. Figures marked CI 506a6c6 come from the
+``signoff run`` on ``signoff/dubcp.toml`` and ``signoff/dubcp_pump.toml`` that ``.ci/run`` made in a
+clean clone of commit 506a6c6 (release 0.3), with the pump as its extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -28,14 +31,18 @@ under the key given in the last column.
        crossover and 60 degrees.
      - ``tests/test_loopcalc.py`` holds both loops' known answers. The model bench prints the
        closed-loop figure (``bandwidth_min_mhz``, ``bandwidth_max_mhz``) and the margin at
-       crossover at every lock point of its cold starts, at every corner.
+       crossover at every lock point of its cold starts, at every corner: 2.31 to 3.07 MHz and
+       at least 57.0 degrees in CI 506a6c6.
    * - R2
      - A PFD of kit flip-flops overlaps UP and DN for 0.38 to 0.77 ns, so 8% up/down mismatch
        gives 40 to 59 ps of static phase error.
      - serious
      - Hand-written transistor PFD with a short reset path, overlap 120 to 200 ps at every
        corner and no shorter than the switches' turn-on.
-     - The pump bench prints ``overlap_ps`` beside ``phase_error_ps`` at every corner.
+     - The pump bench prints ``overlap_ps`` beside ``phase_error_ps`` at every corner. In
+       CI 506a6c6 the overlap is 107 to 139 ps at tt, 141 to 186 ps at slow and 83 to 111 ps at
+       fast, short of 120 ps at tt and fast (``pfd_overlap``). The worst static error is 25.6,
+       34.9 and 24.6 ps, unmet at slow (``phase_error``).
    * - R3
      - Charge sharing at the pump's steering node moves up to 600 ps worth of charge at 0.9 V
        when the node sits at mid-window.
@@ -45,7 +52,8 @@ under the key given in the last column.
      - Pump bench at 0.3 and 0.9 V at the slow corner. The spur bench (``benches/spur.py``)
        locks the PFD, the extracted pump and the filter at 0.3, 0.6 and 0.9 V and codes 20 and
        31 at the slow corner and prints each point's ripple and sideband. The worst point is
-       code 31 at 0.9 V, where the steering node's charge sharing would show first.
+       code 31 at 0.9 V, where the steering node's charge sharing would show first, at
+       -86.4 dBc in CI 506a6c6.
    * - R4
      - Gain-trim counts of about 20 differ by up to 2 counts, so the code lands 13% high at fast
        and the bandwidth reaches 3.8 to 4.0 MHz.
@@ -66,7 +74,8 @@ under the key given in the last column.
      - Logic bench: targets either side of bands 4, 8 and 12, and the slow-corner table with the
        target 0.95 of a step above a band and 10 MHz below one, each asserting lock between 0.35
        and 0.85 V. The model bench prints the landing range of its cold starts at every corner
-       (0.449 to 0.734 V at tt) and fails its own check outside 0.35 to 0.85 V.
+       and fails its own check outside 0.35 to 0.85 V. In CI 506a6c6 the locks land at 0.450 to
+       0.734 V (tt), 0.451 to 0.740 V (slow) and 0.504 to 0.756 V (fast).
    * - R6
      - The whole transistor loop may take over 30 minutes a corner at 2 ms a step.
      - serious
@@ -75,7 +84,8 @@ under the key given in the last column.
      - The whole deck takes 3.9 s of CPU a simulated nanosecond (7.8 ms a step), so the loop
        bench uses the two-run form at every corner and prints its transistor run's CPU figures.
        The whole transistor run at typical (``make loop-full``, 72 minutes) is recorded in the
-       README.
+       README. The whole of CI took 4881 s in CI 506a6c6, over the 60 minutes that it must stay
+       under (``ci_time``).
    * - R7
      - A late or dead feedback clock leaves a wrong band or a hang, with no calibration error.
      - serious
@@ -84,7 +94,8 @@ under the key given in the last column.
      - Logic bench: feedback 3 us late (locks), feedback never starting, a frequency that ignores
        vctrl, targets out of reach above and below (each a calibration error within a fixed time).
        The Icarus reset test counts unknown outputs with the feedback running and stopped. The
-       longest calibration ends in 5120 clk_dig cycles (65.5 us at 312.5 MHz).
+       longest calibration ends in 5120 clk_dig cycles (65.5 us at 312.5 MHz). In CI 506a6c6 the
+       logic bench failed none of its 110 cases and the reset test found no unknown output.
    * - R8
      - At the fast corner a vcobuf follower puts 1.66 V across a collector-emitter, and a bank
        switch drain biased to vdd sees 1.56 V.
@@ -92,7 +103,11 @@ under the key given in the last column.
      - Level shifts between followers and CML stages, at least 0.45 V of degeneration under
        vcc-level nodes, switch drains and the varactor biased near 0.6 V.
      - The osc bench prints ``vce_max_v`` and ``mos_max_v`` at every corner, every band and
-       0.3, 0.6 and 0.9 V. The div bench prints the same for the dividers.
+       0.3, 0.6 and 0.9 V, at most 1.580 V and 1.271 V (fast, CI 506a6c6). The div bench prints
+       the same for the dividers. The loop bench's stress run reads every block of the whole deck
+       at every corner. There the HBTs hold, but the PFD, the extracted pump and, at fast, refbuf,
+       div4 and tspc_div2 put more than 1.32 V across an LV MOS (``pfd_stress``,
+       ``pump_stress``).
    * - R9
      - The TRIM register cannot hold two 11-bit counts in 16 bits.
      - minor
@@ -104,7 +119,8 @@ under the key given in the last column.
      - minor
      - The preset drives the C1 node too and holds 1 us.
      - The preset cell drives vctrl and the C1 node, and the logic holds the mid tap for at least
-       1 us. The model bench prints ``vctrl_release_v`` at every corner (0.600 V at tt).
+       1 us. The model bench prints ``vctrl_release_v`` at every corner, 0.601 V (tt), 0.571 V
+       (slow) and 0.630 V (fast) in CI 506a6c6.
    * - R11
      - At vdd 1.14 V only 0.24 V is left above the window, and the preset taps follow vdd.
      - minor
@@ -127,8 +143,11 @@ under the key given in the last column.
        at every corner.
      - The logic samples the flag with a clk_dig flop and clears it after the sample
        (``rtl/dubcp_window_sample.sv``), and the window's width must lie between 50 and 150 ps
-       (``doc/notes/logic-calibration.md``). The window cell itself is a model until it is
-       drawn, pending as ``window``.
+       (``doc/notes/logic-calibration.md``). The window bench (``benches/window.py``) runs the
+       transistor window cell on the real PFD with its flag sampled by a kit clk_dig flop and
+       prints ``window_min_ps``, ``window_max_ps``, ``flag_caught`` and ``stopped_flag`` at every
+       corner. Design runs give 66.7 to 141.2 ps over the corners, with the flag caught and
+       cleared at each.
    * - S2
      - Keeping the last two counted bands misses the nearest band when it is 4, 8 or 12: a target
        10 MHz below band 8 ends on band 7, 90 MHz away, and the retry overruns 20 us.
@@ -165,12 +184,15 @@ under the key given in the last column.
        between about 1.5 and 3.9 MHz of bandwidth.
      - serious
      - An eight-slice varactor whose upper slices are fed through followers, so their steps do
-       not move with vdd. The pump's charge near lock was not mended: the trim constant is
-       centred on the measured loop instead. Recalibration when vctrl leaves 0.4 to 0.8 V.
+       not move with vdd, and recalibration when vctrl leaves 0.4 to 0.8 V. The pump's pulsed
+       charge was not mended. The trim constant is centred on the measured loop instead.
      - The osc bench prints ``kvco_local_min`` and ``kvco_local_max``: 0.975 to 1.056 at tt,
-       0.961 to 1.068 at slow, 0.932 to 1.078 at fast, 0.986 to 1.047 at 125 C, and 0.927 to
-       1.082 at -40 C (unmet by 0.002, pending as ``kvco_linearity``). The bandwidth rows are the
-       judge. The pump's pulsed charge stays a finding (``pump_pulsed_gain``).
+       0.961 to 1.068 at slow, 0.932 to 1.078 at fast (CI 506a6c6), 0.986 to 1.047 at 125 C, and
+       0.927 to 1.082 at -40 C (tt process, unmet by 0.002, pending as ``kvco_linearity``). The
+       bandwidth rows are the judge, met at 2.31 to 3.07 MHz in CI 506a6c6 but low in their
+       range, so the trim constant was raised from 610 to 660, and the model bench's design runs
+       give 2.42 to 3.24 MHz. The pump's pulsed charge stays a finding
+       (``pump_pulsed_gain``).
    * - R14
      - A model fitted at three voltages a band misses the local slope by up to 70%, and
        acquisition leaves the window.
@@ -194,7 +216,7 @@ under the key given in the last column.
      - A 200 ps reference step for 32 cycles from a start refined to 0.1 MHz, compared every
        cycle.
      - The loop bench prints ``step_error_pct`` at every corner (``tools/stepcompare.py``, with
-       known-answer tests).
+       known-answer tests): 10.3% (tt), 11.8% (slow) and 7.7% (fast) in CI 506a6c6.
    * - R17
      - The feedback edge at the PFD is not the edge that the phase-error row measures, and the
        logic and the monitor would load the PFD's fb net.
@@ -202,5 +224,67 @@ under the key given in the last column.
      - tspc_div2 drives the PFD alone through an output stage like refbuf's, and the logic and the
        monitor from their own output (ql, exported as fb_logic).
      - The pump bench drives fb through the real tspc_div2 with the logic's loads on ql. Its 12
-       samples were rerun at three corners (attempt 5 in
-       ``doc/notes/pump-phase-error-attempts.md``).
+       samples were rerun at three corners with the divider in place (attempt 5 in
+       ``doc/notes/pump-phase-error-attempts.md``), and again on the extracted pump with the
+       attempt-7 PFD in CI 506a6c6.
+
+Checks found sound
+------------------
+
+The reviewers also worked these cases and found no fault. Each is still covered by a run, and the
+parts of release 1.0 (the frequency monitor, the jitter budget and the logic's flow) are covered by
+their own benches, whose figures below come from design runs (``signoff sim``, one bench at a
+time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Case
+     - Worked result
+     - Covered by
+   * - Frequency monitor threshold of 7 counts over 16384 reference cycles (4096 nominal)
+     - 2000 ppm reads at least 7.2 counts and 1000 ppm at most 5.1, with one count of
+       quantization either way.
+     - The logic bench prints ``monitor_missed`` (deviations beyond 2000 ppm not flagged) and
+       ``monitor_false`` (deviations under 1000 ppm flagged). The mondiv bench
+       (``benches/mondiv.sp``) runs the monitor's transistor div4 on the feedback at both ends of
+       the oscillator's range and prints ``ratio_low`` and ``ratio_high``. Design runs give 0 and 0
+       in the logic bench and a ratio of 4 at both ends at every corner.
+   * - Random jitter from 10 kHz to 100 MHz
+     - 0.21 to 0.23 ps at 125 C, an estimate from device noise against 1.5 ps.
+     - The jitter bench (``benches/jitter.py``) takes .noise at the cycle's bias points and the
+       oscillator's impulse sensitivity from charge kicks through the fitted loop and prints
+       ``rj_ps`` at every corner, an estimate from device noise. Design runs give 0.214 ps (tt),
+       0.352 ps (slow, 125 C) and 0.141 ps (fast), with the feedback dividers' edges the largest
+       source.
+   * - Timing of the fb-domain counters in the slow library
+     - They hold up to 357 MHz.
+     - The flow bench (``flow/run.sh``) runs the stock OpenROAD flow on the logic and prints
+       ``setup_slack_ns`` and ``hold_slack_ns`` (slow and fast with a 5% derate) and
+       ``route_violations``. The design run gives 0.333 ns, 0.103 ns and 0, with the fb clock
+       timed at 358 MHz.
+   * - Reference spur from leakage at 125 C
+     - Below -75 dBc.
+     - The spur bench at the slow corner (125 C) on the extracted pump, whose leakage at that
+       temperature is part of the run, gives -86.4 dBc in CI 506a6c6.
+   * - Dividers over the oscillator's whole range during the search
+     - They divide correctly from the lowest to the highest band.
+     - The div bench (``make div``) checks the division by 32 at 9.4, 10.0 and 10.9 GHz, and the
+       model bench's divider deck checks a count of 32 in every feedback cycle at every corner.
+   * - Power sum
+     - 58 mW against 100 mW.
+     - The loop bench's transistor run, 50.5 mW at tt in CI 506a6c6.
+   * - Cold start in the worst slow case (release 0.1 review)
+     - About 16.8 to 17.7 us, an estimate from a 3 ns release.
+     - The model bench's 128 cold starts, at most 18.43 us in CI 506a6c6 against 20 us.
+   * - Residual of the slow band-8 search (release 0.1 review)
+     - At most about 73 MHz, inside the trim's 77 MHz guard.
+     - The logic bench's slow-corner targets and the model bench's landing range (R5).
+   * - Filter area
+     - About 36,000 um2 of cap_cmim for C1 and C2.
+     - No run is needed. The plates in ``circuits/filter.spice`` add up to about 35,900 um2.
+
+The same review saw in the waveforms of the whole transistor loop that vctrl leaves the window
+(0.19 V) during acquisition, where the pump's sink leaves saturation. R14's fix carries the pump's
+currents outside the window into the model.

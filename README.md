@@ -12,9 +12,11 @@ counting feedback edges, trims the pump code so that pump current times tuning g
 closes the loop and reports lock. Real-number SystemVerilog models of the analog blocks (`model/`),
 fitted at every corner to that corner's transistor benches, close the loop around the RTL for cold
 starts, bandwidth and phase margin. The pump is drawn from the kit's PCells, and every bench that
-uses it simulates its extraction. The monitor, the window detector's transistors and the jitter
-budget come in a later release, and everything not yet built or met is listed in
-`signoff/pending`.
+uses it simulates its extraction. A frequency monitor counts a transistor divide-by-4 of the
+feedback against the reference, a transistor window detector on UP and DN reports static phase
+error, random jitter is estimated from device noise through the fitted loop, and the logic goes
+through the kit's stock OpenROAD flow. Everything not yet met is listed in `signoff/pending`, and
+`doc/datasheet.md` describes the IP for its users.
 
 ## Block diagram
 
@@ -22,9 +24,11 @@ budget come in a later release, and everything not yet built or met is listed in
  ref_in -> refbuf -> ref --+--> pfd --up/dn--> pump --vctrl--+--> vco(+coil) --> outbuf --> serializer
                            |     ^              ^ code[4:0]   |      ^ band[3:0]
                            |     |              |     filter, preset       |
+                           |     |       +--> window --> window_flag (cleared by window_clear)
                            |     +-- fb <- tspc_div2 <- cml2cmos <- cml_div2 x4 <- vcobuf <-+
+                           |                  +-- fb_logic --+--> logic (calibration counters)
+                           |                                 +--> div4 --> fb_monitor --> logic (monitor)
                            +--> div4 --> clk_dig --> logic (rtl/) --> band, code, preset, pump_en
-                                                      ^-- fb_logic (tspc_div2's own output), window flag
 ```
 
 | Cell | Supply | Contents |
@@ -38,14 +42,17 @@ budget come in a later release, and everything not yet built or met is listed in
 | coil | none | pi model, Q = 10 at 10 GHz, outside the drawn cells |
 | vcobuf, outbuf | vcc | followers and CML stages, outbuf into 60 fF a side |
 | cml_div2 | vcc | HBT master-slave divide-by-2, four instances with scaled tails |
-| cml2cmos, tspc_div2, div4 | vcc, vdd | CML to CMOS, divide-by-2 with separate outputs for the PFD (fb) and the logic (fb_logic), ref/4 logic clock |
+| cml2cmos, tspc_div2, div4 | vcc, vdd | CML to CMOS, divide-by-2 with separate outputs for the PFD (fb) and the logic (fb_logic), two divide-by-4 instances (ref/4 logic clock, fb_logic/4 for the monitor) |
+| window | vdd | flags an UP or DN pulse that stays alone longer than its window (67 to 141 ps over the corners), holds the flag until window_clear |
 | bias | vcc | resistor-referenced HBT reference for every tail |
 
 ## Using it
 
 The project needs ngspice 45, Icarus Verilog (12 or newer, for the logic and the model), KLayout
 with its Python module, Magic and Netgen (for the pump's layout, DRC, LVS and extraction), the
-IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with numpy, matplotlib and pytest, and
+IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Yosys (with its built-in slang front end),
+OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (for the logic's flow, default
+`/opt/orfs/flow`), Python 3 with numpy, matplotlib and pytest, and
 `signoff`, the project's sign-off command. signoff runs every
 bench at the typical, slow and fast corners and holds each figure to the specification. Only a run
 whose last line reads SIGNOFF PASS is signed off. While rows are still open the last line reads
@@ -58,8 +65,10 @@ SIGNOFF OPEN, and the open rows are listed in `signoff/pending`.
 | `make layout` | draws the pump into `build/layout/pump.gds` |
 | `make extract` | the pump's extraction for simulation, `build/layout/pump_extracted.spice` |
 | `make loop-full` | the whole transistor loop at typical in one run (about 80 minutes), writes `doc/records/loop_full_tt.txt` and `doc/plots/lock_full_tt.png` |
-| `make osc`, `make pump`, `make div`, `make model`, `make spur` | one bench at typical |
-| `make logic` | the self-checking logic bench around the model and the Icarus reset test |
+| `make osc`, `make pump`, `make div`, `make model`, `make spur`, `make window`, `make mondiv` | one bench at typical |
+| `make jitter` | the jitter bench at typical and `doc/plots/phase_noise_tt.png` |
+| `make logic` | the self-checking logic bench around the model, the monitor's checks and the Icarus reset test |
+| `make flow` | the logic through the stock OpenROAD flow, timed at slow and fast with a 5% derate |
 | `make cold-start` | the model bench at typical and `doc/plots/cold_start_tt.png` from its traced cold start |
 | `make params` | `model/nominal.params` and `model/slow.params` (the logic bench's model) from the model bench at tt and slow |
 
@@ -79,7 +88,7 @@ domain, so each count is within one edge of the truth.
 |---|---|---|---|---|
 | Preset | 1 | band 8, mid tap on vctrl and C1, pump off | 56 | 0.72 us |
 | Band search | 2 | four binary steps from band 8, each counting 512 reference cycles (1024 edges nominal); it ends on the band with the smallest count error of the four | 540 | 6.91 us |
-| Gain trim | 3 | counts of 1024 reference cycles at the 0.3 V and 0.9 V taps; the target must lie two counts inside them, otherwise the band steps and the trim runs again; the code is the nearest integer to 610 / (high - low) | 625 | 8.00 us |
+| Gain trim | 3 | counts of 1024 reference cycles at the 0.3 V and 0.9 V taps; the target must lie two counts inside them, otherwise the band steps and the trim runs again; the code is the nearest integer to 660 / (high - low) | 625 | 8.00 us |
 | Close loop | 4 | final band and code, the mid tap holds for at least 1 us | 84 | 1.08 us |
 | Settle and detect | 5 | preset off, pump on, lock after 65 clean looks at the window flag | 110 to 130 | 1.4 to 1.6 us |
 | Locked | 6 | loop closed, loss of lock and drift watched | | |
@@ -95,22 +104,36 @@ STATUS.lost_lock, which only a write of one to that bit clears, and starts a new
 CTRL.enable is set. Drift starts a new calibration too. The trim holds the average tuning gain of
 the window, while the loop runs on the local gain, which is only held near that average between
 about 0.4 and 0.8 V. So two comparators on vctrl at one third and two thirds of vdd are watched,
-and vctrl outside that range for 128 clk_dig cycles (1.6 us) recalibrates. The comparators and the
-window detector are models until their cells are drawn. Their required behaviour is in
-`doc/notes/logic-calibration.md`: the window cell flags an UP/DN width difference above a window
-of at least 50 ps and at most 150 ps, and holds the flag until window_clear.
+and vctrl outside that range for 128 clk_dig cycles (1.6 us) recalibrates. The two comparators
+are still models, and the window detector is a transistor cell (`circuits/window.spice`).
+
+While locked, every flagged look also sets the sticky STATUS.phase_alarm. The window bench puts
+the window between 67 ps (fast) and 141 ps (slow), so a set phase_alarm means that the feedback
+and the reference edges were at least 67 ps apart at the PFD in some cycle after lock, and a
+static phase error above 141 ps always sets it. The static phase error of
+a healthy loop (at most about 36 ps with mismatch) never does.
+
+The frequency monitor runs while CTRL.monitor_enable is set. It counts fb_monitor, the transistor
+divide-by-4 of fb_logic, over 16384 reference cycles (4096 clk_dig cycles), so the nominal count
+is 4096, and sets STATUS.freq_alarm when a count is 7 or more from that. 2000 ppm is 8.2 counts
+and 1000 ppm is 4.1, so with one count of quantization either side every deviation beyond
+2000 ppm is flagged and none under 1000 ppm. The count compares the oscillator with the reference
+itself, so it reports the divider ratio, not the reference's own accuracy
+(`doc/notes/logic-monitor.md`).
 
 ## Registers
 
-The register port is synchronous to clk_dig (addr[2:0], wdata[15:0], write, rdata[15:0]).
+The register port is synchronous to clk_dig (addr[2:0], wdata[15:0], write, rdata[15:0]). rst_n
+resets the logic at once and is released through a two-flop synchronizer, so writes take effect
+from the third rising clk_dig edge after rst_n rises.
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
 | 0 | CTRL | RW | 0 enable (reset 1), 1 calibrate (write 1 to start a calibration, reads 0), 2 force_band, 3 force_code, 4 monitor_enable |
 | 1 | BAND | RW | 3:0 forced band on write, band in use on read |
 | 2 | CODE | RW | 4:0 forced code on write, code in use on read |
-| 3 | STATUS | RO, bit 1 W1C | 0 locked, 1 lost_lock (sticky), 2 cal_error, 3 freq_alarm (0 until the monitor exists), 4 phase_alarm (0 until the window detector is drawn), 7:5 state |
-| 4 | FREQ_COUNT | RO | 14:0 monitor count, reads 0 until the monitor exists |
+| 3 | STATUS | RO, bits 1 and 4 W1C | 0 locked, 1 lost_lock (sticky), 2 cal_error, 3 freq_alarm (last finished count 7 or more from 4096), 4 phase_alarm (sticky), 7:5 state |
+| 4 | FREQ_COUNT | RO | 14:0 last finished monitor count, 4096 nominal, 0 after reset |
 | 5 | TRIM | RO | 7:0 low-tap count minus 2048, 15:8 high-tap count minus 2048, each signed and saturated |
 
 STATUS.state reads 0 idle, 1 preset, 2 search, 3 trim, 4 close, 5 settle, 6 locked, 7 error.
@@ -213,6 +236,32 @@ whole CI run.
 
 ![settling run of the loop bench at typical](doc/plots/lock_tt.png)
 
+### Release 1.0 benches
+
+The parts that release 1.0 adds were run one bench at a time with `signoff sim` while they were
+designed, on the sources of this release. Their figures follow, and the CI run replaces them.
+
+| Figure | Limit | tt | slow | fast | Source, bench |
+|---|---|---|---|---|---|
+| Random jitter, 10 kHz to 100 MHz, worse reference | at most 1.5 ps | 0.214 | 0.352 | 0.141 | estimate from device noise, jitter |
+| Closed-loop bandwidth after trim (K = 660) | 2.25 to 3.75 MHz | 2.70 to 3.05 | 2.84 to 3.24 | 2.42 to 2.87 | model, model |
+| Phase margin after trim, smallest | at least 55 deg | 59.7 | 59.2 | 57.6 | model, model |
+| Window detector threshold, UP and DN leading | 50 to 150 ps (design) | 93.9, 95.9 | 138.7, 141.2 | 66.7, 68.4 | schematic, window |
+| Window flag taken by the clk_dig flop and cleared, stopped feedback flagged | 1 | 1, 1 | 1, 1 | 1, 1 | schematic, window |
+| Largest LV MOS voltage, window detector | at most 1.32 V | 1.252 | 1.187 | 1.318 | schematic, window |
+| Monitor divider ratio at 270 and 370 MHz fb_logic | 4 | 4, 4 | 4, 4 | 4, 4 | schematic, mondiv |
+| Monitor deviations beyond 2000 ppm not flagged, under 1000 ppm flagged | 0, 0 | 0, 0 | | | model with the RTL, logic (no corners) |
+| Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.333, 0.103 | | | OpenROAD, flow (no corners) |
+| Violations after detailed routing | 0 | 0 | | | OpenROAD, flow (no corners) |
+
+The jitter budget is dominated by the feedback dividers' edges (44% at tt, 59% at slow), then the
+PFD, with the oscillator's own noise about a quarter at tt. The phase noise by source at typical
+is in `doc/plots/phase_noise_tt.png`, and the method and its assumptions are in
+`doc/notes/jitter-budget.md` and `doc/notes/jitter-oscillator.md`. The trim constant was raised
+from 610 to 660, which moved the narrowest loop from 2.31 MHz to 2.42 MHz at fast.
+
+![phase noise by source at typical, estimate from device noise](doc/plots/phase_noise_tt.png)
+
 ### How the loop bench decides lock and compares the model
 
 A whole transistor run takes 3 to 4 s of CPU for each simulated nanosecond, so the loop bench uses
@@ -292,9 +341,9 @@ in the PFD's reset delay (attempt 7) the worst of 12 mismatch samples on the ext
 25.6 ps at tt and 24.6 ps at fast, inside 30 ps, and 34.9 ps at slow, where two samples are over.
 The seven attempts are in `doc/notes/pump-phase-error-attempts.md`. The random part comes from the
 PFD's driver chains, whose first stages are still mid-swing when the reset arrives, and the dump
-node's follower keeps about 10 mV of offset at the slow corner, which no size change removed. The
-jitter, monitor and flow rows wait for their benches, and the window detector, the vctrl
-comparators, the monitor's divider and the jitter budget are models or not built yet.
+node's follower keeps about 10 mV of offset at the slow corner, which no size change removed. With
+the first version of the window detector as the PFD's second load the slow corner read 36.5 ps in
+a design run. The two vctrl comparators that start a drift recalibration are still models.
 
 Seven design findings stay open with their figures:
 - The PFD's floating stack node puts up to 1.48 V (tt), 1.39 V (slow) and 1.54 V (fast) across an
@@ -309,8 +358,7 @@ Seven design findings stay open with their figures:
 - On the extracted pump the step of vctrl when the pump is enabled is -0.86 to -0.44 mV with
   mismatch, against +0.2 to +0.4 mV on the schematic, and the enable inverter's nmos sees 1.47 V
   (tt) to 1.51 V (fast) for about 0.2 ns after pump_en rises, for a reason not yet found.
-- The bandwidth after trim reaches down to 2.31 MHz at fast against 2.25 MHz, because the trim
-  constant was centred on the release-0.2 pump and PFD.
+- The whole of CI takes longer than the 60 minutes it must stay under.
 - The feedback's last stage is a static divide-by-2, because no TSPC stage held 1.32 V at fast.
 
 The design review of the plan and the cases found since are in `doc/design_review.rst`, and every
@@ -331,5 +379,6 @@ design failure met so far is a short note in `doc/notes/`.
 | `model/` | real-number SystemVerilog models of the analog blocks, their parameter reader, and the parameter files at tt and slow |
 | `tools/` | measurement code, the loop calculator and plot generators, tested in `tests/` |
 | `layout/` | the pump's layout script and the configuration that `make extract` hands to `signoff extract` |
+| `flow/` | the logic's OpenROAD script, its flow configuration, SDC and post-route timing at slow and fast |
 | `signoff/` | the two configurations, the locked limits copies and the pending list |
-| `doc/` | design review, design notes, records and plots |
+| `doc/` | datasheet, design review, design notes, records and plots |

@@ -1,0 +1,280 @@
+# dubcp datasheet
+
+dubcp is a 10 GHz transmit clock for a serial-link transmitter on IHP SG13G2. It is an integer-N
+charge-pump PLL with a fixed N of 32. An npn13G2 LC oscillator on a coil outside the drawn cells
+runs at 32 times a 312.5 MHz or 322.265625 MHz reference. Four HBT CML divide-by-2 stages and a
+CMOS divide-by-2 bring it back to the reference, and a transistor tri-state PFD drives a
+bias-controlled charge pump into a second-order rppd and cap_cmim filter. The pump keeps its up and
+down currents equal through a replica leg sized like its output switches, with no matching
+amplifier, and its 5-bit bias DAC rescales the current so that one filter holds the same bandwidth
+and phase margin in all 16 oscillator bands. Logic clocked at a quarter of the reference calibrates
+the loop after reset, detects lock and loss of lock, and reports the output frequency and static
+phase error through a register port.
+
+The pump, with its replica and bias DAC, is drawn from the kit's PCells (73588 um2, no DRC
+errors, LVS match), and every bench that uses it simulates its extraction. Every other block is a
+schematic with estimated wire loads. Each figure below says whether it comes from the model, the
+schematic or the extracted pump, and which run made it.
+
+## Block diagram
+
+```
+ref_in -> refbuf -> ref --+--> pfd --up/dn--+--> pump --vctrl--+--> vco (+coil) --> outbuf --> outp, outn
+                          |      ^          |     ^ code[4:0]  |         ^ band[3:0]
+                          |      |          |     |  filter, preset      |
+                          |      |          +--> window --> window_flag  |
+                          |      |                 ^-- window_clear      |
+                          |      +-- fb <-- tspc_div2 <- cml2cmos <- cml_div2 x4 <- vcobuf <-+
+                          |                    |
+                          |                    +-- fb_logic --+--> logic (calibration counters)
+                          |                                   +--> div4 --> fb_monitor --> logic (monitor)
+                          +--> div4 --> clk_dig --> logic, host port
+```
+
+We keep the PFD's fb net for the PFD alone. The logic's counters and the monitor's div4 take the
+feedback from tspc_div2's second output stage (fb_logic), so their load does not move the
+feedback edge at the PFD.
+
+## Pins
+
+The analog top level is the subcircuit `dubcp` in `circuits/dubcp.spice`.
+
+| Pin | Direction | Domain, supply | Description |
+|---|---|---|---|
+| ref_in | in | vdd | reference clock, 312.5 or 322.265625 MHz, CMOS levels |
+| outp, outn | out | vcc, CML | output clock to the serializer's clock input (60 fF a side, wire included) |
+| clk_dig | out | vdd | reference divided by 4 (78.1 or 80.6 MHz), clocks the logic and the host port |
+| fb_logic | out | vdd | feedback at the reference rate from tspc_div2's own output stage, for the calibration counters |
+| fb_monitor | out | vdd | fb_logic divided by 4 in a transistor div4, for the frequency monitor |
+| window_flag | out | vdd, asynchronous | set when the UP and DN widths differ by more than the window, held until window_clear |
+| window_clear | in | vdd, clk_dig | clears window_flag |
+| band3 to band0 | in | vdd, clk_dig | oscillator bank code, band 0 is the highest frequency |
+| code4 to code0 | in | vdd, clk_dig | pump bias DAC code, 10 uA a step by design |
+| pump_en | in | vdd, clk_dig | enables the pump |
+| preset_en | in | vdd, clk_dig | connects the selected preset tap to vctrl and the C1 node |
+| sel1, sel0 | in | vdd, clk_dig | preset tap select, 01 low (vdd/4, 0.3 V), 10 or 00 mid (vdd/2, 0.6 V), 11 high (3 vdd/4, 0.9 V) |
+| vcc | supply | | 2.5 V for the oscillator, buffers, CML dividers, cml2cmos and bias |
+| vdd | supply | | 1.2 V for the reference path, PFD, pump, filter, preset, CMOS dividers and window detector |
+| vss | ground | | |
+
+The logic is the module `dubcp_logic` in `rtl/dubcp_logic.sv`, built from the kit's 1.2 V
+standard cells on vdd.
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| clk_dig | in | clk_dig | from the top's clk_dig |
+| rst_n | in | asynchronous | active-low reset |
+| fb | in | fb | from fb_logic, clocks only the Gray counters of both feedback edges |
+| fb_monitor | in | fb_monitor | from the top's fb_monitor, counted by the frequency monitor |
+| window_flag | in | asynchronous | from the window detector, through a two-flop synchronizer |
+| window_clear | out | clk_dig | one-cycle pulse after the flag has been seen |
+| vctrl_low, vctrl_high | in | asynchronous | vctrl below vdd/3 or above 2 vdd/3, from two comparators that are still models and not in the top level |
+| addr[2:0], wdata[15:0], write | in | clk_dig | host register port |
+| rdata[15:0] | out | clk_dig | read data, combinational from addr |
+| band[3:0], code[4:0] | out | clk_dig | to band3 to band0 and code4 to code0 |
+| pump_en, preset_en, preset_sel[1:0] | out | clk_dig | to pump_en, preset_en and sel1, sel0 |
+
+## Operating conditions
+
+| Item | Value |
+|---|---|
+| vcc | 2.5 V within 5% (2.375 to 2.625 V) |
+| vdd | 1.2 V within 5% (1.14 to 1.26 V) |
+| Temperature | -40 to 125 C |
+| Reference | 312.5 MHz or 322.265625 MHz, characterized from a 50 ohm source with 50 ps edges |
+| Output | 10.0 GHz or 10.3125 GHz |
+| Control window | 0.3 to 0.9 V on vctrl |
+
+Every figure is taken at the three corners below. They move process, both supplies, the passives
+and the bipolars together, and reach both ends of the temperature range.
+
+| Corner | MOS | vdd | vcc | Temperature | rppd, cap_cmim, npn13G2 |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 2.5 V | 27 C | typical |
+| slow | ss | 1.14 V | 2.375 V | 125 C | worst case |
+| fast | ff | 1.26 V | 2.625 V | -40 C | best case |
+
+## Registers
+
+The host port is synchronous to clk_dig (addr[2:0], wdata[15:0], write, rdata[15:0]).
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | RW | 0 enable, 1 calibrate (write 1 to start a calibration, reads 0), 2 force_band, 3 force_code, 4 monitor_enable | enable 1, others 0 |
+| 1 | BAND | RW | 3:0 forced band on write, band in use on read | forced band 8 |
+| 2 | CODE | RW | 4:0 forced code on write, code in use on read | forced code 20 |
+| 3 | STATUS | RO, bits 1 and 4 W1C | 0 locked, 1 lost_lock (sticky), 2 cal_error, 3 freq_alarm, 4 phase_alarm (sticky), 7:5 state | 0 |
+| 4 | FREQ_COUNT | RO | 14:0 last monitor count | 0 |
+| 5 | TRIM | RO | 7:0 low-tap count less 2048, 15:8 high-tap count less 2048, each signed and saturated | 0 |
+
+STATUS.state reads 0 idle, 1 preset, 2 search, 3 trim, 4 close, 5 settle, 6 locked and 7 error.
+The two sticky bits are cleared only by writing a one to them, and an event in the same cycle as
+the write wins. STATUS.phase_alarm is set when the window detector flags while the loop is locked,
+which means a static phase error wider than the window.
+
+While CTRL.monitor_enable is set, the monitor counts the rising edges of fb_monitor over
+back-to-back gates of 16384 reference cycles (4096 clk_dig cycles), so a loop at exactly 32 times
+the reference reads 4096. FREQ_COUNT and STATUS.freq_alarm hold the result of the last finished
+gate, and freq_alarm is set when the count differs from 4096 by 7 or more. A deviation of 2000 ppm
+moves the count by 8.2 and one of 1000 ppm by 4.1, so with one count of quantization either way
+the first is always flagged and the second never is. A stopped feedback reads 0 and is flagged.
+For example, a loop that runs 0.25% fast reads about 4106 and sets freq_alarm.
+
+## Calibration and start-up
+
+CTRL.enable resets to one, so the loop calibrates itself after reset with no host access. The
+logic holds vctrl and the C1 node at the mid tap, picks the band by counting feedback edges, trims
+the pump code from two counts at the ends of the control window, closes the loop and waits until
+the window detector stays quiet for 256 reference cycles.
+
+| Step | STATUS.state | What happens | clk_dig cycles | At 312.5 MHz |
+|---|---|---|---|---|
+| Preset | 1 | band 8, mid tap on vctrl and C1, pump off | 56 | 0.72 us |
+| Band search | 2 | four binary steps from band 8, each counting both feedback edges over 512 reference cycles (1024 nominal), ending on the band with the smallest count error | 540 | 6.91 us |
+| Gain trim | 3 | counts over 1024 reference cycles at the 0.3 V and 0.9 V taps, code from the difference against 31 thresholds, band stepped and trim repeated if the target is not two counts inside | 625 | 8.00 us |
+| Close loop | 4 | final band and code, mid tap held for at least 1 us | 84 | 1.08 us |
+| Settle and detect | 5 | preset off, pump on, locked after 65 clean looks at the window flag | 110 to 130 | 1.4 to 1.6 us |
+| Locked | 6 | loop closed, loss of lock and vctrl drift watched | | |
+
+The sum is 18.1 to 18.4 us at 312.5 MHz against the 20 us limit. A trim that has to step the band
+costs one more trim (8 us) and goes over the limit, which the search's smallest-error choice keeps
+rare.
+
+A late, dead or stuck oscillator never hangs the sequence. The first search count must lie
+between 768 and 1280, every count and the settling have their own limit in clk_dig cycles, and
+the feedback-domain counters clear asynchronously. A trim difference of zero or less, a code
+outside 1 to 31 or a target outside the window is a failed try, and the third failed try sets
+STATUS.cal_error with the loop open. A calibration ends at the latest 5120 clk_dig cycles
+(65.5 us) after it started. The error state holds until the host writes CTRL.calibrate.
+
+While locked, the window flag seen in 8 looks in a row is a loss of lock. The trim holds the
+average tuning gain of the window, which the local gain follows only between about 0.4 and 0.8 V,
+so vctrl outside that range for 128 clk_dig cycles (1.6 us) counts as drift. Both set
+STATUS.lost_lock and start a new calibration while CTRL.enable is set.
+
+The host can skip the search with CTRL.force_band and the trim with CTRL.force_code, using the
+values written to BAND and CODE. The sequence and its limits are worked through in
+`doc/notes/logic-calibration.md`.
+
+## Electrical characteristics
+
+Min and max are the extremes over the tt, slow and fast corners, and typ is the tt figure, or its
+range where the bench gives one. A row with no corners has its one figure under typ. Every figure with the
+run CI 506a6c6 comes from the `signoff run` on `signoff/dubcp.toml` and `signoff/dubcp_pump.toml`
+that `.ci/run` made in a clean clone of commit 506a6c6 (release 0.3). A run marked design run is
+the `signoff sim` run of that bench at each corner made while release 1.0 was designed, on its
+sources. A limit marked design is a design target of the block, and the others are the
+specification's.
+
+| Parameter | Limit | Min | Typ | Max | Unit | Source, bench | Run |
+|---|---|---|---|---|---|---|---|
+| Lowest oscillator frequency, all bands, 0.3 to 0.9 V | at most 9.9 | 8.957 | 9.352 | 9.784 | GHz | schematic, osc | CI 506a6c6 |
+| Highest oscillator frequency, all bands, 0.3 to 0.9 V | at least 10.4 | 10.563 | 10.981 | 11.416 | GHz | schematic, osc | CI 506a6c6 |
+| Smallest overlap of adjacent bands | at least 0.333 | 0.712 | 0.771 | 0.855 | band steps | schematic, osc | CI 506a6c6 |
+| Band step | 80 to 125 (design) | 71.6 | 72.7 to 125.0 | 125.2 | MHz | schematic, osc | CI 506a6c6 |
+| Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (design) | 0.932 | 0.975 to 1.056 | 1.078 | | schematic, osc | CI 506a6c6 |
+| Static phase error over 0.3 to 0.9 V, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 24.6 | 25.6 | 34.9 (slow, unmet) | ps | extracted pump, pump | CI 506a6c6 |
+| UP/DN overlap, 12 mismatch samples | 120 to 200 (design) | 83 | 107 to 139 | 186 | ps | extracted pump, pump | CI 506a6c6 |
+| Reference spur, worst of codes 20 and 31 at 0.3, 0.6 and 0.9 V, slow corner only | at most -40 (stretch -45) | | | -86.4 | dBc | extracted pump, spur | CI 506a6c6 |
+| Closed-loop bandwidth after trim (K = 660), every lock point | 2.25 to 3.75 | 2.42 | 2.70 to 3.05 | 3.24 | MHz | model, model | design run |
+| Phase margin after trim, smallest | at least 55 | 57.6 | 59.7 | 59.7 | deg | model, model | design run |
+| Random jitter, 10 kHz to 100 MHz, estimate from device noise | at most 1.5 | 0.141 | 0.214 | 0.352 | ps rms | estimate from device noise through the fitted loop, jitter | design run |
+| Cold start to lock, worst of 128 | at most 20 | 18.38 | 18.43 | 18.43 | us | model with the RTL, model | CI 506a6c6 |
+| Lock points of the cold starts | 0.35 to 0.85 (design) | 0.450 | 0.450 to 0.734 | 0.756 | V | model with the RTL, model | CI 506a6c6 |
+| vctrl when the preset releases | | 0.571 | 0.601 | 0.630 | V | model, model | CI 506a6c6 |
+| Reaches and holds lock | 1 | 1 | 1 | 1 | | extracted pump, loop (two-run form) | CI 506a6c6 |
+| Lock time after preset release | | 0.40 | 0.59 | 0.76 | us | transistor PFD, extracted pump, filter and preset around a phase-domain oscillator, loop settling run | CI 506a6c6 |
+| Model against transistors, 200 ps phase step | at most 20 | 7.7 | 10.3 | 11.8 | % | extracted pump and model, loop | CI 506a6c6 |
+| Power, both supplies, in lock | at most 100 at tt | 39.8 | 50.5 | 62.5 | mW | extracted pump, loop transistor run | CI 506a6c6 |
+| Monitor, deviations beyond 2000 ppm not flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | design run |
+| Monitor, deviations under 1000 ppm flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | design run |
+| Monitor div4 ratio, fb_logic at 270 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | design run |
+| Monitor div4 ratio, fb_logic at 370 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | design run |
+| Window detector width, smaller of UP and DN leading | at least 50 (design) | 66.7 | 93.9 | 138.7 | ps | schematic, window | design run |
+| Window detector width, larger of UP and DN leading | at most 150 (design) | 68.4 | 95.9 | 141.2 | ps | schematic, window | design run |
+| Failed checks of the logic bench | 0 | | 0 of 110 cases | | | model with the RTL, logic (no corners) | CI 506a6c6 |
+| Outputs unknown after reset, feedback running and stopped | 0 | | 0 | | | Icarus, logic (no corners) | CI 506a6c6 |
+| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.333 | | ns | OpenROAD, flow | design run |
+| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.103 | | ns | OpenROAD, flow | design run |
+| Violations after detailed routing | 0 | | 0 | | | OpenROAD, flow | design run |
+
+The trim constant K = 660 centres the bandwidth on the attempt-7 PFD and the extracted pump,
+which give about 12 uA a code near lock. The spur's
+worst point is code 31 at 0.9 V. The stretch limit of the spur is met, and that of the static phase
+error is missed at every corner. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the random jitter is an estimate from .noise at the cycle's bias points
+and the oscillator's impulse sensitivity, taken through the fitted loop.
+
+## Device stress
+
+Every npn13G2 must stay at or below 1.6 V collector to emitter and every LV MOS at or below
+1.32 V across any two terminals. The osc bench reads every band at 0.3, 0.6 and 0.9 V. The loop
+bench's stress run is 20 ns of the whole transistor deck in lock in one band.
+
+| Devices | Limit | tt | slow | fast | Held | Source, bench |
+|---|---|---|---|---|---|---|
+| npn13G2 Vce, oscillator and buffers | 1.6 V | 1.479 | 1.370 | 1.580 | yes | schematic, osc |
+| LV MOS, oscillator and buffers | 1.32 V | 1.211 | 1.151 | 1.271 | yes | schematic, osc |
+| npn13G2 Vce, dividers and bias | 1.6 V | 0.991 | 0.899 | 1.042 | yes | schematic, loop stress run |
+| LV MOS, preset and cml2cmos | 1.32 V | 1.246 | 1.178 | 1.308 | yes | schematic, loop stress run |
+| LV MOS, refbuf, div4 and tspc_div2 | 1.32 V | 1.267 | 1.198 | 1.333 | no, at fast | schematic, loop stress run |
+| LV MOS, PFD | 1.32 V | 1.475 | 1.390 | 1.550 | no | schematic, loop stress run |
+| LV MOS, pump | 1.32 V | 1.472 | 1.429 | 1.508 | no | extracted pump, loop stress run |
+| LV MOS, window detector | 1.32 V | 1.252 | 1.187 | 1.318 | yes | schematic, window bench (design run) |
+
+All figures but the window detector's are from CI 506a6c6. Three limits are not held. The PFD's floating stack node between
+its NOR pull-ups puts up to 1.55 V across an LV MOS (mpr2), and its kick on ref and fb puts
+1.333 V on refbuf, div4 and tspc_div2 at fast. In the extracted pump the enable inverter's nmos
+(mnen) sees up to 1.508 V for about 0.2 ns after pump_en rises, where the schematic read 1.25 V,
+and its cause is not yet found.
+
+## Plots
+
+![oscillator tuning of every band at tt, schematic osc bench](plots/tuning_tt.png)
+
+Tuning curves of all 16 bands at tt and the local gain over each step against the band average.
+They come from an osc bench run at tt on the schematic, made when the eight-slice varactor went in
+(commit f64040f), and the oscillator has not changed since.
+
+![loop bench settling run at tt](plots/lock_tt.png)
+
+The loop bench's settling run at tt in CI 506a6c6 puts the transistor PFD, extracted pump, filter
+and preset around a phase-domain oscillator fitted at the corner. It locked 0.586 us after release.
+
+![cold start at tt, 312.5 MHz, model](plots/cold_start_tt.png)
+
+A cold start at tt and 312.5 MHz from the model bench of the release-0.2 CI run, the model fitted
+to the schematic pump. It shows the band search from band 8, the trim at both taps and the lock.
+
+![whole transistor loop at tt](plots/lock_full_tt.png)
+
+The whole transistor loop at tt in one run (`make loop-full`, release 0.1 schematic), locked
+0.435 us after release at 49.35 mW.
+
+![pump layout](plots/pump_layout.png)
+
+The drawn pump with its replica leg and bias DAC (`make layout`).
+
+![phase noise by source at tt, estimate from device noise](plots/phase_noise_tt.png)
+
+Phase noise at the output by source at tt and the worse reference, from the jitter bench's design
+run on the schematic with the extracted pump. Every curve is an estimate from .noise at the
+blocks' bias points and the oscillator's impulse sensitivity, shaped by the loop fitted at the
+corner.
+
+## Open items
+
+These entries of `signoff/pending` are not met or not built.
+
+| Key | What is open | Where it stands |
+|---|---|---|
+| phase_error (both configurations) | static phase error at the slow corner, after seven attempts | 34.9 ps at slow, 2 of 12 samples over 30 ps, extracted pump, CI 506a6c6 (36.5 ps with the first window cell as second load, design run) |
+| vctrl_monitor | the two vctrl comparators are models, no cell drawn | the logic bench runs them as models |
+| pfd_stress | LV MOS stress in the PFD and on its neighbours | 1.550 V at fast against 1.32 V, and none of nine tries went below 1.345 V there |
+| pump_stress | LV MOS stress in the extracted pump's enable inverter | 1.508 V at fast against 1.32 V |
+| pfd_overlap | UP/DN overlap below 120 ps at tt and fast | 83 to 111 ps at fast |
+| kvco_linearity | local tuning gain at -40 C (tt process), osc bench outside CI | 0.927 to 1.082 against 0.92 to 1.08 |
+| pump_pulsed_gain | pulsed pump current is 1.17 to 1.45 times code x 10 uA near lock, not mended | trim constant centred on the measured loop |
+| pump_enable_step | vctrl step when the pump is enabled, cause not known | -0.86 to -0.44 mV with mismatch, extracted pump |
+| tspc | the feedback's last stage is a static transmission-gate divide-by-2 | TSPC versions read 1.349 V or more at fast |
+| ci_time | the whole of CI takes longer than 60 minutes | 4881 s on 8 cores at release 0.3 |
