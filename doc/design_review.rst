@@ -40,9 +40,9 @@ clean clone of commit 506a6c6 (release 0.3), with the pump as its extracted layo
      - Hand-written transistor PFD with a short reset path, overlap 120 to 200 ps at every
        corner and no shorter than the switches' turn-on.
      - The pump bench prints ``overlap_ps`` beside ``phase_error_ps`` at every corner. In
-       CI 506a6c6 the overlap is 107 to 139 ps at tt, 141 to 186 ps at slow and 83 to 111 ps at
-       fast, short of 120 ps at tt and fast (``pfd_overlap``). The worst static error is 25.6,
-       34.9 and 24.6 ps, unmet at slow (``phase_error``).
+       CI 54f3e29 the overlap is 108 to 138 ps at tt, 143 to 187 ps at slow and 83 to 110 ps at
+       fast, short of 120 ps at tt and fast (``pfd_overlap``). The worst static error is 26.3,
+       36.0 and 24.1 ps, unmet at slow (``phase_error``).
    * - R3
      - Charge sharing at the pump's steering node moves up to 600 ps worth of charge at 0.9 V
        when the node sits at mid-window.

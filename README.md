@@ -177,12 +177,14 @@ catches it.
 ## Results
 
 Every figure below comes from the `signoff run` on `signoff/dubcp.toml` and
-`signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of this release (commit 506a6c6,
+`signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of this release (commit 54f3e29,
 the last one before these documents were filled in). The pump is its extracted layout (Magic's
 capacitance-only extraction with its fingers merged) in every bench that uses it: pump, spur,
-model and loop. The other blocks are schematics with estimated wire loads. Model figures come from
-the real-number model fitted at that corner to that corner's transistor benches, with the RTL
-around it. Random jitter and phase noise are not estimated yet.
+window, jitter, model and loop. The other blocks are schematics with estimated wire loads. Model
+figures come from the real-number model fitted at that corner to that corner's transistor
+benches, with the RTL around it. Random jitter is an estimate from device noise (.noise at the
+blocks' bias points and the oscillator's impulse sensitivity) through the loop fitted at the
+corner, never a transient jitter.
 
 | Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
@@ -191,74 +193,63 @@ around it. Random jitter and phase noise are not estimated yet.
 | Smallest band overlap | at least 0.333 step | 0.771 | 0.712 | 0.855 | schematic, osc |
 | Band step | 80 to 125 MHz (plan) | 72.7 to 125.0 | 71.6 to 124.6 | 72.8 to 125.2 | schematic, osc |
 | Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (plan) | 0.975 to 1.056 | 0.961 to 1.068 | 0.932 to 1.078 | schematic, osc |
-| Static phase error, worst of 12 mismatch samples | at most 30 ps (stretch 15) | 25.6 | 34.9 (unmet, 2 of 12) | 24.6 | extracted pump, pump (both configurations) |
-| UP/DN overlap | 120 to 200 ps (plan) | 107 to 139 | 141 to 186 | 83 to 111 | extracted pump, pump |
-| Reference spur, worst of codes 20 and 31 at 0.3, 0.6 and 0.9 V | at most -40 dBc (stretch -45) | | -86.4 | | extracted pump, spur |
-| Closed-loop bandwidth after trim, smallest | at least 2.25 MHz | 2.43 | 2.70 | 2.31 | model, model |
-| Closed-loop bandwidth after trim, largest | at most 3.75 MHz | 2.84 | 3.07 | 2.73 | model, model |
-| Phase margin after trim, smallest | at least 55 deg | 59.3 | 59.4 | 57.0 | model, model |
-| Cold start to lock, worst of 128 | at most 20 us | 18.43 | 18.43 | 18.38 | model with the RTL, model |
-| Lock points of the cold starts | 0.35 to 0.85 V | 0.450 to 0.734 | 0.451 to 0.740 | 0.504 to 0.756 | model with the RTL, model |
+| Static phase error, worst of 12 mismatch samples | at most 30 ps (stretch 15) | 26.3 | 36.0 (unmet, 2 of 12) | 24.1 | extracted pump, pump |
+| UP/DN overlap | 120 to 200 ps (plan) | 108 to 138 | 143 to 187 | 83 to 110 | extracted pump, pump |
+| Reference spur, worst of codes 20 and 31 at 0.3, 0.6 and 0.9 V | at most -40 dBc (stretch -45) | | -87.1 | | extracted pump, spur |
+| Closed-loop bandwidth after trim, smallest | at least 2.25 MHz | 2.70 | 2.84 | 2.42 | model, model |
+| Closed-loop bandwidth after trim, largest | at most 3.75 MHz | 3.05 | 3.24 | 2.87 | model, model |
+| Phase margin after trim, smallest | at least 55 deg | 59.7 | 59.2 | 57.6 | model, model |
+| Random jitter, 10 kHz to 100 MHz, worse reference | at most 1.5 ps | 0.214 | 0.352 | 0.141 | estimate from device noise through the fitted loop, jitter |
+| Cold start to lock, worst of 128 | at most 20 us | 18.40 | 18.39 | 18.38 | model with the RTL, model |
+| Lock points of the cold starts | 0.35 to 0.85 V | 0.449 to 0.734 | 0.414 to 0.740 | 0.504 to 0.756 | model with the RTL, model |
 | vctrl when the preset releases | | 0.601 V | 0.571 V | 0.630 V | model, model |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | extracted pump, loop, two-run form |
 | Lock time after preset release (settling run) | | 0.59 us | 0.40 us | 0.76 us | phase-domain oscillator, loop |
-| Model against transistors, 200 ps phase step | at most 20% | 10.3 | 11.8 | 7.7 | extracted pump and model, loop |
-| Power, both supplies, in lock | at most 100 mW at tt | 50.5 | 39.8 | 62.5 | extracted pump, loop, transistor run |
+| Model against transistors, 200 ps phase step | at most 20% | 10.4 | 11.9 | 7.7 | extracted pump and model, loop |
+| Power, both supplies, in lock | at most 100 mW at tt | 50.6 | 39.8 | 62.6 | extracted pump, loop, transistor run |
 | Largest HBT collector-emitter voltage, oscillator and buffers, every band | at most 1.6 V | 1.479 | 1.370 | 1.580 | schematic, osc |
 | Largest LV MOS voltage, oscillator and buffers, every band | at most 1.32 V | 1.211 | 1.151 | 1.271 | schematic, osc |
 | Largest LV MOS voltage, PFD | at most 1.32 V | 1.475 (unmet) | 1.390 (unmet) | 1.550 (unmet) | schematic, loop, stress run |
 | Largest LV MOS voltage, pump | at most 1.32 V | 1.472 (unmet) | 1.429 (unmet) | 1.508 (unmet) | extracted pump, loop, stress run |
 | Largest LV MOS voltage, refbuf, div4, tspc_div2 | at most 1.32 V | 1.267 | 1.198 | 1.333 (unmet) | schematic, loop, stress run |
+| Largest LV MOS voltage, window detector, monitor div4 | at most 1.32 V | 1.259, 1.254 | 1.190, 1.191 | 1.322 (unmet), 1.310 | schematic, loop, stress run |
 | Largest LV MOS voltage, preset, cml2cmos | at most 1.32 V | 1.246 | 1.178 | 1.308 | schematic, loop, stress run |
 | Largest HBT collector-emitter voltage, dividers and bias | at most 1.6 V | 0.991 | 0.899 | 1.042 | schematic, loop, stress run |
 | pump.area_um2, pump.wiring_fF | | 73588 um2, 3375 fF | | | extracted pump, dubcp_pump |
-| Failed checks of the logic bench | 0 | 0 of 110 cases | | | model with the RTL, logic (no corners) |
-| Outputs unknown after reset, feedback running and stopped | 0 | 0 | | | Icarus, logic (no corners) |
+| Failed checks of the logic bench | 0 | 0 | | | model with the RTL, logic (no corners) |
+| Outputs unknown after reset, feedback and fb_monitor running and stopped | 0 | 0 | | | Icarus, logic (no corners) |
+| Monitor deviations beyond 2000 ppm not flagged, under 1000 ppm flagged | 0, 0 | 0, 0 | | | model with the RTL, logic (no corners) |
+| Monitor divider ratio at 270 and 370 MHz fb_logic | 4 | 4, 4 | 4, 4 | 4, 4 | schematic, mondiv |
+| Window detector threshold, UP and DN leading | 50 to 150 ps (design) | 93.9, 95.9 | 138.7, 141.2 | 66.7, 68.4 | schematic, window |
+| Window flag taken by the clk_dig flop and cleared, stopped feedback flagged | 1 | 1, 1 | 1, 1 | 1, 1 | schematic, window |
+| Largest LV MOS voltage, window detector (window bench) | at most 1.32 V | 1.252 | 1.187 | 1.318 | schematic, window |
+| Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.333, 0.103 | | | OpenROAD, flow (no corners) |
+| Violations after detailed routing | 0 | 0 | | | OpenROAD, flow (no corners) |
 
-The bandwidth rows are met, but the range sits lower than in release 0.2 (2.82 to 3.28 MHz),
-because the new PFD and the extracted pump give about 12 uA a code near lock where the trim
-constant was centred on the old pump. The spur's worst point is code 31 at 0.9 V, at the first
-harmonic, with 74.9 uV of ripple and 400.5 MHz/V of local gain. The pump's stress figure is the
-enable inverter's nmos (mnen) in the first 0.2 ns after pump_en rises, which read 1.25 V on the
-schematic. Both are open findings in `signoff/pending`. The stress run is 20 ns of the whole
+The trim constant K = 660 centres the bandwidth between its limits on the attempt-7 PFD and the
+extracted pump, which give about 12 uA a code near lock (K = 610 left 2.31 MHz at fast). The
+spur's worst point is code 31 at 0.3 V, at harmonic 1, with 65.7 uV of ripple and
+419.6 MHz/V of local gain. The pump's stress figure is the enable inverter's nmos (mnen) in the
+first 0.2 ns after pump_en rises, which read 1.25 V on the schematic, an open finding in
+`signoff/pending`. The stress run is 20 ns of the whole
 transistor deck in lock at the loop bench's band, so its oscillator and buffer figures hold for
 that band alone, and the osc bench's rows cover every band. The cold starts are both references,
 eight start phases and eight targets across one band step.
 
-In the same run the bank-weight fault broke band_overlap, the band-search fault broke logic_bench,
-and the crossed-replica fault in the pump's configuration failed LVS. The swapped-C2 fault dropped
-the phase margin to 0.62 degrees at tt and 0.71 degrees at slow, but at slow no cold start locked
-at all, and the model bench stopped there instead of reporting, so signoff did not count the catch
-and `dubcp` ended SIGNOFF FAIL (`dubcp_pump` ended SIGNOFF OPEN). The bench now reports a loop
-that never locks as a result (cold_lock_us at its 30 us bound, no landing range) and goes on. That
-mend was checked by rerunning the model bench at slow on a patched copy (`signoff sim signoff/dubcp.toml model --corner slow` with the patch applied: phase margin 0.709 degrees, no cold start locked, cold_lock_us 30, and the bench finished), not by a
-whole CI run.
+In the same run every planted fault was caught: the bank-weight fault broke band_overlap (-1.57
+steps at fast), the band-search fault broke logic_bench (15 failed checks), the swapped-C2 fault
+dropped the phase margin to 0.55 to 0.73 degrees, and the crossed-replica fault in the pump's
+configuration failed LVS. Both configurations ended SIGNOFF OPEN, with the static phase error at
+slow (36.0 ps, sample 7 of 12) the one row open in each.
 
 ![settling run of the loop bench at typical](doc/plots/lock_tt.png)
 
-### Release 1.0 benches
-
-The parts that release 1.0 adds were run one bench at a time with `signoff sim` while they were
-designed, on the sources of this release. Their figures follow, and the CI run replaces them.
-
-| Figure | Limit | tt | slow | fast | Source, bench |
-|---|---|---|---|---|---|
-| Random jitter, 10 kHz to 100 MHz, worse reference | at most 1.5 ps | 0.214 | 0.352 | 0.141 | estimate from device noise, jitter |
-| Closed-loop bandwidth after trim (K = 660) | 2.25 to 3.75 MHz | 2.70 to 3.05 | 2.84 to 3.24 | 2.42 to 2.87 | model, model |
-| Phase margin after trim, smallest | at least 55 deg | 59.7 | 59.2 | 57.6 | model, model |
-| Window detector threshold, UP and DN leading | 50 to 150 ps (design) | 93.9, 95.9 | 138.7, 141.2 | 66.7, 68.4 | schematic, window |
-| Window flag taken by the clk_dig flop and cleared, stopped feedback flagged | 1 | 1, 1 | 1, 1 | 1, 1 | schematic, window |
-| Largest LV MOS voltage, window detector | at most 1.32 V | 1.252 | 1.187 | 1.318 | schematic, window |
-| Monitor divider ratio at 270 and 370 MHz fb_logic | 4 | 4, 4 | 4, 4 | 4, 4 | schematic, mondiv |
-| Monitor deviations beyond 2000 ppm not flagged, under 1000 ppm flagged | 0, 0 | 0, 0 | | | model with the RTL, logic (no corners) |
-| Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.333, 0.103 | | | OpenROAD, flow (no corners) |
-| Violations after detailed routing | 0 | 0 | | | OpenROAD, flow (no corners) |
+### Jitter
 
 The jitter budget is dominated by the feedback dividers' edges (44% at tt, 59% at slow), then the
 PFD, with the oscillator's own noise about a quarter at tt. The phase noise by source at typical
 is in `doc/plots/phase_noise_tt.png`, and the method and its assumptions are in
-`doc/notes/jitter-budget.md` and `doc/notes/jitter-oscillator.md`. The trim constant was raised
-from 610 to 660, which moved the narrowest loop from 2.31 MHz to 2.42 MHz at fast.
+`doc/notes/jitter-budget.md` and `doc/notes/jitter-oscillator.md`.
 
 ![phase noise by source at typical, estimate from device noise](doc/plots/phase_noise_tt.png)
 
@@ -315,35 +306,35 @@ named under Results, on 8 cores.
 |---|---|---|---|
 | Whole deck, first 20 ns timing run (release 0.1, first pump) | 7.6 ms | 3.9 s | |
 | Oscillator, buffers and dividers alone, 20 ns (release 0.1) | 3.1 ms | 1.6 s | |
-| Loop bench, phase-step run on transistors with the extracted pump (CI: tt, slow, fast) | 11.6, 11.6, 13.2 ms | 5.9, 5.8, 6.7 s | |
+| Loop bench, phase-step run on transistors with the extracted pump, window and monitor div4 (CI: tt, slow, fast) | 15.9, 12.9, 13.3 ms | 8.0, 6.5, 6.7 s | |
 | osc bench, 363 ns with 72 points | | | 5 |
 | pump bench, one mismatch sample on the extracted pump | | | about 2.4 of CPU (12 samples a corner, in both configurations) |
 | spur bench at slow, three ngspice runs at once (CI) | | | 5.3 (10.7 of CPU) |
-| model bench, wall time with three ngspice runs at once (CI: tt, slow, fast) | | | 15.3, 14.4, 18.0 |
-| loop bench, wall time of all its runs (CI: tt, slow, fast) | | | 36.2, 35.5, 42.0 |
+| loop bench, wall time of all its runs (CI: tt, slow, fast) | | | 49.0, 48.0, 50.3 |
+| jitter bench, wall time with three ngspice runs at once (CI: tt, slow, fast) | | | 14.8, 17.7, 17.7 (15.0, 18.9, 18.1 of CPU) |
+| window bench, wall time (CI: tt, slow, fast) | | | 7.1, 7.2, 6.5 (8.6, 8.5, 8.0 of CPU) |
+| flow bench, no corners, two cores (CI, stock flow through routing) | | | 12.5 |
 | logic bench, no corners | | | 1.5 of CPU |
 | `make loop-full`, 1.1 us (release 0.1) | 7.8 ms | 3.9 s | 72 |
 
 The whole of CI (`bash .ci/run`: pytest, the pump's layout and extraction, then `signoff run` on
-both configurations side by side) took 4881 s of wall time in that clean clone, well over the 60
-minutes it must stay under. The rows of `dubcp` took 3493 s and its three fault reruns 1323 s. The
-pump's own configuration ran beside it at a lower priority and spent 3176 s on its 36 samples,
-which take the same pump bench again on the same extraction, and 77 s on DRC, LVS and pex. The
-loop bench cannot start before signoff reaches its rows, and at fast it alone ran 42 minutes. The
-time is CPU-bound: the pump bench now runs 72 samples of about 2.4 minutes of CPU, and the model
-and loop benches together take about 3.5 hours of CPU at three corners.
+both configurations side by side) took 6227 s of wall time in that clean clone, well over the 60
+minutes it must stay under. The rows of `dubcp` took 4938 s and its three fault reruns 1235 s. The
+pump's own configuration ran beside it at a lower priority and spent 4316 s on its 36 samples,
+which take the same pump bench again on the same extraction. The loop bench cannot start before
+signoff reaches its rows, and at fast it alone ran 50 minutes. The time is CPU-bound: the pump
+bench runs 72 samples of about 2.4 minutes of CPU, the model and loop benches together take about
+4 hours of CPU at three corners, and release 1.0 added the jitter, window and flow benches.
 
 ## Open items
 
 `signoff/pending` is the one list of what is not met or not built, and CI prints it. The binding
 row still missed on transistors is the static phase error at the slow corner. With a 2 kOhm rppd
 in the PFD's reset delay (attempt 7) the worst of 12 mismatch samples on the extracted pump reads
-25.6 ps at tt and 24.6 ps at fast, inside 30 ps, and 34.9 ps at slow, where two samples are over.
-The seven attempts are in `doc/notes/pump-phase-error-attempts.md`. The random part comes from the
+26.3 ps at tt and 24.1 ps at fast, inside 30 ps, and 36.0 ps at slow, where two samples are over
+(34.9 ps at release 0.3, before the window detector became the PFD's second load). The seven attempts are in `doc/notes/pump-phase-error-attempts.md`. The random part comes from the
 PFD's driver chains, whose first stages are still mid-swing when the reset arrives, and the dump
-node's follower keeps about 10 mV of offset at the slow corner, which no size change removed. With
-the first version of the window detector as the PFD's second load the slow corner read 36.5 ps in
-a design run. The two vctrl comparators that start a drift recalibration are still models.
+node's follower keeps about 10 mV of offset at the slow corner, which no size change removed. The two vctrl comparators that start a drift recalibration are still models.
 
 Seven design findings stay open with their figures:
 - The PFD's floating stack node puts up to 1.48 V (tt), 1.39 V (slow) and 1.54 V (fast) across an

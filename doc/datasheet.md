@@ -160,43 +160,41 @@ values written to BAND and CODE. The sequence and its limits are worked through 
 
 Min and max are the extremes over the tt, slow and fast corners, and typ is the tt figure, or its
 range where the bench gives one. A row with no corners has its one figure under typ. Every figure with the
-run CI 506a6c6 comes from the `signoff run` on `signoff/dubcp.toml` and `signoff/dubcp_pump.toml`
-that `.ci/run` made in a clean clone of commit 506a6c6 (release 0.3). A run marked design run is
-the `signoff sim` run of that bench at each corner made while release 1.0 was designed, on its
-sources. A limit marked design is a design target of the block, and the others are the
+run CI 54f3e29 comes from the `signoff run` on `signoff/dubcp.toml` and `signoff/dubcp_pump.toml`
+that `.ci/run` made in a clean clone of commit 54f3e29 (release 1.0). A limit marked design is a design target of the block, and the others are the
 specification's.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source, bench | Run |
 |---|---|---|---|---|---|---|---|
-| Lowest oscillator frequency, all bands, 0.3 to 0.9 V | at most 9.9 | 8.957 | 9.352 | 9.784 | GHz | schematic, osc | CI 506a6c6 |
-| Highest oscillator frequency, all bands, 0.3 to 0.9 V | at least 10.4 | 10.563 | 10.981 | 11.416 | GHz | schematic, osc | CI 506a6c6 |
-| Smallest overlap of adjacent bands | at least 0.333 | 0.712 | 0.771 | 0.855 | band steps | schematic, osc | CI 506a6c6 |
-| Band step | 80 to 125 (design) | 71.6 | 72.7 to 125.0 | 125.2 | MHz | schematic, osc | CI 506a6c6 |
-| Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (design) | 0.932 | 0.975 to 1.056 | 1.078 | | schematic, osc | CI 506a6c6 |
-| Static phase error over 0.3 to 0.9 V, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 24.6 | 25.6 | 34.9 (slow, unmet) | ps | extracted pump, pump | CI 506a6c6 |
-| UP/DN overlap, 12 mismatch samples | 120 to 200 (design) | 83 | 107 to 139 | 186 | ps | extracted pump, pump | CI 506a6c6 |
-| Reference spur, worst of codes 20 and 31 at 0.3, 0.6 and 0.9 V, slow corner only | at most -40 (stretch -45) | | | -86.4 | dBc | extracted pump, spur | CI 506a6c6 |
-| Closed-loop bandwidth after trim (K = 660), every lock point | 2.25 to 3.75 | 2.42 | 2.70 to 3.05 | 3.24 | MHz | model, model | design run |
-| Phase margin after trim, smallest | at least 55 | 57.6 | 59.7 | 59.7 | deg | model, model | design run |
-| Random jitter, 10 kHz to 100 MHz, estimate from device noise | at most 1.5 | 0.141 | 0.214 | 0.352 | ps rms | estimate from device noise through the fitted loop, jitter | design run |
-| Cold start to lock, worst of 128 | at most 20 | 18.38 | 18.43 | 18.43 | us | model with the RTL, model | CI 506a6c6 |
-| Lock points of the cold starts | 0.35 to 0.85 (design) | 0.450 | 0.450 to 0.734 | 0.756 | V | model with the RTL, model | CI 506a6c6 |
-| vctrl when the preset releases | | 0.571 | 0.601 | 0.630 | V | model, model | CI 506a6c6 |
-| Reaches and holds lock | 1 | 1 | 1 | 1 | | extracted pump, loop (two-run form) | CI 506a6c6 |
-| Lock time after preset release | | 0.40 | 0.59 | 0.76 | us | transistor PFD, extracted pump, filter and preset around a phase-domain oscillator, loop settling run | CI 506a6c6 |
-| Model against transistors, 200 ps phase step | at most 20 | 7.7 | 10.3 | 11.8 | % | extracted pump and model, loop | CI 506a6c6 |
-| Power, both supplies, in lock | at most 100 at tt | 39.8 | 50.5 | 62.5 | mW | extracted pump, loop transistor run | CI 506a6c6 |
-| Monitor, deviations beyond 2000 ppm not flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | design run |
-| Monitor, deviations under 1000 ppm flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | design run |
-| Monitor div4 ratio, fb_logic at 270 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | design run |
-| Monitor div4 ratio, fb_logic at 370 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | design run |
-| Window detector width, smaller of UP and DN leading | at least 50 (design) | 66.7 | 93.9 | 138.7 | ps | schematic, window | design run |
-| Window detector width, larger of UP and DN leading | at most 150 (design) | 68.4 | 95.9 | 141.2 | ps | schematic, window | design run |
-| Failed checks of the logic bench | 0 | | 0 of 110 cases | | | model with the RTL, logic (no corners) | CI 506a6c6 |
-| Outputs unknown after reset, feedback running and stopped | 0 | | 0 | | | Icarus, logic (no corners) | CI 506a6c6 |
-| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.333 | | ns | OpenROAD, flow | design run |
-| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.103 | | ns | OpenROAD, flow | design run |
-| Violations after detailed routing | 0 | | 0 | | | OpenROAD, flow | design run |
+| Lowest oscillator frequency, all bands, 0.3 to 0.9 V | at most 9.9 | 8.957 | 9.352 | 9.784 | GHz | schematic, osc | CI 54f3e29 |
+| Highest oscillator frequency, all bands, 0.3 to 0.9 V | at least 10.4 | 10.563 | 10.981 | 11.416 | GHz | schematic, osc | CI 54f3e29 |
+| Smallest overlap of adjacent bands | at least 0.333 | 0.712 | 0.771 | 0.855 | band steps | schematic, osc | CI 54f3e29 |
+| Band step | 80 to 125 (design) | 71.6 | 72.7 to 125.0 | 125.2 | MHz | schematic, osc | CI 54f3e29 |
+| Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (design) | 0.932 | 0.975 to 1.056 | 1.078 | | schematic, osc | CI 54f3e29 |
+| Static phase error over 0.3 to 0.9 V, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 24.1 | 26.3 | 36.0 (slow, unmet) | ps | extracted pump, pump | CI 54f3e29 |
+| UP/DN overlap, 12 mismatch samples | 120 to 200 (design) | 83 | 108 to 138 | 187 | ps | extracted pump, pump | CI 54f3e29 |
+| Reference spur, worst of codes 20 and 31 at 0.3, 0.6 and 0.9 V, slow corner only | at most -40 (stretch -45) | | | -87.1 | dBc | extracted pump, spur | CI 54f3e29 |
+| Closed-loop bandwidth after trim (K = 660), every lock point | 2.25 to 3.75 | 2.42 | 2.70 to 3.05 | 3.24 | MHz | model, model | CI 54f3e29 |
+| Phase margin after trim, smallest | at least 55 | 57.6 | 59.7 | 59.7 | deg | model, model | CI 54f3e29 |
+| Random jitter, 10 kHz to 100 MHz, estimate from device noise | at most 1.5 | 0.141 | 0.214 | 0.352 | ps rms | estimate from device noise through the fitted loop, jitter | CI 54f3e29 |
+| Cold start to lock, worst of 128 | at most 20 | 18.38 | 18.40 | 18.40 | us | model with the RTL, model | CI 54f3e29 |
+| Lock points of the cold starts | 0.35 to 0.85 (design) | 0.414 | 0.449 to 0.734 | 0.756 | V | model with the RTL, model | CI 54f3e29 |
+| vctrl when the preset releases | | 0.571 | 0.601 | 0.630 | V | model, model | CI 54f3e29 |
+| Reaches and holds lock | 1 | 1 | 1 | 1 | | extracted pump, loop (two-run form) | CI 54f3e29 |
+| Lock time after preset release | | 0.40 | 0.59 | 0.76 | us | transistor PFD, extracted pump, filter and preset around a phase-domain oscillator, loop settling run | CI 54f3e29 |
+| Model against transistors, 200 ps phase step | at most 20 | 7.7 | 10.4 | 11.9 | % | extracted pump and model, loop | CI 54f3e29 |
+| Power, both supplies, in lock | at most 100 at tt | 39.8 | 50.6 | 62.6 | mW | extracted pump, loop transistor run | CI 54f3e29 |
+| Monitor, deviations beyond 2000 ppm not flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 54f3e29 |
+| Monitor, deviations under 1000 ppm flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 54f3e29 |
+| Monitor div4 ratio, fb_logic at 270 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI 54f3e29 |
+| Monitor div4 ratio, fb_logic at 370 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI 54f3e29 |
+| Window detector width, smaller of UP and DN leading | at least 50 (design) | 66.7 | 93.9 | 138.7 | ps | schematic, window | CI 54f3e29 |
+| Window detector width, larger of UP and DN leading | at most 150 (design) | 68.4 | 95.9 | 141.2 | ps | schematic, window | CI 54f3e29 |
+| Failed checks of the logic bench | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 54f3e29 |
+| Outputs unknown after reset, feedback and fb_monitor running and stopped | 0 | | 0 | | | Icarus, logic (no corners) | CI 54f3e29 |
+| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.333 | | ns | OpenROAD, flow | CI 54f3e29 |
+| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.103 | | ns | OpenROAD, flow | CI 54f3e29 |
+| Violations after detailed routing | 0 | | 0 | | | OpenROAD, flow | CI 54f3e29 |
 
 The trim constant K = 660 centres the bandwidth on the attempt-7 PFD and the extracted pump,
 which give about 12 uA a code near lock. The spur's
@@ -220,13 +218,15 @@ bench's stress run is 20 ns of the whole transistor deck in lock in one band.
 | LV MOS, refbuf, div4 and tspc_div2 | 1.32 V | 1.267 | 1.198 | 1.333 | no, at fast | schematic, loop stress run |
 | LV MOS, PFD | 1.32 V | 1.475 | 1.390 | 1.550 | no | schematic, loop stress run |
 | LV MOS, pump | 1.32 V | 1.472 | 1.429 | 1.508 | no | extracted pump, loop stress run |
-| LV MOS, window detector | 1.32 V | 1.252 | 1.187 | 1.318 | yes | schematic, window bench (design run) |
+| LV MOS, window detector | 1.32 V | 1.259 | 1.190 | 1.322 | no, at fast | schematic, loop stress run (window bench 1.252, 1.187, 1.318) |
+| LV MOS, monitor div4 | 1.32 V | 1.254 | 1.191 | 1.310 | yes | schematic, loop stress run |
 
-All figures but the window detector's are from CI 506a6c6. Three limits are not held. The PFD's floating stack node between
+All figures are from CI 54f3e29. Four limits are not held. The PFD's floating stack node between
 its NOR pull-ups puts up to 1.55 V across an LV MOS (mpr2), and its kick on ref and fb puts
 1.333 V on refbuf, div4 and tspc_div2 at fast. In the extracted pump the enable inverter's nmos
 (mnen) sees up to 1.508 V for about 0.2 ns after pump_en rises, where the schematic read 1.25 V,
-and its cause is not yet found.
+and its cause is not yet found. The window detector reads 1.322 V at fast in the whole deck, where
+the PFD's own up overshoots vdd, and 1.318 V in its own bench.
 
 ## Plots
 
@@ -238,7 +238,7 @@ They come from an osc bench run at tt on the schematic, made when the eight-slic
 
 ![loop bench settling run at tt](plots/lock_tt.png)
 
-The loop bench's settling run at tt in CI 506a6c6 puts the transistor PFD, extracted pump, filter
+The loop bench's settling run at tt in CI 54f3e29 puts the transistor PFD, extracted pump, filter
 and preset around a phase-domain oscillator fitted at the corner. It locked 0.586 us after release.
 
 ![cold start at tt, 312.5 MHz, model](plots/cold_start_tt.png)
@@ -268,13 +268,14 @@ These entries of `signoff/pending` are not met or not built.
 
 | Key | What is open | Where it stands |
 |---|---|---|
-| phase_error (both configurations) | static phase error at the slow corner, after seven attempts | 34.9 ps at slow, 2 of 12 samples over 30 ps, extracted pump, CI 506a6c6 (36.5 ps with the first window cell as second load, design run) |
+| phase_error (both configurations) | static phase error at the slow corner, after seven attempts | 36.0 ps at slow, 2 of 12 samples over 30 ps, extracted pump, CI 54f3e29 |
 | vctrl_monitor | the two vctrl comparators are models, no cell drawn | the logic bench runs them as models |
 | pfd_stress | LV MOS stress in the PFD and on its neighbours | 1.550 V at fast against 1.32 V, and none of nine tries went below 1.345 V there |
 | pump_stress | LV MOS stress in the extracted pump's enable inverter | 1.508 V at fast against 1.32 V |
+| window_stress | LV MOS stress in the window detector in the whole deck at fast | 1.322 V against 1.32 V (1.318 V in its own bench) |
 | pfd_overlap | UP/DN overlap below 120 ps at tt and fast | 83 to 111 ps at fast |
 | kvco_linearity | local tuning gain at -40 C (tt process), osc bench outside CI | 0.927 to 1.082 against 0.92 to 1.08 |
 | pump_pulsed_gain | pulsed pump current is 1.17 to 1.45 times code x 10 uA near lock, not mended | trim constant centred on the measured loop |
 | pump_enable_step | vctrl step when the pump is enabled, cause not known | -0.86 to -0.44 mV with mismatch, extracted pump |
 | tspc | the feedback's last stage is a static transmission-gate divide-by-2 | TSPC versions read 1.349 V or more at fast |
-| ci_time | the whole of CI takes longer than 60 minutes | 4881 s on 8 cores at release 0.3 |
+| ci_time | the whole of CI takes longer than 60 minutes | 6227 s on 8 cores, CI 54f3e29 |
