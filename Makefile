@@ -8,15 +8,18 @@ SIM = build/signoff/dubcp.sim
 
 PUMP_CONFIG := signoff/dubcp_pump.toml
 
-# The pump's configuration runs beside the whole one at a lower priority, so its samples fill the
-# cores that the last loop and fault runs leave idle; its report is printed after the other's.
+# The pump's configuration runs beside the whole one. signoff starts at most 6 + 2 runs, and the
+# command benches take more cores for their own ngspice and vvp runs only while the machine has
+# fewer heavy processes than cores (tools/cores.py), so the two never load it past its cores.
 test: pytest extract
 	@status=0; \
-	( nice -n 5 $(SIGNOFF) run $(PUMP_CONFIG) -j 4 > build/signoff_pump.log 2>&1; \
+	( $(SIGNOFF) run $(PUMP_CONFIG) -j 2 > build/signoff_pump.log 2>&1; \
 	  echo $$? > build/signoff_pump.status ) & \
-	$(SIGNOFF) run $(CONFIG) -j 8 || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) -j 6 || status=$$?; \
 	wait; cat build/signoff_pump.log; \
 	[ "$$(cat build/signoff_pump.status)" = 0 ] || status=1; \
+	echo "== bench times"; \
+	$(PYTHON) tools/ci_times.py build/signoff/dubcp build/signoff/dubcp_pump || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 pytest:

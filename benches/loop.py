@@ -16,7 +16,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import measure, stepcompare, stress, twinrun  # noqa: E402
+from tools import cores, measure, stepcompare, stress, twinrun  # noqa: E402
 from tools.loop_post import analyse  # noqa: E402
 
 NDIV = 32
@@ -92,8 +92,9 @@ def run_deck(folder, name, title, parts):
     deck.write_text("\n".join(text) + "\n")
     log = folder / f"{name}.log"
     with SLOTS, open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT)
+        with cores.gate():
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     with CPU_LOCK:

@@ -19,7 +19,7 @@ for folder in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(folder))
 
 import loop as loopbench  # noqa: E402
-from tools import measure, model_fit, osc_post, twinrun  # noqa: E402
+from tools import cores, measure, model_fit, osc_post, twinrun  # noqa: E402
 
 WORKERS = 3
 NDIV = 32
@@ -521,12 +521,15 @@ def compile_top(folder, top, extra):
 
 
 def simulate(image, args, folder, name):
-    result = subprocess.run(["vvp", "-n", str(image)] + args, cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    text = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^(FATAL|ERROR)|\$value\$plusargs", text, re.M | re.I):
+    with cores.gate():
+        process = subprocess.Popen(["vvp", "-n", str(image)] + args, cwd=folder, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    stdout, stderr = process.communicate()
+    (folder / f"{name}.log").write_text(stdout + stderr)
+    text = stdout + stderr
+    if process.returncode != 0 or re.search(r"^(FATAL|ERROR)|\$value\$plusargs", text, re.M | re.I):
         raise RuntimeError(f"vvp failed in {name}, see {folder / (name + '.log')}")
-    return result.stdout
+    return stdout
 
 
 def target_step(table, vdd, target):

@@ -1,0 +1,68 @@
+import threading
+import time
+
+import pytest
+
+from tools import cores
+
+
+def fake_proc(tmp_path, names):
+    root = tmp_path / "proc"
+    root.mkdir()
+    (root / "self").mkdir()
+    for pid, name in names.items():
+        folder = root / str(pid)
+        folder.mkdir()
+        if name is not None:
+            (folder / "comm").write_text(name + "\n")
+    return root
+
+
+def test_busy_counts_heavy_processes_only(tmp_path):
+    root = fake_proc(tmp_path, {1: "ngspice", 2: "bash", 3: "vvp", 4: None, 5: "openroad.bin",
+                                6: "ngspice-helper"})
+    assert cores.busy(root) == 3
+
+
+def test_busy_without_process_table_fails(tmp_path):
+    with pytest.raises(cores.CoresError):
+        cores.busy(tmp_path / "missing")
+
+
+def test_cores_from_environment(monkeypatch):
+    monkeypatch.setenv("DUBCP_CORES", "3")
+    assert cores.cores() == 3
+    monkeypatch.delenv("DUBCP_CORES")
+    assert cores.cores() >= 1
+
+
+@pytest.mark.parametrize("text", ["x", "0", "-2", "2.5"])
+def test_cores_rejects_a_garbled_count(monkeypatch, text):
+    monkeypatch.setenv("DUBCP_CORES", text)
+    with pytest.raises(cores.CoresError):
+        cores.cores()
+
+
+def test_gate_opens_below_the_limit(tmp_path):
+    root = fake_proc(tmp_path, {1: "ngspice", 2: "vvp"})
+    started = time.monotonic()
+    with cores.gate(limit=3, proc=root, poll_s=0.05, lock=tmp_path / "lock"):
+        pass
+    assert time.monotonic() - started < 0.5
+
+
+def test_gate_waits_until_a_core_frees(tmp_path):
+    root = fake_proc(tmp_path, {1: "ngspice", 2: "vvp"})
+
+    def finish():
+        time.sleep(0.3)
+        (root / "2" / "comm").unlink()
+        (root / "2").rmdir()
+
+    worker = threading.Thread(target=finish)
+    started = time.monotonic()
+    worker.start()
+    with cores.gate(limit=2, proc=root, poll_s=0.02, lock=tmp_path / "lock"):
+        waited = time.monotonic() - started
+    worker.join()
+    assert 0.25 < waited < 2.0
