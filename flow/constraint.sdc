@@ -14,10 +14,25 @@ create_clock -name fb_monitor -period 11.160 -waveform {0 5.580} [get_ports fb_m
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# The fb domains reach clk_dig only as Gray counts through two-flop synchronizers, and
-# clk_dig reaches them only through the counters' asynchronous clear, so the three clocks are
-# declared asynchronous.
-set_clock_groups -asynchronous -group {clk_dig} -group {fb} -group {fb_monitor}
+# clock crossings
+# The fb domains reach clk_dig only as Gray counts through two-flop synchronizers. A Gray count
+# changes one bit an edge, so the first stage reads the old or the new count as long as every
+# bit of the bus arrives within one period of the counted clock, which is the bound below. It
+# is taken from the launching flop to the first stage with clock latency left out, and the hold
+# check is dropped, because clk_dig has no phase relation to the counted clock.
+set fb_gray_sync [get_pins {edge_counter.*_counter.synchronizer.meta*/D}]
+set_max_delay 2.790 -ignore_clock_latency -from [get_clocks fb] -to $fb_gray_sync
+set_false_path -hold -from [get_clocks fb] -to $fb_gray_sync
+
+set monitor_gray_sync [get_pins {frequency_monitor.monitor_counter.synchronizer.meta*/D}]
+set_max_delay 11.160 -ignore_clock_latency -from [get_clocks fb_monitor] -to $monitor_gray_sync
+set_false_path -hold -from [get_clocks fb_monitor] -to $monitor_gray_sync
+
+# clk_dig reaches the fb domains only through the counters' asynchronous reset (clear and the
+# synchronized reset), which works with the counted clock stopped. The release comes in PRESET
+# (calibration) or four cycles before the first gate (monitor), so an fb edge that meets it can
+# only spoil a count that is never read. Recovery and removal are not checked on it.
+set_false_path -from [get_clocks clk_dig] -to [get_clocks {fb fb_monitor}]
 
 # drive and load
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]

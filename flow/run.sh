@@ -64,6 +64,10 @@ if [ -n "${SIGNOFF_DIR:-}" ]; then
 fi
 
 echo "flow: stock flow $flow_seconds s, logs in $work" >&2
+
+# Gray bits into clk_dig: the rise and fall counters of fb (12 each) and the monitor's (15)
 python3 "$root/flow/report.py" --slack "$work/timing/slow_slack.rpt" "$work/timing/fast_slack.rpt" \
+  --crossing "$work/timing/slow_crossing.rpt" "$work/timing/fast_crossing.rpt" \
+  --gray-bits fb=24 fb_monitor=15 \
   --check "$work"/timing/{slow,fast}_{check_setup,electrical}.rpt \
   --route-log "$logs/5_2_route.log" --drc "$reports/5_route_drc.rpt" --synth "$reports/synth_stat.txt"

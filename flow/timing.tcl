@@ -39,3 +39,70 @@ puts $summary "setup_slack_ns [format %.4f [sta::worst_slack -max]]"
 puts $summary "hold_slack_ns [format %.4f [sta::worst_slack -min]]"
 puts $summary "endpoints [sta::endpoint_count]"
 close $summary
+
+# Gray crossings
+# We look up the first synchronizer stages by name rather than through the SDC, so an SDC that
+# lost a bound shows up as an unconstrained or clock-timed endpoint here.
+set gray_sync [get_pins -quiet {*_counter.synchronizer.meta*/D}]
+set gray_names {}
+set crossing [open $out/${corner}_crossing.rpt w]
+puts $crossing "corner $corner"
+foreach pin $gray_sync {
+  set name [get_full_name $pin]
+  lappend gray_names $name
+  set ends [find_timing_paths -to $pin -path_delay max -unconstrained -group_path_count 1 \
+    -endpoint_path_count 1]
+  if {[llength $ends] == 0} {
+    puts $crossing "crossing - - none - - $name"
+    continue
+  }
+  set end [lindex $ends 0]
+  set clock [get_property $end startpoint_clock]
+  if {$clock eq "NULL" || $clock eq ""} {
+    set clock_name -
+    set period -
+  } else {
+    set clock_name [get_name $clock]
+    set period [format %.4f [get_property $clock period]]
+  }
+  if {[$end is_unconstrained]} {
+    set check unconstrained
+  } elseif {[$end is_path_delay]} {
+    set check max_delay
+  } elseif {[$end is_check]} {
+    set check setup
+  } else {
+    set check other
+  }
+  if {$check eq "unconstrained"} {
+    set bound -
+    set slack -
+  } else {
+    # data_required_time is the bound less the capture flop's setup time
+    set bound [sta::format_time [expr {[$end data_required_time] + [$end margin]}] 4]
+    set slack [format %.4f [get_property $end slack]]
+  }
+  puts $crossing "crossing $clock_name $period $check $bound $slack $name"
+}
+
+# Any other path between two of the clocks is timed against an unrelated edge, so we count them.
+set others 0
+foreach from {clk_dig fb fb_monitor} {
+  foreach to {clk_dig fb fb_monitor} {
+    if {$from eq $to} {
+      continue
+    }
+    foreach delay {max min} {
+      foreach end [find_timing_paths -from [get_clocks $from] -to [get_clocks $to] \
+                     -path_delay $delay -group_path_count 100000 -endpoint_path_count 1] {
+        set name [get_full_name [get_property $end endpoint]]
+        if {$delay eq "max" && [lsearch -exact $gray_names $name] >= 0} {
+          continue
+        }
+        incr others
+      }
+    }
+  }
+}
+puts $crossing "other_crossings $others"
+close $crossing
