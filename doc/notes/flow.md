@@ -3,7 +3,8 @@
 `flow/run.sh` takes `dubcp_logic` from `rtl/*.sv` through the stock OpenROAD flow on the
 ihp-sg13g2 platform up to detailed routing (`make route`), and then times the routed design
 again, one corner at a time. It is the `flow` bench in `signoff/dubcp.toml` and prints
-`setup_slack_ns`, `hold_slack_ns` and `route_violations`. Everything it writes goes to
+`setup_slack_ns`, `hold_slack_ns`, `route_violations` and the slack of the Gray crossings
+(`crossing_slack_ns`). Everything it writes goes to
 `build/flow/`, which it empties first, and under signoff the timing reports and logs are also
 copied into the bench's own folder.
 
@@ -26,16 +27,41 @@ We time fb at 358 MHz rather than the nominal 3.103 ns because the calibration c
 count correctly at every band the search tries, and the highest band at the fast corner runs
 about 11% above the nominal feedback.
 
+## Clock crossings
+
 The fb and fb_monitor domains meet clk_dig only through the Gray counters' two-flop
-synchronizers and through the counters' asynchronous clear, which comes straight from a
-clk_dig flop. The SDC declares the three clocks asynchronous (`set_clock_groups
--asynchronous`). A Gray count changes one bit an edge, so the synchronizer reads either the old
-or the new count as long as the bits of the bus arrive within one period of the counted clock
-of each other. The groups take those wires out of the timing, so we measured them once on the
-routed layout at slow, outside the bench, with the groups removed and a bound on the 36 Gray
-bits: clock to first synchronizer stage took 0.26 to 0.27 ns with clock latency left out,
-against the 2.79 ns fb period. Synthesis merges the top Gray bit of each counter with the top
-binary bit, which is why there are 36 rather than 39.
+synchronizers and through the counters' asynchronous reset, which comes from clk_dig flops (the
+counter clear and the synchronized reset). A Gray count changes one bit an edge, so the
+synchronizer reads either the old or the new count as long as every bit of the bus reaches the
+first stage within one period of the counted clock. A bit that arrives a period late is read
+with newer lower bits and decodes several counts off (Gray of 2049 with bit 11 still old reads
+2046), so the SDC bounds those wires.
+
+| From | To | Constraint |
+|---|---|---|
+| fb Gray registers, rise and fall counters (24 bits) | their first synchronizer stage | max delay 2.790 ns, clock latency ignored, no hold check |
+| fb_monitor Gray register (15 bits) | its first synchronizer stage | max delay 11.160 ns, clock latency ignored, no hold check |
+| clk_dig | fb, fb_monitor | false path |
+
+The bound runs from the clock pin of the launching flop to the D pin of the first stage, so
+neither clock tree counts, and the capture flop's setup time comes off it. The reset's release
+is left untimed because it comes in PRESET, or four clk_dig cycles before the monitor's first
+gate, and an fb edge that meets it can only spoil a count that is never read. Synthesis merges
+the top Gray bit of each counter with the top binary bit, so 36 flops launch the 39 bits.
+
+Release 1.0 declared the three clocks asynchronous instead (`set_clock_groups
+-asynchronous`), which took the Gray wires out of the timing altogether. They had been measured
+once outside the bench, at 0.26 to 0.27 ns from clock to first stage at slow.
+
+`flow/timing.tcl` finds the 39 first stages by name (`*_counter.synchronizer.meta*/D`), not
+through the SDC, and writes for each one the check that ends there, its launching clock and
+that clock's period, the bound and the slack (`slow_crossing.rpt`, `fast_crossing.rpt`). It also
+counts every other timed path between two different clocks. `flow/report.py` stops the bench
+when a first stage is unconstrained or timed against a clock edge rather than a bound, when a
+bound differs from its clock's period by more than 0.5 ps, when fewer than 24 bits from fb or
+15 from fb_monitor are found, or when any other crossing is timed. Otherwise it prints the worst
+slack of both corners (`crossing_slack_ns`), each corner's worst (`crossing_slack_slow_ns`,
+`crossing_slack_fast_ns`) and the number of bounded first stages (`crossing_paths`).
 
 ## Ports
 
@@ -91,24 +117,29 @@ next run routed with no violation.
 
 ## Results
 
-The bench was run as `signoff sim signoff/dubcp.toml flow` on the RTL with the frequency
-monitor. Every figure is from the routed layout with its RCX extraction.
+The bench was run as `signoff sim signoff/dubcp.toml flow` with the Gray crossings bounded.
+Every figure is from the routed layout with its RCX extraction.
 
 | Figure | slow | fast | Bench figure |
 |---|---|---|---|
-| setup slack | 0.2869 ns | 1.6488 ns | setup_slack_ns = 0.2869 |
-| hold slack | 0.1615 ns | 0.1092 ns | hold_slack_ns = 0.1092 |
+| setup slack | 0.3199 ns | 1.6651 ns | setup_slack_ns = 0.3199 |
+| hold slack | 0.2202 ns | 0.1119 ns | hold_slack_ns = 0.1119 |
+| Gray crossing slack | 2.2374 ns | 2.5668 ns | crossing_slack_ns = 2.2374 |
+| bounded first stages | 39 | 39 | crossing_paths = 39 |
 | route violations | | | route_violations = 0 |
 
-The worst setup path is the fb rise counter's increment into its Gray register
-(`rise_counter.binary[0]` to `gray[9]`) at the 2.79 ns fb period. At the nominal 3.103 ns it
+The worst setup path is the fb fall counter's increment into its Gray register
+(`fall_counter.binary[2]` to `gray[9]`) at the 2.79 ns fb period. At the nominal 3.103 ns it
 would have about 0.3 ns more. The worst hold path is a clk_dig register looping on itself
-(`window_sample.blank[0]`).
+(`window_sample.blank[0]`). The worst Gray crossing is the fall counter's top bit
+(`fall_counter.binary[11]`, which also feeds the counter's own increment) into
+`synchronizer.meta[11]`: 0.329 ns from clock pin to D at slow and 0.224 ns of setup time,
+against the 2.79 ns bound. The CI run of release 1.0, with the clocks still asynchronous, read
+0.333 ns of setup slack, 0.103 ns of hold slack and no violation.
 
 | Item | Value |
 |---|---|
-| cells after synthesis | 2898, 412 of them flip-flops |
-| cells after routing, without fill | 2937 |
-| die | 396 by 396 um |
-| stock flow, synthesis to detailed route | 377 s with NUM_CORES = 2 |
-| whole bench | 385 s |
+| cells after synthesis | 3192 |
+| design area after routing | 52197 um2, 39% utilization |
+| stock flow, synthesis to detailed route | 1119 s with NUM_CORES = 2, on a machine loaded near 14 on 8 cores |
+| whole bench | 18.8 minutes |
