@@ -117,8 +117,9 @@ next run routed with no violation.
 
 ## Results
 
-The bench was run as `signoff sim signoff/dubcp.toml flow` with the Gray crossings bounded.
-Every figure is from the routed layout with its RCX extraction.
+The bench was run twice as `signoff sim signoff/dubcp.toml flow` with the Gray crossings
+bounded, and both runs gave the same figures. Every figure is from the routed layout with its
+RCX extraction.
 
 | Figure | slow | fast | Bench figure |
 |---|---|---|---|
@@ -141,5 +142,5 @@ against the 2.79 ns bound. The CI run of release 1.0, with the clocks still asyn
 |---|---|
 | cells after synthesis | 3192 |
 | design area after routing | 52197 um2, 39% utilization |
-| stock flow, synthesis to detailed route | 1119 s with NUM_CORES = 2, on a machine loaded near 14 on 8 cores |
-| whole bench | 18.8 minutes |
+| stock flow, synthesis to detailed route | 1119 s and 997 s with NUM_CORES = 2, on a machine loaded near 10 to 14 on 8 cores |
+| whole bench | 18.8 and 16.8 minutes |
