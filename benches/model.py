@@ -19,7 +19,7 @@ for folder in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(folder))
 
 import loop as loopbench  # noqa: E402
-from tools import measure, model_fit, osc_post, twinrun  # noqa: E402
+from tools import measure, model_fit, osc_post, twinrun, window  # noqa: E402
 
 WORKERS = 3
 NDIV = 32
@@ -334,6 +334,69 @@ def pulse_point(wave, filt, vdd, cycles):
     return fit
 
 
+# window detector
+
+WINDOW_TOP = 200e-12
+WINDOW_RESOLUTION = 3.2e-12
+WINDOW_PERIOD = 3.2e-9
+WINDOW_FIRST = 2.0e-9
+WINDOW_READ = 1.2e-9
+WINDOW_CLEAR = (1.5e-9, 2.5e-9)
+
+
+def window_sources(offsets):
+    """fb with its own offset in every cycle, and window_clear pulsed after each cycle's read."""
+    fb, clear = [(0.0, 0)], [(0.0, 0)]
+    for cycle, offset in enumerate(offsets):
+        edge = WINDOW_FIRST + cycle * WINDOW_PERIOD
+        for rise, fall, points in ((edge + offset, edge + offset + 0.5 * WINDOW_PERIOD, fb),
+                                   (edge + WINDOW_CLEAR[0], edge + WINDOW_CLEAR[1], clear)):
+            points += [(rise - 25e-12, 0), (rise + 25e-12, 1), (fall - 25e-12, 1), (fall + 25e-12, 0)]
+    lines = []
+    for name, node, points in (("Vfb", "fbsrc", fb), ("Vclear", "clears", clear)):
+        text = " ".join(f"{t * 1e12:.1f}p {{{level}*vdd}}" for t, level in points)
+        lines.append(f"{name} {node} 0 PWL({text})")
+    stop = WINDOW_FIRST + len(offsets) * WINDOW_PERIOD - 0.2e-9
+    return "\n".join(lines), stop
+
+
+class WindowRuns:
+    """One transient a call, each cycle at its own fb offset: (fb offset at the PFD, flagged)."""
+
+    def __init__(self, base, vdd):
+        self.base, self.vdd, self.runs = base, vdd, 0
+
+    def __call__(self, offsets):
+        self.runs += 1
+        folder = self.base / f"window{self.runs}"
+        sources, stop = window_sources(offsets)
+        control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+                             f"tran 5p {stop * 1e9:.4f}n 0 20p",
+                             "let ref = v(ref)", "let fb = v(fb)", "let flag = v(window_flag)",
+                             "let clear = v(window_clear)", "wrdata window.dat ref fb flag clear",
+                             ".endc", ".end"])
+        parts = [sources, (ROOT / "benches/model/window.cir").read_text(), control]
+        loopbench.run_deck(folder, "window", f"dubcp model bench, window detector run {self.runs}", parts)
+        wave = measure.read_wrdata(folder / "window.dat", ["ref", "fb", "flag", "clear"])
+        cycles = window.cycle_flags(wave["time"], wave["ref"], wave["fb"], wave["flag"], wave["clear"],
+                                    self.vdd, WINDOW_READ)
+        if len(cycles) != len(offsets):
+            raise RuntimeError(f"{folder}: {len(cycles)} cycles read where {len(offsets)} were sent")
+        return cycles
+
+
+def measure_window(base, vdd):
+    """UP-leading and DN-leading windows of the transistor cell, bisected on both sides at once."""
+    runs = WindowRuns(base, vdd)
+    cycles = window.bisect_both(runs, WINDOW_TOP, WINDOW_RESOLUTION)
+    if cycles[0][1]:
+        raise RuntimeError("the window flags at zero offset")
+    resolution = WINDOW_RESOLUTION + 1.0e-12
+    return {"up": window.fitted_window(cycles, 1, resolution),
+            "dn": window.fitted_window(cycles, -1, resolution),
+            "runs": runs.runs, "cycles": len(cycles)}
+
+
 # characterisation
 
 def predicted_codes(table, bands, taps):
@@ -375,7 +438,7 @@ def characterise(base, bands=None, codes=None):
     vdd = site["vdd"]
     targets = [NDIV * fref for fref in REFERENCES]
 
-    # coarse pass over every band, with the DC parts beside it
+    # coarse pass over every band, with the DC parts and the window detector beside it
     if bands is None:
         halves = split(list(range(16)))
         coarse_jobs = [(run_tuning, (base, f"coarse{k}", tuning_plan(half, COARSE_POINTS)))
@@ -383,11 +446,13 @@ def characterise(base, bands=None, codes=None):
     else:
         coarse_jobs = []
     dc_codes = list(range(1, 32))
-    results = booked("coarse_blocks", parallel, coarse_jobs + [(run_blocks, (base, dc_codes, vdd))])
+    results = booked("coarse_blocks", parallel, coarse_jobs + [(run_blocks, (base, dc_codes, vdd)),
+                                                               (measure_window, (base, vdd))])
     coarse = {}
-    for part in results[:-1]:
+    for part in results[:-2]:
         coarse.update(part)
-    pump_dc, taps, filt = results[-1]
+    pump_dc, taps, filt = results[-2]
+    detector = results[-1]
 
     # fine pass in the bands the search can pick, with the dividers beside it
     if bands is None:
@@ -419,7 +484,7 @@ def characterise(base, bands=None, codes=None):
     for part in results:
         pulses.update(part)
 
-    return write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, pulses)
+    return write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, pulses, detector)
 
 
 def params_module():
@@ -430,7 +495,7 @@ def params_module():
     return module
 
 
-def write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, pulses):
+def write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, pulses, detector):
     params = params_module()
     vdd = site["vdd"]
     pulse_rows = {}
@@ -442,7 +507,8 @@ def write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, p
         scalars={
             "vdd": vdd, "r_ohm": filt["r"], "c1_f": filt["c1"], "c2_f": filt["c2"],
             "div_delay_s": dividers["div_delay"], "div4_delay_s": dividers["div4_delay"],
-            "window_s": 1.0e-10, "vctrl_low_v": vdd / 3, "vctrl_high_v": 2 * vdd / 3,
+            "window_up_s": detector["up"], "window_dn_s": detector["dn"],
+            "vctrl_low_v": vdd / 3, "vctrl_high_v": 2 * vdd / 3,
             "overlap_s": float(np.mean([fit["overlap"] for fit in pulses.values()])),
         },
         preset_tap={sel: (float(np.mean([fit["volts"] for fit in fits])),
@@ -486,6 +552,10 @@ def write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, p
     print(f"pulse_codes = {len(pulse_rows)}")
     print("# pulse codes: " + " ".join(str(code) for code in sorted(pulse_rows)))
     print(f"overlap_ps = {values.scalars['overlap_s'] * 1e12:.1f}")
+    print("# window detector: fb offset at the PFD midway between the last quiet and the first flagged "
+          f"cycle, {detector['cycles']} cycles in {detector['runs']} runs")
+    print(f"window_up_ps = {detector['up'] * 1e12:.2f}")
+    print(f"window_dn_ps = {detector['dn'] * 1e12:.2f}")
     return path
 
 

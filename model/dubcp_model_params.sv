@@ -12,7 +12,7 @@ package dubcp_model_params;
   string source_path = "";
 
   real vdd, r_ohm, c1_f, c2_f, div_delay_s, div4_delay_s;
-  real window_s, vctrl_low_v, vctrl_high_v;
+  real window_up_s, window_dn_s, vctrl_low_v, vctrl_high_v;
   real overlap_s = 1.2e-10;
 
   real tap_v[0:3];
@@ -96,7 +96,8 @@ package dubcp_model_params;
     int fd, line_number, band, code, sel;
     string line, key, extra, text;
     real v, a, b, value;
-    bit seen_vdd, seen_r, seen_c1, seen_c2, seen_div, seen_div4, seen_window, seen_low, seen_high;
+    bit seen_vdd, seen_r, seen_c1, seen_c2, seen_div, seen_div4, seen_window_up, seen_window_dn;
+    bit seen_low, seen_high;
     bit seen_corner, seen_overlap;
     bit seen_tap[0:3];
     bit seen_code[0:31];
@@ -104,7 +105,8 @@ package dubcp_model_params;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "dubcp_model: cannot open parameter file '%s'", path);
     source_path = path;
-    {seen_vdd, seen_r, seen_c1, seen_c2, seen_div, seen_div4, seen_window, seen_low, seen_high} = '0;
+    {seen_vdd, seen_r, seen_c1, seen_c2, seen_div, seen_div4, seen_window_up, seen_window_dn} = '0;
+    {seen_low, seen_high} = '0;
     seen_corner = 0;
     seen_overlap = 0;
     for (int i = 0; i < 4; i++) seen_tap[i] = 0;
@@ -126,7 +128,8 @@ package dubcp_model_params;
         if (seen_corner) fail(path, line_number, "corner given twice");
         seen_corner = 1;
       end else if (key == "vdd" || key == "r_ohm" || key == "c1_f" || key == "c2_f"
-                   || key == "div_delay_s" || key == "div4_delay_s" || key == "window_s"
+                   || key == "div_delay_s" || key == "div4_delay_s" || key == "window_up_s"
+                   || key == "window_dn_s"
                    || key == "vctrl_low_v" || key == "vctrl_high_v" || key == "overlap_s") begin
         if ($sscanf(text, "%s %f %s", key, value, extra) != 2)
           fail(path, line_number, {key, " takes one number"});
@@ -148,9 +151,12 @@ package dubcp_model_params;
         end else if (key == "div4_delay_s") begin
           if (seen_div4) fail(path, line_number, "div4_delay_s given twice");
           div4_delay_s = value; seen_div4 = 1;
-        end else if (key == "window_s") begin
-          if (seen_window) fail(path, line_number, "window_s given twice");
-          window_s = value; seen_window = 1;
+        end else if (key == "window_up_s") begin
+          if (seen_window_up) fail(path, line_number, "window_up_s given twice");
+          window_up_s = value; seen_window_up = 1;
+        end else if (key == "window_dn_s") begin
+          if (seen_window_dn) fail(path, line_number, "window_dn_s given twice");
+          window_dn_s = value; seen_window_dn = 1;
         end else if (key == "vctrl_low_v") begin
           if (seen_low) fail(path, line_number, "vctrl_low_v given twice");
           vctrl_low_v = value; seen_low = 1;
@@ -199,13 +205,16 @@ package dubcp_model_params;
     if (!seen_c2) $fatal(1, "dubcp_model: %s lacks c2_f", path);
     if (!seen_div) $fatal(1, "dubcp_model: %s lacks div_delay_s", path);
     if (!seen_div4) $fatal(1, "dubcp_model: %s lacks div4_delay_s", path);
-    if (!seen_window) $fatal(1, "dubcp_model: %s lacks window_s", path);
+    if (!seen_window_up) $fatal(1, "dubcp_model: %s lacks window_up_s", path);
+    if (!seen_window_dn) $fatal(1, "dubcp_model: %s lacks window_dn_s", path);
     if (!seen_low) $fatal(1, "dubcp_model: %s lacks vctrl_low_v", path);
     if (!seen_high) $fatal(1, "dubcp_model: %s lacks vctrl_high_v", path);
     for (int s = 1; s <= 3; s++)
       if (!seen_tap[s]) $fatal(1, "dubcp_model: %s lacks preset_tap %0d", path, s);
-    if (r_ohm <= 0.0 || c1_f <= 0.0 || c2_f <= 0.0 || vdd <= 0.0 || overlap_s <= 0.0)
-      $fatal(1, "dubcp_model: %s: vdd, r_ohm, c1_f, c2_f and overlap_s must be positive", path);
+    if (r_ohm <= 0.0 || c1_f <= 0.0 || c2_f <= 0.0 || vdd <= 0.0 || overlap_s <= 0.0
+        || window_up_s <= 0.0 || window_dn_s <= 0.0)
+      $fatal(1, "dubcp_model: %s: vdd, r_ohm, c1_f, c2_f, overlap_s and the windows must be positive",
+             path);
     if (div_delay_s < 0.0 || div4_delay_s < 0.0)
       $fatal(1, "dubcp_model: %s: delays must not be negative", path);
     tap_v[0] = tap_v[2];

@@ -105,14 +105,17 @@ module step_tb;
       error_s = fb_edges[nearest] - ref_edges[k];
       $fdisplay(out, "%0d %.15e %.15e %.9e %.9f", k, ref_edges[k], fb_edges[nearest], error_s,
                 ref_vctrl[k]);
-      if (k == ref_count - 1) settled = (fb_count > 0 && $abs(error_s) <= window_s);
+      // a late fb is an UP-leading cycle
+      if (k == ref_count - 1)
+        settled = fb_count > 0 && (error_s >= 0.0 ? error_s <= window_up_s : -error_s <= window_dn_s);
     end
     $fclose(out);
 
     // lock assertion: the loop is back inside the window at the end of the run
     $display("step_settled = %0d", settled);
     if (step_cycle < cycles && !settled)
-      $error("step_tb: the error is outside the window %.1f ps at the last cycle", window_s / PS);
+      $error("step_tb: the error is outside the window (%.1f ps UP, %.1f ps DN leading) at the last cycle",
+             window_up_s / PS, window_dn_s / PS);
     $finish;
   end
 

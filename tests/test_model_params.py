@@ -77,7 +77,8 @@ def replace_line(text, start, new):
         ("pump 20 0.05 ", "pump 0 0.05 1e-6 1e-6", "outside 1 to 31"),
         ("pulse 20 0.3 ", "pulse 20 0.3 2e-4", "pulse takes"),
         ("preset_tap 2 ", "preset_tap 2 0.6 -5", "must be positive"),
-        ("window_s ", "window_z 1e-10", "unknown key"),
+        ("window_up_s ", "window_z 1e-10", "unknown key"),
+        ("window_dn_s ", "window_dn_s -1e-10", "must be positive"),
         ("corner ", "corner tt ss", "corner takes one word"),
     ],
 )
@@ -86,7 +87,7 @@ def test_garbled_line_raises(start, new, message):
         params.parse(replace_line(synthetic_text(), start, new))
 
 
-@pytest.mark.parametrize("key", ["corner ", "vdd ", "c2_f ", "div_delay_s ", "window_s ", "vctrl_high_v ", "preset_tap 3 "])
+@pytest.mark.parametrize("key", ["corner ", "vdd ", "c2_f ", "div_delay_s ", "window_up_s ", "window_dn_s ", "vctrl_high_v ", "preset_tap 3 "])
 def test_missing_key_raises(key):
     with pytest.raises(ValueError, match="lacks"):
         params.parse(replace_line(synthetic_text(), key, None))

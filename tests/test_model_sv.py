@@ -430,7 +430,9 @@ def test_missing_params_file_fails(tmp_path):
     [
         (lambda text: text.replace("vdd 1.2\n", ""), "lacks vdd"),
         (lambda text: text.replace("tune 3 0.5 ", "tune 3 0.5 x"), "tune takes"),
-        (lambda text: text.replace("window_s 1e-10", "window 1e-10"), "unknown key"),
+        (lambda text: text.replace("window_up_s 1e-10", "window 1e-10"), "unknown key"),
+        (lambda text: text.replace("window_dn_s 1e-10\n", ""), "lacks window_dn_s"),
+        (lambda text: text.replace("window_up_s 1e-10", "window_up_s 0"), "must be positive"),
         (lambda text: "\n".join(line for line in text.splitlines()
                                 if not (line.startswith("tune 2 ") and float(line.split()[2]) > 0.26)),
          "needs 5"),

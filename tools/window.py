@@ -171,3 +171,80 @@ def sampled_sequence(time, flag, sample, clear, clock, vdd, t_zero, t_stop):
         result["stopped"] = 1
         result["stopped_s"] = float(again[0] - t_stop)
     return result
+
+
+def cycle_flags(time, ref, fb, flag, clear, vdd, read_after):
+    """(fb minus ref, flagged) for every reference cycle of a run that pulses window_clear
+    between cycles. The flag is read read_after each ref edge, while clear is still low, and
+    must be low again when the next cycle's first edge arrives."""
+    time, (ref, fb, flag, clear) = _waves(time, ref, fb, flag, clear)
+    if not vdd > 0:
+        raise ValueError("vdd must be positive")
+    level = 0.5 * vdd
+    margin = RAIL_FRACTION * vdd
+    ref_edges = _rises(time, ref, level)
+    fb_edges = _rises(time, fb, level)
+    if ref_edges.size < 2:
+        raise ValueError(f"{ref_edges.size} reference edges, the run is too short")
+    period = float(np.median(np.diff(ref_edges)))
+    if not 0 < read_after < 0.75 * period:
+        raise ValueError("the flag must be read inside the cycle")
+
+    cycles = []
+    for index, edge in enumerate(ref_edges):
+        read = edge + read_after
+        if read > time[-1]:
+            break
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))] if fb_edges.size else np.inf
+        offset = nearest - edge
+        if abs(offset) > 0.25 * period:
+            raise ValueError(f"no fb edge within a quarter period of the ref edge at {edge * 1e9:.3f} ns")
+        start = min(edge, nearest)
+        if read < max(edge, nearest) + 0.1 * period:
+            raise ValueError(f"the flag is read too soon after the cycle at {edge * 1e9:.3f} ns")
+        if index and np.interp(start, time, flag) > margin:
+            raise ValueError(f"the flag is not low when the cycle at {edge * 1e9:.3f} ns starts")
+        inside = (time >= start) & (time <= read)
+        if np.max(clear[inside]) > margin:
+            raise ValueError(f"clear is high during the cycle at {edge * 1e9:.3f} ns")
+        value = np.interp(read, time, flag)
+        if margin < value < vdd - margin:
+            raise ValueError(f"the flag reads {value:.3f} V after the cycle at {edge * 1e9:.3f} ns")
+        cycles.append((float(offset), bool(value >= vdd - margin)))
+    if not cycles:
+        raise ValueError("no complete cycle")
+    return cycles
+
+
+def fitted_window(cycles, sign, resolution):
+    """Window on one side: midway between the largest quiet offset and the smallest flagged one,
+    which must lie within resolution of each other."""
+    smallest, below = threshold(cycles, sign)
+    if below is None:
+        raise ValueError("no quiet offset below the smallest flag")
+    if smallest - below > resolution:
+        raise ValueError(f"the flag is bracketed only to {(smallest - below) * 1e12:.1f} ps")
+    return 0.5 * (smallest + below)
+
+
+def bisect_both(run, top, resolution):
+    """Bisection on both sides at once, for benches that pay per run rather than per cycle.
+    run(offsets) gives (measured offset, flagged) for each commanded offset. The first run also
+    holds zero offset. top is taken to flag on either side and is never run itself. Returns
+    every try in order."""
+    if not top > resolution > 0:
+        raise ValueError("needs top above a positive resolution")
+    brackets = {1: [0.0, top], -1: [0.0, top]}
+    offsets = [0.0]
+    tries = []
+    while max(high - low for low, high in brackets.values()) > resolution:
+        middles = {sign: 0.5 * sum(bracket) for sign, bracket in brackets.items()}
+        offsets += [sign * middle for sign, middle in middles.items()]
+        results = run(offsets)
+        if len(results) != len(offsets):
+            raise ValueError(f"{len(results)} results for {len(offsets)} offsets")
+        tries += results
+        for sign, (_, hit) in zip(middles, results[-2:]):
+            brackets[sign][0 if not hit else 1] = middles[sign]
+        offsets = []
+    return tries
