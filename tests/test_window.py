@@ -208,3 +208,92 @@ def test_sampled_sequence_bad_times():
     time, wave = digital([2e-9], END)
     with pytest.raises(ValueError):
         window.sampled_sequence(time, wave, wave, wave, wave, VDD, T_STOP, T_ZERO)
+
+
+# cycles with the clear pulsed between them
+
+RUN_PERIOD = 3.2e-9
+RUN_FIRST = 2.0e-9
+
+
+def pulsed_run(offsets, up_window, dn_window, clear=True, flag_fall=1.7e-9, flag_level=VDD):
+    """ref, fb, flag and clear of a run with one fb offset a cycle: the flag rises 0.5 ns after
+    a cycle whose lone pulse is longer than its side's window, and falls after the clear."""
+    ref_toggles, fb_toggles, flag_toggles, clear_toggles = [], [], [], []
+    for cycle, offset in enumerate(offsets):
+        edge = RUN_FIRST + cycle * RUN_PERIOD
+        ref_toggles += [edge, edge + 0.5 * RUN_PERIOD]
+        fb_toggles += [edge + offset, edge + offset + 0.5 * RUN_PERIOD]
+        if clear:
+            clear_toggles += [edge + 1.5e-9, edge + 2.5e-9]
+        if (offset > up_window) or (-offset > dn_window):
+            flag_toggles += [edge + 0.5e-9, edge + flag_fall]
+    end = RUN_FIRST + len(offsets) * RUN_PERIOD - 0.2e-9
+    waves = [digital(ref_toggles, end), digital(fb_toggles, end),
+             digital(flag_toggles, end, high=flag_level), digital(clear_toggles, end)]
+    grid = np.unique(np.concatenate([wave[0] for wave in waves] + [np.linspace(0, end, 4001)]))
+    ref, fb, flag, clear = (on_grid(grid, wave) for wave in waves)
+    return grid, ref, fb, flag, clear
+
+
+@pytest.mark.parametrize("up, dn", [(60e-12, 90e-12), (90e-12, 60e-12)])
+def test_cycle_flags_known_answer_both_sides(up, dn):
+    offsets = [0.0, 75e-12, -75e-12, 120e-12, -120e-12, 40e-12]
+    cycles = window.cycle_flags(*pulsed_run(offsets, up, dn), VDD, 1.2e-9)
+    assert [offset for offset, _ in cycles] == pytest.approx(offsets, abs=0.1e-12)
+    assert [hit for _, hit in cycles] == [False, up < 75e-12, dn < 75e-12, True, True, False]
+
+
+def test_cycle_flags_needs_the_clear():
+    run = pulsed_run([0.0, 100e-12, 0.0], 60e-12, 60e-12, flag_fall=4.0e-9)
+    with pytest.raises(ValueError, match="not low"):
+        window.cycle_flags(*run, VDD, 1.2e-9)
+
+
+def test_cycle_flags_read_during_clear_fails():
+    with pytest.raises(ValueError, match="clear is high"):
+        window.cycle_flags(*pulsed_run([0.0, 100e-12], 60e-12, 60e-12), VDD, 1.6e-9)
+
+
+def test_cycle_flags_garbled_inputs_fail():
+    run = pulsed_run([0.0, 100e-12, 0.0], 60e-12, 60e-12, flag_level=0.6)
+    with pytest.raises(ValueError, match="between|reads"):
+        window.cycle_flags(*run, VDD, 1.2e-9)
+    time, ref, fb, flag, clear = pulsed_run([0.0, 100e-12], 60e-12, 60e-12)
+    with pytest.raises(ValueError, match="no fb edge"):
+        window.cycle_flags(time, ref, np.zeros_like(fb), flag, clear, VDD, 1.2e-9)
+    with pytest.raises(ValueError):
+        window.cycle_flags(time, ref, fb[:-1], flag, clear, VDD, 1.2e-9)
+    with pytest.raises(ValueError):
+        window.cycle_flags(time, ref, fb, flag, clear, VDD, 0.3e-9)
+
+
+def test_fitted_window_is_midway():
+    cycles = [(0.0, False), (100e-12, True), (50e-12, False), (75e-12, True), (62.5e-12, False),
+              (68.75e-12, True), (65.6e-12, False), (-100e-12, False), (-150e-12, True),
+              (-125e-12, False), (-137.5e-12, False), (-143.75e-12, True)]
+    assert window.fitted_window(cycles, 1, 4e-12) == pytest.approx(67.175e-12)
+    assert window.fitted_window(cycles, -1, 7e-12) == pytest.approx(140.625e-12)
+    with pytest.raises(ValueError, match="bracketed"):
+        window.fitted_window(cycles, -1, 4e-12)
+    with pytest.raises(ValueError, match="no quiet"):
+        window.fitted_window([(0.0, True), (50e-12, True)], 1, 4e-12)
+
+
+@pytest.mark.parametrize("up, dn", [(66.7e-12, 141.2e-12), (141.2e-12, 66.7e-12)])
+def test_bisect_both_finds_each_side(up, dn):
+    def run(offsets):
+        return [(offset + 0.3e-12, offset + 0.3e-12 > up if offset > 0 else -offset - 0.3e-12 > dn)
+                for offset in offsets]
+    tries = window.bisect_both(run, 200e-12, 3.2e-12)
+    assert tries[0] == (pytest.approx(0.3e-12), False)
+    assert len(tries) == 13
+    assert window.fitted_window(tries, 1, 4.2e-12) == pytest.approx(up, abs=1.6e-12)
+    assert window.fitted_window(tries, -1, 4.2e-12) == pytest.approx(dn, abs=1.6e-12)
+
+
+def test_bisect_both_faults():
+    with pytest.raises(ValueError, match="results for"):
+        window.bisect_both(lambda offsets: [(0.0, False)], 200e-12, 3.2e-12)
+    with pytest.raises(ValueError):
+        window.bisect_both(lambda offsets: [], 2e-12, 3.2e-12)

@@ -15,7 +15,7 @@ reads and writes the same file in Python.
 | `model_pfd` | tri-state PFD with a reset overlap of `overlap_s` |
 | `model_pump` | DC current during a lone pulse, pulsed charge per cycle at its end |
 | `model_filter` | R in series with C1, C2 across, preset tap on vctrl and the C1 node |
-| `model_window` | flags a width difference above `window_s`, holds it until `window_clear` |
+| `model_window` | flags an UP alone longer than `window_up_s` or a DN alone longer than `window_dn_s`, holds it until `window_clear` |
 | `model_compare` | vctrl_low below `vctrl_low_v`, vctrl_high above `vctrl_high_v` |
 | `model_div4` | clk_dig, the reference divided by 4 after `div4_delay_s` |
 
@@ -50,6 +50,15 @@ saturation near the rail slows the loop as in the transistors. Below the first D
 falls linearly to zero at 0 V, and above the last the source falls to zero at vdd. Codes between
 measured codes are linear in code, and codes outside them scale the currents with code.
 
+The window detector follows the transistor cell. Its two windows are the offsets at the PFD where
+the cell flags with UP and with DN leading, which the model bench measures at its corner: it
+bisects both sides at once over 0 to 200 ps on the real refbuf, PFD, pump and window cell, one
+cycle at each offset with window_clear pulsed between cycles, and takes the midpoint of the last
+bracket (3.1 ps wide). Clear wins as in the cell. The flag is low while window_clear is high, and
+a pulse that ends during the clear is lost. A lone pulse still running past its window when the
+clear falls flags at once, because the cell's set device is still on, so a stopped feedback is
+flagged again after every clear.
+
 Static phase error in lock is OFFSET, since Q is zero there. A 200 ps reference step on the
 synthetic parameters follows the continuous-time loop within 3 ps over 35 cycles.
 
@@ -59,8 +68,8 @@ synthetic parameters follows the continuous-time loop within 3 ps over 35 cycles
 `+error0_s` after the first reference edge) and moves the reference later by `+step_s` from
 `+step_cycle` on. It writes one line a reference cycle (cycle, ref_edge_s, fb_edge_s, error_s,
 vctrl at the reference edge), pairs each reference edge with its nearest fb edge, and prints
-`step_settled = 1` when the last error is inside `window_s`. A step run that ends outside the window
-reports an error.
+`step_settled = 1` when the last error is inside the window of its side (`window_up_s` for a late
+fb, `window_dn_s` for an early one). A step run that ends outside the window reports an error.
 
 ## Speed
 
