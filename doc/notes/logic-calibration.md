@@ -118,8 +118,10 @@ the mid tap).
 
 The window cell holds window_flag until window_clear. We pass the flag through a two-flop
 synchronizer and look at it every cycle. When the flag is seen, window_clear goes high for one
-cycle (a registered output, 12.4 to 12.8 ns), and the next two cycles are not looked at, because
-the synchronizer still holds samples taken before the clear. The cell must clear within that
+cycle (a registered output, 12.4 to 12.8 ns), and the next three cycles are not looked at. Two
+of them hold samples taken before the clear, and the third holds the sample taken while the clear
+was still high. The cell reads clear then even when the offset persists, because an event that
+ends during the clear is lost (doc/notes/logic-loss-of-lock.md). The cell must clear within the
 pulse and set again on any event after it ends. The loop is locked after 65 clean looks in a
 row, which span 64 cycles or 256 reference cycles, and settling has a limit of 512 cycles.
 
@@ -137,9 +139,9 @@ the window and does not take part in lock or loss of lock. One flagged look is e
 phase step wider than the window sets it too (doc/notes/logic-monitor.md).
 
 While locked, loss of lock is the flag seen in 8 looks in a row. A flagged look is followed
-by two skipped cycles, so this takes at least 21 cycles of flags with no clean look, about
-0.27 us. A 200 ps phase step stays above 50 ps for roughly 0.12 us at our bandwidth, about
-3 looks, so a step does not count as loss of lock.
+by three skipped cycles, so the eight looks span 29 cycles with no clean look, about 0.37 us.
+A 200 ps phase step stays above 50 ps for roughly 0.12 us at our bandwidth, 2 or 3 looks, so a
+step does not count as loss of lock.
 
 ## Loss of lock and drift
 
