@@ -338,10 +338,10 @@ def pulse_point(wave, filt, vdd, cycles):
 
 WINDOW_TOP = 200e-12
 WINDOW_RESOLUTION = 3.2e-12
-WINDOW_PERIOD = 3.2e-9
+WINDOW_PERIOD = 4.8e-9
 WINDOW_FIRST = 2.0e-9
-WINDOW_READ = 1.2e-9
-WINDOW_CLEAR = (1.5e-9, 2.5e-9)
+WINDOW_READ = 2.4e-9
+WINDOW_CLEAR = (2.8e-9, 3.8e-9)
 
 
 def window_sources(offsets):

@@ -1,5 +1,6 @@
 * window detector on the real PFD, pump and filter, ref and fb through refbuf copies
 * needs the fb source Vfb on fbsrc and the clear source Vclear on clears
+* The cycle is 4.8 ns long, because near its threshold the cell's latch takes over 1 ns to settle at slow.
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -16,7 +17,7 @@ Vc0 code0 0 0
 
 * reference and feedback, 50 ohm sources with 50 ps edges into refbuf copies, ref loaded by div4
 * and fb by the monitor's div4 as fb_logic is in the window bench
-Vref refsrc 0 PULSE(0 {vdd} {2.0n-25p} 50p 50p 1.55n 3.2n)
+Vref refsrc 0 PULSE(0 {vdd} {2.0n-25p} 50p 50p 2.35n 4.8n)
 Rref refsrc ref_in 50
 Xrefbuf ref_in ref vdd 0 refbuf
 Xclkdiv ref clk_dig vdd 0 div4
