@@ -350,6 +350,82 @@ module logic_tb;
                          lock_detail()));
   endtask
 
+  // Loss of lock on a reference step that the locked band cannot follow (R18). The drift
+  // comparators are forced in range, so that only the window detector can see it. With enable
+  // set the logic must recalibrate, and with it clear it must open the loop and wait in idle.
+  localparam real LOSS_TIME_MAX_S = 5.0e-6;
+  localparam real RELOCK_TIME_MAX_S = 40.0e-6;
+
+  real lost_s = -1.0;
+
+  always @(posedge loop.lost_lock)
+    if (lost_s < 0.0)
+      lost_s = now_s();
+
+  task automatic loss_case(input real from_hz, input real to_hz, input bit enabled);
+    int outcome;
+    real step_s;
+    real lost_us;
+    real reach_hz;
+    int band;
+    string problem;
+
+    start(from_hz);
+    wait_outcome(30.0e-6, outcome);
+    if (outcome != LOCKED)
+      report($sformatf("first lock: %s", outcome_name(outcome)), "");
+    if (loop.lost_lock)
+      report("lost_lock set before the step", "");
+
+    // the table is held at its end rows, so these are the band's limits
+    band = loop.band;
+    reach_hz = to_hz < from_hz ? band_freq(band, 0.0) : band_freq(band, 10.0);
+    if (to_hz < from_hz ? reach_hz <= N * to_hz : reach_hz >= N * to_hz)
+      report($sformatf("band %0d reaches %.4f GHz, so the step leaves it locked", band,
+                       N * to_hz * 1.0e-9), "");
+
+    if (!enabled)
+      loop.host_write(loop.CTRL, 16'h0000);
+    force loop.model.u_compare.vctrl_low = 1'b0;
+    force loop.model.u_compare.vctrl_high = 1'b0;
+    step_s = now_s();
+    relock_after_s = step_s;
+    lost_s = -1.0;
+    loop.change_frequency(to_hz);
+
+    wait_until(step_s + LOSS_TIME_MAX_S);
+    if (lost_s < 0.0)
+      report($sformatf("no loss of lock within %.0f us of the step from band %0d (state %0d, locked %b, phase_alarm %b)",
+                       LOSS_TIME_MAX_S * 1.0e6, band, loop.state, loop.locked, loop.phase_alarm), "");
+    lost_us = (lost_s - step_s) * 1.0e6;
+
+    if (enabled) begin
+      wait_outcome(step_s + RELOCK_TIME_MAX_S, outcome);
+      if (outcome != LOCKED)
+        report($sformatf("after the loss: %s within %.0f us", outcome_name(outcome),
+                         RELOCK_TIME_MAX_S * 1.0e6), "");
+      if (last_search_s < lost_s)
+        report("relocked without a new band search", "");
+      problem = landing_problem(-1);
+      if (problem == "" && !loop.lost_lock)
+        problem = "lost_lock cleared by the recalibration";
+      report(problem, $sformatf("loss of lock %.2f us after the step from band %0d, relocked %.2f us after it, %s",
+                                lost_us, band, (relock_s - step_s) * 1.0e6, lock_detail()));
+    end else begin
+      wait_until(now_s() + 1.0e-6);
+      if (loop.state != 3'd0 || loop.locked)
+        problem = $sformatf("state %0d (locked %b) after the loss, not idle", loop.state, loop.locked);
+      else if (loop.pump_en || !loop.preset_en)
+        problem = "the loop is still closed after the loss";
+      else if (!loop.lost_lock)
+        problem = "lost_lock not held";
+      else if (last_search_s > step_s)
+        problem = "a band search started with enable clear";
+      report(problem, $sformatf("loss of lock %.2f us after the step from band %0d, loop open in idle",
+                                lost_us, band));
+    end
+  endtask
+
   // Phase alarm: a reference step while locked flags without loss of lock, and only a write of
   // one to STATUS bit 4 clears it
   localparam real ALARM_STEP_S = 300.0e-12;
@@ -504,6 +580,14 @@ module logic_tb;
       ending_case(1'b1, 100.0e-6);
     end else if (case_name == "reference_change")
       reference_change_case();
+    else if (case_name == "reference_down_enabled")
+      loss_case(FREF_HIGH_HZ, FREF_LOW_HZ, 1'b1);
+    else if (case_name == "reference_down_disabled")
+      loss_case(FREF_HIGH_HZ, FREF_LOW_HZ, 1'b0);
+    else if (case_name == "reference_up_enabled")
+      loss_case(FREF_LOW_HZ, FREF_HIGH_HZ, 1'b1);
+    else if (case_name == "reference_up_disabled")
+      loss_case(FREF_LOW_HZ, FREF_HIGH_HZ, 1'b0);
     else if (case_name == "phase_alarm")
       phase_alarm_case();
     else if (case_name == "drift_low_end_rising")
