@@ -345,6 +345,54 @@ def test_window_detector(tmp_path):
     assert list(values(out, "flag")) == [0, 0, 1, 1, 0, 1, 0, 1]
 
 
+
+CLEAR_BENCH = """
+module bench;
+  import dubcp_model_params::*;
+  logic up = 1'b0, dn = 1'b0, window_clear = 1'b0, window_flag;
+  model_window u_window (.up(up), .dn(dn), .window_clear(window_clear), .window_flag(window_flag));
+  task pulse(input real lone_ps, input bit dn_first);
+    if (dn_first) dn = 1'b1; else up = 1'b1;
+    #(lone_ps);
+    up = 1'b1; dn = 1'b1;
+    #120 up = 1'b0; dn = 1'b0;
+  endtask
+  initial begin
+    string path;
+    void'($value$plusargs("params=%s", path));
+    load(path);
+    #1000 pulse(100, 0);
+    #1000 $display("flag = %0d", window_flag);
+    window_clear = 1'b1;
+    #1000 pulse(100, 1);
+    #1000 $display("flag = %0d", window_flag);
+    window_clear = 1'b0;
+    #1000 $display("flag = %0d", window_flag);
+    window_clear = 1'b1;
+    #500 up = 1'b1;
+    #200 $display("flag = %0d", window_flag);
+    window_clear = 1'b0;
+    #1 $display("flag = %0d", window_flag);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("up_ps, dn_ps, expected", [(80, 120, [1, 0, 0, 0, 1]), (120, 80, [0, 0, 0, 0, 1])])
+def test_window_sides_and_clear(tmp_path, up_ps, dn_ps, expected):
+    def windows(copy):
+        copy.scalars["window_up_s"] = up_ps * 1e-12
+        copy.scalars["window_dn_s"] = dn_ps * 1e-12
+    path = variant(tmp_path, windows, "windows")
+    program = build(tmp_path, MODEL, CLEAR_BENCH)
+    out = run(program, f"+params={path}").stdout
+    # a 100 ps lone UP flags only against the shorter UP window, a lone DN that ends during the
+    # clear is lost, the flag stays low while the clear is high, and a lone UP still running past
+    # its window when the clear falls flags at once
+    assert list(values(out, "flag")) == expected
+
+
 # the model top and step_tb
 
 def linear_step_errors(cycles_after, step_s, icp=200e-6, kvco=330e6, f0=10e9, period=3.2e-9):
