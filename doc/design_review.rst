@@ -4,7 +4,8 @@ Design review of the dubcp plan
 The plan was reviewed before any circuit work by reviewers who had no part in it and saw only the
 specification and the plan. They worked concrete cases by hand and with the kit's model and Liberty
 numbers, and ran no circuit simulation. A second reading of the plan later added cases S1 to S4, and
-a review of what release 0.1 measured on transistors added R13 to R17. No requirement was eased.
+a review of what release 0.1 measured on transistors added R13 to R17, and a review of release 1.0
+as landed added R18 to R22. No requirement was eased.
 
 The table keeps each fault with its failing case, its severity, the fix, and the test or run that
 covers it now. Where the covering part is not built or not yet met, the fault stands in
@@ -227,6 +228,59 @@ clean clone of commit 506a6c6 (release 0.3), with the pump as its extracted layo
        samples were rerun at three corners with the divider in place (attempt 5 in
        ``doc/notes/pump-phase-error-attempts.md``), and again on the extracted pump with the
        attempt-7 PFD in CI 506a6c6.
+   * - R18
+     - Loss of lock is never declared when the oscillator runs fast. The first look after the
+       two blanked looks read a synchronizer sample taken while window_clear was still high, so
+       with DN leading and growing by 33 ps a reference cycle (the reference stepped from
+       322.27 to 312.5 MHz in band 5 at tt) the loss count alternated between 0 and 1. The
+       model's window re-set its flag when the clear fell and used one 100 ps window.
+     - serious
+     - Three looks are blanked after a flagged look, so the next look reads a sample taken one
+       clk_dig cycle after the clear fell. The model's window is clear-dominant as the cell is,
+       with UP-leading and DN-leading windows measured on the transistor cell by the model
+       bench at every corner.
+     - The logic bench's cases reference_down_enabled, reference_down_disabled,
+       reference_up_enabled and reference_up_disabled, which fail on the release 1.0 RTL and
+       pass now (``doc/notes/logic-loss-of-lock.md``). The window_slip bench, run outside CI at
+       tt and slow, counts the flagged looks in a row on transistors
+       (``doc/notes/window-slip.md``).
+   * - R19
+     - A temperature swing with the band frozen leaves the control window and forces an 18 us
+       recalibration: half a step plus one count plus the drift over 165 K (107 to 131 MHz at
+       tt) needs more than the 96 MHz that 0.3 V of window gives.
+     - serious
+     - Temperature travel reserved in the band plan, the drift check moved to the ends of the
+       window, and the vctrl comparators built on transistors.
+     - Not built. ``signoff/pending`` keys vctrl_monitor and temperature_travel.
+   * - R20
+     - The Gray counts that cross from fb and fb_monitor into clk_dig had no timing bound,
+       because the three clocks were declared asynchronous, so a bit that arrives one fb period
+       late decodes 3 counts off and the slack rows cannot see it.
+     - serious
+     - A datapath maximum delay of one period of the counted clock (2.79 ns and 11.16 ns), with
+       clock latency ignored and the hold check dropped, from the clock to the 39 first
+       synchronizer stages. The resets from clk_dig are false paths with their reason.
+     - The flow bench prints crossing_slack_ns at slow and fast, with its row in
+       ``signoff/dubcp.toml``, and fails when a first stage is unbounded or missing.
+   * - R21
+     - The static divide-by-2 kept in place of the TSPC stage misses the same device limit at
+       fast (1.335 V against the TSPC stage's 1.342 V), so it is no reason to drop the stage the
+       specification names.
+     - moderate
+     - Restore the TSPC stage of the third attempt, with its stress figure among the open
+       findings.
+     - Not built. ``signoff/pending`` key tspc.
+   * - R22
+     - CI took 6227 s on 8 cores at release 1.0, against a hard limit of 7200 s, and a second
+       run of the same commit took 10580 s and failed, because signoff ran eight benches at once
+       while each started three ngspice runs.
+     - serious
+     - Command benches start a run only while fewer heavy processes than cores run on the
+       machine (``tools/cores.py``), signoff runs 6 + 2 jobs, the loop bench runs its
+       independent runs side by side, and the pump bench's run lengths come from a recorded
+       convergence check.
+     - The CPU table in the README from the CI run of each release. ``signoff/pending`` key
+       ci_time while the run is over 60 minutes or 6 hours of CPU.
 
 Checks found sound
 ------------------
