@@ -60,6 +60,71 @@ package dubcp_model_params;
     return line;
   endfunction
 
+  // Each line is split into words here, because the count that $sscanf returns is not portable.
+  // Once the text ends before the format, Icarus returns the items read and Verilator returns -1.
+  localparam int MAX_WORDS = 8;
+  string word[0:MAX_WORDS-1];
+  int    words = 0;
+
+  function automatic bit blank(input byte letter);
+    return letter == 8'd32 || letter == 8'd9 || letter == 8'd13 || letter == 8'd10;
+  endfunction
+
+  task automatic split(input string text);
+    int first;
+    words = 0;
+    first = -1;
+    for (int i = 0; i <= text.len(); i++) begin
+      if (i < text.len() && !blank(text[i])) begin
+        if (first < 0) first = i;
+      end else if (first >= 0) begin
+        if (words < MAX_WORDS) word[words] = text.substr(first, i - 1);
+        words++;
+        first = -1;
+      end
+    end
+  endtask
+
+  // digits with at most a sign, a point and an exponent, so that "1.2x" is no number
+  function automatic bit numeric(input string text, input bit whole);
+    byte letter;
+    bit digit, point, exponent;
+    {digit, point, exponent} = '0;
+    for (int i = 0; i < text.len(); i++) begin
+      letter = text[i];
+      if (letter >= "0" && letter <= "9") begin
+        digit = 1;
+      end else if (letter == "+" || letter == "-") begin
+        if (i > 0 && (whole || (text[i - 1] != "e" && text[i - 1] != "E"))) return 0;
+      end else if (letter == "." && !whole && !point && !exponent) begin
+        point = 1;
+      end else if ((letter == "e" || letter == "E") && !whole && digit && !exponent) begin
+        exponent = 1;
+        digit = 0;
+      end else begin
+        return 0;
+      end
+    end
+    return digit;
+  endfunction
+
+  // Icarus takes no array element as the text of $sscanf, hence the copy
+  task automatic read_real(input int index, output real value, inout bit ok);
+    string text;
+    value = 0.0;
+    text = "";
+    if (index < words) text = word[index];
+    if (!numeric(text, 0) || $sscanf(text, "%f", value) != 1) ok = 0;
+  endtask
+
+  task automatic read_int(input int index, output int value, inout bit ok);
+    string text;
+    value = 0;
+    text = "";
+    if (index < words) text = word[index];
+    if (!numeric(text, 1) || $sscanf(text, "%d", value) != 1) ok = 0;
+  endtask
+
   task automatic fail(input string path, input int line_number, input string why);
     $fatal(1, "dubcp_model: %s line %0d: %s", path, line_number, why);
   endtask
@@ -94,8 +159,9 @@ package dubcp_model_params;
 
   task automatic load(input string path);
     int fd, line_number, band, code, sel;
-    string line, key, extra, text;
+    string line, key, text;
     real v, a, b, value;
+    bit ok;
     bit seen_vdd, seen_r, seen_c1, seen_c2, seen_div, seen_div4, seen_window, seen_low, seen_high;
     bit seen_corner, seen_overlap;
     bit seen_tap[0:3];
@@ -117,18 +183,21 @@ package dubcp_model_params;
       if ($fgets(line, fd) == 0) break;
       line_number++;
       text = strip_comment(line);
-      key = "";
-      extra = "";
-      if ($sscanf(text, "%s", key) < 1) continue;
+      split(text);
+      if (words == 0) continue;
+      key = word[0];
 
       if (key == "corner") begin
-        if ($sscanf(text, "%s %s %s", key, corner, extra) != 2) fail(path, line_number, "corner takes one word");
+        if (words != 2) fail(path, line_number, "corner takes one word");
+        corner = word[1];
         if (seen_corner) fail(path, line_number, "corner given twice");
         seen_corner = 1;
       end else if (key == "vdd" || key == "r_ohm" || key == "c1_f" || key == "c2_f"
                    || key == "div_delay_s" || key == "div4_delay_s" || key == "window_s"
                    || key == "vctrl_low_v" || key == "vctrl_high_v" || key == "overlap_s") begin
-        if ($sscanf(text, "%s %f %s", key, value, extra) != 2)
+        ok = words == 2;
+        read_real(1, value, ok);
+        if (!ok)
           fail(path, line_number, {key, " takes one number"});
         if (key == "vdd") begin
           if (seen_vdd) fail(path, line_number, "vdd given twice");
@@ -162,7 +231,11 @@ package dubcp_model_params;
           overlap_s = value; seen_overlap = 1;
         end
       end else if (key == "preset_tap") begin
-        if ($sscanf(text, "%s %d %f %f %s", key, sel, v, a, extra) != 4)
+        ok = words == 4;
+        read_int(1, sel, ok);
+        read_real(2, v, ok);
+        read_real(3, a, ok);
+        if (!ok)
           fail(path, line_number, "preset_tap takes sel, voltage and resistance");
         if (sel < 1 || sel > 3) fail(path, line_number, "preset_tap sel must be 1, 2 or 3");
         if (seen_tap[sel]) fail(path, line_number, "preset_tap sel given twice");
@@ -171,18 +244,32 @@ package dubcp_model_params;
         tap_r[sel] = a;
         seen_tap[sel] = 1;
       end else if (key == "tune") begin
-        if ($sscanf(text, "%s %d %f %f %s", key, band, v, a, extra) != 4)
+        ok = words == 4;
+        read_int(1, band, ok);
+        read_real(2, v, ok);
+        read_real(3, a, ok);
+        if (!ok)
           fail(path, line_number, "tune takes band, vctrl and frequency");
         if (band < 0 || band > 15) fail(path, line_number, "band outside 0 to 15");
         if (a <= 0.0) fail(path, line_number, "frequency must be positive");
         add_raw(KIND_TUNE, band, v, a, 0.0, path, line_number);
       end else if (key == "pump") begin
-        if ($sscanf(text, "%s %d %f %f %f %s", key, code, v, a, b, extra) != 5)
+        ok = words == 5;
+        read_int(1, code, ok);
+        read_real(2, v, ok);
+        read_real(3, a, ok);
+        read_real(4, b, ok);
+        if (!ok)
           fail(path, line_number, "pump takes code, vctrl, I_UP and I_DN");
         if (code < 1 || code > 31) fail(path, line_number, "pump code outside 1 to 31");
         add_raw(KIND_PUMP, code, v, a, b, path, line_number);
       end else if (key == "pulse") begin
-        if ($sscanf(text, "%s %d %f %f %f %s", key, code, v, a, b, extra) != 5)
+        ok = words == 5;
+        read_int(1, code, ok);
+        read_real(2, v, ok);
+        read_real(3, a, ok);
+        read_real(4, b, ok);
+        if (!ok)
           fail(path, line_number, "pulse takes code, vctrl, ICP_EFF and OFFSET");
         if (code < 1 || code > 31) fail(path, line_number, "pulse code outside 1 to 31");
         add_raw(KIND_PULSE, code, v, a, b, path, line_number);

@@ -435,6 +435,11 @@ def test_missing_params_file_fails(tmp_path):
                                 if not (line.startswith("tune 2 ") and float(line.split()[2]) > 0.26)),
          "needs 5"),
         (lambda text: text.replace("pump 8 0.1 ", "pump 8 0.05 "), "not rising"),
+        (lambda text: text.replace("vdd 1.2\n", "vdd 1.2x\n"), "vdd takes one number"),
+        (lambda text: text.replace("window_s 1e-10", "window_s 1e-10 s"), "window_s takes one number"),
+        (lambda text: text.replace("corner tt\n", "corner tt ss\n"), "corner takes one word"),
+        (lambda text: text.replace("pump 8 0.1 ", "pump 8.5 0.1 "), "pump takes"),
+        (lambda text: text.replace("pulse 12 ", "pulse 12 0.1 ", 1), "pulse takes"),
     ],
 )
 def test_broken_params_file_fails(tmp_path, edit, message):
@@ -443,6 +448,18 @@ def test_broken_params_file_fails(tmp_path, edit, message):
     result, _ = step_run(tmp_path, broken, check=False)
     assert result.returncode != 0
     assert message in result.stdout + result.stderr
+
+
+def test_params_file_with_tabs_and_crlf_reads_the_same(tmp_path):
+    plain_folder, odd_folder = tmp_path / "plain", tmp_path / "odd"
+    plain_folder.mkdir()
+    odd_folder.mkdir()
+    odd = odd_folder / "odd.params"
+    text = SYNTHETIC.read_text().replace("tune 3 0.5 ", "tune\t3  0.5\t")
+    odd.write_bytes(text.replace("\n", "\r\n").encode())
+    _, plain_out = step_run(plain_folder, SYNTHETIC)
+    _, odd_out = step_run(odd_folder, odd)
+    assert odd_out.read_text() == plain_out.read_text()
 
 
 def test_step_tb_needs_its_plusargs(tmp_path):

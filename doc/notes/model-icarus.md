@@ -23,3 +23,9 @@ than one value keep the extra ones in module variables.
 
 `$isunknown({a, b})` returns 1 for a concatenation of known ports (seen with one port tied to
 `1'b0`), which raised false alarms. The model's assertions test `(^bus) === 1'bx` instead.
+
+The reader that splits lines into words (for Verilator, see model-verilator.md) met three more.
+Icarus has no `getc` method on a string, so a letter is read as `text[i]`. It takes no element of
+a string array as the text of `$sscanf`, so the word is copied into a local string first. A
+conditional expression with a string on one side and `""` on the other fails to elaborate
+("Data types string and bool of ternary do not match"), so the copy is an `if` instead.
