@@ -24,6 +24,14 @@ module model_filter #(
   localparam real SETTLED_V = 1.0e-6;
   localparam real SAME_STEP_S = 1.0e-17;
 
+  // A product such as $realtime * PS loses the fraction of $realtime in Verilator 5.046, so the
+  // time goes through a variable.
+  function real time_s();
+    real now_ps;
+    now_ps = $realtime;
+    return now_ps * PS;
+  endfunction
+
   real state_vctrl = 0.0;
   real state_vc1 = 0.0;
   real state_time_s = 0.0;
@@ -118,7 +126,7 @@ module model_filter #(
 
   task advance();
     real h;
-    now_s = $realtime * PS;
+    now_s = time_s();
     h = now_s - state_time_s;
     state_time_s = now_s;
     step_start_v = state_vctrl;
@@ -152,7 +160,7 @@ module model_filter #(
   task set_state(input real v_vctrl, input real v_c1);
     state_vctrl = v_vctrl;
     state_vc1 = v_c1;
-    state_time_s = $realtime * PS;
+    state_time_s = time_s();
     step_start_v = v_vctrl;
     publish();
   endtask
@@ -162,7 +170,7 @@ module model_filter #(
     real v_c1;
     v_vctrl = state_vctrl;
     v_c1 = state_vc1;
-    if ($realtime * PS > state_time_s) propagate($realtime * PS - state_time_s, v_vctrl, v_c1);
+    if (time_s() > state_time_s) propagate(time_s() - state_time_s, v_vctrl, v_c1);
   endtask
 
   initial begin
@@ -171,7 +179,7 @@ module model_filter #(
     vtune = 0.0;
     vmean = 0.0;
     wait (loaded);
-    state_time_s = $realtime * PS;
+    state_time_s = time_s();
     step_start_v = state_vctrl;
     take_inputs();
     publish();

@@ -24,6 +24,14 @@ module model_osc #(
   localparam real TOLERANCE_S = 2.0e-15;
   localparam real NEVER = 1.0e30;
 
+  // A product such as $realtime * PS loses the fraction of $realtime in Verilator 5.046, so the
+  // time goes through a variable.
+  function real time_s();
+    real now_ps;
+    now_ps = $realtime;
+    return now_ps * PS;
+  endfunction
+
   // phase in feedback cycles, fb high in the first half of each cycle
   real anchor_phase = 0.75;
   real anchor_s = 0.0;
@@ -133,7 +141,7 @@ module model_osc #(
   // place the phase so that an fb rising edge reaches the PFD at edge_s, at the present rate
   task place_edge(input real edge_s);
     real early, before_s;
-    now_s = $realtime * PS;
+    now_s = time_s();
     band_known = !$isunknown(band);
     rate = cycle_rate(vctrl);
     if (rate <= 0.0) $fatal(1, "dubcp_model: an fb edge can only be placed on a running oscillator");
@@ -163,7 +171,7 @@ module model_osc #(
     freq_hz = 0.0;
     wait (loaded);
     if (!started) begin
-      now_s = $realtime * PS;
+      now_s = time_s();
       anchor_s = now_s;
       band_known = !$isunknown(band);
       started = 1;
@@ -178,7 +186,7 @@ module model_osc #(
   always @(vctrl, vctrl_mean)
     if (started) begin
       real mean_rate;
-      now_s = $realtime * PS;
+      now_s = time_s();
       mean_rate = cycle_rate(vctrl_mean);
       emit_due(mean_rate);
       move_anchor(mean_rate);
@@ -188,7 +196,7 @@ module model_osc #(
 
   always @(band, osc_on, tuning_frozen, drift_hz)
     if (started) begin
-      now_s = $realtime * PS;
+      now_s = time_s();
       emit_due(rate);
       band_known = !$isunknown(band);
       move_anchor(rate);
@@ -197,7 +205,7 @@ module model_osc #(
     end
 
   always @(wake) begin
-    now_s = $realtime * PS;
+    now_s = time_s();
     if (wake == wake_id) wake_at_s = NEVER;
     emit_due(rate);
     schedule();

@@ -14,6 +14,14 @@ module model_pfd (
 
   localparam real PS = 1.0e-12;
 
+  // A product such as $realtime * PS loses the fraction of $realtime in Verilator 5.046, so the
+  // time goes through a variable.
+  function real time_s();
+    real now_ps;
+    now_ps = $realtime;
+    return now_ps * PS;
+  endfunction
+
   real ref_edge_s = 0.0;
   real fb_edge_s = 0.0;
   real last_ref_s = -1.0;
@@ -36,10 +44,10 @@ module model_pfd (
   end
 
   always @(posedge ref_clk) begin
-    if (last_ref_s >= 0.0) ref_period_s = $realtime * PS - last_ref_s;
-    last_ref_s = $realtime * PS;
+    if (last_ref_s >= 0.0) ref_period_s = time_s() - last_ref_s;
+    last_ref_s = time_s();
     if (!resetting && !up) begin
-      ref_edge_s = $realtime * PS;
+      ref_edge_s = time_s();
       up = 1'b1;
       if (dn) start_reset();
     end
@@ -47,7 +55,7 @@ module model_pfd (
 
   always @(posedge fb)
     if (!resetting && !dn) begin
-      fb_edge_s = $realtime * PS;
+      fb_edge_s = time_s();
       dn = 1'b1;
       if (up) start_reset();
     end

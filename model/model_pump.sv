@@ -17,6 +17,14 @@ module model_pump (
   localparam real PS = 1.0e-12;
   localparam int  MAX_POINTS = 256;
 
+  // A product such as $realtime * PS loses the fraction of $realtime in Verilator 5.046, so the
+  // time goes through a variable.
+  function real time_s();
+    real now_ps;
+    now_ps = $realtime;
+    return now_ps * PS;
+  endfunction
+
   real first_edge_s = 0.0;
   real first_current = 0.0;
   real start_vctrl = 0.0;
@@ -125,7 +133,7 @@ module model_pump (
   endfunction
 
   task first_edge(input bit sink);
-    first_edge_s = $realtime * PS;
+    first_edge_s = time_s();
     start_vctrl = vctrl;
     first_current = 0.0;
     if (drive) first_current = sink ? -dc_current(1, vctrl) : dc_current(0, vctrl);
@@ -156,11 +164,11 @@ module model_pump (
     end
 
   always @(posedge up)
-    if (dn) second_edge(first_edge_s - $realtime * PS);
+    if (dn) second_edge(first_edge_s - time_s());
     else first_edge(0);
 
   always @(posedge dn)
-    if (up) second_edge($realtime * PS - first_edge_s);
+    if (up) second_edge(time_s() - first_edge_s);
     else first_edge(1);
 
   always @(negedge up, negedge dn)

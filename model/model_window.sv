@@ -13,25 +13,33 @@ module model_window (
 
   localparam real PS = 1.0e-12;
 
+  // A product such as $realtime * PS loses the fraction of $realtime in Verilator 5.046, so the
+  // time goes through a variable.
+  function real time_s();
+    real now_ps;
+    now_ps = $realtime;
+    return now_ps * PS;
+  endfunction
+
   real first_edge_s = 0.0;
   int  pulse_id = 0;
 
   function bit alone_too_long();
-    return (up ^ dn) && ($realtime * PS - first_edge_s > window_s);
+    return (up ^ dn) && (time_s() - first_edge_s > window_s);
   endfunction
 
   task automatic first_edge();
     int id;
     pulse_id++;
     id = pulse_id;
-    first_edge_s = $realtime * PS;
+    first_edge_s = time_s();
     #(window_s / PS + 1.0);
     if (id == pulse_id && alone_too_long()) window_flag = 1'b1;
   endtask
 
   task second_edge();
     pulse_id++;
-    if ($realtime * PS - first_edge_s > window_s) window_flag = 1'b1;
+    if (time_s() - first_edge_s > window_s) window_flag = 1'b1;
   endtask
 
   initial window_flag = 1'b0;

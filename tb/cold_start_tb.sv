@@ -6,6 +6,14 @@ module cold_start_tb;
   localparam real RESET_START_S = 1.0e-9;
   localparam real RESET_RELEASE_S = 100.0e-9;
 
+  // A product such as $realtime * 1.0e-12 loses the fraction of $realtime in Verilator 5.046,
+  // so the time goes through a variable.
+  function real time_s();
+    real now_ps;
+    now_ps = $realtime;
+    return now_ps * 1.0e-12;
+  endfunction
+
   // Controls are variables with initial values, so no control of the model changes at time 0.
   logic rst_n = 1'b1;
   logic osc_on = 1'b1;
@@ -62,13 +70,13 @@ module cold_start_tb;
   always @(posedge loop.locked)
     if (!lock_seen && rst_n) begin
       lock_seen = 1'b1;
-      lock_time_us = ($realtime * 1.0e-12 - RESET_RELEASE_S) * 1.0e6;
+      lock_time_us = (time_s() - RESET_RELEASE_S) * 1.0e6;
       vctrl_lock_v = loop.vctrl;
     end
 
   always @(posedge loop.clk_dig)
     if (trace != 0)
-      $fdisplay(trace, "%.6e %0d %0d %0d %.5f %.5f %0d", $realtime * 1.0e-12, loop.state,
+      $fdisplay(trace, "%.6e %0d %0d %0d %.5f %.5f %0d", time_s(), loop.state,
                 loop.band, loop.code, loop.vctrl, loop.vc1, loop.locked);
 
   logic [15:0] trim;
