@@ -16,7 +16,7 @@ module cold_start_tb;
 
   // Controls are variables with initial values, so no control of the model changes at time 0.
   logic rst_n = 1'b1;
-  logic osc_on = 1'b1;
+  logic osc_on = 1'b0;
   logic tuning_frozen = 1'b0;
   real  drift_hz = 0.0;
 
@@ -39,6 +39,18 @@ module cold_start_tb;
   real vctrl_lock_v;
   real vctrl_release_v = 0.0;
   bit  release_seen = 1'b0;
+
+  // In Verilator there are no unknown values, so the start is made explicit to run alike in both
+  // simulators. The synchronizer's output starts high, so that the reset at RESET_START_S reaches
+  // the logic as a falling edge (in Icarus it falls from X). The oscillator starts in the time step
+  // in which the reset sets the band, as the unknown band holds it in Icarus. This needs a reset
+  // band other than 0.
+  initial loop.digital.reset_synchronizer.q = 1'b1;
+
+  initial begin
+    @(loop.band);
+    osc_on = 1'b1;
+  end
 
   initial begin
     if (!$value$plusargs("fref_hz=%f", fref_hz))
