@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -520,6 +521,42 @@ def compile_top(folder, top, extra):
     return image
 
 
+# The cold starts run in Verilator, which prints the same figures as Icarus case by case and is
+# much faster (doc/notes/model-verilator.md). The step check stays in Icarus.
+VERILATED = {}
+
+
+def verilate(folder, top, extra):
+    """Build top once per bench run, from sources, into folder/obj_dir."""
+    folder = pathlib.Path(folder).resolve()
+    if folder in VERILATED:
+        return VERILATED[folder]
+    if shutil.which("verilator") is None:
+        raise RuntimeError("verilator is not installed, and the cold starts need it")
+    build = folder / "obj_dir"
+    shutil.rmtree(build, ignore_errors=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    files = [str(path) for path in sources()] + [str(ROOT / path) for path in extra]
+    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--top-module", top, "--Mdir", str(build)] + files
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "verilator.log").write_text(result.stdout + result.stderr)
+    binary = build / f"V{top}"
+    if result.returncode != 0 or not binary.exists():
+        raise RuntimeError(f"verilator failed for {top}, see {folder / 'verilator.log'}")
+    VERILATED[folder] = binary
+    return binary
+
+
+def run_verilated(binary, args, folder, name):
+    result = subprocess.run([str(binary)] + args, cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    if result.returncode != 0 or re.search(r"^(\[\d+\] )?%(Error|Fatal)", text, re.M):
+        raise RuntimeError(f"{binary.name} failed in {name}, see {folder / (name + '.log')}")
+    return result.stdout
+
+
 def simulate(image, args, folder, name):
     result = subprocess.run(["vvp", "-n", str(image)] + args, cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -541,7 +578,7 @@ def cold_case(image, folder, params_path, fref, phase, drift, trace=None):
             f"+drift_hz={float(drift)!r}", f"+stop_s={COLD_STOP!r}"]
     if trace:
         args.append(f"+trace={trace}")
-    output = simulate(image, args, folder, name)
+    output = run_verilated(image, args, folder, name)
     result = model_fit.read_result(output, RESULT_KEYS, may_be_nan=("lock_time_us", "vctrl_lock_v",
                                                                      "vctrl_release_v"))
     result.update(fref=fref, phase_ps=phase, drift_hz=drift, name=name)
@@ -562,7 +599,7 @@ def cold_plan(table, vdd):
 
 def cold_starts(base, params_path, table, vdd, plan=None):
     folder = base / "cold"
-    image = compile_top(folder, "cold_start_tb", ["tb/closed_loop.sv", "tb/cold_start_tb.sv"])
+    image = booked("cold_build", verilate, folder, "cold_start_tb", ["tb/closed_loop.sv", "tb/cold_start_tb.sv"])
     full = cold_plan(table, vdd)
     traced = full[OFFSETS // 2]
     jobs = []
