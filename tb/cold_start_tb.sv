@@ -6,9 +6,17 @@ module cold_start_tb;
   localparam real RESET_START_S = 1.0e-9;
   localparam real RESET_RELEASE_S = 100.0e-9;
 
+  // A product such as $realtime * 1.0e-12 loses the fraction of $realtime in Verilator 5.046,
+  // so the time goes through a variable.
+  function real time_s();
+    real now_ps;
+    now_ps = $realtime;
+    return now_ps * 1.0e-12;
+  endfunction
+
   // Controls are variables with initial values, so no control of the model changes at time 0.
   logic rst_n = 1'b1;
-  logic osc_on = 1'b1;
+  logic osc_on = 1'b0;
   logic tuning_frozen = 1'b0;
   real  drift_hz = 0.0;
 
@@ -31,6 +39,18 @@ module cold_start_tb;
   real vctrl_lock_v;
   real vctrl_release_v = 0.0;
   bit  release_seen = 1'b0;
+
+  // In Verilator there are no unknown values, so the start is made explicit to run alike in both
+  // simulators. The synchronizer's output starts high, so that the reset at RESET_START_S reaches
+  // the logic as a falling edge (in Icarus it falls from X). The oscillator starts in the time step
+  // in which the reset sets the band, as the unknown band holds it in Icarus. This needs a reset
+  // band other than 0.
+  initial loop.digital.reset_synchronizer.q = 1'b1;
+
+  initial begin
+    @(loop.band);
+    osc_on = 1'b1;
+  end
 
   initial begin
     if (!$value$plusargs("fref_hz=%f", fref_hz))
@@ -62,13 +82,13 @@ module cold_start_tb;
   always @(posedge loop.locked)
     if (!lock_seen && rst_n) begin
       lock_seen = 1'b1;
-      lock_time_us = ($realtime * 1.0e-12 - RESET_RELEASE_S) * 1.0e6;
+      lock_time_us = (time_s() - RESET_RELEASE_S) * 1.0e6;
       vctrl_lock_v = loop.vctrl;
     end
 
   always @(posedge loop.clk_dig)
     if (trace != 0)
-      $fdisplay(trace, "%.6e %0d %0d %0d %.5f %.5f %0d", $realtime * 1.0e-12, loop.state,
+      $fdisplay(trace, "%.6e %0d %0d %0d %.5f %.5f %0d", time_s(), loop.state,
                 loop.band, loop.code, loop.vctrl, loop.vc1, loop.locked);
 
   logic [15:0] trim;

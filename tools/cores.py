@@ -10,7 +10,7 @@ import time
 # Processes that hold a core for as long as they run. signoff starts the deck benches' ngspice
 # runs itself, so they are counted here but never wait.
 HEAVY = frozenset({"ngspice", "vvp", "openroad", "openroad.bin", "yosys", "iverilog", "klayout",
-                   "magic", "netgen"})
+                   "magic", "netgen", "cc1plus", "Vcold_start_tb"})
 POLL_S = 0.5
 
 
