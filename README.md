@@ -99,7 +99,15 @@ feedback-domain counters clear asynchronously, and every retry is counted. The t
 ends in STATUS.cal_error with the loop open, at the latest 5120 clk_dig cycles (65.5 us) after the
 calibration started.
 
-While locked, a window flag seen in 8 looks in a row is a loss of lock. It sets the sticky
+While locked, a window flag seen in 8 looks in a row is a loss of lock. The logic samples the flag
+through a two-flop synchronizer, pulses window_clear for one clk_dig cycle after a flagged look and
+skips the next three looks, so the next look reads a sample taken a whole cycle after the clear
+fell. With two skipped looks that sample was taken while the clear was still high and read a
+cleared cell, so a loop whose feedback ran away (the reference stepped to 312.5 MHz in a band that
+cannot follow) alternated between flagged and clean looks and never lost lock. Eight flagged looks
+now take 29 clk_dig cycles, and the logic bench steps the reference both ways while locked, with
+CTRL.enable set and clear, and sees loss of lock 0.39 to 0.89 us after the step
+(`doc/notes/logic-loss-of-lock.md`). A loss of lock sets the sticky
 STATUS.lost_lock, which only a write of one to that bit clears, and starts a new calibration while
 CTRL.enable is set. Drift starts a new calibration too. The trim holds the average tuning gain of
 the window, while the loop runs on the local gain, which is only held near that average between

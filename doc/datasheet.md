@@ -147,7 +147,10 @@ outside 1 to 31 or a target outside the window is a failed try, and the third fa
 STATUS.cal_error with the loop open. A calibration ends at the latest 5120 clk_dig cycles
 (65.5 us) after it started. The error state holds until the host writes CTRL.calibrate.
 
-While locked, the window flag seen in 8 looks in a row is a loss of lock. The trim holds the
+While locked, the window flag seen in 8 looks in a row is a loss of lock. After a flagged look
+window_clear is pulsed for one clk_dig cycle and the next three looks are skipped, so every look
+reads a sample taken after the clear has fallen, and a loop that runs away in either direction
+loses lock within about 0.4 us (29 clk_dig cycles of looks). The trim holds the
 average tuning gain of the window, which the local gain follows only between about 0.4 and 0.8 V,
 so vctrl outside that range for 128 clk_dig cycles (1.6 us) counts as drift. Both set
 STATUS.lost_lock and start a new calibration while CTRL.enable is set.
