@@ -181,6 +181,21 @@ def test_enable_step_removes_static_drift(tmp_path, drift):
     assert change == pytest.approx(-1e-3 + 10 * drift, abs=1e-6)
 
 
+@pytest.mark.parametrize("enable_at", [7.6e-9, 30e-9])
+def test_enable_step_early_or_late_edge(tmp_path, enable_at):
+    # the bench raises en at 7.6 ns, after one cycle with the pump off
+    path = write_enable(tmp_path / "e.dat", -1e-3, enable_at=enable_at, drift=0.3e-3)
+    change, edge = pump_post.enable_step(pump_post.read_wrdata(path, pump_post.ENABLE_COLUMNS))
+    assert edge == pytest.approx(-1e-3, abs=1e-6)
+    assert change == pytest.approx(-1e-3 + 10 * 0.3e-3, abs=1e-6)
+
+
+def test_enable_step_needs_an_idle_instant_before_the_edge(tmp_path):
+    data = pump_post.read_wrdata(write_enable(tmp_path / "e.dat", 1e-3, enable_at=1.5e-9), pump_post.ENABLE_COLUMNS)
+    with pytest.raises(ValueError):
+        pump_post.enable_step(data)
+
+
 def test_enable_step_needs_one_rising_edge(tmp_path):
     for rises in (0, 2):
         data = pump_post.read_wrdata(write_enable(tmp_path / "e.dat", 1e-3, rises=rises), pump_post.ENABLE_COLUMNS)
