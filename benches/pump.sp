@@ -28,7 +28,7 @@ Xclkdiv ref clk_dig vdd 0 div4
 * the next cycle sets the falling edge. lead is the divider's delay less refbuf's, read from a
 * short run at the start of each sample, so the offsets hold at the PFD pins. Vckrun keeps the
 * clock going in step with ref after the sixth cycle for the enable run.
-.param lead=0 extra=0
+.param lead=0 extra=1
 .param t1=2.0n t2=5.2n t3={8.4n+dlt} t4={11.6n-dlt} t5={14.8n+big} t6={18.0n-big} t7=21.2n
 Vck cksrc ckmid PWL(0 0
 + {0.5n-25p} 0 {0.5n+25p} {vdd*extra} {1.0n-25p} {vdd*extra} {1.0n+25p} 0
@@ -94,21 +94,29 @@ option numdgt=10
 let failed = 0
 
 * The divider's state at the operating point is not set by its ports. When fb starts high, an
-* extra clock pulse before the first cycle puts its rising edges on the intended clock edges,
-* so every run first reads fb at the operating point.
+* extra clock pulse before the first cycle puts its rising edges on the intended clock edges.
+* Each run keeps the previous run's choice and is repeated with the other one only when fb at its
+* own operating point disagrees, which saves a separate operating-point run for every run. The
+* first run tries the extra pulse, since fb starts high at tt, slow and fast without mismatch.
+set extra = 1
 
 * lead, from the second cycle at code 20 and 0.6 V
 alterparam code=20
 alterparam vset=0.6
-reset
-tran 1p 2p
-if v(fb)[0] gt v(vdd)[0]/2
-  alterparam extra=1
-else
-  alterparam extra=0
+repeat 2
+  reset
+  tran 5p 6.4n 0 20p
+  if v(fb)[0] gt v(vdd)[0]/2
+    set fbhigh = 1
+  else
+    set fbhigh = 0
+  end
+  if $fbhigh eq $extra
+    break
+  end
+  set extra = $fbhigh
+  alterparam extra=$fbhigh
 end
-reset
-tran 5p 6.4n
 let half = v(vdd)[0]/2
 let tref = -1
 let tfb = -1
@@ -134,15 +142,20 @@ if failed eq 0
     foreach vs 0.3 0.6 0.9
       alterparam code=$code
       alterparam vset=$vs
-      reset
-      tran 1p 2p
-      if v(fb)[0] gt v(vdd)[0]/2
-        alterparam extra=1
-      else
-        alterparam extra=0
+      repeat 2
+        reset
+        tran 5p 20.6n 0 20p
+        if v(fb)[0] gt v(vdd)[0]/2
+          set fbhigh = 1
+        else
+          set fbhigh = 0
+        end
+        if $fbhigh eq $extra
+          break
+        end
+        set extra = $fbhigh
+        alterparam extra=$fbhigh
       end
-      reset
-      tran 5p 20.6n 0 20p
       let half = v(vdd)[0]/2
       let fbpre = -1
       meas tran fbpre find v(fb) at=1.2n > /dev/null
@@ -163,22 +176,28 @@ if failed eq 0
     end
   end
 
-  * enable run: ref and fb aligned, en rising at 30 ns, vctrl read 30 ns later
+  * enable run: ref and fb aligned, en rising at 7.6 ns after one cycle with the pump off, and
+  * vctrl read at the first idle instant 30 ns later (39.6 ns), which needs the ref edge at 40.4 ns
   alterparam code=20
   alterparam vset=0.6
   alterparam dlt=0
   alterparam big=0
   alterparam enstart=0
-  alterparam ton=30n
-  reset
-  tran 1p 2p
-  if v(fb)[0] gt v(vdd)[0]/2
-    alterparam extra=1
-  else
-    alterparam extra=0
+  alterparam ton=7.6n
+  repeat 2
+    reset
+    tran 10p 40.8n 0 40p
+    if v(fb)[0] gt v(vdd)[0]/2
+      set fbhigh = 1
+    else
+      set fbhigh = 0
+    end
+    if $fbhigh eq $extra
+      break
+    end
+    set extra = $fbhigh
+    alterparam extra=$fbhigh
   end
-  reset
-  tran 10p 63.2n 0 40p
   let half = v(vdd)[0]/2
   let fbpre = -1
   meas tran fbpre find v(fb) at=1.2n > /dev/null
