@@ -1,0 +1,81 @@
+# Pump bench run lengths
+
+A pump-bench sample is one ngspice run of the extracted pump with the schematic PFD, reference buffer, divider, filter, preset and window around it. It makes a lead run, six points (codes 20 and 31 at 0.3, 0.6 and 0.9 V, each with the fb offsets 0, 0, +50, -50, +200 and -200 ps) and the enable run. We profiled the nominal run at tt with `rusage` after every transient, on a copy of the deck that `signoff sim signoff/dubcp.toml pump --corner tt --samples 0` wrote at commit 2f8f05d. Device evaluation takes about 90% of every transient, and the solver takes about 5%, so KLU gave nothing here.
+
+| Part | Accepted time points | CPU | Share |
+|---|---|---|---|
+| eight operating-point probes (`tran 1p 2p`) | 8 x 59 | 11.6 s | 5% |
+| lead run, 6.4 ns | 1343 | 16.1 s | 6% |
+| six points, 20.6 ns each | 6 x about 1645 | 164 s | 65% |
+| enable run, 63.2 ns | 4134 | 60.4 s | 24% |
+
+Each row includes its runs' own operating points (about 1 s each). The run took 268 s of user time in all, so about 16 s went to reading the netlist and models. The machine was loaded at the time, so these seconds are high, but the shares hold.
+
+## What changed
+
+| Run | Before | After |
+|---|---|---|
+| lead run | 6.4 ns at a 5 ps maximum step (ngspice takes tstep when no maximum is given) | 6.4 ns at 20 ps |
+| each point | 20.6 ns at 20 ps, six cycles, the first one settling | unchanged |
+| enable run | 63.2 ns at 40 ps, en rising at 30 ns | 40.8 ns at 40 ps, en rising at 7.6 ns |
+| operating point | a separate `tran 1p 2p` before every run to read fb | none; a run is repeated only when fb at its own operating point disagrees with the extra-pulse choice |
+
+The enable figures keep their meaning. vctrl is still read at the last idle instant at least 0.5 ns before en and at the first idle instant 30 ns after it, which is 35.2 ns apart in both forms. en still rises 0.8 ns after a reference edge, now after one cycle with the pump off instead of nine.
+
+## Maximum step of the points
+
+The points keep their 20 ps maximum step, because a looser one moves the slow corner's errors by more than 0.5 ps. These runs are nominal, edited copies of the deck. The 50 and 100 ps runs also had the lead run at 20 ps.
+
+| Maximum step | Rows a point, slow | Rows a point, tt | Largest error change at slow | Largest error change at tt |
+|---|---|---|---|---|
+| 10 ps | 2340 | not run | 0.60 ps | not run |
+| 20 ps | 1515 | 1645 | | |
+| 50 ps | 1226 | 1340 | 0.53 ps | 0.33 ps |
+| 100 ps | 1186 | 1265 | 0.66 ps | 0.12 ps |
+
+The changes are against the 20 ps run. Note that the 20 ps step itself is converged only to about 0.6 ps at slow. Against the 10 ps run, the 20, 50 and 100 ps runs read 0.60, 1.07 and 1.26 ps higher at the worst point (code 20 or 31 at 0.9 V), and 17 of the 18 changes over the six points are positive. At tt the changes are small and of either sign.
+
+## Enable run
+
+The enable run was cut from its own copy of the slow deck (the new lead run, then the enable run alone), with en at four times and the read-out 30 ns later in each.
+
+| en rises at | Run length | Rows | enable_change_mv | enable_step_mv |
+|---|---|---|---|---|
+| 7.6 ns | 40.8 ns | 2458 | -0.910 | -0.758 |
+| 14.0 ns | 47.2 ns | 2862 | -0.840 | -0.742 |
+| 20.4 ns | 53.6 ns | 3233 | -0.911 | -0.704 |
+| 30.0 ns | 63.2 ns | 3821 | -0.766 | -0.787 |
+
+The figures scatter by about 0.07 mV with no trend in the time with the pump off, so the shortest form was kept. Moving fb by the 0.6 ps that the lead run's new step gives at slow moved enable_change by 0.12 mV on its own (-0.65 to -0.77 mV at 30 ns), which is the same kind of scatter.
+
+## Before and after, nominal
+
+Both columns are `signoff sim signoff/dubcp.toml pump --corner X --samples 0` on the extracted pump, before at commit 2f8f05d and after with the changes above. The change is after minus before, largest magnitude over the six points where a figure is per point.
+
+| Figure | tt before | tt change | slow before | slow change | fast before | fast change |
+|---|---|---|---|---|---|---|
+| phase error, per point | -7.33 to 5.78 ps | 0.29 ps | -14.18 to 8.88 ps | 0.36 ps | -10.43 to 7.23 ps | 0.18 ps |
+| phase_error_ps (worst) | 7.33 | +0.05 | 14.18 | +0.26 | 10.43 | -0.03 |
+| overlap, per point | 119.0 to 127.1 ps | 0.5 ps | 154.3 to 174.8 ps | 0.4 ps | 94.9 to 102.8 ps | 0.4 ps |
+| iup and idn, per point | 168 to 323 uA | 0.8 uA | 141 to 290 uA | 1.0 uA | 187 to 334 uA | 0.7 uA |
+| icp_c20_ua, icp_c31_ua | 179.7, 267.4 | -0.2, -0.1 | 163.4, 241.6 | -0.1, +0.1 | 199.8, 301.4 | +0.2, +0.1 |
+| enable_change_mv | -2.68 | +0.01 | -0.65 | -0.26 | -3.28 | -0.13 |
+| enable_step_mv | -0.58 | +0.05 | -0.73 | -0.03 | -0.52 | 0.00 |
+
+## Cost
+
+| Corner | Rows before | Rows after | Operating points before / after | CPU before | CPU after |
+|---|---|---|---|---|---|
+| tt | 15818 | 13594 | 16 / 9 | 316 s | 263 s |
+| slow | 14738 | 12448 | 16 / 9 | 303 s | 217 s |
+| fast | 16763 | 14426 | 16 / 9 | 287 s | 262 s |
+
+The rows are every accepted time point of the run. The after runs include one repeated lead run each, because the deck then guessed that fb starts low, and fb starts high at all three corners without mismatch. The first run now tries the extra pulse, which saves that repeat (about 500 rows). The CPU times are the user time of the whole `signoff sim` command, taken while the machine ran at a load of 6 to 17 on 8 cores, so they are high and scattered (identical point runs took 19 to 34 s). The time points are the steadier measure of the work, and they fell by 14 to 16%, with seven fewer operating points.
+
+## Not shortened
+
+The 2 ns before the first reference edge holds the extra clock pulse at 0.5 to 1.0 ns, the check that fb is low at 1.2 ns and a full low phase of the divider clock before its first edge. Squeezing them would save about 5% of a point, and a shorter clock phase after the extra pulse was not tried at the corners and mismatch.
+
+## Twelve samples at slow
+
+`signoff sim signoff/dubcp.toml pump --corner slow` with the new deck ran the 12 mismatch samples two at a time in 23.6 minutes, with 2442 s of user time (204 s a sample at a load of about 9). The worst sample is sample 7 at 36.11 ps, and samples 7 and 10 (31.82 ps) are over 30 ps, as in the CI run of release 1.0 (36.0 ps, 2 of 12). fb started high in every sample, so no run was repeated, and a sample took about 12,020 rows in 8 analyses.
