@@ -37,7 +37,7 @@ The changes are against the 20 ps run. Note that the 20 ps step itself is conver
 
 ## Enable run
 
-The enable run was cut from its own copy of the slow deck (the new lead run, then the enable run alone), with en at four times and the read-out 30 ns later in each.
+The enable run was tried alone on a copy of the slow nominal deck (the new lead run, then the enable run), with en rising at four times and the read-out 30 ns later in each.
 
 | en rises at | Run length | Rows | enable_change_mv | enable_step_mv |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ The enable run was cut from its own copy of the slow deck (the new lead run, the
 | 20.4 ns | 53.6 ns | 3233 | -0.911 | -0.704 |
 | 30.0 ns | 63.2 ns | 3821 | -0.766 | -0.787 |
 
-The figures scatter by about 0.07 mV with no trend in the time with the pump off, so the shortest form was kept. Moving fb by the 0.6 ps that the lead run's new step gives at slow moved enable_change by 0.12 mV on its own (-0.65 to -0.77 mV at 30 ns), which is the same kind of scatter.
+The figures scatter over about 0.15 mV with no trend in the time with the pump off, so the shortest form was kept. Moving fb by the 0.6 ps that the lead run's new step gives at slow moved enable_change by 0.12 mV on its own (-0.65 to -0.77 mV at 30 ns), which is the same kind of scatter.
 
 ## Before and after, nominal
 
@@ -78,4 +78,13 @@ The 2 ns before the first reference edge holds the extra clock pulse at 0.5 to 1
 
 ## Twelve samples at slow
 
-`signoff sim signoff/dubcp.toml pump --corner slow` with the new deck ran the 12 mismatch samples two at a time in 23.6 minutes, with 2442 s of user time (204 s a sample at a load of about 9). The worst sample is sample 7 at 36.11 ps, and samples 7 and 10 (31.82 ps) are over 30 ps, as in the CI run of release 1.0 (36.0 ps, 2 of 12). fb started high in every sample, so no run was repeated, and a sample took about 12,020 rows in 8 analyses.
+`signoff sim signoff/dubcp.toml pump --corner slow` with the new deck ran the 12 mismatch samples two at a time in 23.6 minutes, with 2442 s of user time at a load of about 9. fb started high in every sample, so no run was repeated, and a sample took about 12,020 rows in 8 analyses. For the old form, each sample's deck was rebuilt from that run's header (corner, mismatch libraries and seed) and the bench at commit 2f8f05d, run with ngspice and the same post script.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| phase_error_ps, old (ps) | 18.08 | 22.63 | 12.00 | 20.46 | 17.34 | 23.74 | 36.03 | 22.77 | 24.68 | 31.90 | 14.67 | 12.91 |
+| phase_error_ps, new (ps) | 17.95 | 22.56 | 12.10 | 20.43 | 17.24 | 23.37 | 36.11 | 22.74 | 24.61 | 31.82 | 14.63 | 12.83 |
+
+Every sample moves by 0.37 ps or less. The worst is sample 7 in both forms (36.03 and 36.11 ps), and samples 7 and 10 are over 30 ps in both, as in the CI run of release 1.0 (36.0 ps, 2 of 12). The mismatch draws do not depend on how many runs the deck makes.
+
+Sample 1 was then run in both forms side by side, so that both saw the same load. The old deck took 155.5 s of user time and the new one 125.1 s, 20% less, with the same figures as before to the last digit. At that rate the 72 samples of CI come down from about 2.9 to about 2.3 hours of CPU.
