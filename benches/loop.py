@@ -16,7 +16,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import measure, stepcompare, stress, twinrun  # noqa: E402
+from tools import measure, slots, stepcompare, stress, twinrun  # noqa: E402
 from tools.loop_post import analyse  # noqa: E402
 
 NDIV = 32
@@ -27,6 +27,7 @@ T_RELEASE = 30e-9
 SETTLE_STOP = 1.5e-6
 START_LAG = 450e-12
 SWEEP_POINTS = 9
+SWEEP_PIECE = 3
 SWEEP_START = 4e-9
 SWEEP_SLOT = 4e-9
 SWEEP_SETTLE = 1.5e-9
@@ -40,8 +41,10 @@ KIT = "ihp-sg13g2"
 FREE_SETTLE = 4e-9
 FREE_STOP = 36e-9
 FREE_TOLERANCE = 0.1e6
-FREE_TRIES = 5
-FREE_OFFSET = 0.01
+FREE_ROUNDS = 3
+# the sweep reads low and puts its lock point high, so the bracket reaches further down
+FREE_BRACKET = (-0.02, -0.01, 0.0)
+FREE_SPACING = 0.5 * FREE_TOLERANCE
 
 # phase step on the whole deck
 STEP_RELEASE = 10e-9
@@ -56,8 +59,8 @@ REFERENCE_DELAY = 1e-9
 STRESS_RELEASE = 1e-9
 
 MODEL_DIR = ROOT / "model"
-WORKERS = 3
-SLOTS = threading.BoundedSemaphore(WORKERS)
+RUNS = slots.run_count(os.environ.get("DUBCP_RUNS"))
+SLOTS = slots.Slots(RUNS)
 
 # CPU seconds of every ngspice run, by deck
 CPU_S = {}
@@ -121,31 +124,32 @@ def analysis_time(output):
     return float(found[-1]), (int(points[-1]) if points else None)
 
 
-def tuning(base):
-    """The osc bench at this corner, run here because benches share no results."""
-    folder = base / "tuning"
-    body = (ROOT / "benches/osc.sp").read_text().split("\n", 1)[1]
-    run_deck(folder, "osc", "dubcp loop bench, oscillator tuning at this corner", [body])
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(ROOT / "tools/osc_post.py")], env=env,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"osc_post failed: {result.stderr.strip()}")
-    return twinrun.read_tuning(folder / "osc_tuning.txt")
-
-
-def sweep(base, band):
-    """Tuning curve of the whole transistor deck in the chosen band, at this corner."""
-    folder = base / "sweep"
-    points = np.linspace(0.3, 0.9, SWEEP_POINTS)
-    values = " ".join(f"v{k}={v:.4f}" for k, v in enumerate(points))
+def sweep_piece(folder, band, lead, values):
+    """Whole deck stepped through values after an optional lead-in point: (volts, hertz)."""
+    steps = ([lead] if lead is not None else []) + list(values)
+    source = twinrun.sweep_source("Vsweep", "sweep", "0", steps, SWEEP_START, SWEEP_SLOT)
+    stop = SWEEP_START + len(steps) * SWEEP_SLOT
     parts = [".include circuits/dubcp.spice", controls(band, 1e-9, 0, 1.0),
-             f".param tstart={SWEEP_START} tslot={SWEEP_SLOT} {values}",
+             f".param v0={steps[0]:.4f} tstop={stop}", source,
              (ROOT / "benches/loop/sweep.cir").read_text()]
     run_deck(folder, "sweep", "dubcp loop bench, control sweep of the whole deck", parts)
     data = measure.read_wrdata(folder / "sweep.dat", ["tank", "vctrl"])
-    return twinrun.sweep_table(data["time"], data["tank"], data["vctrl"], SWEEP_START,
-                               SWEEP_SLOT, SWEEP_SETTLE, SWEEP_POINTS)
+    skipped = len(steps) - len(values)
+    volts, hertz = twinrun.sweep_table(data["time"], data["tank"], data["vctrl"],
+                                       SWEEP_START + skipped * SWEEP_SLOT, SWEEP_SLOT,
+                                       SWEEP_SETTLE, len(values))
+    return volts, hertz
+
+
+def sweep(base, band):
+    """Tuning curve of the whole transistor deck in the chosen band, at this corner, in pieces
+    run side by side."""
+    points = np.round(np.linspace(0.3, 0.9, SWEEP_POINTS), 4)
+    pieces = twinrun.sweep_pieces(points, SWEEP_PIECE)
+    with concurrent.futures.ThreadPoolExecutor(len(pieces)) as pool:
+        parts = list(pool.map(lambda k: SLOTS.urgent(sweep_piece, base / "sweep" / f"part{k}", band,
+                                                     *pieces[k]), range(len(pieces))))
+    return np.concatenate([part[0] for part in parts]), np.concatenate([part[1] for part in parts])
 
 
 def settle(base, vdd, band, volts, hertz):
@@ -172,7 +176,7 @@ def settle(base, vdd, band, volts, hertz):
 def free_run(base, band, vctrl, tag):
     """Whole deck with pump and preset off, both filter nodes at vctrl: tank frequency after
     FREE_SETTLE, and the edges for placing the reference."""
-    folder = base / f"free{tag}"
+    folder = base / "free" / f"run{tag}"
     parts = [".include circuits/dubcp.spice", controls(band, REFERENCE_DELAY, 0, 1.0),
              f".param vlock={vctrl:.6f} tstop={FREE_STOP}",
              (ROOT / "benches/loop/cycles.cir").read_text()]
@@ -182,29 +186,43 @@ def free_run(base, band, vctrl, tag):
     return {"vctrl": vctrl, "frequency": frequency, "data": data}
 
 
-def free_pair(base, band, vstart):
-    """The first two free-running runs, FREE_OFFSET apart, side by side."""
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        return list(pool.map(lambda k: free_run(base, band, vstart + k * FREE_OFFSET, k), (0, 1)))
+def free_round(base, band, volts, first):
+    """Free-running runs at volts, side by side."""
+    with concurrent.futures.ThreadPoolExecutor(len(volts)) as pool:
+        return list(pool.map(lambda k: SLOTS.urgent(free_run, base, band, volts[k], first + k),
+                              range(len(volts))))
 
 
-def refine(base, band, runs, gain):
-    """Secant steps on the measured frequency until the whole deck runs within FREE_TOLERANCE
-    of target."""
+def refine(base, band, vlock):
+    """Rounds of free-running runs until one is within FREE_TOLERANCE of target: a bracket about
+    the sweep's lock point, then the point interpolated from every run so far with its
+    neighbours. Returns the run nearest target, every run and the number of rounds."""
     target = NDIV * FREF
-    runs = list(runs)
+    runs = free_round(base, band, [vlock + offset for offset in FREE_BRACKET], 0)
+    ordered = sorted(runs, key=lambda run: run["vctrl"])
+    volts = [run["vctrl"] for run in ordered]
+    hertz = [run["frequency"] for run in ordered]
+    if any(b <= a for a, b in zip(hertz, hertz[1:])):
+        raise RuntimeError("the bracket's free-running frequencies do not rise with vctrl: "
+                           + ", ".join(f"{f / 1e6:.3f} MHz" for f in hertz))
+    rounds = 1
     while True:
         best = min(runs, key=lambda run: abs(run["frequency"] - target))
         if abs(best["frequency"] - target) <= FREE_TOLERANCE:
-            return best, runs
-        if len(runs) >= FREE_TRIES:
-            raise RuntimeError(f"after {len(runs)} free-running runs the whole deck is still "
+            return best, runs, rounds
+        if rounds >= FREE_ROUNDS:
+            raise RuntimeError(f"after {rounds} rounds of free-running runs the whole deck is still "
                                f"{(best['frequency'] - target) / 1e6:.3f} MHz off target")
         points = [(run["vctrl"], run["frequency"]) for run in runs]
-        vctrl = twinrun.secant_next(points, target, gain)
-        if not 0.2 <= vctrl <= 1.0:
-            raise RuntimeError(f"the secant left the control range at {vctrl:.3f} V")
-        runs.append(free_run(base, band, vctrl, len(runs)))
+        vctrl = twinrun.interpolate_control(points, target)
+        slope = twinrun.table_gain(volts, hertz, vctrl)
+        if slope <= 0:
+            raise RuntimeError("the bracket's tuning slope is not positive")
+        confirm = twinrun.confirming_points(vctrl, slope, FREE_SPACING)
+        if not (0.2 <= min(confirm) and max(confirm) <= 1.0):
+            raise RuntimeError(f"the interpolation left the control range at {vctrl:.3f} V")
+        runs += free_round(base, band, confirm, len(runs))
+        rounds += 1
 
 
 def reference_placement(run, vdd):
@@ -303,33 +321,38 @@ def model_step(base, params, band, vctrl, error0, cycles):
     return output, (int(settled.group(1)) if settled else None), usage.ru_utime + usage.ru_stime
 
 
-def main(characterise):
+def main(characterise, coarse_pass):
     """The loop bench at the corner in SIGNOFF_*, with characterise(base, bands, codes) giving
-    the model's parameter file."""
+    the model's parameter file and coarse_pass(folder) the model bench's coarse tuning table."""
     started = time.monotonic()
     base = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     target = NDIV * FREF
 
-    table = tuning(base)
-    band, _ = twinrun.choose_band(table, target, 0.5 * vdd, PRESET_DISTANCE)
+    # band from the model bench's coarse tuning pass
+    coarse = coarse_pass(base / "coarse")
+    band, _ = twinrun.choose_band(coarse, target, 0.5 * vdd, PRESET_DISTANCE)
 
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        fitted = pool.submit(characterise, base / "model_fit", bands=[band], codes=[CODE])
-        volts, hertz = sweep(base, band)
-        vlock = twinrun.table_lock_point(volts, hertz, target)
-        if vlock is None:
-            raise RuntimeError(f"band {band} does not reach {target / 1e9:.4f} GHz on the whole deck")
-        gain = twinrun.table_gain(volts, hertz, vlock)
-        # the settling run waits for the first free-running pair, which is on the critical path
-        pair = free_pair(base, band, vlock)
+    # lock point on the whole deck, then the free-running start, on the critical path
+    volts, hertz = sweep(base, band)
+    vlock = twinrun.table_lock_point(volts, hertz, target)
+    if vlock is None:
+        raise RuntimeError(f"band {band} does not reach {target / 1e9:.4f} GHz on the whole deck")
+    gain = twinrun.table_gain(volts, hertz, vlock)
+    chosen, free_runs, rounds = refine(base, band, vlock)
+    first_start, delay = reference_placement(chosen, vdd)
+
+    # The step run is the longest, so it takes its slot before the runs beside it are queued.
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        stepping = pool.submit(SLOTS.urgent, step, base, vdd, band, chosen["vctrl"], first_start,
+                               delay)
+        SLOTS.wait_busy(1, stepping)
         settling = pool.submit(settle, base, vdd, band, volts, hertz)
-        chosen, free_runs = refine(base, band, pair, gain)
-        first_start, delay = reference_placement(chosen, vdd)
+        fitted = pool.submit(characterise, base / "model_fit", bands=[band], codes=[CODE])
         # device stress of every block, the whole deck in lock at this corner
         stressed = pool.submit(stress.run, base / "stress", run_deck,
                                controls(band, REFERENCE_DELAY, 0, STRESS_RELEASE), chosen["vctrl"])
-        transistor = step(base, vdd, band, chosen["vctrl"], first_start, delay)
+        transistor = stepping.result()
         settled = settling.result()
         params = fitted.result()
         stress_lines = stressed.result()["lines"]
@@ -352,7 +375,7 @@ def main(characterise):
                  and transistor["correction"] == 1 and abs(settled["start_error_ps"]) >= 100)
 
     def cpu(folder):
-        return sum(seconds for deck, seconds in CPU_S.items() if deck.parent == base / folder)
+        return sum(seconds for deck, seconds in CPU_S.items() if deck.is_relative_to(base / folder))
 
     print(f"band = {band}")
     print(f"kvco_mhz_v = {gain / 1e6:.1f}")
@@ -369,6 +392,7 @@ def main(characterise):
     for k, run in enumerate(free_runs):
         print(f"# free run {k}: {run['vctrl']:.6f} V {(run['frequency'] - target) / 1e6:+.3f} MHz")
     print(f"tr_free_runs = {len(free_runs)}")
+    print(f"tr_free_rounds = {rounds}")
     print(f"tr_vctrl_start_v = {chosen['vctrl']:.6f}")
     print(f"tr_free_running_error_mhz = {(chosen['frequency'] - target) / 1e6:.4f}")
     print(f"tr_step_ps = {STEP_S * 1e12:.0f}")
@@ -392,15 +416,17 @@ def main(characterise):
     print(f"step_error_pct = {agreement['step_error_pct']:.2f}")
     print(f"cpu_s_per_ns = {transistor['cpu_s_per_ns']:.3f}")
     print(f"cpu_ms_per_step = {transistor['cpu_ms_per_step']:.3f}")
-    print(f"cpu_osc_s = {cpu('tuning'):.0f}")
+    print(f"cpu_coarse_s = {cpu('coarse'):.0f}")
     print(f"cpu_sweep_s = {cpu('sweep'):.0f}")
     print(f"cpu_settle_s = {cpu('settle'):.0f}")
-    print(f"cpu_free_runs_s = {sum(cpu(f'free{k}') for k in range(len(free_runs))):.0f}")
+    print(f"cpu_free_runs_s = {cpu('free'):.0f}")
     print(f"cpu_step_s = {cpu('step'):.0f}")
+    print(f"cpu_model_fit_s = {cpu('model_fit'):.0f}")
     print(f"cpu_model_step_s = {model_cpu:.2f}")
     for line in stress_lines:
         print(line)
     print(f"cpu_stress_s = {cpu('stress'):.0f}")
+    print(f"runs_at_once = {RUNS}")
     print(f"wall_min = {(time.monotonic() - started) / 60:.1f}")
     print(f"locked = {locked}")
 
@@ -410,12 +436,17 @@ def characterise_from_model_bench(base, bands, codes):
     return model.characterise(base, bands=bands, codes=codes)
 
 
+def coarse_from_model_bench(base):
+    import model
+    return model.coarse_pass(base)
+
+
 if __name__ == "__main__":
     # The model bench imports this file as loop, and its runs must share our slots.
     sys.modules.setdefault("loop", sys.modules["__main__"])
     sys.path.insert(0, str(ROOT / "benches"))
     try:
-        main(characterise_from_model_bench)
+        main(characterise_from_model_bench, coarse_from_model_bench)
     except (OSError, ValueError, RuntimeError, KeyError, ImportError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

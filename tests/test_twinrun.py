@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tools import twinrun
+from tools import slots, twinrun
 
 
 def linear_table(f_mid_low=9.6e9, step=100e6, gain=330e6):
@@ -12,13 +12,6 @@ def linear_table(f_mid_low=9.6e9, step=100e6, gain=330e6):
     for band in range(16):
         table[band] = (vctrl, f_mid_low + band * step + gain * (vctrl - 0.6))
     return table
-
-
-def write_table(path, table):
-    lines = ["band vctrl_v frequency_hz"]
-    for band, (vctrl, frequency) in table.items():
-        lines += [f"{band} {v:.2f} {f:.6e}" for v, f in zip(vctrl, frequency)]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def test_fit_recovers_quadratic():
@@ -121,29 +114,6 @@ def test_correction_sign_both_ways():
     assert twinrun.correction(times, -lag, vtime, rising) == -1
 
 
-def test_read_tuning(tmp_path):
-    table = linear_table()
-    path = tmp_path / "osc_tuning.txt"
-    write_table(path, table)
-    read = twinrun.read_tuning(path)
-    assert read[7][1][1] == pytest.approx(table[7][1][1], rel=1e-6)
-
-
-def test_read_tuning_rejects_bad_input(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        twinrun.read_tuning(tmp_path / "missing.txt")
-    table = linear_table()
-    del table[9]
-    path = tmp_path / "short.txt"
-    write_table(path, table)
-    with pytest.raises(ValueError):
-        twinrun.read_tuning(path)
-    path = tmp_path / "garbled.txt"
-    path.write_text("band vctrl_v frequency_hz\n0 0.3 ten\n")
-    with pytest.raises(ValueError):
-        twinrun.read_tuning(path)
-
-
 def stepped_sweep(freqs, start=4e-9, slot=4e-9):
     time = np.arange(0, start + len(freqs) * slot, 1e-12)
     slot_index = np.clip(((time - start) // slot).astype(int), 0, len(freqs) - 1)
@@ -185,28 +155,73 @@ def test_ftune_line():
 
 # refinement and the stepped reference
 
-def test_secant_first_step_uses_gain():
-    assert twinrun.secant_next([(0.5, 10.0e9 - 3.3e6)], 10e9, 330e6) == pytest.approx(0.51)
-    assert twinrun.secant_next([(0.5, 10.0e9 + 3.3e6)], 10e9, 330e6) == pytest.approx(0.49)
+def test_interpolate_control_known_answer_both_orders():
+    # 300 MHz/V about 0.5 V, target 3 MHz above the middle point
+    points = [(0.49, 10e9 - 3e6), (0.50, 10e9), (0.51, 10e9 + 3e6)]
+    assert twinrun.interpolate_control(points, 10e9 + 1.5e6) == pytest.approx(0.505)
+    assert twinrun.interpolate_control(points[::-1], 10e9 + 1.5e6) == pytest.approx(0.505)
+    assert twinrun.interpolate_control(points, 10e9 - 1.5e6) == pytest.approx(0.495)
 
 
-def test_secant_uses_measured_chord():
-    # the curve is 200 MHz/V, so the given 330 MHz/V must give way to the chord
-    curve = [(0.50, 10e9 - 4e6), (0.51, 10e9 - 2e6), (0.40, 10e9 - 30e6)]
-    assert twinrun.secant_next(curve, 10e9, 330e6) == pytest.approx(0.52)
-    assert twinrun.secant_next(curve[::-1], 10e9, 330e6) == pytest.approx(0.52)
+def test_interpolate_control_outside_the_points():
+    points = [(0.48, 10e9 - 9e6), (0.49, 10e9 - 6e6), (0.50, 10e9 - 3e6)]
+    assert twinrun.interpolate_control(points, 10e9) == pytest.approx(0.51)
+    assert twinrun.interpolate_control(points[::-1], 10e9 - 12e6) == pytest.approx(0.47)
+    # no further than the largest step beyond the nearest point
+    assert twinrun.interpolate_control(points, 10.1e9) == pytest.approx(0.55)
 
 
-def test_secant_flat_chord_and_limit():
-    flat = [(0.50, 10e9 - 1e6), (0.51, 10e9 - 1e6)]
-    assert twinrun.secant_next(flat, 10e9, 100e6) == pytest.approx(0.50 + 0.01)
-    assert twinrun.secant_next([(0.5, 9.9e9)], 10e9, 330e6) == pytest.approx(0.55)
+def test_interpolate_control_rejects_bad_input():
     with pytest.raises(ValueError):
-        twinrun.secant_next([], 10e9, 330e6)
+        twinrun.interpolate_control([(0.5, 10e9 - 1e6)], 10e9)
     with pytest.raises(ValueError):
-        twinrun.secant_next([(0.5, float("nan"))], 10e9, 330e6)
+        twinrun.interpolate_control([(0.5, 10e9 - 1e6), (0.51, float("nan"))], 10e9)
     with pytest.raises(ValueError):
-        twinrun.secant_next([(0.5, 9.9e9)], 10e9, -330e6)
+        twinrun.interpolate_control([(0.5, 10e9 - 1e6), (0.51, 10e9 - 2e6)], 10e9)
+    with pytest.raises(ValueError):
+        twinrun.interpolate_control([(0.5, 10e9 - 1e6), (0.5, 10e9 - 2e6)], 10e9)
+
+
+def test_confirming_points():
+    assert twinrun.confirming_points(0.5, 300e6, 0.05e6) == pytest.approx(
+        [0.5 - 0.05 / 300, 0.5, 0.5 + 0.05 / 300])
+    with pytest.raises(ValueError):
+        twinrun.confirming_points(0.5, -300e6, 0.05e6)
+    with pytest.raises(ValueError):
+        twinrun.confirming_points(float("nan"), 300e6, 0.05e6)
+
+
+def test_sweep_pieces_lead_in():
+    points = [0.3, 0.375, 0.45, 0.525, 0.6, 0.675, 0.75, 0.825, 0.9]
+    pieces = twinrun.sweep_pieces(points, 3)
+    assert pieces == [(None, [0.3, 0.375, 0.45]), (0.45, [0.525, 0.6, 0.675]),
+                      (0.675, [0.75, 0.825, 0.9])]
+    assert twinrun.sweep_pieces(points, 4)[-1] == (0.825, [0.9])
+    with pytest.raises(ValueError):
+        twinrun.sweep_pieces(points[::-1], 3)
+    with pytest.raises(ValueError):
+        twinrun.sweep_pieces([0.3, float("nan")], 3)
+
+
+def test_sweep_source_schedule():
+    line = twinrun.sweep_source("Vsweep", "sweep", "0", [0.3, 0.375, 0.45], 4e-9, 4e-9)
+    numbers = [float(word) for row in line.splitlines()[1:-1] for word in row[1:].split()]
+    times, values = numbers[0::2], numbers[1::2]
+    assert times == pytest.approx([0, 7e-9, 8e-9, 11e-9, 12e-9], abs=1e-15)
+    assert values == pytest.approx([0.3, 0.3, 0.375, 0.375, 0.45])
+    with pytest.raises(ValueError):
+        twinrun.sweep_source("Vsweep", "sweep", "0", [], 4e-9, 4e-9)
+    with pytest.raises(ValueError):
+        twinrun.sweep_source("Vsweep", "sweep", "0", [0.3, 0.4], 4e-9, 0.5e-9)
+
+
+def test_sweep_table_after_a_lead_in():
+    # the first slot is the lead-in, so the table starts one slot later
+    freqs = [9.85e9, 9.9e9, 9.95e9, 10.0e9]
+    time, tank, vctrl = stepped_sweep(freqs)
+    volts, hertz = twinrun.sweep_table(time, tank, vctrl, 8e-9, 4e-9, 1.5e-9, 3)
+    assert volts == pytest.approx([0.375, 0.45, 0.525], abs=1e-3)
+    assert hertz == pytest.approx(freqs[1:], rel=2e-4)
 
 
 def test_reference_starts_step_later():
@@ -292,3 +307,54 @@ def test_step_errors_missing_cycles():
         twinrun.step_errors(ref, np.delete(fb, 8), 13.5e-9, 10, 4, 200e-12)
     with pytest.raises(ValueError, match="off its place"):
         twinrun.step_errors(ref, fb, 13.45e-9, 10, 4, 200e-12)
+
+
+# ngspice run slots
+
+def test_run_count():
+    assert slots.run_count(None) == 3
+    assert slots.run_count("") == 3
+    assert slots.run_count(" 2 ") == 2
+    for garbled in ("0", "-1", "two", "2.5"):
+        with pytest.raises(ValueError):
+            slots.run_count(garbled)
+
+
+def test_slots_serve_urgent_first_then_in_order():
+    import threading
+    import time as clock
+
+    pool = slots.Slots(1)
+    served = []
+    pool.acquire()
+
+    def take(name):
+        with pool:
+            served.append(name)
+
+    threads = [threading.Thread(target=take, args=("background 1",)),
+               threading.Thread(target=take, args=("background 2",)),
+               threading.Thread(target=pool.urgent, args=(take, "urgent"))]
+    for thread in threads:
+        thread.start()
+        # each waiter queues before the next one starts
+        while len(pool._queue) < threads.index(thread) + 1:
+            clock.sleep(0.001)
+    pool.release()
+    for thread in threads:
+        thread.join(5)
+    assert served == ["urgent", "background 1", "background 2"]
+    with pytest.raises(RuntimeError):
+        pool.release()
+
+
+def test_slots_wait_busy_returns_on_a_failed_job():
+    import concurrent.futures
+
+    pool = slots.Slots(2)
+    with concurrent.futures.ThreadPoolExecutor(1) as executor:
+        failed = executor.submit(lambda: 1 / 0)
+        pool.wait_busy(1, failed)
+        assert failed.done()
+    with pool:
+        pool.wait_busy(1)

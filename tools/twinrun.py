@@ -17,36 +17,6 @@ def _finite(*values):
             raise ValueError(f"not a finite number: {value!r}")
 
 
-def read_tuning(path):
-    """Band table written by the osc bench: {band: (vctrl array, frequency array)}."""
-    table = {}
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header != ["band", "vctrl_v", "frequency_hz"]:
-            raise ValueError(f"{path}: unexpected header {header}")
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 3:
-                raise ValueError(f"{path}:{number}: expected three fields")
-            try:
-                band, vctrl, frequency = int(fields[0]), float(fields[1]), float(fields[2])
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number") from None
-            _finite(vctrl, frequency)
-            table.setdefault(band, []).append((vctrl, frequency))
-    if sorted(table) != list(range(16)):
-        raise ValueError(f"{path}: bands {sorted(table)} are not 0 to 15")
-    result = {}
-    for band, points in table.items():
-        points.sort()
-        if len(points) < 3:
-            raise ValueError(f"{path}: band {band} has fewer than three points")
-        result[band] = (np.array([p[0] for p in points]), np.array([p[1] for p in points]))
-    return result
-
-
 def fit_band(vctrl, frequency):
     """Quadratic through the band's points: (a0, a1, a2) with f = a0 + a1 v + a2 v^2."""
     vctrl = np.asarray(vctrl, dtype=float)
@@ -195,28 +165,6 @@ def ftune_line(volts, hertz):
     return f".func ftune(x) {{pwl(x, {pairs})}}"
 
 
-def secant_next(points, target, gain, largest_step=0.05):
-    """Next control voltage toward target from measured (vctrl, frequency) points. One point
-    takes a Newton step on gain; more take a secant through the two nearest target."""
-    if not points:
-        raise ValueError("no measured point to start from")
-    _finite(target, gain, largest_step, *[value for point in points for value in point])
-    if gain <= 0:
-        raise ValueError("the tuning gain must be positive")
-    nearest = sorted(points, key=lambda point: abs(point[1] - target))
-    volts, hertz = nearest[0]
-    slope = gain
-    if len(nearest) > 1:
-        other_volts, other_hertz = nearest[1]
-        if other_volts != volts:
-            chord = (hertz - other_hertz) / (volts - other_volts)
-            # a flat or falling chord is noise between two close points, not the curve
-            if chord > 0:
-                slope = chord
-    step = float(np.clip((target - hertz) / slope, -largest_step, largest_step))
-    return volts + step
-
-
 def reference_starts(first_start, period, count, step_cycle, step_s):
     """Start times of the reference's rising edges, cycle 0 first, every edge from step_cycle
     on moved later by step_s."""
@@ -291,3 +239,58 @@ def step_errors(ref_edges, fb_edges, first_ref, count, step_cycle, step_s):
         raise ValueError(f"the error moved {jump * 1e12:.1f} ps at the step cycle, "
                          f"not {-step_s * 1e12:.0f} ps")
     return times, errors
+
+
+def sweep_pieces(points, size):
+    """Set points in runs of size, each after the last point of the run before it as a lead-in:
+    [(lead-in or None, points of the run), ...]."""
+    points = [float(point) for point in points]
+    _finite(*points)
+    if size < 1 or len(points) < 2:
+        raise ValueError("a sweep needs two or more points and a run of one or more")
+    if any(b <= a for a, b in zip(points, points[1:])):
+        raise ValueError("sweep points must rise")
+    return [(points[k - 1] if k else None, points[k:k + size]) for k in range(0, len(points), size)]
+
+
+def sweep_source(name, positive, negative, values, start, slot, ramp=1e-9):
+    """Stepped PWL source: values[0] until start + slot, then each next value from the start of
+    its slot, reached over ramp."""
+    values = [float(value) for value in values]
+    _finite(start, slot, ramp, *values)
+    if not (values and start >= 0 and 0 < ramp < slot):
+        raise ValueError("sweep schedule is inconsistent")
+    points = [(0.0, values[0])]
+    for k, value in enumerate(values[1:], start=1):
+        begin = start + k * slot
+        points += [(begin - ramp, values[k - 1]), (begin, value)]
+    return pwl_source(name, positive, negative, points)
+
+
+def interpolate_control(points, target, largest_step=0.05):
+    """Control voltage where the deck runs at target, from measured (vctrl, frequency) points.
+    Linear between the nearest points below and above target; outside them, along the chord of
+    the two points nearest target, at most largest_step beyond the nearer."""
+    if len(points) < 2:
+        raise ValueError("two or more measured points are needed")
+    _finite(target, largest_step, *[value for point in points for value in point])
+    below = [point for point in points if point[1] <= target]
+    above = [point for point in points if point[1] > target]
+    if below and above:
+        (v1, f1), (v2, f2) = max(below, key=lambda p: p[1]), min(above, key=lambda p: p[1])
+        return float(v1 + (target - f1) * (v2 - v1) / (f2 - f1))
+    nearest = sorted(points, key=lambda point: abs(point[1] - target))
+    (v1, f1), (v2, f2) = nearest[0], nearest[1]
+    if v1 == v2 or (f1 - f2) / (v1 - v2) <= 0:
+        raise ValueError("the two points nearest target do not rise with control voltage")
+    step = (target - f1) * (v1 - v2) / (f1 - f2)
+    return float(v1 + np.clip(step, -largest_step, largest_step))
+
+
+def confirming_points(vctrl, slope, spacing_hz):
+    """The interpolated point and its neighbours spacing_hz of tuning either side."""
+    _finite(vctrl, slope, spacing_hz)
+    if slope <= 0 or spacing_hz <= 0:
+        raise ValueError("slope and spacing must be positive")
+    offset = spacing_hz / slope
+    return [vctrl - offset, vctrl, vctrl + offset]
