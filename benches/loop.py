@@ -124,6 +124,19 @@ def analysis_time(output):
     return float(found[-1]), (int(points[-1]) if points else None)
 
 
+def tuning(base):
+    """The osc bench at this corner, run here because benches share no results."""
+    folder = base / "tuning"
+    body = (ROOT / "benches/osc.sp").read_text().split("\n", 1)[1]
+    run_deck(folder, "osc", "dubcp loop bench, oscillator tuning at this corner", [body])
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(ROOT / "tools/osc_post.py")], env=env,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"osc_post failed: {result.stderr.strip()}")
+    return twinrun.read_tuning(folder / "osc_tuning.txt")
+
+
 def sweep_piece(folder, band, lead, values):
     """Whole deck stepped through values after an optional lead-in point: (volts, hertz)."""
     steps = ([lead] if lead is not None else []) + list(values)
@@ -321,17 +334,16 @@ def model_step(base, params, band, vctrl, error0, cycles):
     return output, (int(settled.group(1)) if settled else None), usage.ru_utime + usage.ru_stime
 
 
-def main(characterise, coarse_pass):
+def main(characterise):
     """The loop bench at the corner in SIGNOFF_*, with characterise(base, bands, codes) giving
-    the model's parameter file and coarse_pass(folder) the model bench's coarse tuning table."""
+    the model's parameter file."""
     started = time.monotonic()
     base = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     target = NDIV * FREF
 
-    # band from the model bench's coarse tuning pass
-    coarse = coarse_pass(base / "coarse")
-    band, _ = twinrun.choose_band(coarse, target, 0.5 * vdd, PRESET_DISTANCE)
+    table = tuning(base)
+    band, _ = twinrun.choose_band(table, target, 0.5 * vdd, PRESET_DISTANCE)
 
     # lock point on the whole deck, then the free-running start, on the critical path
     volts, hertz = sweep(base, band)
@@ -416,7 +428,7 @@ def main(characterise, coarse_pass):
     print(f"step_error_pct = {agreement['step_error_pct']:.2f}")
     print(f"cpu_s_per_ns = {transistor['cpu_s_per_ns']:.3f}")
     print(f"cpu_ms_per_step = {transistor['cpu_ms_per_step']:.3f}")
-    print(f"cpu_coarse_s = {cpu('coarse'):.0f}")
+    print(f"cpu_osc_s = {cpu('tuning'):.0f}")
     print(f"cpu_sweep_s = {cpu('sweep'):.0f}")
     print(f"cpu_settle_s = {cpu('settle'):.0f}")
     print(f"cpu_free_runs_s = {cpu('free'):.0f}")
@@ -436,17 +448,12 @@ def characterise_from_model_bench(base, bands, codes):
     return model.characterise(base, bands=bands, codes=codes)
 
 
-def coarse_from_model_bench(base):
-    import model
-    return model.coarse_pass(base)
-
-
 if __name__ == "__main__":
     # The model bench imports this file as loop, and its runs must share our slots.
     sys.modules.setdefault("loop", sys.modules["__main__"])
     sys.path.insert(0, str(ROOT / "benches"))
     try:
-        main(characterise_from_model_bench, coarse_from_model_bench)
+        main(characterise_from_model_bench)
     except (OSError, ValueError, RuntimeError, KeyError, ImportError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

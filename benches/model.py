@@ -364,19 +364,6 @@ def split(items, parts=WORKERS):
     return [items[k::parts] for k in range(parts) if items[k::parts]]
 
 
-def coarse_tuning_jobs(base):
-    return [(run_tuning, (base, f"coarse{k}", tuning_plan(half, COARSE_POINTS)))
-            for k, half in enumerate(split(list(range(16))))]
-
-
-def coarse_pass(base):
-    """The coarse tuning pass alone, every band in runs side by side: {band: (volts, hertz)}."""
-    table = {}
-    for part in parallel(coarse_tuning_jobs(pathlib.Path(base))):
-        table.update(part)
-    return table
-
-
 def characterise(base, bands=None, codes=None):
     """Measure the blocks at this corner and write the parameter file; returns its path.
 
@@ -389,7 +376,12 @@ def characterise(base, bands=None, codes=None):
     targets = [NDIV * fref for fref in REFERENCES]
 
     # coarse pass over every band, with the DC parts beside it
-    coarse_jobs = coarse_tuning_jobs(base) if bands is None else []
+    if bands is None:
+        halves = split(list(range(16)))
+        coarse_jobs = [(run_tuning, (base, f"coarse{k}", tuning_plan(half, COARSE_POINTS)))
+                       for k, half in enumerate(halves)]
+    else:
+        coarse_jobs = []
     dc_codes = list(range(1, 32))
     results = booked("coarse_blocks", parallel, coarse_jobs + [(run_blocks, (base, dc_codes, vdd))])
     coarse = {}
@@ -726,7 +718,7 @@ def main(argv=None):
     parser.add_argument("--params-only", action="store_true", help="stop after the parameter file")
     options = parser.parse_args(argv)
     if options.loop:
-        return loopbench.main(characterise, coarse_pass)
+        return loopbench.main(characterise)
 
     base = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     vdd = corner()["vdd"]

@@ -14,6 +14,13 @@ def linear_table(f_mid_low=9.6e9, step=100e6, gain=330e6):
     return table
 
 
+def write_table(path, table):
+    lines = ["band vctrl_v frequency_hz"]
+    for band, (vctrl, frequency) in table.items():
+        lines += [f"{band} {v:.2f} {f:.6e}" for v, f in zip(vctrl, frequency)]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_fit_recovers_quadratic():
     vctrl = np.array([0.3, 0.6, 0.9])
     a0, a1, a2 = twinrun.fit_band(vctrl, 9.8e9 + 300e6 * vctrl - 100e6 * vctrl ** 2)
@@ -112,6 +119,29 @@ def test_correction_sign_both_ways():
     assert twinrun.correction(times, lag, vtime, falling) == -1
     assert twinrun.correction(times, -lag, vtime, falling) == 1
     assert twinrun.correction(times, -lag, vtime, rising) == -1
+
+
+def test_read_tuning(tmp_path):
+    table = linear_table()
+    path = tmp_path / "osc_tuning.txt"
+    write_table(path, table)
+    read = twinrun.read_tuning(path)
+    assert read[7][1][1] == pytest.approx(table[7][1][1], rel=1e-6)
+
+
+def test_read_tuning_rejects_bad_input(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        twinrun.read_tuning(tmp_path / "missing.txt")
+    table = linear_table()
+    del table[9]
+    path = tmp_path / "short.txt"
+    write_table(path, table)
+    with pytest.raises(ValueError):
+        twinrun.read_tuning(path)
+    path = tmp_path / "garbled.txt"
+    path.write_text("band vctrl_v frequency_hz\n0 0.3 ten\n")
+    with pytest.raises(ValueError):
+        twinrun.read_tuning(path)
 
 
 def stepped_sweep(freqs, start=4e-9, slot=4e-9):

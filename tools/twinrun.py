@@ -17,6 +17,36 @@ def _finite(*values):
             raise ValueError(f"not a finite number: {value!r}")
 
 
+def read_tuning(path):
+    """Band table written by the osc bench: {band: (vctrl array, frequency array)}."""
+    table = {}
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != ["band", "vctrl_v", "frequency_hz"]:
+            raise ValueError(f"{path}: unexpected header {header}")
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 3:
+                raise ValueError(f"{path}:{number}: expected three fields")
+            try:
+                band, vctrl, frequency = int(fields[0]), float(fields[1]), float(fields[2])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number") from None
+            _finite(vctrl, frequency)
+            table.setdefault(band, []).append((vctrl, frequency))
+    if sorted(table) != list(range(16)):
+        raise ValueError(f"{path}: bands {sorted(table)} are not 0 to 15")
+    result = {}
+    for band, points in table.items():
+        points.sort()
+        if len(points) < 3:
+            raise ValueError(f"{path}: band {band} has fewer than three points")
+        result[band] = (np.array([p[0] for p in points]), np.array([p[1] for p in points]))
+    return result
+
+
 def fit_band(vctrl, frequency):
     """Quadratic through the band's points: (a0, a1, a2) with f = a0 + a1 v + a2 v^2."""
     vctrl = np.asarray(vctrl, dtype=float)
