@@ -1,0 +1,98 @@
+# Schedule of the loop bench
+
+The loop bench spent most of its 48 to 50 minutes a corner in CI on whole-deck runs that waited
+for each other: the osc run, the nine-point sweep, a pair of free-running runs and up to three
+secant steps one after another, and only then the phase-step run, which alone takes about 17
+minutes of CPU. The bench now keeps its ngspice runs side by side wherever one does not need
+another's result, and every figure it prints is measured as before.
+
+## Order of the runs
+
+| Phase | Runs | Needs | Length of each run |
+|---|---|---|---|
+| Osc run, band choice | 1 | | 363 ns, osc bench deck |
+| Sweep of the whole deck | 3 side by side | band | 16 ns (points 1 to 3), 20 ns (4 to 6 and 7 to 9) |
+| Free-running bracket | 3 side by side | sweep | 20 ns |
+| Confirming round | 3 side by side, skipped when the bracket is already inside 0.1 MHz | bracket | 20 ns |
+| Phase step | 1, taken first | free runs | about 130 ns |
+| Settling, characterisation, stress | beside the step run | sweep, band, free runs | as before |
+
+The sweep keeps its nine set points, 4 ns slots and 1.5 ns settling. Each piece after the first
+starts at the last point of the piece before (a lead-in slot that is not read), so every read
+point still follows a 75 mV step, as in the single run. The table pairs each frequency with the
+mean vctrl measured in its slot, as before.
+
+The bracket runs at the sweep's lock point and 10 and 20 mV below it, since the sweep reads the
+tuning low and so puts its lock point high (`loop-start-frequency.md`). The bench interpolates
+linearly between the runs nearest the target on either side and then runs the interpolated point
+and two neighbours 0.05 MHz of tuning either side of it. The run nearest 32 times the reference
+is taken and must be within 0.1 MHz. A third round with the same form is allowed, and after three
+rounds the bench stops with an error. `tr_free_rounds` prints the rounds used.
+
+Every ngspice run takes one of `DUBCP_RUNS` slots (3 when the variable is unset), which the
+model bench shares. Runs on the critical path (sweep, free runs and step) are served before the
+others, and the settling run, the model characterisation and the stress run are only queued once
+the step run holds its slot. The number of slots changes only the order in which the runs go, not
+any deck, so the results are the same with 2 or 3.
+
+## Band from the coarse tuning pass
+
+We tried to take the band from the model bench's coarse tuning pass (16 bands at 0.1, 0.3, 0.6,
+0.9 and 1.1 V, three runs side by side), which would have removed the osc run from the critical
+path. At tt that pass reads 10 to 12 MHz below the osc bench in band 9 (9.9087 against 9.9183 GHz
+at 0.6 V, 9.9983 against 10.0107 GHz at 0.9 V), because it steps vctrl by 0.2 to 0.3 V and
+reads 0.6 ns later, so the varactor's slow part lags. The band rule then finds no band: band 8
+locks at 0.620 V (closer than 50 mV to the 0.6 V preset), band 9 at 0.906 V (above 0.88 V) and
+band 7 at 0.314 V (below 0.32 V). From the osc run the same rule puts band 8 at 0.584 V and band
+9 at 0.866 V, and takes band 9. Its margins are small (band 9 is 14 mV inside the window at tt,
+and band 15 was about 10 mV inside it at fast in earlier loop runs), so a band source that reads
+a few MHz differently would change the band at some corner. The osc run therefore stays, first
+on the critical path.
+
+## Length of the free runs
+
+The free runs of the first run below were 36 ns long. From their waveforms we measured the tank
+frequency over 4 ns to a shorter end and compared it with 4 to 36 ns (loop bench, tt, band 9,
+schematic with the extracted pump):
+
+| Run | vctrl | 4 to 36 ns against target | 12 ns | 16 ns | 20 ns | 24 ns | 28 ns |
+|---|---|---|---|---|---|---|---|
+| bracket, low | 0.842480 V | -4.7475 MHz | -71.2 kHz | -44.3 kHz | -29.2 kHz | -16.0 kHz | -11.1 kHz |
+| bracket, middle | 0.852480 V | -1.5657 MHz | -65.9 kHz | -35.4 kHz | -27.0 kHz | -14.3 kHz | -7.2 kHz |
+| bracket, high | 0.862480 V | +1.6511 MHz | -54.8 kHz | -39.8 kHz | -23.1 kHz | -11.9 kHz | -12.1 kHz |
+| confirming, low | 0.857191 V | -0.0522 MHz | -63.8 kHz | -37.9 kHz | -25.5 kHz | -13.9 kHz | -9.9 kHz |
+| confirming, middle | 0.857347 V | -0.0022 MHz | -63.9 kHz | -38.0 kHz | -25.5 kHz | -14.0 kHz | -10.0 kHz |
+| confirming, high | 0.857502 V | +0.0474 MHz | -64.0 kHz | -38.1 kHz | -25.6 kHz | -14.1 kHz | -9.9 kHz |
+
+The interpolated point came within 2.2 kHz of the target, and its neighbours landed 50 kHz either
+side of it. The whole deck is still speeding up slowly when vctrl is held, by 44 to 57 kHz between
+the windows 4 to 20 ns and 20 to 36 ns, so a shorter run reads lower. At 20 ns the shift is 23 to
+29 kHz and the same in every run to within 6 kHz. That is a quarter of the 0.1 MHz tolerance, and
+it moves the chosen vctrl by less than 0.1 mV. The reference placement read from the first 14, 16
+or 20 ns agreed with the full run to within 0.06 ps. The free runs are now 20 ns long.
+
+## Times
+
+The runs below are `signoff sim signoff/dubcp.toml loop --corner tt` on the schematic with the
+extracted pump, on a machine shared with other runs at a load of 9 to 13 on 8 cores, so their wall
+times are longer than CI's and their CPU per step is about 1.3 times CI's (20.95 against 15.9 ms).
+
+| Figure | CI, release 1.0 | 36 ns free runs, 3 slots |
+|---|---|---|
+| locked | 1 | 1 |
+| step_error_pct | 10.4 | 10.37 |
+| power_mw | 50.6 | 50.55 |
+| lock_us (settling run) | 0.59 | 0.5856 |
+| Largest LV MOS voltage, PFD and pump | 1.475, 1.472 V | 1.4753, 1.4717 V |
+| tr_free_runs, tr_free_rounds | | 6, 2 |
+| tr_vctrl_start_v, tr_free_running_error_mhz | | 0.857347 V, -0.0022 MHz |
+| wall_min | 49.0 | 57.9 |
+
+CPU of the 36 ns run by phase: osc 727 s, sweep 684 s (three pieces), free runs 2333 s (six runs
+of 389 s), step 1089 s, settling 415 s, characterisation 360 s, stress 271 s. The critical path is
+the osc run, the longest sweep piece, two rounds of free runs and the step run, about 2840 s of
+CPU at this machine's speed. With the free runs at 20 ns it falls to about 2490 s, against about
+3080 s for the old order with the same run times (one sweep of 40 ns, the pair and one secant
+step, as tt needed). In the old order the characterisation and settling runs also shared the three
+slots with the sweep and the free runs, which this estimate leaves out. At CI's CPU speed 2490 s is about 32 minutes. The osc run (727 s) and the step run (1089 s) now make
+up three quarters of it.
