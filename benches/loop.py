@@ -39,7 +39,7 @@ KIT = "ihp-sg13g2"
 
 # free-running runs of the whole deck, pump and preset off
 FREE_SETTLE = 4e-9
-FREE_STOP = 20e-9
+FREE_STOP = 24e-9
 FREE_TOLERANCE = 0.1e6
 FREE_ROUNDS = 3
 # the sweep reads low and puts its lock point high, so the bracket reaches further down

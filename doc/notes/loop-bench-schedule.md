@@ -12,15 +12,17 @@ another's result, and every figure it prints is measured as before.
 |---|---|---|---|
 | Osc run, band choice | 1 | | 363 ns, osc bench deck |
 | Sweep of the whole deck | 3 side by side | band | 16 ns (points 1 to 3), 20 ns (4 to 6 and 7 to 9) |
-| Free-running bracket | 3 side by side | sweep | 20 ns |
-| Confirming round | 3 side by side, skipped when the bracket is already inside 0.1 MHz | bracket | 20 ns |
+| Free-running bracket | 3 side by side | sweep | 24 ns |
+| Confirming round | 3 side by side, skipped when the bracket is already inside 0.1 MHz | bracket | 24 ns |
 | Phase step | 1, taken first | free runs | about 130 ns |
 | Settling, characterisation, stress | beside the step run | sweep, band, free runs | as before |
 
 The sweep keeps its nine set points, 4 ns slots and 1.5 ns settling. Each piece after the first
 starts at the last point of the piece before (a lead-in slot that is not read), so every read
 point still follows a 75 mV step, as in the single run. The table pairs each frequency with the
-mean vctrl measured in its slot, as before.
+mean vctrl measured in its slot, as before. At tt in band 9 the single 40 ns sweep put the lock
+point at 0.8622 V with 325.7 MHz/V there, and the three pieces at 0.8625 V with 327.5 MHz/V. The
+first piece is the first 16 ns of the single run, so its three points read the same.
 
 The bracket runs at the sweep's lock point and 10 and 20 mV below it, since the sweep reads the
 tuning low and so puts its lock point high (`loop-start-frequency.md`). The bench interpolates
@@ -51,25 +53,32 @@ on the critical path.
 
 ## Length of the free runs
 
-The free runs of the first run below were 36 ns long. From their waveforms we measured the tank
-frequency over 4 ns to a shorter end and compared it with 4 to 36 ns (loop bench, tt, band 9,
-schematic with the extracted pump):
+The free runs of the first tt run below were 36 ns long. From their waveforms we measured the tank
+frequency over 4 ns to a shorter end and compared it with 4 to 36 ns (loop bench, band 9,
+schematic with the extracted pump). One more 36 ns free run was made at slow (band 4, 0.665 V)
+and at fast (band 15, 0.870 V) with the bench's `free_run` and signoff's loop header and cells
+for the corner. These two are off target (+6.8 and -61.9 MHz), which does not matter for the
+length of the window.
 
 | Run | vctrl | 4 to 36 ns against target | 12 ns | 16 ns | 20 ns | 24 ns | 28 ns |
 |---|---|---|---|---|---|---|---|
-| bracket, low | 0.842480 V | -4.7475 MHz | -71.2 kHz | -44.3 kHz | -29.2 kHz | -16.0 kHz | -11.1 kHz |
-| bracket, middle | 0.852480 V | -1.5657 MHz | -65.9 kHz | -35.4 kHz | -27.0 kHz | -14.3 kHz | -7.2 kHz |
-| bracket, high | 0.862480 V | +1.6511 MHz | -54.8 kHz | -39.8 kHz | -23.1 kHz | -11.9 kHz | -12.1 kHz |
-| confirming, low | 0.857191 V | -0.0522 MHz | -63.8 kHz | -37.9 kHz | -25.5 kHz | -13.9 kHz | -9.9 kHz |
-| confirming, middle | 0.857347 V | -0.0022 MHz | -63.9 kHz | -38.0 kHz | -25.5 kHz | -14.0 kHz | -10.0 kHz |
-| confirming, high | 0.857502 V | +0.0474 MHz | -64.0 kHz | -38.1 kHz | -25.6 kHz | -14.1 kHz | -9.9 kHz |
+| tt, bracket, low | 0.842480 V | -4.7475 MHz | -71.2 kHz | -44.3 kHz | -29.2 kHz | -16.0 kHz | -11.1 kHz |
+| tt, bracket, middle | 0.852480 V | -1.5657 MHz | -65.9 kHz | -35.4 kHz | -27.0 kHz | -14.3 kHz | -7.2 kHz |
+| tt, bracket, high | 0.862480 V | +1.6511 MHz | -54.8 kHz | -39.8 kHz | -23.1 kHz | -11.9 kHz | -12.1 kHz |
+| tt, confirming, low | 0.857191 V | -0.0522 MHz | -63.8 kHz | -37.9 kHz | -25.5 kHz | -13.9 kHz | -9.9 kHz |
+| tt, confirming, middle | 0.857347 V | -0.0022 MHz | -63.9 kHz | -38.0 kHz | -25.5 kHz | -14.0 kHz | -10.0 kHz |
+| tt, confirming, high | 0.857502 V | +0.0474 MHz | -64.0 kHz | -38.1 kHz | -25.6 kHz | -14.1 kHz | -9.9 kHz |
+| slow | 0.665000 V | +6.8441 MHz | -117.0 kHz | -94.1 kHz | -68.2 kHz | -38.5 kHz | -19.9 kHz |
+| fast | 0.870000 V | -61.9393 MHz | -58.4 kHz | -55.4 kHz | -32.7 kHz | -22.9 kHz | -10.6 kHz |
 
-The interpolated point came within 2.2 kHz of the target, and its neighbours landed 50 kHz either
-side of it. The whole deck is still speeding up slowly when vctrl is held, by 44 to 57 kHz between
-the windows 4 to 20 ns and 20 to 36 ns, so a shorter run reads lower. At 20 ns the shift is 23 to
-29 kHz and the same in every run to within 6 kHz. That is a quarter of the 0.1 MHz tolerance, and
-it moves the chosen vctrl by less than 0.1 mV. The reference placement read from the first 14, 16
-or 20 ns agreed with the full run to within 0.06 ps. The free runs are now 20 ns long.
+At tt the interpolated point came within 2.2 kHz of the target, and its neighbours landed 50 kHz
+either side of it. The whole deck is still speeding up slowly when vctrl is held, by 44 to 57 kHz
+(tt), 136 kHz (slow) and 68 kHz (fast) between the windows 4 to 20 ns and 20 to 36 ns, so a
+shorter run reads lower. The shift is the same in every run of a corner to within 6 kHz, so it is
+a bias and not noise. At 24 ns it is at most 39 kHz (slow), well inside the 0.1 MHz tolerance, and
+moves the chosen vctrl by about 0.1 mV. At 20 ns slow would read 68 kHz low, two thirds of the
+tolerance. The reference placement read from the first 14, 16 or 20 ns agreed with the full run
+to within 0.08 ps at every corner. The free runs are now 24 ns long, a third shorter.
 
 ## Times
 
