@@ -83,25 +83,36 @@ to within 0.08 ps at every corner. The free runs are now 24 ns long, a third sho
 ## Times
 
 The runs below are `signoff sim signoff/dubcp.toml loop --corner tt` on the schematic with the
-extracted pump, on a machine shared with other runs at a load of 9 to 13 on 8 cores, so their wall
-times are longer than CI's and their CPU per step is about 1.3 times CI's (20.95 against 15.9 ms).
+extracted pump, on a machine shared with other runs. The first ran at a load of 9 to 13 on 8
+cores (20.95 ms of CPU per step of the step run, against 15.9 in CI), the second at a load of 4 to
+7 (12.98 ms). The second ran with 2 slots and 20 ns free runs, before the runs at slow and fast
+moved the length to 24 ns.
 
-| Figure | CI, release 1.0 | 36 ns free runs, 3 slots |
-|---|---|---|
-| locked | 1 | 1 |
-| step_error_pct | 10.4 | 10.37 |
-| power_mw | 50.6 | 50.55 |
-| lock_us (settling run) | 0.59 | 0.5856 |
-| Largest LV MOS voltage, PFD and pump | 1.475, 1.472 V | 1.4753, 1.4717 V |
-| tr_free_runs, tr_free_rounds | | 6, 2 |
-| tr_vctrl_start_v, tr_free_running_error_mhz | | 0.857347 V, -0.0022 MHz |
-| wall_min | 49.0 | 57.9 |
+| Figure | CI, release 1.0 | 36 ns free runs, 3 slots | 20 ns free runs, 2 slots |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| step_error_pct | 10.4 | 10.37 | 10.37 |
+| power_mw | 50.6 | 50.55 | 50.55 |
+| lock_us (settling run) | 0.59 | 0.5856 | 0.5856 |
+| Largest LV MOS voltage, PFD and pump | 1.475, 1.472 V | 1.4753, 1.4717 V | 1.4753, 1.4717 V |
+| vctrl_lock_sweep_v | | 0.8625 | 0.8625 |
+| tr_free_runs, tr_free_rounds | | 6, 2 | 6, 2 |
+| tr_vctrl_start_v | | 0.857347 V | 0.857425 V |
+| tr_free_running_error_mhz | | -0.0022 | -0.0027 |
+| tr_drift_before_step_ps | | 0.001 | -0.007 |
+| CPU: osc, sweep, free runs, step | | 727, 684, 2333, 1089 s | 429, 470, 844, 844 s |
+| CPU: settling, characterisation, stress | | 415, 360, 271 s | 197, 208, 146 s |
+| wall_min | 49.0 | 57.9 | 35.6 |
 
-CPU of the 36 ns run by phase: osc 727 s, sweep 684 s (three pieces), free runs 2333 s (six runs
-of 389 s), step 1089 s, settling 415 s, characterisation 360 s, stress 271 s. The critical path is
-the osc run, the longest sweep piece, two rounds of free runs and the step run, about 2840 s of
-CPU at this machine's speed. With the free runs at 20 ns it falls to about 2490 s, against about
-3080 s for the old order with the same run times (one sweep of 40 ns, the pair and one secant
-step, as tt needed). In the old order the characterisation and settling runs also shared the three
-slots with the sweep and the free runs, which this estimate leaves out. At CI's CPU speed 2490 s is about 32 minutes. The osc run (727 s) and the step run (1089 s) now make
-up three quarters of it.
+The sweep, the settling run and the bracket's start points came out the same to the last printed
+digit with 2 and 3 slots. The start vctrl moved by 0.08 mV with the shorter free runs, which moved
+the transistors' phase errors by at most 0.16 ps and a stress figure by 0.2 mV, and left
+step_error_pct and power_mw as they were.
+
+The critical path is the osc run, the longest sweep piece, two rounds of free runs and the step
+run. With the CPU of the second run and 3 slots it is about 430 + 170 + 2 x 170 + 840 = 1780 s (30
+minutes) with 24 ns free runs, against about 430 + 340 + 2 x 250 + 840 = 2110 s (35 minutes) for
+the old order (one 40 ns sweep, the 36 ns pair and one secant step, as tt needed), before the
+waits of the old order, in which the characterisation, settling and stress runs shared the three
+slots with the sweep, the free runs and the step run. The osc run and the step run are now three
+quarters of the critical path.
