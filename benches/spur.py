@@ -23,7 +23,7 @@ from tools.measure import read_wrdata  # noqa: E402
 # the loop bench's ngspice runner, with its three slots
 run_deck = loopbench.run_deck
 CPU_S = loopbench.CPU_S
-WORKERS = loopbench.WORKERS
+WORKERS = loopbench.RUNS
 
 NDIV = 32
 # The lock runs use the lower reference: a ripple of the same size gives the higher sideband there.

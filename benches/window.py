@@ -22,7 +22,7 @@ from tools.measure import read_wrdata  # noqa: E402
 
 run_deck = loopbench.run_deck
 CPU_S = loopbench.CPU_S
-WORKERS = loopbench.WORKERS
+WORKERS = loopbench.RUNS
 
 FREF = 312.5e6
 PERIOD = 1 / FREF
