@@ -144,6 +144,29 @@ def test_device_noise_from_raw():
     assert devices["n.xvco.xrt.nr1"] == pytest.approx([9e-18, 1.008e-18], rel=1e-9)
 
 
+def test_device_noise_from_a_real_ngspice_file():
+    vectors = isf.read_raw(CASES / "isf_noise_ngspice.raw")
+    assert vectors["frequency"] == pytest.approx([1e3, 1e6])
+    devices = isf.device_noise(vectors)
+    assert {"q.xvco.xq1.qnpn13g2", "n.xvco.xrt.nr1"} <= set(devices)
+    assert not any(" " in name for name in devices)
+    flicker = vectors["onoise_n.xvco.xrt.nr1_body 1/f noise"] ** 2
+    thermal = vectors["onoise_n.xvco.xrt.nr1_body thermal noise"] ** 2
+    assert flicker[0] / flicker[1] == pytest.approx(1000, rel=0.1)
+    assert thermal[0] / thermal[1] == pytest.approx(1, rel=0.01)
+
+
+def test_synthetic_files_match_their_generator():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("isf_raw", CASES / "isf_raw.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    files = generator.noise_files()
+    files["isf_start_op.raw"] = generator.start_file()
+    for name, text in files.items():
+        assert (CASES / name).read_text() == text, name
+
+
 @pytest.mark.parametrize("name", ["isf_noise_truncated.raw", "isf_noise_nan.raw",
                                   "isf_noise_complex.raw", "no_such_file.raw"])
 def test_bad_raw_fails(name):
