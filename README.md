@@ -191,7 +191,7 @@ corner, never a transient jitter.
 | Lowest frequency, all bands | at most 9.9 GHz | 9.352 | 8.957 | 9.784 | schematic, osc |
 | Highest frequency, all bands | at least 10.4 GHz | 10.981 | 10.563 | 11.416 | schematic, osc |
 | Smallest band overlap | at least 0.333 step | 0.771 | 0.712 | 0.855 | schematic, osc |
-| Band step | 80 to 125 MHz (plan) | 72.7 to 125.0 | 71.6 to 124.6 | 72.8 to 125.2 | schematic, osc |
+| Band step | 80 to 125 MHz (plan) | 72.7 to 125.0 (below 80) | 71.6 to 124.6 (below 80) | 72.8 to 125.2 (below 80) | schematic, osc |
 | Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (plan) | 0.975 to 1.056 | 0.961 to 1.068 | 0.932 to 1.078 | schematic, osc |
 | Static phase error, worst of 12 mismatch samples | at most 30 ps (stretch 15) | 26.3 | 36.0 (unmet, 2 of 12) | 24.1 | extracted pump, pump |
 | UP/DN overlap | 120 to 200 ps (plan) | 108 to 138 | 143 to 187 | 83 to 110 | extracted pump, pump |
@@ -226,10 +226,18 @@ corner, never a transient jitter.
 | Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.333, 0.103 | | | OpenROAD, flow (no corners) |
 | Violations after detailed routing | 0 | 0 | | | OpenROAD, flow (no corners) |
 
+The smallest band step is below the plan's 80 MHz at every corner (71.6 MHz at slow). The step
+follows the cube of frequency for a fixed capacitance step, so the steps between the slowest
+bands are the smallest (73 to 76 MHz at tt). Coverage and overlap are not affected, because the osc bench
+measures them directly: the lowest and highest frequencies reach below 9.9 and above 10.4 GHz at
+every corner, and every pair of adjacent bands, the pair with the smallest step included, overlaps by
+at least 0.712 of its own step. A smaller step with the same tuning range only adds overlap.
+
 The trim constant K = 660 centres the bandwidth between its limits on the attempt-7 PFD and the
 extracted pump, which give about 12 uA a code near lock (K = 610 left 2.31 MHz at fast). The
-spur's worst point is code 31 at 0.3 V, at harmonic 1, with 65.7 uV of ripple and
-419.6 MHz/V of local gain. The pump's stress figure is the enable inverter's nmos (mnen) in the
+spur's worst point is code 31 at 0.3 V, at harmonic 1, with 65.7 uV of ripple, 419.6 MHz/V of
+local gain and -87.11 dBc, as the table's -87.1 (`signoff sim signoff/dubcp.toml spur --corner
+slow` on commit 2f8f05d, extracted pump). Code 31 at 0.9 V follows at -87.56 dBc. The pump's stress figure is the enable inverter's nmos (mnen) in the
 first 0.2 ns after pump_en rises, which read 1.25 V on the schematic, an open finding in
 `signoff/pending`. The stress run is 20 ns of the whole
 transistor deck in lock at the loop bench's band, so its oscillator and buffer figures hold for

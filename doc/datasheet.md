@@ -169,7 +169,7 @@ specification's.
 | Lowest oscillator frequency, all bands, 0.3 to 0.9 V | at most 9.9 | 8.957 | 9.352 | 9.784 | GHz | schematic, osc | CI 54f3e29 |
 | Highest oscillator frequency, all bands, 0.3 to 0.9 V | at least 10.4 | 10.563 | 10.981 | 11.416 | GHz | schematic, osc | CI 54f3e29 |
 | Smallest overlap of adjacent bands | at least 0.333 | 0.712 | 0.771 | 0.855 | band steps | schematic, osc | CI 54f3e29 |
-| Band step | 80 to 125 (design) | 71.6 | 72.7 to 125.0 | 125.2 | MHz | schematic, osc | CI 54f3e29 |
+| Band step | 80 to 125 (design) | 71.6 (slow, below 80) | 72.7 to 125.0 (below 80) | 125.2 | MHz | schematic, osc | CI 54f3e29 |
 | Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (design) | 0.932 | 0.975 to 1.056 | 1.078 | | schematic, osc | CI 54f3e29 |
 | Static phase error over 0.3 to 0.9 V, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 24.1 | 26.3 | 36.0 (slow, unmet) | ps | extracted pump, pump | CI 54f3e29 |
 | UP/DN overlap, 12 mismatch samples | 120 to 200 (design) | 83 | 108 to 138 | 187 | ps | extracted pump, pump | CI 54f3e29 |
@@ -198,7 +198,11 @@ specification's.
 
 The trim constant K = 660 centres the bandwidth on the attempt-7 PFD and the extracted pump,
 which give about 12 uA a code near lock. The spur's
-worst point is code 31 at 0.9 V. The stretch limit of the spur is met, and that of the static phase
+worst point is code 31 at 0.3 V, at harmonic 1, with -87.11 dBc (`signoff sim
+signoff/dubcp.toml spur --corner slow` on commit 2f8f05d, extracted pump), and code 31 at 0.9 V
+follows at -87.56 dBc. The smallest band step is below the design's 80 MHz, because the step
+follows the cube of frequency and the steps between the slowest bands are the smallest. Coverage and overlap are
+measured directly and met, with every adjacent pair overlapping by at least 0.712 of its own step. The stretch limit of the spur is met, and that of the static phase
 error is missed at every corner. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the random jitter is an estimate from .noise at the cycle's bias points
 and the oscillator's impulse sensitivity, taken through the fitted loop.
