@@ -25,7 +25,7 @@ T_REF = windowbench.T_REF
 # The reference stepped from 322.27 to 312.5 MHz with the oscillator held in band 5, so fb runs
 # 1% fast and DN's lead grows by 33 ps a reference cycle from zero.
 DRIFT = 33e-12
-CYCLES = 180
+CYCLES = {3: 180, 2: 100}
 STEP = 10e-12
 BLANKS = (3, 2)
 RESET_RELEASE = windowbench.RESET_RELEASE
@@ -64,12 +64,15 @@ def logic(library, blank):
 
 def slip_run(base, lead, blank):
     folder = base / f"blank{blank}"
-    rises = [T_REF + k * (PERIOD - DRIFT) for k in range(CYCLES)]
+    rises = [T_REF + k * (PERIOD - DRIFT) for k in range(CYCLES[blank])]
     stop = rises[-1] + 0.9 * (PERIOD - DRIFT)
     output = ["wrdata slip.dat " + " ".join(f"v({net})" for net in NETS)]
     parts = windowbench.deck_parts(rises, lead, logic(windowbench.stdcell_library(), blank), stop, STEP, output)
-    run_deck = loopbench.run_deck
-    run_deck(folder, "slip", f"dubcp window slip run, fb 1% fast, {blank} blanked looks", parts)
+    loopbench.run_deck(folder, "slip", f"dubcp window slip run, fb 1% fast, {blank} blanked looks", parts)
+    return analyse(folder, blank, rises[-1])
+
+
+def analyse(folder, blank, last_rise):
     data = read_wrdata(folder / "slip.dat", NETS)
     times = data["time"]
     vdd = float(np.median(data["vdd"]))
@@ -78,12 +81,12 @@ def slip_run(base, lead, blank):
     # leads at the PFD pins
     ref_edges = crossings(times, data["ref"], level, "rise")
     fb_edges = crossings(times, data["fb"], level, "rise")
-    ref_edges = ref_edges[ref_edges <= rises[-1]]
+    ref_edges = ref_edges[ref_edges <= last_rise]
     leads = window_slip.dn_leads(ref_edges, fb_edges, PERIOD)
 
     # the logic read just before each clk_dig edge after reset
     edges = crossings(times, data["clk_dig"], level, "rise")
-    edges = edges[(edges > RESET_RELEASE + 0.3e-9) & (edges <= rises[-1])]
+    edges = edges[(edges > RESET_RELEASE + 0.3e-9) & (edges <= last_rise)]
     if edges.size < 8:
         raise RuntimeError(f"{folder}: {edges.size} clk_dig edges")
     period = float(np.median(np.diff(edges)))
@@ -98,26 +101,25 @@ def slip_run(base, lead, blank):
         raise RuntimeError(f"{folder}: the flag never rose")
     first_flag = flag_rises[0]
 
+    # a look at edge n reads the flag that the first flop took at edge n - 2
     looks = []
     for index, (look, seen) in enumerate(expected):
-        if not look or edges[index] <= first_flag:
+        if not look or index < 2 or edges[index - 2] <= first_flag:
             continue
-        if index < 3:
-            raise RuntimeError(f"{folder}: a look at edge {index} reads a sample from before reset")
         sampled_at = edges[index - 2]
-        cycle = (ref_edges > edges[index - 3]) & (ref_edges <= sampled_at)
+        cycle = (ref_edges > sampled_at - period) & (ref_edges <= sampled_at)
         looks.append({"edge": index, "time": edges[index], "sampled_at": sampled_at,
                       "leads": leads[cycle], "seen": seen})
     if len(looks) < LOOKS_NEEDED:
         raise RuntimeError(f"{folder}: {len(looks)} looks after the flag first rose, {LOOKS_NEEDED} needed")
     counts = window_slip.in_a_row([entry["seen"] for entry in looks])
     return {"looks": looks, "counts": counts, "first_flag": first_flag,
-            "first_lead": leads[ref_edges > first_flag][0], "period": period}
+            "first_lead": leads[ref_edges < first_flag][-1], "period": period}
 
 
 def report(blank, result):
     print(f"# {blank} blanked looks: the flag first rose at {result['first_flag'] * 1e9:.3f} ns, "
-          f"DN lead {result['first_lead'] * 1e12:.1f} ps in the reference cycle that set it")
+          f"DN lead {result['first_lead'] * 1e12:.1f} ps in the last reference cycle before it")
     print("#  look  edge  time_ns  sampled_ns  dn_lead_ps (reference cycles of the sampled clk_dig cycle)  sampled  in_a_row")
     for number, (entry, count) in enumerate(zip(result["looks"], result["counts"]), 1):
         leads = "/".join(f"{lead * 1e12:.0f}" for lead in entry["leads"])
