@@ -25,7 +25,7 @@ T_REF = windowbench.T_REF
 # The reference stepped from 322.27 to 312.5 MHz with the oscillator held in band 5, so fb runs
 # 1% fast and DN's lead grows by 33 ps a reference cycle from zero.
 DRIFT = 33e-12
-CYCLES = {3: 180, 2: 100}
+CYCLES = {3: 180, 2: 130}
 STEP = 10e-12
 BLANKS = (3, 2)
 RESET_RELEASE = windowbench.RESET_RELEASE
