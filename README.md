@@ -48,7 +48,8 @@ through the kit's stock OpenROAD flow. Everything not yet met is listed in `sign
 
 ## Using it
 
-The project needs ngspice 45, Icarus Verilog (12 or newer, for the logic and the model), KLayout
+The project needs ngspice 45, Icarus Verilog (12 or newer, for the logic and the model), Verilator 5
+(for the model bench's cold starts), KLayout
 with its Python module, Magic and Netgen (for the pump's layout, DRC, LVS and extraction), the
 IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Yosys (with its built-in slang front end),
 OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (for the logic's flow, default
@@ -61,7 +62,7 @@ SIGNOFF OPEN, and the open rows are listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the closed loop at typical (loop bench, two-run form) and writes `doc/plots/lock_tt.png` |
-| `make test` | what CI runs: the pytest suite, the pump's layout and extraction, then `signoff run` on `signoff/dubcp.toml` and on `signoff/dubcp_pump.toml` side by side, then prints `signoff/pending` |
+| `make test` | what CI runs: the pytest suite, the pump's layout and extraction, then `signoff run` on `signoff/dubcp.toml` (6 jobs) and on `signoff/dubcp_pump.toml` (2 jobs) side by side, then the wall time of every bench run and `signoff/pending` |
 | `make layout` | draws the pump into `build/layout/pump.gds` |
 | `make extract` | the pump's extraction for simulation, `build/layout/pump_extracted.spice` |
 | `make loop-full` | the whole transistor loop at typical in one run (about 80 minutes), writes `doc/records/loop_full_tt.txt` and `doc/plots/lock_full_tt.png` |
@@ -274,7 +275,7 @@ is in `doc/plots/phase_noise_tt.png`, and the method and its assumptions are in
 A whole transistor run takes 3 to 4 s of CPU for each simulated nanosecond, so the loop bench uses
 the two-run form at every corner. It runs as the second bench of the model bench script
 (`python3 benches/model.py --loop`). It first runs the osc bench at the corner to choose a band,
-then sweeps vctrl in nine steps on the whole transistor deck in that band, while the model bench's
+then sweeps vctrl in nine steps on the whole transistor deck in that band (three runs side by side), while the model bench's
 characterisation measures the same band and code 20 for the model. The settling run puts the
 transistor reference buffer, PFD, pump, filter and preset around a phase-domain oscillator and
 divider that follow that sweep, starting from the mid tap of the preset (at least 50 mV from the
@@ -282,9 +283,11 @@ lock point) with at least 100 ps of phase error. It is locked when the error at 
 stays inside 30 ps for the last 64 reference cycles.
 
 The transistor run starts the whole deck in lock. Its vctrl is refined first: the deck runs
-free (pump and preset off, vctrl and the C1 node held by `.ic`) for 36 ns, and the tank frequency
-after 4 ns is timed. Two runs 10 mV apart start at the sweep's lock point, and secant steps follow
-until the deck runs within 0.1 MHz of 32 times the reference (five runs at most). The pump is then
+free (pump and preset off, vctrl and the C1 node held by `.ic`) for 24 ns, and the tank frequency
+after 4 ns is timed. Three runs side by side start at the sweep's lock point and 10 and 20 mV below
+it. The point interpolated from them follows with two neighbours 0.05 MHz of tuning either side, and
+the run nearest 32 times the reference must be within 0.1 MHz (three rounds at most). A 24 ns run
+reads at most 39 kHz below a 36 ns one at any corner (`doc/notes/loop-bench-schedule.md`). The pump is then
 enabled at 10 ns, the reference (50 ohm source, 50 ps edges) is placed on the first feedback edge
 after release (cycle 0), and from cycle 4 on every reference edge comes 200 ps later. The run goes
 on for 32 reference cycles after the step cycle. Every feedback cycle must count 32 oscillator
