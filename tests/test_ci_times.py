@@ -45,6 +45,13 @@ def test_printed_cpu_sums_the_parts(tmp_path):
     assert row["cpu"] == pytest.approx(150.0)
 
 
+def test_printed_total_is_not_added_to_its_parts(tmp_path):
+    log = "cpu_blocks_s = 400\ncpu_osc_f312_s = 300\ncpu_s = 700\nwall_s = 900\n"
+    make_run(tmp_path, "spec/jitter/tt", 0.0, 900.0, "command.log.cmd", log)
+    (row,) = ci_times.table(tmp_path)
+    assert row["cpu"] == pytest.approx(700.0)
+
+
 def test_a_deck_run_has_no_printed_cpu(tmp_path):
     make_run(tmp_path, "spec/pump/tt", 0.0, 60.0)
     (row,) = ci_times.table(tmp_path)

@@ -40,17 +40,20 @@ def run_times(folder):
 
 
 def printed_cpu(folder):
-    """CPU seconds that a command bench printed about itself, summed over its parts."""
+    """CPU seconds that a command bench printed about itself: its cpu_s total where it prints
+    one, else the sum of its parts."""
     log = pathlib.Path(folder) / "command.log"
     if not log.is_file():
         return None
-    values = []
+    values = {}
     for match in CPU_LINE.finditer(log.read_text(errors="replace")):
         try:
-            values.append(float(match.group(2)))
+            values[match.group(1)] = values.get(match.group(1), 0.0) + float(match.group(2))
         except ValueError:
             raise TimesError(f"{log}: {match.group(1)} reads {match.group(2)!r}") from None
-    return sum(values) if values else None
+    if "cpu_s" in values:
+        return values["cpu_s"]
+    return sum(values.values()) if values else None
 
 
 def table(root):
