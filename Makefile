@@ -8,9 +8,10 @@ SIM = build/signoff/dubcp.sim
 
 PUMP_CONFIG := signoff/dubcp_pump.toml
 
-# The pump's configuration runs beside the whole one. signoff starts at most 6 + 2 runs, and the
-# command benches take more cores for their own ngspice and vvp runs only while the machine has
-# fewer heavy processes than cores (tools/cores.py), so the two never load it past its cores.
+# The pump's configuration runs beside the whole one. signoff starts at most 6 + 2 jobs, each
+# with one run of its own, and a command bench takes more cores for further ngspice, vvp and
+# verilated runs only while the machine has fewer heavy processes than cores (tools/cores.py), so
+# the two never load it past its cores.
 test: pytest extract
 	@status=0; \
 	( $(SIGNOFF) run $(PUMP_CONFIG) -j 2 > build/signoff_pump.log 2>&1; \

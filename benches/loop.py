@@ -95,10 +95,13 @@ def run_deck(folder, name, title, parts):
     deck.write_text("\n".join(text) + "\n")
     log = folder / f"{name}.log"
     with SLOTS, open(log, "w") as handle:
-        with cores.gate():
+        with cores.RUNS.starting():
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                        stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            cores.RUNS.finished()
         process.returncode = os.waitstatus_to_exitcode(status)
     with CPU_LOCK:
         CPU_S[deck] = usage.ru_utime + usage.ru_stime

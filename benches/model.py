@@ -619,10 +619,13 @@ def verilate(folder, top, extra):
 
 
 def run_verilated(binary, args, folder, name):
-    with cores.gate():
+    with cores.RUNS.starting():
         process = subprocess.Popen([str(binary)] + args, cwd=folder, text=True,
                                    stdout=subprocess.PIPE, stderr=subprocess.PIPE)
-    stdout, stderr = process.communicate()
+    try:
+        stdout, stderr = process.communicate()
+    finally:
+        cores.RUNS.finished()
     text = stdout + stderr
     (folder / f"{name}.log").write_text(text)
     if process.returncode != 0 or re.search(r"^(\[\d+\] )?%(Error|Fatal)", text, re.M):
@@ -631,10 +634,13 @@ def run_verilated(binary, args, folder, name):
 
 
 def simulate(image, args, folder, name):
-    with cores.gate():
+    with cores.RUNS.starting():
         process = subprocess.Popen(["vvp", "-n", str(image)] + args, cwd=folder, text=True,
                                    stdout=subprocess.PIPE, stderr=subprocess.PIPE)
-    stdout, stderr = process.communicate()
+    try:
+        stdout, stderr = process.communicate()
+    finally:
+        cores.RUNS.finished()
     (folder / f"{name}.log").write_text(stdout + stderr)
     text = stdout + stderr
     if process.returncode != 0 or re.search(r"^(FATAL|ERROR)|\$value\$plusargs", text, re.M | re.I):

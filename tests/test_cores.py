@@ -66,3 +66,49 @@ def test_gate_waits_until_a_core_frees(tmp_path):
         waited = time.monotonic() - started
     worker.join()
     assert 0.25 < waited < 2.0
+
+
+def test_first_run_of_a_bench_starts_on_a_busy_machine(tmp_path):
+    root = fake_proc(tmp_path, {1: "ngspice", 2: "ngspice"})
+    runs = cores.Runs(limit=2, proc=root, poll_s=0.02, lock=tmp_path / "lock")
+    started = time.monotonic()
+    with runs.starting():
+        pass
+    assert time.monotonic() - started < 0.5
+    assert runs.running == 1
+    runs.finished()
+    assert runs.running == 0
+
+
+def test_second_run_waits_for_a_free_core(tmp_path):
+    root = fake_proc(tmp_path, {1: "ngspice", 2: "ngspice"})
+    runs = cores.Runs(limit=2, proc=root, poll_s=0.02, lock=tmp_path / "lock")
+    with runs.starting():
+        pass
+
+    def finish():
+        time.sleep(0.3)
+        (root / "2" / "comm").unlink()
+        (root / "2").rmdir()
+
+    worker = threading.Thread(target=finish)
+    started = time.monotonic()
+    worker.start()
+    with runs.starting():
+        waited = time.monotonic() - started
+    worker.join()
+    assert 0.25 < waited < 2.0
+    assert runs.running == 2
+
+
+def test_a_failed_start_gives_its_place_back(tmp_path):
+    runs = cores.Runs(limit=8, proc=fake_proc(tmp_path, {}), lock=tmp_path / "lock")
+    with pytest.raises(OSError):
+        with runs.starting():
+            raise OSError("no such program")
+    assert runs.running == 0
+
+
+def test_finishing_a_run_never_started_fails():
+    with pytest.raises(cores.CoresError):
+        cores.Runs().finished()

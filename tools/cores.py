@@ -5,6 +5,7 @@ import fcntl
 import os
 import pathlib
 import tempfile
+import threading
 import time
 
 # Processes that hold a core for as long as they run. signoff starts the deck benches' ngspice
@@ -72,3 +73,37 @@ def gate(limit=None, proc="/proc", poll_s=POLL_S, lock=None):
             yield
         finally:
             fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+class Runs:
+    """The heavy runs of one bench. Its first run starts at once, as a deck bench's run does in
+    the job that signoff gave it, and every further run waits at the gate for a free core."""
+
+    def __init__(self, **gate_options):
+        self.running = 0
+        self._lock = threading.Lock()
+        self._gate_options = gate_options
+
+    @contextlib.contextmanager
+    def starting(self):
+        with self._lock:
+            alone = self.running == 0
+            self.running += 1
+        try:
+            if alone:
+                yield
+            else:
+                with gate(**self._gate_options):
+                    yield
+        except BaseException:
+            self.finished()
+            raise
+
+    def finished(self):
+        with self._lock:
+            if self.running < 1:
+                raise CoresError("a run finished that was never started")
+            self.running -= 1
+
+
+RUNS = Runs()
