@@ -62,7 +62,7 @@ SIGNOFF OPEN, and the open rows are listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the closed loop at typical (loop bench, two-run form) and writes `doc/plots/lock_tt.png` |
-| `make test` | what CI runs: the pytest suite, the pump's layout and extraction, then `signoff run` on `signoff/dubcp.toml` (6 jobs) and on `signoff/dubcp_pump.toml` (2 jobs) side by side, then the wall time of every bench run and `signoff/pending` |
+| `make test` | what CI runs: the pytest suite, the pump's layout and extraction, then `signoff run` on `signoff/dubcp.toml` (6 jobs), with `signoff/dubcp_pump.toml` (2 jobs) beside it from the moment the first reaches its loop benches, then the wall time of every bench run and `signoff/pending` |
 | `make layout` | draws the pump into `build/layout/pump.gds` |
 | `make extract` | the pump's extraction for simulation, `build/layout/pump_extracted.spice` |
 | `make loop-full` | the whole transistor loop at typical in one run (about 80 minutes), writes `doc/records/loop_full_tt.txt` and `doc/plots/lock_full_tt.png` |
