@@ -186,8 +186,10 @@ catches it.
 ## Results
 
 Every figure below comes from the `signoff run` on `signoff/dubcp.toml` and
-`signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of this release (commit 54f3e29,
-the last one before these documents were filled in). The pump is its extracted layout (Magic's
+`signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of this release (commit d7859a7,
+with an empty HOME). The commits after it change the schedule of `make test` (when the pump's
+configuration starts, and that a command bench's first run never waits for a core), the bench-time
+report and these documents, none of which moves a figure. The pump is its extracted layout (Magic's
 capacitance-only extraction with its fingers merged) in every bench that uses it: pump, spur,
 window, jitter, model and loop. The other blocks are schematics with estimated wire loads. Model
 figures come from the real-number model fitted at that corner to that corner's transistor
@@ -202,14 +204,15 @@ corner, never a transient jitter.
 | Smallest band overlap | at least 0.333 step | 0.771 | 0.712 | 0.855 | schematic, osc |
 | Band step | 80 to 125 MHz (plan) | 72.7 to 125.0 (below 80) | 71.6 to 124.6 (below 80) | 72.8 to 125.2 (below 80) | schematic, osc |
 | Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (plan) | 0.975 to 1.056 | 0.961 to 1.068 | 0.932 to 1.078 | schematic, osc |
-| Static phase error, worst of 12 mismatch samples | at most 30 ps (stretch 15) | 26.3 | 36.0 (unmet, 2 of 12) | 24.1 | extracted pump, pump |
-| UP/DN overlap | 120 to 200 ps (plan) | 108 to 138 | 143 to 187 | 83 to 110 | extracted pump, pump |
+| Static phase error, worst of 12 mismatch samples | at most 30 ps (stretch 15) | 26.3 | 36.1 (unmet, 2 of 12) | 24.0 | extracted pump, pump |
+| UP/DN overlap | 120 to 200 ps (plan) | 108 to 138 | 143 to 186 | 84 to 111 | extracted pump, pump |
 | Reference spur, worst of codes 20 and 31 at 0.3, 0.6 and 0.9 V | at most -40 dBc (stretch -45) | | -87.1 | | extracted pump, spur |
 | Closed-loop bandwidth after trim, smallest | at least 2.25 MHz | 2.70 | 2.84 | 2.42 | model, model |
 | Closed-loop bandwidth after trim, largest | at most 3.75 MHz | 3.05 | 3.24 | 2.87 | model, model |
 | Phase margin after trim, smallest | at least 55 deg | 59.7 | 59.2 | 57.6 | model, model |
 | Random jitter, 10 kHz to 100 MHz, worse reference | at most 1.5 ps | 0.214 | 0.352 | 0.141 | estimate from device noise through the fitted loop, jitter |
-| Cold start to lock, worst of 128 | at most 20 us | 18.40 | 18.39 | 18.38 | model with the RTL, model |
+| Cold start to lock, worst of 128 | at most 20 us | 18.43 | 18.29 | 18.45 | model with the RTL, model |
+| Model's window, UP and DN leading, fitted on the transistor cell | | 95.6, 96.0 | 142.1, 139.6 | 67.4, 67.9 | schematic window cell, model |
 | Lock points of the cold starts | 0.35 to 0.85 V | 0.449 to 0.734 | 0.414 to 0.740 | 0.504 to 0.756 | model with the RTL, model |
 | vctrl when the preset releases | | 0.601 V | 0.571 V | 0.630 V | model, model |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | extracted pump, loop, two-run form |
@@ -232,7 +235,8 @@ corner, never a transient jitter.
 | Window detector threshold, UP and DN leading | 50 to 150 ps (design) | 93.9, 95.9 | 138.7, 141.2 | 66.7, 68.4 | schematic, window |
 | Window flag taken by the clk_dig flop and cleared, stopped feedback flagged | 1 | 1, 1 | 1, 1 | 1, 1 | schematic, window |
 | Largest LV MOS voltage, window detector (window bench) | at most 1.32 V | 1.252 | 1.187 | 1.318 | schematic, window |
-| Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.333, 0.103 | | | OpenROAD, flow (no corners) |
+| Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.299, 0.113 | | | OpenROAD, flow (no corners) |
+| Worst slack of the 39 Gray bits into clk_dig against one period of their clock, slow and fast | at least 0 ns | 2.229, 2.564 | | | OpenROAD, flow (no corners) |
 | Violations after detailed routing | 0 | 0 | | | OpenROAD, flow (no corners) |
 
 The smallest band step is below the plan's 80 MHz at every corner (71.6 MHz at slow). The step
@@ -254,10 +258,10 @@ that band alone, and the osc bench's rows cover every band. The cold starts are 
 eight start phases and eight targets across one band step.
 
 In the same run every planted fault was caught: the bank-weight fault broke band_overlap (-1.57
-steps at fast), the band-search fault broke logic_bench (15 failed checks), the swapped-C2 fault
-dropped the phase margin to 0.55 to 0.73 degrees, and the crossed-replica fault in the pump's
-configuration failed LVS. Both configurations ended SIGNOFF OPEN, with the static phase error at
-slow (36.0 ps, sample 7 of 12) the one row open in each.
+steps at fast), the band-search fault broke logic_bench (18 failed checks, three more than at
+release 1.0 because the loss-of-lock cases also fail), the swapped-C2 fault dropped the phase
+margin to 0.55 to 0.73 degrees, and the crossed-replica fault in the pump's configuration failed
+LVS. Both configurations ended SIGNOFF OPEN, with the static phase error at slow (36.1 ps, sample 7 of 12) the one row open in each.
 
 ![settling run of the loop bench at typical](doc/plots/lock_tt.png)
 
@@ -317,40 +321,66 @@ because it takes over an hour.
 
 ## CPU time
 
-One ngspice run uses one thread. The step figures are ngspice's own transient analysis time
-divided by its time points, with KLU and a 2 ps maximum step. The CI figures come from the run
-named under Results, on 8 cores.
+One ngspice run uses one thread. A command bench (model, loop, jitter, spur, window) keeps up to
+three runs of its own going (`DUBCP_RUNS`), but its second and third run start only while fewer
+heavy processes (ngspice, vvp, verilated models, OpenROAD, the layout tools) than cores run on the
+machine (`tools/cores.py`), so the machine is never loaded past its cores. signoff hands out the
+benches in the order in which the locked rows first name them (osc, spur, pump, model, jitter,
+loop, logic, flow, mondiv, window) and reruns the faults' benches after every row is done.
+`make test` prints the table below from signoff's run folders (`tools/ci_times.py`).
 
-| Run | CPU per step | CPU per simulated ns | Minutes per corner |
+Wall and CPU per corner in the CI run named under Results (commit d7859a7), in minutes. The CPU
+column is what a command bench prints about its own runs; a deck bench is one ngspice run on its
+own core, so its wall time is its CPU time. In that run the pump's configuration still ran beside
+the whole one from the start.
+
+| Bench | Runs | tt | slow | fast | Started at |
+|---|---|---|---|---|---|
+| osc | deck | 8.0 | 8.2 | 10.7 | 0 |
+| spur | 3 at once | | 19.5 (15.7 CPU) | | 0 |
+| pump, whole configuration | deck, 12 samples a corner | 2.3 to 3.5 a sample, 34.7 in all | 2.3 to 3.2, 33.9 | 2.6 to 4.6, 39.9 | 0 to 27 |
+| model | 3 at once | 26.4 (27.9 CPU) | 26.1 (24.3 CPU) | 26.4 (36.7 CPU) | 25 |
+| jitter | 3 at once | 24.9 (18.7 CPU) | 25.0 (21.9 CPU) | 24.0 (21.1 CPU) | 26 |
+| loop | 3 at once | 36.4 (64.5 CPU) | 34.7 (62.9 CPU) | 46.7 (77.3 CPU) | 51 |
+| logic | Icarus | 2.4 | | | 52 |
+| flow | OpenROAD, 2 threads | 10.4 | | | 52 |
+| mondiv | deck | 1.1 | 0.9 | 0.9 | 52 |
+| window | 3 at once | 8.1 (9.8 CPU) | 11.8 (10.4 CPU) | 13.9 (10.9 CPU) | 54 |
+| pump, pump's configuration | deck, 12 samples a corner, 2 at once | 35.9 in all | 30.7 | 38.9 | 0 to 53 |
+| fault bank_weight (osc) | deck | 10.6 | 10.2 | 11.2 | 98, fast at 108 |
+| fault swapped_c2 (model) | 3 at once | 16.3 (29.8 CPU) | 15.2 (28.3 CPU) | 12.1 (33.1 CPU) | 98, fast at 113 |
+| fault band_search_flip (logic) | Icarus | 3.0 | | | 98 |
+
+The whole of CI (`bash .ci/run`) took 7617 s of wall time and 789 minutes (13.2 hours) of CPU in
+that clean clone, against 60 minutes and 6 hours, so `ci_time` stays in `signoff/pending`. The rows
+of `dubcp` took 5874 s and its three fault reruns 1645 s, in two waves, because signoff ran two
+corners of each fault at a time. That run was not alone on the machine: a window slip run took one
+core for its first 15 minutes, and `make sim` in another clone took about three cores for its last
+40 minutes, so its wall time is longer than a run alone would be, by an amount that was not
+measured.
+
+The loop bench's runs at load took 15.3, 14.5 and 17.7 ms of CPU a step in its phase-step run
+(7.7, 7.3 and 8.9 s a simulated ns) at tt, slow and fast. Its serial chain (the osc run for the
+band, the sweep in three pieces, two rounds of free runs and the 130 ns phase-step run) sets its
+wall time, so it is the longest bench, and it starts only after the pump samples, the model and
+the jitter benches have been handed out, about 51 minutes into that run. The faults wait for
+every row, and the swapped-C2 fault reruns the model bench at three corners. From the next CI run
+on, `make test` starts the pump's configuration only when the whole one reaches its loop benches,
+whose serial runs left about three cores idle in that run, so the samples fill those cores instead
+of slowing the model and jitter benches before them. `doc/notes/ci-time.md` keeps the attempts.
+
+| Run | CPU per step | CPU per simulated ns | Minutes |
 |---|---|---|---|
 | Whole deck, first 20 ns timing run (release 0.1, first pump) | 7.6 ms | 3.9 s | |
 | Oscillator, buffers and dividers alone, 20 ns (release 0.1) | 3.1 ms | 1.6 s | |
-| Loop bench, phase-step run on transistors with the extracted pump, window and monitor div4 (CI: tt, slow, fast) | 15.9, 12.9, 13.3 ms | 8.0, 6.5, 6.7 s | |
-| osc bench, 363 ns with 72 points | | | 5 |
-| pump bench, one mismatch sample on the extracted pump | | | about 2.4 of CPU (12 samples a corner, in both configurations) |
-| spur bench at slow, three ngspice runs at once (CI) | | | 5.3 (10.7 of CPU) |
-| loop bench, wall time of all its runs (CI: tt, slow, fast) | | | 49.0, 48.0, 50.3 |
-| jitter bench, wall time with three ngspice runs at once (CI: tt, slow, fast) | | | 14.8, 17.7, 17.7 (15.0, 18.9, 18.1 of CPU) |
-| window bench, wall time (CI: tt, slow, fast) | | | 7.1, 7.2, 6.5 (8.6, 8.5, 8.0 of CPU) |
-| flow bench, no corners, two cores (CI, stock flow through routing) | | | 12.5 |
-| logic bench, no corners | | | 1.5 of CPU |
 | `make loop-full`, 1.1 us (release 0.1) | 7.8 ms | 3.9 s | 72 |
-
-The whole of CI (`bash .ci/run`: pytest, the pump's layout and extraction, then `signoff run` on
-both configurations side by side) took 6227 s of wall time in that clean clone, well over the 60
-minutes it must stay under. The rows of `dubcp` took 4938 s and its three fault reruns 1235 s. The
-pump's own configuration ran beside it at a lower priority and spent 4316 s on its 36 samples,
-which take the same pump bench again on the same extraction. The loop bench cannot start before
-signoff reaches its rows, and at fast it alone ran 50 minutes. The time is CPU-bound: the pump
-bench runs 72 samples of about 2.4 minutes of CPU, the model and loop benches together take about
-4 hours of CPU at three corners, and release 1.0 added the jitter, window and flow benches.
 
 ## Open items
 
 `signoff/pending` is the one list of what is not met or not built, and CI prints it. The binding
 row still missed on transistors is the static phase error at the slow corner. With a 2 kOhm rppd
 in the PFD's reset delay (attempt 7) the worst of 12 mismatch samples on the extracted pump reads
-26.3 ps at tt and 24.1 ps at fast, inside 30 ps, and 36.0 ps at slow, where two samples are over
+26.3 ps at tt and 24.0 ps at fast, inside 30 ps, and 36.1 ps at slow, where two samples are over
 (34.9 ps at release 0.3, before the window detector became the PFD's second load). The seven attempts are in `doc/notes/pump-phase-error-attempts.md`. The random part comes from the
 PFD's driver chains, whose first stages are still mid-swing when the reset arrives, and the dump
 node's follower keeps about 10 mV of offset at the slow corner, which no size change removed. The two vctrl comparators that start a drift recalibration are still models.

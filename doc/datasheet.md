@@ -174,13 +174,13 @@ specification's.
 | Smallest overlap of adjacent bands | at least 0.333 | 0.712 | 0.771 | 0.855 | band steps | schematic, osc | CI 54f3e29 |
 | Band step | 80 to 125 (design) | 71.6 (slow, below 80) | 72.7 to 125.0 (below 80) | 125.2 | MHz | schematic, osc | CI 54f3e29 |
 | Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (design) | 0.932 | 0.975 to 1.056 | 1.078 | | schematic, osc | CI 54f3e29 |
-| Static phase error over 0.3 to 0.9 V, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 24.1 | 26.3 | 36.0 (slow, unmet) | ps | extracted pump, pump | CI 54f3e29 |
+| Static phase error over 0.3 to 0.9 V, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 24.0 | 26.3 | 36.1 (slow, unmet) | ps | extracted pump, pump | CI d7859a7 |
 | UP/DN overlap, 12 mismatch samples | 120 to 200 (design) | 83 | 108 to 138 | 187 | ps | extracted pump, pump | CI 54f3e29 |
 | Reference spur, worst of codes 20 and 31 at 0.3, 0.6 and 0.9 V, slow corner only | at most -40 (stretch -45) | | | -87.1 | dBc | extracted pump, spur | CI 54f3e29 |
 | Closed-loop bandwidth after trim (K = 660), every lock point | 2.25 to 3.75 | 2.42 | 2.70 to 3.05 | 3.24 | MHz | model, model | CI 54f3e29 |
 | Phase margin after trim, smallest | at least 55 | 57.6 | 59.7 | 59.7 | deg | model, model | CI 54f3e29 |
 | Random jitter, 10 kHz to 100 MHz, estimate from device noise | at most 1.5 | 0.141 | 0.214 | 0.352 | ps rms | estimate from device noise through the fitted loop, jitter | CI 54f3e29 |
-| Cold start to lock, worst of 128 | at most 20 | 18.38 | 18.40 | 18.40 | us | model with the RTL, model | CI 54f3e29 |
+| Cold start to lock, worst of 128 | at most 20 | 18.29 | 18.43 | 18.45 | us | model with the RTL, model | CI d7859a7 |
 | Lock points of the cold starts | 0.35 to 0.85 (design) | 0.414 | 0.449 to 0.734 | 0.756 | V | model with the RTL, model | CI 54f3e29 |
 | vctrl when the preset releases | | 0.571 | 0.601 | 0.630 | V | model, model | CI 54f3e29 |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | | extracted pump, loop (two-run form) | CI 54f3e29 |
@@ -195,8 +195,9 @@ specification's.
 | Window detector width, larger of UP and DN leading | at most 150 (design) | 68.4 | 95.9 | 141.2 | ps | schematic, window | CI 54f3e29 |
 | Failed checks of the logic bench | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 54f3e29 |
 | Outputs unknown after reset, feedback and fb_monitor running and stopped | 0 | | 0 | | | Icarus, logic (no corners) | CI 54f3e29 |
-| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.333 | | ns | OpenROAD, flow | CI 54f3e29 |
-| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.103 | | ns | OpenROAD, flow | CI 54f3e29 |
+| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.299 | | ns | OpenROAD, flow | CI d7859a7 |
+| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.113 | | ns | OpenROAD, flow | CI d7859a7 |
+| Worst slack of the Gray counts into clk_dig, one period of their own clock, slow and fast | at least 0 | | 2.229 | | ns | OpenROAD, flow | CI d7859a7 |
 | Violations after detailed routing | 0 | | 0 | | | OpenROAD, flow | CI 54f3e29 |
 
 The trim constant K = 660 centres the bandwidth on the attempt-7 PFD and the extracted pump,

@@ -36,3 +36,13 @@ of each run near its time alone.
 | Attempt | Form | Wall | CPU |
 |---|---|---|---|
 | 1, release 1.0 | 8 + 4 jobs, three runs a command bench, no limit on the machine | 6227 s (10580 s in a second clean run) | about 10 h (18 h in the second run) |
+| 2, release 1.1 (commit d7859a7) | 6 + 2 jobs side by side, machine-wide core limit, Verilator cold starts, loop and pump cuts | 7617 s (a slip run and `make sim` took cores beside it for part of the run) | 13.2 h (`times` in `.ci/run`) |
+
+In attempt 2 the rows took 5874 s and the faults 1645 s. The loop benches started only 51 minutes
+in, after the pump samples, the model and the jitter benches, and their serial chains then left
+about three cores idle. The spur bench, whose further runs waited behind the deck runs, took 19.5
+of its 20 minutes, and the jitter bench 25 of its 30. Two changes followed and are in the tree, but
+no whole CI run has been made with them yet: a command bench's first run now starts at once, as a
+deck bench's run does, and only its further runs wait for a core, and the pump's configuration
+starts when the whole one reaches its loop benches. Neither changes the CPU, which at 13.2 hours
+is more than twice the 6 hours of the budget, so the attempt stays open.
