@@ -216,7 +216,7 @@ corner, never a transient jitter.
 | Lock points of the cold starts | 0.35 to 0.85 V | 0.449 to 0.734 | 0.414 to 0.740 | 0.504 to 0.756 | model with the RTL, model |
 | vctrl when the preset releases | | 0.601 V | 0.571 V | 0.630 V | model, model |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | extracted pump, loop, two-run form |
-| Lock time after preset release (settling run) | | 0.59 us | 0.40 us | 0.76 us | phase-domain oscillator, loop |
+| Lock time after preset release (settling run) | | 0.59 us | 0.39 us | 0.76 us | phase-domain oscillator, loop |
 | Model against transistors, 200 ps phase step | at most 20% | 10.4 | 11.9 | 7.7 | extracted pump and model, loop |
 | Power, both supplies, in lock | at most 100 mW at tt | 50.6 | 39.8 | 62.6 | extracted pump, loop, transistor run |
 | Largest HBT collector-emitter voltage, oscillator and buffers, every band | at most 1.6 V | 1.479 | 1.370 | 1.580 | schematic, osc |
