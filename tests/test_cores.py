@@ -18,6 +18,15 @@ def fake_proc(tmp_path, names):
     return root
 
 
+def end_later(root, pid, delay_s):
+    """A thread that removes process pid from the fake table after delay_s."""
+    def finish():
+        time.sleep(delay_s)
+        (root / str(pid) / "comm").unlink()
+        (root / str(pid)).rmdir()
+    return threading.Thread(target=finish)
+
+
 def test_busy_counts_heavy_processes_only(tmp_path):
     root = fake_proc(tmp_path, {1: "ngspice", 2: "bash", 3: "vvp", 4: None, 5: "openroad.bin",
                                 6: "ngspice-helper"})
@@ -53,13 +62,7 @@ def test_gate_opens_below_the_limit(tmp_path):
 
 def test_gate_waits_until_a_core_frees(tmp_path):
     root = fake_proc(tmp_path, {1: "ngspice", 2: "vvp"})
-
-    def finish():
-        time.sleep(0.3)
-        (root / "2" / "comm").unlink()
-        (root / "2").rmdir()
-
-    worker = threading.Thread(target=finish)
+    worker = end_later(root, 2, 0.3)
     started = time.monotonic()
     worker.start()
     with cores.gate(limit=2, proc=root, poll_s=0.02, lock=tmp_path / "lock"):
@@ -85,13 +88,7 @@ def test_second_run_waits_for_a_free_core(tmp_path):
     runs = cores.Runs(limit=2, proc=root, poll_s=0.02, lock=tmp_path / "lock")
     with runs.starting():
         pass
-
-    def finish():
-        time.sleep(0.3)
-        (root / "2" / "comm").unlink()
-        (root / "2").rmdir()
-
-    worker = threading.Thread(target=finish)
+    worker = end_later(root, 2, 0.3)
     started = time.monotonic()
     worker.start()
     with runs.starting():
