@@ -44,7 +44,6 @@ FREE_TOLERANCE = 0.1e6
 FREE_ROUNDS = 3
 # the sweep reads low and puts its lock point high, so the bracket reaches further down
 FREE_BRACKET = (-0.02, -0.01, 0.0)
-FREE_SPACING = 0.5 * FREE_TOLERANCE
 
 # phase step on the whole deck
 STEP_RELEASE = 10e-9
@@ -212,8 +211,8 @@ def free_round(base, band, volts, first):
 
 def refine(base, band, vlock):
     """Rounds of free-running runs until one is within FREE_TOLERANCE of target: a bracket about
-    the sweep's lock point, then the point interpolated from every run so far with its
-    neighbours. Returns the run nearest target, every run and the number of rounds."""
+    the sweep's lock point, then the point interpolated from every run so far. Returns the run
+    nearest target, every run and the number of rounds."""
     target = NDIV * FREF
     runs = free_round(base, band, [vlock + offset for offset in FREE_BRACKET], 0)
     ordered = sorted(runs, key=lambda run: run["vctrl"])
@@ -232,13 +231,9 @@ def refine(base, band, vlock):
                                f"{(best['frequency'] - target) / 1e6:.3f} MHz off target")
         points = [(run["vctrl"], run["frequency"]) for run in runs]
         vctrl = twinrun.interpolate_control(points, target)
-        slope = twinrun.table_gain(volts, hertz, vctrl)
-        if slope <= 0:
-            raise RuntimeError("the bracket's tuning slope is not positive")
-        confirm = twinrun.confirming_points(vctrl, slope, FREE_SPACING)
-        if not (0.2 <= min(confirm) and max(confirm) <= 1.0):
+        if not 0.2 <= vctrl <= 1.0:
             raise RuntimeError(f"the interpolation left the control range at {vctrl:.3f} V")
-        runs += free_round(base, band, confirm, len(runs))
+        runs += free_round(base, band, [vctrl], len(runs))
         rounds += 1
 
 

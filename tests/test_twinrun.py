@@ -212,15 +212,6 @@ def test_interpolate_control_rejects_bad_input():
         twinrun.interpolate_control([(0.5, 10e9 - 1e6), (0.5, 10e9 - 2e6)], 10e9)
 
 
-def test_confirming_points():
-    assert twinrun.confirming_points(0.5, 300e6, 0.05e6) == pytest.approx(
-        [0.5 - 0.05 / 300, 0.5, 0.5 + 0.05 / 300])
-    with pytest.raises(ValueError):
-        twinrun.confirming_points(0.5, -300e6, 0.05e6)
-    with pytest.raises(ValueError):
-        twinrun.confirming_points(float("nan"), 300e6, 0.05e6)
-
-
 def test_sweep_pieces_lead_in():
     points = [0.3, 0.375, 0.45, 0.525, 0.6, 0.675, 0.75, 0.825, 0.9]
     pieces = twinrun.sweep_pieces(points, 3)

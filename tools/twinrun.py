@@ -316,11 +316,3 @@ def interpolate_control(points, target, largest_step=0.05):
     step = (target - f1) * (v1 - v2) / (f1 - f2)
     return float(v1 + np.clip(step, -largest_step, largest_step))
 
-
-def confirming_points(vctrl, slope, spacing_hz):
-    """The interpolated point and its neighbours spacing_hz of tuning either side."""
-    _finite(vctrl, slope, spacing_hz)
-    if slope <= 0 or spacing_hz <= 0:
-        raise ValueError("slope and spacing must be positive")
-    offset = spacing_hz / slope
-    return [vctrl - offset, vctrl, vctrl + offset]

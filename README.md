@@ -289,8 +289,8 @@ stays inside 30 ps for the last 64 reference cycles.
 The transistor run starts the whole deck in lock. Its vctrl is refined first: the deck runs
 free (pump and preset off, vctrl and the C1 node held by `.ic`) for 24 ns, and the tank frequency
 after 4 ns is timed. Three runs side by side start at the sweep's lock point and 10 and 20 mV below
-it. The point interpolated from them follows with two neighbours 0.05 MHz of tuning either side, and
-the run nearest 32 times the reference must be within 0.1 MHz (three rounds at most). A 24 ns run
+it. The point interpolated from them follows, and the run nearest 32 times the reference must be
+within 0.1 MHz (three rounds at most). A 24 ns run
 reads at most 39 kHz below a 36 ns one at any corner (`doc/notes/loop-bench-schedule.md`). The pump is then
 enabled at 10 ns, the reference (50 ohm source, 50 ps edges) is placed on the first feedback edge
 after release (cycle 0), and from cycle 4 on every reference edge comes 200 ps later. The run goes

@@ -116,3 +116,13 @@ the old order (one 40 ns sweep, the 36 ns pair and one secant step, as tt needed
 waits of the old order, in which the characterisation, settling and stress runs shared the three
 slots with the sweep, the free runs and the step run. The osc run and the step run are now three
 quarters of the critical path.
+
+## One confirming run
+
+The confirming round first ran the interpolated point with two neighbours 0.05 MHz of tuning
+either side. In the CI run of commit d7859a7 the interpolated point itself was the run chosen at
+every corner, at -3.0, +1.8 and -11.6 kHz from target at tt, slow and fast, and the neighbours
+were never needed. The round now runs the interpolated point alone, which saves two 24 ns runs of
+the whole deck a corner and, under a full machine, the wait for two more cores on the critical
+path. A third round, interpolated from every run so far, is still allowed when a point misses
+0.1 MHz. No whole loop bench has been run with this change yet.
