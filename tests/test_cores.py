@@ -109,3 +109,26 @@ def test_a_failed_start_gives_its_place_back(tmp_path):
 def test_finishing_a_run_never_started_fails():
     with pytest.raises(cores.CoresError):
         cores.Runs().finished()
+
+
+def test_waiting_run_starts_when_its_bench_has_no_process(tmp_path):
+    root = fake_proc(tmp_path, {1: "ngspice", 2: "ngspice"})
+    runs = cores.Runs(limit=2, proc=root, poll_s=0.02, lock=tmp_path / "lock")
+    with runs.starting():
+        pass
+    waited = []
+
+    def second():
+        started = time.monotonic()
+        with runs.starting():
+            waited.append(time.monotonic() - started)
+
+    worker = threading.Thread(target=second)
+    worker.start()
+    time.sleep(0.3)
+    assert not waited and runs.running == 1
+    runs.finished()
+    worker.join(2.0)
+    assert waited and 0.25 < waited[0] < 1.0
+    assert runs.running == 1
+

@@ -60,15 +60,15 @@ def lock_path():
 
 
 @contextlib.contextmanager
-def gate(limit=None, proc="/proc", poll_s=POLL_S, lock=None):
-    """Wait until fewer than limit heavy processes run, then hold the gate while the caller
-    starts its process, so two benches never take the same free core."""
+def gate(limit=None, proc="/proc", poll_s=POLL_S, lock=None, ready=None):
+    """Wait until fewer than limit heavy processes run, or until ready() holds, then hold the
+    gate while the caller starts its process, so two benches never take the same free core."""
     limit = cores() if limit is None else limit
     path = pathlib.Path(lock) if lock else lock_path()
     with open(path, "a") as handle:
         fcntl.flock(handle, fcntl.LOCK_EX)
         try:
-            while busy(proc) >= limit:
+            while busy(proc) >= limit and not (ready is not None and ready()):
                 time.sleep(poll_s)
             yield
         finally:
@@ -76,27 +76,41 @@ def gate(limit=None, proc="/proc", poll_s=POLL_S, lock=None):
 
 
 class Runs:
-    """The heavy runs of one bench. Its first run starts at once, as a deck bench's run does in
-    the job that signoff gave it, and every further run waits at the gate for a free core."""
+    """The heavy runs of one bench. A run starts at once while the bench has no process of its
+    own, as a deck bench's run does in the job that signoff gave it, and every further run waits
+    at the gate for a free core."""
 
     def __init__(self, **gate_options):
         self.running = 0
         self._lock = threading.Lock()
         self._gate_options = gate_options
 
+    def idle(self):
+        with self._lock:
+            return self.running == 0
+
+    def _take(self, only_if_idle):
+        with self._lock:
+            if only_if_idle and self.running:
+                return False
+            self.running += 1
+            return True
+
     @contextlib.contextmanager
     def starting(self):
-        with self._lock:
-            alone = self.running == 0
-            self.running += 1
+        # A run that waits is not counted until it passes the gate, so that it starts as soon
+        # as the bench's last process ends even while the machine stays full.
+        taken = self._take(only_if_idle=True)
         try:
-            if alone:
+            if taken:
                 yield
             else:
-                with gate(**self._gate_options):
+                with gate(ready=self.idle, **self._gate_options):
+                    taken = self._take(only_if_idle=False)
                     yield
         except BaseException:
-            self.finished()
+            if taken:
+                self.finished()
             raise
 
     def finished(self):
