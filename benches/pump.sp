@@ -86,7 +86,9 @@ XCwflag window_flag 0 cparasitic c=20f
 Vcscale cscale 0 {cap_carea/1.5e-15}
 Rcscale cscale 0 1meg
 
-.options method=trap reltol=1e-4
+* The operating point goes straight to gmin stepping, because the direct attempt failed in
+* every nominal run at tt, slow and fast and spent about 100 iterations before giving up.
+.options method=trap reltol=1e-4 noopiter
 .control
 set wr_singlescale
 set wr_vecnames
@@ -101,10 +103,14 @@ let failed = 0
 set extra = 1
 
 * lead, from the second cycle at code 20 and 0.6 V
-alterparam code=20
-alterparam vset=0.6
+* The deck is loaded with these values, so the first pass needs no reset, which would parse the
+* whole netlist again (about 1.3 s).
+let passes = 0
 repeat 2
-  reset
+  if passes gt 0
+    reset
+  end
+  let passes = passes + 1
   tran 5p 6.4n 0 20p
   if v(fb)[0] gt v(vdd)[0]/2
     set fbhigh = 1
@@ -186,6 +192,9 @@ if failed eq 0
   alterparam ton=7.6n
   repeat 2
     reset
+    * A looser truncation tolerance for this run alone, set after the reset, which restores the
+    * deck's options. Its figures move by 0.12 mV or less, and trtol=20 moved them by up to 0.7 mV.
+    option trtol=10
     tran 10p 40.8n 0 40p
     if v(fb)[0] gt v(vdd)[0]/2
       set fbhigh = 1
