@@ -88,3 +88,81 @@ The 2 ns before the first reference edge holds the extra clock pulse at 0.5 to 1
 Every sample moves by 0.37 ps or less. The worst is sample 7 in both forms (36.03 and 36.11 ps), and samples 7 and 10 are over 30 ps in both, as in the CI run of release 1.0 (36.0 ps, 2 of 12). The mismatch draws do not depend on how many runs the deck makes.
 
 Sample 1 was then run in both forms side by side, so that both saw the same load. The old deck took 155.5 s of user time and the new one 125.1 s, 20% less, with the same figures as before to the last digit. At that rate the 72 samples of CI come down from about 2.9 to about 2.3 hours of CPU.
+
+## Time-step controls
+
+A second pass looked at the step controls of every run, the length of a point and the work that each run repeats. We counted the work in Newton iterations (`rusage traniter`), since every iteration evaluates every device once. A point takes about 1750 time points at slow, of which about 220 are rejected, and about 3.5 iterations for each. Quiet stretches at the 20 ps maximum step take two iterations a step, and the edges take the rest. Every rejection is a truncation-error rejection, because `itl4` at 5 or at 30 gives the same run to the last digit.
+
+These runs were edited copies of the nominal deck that `signoff sim signoff/dubcp.toml pump --corner X --samples 0` wrote at commit 94df2e7, with the lead held at the value of that corner's run. The error change is the largest over the points run, against the deck's own settings.
+
+| Runs | Change | Rows a point | Iterations | Largest error change |
+|---|---|---|---|---|
+| six points, slow | none (trtol 7, 20 ps) | 1513 | 36116 | |
+| six points, slow | maximum step 32 ps | 1316 | 34466 (-4.6%) | 0.60 ps |
+| six points, slow | maximum step 40 ps | 1262 | 33893 (-6.2%) | 0.44 ps |
+| six points, slow | maximum step 64 ps | 1200 | 33792 (-6.4%) | 0.65 ps |
+| six points, slow | trtol 10 | 1429 | 33145 (-8.2%) | 0.42 ps |
+| code 20 at 0.9 V, tt | none | 1639 | 6688 | |
+| code 20 at 0.9 V, tt | trtol 20 | 1383 | 5186 (-22%) | 0.75 ps |
+| code 20 at 0.9 V, tt | reltol 1e-3 | 1260 | 4229 (-37%) | 1.60 ps |
+| code 20 at 0.9 V, tt | reltol 1e-3 with trtol 0.7 (same truncation tolerance) | 1644 | 6462 (-3%) | 0.25 ps |
+
+A longer maximum step drops mostly the cheap quiet steps, so the iterations fall by a third of what the rows do. Every setting moves the largest error by 0.25 ps or more with no trend in the step, which is the discretization scatter of the edge timing (the first cycle's fb offset also reads 0.2 to 0.5 ps off its set value). Our best candidate, trtol 10 or a 40 ps step, would save 6 to 8% of a point's work and move a sample's error by up to about 0.45 ps, so several of the 12 samples at slow would be expected past 0.5 ps. The points therefore keep trtol 7, reltol 1e-4 and the 20 ps step. The lead run keeps its settings too, because a different lead would move every point's time grid and give the same scatter.
+
+The point length stays as well. The settling cycle is needed, because the first and second cycles (both at offset 0) carry charges that differ by the equivalent of 1 to 5 ps. The last charge sample cannot move nearer its edge either, because the charge read from C1 and C2 moves by the equivalent of 4 to 40 ps between a quarter and three quarters of a cycle after a pump pulse, so a sample at another phase would change the figure.
+
+### Enable run
+
+The enable run's figures are millivolts on vctrl, and a phase error of 1 ps over its ten cycles moves vctrl by only 0.04 mV. Its truncation tolerance was tried on its own, after the lead and with the points left out.
+
+| Change | Iterations tt / slow / fast | enable_change_mv tt / slow / fast | enable_step_mv tt / slow / fast |
+|---|---|---|---|
+| none (trtol 7, 40 ps) | 12164 / 11062 / 13088 | -2.67 / -0.91 / -3.41 | -0.53 / -0.76 / -0.52 |
+| trtol 10 | 11171 / 9814 / 11853 | -2.55 / -0.93 / -3.48 | -0.45 / -0.73 / -0.49 |
+| trtol 20 | not counted / 8063 / not counted | -2.38 / -0.55 / -2.71 | -0.61 / -0.70 / -0.33 |
+| maximum step 64 ps | not run / 10990 / not run | not run / -0.94 / not run | not run / -0.70 / not run |
+
+The trtol 20 figures come from whole nominal runs of the deck. They moved enable_change by up to 0.70 mV and enable_step by up to 0.19 mV at fast, so that form was kept out. With trtol 10 both figures move by 0.12 mV or less, inside the 0.15 mV scatter recorded above for changes that leave their meaning alone, and the run takes 8 to 11% fewer iterations. The deck sets `option trtol=10` after the enable run's reset, since a reset restores the options of the deck.
+
+### Operating points and resets
+
+Every run starts with `reset`, which parses and expands the whole netlist again. Four resets took 7.13 s against 1.73 s for none, so each costs about 1.35 s of CPU. The lead run now skips it on its first pass, because the deck is loaded with the same code, vset, lead and extra. The direct Newton attempt of the operating point failed in every run and spent about 100 iterations before gmin stepping took over, so the deck now sets `noopiter`. An operating point then takes 232 iterations instead of 332, and four resets with their operating points took 6.75 s against 9.92 s side by side. The resulting operating points are not identical to the last digit, and at tt the point errors moved by up to 0.22 ps.
+
+### Before and after, nominal
+
+Before is the deck at commit 94df2e7 and after is the new deck, both the nominal run of the extracted pump (`signoff sim signoff/dubcp.toml pump --corner X --samples 0`, after at slow run with ngspice on the same deck beside the old one). The change is after minus before, largest magnitude over the six points where a figure is per point. The tolerances are 0.5 ps for the errors, 0.5 ps for the overlap, 1 uA for iup and idn (0.5%, which is 1% on the printed mismatch), and 0.15 mV for the enable figures.
+
+| Figure | tt before | tt change | slow before | slow change | fast before | fast change |
+|---|---|---|---|---|---|---|
+| phase error, per point | -7.38 to 5.90 ps | 0.22 ps | -14.44 to 8.93 ps | 0.00 ps | -10.40 to 7.34 ps | 0.00 ps |
+| phase_error_ps (worst) | 7.38 | +0.01 | 14.44 | 0.00 | 10.40 | 0.00 |
+| overlap, per point | 119.1 to 127.2 ps | 0.5 ps | 154.3 to 174.4 ps | 0.0 ps | 95.1 to 102.8 ps | 0.0 ps |
+| iup and idn, per point | 168.5 to 322.7 uA | 0.9 uA | 142.1 to 290.1 uA | 0.1 uA | 186.9 to 334.1 uA | 0.0 uA |
+| mismatch, per point | -27.09 to 3.54% | 0.89% | -47.85 to 4.74% | 0.03% | -15.56 to 7.83% | 0.05% |
+| icp_c20_ua, icp_c31_ua | 179.5, 267.3 | +0.1, 0.0 | 163.3, 241.7 | 0.0, 0.0 | 200.0, 301.5 | -0.1, 0.0 |
+| enable_change_mv | -2.67 | +0.07 | -0.91 | +0.06 | -3.41 | -0.10 |
+| enable_step_mv | -0.53 | +0.05 | -0.76 | +0.03 | -0.52 | +0.03 |
+| lead_ps | 110.58 | 0.00 | 159.20 | 0.00 | 79.86 | 0.00 |
+
+Every figure is within its tolerance. The point figures at slow and fast are the same to the printed digit, and at tt the operating point's small change moved them by up to 0.22 ps.
+
+### Cost
+
+| Corner | Rows before | Rows after | CPU before | CPU after |
+|---|---|---|---|---|
+| tt | 13096 | 12854 | 172 s | 175 s |
+| slow | 11996 | 11767 | 178.0 s | 159.0 s |
+| fast | 13885 | 13607 | 205 s | 192 s |
+
+The rows fell by only 2%, because the points keep their time grid. The CPU saved is in the enable run's iterations, one reset and the eight operating points. Only the slow pair ran side by side at the same load (ngspice alone on the two decks, 10.7% less). The tt and fast times are whole `signoff sim` commands at loads of 6 to 10 and scatter by more than the change.
+
+### Twelve samples at slow
+
+`signoff sim signoff/dubcp.toml pump --corner slow -j 2` with the new deck ran the 12 mismatch samples in 16.9 minutes, with 1892 s of user time at a load of about 8.5. A sample took about 11,790 rows in 8 analyses, and fb started high in every sample, so no run was repeated.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| phase_error_ps, listed above (ps) | 17.95 | 22.56 | 12.10 | 20.43 | 17.24 | 23.37 | 36.11 | 22.74 | 24.61 | 31.82 | 14.63 | 12.83 |
+| phase_error_ps, new (ps) | 17.95 | 22.56 | 12.10 | 20.43 | 17.24 | 23.37 | 36.11 | 22.74 | 24.61 | 31.82 | 14.63 | 12.83 |
+
+Every sample reads the same to the printed digit. Samples 7 and 10 stay over the 30 ps limit. At the paired rate the 72 samples of CI come down by about a tenth, from about 2.3 to about 2.1 hours of CPU. A larger cut needs fewer time points in the six points, and every way we tried to get them moved the errors by about as much as the 0.5 ps criterion.
