@@ -43,14 +43,16 @@ PUSH_COLUMNS = ("tail", "vb", "xvco.vsa", "xvco.vsb", "xvco.vg1", "xvco.vg2", "x
 
 # kick run
 KICK_STEPS = 200
-KICK_PHASES = 24
-CHECK_EVERY = 4
+KICK_PHASES = 20
+CHECK_EVERY = 5
 CHECK_SCALE = 2.0
 KICK_FRACTION = 0.015
 KICK_WIDTH = 2e-12
 KICK_FIRST = 3e-9
-KICK_SETTLE = 1.0e-9
-KICK_WINDOW = 0.5e-9
+# The amplitude relaxes with about 0.3 ns, and a 1 ns wait moved Gamma_rms by less than 0.5%
+# against 0.6 ns at every corner, so the kicks come 11 cycles apart (doc/notes/jitter-bench-time.md).
+KICK_SETTLE = 0.6e-9
+KICK_WINDOW = 0.4e-9
 KICK_GUARD = 0.05e-9
 HARMONICS = 6
 LINEARITY_LIMIT = 0.1
