@@ -167,17 +167,64 @@ def run_filter(base):
 
 # pump
 
-def run_pump_noise(base, tag, code, vset):
-    folder = base / f"pump_{tag}"
-    parts = [code_params(code), f".param vset={vset:.4f} rsense={RSENSE}", deck("pump_noise.cir"), control(
+def pump_noise_deck(code, vset):
+    return [code_params(code), f".param vset={vset:.4f} rsense={RSENSE}", deck("pump_noise.cir"), control(
         "op", "print v(out)",
         f"noise v(out) Vbias dec {NOISE_POINTS} {NOISE_SPAN[0]} {NOISE_SPAN[1]}", "setplot noise1",
         "wrdata pump_noise.dat onoise_spectrum")]
-    output = run_deck(folder, "pump_noise", "dubcp jitter bench, pump noise in the UP/DN overlap", parts)
+
+
+def pump_noise_result(folder, output, vset):
     if abs(printed(output, "v(out)") - vset) > 0.05:
         raise RuntimeError(f"the pump's output sits {printed(output, 'v(out)'):.3f} V, not near {vset:.3f} V")
     freq, psd = read_noise(folder / "pump_noise.dat")
     return freq, psd / RSENSE ** 2
+
+
+# batch of small decks
+#
+# Every small .noise deck goes into one ngspice run, which sources them one after the other,
+# because each separate run of a command bench waits at the machine's core gate when the machine
+# is full, and 26 such waits made the end of the bench under load.
+
+BATCH_MARK = "batch part"
+
+
+def deck_text(title, parts):
+    """A deck as run_deck writes it."""
+    return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}"] + parts) + "\n"
+
+
+def run_batch(folder, jobs):
+    """jobs: [(subfolder of folder, deck name, title, parts, outputs)]; returns each part's log
+    text by subfolder. Outputs that a part writes are removed first, so a part that fails to
+    write one cannot leave an old file to be read."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [".control"]
+    for sub, name, title, parts, outputs in jobs:
+        part = folder / sub
+        part.mkdir(parents=True, exist_ok=True)
+        for output in outputs:
+            (part / output).unlink(missing_ok=True)
+        (part / f"{name}.sp").write_text(deck_text(title, parts))
+        if re.search(r"\s", str(part)):
+            raise RuntimeError(f"the batch cannot change into {part}, whose path holds a space")
+        # a part leaves its circuit and its plots behind, and the next part's noise plot would
+        # then not be noise1, so both are removed after every part
+        lines += [f"echo {BATCH_MARK} {sub}", f"cd {part}", f"source {name}.sp", "destroy all", "remcirc"]
+    lines += [f"echo {BATCH_MARK} end", ".endc", ".end"]
+    output = run_deck(folder, "batch", "dubcp jitter bench, small decks in one run", ["\n".join(lines)])
+    return batch_parts(output, [job[0] for job in jobs])
+
+
+def batch_parts(output, names):
+    """The log of a batch cut at its marks, one text per part, in the order of names."""
+    marks = re.findall(rf"^{BATCH_MARK} (\S+)\s*$", output, re.M)
+    if marks != list(names) + ["end"]:
+        raise RuntimeError(f"the batch ran parts {marks}, not {list(names)}")
+    pieces = re.split(rf"^{BATCH_MARK} \S+\s*$", output, flags=re.M)
+    return dict(zip(names, pieces[1:-1]))
 
 
 # edge sources
@@ -331,10 +378,10 @@ def noise_source(stage):
     return "Vcc" if stage[1] in CML else "Vdd"
 
 
-def run_stage(base, stage, edges, code, vdd):
-    """Timing density in s^2/Hz of one stage's edge, and a line that says how it was biased."""
+def stage_deck(stage, edges, code, vdd):
+    """Deck of one stage, and how to read its timing density in s^2/Hz and a line that says how
+    it was biased from the run's log and folder."""
     group, name, kind, inputs, output, polarity = stage
-    folder = base / "stages" / name
     level = stage_level(edges, stage, vdd)
     slope = edge_slope(edges, output, level, polarity)
     head = stage_netlist(stage, edges, code)
@@ -345,21 +392,23 @@ def run_stage(base, stage, edges, code, vdd):
         lines = [f"Vforce{k} {node} 0 dc {value:.4f}" for k, (node, value) in enumerate(levels.items())]
         lines += [f"Rsense {output} sense {RSENSE_HELD} noisy=0", f"Vsense sense 0 dc {level:.4f}"]
         steps = ["op", f"let vout = v({output})", "print vout"]
-        output_text = run_deck(folder, "stage", f"dubcp jitter bench, stage {name}",
-                               head + lines + [control(*steps, *tail)])
-        vout = printed(output_text, "vout")
-        if abs(vout - level) > MID_TOLERANCE * vdd:
-            raise RuntimeError(f"{name}: the sense resistor holds the output at {vout:.3f} V only")
-        current = abs(level - vout) / RSENSE_HELD
-        if current <= 0:
-            raise RuntimeError(f"{name}: no current flows into the held output")
-        # a ramp from the rail to mid-supply at the measured slope
-        duration = 0.5 * vdd / slope
-        freq, psd = read_noise(folder / "stage_noise.dat")
-        timing = jitter.integrated_current(freq, psd / RSENSE_HELD ** 2, current, duration)
-        held = ", ".join(f"{node} {value:.3f} V" for node, value in levels.items())
-        note = f"{held}, {current * 1e6:.1f} uA for {duration * 1e12:.1f} ps"
-        return group, name, (freq, timing), note
+
+        def result(folder, output_text):
+            vout = printed(output_text, "vout")
+            if abs(vout - level) > MID_TOLERANCE * vdd:
+                raise RuntimeError(f"{name}: the sense resistor holds the output at {vout:.3f} V only")
+            current = abs(level - vout) / RSENSE_HELD
+            if current <= 0:
+                raise RuntimeError(f"{name}: no current flows into the held output")
+            # a ramp from the rail to mid-supply at the measured slope
+            duration = 0.5 * vdd / slope
+            freq, psd = read_noise(folder / "stage_noise.dat")
+            timing = jitter.integrated_current(freq, psd / RSENSE_HELD ** 2, current, duration)
+            held = ", ".join(f"{node} {value:.3f} V" for node, value in levels.items())
+            note = f"{held}, {current * 1e6:.1f} uA for {duration * 1e12:.1f} ps"
+            return group, name, (freq, timing), note
+
+        return head + lines + [control(*steps, *tail)], result
 
     levels = {node: float(np.mean(edges[node])) for node in inputs}
     lines = [f"Vforce{k} {node} 0 dc {value:.4f}" for k, (node, value) in enumerate(levels.items())]
@@ -367,13 +416,34 @@ def run_stage(base, stage, edges, code, vdd):
         steps = ["op", f"let vout = v({output[0]}) - v({output[1]})", "print vout"]
     else:
         steps = ["op", f"let vout = v({output})", "print vout"]
-    output_text = run_deck(folder, "stage", f"dubcp jitter bench, stage {name}",
-                           head + lines + [control(*steps, *tail)])
-    vout = printed(output_text, "vout")
-    freq, psd = read_noise(folder / "stage_noise.dat")
-    held = ", ".join(f"{node} {value:.3f} V" for node, value in levels.items())
-    note = f"{held}, output {vout:+.4f} V at DC, slope {slope * 1e-9:.2f} V/ns"
-    return group, name, (freq, psd / slope ** 2), note
+
+    def result(folder, output_text):
+        vout = printed(output_text, "vout")
+        freq, psd = read_noise(folder / "stage_noise.dat")
+        held = ", ".join(f"{node} {value:.3f} V" for node, value in levels.items())
+        note = f"{held}, output {vout:+.4f} V at DC, slope {slope * 1e-9:.2f} V/ns"
+        return group, name, (freq, psd / slope ** 2), note
+
+    return head + lines + [control(*steps, *tail)], result
+
+
+def run_small(base, points, edges, code, vdd):
+    """Pump noise at each lock point and every stage's noise, in one batch run."""
+    jobs, readers = [], {}
+    for p in points:
+        tag = reference_tag(p["fref"])
+        jobs.append((f"pump_{tag}", "pump_noise", "dubcp jitter bench, pump noise in the UP/DN overlap",
+                     pump_noise_deck(p["code"], p["vlock"]), ["pump_noise.dat"]))
+        readers[f"pump_{tag}"] = lambda folder, text, vset=p["vlock"]: pump_noise_result(folder, text, vset)
+    for stage in STAGES:
+        parts, result = stage_deck(stage, edges, code, vdd)
+        sub = f"stages/{stage[1]}"
+        jobs.append((sub, "stage", f"dubcp jitter bench, stage {stage[1]}", parts, ["stage_noise.dat"]))
+        readers[sub] = result
+    logs = run_batch(base / "small", jobs)
+    for sub, text in logs.items():
+        (base / "small" / sub / "part.log").write_text(text)
+    return {sub: readers[sub](base / "small" / sub, text) for sub, text in logs.items()}
 
 
 def add_spectra(parts):
@@ -424,6 +494,13 @@ def cpu_seconds(chosen):
 
 # report
 
+def write_cpu(base):
+    with loopbench.CPU_LOCK:
+        runs = sorted(loopbench.CPU_S.items())
+    lines = [f"{seconds:8.1f} {deck.relative_to(base)}" for deck, seconds in runs]
+    (base / "cpu_by_deck.txt").write_text("ngspice CPU seconds by deck\n" + "\n".join(lines) + "\n")
+
+
 def print_budget(prefix, result):
     for name, entry in result["sources"].items():
         print(f"{prefix}share_{name}_pct = {entry['share']:.2f}")
@@ -463,17 +540,14 @@ def main():
             # the oscillator parts need only the lock points, so they share the slots with the blocks
             osc_jobs = [oscillators.submit(oscillator_sources, base, p) for p in points]
 
-            pulse_jobs = [pool.submit(modelbench.run_pulses, base, f"pulse_{reference_tag(p['fref'])}",
-                                      [(p["code"], round(p["vlock"], 2))], filt, vdd) for p in points]
-            pump_jobs = [pool.submit(run_pump_noise, base, reference_tag(p["fref"]), p["code"], p["vlock"])
-                         for p in points]
-            edges = pool.submit(run_edges, base, points[0], points[0]["code"], vdd).result()
-            stage_jobs = [pool.submit(run_stage, base, stage, edges, points[0]["code"], vdd) for stage in STAGES]
-            for p, job in zip(points, pulse_jobs):
-                p["pulse"] = job.result()[(p["code"], round(p["vlock"], 2))]
-            for p, job in zip(points, pump_jobs):
-                p["pump_noise"] = job.result()
-            stages = [job.result() for job in stage_jobs]
+            edges_job = pool.submit(run_edges, base, points[0], points[0]["code"], vdd)
+            pulse_points = sorted({(p["code"], round(p["vlock"], 2)) for p in points})
+            pulses = pool.submit(modelbench.run_pulses, base, "pulse", pulse_points, filt, vdd).result()
+            small = run_small(base, points, edges_job.result(), points[0]["code"], vdd)
+            for p in points:
+                p["pulse"] = pulses[(p["code"], round(p["vlock"], 2))]
+                p["pump_noise"] = small[f"pump_{reference_tag(p['fref'])}"]
+            stages = [small[f"stages/{stage[1]}"] for stage in STAGES]
         wall_blocks = time.monotonic() - started
         cpu_blocks = cpu_seconds(lambda deck: not deck.parent.parent.name.startswith("osc_"))
         oscillator_results = [job.result() for job in osc_jobs]
@@ -542,6 +616,7 @@ def main():
     print(f"# worse reference: {point['fref'] / 1e6:.6g} MHz; estimate from device noise, 10 kHz to 100 MHz")
     print_budget("", result)
     (base / "jitter_worst.txt").write_text(f"{worst_tag}\n")
+    write_cpu(base)
     print(f"cpu_s = {cpu_seconds(lambda deck: True):.0f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
     print(f"rj_ps = {result['rj'] * 1e12:.4f}")
