@@ -183,9 +183,9 @@ def pump_noise_result(folder, output, vset):
 
 # batch of small decks
 #
-# Every small .noise deck goes into one ngspice run, which sources them one after the other,
-# because each separate run of a command bench waits at the machine's core gate when the machine
-# is full, and 26 such waits made the end of the bench under load.
+# The small .noise decks go into one ngspice run that sources them one after the other. Each
+# separate run of a command bench waits at the machine's core gate when the machine is full, and
+# under load the 26 waits of these decks took several minutes at the end of the bench.
 
 BATCH_MARK = "batch part"
 
