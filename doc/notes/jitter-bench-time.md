@@ -71,9 +71,8 @@ corner:
 Most of the amplitude's relaxation (about 0.3 ns) therefore lies inside the 0.6 ns wait, and the
 shift still includes the AM-to-PM conversion. Two parts of the change could not be tried on the
 old runs, so only the new runs below test them: the Fourier series now goes through 20 phases
-instead of 24, and the window before a kick lies 0.6 to 1.0 ns after the previous kick. The kick
-schedule described in `jitter-oscillator.md` (24 and 6 kicks, 16 cycles apart, a 1 ns wait and
-0.5 ns windows) is the one before this change.
+instead of 24, and the window before a kick lies 0.6 to 1.0 ns after the previous kick. Before
+this change the schedule was 24 and 6 kicks, 16 cycles apart, with a 1 ns wait and 0.5 ns windows.
 
 ## Check
 

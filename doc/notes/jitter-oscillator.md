@@ -23,12 +23,12 @@ tail).
 ## Impulse sensitivity
 
 The kick run (`benches/jitter/osc_kicks.cir`) is one transient with trap at 200 steps a cycle. A PWL
-current source across the tank (tankn into tankp) places 24 triangular kicks of 2 ps, each carrying
-1.5% of qmax, at phases stepping by 1/24 of a cycle. Then 6 more kicks at twice the charge land on
-every fourth phase again. The kicks are about 1.6 ns (16 cycles) apart. For each kick we fit
-straight lines to the rising zero crossings of v(tankp) - v(tankn) in 0.5 ns before it and in 0.5 ns
-that start 1 ns after it, and take both lines to the point midway between the two window centres.
-The gap between them is the phase shift, positive when the crossings come earlier. The 1 ns wait
+current source across the tank (tankn into tankp) places 20 triangular kicks of 2 ps, each carrying
+1.5% of qmax, at phases stepping by 1/20 of a cycle. Then 4 more kicks at twice the charge land on
+every fifth phase again. The kicks are about 1.1 ns (11 cycles) apart. For each kick we fit
+straight lines to the rising zero crossings of v(tankp) - v(tankn) in 0.4 ns before it and in 0.4 ns
+that start 0.6 ns after it, and take both lines to the point midway between the two window centres.
+The gap between them is the phase shift, positive when the crossings come earlier. The 0.6 ns wait
 lets the amplitude settle (it relaxes with about 0.3 ns at tt), so the shift includes the AM-to-PM
 conversion of the kick. Taking both fits to the midpoint cancels a steady frequency drift to first
 order.
@@ -37,13 +37,13 @@ We use Hajimiri and Lee's definition, dphi = Gamma(x) dq / qmax, with x = 0 at t
 crossing of the differential tank voltage. qmax is C_tank times the peak differential swing, with
 C_tank = 1 / ((2 pi f0)^2 L) and L the coil's 450 pH. qmax only sets the scale of Gamma, because the
 phase noise uses the measured dphi/dq directly. A least-squares Fourier series with 6 harmonics
-through the 24 kicks gives Gamma_dc (its mean) and Gamma_rms. At tt the series is close to 1.04
+through the 20 kicks gives Gamma_dc (its mean) and Gamma_rms. At tt the series is close to 1.04
 cos(x), so Gamma peaks at the zero crossings as it should for an LC tank, and Gamma_rms is 0.74
 against 0.71 for a pure sinusoid.
 
 Two checks are printed. `osc_isf_linearity_pct` is the largest difference between a double kick and
 the series at its phase, as a fraction of the peak of Gamma. The bench stops above 10%.
-`osc_isf_fit_residual_pct` is the rms residual of the 24 kicks about the series.
+`osc_isf_fit_residual_pct` is the rms residual of the 20 kicks about the series.
 
 ## Device noise at the bias points
 
