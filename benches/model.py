@@ -46,6 +46,11 @@ STEP_SETTLE = 0.6e-9
 WINDOW = 1.0e-9
 START = 3e-9
 
+# The fine pass reads the mean of an up and a down reading, which cancels most of what a shorter
+# settle leaves, so it steps faster than the coarse pass (doc/notes/model-bench-time.md).
+FINE_SETTLE = 0.4e-9
+FINE_WINDOW = 0.7e-9
+
 
 def corner():
     return {
@@ -83,7 +88,7 @@ def bits(value, width):
 
 # oscillator tuning
 
-def tuning_schedule(plan, settle=STEP_SETTLE):
+def tuning_schedule(plan, settle=STEP_SETTLE, window=WINDOW):
     """Measurement windows and source lines for [(band, rising vctrl points), ...] in one run."""
     vctrl_pwl = [(0.0, plan[0][1][0])]
     bit_pwl = {bit: [(0.0, bits(plan[0][0], 4)[bit])] for bit in range(4)}
@@ -95,13 +100,13 @@ def tuning_schedule(plan, settle=STEP_SETTLE):
                 bit_pwl[bit] += [(now, bit_pwl[bit][-1][1]), (now + 50e-12, level)]
             vctrl_pwl += [(now, vctrl_pwl[-1][1]), (now + BAND_RAMP, points[0])]
         begin = now + BAND_RAMP + BAND_SETTLE
-        windows.append((band, points[0], begin, begin + WINDOW))
-        now = begin + WINDOW
+        windows.append((band, points[0], begin, begin + window))
+        now = begin + window
         for vctrl in points[1:]:
             vctrl_pwl += [(now, vctrl_pwl[-1][1]), (now + STEP_RAMP, vctrl)]
             begin = now + STEP_RAMP + settle
-            windows.append((band, vctrl, begin, begin + WINDOW))
-            now = begin + WINDOW
+            windows.append((band, vctrl, begin, begin + window))
+            now = begin + window
     return windows, source_lines(vctrl_pwl, bit_pwl, now + 0.05e-9)
 
 
@@ -115,9 +120,9 @@ def source_lines(vctrl_pwl, bit_pwl, stop):
     return "\n".join(lines)
 
 
-def run_tuning(base, name, plan, settle=STEP_SETTLE):
+def run_tuning(base, name, plan, settle=STEP_SETTLE, window=WINDOW):
     """Frequency at every (band, vctrl) of plan, from one transient: {band: (volts, hertz)}."""
-    windows, sources = tuning_schedule(plan, settle)
+    windows, sources = tuning_schedule(plan, settle, window)
     folder = base / name
     parts = [sources, (ROOT / "benches/model/tuning.cir").read_text()]
     loopbench.run_deck(folder, "tuning", f"dubcp model bench, tuning {name}", parts)
@@ -462,14 +467,14 @@ def characterise(base, bands=None, codes=None):
         fine_bands = sorted(bands)
     near = min(fine_bands, key=lambda band: min(abs(np.interp(0.5 * vdd, *coarse[band]) - t)
                                                  for t in targets)) if coarse else fine_bands[0]
-    jobs = [(run_tuning, (base, f"fine{k}", tuning_plan(group, FINE_POINTS, True)))
-            for k, group in enumerate(split(fine_bands))]
-    jobs.append((run_dividers, (base, near, 0.5 * vdd, vdd)))
+    jobs = [(run_dividers, (base, near, 0.5 * vdd, vdd))]
+    jobs += [(run_tuning, (base, f"fine{k}", tuning_plan(group, FINE_POINTS, True), FINE_SETTLE, FINE_WINDOW))
+             for k, group in enumerate(split(fine_bands))]
     results = booked("fine_dividers", parallel, jobs)
+    dividers = results[0]
     fine = {}
-    for part in results[:-1]:
+    for part in results[1:]:
         fine.update(part)
-    dividers = results[-1]
     table = dict(coarse)
     table.update(fine)
 
@@ -618,14 +623,39 @@ def verilate(folder, top, extra):
     return binary
 
 
-def run_verilated(binary, args, folder, name):
-    with cores.RUNS.starting():
-        process = subprocess.Popen([str(binary)] + args, cwd=folder, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+class Batch:
+    """One core of the machine-wide limit, taken by the first run of a batch and kept until the
+    batch ends, so a batch of short runs passes the gate once."""
+
+    def __init__(self):
+        self.held = False
+
+    def start(self, command, folder):
+        if self.held:
+            return subprocess.Popen(command, cwd=folder, text=True, stdout=subprocess.PIPE,
+                                    stderr=subprocess.PIPE)
+        with cores.RUNS.starting():
+            process = subprocess.Popen(command, cwd=folder, text=True, stdout=subprocess.PIPE,
+                                       stderr=subprocess.PIPE)
+        self.held = True
+        return process
+
+    def close(self):
+        if self.held:
+            self.held = False
+            cores.RUNS.finished()
+
+
+def run_verilated(binary, args, folder, name, batch=None):
+    """One run of a verilated model, on the core of batch when one is given."""
+    own = batch is None
+    batch = Batch() if own else batch
     try:
+        process = batch.start([str(binary)] + args, folder)
         stdout, stderr = process.communicate()
     finally:
-        cores.RUNS.finished()
+        if own:
+            batch.close()
     text = stdout + stderr
     (folder / f"{name}.log").write_text(text)
     if process.returncode != 0 or re.search(r"^(\[\d+\] )?%(Error|Fatal)", text, re.M):
@@ -654,13 +684,13 @@ def target_step(table, vdd, target):
     return model_fit.band_step(table, band)
 
 
-def cold_case(image, folder, params_path, fref, phase, drift, trace=None):
+def cold_case(image, folder, params_path, fref, phase, drift, trace=None, batch=None):
     name = f"cold_f{fref / 1e6:.0f}_p{phase:.0f}_d{drift / 1e6:+.1f}".replace("+", "p").replace("-", "m")
     args = [f"+params={params_path}", f"+fref_hz={float(fref)!r}", f"+ref_phase_s={float(phase) * 1e-12!r}",
             f"+drift_hz={float(drift)!r}", f"+stop_s={COLD_STOP!r}"]
     if trace:
         args.append(f"+trace={trace}")
-    output = run_verilated(image, args, folder, name)
+    output = run_verilated(image, args, folder, name, batch)
     result = model_fit.read_result(output, RESULT_KEYS, may_be_nan=("lock_time_us", "vctrl_lock_v",
                                                                      "vctrl_release_v"))
     result.update(fref=fref, phase_ps=phase, drift_hz=drift, name=name)
@@ -684,11 +714,24 @@ def cold_starts(base, params_path, table, vdd, plan=None):
     image = booked("cold_build", verilate, folder, "cold_start_tb", ["tb/closed_loop.sv", "tb/cold_start_tb.sv"])
     full = cold_plan(table, vdd)
     traced = full[OFFSETS // 2]
-    jobs = []
+    cases = []
     for fref, phase, drift in plan or full:
         trace = folder / "trace.txt" if (fref, phase, drift) == traced else None
-        jobs.append((cold_case, (image, folder, params_path, fref, phase, drift, trace)))
-    return booked("cold_start", parallel, jobs)
+        cases.append((image, folder, params_path, fref, phase, drift, trace))
+    batches = [(cold_batch, (batch,)) for batch in split(list(enumerate(cases)), loopbench.RUNS)]
+    results = booked("cold_start", parallel, batches)
+    pairs = sorted((pair for batch in results for pair in batch), key=lambda pair: pair[0])
+    return [result for _, result in pairs]
+
+
+def cold_batch(cases):
+    """Cold starts one after another on one core. A case takes about 0.3 s, and on a full machine
+    each waited seconds at the gate when it passed it alone."""
+    batch = Batch()
+    try:
+        return [(index, cold_case(*case, batch=batch)) for index, case in cases]
+    finally:
+        batch.close()
 
 
 def read_pulses(params_path):
