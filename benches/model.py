@@ -46,11 +46,6 @@ STEP_SETTLE = 0.6e-9
 WINDOW = 1.0e-9
 START = 3e-9
 
-# The fine pass reads the mean of an up and a down reading, which cancels most of what a shorter
-# settle leaves, so it steps faster than the coarse pass (doc/notes/model-bench-time.md).
-FINE_SETTLE = 0.4e-9
-FINE_WINDOW = 0.7e-9
-
 
 def corner():
     return {
@@ -88,7 +83,7 @@ def bits(value, width):
 
 # oscillator tuning
 
-def tuning_schedule(plan, settle=STEP_SETTLE, window=WINDOW):
+def tuning_schedule(plan, settle=STEP_SETTLE):
     """Measurement windows and source lines for [(band, rising vctrl points), ...] in one run."""
     vctrl_pwl = [(0.0, plan[0][1][0])]
     bit_pwl = {bit: [(0.0, bits(plan[0][0], 4)[bit])] for bit in range(4)}
@@ -100,13 +95,13 @@ def tuning_schedule(plan, settle=STEP_SETTLE, window=WINDOW):
                 bit_pwl[bit] += [(now, bit_pwl[bit][-1][1]), (now + 50e-12, level)]
             vctrl_pwl += [(now, vctrl_pwl[-1][1]), (now + BAND_RAMP, points[0])]
         begin = now + BAND_RAMP + BAND_SETTLE
-        windows.append((band, points[0], begin, begin + window))
-        now = begin + window
+        windows.append((band, points[0], begin, begin + WINDOW))
+        now = begin + WINDOW
         for vctrl in points[1:]:
             vctrl_pwl += [(now, vctrl_pwl[-1][1]), (now + STEP_RAMP, vctrl)]
             begin = now + STEP_RAMP + settle
-            windows.append((band, vctrl, begin, begin + window))
-            now = begin + window
+            windows.append((band, vctrl, begin, begin + WINDOW))
+            now = begin + WINDOW
     return windows, source_lines(vctrl_pwl, bit_pwl, now + 0.05e-9)
 
 
@@ -120,9 +115,9 @@ def source_lines(vctrl_pwl, bit_pwl, stop):
     return "\n".join(lines)
 
 
-def run_tuning(base, name, plan, settle=STEP_SETTLE, window=WINDOW):
+def run_tuning(base, name, plan, settle=STEP_SETTLE):
     """Frequency at every (band, vctrl) of plan, from one transient: {band: (volts, hertz)}."""
-    windows, sources = tuning_schedule(plan, settle, window)
+    windows, sources = tuning_schedule(plan, settle)
     folder = base / name
     parts = [sources, (ROOT / "benches/model/tuning.cir").read_text()]
     loopbench.run_deck(folder, "tuning", f"dubcp model bench, tuning {name}", parts)
@@ -467,14 +462,14 @@ def characterise(base, bands=None, codes=None):
         fine_bands = sorted(bands)
     near = min(fine_bands, key=lambda band: min(abs(np.interp(0.5 * vdd, *coarse[band]) - t)
                                                  for t in targets)) if coarse else fine_bands[0]
-    jobs = [(run_dividers, (base, near, 0.5 * vdd, vdd))]
-    jobs += [(run_tuning, (base, f"fine{k}", tuning_plan(group, FINE_POINTS, True), FINE_SETTLE, FINE_WINDOW))
-             for k, group in enumerate(split(fine_bands))]
+    jobs = [(run_tuning, (base, f"fine{k}", tuning_plan(group, FINE_POINTS, True)))
+            for k, group in enumerate(split(fine_bands))]
+    jobs.append((run_dividers, (base, near, 0.5 * vdd, vdd)))
     results = booked("fine_dividers", parallel, jobs)
-    dividers = results[0]
     fine = {}
-    for part in results[1:]:
+    for part in results[:-1]:
         fine.update(part)
+    dividers = results[-1]
     table = dict(coarse)
     table.update(fine)
 

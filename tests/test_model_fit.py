@@ -284,11 +284,11 @@ def test_tuning_schedule_windows_sit_on_their_points_both_ways():
     assert all(later > earlier for earlier, later in zip(starts, starts[1:]))
 
 
-def test_tuning_schedule_takes_its_settle_and_window():
+def test_tuning_schedule_takes_its_settle():
     model = bench()
     plan = model.tuning_plan([8, 3], [0.1, 0.15, 0.2], both_ways=True)
-    windows, sources = model.tuning_schedule(plan, 0.4e-9, 0.7e-9)
-    assert [end - begin for _, _, begin, end in windows] == pytest.approx([0.7e-9] * 10, abs=1e-15)
+    windows, sources = model.tuning_schedule(plan, 0.4e-9)
+    assert [end - begin for _, _, begin, end in windows] == pytest.approx([model.WINDOW] * 10, abs=1e-15)
     gaps = [later[2] - earlier[3] for earlier, later in zip(windows, windows[1:])]
     step = model.STEP_RAMP + 0.4e-9
     band = model.BAND_RAMP + model.BAND_SETTLE
