@@ -618,14 +618,39 @@ def verilate(folder, top, extra):
     return binary
 
 
-def run_verilated(binary, args, folder, name):
-    with cores.RUNS.starting():
-        process = subprocess.Popen([str(binary)] + args, cwd=folder, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+class Batch:
+    """One core of the machine-wide limit, taken by the first run of a batch and kept until the
+    batch ends, so a batch of short runs passes the gate once."""
+
+    def __init__(self):
+        self.held = False
+
+    def start(self, command, folder):
+        if self.held:
+            return subprocess.Popen(command, cwd=folder, text=True, stdout=subprocess.PIPE,
+                                    stderr=subprocess.PIPE)
+        with cores.RUNS.starting():
+            process = subprocess.Popen(command, cwd=folder, text=True, stdout=subprocess.PIPE,
+                                       stderr=subprocess.PIPE)
+        self.held = True
+        return process
+
+    def close(self):
+        if self.held:
+            self.held = False
+            cores.RUNS.finished()
+
+
+def run_verilated(binary, args, folder, name, batch=None):
+    """One run of a verilated model, on the core of batch when one is given."""
+    own = batch is None
+    batch = Batch() if own else batch
     try:
+        process = batch.start([str(binary)] + args, folder)
         stdout, stderr = process.communicate()
     finally:
-        cores.RUNS.finished()
+        if own:
+            batch.close()
     text = stdout + stderr
     (folder / f"{name}.log").write_text(text)
     if process.returncode != 0 or re.search(r"^(\[\d+\] )?%(Error|Fatal)", text, re.M):
@@ -654,13 +679,13 @@ def target_step(table, vdd, target):
     return model_fit.band_step(table, band)
 
 
-def cold_case(image, folder, params_path, fref, phase, drift, trace=None):
+def cold_case(image, folder, params_path, fref, phase, drift, trace=None, batch=None):
     name = f"cold_f{fref / 1e6:.0f}_p{phase:.0f}_d{drift / 1e6:+.1f}".replace("+", "p").replace("-", "m")
     args = [f"+params={params_path}", f"+fref_hz={float(fref)!r}", f"+ref_phase_s={float(phase) * 1e-12!r}",
             f"+drift_hz={float(drift)!r}", f"+stop_s={COLD_STOP!r}"]
     if trace:
         args.append(f"+trace={trace}")
-    output = run_verilated(image, args, folder, name)
+    output = run_verilated(image, args, folder, name, batch)
     result = model_fit.read_result(output, RESULT_KEYS, may_be_nan=("lock_time_us", "vctrl_lock_v",
                                                                      "vctrl_release_v"))
     result.update(fref=fref, phase_ps=phase, drift_hz=drift, name=name)
@@ -684,11 +709,24 @@ def cold_starts(base, params_path, table, vdd, plan=None):
     image = booked("cold_build", verilate, folder, "cold_start_tb", ["tb/closed_loop.sv", "tb/cold_start_tb.sv"])
     full = cold_plan(table, vdd)
     traced = full[OFFSETS // 2]
-    jobs = []
+    cases = []
     for fref, phase, drift in plan or full:
         trace = folder / "trace.txt" if (fref, phase, drift) == traced else None
-        jobs.append((cold_case, (image, folder, params_path, fref, phase, drift, trace)))
-    return booked("cold_start", parallel, jobs)
+        cases.append((image, folder, params_path, fref, phase, drift, trace))
+    batches = [(cold_batch, (batch,)) for batch in split(list(enumerate(cases)), loopbench.RUNS)]
+    results = booked("cold_start", parallel, batches)
+    pairs = sorted((pair for batch in results for pair in batch), key=lambda pair: pair[0])
+    return [result for _, result in pairs]
+
+
+def cold_batch(cases):
+    """Cold starts one after another on one core. A case takes about 0.3 s, and on a full machine
+    each waited seconds at the gate when it passed it alone."""
+    batch = Batch()
+    try:
+        return [(index, cold_case(*case, batch=batch)) for index, case in cases]
+    finally:
+        batch.close()
 
 
 def read_pulses(params_path):
