@@ -16,7 +16,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import cores, measure, slots, stepcompare, stress, twinrun  # noqa: E402
+from tools import cores, measure, osc_pieces, osc_post, slots, stepcompare, stress, twinrun  # noqa: E402
 from tools.loop_post import analyse  # noqa: E402
 
 NDIV = 32
@@ -26,6 +26,8 @@ TAP_MID = (1, 0)
 T_RELEASE = 30e-9
 SETTLE_STOP = 1.5e-6
 START_LAG = 450e-12
+TUNING_PIECES = 3
+TUNING_COLUMNS = ["vd", "vctrl_set", "band3_set", "band2_set", "band1_set", "band0_set"]
 SWEEP_POINTS = 9
 SWEEP_PIECE = 3
 SWEEP_START = 4e-9
@@ -127,16 +129,27 @@ def analysis_time(output):
     return float(found[-1]), (int(points[-1]) if points else None)
 
 
+def tuning_piece(folder, deck, first, last):
+    text, shift, _ = osc_pieces.piece(deck, first, last, (ROOT / "benches/loop/tuning.cir").read_text())
+    run_deck(folder, "tuning", "dubcp loop bench, oscillator tuning at this corner", [text])
+    return measure.read_wrdata(folder / "tuning.dat", TUNING_COLUMNS), shift
+
+
 def tuning(base):
-    """The osc bench at this corner, run here because benches share no results."""
+    """The osc bench's band table at this corner, run here because benches share no results. Its
+    deck runs in pieces side by side, which are joined before the table is read."""
     folder = base / "tuning"
-    body = (ROOT / "benches/osc.sp").read_text().split("\n", 1)[1]
-    run_deck(folder, "osc", "dubcp loop bench, oscillator tuning at this corner", [body])
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(ROOT / "tools/osc_post.py")], env=env,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"osc_post failed: {result.stderr.strip()}")
+    deck = osc_pieces.parse_deck((ROOT / "benches/osc.sp").read_text().split("\n", 1)[1])
+    pieces = osc_pieces.plan(deck["schedule"]["points"], TUNING_PIECES)
+    with concurrent.futures.ThreadPoolExecutor(len(pieces)) as pool:
+        runs = list(pool.map(lambda k: SLOTS.urgent(tuning_piece, folder / f"part{k}", deck,
+                                                    *pieces[k]), range(len(pieces))))
+    wave = osc_pieces.join([run[0] for run in runs], pieces, [run[1] for run in runs],
+                           deck["schedule"])
+    schedule = {key: [value] for key, value in deck["schedule"].items()}
+    schedule["band_high_v"] = [float(np.max(wave["band3_set"]))]
+    table, _, extra = osc_post.tuning_table(wave, schedule)
+    osc_post.write_tuning(folder / "osc_tuning.txt", table, extra)
     return twinrun.read_tuning(folder / "osc_tuning.txt")
 
 
