@@ -126,3 +126,97 @@ were never needed. The round now runs the interpolated point alone, which saves 
 the whole deck a corner and, under a full machine, the wait for two more cores on the critical
 path. A third round, interpolated from every run so far, is still allowed when a point misses
 0.1 MHz. No whole loop bench has been run with this change yet.
+
+## Band table in pieces
+
+The osc run was the first 8 to 10 minutes of the critical path under load, one 363 ns run of the
+osc bench's deck. It now runs as three pieces side by side (points 0 to 23, 24 to 47 and 48 to 71
+of the deck's 72), and `tools/osc_pieces.py` builds each piece from `benches/osc.sp` itself. The
+first piece is the first 123 ns of the deck. A later piece holds the band bits and vctrl for the
+deck's own 3 ns start at their values where the slot before its first point begins, and then runs
+that slot as a lead-in that is not read, so every read point follows the same step from the same
+point as in the whole run. Each piece is 128 ns long and keeps only the tank and the set controls.
+The pieces' waves are shifted back to the deck's time, joined at slot boundaries (outside every
+read window) and read by `osc_post.tuning_table`, so the band table and its checks are the osc
+bench's own.
+
+We compared the pieces with the whole run at every corner. At tt the whole run is the one in the
+loop bench of commit 94df2e7 below, and at slow and fast it is `signoff sim signoff/dubcp.toml
+osc --corner slow` (and fast) with `--samples 0`. The pieces ran with the same header and cells
+through the bench's `tuning()`. The band rule fits a quadratic to each band's points, so we
+compare the lock points that the rule sees. The tolerance is 2 mV on any lock point, a fifth of
+the smallest band-window margin recorded so far (about 10 mV), and the band must be the same.
+
+| Corner | Band, whole run and pieces | Its lock point | Largest frequency change, any point | Largest lock-point change, any band |
+|---|---|---|---|---|
+| tt | 9, 9 | 0.8659 V, 0.8661 V | 0.147 MHz | 0.17 mV (band 9) |
+| slow | 4, 4 | 0.6534 V, 0.6534 V | 0.135 MHz | 0.09 mV (band 5) |
+| fast | 13, 13 | 0.5414 V, 0.5412 V | 0.400 MHz | 1.34 mV (band 12, at 0.260 V) |
+
+The bands that the rule turns down stay where they were, to within the same amounts.
+
+| Corner | Band | Lock point, whole run and pieces | Why it is not taken |
+|---|---|---|---|
+| tt | 8 | 0.5845 V, 0.5844 V | 15.5 mV from the 0.6 V preset |
+| tt | 7 | 0.2762 V, 0.2762 V | below 0.32 V |
+| slow | 3 | 0.3153 V, 0.3153 V | below 0.32 V by 4.7 mV, and band 4 is nearer the preset |
+| slow | 5 | 0.9522 V, 0.9523 V | above 0.88 V |
+| fast | 14 | 0.8314 V, 0.8316 V | inside the window but farther from the 0.63 V preset than band 13 |
+| fast | 12 | 0.2586 V, 0.2600 V | below 0.32 V |
+
+The first piece reads exactly as the whole run, since it is the same deck up to 123 ns. The later
+points differ by up to 0.15 MHz at tt and slow and 0.40 MHz at fast, with either sign from point to
+point, which is the scatter of a 1.4 ns window read on a different time grid rather than a bias.
+The band table is the only result that the bench takes from these runs, and the sweep, free runs
+and step run depend only on the band, so every later figure is unchanged when the band is.
+
+The pieces simulate 379 ns against 363 ns. In accepted time points that is 190058 against 181995
+at tt (61679, 64190 and 64189), 190056 at slow and 190070 at fast, 4.4 % more work. In the two
+whole loop runs below the osc runs took 538 s of CPU as one run and 588 s as three pieces, 3.0 and
+3.1 ms a time point, so the pieces cost about 50 s more CPU a corner. Their wall time on the
+critical path falls from about 10 minutes to the 4 minutes of the longest piece.
+
+The phase-step run was left as it is. In the tt run below it stops at 128.07 ns, its cycle 0 is
+the reference edge at 11.07 ns, just after the 10 ns release, and cycle 36 is at 126.47 ns. Every
+cycle from 0 to 36 is read (the comparison with the model takes every cycle from the step on, the
+drift the four before it and the power the last five), so only the first 11 ns and the last 1.6 ns
+are not read, and the first 11 ns set up the state at release. The remaining runs on the critical
+path each need the result of the one before: the sweep needs the band, the bracket the sweep's
+lock point, the confirming run the bracket, and the step run the edges of the chosen free run.
+
+## Whole runs at tt
+
+Both runs below are `signoff sim signoff/dubcp.toml loop --corner tt` with `DUBCP_RUNS=3`, on the
+schematic with the extracted pump, on the shared machine at a load of 8 to 9 on 8 cores. The first
+is commit 94df2e7, the first whole run with one confirming run, and the second adds the band table
+in pieces. Some of the first run's phases shared the machine with the separate osc runs above, so
+its step run took 18.8 ms of CPU a step against 15.1 ms in the second.
+
+Every printed figure of the two runs is the same to the last digit, apart from the CPU and wall
+times, which is what we expect with the same band. The table gives the main ones beside the
+release's CI run (commit d7859a7), whose free runs were still six.
+
+| Figure | CI, commit d7859a7 | Commit 94df2e7 | Band table in pieces |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| band, vctrl_lock_sweep_v | | 9, 0.8625 | 9, 0.8625 |
+| tr_free_runs, tr_free_rounds | 6, 2 | 4, 2 | 4, 2 |
+| tr_vctrl_start_v, tr_free_running_error_mhz | -0.0030 | 0.857388, -0.0030 | 0.857388, -0.0030 |
+| step_error_pct | 10.4 | 10.37 | 10.37 |
+| step_peak_ps, step_difference_ps | | 200.24, 20.77 | 200.24, 20.77 |
+| tr_drift_before_step_ps | | -0.003 | -0.003 |
+| power_mw | 50.6 | 50.55 | 50.55 |
+| lock_us (settling run) | 0.59 | 0.5856 | 0.5856 |
+| Largest LV MOS voltage, PFD and pump | 1.475, 1.472 V | 1.4753, 1.4717 V | 1.4753, 1.4717 V |
+| Largest LV MOS voltage, refbuf, div4, tspc_div2 | 1.267 V | 1.2663, 1.2663, 1.2674 V | the same |
+| Largest HBT Vce, dividers and bias | 0.991 V | 0.9909 V | 0.9909 V |
+| CPU: osc, sweep, free runs, step | | 538, 570, 961, 1096 s | 588, 506, 843, 980 s |
+| CPU: settling, characterisation, stress | | 280, 374, 179 s | 250, 336, 168 s |
+| CPU in all | 64.5 min | 66.6 min | 61.2 min |
+| wall_min | 36.4 | 45.7 | 33.0 |
+
+The single confirming run chose the interpolated point at -3.0 kHz from target, as in CI, and the
+free runs took 961 and 843 s of CPU for four runs against 1205 to 1506 s for six in CI. The
+critical path of the second run was about 4 minutes of osc pieces, 3 of sweep, 8 of free runs and
+17 of step run. We did not run the whole bench at slow or fast with the pieces, because the band
+there is the same as from the whole osc run (above) and every later run depends only on the band.
