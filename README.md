@@ -278,7 +278,9 @@ is in `doc/plots/phase_noise_tt.png`, and the method and its assumptions are in
 
 A whole transistor run takes 3 to 4 s of CPU for each simulated nanosecond, so the loop bench uses
 the two-run form at every corner. It runs as the second bench of the model bench script
-(`python3 benches/model.py --loop`). It first runs the osc bench at the corner to choose a band,
+(`python3 benches/model.py --loop`). It first runs the osc bench's deck at the corner in three pieces
+side by side to choose a band (each later piece starts with an unread lead-in slot, so its points
+read within 0.4 MHz of the single run, `doc/notes/loop-bench-schedule.md`),
 then sweeps vctrl in nine steps on the whole transistor deck in that band (three runs side by side), while the model bench's
 characterisation measures the same band and code 20 for the model. The settling run puts the
 transistor reference buffer, PFD, pump, filter and preset around a phase-domain oscillator and

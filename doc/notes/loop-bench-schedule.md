@@ -10,10 +10,10 @@ another's result, and every figure it prints is measured as before.
 
 | Phase | Runs | Needs | Length of each run |
 |---|---|---|---|
-| Osc run, band choice | 1 | | 363 ns, osc bench deck |
+| Osc deck, band choice | 3 side by side | | 123 to 128 ns each, the osc bench deck in pieces |
 | Sweep of the whole deck | 3 side by side | band | 16 ns (points 1 to 3), 20 ns (4 to 6 and 7 to 9) |
 | Free-running bracket | 3 side by side | sweep | 24 ns |
-| Confirming round | 3 side by side, skipped when the bracket is already inside 0.1 MHz | bracket | 24 ns |
+| Confirming round | the interpolated point alone, skipped when the bracket is already inside 0.1 MHz | bracket | 24 ns |
 | Phase step | 1, taken first | free runs | about 130 ns |
 | Settling, characterisation, stress | beside the step run | sweep, band, free runs | as before |
 
