@@ -17,12 +17,11 @@ for folder in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(folder))
 
 import loop as loopbench  # noqa: E402
-from tools import spur, stress, window  # noqa: E402
+from tools import spur, stress, window, window_search  # noqa: E402
 from tools.measure import read_wrdata  # noqa: E402
 
 run_deck = loopbench.run_deck
 CPU_S = loopbench.CPU_S
-WORKERS = loopbench.RUNS
 
 FREF = 312.5e6
 PERIOD = 1 / FREF
@@ -36,6 +35,9 @@ TOP = 250e-12
 RESOLUTION = 2.5e-12
 SEARCH_STEP = 5e-12
 OFFSET_SPREAD = 1.5e-12
+# first guess of the threshold from the overlap at zero offset
+GUESS_SLOPE = 1.16
+GUESS_OFFSET = -45.5e-12
 
 # sampled-flag run: offset on, offset removed, then fb stopped
 BIG = 200e-12
@@ -179,8 +181,8 @@ def find_lead(base):
     return LEAD_GUESS + result["try"][0]
 
 
-def side(search, sign):
-    tries = window.bisect(search.run, 0.0, sign * TOP, RESOLUTION)
+def side(search, sign, guess):
+    tries = window_search.search(search.run, sign, TOP, RESOLUTION, guess)
     size, below = window.threshold(tries, sign)
     return {"size": size, "below": below, "runs": len(tries), "hit": search.flagging(sign, size)}
 
@@ -240,10 +242,16 @@ def main():
 
     lead = find_lead(base)
     search = Search(base, lead)
-    zero = search.run(0.0)
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+
+    # one thread for each chain of runs, the slots hold the runs at once to DUBCP_RUNS
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         caught = pool.submit(caught_run, base, lead)
-        sides = {sign: pool.submit(side, search, sign) for sign in (1, -1)}
+        zero = search.run(0.0)
+
+        # The window and the overlap both follow the gate delay, so the overlap places the first
+        # try. The search lands on the bisection's grid, so the guess changes only the run count.
+        guess = GUESS_SLOPE * search.at(zero[0])["overlap"] + GUESS_OFFSET
+        sides = {sign: pool.submit(side, search, sign, guess) for sign in (1, -1)}
         sides = {sign: future.result() for sign, future in sides.items()}
         caught = caught.result()
 
@@ -252,6 +260,7 @@ def main():
     print(f"zero_offset_ps = {zero[0] * 1e12:.2f}")
     print(f"zero_flag = {int(zero[1])}")
     print(f"overlap_ps = {zero_result['overlap'] * 1e12:.1f}")
+    print(f"# first try of the search from the overlap: {guess * 1e12:.1f} ps")
     for sign, name in ((1, "up"), (-1, "dn")):
         found = sides[sign]
         hit = found["hit"]
