@@ -40,18 +40,23 @@ LEAD_GUESS = 0.14e-9
 TCLK_RANGE = (1.1e-9, 2.6e-9)
 SHORT_CYCLES = 5
 SHORT_RUNS = 4
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 2
 WINDOW_CYCLES = 8
 MAX_RUNS = 8
 OFFSET_TOLERANCE = 0.5e-12
 SLOPE_SPAN = 2e-12
+NEWTON_SPAN = 1.5e-12
 MAX_STEP = 20e-12
+# The short runs only place the offset, so they may take 60 ps steps (53 a reference cycle).
+SHORT_STEP = 60e-12
 UNIT_GUESS = 14e-6
 
 # tuning runs
 DELTA = 0.025
 BAND_RAMP = 1.0e-9
 BAND_SETTLE = 3.5e-9
+MID_SWITCH = 0.05e-9
+MID_SETTLE = 2.5e-9
 LARGE_RAMP = 1.5e-9
 LARGE_SETTLE = 4.0e-9
 SMALL_RAMP = 0.2e-9
@@ -72,7 +77,7 @@ def tag(code, vctrl):
 
 # lock
 
-def lock_control(stop):
+def lock_control(stop, step):
     # fb's level at the operating point decides the extra clock pulse, as in the pump bench
     return "\n".join([
         ".control",
@@ -84,7 +89,7 @@ def lock_control(stop):
         "  alterparam extra=1",
         "end",
         "reset",
-        f"tran {MAX_STEP * 1e12:.0f}p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:.0f}p",
+        f"tran {step * 1e12:.0f}p {stop * 1e9:.4f}n 0 {step * 1e12:.0f}p",
         "let ref = v(ref)",
         "let fb = v(fb)",
         "let vctrl = v(vctrl)",
@@ -101,8 +106,9 @@ def lock_run(folder, code, vset, tclk, cycles):
     """One run of the lock deck: fb offset and net charge per cycle after the first cycle."""
     # stop short of the next reference edge, after the end of the Fourier window
     stop = T_REF + cycles * PERIOD - 0.5e-9
+    step = SHORT_STEP if cycles == SHORT_CYCLES else MAX_STEP
     parts = [f".param code={code} vset={vset} tclk={tclk:.6e} extra=0 tper={PERIOD:.6e} tref={T_REF:.6e}",
-             (ROOT / "benches/spur/lock.cir").read_text(), lock_control(stop)]
+             (ROOT / "benches/spur/lock.cir").read_text(), lock_control(stop, step)]
     run_deck(folder, "lock", f"dubcp spur bench, lock at code {code} and {vset} V", parts)
     data = spur.read_point(folder / "lock.dat")
     level = 0.5 * float(np.median(data["vddv"]))
@@ -134,11 +140,12 @@ def lock_point(base, code, vset, lead):
     folder = base / f"lock_{tag(code, vset)}"
     tclk = T_REF - lead
     slope = code * UNIT_GUESS
+    chord = False
     tries = []
     long_run = False
     for count in range(MAX_RUNS):
-        # short runs place the offset, and once one is close every later run is long enough
-        # for the Fourier
+        # short runs place the offset, and once the next one is expected close every later run
+        # is long enough for the Fourier
         cycles = SETTLE_CYCLES + WINDOW_CYCLES if long_run else SHORT_CYCLES
         if not TCLK_RANGE[0] <= tclk <= TCLK_RANGE[1]:
             raise RuntimeError(f"code {code}, {vset} V: the fb clock would start at {tclk * 1e9:.3f} ns")
@@ -149,11 +156,16 @@ def lock_point(base, code, vset, lead):
             (o0, q0), (o1, q1) = tries[-2:]
             if abs(o1 - o0) >= SLOPE_SPAN and (q1 - q0) / (o1 - o0) > 0:
                 slope = (q1 - q0) / (o1 - o0)
+                chord = True
         close = abs(result["charge"] / slope) <= OFFSET_TOLERANCE
         if long_run and close:
             return ripple(result, code, vset, slope, count + 1)
-        long_run = long_run or close or count >= SHORT_RUNS - 1
         target = spur.next_offset(tries, slope, SLOPE_SPAN)
+
+        # A secant step lands within the tolerance, and so does a short Newton step, because the
+        # guessed slope is within about a quarter of the chord at every point.
+        near = chord or abs(target - result["offset"]) <= NEWTON_SPAN
+        long_run = long_run or close or near or count >= SHORT_RUNS - 1
         tclk += target - result["offset"]
     raise RuntimeError(f"code {code}, {vset} V: net charge still {tries[-1][1] * 1e15:.3f} fC a cycle "
                        f"after {MAX_RUNS} runs")
@@ -216,7 +228,9 @@ def run_tuning(base, name, plan):
 
 
 def mid_plan(bands, vmid):
-    return [(band, vmid, BAND_RAMP, BAND_SETTLE) for band in bands]
+    # vctrl stays put, so after the first band only the band switch needs settling
+    return [(band, vmid, BAND_RAMP, BAND_SETTLE) if k == 0 else (band, vmid, MID_SWITCH, MID_SETTLE)
+            for k, band in enumerate(bands)]
 
 
 def slope_plan(band):
