@@ -47,8 +47,6 @@ OFFSET_TOLERANCE = 0.5e-12
 SLOPE_SPAN = 2e-12
 NEWTON_SPAN = 1.5e-12
 MAX_STEP = 20e-12
-# The short runs only place the offset, so they may take 60 ps steps (53 a reference cycle).
-SHORT_STEP = 60e-12
 UNIT_GUESS = 14e-6
 
 # tuning runs
@@ -77,7 +75,7 @@ def tag(code, vctrl):
 
 # lock
 
-def lock_control(stop, step):
+def lock_control(stop):
     # fb's level at the operating point decides the extra clock pulse, as in the pump bench
     return "\n".join([
         ".control",
@@ -89,7 +87,7 @@ def lock_control(stop, step):
         "  alterparam extra=1",
         "end",
         "reset",
-        f"tran {step * 1e12:.0f}p {stop * 1e9:.4f}n 0 {step * 1e12:.0f}p",
+        f"tran {MAX_STEP * 1e12:.0f}p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:.0f}p",
         "let ref = v(ref)",
         "let fb = v(fb)",
         "let vctrl = v(vctrl)",
@@ -106,9 +104,8 @@ def lock_run(folder, code, vset, tclk, cycles):
     """One run of the lock deck: fb offset and net charge per cycle after the first cycle."""
     # stop short of the next reference edge, after the end of the Fourier window
     stop = T_REF + cycles * PERIOD - 0.5e-9
-    step = SHORT_STEP if cycles == SHORT_CYCLES else MAX_STEP
     parts = [f".param code={code} vset={vset} tclk={tclk:.6e} extra=0 tper={PERIOD:.6e} tref={T_REF:.6e}",
-             (ROOT / "benches/spur/lock.cir").read_text(), lock_control(stop, step)]
+             (ROOT / "benches/spur/lock.cir").read_text(), lock_control(stop)]
     run_deck(folder, "lock", f"dubcp spur bench, lock at code {code} and {vset} V", parts)
     data = spur.read_point(folder / "lock.dat")
     level = 0.5 * float(np.median(data["vddv"]))

@@ -57,7 +57,3 @@ def test_mid_pass_settles_after_each_switch():
     assert begins[2] - begins[1] == pytest.approx(3.55e-9)
     assert [band for band, _, _, _ in windows] == [4, 5, 6]
 
-
-def test_short_and_long_runs_take_their_own_steps():
-    assert "tran 60p 17.5000n 0 60p" in bench.lock_control(17.5e-9, bench.SHORT_STEP)
-    assert "tran 20p 33.5000n 0 20p" in bench.lock_control(33.5e-9, bench.MAX_STEP)
