@@ -6,13 +6,13 @@ The spur bench puts pfd, pump, filter and preset in lock at codes 20 and 31 with
 
 The lock deck is `benches/spur/lock.cir`. It drives ref and fb as the pump bench does: ref from a 50 ohm source with 50 ps edges through refbuf, loaded by div4, and fb from the real tspc_div2, clocked at 625 MHz from a 50 ohm source with 50 ps edges, with the flop clock pins, the monitor's div4 and 20 fF of wire on fb_logic. vctrl and the C1 node start at the point by `.ic`, the preset is off and the pump is on.
 
-In lock the net charge per reference cycle is zero. We read it as the change of C1 v(vc1) + C2 v(vctrl) a quarter period before each reference edge, where the pump is idle, with the capacitors scaled to the cap corner. The bench moves the divider clock's delay, which moves fb at the PFD pins by the same amount, and searches on the fb offset. One short run at code 20 and 0.6 V first finds the divider's delay less refbuf's (159 ps at the slow corner), which no point changes, so every point starts with fb on ref. Short runs of 5 cycles then take a Newton step on 14 uA a code and secant steps until one lands within 0.5 ps of pump current, and runs of 12 cycles continue the secant until the charge over the run is also within 0.5 ps, at most 8 runs a point. Leakage at the corner's temperature is part of that balance, because every device on vctrl and the C1 node is in the deck (the pump's switches, output gate and follower inputs, and the preset's gates).
+In lock the net charge per reference cycle is zero. We read it as the change of C1 v(vc1) + C2 v(vctrl) a quarter period before each reference edge, where the pump is idle, with the capacitors scaled to the cap corner. The bench moves the divider clock's delay, which moves fb at the PFD pins by the same amount, and searches on the fb offset. One short run at code 20 and 0.6 V first finds the divider's delay less refbuf's (159 ps at the slow corner), which no point changes, so every point starts with fb on ref. Short runs of 5 cycles then take a Newton step on 14 uA a code and secant steps until one lands within 0.5 ps of pump current, and runs of 10 cycles continue the secant until the charge over the run is also within 0.5 ps, at most 8 runs a point. The search goes to a long run as soon as it has a measured slope, or once the next step is 1.5 ps or less (`spur-bench-time.md`). Leakage at the corner's temperature is part of that balance, because every device on vctrl and the C1 node is in the deck (the pump's switches, output gate and follower inputs, and the preset's gates).
 
 The oscillator's control input is not in the lock deck, because a 10 GHz tank would cost about 1 s of CPU a nanosecond. We measured what it draws at the slow corner. The DC operating point at 125 C gives 0.04 nA at 0.3 V and -0.22 nA at 0.9 V, and a 60 ns hold at 0.3 V in band 2 with the tank running gives 1.5 nA on average (run in build/h_spur/exp, schematic). A leak of 1.5 nA needs a charge of 4.8 aC a cycle from the pump and adds about 0.35 uV of ripple at the reference, which is near -133 dBc.
 
 ## Ripple to sideband
 
-The long run's last 8 reference cycles, after 4 cycles of settling, make the Fourier window. The window holds a whole number of reference cycles, and a multiple of four, so div4's period fits it too. A residual net charge leaves a steady ramp on vctrl, so the drift is a straight line through the cycle means, which a periodic ripple leaves untouched. The amplitudes A_n at n = 1 to 10 times fref then give each sideband by narrow-band FM as 20 log10(Kvco A_n / (2 n fref)) dBc.
+The long run's last 8 reference cycles, after 2 cycles of settling, make the Fourier window. The window holds a whole number of reference cycles, and a multiple of four, so div4's period fits it too. A residual net charge leaves a steady ramp on vctrl, so the drift is a straight line through the cycle means, which a periodic ripple leaves untouched. The amplitudes A_n at n = 1 to 10 times fref then give each sideband by narrow-band FM as 20 log10(Kvco A_n / (2 n fref)) dBc.
 
 The lock runs use the 312.5 MHz reference. For the same ripple the lower reference gives the larger sideband, and the charge each edge moves does not depend on the period. The filter settles within 4 cycles here (the harmonics read the same from windows starting at 12.8, 38.4 and 64 ns in an 8-cycle comparison), and a 20 ps maximum step reads the first harmonic within 2% of a 5 ps step.
 

@@ -73,10 +73,12 @@ the logic's div4.
 
 The bench first finds the divider's delay less refbuf's from one run, so the commanded offset
 holds at the PFD pins. Each search run then holds one fb offset for four reference cycles, with
-window_clear held low through 1 kOhm, and reads the flag at the end. A bisection between 0 and
-250 ps on each side stops at 2.5 ps of commanded step, and the figure is the smallest measured
-offset that flagged (the measured steps come out at 1.95 ps). The zero-offset run must stay
-quiet, and a search whose top does not flag stops the bench.
+window_clear held low through 1 kOhm, and reads the flag at the end. Each side searches the grid
+that bisecting 0 to 250 ps down to 2.5 ps of commanded step lands on (1.95 ps), starting from a
+guess taken from the zero run's overlap, and the figure is the smallest measured offset that
+flagged. Because the flag grows with the offset, the search ends on the same two runs as the
+bisection did (`window-bench-time.md`). The zero-offset run must stay quiet, and a search whose
+top does not flag stops the bench.
 
 The sampled-flag run puts the flag into the kit's sg13g2_dfrbp_1 on clk_dig from the transistor
 div4 of ref, and a second flop returns window_clear, so clear is two clk_dig cycles long here
@@ -101,8 +103,8 @@ extracted pump. Offsets are fb minus ref at the PFD pins (positive is UP leading
 So window_min_ps is 66.7 ps (fast) and window_max_ps 141.2 ps (slow), inside 50 to 150 ps with
 9 ps to spare at slow. The fast corner's device stress is 2 mV inside
 the 1.32 V limit. The window grows by about 2 times from fast to slow, because
-most of it is gate delay. A bench run takes 3 to 5 minutes of wall time (400 to 570 s of CPU on
-three slots).
+most of it is gate delay. A bench run took 2.5 to 3 minutes of wall time (270 to 320 s of CPU on
+two slots) in the runs recorded in `window-bench-time.md`.
 
 ## Load on the PFD
 
