@@ -275,10 +275,12 @@ clean clone of commit 506a6c6 (release 0.3), with the pump as its extracted layo
        run of the same commit took 10580 s and failed, because signoff ran eight benches at once
        while each started three ngspice runs.
      - serious
-     - Command benches start a run only while fewer heavy processes than cores run on the
-       machine (``tools/cores.py``), signoff runs 6 + 2 jobs, the loop bench runs its
-       independent runs side by side, and the pump bench's run lengths come from a recorded
-       convergence check.
+     - Command benches start a further run only while fewer heavy processes than cores run
+       on the machine (``tools/cores.py``), signoff runs 6 + 2 jobs with the pump's
+       configuration from the loop benches on, the loop bench runs its independent runs side by
+       side, and the pump, jitter, spur, window and model benches were shortened only where a
+       recorded before and after check held every figure. The third attempt took 6870 s and
+       12.5 hours of CPU (``doc/notes/ci-time.md``).
      - The CPU table in the README from the CI run of each release. ``signoff/pending`` key
        ci_time while the run is over 60 minutes or 6 hours of CPU.
 

@@ -186,10 +186,10 @@ catches it.
 ## Results
 
 Every figure below comes from the `signoff run` on `signoff/dubcp.toml` and
-`signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of this release (commit d7859a7,
-with an empty HOME). The commits after it change the schedule of `make test` (when the pump's
-configuration starts, and that a command bench's first run never waits for a core), the bench-time
-report and these documents, none of which moves a figure. The pump is its extracted layout (Magic's
+`signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of this release (commit db2687e,
+with an empty HOME). The commits after it change these documents alone. Every figure in the table
+reads as in the CI run of commit d7859a7 before the bench-time cuts, except the spur, which moved
+from -87.11 to -87.09 dBc with the spur bench's shorter settling (`doc/notes/spur-bench-time.md`). The pump is its extracted layout (Magic's
 capacitance-only extraction with its fingers merged) in every bench that uses it: pump, spur,
 window, jitter, model and loop. The other blocks are schematics with estimated wire loads. Model
 figures come from the real-number model fitted at that corner to that corner's transistor
@@ -248,9 +248,9 @@ at least 0.712 of its own step. A smaller step with the same tuning range only a
 
 The trim constant K = 660 centres the bandwidth between its limits on the attempt-7 PFD and the
 extracted pump, which give about 12 uA a code near lock (K = 610 left 2.31 MHz at fast). The
-spur's worst point is code 31 at 0.3 V, at harmonic 1, with 65.7 uV of ripple, 419.6 MHz/V of
-local gain and -87.11 dBc, as the table's -87.1 (`signoff sim signoff/dubcp.toml spur --corner
-slow` on commit 2f8f05d, extracted pump). Code 31 at 0.9 V follows at -87.56 dBc. The pump's stress figure is the enable inverter's nmos (mnen) in the
+spur's worst point is code 31 at 0.3 V, at harmonic 1, with 65.9 uV of ripple, 419.6 MHz/V of
+local gain and -87.09 dBc, as the table's -87.1 (same CI run, extracted pump). Code 31 at 0.9 V
+follows at -87.39 dBc. The pump's stress figure is the enable inverter's nmos (mnen) in the
 first 0.2 ns after pump_en rises, which read 1.25 V on the schematic, an open finding in
 `signoff/pending`. The stress run is 20 ns of the whole
 transistor deck in lock at the loop bench's band, so its oscillator and buffer figures hold for
@@ -324,52 +324,50 @@ because it takes over an hour.
 ## CPU time
 
 One ngspice run uses one thread. A command bench (model, loop, jitter, spur, window) keeps up to
-three runs of its own going (`DUBCP_RUNS`), but its second and third run start only while fewer
-heavy processes (ngspice, vvp, verilated models, OpenROAD, the layout tools) than cores run on the
-machine (`tools/cores.py`), so the machine is never loaded past its cores. signoff hands out the
+three runs of its own going (`DUBCP_RUNS`). A run starts at once while its bench has no process of
+its own, and any further run only while fewer heavy processes (ngspice, vvp, verilated models,
+OpenROAD, the layout tools) than cores run on the machine (`tools/cores.py`), so the machine is
+never loaded past its cores by the benches' own runs. signoff hands out the
 benches in the order in which the locked rows first name them (osc, spur, pump, model, jitter,
 loop, logic, flow, mondiv, window) and reruns the faults' benches after every row is done.
 `make test` prints the table below from signoff's run folders (`tools/ci_times.py`).
 
-Wall and CPU per corner in the CI run named under Results (commit d7859a7), in minutes. The CPU
+Wall and CPU per corner in the CI run named under Results (commit db2687e), in minutes. The CPU
 column is what a command bench prints about its own runs; a deck bench is one ngspice run on its
-own core, so its wall time is its CPU time. In that run the pump's configuration still ran beside
-the whole one from the start.
+own core, so its wall time is its CPU time. The start is counted from the start of `signoff run`
+on the whole configuration, about 100 s after CI began.
 
 | Bench | Runs | tt | slow | fast | Started at |
 |---|---|---|---|---|---|
-| osc | deck | 8.0 | 8.2 | 10.7 | 0 |
-| spur | 3 at once | | 19.5 (15.7 CPU) | | 0 |
-| pump, whole configuration | deck, 12 samples a corner | 2.3 to 3.5 a sample, 34.7 in all | 2.3 to 3.2, 33.9 | 2.6 to 4.6, 39.9 | 0 to 27 |
-| model | 3 at once | 26.4 (27.9 CPU) | 26.1 (24.3 CPU) | 26.4 (36.7 CPU) | 25 |
-| jitter | 3 at once | 24.9 (18.7 CPU) | 25.0 (21.9 CPU) | 24.0 (21.1 CPU) | 26 |
-| loop | 3 at once | 36.4 (64.5 CPU) | 34.7 (62.9 CPU) | 46.7 (77.3 CPU) | 51 |
-| logic | Icarus | 2.4 | | | 52 |
-| flow | OpenROAD, 2 threads | 10.4 | | | 52 |
-| mondiv | deck | 1.1 | 0.9 | 0.9 | 52 |
-| window | 3 at once | 8.1 (9.8 CPU) | 11.8 (10.4 CPU) | 13.9 (10.9 CPU) | 54 |
-| pump, pump's configuration | deck, 12 samples a corner, 2 at once | 35.9 in all | 30.7 | 38.9 | 0 to 53 |
-| fault bank_weight (osc) | deck | 10.6 | 10.2 | 11.2 | 98, fast at 108 |
-| fault swapped_c2 (model) | 3 at once | 16.3 (29.8 CPU) | 15.2 (28.3 CPU) | 12.1 (33.1 CPU) | 98, fast at 113 |
-| fault band_search_flip (logic) | Icarus | 3.0 | | | 98 |
+| osc | deck | 9.5 | 8.6 | 10.8 | 0 |
+| spur | 3 at once | | 4.9 (13.7 CPU) | | 0 |
+| pump, whole configuration | deck, 12 samples a corner | 2.4 to 3.2 a sample, 33.0 in all | 2.1 to 2.6, 29.4 | 2.5 to 3.5, 34.6 | 0 to 20 |
+| model | 3 at once | 26.0 (31.4 CPU) | 22.9 (28.4 CPU) | 29.0 (40.8 CPU) | 21 |
+| jitter | 3 at once | 16.1 (17.5 CPU) | 18.5 (20.2 CPU) | 17.1 (18.6 CPU) | 22 |
+| loop | 3 at once | 42.6 (59.5 CPU) | 40.5 (57.2 CPU) | 48.7 (72.7 CPU) | 38 to 41 |
+| logic | Icarus | 2.4 | | | 44 |
+| flow | OpenROAD, 2 threads | 12.0 | | | 47 |
+| mondiv | deck | 1.4 | 1.3 | 1.3 | 47 |
+| window | 3 at once | 7.6 (5.0 CPU) | 6.3 (5.1 CPU) | 5.3 (5.5 CPU) | 50 to 57 |
+| pump, pump's configuration | deck, 12 samples a corner, 2 at once | 35.8 in all | 31.0 | 31.3 | 38 to 88 |
+| fault bank_weight (osc) | deck | 9.9 | 10.2 | 9.6 | 90, fast at 100 |
+| fault swapped_c2 (model) | 3 at once | 13.1 (32.6 CPU) | 12.2 (29.0 CPU) | 10.6 (29.6 CPU) | 90, fast at 102 |
+| fault band_search_flip (logic) | Icarus | 3.1 | | | 90 |
 
-The whole of CI (`bash .ci/run`) took 7617 s of wall time and 789 minutes (13.2 hours) of CPU in
-that clean clone, against 60 minutes and 6 hours, so `ci_time` stays in `signoff/pending`. The rows
-of `dubcp` took 5874 s and its three fault reruns 1645 s, in two waves, because signoff ran two
-corners of each fault at a time. That run was not alone on the machine: a window slip run took one
-core for its first 15 minutes, and `make sim` in another clone took about three cores for its last
-40 minutes, so its wall time is longer than a run alone would be, by an amount that was not
-measured.
+The whole of CI (`bash .ci/run`) took 6870 s of wall time and 748 minutes (12.5 hours) of CPU in
+that clean clone, alone on the machine, against 60 minutes and 6 hours, so `ci_time` stays in
+`signoff/pending`. The rows of `dubcp` took 5390 s and its three fault reruns 1379 s, in two
+waves, because signoff gives each fault a third of its six jobs and so runs two corners of a fault
+at a time.
 
-The loop bench's runs at load took 15.3, 14.5 and 17.7 ms of CPU a step in its phase-step run
-(7.7, 7.3 and 8.9 s a simulated ns) at tt, slow and fast. Its serial chain (the osc run for the
-band, the sweep in three pieces, two rounds of free runs and the 130 ns phase-step run) sets its
-wall time, so it is the longest bench, and it starts only after the pump samples, the model and
-the jitter benches have been handed out, about 51 minutes into that run. The faults wait for
-every row, and the swapped-C2 fault reruns the model bench at three corners. From the next CI run
-on, `make test` starts the pump's configuration only when the whole one reaches its loop benches,
-whose serial runs left about three cores idle in that run, so the samples fill those cores instead
-of slowing the model and jitter benches before them. `doc/notes/ci-time.md` keeps the attempts.
+The model bench is now the largest single cost: 29 to 41 minutes of CPU a corner, run six times
+with the swapped-C2 fault, mostly in its fine tuning pass (845 to 1436 s a corner). The loop
+bench's phase-step run took 15.1 to 18.9 ms of CPU a step (7.6 to 9.5 s a simulated ns), and its
+serial chain (the osc deck in three pieces, the sweep in three pieces, two rounds of free runs and
+the 130 ns phase-step run) sets its wall time. It starts when the jitter benches end, 38 to 41
+minutes into the run, and the loop at fast ended the rows after 90 minutes. The pump's
+configuration starts with the loop benches and ran beside them. `doc/notes/ci-time.md` keeps the
+attempts.
 
 | Run | CPU per step | CPU per simulated ns | Minutes |
 |---|---|---|---|

@@ -174,13 +174,13 @@ specification's.
 | Smallest overlap of adjacent bands | at least 0.333 | 0.712 | 0.771 | 0.855 | band steps | schematic, osc | CI 54f3e29 |
 | Band step | 80 to 125 (design) | 71.6 (slow, below 80) | 72.7 to 125.0 (below 80) | 125.2 | MHz | schematic, osc | CI 54f3e29 |
 | Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (design) | 0.932 | 0.975 to 1.056 | 1.078 | | schematic, osc | CI 54f3e29 |
-| Static phase error over 0.3 to 0.9 V, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 24.0 | 26.3 | 36.1 (slow, unmet) | ps | extracted pump, pump | CI d7859a7 |
+| Static phase error over 0.3 to 0.9 V, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 24.0 | 26.3 | 36.1 (slow, unmet) | ps | extracted pump, pump | CI db2687e |
 | UP/DN overlap, 12 mismatch samples | 120 to 200 (design) | 83 | 108 to 138 | 187 | ps | extracted pump, pump | CI 54f3e29 |
-| Reference spur, worst of codes 20 and 31 at 0.3, 0.6 and 0.9 V, slow corner only | at most -40 (stretch -45) | | | -87.1 | dBc | extracted pump, spur | CI 54f3e29 |
+| Reference spur, worst of codes 20 and 31 at 0.3, 0.6 and 0.9 V, slow corner only | at most -40 (stretch -45) | | | -87.1 | dBc | extracted pump, spur | CI db2687e |
 | Closed-loop bandwidth after trim (K = 660), every lock point | 2.25 to 3.75 | 2.42 | 2.70 to 3.05 | 3.24 | MHz | model, model | CI 54f3e29 |
 | Phase margin after trim, smallest | at least 55 | 57.6 | 59.7 | 59.7 | deg | model, model | CI 54f3e29 |
 | Random jitter, 10 kHz to 100 MHz, estimate from device noise | at most 1.5 | 0.141 | 0.214 | 0.352 | ps rms | estimate from device noise through the fitted loop, jitter | CI 54f3e29 |
-| Cold start to lock, worst of 128 | at most 20 | 18.29 | 18.43 | 18.45 | us | model with the RTL, model | CI d7859a7 |
+| Cold start to lock, worst of 128 | at most 20 | 18.29 | 18.43 | 18.45 | us | model with the RTL, model | CI db2687e |
 | Lock points of the cold starts | 0.35 to 0.85 (design) | 0.414 | 0.449 to 0.734 | 0.756 | V | model with the RTL, model | CI 54f3e29 |
 | vctrl when the preset releases | | 0.571 | 0.601 | 0.630 | V | model, model | CI 54f3e29 |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | | extracted pump, loop (two-run form) | CI 54f3e29 |
@@ -195,16 +195,15 @@ specification's.
 | Window detector width, larger of UP and DN leading | at most 150 (design) | 68.4 | 95.9 | 141.2 | ps | schematic, window | CI 54f3e29 |
 | Failed checks of the logic bench | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 54f3e29 |
 | Outputs unknown after reset, feedback and fb_monitor running and stopped | 0 | | 0 | | | Icarus, logic (no corners) | CI 54f3e29 |
-| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.299 | | ns | OpenROAD, flow | CI d7859a7 |
-| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.113 | | ns | OpenROAD, flow | CI d7859a7 |
-| Worst slack of the Gray counts into clk_dig, one period of their own clock, slow and fast | at least 0 | | 2.229 | | ns | OpenROAD, flow | CI d7859a7 |
+| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.299 | | ns | OpenROAD, flow | CI db2687e |
+| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.113 | | ns | OpenROAD, flow | CI db2687e |
+| Worst slack of the Gray counts into clk_dig, one period of their own clock, slow and fast | at least 0 | | 2.229 | | ns | OpenROAD, flow | CI db2687e |
 | Violations after detailed routing | 0 | | 0 | | | OpenROAD, flow | CI 54f3e29 |
 
 The trim constant K = 660 centres the bandwidth on the attempt-7 PFD and the extracted pump,
 which give about 12 uA a code near lock. The spur's
-worst point is code 31 at 0.3 V, at harmonic 1, with -87.11 dBc (`signoff sim
-signoff/dubcp.toml spur --corner slow` on commit 2f8f05d, extracted pump), and code 31 at 0.9 V
-follows at -87.56 dBc. The smallest band step is below the design's 80 MHz, because the step
+worst point is code 31 at 0.3 V, at harmonic 1, with -87.09 dBc (CI run of commit db2687e,
+extracted pump), and code 31 at 0.9 V follows at -87.39 dBc. The smallest band step is below the design's 80 MHz, because the step
 follows the cube of frequency and the steps between the slowest bands are the smallest. Coverage and overlap are
 measured directly and met, with every adjacent pair overlapping by at least 0.712 of its own step. The stretch limit of the spur is met, and that of the static phase
 error is missed at every corner. ngspice has no periodic noise analysis and its devices are
@@ -286,4 +285,4 @@ These entries of `signoff/pending` are not met or not built.
 | pump_pulsed_gain | pulsed pump current is 1.17 to 1.45 times code x 10 uA near lock, not mended | trim constant centred on the measured loop |
 | pump_enable_step | vctrl step when the pump is enabled, cause not known | -0.86 to -0.44 mV with mismatch, extracted pump |
 | tspc | the feedback's last stage is a static transmission-gate divide-by-2 | TSPC versions read 1.349 V or more at fast |
-| ci_time | the whole of CI takes longer than 60 minutes | 6227 s on 8 cores, CI 54f3e29 |
+| ci_time | the whole of CI takes longer than 60 minutes and 6 hours of CPU, after three recorded attempts | 6870 s and 12.5 h of CPU on 8 cores, CI db2687e |

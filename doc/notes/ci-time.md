@@ -30,6 +30,13 @@ of each run near its time alone.
 | sweep in three pieces, free runs in rounds of three, 24 ns free runs (`loop-bench-schedule.md`) | loop | critical path from about 35 to about 30 minutes alone |
 | enable run, lead run and operating-point runs shortened (`pump-bench-convergence.md`) | pump | about 20% less CPU a sample |
 | no overload (above) | all | CPU time near the time alone |
+| osc deck for the band in three pieces side by side, one confirming free run (`loop-bench-schedule.md`) | loop | 45.7 to 33.0 minutes of wall at tt in a shared-machine run, the same figures |
+| 24 kicks 11 cycles apart, the small noise decks in one ngspice run, 17 runs instead of 42 (`jitter-bench-time.md`) | jitter | 42 to 45% fewer time points in the kick runs, wall 24 to 25 minutes down to 16 to 19 in CI |
+| threshold search from a guess on the bisection's grid (`window-bench-time.md`) | window | 7 runs a corner instead of 19, about 5 minutes of CPU instead of 10 to 11 |
+| lock search goes long sooner, two settling cycles (`spur-bench-time.md`) | spur | 15.7 to 13.7 minutes of CPU, 19.5 to 4.9 minutes of wall in CI |
+| no first reset, no direct operating-point attempt, trtol 10 in the enable run (`pump-bench-convergence.md`) | pump | about 10% less CPU a sample |
+| cold starts in batches that pass the core gate once (`model-bench-time.md`) | model | cold-start wall from 448 s to 64 to 253 s a corner; its CPU is unchanged |
+| a waiting run starts as soon as its bench has no process of its own (`tools/cores.py`) | all | no bench sits without a run while its next run waits for the machine |
 
 ## Attempts
 
@@ -37,6 +44,7 @@ of each run near its time alone.
 |---|---|---|---|
 | 1, release 1.0 | 8 + 4 jobs, three runs a command bench, no limit on the machine | 6227 s (10580 s in a second clean run) | about 10 h (18 h in the second run) |
 | 2, release 1.1 (commit d7859a7) | 6 + 2 jobs side by side, machine-wide core limit, Verilator cold starts, loop and pump cuts | 7617 s (a slip run and `make sim` took cores beside it for part of the run) | 13.2 h (`times` in `.ci/run`) |
+| 3, release 1.1 (commit db2687e) | as 2, the pump's configuration from the loop benches on, and the bench cuts of the table above | 6870 s, alone on the machine | 12.5 h |
 
 In attempt 2 the rows took 5874 s and the faults 1645 s. The loop benches started only 51 minutes
 in, after the pump samples, the model and the jitter benches, and their serial chains then left
@@ -46,3 +54,31 @@ no whole CI run has been made with them yet: a command bench's first run now sta
 deck bench's run does, and only its further runs wait for a core, and the pump's configuration
 starts when the whole one reaches its loop benches. Neither changes the CPU, which at 13.2 hours
 is more than twice the 6 hours of the budget, so the attempt stays open.
+
+## Attempt 3
+
+The third run (commit db2687e, a clean clone with an empty HOME, nothing else on the machine) took
+6870 s and 12.5 hours of CPU and ended SIGNOFF OPEN in both configurations, with the static phase
+error at slow the one open row in each. The rows of the whole configuration took 5390 s and the
+faults 1379 s. Every bench finished inside its `minutes`, but not all inside half of them: the
+model bench at fast took 29.0 of its 50 minutes, the jitter benches 16 to 19 of 30 and the osc
+fault 10 of 20, while the spur (4.9 of 20), the windows (5 to 8 of 20) and the loops (41 to 49 of
+90) are inside half. The README's CPU table is from this run.
+
+The cuts took about 40 minutes of CPU and 12 minutes of wall time off attempt 2. What is left is
+spread over benches whose runs each hold a figure to a recorded tolerance:
+
+| Where | CPU in attempt 3 | Why it stays |
+|---|---|---|
+| pump samples, both configurations | about 195 min | the six points keep trap, reltol 1e-4 and the 20 ps step; looser settings move their errors by 0.25 to 0.75 ps (`pump-bench-convergence.md`) |
+| loop benches | 189 min | the 130 ns phase-step run is read over 115 ns of it, and every run on the chain needs the one before |
+| model benches and the swapped-C2 fault | 192 min | a shorter fine tuning pass moved the slow corner's lowest landing point by 37 mV (`model-bench-time.md`) |
+| jitter benches | 56 min | tuning and edge runs set the lock point |
+| osc benches and the bank-weight fault | 58 min | one 363 ns deck at the 2 ps step the frequency rule asks for |
+
+The wall time also carries two waits that no bench can shorten: signoff hands the loop benches out
+only when the jitter benches end (38 to 41 minutes in), and it reruns each fault's bench two
+corners at a time after the last row, so the faults add about 23 minutes. With 12.5 hours of CPU
+on 8 cores the run cannot end under about 94 minutes however it is packed, so the 60-minute and
+6-hour budget needs the CPU itself halved, above all in the pump points and the model's fine pass.
+Three attempts are now recorded and `ci_time` stays in `signoff/pending` with its figures.
