@@ -1,5 +1,9 @@
+import importlib.util
 import math
+import os
 import pathlib
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -133,10 +137,30 @@ def test_negative_noise_fails():
         isf.pushing_phase_noise(np.array([1e6]), 1.0, np.array([np.nan]))
 
 
-# ngspice noise files
+# ngspice noise files, written at run time: the synthetic ones by their generator, the real one
+# by ngspice from its deck
 
-def test_device_noise_from_raw():
-    vectors = isf.read_raw(CASES / "isf_noise.raw")
+@pytest.fixture(scope="module")
+def raws(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("isf_raw")
+    spec = importlib.util.spec_from_file_location("isf_raw", CASES / "isf_raw.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    generator.write_all(folder)
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not installed, and the real noise file needs it")
+    deck = (CASES / "isf_noise_ngspice.cir").read_text()
+    deck = deck.replace("/opt/pdk/", os.environ.get("PDK_ROOT", "/opt/pdk").rstrip("/") + "/")
+    (folder / "isf_noise_ngspice.cir").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "isf_noise_ngspice.cir"], cwd=folder,
+                            capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or not (folder / "isf_noise_ngspice.raw").is_file():
+        raise RuntimeError(f"ngspice failed on isf_noise_ngspice.cir: {result.stdout[-500:]}{result.stderr[-500:]}")
+    return folder
+
+
+def test_device_noise_from_raw(raws):
+    vectors = isf.read_raw(raws / "isf_noise.raw")
     assert vectors["frequency"] == pytest.approx([1e3, 1e6])
     devices = isf.device_noise(vectors)
     assert set(devices) == {"q.xvco.xq1.qnpn13g2", "n.xvco.xrt.nr1"}
@@ -144,8 +168,8 @@ def test_device_noise_from_raw():
     assert devices["n.xvco.xrt.nr1"] == pytest.approx([9e-18, 1.008e-18], rel=1e-9)
 
 
-def test_device_noise_from_a_real_ngspice_file():
-    vectors = isf.read_raw(CASES / "isf_noise_ngspice.raw")
+def test_device_noise_from_a_real_ngspice_file(raws):
+    vectors = isf.read_raw(raws / "isf_noise_ngspice.raw")
     assert vectors["frequency"] == pytest.approx([1e3, 1e6])
     devices = isf.device_noise(vectors)
     assert {"q.xvco.xq1.qnpn13g2", "n.xvco.xrt.nr1"} <= set(devices)
@@ -156,40 +180,29 @@ def test_device_noise_from_a_real_ngspice_file():
     assert thermal[0] / thermal[1] == pytest.approx(1, rel=0.01)
 
 
-def test_synthetic_files_match_their_generator():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("isf_raw", CASES / "isf_raw.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    files = generator.noise_files()
-    files["isf_start_op.raw"] = generator.start_file()
-    for name, text in files.items():
-        assert (CASES / name).read_text() == text, name
-
-
 @pytest.mark.parametrize("name", ["isf_noise_truncated.raw", "isf_noise_nan.raw",
                                   "isf_noise_complex.raw", "no_such_file.raw"])
-def test_bad_raw_fails(name):
+def test_bad_raw_fails(raws, name):
     with pytest.raises((ValueError, OSError)):
-        isf.read_raw(CASES / name)
+        isf.read_raw(raws / name)
 
 
-def test_totals_that_miss_the_spectrum_fail():
-    vectors = isf.read_raw(CASES / "isf_noise_mismatch.raw")
+def test_totals_that_miss_the_spectrum_fail(raws):
+    vectors = isf.read_raw(raws / "isf_noise_mismatch.raw")
     with pytest.raises(ValueError):
         isf.device_noise(vectors)
 
 
 # start point of the held decks
 
-def test_nodesets_from_operating_point():
-    vectors = isf.read_raw(CASES / "isf_start_op.raw")
+def test_nodesets_from_operating_point(raws):
+    vectors = isf.read_raw(raws / "isf_start_op.raw")
     lines = isf.nodesets(vectors, ("vb",), ("xbias.",))
     assert lines == [".nodeset v(vb)=1.1987", ".nodeset v(xbias.e1)=0.4125", ".nodeset v(xbias.xqref.t)=1.528"]
 
 
-def test_nodesets_by_name_only_and_never_internal():
-    vectors = isf.read_raw(CASES / "isf_start_op.raw")
+def test_nodesets_by_name_only_and_never_internal(raws):
+    vectors = isf.read_raw(raws / "isf_start_op.raw")
     assert isf.nodesets(vectors, ("tankn", "vccv")) == [".nodeset v(vccv)=2.375", ".nodeset v(tankn)=2.0604"]
     with pytest.raises(ValueError):
         isf.nodesets(vectors, ("vpp",))

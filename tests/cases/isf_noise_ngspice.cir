@@ -1,4 +1,4 @@
-* isf test deck, writes isf_noise_ngspice.raw (ngspice -b isf_noise_ngspice.cir in tests/cases)
+* isf test deck, writes isf_noise_ngspice.raw (tests/test_isf.py runs it with ngspice -b in a temporary folder)
 * A real noise file beside the synthetic ones that isf_raw.py writes: one kit HBT and one kit
 * resistor under the names the oscillator gives them, so the parser sees every part that
 * ngspice lists for VBIC and r3_cmc.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # writes isf_noise.raw, isf_noise_truncated.raw, isf_noise_nan.raw, isf_noise_complex.raw,
-# isf_noise_mismatch.raw and isf_start_op.raw
+# isf_noise_mismatch.raw and isf_start_op.raw into the folder given (tests write them at run time)
 """Synthetic ngspice ASCII raw files for the ISF parser tests.
 
 No simulation writes these files. The noise file gives two devices round noise powers, so that
@@ -13,8 +13,8 @@ isf_noise_ngspice.cir writes a real noise file of the same kind for comparison."
 
 import math
 import pathlib
+import sys
 
-HERE = pathlib.Path(__file__).resolve().parent
 FREQUENCIES = (1e3, 1e6)
 GAIN = 2.0
 
@@ -102,12 +102,14 @@ def start_file():
                     "real", names, [row])
 
 
-def main():
+def write_all(folder):
     files = noise_files()
     files["isf_start_op.raw"] = start_file()
     for name, text in files.items():
-        (HERE / name).write_text(text)
+        (pathlib.Path(folder) / name).write_text(text)
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2:
+        sys.exit("usage: isf_raw.py FOLDER")
+    write_all(sys.argv[1])
