@@ -28,7 +28,7 @@ of each run near its time alone.
 |---|---|---|
 | cold starts in Verilator (`model-verilator.md`) | model | 128 cold starts from about 880 s to about 76 s of CPU with the build |
 | sweep in three pieces, free runs in rounds of three, 24 ns free runs (`loop-bench-schedule.md`) | loop | critical path from about 35 to about 30 minutes alone |
-| enable run, lead run and operating-point runs shortened (`pump-bench-convergence.md`) | pump | about 20% less CPU a sample |
+| enable run, skew run and operating-point runs shortened (`pump-bench-convergence.md`) | pump | about 20% less CPU a sample |
 | no overload (above) | all | CPU time near the time alone |
 | osc deck for the band in three pieces side by side, one confirming free run (`loop-bench-schedule.md`) | loop | 45.7 to 33.0 minutes of wall at tt in a shared-machine run, the same figures |
 | 24 kicks 11 cycles apart, the small noise decks in one ngspice run, 17 runs instead of 42 (`jitter-bench-time.md`) | jitter | 42 to 45% fewer time points in the kick runs, wall 24 to 25 minutes down to 16 to 19 in CI |

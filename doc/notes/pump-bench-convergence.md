@@ -1,11 +1,11 @@
 # Pump bench run lengths
 
-A pump-bench sample is one ngspice run of the extracted pump with the schematic PFD, reference buffer, divider, filter, preset and window around it. It makes a lead run, six points (codes 20 and 31 at 0.3, 0.6 and 0.9 V, each with the fb offsets 0, 0, +50, -50, +200 and -200 ps) and the enable run. We profiled the nominal run at tt with `rusage` after every transient, on a copy of the deck that `signoff sim signoff/dubcp.toml pump --corner tt --samples 0` wrote at commit 2f8f05d. Device evaluation takes about 90% of every transient, and the solver takes about 5%, so KLU gave nothing here.
+A pump-bench sample is one ngspice run of the extracted pump with the schematic PFD, reference buffer, divider, filter, preset and window around it. It makes a skew run (which measures how far fb trails ref and sets the deck's `lead` parameter), six points (codes 20 and 31 at 0.3, 0.6 and 0.9 V, each with the fb offsets 0, 0, +50, -50, +200 and -200 ps) and the enable run. We profiled the nominal run at tt with `rusage` after every transient, on a copy of the deck that `signoff sim signoff/dubcp.toml pump --corner tt --samples 0` wrote at commit 2f8f05d. Device evaluation takes about 90% of every transient, and the solver takes about 5%, so KLU gave nothing here.
 
 | Part | Accepted time points | CPU | Share |
 |---|---|---|---|
 | eight operating-point probes (`tran 1p 2p`) | 8 x 59 | 11.6 s | 5% |
-| lead run, 6.4 ns | 1343 | 16.1 s | 6% |
+| skew run, 6.4 ns | 1343 | 16.1 s | 6% |
 | six points, 20.6 ns each | 6 x about 1645 | 164 s | 65% |
 | enable run, 63.2 ns | 4134 | 60.4 s | 24% |
 
@@ -15,7 +15,7 @@ Each row includes its runs' own operating points (about 1 s each). The run took 
 
 | Run | Before | After |
 |---|---|---|
-| lead run | 6.4 ns at a 5 ps maximum step (ngspice takes tstep when no maximum is given) | 6.4 ns at 20 ps |
+| skew run | 6.4 ns at a 5 ps maximum step (ngspice takes tstep when no maximum is given) | 6.4 ns at 20 ps |
 | each point | 20.6 ns at 20 ps, six cycles, the first one settling | unchanged |
 | enable run | 63.2 ns at 40 ps, en rising at 30 ns | 40.8 ns at 40 ps, en rising at 7.6 ns |
 | operating point | a separate `tran 1p 2p` before every run to read fb | none; a run is repeated only when fb at its own operating point disagrees with the extra-pulse choice |
@@ -24,7 +24,7 @@ The enable figures keep their meaning. vctrl is still read at the last idle inst
 
 ## Maximum step of the points
 
-The points keep their 20 ps maximum step, because a looser one moves the slow corner's errors by more than 0.5 ps. These runs are nominal, edited copies of the deck. The 50 and 100 ps runs also had the lead run at 20 ps.
+The points keep their 20 ps maximum step, because a looser one moves the slow corner's errors by more than 0.5 ps. These runs are nominal, edited copies of the deck. The 50 and 100 ps runs also had the skew run at 20 ps.
 
 | Maximum step | Rows a point, slow | Rows a point, tt | Largest error change at slow | Largest error change at tt |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ The changes are against the 20 ps run. Note that the 20 ps step itself is conver
 
 ## Enable run
 
-The enable run was tried alone on a copy of the slow nominal deck (the new lead run, then the enable run), with en rising at four times and the read-out 30 ns later in each.
+The enable run was tried alone on a copy of the slow nominal deck (the new skew run, then the enable run), with en rising at four times and the read-out 30 ns later in each.
 
 | en rises at | Run length | Rows | enable_change_mv | enable_step_mv |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ The enable run was tried alone on a copy of the slow nominal deck (the new lead 
 | 20.4 ns | 53.6 ns | 3233 | -0.911 | -0.704 |
 | 30.0 ns | 63.2 ns | 3821 | -0.766 | -0.787 |
 
-The figures scatter over about 0.15 mV with no trend in the time with the pump off, so the shortest form was kept. Moving fb by the 0.6 ps that the lead run's new step gives at slow moved enable_change by 0.12 mV on its own (-0.65 to -0.77 mV at 30 ns), which is the same kind of scatter.
+The figures scatter over about 0.15 mV with no trend in the time with the pump off, so the shortest form was kept. Moving fb by the 0.6 ps that the skew run's new step gives at slow moved enable_change by 0.12 mV on its own (-0.65 to -0.77 mV at 30 ns), which is the same kind of scatter.
 
 ## Before and after, nominal
 
@@ -70,7 +70,7 @@ Both columns are `signoff sim signoff/dubcp.toml pump --corner X --samples 0` on
 | slow | 14738 | 12448 | 16 / 9 | 303 s | 217 s |
 | fast | 16763 | 14426 | 16 / 9 | 287 s | 262 s |
 
-The rows are every accepted time point of the run. The after runs include one repeated lead run each, because the deck then guessed that fb starts low, and fb starts high at all three corners without mismatch. The first run now tries the extra pulse, which saves that repeat (about 500 rows). The CPU times are the user time of the whole `signoff sim` command, taken while the machine ran at a load of 6 to 17 on 8 cores, so they are high and scattered (identical point runs took 19 to 34 s). The time points are the steadier measure of the work, and they fell by 14 to 16%, with seven fewer operating points.
+The rows are every accepted time point of the run. The after runs include one repeated skew run each, because the deck then guessed that fb starts low, and fb starts high at all three corners without mismatch. The first run now tries the extra pulse, which saves that repeat (about 500 rows). The CPU times are the user time of the whole `signoff sim` command, taken while the machine ran at a load of 6 to 17 on 8 cores, so they are high and scattered (identical point runs took 19 to 34 s). The time points are the steadier measure of the work, and they fell by 14 to 16%, with seven fewer operating points.
 
 ## Not shortened
 
@@ -93,7 +93,7 @@ Sample 1 was then run in both forms side by side, so that both saw the same load
 
 A second pass looked at the step controls of every run, the length of a point and the work that each run repeats. We counted the work in Newton iterations (`rusage traniter`), since every iteration evaluates every device once. A point takes about 1750 time points at slow, of which about 220 are rejected, and about 3.5 iterations for each. Quiet stretches at the 20 ps maximum step take two iterations a step, and the edges take the rest. Every rejection is a truncation-error rejection, because `itl4` at 5 or at 30 gives the same run to the last digit.
 
-These runs were edited copies of the nominal deck that `signoff sim signoff/dubcp.toml pump --corner X --samples 0` wrote at commit 94df2e7, with the lead held at the value of that corner's run. The error change is the largest over the points run, against the deck's own settings.
+These runs were edited copies of the nominal deck that `signoff sim signoff/dubcp.toml pump --corner X --samples 0` wrote at commit 94df2e7, with fb's skew held at the value of that corner's run. The error change is the largest over the points run, against the deck's own settings.
 
 | Runs | Change | Rows a point | Iterations | Largest error change |
 |---|---|---|---|---|
@@ -107,13 +107,13 @@ These runs were edited copies of the nominal deck that `signoff sim signoff/dubc
 | code 20 at 0.9 V, tt | reltol 1e-3 | 1260 | 4229 (-37%) | 1.60 ps |
 | code 20 at 0.9 V, tt | reltol 1e-3 with trtol 0.7 (same truncation tolerance) | 1644 | 6462 (-3%) | 0.25 ps |
 
-A longer maximum step drops mostly the cheap quiet steps, so the iterations fall by a third of what the rows do. Every setting moves the largest error by 0.25 ps or more with no trend in the step, which is the discretization scatter of the edge timing (the first cycle's fb offset also reads 0.2 to 0.5 ps off its set value). Our best candidate, trtol 10 or a 40 ps step, would save 6 to 8% of a point's work and move a sample's error by up to about 0.45 ps, so several of the 12 samples at slow would be expected past 0.5 ps. The points therefore keep trtol 7, reltol 1e-4 and the 20 ps step. The lead run keeps its settings too, because a different lead would move every point's time grid and give the same scatter.
+A longer maximum step drops mostly the cheap quiet steps, so the iterations fall by a third of what the rows do. Every setting moves the largest error by 0.25 ps or more with no trend in the step, which is the discretization scatter of the edge timing (the first cycle's fb offset also reads 0.2 to 0.5 ps off its set value). Our best candidate, trtol 10 or a 40 ps step, would save 6 to 8% of a point's work and move a sample's error by up to about 0.45 ps, so several of the 12 samples at slow would be expected past 0.5 ps. The points therefore keep trtol 7, reltol 1e-4 and the 20 ps step. The skew run keeps its settings too, because a different skew would move every point's time grid and give the same scatter.
 
 The point length stays as well. The settling cycle is needed, because the first and second cycles (both at offset 0) carry charges that differ by the equivalent of 1 to 5 ps. The last charge sample cannot move nearer its edge either, because the charge read from C1 and C2 moves by the equivalent of 4 to 40 ps between a quarter and three quarters of a cycle after a pump pulse, so a sample at another phase would change the figure.
 
 ### Enable run
 
-The enable run's figures are millivolts on vctrl, and a phase error of 1 ps over its ten cycles moves vctrl by only 0.04 mV. Its truncation tolerance was tried on its own, after the lead and with the points left out.
+The enable run's figures are millivolts on vctrl, and a phase error of 1 ps over its ten cycles moves vctrl by only 0.04 mV. Its truncation tolerance was tried on its own, after the skew run and with the points left out.
 
 | Change | Iterations tt / slow / fast | enable_change_mv tt / slow / fast | enable_step_mv tt / slow / fast |
 |---|---|---|---|
@@ -126,7 +126,7 @@ The trtol 20 figures come from whole nominal runs of the deck. They moved enable
 
 ### Operating points and resets
 
-Every run starts with `reset`, which parses and expands the whole netlist again. Four resets took 7.13 s against 1.73 s for none, so each costs about 1.35 s of CPU. The lead run now skips it on its first pass, because the deck is loaded with the same code, vset, lead and extra. The direct Newton attempt of the operating point failed in every run and spent about 100 iterations before gmin stepping took over, so the deck now sets `noopiter`. An operating point then takes 232 iterations instead of 332, and four resets with their operating points took 6.75 s against 9.92 s side by side. The resulting operating points are not identical to the last digit, and at tt the point errors moved by up to 0.22 ps.
+Every run starts with `reset`, which parses and expands the whole netlist again. Four resets took 7.13 s against 1.73 s for none, so each costs about 1.35 s of CPU. The skew run now skips it on its first pass, because the deck is loaded with the same code, vset, lead and extra. The direct Newton attempt of the operating point failed in every run and spent about 100 iterations before gmin stepping took over, so the deck now sets `noopiter`. An operating point then takes 232 iterations instead of 332, and four resets with their operating points took 6.75 s against 9.92 s side by side. The resulting operating points are not identical to the last digit, and at tt the point errors moved by up to 0.22 ps.
 
 ### Before and after, nominal
 
