@@ -17,7 +17,7 @@ for folder in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(folder))
 
 import loop as loopbench  # noqa: E402
-from tools import spur, stress, window, window_search  # noqa: E402
+from tools import spur, stress, window  # noqa: E402
 from tools.measure import read_wrdata  # noqa: E402
 
 run_deck = loopbench.run_deck
@@ -182,7 +182,7 @@ def find_lead(base):
 
 
 def side(search, sign, guess):
-    tries = window_search.search(search.run, sign, TOP, RESOLUTION, guess)
+    tries = window.search(search.run, sign, TOP, RESOLUTION, guess)
     size, below = window.threshold(tries, sign)
     return {"size": size, "below": below, "runs": len(tries), "hit": search.flagging(sign, size)}
 

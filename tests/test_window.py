@@ -71,6 +71,30 @@ def test_mean_offset():
 
 # threshold
 
+
+def bisect(run, low, high, resolution):
+    """Reference bisection on a commanded offset, the search the window bench made before
+    window.search: run(offset) gives (measured offset, flagged). low must
+    stay quiet and high must flag. Returns every try in order."""
+    if not resolution > 0 or not abs(high) > abs(low):
+        raise ValueError("needs a positive resolution and |high| above |low|")
+    tries = [run(low), run(high)]
+    if tries[0][1]:
+        return tries
+    if not tries[1][1]:
+        raise ValueError(f"no flag at the top of the search, {tries[1][0] * 1e12:.1f} ps")
+    quiet, hit = low, high
+    while abs(hit - quiet) > resolution:
+        middle = 0.5 * (quiet + hit)
+        result = run(middle)
+        tries.append(result)
+        if result[1]:
+            hit = middle
+        else:
+            quiet = middle
+    return tries
+
+
 def fake_run(up_threshold, dn_threshold, shift=0.4e-12):
     """A detector whose lone UP flags above up_threshold and lone DN above dn_threshold, seen
     through an offset error of shift."""
@@ -85,11 +109,11 @@ def fake_run(up_threshold, dn_threshold, shift=0.4e-12):
 @pytest.mark.parametrize("up, dn", [(93.7e-12, 61.3e-12), (61.3e-12, 93.7e-12)])
 def test_bisect_finds_each_side(up, dn):
     run = fake_run(up, dn)
-    tries = window.bisect(run, 0.0, 250e-12, 2.5e-12)
+    tries = bisect(run, 0.0, 250e-12, 2.5e-12)
     size, below = window.threshold(tries, 1)
     assert up <= size <= up + 2.5e-12
     assert size - below <= 2.5e-12
-    tries = window.bisect(run, 0.0, -250e-12, 2.5e-12)
+    tries = bisect(run, 0.0, -250e-12, 2.5e-12)
     size, below = window.threshold(tries, -1)
     assert dn <= size <= dn + 2.5e-12
     assert size - below <= 2.5e-12
@@ -107,7 +131,7 @@ def test_threshold_known_answer_in_any_order():
 
 def test_flag_at_zero_gives_zero():
     run = fake_run(-1.0, 80e-12, shift=0.0)
-    tries = window.bisect(run, 0.0, 250e-12, 2.5e-12)
+    tries = bisect(run, 0.0, 250e-12, 2.5e-12)
     assert len(tries) == 2
     assert window.threshold(tries, 1)[0] == 0.0
 
@@ -118,7 +142,7 @@ def test_threshold_faults():
     with pytest.raises(ValueError, match="stays quiet above"):
         window.threshold([(0.0, False), (100e-12, True), (150e-12, False)], 1)
     with pytest.raises(ValueError, match="top of the search"):
-        window.bisect(fake_run(300e-12, 300e-12), 0.0, 250e-12, 2.5e-12)
+        bisect(fake_run(300e-12, 300e-12), 0.0, 250e-12, 2.5e-12)
     with pytest.raises(ValueError):
         window.threshold([(10e-12, True)], 0)
 

@@ -1,6 +1,8 @@
 import pytest
 
-from tools import window, window_search
+from tools import window
+
+from test_window import bisect
 
 TOP = 250e-12
 RESOLUTION = 2.5e-12
@@ -21,11 +23,11 @@ def detector(up_threshold, dn_threshold, shift=0.4e-12):
 
 
 def test_grid_of_the_bisection():
-    assert window_search.grid_steps(250e-12, 2.5e-12) == 128
-    assert window_search.grid_steps(250e-12, 250e-12 / 128) == 128
-    assert window_search.grid_steps(10e-12, 5e-12) == 2
+    assert window.grid_steps(250e-12, 2.5e-12) == 128
+    assert window.grid_steps(250e-12, 250e-12 / 128) == 128
+    assert window.grid_steps(10e-12, 5e-12) == 2
     with pytest.raises(ValueError):
-        window_search.grid_steps(250e-12, 0.0)
+        window.grid_steps(250e-12, 0.0)
 
 
 @pytest.mark.parametrize("up, dn", [(93.7e-12, 61.3e-12), (61.3e-12, 93.7e-12)])
@@ -33,9 +35,9 @@ def test_grid_of_the_bisection():
 def test_same_answer_as_bisection(up, dn, guess):
     for sign in (1, -1):
         run, _ = detector(up, dn)
-        expected = window.threshold(window.bisect(run, 0.0, sign * TOP, RESOLUTION), sign)
+        expected = window.threshold(bisect(run, 0.0, sign * TOP, RESOLUTION), sign)
         run, _ = detector(up, dn)
-        found = window.threshold(window_search.search(run, sign, TOP, RESOLUTION, guess), sign)
+        found = window.threshold(window.search(run, sign, TOP, RESOLUTION, guess), sign)
         assert found == pytest.approx(expected, abs=1e-18)
         threshold = up if sign == 1 else dn
         size, below = found
@@ -45,10 +47,9 @@ def test_same_answer_as_bisection(up, dn, guess):
 
 def test_runs_the_bisection_offsets():
     run, bisected = detector(93.7e-12, 61.3e-12)
-    window.bisect(run, 0.0, TOP, RESOLUTION)
+    bisect(run, 0.0, TOP, RESOLUTION)
     run, searched = detector(93.7e-12, 61.3e-12)
-    window_search.search(run, 1, TOP, RESOLUTION, 90e-12)
-    last_pair = sorted(searched)[-2:] if False else None
+    window.search(run, 1, TOP, RESOLUTION, 90e-12)
     size = TOP / 128
     assert all(abs(offset / size - round(offset / size)) < 1e-9 for offset in searched)
     # the bracket it ends on was run by the bisection too
@@ -60,28 +61,28 @@ def test_runs_the_bisection_offsets():
 
 def test_close_guess_saves_runs():
     run, commanded = detector(93.7e-12, 61.3e-12)
-    tries = window_search.search(run, 1, TOP, RESOLUTION, 94e-12)
+    tries = window.search(run, 1, TOP, RESOLUTION, 94e-12)
     assert len(tries) == 3
     # 4 grid steps away: zero, the guess, three steps out and two back
     run, commanded = detector(93.7e-12, 61.3e-12)
-    tries = window_search.search(run, -1, TOP, RESOLUTION, 54e-12)
+    tries = window.search(run, -1, TOP, RESOLUTION, 54e-12)
     assert len(tries) == 7
     assert all(offset <= 0 for offset in commanded)
 
 
 def test_flag_at_zero_gives_zero():
     run, commanded = detector(-1.0, 80e-12, shift=0.0)
-    tries = window_search.search(run, 1, TOP, RESOLUTION, 90e-12)
+    tries = window.search(run, 1, TOP, RESOLUTION, 90e-12)
     assert tries == [(0.0, True)]
     assert window.threshold(tries, 1)[0] == 0.0
 
 
 def test_faults():
     with pytest.raises(ValueError, match="top of the search"):
-        window_search.search(detector(300e-12, 300e-12)[0], 1, TOP, RESOLUTION, 90e-12)
+        window.search(detector(300e-12, 300e-12)[0], 1, TOP, RESOLUTION, 90e-12)
     with pytest.raises(ValueError, match="top of the search"):
-        window_search.search(detector(300e-12, 300e-12)[0], -1, TOP, RESOLUTION, 400e-12)
+        window.search(detector(300e-12, 300e-12)[0], -1, TOP, RESOLUTION, 400e-12)
     with pytest.raises(ValueError):
-        window_search.search(detector(90e-12, 90e-12)[0], 0, TOP, RESOLUTION, 90e-12)
+        window.search(detector(90e-12, 90e-12)[0], 0, TOP, RESOLUTION, 90e-12)
     with pytest.raises(ValueError):
-        window_search.search(detector(90e-12, 90e-12)[0], 1, TOP, 0.0, 90e-12)
+        window.search(detector(90e-12, 90e-12)[0], 1, TOP, 0.0, 90e-12)

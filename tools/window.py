@@ -72,26 +72,68 @@ def threshold(tries, sign):
     return smallest, below
 
 
-def bisect(run, low, high, resolution):
-    """Bisection on a commanded offset: run(offset) gives (measured offset, flagged). low must
-    stay quiet and high must flag. Returns every try in order."""
-    if not resolution > 0 or not abs(high) > abs(low):
-        raise ValueError("needs a positive resolution and |high| above |low|")
-    tries = [run(low), run(high)]
-    if tries[0][1]:
-        return tries
-    if not tries[1][1]:
-        raise ValueError(f"no flag at the top of the search, {tries[1][0] * 1e12:.1f} ps")
-    quiet, hit = low, high
-    while abs(hit - quiet) > resolution:
-        middle = 0.5 * (quiet + hit)
-        result = run(middle)
-        tries.append(result)
-        if result[1]:
+def grid_steps(top, resolution):
+    """Steps of the grid that halving 0 to top reaches once a step is within resolution."""
+    if not top > 0 or not resolution > 0:
+        raise ValueError("needs a positive top and resolution")
+    steps = 1
+    while top / steps > resolution:
+        steps *= 2
+    return steps
+
+
+def search(run, sign, top, resolution, guess):
+    """Threshold on one side: the smallest grid offset that flags, found from guess outward. run(offset) gives
+    (measured offset, flagged). The grid is the one that bisecting 0 to top at this resolution
+    lands on, so for a detector whose flag grows with the offset the last quiet and first
+    flagged offsets are those that bisection from 0 and top would end with. Returns every try in
+    order, the zero try first."""
+    if sign not in (1, -1):
+        raise ValueError("sign must be 1 or -1")
+    steps = grid_steps(top, resolution)
+    size = top / steps
+    tries = {}
+
+    def flags(k):
+        if k not in tries:
+            tries[k] = run(sign * k * size)
+        return tries[k][1]
+
+    if flags(0):
+        return list(tries.values())
+
+    # gallop away from the guess until a quiet and a flagged point bracket the threshold
+    start = min(max(round(guess / size), 1), steps)
+    reach = 1
+    if flags(start):
+        hit, quiet = start, None
+        while quiet is None:
+            k = max(hit - reach, 0)
+            if flags(k):
+                hit = k
+                reach *= 2
+            else:
+                quiet = k
+    else:
+        quiet, hit = start, None
+        while hit is None:
+            if quiet == steps:
+                raise ValueError(f"no flag at the top of the search, {tries[steps][0] * 1e12:.1f} ps")
+            k = min(quiet + reach, steps)
+            if flags(k):
+                hit = k
+            else:
+                quiet = k
+                reach *= 2
+
+    # bisection inside the bracket
+    while hit - quiet > 1:
+        middle = (quiet + hit) // 2
+        if flags(middle):
             hit = middle
         else:
             quiet = middle
-    return tries
+    return list(tries.values())
 
 
 def last_pulses(time, up, dn, vdd, after):

@@ -4,7 +4,7 @@ The window bench spent most of its runs on the threshold search. Each side was a
 
 ## What changed
 
-The search now runs on the bisection's own grid, 250/128 = 1.953 ps, and starts from a guess instead of from the ends. From the first grid point at the guess it steps outward by 1, 2, 4 and so on until a quiet point and a flagged point bracket the threshold, and then halves that bracket down to one grid step (`tools/window_search.py`). The guess comes from the overlap read in the zero run, because the window and the overlap both follow the gate delay:
+The search now runs on the bisection's own grid, 250/128 = 1.953 ps, and starts from a guess instead of from the ends. From the first grid point at the guess it steps outward by 1, 2, 4 and so on until a quiet point and a flagged point bracket the threshold, and then halves that bracket down to one grid step (`search` in `tools/window.py`). The guess comes from the overlap read in the zero run, because the window and the overlap both follow the gate delay:
 
 guess = 1.16 x overlap - 45.5 ps (a line through the fast and slow results in window-detector.md)
 
