@@ -1,6 +1,6 @@
 # Spur bench run time
 
-At the slow corner the spur bench took 942 s of CPU and 1171 s of wall time in the last CI run, against its 20 minutes. About half went to the tuning runs (two mid-window runs and one slope run per candidate band, 10 GHz tank at 2 ps steps) and half to the lock runs (a lead run and 2 to 4 runs a point at six points).
+At the slow corner the spur bench took 942 s of CPU and 1171 s of wall time in the last CI run, against its 20 minutes. About half went to the tuning runs (two mid-window runs and one slope run per candidate band, 10 GHz tank at 2 ps steps) and half to the lock runs (an offset run and 2 to 4 runs a point at six points).
 
 ## What changed
 
@@ -110,11 +110,11 @@ Every figure is inside its tolerance. spur_dbc moves by 0.02 dB, the largest poi
 
 The CPU fell by 24% in these two runs, but the load differed between them. Weighted by the time points of each kind of run at the CPU a point took before, the change saves about 15% (lock 22%, tuning 8%). The slope runs, 7 of 9 tuning runs and about half of the bench's CPU, are untouched, so the bench does not reach a third.
 
-One run at tt after the change (`signoff sim signoff/dubcp.toml spur --corner tt`, load 0.5 to 4) reads spur_dbc = -95.13 dBc (code 20, 0.9 V, first harmonic, 27.7 uV, 395.9 MHz/V from band 3), picks bands 3 to 10 and measures exactly those, and takes 17 lock runs (2 to 3 a point) and the lead run, 912 s of CPU (lock 452, tuning 459) and 495 s of bench wall time. tt was not run before the change, so it has no comparison.
+One run at tt after the change (`signoff sim signoff/dubcp.toml spur --corner tt`, load 0.5 to 4) reads spur_dbc = -95.13 dBc (code 20, 0.9 V, first harmonic, 27.7 uV, 395.9 MHz/V from band 3), picks bands 3 to 10 and measures exactly those, and takes 17 lock runs (2 to 3 a point) and the offset run (folder `lead`), 912 s of CPU (lock 452, tuning 459) and 495 s of bench wall time. tt was not run before the change, so it has no comparison.
 
 ## Kept out: 60 ps steps in the short lock runs
 
-The short runs only place the offset, so we tried a 60 ps maximum step there (53 steps a reference cycle) and kept 20 ps in the long runs. The short runs took 990 time points against 1270, but their first runs read the fb offset 0.5 to 0.85 ps later than the 20 ps runs at the same clock start (0.94 to 1.31 ps against 0.41 to 0.51 ps at the five points that ran), and at code 20 and 0.6 V the net charge moved by 0.11 fC, 0.4 ps of pump current. That is as large as the 0.5 ps the long run has to meet, and a secant across a 60 ps try and a 20 ps try would carry the offset into its slope. The lead run itself moved by only 0.07 ps (19.06 against 18.99 ps). We stopped that run after the first lock runs and left the step at 20 ps.
+The short runs only place the offset, so we tried a 60 ps maximum step there (53 steps a reference cycle) and kept 20 ps in the long runs. The short runs took 990 time points against 1270, but their first runs read the fb offset 0.5 to 0.85 ps later than the 20 ps runs at the same clock start (0.94 to 1.31 ps against 0.41 to 0.51 ps at the five points that ran), and at code 20 and 0.6 V the net charge moved by 0.11 fC, 0.4 ps of pump current. That is as large as the 0.5 ps the long run has to meet, and a secant across a 60 ps try and a 20 ps try would carry the offset into its slope. The offset run (folder `lead`) itself moved by only 0.07 ps (19.06 against 18.99 ps). We stopped that run after the first lock runs and left the step at 20 ps.
 
 ## Not run
 

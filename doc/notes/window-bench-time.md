@@ -12,7 +12,7 @@ which gives 67.1, 94.6 and 139.4 ps at fast, tt and slow against thresholds of 6
 
 The flag grows with the offset, so exactly one grid step holds the threshold, and the bisection from 0 and 250 ps ends on the same step. The last quiet and first flagged runs are therefore the same decks as before (same commanded offset, same lead), and every printed figure is the same. Only `window_up_runs`, `window_dn_runs`, `cpu_s` and `wall_s` move. A guess that misses costs runs, not accuracy: a miss of d grid steps takes about 2 log2(d) + 2 runs, which stays under the bisection's 8 for misses up to about 15 steps (30 ps). `threshold()` still fails on a try that stays quiet above a flag, and the search still fails when 250 ps does not flag.
 
-The sampled-flag run (about a quarter of the CPU) now starts right after the lead run, beside the zero run, instead of after it.
+The sampled-flag run (about a quarter of the CPU) now starts right after the offset run (folder `lead`), beside the zero run, instead of after it.
 
 ## Check
 
@@ -45,7 +45,7 @@ Same bench before (commit 94df2e7) and after (commit 4c7d6df), `signoff sim sign
 | flag_caught | 1 | 1 | 1 | 1 | 1 | 1 |
 | signoff sim elapsed | 15:03.98 | 2:58.85 | 6:37.08 | 2:36.32 | 13:09.58 | 3:17.19 |
 
-Every figure is the same at all three corners. At fast the decks of the runs that both versions made (lead, zero, the two runs on each side and the sampled-flag run) are the same text apart from the include paths. Each side now takes the zero run and two more, against the zero run and eight, so a corner makes 7 runs instead of 19. The CPU falls by 54 to 58% at the three corners, and the wall time to 149 to 189 s, where the sampled-flag run after the lead run is now the longest chain.
+Every figure is the same at all three corners. At fast the decks of the runs that both versions made (lead, zero, the two runs on each side and the sampled-flag run) are the same text apart from the include paths. Each side now takes the zero run and two more, against the zero run and eight, so a corner makes 7 runs instead of 19. The CPU falls by 54 to 58% at the three corners, and the wall time to 149 to 189 s, where the sampled-flag run after the offset run is now the longest chain.
 
 ## Not run
 

@@ -13,7 +13,7 @@ CI does not run it, and its records are kept in doc/records. It runs the window 
 (`benches/window/detector.cir`): ref through refbuf from a 50 ohm source, fb from tspc_div2, the
 real PFD, the extracted pump with filter and preset, and clk_dig from div4 of ref. fb's rises at
 the PFD pins are placed 33 ps earlier each cycle, starting at zero lead, with the divider's delay
-found by the window bench's lead run.
+found by the window bench's offset run (folder `lead`).
 
 The logic's `dubcp_window_sample` is built from the kit's standard cells on clk_dig, so its
 timing comes from transistors and follows whatever the flag does:
