@@ -54,6 +54,10 @@ CASES = [
     ("drift_low_end_falling", NOMINAL),
     ("drift_high_end_rising", NOMINAL),
     ("drift_high_end_falling", NOMINAL),
+    ("drift_travel_warming", NOMINAL),
+    ("drift_travel_cooling", NOMINAL),
+    ("drift_twice_warming", NOMINAL),
+    ("drift_twice_cooling", NOMINAL),
 ]
 
 # the logic's own benches: top module, file and the cases each must report
@@ -84,6 +88,10 @@ MONITOR_CASES = ["monitor_registers", "monitor_counts", "monitor_alarm_rule", "m
 # the specification's bounds: every deviation beyond the first is flagged, none under the second
 MONITOR_FLAG_ABOVE_PPM = 2000
 MONITOR_SPARE_BELOW_PPM = 1000
+
+# closed-loop cases still failing, each a row of signoff/pending keyed logic_case_NAME
+PENDING = "signoff/pending"
+LISTED_KEY = re.compile(r"^logic_case_(\S+)$")
 
 CASE_LINE = re.compile(r"^case (\S+) (pass|FAIL)(?: (.*))?$")
 RESET_LINE = re.compile(r"^reset_unknown_outputs = (\d+)$")
@@ -135,6 +143,41 @@ def tally(text, expected, only_expected=False):
         lines.append("no case line at all")
         failures += 1
     return lines, failed, failures
+
+
+def listed_misses(text, cases):
+    """Names of the closed-loop cases that the pending list keeps as known misses.
+
+    A listed name that is no case, a row without a reason and a name listed twice are errors.
+    """
+    listed = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        match = LISTED_KEY.match(key)
+        if not match:
+            continue
+        name = match.group(1)
+        if not reason.strip():
+            raise ValueError(f"pending row {key} gives no reason")
+        if name not in cases:
+            raise ValueError(f"pending row {key} names no case of the logic bench")
+        if name in listed:
+            raise ValueError(f"pending row {key} given twice")
+        listed.append(name)
+    return listed
+
+
+def settle_listed(name, count, listed):
+    """(failures, line) for one closed-loop case: a listed case's failure is a listed miss and
+    counts nothing, while a listed case that passes counts one, because its row must go."""
+    if name not in listed:
+        return count, None
+    if count:
+        return 0, f"case {name} listed miss (signoff/pending logic_case_{name})"
+    return 1, f"case {name} passes but is still listed in signoff/pending"
 
 
 def reset_figure(text):
@@ -288,6 +331,13 @@ def main():
     if missing:
         raise BenchError("missing " + ", ".join(missing))
 
+    if not (root / PENDING).is_file():
+        raise BenchError(f"{PENDING} is missing")
+    try:
+        listed = listed_misses((root / PENDING).read_text(), [name for name, _ in CASES])
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
     design = sources(root)
     crashes = []
 
@@ -332,7 +382,7 @@ def main():
             jobs[RESET[0]] = pool.submit(run, ["vvp", "-n", str(reset_image)], folder, f"{RESET[0]}.log")
 
     # count
-    failures, failed, printed = 0, [], []
+    failures, failed, printed, listed_count = 0, [], [], 0
     runs = [(name, [name], True) for name, _ in CASES]
     runs += [(top, expected, False) for top, _, expected, _ in checks]
     runs += [(RESET[0], RESET[2], False)]
@@ -352,7 +402,12 @@ def main():
                 failures += 1
         lines, names, count = tally(text, expected, only_expected)
         printed += lines
-        failed += names
+        count, note = settle_listed(name, count, listed)
+        if note:
+            printed.append(note)
+            listed_count += 1 if count == 0 else 0
+        if count:
+            failed += names or [name]
         failures += count
 
     reset_unknown = None
@@ -383,6 +438,7 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"simulator CPU time: {usage.ru_utime + usage.ru_stime:.1f} s")
     print(f"failures = {failures}")
+    print(f"listed_misses = {listed_count}")
     if reset_unknown is not None:
         print(f"reset_unknown_outputs = {reset_unknown}")
     if monitor is not None:

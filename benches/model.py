@@ -509,7 +509,7 @@ def write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, p
             "vdd": vdd, "r_ohm": filt["r"], "c1_f": filt["c1"], "c2_f": filt["c2"],
             "div_delay_s": dividers["div_delay"], "div4_delay_s": dividers["div4_delay"],
             "window_up_s": detector["up"], "window_dn_s": detector["dn"],
-            "vctrl_low_v": vdd / 3, "vctrl_high_v": 2 * vdd / 3,
+            "vctrl_low_v": taps[1][1]["volts"], "vctrl_high_v": taps[3][1]["volts"],
             "overlap_s": float(np.mean([fit["overlap"] for fit in pulses.values()])),
         },
         preset_tap={sel: (float(np.mean([fit["volts"] for fit in fits])),

@@ -4,7 +4,8 @@
 // and ends on the band with the smallest count error of the four. The trim then counts at the
 // low and high taps, checks that the target lies inside them and sets the pump code from their
 // difference. Once locked we watch the window flag and the vctrl comparators, and loss of lock
-// or a persistent drift out of 0.4 to 0.8 V starts a new calibration while enable is set.
+// or a persistent drift out of the 0.3 to 0.9 V control window starts a new calibration while
+// enable is set.
 //
 // Every count lasts a fixed number of clk_dig cycles and every wait has a limit, so a late,
 // dead or stuck oscillator ends in the error state. The longest path to error is 4799 cycles
@@ -342,7 +343,7 @@ module dubcp_sequencer (
               loss_q <= loss_q + 4'd1;
             else if (flag_look)
               loss_q <= '0;
-            // A lock that lands outside 0.4 to 0.8 V would come back to the same place after
+            // A lock that lands outside the window would come back to the same place after
             // a recalibration, so the drift check arms only once vctrl has been inside.
             if (!(vctrl_low || vctrl_high)) begin
               drift_q       <= '0;

@@ -480,15 +480,35 @@ module logic_tb;
   // Band 8 drift over temperature applied after lock (S3)
   localparam real DRIFT_SPAN_HZ = 65.0e6;
   localparam real DRIFT_RAMP_S = 30.0e-6;
+  localparam int  EITHER = 0, HELD = 1, RECALIBRATED = 2;
 
-  task automatic drift_case(input real fraction, input real direction);
+  // Designed travel (R19): half a band step, one count of the search (both feedback edges over
+  // 512 reference cycles) and band 8's largest drift from -40 to 125 C at tt. The case lands
+  // 0.4 of a step out, where the search surely keeps band 8, and drifts by the rest.
+  localparam real TRAVEL_DRIFT_HZ = 57.5e6;
+  localparam real SEARCH_COUNT_HZ = N * FREF_LOW_HZ / 1024.0;
+  localparam real TRAVEL_LANDING = 0.4;
+
+  function automatic real travel_hz(input real direction);
+    real step_hz;
+    step_hz = direction < 0.0 ? gap_above(8) : gap_below(8);
+    return (0.5 - TRAVEL_LANDING) * step_hz + SEARCH_COUNT_HZ + TRAVEL_DRIFT_HZ;
+  endfunction
+
+  // the travel cases ramp at 2 K/us, far faster than a die's own temperature moves
+  localparam real TRAVEL_RATE_HZ_S = TRAVEL_DRIFT_HZ / 165.0 * 2.0e6;
+
+  task automatic drift_case(input real fraction, input real direction, input real span_hz = DRIFT_SPAN_HZ,
+                            input int expected = EITHER);
     int outcome;
     real start_hz;
     real ramp_start_s;
     real lock_v;
     string problem;
     string path;
+    real ramp_s;
 
+    ramp_s = expected == EITHER ? DRIFT_RAMP_S : span_hz / TRAVEL_RATE_HZ_S;
     start_hz = drift_for(FREF_LOW_HZ, 8, fraction);
     drift_hz = start_hz;
     start(FREF_LOW_HZ);
@@ -496,21 +516,36 @@ module logic_tb;
     if (outcome != LOCKED)
       report($sformatf("first lock: %s", outcome_name(outcome)), "");
     lock_v = loop.vctrl;
+    if (expected != EITHER && loop.band != 8)
+      report($sformatf("first lock in band %0d, expected 8 (vctrl %.3f V)", loop.band, lock_v), "");
 
     ramp_start_s = now_s();
-    while (now_s() < ramp_start_s + DRIFT_RAMP_S) begin
+    while (now_s() < ramp_start_s + ramp_s) begin
       #(POLL_S * 1.0e12);
-      drift_hz = start_hz + direction * DRIFT_SPAN_HZ * (now_s() - ramp_start_s) / DRIFT_RAMP_S;
+      drift_hz = start_hz + direction * span_hz * (now_s() - ramp_start_s) / ramp_s;
     end
-    drift_hz = start_hz + direction * DRIFT_SPAN_HZ;
+    drift_hz = start_hz + direction * span_hz;
 
     wait_outcome(now_s() + 40.0e-6, outcome);
     if (outcome != LOCKED)
       report($sformatf("after the drift: %s within 40 us", outcome_name(outcome)), "");
-    problem = landing_problem(-1);
+    // After a travel case vctrl may end anywhere inside the drift thresholds, near either end.
+    if (expected == EITHER)
+      problem = landing_problem(-1);
+    else if (loop.vctrl < WINDOW_LOW_V || loop.vctrl > WINDOW_HIGH_V)
+      problem = $sformatf("locked at %.3f V, outside the %.1f to %.1f V window (band %0d)", loop.vctrl,
+                          WINDOW_LOW_V, WINDOW_HIGH_V, loop.band);
+    else
+      problem = "";
     path = last_search_s > ramp_start_s ? "recalibrated" : "held";
-    report(problem, $sformatf("locked at %.3f V, %s (lost_lock %b), %s", lock_v, path,
-                              loop.lost_lock, lock_detail()));
+    if (problem == "" && expected == HELD && path != "held")
+      problem = $sformatf("recalibrated on a %.1f MHz drift from %.3f V, inside the designed travel",
+                          span_hz * 1.0e-6, lock_v);
+    if (problem == "" && expected == RECALIBRATED && path != "recalibrated")
+      problem = $sformatf("held through a %.1f MHz drift from %.3f V, with no recalibration",
+                          span_hz * 1.0e-6, lock_v);
+    report(problem, $sformatf("locked at %.3f V, %.1f MHz drift, %s (lost_lock %b), %s", lock_v,
+                              span_hz * 1.0e-6, path, loop.lost_lock, lock_detail()));
   endtask
 
   // case table
@@ -598,6 +633,14 @@ module logic_tb;
       drift_case(0.4, 1.0);
     else if (case_name == "drift_high_end_falling")
       drift_case(0.4, -1.0);
+    else if (case_name == "drift_travel_warming")
+      drift_case(TRAVEL_LANDING, -1.0, travel_hz(-1.0), HELD);
+    else if (case_name == "drift_travel_cooling")
+      drift_case(-TRAVEL_LANDING, 1.0, travel_hz(1.0), HELD);
+    else if (case_name == "drift_twice_warming")
+      drift_case(TRAVEL_LANDING, -1.0, travel_hz(-1.0) + TRAVEL_DRIFT_HZ, RECALIBRATED);
+    else if (case_name == "drift_twice_cooling")
+      drift_case(-TRAVEL_LANDING, 1.0, travel_hz(1.0) + TRAVEL_DRIFT_HZ, RECALIBRATED);
     else
       report("no such case", "");
     report("case ended without a verdict", "");

@@ -228,6 +228,8 @@ def project(tmp_path):
                  "tb/counter_check.sv", "tb/monitor_tb.sv"]:
         (root / path).parent.mkdir(parents=True, exist_ok=True)
         (root / path).write_text("// stand-in\n")
+    (root / "signoff").mkdir()
+    (root / "signoff/pending").write_text("dubcp:spec:phase_error   unmet at slow\n")
     tools = tmp_path / "tools"
     tools.mkdir()
     for name, text in (("iverilog", FAKE_IVERILOG), ("vvp", FAKE_VVP)):
@@ -346,4 +348,73 @@ def test_script_missing_tool(project, tmp_path):
     empty = tmp_path / "empty"
     empty.mkdir()
     returncode, _ = project(path=str(empty))
+    assert returncode == 2
+
+
+# listed misses in the pending list
+
+PENDING_TEXT = """dubcp:spec:phase_error     unmet at slow
+logic_case_drift_travel_warming   recalibrates inside the designed travel
+vctrl_monitor              not built
+logic_case_drift_travel_cooling   the same, cooling
+"""
+
+
+def test_listed_misses_known_answer():
+    cases = ["cold_start_312", "drift_travel_warming", "drift_travel_cooling"]
+    assert logic.listed_misses(PENDING_TEXT, cases) == ["drift_travel_warming", "drift_travel_cooling"]
+
+
+def test_listed_misses_none():
+    assert logic.listed_misses("dubcp:spec:phase_error  unmet\n", ["a"]) == []
+
+
+@pytest.mark.parametrize("text", [
+    "logic_case_drift_travel_warming\n",
+    "logic_case_nocase   no such case\n",
+    "logic_case_a   one\nlogic_case_a   two\n",
+])
+def test_listed_misses_garbled_fails(text):
+    with pytest.raises(ValueError):
+        logic.listed_misses(text, ["a", "drift_travel_warming"])
+
+
+def test_settle_listed_miss_counts_nothing():
+    count, line = logic.settle_listed("a", 1, ["a"])
+    assert count == 0 and "listed miss" in line
+
+
+def test_settle_listed_pass_counts_one():
+    count, line = logic.settle_listed("a", 0, ["a"])
+    assert count == 1 and "still listed" in line
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_settle_unlisted_keeps_count(count):
+    assert logic.settle_listed("b", count, ["a"]) == (count, None)
+
+
+def test_script_listed_case_failure_is_a_listed_miss(project):
+    (project.root / "signoff/pending").write_text("logic_case_drift_travel_warming   recalibrates\n")
+    returncode, stdout = project("drift_travel_warming:fail")
+    assert returncode == 0, stdout
+    assert figure(stdout, "failures") == 0
+    assert figure(stdout, "listed_misses") == 1
+
+
+def test_script_listed_case_that_passes_fails(project):
+    (project.root / "signoff/pending").write_text("logic_case_drift_travel_warming   recalibrates\n")
+    returncode, stdout = project()
+    assert figure(stdout, "failures") == 1
+    assert figure(stdout, "listed_misses") == 0
+
+
+def test_script_unlisted_case_failure_counts(project):
+    returncode, stdout = project("drift_travel_warming:fail")
+    assert figure(stdout, "failures") == 1
+
+
+def test_script_pending_missing_fails(project):
+    (project.root / "signoff/pending").unlink()
+    returncode, _ = project()
     assert returncode == 2

@@ -587,8 +587,14 @@ endmodule
 
 
 def test_preset_comparators_and_oscillator_controls(tmp_path):
+    # the comparators sit on the trim taps, so they are moved 20 mV inside to read a tap as out of range
+    text = SYNTHETIC.read_text()
+    assert "vctrl_low_v 0.3\n" in text and "vctrl_high_v 0.9\n" in text
+    inside = tmp_path / "inside.params"
+    inside.write_text(text.replace("vctrl_low_v 0.3\n", "vctrl_low_v 0.32\n")
+                      .replace("vctrl_high_v 0.9\n", "vctrl_high_v 0.88\n"))
     program = build(tmp_path, MODEL + TOP, CONTROL_BENCH)
-    out = run(program, f"+params={SYNTHETIC}").stdout
+    out = run(program, f"+params={inside}").stdout
 
     def figure(name):
         return values(out, name)[0]

@@ -151,17 +151,24 @@ set until the host writes a one to it. Without enable a
 loss of lock opens the loop and waits in idle, and drift is ignored.
 
 The trim measures the average gain over 0.3 to 0.9 V, and the varactor's local gain is held
-near that average only inside about 0.4 to 0.8 V. A lock that drifts past those points (with
-temperature, for example) runs at the wrong bandwidth while it still looks locked, so we
-recalibrate instead of waiting for loss of lock. The comparators (vctrl_low below 0.4 V and
-vctrl_high above 0.8 V) are synchronized and must read out of range for 128 cycles in a row
-(1.6 us), which is three times the loop's settling, so an acquisition or a phase step never
-triggers it.
+near that average over the whole window (R13). A lock that drifts out of the window (with
+temperature, for example) would soon lose the pump's headroom, so we recalibrate instead of
+waiting for loss of lock. The comparators (vctrl_low below the preset ladder's 0.3 V tap and
+vctrl_high above its 0.9 V tap, so both follow vdd as the trim's taps do) are synchronized and
+must read out of range for 128 cycles in a row (1.6 us), which is three times the loop's
+settling, so an acquisition or a phase step never triggers it. The model bench writes the two
+tap voltages it measures at its corner as the model's comparator thresholds.
 
-A lock can also land just outside 0.4 to 0.8 V, because the search leaves half a band step
-and one count (about 10 MHz) either way. Such a lock would come back to the same point after
-every recalibration, so the drift check arms only after vctrl has been inside the range once.
-That lock still recalibrates through loss of lock if it drifts to the edge of the window.
+A lock that lands outside the window would come back to the same point after every
+recalibration, so the drift check arms only after vctrl has been inside the window once.
+
+The band plan has to leave room for the drift of a frozen band over temperature (R19), so that
+a lock made at one end of the range holds to the other. The logic bench checks that from band 8
+of the typical table. Its travel cases land 0.4 of a step from the mid tap and then drift by
+the rest of half a step, one search count (9.8 MHz) and 57.5 MHz of band drift at 2 K/us, and
+fail on a recalibration. Two more cases drift by another 57.5 MHz and must recalibrate and lock
+inside the window. With the present varactor the travel cases still recalibrate (see
+osc-temperature-travel.md), so they stand in signoff/pending as listed misses.
 
 ## Bounded calibration
 

@@ -47,3 +47,14 @@ A loop that locks at 0.6 V at -40 C needs 0.73 V after warming to 125 C, and one
 0.80 V, and a lock at 125 C survives the cooling from 0.48 to 0.9 V. So lock points between 0.48 and
 0.80 V survive the whole swing in either direction, against 0.52 to 0.69 V with two slices. Outside
 that range the loss-of-lock detection and a new band search still have to take over.
+
+## Against the drift thresholds
+
+The drift check now trips at the preset ladder's 0.3 V and 0.9 V taps, which the model bench
+measures as 0.3006 V and 0.8993 V at tt (`python3 tools/nominal_params.py`, written to
+model/nominal.params). Against those thresholds the survival range above holds as it stands: a
+lock made between 0.48 and 0.80 V in band 8 at tt survives the whole swing in either direction
+without a recalibration. The cold starts land at 0.449 to 0.734 V, so a lock below 0.48 V made at
+125 C still recalibrates on the way to -40 C. With the old thresholds at 0.4 and 0.8 V the range
+was 0.560 to 0.684 V. The band plan's travel budget (osc-temperature-travel.md) is what closes the
+rest.
