@@ -9,14 +9,16 @@ dubcp closed loop, whole transistor deck from a preset band, preset vctrl and a 
 .include benches/loop/controls.cir
 
 Xdut ref_in outp outn clk_dig fb_logic band3 band2 band1 band0 code4 code3 code2 code1 code0
-+ pump_en preset_en sel1 sel0 window_clear window_flag fb_monitor vcc vdd 0 dubcp
++ pump_en preset_en sel1 sel0 window_clear window_flag fb_monitor vctrl_low vctrl_high vcc vdd 0 dubcp
 .include benches/loop/loads.cir
 
-* window_clear held low by the logic, window_flag and fb_monitor into logic inputs
+* window_clear held low by the logic, window_flag, fb_monitor and the vctrl flags into logic inputs
 Vwclear wclears 0 0
 Rwclear wclears window_clear 1k
 XCwflag window_flag 0 cparasitic c=20f
 XCfbmon fb_monitor 0 cparasitic c=20f
+XCvlow vctrl_low 0 cparasitic c=20f
+XCvhigh vctrl_high 0 cparasitic c=20f
 
 .tran 2p {tstop}
 .option method=trap klu

@@ -67,7 +67,7 @@ XCwfbl fb_logic 0 cparasitic c=20f
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb code4 code3 code2 code1 code0 en vctrl vref vdd 0 pump
 Xfilter vctrl vc1 0 filter
-Xpreset vctrl vc1 vref sel1 sel0 preset_en vdd 0 preset
+Xpreset vctrl vc1 vref sel1 sel0 preset_en pre_t25 pre_t75 vdd 0 preset
 
 * window detector, the PFD's second load, its clear held low by the logic
 * placed last so that the other devices keep their mismatch draws

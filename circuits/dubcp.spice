@@ -1,6 +1,6 @@
 * dubcp top level
 .subckt dubcp ref_in outp outn clk_dig fb_logic band3 band2 band1 band0 code4 code3 code2 code1 code0
-+ pump_en preset_en sel1 sel0 window_clear window_flag fb_monitor vcc vdd vss
++ pump_en preset_en sel1 sel0 window_clear window_flag fb_monitor vctrl_low vctrl_high vcc vdd vss
 
 * reference path and detector
 Xrefbuf ref_in ref vdd vss refbuf
@@ -11,7 +11,7 @@ Xwindow up dn window_clear window_flag vdd vss window
 * pump, filter and preset
 Xpump up upb dn dnb code4 code3 code2 code1 code0 pump_en vctrl vref vdd vss pump
 Xfilter vctrl vc1 vss filter
-Xpreset vctrl vc1 vref sel1 sel0 preset_en vdd vss preset
+Xpreset vctrl vc1 vref sel1 sel0 preset_en t25 t75 vdd vss preset
 
 * oscillator and buffers
 Xbias vb vcc vss bias
@@ -30,4 +30,7 @@ Xtspc fbclk fb fbb fb_logic vdd vss tspc_div2
 
 * frequency monitor's divider
 Xmondiv fb_logic fb_monitor vdd vss div4
+
+* vctrl monitor on the preset taps, placed last so that the other devices keep their mismatch draws
+Xvmon vctrl t25 t75 vctrl_low vctrl_high vdd vss vctrl_mon
 .ends dubcp

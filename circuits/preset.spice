@@ -1,5 +1,5 @@
 * Preset: rppd ladder taps switched onto vctrl and the C1 node
-.subckt preset vctrl vc1 vref sel1 sel0 en vdd vss
+.subckt preset vctrl vc1 vref sel1 sel0 en t25 t75 vdd vss
 
 * ladder, four equal 2 kOhm segments, 150 uA
 XRl4 vdd t75 vss rppd w=2u l=15.2u b=0 $ 2 kOhm segments, low enough to settle C1 in 1 us

@@ -126,7 +126,7 @@ def test_braced_parameters_and_continuations():
 
 def test_run_saves_every_device_net(tmp_path, monkeypatch):
     cells = ["refbuf", "pfd", "pump", "filter", "preset", "vco", "coil", "vcobuf", "outbuf",
-             "cml_div2", "cml2cmos", "tspc_div2", "div4", "bias", "window"]
+             "cml_div2", "cml2cmos", "tspc_div2", "div4", "bias", "window", "vctrl_mon"]
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join((stress.ROOT / f"circuits/{cell}.spice").read_text()
                                for cell in cells))

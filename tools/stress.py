@@ -291,8 +291,9 @@ def stress(devices, time, voltages):
     return worst
 
 
-def report(devices, worst, blocks=()):
-    """Figure lines in netlist order of the blocks, then the worst over all."""
+def report(devices, worst, blocks=(), kinds=("mos", "hbt")):
+    """Figure lines in netlist order of the blocks, then the worst over all of each kind in
+    kinds, which must all be present."""
     order = list(blocks)
     for _, path, _ in devices:
         if block(path) not in order:
@@ -316,7 +317,7 @@ def report(devices, worst, blocks=()):
             figures[f"stress_{name}_{units[kind]}"] = value
             lines.append(f"stress_{name}_{units[kind]} = {value:.4f}")
             lines.append(worst_line(f"{name} {kind}", kind, value, device, terminals, when))
-    for kind in ("mos", "hbt"):
+    for kind in kinds:
         found = [(value, name) for (name, each), (value, *_) in worst.items() if each == kind]
         if not found:
             raise StressError(f"no {kind} device in the netlist")
@@ -328,13 +329,13 @@ def report(devices, worst, blocks=()):
     return figures, lines
 
 
-def evaluate(netlists, deck_text, raw):
+def evaluate(netlists, deck_text, raw, kinds=("mos", "hbt")):
     texts = [pathlib.Path(path).read_text() for path in netlists] + [deck_text]
     devices, blocks = hierarchy(texts)
     if not devices:
         raise StressError("no MOS or HBT device under the top level")
     time, voltages = read_raw(raw)
-    return report(devices, stress(devices, time, voltages), blocks)
+    return report(devices, stress(devices, time, voltages), blocks, kinds)
 
 
 def netlist_files():

@@ -50,7 +50,7 @@ Vsel1 sel1 0 {vdd}
 Vsel0 sel0 0 0
 Xpump up upb dn dnb code4 code3 code2 code1 code0 pump_en vpump vref vdd 0 pump
 Xfilter vpump vc1 0 filter
-Xpreset vpump vc1 vref sel1 sel0 preset_en vdd 0 preset
+Xpreset vpump vc1 vref sel1 sel0 preset_en pre_t25 pre_t75 vdd 0 preset
 
 * No .ic on the tank: with the whole chain a held tank stops the operating point at the slow
 * corner, and the tank starts from its own imbalance well inside the settling time.

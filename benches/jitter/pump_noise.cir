@@ -15,7 +15,7 @@ Vc0 code0 0 {c0*vdd}
 Xpump up upb dn dnb code4 code3 code2 code1 code0 en out vref vdd 0 pump
 
 * the preset, off, gives the pump its reference tap
-Xpreset out vc1 vref 0 0 0 vdd 0 preset
+Xpreset out vc1 vref 0 0 0 pre_t25 pre_t75 vdd 0 preset
 
 Rsense out bias {rsense} noisy=0
 Vbias bias 0 dc {vset} ac 0

@@ -24,4 +24,4 @@ Xpfd ref fb up upb dn dnb vdd 0 pfd
 
 Xpump up upb dn dnb code4 code3 code2 code1 code0 pump_en vpump vref vdd 0 pump
 Xfilter vpump vc1 0 filter
-Xpreset vpump vc1 vref sel1 sel0 preset_en vdd 0 preset
+Xpreset vpump vc1 vref sel1 sel0 preset_en pre_t25 pre_t75 vdd 0 preset

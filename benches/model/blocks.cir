@@ -25,16 +25,16 @@ Rc1 c1s code1 1k
 Vc0 c0s 0 0
 Rc0 c0s code0 1k
 Xpump up upb dn dnb code4 code3 code2 code1 code0 en out vref vdd 0 pump
-Xpreset out out vref 0 0 0 vdd 0 preset
+Xpreset out out vref 0 0 0 pre_t25 pre_t75 vdd 0 preset
 Vout out 0 0.6
 
 * preset taps, one instance driven on vctrl and one on the C1 node, the other node left on the tap
 Vs1 s1 0 0
 Vs0 s0 0 0
 Vton ton 0 {vdd}
-Xtapv tv tvc tvref s1 s0 ton vdd 0 preset
+Xtapv tv tvc tvref s1 s0 ton tapv_t25 tapv_t75 vdd 0 preset
 Vtv tv 0 0.6
-Xtapc tcv tc tcref s1 s0 ton vdd 0 preset
+Xtapc tcv tc tcref s1 s0 ton tapc_t25 tapc_t75 vdd 0 preset
 Vtc tc 0 0.6
 
 * filter, driven on vctrl for its admittance

@@ -23,7 +23,7 @@ Xfbbuf fb_in fb vdd 0 refbuf
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb code4 code3 code2 code1 code0 en vctrl vref vdd 0 pump
 Xfilter vctrl vc1 0 filter
-Xpreset vctrl vc1 vref sel1 sel0 preset_en vdd 0 preset
+Xpreset vctrl vc1 vref sel1 sel0 preset_en pre_t25 pre_t75 vdd 0 preset
 .ic v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd} v(xpfd.au)={vdd} v(xpfd.ad)={vdd}
 .ic v(vctrl)={vset} v(vc1)={vset}
 .save v(ref) v(fb) v(up) v(dn) v(vctrl) v(vc1)

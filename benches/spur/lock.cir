@@ -44,7 +44,7 @@ XCwfbl fb_logic 0 cparasitic c=20f
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb code4 code3 code2 code1 code0 en vctrl vref vdd 0 pump
 Xfilter vctrl vc1 0 filter
-Xpreset vctrl vc1 vref sel1 sel0 preset_en vdd 0 preset
+Xpreset vctrl vc1 vref sel1 sel0 preset_en t25 t75 vdd 0 preset
 
 * window detector, the PFD's second load, its clear held low by the logic
 * placed last so that the other devices keep their mismatch draws
@@ -52,6 +52,16 @@ Xwindow up dn window_clear window_flag vdd 0 window
 Vclear clears 0 0
 Rclear clears window_clear 1k
 XCwflag window_flag 0 cparasitic c=20f
+
+* vctrl monitor on the preset taps, a load on vctrl, its flags into synchronizer flop D pins
+* (the kit's sg13g2_dfrbp_1 input inverter) and 10 fF of wire, after the window for the same reason
+Xvmon vctrl t25 t75 vctrl_low vctrl_high vdd 0 vctrl_mon
+XMdln dlb vctrl_low 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMdlp dlb vctrl_low vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMdhn dhb vctrl_high 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMdhp dhb vctrl_high vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XCwlow vctrl_low 0 cparasitic c=10f
+XCwhigh vctrl_high 0 cparasitic c=10f
 
 * With fb high at the operating point, the down latch starts as if that edge had been seen and reset.
 .ic v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd} v(xpfd.au)={vdd} v(xpfd.ad)={vdd*(1-extra)}

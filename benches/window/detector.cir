@@ -44,7 +44,7 @@ XCwfbl fb_logic 0 cparasitic c=20f
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb code4 code3 code2 code1 code0 en vctrl vref vdd 0 pump
 Xfilter vctrl vc1 0 filter
-Xpreset vctrl vc1 vref sel1 sel0 preset_en vdd 0 preset
+Xpreset vctrl vc1 vref sel1 sel0 preset_en pre_t25 pre_t75 vdd 0 preset
 Xwindow up dn window_clear window_flag vdd 0 window
 XCwflag window_flag 0 cparasitic c=20f
 XCwclear window_clear 0 cparasitic c=20f
