@@ -2,7 +2,7 @@
 .subckt vctrl_mon vctrl t25 t75 vctrl_low vctrl_high vdd vss
 
 * bias, about 2 uA from an rppd into a long diode
-XRb vdd nb vss rppd w=0.5u l=60u b=9 $ about 270 kOhm, sets the bias near 2 uA
+XRb vdd nb vss rppd w=0.5u l=60u b=9 $ about 310 kOhm, sets the bias near 2 uA
 XMb nb nb vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, so the mirrors copy it closely
 XMpn pb nb vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the same current into the pmos bias
 XMpd pb pb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pmos bias diode
@@ -17,8 +17,8 @@ XMhm oh dh vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12
 
 * high second stage, xh falls as vctrl goes above the tap
 * The first stage's output cannot fall below the tail, which follows vctrl, so an inverter on
-* it tripped about 130 mV early. This pmos sees the load's own gate voltage at balance instead.
-XMhg xh oh vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ twice the load, so the stage trips at balance
+* it would trip about 130 mV early. This pmos sees the load's own gate voltage at balance instead.
+XMhg xh oh vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ twice the load against half the bias, so xh falls just past balance
 XMhk xh nb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half the bias current
 
 * high hysteresis
@@ -44,7 +44,7 @@ XMld dl dl vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMlm ol dl vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * low second stage, xl rises as vctrl goes below the tap
-XMlg xl ol vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the load, so the stage trips at balance
+XMlg xl ol vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the load against half the bias, so xl rises just past balance
 XMlk xl pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the bias current
 
 * low hysteresis, the nmos mirror of the high side

@@ -44,6 +44,7 @@ through the kit's stock OpenROAD flow. Everything not yet met is listed in `sign
 | cml_div2 | vcc | HBT master-slave divide-by-2, four instances with scaled tails |
 | cml2cmos, tspc_div2, div4 | vcc, vdd | CML to CMOS, divide-by-2 with separate outputs for the PFD (fb) and the logic (fb_logic), two divide-by-4 instances (ref/4 logic clock, fb_logic/4 for the monitor) |
 | window | vdd | flags an UP or DN pulse that stays alone longer than its window (67 to 141 ps over the corners), holds the flag until window_clear |
+| vctrl_mon | vdd | two comparators with hysteresis on vctrl at the preset's 0.25 and 0.75 vdd taps (vctrl_low, vctrl_high), gates only on vctrl |
 | bias | vcc | resistor-referenced HBT reference for every tail |
 
 ## Using it
@@ -112,9 +113,19 @@ CTRL.enable set and clear, and sees loss of lock 0.39 to 0.89 us after the step
 STATUS.lost_lock, which only a write of one to that bit clears, and starts a new calibration while
 CTRL.enable is set. Drift starts a new calibration too. The trim holds the average tuning gain of
 the window, while the loop runs on the local gain, which is only held near that average between
-about 0.4 and 0.8 V. So two comparators on vctrl at one third and two thirds of vdd are watched,
-and vctrl outside that range for 128 clk_dig cycles (1.6 us) recalibrates. The two comparators
-are still models, and the window detector is a transistor cell (`circuits/window.spice`).
+about 0.4 and 0.8 V. So two comparators on vctrl are watched, and vctrl outside their range for
+128 clk_dig cycles (1.6 us) recalibrates. The model's comparators sit at one third and two thirds
+of vdd, while the transistor cell compares with the preset taps at 0.25 and 0.75 vdd (below).
+
+The transistor comparators are the cell `vctrl_mon` (`circuits/vctrl_mon.spice`), placed in the
+top level on vctrl and the preset ladder's t25 and t75 taps. Each is a differential pair with a
+mirror load and a second gain stage, the high one with nmos inputs and the low one with pmos
+inputs, and vctrl drives only the gate on the diode side of each mirror. A small bias current
+switched between the two sides gives about 10 mV of hysteresis around the tap. In the schematic
+runs `signoff sim signoff/dubcp.toml vctrl_mon --corner X` at tt, slow and fast, every threshold
+lies within 7.4 mV of its tap (8.2 mV at tt and 125 C), the cell draws 9.3 to 14.3 uA, and the
+charge of one switching event moves vctrl by at most 0.045 mV on C2 alone. The design, its sizes
+and the failures met on the way are in `doc/notes/vctrl-monitor.md`.
 
 While locked, every flagged look also sets the sticky STATUS.phase_alarm. The window bench puts
 the window between 67 ps (fast) and 141 ps (slow), so a set phase_alarm means that the feedback
@@ -383,7 +394,7 @@ in the PFD's reset delay (attempt 7) the worst of 12 mismatch samples on the ext
 26.3 ps at tt and 24.0 ps at fast, inside 30 ps, and 36.1 ps at slow, where two samples are over
 (34.9 ps at release 0.3, before the window detector became the PFD's second load). The seven attempts are in `doc/notes/pump-phase-error-attempts.md`. The random part comes from the
 PFD's driver chains, whose first stages are still mid-swing when the reset arrives, and the dump
-node's follower keeps about 10 mV of offset at the slow corner, which no size change removed. The two vctrl comparators that start a drift recalibration are still models.
+node's follower keeps about 10 mV of offset at the slow corner, which no size change removed. The transistor vctrl comparators compare with the 0.25 and 0.75 vdd taps, while the model bench and the logic bench still assume one third and two thirds of vdd.
 
 Seven design findings stay open with their figures:
 - The PFD's floating stack node puts up to 1.48 V (tt), 1.39 V (slow) and 1.54 V (fast) across an

@@ -48,13 +48,14 @@ The analog top level is the subcircuit `dubcp` in `circuits/dubcp.spice`.
 | fb_monitor | out | vdd | fb_logic divided by 4 in a transistor div4, for the frequency monitor |
 | window_flag | out | vdd, asynchronous | set when the UP and DN widths differ by more than the window, held until window_clear |
 | window_clear | in | vdd, clk_dig | clears window_flag |
+| vctrl_low, vctrl_high | out | vdd, asynchronous | vctrl below the 0.25 vdd tap or above the 0.75 vdd tap, from the comparators of vctrl_mon, each with about 10 mV of hysteresis |
 | band3 to band0 | in | vdd, clk_dig | oscillator bank code, band 0 is the highest frequency |
 | code4 to code0 | in | vdd, clk_dig | pump bias DAC code, 10 uA a step by design |
 | pump_en | in | vdd, clk_dig | enables the pump |
 | preset_en | in | vdd, clk_dig | connects the selected preset tap to vctrl and the C1 node |
 | sel1, sel0 | in | vdd, clk_dig | preset tap select, 01 low (vdd/4, 0.3 V), 10 or 00 mid (vdd/2, 0.6 V), 11 high (3 vdd/4, 0.9 V) |
 | vcc | supply | | 2.5 V for the oscillator, buffers, CML dividers, cml2cmos and bias |
-| vdd | supply | | 1.2 V for the reference path, PFD, pump, filter, preset, CMOS dividers and window detector |
+| vdd | supply | | 1.2 V for the reference path, PFD, pump, filter, preset, CMOS dividers, window detector and vctrl monitor |
 | vss | ground | | |
 
 The logic is the module `dubcp_logic` in `rtl/dubcp_logic.sv`, built from the kit's 1.2 V
@@ -68,7 +69,7 @@ standard cells on vdd.
 | fb_monitor | in | fb_monitor | from the top's fb_monitor, counted by the frequency monitor |
 | window_flag | in | asynchronous | from the window detector, through a two-flop synchronizer |
 | window_clear | out | clk_dig | one-cycle pulse after the flag has been seen |
-| vctrl_low, vctrl_high | in | asynchronous | vctrl below vdd/3 or above 2 vdd/3, from two comparators that are still models and not in the top level |
+| vctrl_low, vctrl_high | in | asynchronous | from the top's vctrl_low and vctrl_high, through a two-flop synchronizer; the model bench still places them at vdd/3 and 2 vdd/3 |
 | addr[2:0], wdata[15:0], write | in | clk_dig | host register port |
 | rdata[15:0] | out | clk_dig | read data, combinational from addr |
 | band[3:0], code[4:0] | out | clk_dig | to band3 to band0 and code4 to code0 |
