@@ -198,3 +198,14 @@ def test_primitive_device_fails():
 def test_port_count_mismatch_fails():
     with pytest.raises(stress.StressError, match="ports"):
         stress.flatten([".subckt cell a b\n.ends\nXtop n1 cell\n"])
+
+
+def test_required_kinds():
+    devices = [("mos", ["xtop", "xblock", "xm"], ["a", "b", "0", "0"])]
+    time = np.array([0.0, 1e-9])
+    voltages = {"a": np.array([0.2, 1.1]), "b": np.array([0.0, 0.3])}
+    worst = stress.stress(devices, time, voltages)
+    figures, _ = stress.report(devices, worst, ["block"], kinds=("mos",))
+    assert figures["stress_mos_max_v"] == pytest.approx(1.1)
+    with pytest.raises(stress.StressError, match="no hbt"):
+        stress.report(devices, worst, ["block"])

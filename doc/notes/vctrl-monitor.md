@@ -72,3 +72,9 @@ threshold's distance from the tap. The largest MOS voltage is on the flop D-pin 
 The real-number model's comparators sit at vdd/3 and 2 vdd/3 (`model/nominal.params`,
 `benches/model.py`), and the sequencer's comments speak of 0.4 to 0.8 V. This cell compares with
 the 0.25 and 0.75 vdd taps, so the model and the logic bench still assume the old thresholds.
+
+## Spur bench with the cell as a load
+
+`benches/spur/lock.cir` carries vctrl_mon on vctrl and the preset taps, its outputs into flop
+D pins and 10 fF of wire. `signoff sim signoff/dubcp.toml spur --corner slow` (pump extracted,
+the other blocks schematics) reads a worst spur of -87.19 dBc, at code 31 and 0.3 V.
