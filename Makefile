@@ -4,7 +4,7 @@ CONFIG := signoff/dubcp.toml
 PYTHON ?= python3
 SIM = build/signoff/dubcp.sim
 
-.PHONY: test pytest signoff pending sim loop-full behav osc pump div model spur jitter window mondiv logic flow cold-start params plots layout extract clean
+.PHONY: test pytest signoff pending sim loop-full behav osc pump div model spur jitter window mondiv vctrl_mon logic flow cold-start params plots layout extract clean
 
 PUMP_CONFIG := signoff/dubcp_pump.toml
 
@@ -59,6 +59,9 @@ behav: extract
 	$(SIGNOFF) sim $(CONFIG) behav --corner tt
 
 osc pump div model spur window mondiv: extract
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+vctrl_mon:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
 logic flow:

@@ -67,7 +67,7 @@ SIGNOFF OPEN, and the open rows are listed in `signoff/pending`.
 | `make layout` | draws the pump into `build/layout/pump.gds` |
 | `make extract` | the pump's extraction for simulation, `build/layout/pump_extracted.spice` |
 | `make loop-full` | the whole transistor loop at typical in one run (about 80 minutes), writes `doc/records/loop_full_tt.txt` and `doc/plots/lock_full_tt.png` |
-| `make osc`, `make pump`, `make div`, `make model`, `make spur`, `make window`, `make mondiv` | one bench at typical |
+| `make osc`, `make pump`, `make div`, `make model`, `make spur`, `make window`, `make mondiv`, `make vctrl_mon` | one bench at typical |
 | `make jitter` | the jitter bench at typical and `doc/plots/phase_noise_tt.png` |
 | `make logic` | the self-checking logic bench around the model, the monitor's checks and the Icarus reset test |
 | `make flow` | the logic through the stock OpenROAD flow, timed at slow and fast with a 5% derate |
