@@ -251,7 +251,13 @@ clean clone of commit 506a6c6 (release 0.3), with the pump as its extracted layo
      - serious
      - Temperature travel reserved in the band plan, the drift check moved to the ends of the
        window, and the vctrl comparators built on transistors.
-     - Not built. ``signoff/pending`` keys vctrl_monitor and temperature_travel.
+     - Partly built. The drift check trips at the preset ladder's 0.3 and 0.9 V taps (model
+       thresholds from the model bench's tap fit, logic bench travel and twice-travel cases).
+       The comparators are the transistor cell vctrl_mon in the top level, with the vctrl_mon
+       bench at three corners (rows ``vctrl_mon_threshold`` and ``vctrl_mon_kick``) and the cell
+       as a load in the spur bench. The band plan's travel is not reserved yet, so the logic
+       bench's travel cases are listed misses and ``signoff/pending`` keeps temperature_travel,
+       logic_case_drift_travel_warming and logic_case_drift_travel_cooling.
    * - R20
      - The Gray counts that cross from fb and fb_monitor into clk_dig had no timing bound,
        because the three clocks were declared asynchronous, so a bit that arrives one fb period

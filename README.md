@@ -111,11 +111,10 @@ now take 29 clk_dig cycles, and the logic bench steps the reference both ways wh
 CTRL.enable set and clear, and sees loss of lock 0.39 to 0.89 us after the step
 (`doc/notes/logic-loss-of-lock.md`). A loss of lock sets the sticky
 STATUS.lost_lock, which only a write of one to that bit clears, and starts a new calibration while
-CTRL.enable is set. Drift starts a new calibration too. The trim holds the average tuning gain of
-the window, while the loop runs on the local gain, which is only held near that average between
-about 0.4 and 0.8 V. So two comparators on vctrl are watched, and vctrl outside their range for
-128 clk_dig cycles (1.6 us) recalibrates. The model's comparators sit at one third and two thirds
-of vdd, while the transistor cell compares with the preset taps at 0.25 and 0.75 vdd (below).
+CTRL.enable is set. Drift starts a new calibration too. Two comparators watch vctrl against the preset ladder's
+taps at 0.25 and 0.75 vdd (0.3 and 0.9 V at 1.2 V), the ends of the control window, and vctrl
+outside that range for 128 clk_dig cycles (1.6 us) recalibrates. The model bench sets the model's
+comparators at the tap voltages it measures at its corner.
 
 The transistor comparators are the cell `vctrl_mon` (`circuits/vctrl_mon.spice`), placed in the
 top level on vctrl and the preset ladder's t25 and t75 taps. Each is a differential pair with a
@@ -394,7 +393,7 @@ in the PFD's reset delay (attempt 7) the worst of 12 mismatch samples on the ext
 26.3 ps at tt and 24.0 ps at fast, inside 30 ps, and 36.1 ps at slow, where two samples are over
 (34.9 ps at release 0.3, before the window detector became the PFD's second load). The seven attempts are in `doc/notes/pump-phase-error-attempts.md`. The random part comes from the
 PFD's driver chains, whose first stages are still mid-swing when the reset arrives, and the dump
-node's follower keeps about 10 mV of offset at the slow corner, which no size change removed. The transistor vctrl comparators compare with the 0.25 and 0.75 vdd taps, while the model bench and the logic bench still assume one third and two thirds of vdd.
+node's follower keeps about 10 mV of offset at the slow corner, which no size change removed.
 
 Seven design findings stay open with their figures:
 - The PFD's floating stack node puts up to 1.48 V (tt), 1.39 V (slow) and 1.54 V (fast) across an

@@ -69,7 +69,7 @@ standard cells on vdd.
 | fb_monitor | in | fb_monitor | from the top's fb_monitor, counted by the frequency monitor |
 | window_flag | in | asynchronous | from the window detector, through a two-flop synchronizer |
 | window_clear | out | clk_dig | one-cycle pulse after the flag has been seen |
-| vctrl_low, vctrl_high | in | asynchronous | from the top's vctrl_low and vctrl_high, through a two-flop synchronizer; the model bench still places them at vdd/3 and 2 vdd/3 |
+| vctrl_low, vctrl_high | in | asynchronous | from the top's vctrl_low and vctrl_high, through a two-flop synchronizer; high while vctrl is below the 0.25 vdd tap or above the 0.75 vdd tap |
 | addr[2:0], wdata[15:0], write | in | clk_dig | host register port |
 | rdata[15:0] | out | clk_dig | read data, combinational from addr |
 | band[3:0], code[4:0] | out | clk_dig | to band3 to band0 and code4 to code0 |
@@ -151,9 +151,9 @@ STATUS.cal_error with the loop open. A calibration ends at the latest 5120 clk_d
 While locked, the window flag seen in 8 looks in a row is a loss of lock. After a flagged look
 window_clear is pulsed for one clk_dig cycle and the next three looks are skipped, so every look
 reads a sample taken after the clear has fallen, and a loop that runs away in either direction
-loses lock within about 0.4 us (29 clk_dig cycles of looks). The trim holds the
-average tuning gain of the window, which the local gain follows only between about 0.4 and 0.8 V,
-so vctrl outside that range for 128 clk_dig cycles (1.6 us) counts as drift. Both set
+loses lock within about 0.4 us (29 clk_dig cycles of looks). vctrl outside the
+control window (below the preset ladder's 0.25 vdd tap or above its 0.75 vdd tap, as read by the
+vctrl_mon comparators) for 128 clk_dig cycles (1.6 us) counts as drift. Both set
 STATUS.lost_lock and start a new calibration while CTRL.enable is set.
 
 The host can skip the search with CTRL.force_band and the trim with CTRL.force_code, using the

@@ -67,11 +67,29 @@ threshold's distance from the tap. The largest MOS voltage is on the flop D-pin 
 - The first hysteresis step (about 7% of the tail) gave 17 to 24 mV of hysteresis. Half of it gives
   about 10 mV.
 
-## Open point
+## Thresholds in the model
 
-The real-number model's comparators sit at vdd/3 and 2 vdd/3 (`model/nominal.params`,
-`benches/model.py`), and the sequencer's comments speak of 0.4 to 0.8 V. This cell compares with
-the 0.25 and 0.75 vdd taps, so the model and the logic bench still assume the old thresholds.
+The model bench writes the preset taps it measures at its corner as the model's comparator
+thresholds (`vctrl_low_v` and `vctrl_high_v`, 0.3006 and 0.8993 V at tt and 0.2858 and 0.8541 V
+at slow in `model/nominal.params` and `model/slow.params`). The model leaves out the cell's 10 mV
+of hysteresis and its 5 to 9 mV of offset, which move the drift check by far less than a band's
+drift.
+
+## Crossings
+
+The bench was also run once outside CI at the crossings of the specification's ranges, by
+ngspice on copies of signoff's slow and fast run decks with the corner lines changed and the
+post script run on their output (schematic).
+
+| Crossing | Worst error (mV) | Hysteresis high / low (mV) | Supply (uA) | Step (mV) | MOS max (V) |
+|---|---|---|---|---|---|
+| ss, 1.14 V, -40 C | 4.91 | 7.04 / 5.94 | 8.21 | 0.017 | 1.161 |
+| ff, 1.14 V, 125 C | 8.92 | 12.26 / 13.12 | 13.32 | 0.043 | 1.201 |
+| ss MOS, fast passives and HBT, 1.14 V, 125 C | 7.64 | 9.97 / 10.33 | 10.83 | 0.027 | 1.163 |
+| ff MOS, slow passives and HBT, 1.26 V, -40 C | 6.75 | 11.27 / 11.07 | 12.12 | 0.034 | 1.318 |
+
+Both rows hold at every crossing. The 1.318 V of the last one is the high output's nmos (xmhon)
+drain to gate as the output switches at 1.26 V, inside 1.32 V by less than 2 mV.
 
 ## Spur bench with the cell as a load
 
