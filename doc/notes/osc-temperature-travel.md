@@ -39,11 +39,11 @@ The drift is largest at 0.3 V, where slices 1 to 5 carry the gain, and falls to 
 0.9 V, where the follower-fed slices 6 to 8 carry it. In band 8 the drift is 0.185 V of gain at
 0.3 V and 0.108 V at 0.9 V. If the drift stays a fixed share of the gain, more gain alone only
 shrinks the half step and the count, and band 8 would need (47.0 + 9.8) x 1.1 / (0.3 - 0.185 x 1.1),
-about 650 MHz/V, twice today's gain and far outside the two-step band span of the frequency plan.
+about 650 MHz/V, twice the earlier gain and far outside the two-step band span of the frequency plan.
 
 A gate bias for slices 1 to 5 that falls with their threshold, as the followers do for slices 6
 to 8, should bring the drift across the window towards the 0.9 V figure. With 33.5 MHz in band 8
-the need becomes (47.0 + 9.8 + 33.5) x 1.1, about 99 MHz against 93 MHz today, so the tracking
+the need becomes (47.0 + 9.8 + 33.5) x 1.1, about 99 MHz against 93 MHz before, so the tracking
 bias alone still falls 6% short. Tracking bias plus about 10% more gain (about 340 MHz/V in band 8,
 with the band step held) would close it with 0.3 V x 340 = 102 MHz. The tap generator would be a
 diode-connected sg13_lv_nmos of the slices' 1 um fingers carrying the ladder current, with the
@@ -51,9 +51,119 @@ five taps hung from its gate, so every tap moves with the threshold by the same 
 and the ladder resistors set where the steps sit, so the slice sizes will have to be re-fitted for
 R13 at -40 C, 27 C and 125 C.
 
-## Status
+## Tracking taps and more gain
 
-No circuit change was tried. The baseline runs above are the only simulations behind this note,
-and circuits/vco.spice is unchanged. The tracking tap and the gain increase are the next attempts,
-on a scratch deck of bands 5 to 11 at both temperatures, then on the osc bench at tt, slow and
-fast at both ends of the temperature range.
+Slices 1 to 5 now take their gates from a second ladder that hangs from a diode-connected
+sg13_lv_nmos of 80 fingers (1 um, l = 0.2 um) at 600 uA. The taps (vt1 to vt5) sit at 0.47, 0.60,
+0.79, 0.96 and 1.13 V at tt and 27 C, the old values within 12 mV. The ladder runs from vcc, so its
+current hardly depends on the diode and the taps follow the diode's voltage by 1.0 (vt1) down to
+0.68 (vt5). A scratch operating point of the ladder gave 0.089 V of diode travel from -40 to 125 C,
+against about 0.08 V by which a vctrl-fed slice's step moves over the same range
+(osc-varactor-gain-attempts.md). Slices 6 to 8 keep the vdd ladder (vg3 to vg5), since their
+followers already cancel the threshold, so that ladder is now three taps. The new ladder draws
+1.5 mW from vcc.
+
+The runs are the osc bench on the schematic at tt, one run folder each:
+
+    signoff sim signoff/dubcp.toml osc --corner tt --out /tmp/osc/aN_27
+    signoff sim signoff/dubcp.toml osc --corner tt --at temp=-40 --out /tmp/osc/aN_m40
+    signoff sim signoff/dubcp.toml osc --corner tt --at temp=125 --out /tmp/osc/aN_125
+
+The budget tables come from `tools/osc_budget.py` on the three `osc_tuning.txt` files, with the same
+rules as the table above. Attempt 1 is the tracking ladder on its own. Attempt 2 adds 12% to every
+slice (fingers 41, 40, 32, 28, 16, 18, 19 and 18, coupling capacitors by the same area ratio, feed
+resistors by its inverse) and takes the fixed capacitor from 277 to 264 fF. Scratch runs of bands
+7 and 8 on the bench's loads placed that capacitor, so that band 8 sits within 1 MHz of attempt 1
+at 0.6 V.
+
+| Band | Before (MHz) | Attempt 1 (MHz) | Attempt 2 (MHz) | Attempt 2 drift at 0.3, 0.6, 0.9 V (MHz) | Attempt 2 need and window (MHz) |
+|---|---|---|---|---|---|
+| 5 | -35.2 | -3.8 | +12.6 | 34.6, 30.6, 31.4 | 102.7, 115.2 |
+| 6 | -38.2 | -7.5 | +8.1 | 32.8, 29.2, 29.8 | 102.9, 111.0 |
+| 7 | -32.3 | -2.8 | +12.4 | 31.8, 28.1, 28.6 | 96.0, 108.5 |
+| 8 | -32.8 | -5.0 | +9.7 | 30.5, 26.7, 27.1 | 96.1, 105.8 |
+| 9 | -29.9 | -2.0 | +12.1 | 29.1, 25.6, 26.0 | 90.6, 102.8 |
+| 10 | -31.8 | -5.1 | +8.7 | 27.9, 24.3, 24.6 | 91.3, 100.0 |
+| 11 | -27.2 | -0.7 | +12.6 | 26.6, 23.2, 23.4 | 84.8, 97.4 |
+
+The first three columns are the margin, 0.3 V of gain less the need. The tracking taps flatten the
+drift across the window (band 8 reads 33.3, 30.1 and 30.6 MHz in attempt 1 against 57.5, 45.4 and
+33.5 MHz before), which brings the window to 0.93 to 0.99 of the need, close to the 6% shortfall we
+estimated. Band 8's gain rises from 314 to 353 MHz/V in attempt 2, with the step at 94.1 MHz, and
+every band from 5 to 11 then has 8 to 13 MHz to spare (1.08 to 1.15 of the need). Note that
+`model_fit.search_bands` on these tables picks bands 3 to 10 at tt, and bands 3 and 4 also close in
+attempt 2 (+11.5 and +6.2 MHz). The drift also fell slightly with the larger slices.
+
+| Run at tt | overlap_steps | kvco_local_min, max | vce_max_v | mos_max_v | power_vco_mw |
+|---|---|---|---|---|---|
+| before, 27 C | 0.771 | 0.975, 1.056 | 1.479 | 1.211 | 11.62 |
+| before, -40 C | 0.667 | 0.927, 1.082 | 1.549 | 1.210 | |
+| before, 125 C | 0.931 | 0.986, 1.047 | 1.371 | 1.213 | |
+| attempt 1, 27 C | 0.803 | 0.966, 1.039 | 1.479 | 1.211 | 13.12 |
+| attempt 1, -40 C | 0.786 | 0.935, 1.052 | 1.548 | 1.210 | 12.91 |
+| attempt 1, 125 C | 0.822 | 0.972, 1.039 | 1.371 | 1.213 | 13.38 |
+| attempt 2, 27 C | 1.025 | 0.964, 1.040 | 1.476 | 1.210 | 13.12 |
+| attempt 2, -40 C | 1.004 | 0.928, 1.053 | 1.545 | 1.209 | 12.91 |
+| attempt 2, 125 C | 1.047 | 0.985, 1.036 | 1.370 | 1.212 | 13.38 |
+
+Every band row and stress limit holds in the six runs (f_low at most 9.357 GHz, f_high at least
+10.943 GHz), and the -40 C local gain now meets 0.92 to
+1.08 as well. The whole oscillator block with its buffers draws 29.1 to 30.2 mW in attempt 2.
+The worst MOS is still the bank's bit 0 switch, and the new diode sees only its own 0.5 V.
+The baseline power figure (11.62 mW) is the one in osc-varactor-gain-attempts.md, from the same
+design.
+
+Attempt 2 is not in circuits/vco.spice yet. Its change to the oscillator, the osc bench's stress
+list and the jitter bench's push is kept as osc-temperature-travel-attempt2.patch beside this
+note. It waits for the slow and fast budgets and R13 at fast below, and for the model, spur and
+jitter benches on it, because a change of tuning gain moves the trim's codes and the new taps are
+a new noise path into the tank.
+
+## Slow and fast corners
+
+Attempt 2 was run on the schematic at the slow and fast corners, each at -40, 27 and 125 C:
+
+    signoff sim signoff/dubcp.toml osc --corner slow --at temp=T --out /tmp/osc/a2s_T
+    signoff sim signoff/dubcp.toml osc --corner fast --at temp=T --out /tmp/osc/a2f_T
+
+with no `--at` for the corner's own temperature (125 C at slow, -40 C at fast). The search picks
+bands 0 to 6 at slow and 7 to 15 at fast on these tables. Band 0 has no faster neighbour, so the
+script leaves it out.
+
+| Corner | Bands | Margin (MHz) | Bands short or level (MHz) | kvco_local_min, max at -40, 27, 125 C |
+|---|---|---|---|---|
+| slow | 1 to 6 | -1.6 to +6.0 | 2 (-1.6), 4 (-0.3), 1 (0.0) | 0.879, 1.092 / 0.935, 1.059 / 0.969, 1.052 |
+| fast | 7 to 15 | -3.9 to +10.6 | 7 (-3.9), 8 (-3.5), 10 (0.0) | 0.910, 1.086 / 0.926, 1.086 / 0.962, 1.056 |
+
+So the budget closes at tt but not yet at slow or fast, where bands 7, 8 and 10 at fast and 1, 2
+and 4 at slow are 0 to 4 MHz short. The drift at fast is 45 to 49 MHz in bands 7 and 8, against
+31 MHz at tt, and the slow corner's steps are 113 to 126 MHz wide. The local gain also misses at
+the fast corner (0.910 at 0.4 to 0.45 V and 1.086 at 0.7 to 0.75 V in band 8), where it read 0.932
+to 1.078 before, and at slow and -40 C (0.878 in band 15 at 0.55 to 0.6 V). The tracking taps do not
+follow vdd, while the vdd ladder of slices 6 to 8 still rises 5% at fast, so the upper steps move
+up against the lower ones. Stress holds at every corner (mos_max_v at most 1.274 V at fast,
+vce_max_v at most 1.576 V at fast and -40 C).
+
+Two more runs separate the causes, and one runs the earlier design where it had not been run:
+
+    signoff sim signoff/dubcp.toml osc --corner fast --out /tmp/osc/a1f_m40             (attempt 1)
+    signoff sim signoff/dubcp.toml osc --corner slow --at temp=-40 --out /tmp/osc/a1s_m40  (attempt 1)
+    signoff sim signoff/dubcp.toml osc --corner slow --at temp=-40 --out /tmp/osc/b0s_m40  (before)
+
+| Run | overlap_steps | kvco_local_min, max | vce_max_v | mos_max_v |
+|---|---|---|---|---|
+| attempt 1, fast | 0.828 | 0.909, 1.083 | 1.580 | 1.271 |
+| attempt 1, slow and -40 C | 0.732 | 0.875, 1.108 | 1.505 | 1.151 |
+| before, slow and -40 C | 0.500 | 0.751, 1.182 | 1.504 | 1.149 |
+
+The fast corner's miss comes with the tracking taps, not with the larger slices, since attempt 1
+reads the same 0.909. At slow and -40 C the earlier design is far worse (0.751) than attempt 2, so
+that corner was never within R13 and the tracking taps and the gain both help there.
+
+## What is open
+
+The slices 6 to 8 ladder could follow vcc in the same proportion as the tracking ladder, so both
+families move together with the supplies, and the slices would then need a fresh fit for R13 at
+the fast corner. The slow and fast budgets need about 4 MHz more, which is another 4% of gain or
+less drift at fast. The model, loop, spur and jitter benches were not rerun on attempt 2. The
+jitter bench's push step now covers vt1 to vt5 in place of vg1 and vg2, and that run was not made.
