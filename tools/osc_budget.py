@@ -2,8 +2,11 @@
 """Temperature travel budget of the oscillator bands from three osc bench tuning tables."""
 
 import argparse
-import math
+import pathlib
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from tools import twinrun  # noqa: E402
 
 SPAN = (0.3, 0.6, 0.9)
 MIDDLE = 0.6
@@ -14,24 +17,14 @@ SPARE = 1.1
 def read_tuning(path):
     """Read an osc_tuning.txt into {(band, vctrl): frequency in Hz}."""
     table = {}
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header != ["band", "vctrl_v", "frequency_hz"]:
-            raise ValueError(f"{path}: not an osc tuning table")
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 3:
-                raise ValueError(f"{path}:{number}: bad line")
-            band, vctrl, value = int(fields[0]), round(float(fields[1]), 2), float(fields[2])
-            if not (math.isfinite(value) and value > 0):
-                raise ValueError(f"{path}:{number}: bad frequency")
-            if (band, vctrl) in table:
-                raise ValueError(f"{path}:{number}: band {band} at {vctrl} V appears twice")
-            table[(band, vctrl)] = value
-    if not table:
-        raise ValueError(f"{path}: empty")
+    for band, (volts, hertz) in twinrun.read_tuning(path).items():
+        for vctrl, value in zip(volts, hertz):
+            key = (band, round(float(vctrl), 2))
+            if not value > 0:
+                raise ValueError(f"{path}: band {band} at {key[1]} V has no frequency")
+            if key in table:
+                raise ValueError(f"{path}: band {band} at {key[1]} V appears twice")
+            table[key] = float(value)
     return table
 
 

@@ -395,7 +395,7 @@ in the PFD's reset delay (attempt 7) the worst of 12 mismatch samples on the ext
 PFD's driver chains, whose first stages are still mid-swing when the reset arrives, and the dump
 node's follower keeps about 10 mV of offset at the slow corner, which no size change removed.
 
-Seven design findings stay open with their figures:
+Eight design findings stay open with their figures:
 - The PFD's floating stack node puts up to 1.48 V (tt), 1.39 V (slow) and 1.54 V (fast) across an
   LV MOS, and its kick on ref and fb puts 1.33 V on refbuf, div4 and tspc_div2 at fast, against
   1.32 V. The loop bench prints the stress of every block at every corner, and nine PFD tries are
@@ -403,7 +403,14 @@ Seven design findings stay open with their figures:
 - Near lock the pump delivers 1.17 to 1.45 times code x 10 uA, so the trim constant is centred on
   the measured loop instead of the pump's DC design current.
 - The local tuning gain holds 0.92 to 1.08 of its band average at every corner and at 125 C, but
-  reads 1.082 at -40 C.
+  reads 1.082 at -40 C, and 0.751 to 1.182 at the slow corner at -40 C, a crossing of the ranges.
+- The band plan keeps no temperature travel yet (R19). At tt every band the search can pick is
+  27 to 38 MHz short of half a step, one search count and its drift from -40 to 125 C, times 1.1,
+  against 0.3 V of its tuning gain, so a lock near an end of the window recalibrates when the die
+  crosses the range, and the logic bench's two travel cases are listed misses. Tracking gate taps
+  for the lower varactor slices with 12% more varactor close the budget at tt with 8 to 13 MHz to
+  spare, but are up to 4 MHz short at slow and fast and miss R13 at fast, so that change is not
+  in the design yet (`doc/notes/osc-temperature-travel.md`).
 - The UP/DN overlap is below 120 ps at tt and fast.
 - On the extracted pump the step of vctrl when the pump is enabled is -0.86 to -0.44 mV with
   mismatch, against +0.2 to +0.4 mV on the schematic, and the enable inverter's nmos sees 1.47 V
