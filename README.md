@@ -333,6 +333,13 @@ because it takes over an hour.
 
 ## CPU time
 
+The latest whole CI run (`bash .ci/run` in a clean clone of commit c0d21d7, with `make sim` sharing
+the machine for its first 6 minutes) took 7808 s of wall time and 834 minutes of CPU, over the
+7200 s that CI allows. Its rows took 6126 s and the three fault reruns 1576 s. The loop benches took
+48.4, 48.8 and 55.5 minutes (69.5, 65.6 and 83.7 CPU minutes at tt, slow and fast) with vctrl_mon in
+their decks, and the logic bench 4.9 minutes with its four drift cases. The table below is still
+that of commit db2687e.
+
 One ngspice run uses one thread. A command bench (model, loop, jitter, spur, window) keeps up to
 three runs of its own going (`DUBCP_RUNS`). A run starts at once while its bench has no process of
 its own, and any further run only while fewer heavy processes (ngspice, vvp, verilated models,
