@@ -15,7 +15,7 @@ FOLDER = pathlib.Path("unused")
 
 def linear_deck(lock_offset, slope, runs):
     """A lock deck whose net charge per cycle is slope times the fb offset's distance from
-    lock_offset. fb sits 0.45 ps late against the clock start the lead predicts."""
+    lock_offset. fb sits 0.45 ps late against the clock start that LEAD predicts."""
     def run(folder, code, vset, tclk, cycles):
         offset = tclk - (bench.T_REF - LEAD) + 0.45e-12
         runs.append((cycles, offset))
