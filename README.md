@@ -337,8 +337,8 @@ The latest whole CI run (`bash .ci/run` in a clean clone of commit c0d21d7, with
 the machine for its first 6 minutes) took 7808 s of wall time and 834 minutes of CPU, over the
 7200 s that CI allows. Its rows took 6126 s and the three fault reruns 1576 s. The loop benches took
 48.4, 48.8 and 55.5 minutes (69.5, 65.6 and 83.7 CPU minutes at tt, slow and fast) with vctrl_mon in
-their decks, and the logic bench 4.9 minutes with its four drift cases. The table below is still
-that of commit db2687e.
+their decks, and the logic bench 4.9 minutes with its four drift cases. The table below is from
+that run.
 
 One ngspice run uses one thread. A command bench (model, loop, jitter, spur, window) keeps up to
 three runs of its own going (`DUBCP_RUNS`). A run starts at once while its bench has no process of
@@ -349,30 +349,31 @@ benches in the order in which the locked rows first name them (osc, spur, pump, 
 loop, logic, flow, mondiv, window) and reruns the faults' benches after every row is done.
 `make test` prints the table below from signoff's run folders (`tools/ci_times.py`).
 
-Wall and CPU per corner in the CI run named under Results (commit db2687e), in minutes. The CPU
+Wall and CPU per corner in the CI run of commit c0d21d7, in minutes. The CPU
 column is what a command bench prints about its own runs; a deck bench is one ngspice run on its
 own core, so its wall time is its CPU time. The start is counted from the start of `signoff run`
 on the whole configuration, about 100 s after CI began.
 
 | Bench | Runs | tt | slow | fast | Started at |
 |---|---|---|---|---|---|
-| osc | deck | 9.5 | 8.6 | 10.8 | 0 |
-| spur | 3 at once | | 4.9 (13.7 CPU) | | 0 |
-| pump, whole configuration | deck, 12 samples a corner | 2.4 to 3.2 a sample, 33.0 in all | 2.1 to 2.6, 29.4 | 2.5 to 3.5, 34.6 | 0 to 20 |
-| model | 3 at once | 26.0 (31.4 CPU) | 22.9 (28.4 CPU) | 29.0 (40.8 CPU) | 21 |
-| jitter | 3 at once | 16.1 (17.5 CPU) | 18.5 (20.2 CPU) | 17.1 (18.6 CPU) | 22 |
-| loop | 3 at once | 42.6 (59.5 CPU) | 40.5 (57.2 CPU) | 48.7 (72.7 CPU) | 38 to 41 |
-| logic | Icarus | 2.4 | | | 44 |
-| flow | OpenROAD, 2 threads | 12.0 | | | 47 |
-| mondiv | deck | 1.4 | 1.3 | 1.3 | 47 |
-| window | 3 at once | 7.6 (5.0 CPU) | 6.3 (5.1 CPU) | 5.3 (5.5 CPU) | 50 to 57 |
-| pump, pump's configuration | deck, 12 samples a corner, 2 at once | 35.8 in all | 31.0 | 31.3 | 38 to 88 |
-| fault bank_weight (osc) | deck | 9.9 | 10.2 | 9.6 | 90, fast at 100 |
-| fault swapped_c2 (model) | 3 at once | 13.1 (32.6 CPU) | 12.2 (29.0 CPU) | 10.6 (29.6 CPU) | 90, fast at 102 |
-| fault band_search_flip (logic) | Icarus | 3.1 | | | 90 |
+| osc | deck | 7.6 | 7.5 | 10.9 | 0 |
+| spur | 3 at once | | 5.9 (12.2 CPU) | | 0 |
+| pump, whole configuration | deck, 12 samples a corner | 2.2 to 3.3 a sample, 32.1 in all | 2.3 to 3.1, 33.4 | 3.2 to 4.4, 41.8 | 0 to 21 |
+| model | 3 at once | 26.4 (33.5 CPU) | 25.7 (31.4 CPU) | 34.2 (44.7 CPU) | 22 to 23 |
+| jitter | 3 at once | 17.9 (18.3 CPU) | 20.3 (22.4 CPU) | 21.9 (22.2 CPU) | 23 to 25 |
+| loop | 3 at once | 48.4 (69.5 CPU) | 48.8 (65.6 CPU) | 55.5 (83.7 CPU) | 41 to 47 |
+| logic | Icarus | 4.9 | | | 49 |
+| flow | OpenROAD, 2 threads | 15.1 | | | 49 |
+| mondiv | deck | 1.6 | 1.4 | 1.6 | 53 to 56 |
+| window | 3 at once | 7.9 (6.5 CPU) | 9.7 (5.9 CPU) | 5.7 (5.7 CPU) | 57 to 64 |
+| vctrl_mon | deck | 0.4 | 0.4 | 0.5 | 65 to 66 |
+| pump, pump's configuration | deck, 12 samples a corner, 2 at once | 44.6 in all | 33.1 | 32.6 | about 41, for 55 |
+| fault bank_weight (osc) | deck | 10.1 | 9.1 | 13.2 | 102, fast at 111 |
+| fault swapped_c2 (model) | 3 at once | 12.3 (30.7 CPU) | 11.9 (26.6 CPU) | 14.2 (40.2 CPU) | 102, fast at 114 |
+| fault band_search_flip (logic) | Icarus | 4.6 | | | 102 |
 
-The whole of CI (`bash .ci/run`) took 6870 s of wall time and 748 minutes (12.5 hours) of CPU in
-that clean clone, alone on the machine, against 60 minutes and 6 hours, so `ci_time` stays in
+At release 1.1 (commit db2687e) the whole of CI took 6870 s of wall time and 748 minutes (12.5 hours) of CPU in
+a clean clone, alone on the machine, against 60 minutes and 6 hours, so `ci_time` stays in
 `signoff/pending`. The rows of `dubcp` took 5390 s and its three fault reruns 1379 s, in two
 waves, because signoff gives each fault a third of its six jobs and so runs two corners of a fault
 at a time.
