@@ -8,18 +8,17 @@ SIM = build/signoff/dubcp.sim
 
 PUMP_CONFIG := signoff/dubcp_pump.toml
 
-# The pump's configuration starts once the whole one reaches its loop benches, whose serial runs
-# leave cores idle, and runs beside it from there. signoff starts at most 6 + 2 jobs, each with one
-# run of its own, and a command bench takes more cores for further ngspice, vvp and verilated runs
-# only while the machine has fewer heavy processes than cores (tools/cores.py), so the two never
-# load it past its cores.
+# The whole configuration's rows name the longest benches first (loop, model, jitter), so its eight
+# jobs start the long chains at once. The pump's configuration (three nominal runs, DRC, LVS and
+# the extraction) runs beside it on one job. A command bench takes more cores for its further
+# ngspice, vvp and verilated runs only while the machine has fewer heavy processes than cores
+# (tools/cores.py), so the machine holds at most nine runs for the pump's first minutes and eight
+# after.
 test: pytest extract
-	@status=0; rm -f build/signoff_dubcp.done build/signoff_pump.status; \
-	( while [ ! -d build/signoff/dubcp/spec/loop ] && [ ! -f build/signoff_dubcp.done ]; do sleep 10; done; \
-	  $(SIGNOFF) run $(PUMP_CONFIG) -j 2 > build/signoff_pump.log 2>&1; \
+	@status=0; rm -f build/signoff_pump.status; \
+	( $(SIGNOFF) run $(PUMP_CONFIG) -j 1 > build/signoff_pump.log 2>&1; \
 	  echo $$? > build/signoff_pump.status ) & \
-	$(SIGNOFF) run $(CONFIG) -j 6 || status=$$?; \
-	touch build/signoff_dubcp.done; \
+	$(SIGNOFF) run $(CONFIG) -j 8 || status=$$?; \
 	wait; cat build/signoff_pump.log; \
 	[ "$$(cat build/signoff_pump.status)" = 0 ] || status=1; \
 	echo "== bench times"; \
