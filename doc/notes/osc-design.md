@@ -4,7 +4,7 @@ The oscillator is an npn13G2 cross-coupled pair (Nx=4 each) on a 450 pH differen
 
 ## Tuning
 
-Each bank bit is a pair of cap_cmim coupling capacitors with a series sg13_lv_nmos switch between them and two 1 um shunts to ground. When the bit is on, the shunts pull both drains to 0 V so that the series switch gets the full vdd of gate drive. When it is off, resistors hold the drains at vdd/2, and with the tank swing on top no terminal pair goes over 1.32 V. The LSB is 25.7 fF a side with a 10.3 um switch, and the higher bits scale by two.
+Each bank bit is a pair of cap_cmim coupling capacitors with a series sg13_lv_nmos switch between them and two 1 um shunts to ground. When the bit is on, the shunts pull both drains to 0 V so that the series switch gets the full vdd of gate drive. When it is off, resistors pull the drains toward vdd/2 from a shared divider, which sags as other bits turn on (0.6 V at code 0, 0.08 V at code 14 at tt, see bank-drain-bias.md), and with the tank swing on top no terminal pair goes over 1.32 V. The LSB is 25.7 fF a side with a 10.3 um switch, and the higher bits scale by two.
 
 A set bit adds capacitance, so the frequency falls as the band code rises. Band 0 is the fastest and band 15 the slowest, and the preset band 8 sits near 10.0 GHz at tt. The frequency rises with vctrl in every band.
 
