@@ -39,8 +39,8 @@ XCd1n d1n 0 cparasitic c=20f
 * that tunes the tank, free of the coil's loss and of its oxide capacitance (tools/bank_post.py).
 * The pair sits at its balanced operating point, so C includes its small-signal capacitance.
 Itank tankn tankp dc 0 ac 1
-Xcref refp refn refc 0 coil
-Rcref refc 0 1
+* the drive is balanced, so neither coil's centre tap carries AC current
+Xcref refp refn 0 0 coil
 Iref refn refp dc 0 ac 1
 
 .control
