@@ -14,6 +14,8 @@ SCALARS = (
     "window_up_s", "window_dn_s", "vctrl_low_v", "vctrl_high_v",
 )
 OPTIONAL_SCALARS = {"overlap_s": 1.2e-10}
+# what the filter and preset-tap run alone gives (the filter bench)
+BLOCK_SCALARS = ("vdd", "r_ohm", "c1_f", "c2_f", "vctrl_low_v", "vctrl_high_v")
 MIN_TUNE_POINTS = 5
 MIN_PUMP_POINTS = 2
 
@@ -67,7 +69,8 @@ def _table(rows, name, columns, min_points):
     return tables
 
 
-def parse(text, source="<text>"):
+def parse(text, source="<text>", blocks_only=False):
+    """Parameters from the text of a file; with blocks_only, only the filter and taps are needed."""
     lines = text.splitlines()
     header = lines[0][1:].strip() if lines and lines[0].startswith("#") else ""
     corner = None
@@ -118,17 +121,19 @@ def parse(text, source="<text>"):
         else:
             raise ValueError(f"{where}: unknown key '{key}'")
 
-    missing = [key for key in SCALARS if key not in scalars]
+    missing = [key for key in (BLOCK_SCALARS if blocks_only else SCALARS) if key not in scalars]
     missing += [f"preset_tap {sel}" for sel in (1, 2, 3) if sel not in taps]
-    missing += [key for key in ("tune", "pump", "pulse") if not rows[key]]
+    if not blocks_only:
+        missing += [key for key in ("tune", "pump", "pulse") if not rows[key]]
     if corner is None:
         missing.insert(0, "corner")
     if missing:
         raise ValueError(f"{source} lacks {', '.join(missing)}")
-    for key, default in OPTIONAL_SCALARS.items():
-        scalars.setdefault(key, default)
+    if not blocks_only:
+        for key, default in OPTIONAL_SCALARS.items():
+            scalars.setdefault(key, default)
     for key in ("vdd", "r_ohm", "c1_f", "c2_f", "overlap_s", "window_up_s", "window_dn_s"):
-        if scalars[key] <= 0:
+        if key in scalars and scalars[key] <= 0:
             raise ValueError(f"{source}: {key} must be positive")
 
     return Params(
@@ -142,15 +147,16 @@ def parse(text, source="<text>"):
     )
 
 
-def read(path):
+def read(path, blocks_only=False):
     path = pathlib.Path(path)
-    return parse(path.read_text(), str(path))
+    return parse(path.read_text(), str(path), blocks_only)
 
 
 def format_params(params):
     lines = [f"# {params.header}", f"corner {params.corner}"]
     for key in SCALARS[:6]:
-        lines.append(f"{key} {params.scalars[key]:.9g}")
+        if key in params.scalars:
+            lines.append(f"{key} {params.scalars[key]:.9g}")
     for sel in sorted(params.preset_tap):
         voltage, resistance = params.preset_tap[sel]
         lines.append(f"preset_tap {sel} {voltage:.6g} {resistance:.6g}")

@@ -222,6 +222,15 @@ def trim_code(f_low, f_high, fref, constant):
     return int(np.clip(round(constant / difference), 1, 31))
 
 
+def trim_target(fref, span, constant):
+    """Code times band-average gain in Hz/V that the trim aims at: trim_code's rule solved for
+    an exact code, K / code = 64 (f_high - f_low) / fref with f_high - f_low = Kvco span."""
+    for value, name in ((fref, "fref"), (span, "span"), (constant, "constant")):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be positive and finite, not {value!r}")
+    return constant * fref / (64.0 * span)
+
+
 def trim_constant(path):
     """The trim constant K as the logic states it (localparam int K in rtl/dubcp_gain_code.sv)."""
     found = re.findall(r"localparam\s+int\s+K\s*=\s*([0-9]+)\s*;", pathlib.Path(path).read_text())
