@@ -10,12 +10,11 @@ import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-for folder in (ROOT, ROOT / "benches"):
-    if str(folder) not in sys.path:
-        sys.path.insert(0, str(folder))
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
-import loop as loopbench  # noqa: E402
-import model  # noqa: E402
+# by its package name, because a bare "model" can resolve to the model/ folder
+from benches import model  # noqa: E402
 from tools import model_fit  # noqa: E402
 
 # The trim sees Kvco alone. K = 660 was centred on the pulsed pump current near lock, about
@@ -68,9 +67,10 @@ def main():
     print(f"trim_span_v = {values.vctrl_high_v - values.vctrl_low_v:.4f}")
     report(target_loops(values, constant))
 
+    spice = sum(model.loopbench.CPU_S.values())
     own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_spice_s = {sum(loopbench.CPU_S.values()):.1f}")
-    print(f"cpu_s = {sum(loopbench.CPU_S.values()) + own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_spice_s = {spice:.1f}")
+    print(f"cpu_s = {spice + own.ru_utime + own.ru_stime:.1f}")
     print(f"wall_s = {time.monotonic() - started:.1f}")
     return 0
 
