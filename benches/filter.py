@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Filter bench: the model bench's filter and tap run, its parameter path and loop figures at the
-trim's target gain, at both references."""
+"""Filter bench: the model bench's filter run and parameter path, in the loop at the trim's target gain."""
 
 import os
 import pathlib
