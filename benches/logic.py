@@ -2,6 +2,7 @@
 """Logic bench: closed-loop cases around the model, the logic's own checks, the frequency
 monitor and the reset test."""
 
+import argparse
 import concurrent.futures
 import os
 import pathlib
@@ -10,6 +11,11 @@ import resource
 import shutil
 import subprocess
 import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools import slots  # noqa: E402
 
 WORKERS = 2
 CPU_LIMIT_S = 120
@@ -60,6 +66,11 @@ CASES = [
     ("drift_twice_cooling", NOMINAL),
 ]
 
+# groups of closed-loop cases that --cases can run alone
+GROUPS = {
+    "search": [name for name, _ in CASES if name.startswith(("cold_start_", "band", "slow_band"))],
+}
+
 # the logic's own benches: top module, file and the cases each must report
 PHASES = [f"{phase:02d}" for phase in range(16)]
 CHECKS = [
@@ -103,6 +114,25 @@ MONITOR_LINE = re.compile(r"^monitor reference=(\S+) ppm=(-?\d+) phase=(\d+) sta
 
 class BenchError(Exception):
     """A tool or file that the bench needs is missing."""
+
+
+def select_cases(text):
+    """Closed-loop cases of a --cases value: groups and case names, comma-separated, kept in the
+    order of CASES. An unknown or empty name and an empty selection are errors."""
+    known = dict(CASES)
+    chosen = set()
+    for name in (item.strip() for item in text.split(",")):
+        if not name:
+            raise ValueError(f"empty name in the case selection {text!r}")
+        if name in GROUPS:
+            chosen.update(GROUPS[name])
+        elif name in known:
+            chosen.add(name)
+        else:
+            raise ValueError(f"{name!r} is neither a case nor a group of the logic bench")
+    if not chosen:
+        raise ValueError(f"the case selection {text!r} holds no case")
+    return [(name, params) for name, params in CASES if name in chosen]
 
 
 def tally(text, expected, only_expected=False):
@@ -316,7 +346,19 @@ def compile_top(folder, top, files):
     return image, trouble
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="logic bench")
+    parser.add_argument("--cases", help="run only these closed-loop cases (groups or names, "
+                        "comma-separated), without the logic's own checks, the reset test and "
+                        "the monitor")
+    arguments = parser.parse_args(argv)
+    whole = arguments.cases is None
+    try:
+        cases = CASES if whole else select_cases(arguments.cases)
+        workers = slots.run_count(os.environ.get("DUBCP_RUNS"), default=WORKERS)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
     root = pathlib.Path.cwd()
     if "SIGNOFF_DIR" not in os.environ:
         raise BenchError("SIGNOFF_DIR is not set")
@@ -325,8 +367,9 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
-    needed = [NOMINAL, SLOW, "tb/closed_loop.sv", "tb/logic_tb.sv", RESET[1], MONITOR_FILE]
-    needed += [path for _, path, _ in CHECKS]
+    needed = [NOMINAL, SLOW, "tb/closed_loop.sv", "tb/logic_tb.sv"]
+    if whole:
+        needed += [RESET[1], MONITOR_FILE] + [path for _, path, _ in CHECKS]
     missing = [path for path in needed if not (root / path).is_file()]
     if missing:
         raise BenchError("missing " + ", ".join(missing))
@@ -347,45 +390,48 @@ def main():
     if logic_trouble:
         crashes.append(f"logic_tb: {logic_trouble}")
     checks = []
-    for top, path, expected in CHECKS:
-        image, trouble = compile_top(folder, top, design + [root / path])
-        if trouble:
-            crashes.append(f"{top}: {trouble}")
-        checks.append((top, image, expected, trouble))
-    reset_image, reset_trouble = compile_top(folder, RESET[0], design + [root / RESET[1]])
-    if reset_trouble:
-        crashes.append(f"{RESET[0]}: {reset_trouble}")
-    monitor_image, monitor_trouble = compile_top(folder, MONITOR_TOP,
-                                                 design + [root / MONITOR_FILE])
-    if monitor_trouble:
-        crashes.append(f"{MONITOR_TOP}: {monitor_trouble}")
-    monitor_runs = [f"{MONITOR_TOP}_{reference}" for reference, _ in MONITOR_REFERENCES]
+    monitor_runs = []
+    if whole:
+        for top, path, expected in CHECKS:
+            image, trouble = compile_top(folder, top, design + [root / path])
+            if trouble:
+                crashes.append(f"{top}: {trouble}")
+            checks.append((top, image, expected, trouble))
+        reset_image, reset_trouble = compile_top(folder, RESET[0], design + [root / RESET[1]])
+        if reset_trouble:
+            crashes.append(f"{RESET[0]}: {reset_trouble}")
+        monitor_image, monitor_trouble = compile_top(folder, MONITOR_TOP,
+                                                     design + [root / MONITOR_FILE])
+        if monitor_trouble:
+            crashes.append(f"{MONITOR_TOP}: {monitor_trouble}")
+        monitor_runs = [f"{MONITOR_TOP}_{reference}" for reference, _ in MONITOR_REFERENCES]
 
     # run
     jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         # the monitor runs are the longest, so they start first
-        if not monitor_trouble:
+        if whole and not monitor_trouble:
             for (reference, fref_hz), name in zip(MONITOR_REFERENCES, monitor_runs):
                 command = ["vvp", "-n", str(monitor_image), f"+params={root / NOMINAL}",
                            f"+fref_hz={fref_hz!r}", f"+reference={reference}"]
                 jobs[name] = pool.submit(run, command, folder, f"{name}.log")
         if not logic_trouble:
-            for name, params in CASES:
+            for name, params in cases:
                 command = ["vvp", "-n", str(logic_image), f"+case={name}", f"+params={root / params}"]
                 jobs[name] = pool.submit(run, command, folder, f"{name}.log")
         for top, image, _, trouble in checks:
             if not trouble:
                 jobs[top] = pool.submit(run, ["vvp", "-n", str(image), f"+params={root / NOMINAL}"],
                                         folder, f"{top}.log")
-        if not reset_trouble:
+        if whole and not reset_trouble:
             jobs[RESET[0]] = pool.submit(run, ["vvp", "-n", str(reset_image)], folder, f"{RESET[0]}.log")
 
     # count
     failures, failed, printed, listed_count = 0, [], [], 0
-    runs = [(name, [name], True) for name, _ in CASES]
+    runs = [(name, [name], True) for name, _ in cases]
     runs += [(top, expected, False) for top, _, expected, _ in checks]
-    runs += [(RESET[0], RESET[2], False)]
+    if whole:
+        runs += [(RESET[0], RESET[2], False)]
     runs += [(name, [f"{case}_{reference}" for case in MONITOR_CASES], False)
              for (reference, _), name in zip(MONITOR_REFERENCES, monitor_runs)]
     for name, expected, only_expected in runs:
@@ -419,7 +465,7 @@ def main():
             crashes.append(f"{RESET[0]}: {error}")
 
     monitor = None
-    if not monitor_trouble:
+    if whole and not monitor_trouble:
         try:
             texts = {reference: jobs[name].result().stdout
                      for (reference, _), name in zip(MONITOR_REFERENCES, monitor_runs)}

@@ -62,6 +62,40 @@ def test_tally_extra_case_of_an_open_list_counts_by_verdict():
     assert logic.tally("case a pass\ncase z FAIL off by 2\n", ["a"])[2] == 1
 
 
+# case selection
+
+def test_select_search_group():
+    chosen = [name for name, _ in logic.select_cases("search")]
+    assert chosen == logic.GROUPS["search"]
+    assert "band8_outside_low" in chosen and "slow_band5_10mhz_below" in chosen
+    assert "cold_start_312" in chosen
+    assert not any(name.startswith(("drift_", "reference_", "slow_slip")) for name in chosen)
+
+
+def test_select_keeps_bench_order_and_params():
+    chosen = logic.select_cases("slow_band8_step95_above, cold_start_322,search")
+    assert [name for name, _ in chosen] == logic.GROUPS["search"]
+    assert dict(chosen)["slow_band8_step95_above"] == logic.SLOW
+    assert dict(chosen)["cold_start_322"] == logic.NOMINAL
+
+
+def test_select_single_case():
+    assert logic.select_cases("phase_alarm") == [("phase_alarm", logic.NOMINAL)]
+
+
+@pytest.mark.parametrize("text", ["", " ", ",", "search,", "nocase", "search,band9_inside_high",
+                                  "Search"])
+def test_select_unknown_or_empty_fails(text):
+    with pytest.raises(ValueError):
+        logic.select_cases(text)
+
+
+def test_select_empty_group_fails(monkeypatch):
+    monkeypatch.setitem(logic.GROUPS, "search", [])
+    with pytest.raises(ValueError):
+        logic.select_cases("search")
+
+
 # reset figure
 
 def test_reset_figure_known_answer():
@@ -238,7 +272,7 @@ def project(tmp_path):
     broken = tmp_path / "broken"
     broken.write_text("")
 
-    def bench(plan="", broken_tops="", path=None):
+    def bench(plan="", broken_tops="", path=None, arguments=(), runs=None):
         broken.write_text(broken_tops)
         names = {top: expected for top, _, expected in logic.CHECKS + [logic.RESET]}
         names["monitor_tb"] = [f"{case}_{reference}" for case in logic.MONITOR_CASES
@@ -248,7 +282,10 @@ def project(tmp_path):
                            FAKE_PHASES=str(logic.MONITOR_PHASES),
                            FAKE_BROKEN=str(broken),
                            PATH=path if path is not None else f"{tools}{os.pathsep}{os.environ['PATH']}")
-        done = subprocess.run([sys.executable, str(ROOT / "benches/logic.py")], cwd=root,
+        environment.pop("DUBCP_RUNS", None)
+        if runs is not None:
+            environment["DUBCP_RUNS"] = runs
+        done = subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), *arguments], cwd=root,
                               capture_output=True, text=True, env=environment)
         return done.returncode, done.stdout
 
@@ -418,3 +455,56 @@ def test_script_pending_missing_fails(project):
     (project.root / "signoff/pending").unlink()
     returncode, _ = project()
     assert returncode == 2
+
+
+# the band-search cases alone
+
+def test_script_search_runs_the_group_alone(project):
+    returncode, stdout = project(arguments=["--cases", "search"])
+    assert returncode == 0, stdout
+    assert figure(stdout, "failures") == 0
+    cases = [line.split()[1] for line in stdout.splitlines() if line.startswith("case ")]
+    assert cases == logic.GROUPS["search"]
+    for name in ("reset_unknown_outputs", "monitor_missed", "monitor_false"):
+        assert not any(line.startswith(f"{name} =") for line in stdout.splitlines())
+
+
+def test_script_search_counts_its_failures(project):
+    returncode, stdout = project("band8_outside_low:fail cold_start_322:silent drift_twice_warming:fail",
+                                 arguments=["--cases", "search"])
+    assert returncode == 0, stdout
+    assert figure(stdout, "failures") == 2
+    assert "failed cases: cold_start_322 band8_outside_low" in stdout
+
+
+def test_script_search_compile_error(project):
+    returncode, stdout = project(broken_tops="logic_tb", arguments=["--cases", "search"])
+    assert returncode == 1
+    assert figure(stdout, "failures") == len(logic.GROUPS["search"]) + 1
+
+
+def test_script_search_ignores_listed_cases_outside_it(project):
+    (project.root / "signoff/pending").write_text("logic_case_drift_travel_warming   recalibrates\n")
+    returncode, stdout = project(arguments=["--cases", "search"])
+    assert returncode == 0, stdout
+    assert figure(stdout, "failures") == 0
+    assert figure(stdout, "listed_misses") == 0
+
+
+@pytest.mark.parametrize("selection", ["", "nocase", "search,"])
+def test_script_bad_selection_fails(project, selection):
+    returncode, stdout = project(arguments=["--cases", selection])
+    assert returncode == 2
+    assert "failures =" not in stdout
+
+
+@pytest.mark.parametrize("runs", ["0", "two"])
+def test_script_bad_run_count_fails(project, runs):
+    returncode, _ = project(runs=runs)
+    assert returncode == 2
+
+
+def test_script_one_run_at_a_time(project):
+    returncode, stdout = project(runs="1")
+    assert returncode == 0, stdout
+    assert figure(stdout, "failures") == 0
