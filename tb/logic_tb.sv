@@ -362,7 +362,23 @@ module logic_tb;
     if (lost_s < 0.0)
       lost_s = now_s();
 
-  task automatic loss_case(input real from_hz, input real to_hz, input bit enabled);
+  // Looks after the step, one character a clk_dig cycle: '-' for a skipped look, '.' for a
+  // clean one and the loss count after a flagged one.
+  bit    recording = 1'b0;
+  string looks = "";
+
+  always @(posedge loop.clk_dig)
+    if (recording && loop.digital.sequencer.state_q == 3'd6) begin
+      if (!loop.digital.flag_look)
+        looks = {looks, "-"};
+      else if (!loop.digital.flag_seen)
+        looks = {looks, "."};
+      else
+        looks = {looks, $sformatf("%0d", loop.digital.sequencer.loss_q + 1)};
+    end
+
+  task automatic loss_case(input real from_hz, input real to_hz, input bit enabled,
+                           input int step_phase = -1, input real bottom_hz = 0.0);
     int outcome;
     real step_s;
     real lost_us;
@@ -379,7 +395,10 @@ module logic_tb;
 
     // the table is held at its end rows, so these are the band's limits
     band = loop.band;
-    reach_hz = to_hz < from_hz ? band_freq(band, 0.0) : band_freq(band, 10.0);
+    reach_hz = (to_hz < from_hz ? band_freq(band, 0.0) : band_freq(band, 10.0)) + drift_hz;
+    if (bottom_hz > 0.0 && (reach_hz - bottom_hz) ** 2 > 1.0e6)
+      report($sformatf("locked in band %0d, whose bottom is %.5f GHz, not %.5f GHz", band,
+                       reach_hz * 1.0e-9, bottom_hz * 1.0e-9), "");
     if (to_hz < from_hz ? reach_hz <= N * to_hz : reach_hz >= N * to_hz)
       report($sformatf("band %0d reaches %.4f GHz, so the step leaves it locked", band,
                        N * to_hz * 1.0e-9), "");
@@ -388,15 +407,24 @@ module logic_tb;
       loop.host_write(loop.CTRL, 16'h0000);
     force loop.model.u_compare.vctrl_low = 1'b0;
     force loop.model.u_compare.vctrl_high = 1'b0;
+    // The new period starts at the reference edge that clocked clk_dig, or step_phase edges later.
+    if (step_phase >= 0) begin
+      @(posedge loop.clk_dig);
+      repeat (step_phase) @(posedge loop.ref_clk);
+    end
     step_s = now_s();
     relock_after_s = step_s;
     lost_s = -1.0;
     loop.change_frequency(to_hz);
+    recording = 1'b1;
 
     wait_until(step_s + LOSS_TIME_MAX_S);
+    recording = 1'b0;
+    $display("looks after the step %s", looks);
     if (lost_s < 0.0)
-      report($sformatf("no loss of lock within %.0f us of the step from band %0d (state %0d, locked %b, phase_alarm %b)",
-                       LOSS_TIME_MAX_S * 1.0e6, band, loop.state, loop.locked, loop.phase_alarm), "");
+      report($sformatf("no loss of lock within %.0f us of the step from band %0d (state %0d, locked %b, phase_alarm %b, vctrl %.3f V)",
+                       LOSS_TIME_MAX_S * 1.0e6, band, loop.state, loop.locked, loop.phase_alarm,
+                       loop.vctrl), "");
     lost_us = (lost_s - step_s) * 1.0e6;
 
     if (enabled) begin
@@ -424,6 +452,17 @@ module logic_tb;
       report(problem, $sformatf("loss of lock %.2f us after the step from band %0d, loop open in idle",
                                 lost_us, band));
     end
+  endtask
+
+  // Slow corner, enable clear (R24): the reference steps from 322.27 to 312.5 MHz while the
+  // locked band's bottom sits exactly at a fast ratio of the new target, so fb slips once every
+  // 1 / (1 - 1 / ratio) reference cycles. The window at slow leaves about five cycles after each
+  // slip under it, and the case is run at each phase of the step against clk_dig.
+  task automatic slip_case(input real ratio, input int step_phase);
+    int band;
+    band = nearest_band(N * FREF_HIGH_HZ);
+    drift_hz = N * FREF_LOW_HZ * ratio - band_freq(band, 0.0);
+    loss_case(FREF_HIGH_HZ, FREF_LOW_HZ, 1'b0, step_phase, N * FREF_LOW_HZ * ratio);
   endtask
 
   // Phase alarm: a reference step while locked flags without loss of lock, and only a write of
@@ -551,8 +590,20 @@ module logic_tb;
   // case table
   initial begin
     string params_path;
+    int slip_phase;
+    real slip_ratio;
     if (!$value$plusargs("case=%s", case_name))
       $fatal(1, "logic_tb: +case=NAME is required");
+    slip_phase = -1;
+    slip_ratio = 0.0;
+    for (int phase = 0; phase < 4; phase++)
+      if (case_name == $sformatf("slow_slip100_phase%0d", phase)) begin
+        slip_ratio = 100.0 / 99.0;
+        slip_phase = phase;
+      end else if (case_name == $sformatf("slow_slip116_phase%0d", phase)) begin
+        slip_ratio = 116.0 / 115.0;
+        slip_phase = phase;
+      end
     if (!$value$plusargs("params=%s", params_path))
       $fatal(1, "logic_tb: +params=PATH is required");
     read_table(params_path);
@@ -623,6 +674,8 @@ module logic_tb;
       loss_case(FREF_LOW_HZ, FREF_HIGH_HZ, 1'b1);
     else if (case_name == "reference_up_disabled")
       loss_case(FREF_LOW_HZ, FREF_HIGH_HZ, 1'b0);
+    else if (slip_phase >= 0)
+      slip_case(slip_ratio, slip_phase);
     else if (case_name == "phase_alarm")
       phase_alarm_case();
     else if (case_name == "drift_low_end_rising")
