@@ -377,12 +377,18 @@ module logic_tb;
         looks = {looks, $sformatf("%0d", loop.digital.sequencer.loss_q + 1)};
     end
 
+  localparam real APPROACH_S = 10.0e-6;
+  localparam real APPROACH_HOLD_S = 1.0e-6;
+
   task automatic loss_case(input real from_hz, input real to_hz, input bit enabled,
-                           input int step_phase = -1, input real bottom_hz = 0.0);
+                           input int step_phase = -1, input real bottom_hz = 0.0,
+                           input real approach_v = -1.0);
     int outcome;
     real step_s;
     real lost_us;
     real reach_hz;
+    real ramp_start_s;
+    real near_hz;
     int band;
     string problem;
 
@@ -407,6 +413,23 @@ module logic_tb;
       loop.host_write(loop.CTRL, 16'h0000);
     force loop.model.u_compare.vctrl_low = 1'b0;
     force loop.model.u_compare.vctrl_high = 1'b0;
+
+    // Ramp the reference until the locked band sits near its end at approach_v, so that the
+    // step leaves the oscillator at its end already and no pull-in transient comes first.
+    if (approach_v >= 0.0) begin
+      near_hz = (band_freq(band, approach_v) + drift_hz) / N;
+      ramp_start_s = now_s();
+      while (now_s() < ramp_start_s + APPROACH_S) begin
+        #(POLL_S * 1.0e12);
+        loop.change_frequency(from_hz + (near_hz - from_hz) * (now_s() - ramp_start_s) / APPROACH_S);
+      end
+      loop.change_frequency(near_hz);
+      wait_until(now_s() + APPROACH_HOLD_S);
+      if (lost_s >= 0.0 || !loop.locked)
+        report($sformatf("lost lock while the reference approached %.4f MHz (vctrl %.3f V)",
+                         near_hz * 1.0e-6, loop.vctrl), "");
+    end
+
     // The new period starts at the reference edge that clocked clk_dig, or step_phase edges later.
     if (step_phase >= 0) begin
       @(posedge loop.clk_dig);
@@ -415,6 +438,8 @@ module logic_tb;
     step_s = now_s();
     relock_after_s = step_s;
     lost_s = -1.0;
+    $display("step at %.3f us from %.4f MHz, vctrl %.3f V", step_s * 1.0e6,
+             1.0e-6 / loop.ref_period_s, loop.vctrl);
     loop.change_frequency(to_hz);
     recording = 1'b1;
 
@@ -454,15 +479,20 @@ module logic_tb;
     end
   endtask
 
-  // Slow corner, enable clear (R24): the reference steps from 322.27 to 312.5 MHz while the
-  // locked band's bottom sits exactly at a fast ratio of the new target, so fb slips once every
-  // 1 / (1 - 1 / ratio) reference cycles. The window at slow leaves about five cycles after each
-  // slip under it, and the case is run at each phase of the step against clk_dig.
+  // Slow corner, enable clear (R24). Locked at 322.27 MHz, the reference is ramped down until
+  // vctrl sits near the band's bottom, and then steps to 312.5 MHz, which the band's bottom
+  // misses by an exact fast ratio, so fb slips once every 1 / (1 - 1 / ratio) reference cycles
+  // from the step on. The window at slow leaves about five cycles after each slip under it. A
+  // direct step from 322.27 MHz flags through its pull-in and loses lock before the slips
+  // settle, so it cannot show the slip pattern. Each case is run at one of the four phases of
+  // the step against clk_dig.
+  localparam real SLIP_APPROACH_V = 0.1;
+
   task automatic slip_case(input real ratio, input int step_phase);
     int band;
     band = nearest_band(N * FREF_HIGH_HZ);
     drift_hz = N * FREF_LOW_HZ * ratio - band_freq(band, 0.0);
-    loss_case(FREF_HIGH_HZ, FREF_LOW_HZ, 1'b0, step_phase, N * FREF_LOW_HZ * ratio);
+    loss_case(FREF_HIGH_HZ, FREF_LOW_HZ, 1'b0, step_phase, N * FREF_LOW_HZ * ratio, SLIP_APPROACH_V);
   endtask
 
   // Phase alarm: a reference step while locked flags without loss of lock, and only a write of
