@@ -4,8 +4,10 @@
 // and ends on the band with the smallest count error of the four. The trim then counts at the
 // low and high taps, checks that the target lies inside them and sets the pump code from their
 // difference. Once locked we watch the window flag and the vctrl comparators, and loss of lock
-// or a persistent drift out of the 0.3 to 0.9 V control window starts a new calibration while
-// enable is set.
+// or a persistent drift out of the control window (0.25 to 0.75 vdd) starts a new calibration
+// while enable is set. Eight flagged looks are a loss of lock, and only two clean looks in a row
+// clear their count, because a fast fb that slips every 4 clk_dig cycles past a multiple of 16
+// can put one clean look after every slip (R24).
 //
 // Every count lasts a fixed number of clk_dig cycles and every wait has a limit, so a late,
 // dead or stuck oscillator ends in the error state. The longest path to error is 4799 cycles
@@ -108,6 +110,7 @@ module dubcp_sequencer (
   logic [12:0] trim_low_q, trim_high_q;
   logic [6:0]  quiet_q;
   logic [3:0]  loss_q;
+  logic        clean_q;
   logic [7:0]  drift_q;
   logic        drift_armed_q;
   logic        cal_error_q;
@@ -181,6 +184,7 @@ module dubcp_sequencer (
       trim_high_q   <= 13'(TRIM_TARGET);
       quiet_q       <= '0;
       loss_q        <= '0;
+      clean_q       <= 1'b0;
       drift_q       <= '0;
       drift_armed_q <= 1'b0;
       cal_error_q   <= 1'b0;
@@ -318,6 +322,7 @@ module dubcp_sequencer (
             if (flag_look && !flag_seen && quiet_q == 7'(LOCK_LOOKS - 1)) begin
               state_q       <= LOCKED;
               loss_q        <= '0;
+              clean_q       <= 1'b0;
               drift_q       <= '0;
               drift_armed_q <= 1'b0;
             end else if (settle_failed) begin
@@ -339,10 +344,15 @@ module dubcp_sequencer (
             end
 
           LOCKED: begin
-            if (flag_seen)
-              loss_q <= loss_q + 4'd1;
-            else if (flag_look)
-              loss_q <= '0;
+            // loss count, cleared by the second clean look in a row
+            if (flag_seen) begin
+              loss_q  <= loss_q + 4'd1;
+              clean_q <= 1'b0;
+            end else if (flag_look) begin
+              if (clean_q)
+                loss_q <= '0;
+              clean_q <= 1'b1;
+            end
             // A lock that lands outside the window would come back to the same place after
             // a recalibration, so the drift check arms only once vctrl has been inside.
             if (!(vctrl_low || vctrl_high)) begin
