@@ -6,8 +6,8 @@
 // difference. Once locked we watch the window flag and the vctrl comparators, and loss of lock
 // or a persistent drift out of the control window (0.25 to 0.75 vdd) starts a new calibration
 // while enable is set. Eight flagged looks are a loss of lock, and only two clean looks in a row
-// clear their count, because a fast fb that slips every 4 clk_dig cycles past a multiple of 16
-// can put one clean look after every slip (R24).
+// clear their count, because a fast fb whose slip period is four reference cycles past a
+// multiple of 16 can put one clean look after every slip (R24).
 //
 // Every count lasts a fixed number of clk_dig cycles and every wait has a limit, so a late,
 // dead or stuck oscillator ends in the error state. The longest path to error is 4799 cycles
