@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from tools import osc_budget
@@ -6,35 +7,99 @@ POINTS = (0.3, 0.6, 0.9)
 
 
 def table(step=100e6, gain=300e6, shift=(0.0, 0.0, 0.0), bands=range(16)):
-    return {(band, vctrl): 10.9e9 - step * band + gain * (vctrl - 0.6) + offset
-            for band in bands for vctrl, offset in zip(POINTS, shift)}
+    return {band: (np.array(POINTS), np.array([10.9e9 - step * band + gain * (vctrl - 0.6) + offset
+                                               for vctrl, offset in zip(POINTS, shift)]))
+            for band in bands}
+
+
+def ghz(*values):
+    return np.array(POINTS), np.array(values) * 1e9
 
 
 def write(path, rows, header="band vctrl_v frequency_hz"):
-    lines = [header] + [f"{band} {vctrl:.2f} {value:.6e}" for (band, vctrl), value in sorted(rows.items())]
+    lines = [header] + [f"{band} {vctrl:.2f} {value:.6e}"
+                        for band, (volts, hertz) in sorted(rows.items()) for vctrl, value in zip(volts, hertz)]
     path.write_text("\n".join(lines) + "\n")
     return str(path)
 
 
-def test_known_answer():
-    room = table()
-    cold = table(shift=(30e6, 20e6, 10e6))
-    hot = table(shift=(-20e6, -10e6, 0.0))
-    rows = osc_budget.budget(room, cold, hot, [8], 10e6)
-    row = rows[0]
-    assert row["step"] == pytest.approx(100e6)
+# hand-worked bands 7 and 8: 300 and 400 MHz/V below and above 0.6 V in band 8
+ROOM = {7: ghz(10.000, 10.100, 10.220), 8: ghz(9.910, 10.000, 10.120)}
+COLD = {8: ghz(9.960, 10.040, 10.150)}
+HOT = {8: ghz(9.880, 9.970, 10.100)}
+
+
+@pytest.mark.parametrize("vdd, points", [(1.14, (0.285, 0.57, 0.855)), (1.2, (0.3, 0.6, 0.9)),
+                                         (1.26, (0.315, 0.63, 0.945))])
+def test_window_edges(vdd, points):
+    assert osc_budget.window_points(vdd) == pytest.approx(points)
+
+
+def test_known_answer_slow():
+    row = osc_budget.budget(ROOM, COLD, HOT, [8], 10e6, 1.14)[0]
+    # band 8 at 0.57 V is 9.991 GHz, band 7 10.090 GHz
+    assert row["frequency"] == pytest.approx(9.991e9)
+    assert row["step"] == pytest.approx(99.0e6)
+    # 9.9055 to 10.102 GHz over 0.285 to 0.855 V
+    assert row["gain"] == pytest.approx(196.5e6 / 0.57)
+    assert row["drift"] == pytest.approx([80.5e6, 71.0e6, 53.0e6])
+    assert row["largest"] == pytest.approx(80.5e6)
+    # (49.5 + 10 + 80.5) x 1.1 against half of 196.5
+    assert row["need"] == pytest.approx(154.0e6)
+    assert row["window"] == pytest.approx(98.25e6)
+    assert row["margin"] == pytest.approx(-55.75e6)
+
+
+def test_known_answer_fast():
+    row = osc_budget.budget(ROOM, COLD, HOT, [8], 10e6, 1.26)[0]
+    # band 8 at 0.63 V is 10.012 GHz, band 7 10.112 GHz
+    assert row["step"] == pytest.approx(100.0e6)
+    # 9.9145 to 10.138 GHz over 0.315 to 0.945 V, the top 45 mV past the last point
+    assert row["gain"] == pytest.approx(223.5e6 / 0.63)
+    assert row["drift"] == pytest.approx([79.5e6, 68.0e6, 47.0e6])
+    assert row["need"] == pytest.approx(153.45e6)
+    assert row["window"] == pytest.approx(111.75e6)
+    assert row["margin"] == pytest.approx(-41.7e6)
+
+
+def test_known_answer_table(capsys):
+    osc_budget.print_table(osc_budget.budget(ROOM, COLD, HOT, [8], 10e6, 1.14), 1.14)
+    text = capsys.readouterr().out
+    assert "window_v = 0.2850 to 0.8550" in text
+    assert "| 8 | 9.9910 | 345 | 99.0 | 80.5, 71.0, 53.0 | 80.5 | 154.0 | 98.2 | -55.8 |" in text
+    assert "margin_min_mhz = -55.8" in text
+
+
+# 30 MHz of drift at one end of the table only, carried to the window's edge along the end segment
+@pytest.mark.parametrize("vdd, end, expected", [(1.14, 0, 31.5e6), (1.26, 0, 28.5e6),
+                                                (1.14, 2, 25.5e6), (1.26, 2, 34.5e6)])
+def test_window_ends_not_swapped(vdd, end, expected):
+    shift = [0.0, 0.0, 0.0]
+    shift[end] = 30e6
+    row = osc_budget.budget(table(), table(shift=shift), table(), [8], 0.0, vdd)[0]
+    assert row["drift"][end] == pytest.approx(expected)
+    assert row["drift"][2 - end] == pytest.approx(0.0)
     assert row["gain"] == pytest.approx(300e6)
-    assert row["drift"] == pytest.approx([50e6, 30e6, 10e6])
-    # (50 + 10 + 50) x 1.1 against 0.3 V x 300 MHz/V
-    assert row["need"] == pytest.approx(121e6)
-    assert row["window"] == pytest.approx(90e6)
-    assert row["margin"] == pytest.approx(-31e6)
+
+
+def test_gain_and_window_follow_vdd():
+    slow, fast = (osc_budget.budget(table(), table(), table(), [8], 0.0, vdd)[0] for vdd in (1.14, 1.26))
+    assert slow["window"] == pytest.approx(0.285 * 300e6)
+    assert fast["window"] == pytest.approx(0.315 * 300e6)
+
+
+def test_drift_peak_between_window_points():
+    # 10, 40, 10 MHz at 0.3, 0.6, 0.9 V: at 1.14 V the window points read 8.5, 37 and 14.5
+    row = osc_budget.budget(table(), table(shift=(10e6, 40e6, 10e6)), table(), [8], 0.0, 1.14)[0]
+    assert row["drift"] == pytest.approx([8.5e6, 37e6, 14.5e6])
+    assert row["largest"] == pytest.approx(40e6)
+    assert row["need"] == pytest.approx((50e6 + 40e6) * 1.1)
 
 
 def test_cold_and_hot_swapped_flip_the_drift():
     room = table()
     cold = table(shift=(30e6, 20e6, 10e6))
-    row = osc_budget.budget(room, room, cold, [8], 10e6)[0]
+    row = osc_budget.budget(room, room, cold, [8], 10e6, 1.2)[0]
     assert row["drift"] == pytest.approx([-30e6, -20e6, -10e6])
     assert row["need"] == pytest.approx((50e6 + 10e6 + 30e6) * 1.1)
 
@@ -42,33 +107,39 @@ def test_cold_and_hot_swapped_flip_the_drift():
 @pytest.mark.parametrize("shift", [(40e6, 0.0, 5e6), (5e6, 0.0, 40e6)])
 def test_largest_drift_either_end(shift):
     room = table()
-    row = osc_budget.budget(room, table(shift=shift), room, [8], 0.0)[0]
+    row = osc_budget.budget(room, table(shift=shift), room, [8], 0.0, 1.2)[0]
     assert row["need"] == pytest.approx((50e6 + 40e6) * 1.1)
 
 
 @pytest.mark.parametrize("first, second", [(6, 9), (9, 6)])
 def test_worst_band_either_order(first, second, capsys):
     room = table()
-    cold = dict(room)
-    for vctrl in POINTS:
-        cold[(first, vctrl)] += 20e6
-        cold[(second, vctrl)] += 10e6
-    osc_budget.print_table(osc_budget.budget(room, cold, room, [first, second], 0.0))
+    cold = table()
+    for band, extra in ((first, 20e6), (second, 10e6)):
+        cold[band] = (cold[band][0], cold[band][1] + extra)
+    osc_budget.print_table(osc_budget.budget(room, cold, room, [first, second], 0.0, 1.14), 1.14)
     text = capsys.readouterr().out
     assert "worst_band = %d" % first in text
-    assert "margin_min_mhz = %.1f" % (90 - (50 + 20) * 1.1) in text
+    assert "margin_min_mhz = %.1f" % (85.5 - (50 + 20) * 1.1) in text
 
 
 def test_missing_band_raises():
     room = table()
     with pytest.raises(ValueError, match="band 11"):
-        osc_budget.budget(room, table(bands=range(11)), room, [11], 10e6)
+        osc_budget.budget(room, table(bands=range(11)), room, [11], 10e6, 1.2)
 
 
 def test_band_zero_has_no_step():
     room = table()
     with pytest.raises(ValueError):
-        osc_budget.budget(room, room, room, [0], 10e6)
+        osc_budget.budget(room, room, room, [0], 10e6, 1.2)
+
+
+@pytest.mark.parametrize("vdd", [0.9, 1.4])
+def test_window_far_outside_the_table_raises(vdd):
+    room = table()
+    with pytest.raises(ValueError, match="covers"):
+        osc_budget.budget(room, room, room, [8], 10e6, vdd)
 
 
 @pytest.mark.parametrize("text", [
@@ -86,16 +157,62 @@ def test_garbled_file_raises(tmp_path, text):
         osc_budget.read_tuning(str(path))
 
 
-def test_command_line(tmp_path, capsys):
+def test_repeated_point_raises(tmp_path):
+    rows = table()
+    volts, hertz = rows[8]
+    rows[8] = (np.array([0.3, 0.6, 0.6]), hertz)
+    with pytest.raises(ValueError, match="twice"):
+        osc_budget.read_tuning(write(tmp_path / "room.txt", rows))
+
+
+def test_command_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     room = write(tmp_path / "room.txt", table())
     cold = write(tmp_path / "cold.txt", table(shift=(30e6, 20e6, 10e6)))
     hot = write(tmp_path / "hot.txt", table())
-    osc_budget.main([room, cold, hot, "--count-mhz", "10", "--bands", "7-8"])
+    osc_budget.main([room, cold, hot, "--vdd", "1.14", "--count-mhz", "10", "--bands", "7-8"])
     text = capsys.readouterr().out
-    assert "| 8 | 10.1000 | 300 | 100.0 | 30.0, 20.0, 10.0 | 99.0 | 90.0 | -9.0 |" in text
-    assert "window_over_need_min = 0.909" in text
+    # drift 30.5, 21.0, 11.5 MHz at 0.285, 0.57, 0.855 V
+    assert "| 8 | 10.0910 | 300 | 100.0 | 30.5, 21.0, 11.5 | 30.5 | 99.6 | 85.5 | -14.1 |" in text
+    assert "window_over_need_min = 0.859" in text
+
+
+def test_command_line_under_signoff(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.26")
+    room = write(tmp_path / "room.txt", table())
+    osc_budget.main([room, room, room, "--count-mhz", "10", "--bands", "8-8"])
+    text = capsys.readouterr().out
+    assert "window_v = 0.3150 to 0.9450" in text
+    assert "| 8 | 10.1090 | 300 | 100.0 | 0.0, 0.0, 0.0 | 0.0 | 66.0 | 94.5 | 28.5 |" in text
+
+
+def test_missing_vdd_raises(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    room = write(tmp_path / "room.txt", table())
+    with pytest.raises(ValueError, match="no vdd"):
+        osc_budget.main([room, room, room])
+
+
+@pytest.mark.parametrize("text", ["", "1.2V", "nan", "inf", "0", "-1.14", "one"])
+def test_garbled_vdd_raises(text):
+    with pytest.raises(ValueError):
+        osc_budget.read_vdd(text, {})
+    with pytest.raises(ValueError):
+        osc_budget.read_vdd(None, {"SIGNOFF_VDD": text})
+
+
+def test_vdd_from_either_source():
+    assert osc_budget.read_vdd("1.14", {}) == pytest.approx(1.14)
+    assert osc_budget.read_vdd(None, {"SIGNOFF_VDD": "1.26"}) == pytest.approx(1.26)
+    assert osc_budget.read_vdd("1.26", {"SIGNOFF_VDD": "1.26"}) == pytest.approx(1.26)
+
+
+@pytest.mark.parametrize("argument, environment", [("1.14", "1.26"), ("1.26", "1.14")])
+def test_vdd_sources_disagree_raises(argument, environment):
+    with pytest.raises(ValueError, match="disagrees"):
+        osc_budget.read_vdd(argument, {"SIGNOFF_VDD": environment})
 
 
 def test_missing_file_raises(tmp_path):
     with pytest.raises(OSError):
-        osc_budget.main([str(tmp_path / "none.txt")] * 3)
+        osc_budget.main([str(tmp_path / "none.txt")] * 3 + ["--vdd", "1.2"])
