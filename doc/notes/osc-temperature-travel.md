@@ -2,8 +2,19 @@
 
 After a calibration at any temperature the loop must hold lock from -40 to 125 C with the band
 frozen. At every corner and in every band the search can pick, half the band step plus one search
-count (9.8 MHz at tt) plus the band's drift over 165 K, times 1.1, has to fit inside 0.3 V of the
-band's local tuning gain.
+count (9.8 MHz) plus the band's drift over 165 K, times 1.1, has to fit inside a quarter of vdd
+times the band's local tuning gain. The search lands near the preset's half-vdd tap and the drift
+comparators trip at the quarter and three-quarter taps, so the room is 0.285 V either side of
+0.57 V at slow (1.14 V), 0.3 V either side of 0.6 V at tt and 0.315 V either side of 0.63 V at fast
+(1.26 V). The comparators' measured thresholds (vctrl-monitor.md) sit 7 to 8 mV further out, so
+the quarter of vdd is the safe figure.
+
+`tools/osc_budget.py` takes the corner's vdd (`--vdd`, or `SIGNOFF_VDD` under signoff) and reads
+every band at the window's two ends and its middle, linearly between the bench's points. The osc
+bench stops at 0.3 and 0.9 V, so the slow window's bottom is carried 15 mV and the fast window's
+top 45 mV along the end segment. The tables before the section on a quarter of vdd below were
+made with the earlier script, which fixed the middle at 0.6 V and the room at 0.3 V. At tt that
+is the same window.
 
 ## The present varactor at tt
 
@@ -135,8 +146,9 @@ script leaves it out.
 | slow | 1 to 6 | -1.6 to +6.0 | 2 (-1.6), 4 (-0.3), 1 (0.0) | 0.879, 1.092 / 0.935, 1.059 / 0.969, 1.052 |
 | fast | 7 to 15 | -3.9 to +10.6 | 7 (-3.9), 8 (-3.5), 10 (0.0) | 0.910, 1.086 / 0.926, 1.086 / 0.962, 1.056 |
 
-So the budget closes at tt but not yet at slow or fast, where bands 7, 8 and 10 at fast and 1, 2
-and 4 at slow are 0 to 4 MHz short. The drift at fast is 45 to 49 MHz in bands 7 and 8, against
+Against 0.3 V of window at every corner the budget closes at tt but not at slow or fast, where
+bands 7, 8 and 10 at fast and 1, 2 and 4 at slow are 0 to 4 MHz short. The next section redoes
+these tables with the quarter of vdd. The drift at fast is 45 to 49 MHz in bands 7 and 8, against
 31 MHz at tt, and the slow corner's steps are 113 to 126 MHz wide. The local gain also misses at
 the fast corner (0.910 at 0.4 to 0.45 V and 1.086 at 0.7 to 0.75 V in band 8), where it read 0.932
 to 1.078 before, and at slow and -40 C (0.878 in band 15 at 0.55 to 0.6 V). The tracking taps do not
@@ -160,10 +172,78 @@ The fast corner's miss comes with the tracking taps, not with the larger slices,
 reads the same 0.909. At slow and -40 C the earlier design is far worse (0.751) than attempt 2, so
 that corner was never within R13 and the tracking taps and the gain both help there.
 
+## A quarter of vdd at slow and fast
+
+The six runs were made again on the schematic, with the patch applied to a copy of commit b127fe1
+and `-j 1`, and gave the same tuning tables (the earlier script on them reproduces the margins in
+the table above). The new script then ran at each corner's vdd:
+
+    signoff sim signoff/dubcp.toml osc --corner slow -j 1 --at temp=-40 --out build/signoff/a2s_m40
+    signoff sim signoff/dubcp.toml osc --corner slow -j 1 --at temp=27 --out build/signoff/a2s_27
+    signoff sim signoff/dubcp.toml osc --corner slow -j 1 --out build/signoff/a2s_125
+    python3 tools/osc_budget.py a2s_27 a2s_m40 a2s_125 --vdd 1.14 --bands 1-6
+
+(the fast runs likewise, with `--vdd 1.26 --bands 7-15`, each argument being the run's
+`osc_tuning.txt`). A calibration can happen at any temperature, so the bands are those that
+`model_fit.search_bands` picks on any of the three tables. At slow that is bands 0 to 6 at every
+temperature. At fast it is 8 to 15 at -40 and 27 C and 7 to 14 at 125 C.
+
+Slow, 1.14 V, window 0.285 to 0.855 V:
+
+| Band | f at 0.57 V (GHz) | Gain (MHz/V) | Step (MHz) | Drift at 0.285, 0.57, 0.855 V (MHz) | Need (MHz) | 0.285 V of gain (MHz) | Margin (MHz) |
+|---|---|---|---|---|---|---|---|
+| 1 | 10.3570 | 412 | 123.3 | 41.1, 37.2, 39.2 | 123.8 | 117.5 | -6.3 |
+| 2 | 10.2311 | 411 | 125.9 | 41.4, 36.9, 38.6 | 125.5 | 117.1 | -8.4 |
+| 3 | 10.1253 | 390 | 105.8 | 39.1, 35.6, 37.5 | 112.0 | 111.0 | -1.0 |
+| 4 | 10.0115 | 383 | 113.8 | 38.5, 34.7, 36.3 | 115.8 | 109.2 | -6.6 |
+| 5 | 9.9132 | 372 | 98.3 | 37.3, 33.6, 35.3 | 105.9 | 105.9 | 0.0 |
+| 6 | 9.8114 | 357 | 101.8 | 35.2, 32.1, 33.9 | 105.5 | 101.8 | -3.7 |
+
+Fast, 1.26 V, window 0.315 to 0.945 V:
+
+| Band | f at 0.63 V (GHz) | Gain (MHz/V) | Step (MHz) | Drift at 0.315, 0.63, 0.945 V (MHz) | Need (MHz) | 0.315 V of gain (MHz) | Margin (MHz) |
+|---|---|---|---|---|---|---|---|
+| 7 | 10.5332 | 370 | 90.1 | 48.3, 47.4, 49.4 | 114.7 | 116.4 | 1.7 |
+| 8 | 10.4391 | 361 | 94.1 | 44.7, 42.5, 45.2 | 112.3 | 113.8 | 1.6 |
+| 9 | 10.3533 | 351 | 85.8 | 41.0, 39.6, 40.6 | 103.1 | 110.6 | 7.5 |
+| 10 | 10.2628 | 342 | 90.5 | 37.8, 36.2, 37.1 | 102.2 | 107.7 | 5.5 |
+| 11 | 10.1817 | 333 | 81.0 | 35.4, 33.2, 33.8 | 94.3 | 105.0 | 10.7 |
+| 12 | 10.0937 | 325 | 88.0 | 32.5, 30.5, 30.7 | 94.9 | 102.4 | 7.5 |
+| 13 | 10.0168 | 317 | 76.9 | 30.4, 28.0, 28.2 | 86.5 | 100.0 | 13.5 |
+| 14 | 9.9348 | 309 | 82.0 | 28.2, 25.9, 25.5 | 86.9 | 97.4 | 10.5 |
+| 15 | 9.8615 | 304 | 73.3 | 26.5, 23.3, 24.2 | 80.2 | 95.7 | 15.5 |
+
+In every band here the largest drift is at one of the three window points. The slow corner is
+now the one that misses. Bands 1, 2, 3, 4 and 6 are 1.0 to 8.4 MHz short and band 5 is level
+(+0.04 MHz), so the window holds 0.93 to 1.00 of the need. The 15 mV lost at each end are worth
+6 to 7 MHz at 357 to 412 MHz/V, and the wide slow steps (106 to 126 MHz in bands 1 to 4) take
+most of the need. At fast the extra 15 mV turn every band positive, with bands 7 and 8 closest
+(+1.7 and +1.6 MHz, 1.014 of the need). The fast drift of 45 to 49 MHz in bands 7 and 8 is still
+the largest of any corner.
+
+Band 0 is picked at slow but has no faster neighbour, so the script leaves it out, and its landing
+error is not bounded by half a step above the band. The count is 9.8 MHz at the 312.5 MHz reference
+and 10.1 MHz at 322.27 MHz, which would take another 0.3 MHz from every margin.
+
+| Run | overlap_steps | kvco_local_min, max | vce_max_v | mos_max_v | power_vco_mw | CPU (s) |
+|---|---|---|---|---|---|---|
+| slow, -40 C | 0.949 | 0.879, 1.092 | 1.502 | 1.151 | 10.25 | 300 |
+| slow, 27 C | 0.957 | 0.935, 1.059 | 1.442 | 1.149 | 10.36 | 250 |
+| slow, 125 C | 0.968 | 0.969, 1.052 | 1.368 | 1.151 | 10.50 | 255 |
+| fast, -40 C | 1.045 | 0.910, 1.086 | 1.576 | 1.270 | 16.21 | 380 |
+| fast, 27 C | 1.077 | 0.926, 1.086 | 1.501 | 1.272 | 16.51 | 274 |
+| fast, 125 C | 1.133 | 0.962, 1.056 | 1.390 | 1.274 | 16.91 | 329 |
+
+The next attempt at the temperature travel aims at slow, where about 8.4 MHz more is needed in
+band 2 (the worst), or 7% of the need, against the fast corner's 1.6 MHz of spare. More gain at
+slow only, or a smaller step in bands 1 to 4, would do it without giving away the fast margin.
+The present varactor was not rerun at slow or fast, so its tables there are still unknown.
+
 ## What is open
 
 The slices 6 to 8 ladder could follow vcc in the same proportion as the tracking ladder, so both
 families move together with the supplies, and the slices would then need a fresh fit for R13 at
-the fast corner. The slow and fast budgets need about 4 MHz more, which is another 4% of gain or
-less drift at fast. The model, loop, spur and jitter benches were not rerun on attempt 2. The
+the fast corner. Against a quarter of vdd the slow budget needs up to 8.4 MHz more (band 2), and
+the fast budget holds with 1.6 MHz to spare. The model, loop, spur and jitter benches were not
+rerun on attempt 2. The
 jitter bench's push step now covers vt1 to vt5 in place of vg1 and vg2, and that run was not made.
