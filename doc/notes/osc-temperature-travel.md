@@ -172,21 +172,22 @@ The fast corner's miss comes with the tracking taps, not with the larger slices,
 reads the same 0.909. At slow and -40 C the earlier design is far worse (0.751) than attempt 2, so
 that corner was never within R13 and the tracking taps and the gain both help there.
 
-## A quarter of vdd at slow and fast
+## A quarter of vdd at every corner
 
-The six runs were made again on the schematic, with the patch applied to a copy of commit b127fe1
-and `-j 1`, and gave the same tuning tables (the earlier script on them reproduces the margins in
-the table above). The new script then ran at each corner's vdd:
+The slow and fast runs were made again on the schematic, with the patch applied to a copy of
+commit b127fe1 and `-j 1`, and so were the three tt runs. The earlier script on the new tables
+reproduces the margins in both tables above. The new script then ran at each corner's vdd:
 
     signoff sim signoff/dubcp.toml osc --corner slow -j 1 --at temp=-40 --out build/signoff/a2s_m40
     signoff sim signoff/dubcp.toml osc --corner slow -j 1 --at temp=27 --out build/signoff/a2s_27
     signoff sim signoff/dubcp.toml osc --corner slow -j 1 --out build/signoff/a2s_125
     python3 tools/osc_budget.py a2s_27 a2s_m40 a2s_125 --vdd 1.14 --bands 1-6
 
-(the fast runs likewise, with `--vdd 1.26 --bands 7-15`, each argument being the run's
-`osc_tuning.txt`). A calibration can happen at any temperature, so the bands are those that
-`model_fit.search_bands` picks on any of the three tables. At slow that is bands 0 to 6 at every
-temperature. At fast it is 8 to 15 at -40 and 27 C and 7 to 14 at 125 C.
+(tt and fast likewise, with `--vdd 1.2 --bands 3-10` and `--vdd 1.26 --bands 7-15`, each
+argument being the run's `osc_tuning.txt`). A calibration can happen at any temperature, so the
+bands are those that `model_fit.search_bands` picks on any of the three tables. That is bands 0
+to 6 at slow and 3 to 10 at tt at every temperature. At fast it is 8 to 15 at -40 and 27 C and 7
+to 14 at 125 C.
 
 Slow, 1.14 V, window 0.285 to 0.855 V:
 
@@ -198,6 +199,19 @@ Slow, 1.14 V, window 0.285 to 0.855 V:
 | 4 | 10.0115 | 383 | 113.8 | 38.5, 34.7, 36.3 | 115.8 | 109.2 | -6.6 |
 | 5 | 9.9132 | 372 | 98.3 | 37.3, 33.6, 35.3 | 105.9 | 105.9 | 0.0 |
 | 6 | 9.8114 | 357 | 101.8 | 35.2, 32.1, 33.9 | 105.5 | 101.8 | -3.7 |
+
+Typical, 1.2 V, window 0.3 to 0.9 V (the same figures as the earlier script's):
+
+| Band | f at 0.6 V (GHz) | Gain (MHz/V) | Step (MHz) | Drift at 0.3, 0.6, 0.9 V (MHz) | Need (MHz) | 0.3 V of gain (MHz) | Margin (MHz) |
+|---|---|---|---|---|---|---|---|
+| 3 | 10.5049 | 404 | 106.1 | 36.7, 33.0, 34.3 | 109.5 | 121.1 | 11.5 |
+| 4 | 10.3920 | 395 | 113.0 | 35.9, 31.7, 32.6 | 112.4 | 118.6 | 6.2 |
+| 5 | 10.2942 | 384 | 97.8 | 34.6, 30.6, 31.4 | 102.7 | 115.3 | 12.6 |
+| 6 | 10.1921 | 370 | 102.0 | 32.8, 29.2, 29.8 | 102.9 | 111.0 | 8.1 |
+| 7 | 10.1007 | 362 | 91.4 | 31.8, 28.1, 28.6 | 96.0 | 108.5 | 12.4 |
+| 8 | 10.0066 | 353 | 94.1 | 30.5, 26.7, 27.1 | 96.1 | 105.8 | 9.7 |
+| 9 | 9.9197 | 343 | 87.0 | 29.1, 25.6, 26.0 | 90.6 | 102.8 | 12.1 |
+| 10 | 9.8290 | 333 | 90.7 | 27.9, 24.3, 24.6 | 91.3 | 100.0 | 8.7 |
 
 Fast, 1.26 V, window 0.315 to 0.945 V:
 
@@ -213,13 +227,15 @@ Fast, 1.26 V, window 0.315 to 0.945 V:
 | 14 | 9.9348 | 309 | 82.0 | 28.2, 25.9, 25.5 | 86.9 | 97.4 | 10.5 |
 | 15 | 9.8615 | 304 | 73.3 | 26.5, 23.3, 24.2 | 80.2 | 95.7 | 15.5 |
 
-In every band here the largest drift is at one of the three window points. The slow corner is
-now the one that misses. Bands 1, 2, 3, 4 and 6 are 1.0 to 8.4 MHz short and band 5 is level
-(+0.04 MHz), so the window holds 0.93 to 1.00 of the need. The 15 mV lost at each end are worth
-6 to 7 MHz at 357 to 412 MHz/V, and the wide slow steps (106 to 126 MHz in bands 1 to 4) take
-most of the need. At fast the extra 15 mV turn every band positive, with bands 7 and 8 closest
-(+1.7 and +1.6 MHz, 1.014 of the need). The fast drift of 45 to 49 MHz in bands 7 and 8 is still
-the largest of any corner.
+In every band here the largest drift is at one of the three window points, and band 8's extra
+points at tt change nothing.
+
+The slow corner is now the one that misses. Bands 1, 2, 3, 4 and 6 are 1.0 to 8.4 MHz short and
+band 5 is level (+0.04 MHz), so the window holds 0.93 to 1.00 of the need. The 15 mV lost at each
+end are worth 5 to 6 MHz at 357 to 412 MHz/V, and the margins fall by 5.7 to 6.8 MHz against the
+earlier script's. The wide slow steps (106 to 126 MHz in bands 1 to 4) take most of the need. At fast the extra 15 mV turn every band positive, with bands 7 and 8
+closest (+1.7 and +1.6 MHz, 1.014 of the need), although their drift of 45 to 49 MHz is still the
+largest of any corner. At tt band 4 is the tightest, at +6.2 MHz.
 
 Band 0 is picked at slow but has no faster neighbour, so the script leaves it out, and its landing
 error is not bounded by half a step above the band. The count is 9.8 MHz at the 312.5 MHz reference
@@ -233,11 +249,13 @@ and 10.1 MHz at 322.27 MHz, which would take another 0.3 MHz from every margin.
 | fast, -40 C | 1.045 | 0.910, 1.086 | 1.576 | 1.270 | 16.21 | 380 |
 | fast, 27 C | 1.077 | 0.926, 1.086 | 1.501 | 1.272 | 16.51 | 274 |
 | fast, 125 C | 1.133 | 0.962, 1.056 | 1.390 | 1.274 | 16.91 | 329 |
+| tt, -40 C | 1.004 | 0.928, 1.053 | 1.545 | 1.209 | 12.91 | 346 |
+| tt, 27 C | 1.025 | 0.964, 1.040 | 1.476 | 1.210 | 13.12 | 280 |
+| tt, 125 C | 1.047 | 0.985, 1.036 | 1.370 | 1.212 | 13.38 | 290 |
 
-The next attempt at the temperature travel aims at slow, where about 8.4 MHz more is needed in
-band 2 (the worst), or 7% of the need, against the fast corner's 1.6 MHz of spare. More gain at
-slow only, or a smaller step in bands 1 to 4, would do it without giving away the fast margin.
-The present varactor was not rerun at slow or fast, so its tables there are still unknown.
+The next attempt at the temperature travel aims at slow. Band 2, the worst, needs 8.4 MHz, which
+is about 440 MHz/V of gain in place of 411, a step 15 MHz smaller or 7.7 MHz less drift. The
+present varactor was not rerun at slow or fast, so its tables there are still unknown.
 
 ## What is open
 
@@ -245,5 +263,5 @@ The slices 6 to 8 ladder could follow vcc in the same proportion as the tracking
 families move together with the supplies, and the slices would then need a fresh fit for R13 at
 the fast corner. Against a quarter of vdd the slow budget needs up to 8.4 MHz more (band 2), and
 the fast budget holds with 1.6 MHz to spare. The model, loop, spur and jitter benches were not
-rerun on attempt 2. The
-jitter bench's push step now covers vt1 to vt5 in place of vg1 and vg2, and that run was not made.
+rerun on attempt 2. The jitter bench's push step now covers vt1 to vt5 in place of vg1 and vg2,
+and that run was not made.
