@@ -485,7 +485,8 @@ module logic_tb;
   // from the step on. The window at slow leaves about five cycles after each slip under it. A
   // direct step from 322.27 MHz flags through its pull-in and loses lock before the slips
   // settle, so it cannot show the slip pattern. Each case is run at one of the four phases of
-  // the step against clk_dig.
+  // the step against clk_dig. At 101/100 and 117/116 the slip period is 25 and 29 clk_dig cycles
+  // (100 and 116 reference cycles), so the slips keep the same place against the looks.
   localparam real SLIP_APPROACH_V = 0.1;
 
   task automatic slip_case(input real ratio, input int step_phase);
@@ -632,6 +633,12 @@ module logic_tb;
         slip_phase = phase;
       end else if (case_name == $sformatf("slow_slip116_phase%0d", phase)) begin
         slip_ratio = 116.0 / 115.0;
+        slip_phase = phase;
+      end else if (case_name == $sformatf("slow_slip25clk_phase%0d", phase)) begin
+        slip_ratio = 101.0 / 100.0;
+        slip_phase = phase;
+      end else if (case_name == $sformatf("slow_slip29clk_phase%0d", phase)) begin
+        slip_ratio = 117.0 / 116.0;
         slip_phase = phase;
       end
     if (!$value$plusargs("params=%s", params_path))
