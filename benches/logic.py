@@ -15,9 +15,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import slots  # noqa: E402
+from tools import cores, slots  # noqa: E402
 
-WORKERS = 2
+WORKERS = 3
 CPU_LIMIT_S = 120
 WALL_LIMIT_S = 600
 MEMORY_LIMIT_BYTES = 4 << 30
@@ -326,15 +326,19 @@ def limit_run():
 
 
 def run(command, folder, log_name):
+    # A run beyond the bench's first starts only on a free core (tools/cores.py).
+    with cores.RUNS.starting():
+        process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True, preexec_fn=limit_run)
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                              timeout=WALL_LIMIT_S, preexec_fn=limit_run)
-        outcome = Outcome(done.returncode, done.stdout, done.stderr)
-    except subprocess.TimeoutExpired as expired:
-        outcome = Outcome(None, expired.stdout or "", expired.stderr or "")
-        if isinstance(outcome.stdout, bytes):
-            outcome.stdout = outcome.stdout.decode(errors="replace")
-            outcome.stderr = outcome.stderr.decode(errors="replace")
+        stdout, stderr = process.communicate(timeout=WALL_LIMIT_S)
+        outcome = Outcome(process.returncode, stdout, stderr)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        stdout, stderr = process.communicate()
+        outcome = Outcome(None, stdout or "", stderr or "")
+    finally:
+        cores.RUNS.finished()
     (folder / log_name).write_text(" ".join(map(str, command)) + "\n" + outcome.stdout + outcome.stderr)
     return outcome
 
@@ -431,8 +435,9 @@ def main(argv=None):
                 command = ["vvp", "-n", str(monitor_image), f"+params={root / NOMINAL}",
                            f"+fref_hz={fref_hz!r}", f"+reference={reference}"]
                 jobs[name] = pool.submit(run, command, folder, f"{name}.log")
+        # the drift cases take 6 to 25 s each, against 2 to 4 s for the rest, so they go next
         if not logic_trouble:
-            for name, params in cases:
+            for name, params in sorted(cases, key=lambda case: not case[0].startswith("drift_")):
                 command = ["vvp", "-n", str(logic_image), f"+case={name}", f"+params={root / params}"]
                 jobs[name] = pool.submit(run, command, folder, f"{name}.log")
         for top, image, _, trouble in checks:

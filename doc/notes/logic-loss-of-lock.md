@@ -148,3 +148,70 @@ no longer resetting the count (`..1---2---3---4---5---6---.7---8` at 1.0101%,
 `..1---2---3---4---5---6---7---.8` at 0.8696%). Every other case of the bench passes as before,
 and the two drift travel cases stay listed misses. reference_down_disabled now loses lock after
 0.42 us instead of 0.89 us.
+
+### Slip periods of a whole number of clk_dig cycles
+
+The slip cases above slip every 99 and 115 reference cycles, which are not whole clk_dig cycles,
+so the slip walks against the looks. R24's hole needs a slip period that is a whole number of
+clk_dig cycles and one more than a multiple of four of them, the spacing of flagged looks. Eight
+more cases therefore set the band's bottom at 1.0000% fast (101/100, a slip every 100 reference
+cycles or 25 clk_dig cycles) and 0.8621% fast (117/116, every 116 reference cycles or 29 clk_dig
+cycles), at the same four phases and otherwise as the cases above.
+
+| Case | fb fast by | Slip period |
+|---|---|---|
+| slow_slip25clk_phase0 to 3 | 1.0000% (10.100 GHz) | 100 reference cycles, 25 clk_dig cycles |
+| slow_slip29clk_phase0 to 3 | 0.8621% (10.086 GHz) | 116 reference cycles, 29 clk_dig cycles |
+
+With the release 1.1 sequencer (`git show b127fe1:rtl/dubcp_sequencer.sv` in a scratch copy of
+commit 4e620ca, `benches/logic.py --cases` with DUBCP_RUNS=1) all eight fail, with the count
+reset at 6 and at 7 after every slip for the whole 5 us:
+
+```
+case slow_slip25clk_phase0 FAIL no loss of lock within 5 us of the step from band 1 (state 6, locked 1, phase_alarm 1, vctrl 0.000 V)
+looks after the step ..1---2---3---4---5---6---.1---2---3---4---5---6---.1---2---3---4---5---6---.1 ...
+case slow_slip29clk_phase0 FAIL no loss of lock within 5 us of the step from band 1 (state 6, locked 1, phase_alarm 1, vctrl 0.000 V)
+looks after the step ..1---2---3---4---5---6---7---.1---2---3---4---5---6---7---.1---2---3---4 ...
+```
+
+Phases 1 and 2 print the same looks, and phase 3 only starts one look later (`...1---2`). So
+every phase fails, not two of four at 1.0% and three of four at 0.86% as R24 predicted. R24
+counted five clean reference cycles after a slip (lone DN pulses of 0 to 128 ps under the 139.6 ps
+window). In the model the clean run is longer, because the feedback edges that come while the
+PFD is still in reset after the previous reference edge are lost. Printing the DN pulses of
+slow_slip25clk_phase2 shows four pulses of 164 ps after each slip (the 164 ps overlap of
+model/slow.params, with nothing alone), then lone pulses of 25, 57, 89 and 120 ps, so eight
+clean cycles in a row. At 0.8621% there are five lost edges and then 12 to 122 ps, ten clean
+cycles. Any clk_dig cycle fits inside such a run, so the clean look after the blanking comes back
+at every slip whatever the phase of the step. This is the model's PFD. The transistor PFD has
+its own reset time, and a transistor-level run of the slips at slow has not been made.
+
+With two clean looks required (commit 4e620ca, the same command) all eight pass and lose lock
+0.42 to 0.43 us after the step, with `..1---2---3---4---5---6---.7---8` at 1.0000% and
+`..1---2---3---4---5---6---7---.8` at 0.8621%.
+
+## Bench time
+
+The whole bench with the sixteen slip cases (`signoff sim signoff/dubcp.toml logic`,
+DUBCP_RUNS=1, commit 4e620ca, on an 8-core machine with a load of about 7) took 283.7 s of wall
+time and 282.5 s of CPU. Each run's time, from the log times of that run:
+
+| Runs | Each | Together |
+|---|---|---|
+| monitor, 312.5 and 322.27 MHz | 32.7, 28.9 s | 61.6 s |
+| drift_twice_warming, drift_twice_cooling | 24.7, 21.6 s | 46.3 s |
+| drift_travel_warming, drift_travel_cooling | 15.6, 13.7 s | 29.3 s |
+| drift at the window's ends, four cases | 5.5 to 6.4 s | 23.2 s |
+| slip cases, sixteen | 3.3 to 6.7 s | 62.7 s |
+| other closed-loop cases, 29 | 0.6 to 4.1 s | 56.6 s |
+| trim, counter and reset checks | 0.0 to 2.3 s | 2.8 s |
+
+The slip cases' 10 us ramp cannot be shortened. With a 6 us or a 3 us ramp every one of the
+sixteen cases lost lock during the approach (vctrl about 0.57 V, `--cases` with DUBCP_RUNS=1), so
+the ramp stays at 10 us.
+
+The bench now starts the drift cases right after the monitor runs, and every run after its
+first waits for a free core as the ngspice benches do (`tools/cores.py`), so the default of three
+runs never loads a full machine past its cores. From the run times above, three runs take about
+95 s of wall time on free cores (102 s in the old order) and two take 143 s. The whole bench
+after the change, DUBCP_RUNS=1, is in the table below.
