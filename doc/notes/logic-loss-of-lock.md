@@ -215,3 +215,14 @@ first waits for a free core as the ngspice benches do (`tools/cores.py`), so the
 runs never loads a full machine past its cores. From the run times above, three runs take about
 95 s of wall time on free cores (102 s in the old order) and two take 143 s. The whole bench
 after the change, DUBCP_RUNS=1, is in the table below.
+
+| Run | Order | Wall | CPU | failures | listed misses |
+|---|---|---|---|---|---|
+| before, commit 4e620ca | list order | 283.7 s | 282.5 s | 0 | 2 |
+| after, commit 6d39e26 | drift cases first | 250.4 s | 249.8 s | 0 | 2 |
+
+Both are `signoff sim signoff/dubcp.toml logic` with DUBCP_RUNS=1, so the difference in time is
+the machine's load, not the bench. Every case line, looks line and monitor line of the two runs is
+the same, character for character. The two drift travel cases stay listed misses, and every
+loss case loses lock at the same time: 0.39 to 0.42 us for the four reference cases and 0.41 to
+0.43 us for the sixteen slip cases.
