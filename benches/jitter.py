@@ -27,12 +27,21 @@ REFERENCES = (312.5e6, 322.265625e6)
 BANDS = 16
 
 # trim taps of the preset ladder and the tuning points between them
-TAP_LOW, TAP_HIGH, TAP_MID = 0.25, 0.75, 0.5
+TAP_LOW, TAP_HIGH = 0.25, 0.75
 TUNING_POINTS = 13
 # both-edge counts over 1024 reference cycles, and the margin the trim asks of the target
 COUNT_SCALE = 64
 COUNT_MARGIN = 2
 BAND_TRIES = 3
+
+# The band the search ends on at each corner and reference: the band whose mid-tap frequency lies
+# nearest the target in this bench's former pass over all 16 bands (doc/notes/jitter-bench-time.md).
+# The sweep still steps to a neighbour when the target falls outside the trim window.
+PRESET_BANDS = {
+    "tt": {"f312": 8, "f322": 5},
+    "slow": {"f312": None, "f322": None},
+    "fast": {"f312": None, "f322": None},
+}
 
 # noise analyses
 NOISE_SPAN = ("1k", "100g")
@@ -96,18 +105,30 @@ def read_noise(path, column="onoise_spectrum"):
 
 # lock point: band, trim code, local gain
 
-def mid_pass(base, vdd, pool):
-    """Every band at the mid tap, as the search counts it."""
-    vmid = round(TAP_MID * vdd, 4)
-    halves = [list(range(BANDS))[k::2] for k in range(2)]
-    jobs = [(f"mid{k}", modelbench.tuning_plan(half, [vmid])) for k, half in enumerate(halves)]
-    parts = list(pool.map(lambda job: modelbench.run_tuning(base, *job), jobs))
-    table = {}
-    for part in parts:
-        table.update({band: float(hertz[0]) for band, (_, hertz) in part.items()})
-    if sorted(table) != list(range(BANDS)):
-        raise RuntimeError(f"the mid pass measured bands {sorted(table)}")
-    return table
+def preset_band(corner_name, fref):
+    """The band the search ends on at this corner and reference."""
+    if corner_name not in PRESET_BANDS:
+        raise RuntimeError(f"the jitter bench has no preset band at corner {corner_name}")
+    bands = PRESET_BANDS[corner_name]
+    tag = reference_tag(fref)
+    if tag not in bands:
+        raise RuntimeError(f"the jitter bench has no preset band at {corner_name} for {fref / 1e6:.6g} MHz")
+    band = bands[tag]
+    if type(band) is not int or not 0 <= band < BANDS:
+        raise RuntimeError(f"the preset band at {corner_name} for {fref / 1e6:.6g} MHz reads {band!r}")
+    return band
+
+
+def next_band(band, f_low, f_high, target, margin):
+    """None when the target lies inside the trim window, else the neighbour towards it (the
+    frequency falls as the band rises, as in the sequencer)."""
+    if f_low + margin <= target <= f_high - margin:
+        return None
+    step = -1 if target > f_high - margin else 1
+    if not 0 <= band + step < BANDS:
+        raise RuntimeError(f"{target / 1e9:.4f} GHz lies outside the trim window of band {band}, "
+                           f"and band {band + step} does not exist")
+    return band + step
 
 
 def tuning_points(vdd):
@@ -119,11 +140,10 @@ def sweep_band(base, name, band, vdd):
     return modelbench.run_tuning(base, name, plan)[band]
 
 
-def lock_point(base, fref, mid, vdd, pool):
-    """The band the search ends on (mid-tap frequency nearest the target), stepped while the
-    trim finds the target less than two counts inside its taps, then code, lock voltage and gain."""
+def lock_point(base, fref, band, vdd, pool):
+    """Sweep of the preset band, stepped while the trim finds the target less than two counts
+    inside its taps, then code, lock voltage and gain."""
     target = NDIV * fref
-    band = min(mid, key=lambda b: abs(mid[b] - target))
     constant = model_fit.trim_constant(ROOT / "rtl/dubcp_gain_code.sv")
     margin = COUNT_MARGIN * fref / COUNT_SCALE
     tried = []
@@ -131,14 +151,14 @@ def lock_point(base, fref, mid, vdd, pool):
         volts, hertz = pool.submit(sweep_band, base, f"sweep_{reference_tag(fref)}_b{band}", band, vdd).result()
         tried.append(band)
         f_low, f_high = hertz[0], hertz[-1]
-        if f_low + margin <= target <= f_high - margin:
+        step = next_band(band, f_low, f_high, target, margin)
+        if step is None:
             break
-        # the neighbour whose mid-tap frequency lies on the target's side
-        side = 1 if target > f_high - margin else -1
-        neighbours = [b for b in (band - 1, band + 1) if b in mid and (mid[b] - mid[band]) * side > 0]
-        if not neighbours or neighbours[0] in tried:
-            raise RuntimeError(f"{target / 1e9:.4f} GHz lies outside the trim window of band {band}")
-        band = neighbours[0]
+        if step in tried:
+            raise RuntimeError(f"{target / 1e9:.4f} GHz lies outside the trim window of bands {band} and {step}")
+        print(f"# {reference_tag(fref)}: {target / 1e9:.4f} GHz lies outside the trim window of band {band} "
+              f"({f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz), so the trim steps to band {step}", flush=True)
+        band = step
     else:
         raise RuntimeError(f"no band holds {target / 1e9:.4f} GHz inside its trim window after {tried}")
     vlock = twinrun.table_lock_point(volts, hertz, target)
@@ -532,9 +552,9 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(len(REFERENCES)) as oscillators:
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             filter_job = pool.submit(run_filter, base)
-            mid = mid_pass(base, vdd, pool)
+            bands = {fref: preset_band(site["name"], fref) for fref in REFERENCES}
             with concurrent.futures.ThreadPoolExecutor(len(REFERENCES)) as outer:
-                points = list(outer.map(lambda fref: lock_point(base, fref, mid, vdd, pool), REFERENCES))
+                points = list(outer.map(lambda fref: lock_point(base, fref, bands[fref], vdd, pool), REFERENCES))
             filt = filter_job.result()
 
             # the oscillator parts need only the lock points, so they share the slots with the blocks
@@ -557,7 +577,6 @@ def main():
     print(f"filter_r_kohm = {filt['r'] / 1e3:.4f}")
     print(f"filter_c1_pf = {filt['c1'] * 1e12:.3f}")
     print(f"filter_c2_pf = {filt['c2'] * 1e12:.4f}")
-    print("# mid-tap frequency by band (GHz): " + " ".join(f"{b} {mid[b] / 1e9:.4f}" for b in sorted(mid)))
     groups = {}
     for group, name, timing, note in stages:
         groups.setdefault(group, []).append(timing)
@@ -581,7 +600,7 @@ def main():
         print(f"phase_margin_{tag}_deg = {loopcalc.phase_margin(loop):.2f}")
         print(f"peaking_{tag}_db = {loopcalc.peaking(loop):.2f}")
         if len(point["tried"]) > 1:
-            print(f"# {tag}: the trim stepped the band from {point['tried'][0]} to {point['band']}")
+            print(f"# {tag}: the trim stepped the band from the preset {point['tried'][0]} to {point['band']}")
 
     print(f"cpu_blocks_s = {cpu_blocks:.0f}")
     print(f"wall_blocks_s = {wall_blocks:.0f}")
