@@ -39,8 +39,8 @@ BAND_TRIES = 3
 # The sweep still steps to a neighbour when the target falls outside the trim window.
 PRESET_BANDS = {
     "tt": {"f312": 8, "f322": 5},
-    "slow": {"f312": None, "f322": None},
-    "fast": {"f312": None, "f322": None},
+    "slow": {"f312": 4, "f322": 1},
+    "fast": {"f312": 13, "f322": 10},
 }
 
 # noise analyses
