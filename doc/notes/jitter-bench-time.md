@@ -1,10 +1,10 @@
 # Jitter bench run time
 
-The jitter bench finds the lock point of each reference (the mid pass over all 16 bands and a
-13-point sweep of the chosen band, both ways), then runs the blocks at that point (the pulsed
-charge, the edge run of the whole chain and a .noise deck for the pump and for every stage) and the
-oscillator at each lock point (the pushing run, the kick run, the held start and the noise run at
-the bias points). Every run is an ngspice run of its own, at most `DUBCP_RUNS` of them at once.
+The jitter bench finds the lock point of each reference (a 13-point sweep of the band from its
+table, both ways), then runs the blocks at that point (the pulsed charge, the edge run of the whole
+chain and a .noise deck for the pump and for every stage) and the oscillator at each lock point
+(the pushing run, the kick run, the held start and the noise run at the bias points). Every run
+is an ngspice run of its own, at most `DUBCP_RUNS` of them at once.
 
 ## Where the time went
 

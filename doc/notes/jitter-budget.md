@@ -11,13 +11,16 @@ no result with another bench. The budget arithmetic is `tools/jitter.py`.
 
 The bench finds the lock point the calibration would find, at both references.
 
-1. Every band runs at the mid tap (0.5 vdd) in two tuning transients (the model bench's tuning
-   deck and functions). The search ends on the band whose mid-tap frequency is nearest 32 times
-   the reference.
+1. The band the search ends on comes from a table per corner and reference (`PRESET_BANDS` in
+   `benches/jitter.py`). It is the band whose mid-tap (0.5 vdd) frequency lies nearest 32 times
+   the reference, read from the bench's former pass over all 16 bands
+   (`doc/notes/jitter-bench-time.md`). A corner or reference missing from the table stops the bench.
 2. That band is swept from the low to the high trim tap (0.25 and 0.75 vdd, the preset ladder's
    ratios) in 13 points, up and down again, and each point is the mean of both directions, as
-   in the model bench. If the target lies less than two trim counts inside the two taps, the
-   bench steps to the neighbouring band and sweeps again, as the trim does.
+   in the model bench (its tuning deck and functions). If the target lies less than two trim
+   counts inside the two taps, the bench steps to the neighbouring band, prints the step and
+   sweeps again, as the trim does. The frequency falls as the band rises, so a target above the
+   window steps the band down.
 3. The code is the one `rtl/dubcp_gain_code.sv` picks from the two tap frequencies
    (`model_fit.trim_code` with the constant K read from the RTL). The lock voltage is where the
    swept curve crosses the target, and Kvco is the slope of the 0.05 vdd segment that holds it.
