@@ -143,3 +143,106 @@ The CPU did not fall by a third. What is left sits in runs whose schedules we ke
   (the slow f312 deck, stopped after 22 of its analyses), so it was not kept.
 - The stall at the core gate is in `cores.Runs`, which the other command benches share. A run that
   waits at the gate should start as soon as its bench has no process of its own running.
+
+## Band table
+
+The mid pass ran every band at the mid tap in two tuning runs, only to pick the band whose mid-tap
+frequency lies nearest the target. The bench now reads that band from `PRESET_BANDS` in
+`benches/jitter.py` and sweeps it as before. A target less than two trim counts inside the sweep's
+window still steps the band to its neighbour, and the bench prints the step. A corner or reference
+missing from the table stops the bench (`tests/test_jitter_bands.py`).
+
+The table holds the bands that the mid pass picked in the runs before below (`band_f312` and
+`band_f322` at commit b127fe1). Each of those runs swept exactly one band per reference, so no
+reference stepped. The pass's mid-tap frequencies show how clear each pick was (GHz, the nearest
+band first):
+
+| Corner | 312.5 MHz, target 10.0000 | 322.27 MHz, target 10.3125 |
+|---|---|---|
+| tt | band 8 at 10.0053, band 9 at 9.9194 | band 5 at 10.2939, band 4 at 10.3923 |
+| slow | band 4 at 9.9749, band 3 at 10.0873 | band 1 at 10.3119, band 0 at 10.4365 |
+| fast | band 13 at 10.0257, band 14 at 9.9435 | band 10 at 10.2729, band 9 at 10.3639 |
+
+The closest call is fast at 322 MHz, where band 10 lies 39.6 MHz below the target and band 9 lies
+51.4 MHz above it, so a shift of about 6 MHz in the tuning would change the pass's pick. The step
+catches a table band whose window misses the target, but not one that still holds it while a
+neighbour lies nearer. The table must therefore be read again whenever the tank, the varactor or
+the bank changes, from the mid pass of commit b127fe1 (it prints `# mid-tap frequency by band`) or
+from the bands of the model bench's cold starts.
+
+### Check
+
+Before is commit b127fe1 in a separate worktree and after is the bench with the table, both run as
+`DUBCP_RUNS=1 signoff sim signoff/dubcp.toml jitter --corner CORNER` (schematic, extracted pump),
+one corner at a time, on a machine shared with other benches at a load of 5 to 7. We accept the
+change when `rj_ps` and rj at each reference move by less than 0.5%, and every contribution, share,
+lock and loop figure stays as printed.
+
+Every one of the 105 figures that the bench prints, apart from its CPU and wall times, is the same
+before and after at every corner to the last digit, and both spectra files (`jitter_f312.dat` and
+`jitter_f322.dat`) are byte for byte the same. The contributions below are those at the worse
+reference (312.5 MHz at tt, 322 MHz at slow and fast). The contributions and shares at the other
+reference are unchanged as well. Every figure is an estimate from device noise.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| rj_ps | 0.2135 | 0.2135 | 0.3518 | 0.3518 | 0.1409 | 0.1409 |
+| rj_f312_ps | 0.2135 | 0.2135 | 0.3516 | 0.3516 | 0.1401 | 0.1401 |
+| rj_f322_ps | 0.2133 | 0.2133 | 0.3518 | 0.3518 | 0.1409 | 0.1409 |
+| rj_reference_ps | 0.0308 | 0.0308 | 0.0561 | 0.0561 | 0.0186 | 0.0186 |
+| rj_pfd_ps | 0.0834 | 0.0834 | 0.1372 | 0.1372 | 0.0518 | 0.0518 |
+| rj_dividers_ps | 0.1413 | 0.1413 | 0.2698 | 0.2698 | 0.0779 | 0.0779 |
+| rj_pump_ps | 0.0648 | 0.0648 | 0.0928 | 0.0928 | 0.0535 | 0.0535 |
+| rj_filter_r_ps | 0.0441 | 0.0441 | 0.0587 | 0.0587 | 0.0375 | 0.0375 |
+| rj_osc_pair_ps | 0.0740 | 0.0740 | 0.0862 | 0.0862 | 0.0586 | 0.0586 |
+| rj_osc_tail_ps | 0.0384 | 0.0384 | 0.0456 | 0.0456 | 0.0293 | 0.0293 |
+| rj_osc_tank_ps | 0.0541 | 0.0541 | 0.0676 | 0.0676 | 0.0369 | 0.0369 |
+| rj_osc_bank_ps | 0.0194 | 0.0194 | 0.0194 | 0.0194 | 0.0127 | 0.0127 |
+| rj_osc_varactor_ps | 0.0349 | 0.0349 | 0.0477 | 0.0477 | 0.0250 | 0.0250 |
+| rj_osc_bias_ps | 0.0032 | 0.0032 | 0.0065 | 0.0065 | 0.0032 | 0.0032 |
+| rj_osc_load_ps | 0.0076 | 0.0076 | 0.0130 | 0.0130 | 0.0046 | 0.0046 |
+| band_f312 | 8 | 8 | 4 | 4 | 13 | 13 |
+| code_f312 | 17 | 17 | 17 | 17 | 18 | 18 |
+| vctrl_lock_f312_v | 0.5820 | 0.5820 | 0.6486 | 0.6486 | 0.5405 | 0.5405 |
+| band_f322 | 5 | 5 | 1 | 1 | 10 | 10 |
+| code_f322 | 16 | 16 | 16 | 16 | 17 | 17 |
+| vctrl_lock_f322_v | 0.6546 | 0.6546 | 0.5725 | 0.5725 | 0.7552 | 0.7552 |
+| cpu_osc_f312_s | 109 | 119 | 184 | 173 | 118 | 109 |
+| cpu_osc_f322_s | 121 | 112 | 171 | 170 | 122 | 110 |
+| cpu_blocks_s | 219 | 173 | 257 | 153 | 317 | 186 |
+| wall_blocks_s | 272 | 235 | 314 | 198 | 380 | 241 |
+| cpu_s | 449 | 404 | 613 | 495 | 557 | 405 |
+| wall_s | 455 | 410 | 617 | 499 | 561 | 408 |
+
+A first run before at tt and slow, whose run folders were overwritten, printed the same summary
+(rj_ps 0.2135 and 0.3518) with 405 and 550 s of user time.
+
+### Time
+
+The mid pass took 66, 81 and 119 s of ngspice CPU at tt, slow and fast, 15%, 13% and 21% of the
+bench. The bench took 404, 495 and 405 s of CPU after, against 449, 613 and 557 s before. The
+remaining decks scatter by up to 25% between runs at this load (the 322 MHz sweep at tt read 38.7 s
+before and 48.2 s after), so the totals move by more than the mid pass alone.
+
+CI's runs were slower: in the CI run of commit c0d21d7 the bench took 18.3, 22.4 and 22.2 minutes
+of CPU, 2.2 to 2.5 times the runs before here. Taking the mid pass's share off CI's figures gives
+about 15.6, 19.4 and 17.5 minutes, inside the 20-minute budget at every corner, with slow the
+closest. This is an estimate from shares measured here, not a CI run.
+
+### Further cut at slow
+
+Slow keeps the least margin, and its two oscillator noise runs (66 to 76 s each against 4 to 5 s
+at tt and fast) are the one large item that the other corners do not have. At 125 C every one of
+the deck's 67 operating points starts gmin stepping (its log notes 30 failed dynamic and 63 true
+gmin steppings). We ran the slow 312.5 MHz noise deck of the run before again on its own
+(`ngspice -b`, scratch folder) with two options:
+
+| Option | CPU | Result |
+|---|---|---|
+| none, as in the bench | 76 s | every analysis converges |
+| `noopiter` (no direct Newton solution first) | 66 s | every output and input noise spectrum within 4e-9 relative, every device's within 1e-6 of the output |
+| `gminsteps=10` (SPICE3 gmin stepping) | stopped at 332 s after 19 of 67 analyses | the stepping failed and source stepping took over |
+
+`noopiter` would save about 20 s at slow, 4% of the corner, which is less than the scatter of one
+run's CPU. It was not run at tt and fast, where most held points may converge without stepping and
+the option could cost time. Because slow is estimated inside its budget, neither option was kept.
