@@ -544,15 +544,15 @@ def main():
     started = time.monotonic()
     base = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     base.mkdir(parents=True, exist_ok=True)
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not installed")
     site = corner()
     vdd = site["vdd"]
+    bands = {fref: preset_band(site["name"], fref) for fref in REFERENCES}
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not installed")
 
     with concurrent.futures.ThreadPoolExecutor(len(REFERENCES)) as oscillators:
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             filter_job = pool.submit(run_filter, base)
-            bands = {fref: preset_band(site["name"], fref) for fref in REFERENCES}
             with concurrent.futures.ThreadPoolExecutor(len(REFERENCES)) as outer:
                 points = list(outer.map(lambda fref: lock_point(base, fref, bands[fref], vdd, pool), REFERENCES))
             filt = filter_job.result()

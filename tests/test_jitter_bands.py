@@ -1,6 +1,8 @@
 import concurrent.futures
 import importlib.util
+import os
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -114,3 +116,13 @@ def test_lock_point_between_two_bands_fails(bench, monkeypatch, tmp_path):
     tuning(bench, monkeypatch, lambda band: 10.8e9 - 0.3e9 * band)
     with pytest.raises(RuntimeError, match="bands 2 and 3"):
         bench.lock_point(tmp_path, F312, 3, VDD, Pool())
+
+
+def test_bench_stops_at_a_corner_without_a_band(tmp_path):
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "nocorner",
+                   "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5", "SIGNOFF_TEMP": "27"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "jitter.py")], env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert "no preset band at corner nocorner" in done.stderr
+    assert not any(tmp_path.iterdir())
