@@ -215,7 +215,10 @@ reference are unchanged as well. Every figure is an estimate from device noise.
 | wall_s | 455 | 410 | 617 | 499 | 561 | 408 |
 
 A first run before at tt and slow, whose run folders were overwritten, printed the same summary
-(rj_ps 0.2135 and 0.3518) with 405 and 550 s of user time.
+(rj_ps 0.2135 and 0.3518) with 405 and 550 s of user time. The after columns come from commit
+418d7ee. Commit 2ba7198 only moves the table lookup ahead of the first run, and its runs printed the
+same 105 figures and spectra again: tt and fast with `DUBCP_RUNS=1` (335 and 402 s of CPU, 338 and
+405 s of wall time) and slow with `DUBCP_RUNS=2` (482 s of CPU in 262 s of wall time).
 
 ### Time
 
