@@ -34,9 +34,9 @@ COUNT_SCALE = 64
 COUNT_MARGIN = 2
 BAND_TRIES = 3
 
-# The band the search ends on at each corner and reference: the band whose mid-tap frequency lies
-# nearest the target in this bench's former pass over all 16 bands (doc/notes/jitter-bench-time.md).
-# The sweep still steps to a neighbour when the target falls outside the trim window.
+# Band the search ends on at each corner and reference, from this bench's former mid pass over all
+# 16 bands (doc/notes/jitter-bench-time.md). It must be read again whenever the tank, varactor or
+# bank changes, because the sweep's step only catches a band whose trim window misses the target.
 PRESET_BANDS = {
     "tt": {"f312": 8, "f322": 5},
     "slow": {"f312": 4, "f322": 1},
