@@ -5,7 +5,8 @@ The plan was reviewed before any circuit work by reviewers who had no part in it
 specification and the plan. They worked concrete cases by hand and with the kit's model and Liberty
 numbers, and ran no circuit simulation. A second reading of the plan later added cases S1 to S4, and
 a review of what release 0.1 measured on transistors added R13 to R17, and a review of release 1.0
-as landed added R18 to R22. No requirement was eased.
+as landed added R18 to R22, and a review of release 1.1 with its CI restructure added R23 to R25.
+No requirement was eased.
 
 The table keeps each fault with its failing case, its severity, the fix, and the test or run that
 covers it now. Where the covering part is not built or not yet met, the fault stands in
@@ -289,6 +290,51 @@ clean clone of commit 506a6c6 (release 0.3), with the pump as its extracted layo
        12.5 hours of CPU (``doc/notes/ci-time.md``).
      - The CPU table in the README from the CI run of each release. ``signoff/pending`` key
        ci_time while the run is over 60 minutes or 6 hours of CPU.
+   * - R23
+     - CI took 7808 s and 13.9 hours of CPU on 8 cores at release 1.1, over its own hard limit
+       of 7200 s. The structure doubled work: the 36 pump samples ran in both configurations,
+       the swapped-C2 and bank-weight faults reran the model and osc benches at three corners
+       after the last row, and the loop benches started 41 to 47 minutes in because signoff
+       hands out benches in the order in which the locked rows first name them.
+     - serious
+     - The locked rows name the longest benches first (loop, model, jitter, flow, osc, pump
+       samples, spur, logic), and the 12 samples a corner are judged once, in the whole
+       configuration, with the pump's own configuration at nominal. Each fault runs on a bench
+       of seconds: the swapped-C2 fault on the filter bench (the model bench's own filter deck,
+       parameter writer and loop function at the trim's target gain), the bank-weight fault on
+       the bank bench (tank capacitance of all 16 codes by .ac) and the band-search fault on
+       logic_search (the logic bench's search cases alone). The loop bench starts from a preset
+       band per corner and reads its stress from the step run, the jitter bench from a preset
+       band per corner and reference, and the model bench's fine pass covers the bands the
+       search can end on. signoff runs 8 jobs of the whole configuration with the pump's beside
+       it on one.
+     - CI_R23_FIGURE
+   * - R24
+     - With three blanked looks, one clean look still clears the loss count. At the slow corner
+       a feedback that slips every 100 or 116 reference cycles (25 or 29 clk_dig cycles) puts
+       one clean look after each slip, the count resets at 6 or 7, and lost_lock is never set
+       with CTRL.enable clear.
+     - moderate
+     - Only two clean looks in a row clear the loss count.
+     - The logic bench's slow-corner slip cases with CTRL.enable clear at all four phases of the
+       step against clk_dig: slow_slip25clk and slow_slip29clk (fb 1.0000% and 0.8621% fast)
+       fail on the release 1.1 RTL at every phase and pass now, losing lock 0.42 to 0.43 us
+       after the step. The review's own cases, slow_slip100 and slow_slip116 (fb 1.0101% and
+       0.8696% fast, a slip every 99 and 115 reference cycles), walk one reference cycle
+       against clk_dig at each slip, so they lost lock 0.41 to 1.52 us after the step on the
+       release 1.1 RTL as well and 0.41 to 0.42 us now (model with the RTL on
+       ``model/slow.params``, ``doc/notes/logic-loss-of-lock.md``).
+   * - R25
+     - The temperature-travel budget took 0.3 V of window at every corner, but the window is a
+       quarter of vdd either side of half vdd (0.285 V at slow, 0.315 V at fast).
+     - moderate
+     - ``tools/osc_budget.py`` takes the corner's vdd and reads every band at 0.25, 0.5 and
+       0.75 vdd. The attempt-2 tables were rerun at three corners: slow now misses by 1.0 to
+       8.4 MHz in bands 1 to 4 and 6, tt holds with 6.2 MHz and fast with 1.6 MHz to spare, so
+       the next attempt at the travel aims at slow.
+     - Known-answer tests of the script at 1.14 and 1.26 V (``tests/test_osc_budget.py``) and
+       the budget tables at three corners in ``doc/notes/osc-temperature-travel.md``.
+       ``signoff/pending`` keeps temperature_travel.
 
 Checks found sound
 ------------------
