@@ -16,7 +16,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import cores, measure, osc_pieces, osc_post, slots, stepcompare, stress, twinrun  # noqa: E402
+from tools import cores, measure, slots, stepcompare, stress, twinrun  # noqa: E402
 from tools.loop_post import analyse  # noqa: E402
 
 NDIV = 32
@@ -26,8 +26,6 @@ TAP_MID = (1, 0)
 T_RELEASE = 30e-9
 SETTLE_STOP = 1.5e-6
 START_LAG = 450e-12
-TUNING_PIECES = 3
-TUNING_COLUMNS = ["vd", "vctrl_set", "band3_set", "band2_set", "band1_set", "band0_set"]
 SWEEP_POINTS = 9
 SWEEP_PIECE = 3
 SWEEP_START = 4e-9
@@ -57,7 +55,18 @@ SIGN_CYCLES = 8
 POWER_CYCLES = 5
 REFERENCE_EDGE = 50e-12
 REFERENCE_DELAY = 1e-9
-STRESS_RELEASE = 1e-9
+
+# Band of each corner and reference from twinrun.choose_band on the osc bench's table at that
+# corner (doc/notes/loop-bench-schedule.md). The whole-deck sweep confirms it. At slow no band
+# passes the rule at 322.27 MHz (band 1 locks 3 mV from the preset), so that entry is None and
+# asking for it fails.
+BANDS = {
+    "tt": {312.5e6: 9, 322.265625e6: 5},
+    "slow": {312.5e6: 4, 322.265625e6: None},
+    "fast": {312.5e6: 13, 322.265625e6: 10},
+}
+# a higher band number is a slower band
+FASTER = -1
 
 MODEL_DIR = ROOT / "model"
 RUNS = slots.run_count(os.environ.get("DUBCP_RUNS"))
@@ -129,30 +138,6 @@ def analysis_time(output):
     return float(found[-1]), (int(points[-1]) if points else None)
 
 
-def tuning_piece(folder, deck, first, last):
-    text, shift, _ = osc_pieces.piece(deck, first, last, (ROOT / "benches/loop/tuning.cir").read_text())
-    run_deck(folder, "tuning", "dubcp loop bench, oscillator tuning at this corner", [text])
-    return measure.read_wrdata(folder / "tuning.dat", TUNING_COLUMNS), shift
-
-
-def tuning(base):
-    """The osc bench's band table at this corner, run here because benches share no results. Its
-    deck runs in pieces side by side, which are joined before the table is read."""
-    folder = base / "tuning"
-    deck = osc_pieces.parse_deck((ROOT / "benches/osc.sp").read_text().split("\n", 1)[1])
-    pieces = osc_pieces.plan(deck["schedule"]["points"], TUNING_PIECES)
-    with concurrent.futures.ThreadPoolExecutor(len(pieces)) as pool:
-        runs = list(pool.map(lambda k: SLOTS.urgent(tuning_piece, folder / f"part{k}", deck,
-                                                    *pieces[k]), range(len(pieces))))
-    wave = osc_pieces.join([run[0] for run in runs], pieces, [run[1] for run in runs],
-                           deck["schedule"])
-    schedule = {key: [value] for key, value in deck["schedule"].items()}
-    schedule["band_high_v"] = [float(np.max(wave["band3_set"]))]
-    table, _, extra = osc_post.tuning_table(wave, schedule)
-    osc_post.write_tuning(folder / "osc_tuning.txt", table, extra)
-    return twinrun.read_tuning(folder / "osc_tuning.txt")
-
-
 def sweep_piece(folder, band, lead, values):
     """Whole deck stepped through values after an optional lead-in point: (volts, hertz)."""
     steps = ([lead] if lead is not None else []) + list(values)
@@ -171,14 +156,45 @@ def sweep_piece(folder, band, lead, values):
 
 
 def sweep(base, band):
-    """Tuning curve of the whole transistor deck in the chosen band, at this corner, in pieces
-    run side by side."""
+    """Tuning curve of the whole transistor deck in band, at this corner, in pieces run side by
+    side."""
     points = np.round(np.linspace(0.3, 0.9, SWEEP_POINTS), 4)
     pieces = twinrun.sweep_pieces(points, SWEEP_PIECE)
+    folder = base / "sweep" / f"band{band}"
     with concurrent.futures.ThreadPoolExecutor(len(pieces)) as pool:
-        parts = list(pool.map(lambda k: SLOTS.urgent(sweep_piece, base / "sweep" / f"part{k}", band,
+        parts = list(pool.map(lambda k: SLOTS.urgent(sweep_piece, folder / f"part{k}", band,
                                                      *pieces[k]), range(len(pieces))))
     return np.concatenate([part[0] for part in parts]), np.concatenate([part[1] for part in parts])
+
+
+def lock_band(base, corner, vdd):
+    """Sweep of the preset band and, where its lock point misses the window or lies near the
+    preset, of its neighbour toward the target: [(band, volts, hertz, vlock), ...], the band to
+    use last."""
+    target = NDIV * FREF
+    preset = 0.5 * vdd
+    band = twinrun.preset_band(BANDS, corner, FREF)
+    volts, hertz = sweep(base, band)
+    vlock, move = twinrun.band_miss(volts, hertz, target, preset, PRESET_DISTANCE)
+    swept = [(band, volts, hertz, vlock)]
+    if not move:
+        return swept
+
+    neighbour = band + FASTER * move
+    if not 0 <= neighbour <= 15:
+        raise RuntimeError(f"preset band {band} misses with {lock_text(vlock)} and has no "
+                           f"neighbour toward the target")
+    volts, hertz = sweep(base, neighbour)
+    vlock, move = twinrun.band_miss(volts, hertz, target, preset, PRESET_DISTANCE)
+    swept.append((neighbour, volts, hertz, vlock))
+    if move:
+        raise RuntimeError("the preset band and its neighbour both miss: "
+                           + ", ".join(f"band {each[0]} with {lock_text(each[3])}" for each in swept))
+    return swept
+
+
+def lock_text(vlock):
+    return "no lock point in 0.3 to 0.9 V" if vlock is None else f"its lock point at {vlock:.4f} V"
 
 
 def settle(base, vdd, band, volts, hertz):
@@ -270,13 +286,16 @@ def step(base, vdd, band, vctrl, first_start, delay):
                                 twinrun.reference_pwl(starts, period, vdd, REFERENCE_EDGE))
     stop = first_start + REFERENCE_EDGE / 2 + delay + (last + 0.5) * period + STEP_S
     folder = base / "step"
+    fragment = (ROOT / "benches/loop/step.cir").read_text()
     parts = [".include circuits/dubcp.spice", parameters(band, 0, STEP_RELEASE),
              "* reference, 50 ohm source with 50 ps edges, later by the step from the step cycle on",
              source, "Rref refsrc ref_in 50", ".include benches/loop/static.cir",
              f".param vlock={vctrl:.6f} tstop={stop}",
-             (ROOT / "benches/loop/cycles.cir").read_text()]
+             "* stress nets, generated by tools/stress.py"] + stress.saves(fragment) + [fragment]
+    (folder / "step.raw").unlink(missing_ok=True)
     output = run_deck(folder, "cycles", "dubcp loop bench, phase step on the whole deck", parts)
     seconds, points = analysis_time(output)
+    _, stress_lines = stress.evaluate(stress.netlist_files(), fragment, folder / "step.raw")
 
     data = measure.read_wrdata(folder / "cycles.dat", ["ref", "fb", "vctrl", "tank", "supply_mw"])
     time = data["time"]
@@ -308,6 +327,7 @@ def step(base, vdd, band, vctrl, first_start, delay):
         "cpu_s": seconds,
         "cpu_s_per_ns": seconds / (time[-1] * 1e9),
         "cpu_ms_per_step": 1e3 * seconds / points if points else float("nan"),
+        "stress_lines": stress_lines,
     }
 
 
@@ -354,32 +374,23 @@ def main(characterise):
     vdd = float(os.environ["SIGNOFF_VDD"])
     target = NDIV * FREF
 
-    table = tuning(base)
-    band, _ = twinrun.choose_band(table, target, 0.5 * vdd, PRESET_DISTANCE)
-
     # lock point on the whole deck, then the free-running start, on the critical path
-    volts, hertz = sweep(base, band)
-    vlock = twinrun.table_lock_point(volts, hertz, target)
-    if vlock is None:
-        raise RuntimeError(f"band {band} does not reach {target / 1e9:.4f} GHz on the whole deck")
+    swept = lock_band(base, os.environ["SIGNOFF_CORNER"], vdd)
+    band, volts, hertz, vlock = swept[-1]
     gain = twinrun.table_gain(volts, hertz, vlock)
     chosen, free_runs, rounds = refine(base, band, vlock)
     first_start, delay = reference_placement(chosen, vdd)
 
     # The step run is the longest, so it takes its slot before the runs beside it are queued.
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         stepping = pool.submit(SLOTS.urgent, step, base, vdd, band, chosen["vctrl"], first_start,
                                delay)
         SLOTS.wait_busy(1, stepping)
         settling = pool.submit(settle, base, vdd, band, volts, hertz)
         fitted = pool.submit(characterise, base / "model_fit", bands=[band], codes=[CODE])
-        # device stress of every block, the whole deck in lock at this corner
-        stressed = pool.submit(stress.run, base / "stress", run_deck,
-                               controls(band, REFERENCE_DELAY, 0, STRESS_RELEASE), chosen["vctrl"])
         transistor = stepping.result()
         settled = settling.result()
         params = fitted.result()
-        stress_lines = stressed.result()["lines"]
 
     error0 = float(transistor["errors"][0])
     model_file, model_settled, model_cpu = model_step(base, params, band, chosen["vctrl"], error0,
@@ -401,6 +412,13 @@ def main(characterise):
     def cpu(folder):
         return sum(seconds for deck, seconds in CPU_S.items() if deck.is_relative_to(base / folder))
 
+    first = swept[0]
+    if len(swept) > 1:
+        print(f"# preset band {first[0]} swept first, {lock_text(first[3])}")
+        for volt, hert in zip(first[1], first[2]):
+            print(f"# sweep band {first[0]} {volt:.4f} V {hert / 1e9:.5f} GHz")
+    print(f"band_preset = {first[0]}")
+    print(f"band_neighbour = {int(len(swept) > 1)}")
     print(f"band = {band}")
     print(f"kvco_mhz_v = {gain / 1e6:.1f}")
     for volt, hert in zip(volts, hertz):
@@ -440,16 +458,15 @@ def main(characterise):
     print(f"step_error_pct = {agreement['step_error_pct']:.2f}")
     print(f"cpu_s_per_ns = {transistor['cpu_s_per_ns']:.3f}")
     print(f"cpu_ms_per_step = {transistor['cpu_ms_per_step']:.3f}")
-    print(f"cpu_osc_s = {cpu('tuning'):.0f}")
     print(f"cpu_sweep_s = {cpu('sweep'):.0f}")
     print(f"cpu_settle_s = {cpu('settle'):.0f}")
     print(f"cpu_free_runs_s = {cpu('free'):.0f}")
     print(f"cpu_step_s = {cpu('step'):.0f}")
     print(f"cpu_model_fit_s = {cpu('model_fit'):.0f}")
     print(f"cpu_model_step_s = {model_cpu:.2f}")
-    for line in stress_lines:
+    # device stress of every block, from the step run
+    for line in transistor["stress_lines"]:
         print(line)
-    print(f"cpu_stress_s = {cpu('stress'):.0f}")
     print(f"runs_at_once = {RUNS}")
     print(f"wall_min = {(time.monotonic() - started) / 60:.1f}")
     print(f"locked = {locked}")

@@ -124,25 +124,21 @@ def test_braced_parameters_and_continuations():
     assert devices == [("mos", ["xtop", "xm"], ["n1", "n2", "0", "0"])]
 
 
-def test_run_saves_every_device_net(tmp_path, monkeypatch):
+def test_step_deck_saves_every_device_net(tmp_path, monkeypatch):
     cells = ["refbuf", "pfd", "pump", "filter", "preset", "vco", "coil", "vcobuf", "outbuf",
              "cml_div2", "cml2cmos", "tspc_div2", "div4", "bias", "window", "vctrl_mon"]
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join((stress.ROOT / f"circuits/{cell}.spice").read_text()
                                for cell in cells))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    (tmp_path / "stress.raw").write_text("left from an earlier run")
-    seen = {}
-
-    def runner(folder, name, title, parts):
-        seen["parts"] = "\n".join(parts)
-        assert not (folder / "stress.raw").exists()
-
-    with pytest.raises(FileNotFoundError):
-        stress.run(tmp_path, runner, ".param fref=312.5e6", 0.7)
-    assert ".param vlock=0.700000 tstop=2e-08" in seen["parts"]
-    assert "v(xdut.xpfd.nr1)" in seen["parts"]
-    assert "write stress.raw" in seen["parts"]
+    fragment = (stress.ROOT / "benches/loop/step.cir").read_text()
+    text = "\n".join(stress.saves(fragment))
+    assert "v(xdut.xpfd.nr1)" in text
+    assert "v(xdut.xpump." in text
+    assert "v(0)" not in text
+    assert "write step.raw" in fragment
+    with pytest.raises(stress.StressError):
+        stress.saves("* no top instance\n")
 
 
 # failures

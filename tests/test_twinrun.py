@@ -379,3 +379,52 @@ def test_slots_wait_busy_returns_on_a_failed_job():
         assert failed.done()
     with pool:
         pool.wait_busy(1)
+
+
+# preset band and its neighbour
+
+BANDS = {"tt": {312.5e6: 9, 322.265625e6: 5}, "slow": {312.5e6: 4, 322.265625e6: None}}
+
+
+def test_preset_band_lookup():
+    assert twinrun.preset_band(BANDS, "tt", 312.5e6) == 9
+    assert twinrun.preset_band(BANDS, "tt", 322.265625e6) == 5
+    assert twinrun.preset_band(BANDS, "slow", 312.5e6) == 4
+
+
+@pytest.mark.parametrize("corner, fref", [("fast", 312.5e6), ("nokit", 312.5e6),
+                                          ("tt", 300e6), ("slow", 322.265625e6)])
+def test_preset_band_missing_fails(corner, fref):
+    with pytest.raises(ValueError):
+        twinrun.preset_band(BANDS, corner, fref)
+
+
+def test_preset_band_out_of_range_fails():
+    with pytest.raises(ValueError):
+        twinrun.preset_band({"tt": {312.5e6: 16}}, "tt", 312.5e6)
+
+
+def swept(lock_v, gain=330e6, target=10e9):
+    volts = np.round(np.linspace(0.3, 0.9, 9), 4)
+    return volts, target + gain * (volts - lock_v)
+
+
+@pytest.mark.parametrize("lock_v, move", [(0.70, 0), (0.40, 0), (0.86, 0),
+                                          (0.89, 1), (0.31, -1),
+                                          (0.63, 1), (0.57, -1)])
+def test_band_miss(lock_v, move):
+    vlock, found = twinrun.band_miss(*swept(lock_v), 10e9, 0.6, 0.05)
+    assert found == move
+    assert vlock == pytest.approx(lock_v, abs=1e-6)
+
+
+def test_band_miss_out_of_the_sweep_both_ways():
+    # the whole sweep below target needs a faster band, above it a slower one
+    assert twinrun.band_miss(*swept(1.2), 10e9, 0.6, 0.05) == (None, 1)
+    assert twinrun.band_miss(*swept(0.1), 10e9, 0.6, 0.05) == (None, -1)
+
+
+def test_band_miss_rejects_a_falling_sweep():
+    volts, hertz = swept(0.7)
+    with pytest.raises(ValueError):
+        twinrun.band_miss(volts, hertz[::-1], 10e9, 0.6, 0.05)

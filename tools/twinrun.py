@@ -91,6 +91,37 @@ def choose_band(table, target, preset_v, distance_v):
     return best[0], best[1]
 
 
+def preset_band(bands, corner, fref):
+    """Band of a table {corner: {reference Hz: band}} for this corner and reference."""
+    if corner not in bands:
+        raise ValueError(f"no preset band for corner {corner!r}")
+    by_reference = bands[corner]
+    if fref not in by_reference:
+        raise ValueError(f"no preset band for corner {corner!r} at {fref / 1e6:.6g} MHz")
+    band = by_reference[fref]
+    if not (isinstance(band, int) and 0 <= band <= 15):
+        raise ValueError(f"preset band {band!r} for corner {corner!r} is not 0 to 15")
+    return band
+
+
+def band_miss(volts, hertz, target, preset_v, distance_v):
+    """Lock point of a swept band and the way it misses: (vlock or None, 0 when vlock lies in the
+    window and distance_v from the preset, +1 when a faster band is needed, -1 a slower one).
+    A lock point too near the preset asks for the band that moves it across the preset, since
+    that one lands about a band step minus the small distance away, inside the window."""
+    _finite(target, preset_v, distance_v)
+    vlock = table_lock_point(volts, hertz, target)
+    if vlock is None:
+        return None, (1 if target > hertz[-1] else -1)
+    if vlock > VCTRL_HIGH:
+        return vlock, 1
+    if vlock < VCTRL_LOW:
+        return vlock, -1
+    if abs(vlock - preset_v) < distance_v:
+        return vlock, (1 if vlock >= preset_v else -1)
+    return vlock, 0
+
+
 def start_phase(f_preset, ndiv, fref, t_release, first_ref_edge, lag_s):
     """Initial divided phase, in cycles, that puts a feedback rising edge lag_s after a
     reference edge at release, for a free-running feedback of f_preset / ndiv."""
