@@ -1,10 +1,12 @@
 # Device stress on the whole deck
 
-The osc bench prints the stress of the oscillator and its buffers, but nothing else in CI looks at the PFD, pump, preset, dividers or reference path. `tools/stress.py` closes that gap. It runs the whole transistor deck for 20 ns from the locked control voltage with the pump on (`benches/loop/stress.cir`, trap, KLU, 2 ps maximum step), writes the node voltages to a binary raw file and reports, for every block instance under `Xdut`, the largest voltage across any two terminals of its LV MOS devices and the largest collector-emitter voltage of its HBTs.
+The osc bench prints the stress of the oscillator and its buffers, but nothing else in CI looks at the PFD, pump, preset, dividers or reference path. `tools/stress.py` closes that gap. It reads the loop bench's phase-step run (`benches/loop/step.cir`): the whole transistor deck started in lock, the pump enabled at 10 ns with the same 100 ps edge through 1 kOhm as the other loop runs, the preset never held, and about 130 ns with the 200 ps reference step (trap, KLU, 2 ps maximum step). The run writes the node voltages to a binary raw file, and the tool reports, for every block instance under `Xdut`, the largest voltage across any two terminals of its LV MOS devices and the largest collector-emitter voltage of its HBTs.
+
+Until the loop bench moved to a preset band, the stress came from a separate 20 ns run of the same deck with the pump enabled at 1 ns (`benches/loop/stress.cir`, now removed). The step run covers the same enable edge, six times as long a stretch in lock and the step's own transient. Its start differs, though (release at 10 ns, not 1 ns, and the reference placed on the feedback edge), so a figure can move either way. `doc/notes/loop-bench-schedule.md` compares the two.
 
 ## How it works
 
-The tool flattens the cells netlist, `circuits/dubcp.spice` and the top instance of the fragment the way ngspice does: a subcircuit port takes its parent's net, `0` and `gnd` are ground, and any other net inside instance `xdut.xpfd` is named `xdut.xpfd.<net>`. Instances of `sg13_lv_nmos` and `sg13_lv_pmos` contribute their first four nets (d, g, s, b), and `npn13G2` its first three (c, b, e). The tool then writes one `.save` for every such net, so the raw file holds about 250 voltages and stays near 20 MB for 20 ns.
+The tool flattens the cells netlist, `circuits/dubcp.spice` and the top instance of the fragment the way ngspice does: a subcircuit port takes its parent's net, `0` and `gnd` are ground, and any other net inside instance `xdut.xpfd` is named `xdut.xpfd.<net>`. Instances of `sg13_lv_nmos` and `sg13_lv_pmos` contribute their first four nets (d, g, s, b), and `npn13G2` its first three (c, b, e). The tool then writes one `.save` for every such net, and the step run adds the five waves it reads itself and the two supply currents. The raw file holds about 300 vectors, about 2.4 kB a time point, so about 150 MB for the step run's 65,000 points.
 
 For a MOS device all six terminal pairs are checked and the largest |V(a) - V(b)| over the run is kept. For an HBT it is the largest V(c) - V(e), signed, so a reverse-biased device is not reported as 1.6 V of forward stress. A device net missing from the raw file, a kit cell with no rule here (for example an HV device) or an M or Q primitive stops the run with an error.
 
