@@ -42,8 +42,9 @@ FREE_SETTLE = 4e-9
 FREE_STOP = 24e-9
 FREE_TOLERANCE = 0.1e6
 FREE_ROUNDS = 3
-# the sweep reads low and puts its lock point high, so the bracket reaches further down
-FREE_BRACKET = (-0.02, -0.01, 0.0)
+# The sweep reads low and puts its lock point 5 to 7 mV high, so the bracket reaches 10 mV down.
+# A target outside it is reached along the chord of the two runs.
+FREE_BRACKET = (-0.01, 0.0)
 
 # phase step on the whole deck
 STEP_RELEASE = 10e-9

@@ -87,3 +87,40 @@ def test_missing_corner_fails_before_any_run(loop, monkeypatch, tmp_path):
     with pytest.raises(ValueError, match="nokit"):
         loop.lock_band(tmp_path, "nokit", 1.2)
     assert seen == []
+
+
+def fake_free_runs(loop, monkeypatch, lock_v, gain=320e6):
+    """Free runs on a straight tuning line through the target at lock_v; records each round."""
+    rounds = []
+
+    def free_round(base, band, volts, first):
+        rounds.append(list(volts))
+        return [{"vctrl": v, "frequency": loop.NDIV * loop.FREF + gain * (v - lock_v)}
+                for v in volts]
+
+    monkeypatch.setattr(loop, "free_round", free_round)
+    return rounds
+
+
+def test_refine_bracket_then_one_run(loop, monkeypatch, tmp_path):
+    rounds = fake_free_runs(loop, monkeypatch, 0.8574)
+    best, runs, count = loop.refine(tmp_path, 9, 0.8625)
+    assert rounds[0] == pytest.approx([0.8525, 0.8625])
+    assert rounds[1] == pytest.approx([0.8574], abs=1e-9)
+    assert (len(runs), count) == (3, 2)
+    assert best["vctrl"] == pytest.approx(0.8574, abs=1e-9)
+
+
+@pytest.mark.parametrize("lock_v", [0.8405, 0.8700])
+def test_refine_target_outside_the_bracket(loop, monkeypatch, tmp_path, lock_v):
+    # 22 mV below and 7.5 mV above the sweep's lock point, reached along the chord
+    fake_free_runs(loop, monkeypatch, lock_v)
+    best, runs, count = loop.refine(tmp_path, 9, 0.8625)
+    assert best["vctrl"] == pytest.approx(lock_v, abs=1e-9)
+    assert count == 2
+
+
+def test_refine_falling_bracket_fails(loop, monkeypatch, tmp_path):
+    fake_free_runs(loop, monkeypatch, 0.8574, gain=-320e6)
+    with pytest.raises(RuntimeError, match="do not rise"):
+        loop.refine(tmp_path, 9, 0.8625)
