@@ -10,12 +10,15 @@ another's result, and every figure it prints is measured as before.
 
 | Phase | Runs | Needs | Length of each run |
 |---|---|---|---|
-| Osc deck, band choice | 3 side by side | | 123 to 128 ns each, the osc bench deck in pieces |
-| Sweep of the whole deck | 3 side by side | band | 16 ns (points 1 to 3), 20 ns (4 to 6 and 7 to 9) |
-| Free-running bracket | 3 side by side | sweep | 24 ns |
+| Sweep of the whole deck in the preset band | 3 side by side | | 16 ns (points 1 to 3), 20 ns (4 to 6 and 7 to 9) |
+| Sweep of the neighbour band, only when the preset band misses | 3 side by side | first sweep | as above |
+| Free-running bracket | 2 side by side | sweep | 24 ns |
 | Confirming round | the interpolated point alone, skipped when the bracket is already inside 0.1 MHz | bracket | 24 ns |
-| Phase step | 1, taken first | free runs | about 130 ns |
-| Settling, characterisation, stress | beside the step run | sweep, band, free runs | as before |
+| Phase step, with the stress of every block | 1, taken first | free runs | about 130 ns |
+| Settling, characterisation | beside the step run | sweep, band, free runs | as before |
+
+The sections below keep the earlier steps in the order they were made. The band now comes from a
+table in the bench, and the stress from the step run (last section).
 
 The sweep keeps its nine set points, 4 ns slots and 1.5 ns settling. Each piece after the first
 starts at the last point of the piece before (a lead-in slot that is not read), so every read
@@ -220,3 +223,141 @@ free runs took 961 and 843 s of CPU for four runs against 1205 to 1506 s for six
 critical path of the second run was about 4 minutes of osc pieces, 3 of sweep, 8 of free runs and
 17 of step run. We did not run the whole bench at slow or fast with the pieces, because the band
 there is the same as from the whole osc run (above) and every later run depends only on the band.
+
+## Preset band and stress from the step run
+
+The loop bench no longer runs the osc bench's deck. It takes the band from a table in
+`benches/loop.py`, which holds the band that `twinrun.choose_band` picks from the osc bench's own
+table at each corner and reference, and confirms it with the whole-deck sweep. The table was made
+from `signoff sim signoff/dubcp.toml osc --corner tt,slow,fast --samples 0` on commit b127fe1
+(schematic). The lock points below are the rule's quadratic fits, for every band that reaches the
+target between 0.2 and 1.0 V.
+
+| Corner | Reference | Band | Lock point | Other bands |
+|---|---|---|---|---|
+| tt | 312.5 MHz | 9 | 0.8659 V | 8 at 0.5845 V (15.5 mV from the 0.6 V preset), 7 at 0.2762 V |
+| tt | 322.27 MHz | 5 | 0.6593 V | 4 at 0.3706 V, 6 at 0.9634 V |
+| slow | 312.5 MHz | 4 | 0.6534 V | 3 at 0.3153 V, 5 at 0.9522 V |
+| slow | 322.27 MHz | none | | 1 at 0.5672 V (2.8 mV from the 0.57 V preset), 0 at 0.2698 V, 2 at 0.9139 V |
+| fast | 312.5 MHz | 13 | 0.5414 V | 12 at 0.2586 V, 14 at 0.8314 V (farther from the 0.63 V preset) |
+| fast | 322.27 MHz | 10 | 0.7602 V | 9 at 0.4660 V (farther from the preset) |
+
+The bands at 312.5 MHz and their lock points are those of the whole osc runs in "Band table in
+pieces" above. At slow no band passes the rule at 322.27 MHz, so that entry is empty and asking
+for it is an error. The bench runs at 312.5 MHz alone, and a corner or reference missing from the
+table stops it before any run.
+
+The sweep must put the lock point inside 0.32 to 0.88 V and at least 50 mV from the preset
+(half of vdd). Where it does not, the bench sweeps one neighbour band and prints
+`band_neighbour = 1` with the first band's sweep as comments. A higher band number is a slower
+band, so a lock point above the window or a sweep that stays below the target takes the next
+lower band, and a lock point below the window or a sweep above the target the next higher one. A
+lock point too near the preset takes the band that moves it across the preset, since that one
+lands about a band step minus the small distance away (0.62 V at tt goes to about 0.34 V). If the
+neighbour misses too, or there is none, the bench fails. At all three corners below the preset
+band was taken.
+
+The separate 20 ns stress run is gone. The step run now saves the node voltages that
+`tools/stress.py` needs (about 300 vectors, 155 MB of binary raw file), and every `stress_` line
+is read from it. Its controls are those of the stress run: the preset is never held, and pump_en
+rises over 100 ps through 1 kOhm, at 10 ns here against 1 ns there, so the enable transient is in
+the run. At tt the pump's worst is 0.185 ns after that edge, as it was 0.187 ns after the edge
+in the stress run. The `.save` lines do not change the solution: 30 ns of the tt step deck ran
+with and without them side by side and wrote the same `cycles.dat` byte for byte, with the same
+15,148 time points, in 131.5 and 134.7 s of analysis time (with and without). ngspice's peak
+memory rose from 53 to 156 MB for those 30 ns.
+
+### Before and after
+
+Both columns at tt are `signoff sim signoff/dubcp.toml loop --corner tt` with `DUBCP_RUNS=1` on
+the schematic with the extracted pump, on the development machine with other work beside it
+(load about 7 on 8 cores). Before is commit b127fe1, after is this change with the three-run
+bracket of the time. The slow and fast runs were made the same way after the change, side by
+side. For slow and fast there is no run of the old bench here, so their before figures come from
+the README: the Results table (CI of commit db2687e) and the CPU table (CI of commit c0d21d7).
+The CI figures are rounded as the README prints them, and its stress rows group several blocks.
+
+| Figure | tt before | tt after | slow, CI | slow after | fast, CI | fast after |
+|---|---|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| band | 9 | 9 | | 4 | | 13 |
+| vctrl_lock_sweep_v | 0.8625 | 0.8625 | | 0.6511 | | 0.5449 |
+| tr_vctrl_start_v | 0.857389 | 0.857389 | | 0.644728 | | 0.538229 |
+| lock_us | 0.5856 | 0.5856 | 0.39 | 0.3904 | 0.76 | 0.7583 |
+| step_error_pct | 10.50 | 10.50 | 11.9 | 12.01 | 7.7 | 7.74 |
+| power_mw | 50.56 | 50.56 | 39.8 | 39.82 | 62.6 | 62.60 |
+
+Every figure of the tt runs that does not come from the stress part is the same to the last
+printed digit, apart from CPU and wall time, and the step run took the same 64,553 time points.
+At slow and fast every figure is inside the tolerance against CI (locked equal, step_error_pct
+within 0.5 points, power within 0.5 mW). The stress figures may move, because the run differs.
+
+| Stress figure | tt before | tt after | slow, CI | slow after | fast, CI | fast after |
+|---|---|---|---|---|---|---|
+| stress_refbuf_mos_max_v | 1.2663 | 1.2674 | | 1.1978 | | 1.3350 |
+| stress_pfd_mos_max_v | 1.4753 | 1.4754 | 1.390 | 1.3902 | 1.550 | 1.5446 |
+| stress_clkdiv_mos_max_v | 1.2663 | 1.2839 | | 1.1978 | | 1.3350 |
+| stress_window_mos_max_v | 1.2592 | 1.2652 | 1.190 | 1.1968 | 1.322 | 1.3312 |
+| stress_pump_mos_max_v | 1.4717 | 1.4775 | 1.429 | 1.4293 | 1.508 | 1.5045 |
+| stress_preset_mos_max_v | 1.2002 | 1.2001 | | 1.1401 | | 1.2602 |
+| stress_bias_vce_max_v | 0.8116 | 0.8116 | | 0.7216 | | 0.8687 |
+| stress_vco_mos_max_v | 1.2092 | 1.2092 | | 1.1433 | | 1.2699 |
+| stress_vco_vce_max_v | 1.0670 | 1.0663 | | 1.0438 | | 1.1389 |
+| stress_vcobuf_vce_max_v | 1.3027 | 1.3023 | | 1.1545 | | 1.4419 |
+| stress_outbuf_vce_max_v | 1.3278 | 1.3278 | | 1.3370 | | 1.4626 |
+| stress_fbdiv1_vce_max_v | 0.9909 | 0.9909 | | 0.8994 | | 1.0418 |
+| stress_fbdiv2_vce_max_v | 0.9224 | 0.9229 | | 0.8398 | | 0.9857 |
+| stress_fbdiv3_vce_max_v | 0.9270 | 0.9270 | | 0.8433 | | 0.9942 |
+| stress_fbdiv4_vce_max_v | 0.9006 | 0.9006 | | 0.7949 | | 0.9409 |
+| stress_conv_mos_max_v | 1.2455 | 1.2455 | | 1.1782 | | 1.3079 |
+| stress_tspc_mos_max_v | 1.2674 | 1.2677 | | 1.1981 | | 1.3352 |
+| stress_mondiv_mos_max_v | 1.2536 | 1.2536 | 1.191 | 1.1913 | 1.310 | 1.3101 |
+| stress_vmon_mos_max_v | 1.2000 | 1.2000 | | 1.1400 | | 1.2600 |
+| stress_mos_max_v | 1.4753 | 1.4775 | | 1.4293 | | 1.5446 |
+| stress_vce_max_v | 1.3278 | 1.3278 | | 1.3370 | | 1.4626 |
+
+The README's grouped rows at slow and fast compare as follows: refbuf, div4 and tspc_div2 1.198
+and 1.333 V in CI against 1.1981 and 1.3352 V, preset and cml2cmos 1.178 and 1.308 V against
+1.1782 and 1.3079 V, and the dividers' and bias HBTs 0.899 and 1.042 V against 0.8994 and
+1.0418 V.
+
+These are every difference in a stress figure:
+
+- tt, clkdiv (div4) 1.2663 to 1.2839 V: mt1ap gate to drain at 1.64 ns, while the deck leaves its
+  operating point, before the reference's first edge. The stress run had its first reference
+  edge at 1 ns.
+- tt, pump 1.4717 to 1.4775 V: device x241 of the extracted pump, drain to source, 0.185 ns after
+  pump_en rises (0.187 ns in the stress run).
+- tt, window detector 1.2592 to 1.2652 V, slow 1.190 to 1.1968 V, fast 1.322 to 1.3312 V: murp
+  drain to source at 123.5 ns (tt) and 127.5 ns (fast), after the 200 ps step, which is wider than
+  the detector's window (about 67 to 142 ps), so the detector flags.
+- tt, refbuf 1.2663 to 1.2674 V, tspc_div2 1.2674 to 1.2677 V, PFD 1.4753 to 1.4754 V, fbdiv2
+  0.9224 to 0.9229 V: the same devices later in the longer run.
+- tt, preset 1.2002 to 1.2001 V, oscillator HBT 1.0670 to 1.0663 V, vcobuf 1.3027 to 1.3023 V:
+  lower by at most 0.7 mV.
+- fast, PFD 1.550 to 1.5446 V and pump 1.508 to 1.5045 V lower, refbuf, div4 and tspc_div2 1.333
+  to 1.3352 V higher.
+- The whole deck's largest MOS voltage at tt is now the pump's x241 (1.4775 V), not the PFD's
+  mpr2 (1.4753 V).
+
+### CPU
+
+CPU seconds of the bench's ngspice runs, as the bench prints them, on the development machine.
+The step run's analysis took 551.3 s before and 528.5 s after at tt, both 64,553 points, which is
+load rather than the saves (the side-by-side 30 ns runs above differ by 2%).
+
+| Part | tt before | tt after | slow after | fast after |
+|---|---|---|---|---|
+| osc deck, 3 pieces | 262 | | | |
+| sweep | 220 | 244 | 266 | 336 |
+| free runs, 4 | 407 | 441 | 420 | 573 |
+| step | 552 | 533 | 546 | 719 |
+| settling | 167 | 126 | 135 | 145 |
+| characterisation | 176 | 148 | 174 | 184 |
+| stress | 107 | | | |
+| in all | 1891 s, 31.5 min | 1492 s, 24.9 min | 1541 s, 25.7 min | 1957 s, 32.6 min |
+| wall_min | 32.2 | 25.0 | 26.3 | 33.2 |
+
+In CI the loop bench took 69.5, 65.6 and 83.7 CPU minutes (commit c0d21d7). The tt run of the old
+bench here took 31.5, so CI's load makes the bench's runs about 2.2 times as long as here. With
+that factor the change brings tt to about 55 minutes, slow to about 57 and fast to about 72.
