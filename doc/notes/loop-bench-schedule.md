@@ -271,7 +271,7 @@ memory rose from 53 to 156 MB for those 30 ns.
 
 Both columns at tt are `signoff sim signoff/dubcp.toml loop --corner tt` with `DUBCP_RUNS=1` on
 the schematic with the extracted pump, on the development machine with other work beside it
-(load about 7 on 8 cores). Before is commit b127fe1, after is this change with the three-run
+(load about 6 on 8 cores). Before is commit b127fe1, after is this change with the three-run
 bracket of the time. The slow and fast runs were made the same way after the change, side by
 side. For slow and fast there is no run of the old bench here, so their before figures come from
 the README: the Results table (CI of commit db2687e) and the CPU table (CI of commit c0d21d7).
@@ -358,6 +358,48 @@ load rather than the saves (the side-by-side 30 ns runs above differ by 2%).
 | in all | 1891 s, 31.5 min | 1492 s, 24.9 min | 1541 s, 25.7 min | 1957 s, 32.6 min |
 | wall_min | 32.2 | 25.0 | 26.3 | 33.2 |
 
-In CI the loop bench took 69.5, 65.6 and 83.7 CPU minutes (commit c0d21d7). The tt run of the old
-bench here took 31.5, so CI's load makes the bench's runs about 2.2 times as long as here. With
-that factor the change brings tt to about 55 minutes, slow to about 57 and fast to about 72.
+## Bracket of two free runs
+
+In every run of the free-running bracket recorded so far the target lay between the run at the
+sweep's lock point and the one 10 mV below it, because the sweep puts its lock point 5.0 mV (tt),
+6.4 mV (slow) and 6.7 mV (fast) high. The bench interpolates between the nearest runs below and
+above the target, so the run 20 mV below was never used. The bracket is now those two runs. A
+target outside them is reached along the chord of the two (at most 50 mV beyond), and a third
+round is still allowed.
+
+The runs below are the same command after the change, at the three corners side by side. Every
+printed figure is the same to the last digit as in the runs above, apart from `tr_free_runs` (3
+against 4) and the CPU and wall times, and the step runs took the same 64,553 (tt), 64,920 (slow)
+and 64,978 (fast) time points.
+
+| Corner | Free runs, before | Free runs, after | Chosen run |
+|---|---|---|---|
+| tt | 0.842490 V -4.760 MHz, 0.852490 V -1.577 MHz, 0.862490 V +1.642 MHz | the last two | 0.857389 V, -0.003 MHz |
+| slow | 0.631125 V -4.588 MHz, 0.641125 V -1.211 MHz, 0.651125 V +2.151 MHz | the last two | 0.644728 V, +0.002 MHz |
+| fast | 0.524919 V -3.965 MHz, 0.534919 V -0.957 MHz, 0.544919 V +1.933 MHz | the last two | 0.538229 V, -0.012 MHz |
+
+The machine was less loaded during these runs (7.4 to 9.6 ms of CPU a step of the step run,
+against 8.2 to 11.1), so part of the fall in every part is load. The free runs fall from four to
+three runs of the same length.
+
+| Part | tt | slow | fast |
+|---|---|---|---|
+| sweep | 222 | 215 | 274 |
+| free runs, 3 | 299 | 266 | 347 |
+| step | 492 | 486 | 630 |
+| settling | 129 | 140 | 131 |
+| characterisation | 157 | 142 | 176 |
+| in all | 1299 s, 21.6 min | 1249 s, 20.8 min | 1558 s, 26.0 min |
+| wall_min | 21.7 | 20.8 | 26.0 |
+
+## Against the budget
+
+In CI the loop bench took 69.5, 65.6 and 83.7 CPU minutes (commit c0d21d7), against a budget of
+55 minutes a corner. We cannot rerun CI here, so we scale by the step run, the one run that every
+version of the bench has. At tt the old bench's CPU was 3.43 times its step run's (1891 against
+552 s) and the new one's is 2.64 times (1299 against 492 s), so the same load would take 0.77 of
+the old CPU. Applied to CI that is about 53 minutes at tt, 51 at slow and 64 at fast, if the osc
+deck, stress run and free runs weighed the same at slow and fast as at tt. Fast stays about 9
+minutes over. What is left there is the step run (40% of the bench), the sweep (18%), the three
+free runs (22%), characterisation (11%) and the settling run (8%), and none of these can be cut
+without changing a deck and so a figure, which needs its own before and after at three corners.
