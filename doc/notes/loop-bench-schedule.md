@@ -230,8 +230,9 @@ The loop bench no longer runs the osc bench's deck. It takes the band from a tab
 `benches/loop.py`, which holds the band that `twinrun.choose_band` picks from the osc bench's own
 table at each corner and reference, and confirms it with the whole-deck sweep. The table was made
 from `signoff sim signoff/dubcp.toml osc --corner tt,slow,fast --samples 0` on commit b127fe1
-(schematic). The lock points below are the rule's quadratic fits, for every band that reaches the
-target between 0.2 and 1.0 V.
+(schematic): each corner's `osc_tuning.txt` was read with `twinrun.read_tuning` and given to
+`twinrun.choose_band` with 32 times the reference, half of vdd and 50 mV. The lock points below
+are the rule's quadratic fits, for every band that reaches the target between 0.2 and 1.0 V.
 
 | Corner | Reference | Band | Lock point | Other bands |
 |---|---|---|---|---|
