@@ -266,7 +266,8 @@ the run. At tt the pump's worst is 0.185 ns after that edge, as it was 0.187 ns 
 in the stress run. The `.save` lines do not change the solution: 30 ns of the tt step deck ran
 with and without them side by side and wrote the same `cycles.dat` byte for byte, with the same
 15,148 time points, in 131.5 and 134.7 s of analysis time (with and without). ngspice's peak
-memory rose from 53 to 156 MB for those 30 ns.
+memory rose from 53 to 156 MB for those 30 ns, so the whole step run should need about 0.5 GB at
+the same rate (not measured).
 
 ### Before and after
 
