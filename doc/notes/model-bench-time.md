@@ -2,9 +2,10 @@
 
 The model bench took 24 to 37 minutes of CPU and about 26 minutes of wall time a corner in the CI
 run of commit d7859a7, and it runs six times in CI (three corners, then three again for the
-swapped-C2 fault). One change is in the tree: the 128 cold starts run in batches that pass the
-machine-wide core gate once. A faster fine tuning pass was tried and failed its check, so the
-bench's CPU time is essentially unchanged.
+swapped-C2 fault). In the CI run of commit c0d21d7 it took 31.4 (slow), 33.5 (tt) and 44.7 (fast)
+minutes of CPU against a budget of 38. Two changes are in the tree: the 128 cold starts run in
+batches that pass the machine-wide core gate once, and the fine tuning pass runs only in the bands
+that the search can end on. A faster fine tuning pass was tried and failed its check.
 
 ## Where the time goes
 
@@ -117,3 +118,94 @@ to 15.5 ns.
 The pulsed-charge runs cost 12 to 13 s of CPU a point for about 1490 accepted time points, so a
 large part of a point may be the `reset` that re-reads the deck for each new `vset`. This was not
 measured.
+
+## Fine pass in the bands the search can end on
+
+The fine pass used to run in every band whose 0.3 to 0.9 V range came within one band step of
+10.0 or 10.3125 GHz (`model_fit.search_bands`, which the spur bench still uses). At fast that is
+eight bands (8 to 15), and every one of the 128 cold starts ended in band 9, 10, 13 or 14. The
+search ends on the band whose count at the mid tap comes nearest the target, and the cold starts
+move the target across one band step, so a band is only ever picked if its mid-tap frequency lies
+within half a step and one count (about 10 MHz) of a reference target. The coarse table reads 9 to
+11 MHz low at the mid tap (fast, bands 8 to 15, against the fine table). The fine pass now takes the
+bands whose coarse mid-tap frequency lies within one whole band step of a target
+(`model_fit.picked_bands`), which leaves room for both. At fast that is bands 9, 10, 13 and 14.
+
+R14 is unchanged for these bands: 0.05 V steps from 0.1 to 1.1 V and back, and the pump's DC
+tables at every code. The other bands keep their coarse table. The model reads them only at the mid
+tap while the search passes through them, and there each is 35 MHz or more (over three counts)
+from changing a decision at fast. The pulsed codes follow the fine bands (15 to 20 at fast instead
+of 14 to 20), and the cold starts used 16 to 18. The bench now fails if a calibrated cold start
+ends in a band without a fine table.
+
+### Runs
+
+Each run was alone in its worktree with `DUBCP_RUNS=1` on the shared machine (load 5 to 8 on 8
+cores), `signoff sim signoff/dubcp.toml model --corner fast`. The before run is main at 6e803bc.
+The regrouped run is the same code with the fine bands handed to the three runs in reverse order
+(15, 12, 9 / 14, 11, 8 / 13, 10), and it took every other deck from the before run because their
+text was identical. It shows how far the unchanged bench moves when only the fine runs change.
+
+| Part (CPU s) | before | after | regrouped |
+|---|---|---|---|
+| coarse pass, pump DC, taps, filter, window | 224.5 | 283.8 | from before |
+| fine pass and dividers | 616.5 | 355.8 | 611.2 |
+| pulsed charge | 226.4 | 158.7 | from before |
+| Verilator build | 32.0 | 31.8 | 32.8 |
+| cold starts | 20.8 | 16.1 | 19.1 |
+| step check | 0.4 | 0.4 | 0.6 |
+| whole run, user CPU | 1117 | 845 | 663 |
+| whole run, wall | 1112 | 840 | 654 |
+
+The coarse part ran the same decks in both runs, so its 26% rise is the machine's load, not the
+change. The CI run of c0d21d7 took 2.4 times the CPU of the before run at fast (44.7 against 18.6
+minutes), and the fine pass 2.3 times. Scaled the same way, the after run is about 32 to 34
+minutes of CPU in CI. This is an estimate; no CI run has been made with the change.
+
+### Figures at fast
+
+We first held the figures to 5 mV for lock points and vctrl, 0.5% for bandwidth, margin and
+Kvco, 0.05 us for the cold lock, one percentage point for the step check, 0.5 MHz for fine
+points in 0.3 to 0.9 V, and identical text for everything else. The after run moved
+`bandwidth_min_mhz` by 1.5% and `kvco_lock_min_mhz_v` by 1.7%. The regrouped run, with no change
+to the bench, moved both by the same amount:
+
+| Figure | before | after | regrouped |
+|---|---|---|---|
+| bandwidth_min_mhz | 2.4235 | 2.4603 | 2.4604 |
+| bandwidth_max_mhz | 2.8749 | 2.8750 | 2.8734 |
+| phase_margin_deg | 57.556 | 57.708 | 57.708 |
+| cold_lock_us | 18.4521 | 18.4533 | 18.4537 |
+| kvco_lock_min_mhz_v | 270.4 | 275.0 | 275.0 |
+| kvco_lock_max_mhz_v | 329.8 | 329.8 | 329.6 |
+| landing_low_v | 0.5045 | 0.5048 | 0.5044 |
+| landing_high_v | 0.7561 | 0.7562 | 0.7560 |
+| vctrl_release_v | 0.6302 | 0.6302 | 0.6302 |
+| step_check_pct | 1.59 | 1.16 | 1.16 |
+| window_up_ps, window_dn_ps | 67.41, 67.88 | 67.41, 67.88 | 67.41, 67.88 |
+| pulse_fit_residual_ps | 3.464 | 3.464 | 3.464 |
+| pulse_inner_over_wide_min, max | 1.122, 1.156 | 1.123, 1.156 | 1.122, 1.156 |
+| tuning_up_down_max_mhz | 7.21 | 7.21 | 7.01 |
+| pulse_codes | 7 | 6 | 7 |
+| tuning_bands_fine | 8 | 4 | 8 |
+| fine points against before, largest change (0.3 to 0.9 V) | | 0.22 MHz (0.22) | 0.43 MHz (0.33) |
+| 0.3 to 0.9 V segment slopes against before, largest change | | 2.0% | 3.4% |
+
+Filter, taps, dividers, window and the DC pump tables were identical in all three runs. In the
+after run bands 9 and 10 were bit for bit the same as before, because each still opens its run;
+bands 13 and 14 moved by up to 0.22 MHz. A frequency reading depends on the simulator's time steps,
+and those depend on what ran earlier in the deck, so a band's table changes by a few tenths of a
+MHz when it moves to another place in a run. A 0.05 V segment is about 14 MHz at fast, so its slope
+carries up to 2 to 3% of that noise, and the narrowest lock (band 13 at 0.649 V, segment 0.60 to
+0.65 V) went from 270.4 to 275.0 MHz/V in both the after and the regrouped run, which both start a
+run with band 13. The cold-start plan moved as well, because its drift step comes from the table
+(41.2 to 41.1 MHz for 312.5 MHz, and 11.3 to 11.4 MHz steps at 322.27 MHz once band 11 lost its
+fine table), which is why the step check started from another case.
+
+A figure cannot be held closer than the bench reproduces it, so we judge the cut against the
+regrouped run. Every after figure lies within the before-to-regrouped change of that figure or
+within the first tolerance, whichever is larger, and the fine points and slopes changed less than
+in the regrouped run. By the first tolerances alone the cut fails on `bandwidth_min_mhz` and
+`kvco_lock_min_mhz_v`, and so does any change to the fine runs, including their order. The
+bandwidth row at fast (2.42 MHz against at least 2.25) is therefore known only to about 0.04 MHz,
+a fifth of its margin.
