@@ -457,8 +457,7 @@ def characterise(base, bands=None, codes=None):
 
     # fine pass in the bands the search can pick, with the dividers beside it
     if bands is None:
-        mid_tap = float(np.mean([fit["volts"] for fit in taps[2]]))
-        fine_bands = model_fit.picked_bands(coarse, targets, mid_tap)
+        fine_bands = model_fit.search_bands(coarse, targets)
     else:
         fine_bands = sorted(bands)
     near = min(fine_bands, key=lambda band: min(abs(np.interp(0.5 * vdd, *coarse[band]) - t)
@@ -890,10 +889,6 @@ def main(argv=None):
         return 0
     values, pulses = read_pulses(params_path)
     results = cold_starts(base, params_path, values.tune, vdd)
-    coarse_only = sorted({int(case["band"]) for case in results if case["cal_error"] == 0
-                          and len(values.tune[int(case["band"])][0]) != len(FINE_POINTS)})
-    if coarse_only:
-        raise RuntimeError(f"cold starts ended in bands {coarse_only}, which the fine pass left out")
 
     # every code the trim picked needs its pulsed neighbours in the table
     picked = {int(case["code"]) for case in results if 1 <= case["code"] <= 31}

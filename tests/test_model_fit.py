@@ -123,24 +123,6 @@ def test_search_bands_pick_targets_within_a_step():
     assert bands == [8, 9, 10]
 
 
-def test_picked_bands_within_a_step_of_the_mid_tap():
-    table = synthetic_table()
-    # band b reads 10.9099 - 0.1 b GHz at 0.63 V, and the step is 0.1 GHz
-    assert model_fit.picked_bands(table, [10.0e9], 0.63) == [9, 10]
-    assert model_fit.picked_bands(table, [10.0e9, 10.3e9], 0.63) == [6, 7, 9, 10]
-    assert model_fit.picked_bands(table, [10.3e9, 10.0e9], 0.63) == [6, 7, 9, 10]
-    # a mid tap 60 mV lower moves every band down by 19.8 MHz
-    assert model_fit.picked_bands(table, [10.0e9], 0.57) == [8, 9]
-
-
-def test_picked_bands_fail_without_a_band_near_or_a_neighbour():
-    table = synthetic_table()
-    with pytest.raises(ValueError):
-        model_fit.picked_bands(table, [12.0e9], 0.63)
-    with pytest.raises(ValueError):
-        model_fit.picked_bands({9: table[9]}, [10.0e9], 0.63)
-
-
 def test_trim_code_known_values_and_order():
     # 198 MHz over the taps at 312.5 MHz is a difference of 40.55 counts
     assert model_fit.trim_code(9.9e9, 10.098e9, 312.5e6, 811) == 20

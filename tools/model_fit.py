@@ -201,20 +201,6 @@ def search_bands(table, targets, low=0.3, high=0.9):
     return picked
 
 
-def picked_bands(table, targets, vctrl):
-    """Bands the search can end on: those whose frequency at the mid tap (vctrl) lies within one
-    band step of a target."""
-    # The search ends on the band whose mid-tap count comes nearest the target, about half a step
-    # and one count (near 10 MHz) from it at worst, and a coarse table reads about 10 MHz low.
-    # One step covers both.
-    picked = [band for band in sorted(table)
-              if any(abs(np.interp(vctrl, *table[band]) - target) <= band_step(table, band)
-                     for target in targets)]
-    if not picked:
-        raise ValueError("no band comes near a target")
-    return picked
-
-
 def local_slope(volts, hertz, vctrl):
     """Slope in Hz/V of the table segment that holds vctrl."""
     volts = _array(volts, "volts")
