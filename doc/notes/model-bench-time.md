@@ -3,9 +3,9 @@
 The model bench took 24 to 37 minutes of CPU and about 26 minutes of wall time a corner in the CI
 run of commit d7859a7, and it runs six times in CI (three corners, then three again for the
 swapped-C2 fault). In the CI run of commit c0d21d7 it took 31.4 (slow), 33.5 (tt) and 44.7 (fast)
-minutes of CPU against a budget of 38. Two changes are in the tree: the 128 cold starts run in
-batches that pass the machine-wide core gate once, and the fine tuning pass runs only in the bands
-that the search can end on. A faster fine tuning pass was tried and failed its check.
+minutes of CPU against a budget of 38. One change is in the tree: the 128 cold starts run in
+batches that pass the machine-wide core gate once. A faster fine tuning pass and a fine pass in
+fewer bands were tried, and both failed their checks, so the fast corner is still over its budget.
 
 ## Where the time goes
 
@@ -119,93 +119,102 @@ The pulsed-charge runs cost 12 to 13 s of CPU a point for about 1490 accepted ti
 large part of a point may be the `reset` that re-reads the deck for each new `vset`. This was not
 measured.
 
-## Fine pass in the bands the search can end on
+## Fine pass in fewer bands, tried and kept out
 
-The fine pass used to run in every band whose 0.3 to 0.9 V range came within one band step of
-10.0 or 10.3125 GHz (`model_fit.search_bands`, which the spur bench still uses). At fast that is
-eight bands (8 to 15), and every one of the 128 cold starts ended in band 9, 10, 13 or 14. The
-search ends on the band whose count at the mid tap comes nearest the target, and the cold starts
-move the target across one band step, so a band is only ever picked if its mid-tap frequency lies
-within half a step and one count (about 10 MHz) of a reference target. The coarse table reads 9 to
-11 MHz low at the mid tap (fast, bands 8 to 15, against the fine table). The fine pass now takes the
-bands whose coarse mid-tap frequency lies within one whole band step of a target
-(`model_fit.picked_bands`), which leaves room for both. At fast that is bands 9, 10, 13 and 14.
+The fine pass runs in every band whose 0.3 to 0.9 V range comes within one band step of 10.0 or
+10.3125 GHz (`model_fit.search_bands`). At fast that is eight bands (8 to 15), and all 128 cold
+starts ended in bands 9, 10, 13 and 14. The search ends on the band whose count at the mid tap comes
+nearest the target, and the cold starts move the target across one band step, so a band can only be
+picked if its mid-tap frequency lies within about half a step and one count (near 10 MHz) of a
+reference target. We tried a fine pass only in the bands whose coarse mid-tap frequency lies within
+one whole step of a target (the coarse table reads 9 to 11 MHz low there at fast), with the pulsed
+codes following those bands. The other bands kept their coarse table, which the model reads only at
+the mid tap while the search passes through them. At fast each of those was at least 52 MHz from
+every cold-start target and at least 36 MHz farther from it than the nearest fine band. R14 was kept
+for the bands picked: 0.05 V steps from 0.1 to 1.1 V and back.
 
-R14 is unchanged for these bands: 0.05 V steps from 0.1 to 1.1 V and back, and the pump's DC
-tables at every code. The other bands keep their coarse table. The model reads them only at the mid
-tap while the search passes through them, and there each is 35 MHz or more (over three counts)
-from changing a decision at fast. The pulsed codes follow the fine bands (15 to 20 at fast instead
-of 14 to 20), and the cold starts used 16 to 18. The bench now fails if a calibrated cold start
-ends in a band without a fine table.
+The cut failed at tt and slow, for a reason that has nothing to do with the search. The cold-start
+plan spreads its eight targets across the step from the band nearest each target to the farther of
+its two neighbours (`target_step`), read at 0.6 V from the written table. Where that neighbour lost
+its fine table, the step came from a coarse reading about 10 MHz low, so the plan at 322.27 MHz
+spread its targets over 11 to 12% more than before. At tt band 5's step grew from 102.1 to 113.8
+MHz (band 6 coarse) and at slow band 1's from 124.7 to 139.4 MHz (band 2 coarse), which moved the
+lowest lock at tt by 7.9 mV and the highest at slow by 20 mV. At fast the same happened in a smaller
+way (band 10's step from 90.6 to 91.6 MHz, band 11 coarse).
+
+A cut along these lines must keep the fine table in both neighbours of the band nearest each target,
+or take the plan's step from readings that lag alike. The first costs back most of the saving at
+fast (six bands of eight), and the second changes the plan at every corner and needs its own check.
+Neither was run.
 
 ### Runs
 
-Each run was alone in its worktree with `DUBCP_RUNS=1` on the shared machine (load 5 to 8 on 8
-cores), `signoff sim signoff/dubcp.toml model --corner fast`. The before run is main at 6e803bc.
-The regrouped run is the same code with the fine bands handed to the three runs in reverse order
-(15, 12, 9 / 14, 11, 8 / 13, 10), and it took every other deck from the before run because their
-text was identical. It shows how far the unchanged bench moves when only the fine runs change.
+Every run was alone in its worktree with `DUBCP_RUNS=1` on the shared machine (load 5 to 8 on 8
+cores), `signoff sim signoff/dubcp.toml model --corner X`. The before runs are main at 6e803bc and
+the after runs the cut at 546cdcd. At tt and slow the before run took every deck whose text was the
+same as in the after run from that run (coarse pass, pump DC, taps, filter, window, dividers and the
+pulsed charge, since the codes matched), so its CPU there covers only the fine pass, the cold starts
+and the step check. At fast a third run, the regrouped one, is the before code with the fine bands
+handed to its three runs in reverse order (15, 12, 9 / 14, 11, 8 / 13, 10), taking every other deck
+from the before run. It shows how far the unchanged bench moves when only its fine runs change.
 
-| Part (CPU s) | before | after | regrouped |
-|---|---|---|---|
-| coarse pass, pump DC, taps, filter, window | 224.5 | 283.8 | from before |
-| fine pass and dividers | 616.5 | 355.8 | 611.2 |
-| pulsed charge | 226.4 | 158.7 | from before |
-| Verilator build | 32.0 | 31.8 | 32.8 |
-| cold starts | 20.8 | 16.1 | 19.1 |
-| step check | 0.4 | 0.4 | 0.6 |
-| whole run, user CPU | 1117 | 845 | 663 |
-| whole run, wall | 1112 | 840 | 654 |
+| Part (CPU s) | fast before | fast after | fast regrouped | tt before | tt after | slow before | slow after |
+|---|---|---|---|---|---|---|---|
+| coarse pass, pump DC, taps, filter, window | 224.5 | 283.8 | reused | reused | 180.6 | reused | 174.1 |
+| fine pass and dividers | 616.5 | 355.8 | 611.2 | 394.8 | 305.9 | 313.8 | 247.5 |
+| pulsed charge | 226.4 | 158.7 | reused | reused | 145.3 | reused | 134.8 |
+| Verilator build | 32.0 | 31.8 | 32.8 | 30.3 | 28.8 | 30.6 | 31.4 |
+| cold starts | 20.8 | 16.1 | 19.1 | 15.1 | 15.6 | 16.9 | 15.4 |
+| whole run, user CPU | 1117 | 845 | 663 | 441 | 675 | 362 | 602 |
+| whole run, wall | 1112 | 840 | 654 | 431 | 668 | 352 | 593 |
 
-The coarse part ran the same decks in both runs, so its 26% rise is the machine's load, not the
-change. The CI run of c0d21d7 took 2.4 times the CPU of the before run at fast (44.7 against 18.6
-minutes), and the fine pass 2.3 times. Scaled the same way, the after run is about 32 to 34
-minutes of CPU in CI. This is an estimate; no CI run has been made with the change.
+The fast coarse part ran the same decks in both runs, so its 26% rise is the machine's load. The CI
+run of c0d21d7 took 2.4 times the CPU of the fast before run (44.7 against 18.6 minutes). Scaled
+the same way, the fast after run would have been about 32 to 34 minutes in CI.
 
-### Figures at fast
+### Figures
 
-We first held the figures to 5 mV for lock points and vctrl, 0.5% for bandwidth, margin and
-Kvco, 0.05 us for the cold lock, one percentage point for the step check, 0.5 MHz for fine
-points in 0.3 to 0.9 V, and identical text for everything else. The after run moved
-`bandwidth_min_mhz` by 1.5% and `kvco_lock_min_mhz_v` by 1.7%. The regrouped run, with no change
-to the bench, moved both by the same amount:
+We held the figures to 5 mV for lock points and vctrl, 0.5% for bandwidth, margin and Kvco,
+0.05 us for the cold lock, one percentage point for the step check, 0.5 MHz for fine points in
+0.3 to 0.9 V, and identical text for everything else.
 
-| Figure | before | after | regrouped |
-|---|---|---|---|
-| bandwidth_min_mhz | 2.4235 | 2.4603 | 2.4604 |
-| bandwidth_max_mhz | 2.8749 | 2.8750 | 2.8734 |
-| phase_margin_deg | 57.556 | 57.708 | 57.708 |
-| cold_lock_us | 18.4521 | 18.4533 | 18.4537 |
-| kvco_lock_min_mhz_v | 270.4 | 275.0 | 275.0 |
-| kvco_lock_max_mhz_v | 329.8 | 329.8 | 329.6 |
-| landing_low_v | 0.5045 | 0.5048 | 0.5044 |
-| landing_high_v | 0.7561 | 0.7562 | 0.7560 |
-| vctrl_release_v | 0.6302 | 0.6302 | 0.6302 |
-| step_check_pct | 1.59 | 1.16 | 1.16 |
-| window_up_ps, window_dn_ps | 67.41, 67.88 | 67.41, 67.88 | 67.41, 67.88 |
-| pulse_fit_residual_ps | 3.464 | 3.464 | 3.464 |
-| pulse_inner_over_wide_min, max | 1.122, 1.156 | 1.123, 1.156 | 1.122, 1.156 |
-| tuning_up_down_max_mhz | 7.21 | 7.21 | 7.01 |
-| pulse_codes | 7 | 6 | 7 |
-| tuning_bands_fine | 8 | 4 | 8 |
-| fine points against before, largest change (0.3 to 0.9 V) | | 0.22 MHz (0.22) | 0.43 MHz (0.33) |
-| 0.3 to 0.9 V segment slopes against before, largest change | | 2.0% | 3.4% |
+| Figure | fast before | fast after | fast regrouped | tt before | tt after | slow before | slow after |
+|---|---|---|---|---|---|---|---|
+| fine bands | 8 to 15 | 9 10 13 14 | 8 to 15 | 3 to 9 | 4 5 7 8 9 | 0 to 5 | 0 1 3 4 |
+| pulsed codes | 14 to 20 | 15 to 20 | 14 to 20 | 14 to 19 | 14 to 19 | 13 to 18 | 13 to 18 |
+| bandwidth_min_mhz | 2.4235 | 2.4603 | 2.4604 | 2.7015 | 2.7242 | 2.8362 | 2.8538 |
+| bandwidth_max_mhz | 2.8749 | 2.8750 | 2.8734 | 3.0513 | 3.0217 | 3.2366 | 3.1573 |
+| phase_margin_deg | 57.556 | 57.708 | 57.708 | 59.682 | 59.705 | 59.190 | 59.315 |
+| cold_lock_us | 18.4521 | 18.4533 | 18.4537 | 18.4267 | 18.4539 | 18.2881 | 18.3133 |
+| kvco_lock_min_mhz_v | 270.4 | 275.0 | 275.0 | 302.2 | 304.8 | 332.6 | 334.7 |
+| kvco_lock_max_mhz_v | 329.8 | 329.8 | 329.6 | 368.9 | 368.9 | 396.6 | 401.9 |
+| landing_low_v | 0.5045 | 0.5048 | 0.5044 | 0.4494 | 0.4573 | 0.4139 | 0.4141 |
+| landing_high_v | 0.7561 | 0.7562 | 0.7560 | 0.7336 | 0.7369 | 0.7399 | 0.7599 |
+| vctrl_release_v | 0.6302 | 0.6302 | 0.6302 | 0.6005 | 0.6005 | 0.5708 | 0.5708 |
+| step_check_pct | 1.59 | 1.16 | 1.16 | 1.26 | 1.02 | 2.72 | 2.74 |
+| pulse_inner_over_wide_min | 1.122 | 1.123 | 1.122 | 1.116 | 1.116 | 1.112 | 1.112 |
+| tuning_up_down_max_mhz | 7.21 | 7.21 | 7.01 | 8.70 | 8.16 | 10.44 | 10.44 |
+| fine points in 0.3 to 0.9 V against before, largest change | | 0.22 MHz | 0.33 MHz | | 0.26 MHz | | 0.39 MHz |
+| 0.3 to 0.9 V segment slopes against before, largest change | | 2.0% | 3.4% | | 1.7% | | 1.2% |
 
-Filter, taps, dividers, window and the DC pump tables were identical in all three runs. In the
-after run bands 9 and 10 were bit for bit the same as before, because each still opens its run;
-bands 13 and 14 moved by up to 0.22 MHz. A frequency reading depends on the simulator's time steps,
-and those depend on what ran earlier in the deck, so a band's table changes by a few tenths of a
-MHz when it moves to another place in a run. A 0.05 V segment is about 14 MHz at fast, so its slope
-carries up to 2 to 3% of that noise, and the narrowest lock (band 13 at 0.649 V, segment 0.60 to
-0.65 V) went from 270.4 to 275.0 MHz/V in both the after and the regrouped run, which both start a
-run with band 13. The cold-start plan moved as well, because its drift step comes from the table
-(41.2 to 41.1 MHz for 312.5 MHz, and 11.3 to 11.4 MHz steps at 322.27 MHz once band 11 lost its
-fine table), which is why the step check started from another case.
+Filter, taps, dividers, window detector, the DC pump tables, the pulse fit residual and the largest
+inner-to-wide ratio were the same text in every pair. The tt and slow before runs repeat the tt and
+slow figures of the 94df2e7 runs above exactly. The lowest lock at tt and the highest at slow both
+moved with 322.27 MHz cold starts at the wider plan's outermost targets (a drift of -28.4 against
+-25.5 MHz at tt, and -69.7 against -62.4 MHz at slow).
 
-A figure cannot be held closer than the bench reproduces it, so we judge the cut against the
-regrouped run. Every after figure lies within the before-to-regrouped change of that figure or
-within the first tolerance, whichever is larger, and the fine points and slopes changed less than
-in the regrouped run. By the first tolerances alone the cut fails on `bandwidth_min_mhz` and
-`kvco_lock_min_mhz_v`, and so does any change to the fine runs, including their order. The
-bandwidth row at fast (2.42 MHz against at least 2.25) is therefore known only to about 0.04 MHz,
-a fifth of its margin.
+### Reading noise of the fine table
+
+The regrouped run moved `bandwidth_min_mhz` at fast by 1.5% and `kvco_lock_min_mhz_v` by 1.7%
+with no change to the bench, the same as the cut. A frequency reading depends on the simulator's
+time steps, and those depend on what ran earlier in the deck, so a band's table changes by a few
+tenths of a MHz when it moves to another place in a run (up to 0.43 MHz at fast). Near 0.1 V
+the change can be larger (2.9 MHz at slow), because a band that opens its run starts from a settled
+operating point, while a later band follows the slow part of the previous band's down sweep. Bands that still opened their run (9 and 10 at fast, 4 and 5 at tt, 0 and 1 at
+slow) came out the same to the last digit. A 0.05 V segment is about 14 MHz at fast, so its slope
+carries 2 to 3% of that noise, and the narrowest lock (band 13 at 0.649 V, segment 0.60 to 0.65 V)
+read 270.4 MHz/V in the before run and 275.0 MHz/V in both other runs, which both open a run with
+band 13. The bandwidth row at fast (2.42 MHz against at least 2.25) is therefore known only to about
+0.04 MHz, a fifth of its margin, and a tolerance of 0.5% on bandwidth or Kvco cannot be met by any
+change to the fine runs, including their order. A later cut should be judged against a regrouped
+run like this one, or keep every band that the figures read at its old place in its run.
