@@ -143,9 +143,9 @@ lowest lock at tt by 7.9 mV and the highest at slow by 20 mV. At fast the same h
 way (band 10's step from 90.6 to 91.6 MHz, band 11 coarse).
 
 A cut along these lines must keep the fine table in both neighbours of the band nearest each target,
-or take the plan's step from readings that lag alike. The first costs back most of the saving at
-fast (six bands of eight), and the second changes the plan at every corner and needs its own check.
-Neither was run.
+or take the plan's step from readings that lag alike. The first halves the saving at fast (six
+bands of eight instead of four, about 15% of the bench, which would leave it near 38 minutes in CI),
+and the second changes the plan at every corner and needs its own check. Neither was run.
 
 ### Runs
 
