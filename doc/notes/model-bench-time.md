@@ -145,7 +145,11 @@ way (band 10's step from 90.6 to 91.6 MHz, band 11 coarse).
 A cut along these lines must keep the fine table in both neighbours of the band nearest each target,
 or take the plan's step from readings that lag alike. The first halves the saving at fast (six
 bands of eight instead of four, about 15% of the bench, which would leave it near 38 minutes in CI),
-and the second changes the plan at every corner and needs its own check. Neither was run.
+and the second changes the plan at every corner and needs its own check. Neither was run. For the
+second, the coarse table of the before runs gives the same band's step within -1.1 to +1.6% of the
+fine one (fast 81.7 and 91.1 against 82.4 and 90.6 MHz, tt 95.1 and 101.0 against 94.9 and 102.1,
+slow 113.1 and 125.3 against 111.4 and 124.7), which would move the outermost targets by up to
+0.9 MHz, or about 3 mV of lock point.
 
 ### Runs
 
