@@ -305,9 +305,9 @@ clean clone of commit 506a6c6 (release 0.3), with the pump as its extracted layo
        the bank bench (tank capacitance of all 16 codes by .ac) and the band-search fault on
        logic_search (the logic bench's search cases alone). The loop bench starts from a preset
        band per corner and reads its stress from the step run, the jitter bench from a preset
-       band per corner and reference, and the model bench's fine pass covers the bands the
-       search can end on. signoff runs 8 jobs of the whole configuration with the pump's beside
-       it on one.
+       band per corner and reference. signoff runs 8 jobs of the whole configuration with the
+       pump's beside it on one. A fine pass of the model bench in fewer bands was tried and kept
+       out, because it moved the cold-start plan at tt and slow (``doc/notes/model-bench-time.md``).
      - CI_R23_FIGURE
    * - R24
      - With three blanked looks, one clean look still clears the loss count. At the slow corner
