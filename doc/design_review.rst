@@ -106,8 +106,8 @@ clean clone of commit 506a6c6 (release 0.3), with the pump as its extracted layo
        vcc-level nodes, switch drains and the varactor biased near 0.6 V.
      - The osc bench prints ``vce_max_v`` and ``mos_max_v`` at every corner, every band and
        0.3, 0.6 and 0.9 V, at most 1.580 V and 1.271 V (fast, CI 506a6c6). The div bench prints
-       the same for the dividers. The loop bench's stress run reads every block of the whole deck
-       at every corner. There the HBTs hold, but the PFD, the extracted pump and, at fast, refbuf,
+       the same for the dividers. The loop bench's phase-step run reads every block of the whole
+       deck at every corner. There the HBTs hold, but the PFD, the extracted pump and, at fast, refbuf,
        div4 and tspc_div2 put more than 1.32 V across an LV MOS (``pfd_stress``,
        ``pump_stress``).
    * - R9
@@ -308,7 +308,11 @@ clean clone of commit 506a6c6 (release 0.3), with the pump as its extracted layo
        band per corner and reference. signoff runs 8 jobs of the whole configuration with the
        pump's beside it on one. A fine pass of the model bench in fewer bands was tried and kept
        out, because it moved the cold-start plan at tt and slow (``doc/notes/model-bench-time.md``).
-     - CI_R23_FIGURE
+     - The CI run of commit 10a7bf6 (clean clone, 8 cores) took 1845 s and 3.9 hours of CPU with
+       every row, corner, sample and fault of release 1.1, every bench inside its budget, and
+       the three faults caught on filter_phase_margin, bank_step_deviation and logic_search in
+       0.2 minutes after the rows (README, CPU time; ``doc/notes/ci-time.md``).
+       ``signoff/pending`` key ci_time keeps the specification's 30-minute aim.
    * - R24
      - With three blanked looks, one clean look still clears the loss count. At the slow corner
        a feedback that slips every 100 or 116 reference cycles (25 or 29 clk_dig cycles) puts

@@ -63,7 +63,7 @@ SIGNOFF OPEN, and the open rows are listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the closed loop at typical (loop bench, two-run form) and writes `doc/plots/lock_tt.png` |
-| `make test` | what CI runs: the pytest suite, the pump's layout and extraction, then `signoff run` on `signoff/dubcp.toml` (6 jobs), with `signoff/dubcp_pump.toml` (2 jobs) beside it from the moment the first reaches its loop benches, then the wall time of every bench run and `signoff/pending` |
+| `make test` | what CI runs: the pytest suite, the pump's layout and extraction, then `signoff run` on `signoff/dubcp.toml` (8 jobs) with `signoff/dubcp_pump.toml` (1 job) beside it, then the wall time of every bench run and `signoff/pending` |
 | `make layout` | draws the pump into `build/layout/pump.gds` |
 | `make extract` | the pump's extraction for simulation, `build/layout/pump_extracted.spice` |
 | `make loop-full` | the whole transistor loop at typical in one run (about 80 minutes), writes `doc/records/loop_full_tt.txt` and `doc/plots/lock_full_tt.png` |
@@ -101,15 +101,20 @@ feedback-domain counters clear asynchronously, and every retry is counted. The t
 ends in STATUS.cal_error with the loop open, at the latest 5120 clk_dig cycles (65.5 us) after the
 calibration started.
 
-While locked, a window flag seen in 8 looks in a row is a loss of lock. The logic samples the flag
-through a two-flop synchronizer, pulses window_clear for one clk_dig cycle after a flagged look and
-skips the next three looks, so the next look reads a sample taken a whole cycle after the clear
-fell. With two skipped looks that sample was taken while the clear was still high and read a
-cleared cell, so a loop whose feedback ran away (the reference stepped to 312.5 MHz in a band that
-cannot follow) alternated between flagged and clean looks and never lost lock. Eight flagged looks
-now take 29 clk_dig cycles, and the logic bench steps the reference both ways while locked, with
-CTRL.enable set and clear, and sees loss of lock 0.39 to 0.89 us after the step
-(`doc/notes/logic-loss-of-lock.md`). A loss of lock sets the sticky
+While locked, eight flagged looks of the window flag are a loss of lock, and only two clean looks
+in a row clear their count. The logic samples the flag through a two-flop synchronizer, pulses
+window_clear for one clk_dig cycle after a flagged look and skips the next three looks, so the next
+look reads a sample taken a whole cycle after the clear fell. With two skipped looks that sample was
+taken while the clear was still high and read a cleared cell, so a loop whose feedback ran away
+(the reference stepped to 312.5 MHz in a band that cannot follow) alternated between flagged and
+clean looks and never lost lock. Eight flagged looks in a row take 29 clk_dig cycles. A single
+clean look no longer clears the count, because at the slow corner a feedback that slips every 100
+or 116 reference cycles (25 or 29 clk_dig cycles) puts one clean look after each slip, and the
+count then reset at 6 or 7 after every slip and never reached 8. The logic bench steps the
+reference both ways while locked, with CTRL.enable set and clear, and sees loss of lock 0.39 to
+0.42 us after the step. At the slow corner it also lets the feedback slip with enable clear, every
+99, 100, 115 and 116 reference cycles at four phases of the step against clk_dig, and every case
+loses lock 0.41 to 0.43 us after the step (`doc/notes/logic-loss-of-lock.md`). A loss of lock sets the sticky
 STATUS.lost_lock, which only a write of one to that bit clears, and starts a new calibration while
 CTRL.enable is set. Drift starts a new calibration too. Two comparators watch vctrl against the preset ladder's
 taps at 0.25 and 0.75 vdd (0.3 and 0.9 V at 1.2 V), the ends of the control window, and vctrl
@@ -196,10 +201,8 @@ catches it.
 ## Results
 
 Every figure below comes from the `signoff run` on `signoff/dubcp.toml` and
-`signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of this release (commit db2687e,
-with an empty HOME). The commits after it change these documents alone. Every figure in the table
-reads as in the CI run of commit d7859a7 before the bench-time cuts, except the spur, which moved
-from -87.11 to -87.09 dBc with the spur bench's shorter settling (`doc/notes/spur-bench-time.md`). The pump is its extracted layout (Magic's
+`signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of this release (commit 10a7bf6,
+with an empty HOME). The commits after it change documents alone. The pump is its extracted layout (Magic's
 capacitance-only extraction with its fingers merged) in every bench that uses it: pump, spur,
 window, jitter, model and loop. The other blocks are schematics with estimated wire loads. Model
 figures come from the real-number model fitted at that corner to that corner's transistor
@@ -212,31 +215,34 @@ corner, never a transient jitter.
 | Lowest frequency, all bands | at most 9.9 GHz | 9.352 | 8.957 | 9.784 | schematic, osc |
 | Highest frequency, all bands | at least 10.4 GHz | 10.981 | 10.563 | 11.416 | schematic, osc |
 | Smallest band overlap | at least 0.333 step | 0.771 | 0.712 | 0.855 | schematic, osc |
+| Largest deviation of a band step's tank capacitance from the mean step | at most 25% (project row) | 9.20 | 8.69 | 10.21 | schematic, bank |
 | Band step | 80 to 125 MHz (plan) | 72.7 to 125.0 (below 80) | 71.6 to 124.6 (below 80) | 72.8 to 125.2 (below 80) | schematic, osc |
 | Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (plan) | 0.975 to 1.056 | 0.961 to 1.068 | 0.932 to 1.078 | schematic, osc |
 | Static phase error, worst of 12 mismatch samples | at most 30 ps (stretch 15) | 26.3 | 36.1 (unmet, 2 of 12) | 24.0 | extracted pump, pump |
 | UP/DN overlap | 120 to 200 ps (plan) | 108 to 138 | 143 to 186 | 84 to 111 | extracted pump, pump |
 | Reference spur, worst of codes 20 and 31 at 0.3, 0.6 and 0.9 V | at most -40 dBc (stretch -45) | | -87.1 | | extracted pump, spur |
-| Closed-loop bandwidth after trim, smallest | at least 2.25 MHz | 2.70 | 2.84 | 2.42 | model, model |
-| Closed-loop bandwidth after trim, largest | at most 3.75 MHz | 3.05 | 3.24 | 2.87 | model, model |
-| Phase margin after trim, smallest | at least 55 deg | 59.7 | 59.2 | 57.6 | model, model |
+| Closed-loop bandwidth after trim, smallest | at least 2.25 MHz | 2.73 | 2.87 | 2.44 | model, model |
+| Closed-loop bandwidth after trim, largest | at most 3.75 MHz | 3.08 | 3.27 | 2.90 | model, model |
+| Phase margin after trim, smallest | at least 55 deg | 59.6 | 59.0 | 57.6 | model, model |
+| Phase margin at the trim's target gain, worse reference | at least 55 deg | 59.67 | 59.07 | 58.03 | schematic filter in the model's loop, filter |
+| Closed-loop bandwidth at the trim's target gain, 312.5 and 322.27 MHz | 2.25 to 3.75 MHz | 2.81, 2.90 | 3.12, 3.21 | 2.57, 2.64 | schematic filter in the model's loop, filter |
 | Random jitter, 10 kHz to 100 MHz, worse reference | at most 1.5 ps | 0.214 | 0.352 | 0.141 | estimate from device noise through the fitted loop, jitter |
-| Cold start to lock, worst of 128 | at most 20 us | 18.43 | 18.29 | 18.45 | model with the RTL, model |
+| Cold start to lock, worst of 128 | at most 20 us | 18.43 | 18.29 | 18.44 | model with the RTL, model |
 | Model's window, UP and DN leading, fitted on the transistor cell | | 95.6, 96.0 | 142.1, 139.6 | 67.4, 67.9 | schematic window cell, model |
 | Lock points of the cold starts | 0.35 to 0.85 V | 0.449 to 0.734 | 0.414 to 0.740 | 0.504 to 0.756 | model with the RTL, model |
 | vctrl when the preset releases | | 0.601 V | 0.571 V | 0.630 V | model, model |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | extracted pump, loop, two-run form |
 | Lock time after preset release (settling run) | | 0.59 us | 0.39 us | 0.76 us | phase-domain oscillator, loop |
-| Model against transistors, 200 ps phase step | at most 20% | 10.4 | 11.9 | 7.7 | extracted pump and model, loop |
+| Model against transistors, 200 ps phase step | at most 20% | 10.6 | 12.2 | 7.9 | extracted pump and model, loop |
 | Power, both supplies, in lock | at most 100 mW at tt | 50.6 | 39.8 | 62.6 | extracted pump, loop, transistor run |
 | Largest HBT collector-emitter voltage, oscillator and buffers, every band | at most 1.6 V | 1.479 | 1.370 | 1.580 | schematic, osc |
 | Largest LV MOS voltage, oscillator and buffers, every band | at most 1.32 V | 1.211 | 1.151 | 1.271 | schematic, osc |
-| Largest LV MOS voltage, PFD | at most 1.32 V | 1.475 (unmet) | 1.390 (unmet) | 1.550 (unmet) | schematic, loop, stress run |
-| Largest LV MOS voltage, pump | at most 1.32 V | 1.472 (unmet) | 1.429 (unmet) | 1.508 (unmet) | extracted pump, loop, stress run |
-| Largest LV MOS voltage, refbuf, div4, tspc_div2 | at most 1.32 V | 1.267 | 1.198 | 1.333 (unmet) | schematic, loop, stress run |
-| Largest LV MOS voltage, window detector, monitor div4 | at most 1.32 V | 1.259, 1.254 | 1.190, 1.191 | 1.322 (unmet), 1.310 | schematic, loop, stress run |
-| Largest LV MOS voltage, preset, cml2cmos | at most 1.32 V | 1.246 | 1.178 | 1.308 | schematic, loop, stress run |
-| Largest HBT collector-emitter voltage, dividers and bias | at most 1.6 V | 0.991 | 0.899 | 1.042 | schematic, loop, stress run |
+| Largest LV MOS voltage, PFD | at most 1.32 V | 1.475 (unmet) | 1.390 (unmet) | 1.545 (unmet) | schematic, loop, step run |
+| Largest LV MOS voltage, pump | at most 1.32 V | 1.478 (unmet) | 1.429 (unmet) | 1.505 (unmet) | extracted pump, loop, step run |
+| Largest LV MOS voltage, refbuf, div4, tspc_div2 | at most 1.32 V | 1.284 | 1.198 | 1.335 (unmet) | schematic, loop, step run |
+| Largest LV MOS voltage, window detector, monitor div4, vctrl_mon | at most 1.32 V | 1.265, 1.254, 1.200 | 1.197, 1.191, 1.140 | 1.331 (unmet), 1.310, 1.260 | schematic, loop, step run |
+| Largest LV MOS voltage, preset, cml2cmos | at most 1.32 V | 1.246 | 1.178 | 1.308 | schematic, loop, step run |
+| Largest HBT collector-emitter voltage, dividers and bias | at most 1.6 V | 0.991 | 0.899 | 1.042 | schematic, loop, step run |
 | pump.area_um2, pump.wiring_fF | | 73588 um2, 3375 fF | | | extracted pump, dubcp_pump |
 | Failed checks of the logic bench | 0 | 0 | | | model with the RTL, logic (no corners) |
 | Outputs unknown after reset, feedback and fb_monitor running and stopped | 0 | 0 | | | Icarus, logic (no corners) |
@@ -258,20 +264,33 @@ at least 0.712 of its own step. A smaller step with the same tuning range only a
 
 The trim constant K = 660 centres the bandwidth between its limits on the attempt-7 PFD and the
 extracted pump, which give about 12 uA a code near lock (K = 610 left 2.31 MHz at fast). The
-spur's worst point is code 31 at 0.3 V, at harmonic 1, with 65.9 uV of ripple, 419.6 MHz/V of
-local gain and -87.09 dBc, as the table's -87.1 (same CI run, extracted pump). Code 31 at 0.9 V
-follows at -87.39 dBc. The pump's stress figure is the enable inverter's nmos (mnen) in the
-first 0.2 ns after pump_en rises, which read 1.25 V on the schematic, an open finding in
-`signoff/pending`. The stress run is 20 ns of the whole
-transistor deck in lock at the loop bench's band, so its oscillator and buffer figures hold for
-that band alone, and the osc bench's rows cover every band. The cold starts are both references,
-eight start phases and eight targets across one band step.
+filter bench takes that 12 uA a code as the trim's target and gives the loop's bandwidth and margin
+there with the transistor filter at the corner, so it sits inside the model bench's spread of
+landing points, which each run at their own pulsed current and local gain. The model's filter
+now carries the idle preset on vctrl and the C1 node, as the loop does, which adds 0.95% to C2
+and moved the model bench's margins by about 0.1 degree against release 1.1. The spur's worst
+point is code 31 at 0.3 V, at harmonic 1, with 65.1 uV of ripple, 419.6 MHz/V of local gain and
+-87.19 dBc (same CI run, extracted pump). Code 31 at 0.9 V follows at -87.43 dBc.
 
-In the same run every planted fault was caught: the bank-weight fault broke band_overlap (-1.57
-steps at fast), the band-search fault broke logic_bench (18 failed checks, three more than at
-release 1.0 because the loss-of-lock cases also fail), the swapped-C2 fault dropped the phase
-margin to 0.55 to 0.73 degrees, and the crossed-replica fault in the pump's configuration failed
-LVS. Both configurations ended SIGNOFF OPEN, with the static phase error at slow (36.1 ps, sample 7 of 12) the one row open in each.
+The stress figures come from the loop bench's phase-step run: about 130 ns of the whole transistor
+deck in lock at the loop bench's band, with pump_en rising at 10 ns and the 200 ps reference step.
+Its oscillator and buffer figures hold for that band alone, and the osc bench's rows cover every
+band. The pump's figure is a device of its enable path in the first 0.2 ns after pump_en rises,
+which read 1.25 V on the schematic, an open finding in `signoff/pending`. The window detector
+reads higher than in the former 20 ns stress run at fast (1.331 V against 1.322 V), after the
+reference step, which it flags. The bank bench reads the tank's capacitance in every code by .ac
+at the balanced operating point. Its steps (68.1 to 114.4 MHz at tt) are 7 to 9% smaller than the
+running oscillator's, and they spread 9.4 to 11.0 fF about a 10.0 fF mean, because the off bits'
+shared drain bias sags as bits turn on (`doc/notes/bank-drain-bias.md`). The cold starts are both
+references, eight start phases and eight targets across one band step.
+
+In the same run every planted fault was caught on a bench of seconds: the bank-weight fault broke
+bank_step_deviation (619.6 to 633.4% against 25%), the band-search fault broke logic_search (14
+of its 18 cases failed), the swapped-C2 fault dropped the filter bench's phase margin to 0.50 to
+0.68 degrees, and the crossed-replica fault in the pump's configuration failed LVS. The whole
+configuration ended SIGNOFF OPEN with the static phase error at slow (36.1 ps, sample 7 of 12) its
+one open row, and the pump's configuration, which holds the same row at nominal (7.39, 14.44 and
+10.40 ps at tt, slow and fast), ended SIGNOFF PASS.
 
 ![settling run of the loop bench at typical](doc/plots/lock_tt.png)
 
@@ -288,11 +307,13 @@ is in `doc/plots/phase_noise_tt.png`, and the method and its assumptions are in
 
 A whole transistor run takes 3 to 4 s of CPU for each simulated nanosecond, so the loop bench uses
 the two-run form at every corner. It runs as the second bench of the model bench script
-(`python3 benches/model.py --loop`). It first runs the osc bench's deck at the corner in three pieces
-side by side to choose a band (each later piece starts with an unread lead-in slot, so its points
-read within 0.4 MHz of the single run, `doc/notes/loop-bench-schedule.md`),
-then sweeps vctrl in nine steps on the whole transistor deck in that band (three runs side by side), while the model bench's
-characterisation measures the same band and code 20 for the model. The settling run puts the
+(`python3 benches/model.py --loop`). It takes a preset band for the corner from a table in
+`benches/loop.py` (the band that the osc bench's table gives by the bench's band rule,
+`doc/notes/loop-bench-schedule.md`) and sweeps vctrl in nine steps on the whole transistor deck in
+that band (three runs side by side), while the model bench's characterisation measures the same
+band and code 20 for the model. If the sweep puts the lock point outside 0.32 to 0.88 V or within
+50 mV of the preset, the bench sweeps the neighbouring band toward the target, prints
+`band_neighbour = 1`, and fails if that band misses too. The settling run puts the
 transistor reference buffer, PFD, pump, filter and preset around a phase-domain oscillator and
 divider that follow that sweep, starting from the mid tap of the preset (at least 50 mV from the
 lock point) with at least 100 ps of phase error. It is locked when the error at the PFD inputs
@@ -300,9 +321,9 @@ stays inside 30 ps for the last 64 reference cycles.
 
 The transistor run starts the whole deck in lock. Its vctrl is refined first: the deck runs
 free (pump and preset off, vctrl and the C1 node held by `.ic`) for 24 ns, and the tank frequency
-after 4 ns is timed. Three runs side by side start at the sweep's lock point and 10 and 20 mV below
-it. The point interpolated from them follows, and the run nearest 32 times the reference must be
-within 0.1 MHz (three rounds at most). A 24 ns run
+after 4 ns is timed. Two runs side by side start at the sweep's lock point and 10 mV below it,
+because the sweep reads 5 to 7 mV high. The point interpolated from them follows, and the run
+nearest 32 times the reference must be within 0.1 MHz (three rounds at most). A 24 ns run
 reads at most 39 kHz below a 36 ns one at any corner (`doc/notes/loop-bench-schedule.md`). The pump is then
 enabled at 10 ns, the reference (50 ohm source, 50 ps edges) is placed on the first feedback edge
 after release (cycle 0), and from cycle 4 on every reference edge comes 200 ps later. The run goes
@@ -333,59 +354,59 @@ because it takes over an hour.
 
 ## CPU time
 
-The latest whole CI run (`bash .ci/run` in a clean clone of commit c0d21d7, with `make sim` sharing
-the machine for its first 6 minutes) took 7808 s of wall time and 834 minutes of CPU, over the
-7200 s that CI allows. Its rows took 6126 s and the three fault reruns 1576 s. The loop benches took
-48.4, 48.8 and 55.5 minutes (69.5, 65.6 and 83.7 CPU minutes at tt, slow and fast) with vctrl_mon in
-their decks, and the logic bench 4.9 minutes with its four drift cases. The table below is from
-that run.
+The whole CI run of this release (`bash .ci/run` in a clean clone of commit 10a7bf6, with an empty
+HOME, nothing else on the machine, 8 cores) took 1845 s of wall time and 232 minutes (3.9 hours) of
+CPU, against the plan's bar of 80 minutes and its aim of 60. The rows of `dubcp` took 29.4 minutes
+from the start of `signoff run` and its three fault reruns 0.2 minutes after them. The pump's
+configuration ran beside it for its first 4.6 minutes and ended SIGNOFF PASS. The pytest suite
+and the pump's layout and extraction took the first 2.5 minutes.
 
-One ngspice run uses one thread. A command bench (model, loop, jitter, spur, window) keeps up to
-three runs of its own going (`DUBCP_RUNS`). A run starts at once while its bench has no process of
-its own, and any further run only while fewer heavy processes (ngspice, vvp, verilated models,
-OpenROAD, the layout tools) than cores run on the machine (`tools/cores.py`), so the machine is
-never loaded past its cores by the benches' own runs. signoff hands out the
-benches in the order in which the locked rows first name them (osc, spur, pump, model, jitter,
-loop, logic, flow, mondiv, window) and reruns the faults' benches after every row is done.
-`make test` prints the table below from signoff's run folders (`tools/ci_times.py`).
+One ngspice run uses one thread. A command bench (model, loop, jitter, spur, window, logic) keeps
+up to three runs of its own going (`DUBCP_RUNS`, unset in CI). A run starts at once while its
+bench has no process of its own, and any further run only while fewer heavy processes (ngspice,
+vvp, verilated models, OpenROAD, the layout tools) than cores run on the machine
+(`tools/cores.py`), so the machine is never loaded past its cores by the benches' own runs.
+`signoff run` takes 8 jobs on `signoff/dubcp.toml` and 1 on `signoff/dubcp_pump.toml` beside it.
+signoff hands out the benches in the order in which the locked rows first name them (loop, model,
+jitter, flow, osc, pump samples, spur, logic, then the project's own rows) and reruns the faults'
+benches after every row is done. Every fault runs on a bench of seconds (filter, bank and
+logic_search). `make test` prints the table below from signoff's run folders (`tools/ci_times.py`).
 
-Wall and CPU per corner in the CI run of commit c0d21d7, in minutes. The CPU
-column is what a command bench prints about its own runs; a deck bench is one ngspice run on its
-own core, so its wall time is its CPU time. The start is counted from the start of `signoff run`
-on the whole configuration, about 100 s after CI began.
+Wall and CPU per corner in the CI run of commit 10a7bf6, in minutes, with each bench's CPU budget
+from the plan. The CPU is what a command bench prints about its own runs; a deck bench is one
+ngspice run on its own core, so its wall time is its CPU time. The start is counted from the start
+of `signoff run` on the whole configuration.
 
-| Bench | Runs | tt | slow | fast | Started at |
-|---|---|---|---|---|---|
-| osc | deck | 7.6 | 7.5 | 10.9 | 0 |
-| spur | 3 at once | | 5.9 (12.2 CPU) | | 0 |
-| pump, whole configuration | deck, 12 samples a corner | 2.2 to 3.3 a sample, 32.1 in all | 2.3 to 3.1, 33.4 | 3.2 to 4.4, 41.8 | 0 to 21 |
-| model | 3 at once | 26.4 (33.5 CPU) | 25.7 (31.4 CPU) | 34.2 (44.7 CPU) | 22 to 23 |
-| jitter | 3 at once | 17.9 (18.3 CPU) | 20.3 (22.4 CPU) | 21.9 (22.2 CPU) | 23 to 25 |
-| loop | 3 at once | 48.4 (69.5 CPU) | 48.8 (65.6 CPU) | 55.5 (83.7 CPU) | 41 to 47 |
-| logic | Icarus | 4.9 | | | 49 |
-| flow | OpenROAD, 2 threads | 15.1 | | | 49 |
-| mondiv | deck | 1.6 | 1.4 | 1.6 | 53 to 56 |
-| window | 3 at once | 7.9 (6.5 CPU) | 9.7 (5.9 CPU) | 5.7 (5.7 CPU) | 57 to 64 |
-| vctrl_mon | deck | 0.4 | 0.4 | 0.5 | 65 to 66 |
-| pump, pump's configuration | deck, 12 samples a corner, 2 at once | 44.6 in all | 33.1 | 32.6 | about 41, for 55 |
-| fault bank_weight (osc) | deck | 10.1 | 9.1 | 13.2 | 102, fast at 111 |
-| fault swapped_c2 (model) | 3 at once | 12.3 (30.7 CPU) | 11.9 (26.6 CPU) | 14.2 (40.2 CPU) | 102, fast at 114 |
-| fault band_search_flip (logic) | Icarus | 4.6 | | | 102 |
+| Bench | Runs | tt | slow | fast | Budget a corner | Started at |
+|---|---|---|---|---|---|---|
+| loop | up to 3 at once | 20.8 (22.4 CPU) | 20.6 (21.6 CPU) | 25.5 (27.4 CPU) | 55 CPU | 0 |
+| model | up to 3 at once | 14.5 (13.5 CPU) | 14.8 (12.1 CPU) | 15.4 (17.6 CPU) | 38 CPU | 0 |
+| jitter | up to 3 at once | 11.3 (5.6 CPU) | 10.0 (7.7 CPU) | 7.6 (7.0 CPU) | 20 CPU | 0 to 10 |
+| flow | OpenROAD, 2 threads | 5.4 | | | 30 CPU, no corners | 11 |
+| osc | deck | 4.8 | 4.7 | 6.1 | 10 | 14 to 15 |
+| pump | deck, 12 samples a corner | 1.3 to 1.5 a sample | 1.1 to 1.2 | 1.3 to 1.9 | 3 a sample | 17 to 25 |
+| spur | up to 3 at once | | 4.0 (6.9 CPU) | | 10 CPU | 25.5 |
+| logic | Icarus, up to 3 at once | 3.0 | | | 5, no corners | 25.5 |
+| bank | deck | 0.1 | 0.1 | 0.1 | 0.5 | 25.6 |
+| logic_search | Icarus | 0.6 | | | 1, no corners | 25.9 |
+| mondiv, window, vctrl_mon | deck, 3 at once, deck | 0.6, 1.8 (2.5 CPU), 0.2 | 0.6, 1.8 (2.6 CPU), 0.2 | 0.6, 1.8 (2.5 CPU), 0.2 | 8 together | 26 to 27 |
+| filter | 1 run | 0.0 (1 s) | 0.0 | 0.0 | 0.5 | 26.8 |
+| pump, pump's configuration | deck, nominal, 1 job | 2.9 | 2.9 | 1.6 | 3 | 0 |
+| fault bank_weight (bank) | deck | 0.1 | 0.1 | 0.1 | | 29.4 |
+| fault swapped_c2 (filter) | 1 run | 0.0 | 0.0 | 0.0 | | 29.4 |
+| fault band_search_flip (logic_search) | Icarus | 0.2 | | | | 29.4 |
+| fault crossed_replica (LVS) | KLayout | 0.1 | | | | 4.5 in the pump's configuration |
 
-At release 1.1 (commit db2687e) the whole of CI took 6870 s of wall time and 748 minutes (12.5 hours) of CPU in
-a clean clone, alone on the machine, against 60 minutes and 6 hours, so `ci_time` stays in
-`signoff/pending`. The rows of `dubcp` took 5390 s and its three fault reruns 1379 s, in two
-waves, because signoff gives each fault a third of its six jobs and so runs two corners of a fault
-at a time.
-
-The model bench is now the largest single cost: 29 to 41 minutes of CPU a corner, run six times
-with the swapped-C2 fault, mostly in its fine tuning pass (845 to 1436 s a corner). The loop
-bench's phase-step run took 15.1 to 18.9 ms of CPU a step (7.6 to 9.5 s a simulated ns), and its
-serial chain (the osc deck in three pieces, the sweep in three pieces, two rounds of free runs and
-the 130 ns phase-step run) sets its wall time. It starts when the jitter benches end, 38 to 41
-minutes into the run, and the loop at fast ended the rows after 90 minutes. The pump's
-configuration starts with the loop benches and ran beside them. `doc/notes/ci-time.md` keeps the
-attempts.
+Every bench ran inside its budget. The loop benches are the longest chain and now start at once.
+The rows ended at 29.4 minutes with the spur bench, which signoff hands out after the pump
+samples. Against release 1.1 (7808 s and 13.9 hours of CPU at commit c0d21d7) the run no longer
+simulates the 36 pump samples twice and reruns no long bench for a fault. Its loop bench no longer
+runs the osc deck or a separate stress run, the jitter bench reads its band from a table, and the
+logic bench runs its cases on free cores. Decks that did not change also took less CPU than in
+that run (osc 4.7 to 6.1 minutes against 7.5 to 10.9, a pump sample 1.1 to 1.9 against 2.2 to
+4.4), so part of the drop comes from the machine or its load rather than from the changes, and the
+budgets keep their room for a slower machine. The loop bench's phase-step run took 8.9 to 10.6 ms
+of CPU a step (4.5 to 5.4 s a simulated ns). `doc/notes/ci-time.md` keeps the attempts.
 
 | Run | CPU per step | CPU per simulated ns | Minutes |
 |---|---|---|---|
@@ -403,27 +424,32 @@ in the PFD's reset delay (attempt 7) the worst of 12 mismatch samples on the ext
 PFD's driver chains, whose first stages are still mid-swing when the reset arrives, and the dump
 node's follower keeps about 10 mV of offset at the slow corner, which no size change removed.
 
-Eight design findings stay open with their figures:
+Nine design findings stay open with their figures:
 - The PFD's floating stack node puts up to 1.48 V (tt), 1.39 V (slow) and 1.54 V (fast) across an
-  LV MOS, and its kick on ref and fb puts 1.33 V on refbuf, div4 and tspc_div2 at fast, against
-  1.32 V. The loop bench prints the stress of every block at every corner, and nine PFD tries are
-  recorded in `doc/notes/pfd-stress-attempts.md`.
+  LV MOS, and its kick on ref and fb puts 1.34 V on refbuf, div4 and tspc_div2 at fast, against
+  1.32 V. The window detector follows at 1.33 V at fast. The loop bench prints the stress of every
+  block at every corner from its phase-step run, and nine PFD tries are recorded in
+  `doc/notes/pfd-stress-attempts.md`.
 - Near lock the pump delivers 1.17 to 1.45 times code x 10 uA, so the trim constant is centred on
   the measured loop instead of the pump's DC design current.
 - The local tuning gain holds 0.92 to 1.08 of its band average at every corner and at 125 C, but
   reads 1.082 at -40 C, and 0.751 to 1.182 at the slow corner at -40 C, a crossing of the ranges.
-- The band plan keeps no temperature travel yet (R19). At tt every band the search can pick is
-  27 to 38 MHz short of half a step, one search count and its drift from -40 to 125 C, times 1.1,
-  against 0.3 V of its tuning gain, so a lock near an end of the window recalibrates when the die
-  crosses the range, and the logic bench's two travel cases are listed misses. Tracking gate taps
-  for the lower varactor slices with 12% more varactor close the budget at tt with 8 to 13 MHz to
-  spare, but are up to 4 MHz short at slow and fast and miss R13 at fast, so that change is not
-  in the design yet (`doc/notes/osc-temperature-travel.md`).
+- The band plan keeps no temperature travel yet (R19, R25). At tt every band the search can pick
+  is 27 to 38 MHz short of half a step, one search count and its drift from -40 to 125 C, times
+  1.1, against a quarter of vdd times its tuning gain, so a lock near an end of the window
+  recalibrates when the die crosses the range, and the logic bench's two travel cases are listed
+  misses. Tracking gate taps for the lower varactor slices with 12% more varactor hold the budget
+  at tt (6 to 13 MHz to spare) and at fast (2 to 16 MHz), but are 1 to 8.4 MHz short in five of
+  the six slow bands and miss R13 at fast, so that change is not in the design yet
+  (`doc/notes/osc-temperature-travel.md`).
 - The UP/DN overlap is below 120 ps at tt and fast.
 - On the extracted pump the step of vctrl when the pump is enabled is -0.86 to -0.44 mV with
-  mismatch, against +0.2 to +0.4 mV on the schematic, and the enable inverter's nmos sees 1.47 V
-  (tt) to 1.51 V (fast) for about 0.2 ns after pump_en rises, for a reason not yet found.
-- The whole of CI takes longer than the 60 minutes it must stay under.
+  mismatch, against +0.2 to +0.4 mV on the schematic, and a device of its enable path sees 1.48 V
+  (tt) to 1.50 V (fast) for about 0.2 ns after pump_en rises, for a reason not yet found.
+- The bank's off bits share one drain-bias divider, which sags from 0.60 V to 0.08 V as bits turn
+  on, so the capacitance steps spread by up to 10% of their mean (`doc/notes/bank-drain-bias.md`).
+- The whole of CI takes 31 minutes on 8 cores, inside the plan's 60 but just over the
+  specification's aim of 30.
 - The feedback's last stage is a static divide-by-2, because no TSPC stage held 1.32 V at fast.
 
 The design review of the plan and the cases found since are in `doc/design_review.rst`, and every

@@ -148,10 +148,11 @@ outside 1 to 31 or a target outside the window is a failed try, and the third fa
 STATUS.cal_error with the loop open. A calibration ends at the latest 5120 clk_dig cycles
 (65.5 us) after it started. The error state holds until the host writes CTRL.calibrate.
 
-While locked, the window flag seen in 8 looks in a row is a loss of lock. After a flagged look
-window_clear is pulsed for one clk_dig cycle and the next three looks are skipped, so every look
-reads a sample taken after the clear has fallen, and a loop that runs away in either direction
-loses lock within about 0.4 us (29 clk_dig cycles of looks). vctrl outside the
+While locked, the window flag seen in 8 looks in a row is a loss of lock, and only two clean
+looks in a row clear that count. After a flagged look window_clear is pulsed for one clk_dig cycle
+and the next three looks are skipped, so every look reads a sample taken after the clear has
+fallen, and a loop that runs away in either direction loses lock within about 0.4 us (29 clk_dig
+cycles of looks), a feedback that slips against the reference at the slow corner included. vctrl outside the
 control window (below the preset ladder's 0.25 vdd tap or above its 0.75 vdd tap, as read by the
 vctrl_mon comparators) for 128 clk_dig cycles (1.6 us) counts as drift. Both set
 STATUS.lost_lock and start a new calibration while CTRL.enable is set.
@@ -164,47 +165,50 @@ values written to BAND and CODE. The sequence and its limits are worked through 
 
 Min and max are the extremes over the tt, slow and fast corners, and typ is the tt figure, or its
 range where the bench gives one. A row with no corners has its one figure under typ. Every figure with the
-run CI 54f3e29 comes from the `signoff run` on `signoff/dubcp.toml` and `signoff/dubcp_pump.toml`
-that `.ci/run` made in a clean clone of commit 54f3e29 (release 1.0). A limit marked design is a design target of the block, and the others are the
+run CI 10a7bf6 comes from the `signoff run` on `signoff/dubcp.toml` and `signoff/dubcp_pump.toml`
+that `.ci/run` made in a clean clone of commit 10a7bf6 (release 1.1.1). A limit marked design is a design target of the block, and the others are the
 specification's.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source, bench | Run |
 |---|---|---|---|---|---|---|---|
-| Lowest oscillator frequency, all bands, 0.3 to 0.9 V | at most 9.9 | 8.957 | 9.352 | 9.784 | GHz | schematic, osc | CI 54f3e29 |
-| Highest oscillator frequency, all bands, 0.3 to 0.9 V | at least 10.4 | 10.563 | 10.981 | 11.416 | GHz | schematic, osc | CI 54f3e29 |
-| Smallest overlap of adjacent bands | at least 0.333 | 0.712 | 0.771 | 0.855 | band steps | schematic, osc | CI 54f3e29 |
-| Band step | 80 to 125 (design) | 71.6 (slow, below 80) | 72.7 to 125.0 (below 80) | 125.2 | MHz | schematic, osc | CI 54f3e29 |
-| Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (design) | 0.932 | 0.975 to 1.056 | 1.078 | | schematic, osc | CI 54f3e29 |
-| Static phase error over 0.3 to 0.9 V, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 24.0 | 26.3 | 36.1 (slow, unmet) | ps | extracted pump, pump | CI db2687e |
-| UP/DN overlap, 12 mismatch samples | 120 to 200 (design) | 83 | 108 to 138 | 187 | ps | extracted pump, pump | CI 54f3e29 |
-| Reference spur, worst of codes 20 and 31 at 0.3, 0.6 and 0.9 V, slow corner only | at most -40 (stretch -45) | | | -87.1 | dBc | extracted pump, spur | CI db2687e |
-| Closed-loop bandwidth after trim (K = 660), every lock point | 2.25 to 3.75 | 2.42 | 2.70 to 3.05 | 3.24 | MHz | model, model | CI 54f3e29 |
-| Phase margin after trim, smallest | at least 55 | 57.6 | 59.7 | 59.7 | deg | model, model | CI 54f3e29 |
-| Random jitter, 10 kHz to 100 MHz, estimate from device noise | at most 1.5 | 0.141 | 0.214 | 0.352 | ps rms | estimate from device noise through the fitted loop, jitter | CI 54f3e29 |
-| Cold start to lock, worst of 128 | at most 20 | 18.29 | 18.43 | 18.45 | us | model with the RTL, model | CI db2687e |
-| Lock points of the cold starts | 0.35 to 0.85 (design) | 0.414 | 0.449 to 0.734 | 0.756 | V | model with the RTL, model | CI 54f3e29 |
-| vctrl when the preset releases | | 0.571 | 0.601 | 0.630 | V | model, model | CI 54f3e29 |
-| Reaches and holds lock | 1 | 1 | 1 | 1 | | extracted pump, loop (two-run form) | CI 54f3e29 |
-| Lock time after preset release | | 0.40 | 0.59 | 0.76 | us | transistor PFD, extracted pump, filter and preset around a phase-domain oscillator, loop settling run | CI 54f3e29 |
-| Model against transistors, 200 ps phase step | at most 20 | 7.7 | 10.4 | 11.9 | % | extracted pump and model, loop | CI 54f3e29 |
-| Power, both supplies, in lock | at most 100 at tt | 39.8 | 50.6 | 62.6 | mW | extracted pump, loop transistor run | CI 54f3e29 |
-| Monitor, deviations beyond 2000 ppm not flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 54f3e29 |
-| Monitor, deviations under 1000 ppm flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 54f3e29 |
-| Monitor div4 ratio, fb_logic at 270 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI 54f3e29 |
-| Monitor div4 ratio, fb_logic at 370 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI 54f3e29 |
-| Window detector width, smaller of UP and DN leading | at least 50 (design) | 66.7 | 93.9 | 138.7 | ps | schematic, window | CI 54f3e29 |
-| Window detector width, larger of UP and DN leading | at most 150 (design) | 68.4 | 95.9 | 141.2 | ps | schematic, window | CI 54f3e29 |
-| Failed checks of the logic bench | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 54f3e29 |
-| Outputs unknown after reset, feedback and fb_monitor running and stopped | 0 | | 0 | | | Icarus, logic (no corners) | CI 54f3e29 |
-| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.299 | | ns | OpenROAD, flow | CI db2687e |
-| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.113 | | ns | OpenROAD, flow | CI db2687e |
-| Worst slack of the Gray counts into clk_dig, one period of their own clock, slow and fast | at least 0 | | 2.229 | | ns | OpenROAD, flow | CI db2687e |
-| Violations after detailed routing | 0 | | 0 | | | OpenROAD, flow | CI 54f3e29 |
+| Lowest oscillator frequency, all bands, 0.3 to 0.9 V | at most 9.9 | 8.957 | 9.352 | 9.784 | GHz | schematic, osc | CI 10a7bf6 |
+| Highest oscillator frequency, all bands, 0.3 to 0.9 V | at least 10.4 | 10.563 | 10.981 | 11.416 | GHz | schematic, osc | CI 10a7bf6 |
+| Smallest overlap of adjacent bands | at least 0.333 | 0.712 | 0.771 | 0.855 | band steps | schematic, osc | CI 10a7bf6 |
+| Largest deviation of a band step's tank capacitance from the mean step, .ac at 0.6 V | at most 25 (project row) | 8.69 | 9.20 | 10.21 | % | schematic, bank | CI 10a7bf6 |
+| Band step | 80 to 125 (design) | 71.6 (slow, below 80) | 72.7 to 125.0 (below 80) | 125.2 | MHz | schematic, osc | CI 10a7bf6 |
+| Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (design) | 0.932 | 0.975 to 1.056 | 1.078 | | schematic, osc | CI 10a7bf6 |
+| Static phase error over 0.3 to 0.9 V, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 24.0 | 26.3 | 36.1 (slow, unmet) | ps | extracted pump, pump | CI 10a7bf6 |
+| UP/DN overlap, 12 mismatch samples | 120 to 200 (design) | 83 | 108 to 138 | 186 | ps | extracted pump, pump | CI 10a7bf6 |
+| Reference spur, worst of codes 20 and 31 at 0.3, 0.6 and 0.9 V, slow corner only | at most -40 (stretch -45) | | | -87.2 | dBc | extracted pump, spur | CI 10a7bf6 |
+| Closed-loop bandwidth after trim (K = 660), every lock point | 2.25 to 3.75 | 2.44 | 2.73 to 3.08 | 3.27 | MHz | model, model | CI 10a7bf6 |
+| Phase margin after trim, smallest | at least 55 | 57.6 | 59.6 | 59.6 | deg | model, model | CI 10a7bf6 |
+| Closed-loop bandwidth at the trim's target gain, 312.5 and 322.27 MHz | 2.25 to 3.75 | 2.57 | 2.81, 2.90 | 3.21 | MHz | schematic filter in the model's loop, filter | CI 10a7bf6 |
+| Phase margin at the trim's target gain, worse reference | at least 55 | 58.03 | 59.67 | 59.67 | deg | schematic filter in the model's loop, filter | CI 10a7bf6 |
+| Random jitter, 10 kHz to 100 MHz, estimate from device noise | at most 1.5 | 0.141 | 0.214 | 0.352 | ps rms | estimate from device noise through the fitted loop, jitter | CI 10a7bf6 |
+| Cold start to lock, worst of 128 | at most 20 | 18.29 | 18.43 | 18.44 | us | model with the RTL, model | CI 10a7bf6 |
+| Lock points of the cold starts | 0.35 to 0.85 (design) | 0.414 | 0.449 to 0.734 | 0.756 | V | model with the RTL, model | CI 10a7bf6 |
+| vctrl when the preset releases | | 0.571 | 0.601 | 0.630 | V | model, model | CI 10a7bf6 |
+| Reaches and holds lock | 1 | 1 | 1 | 1 | | extracted pump, loop (two-run form) | CI 10a7bf6 |
+| Lock time after preset release | | 0.39 | 0.59 | 0.76 | us | transistor PFD, extracted pump, filter and preset around a phase-domain oscillator, loop settling run | CI 10a7bf6 |
+| Model against transistors, 200 ps phase step | at most 20 | 7.9 | 10.6 | 12.2 | % | extracted pump and model, loop | CI 10a7bf6 |
+| Power, both supplies, in lock | at most 100 at tt | 39.8 | 50.6 | 62.6 | mW | extracted pump, loop transistor run | CI 10a7bf6 |
+| Monitor, deviations beyond 2000 ppm not flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 10a7bf6 |
+| Monitor, deviations under 1000 ppm flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 10a7bf6 |
+| Monitor div4 ratio, fb_logic at 270 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI 10a7bf6 |
+| Monitor div4 ratio, fb_logic at 370 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI 10a7bf6 |
+| Window detector width, smaller of UP and DN leading | at least 50 (design) | 66.7 | 93.9 | 138.7 | ps | schematic, window | CI 10a7bf6 |
+| Window detector width, larger of UP and DN leading | at most 150 (design) | 68.4 | 95.9 | 141.2 | ps | schematic, window | CI 10a7bf6 |
+| Failed checks of the logic bench | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 10a7bf6 |
+| Outputs unknown after reset, feedback and fb_monitor running and stopped | 0 | | 0 | | | Icarus, logic (no corners) | CI 10a7bf6 |
+| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.301 | | ns | OpenROAD, flow | CI 10a7bf6 |
+| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.116 | | ns | OpenROAD, flow | CI 10a7bf6 |
+| Worst slack of the Gray counts into clk_dig, one period of their own clock, slow and fast | at least 0 | | 2.231 | | ns | OpenROAD, flow | CI 10a7bf6 |
+| Violations after detailed routing | 0 | | 0 | | | OpenROAD, flow | CI 10a7bf6 |
 
 The trim constant K = 660 centres the bandwidth on the attempt-7 PFD and the extracted pump,
 which give about 12 uA a code near lock. The spur's
-worst point is code 31 at 0.3 V, at harmonic 1, with -87.09 dBc (CI run of commit db2687e,
-extracted pump), and code 31 at 0.9 V follows at -87.39 dBc. The smallest band step is below the design's 80 MHz, because the step
+worst point is code 31 at 0.3 V, at harmonic 1, with -87.19 dBc (CI run of commit 10a7bf6,
+extracted pump), and code 31 at 0.9 V follows at -87.43 dBc. The smallest band step is below the design's 80 MHz, because the step
 follows the cube of frequency and the steps between the slowest bands are the smallest. Coverage and overlap are
 measured directly and met, with every adjacent pair overlapping by at least 0.712 of its own step. The stretch limit of the spur is met, and that of the static phase
 error is missed at every corner. ngspice has no periodic noise analysis and its devices are
@@ -215,26 +219,29 @@ and the oscillator's impulse sensitivity, taken through the fitted loop.
 
 Every npn13G2 must stay at or below 1.6 V collector to emitter and every LV MOS at or below
 1.32 V across any two terminals. The osc bench reads every band at 0.3, 0.6 and 0.9 V. The loop
-bench's stress run is 20 ns of the whole transistor deck in lock in one band.
+bench reads its figures from its phase-step run, about 130 ns of the whole transistor deck in lock
+in one band, with pump_en rising at 10 ns and a 200 ps reference step.
 
 | Devices | Limit | tt | slow | fast | Held | Source, bench |
 |---|---|---|---|---|---|---|
 | npn13G2 Vce, oscillator and buffers | 1.6 V | 1.479 | 1.370 | 1.580 | yes | schematic, osc |
 | LV MOS, oscillator and buffers | 1.32 V | 1.211 | 1.151 | 1.271 | yes | schematic, osc |
-| npn13G2 Vce, dividers and bias | 1.6 V | 0.991 | 0.899 | 1.042 | yes | schematic, loop stress run |
-| LV MOS, preset and cml2cmos | 1.32 V | 1.246 | 1.178 | 1.308 | yes | schematic, loop stress run |
-| LV MOS, refbuf, div4 and tspc_div2 | 1.32 V | 1.267 | 1.198 | 1.333 | no, at fast | schematic, loop stress run |
-| LV MOS, PFD | 1.32 V | 1.475 | 1.390 | 1.550 | no | schematic, loop stress run |
-| LV MOS, pump | 1.32 V | 1.472 | 1.429 | 1.508 | no | extracted pump, loop stress run |
-| LV MOS, window detector | 1.32 V | 1.259 | 1.190 | 1.322 | no, at fast | schematic, loop stress run (window bench 1.252, 1.187, 1.318) |
-| LV MOS, monitor div4 | 1.32 V | 1.254 | 1.191 | 1.310 | yes | schematic, loop stress run |
+| npn13G2 Vce, dividers and bias | 1.6 V | 0.991 | 0.899 | 1.042 | yes | schematic, loop step run |
+| LV MOS, preset and cml2cmos | 1.32 V | 1.246 | 1.178 | 1.308 | yes | schematic, loop step run |
+| LV MOS, refbuf, div4 and tspc_div2 | 1.32 V | 1.284 | 1.198 | 1.335 | no, at fast | schematic, loop step run |
+| LV MOS, PFD | 1.32 V | 1.475 | 1.390 | 1.545 | no | schematic, loop step run |
+| LV MOS, pump | 1.32 V | 1.478 | 1.429 | 1.505 | no | extracted pump, loop step run |
+| LV MOS, window detector | 1.32 V | 1.265 | 1.197 | 1.331 | no, at fast | schematic, loop step run (window bench 1.252, 1.187, 1.318) |
+| LV MOS, monitor div4 | 1.32 V | 1.254 | 1.191 | 1.310 | yes | schematic, loop step run |
+| LV MOS, vctrl_mon | 1.32 V | 1.200 | 1.140 | 1.260 | yes | schematic, loop step run |
 
-All figures are from CI 54f3e29. Four limits are not held. The PFD's floating stack node between
-its NOR pull-ups puts up to 1.55 V across an LV MOS (mpr2), and its kick on ref and fb puts
-1.333 V on refbuf, div4 and tspc_div2 at fast. In the extracted pump the enable inverter's nmos
-(mnen) sees up to 1.508 V for about 0.2 ns after pump_en rises, where the schematic read 1.25 V,
-and its cause is not yet found. The window detector reads 1.322 V at fast in the whole deck, where
-the PFD's own up overshoots vdd, and 1.318 V in its own bench.
+All figures are from CI 10a7bf6. Four limits are not held. The PFD's floating stack node between
+its NOR pull-ups puts up to 1.545 V across an LV MOS (mpr2), and its kick on ref and fb puts
+1.335 V on refbuf, div4 and tspc_div2 at fast. In the extracted pump a device of the enable path
+sees up to 1.505 V for about 0.2 ns after pump_en rises, where the schematic read 1.25 V, and its
+cause is not yet found. The window detector reads 1.331 V at fast in the whole deck after the
+reference step, which it flags, where the PFD's own up overshoots vdd, and 1.318 V in its own
+bench.
 
 ## Plots
 
@@ -246,8 +253,9 @@ They come from an osc bench run at tt on the schematic, made when the eight-slic
 
 ![loop bench settling run at tt](plots/lock_tt.png)
 
-The loop bench's settling run at tt in CI 54f3e29 puts the transistor PFD, extracted pump, filter
-and preset around a phase-domain oscillator fitted at the corner. It locked 0.586 us after release.
+The loop bench's settling run at tt (`make sim`) puts the transistor PFD, extracted pump, filter
+and preset around a phase-domain oscillator fitted at the corner, in band 9. It locked 0.586 us
+after release, as in CI 10a7bf6.
 
 ![cold start at tt, 312.5 MHz, model](plots/cold_start_tt.png)
 
@@ -276,14 +284,16 @@ These entries of `signoff/pending` are not met or not built.
 
 | Key | What is open | Where it stands |
 |---|---|---|
-| phase_error (both configurations) | static phase error at the slow corner, after seven attempts | 36.0 ps at slow, 2 of 12 samples over 30 ps, extracted pump, CI 54f3e29 |
-| vctrl_monitor | the two vctrl comparators are models, no cell drawn | the logic bench runs them as models |
-| pfd_stress | LV MOS stress in the PFD and on its neighbours | 1.550 V at fast against 1.32 V, and none of nine tries went below 1.345 V there |
-| pump_stress | LV MOS stress in the extracted pump's enable inverter | 1.508 V at fast against 1.32 V |
-| window_stress | LV MOS stress in the window detector in the whole deck at fast | 1.322 V against 1.32 V (1.318 V in its own bench) |
+| phase_error | static phase error at the slow corner with mismatch, after seven attempts | 36.1 ps at slow, 2 of 12 samples over 30 ps, extracted pump, CI 10a7bf6 (the pump's own configuration meets the row at nominal) |
+| pfd_stress | LV MOS stress in the PFD and on its neighbours | 1.545 V at fast against 1.32 V, and none of nine tries went below 1.345 V there |
+| pump_stress | LV MOS stress in the extracted pump's enable path | 1.505 V at fast against 1.32 V |
+| window_stress | LV MOS stress in the window detector in the whole deck at fast | 1.331 V against 1.32 V (1.318 V in its own bench) |
 | pfd_overlap | UP/DN overlap below 120 ps at tt and fast | 83 to 111 ps at fast |
-| kvco_linearity | local tuning gain at -40 C (tt process), osc bench outside CI | 0.927 to 1.082 against 0.92 to 1.08 |
+| kvco_linearity | local tuning gain at -40 C, osc bench outside CI | 0.927 to 1.082 against 0.92 to 1.08 at tt, 0.751 to 1.182 at slow |
 | pump_pulsed_gain | pulsed pump current is 1.17 to 1.45 times code x 10 uA near lock, not mended | trim constant centred on the measured loop |
 | pump_enable_step | vctrl step when the pump is enabled, cause not known | -0.86 to -0.44 mV with mismatch, extracted pump |
 | tspc | the feedback's last stage is a static transmission-gate divide-by-2 | TSPC versions read 1.349 V or more at fast |
-| ci_time | the whole of CI takes longer than 60 minutes and 6 hours of CPU, after three recorded attempts | 6870 s and 12.5 h of CPU on 8 cores, CI db2687e |
+| temperature_travel | no temperature travel reserved in the band plan, so a lock near an end of the window recalibrates over -40 to 125 C | 27 to 38 MHz short at tt with the present varactor, logic bench's two travel cases listed misses |
+| bank_drain_bias | the bank's off bits share one drain-bias divider that sags as bits turn on | steps 9.4 to 11.0 fF about a 10.0 fF mean, 10.2% at fast against 25% |
+| loop_band_322_slow | the loop bench's band rule finds no band at 322.27 MHz at slow | the loop bench runs at 312.5 MHz |
+| ci_time | the whole of CI is inside 60 minutes but over the specification's aim of 30 | 1845 s and 3.9 h of CPU on 8 cores, CI 10a7bf6 |

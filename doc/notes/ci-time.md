@@ -1,12 +1,13 @@
 # CI time
 
 CI runs `make test`: the pytest suite, the pump's layout and extraction, then `signoff run` on
-`signoff/dubcp.toml` and on `signoff/dubcp_pump.toml` side by side. signoff starts the benches in
-the order in which the locked rows first name them (osc, spur, pump, model, jitter, loop, logic,
-flow, then our own mondiv and window rows), every corner and sample of one bench before the next,
-and reruns a fault's bench at every corner after the rows. We cannot reorder the rows, so the long
-loop benches start only after the 36 pump samples and the model and jitter benches have been
-handed out.
+`signoff/dubcp.toml` (8 jobs) with `signoff/dubcp_pump.toml` (1 job) beside it. signoff starts the
+benches in the order in which the locked rows first name them (loop, model, jitter, flow, osc, pump
+samples, spur, logic, then our own rows), every corner and sample of one bench before the next,
+and reruns a fault's bench at every corner after the rows. Until release 1.1 the locked rows named
+osc, spur, pump, model and jitter first, so the long loop benches started only after the 36 pump
+samples and the model and jitter benches had been handed out. The sections below keep that
+history.
 
 ## Load
 
@@ -45,6 +46,7 @@ of each run near its time alone.
 | 1, release 1.0 | 8 + 4 jobs, three runs a command bench, no limit on the machine | 6227 s (10580 s in a second clean run) | about 10 h (18 h in the second run) |
 | 2, release 1.1 (commit d7859a7) | 6 + 2 jobs side by side, machine-wide core limit, Verilator cold starts, loop and pump cuts | 7617 s (a slip run and `make sim` took cores beside it for part of the run) | 13.2 h (`times` in `.ci/run`) |
 | 3, release 1.1 (commit db2687e) | as 2, the pump's configuration from the loop benches on, and the bench cuts of the table above | 6870 s, alone on the machine | 12.5 h |
+| 4, release 1.1.1 (commit 10a7bf6) | rows longest bench first, 8 + 1 jobs, samples judged once, faults on benches of seconds, loop and jitter benches from preset bands | 1845 s, alone on the machine | 3.9 h |
 
 In attempt 2 the rows took 5874 s and the faults 1645 s. The loop benches started only 51 minutes
 in, after the pump samples, the model and the jitter benches, and their serial chains then left
@@ -82,3 +84,39 @@ corners at a time after the last row, so the faults add about 23 minutes. With 1
 on 8 cores the run cannot end under about 94 minutes however it is packed, so the 60-minute and
 6-hour budget needs the CPU itself halved, above all in the pump points and the model's fine pass.
 Three attempts are now recorded and `ci_time` stays in `signoff/pending` with its figures.
+
+## Release 1.1.1
+
+The locked rows now name the longest benches first, and the 12 mismatch samples a corner are
+judged once, in the whole configuration, while the pump's own configuration holds its row at
+nominal. We moved every fault to a bench of seconds: the swapped-C2 fault to the filter bench,
+the bank-weight fault to the bank bench and the band-search fault to logic_search. The loop bench
+takes its band from a table and reads its stress from the phase-step run, so the osc deck in three
+pieces and the 20 ns stress run are gone, and its free runs bracket the lock point with two runs
+instead of three (`loop-bench-schedule.md`). The jitter bench takes its band from a table in place
+of its 16-band pass (`jitter-bench-time.md`). The logic bench starts its drift cases early and runs
+further cases only on free cores (`logic-loss-of-lock.md`). A fine pass of the model bench in fewer
+bands was tried and kept out, because it moved the cold-start plan at tt and slow
+(`model-bench-time.md`). With the loop benches first, signoff runs 8 jobs of the whole
+configuration and 1 of the pump's beside it, and `DUBCP_RUNS` stays unset (three runs a command
+bench, held to the machine's free cores by `tools/cores.py`).
+
+The CI run of commit 10a7bf6 (a clean clone with an empty HOME, nothing else on the machine) took
+1845 s and 232 minutes of CPU, and ended SIGNOFF OPEN for the whole configuration, with the static
+phase error at slow its one open row, and SIGNOFF PASS for the pump's. The three loop benches
+started at once and ended at 20.6 to 25.5 minutes, the rows at 29.4 with the spur bench, and the
+three faults took 0.2 minutes after that. Every bench ran inside its CPU budget (README, CPU time).
+
+| Where | CPU, release 1.1 (c0d21d7) | CPU, commit 10a7bf6 |
+|---|---|---|
+| loop benches | 219 min | 71 min |
+| model benches | 110 min | 43 min |
+| jitter benches | 63 min | 20 min |
+| pump samples, both configurations | about 200 min | 50 min and 7 min |
+| faults | about 130 min | under 1 min |
+| whole run | 834 min, 7808 s | 232 min, 1845 s |
+
+Decks that did not change also took less CPU than in the run of c0d21d7 (the osc deck 4.7 to 6.1
+minutes against 7.5 to 10.9), which shared the machine with `make sim` for its first minutes, so
+part of the drop is the machine or its load. The budgets keep their room for a slower machine.
+
