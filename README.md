@@ -62,7 +62,7 @@ SIGNOFF OPEN, and the open rows are listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the closed loop at typical (loop bench, two-run form) and writes `doc/plots/lock_tt.png` |
+| `make sim` | runs the closed loop at typical (loop bench, two-run form, about 15 minutes on 8 cores) and writes `doc/plots/lock_tt.png` |
 | `make test` | what CI runs: the pytest suite, the pump's layout and extraction, then `signoff run` on `signoff/dubcp.toml` (8 jobs) with `signoff/dubcp_pump.toml` (1 job) beside it, then the wall time of every bench run and `signoff/pending` |
 | `make layout` | draws the pump into `build/layout/pump.gds` |
 | `make extract` | the pump's extraction for simulation, `build/layout/pump_extracted.spice` |
