@@ -1,3 +1,4 @@
+import importlib.util
 import pathlib
 import sys
 
@@ -7,6 +8,16 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+
+@pytest.fixture(scope="session")
+def jitter_bench():
+    """benches/jitter.py as a module."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    spec = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "jitter.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
 
 PERIOD = 3.2e-9
 RELEASE = 0.2e-6

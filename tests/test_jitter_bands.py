@@ -1,5 +1,4 @@
 import concurrent.futures
-import importlib.util
 import os
 import pathlib
 import subprocess
@@ -15,12 +14,8 @@ SLOPE = 300e6
 
 
 @pytest.fixture(scope="module")
-def bench():
-    sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "jitter.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def bench(jitter_bench):
+    return jitter_bench
 
 
 class Pool:

@@ -1,19 +1,9 @@
-import importlib.util
-import pathlib
-import sys
-
 import pytest
-
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
-def bench():
-    sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "jitter.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def bench(jitter_bench):
+    return jitter_bench
 
 
 def log(*parts):

@@ -237,7 +237,7 @@ def test_sweep_source_schedule():
 
 
 def test_sweep_table_after_a_lead_in():
-    # the first slot is the lead-in, so the table starts one slot later
+    # the first slot is an unread lead-in, so the table starts one slot later
     freqs = [9.85e9, 9.9e9, 9.95e9, 10.0e9]
     time, tank, vctrl = stepped_sweep(freqs)
     volts, hertz = twinrun.sweep_table(time, tank, vctrl, 8e-9, 4e-9, 1.5e-9, 3)

@@ -3,10 +3,14 @@
 
 import math
 import os
+import pathlib
 import sys
-import warnings
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from tools import measure  # noqa: E402
 
 CODES = 16
 BITS = 4
@@ -17,25 +21,14 @@ def read_sweep(path):
     """Frequency, tank impedance and coil impedance of one code's .ac sweep."""
     with open(path) as handle:
         header = handle.readline().lower().split()
-        if not header:
-            raise ValueError(f"{path}: empty file")
-        if tuple(header) != COLUMNS:
-            raise ValueError(f"{path}: columns {' '.join(header)}, expected {' '.join(COLUMNS)}")
-        try:
-            with warnings.catch_warnings():
-                warnings.simplefilter("error")
-                table = np.loadtxt(handle, dtype=float, ndmin=2, comments=None)
-        except (ValueError, UserWarning) as error:
-            raise ValueError(f"{path}: unreadable data ({error})") from None
-    if table.shape[0] < 3 or table.shape[1] != len(COLUMNS):
-        raise ValueError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: non-finite value")
-    frequency = table[:, 0]
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise ValueError(f"{path}: frequency is not positive and rising")
-    tank = table[:, 1] + 1j * table[:, 2]
-    coil = table[:, 3] + 1j * table[:, 4]
+    if tuple(header) != COLUMNS:
+        raise ValueError(f"{path}: columns {' '.join(header) or 'none'}, expected {' '.join(COLUMNS)}")
+    data = measure.read_wrdata(path, COLUMNS[1:], scale=COLUMNS[0])
+    frequency = data["frequency"]
+    if len(frequency) < 3 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"{path}: frequency is not positive and rising over at least three points")
+    tank = data["zr"] + 1j * data["zi"]
+    coil = data["cr"] + 1j * data["ci"]
     if np.any(tank == 0) or np.any(coil == 0):
         raise ValueError(f"{path}: zero impedance")
     return frequency, tank, coil

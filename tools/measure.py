@@ -37,8 +37,9 @@ def _number(value, name, positive=False):
     return number
 
 
-def read_wrdata(path, names):
-    """Time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, names, scale="time"):
+    """The scale (time, or frequency for .ac) and the named columns of a wrdata file written with
+    wr_singlescale and wr_vecnames."""
     names = list(names)
     if not names:
         raise ValueError("no vector names requested")
@@ -58,8 +59,8 @@ def read_wrdata(path, names):
         except (ValueError, UserWarning) as error:
             raise ValueError(f"{path}: unreadable data ({error})") from None
 
-    if header[0] != "time":
-        raise ValueError(f"{path}: first column is {header[0]!r}, not time")
+    if header[0] != scale:
+        raise ValueError(f"{path}: first column is {header[0]!r}, not {scale}")
     if len(set(header)) != len(header):
         raise ValueError(f"{path}: repeated column name")
     if table.shape[1] != len(header):
@@ -80,8 +81,7 @@ def read_wrdata(path, names):
         else:
             raise ValueError(f"{path}: no column {name!r} in {' '.join(header)}")
 
-    time = _sorted_vector(table[:, 0], f"{path}: time")
-    result = {"time": time}
+    result = {scale: _sorted_vector(table[:, 0], f"{path}: {scale}")}
     for name, index in columns.items():
         result[name] = table[:, index]
     return result

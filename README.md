@@ -202,7 +202,9 @@ catches it.
 
 Every figure below comes from the `signoff run` on `signoff/dubcp.toml` and
 `signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of this release (commit 10a7bf6,
-with an empty HOME). The commits after it change documents alone. The pump is its extracted layout (Magic's
+with an empty HOME). The commits after it change documents and tests, and the bank bench's post
+script now reads its sweeps through the project's wrdata reader, which `signoff sim` at tt, slow and
+fast reproduced to the last printed digit. The pump is its extracted layout (Magic's
 capacitance-only extraction with its fingers merged) in every bench that uses it: pump, spur,
 window, jitter, model and loop. The other blocks are schematics with estimated wire loads. Model
 figures come from the real-number model fitted at that corner to that corner's transistor
