@@ -265,3 +265,266 @@ the fast corner. Against a quarter of vdd the slow budget needs up to 8.4 MHz mo
 the fast budget holds with 1.6 MHz to spare. The model, loop, spur and jitter benches were not
 rerun on attempt 2. The jitter bench's push step now covers vt1 to vt5 in place of vg1 and vg2,
 and that run was not made.
+
+## Where the drift comes from
+
+Attempt 3 starts from where the 41 MHz of slow-corner drift in band 2 comes from. We used a
+scratch deck with the osc bench's loads (bias cell, coil, vcobuf with its first cml_div2, outbuf
+with 60 fF a side, the same 50 ohm and 1 kOhm feeds), one band at a few control points, 5 ns a
+point, and the bench's own rule for the frequency (rising crossings from 3.5 ns into the point
+to 0.1 ns before its end, `tools/measure.frequency`). A first point at 0.6 V is thrown away. Band
+2 at slow read within 0.5 MHz of the bench at 0.6 and 0.9 V. One scratch run takes 17 to 25 s.
+
+The devices were heated one group at a time with the kit's own instance offsets (`trise` on the
+MOS, `dtemp` on the HBT) while the rest stayed at 27 C. Drift is the -40 C frequency less the
+125 C one, attempt 2, slow corner, band 2 at 0.285, 0.57 and 0.855 V:
+
+| Group heated | Drift (MHz) |
+|---|---|
+| everything | 40.1, 37.3, 36.3 |
+| varactor slices, tap diode and followers | -18.6, -24.1, -28.9 |
+| bank switches | 6.1, 6.5, 6.7 |
+| oscillator pair and tail | 36.3, 37.0, 39.8 |
+| the rest (buffers, bias cell, resistors), by difference | 16.3, 17.8, 18.7 |
+
+So the varactor already runs the other way and cancels about 24 MHz, and 60 MHz comes from the
+HBTs and the rest of the tank. The tank swing hardly moves (0.411 to 0.414 V from -40 to 125 C).
+The pair's share cannot be separated from the rest cleanly, because heating the tail alone moves
+its current against a bias cell held at 27 C. At fast (band 7) the varactor gives -17 to -25 MHz
+and the rest 65 to 76 MHz.
+
+The lever is therefore a varactor that cancels more: gate taps that fall faster with temperature
+than the slices' threshold, so that every step moves down in vctrl as the tank warms. Raising the
+five tracking taps by 20 mV moves band 2 at slow by -8.2, -5.4 and -0.9 MHz at the three points,
+and raising vg3 to vg5 by 20 mV by -1.7, -3.3 and -9.6 MHz (fast, band 7: -6.6, -4.8, -1.3 and
+-0.9, -2.3, -7.7 MHz). We then added a temperature term to the taps in the scratch deck (a
+behavioural source in series with each gate, scratch only) and read the drift again:
+
+| Extra tap coefficient, tracking taps and vg3 to vg5 (mV/K) | Slow band 2 drift (MHz) | Fast band 7 drift (MHz) |
+|---|---|---|
+| 0, 0 | 40.1, 37.3, 36.4 | 48.3, 46.5, 50.7 |
+| -0.3, -0.15 | 17.7, 20.0, 22.3 | 31.3, 31.7, 38.1 |
+| -0.3, -0.3 | 15.6, 15.4, 10.7 | |
+
+About -0.3 mV/K on the tracking taps and -0.15 mV/K on vg3 to vg5 halves the drift at slow
+and takes a third off at fast. The -0.15 mV/K on the upper taps is smaller because their steps
+already move down by about that much more than the lower ones, through the followers.
+
+## Attempt 3: taps that fall faster than the threshold
+
+Both ladders get their extra coefficient from their own parts, with attempt 2's tap voltages at
+tt and 27 C kept to within 1 mV so that the slices need no re-fit:
+
+- The tracking ladder hangs from a diode of 640 fingers (1 um, l = 0.2 um) in place of 80. At
+  600 uA it sits in weak inversion and falls -0.76 mV/K against -0.54 mV/K. Its gate sits 110 mV
+  lower, so a 1.87 um rppd (180 ohm) lifts vt1 back to 0.468 V. Part of the feed is rsil
+  (142.19 um by 3 um, 330 ohm, 3100 ppm/K), which lowers the current as it warms, so the upper
+  taps, which follow the diode only by 0.68 to 0.94, keep their share. The taps then fall 0.76
+  (vt1), 0.76, 0.75, 0.75 and 0.74 mV/K (vt5), 0.22 to 0.34 mV/K faster than attempt 2's.
+- The top leg of the vdd ladder (vdd to vg5) is rsil (49.92 um by 3 um), so the taps fall 0.12
+  (vg3), 0.16 and 0.20 mV/K (vg5) and still follow vdd as before.
+
+The leg lengths came from operating points of the two ladders alone at -40, 27 and 125 C (tt),
+fitted for the voltages, the coefficients and 600 uA in each ladder. The ladders draw what they
+drew before (1.5 mW from vcc and 0.72 mW from vdd at tt). The osc bench's stress list now reads
+the diode on its own node (vtd), and the jitter bench's push list is attempt 2's. The change is
+kept as osc-temperature-travel-attempt3.patch beside this note and is not in circuits/vco.spice,
+for the reasons in the R13 section below. The patch contains attempt 2.
+
+The scratch deck read band 2 at slow at 20.3, 19.8 and 21.6 MHz of drift, band 7 at fast at 32.9,
+31.0 and 37.0 MHz and band 4 at tt at 17.9, 14.9 and 18.4 MHz, close to the behavioural taps.
+
+The osc bench ran on the schematic with the patch applied, nine runs, one folder each, `-j 1`:
+
+    signoff sim signoff/dubcp.toml osc --corner slow --at temp=-40 -j 1 --out build/signoff/a3s_m40
+    signoff sim signoff/dubcp.toml osc --corner slow --at temp=27 -j 1 --out build/signoff/a3s_27
+    signoff sim signoff/dubcp.toml osc --corner slow -j 1 --out build/signoff/a3s_125
+    signoff sim signoff/dubcp.toml osc --corner tt --at temp=-40 -j 1 --out build/signoff/a3t_m40
+    signoff sim signoff/dubcp.toml osc --corner tt -j 1 --out build/signoff/a3t_27
+    signoff sim signoff/dubcp.toml osc --corner tt --at temp=125 -j 1 --out build/signoff/a3t_125
+    signoff sim signoff/dubcp.toml osc --corner fast -j 1 --out build/signoff/a3f_m40
+    signoff sim signoff/dubcp.toml osc --corner fast --at temp=27 -j 1 --out build/signoff/a3f_27
+    signoff sim signoff/dubcp.toml osc --corner fast --at temp=125 -j 1 --out build/signoff/a3f_125
+    python3 tools/osc_budget.py a3s_27 a3s_m40 a3s_125 --vdd 1.14 --bands 1-6
+    python3 tools/osc_budget.py a3t_27 a3t_m40 a3t_125 --vdd 1.2 --bands 3-10
+    python3 tools/osc_budget.py a3f_27 a3f_m40 a3f_125 --vdd 1.26 --bands 7-15
+
+(each budget argument being the run's `osc_tuning.txt`). `model_fit.search_bands` picks bands 0
+to 6 at slow and 3 to 10 at tt at every temperature, 8 to 15 at fast at -40 and 27 C and 7 to 15
+at 125 C, the same as for attempt 2.
+
+Slow, 1.14 V, window 0.285 to 0.855 V:
+
+| Band | f at 0.57 V (GHz) | Gain (MHz/V) | Step (MHz) | Drift at 0.285, 0.57, 0.855 V (MHz) | Need (MHz) | 0.285 V of gain (MHz) | Margin (MHz) |
+|---|---|---|---|---|---|---|---|
+| 1 | 10.3588 | 410 | 123.0 | 20.1, 19.1, 23.5 | 104.3 | 117.0 | 12.7 |
+| 2 | 10.2329 | 409 | 125.9 | 21.1, 19.5, 23.4 | 105.8 | 116.7 | 10.9 |
+| 3 | 10.1270 | 388 | 105.9 | 19.7, 18.9, 22.7 | 94.0 | 110.5 | 16.5 |
+| 4 | 10.0132 | 381 | 113.8 | 19.7, 18.6, 22.0 | 97.6 | 108.7 | 11.1 |
+| 5 | 9.9147 | 370 | 98.5 | 19.0, 18.0, 21.4 | 88.4 | 105.5 | 17.1 |
+| 6 | 9.8128 | 356 | 101.9 | 17.6, 17.1, 20.3 | 89.2 | 101.5 | 12.3 |
+
+Typical, 1.2 V, window 0.3 to 0.9 V:
+
+| Band | f at 0.6 V (GHz) | Gain (MHz/V) | Step (MHz) | Drift at 0.3, 0.6, 0.9 V (MHz) | Need (MHz) | 0.3 V of gain (MHz) | Margin (MHz) |
+|---|---|---|---|---|---|---|---|
+| 3 | 10.5051 | 402 | 106.1 | 17.8, 15.7, 19.6 | 90.7 | 120.7 | 29.9 |
+| 4 | 10.3920 | 394 | 113.1 | 18.1, 15.1, 18.4 | 93.2 | 118.3 | 25.1 |
+| 5 | 10.2942 | 383 | 97.8 | 17.2, 14.2, 17.3 | 83.6 | 114.9 | 31.3 |
+| 6 | 10.1921 | 369 | 102.2 | 16.1, 13.4, 16.4 | 85.0 | 110.8 | 25.8 |
+| 7 | 10.1007 | 361 | 91.3 | 15.5, 12.6, 15.4 | 78.0 | 108.2 | 30.1 |
+| 8 | 10.0066 | 352 | 94.2 | 14.6, 11.9, 14.3 | 78.6 | 105.6 | 27.0 |
+| 9 | 9.9197 | 341 | 86.9 | 13.8, 11.0, 13.3 | 73.7 | 102.4 | 28.7 |
+| 10 | 9.8290 | 332 | 90.7 | 12.7, 10.4, 12.5 | 74.7 | 99.6 | 25.0 |
+
+Fast, 1.26 V, window 0.315 to 0.945 V:
+
+| Band | f at 0.63 V (GHz) | Gain (MHz/V) | Step (MHz) | Drift at 0.315, 0.63, 0.945 V (MHz) | Need (MHz) | 0.315 V of gain (MHz) | Margin (MHz) |
+|---|---|---|---|---|---|---|---|
+| 7 | 10.5311 | 369 | 90.2 | 32.6, 31.7, 35.6 | 99.6 | 116.2 | 16.6 |
+| 8 | 10.4372 | 361 | 93.9 | 29.2, 27.1, 32.0 | 97.7 | 113.7 | 16.0 |
+| 9 | 10.3514 | 351 | 85.7 | 26.4, 24.5, 27.7 | 88.4 | 110.4 | 22.1 |
+| 10 | 10.2609 | 341 | 90.6 | 23.5, 21.7, 24.2 | 87.2 | 107.5 | 20.3 |
+| 11 | 10.1798 | 333 | 81.0 | 21.2, 18.9, 21.3 | 78.8 | 105.0 | 26.1 |
+| 12 | 10.0920 | 324 | 87.8 | 18.7, 16.5, 18.6 | 79.6 | 102.1 | 22.5 |
+| 13 | 10.0149 | 317 | 77.1 | 16.9, 14.4, 16.3 | 71.7 | 99.8 | 28.0 |
+| 14 | 9.9330 | 309 | 81.9 | 15.1, 12.6, 14.1 | 72.4 | 97.2 | 24.8 |
+| 15 | 9.8599 | 304 | 73.1 | 13.7, 10.5, 12.9 | 66.1 | 95.8 | 29.7 |
+
+The budget now holds in every picked band at every corner, with at least 10.9 MHz to spare at
+slow (band 2, window 1.10 of the need), 25.0 MHz at tt (band 10) and 16.0 MHz at fast (band 8).
+The largest drift in a band fell from 35 to 41 MHz to 20 to 24 MHz at slow, from 28 to 37 MHz
+to 13 to 20 MHz at tt, and from 45 to 49 MHz to 32 to 36 MHz in bands 7 and 8 at fast. Gain and steps are attempt
+2's to within 2 MHz/V and 0.2 MHz. The 10.1 MHz count at 322.27 MHz takes 0.33 MHz more from
+every margin, which leaves 10.6 MHz at slow.
+
+Band 0 at slow has no faster neighbour, so the script leaves it out. With the same rules it reads
+451 MHz/V, 21.5, 19.8 and 22.4 MHz of drift and 128.6 MHz of window, so after the count and
+the drift, times 1.1, a landing can be 84.7 MHz off the window's middle, against 61.5 MHz for
+half of its step to band 1. The search never lands there directly, since band 0 is not one of
+its steps (logic-calibration.md), and only the trim's band step from band 1 reaches it. That
+needs a band-1 lock outside the window, while band 1 locks 10.3125 GHz at 0.501 V at 125 C
+(twinrun's fit below) and its frequency at 0.57 V moves by only 19 MHz from -40 to 125 C.
+
+| Run | overlap_steps | kvco_local_min, max | vce_max_v | mos_max_v | power_vco_mw | CPU (s) |
+|---|---|---|---|---|---|---|
+| slow, -40 C | 0.956 | 0.887, 1.068 | 1.506 | 1.168 | 10.26 | 406 |
+| slow, 27 C | 0.947 | 0.932, 1.058 | 1.442 | 1.149 | 10.36 | 351 |
+| slow, 125 C | 0.921 | 0.967, 1.059 | 1.368 | 1.151 | 10.47 | 322 |
+| tt, -40 C | 1.010 | 0.919, 1.064 | 1.543 | 1.209 | 12.93 | 405 |
+| tt, 27 C | 1.017 | 0.958, 1.047 | 1.475 | 1.210 | 13.12 | 343 |
+| tt, 125 C | 1.003 | 0.978, 1.043 | 1.369 | 1.212 | 13.35 | 370 |
+| fast, -40 C | 1.046 | 0.906, 1.100 | 1.573 | 1.270 | 16.25 | 440 |
+| fast, 27 C | 1.074 | 0.922, 1.082 | 1.501 | 1.272 | 16.52 | 372 |
+| fast, 125 C | 1.106 | 0.960, 1.057 | 1.390 | 1.274 | 16.87 | 373 |
+
+The CPU times of the first five runs (slow, and tt at -40 and 27 C) are the ngspice wall times
+(one thread, from the run deck to its wave file), and the other four `/usr/bin/time`'s user and
+system seconds. Every
+band row and stress limit holds (f_low at most 9.765 GHz, f_high at least 10.608 GHz, overlap at
+least 0.921 steps, slice 5 at 1.168 V at slow and -40 C and the bank's bit 0 elsewhere). The
+oscillator with its buffers draws 23.1 to 38.1 mW, as attempt 2.
+
+## Noise of the taps
+
+The two ladders were run alone in .noise at tt and 27 C (default solver), each tap loaded by its
+2 pF, and compared with the vdd ladder in circuits/vco.spice and with attempt 2's diode:
+
+| Tap noise (nV/rtHz) | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 MHz |
+|---|---|---|---|---|---|
+| committed vdd ladder, vg1 to vg5 | 10.7 to 24.5 | 3.6 to 8.3 | 1.7 to 3.8 | 1.4 to 3.0 | 1.4 to 2.9 |
+| attempt 2, vt1 to vt5 (80-finger diode) | 66.4 to 87.6 | 21.3 to 27.7 | 7.6 to 8.8 | 3.0 to 4.2 | 1.5 to 3.6 |
+| attempt 3, vt1 to vt5 (640-finger diode) | 28.6 to 35.0 | 9.2 to 11.7 | 3.4 to 5.1 | 2.1 to 3.9 | 1.9 to 3.7 |
+| attempt 3, vg3 to vg5 (rsil top) | 3.2 to 22.1 | 1.6 to 7.5 | 1.4 to 3.5 | 1.4 to 2.8 | 1.4 to 2.7 |
+
+The diode's flicker noise sets the tracking taps below 100 kHz. Tap for tap (vt1 against vg1
+up to vt5 against vg5, the same voltages) attempt 3 reads 1.2 to 3.3 times the committed ladder
+at 1 kHz and 0.7 to 2.8 times at 1 MHz, against 3.6 to 6.2 times at 1 kHz in attempt 2. The top
+tap is the noisiest against the committed design, because vg5 sits close to vdd behind a short
+leg, while vt5 sits 0.66 V above the diode. The rsil leg makes vg5 quieter than before (3.2
+against 10.7 nV/rtHz at 1 kHz). These are estimates of the tap noise alone. How much of it
+reaches the phase depends on each tap's pushing gain, which the jitter bench measures, and the
+jitter bench has run on neither attempt, so the change in jitter is not known yet.
+
+## R13 on attempt 3
+
+Attempt 3 leaves the budget closed but does not meet R13 at -40 C at any corner and at fast and
+27 C. It is about attempt 2 at slow and -40 C (0.887 against 0.879) and at tt and -40 C (0.919
+against 0.928), and worse at fast and -40 C (0.906 to 1.100 against 0.910 to 1.086). Against the
+committed design it regresses at fast, where that design met R13 (0.932 to 1.078). At 125 C and
+at tt and 27 C every corner holds with room (0.958 to 1.059). The local gain of bands 0, 8 and
+15 over each 0.05 V step from 0.4 to 0.8 V shows where:
+
+| Run | Band 0 | Band 8 | Band 15 |
+|---|---|---|---|
+| slow, -40 C | 1.068 1.031 0.912 0.927 0.943 0.965 0.971 0.998 | 1.041 1.038 0.935 0.922 0.925 0.983 1.010 1.024 | 1.019 1.044 0.943 0.887 0.916 0.981 1.014 1.041 |
+| tt, -40 C | 0.949 1.026 0.990 0.919 0.988 1.039 1.014 1.012 | 0.946 1.030 1.013 0.952 0.980 1.033 1.039 1.049 | 0.949 1.028 1.014 0.948 0.968 1.013 1.037 1.064 |
+| fast, -40 C | 0.939 0.906 0.997 0.990 0.950 1.019 1.093 1.064 | 0.909 0.923 1.010 1.019 0.959 1.023 1.100 1.087 | 0.921 0.926 1.019 1.026 0.959 1.001 1.092 1.098 |
+| fast, 27 C | 0.945 0.941 1.000 0.985 0.985 1.030 1.071 1.037 | 0.921 0.949 1.021 1.013 0.996 1.035 1.082 1.074 | 0.930 0.955 1.023 1.013 0.981 1.032 1.070 1.071 |
+
+At slow and -40 C the gain sags from 0.5 to 0.65 V, and at fast it is low from 0.4 to 0.5 V and
+high from 0.7 to 0.8 V. Slice 5 (step near 0.68 V at tt) sits between the two families. Its tap
+vt5 reads 1.150 V at slow and -40 C and 1.192 V at fast and -40 C against 1.131 V at tt, while vt1
+reads 0.553, 0.475 and 0.468 V. The tracking ladder's span (vt5 less vt1) is thus 0.596, 0.717 and
+0.663 V. Its current follows vcc less the top tap (-10% at slow, +5% at fast) and the cold rsil
+(+3% at -40 C), and the upper taps follow their diode by only 0.68 to 0.94, so slice 5 ends up
+about 65 mV lower at slow and 55 mV higher at fast, against 30 to 56 mV for the follower-fed
+slices, which follow vdd. A scan of band 8 at tt with each slice 30% larger in turn put the
+slices' gain centres at 0.39, 0.53, 0.68, 0.78 and 0.87 V (slices 3 to 7) at 27 C, and 6 to 19 mV
+higher at -40 C, with each step sharper when cold. The gap between slices 4 and 5 (0.15 V, slice
+5 the smallest) is where tt and -40 C sags (0.919 at 0.55 to 0.6 V in band 0).
+
+Scratch scans of the same runs (bands 8 or 15 at 0.3 to 0.9 V, each slice's gate on a behavioural
+copy of its tap so that it can be offset) tried the obvious corrections. None closes all of them:
+
+| Scratch change | slow, -40 C | fast, -40 C | tt, -40 C |
+|---|---|---|---|
+| attempt 3, gates on copies of their taps | 0.859, 1.033 (band 15) | 0.913, 1.082 | |
+| slice 5 tap 30 mV lower | 0.847, 1.059 | | |
+| vg3 to vg5 following vcc as the tracking taps do | 0.840, 1.069 | 0.894, 1.113 | |
+| vg3 to vg5 25 mV lower at slow, 25 mV higher at fast | 0.884, 1.034 | 0.931, 1.044 | |
+| slice 5 40% larger and 20 mV lower | 0.934, 1.024 | 0.875, 1.134 | 0.912, 1.087 (band 0) |
+| tracking taps at fixed offsets above vt1, vg3 to vg5 fixed | 0.858, 1.050 | 0.920, 1.048 | 0.919, 1.029 |
+| the same, vg3 to vg5 following vdd | 0.902, 1.123 | 0.943, 1.050 | 0.914, 1.031 (band 0) |
+| slices 6 to 8 coupling capacitors 0.6 of their area | 0.847, 1.205 | 0.941, 1.089 | |
+
+Slow and fast pull the middle of the window in opposite directions, so no static tap offset or
+slice size holds both. What comes closest is a tracking ladder whose span does not follow the
+supply, that is fixed offsets above the diode, with the follower-fed taps on the vdd ladder
+(last but one row): fast and -40 C then holds and slow and -40 C is at 0.902. That needs a ladder
+current that neither vcc nor vt5 moves, which no resistor from vcc gives (its current follows vcc
+by at least vcc over vcc less vt5, 1.8 times). A current source from vcc (a mirror of a
+reference that does not follow the supply) and a re-fit of slices 4 to 6 at three corners and
+both temperature ends is the next attempt, and a single behavioural test predicts its shape only
+roughly because each slice's step sharpens at -40 C.
+
+## Bands for the loop and jitter tables
+
+From attempt 3's tables at the corners' own temperatures (tt 27 C, slow 125 C, fast -40 C),
+`twinrun.choose_band` with 32 times the reference, half of vdd and 50 mV picks:
+
+| Corner | Reference | Band | Lock point | Other bands |
+|---|---|---|---|---|
+| tt | 312.5 MHz | 9 | 0.8278 V | 8 at 0.5817 V (18 mV from the preset), 7 at 0.3086 V |
+| tt | 322.27 MHz | 4 | 0.3925 V | 5 at 0.6474 V (47 mV from the preset), 6 at 0.9109 V (outside 0.88 V) |
+| slow | 312.5 MHz | 5 | 0.8450 V | 4 at 0.5814 V (11 mV from the preset), 3 at 0.2778 V |
+| slow | 322.27 MHz | 1 | 0.5014 V | 0 at 0.2411 V, 2 at 0.8105 V |
+| fast | 312.5 MHz | 14 | 0.8467 V | 13 at 0.5907 V (39 mV from the preset), 12 at 0.3350 V |
+| fast | 322.27 MHz | 9 | 0.5220 V | 8 at 0.2606 V, 10 at 0.7835 V |
+
+The jitter bench's rule (the band whose frequency at the mid tap, half of vdd, is nearest the
+target) gives 8 (10.0066 GHz) and 5 (10.2942 GHz) at tt, 4 (9.9958 GHz) and 1 (10.3403 GHz) at
+slow, and 13 (10.0128 GHz) and 9 (10.3499 GHz) at fast. These read the three-point table linearly
+at half of vdd, where the bench measures at the tap itself. Against the tables in benches/loop.py
+and benches/jitter.py, tt at 322.27 MHz moves from 5 to 4, slow at 312.5 MHz from 4 to 5 and slow
+at 322.27 MHz now has a band (1, 69 mV from the preset), fast moves from 13 to 14 and from 10 to
+9, and the jitter bench's fast band at 322.27 MHz moves from 10 to 9. Neither table was changed,
+because attempt 3 is not in the design.
+
+## Open after attempt 3
+
+The budget closes at every corner with attempt 3, but the change is not applied: R13 misses at
+-40 C at every corner and at fast and 27 C, and at fast it regresses against the committed design.
+Attempts 1, 2 and 3 all read 0.906 to 0.910 at fast and -40 C, so none of them can replace the
+committed varactor without a fix for R13. The crossings of the specification's ranges, the model,
+loop, spur and jitter benches and the bank bench were not run on attempt 3 (the bank is unchanged).
