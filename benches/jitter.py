@@ -40,7 +40,7 @@ BAND_TRIES = 3
 PRESET_BANDS = {
     "tt": {"f312": 8, "f322": 5},
     "slow": {"f312": 4, "f322": 1},
-    "fast": {"f312": 13, "f322": 10},
+    "fast": {"f312": 13, "f322": 9},
 }
 
 # noise analyses

@@ -32,14 +32,17 @@ PUSHES = (
     ("tail", "vb", 10e-6, 1.5e-9),
     ("vsa", "xvco.vsa", 20e-6, 1.5e-9),
     ("vsb", "xvco.vsb", 20e-6, 1.5e-9),
-    ("vg1", "xvco.vg1", 20e-6, 3e-9),
-    ("vg2", "xvco.vg2", 20e-6, 3e-9),
     ("vg3", "xvco.vg3", 20e-6, 3e-9),
     ("vg4", "xvco.vg4", 20e-6, 3e-9),
     ("vg5", "xvco.vg5", 20e-6, 3e-9),
+    ("vt1", "xvco.vt1", 20e-6, 3e-9),
+    ("vt2", "xvco.vt2", 20e-6, 3e-9),
+    ("vt3", "xvco.vt3", 20e-6, 3e-9),
+    ("vt4", "xvco.vt4", 20e-6, 3e-9),
+    ("vt5", "xvco.vt5", 20e-6, 3e-9),
 )
-PUSH_COLUMNS = ("tail", "vb", "xvco.vsa", "xvco.vsb", "xvco.vg1", "xvco.vg2", "xvco.vg3",
-                "xvco.vg4", "xvco.vg5")
+PUSH_COLUMNS = ("tail", "vb", "xvco.vsa", "xvco.vsb", "xvco.vg3", "xvco.vg4", "xvco.vg5",
+                "xvco.vt1", "xvco.vt2", "xvco.vt3", "xvco.vt4", "xvco.vt5")
 
 # kick run
 KICK_STEPS = 200
@@ -148,7 +151,7 @@ def run_push(base, band, vctrl, run_deck, f_guess):
     frequency = np.array([isf.window_frequency(edges, *w) for w in windows])
     levels = np.array([[isf.window_mean(data["time"], data[c], edges, *w) for c in PUSH_COLUMNS]
                        for w in windows])
-    # the quantities are the tail current and the seven varactor nodes (vb only drives the tail)
+    # the quantities are the tail current and the ten varactor nodes (vb only drives the tail)
     quantities = np.delete(levels, 1, axis=1)
     changes = np.diff(quantities, axis=0)
     gains = isf.pushing_gains(changes, np.diff(frequency))

@@ -58,13 +58,12 @@ REFERENCE_EDGE = 50e-12
 REFERENCE_DELAY = 1e-9
 
 # Band of each corner and reference from twinrun.choose_band on the osc bench's table at that
-# corner (doc/notes/loop-bench-schedule.md). The whole-deck sweep confirms it. At slow no band
-# passes the rule at 322.27 MHz (band 1 locks 3 mV from the preset), so that entry is None and
-# asking for it fails.
+# corner (doc/notes/loop-bench-schedule.md, doc/notes/osc-temperature-travel.md). The whole-deck
+# sweep confirms it. The bench runs at 312.5 MHz only.
 BANDS = {
-    "tt": {312.5e6: 9, 322.265625e6: 5},
-    "slow": {312.5e6: 4, 322.265625e6: None},
-    "fast": {312.5e6: 13, 322.265625e6: 10},
+    "tt": {312.5e6: 9, 322.265625e6: 4},
+    "slow": {312.5e6: 5, 322.265625e6: 1},
+    "fast": {312.5e6: 14, 322.265625e6: 9},
 }
 # a higher band number is a slower band
 FASTER = -1

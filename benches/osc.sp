@@ -46,7 +46,8 @@ XCd1n d1n 0 cparasitic c=20f
 * keep only what the control section reads
 .save v(tankp) v(tankn) v(vc0) v(b3) v(b2) v(b1) v(b0) v(vctrl) v(band3) v(band2) v(band1) v(band0)
 .save v(vccv) i(vccv) v(vddv) i(vddv) v(vccb) i(vccb) v(vcco) i(vcco) v(vb) v(xbias.e1)
-.save v(xvco.emit) v(xvco.te) v(xvco.vsa) v(xvco.vsb) v(xvco.vg1) v(xvco.vg2) v(xvco.vg3) v(xvco.vg4) v(xvco.vg5)
+.save v(xvco.emit) v(xvco.te) v(xvco.vsa) v(xvco.vsb) v(xvco.vg3) v(xvco.vg4) v(xvco.vg5)
+.save v(xvco.vt1) v(xvco.vt2) v(xvco.vt3) v(xvco.vt4) v(xvco.vt5) v(xvco.vtd)
 .save v(xvco.v1p) v(xvco.v1n) v(xvco.v2p) v(xvco.v2n) v(xvco.v3p) v(xvco.v3n) v(xvco.v4p) v(xvco.v4n) v(xvco.v5p) v(xvco.v5n) v(xvco.v6p) v(xvco.v6n) v(xvco.v7p) v(xvco.v7n) v(xvco.v8p) v(xvco.v8n)
 .save v(xvco.d0p) v(xvco.d0n) v(xvco.d1p) v(xvco.d1n) v(xvco.d2p) v(xvco.d2n) v(xvco.d3p) v(xvco.d3n)
 .save v(bufp) v(bufn) v(xbuf.cfp) v(xbuf.fp) v(xbuf.cfn) v(xbuf.fn) v(xbuf.sp) v(xbuf.sep) v(xbuf.sn) v(xbuf.sen) v(xbuf.ce) v(xbuf.te)
@@ -120,40 +121,43 @@ let x = vecmax(v(vb) - v(xbias.e1))
 echo "hbt xbias.xqref $&x" >> osc_stress.txt
 
 * largest voltage between any two terminals of every LV MOS (bulk is vss)
+* tap diode: gate and drain on vtd, source on vss
+let x = vecmax(abs(v(xvco.vtd)))
+echo "mos xvco.xmtd $&x" >> osc_stress.txt
 * varactor slices: source and drain are one node, the gate sits on a tap
-let y = vecmax(abs(v(xvco.vg1)))
-let x = vecmax(abs(v(xvco.vg1) - v(xvco.v1p)))
+let y = vecmax(abs(v(xvco.vt1)))
+let x = vecmax(abs(v(xvco.vt1) - v(xvco.v1p)))
 let z = vecmax(abs(v(xvco.v1p)))
 echo "mos xvco.xmv1p $&x $&y $&z" >> osc_stress.txt
-let x = vecmax(abs(v(xvco.vg1) - v(xvco.v1n)))
+let x = vecmax(abs(v(xvco.vt1) - v(xvco.v1n)))
 let z = vecmax(abs(v(xvco.v1n)))
 echo "mos xvco.xmv1n $&x $&y $&z" >> osc_stress.txt
-let y = vecmax(abs(v(xvco.vg2)))
-let x = vecmax(abs(v(xvco.vg2) - v(xvco.v2p)))
+let y = vecmax(abs(v(xvco.vt2)))
+let x = vecmax(abs(v(xvco.vt2) - v(xvco.v2p)))
 let z = vecmax(abs(v(xvco.v2p)))
 echo "mos xvco.xmv2p $&x $&y $&z" >> osc_stress.txt
-let x = vecmax(abs(v(xvco.vg2) - v(xvco.v2n)))
+let x = vecmax(abs(v(xvco.vt2) - v(xvco.v2n)))
 let z = vecmax(abs(v(xvco.v2n)))
 echo "mos xvco.xmv2n $&x $&y $&z" >> osc_stress.txt
-let y = vecmax(abs(v(xvco.vg3)))
-let x = vecmax(abs(v(xvco.vg3) - v(xvco.v3p)))
+let y = vecmax(abs(v(xvco.vt3)))
+let x = vecmax(abs(v(xvco.vt3) - v(xvco.v3p)))
 let z = vecmax(abs(v(xvco.v3p)))
 echo "mos xvco.xmv3p $&x $&y $&z" >> osc_stress.txt
-let x = vecmax(abs(v(xvco.vg3) - v(xvco.v3n)))
+let x = vecmax(abs(v(xvco.vt3) - v(xvco.v3n)))
 let z = vecmax(abs(v(xvco.v3n)))
 echo "mos xvco.xmv3n $&x $&y $&z" >> osc_stress.txt
-let y = vecmax(abs(v(xvco.vg4)))
-let x = vecmax(abs(v(xvco.vg4) - v(xvco.v4p)))
+let y = vecmax(abs(v(xvco.vt4)))
+let x = vecmax(abs(v(xvco.vt4) - v(xvco.v4p)))
 let z = vecmax(abs(v(xvco.v4p)))
 echo "mos xvco.xmv4p $&x $&y $&z" >> osc_stress.txt
-let x = vecmax(abs(v(xvco.vg4) - v(xvco.v4n)))
+let x = vecmax(abs(v(xvco.vt4) - v(xvco.v4n)))
 let z = vecmax(abs(v(xvco.v4n)))
 echo "mos xvco.xmv4n $&x $&y $&z" >> osc_stress.txt
-let y = vecmax(abs(v(xvco.vg5)))
-let x = vecmax(abs(v(xvco.vg5) - v(xvco.v5p)))
+let y = vecmax(abs(v(xvco.vt5)))
+let x = vecmax(abs(v(xvco.vt5) - v(xvco.v5p)))
 let z = vecmax(abs(v(xvco.v5p)))
 echo "mos xvco.xmv5p $&x $&y $&z" >> osc_stress.txt
-let x = vecmax(abs(v(xvco.vg5) - v(xvco.v5n)))
+let x = vecmax(abs(v(xvco.vt5) - v(xvco.v5n)))
 let z = vecmax(abs(v(xvco.v5n)))
 echo "mos xvco.xmv5n $&x $&y $&z" >> osc_stress.txt
 let y = vecmax(abs(v(xvco.vg3)))

@@ -18,25 +18,47 @@ XCwe emit vss cparasitic c=10f
 XQt emit vb te vss npn13G2 Nx=10
 XRt te vss vss rppd w=5u l=1.95u b=0
 
-* fixed tank capacitance, 277 fF across the tank
-XCfix tankp tankn cap_cmim w=13.538u l=13.538u
+* fixed tank capacitance, 264 fF across the tank
+XCfix tankp tankn cap_cmim w=13.227u l=13.227u
 XCwp tankp vss cparasitic c=15f
 XCwn tankn vss cparasitic c=15f
 
-* varactor gate taps, 0.40, 0.50, 0.66, 0.80 and 0.94 of vdd
+* gate taps of the follower-fed slices, 0.66, 0.80 and 0.94 of vdd
 * 600 uA holds each tap within about 400 ohm, so with 2 pF a tap settles in under 1 ns from the
 * charge that a control step pushes through the slices
-XRl1 vdd vg5 vss rppd w=3u l=1.08u b=0
-XRl2 vg5 vg4 vss rppd w=3u l=3.00u b=0
-XRl3 vg4 vg3 vss rppd w=3u l=2.98u b=0
-XRl4 vg3 vg2 vss rppd w=3u l=3.62u b=0
-XRl5 vg2 vg1 vss rppd w=3u l=2.08u b=0
-XRl6 vg1 vss vss rppd w=3u l=9.08u b=0
-XCg1 vg1 vss cap_cmim w=36.5u l=36.5u
-XCg2 vg2 vss cap_cmim w=36.5u l=36.5u
+* The top leg is rsil, whose 3100 ppm/K against rppd's 170 lets the taps fall 0.12 (vg3) to
+* 0.20 mV/K (vg5). The steps then move down as the tank warms and cancel part of its drift.
+XRl1 vdd vg5 vss rsil w=3u l=49.92u b=0
+XRl2 vg5 vg4 vss rppd w=3u l=2.99u b=0
+XRl3 vg4 vg3 vss rppd w=3u l=2.97u b=0
+XRl4 vg3 vss vss rppd w=3u l=15.03u b=0
 XCg3 vg3 vss cap_cmim w=36.5u l=36.5u
 XCg4 vg4 vss cap_cmim w=36.5u l=36.5u
 XCg5 vg5 vss cap_cmim w=36.5u l=36.5u
+
+* tracking gate taps of the vctrl-fed slices, 0.47, 0.60, 0.79, 0.96 and 1.13 V at tt and 27 C
+* The ladder hangs from a diode of the slices' own 1 um fingers, so the taps fall with the slices'
+* threshold. It runs from vcc so that its current barely moves with the diode, and each tap
+* follows the diode by 0.68 (vt5) to 1 (vt1).
+* The taps fall 0.74 to 0.76 mV/K, 0.22 to 0.34 mV/K more than holds these steps still, so they
+* move down as the tank warms and cancel part of its drift. The diode sits in weak inversion and
+* the feed's rsil leg lowers the current as it warms.
+* At 600 uA the top tap sits behind about 750 ohm, which with 2 pF still settles in 1.5 ns.
+XRtf vcc vtf vss rsil w=3u l=142.19u b=0
+XRt1 vtf vt5 vss rppd w=3u l=22.54u b=0
+XRt2 vt5 vt4 vss rppd w=3u l=3.02u b=0
+XRt3 vt4 vt3 vss rppd w=3u l=3.02u b=0
+XRt4 vt3 vt2 vss rppd w=3u l=3.49u b=0
+XRt5 vt2 vt1 vss rppd w=3u l=2.30u b=0
+* 110 mV above the diode
+XRtd vt1 vtd vss rppd w=3u l=1.87u b=0
+* 640 fingers at 600 uA (0.94 uA a finger) give the diode -0.76 mV/K
+XMtd vtd vtd vss vss sg13_lv_nmos w=640u l=0.2u ng=640 as=192p ad=192p ps=768u pd=768u
+XCt1 vt1 vss cap_cmim w=36.5u l=36.5u
+XCt2 vt2 vss cap_cmim w=36.5u l=36.5u
+XCt3 vt3 vss cap_cmim w=36.5u l=36.5u
+XCt4 vt4 vss cap_cmim w=36.5u l=36.5u
+XCt5 vt5 vss cap_cmim w=36.5u l=36.5u
 
 * bank drain bias, vdd/2
 XRs1 vdd vsw vss rppd w=0.5u l=19u b=0
@@ -65,62 +87,64 @@ XCsb vsb vss cap_cmim w=10u l=10u
 * the sum flat over the window while the corners move the steps by up to 0.06 V.
 * Slices 6 to 8 couple harder (about 4.4 times their channel against 1.9) to spread the upper steps.
 * Feed resistors scale inversely with size, so every slice settles in about 0.3 ns.
-* slice 1: step near 0.1 V, large to hold the bottom of the window, 70 fF, 2.1 kOhm, 37 fingers
-XCv1p tankp v1p cap_cmim w=6.768u l=6.768u
-XCv1n tankn v1n cap_cmim w=6.768u l=6.768u
-XRv1p vctrl v1p vss rppd w=1u l=8.13u b=0
-XRv1n vctrl v1n vss rppd w=1u l=8.13u b=0
-XMv1p v1p vg1 v1p vss sg13_lv_nmos w=37u l=0.2u ng=37 as=11.1p ad=11.1p ps=44.4u pd=44.4u rfmode=1
-XMv1n v1n vg1 v1n vss sg13_lv_nmos w=37u l=0.2u ng=37 as=11.1p ad=11.1p ps=44.4u pd=44.4u rfmode=1
-* slice 2: step near 0.2 V, 67 fF, 2.2 kOhm, 36 fingers
-XCv2p tankp v2p cap_cmim w=6.646u l=6.646u
-XCv2n tankn v2n cap_cmim w=6.646u l=6.646u
-XRv2p vctrl v2p vss rppd w=1u l=8.43u b=0
-XRv2n vctrl v2n vss rppd w=1u l=8.43u b=0
-XMv2p v2p vg2 v2p vss sg13_lv_nmos w=36u l=0.2u ng=36 as=10.8p ad=10.8p ps=43.2u pd=43.2u rfmode=1
-XMv2n v2n vg2 v2n vss sg13_lv_nmos w=36u l=0.2u ng=36 as=10.8p ad=10.8p ps=43.2u pd=43.2u rfmode=1
-* slice 3: step near 0.37 V, 55 fF, 2.7 kOhm, 29 fingers
-XCv3p tankp v3p cap_cmim w=6.000u l=6.000u
-XCv3n tankn v3n cap_cmim w=6.000u l=6.000u
-XRv3p vctrl v3p vss rppd w=1u l=10.35u b=0
-XRv3n vctrl v3n vss rppd w=1u l=10.35u b=0
-XMv3p v3p vg3 v3p vss sg13_lv_nmos w=29u l=0.2u ng=29 as=8.7p ad=8.7p ps=34.8u pd=34.8u rfmode=1
-XMv3n v3n vg3 v3n vss sg13_lv_nmos w=29u l=0.2u ng=29 as=8.7p ad=8.7p ps=34.8u pd=34.8u rfmode=1
-* slice 4: step near 0.5 V, 48 fF, 3.1 kOhm, 25 fingers
-XCv4p tankp v4p cap_cmim w=5.605u l=5.605u
-XCv4n tankn v4n cap_cmim w=5.605u l=5.605u
-XRv4p vctrl v4p vss rppd w=1u l=11.85u b=0
-XRv4n vctrl v4n vss rppd w=1u l=11.85u b=0
-XMv4p v4p vg4 v4p vss sg13_lv_nmos w=25u l=0.2u ng=25 as=7.5p ad=7.5p ps=30.0u pd=30.0u rfmode=1
-XMv4n v4n vg4 v4n vss sg13_lv_nmos w=25u l=0.2u ng=25 as=7.5p ad=7.5p ps=30.0u pd=30.0u rfmode=1
-* slice 5: step near 0.64 V, small because slice 6 overlaps it, 26 fF, 5.6 kOhm, 14 fingers
-XCv5p tankp v5p cap_cmim w=4.125u l=4.125u
-XCv5n tankn v5n cap_cmim w=4.125u l=4.125u
-XRv5p vctrl v5p vss rppd w=1u l=21.88u b=0
-XRv5n vctrl v5n vss rppd w=1u l=21.88u b=0
-XMv5p v5p vg5 v5p vss sg13_lv_nmos w=14u l=0.2u ng=14 as=4.2p ad=4.2p ps=16.8u pd=16.8u rfmode=1
-XMv5n v5n vg5 v5n vss sg13_lv_nmos w=14u l=0.2u ng=14 as=4.2p ad=4.2p ps=16.8u pd=16.8u rfmode=1
-* slice 6: step near 0.78 V, 70 fF, 2.1 kOhm, 16 fingers
-XCv6p tankp v6p cap_cmim w=6.779u l=6.779u
-XCv6n tankn v6n cap_cmim w=6.779u l=6.779u
-XRv6p vsa v6p vss rppd w=1u l=8.07u b=0
-XRv6n vsa v6n vss rppd w=1u l=8.07u b=0
-XMv6p v6p vg3 v6p vss sg13_lv_nmos w=16u l=0.2u ng=16 as=4.8p ad=4.8p ps=19.2u pd=19.2u rfmode=1
-XMv6n v6n vg3 v6n vss sg13_lv_nmos w=16u l=0.2u ng=16 as=4.8p ad=4.8p ps=19.2u pd=19.2u rfmode=1
-* slice 7: step near 0.95 V, 73 fF, 2.0 kOhm, 17 fingers
-XCv7p tankp v7p cap_cmim w=6.932u l=6.932u
-XCv7n tankn v7n cap_cmim w=6.932u l=6.932u
-XRv7p vsb v7p vss rppd w=1u l=7.72u b=0
-XRv7n vsb v7n vss rppd w=1u l=7.72u b=0
-XMv7p v7p vg4 v7p vss sg13_lv_nmos w=17u l=0.2u ng=17 as=5.1p ad=5.1p ps=20.4u pd=20.4u rfmode=1
-XMv7n v7n vg4 v7n vss sg13_lv_nmos w=17u l=0.2u ng=17 as=5.1p ad=5.1p ps=20.4u pd=20.4u rfmode=1
-* slice 8: step near 1.1 V, whose lower half holds the top of the window, 72 fF, 2.1 kOhm, 16 fingers
-XCv8p tankp v8p cap_cmim w=6.856u l=6.856u
-XCv8n tankn v8n cap_cmim w=6.856u l=6.856u
-XRv8p vsb v8p vss rppd w=1u l=7.89u b=0
-XRv8n vsb v8n vss rppd w=1u l=7.89u b=0
-XMv8p v8p vg5 v8p vss sg13_lv_nmos w=16u l=0.2u ng=16 as=4.8p ad=4.8p ps=19.2u pd=19.2u rfmode=1
-XMv8n v8n vg5 v8n vss sg13_lv_nmos w=16u l=0.2u ng=16 as=4.8p ad=4.8p ps=19.2u pd=19.2u rfmode=1
+* Every slice is about 12% larger than the flatness alone needs, for the gain that the temperature
+* travel takes (doc/notes/osc-temperature-travel.md).
+* slice 1: step near 0.1 V, large to hold the bottom of the window, 78 fF, 1.9 kOhm, 41 fingers
+XCv1p tankp v1p cap_cmim w=7.124u l=7.124u
+XCv1n tankn v1n cap_cmim w=7.124u l=7.124u
+XRv1p vctrl v1p vss rppd w=1u l=7.34u b=0
+XRv1n vctrl v1n vss rppd w=1u l=7.34u b=0
+XMv1p v1p vt1 v1p vss sg13_lv_nmos w=41u l=0.2u ng=41 as=12.3p ad=12.3p ps=49.2u pd=49.2u rfmode=1
+XMv1n v1n vt1 v1n vss sg13_lv_nmos w=41u l=0.2u ng=41 as=12.3p ad=12.3p ps=49.2u pd=49.2u rfmode=1
+* slice 2: step near 0.2 V, 74 fF, 2.0 kOhm, 40 fingers
+XCv2p tankp v2p cap_cmim w=7.005u l=7.005u
+XCv2n tankn v2n cap_cmim w=7.005u l=7.005u
+XRv2p vctrl v2p vss rppd w=1u l=7.59u b=0
+XRv2n vctrl v2n vss rppd w=1u l=7.59u b=0
+XMv2p v2p vt2 v2p vss sg13_lv_nmos w=40u l=0.2u ng=40 as=12.0p ad=12.0p ps=48.0u pd=48.0u rfmode=1
+XMv2n v2n vt2 v2n vss sg13_lv_nmos w=40u l=0.2u ng=40 as=12.0p ad=12.0p ps=48.0u pd=48.0u rfmode=1
+* slice 3: step near 0.37 V, 61 fF, 2.4 kOhm, 32 fingers
+XCv3p tankp v3p cap_cmim w=6.303u l=6.303u
+XCv3n tankn v3n cap_cmim w=6.303u l=6.303u
+XRv3p vctrl v3p vss rppd w=1u l=9.38u b=0
+XRv3n vctrl v3n vss rppd w=1u l=9.38u b=0
+XMv3p v3p vt3 v3p vss sg13_lv_nmos w=32u l=0.2u ng=32 as=9.6p ad=9.6p ps=38.4u pd=38.4u rfmode=1
+XMv3n v3n vt3 v3n vss sg13_lv_nmos w=32u l=0.2u ng=32 as=9.6p ad=9.6p ps=38.4u pd=38.4u rfmode=1
+* slice 4: step near 0.5 V, 54 fF, 2.8 kOhm, 28 fingers
+XCv4p tankp v4p cap_cmim w=5.932u l=5.932u
+XCv4n tankn v4n cap_cmim w=5.932u l=5.932u
+XRv4p vctrl v4p vss rppd w=1u l=10.58u b=0
+XRv4n vctrl v4n vss rppd w=1u l=10.58u b=0
+XMv4p v4p vt4 v4p vss sg13_lv_nmos w=28u l=0.2u ng=28 as=8.4p ad=8.4p ps=33.6u pd=33.6u rfmode=1
+XMv4n v4n vt4 v4n vss sg13_lv_nmos w=28u l=0.2u ng=28 as=8.4p ad=8.4p ps=33.6u pd=33.6u rfmode=1
+* slice 5: step near 0.64 V, small because slice 6 overlaps it, 30 fF, 4.9 kOhm, 16 fingers
+XCv5p tankp v5p cap_cmim w=4.410u l=4.410u
+XCv5n tankn v5n cap_cmim w=4.410u l=4.410u
+XRv5p vctrl v5p vss rppd w=1u l=19.14u b=0
+XRv5n vctrl v5n vss rppd w=1u l=19.14u b=0
+XMv5p v5p vt5 v5p vss sg13_lv_nmos w=16u l=0.2u ng=16 as=4.8p ad=4.8p ps=19.2u pd=19.2u rfmode=1
+XMv5n v5n vt5 v5n vss sg13_lv_nmos w=16u l=0.2u ng=16 as=4.8p ad=4.8p ps=19.2u pd=19.2u rfmode=1
+* slice 6: step near 0.78 V, 79 fF, 1.9 kOhm, 18 fingers
+XCv6p tankp v6p cap_cmim w=7.190u l=7.190u
+XCv6n tankn v6n cap_cmim w=7.190u l=7.190u
+XRv6p vsa v6p vss rppd w=1u l=7.17u b=0
+XRv6n vsa v6n vss rppd w=1u l=7.17u b=0
+XMv6p v6p vg3 v6p vss sg13_lv_nmos w=18u l=0.2u ng=18 as=5.4p ad=5.4p ps=21.6u pd=21.6u rfmode=1
+XMv6n v6n vg3 v6n vss sg13_lv_nmos w=18u l=0.2u ng=18 as=5.4p ad=5.4p ps=21.6u pd=21.6u rfmode=1
+* slice 7: step near 0.95 V, 82 fF, 1.8 kOhm, 19 fingers
+XCv7p tankp v7p cap_cmim w=7.328u l=7.328u
+XCv7n tankn v7n cap_cmim w=7.328u l=7.328u
+XRv7p vsb v7p vss rppd w=1u l=6.91u b=0
+XRv7n vsb v7n vss rppd w=1u l=6.91u b=0
+XMv7p v7p vg4 v7p vss sg13_lv_nmos w=19u l=0.2u ng=19 as=5.7p ad=5.7p ps=22.8u pd=22.8u rfmode=1
+XMv7n v7n vg4 v7n vss sg13_lv_nmos w=19u l=0.2u ng=19 as=5.7p ad=5.7p ps=22.8u pd=22.8u rfmode=1
+* slice 8: step near 1.1 V, whose lower half holds the top of the window, 81 fF, 1.9 kOhm, 18 fingers
+XCv8p tankp v8p cap_cmim w=7.272u l=7.272u
+XCv8n tankn v8n cap_cmim w=7.272u l=7.272u
+XRv8p vsb v8p vss rppd w=1u l=7.01u b=0
+XRv8n vsb v8n vss rppd w=1u l=7.01u b=0
+XMv8p v8p vg5 v8p vss sg13_lv_nmos w=18u l=0.2u ng=18 as=5.4p ad=5.4p ps=21.6u pd=21.6u rfmode=1
+XMv8n v8n vg5 v8n vss sg13_lv_nmos w=18u l=0.2u ng=18 as=5.4p ad=5.4p ps=21.6u pd=21.6u rfmode=1
 * holds vctrl against the common mode of the tank
 XCvt vctrl vss cap_cmim w=8u l=8u
 

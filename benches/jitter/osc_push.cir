@@ -3,7 +3,7 @@
 
 .ic v(tankp)={vcc-0.28} v(tankn)={vcc-0.36}
 .save v(tankp) v(tankn) v(vb) v(xvco.vsa) v(xvco.vsb) i(vccv)
-.save v(xvco.vg1) v(xvco.vg2) v(xvco.vg3) v(xvco.vg4) v(xvco.vg5)
+.save v(xvco.vg3) v(xvco.vg4) v(xvco.vg5) v(xvco.vt1) v(xvco.vt2) v(xvco.vt3) v(xvco.vt4) v(xvco.vt5)
 .tran {tstep} {tstop} 0 {tstep}
 .options method=trap klu
 
@@ -14,6 +14,6 @@ set wr_vecnames
 option numdgt=12
 let vd = v(tankp) - v(tankn)
 let tail = -i(vccv)
-wrdata push.dat vd v(tankp) v(tankn) tail v(vb) v(xvco.vsa) v(xvco.vsb) v(xvco.vg1) v(xvco.vg2) v(xvco.vg3) v(xvco.vg4) v(xvco.vg5)
+wrdata push.dat vd v(tankp) v(tankn) tail v(vb) v(xvco.vsa) v(xvco.vsb) v(xvco.vg3) v(xvco.vg4) v(xvco.vg5) v(xvco.vt1) v(xvco.vt2) v(xvco.vt3) v(xvco.vt4) v(xvco.vt5)
 .endc
 .end
