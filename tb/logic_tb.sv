@@ -553,20 +553,23 @@ module logic_tb;
   localparam int  EITHER = 0, HELD = 1, RECALIBRATED = 2;
 
   // Designed travel (R19): half a band step, one count of the search (both feedback edges over
-  // 512 reference cycles) and band 8's largest drift from -40 to 125 C at tt. The case lands
-  // 0.4 of a step out, where the search surely keeps band 8, and drifts by the rest.
-  localparam real TRAVEL_DRIFT_HZ = 57.5e6;
+  // 512 reference cycles) and band 8's largest drift from -40 to 125 C at tt, with the band plan's
+  // 10% to spare. The case lands 0.4 of a step out, where the search surely keeps band 8, and
+  // drifts by the rest. Twice that drift must leave the window and recalibrate.
+  localparam real TRAVEL_DRIFT_HZ = 14.6e6;
+  localparam real TRAVEL_SPARE = 1.1;
   localparam real SEARCH_COUNT_HZ = N * FREF_LOW_HZ / 1024.0;
   localparam real TRAVEL_LANDING = 0.4;
 
   function automatic real travel_hz(input real direction);
     real step_hz;
     step_hz = direction < 0.0 ? gap_above(8) : gap_below(8);
-    return (0.5 - TRAVEL_LANDING) * step_hz + SEARCH_COUNT_HZ + TRAVEL_DRIFT_HZ;
+    return TRAVEL_SPARE * (0.5 * step_hz + SEARCH_COUNT_HZ + TRAVEL_DRIFT_HZ) - TRAVEL_LANDING * step_hz;
   endfunction
 
-  // the travel cases ramp at 2 K/us, far faster than a die's own temperature moves
-  localparam real TRAVEL_RATE_HZ_S = TRAVEL_DRIFT_HZ / 165.0 * 2.0e6;
+  // The travel cases ramp at 0.7 MHz/us, about 8 K/us on band 8's drift, which is far faster
+  // than a die's own temperature moves and keeps the cases short.
+  localparam real TRAVEL_RATE_HZ_S = 0.7e12;
 
   task automatic drift_case(input real fraction, input real direction, input real span_hz = DRIFT_SPAN_HZ,
                             input int expected = EITHER);
@@ -728,9 +731,9 @@ module logic_tb;
     else if (case_name == "drift_travel_cooling")
       drift_case(-TRAVEL_LANDING, 1.0, travel_hz(1.0), HELD);
     else if (case_name == "drift_twice_warming")
-      drift_case(TRAVEL_LANDING, -1.0, travel_hz(-1.0) + TRAVEL_DRIFT_HZ, RECALIBRATED);
+      drift_case(TRAVEL_LANDING, -1.0, 2.0 * travel_hz(-1.0), RECALIBRATED);
     else if (case_name == "drift_twice_cooling")
-      drift_case(-TRAVEL_LANDING, 1.0, travel_hz(1.0) + TRAVEL_DRIFT_HZ, RECALIBRATED);
+      drift_case(-TRAVEL_LANDING, 1.0, 2.0 * travel_hz(1.0), RECALIBRATED);
     else
       report("no such case", "");
     report("case ended without a verdict", "");
