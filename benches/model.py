@@ -37,6 +37,8 @@ DIV_STOP = 15.5e-9
 DIV_SETTLE = 5e-9
 CPU = {}
 TUNING_SPREAD = {}
+THERMOMETERS = {}
+TEMPERATURES = (-40.0, 125.0)
 
 # tuning schedule: a band change settles like the osc bench's points, a 0.05 V step much faster
 BAND_RAMP = 1.0e-9
@@ -115,12 +117,20 @@ def source_lines(vctrl_pwl, bit_pwl, stop):
     return "\n".join(lines)
 
 
-def run_tuning(base, name, plan, settle=STEP_SETTLE):
-    """Frequency at every (band, vctrl) of plan, from one transient: {band: (volts, hertz)}."""
+def run_tuning(base, name, plan, settle=STEP_SETTLE, temperature=None):
+    """Frequency at every (band, vctrl) of plan, from one transient: {band: (volts, hertz)}.
+
+    With a temperature the deck runs there instead of at the corner's, and its thermometers must agree.
+    """
     windows, sources = tuning_schedule(plan, settle)
     folder = base / name
     parts = [sources, (ROOT / "benches/model/tuning.cir").read_text()]
-    loopbench.run_deck(folder, "tuning", f"dubcp model bench, tuning {name}", parts)
+    if temperature is not None:
+        # the header's .temp comes first, and ngspice keeps the last one
+        parts = [f".temp {temperature:g}"] + parts
+    output = loopbench.run_deck(folder, "tuning", f"dubcp model bench, tuning {name}", parts)
+    if temperature is not None:
+        THERMOMETERS[name] = read_thermometer(output, temperature)
     wave = measure.read_wrdata(folder / "tuning.dat", ["vd", "vctrl"])
     table = {}
     for band, vctrl, begin, end in windows:
@@ -139,6 +149,26 @@ def run_tuning(base, name, plan, settle=STEP_SETTLE):
     spread = max(np.ptp(readings) for points in table.values() for readings in points.values())
     TUNING_SPREAD[name] = float(spread)
     return result
+
+
+def read_thermometer(log, temperature):
+    """Temperature of a run from its log: ngspice's own statement, and the resistor thermometer
+    (1 V at 27 C, 1 mV a kelvin) within 0.01 K. Returns (temperature, vbe in volts)."""
+    stated = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)
+    if not stated:
+        raise RuntimeError("the log does not state the analysis temperature")
+    if any(abs(float(value) - temperature) > 1e-6 for value in stated):
+        raise RuntimeError(f"the run states {', '.join(stated)} C where {temperature:g} C was set")
+    found = {}
+    for name in ("thermometer_v", "vbe_v"):
+        match = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
+        if len(match) != 1:
+            raise RuntimeError(f"the log holds {len(match)} readings of {name}")
+        found[name] = float(match[0])
+    reads = 27.0 + (found["thermometer_v"] - 1.0) / 1e-3
+    if abs(reads - temperature) > 0.01:
+        raise RuntimeError(f"the thermometer reads {reads:.3f} C where {temperature:g} C was set")
+    return reads, found["vbe_v"]
 
 
 def tuning_plan(bands, points, both_ways=False):
@@ -442,10 +472,11 @@ def split(items, parts=WORKERS):
     return [items[k::parts] for k in range(parts) if items[k::parts]]
 
 
-def characterise(base, bands=None, codes=None):
+def characterise(base, bands=None, codes=None, temperatures=False):
     """Measure the blocks at this corner and write the parameter file; returns its path.
 
-    With bands and codes given only those are measured (the loop bench's fast path).
+    With bands and codes given only those are measured (the loop bench's fast path). With
+    temperatures the tuning is also taken at -40 and 125 C in the fine bands.
     """
     base = pathlib.Path(base)
     base.mkdir(parents=True, exist_ok=True)
@@ -499,7 +530,53 @@ def characterise(base, bands=None, codes=None):
     for part in results:
         pulses.update(part)
 
-    return write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, pulses, detector)
+    tune_temps = booked("temperature", temperature_tables, base, site, table, fine, fine_bands) if temperatures else {}
+    return write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, pulses, detector,
+                        tune_temps)
+
+
+# tuning at the ends of the temperature range
+
+def temperature_points(vdd):
+    return [round(0.25 * vdd, 4), round(0.5 * vdd, 4), round(0.75 * vdd, 4)]
+
+
+def temperature_tables(base, site, table, fine, fine_bands):
+    """The corner's table moved by the drift to each end of the temperature range that the corner
+    is not at: {temperature: {band: (volts, hertz)}}.
+
+    The drift is read at the window's ends and middle, up and down again as in the fine pass, is
+    linear in vctrl between them and held beyond, so each table keeps the corner's fine shape. A band
+    without fine points takes the drift of the nearest fine band.
+    """
+    others = [temperature for temperature in TEMPERATURES if temperature != site["temp"]]
+    points = temperature_points(site["vdd"])
+    jobs = [(temperature, group) for temperature in others for group in split(list(fine_bands))]
+    runs = parallel([(run_tuning, (base, f"temp_{'m' if temperature < 0 else ''}{abs(temperature):.0f}_{k}",
+                                   tuning_plan(group, points, True), STEP_SETTLE, temperature))
+                     for k, (temperature, group) in enumerate(jobs)])
+    measured = {temperature: {} for temperature in others}
+    for (temperature, _), part in zip(jobs, runs):
+        measured[temperature].update(part)
+
+    tables = {}
+    for temperature in others:
+        drifts = {}
+        for band in fine_bands:
+            volts, hertz = measured[temperature][band]
+            drifts[band] = (volts, hertz - np.interp(volts, *fine[band]))
+        tables[temperature] = {}
+        for band in sorted(table):
+            nearest = min(fine_bands, key=lambda fine_band: (abs(fine_band - band), fine_band))
+            volts, hertz = table[band]
+            tables[temperature][band] = (volts, hertz + np.interp(volts, *drifts[nearest]))
+        largest = max(np.max(np.abs(drift)) for _, drift in drifts.values())
+        tag = f"{'m' if temperature < 0 else ''}{abs(temperature):.0f}"
+        print(f"tuning_drift_{tag}_max_mhz = {largest / 1e6:.2f}")
+        print(f"# tuning at {temperature:g} C: the corner's table plus the drift read at "
+              + ", ".join(f"{v:.3f}" for v in points) + " V in the fine bands, the other bands with the "
+              "drift of the nearest fine band")
+    return tables
 
 
 def params_module():
@@ -542,7 +619,8 @@ def print_blocks(taps, filt):
         print(f"preset_tap{sel}_fit_residual_ua = {1e6 * max(f['residual'] for f in fits):.3f}")
 
 
-def write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, pulses, detector):
+def write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, pulses, detector,
+                 tune_temps=None):
     params = params_module()
     pulse_rows = {}
     for (code, vset), fit in sorted(pulses.items()):
@@ -553,6 +631,8 @@ def write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, p
         "window_up_s": detector["up"], "window_dn_s": detector["dn"],
         "overlap_s": float(np.mean([fit["overlap"] for fit in pulses.values()])),
     })
+    if tune_temps:
+        scalars["temp_c"] = site["temp"]
     values = params.Params(
         header=f"generated by benches/model.py at corner {site['name']}, run {base}",
         corner=site["name"],
@@ -561,6 +641,7 @@ def write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, p
         tune={band: table[band] for band in sorted(table)},
         pump={code: pump_dc[code] for code in sorted(pump_dc)},
         pulse={code: tuple(np.array(column) for column in zip(*rows)) for code, rows in pulse_rows.items()},
+        tune_temps=tune_temps or {},
     )
     path = base / "model.params"
     params.write(values, path)
@@ -607,6 +688,15 @@ STEP_SIZE = 200e-12
 STEP_CYCLE = 20
 STEP_CYCLES = 300
 RESULT_KEYS = ("locked", "lock_time_us", "band", "code", "vctrl_lock_v", "vctrl_release_v", "cal_error")
+
+# Drift runs: a cold start at one end of the temperature range, then a ramp to the other end with
+# the band frozen. The ramp is 1 K/us, about a million times faster than a die warms, and the loop
+# of about 3 MHz still follows it, since the frequency moves by well under a MHz a microsecond.
+DRIFT_RAMP_S = 165e-6
+# the drift check needs 128 clk_dig cycles (1.6 us) outside the window, loss of lock 8 looks
+DRIFT_HOLD_S = 5e-6
+DRIFT_KEYS = RESULT_KEYS + ("temp_start_c", "temp_end_c", "locked_before", "band_before", "code_before",
+                            "vctrl_before_v", "vctrl_after_v", "recalibrations", "losses", "lost_lock")
 
 
 def sources():
@@ -766,6 +856,111 @@ def cold_batch(cases):
         batch.close()
 
 
+def drift_case(image, folder, params_path, fref, drift, start_c, end_c, batch=None):
+    direction = f"{'m' if start_c < 0 else ''}{abs(start_c):.0f}to{'m' if end_c < 0 else ''}{abs(end_c):.0f}"
+    name = f"drift_{direction}_f{fref / 1e6:.0f}_d{drift / 1e6:+.1f}".replace("+", "p").replace("-", "m")
+    args = [f"+params={params_path}", f"+fref_hz={float(fref)!r}", f"+ref_phase_s={1e-9!r}",
+            f"+drift_hz={float(drift)!r}", f"+stop_s={COLD_STOP!r}", f"+temp_c={float(start_c)!r}",
+            f"+drift_to_c={float(end_c)!r}", f"+ramp_s={DRIFT_RAMP_S!r}", f"+hold_s={DRIFT_HOLD_S!r}"]
+    output = run_verilated(image, args, folder, name, batch)
+    result = read_drift(output)
+    if abs(result["temp_start_c"] - start_c) > 1e-3 or abs(result["temp_end_c"] - end_c) > 1e-3:
+        raise RuntimeError(f"{name} ran from {result['temp_start_c']} to {result['temp_end_c']} C")
+    result.update(fref=fref, drift_hz=drift, start_c=start_c, end_c=end_c, name=name)
+    return result
+
+
+def read_drift(output):
+    """Figures of one drift run; every line is required."""
+    return model_fit.read_result(output, DRIFT_KEYS, may_be_nan=("lock_time_us", "vctrl_lock_v",
+                                                                 "vctrl_release_v"))
+
+
+def drift_plan(table, vdd):
+    """(fref, drift in Hz, start, end) of every drift run: the cold-start targets across a band
+    step at both references, from the first start phase, in both directions."""
+    plan = []
+    for start_c, end_c in (TEMPERATURES, TEMPERATURES[::-1]):
+        for fref in REFERENCES:
+            step = target_step(table, vdd, NDIV * fref)
+            plan += [(fref, (j / OFFSETS - 0.5) * step, start_c, end_c) for j in range(OFFSETS)]
+    return plan
+
+
+def drift_batch(cases):
+    batch = Batch()
+    try:
+        return [(index, drift_case(*case, batch=batch)) for index, case in cases]
+    finally:
+        batch.close()
+
+
+def drift_runs(base, params_path, table, vdd, plan=None):
+    folder = base / "cold"
+    image = booked("cold_build", verilate, folder, "cold_start_tb", ["tb/closed_loop.sv", "tb/cold_start_tb.sv"])
+    cases = [(image, folder, params_path, fref, drift, start_c, end_c)
+             for fref, drift, start_c, end_c in plan or drift_plan(table, vdd)]
+    batches = [(drift_batch, (batch,)) for batch in split(list(enumerate(cases)), loopbench.RUNS)]
+    results = booked("drift", parallel, batches)
+    pairs = sorted((pair for batch in results for pair in batch), key=lambda pair: pair[0])
+    return [result for _, result in pairs]
+
+
+def drift_unlocked(run):
+    return run["locked_before"] != 1 or run["locked"] != 1 or run["losses"] > 0 or run["lost_lock"] != 0
+
+
+def drift_table(values, temperature):
+    if temperature == values.temp_c:
+        return values.tune
+    return values.tune_temps[temperature]
+
+
+def drift_report(runs, values, pulses, vdd):
+    print(f"drift_runs = {len(runs)}")
+    print(f"drift_recalibrations = {sum(int(run['recalibrations']) for run in runs)}")
+    print(f"drift_unlocked = {sum(1 for run in runs if drift_unlocked(run))}")
+    print(f"# drift runs: calibrated at one end, ramped at {165 / (DRIFT_RAMP_S * 1e6):.1f} K/us to the "
+          f"other with the band frozen, held {DRIFT_HOLD_S * 1e6:.0f} us; the pump's pulsed charge, its DC "
+          f"currents, the filter and the window detector are characterised at the corner's own "
+          f"{values.temp_c:g} C only")
+    figures = []
+    for run in runs:
+        print(f"# {run['name']}: {run['fref'] / 1e6:.6g} MHz, {run['start_c']:g} to {run['end_c']:g} C, "
+              f"band {run['band_before']:.0f} code {run['code_before']:.0f} at {run['vctrl_before_v']:.4f} V, "
+              f"after the drift band {run['band']:.0f} code {run['code']:.0f} at {run['vctrl_after_v']:.4f} V, "
+              f"{run['recalibrations']:.0f} recalibrations, locked {run['locked']:.0f}")
+        if run["locked"] != 1 or not 1 <= run["code"] <= 31:
+            continue
+        volts, hertz = drift_table(values, run["end_c"])[int(run["band"])]
+        kvco = model_fit.local_slope(volts, hertz, run["vctrl_after_v"])
+        icp = model_fit.interpolate_pulse(pulses, int(run["code"]), run["vctrl_after_v"])
+        figure = model_fit.loop_figures(icp, kvco, values.r_ohm, values.c1_f, values.c2_f, NDIV)
+        figure.update(kvco=kvco, icp=icp, run=run)
+        figures.append(figure)
+    print(f"drift_points = {len(figures)}")
+    if not figures:
+        raise RuntimeError("no drift run ended locked")
+    landing = [run["vctrl_before_v"] for run in runs if run["locked_before"] == 1]
+    if landing:
+        print(f"drift_landing_low_v = {min(landing):.4f}")
+        print(f"drift_landing_high_v = {max(landing):.4f}")
+    after = [run["vctrl_after_v"] for run in runs if run["locked"] == 1]
+    print(f"drift_vctrl_low_v = {min(after):.4f}")
+    print(f"drift_vctrl_high_v = {max(after):.4f}")
+    low = min(figures, key=lambda f: f["bandwidth"])
+    high = max(figures, key=lambda f: f["bandwidth"])
+    margin = min(figures, key=lambda f: f["margin"])
+    print(f"drift_bandwidth_min_mhz = {low['bandwidth'] / 1e6:.4f}")
+    print(f"drift_bandwidth_max_mhz = {high['bandwidth'] / 1e6:.4f}")
+    print(f"drift_phase_margin_deg = {margin['margin']:.3f}")
+    for label, figure in (("narrowest", low), ("widest", high), ("least margin", margin)):
+        run = figure["run"]
+        print(f"# drifted {label}: {run['name']} band {run['band']:.0f} code {run['code']:.0f} at "
+              f"{run['vctrl_after_v']:.4f} V and {run['end_c']:g} C, Kvco {figure['kvco'] / 1e6:.1f} MHz/V, "
+              f"Icp {figure['icp'] * 1e6:.1f} uA")
+
+
 def read_pulses(params_path):
     values = params_module().read(params_path)
     return values, {code: (rows[0], rows[1]) for code, rows in values.pulse.items()}
@@ -920,7 +1115,7 @@ def main(argv=None):
         if subprocess.run(["which", tool], capture_output=True).returncode != 0:
             raise RuntimeError(f"{tool} is not installed")
 
-    params_path = characterise(base)
+    params_path = characterise(base, temperatures=True)
     if options.params_only:
         print_cpu()
         return 0
@@ -957,6 +1152,21 @@ def main(argv=None):
         # no lock point to step from; the cold-start figures above already show the failure
         print("step_settled = 0")
         print("# step check not run: no cold start locked")
+
+    runs = drift_runs(base, params_path, values.tune, vdd)
+    picked = {int(run[key]) for run in runs for key in ("code", "code_before") if 1 <= run[key] <= 31}
+    missing = [code for code in neighbourhood(picked, 1) if code not in pulses]
+    if missing:
+        print("# pulsed codes added after the drift runs: " + " ".join(map(str, missing)))
+        add_pulse_codes(base, params_path, missing, vdd)
+        values, pulses = read_pulses(params_path)
+        again = [run for run in runs if any(code in missing for code in
+                                            neighbourhood({int(run["code"]), int(run["code_before"])}, 1))]
+        redone = drift_runs(base, params_path, values.tune, vdd,
+                            [(run["fref"], run["drift_hz"], run["start_c"], run["end_c"]) for run in again])
+        runs = [run for run in runs if run not in again] + redone
+        runs.sort(key=lambda run: (TEMPERATURES.index(run["start_c"]), run["fref"], run["drift_hz"]))
+    drift_report(runs, values, pulses, vdd)
 
     print_cpu()
     if outside:

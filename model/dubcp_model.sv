@@ -12,6 +12,7 @@ module dubcp_model (
   input  logic       osc_on,
   input  logic       tuning_frozen,
   input  real        drift_hz,
+  input  real        temperature_c,
   output logic       fb,
   output logic       fb_logic,
   output logic       clk_dig,
@@ -36,7 +37,7 @@ module dubcp_model (
 
   model_osc u_osc (
     .vctrl(vtune), .vctrl_mean(vmean), .band(band), .osc_on(osc_on), .tuning_frozen(tuning_frozen),
-    .drift_hz(drift_hz), .fb(fb), .fb_logic(fb_logic), .freq_hz(freq_hz)
+    .drift_hz(drift_hz), .temperature_c(temperature_c), .fb(fb), .fb_logic(fb_logic), .freq_hz(freq_hz)
   );
 
   model_pfd u_pfd (

@@ -6,6 +6,7 @@ package dubcp_model_params;
 
   localparam int MAX_ROWS = 8192;
   localparam int NO_BAND = -1;
+  localparam int MAX_TEMPS = 2;
 
   bit    loaded = 0;
   string corner = "";
@@ -14,6 +15,13 @@ package dubcp_model_params;
   real vdd, r_ohm, c1_f, c2_f, div_delay_s, div4_delay_s;
   real window_up_s, window_dn_s, vctrl_low_v, vctrl_high_v;
   real overlap_s = 1.2e-10;
+
+  // the tune table is at the corner's temperature temp_c, and tune_temp rows add tables at others
+  real temp_c = 27.0;
+  int  temps = 0;
+  real temp_value[0:MAX_TEMPS-1];
+  int  temp_start[0:MAX_TEMPS-1][0:15];
+  int  temp_count[0:MAX_TEMPS-1][0:15];
 
   real tap_v[0:3];
   real tap_r[0:3];
@@ -40,7 +48,7 @@ package dubcp_model_params;
   bit band_warned[0:15];
 
   // raw rows as read, grouped after the whole file is in
-  localparam int KIND_TUNE = 0, KIND_PUMP = 1, KIND_PULSE = 2;
+  localparam int KIND_TUNE = 0, KIND_PUMP = 1, KIND_PULSE = 2, KIND_TEMP = 3;
   int  raw_kind[0:MAX_ROWS-1];
   int  raw_key[0:MAX_ROWS-1];
   real raw_v[0:MAX_ROWS-1];
@@ -164,7 +172,9 @@ package dubcp_model_params;
     bit ok;
     bit seen_vdd, seen_r, seen_c1, seen_c2, seen_div, seen_div4, seen_window_up, seen_window_dn;
     bit seen_low, seen_high;
-    bit seen_corner, seen_overlap;
+    bit seen_corner, seen_overlap, seen_temp;
+    real temperature;
+    int slot;
     bit seen_tap[0:3];
     bit seen_code[0:31];
 
@@ -175,6 +185,8 @@ package dubcp_model_params;
     {seen_low, seen_high} = '0;
     seen_corner = 0;
     seen_overlap = 0;
+    seen_temp = 0;
+    temps = 0;
     for (int i = 0; i < 4; i++) seen_tap[i] = 0;
     raw_used = 0;
     store_used = 0;
@@ -197,7 +209,8 @@ package dubcp_model_params;
       end else if (key == "vdd" || key == "r_ohm" || key == "c1_f" || key == "c2_f"
                    || key == "div_delay_s" || key == "div4_delay_s" || key == "window_up_s"
                    || key == "window_dn_s"
-                   || key == "vctrl_low_v" || key == "vctrl_high_v" || key == "overlap_s") begin
+                   || key == "vctrl_low_v" || key == "vctrl_high_v" || key == "overlap_s"
+                   || key == "temp_c") begin
         ok = words == 2;
         read_real(1, value, ok);
         if (!ok)
@@ -232,6 +245,9 @@ package dubcp_model_params;
         end else if (key == "vctrl_high_v") begin
           if (seen_high) fail(path, line_number, "vctrl_high_v given twice");
           vctrl_high_v = value; seen_high = 1;
+        end else if (key == "temp_c") begin
+          if (seen_temp) fail(path, line_number, "temp_c given twice");
+          temp_c = value; seen_temp = 1;
         end else begin
           if (seen_overlap) fail(path, line_number, "overlap_s given twice");
           overlap_s = value; seen_overlap = 1;
@@ -259,6 +275,25 @@ package dubcp_model_params;
         if (band < 0 || band > 15) fail(path, line_number, "band outside 0 to 15");
         if (a <= 0.0) fail(path, line_number, "frequency must be positive");
         add_raw(KIND_TUNE, band, v, a, 0.0, path, line_number);
+      end else if (key == "tune_temp") begin
+        ok = words == 5;
+        read_real(1, temperature, ok);
+        read_int(2, band, ok);
+        read_real(3, v, ok);
+        read_real(4, a, ok);
+        if (!ok)
+          fail(path, line_number, "tune_temp takes temperature, band, vctrl and frequency");
+        if (band < 0 || band > 15) fail(path, line_number, "band outside 0 to 15");
+        if (a <= 0.0) fail(path, line_number, "frequency must be positive");
+        slot = -1;
+        for (int k = 0; k < temps; k++) if (temp_value[k] == temperature) slot = k;
+        if (slot < 0) begin
+          if (temps >= MAX_TEMPS) fail(path, line_number, "too many tune_temp temperatures");
+          slot = temps;
+          temp_value[slot] = temperature;
+          temps++;
+        end
+        add_raw(KIND_TEMP, slot * 16 + band, v, a, 0.0, path, line_number);
       end else if (key == "pump") begin
         ok = words == 5;
         read_int(1, code, ok);
@@ -319,6 +354,25 @@ package dubcp_model_params;
       band_warned[band_index] = 0;
     end
     if (store_used == 0) $fatal(1, "dubcp_model: %s lacks tune rows", path);
+
+    // tables at other temperatures: every band of the tune table, none at the corner's own
+    if (temps > 0 && !seen_temp) $fatal(1, "dubcp_model: %s has tune_temp rows but no temp_c", path);
+    for (int k = 0; k < temps; k++) begin
+      if (temp_value[k] == temp_c)
+        $fatal(1, "dubcp_model: %s: tune_temp at the corner's own %g C", path, temp_c);
+      for (int band_index = 0; band_index < 16; band_index++) begin
+        int start, count;
+        group(KIND_TEMP, k * 16 + band_index, start, count, path, "tune_temp band");
+        temp_start[k][band_index] = start;
+        temp_count[k][band_index] = count;
+        if ((count > 0) != (tune_count[band_index] > 0))
+          $fatal(1, "dubcp_model: %s: band %0d has a table at %g C or at %g C but not both", path,
+                 band_index, temp_value[k], temp_c);
+        if (count > 0 && count < 5)
+          $fatal(1, "dubcp_model: %s: tune_temp band %0d at %g C has %0d points, needs 5", path,
+                 band_index, temp_value[k], count);
+      end
+    end
 
     // pump and pulse tables in rising code, at least two points a code
     for (int kind = KIND_PUMP; kind <= KIND_PULSE; kind++) begin
@@ -393,6 +447,30 @@ package dubcp_model_params;
     if (second == NO_BAND) return f_first;
     f_second = interp(tune_start[second], tune_count[second], 0, v);
     return f_first + (f_second - f_first) * real'(band - first) / real'(second - first);
+  endfunction
+
+  // Tuning at a temperature, linear in temperature between the two nearest tables (the corner's
+  // own among them) and held beyond the outermost ones.
+  function automatic real tune_freq_at(input int band, input real v, input real temperature);
+    real below_t, above_t, below_hz, above_hz, table_hz;
+    bit below_seen, above_seen;
+    if (temps == 0 || temperature == temp_c || tune_count[band] == 0) return tune_freq(band, v);
+    below_seen = 0;
+    above_seen = 0;
+    for (int k = -1; k < temps; k++) begin
+      real t;
+      t = (k < 0) ? temp_c : temp_value[k];
+      table_hz = (k < 0) ? tune_freq(band, v) : interp(temp_start[k][band], temp_count[k][band], 0, v);
+      if (t <= temperature && (!below_seen || t > below_t)) begin
+        below_t = t; below_hz = table_hz; below_seen = 1;
+      end
+      if (t >= temperature && (!above_seen || t < above_t)) begin
+        above_t = t; above_hz = table_hz; above_seen = 1;
+      end
+    end
+    if (!below_seen) return above_hz;
+    if (!above_seen || above_t == below_t) return below_hz;
+    return below_hz + (above_hz - below_hz) * (temperature - below_t) / (above_t - below_t);
   endfunction
 
   // code bracketing: below and above the measured codes the currents scale with code

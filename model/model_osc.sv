@@ -14,6 +14,7 @@ module model_osc #(
   input  logic       osc_on,
   input  logic       tuning_frozen,
   input  real        drift_hz,
+  input  real        temperature_c,
   output logic       fb,
   output logic       fb_logic,
   output real        freq_hz
@@ -80,6 +81,7 @@ module model_osc #(
   endfunction
 
   function real table_frequency(input real v);
+    if (temps > 0 && temperature_c != temp_c) return tune_freq_at(band, v, temperature_c);
     if (tune_count[band] == 0) return tune_freq(band, v);
     if (segment_band != band || v < segment_low_v || v > segment_high_v) find_segment(v);
     if (segment_slope == 0.0) return segment_hz;
@@ -194,7 +196,7 @@ module model_osc #(
       schedule();
     end
 
-  always @(band, osc_on, tuning_frozen, drift_hz)
+  always @(band, osc_on, tuning_frozen, drift_hz, temperature_c)
     if (started) begin
       now_s = time_s();
       emit_due(rate);

@@ -14,6 +14,9 @@ SCALARS = (
     "window_up_s", "window_dn_s", "vctrl_low_v", "vctrl_high_v",
 )
 OPTIONAL_SCALARS = {"overlap_s": 1.2e-10}
+# the corner's temperature, needed once tables at other temperatures are given
+TEMPERATURE = "temp_c"
+MAX_TEMPERATURES = 2
 # what the filter and preset-tap run alone gives (the filter bench)
 BLOCK_SCALARS = ("vdd", "r_ohm", "c1_f", "c2_f", "vctrl_low_v", "vctrl_high_v")
 MIN_TUNE_POINTS = 5
@@ -29,6 +32,7 @@ class Params:
     tune: dict  # band -> (vctrl, freq)
     pump: dict  # code -> (vctrl, i_up, i_dn)
     pulse: dict  # code -> (vctrl, icp_eff, offset)
+    tune_temps: dict = dataclasses.field(default_factory=dict)  # temperature -> {band: (vctrl, freq)}
 
     def __getattr__(self, name):
         scalars = self.__dict__.get("scalars", {})
@@ -77,6 +81,7 @@ def parse(text, source="<text>", blocks_only=False):
     scalars = {}
     taps = {}
     rows = {"tune": {}, "pump": {}, "pulse": {}}
+    temperature_rows = {}
 
     for number, line in enumerate(lines, 1):
         words = line.split("#", 1)[0].split()
@@ -89,7 +94,7 @@ def parse(text, source="<text>", blocks_only=False):
             if len(values) != 1 or corner is not None:
                 raise ValueError(f"{where}: corner takes one word, once")
             corner = values[0]
-        elif key in SCALARS or key in OPTIONAL_SCALARS:
+        elif key in SCALARS or key in OPTIONAL_SCALARS or key == TEMPERATURE:
             if len(values) != 1:
                 raise ValueError(f"{where}: {key} takes one number")
             if key in scalars:
@@ -113,6 +118,17 @@ def parse(text, source="<text>", blocks_only=False):
             if freq <= 0:
                 raise ValueError(f"{where}: frequency must be positive")
             rows["tune"].setdefault(band, []).append((vctrl, freq))
+        elif key == "tune_temp":
+            if len(values) != 4:
+                raise ValueError(f"{where}: tune_temp takes temperature, band, vctrl and frequency")
+            temperature = _number(values[0], where)
+            band = _integer(values[1], where, 0, 15)
+            vctrl, freq = (_number(word, where) for word in values[2:])
+            if freq <= 0:
+                raise ValueError(f"{where}: frequency must be positive")
+            if temperature not in temperature_rows and len(temperature_rows) >= MAX_TEMPERATURES:
+                raise ValueError(f"{where}: more than {MAX_TEMPERATURES} tune_temp temperatures")
+            temperature_rows.setdefault(temperature, {}).setdefault(band, []).append((vctrl, freq))
         elif key in ("pump", "pulse"):
             if len(values) != 4:
                 raise ValueError(f"{where}: {key} takes code, vctrl and two numbers")
@@ -136,14 +152,27 @@ def parse(text, source="<text>", blocks_only=False):
         if key in scalars and scalars[key] <= 0:
             raise ValueError(f"{source}: {key} must be positive")
 
+    tune = _table(rows["tune"], "tune band", 2, MIN_TUNE_POINTS)
+    tune_temps = {}
+    if temperature_rows and TEMPERATURE not in scalars:
+        raise ValueError(f"{source}: tune_temp rows need {TEMPERATURE}")
+    for temperature, bands in sorted(temperature_rows.items()):
+        if temperature == scalars[TEMPERATURE]:
+            raise ValueError(f"{source}: tune_temp at the corner's own {temperature:g} C")
+        if sorted(bands) != sorted(tune):
+            raise ValueError(f"{source}: tune_temp at {temperature:g} C has bands {sorted(bands)}, "
+                             f"tune has {sorted(tune)}")
+        tune_temps[temperature] = _table(bands, f"tune_temp {temperature:g} C band", 2, MIN_TUNE_POINTS)
+
     return Params(
         header=header,
         corner=corner,
         scalars=scalars,
         preset_tap=taps,
-        tune=_table(rows["tune"], "tune band", 2, MIN_TUNE_POINTS),
+        tune=tune,
         pump=_table(rows["pump"], "pump code", 3, MIN_PUMP_POINTS),
         pulse=_table(rows["pulse"], "pulse code", 3, MIN_PUMP_POINTS),
+        tune_temps=tune_temps,
     )
 
 
@@ -172,6 +201,12 @@ def format_params(params):
     for key in SCALARS[6:] + tuple(OPTIONAL_SCALARS):
         if key in params.scalars:
             lines.append(f"{key} {params.scalars[key]:.9g}")
+    if params.tune_temps or TEMPERATURE in params.scalars:
+        lines.append(f"{TEMPERATURE} {params.scalars[TEMPERATURE]:.6g}")
+    for temperature in sorted(params.tune_temps):
+        for band in sorted(params.tune_temps[temperature]):
+            for vctrl, freq in zip(*params.tune_temps[temperature][band]):
+                lines.append(f"tune_temp {temperature:.6g} {band} {vctrl:.6g} {freq:.12g}")
     return "\n".join(lines) + "\n"
 
 

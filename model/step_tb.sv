@@ -14,6 +14,7 @@ module step_tb;
   logic       fb, fb_logic, clk_dig, fb_monitor, window_flag, vctrl_low, vctrl_high;
   real        vctrl, vc1, phase_error_s;
   real        drift_hz = 0.0;
+  real        temperature_c = 27.0;
 
   real fref_hz, vctrl0, error0_s, step_s, period_s, first_ref_s;
   int  band_arg, code_arg, step_cycle, cycles;
@@ -28,7 +29,7 @@ module step_tb;
   dubcp_model dut (
     .ref_clk(ref_clk), .band(band), .code(code), .pump_en(1'b1), .preset_en(1'b0),
     .preset_sel(2'b10), .window_clear(1'b0), .osc_on(1'b1), .tuning_frozen(1'b0),
-    .drift_hz(drift_hz), .fb(fb), .fb_logic(fb_logic), .clk_dig(clk_dig),
+    .drift_hz(drift_hz), .temperature_c(temperature_c), .fb(fb), .fb_logic(fb_logic), .clk_dig(clk_dig),
     .fb_monitor(fb_monitor), .window_flag(window_flag), .vctrl_low(vctrl_low),
     .vctrl_high(vctrl_high), .vctrl(vctrl), .vc1(vc1), .phase_error_s(phase_error_s)
   );
@@ -77,6 +78,7 @@ module step_tb;
 
     // start in lock: both filter nodes at vctrl0, first fb edge error0_s after the first ref edge
     wait (loaded);
+    temperature_c = temp_c;
     period_s = 1.0 / fref_hz;
     if (error0_s <= -period_s / 2.0 || error0_s >= period_s / 2.0)
       $fatal(1, "step_tb: +error0_s must be within half a reference period");

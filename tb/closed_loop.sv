@@ -5,7 +5,8 @@ module closed_loop (
   input logic rst_n,
   input logic osc_on,
   input logic tuning_frozen,
-  input real  drift_hz
+  input real  drift_hz,
+  input real  temperature_c
 );
 
   // reference source
@@ -71,6 +72,7 @@ module closed_loop (
     .osc_on        (osc_on),
     .tuning_frozen (tuning_frozen),
     .drift_hz      (drift_hz),
+    .temperature_c (temperature_c),
     .fb            (fb),
     .fb_logic      (fb_logic),
     .clk_dig       (clk_dig),

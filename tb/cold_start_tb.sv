@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 
-// Cold start of the closed loop for the model bench
+// Cold start of the closed loop for the model bench, and with +drift_to_c a temperature ramp after it
 module cold_start_tb;
 
   localparam real RESET_START_S = 1.0e-9;
@@ -19,12 +19,14 @@ module cold_start_tb;
   logic osc_on = 1'b0;
   logic tuning_frozen = 1'b0;
   real  drift_hz = 0.0;
+  real  temperature_c = 27.0;
 
   closed_loop loop (
     .rst_n         (rst_n),
     .osc_on        (osc_on),
     .tuning_frozen (tuning_frozen),
-    .drift_hz      (drift_hz)
+    .drift_hz      (drift_hz),
+    .temperature_c (temperature_c)
   );
 
   real    fref_hz;
@@ -32,6 +34,15 @@ module cold_start_tb;
   real    stop_s;
   string  trace_path;
   integer trace = 0;
+
+  // temperature ramp from the end of the cold start, stop_s
+  real start_temp_c;
+  real drift_to_c;
+  real ramp_s = 0.0;
+  real hold_s = 0.0;
+  bit  start_temp_given = 1'b0;
+  bit  drifting = 1'b0;
+  localparam real RAMP_STEP_S = 10.0e-9;
 
   // figures
   bit  lock_seen = 1'b0;
@@ -59,6 +70,14 @@ module cold_start_tb;
       $fatal(1, "cold_start_tb: +stop_s is required");
     void'($value$plusargs("ref_phase_s=%f", ref_phase_s));
     void'($value$plusargs("drift_hz=%f", drift_hz));
+    start_temp_given = $value$plusargs("temp_c=%f", start_temp_c);
+    drifting = $value$plusargs("drift_to_c=%f", drift_to_c);
+    if (drifting) begin
+      if (!$value$plusargs("ramp_s=%f", ramp_s) || !$value$plusargs("hold_s=%f", hold_s))
+        $fatal(1, "cold_start_tb: +drift_to_c needs +ramp_s and +hold_s");
+      if (ramp_s < RAMP_STEP_S || hold_s <= 0.0)
+        $fatal(1, "cold_start_tb: +ramp_s must be at least %g s and +hold_s positive", RAMP_STEP_S);
+    end
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace = $fopen(trace_path, "w");
       if (trace == 0)
@@ -91,10 +110,51 @@ module cold_start_tb;
       $fdisplay(trace, "%.6e %0d %0d %0d %.5f %.5f %0d", time_s(), loop.state,
                 loop.band, loop.code, loop.vctrl, loop.vc1, loop.locked);
 
+  // the tables are read at time 0, and the run starts at their temperature unless told otherwise
+  initial begin
+    wait (dubcp_model_params::loaded);
+    temperature_c = start_temp_given ? start_temp_c : dubcp_model_params::temp_c;
+    if (!start_temp_given) start_temp_c = temperature_c;
+  end
+
+  // drift figures: the lock point before the ramp, then every exit from LOCKED and loss of lock
+  int  recalibrations = 0;
+  int  losses = 0;
+  bit  ramping = 1'b0;
+  int  band_before, code_before;
+  real vctrl_before_v;
+  bit  locked_before;
+
+  always @(posedge loop.digital.sequencer.calibrating)
+    if (ramping) recalibrations++;
+
+  always @(posedge loop.clk_dig)
+    if (ramping && loop.digital.sequencer.lost_lock_set) losses++;
+
+  // The temperature moves in 10 ns steps, each far below a kelvin.
+  task automatic ramp_temperature();
+    int steps;
+    steps = $rtoi(ramp_s / RAMP_STEP_S);
+    for (int k = 1; k <= steps; k++) begin
+      #(RAMP_STEP_S * 1.0e12);
+      temperature_c = start_temp_c + (drift_to_c - start_temp_c) * real'(k) / real'(steps);
+    end
+  endtask
+
   logic [15:0] trim;
 
   initial begin
     #(stop_s * 1.0e12);
+    if (drifting) begin
+      locked_before = loop.locked;
+      band_before = loop.band;
+      code_before = loop.code;
+      vctrl_before_v = loop.vctrl;
+      ramping = 1'b1;
+      ramp_temperature();
+      #(hold_s * 1.0e12);
+      ramping = 1'b0;
+    end
     loop.host_read(loop.TRIM, trim);
     if (trace != 0)
       $fclose(trace);
@@ -116,6 +176,18 @@ module cold_start_tb;
     $display("cal_error = %0d", loop.cal_error);
     $display("trim_low = %0d", $signed(trim[7:0]));
     $display("trim_high = %0d", $signed(trim[15:8]));
+    if (drifting) begin
+      $display("temp_start_c = %.3f", start_temp_c);
+      $display("temp_end_c = %.3f", temperature_c);
+      $display("locked_before = %0d", locked_before);
+      $display("band_before = %0d", band_before);
+      $display("code_before = %0d", code_before);
+      $display("vctrl_before_v = %.5f", vctrl_before_v);
+      $display("vctrl_after_v = %.5f", loop.vctrl);
+      $display("recalibrations = %0d", recalibrations);
+      $display("losses = %0d", losses);
+      $display("lost_lock = %0d", loop.lost_lock);
+    end
     $finish;
   end
 

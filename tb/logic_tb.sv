@@ -21,13 +21,20 @@ module logic_tb;
   logic osc_on = 1'b1;
   logic tuning_frozen = 1'b0;
   real  drift_hz = 0.0;
+  real  temperature_c = 27.0;
 
   closed_loop loop (
     .rst_n         (rst_n),
     .osc_on        (osc_on),
     .tuning_frozen (tuning_frozen),
-    .drift_hz      (drift_hz)
+    .drift_hz      (drift_hz),
+    .temperature_c (temperature_c)
   );
+
+  initial begin
+    wait (dubcp_model_params::loaded);
+    temperature_c = dubcp_model_params::temp_c;
+  end
 
   function automatic real now_s();
     return $realtime * 1.0e-12;

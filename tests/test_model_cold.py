@@ -1,6 +1,7 @@
 import stat
 import sys
 
+import numpy as np
 import pytest
 
 # The bench puts benches/ first on the path, where its own name would hide the model package.
@@ -111,3 +112,154 @@ def test_cold_starts_keep_the_plan_order(tmp_path, monkeypatch, runs):
     results = bench.cold_starts(tmp_path, "params", {}, 1.2, plan)
     assert [(r["fref"], r["phase_ps"], r["drift_hz"]) for r in results] == plan
     assert list(reversed(results)) != results
+
+
+# drift runs
+
+DRIFT_LINES = {
+    "locked": "1", "lock_time_us": "18.3748", "band": "9", "code": "16", "vctrl_lock_v": "0.52679",
+    "vctrl_release_v": "0.60000", "cal_error": "0", "temp_start_c": "-40.000", "temp_end_c": "125.000",
+    "locked_before": "1", "band_before": "9", "code_before": "16", "vctrl_before_v": "0.52691",
+    "vctrl_after_v": "0.70691", "recalibrations": "0", "losses": "0", "lost_lock": "0",
+}
+
+
+def drift_text(**changes):
+    lines = dict(DRIFT_LINES, **changes)
+    return "\n".join(f"{key} = {value}" for key, value in lines.items() if value is not None) + "\n"
+
+
+def test_read_drift_takes_every_line():
+    result = bench.read_drift(drift_text())
+    assert result["vctrl_after_v"] == pytest.approx(0.70691)
+    assert result["recalibrations"] == 0
+
+
+@pytest.mark.parametrize("key", sorted(DRIFT_LINES))
+def test_read_drift_fails_on_a_missing_line(key):
+    with pytest.raises(ValueError, match=key):
+        bench.read_drift(drift_text(**{key: None}))
+
+
+@pytest.mark.parametrize("key, value", [("vctrl_after_v", "nan"), ("recalibrations", "two"), ("losses", "inf")])
+def test_read_drift_fails_on_a_garbled_line(key, value):
+    with pytest.raises(ValueError, match=key):
+        bench.read_drift(drift_text(**{key: value}))
+
+
+@pytest.mark.parametrize("changes, unlocked", [
+    ({}, False), ({"locked": "0"}, True), ({"locked_before": "0"}, True), ({"losses": "1"}, True),
+    ({"lost_lock": "1"}, True),
+])
+def test_drift_unlocked(changes, unlocked):
+    assert bench.drift_unlocked(bench.read_drift(drift_text(**changes))) == unlocked
+
+
+def test_drift_plan_covers_both_directions_and_references():
+    from model import params
+    plan = bench.drift_plan(params.synthetic().tune, 1.2)
+    assert len(plan) == 2 * len(bench.REFERENCES) * bench.OFFSETS
+    assert {(start, end) for _, _, start, end in plan} == {(-40.0, 125.0), (125.0, -40.0)}
+    offsets = sorted({round(drift / 1e6, 3) for fref, drift, start, end in plan if fref == 312.5e6})
+    # 100 MHz steps: eight targets from half a step below on
+    assert offsets == pytest.approx([-50.0, -37.5, -25.0, -12.5, 0.0, 12.5, 25.0, 37.5])
+
+
+def run_case(name, fref, vctrl_after, band=9, code=16, start=-40.0, end=125.0, locked=1, recalibrations=0):
+    result = bench.read_drift(drift_text(vctrl_after_v=str(vctrl_after), band=str(band), code=str(code),
+                                         locked=str(locked), recalibrations=str(recalibrations)))
+    result.update(fref=fref, drift_hz=0.0, start_c=start, end_c=end, name=name)
+    return result
+
+
+def synthetic_with_temperatures():
+    from model import params
+    values = params.synthetic()
+    values.scalars["temp_c"] = 27.0
+    # at 125 C band 9 is steeper above 0.6 V: 330 MHz/V below, 660 above
+    values.tune_temps = {-40.0: dict(values.tune), 125.0: dict(values.tune)}
+    volts, hertz = values.tune[9]
+    values.tune_temps[125.0][9] = (volts, hertz + 330e6 * np.maximum(volts - 0.6, 0.0))
+    return values
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_drift_report_takes_the_other_end_and_the_worst_in_either_order(order, capsys):
+    values = synthetic_with_temperatures()
+    pulses = {code: (rows[0], rows[1]) for code, rows in values.pulse.items()}
+    runs = [run_case("steep", 312.5e6, 0.7), run_case("plain", 312.5e6, 0.5)]
+    bench.drift_report([runs[k] for k in order], values, pulses, 1.2)
+    text = capsys.readouterr().out
+    steep = bench.model_fit.loop_figures(160e-6, 660e6, 6000.0, 50e-12, 3.9e-12)
+    plain = bench.model_fit.loop_figures(160e-6, 330e6, 6000.0, 50e-12, 3.9e-12)
+    assert "drift_runs = 2" in text
+    assert "drift_recalibrations = 0" in text
+    assert "drift_unlocked = 0" in text
+    assert f"drift_bandwidth_max_mhz = {steep['bandwidth'] / 1e6:.4f}" in text
+    assert f"drift_bandwidth_min_mhz = {plain['bandwidth'] / 1e6:.4f}" in text
+    assert f"drift_phase_margin_deg = {min(steep['margin'], plain['margin']):.3f}" in text
+    assert "characterised at the corner's own 27 C only" in text
+
+
+def test_drift_report_counts_recalibrations_and_unlocked_runs(capsys):
+    values = synthetic_with_temperatures()
+    pulses = {code: (rows[0], rows[1]) for code, rows in values.pulse.items()}
+    runs = [run_case("a", 312.5e6, 0.5, recalibrations=2), run_case("b", 312.5e6, 0.5, locked=0),
+            run_case("c", 322.265625e6, 0.5, start=125.0, end=-40.0)]
+    bench.drift_report(runs, values, pulses, 1.2)
+    text = capsys.readouterr().out
+    assert "drift_recalibrations = 2" in text
+    assert "drift_unlocked = 1" in text
+    assert "drift_points = 2" in text
+
+
+def test_drift_report_fails_when_no_run_ends_locked():
+    values = synthetic_with_temperatures()
+    pulses = {code: (rows[0], rows[1]) for code, rows in values.pulse.items()}
+    with pytest.raises(RuntimeError, match="no drift run ended locked"):
+        bench.drift_report([run_case("a", 312.5e6, 0.5, locked=0)], values, pulses, 1.2)
+
+
+def test_temperature_tables_move_the_fine_table_by_the_measured_drift(monkeypatch):
+    grid = np.round(np.arange(0.1, 1.1001, 0.05), 3)
+    fine = {band: (grid, 10.9e9 - 100e6 * band + 330e6 * (grid - 0.6)) for band in (7, 8)}
+    table = dict(fine)
+    table[12] = (np.array([0.1, 0.3, 0.6, 0.9, 1.1]), 10.9e9 - 1.2e9 + 330e6 * (np.array([0.1, 0.3, 0.6, 0.9, 1.1]) - 0.6))
+    # drift at -40 C: 70, 50, 40 MHz at 0.3, 0.6, 0.9 V in band 8, 10 MHz less in band 7
+    drift = {8: (70e6, 50e6, 40e6), 7: (60e6, 40e6, 30e6)}
+    seen = []
+
+    def fake_run(base, name, plan, settle, temperature):
+        seen.append((temperature, [band for band, _ in plan]))
+        result = {}
+        for band, points in plan:
+            assert points == [0.3, 0.6, 0.9, 0.6, 0.3]
+            volts = np.array([0.3, 0.6, 0.9])
+            result[band] = (volts, np.interp(volts, *fine[band]) + np.array(drift[band]))
+        return result
+
+    monkeypatch.setattr(bench, "run_tuning", fake_run)
+    tables = bench.temperature_tables("unused", {"temp": 125.0, "vdd": 1.2}, table, fine, [7, 8])
+    assert sorted(tables) == [-40.0]
+    assert {temperature for temperature, _ in seen} == {-40.0}
+    volts, hertz = tables[-40.0][8]
+    moved = hertz - fine[8][1]
+    # linear between the points and held beyond them
+    assert np.interp([0.1, 0.3, 0.45, 0.6, 0.75, 0.9, 1.1], volts, moved) == pytest.approx(
+        [70e6, 70e6, 60e6, 50e6, 45e6, 40e6, 40e6])
+    # band 12 has no fine points and takes band 8's drift
+    volts, hertz = tables[-40.0][12]
+    assert hertz - table[12][1] == pytest.approx([70e6, 70e6, 50e6, 40e6, 40e6])
+    volts, hertz = tables[-40.0][7]
+    assert np.interp(0.6, volts, hertz - fine[7][1]) == pytest.approx(40e6)
+
+
+def test_temperature_tables_at_tt_take_both_ends(monkeypatch):
+    grid = np.round(np.arange(0.1, 1.1001, 0.05), 3)
+    fine = {8: (grid, 10.0e9 + 330e6 * (grid - 0.6))}
+    monkeypatch.setattr(bench, "run_tuning", lambda base, name, plan, settle, temperature: {
+        8: (np.array([0.3, 0.6, 0.9]), 10.0e9 + 330e6 * (np.array([0.3, 0.6, 0.9]) - 0.6) - 0.36e6 * (temperature - 27))})
+    tables = bench.temperature_tables("unused", {"temp": 27.0, "vdd": 1.2}, fine, fine, [8])
+    assert sorted(tables) == [-40.0, 125.0]
+    assert np.interp(0.6, *tables[-40.0][8]) - 10.0e9 == pytest.approx(24.12e6)
+    assert np.interp(0.6, *tables[125.0][8]) - 10.0e9 == pytest.approx(-35.28e6)

@@ -148,3 +148,50 @@ def test_check_command(tmp_path, capsys):
     broken.write_text(synthetic_text().replace("c1_f 5e-11", "c1_f"))
     assert params.main(["check", str(broken)]) == 1
     assert params.main(["check", str(tmp_path / "none.params")]) == 1
+
+
+# tables at other temperatures
+
+def with_temperatures(temperatures=(-40.0, 125.0), corner_c=27.0, shift_hz_per_k=-0.36e6):
+    values = params.synthetic()
+    values.scalars["temp_c"] = corner_c
+    values.tune_temps = {t: {band: (volts, hertz + shift_hz_per_k * (t - corner_c))
+                             for band, (volts, hertz) in values.tune.items()} for t in temperatures}
+    return values
+
+
+def test_temperature_tables_round_trip(tmp_path):
+    path = tmp_path / "temps.params"
+    params.write(with_temperatures(), path)
+    read = params.read(path)
+    assert read.temp_c == 27.0
+    assert sorted(read.tune_temps) == [-40.0, 125.0]
+    # 67 K below 27 C at -0.36 MHz/K
+    assert np.interp(0.6, *read.tune_temps[-40.0][8]) == pytest.approx(10.1e9 + 24.12e6)
+    assert np.interp(0.6, *read.tune_temps[125.0][8]) == pytest.approx(10.1e9 - 35.28e6)
+    again = params.parse(params.format_params(read))
+    assert params.format_params(again) == params.format_params(read)
+
+
+def test_file_without_temperature_tables_reads_as_before():
+    read = params.read(SYNTHETIC)
+    assert read.tune_temps == {}
+    assert "temp_c" not in read.scalars
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("temp_c 27\n", ""), "need temp_c"),
+    (lambda text: text.replace("temp_c 27\n", "temp_c 125\n"), "corner's own 125"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("tune_temp -40 3 ")),
+     "bands"),
+    (lambda text: text + "tune_temp 85 3 0.5 1e10\n", "more than 2"),
+    (lambda text: text + "tune_temp -40 3 0.5\n", "tune_temp takes"),
+    (lambda text: text + "tune_temp cold 3 0.5 1e10\n", "not a number"),
+    (lambda text: text + "tune_temp -40 16 0.5 1e10\n", "outside"),
+    (lambda text: text + "tune_temp -40 3 0.5 -1e10\n", "positive"),
+])
+def test_broken_temperature_tables_raise(tmp_path, change, message):
+    path = tmp_path / "temps.params"
+    params.write(with_temperatures(), path)
+    with pytest.raises(ValueError, match=message):
+        params.parse(change(path.read_text()))

@@ -672,3 +672,127 @@ def test_step_tb_refuses_a_start_error_beyond_half_a_period(tmp_path):
     assert result.returncode != 0
     assert "within half a reference period" in result.stdout + result.stderr
     assert not out.exists()
+
+
+# tables at other temperatures
+
+TEMPERATURE_BENCH = """
+module bench;
+  import dubcp_model_params::*;
+  real v, f, temperature;
+  logic fb, fb_logic;
+  logic [3:0] band = 4'd9;
+  int rises = 0;
+  real first, last;
+  model_osc u_osc (.vctrl(v), .vctrl_mean(v), .band(band), .osc_on(1'b1), .tuning_frozen(1'b0),
+                   .drift_hz(0.0), .temperature_c(temperature), .fb(fb), .fb_logic(fb_logic), .freq_hz(f));
+  always @(posedge fb) begin
+    if (rises == 0) first = $realtime * 1.0e-12;
+    last = $realtime * 1.0e-12;
+    rises++;
+  end
+  initial begin
+    string path;
+    void'($value$plusargs("params=%s", path));
+    void'($value$plusargs("vctrl=%f", v));
+    void'($value$plusargs("temp_c=%f", temperature));
+    load(path);
+    #10;
+    u_osc.place_edge(1.0e-9);
+    wait (rises == 101);
+    $display("frequency = %.15e", 100 * 32 / (last - first));
+    $display("table_at = %.15e", tune_freq_at(9, v, temperature));
+    $finish;
+  end
+endmodule
+"""
+
+# 30 MHz up at -40 C and 50 MHz down at 125 C from the 27 C table, so the middle is not a straight line
+TEMPERATURE_SHIFTS = {-40.0: 30e6, 125.0: -50e6}
+
+
+def temperature_params(folder, shifts=TEMPERATURE_SHIFTS, corner_c=27.0):
+    def add(copy):
+        copy.scalars["temp_c"] = corner_c
+        copy.tune_temps = {t: {band: (volts, hertz + shift) for band, (volts, hertz) in copy.tune.items()}
+                           for t, shift in shifts.items()}
+    return variant(folder, add, "temperatures")
+
+
+@pytest.mark.parametrize("temperature, shift", [
+    (27.0, 0.0), (-40.0, 30e6), (125.0, -50e6), (-6.5, 15e6), (76.0, -25e6), (-60.0, 30e6), (150.0, -50e6),
+])
+def test_oscillator_follows_the_temperature_tables(tmp_path, temperature, shift):
+    program = build(tmp_path, MODEL, TEMPERATURE_BENCH)
+    out = run(program, f"+params={temperature_params(tmp_path)}", "+vctrl=0.537", f"+temp_c={temperature}").stdout
+    expected = 10.0e9 + 330e6 * (0.537 - 0.6) + shift
+    assert values(out, "table_at")[0] == pytest.approx(expected, rel=1e-12)
+    assert values(out, "frequency")[0] == pytest.approx(expected, rel=1e-8)
+
+
+def test_two_temperature_tables_interpolate_between_the_ends(tmp_path):
+    # corner at 125 C: the only other table is at -40 C, so 27 C lies on the straight line
+    path = temperature_params(tmp_path, {-40.0: 66e6}, corner_c=125.0)
+    program = build(tmp_path, MODEL, TEMPERATURE_BENCH)
+    out = run(program, f"+params={path}", "+vctrl=0.6", "+temp_c=27").stdout
+    assert values(out, "table_at")[0] == pytest.approx(10.0e9 + 66e6 * 98 / 165, rel=1e-12)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("temp_c 27\n", ""), "no temp_c"),
+    (lambda text: text.replace("temp_c 27\n", "temp_c -40\n"), "corner's own"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("tune_temp 125 4 ")),
+     "but not both"),
+    (lambda text: text.replace("tune_temp 125 4 0.1 ", "tune_temp 125 4 0.1 x"), "tune_temp takes"),
+])
+def test_broken_temperature_tables_fail(tmp_path, edit, message):
+    broken = tmp_path / "broken.params"
+    broken.write_text(edit(temperature_params(tmp_path).read_text()))
+    program = build(tmp_path, MODEL, TEMPERATURE_BENCH)
+    result = run(program, f"+params={broken}", "+vctrl=0.6", "+temp_c=27", check=False)
+    assert result.returncode != 0 or "FATAL" in (result.stdout + result.stderr).upper()
+    assert message in result.stdout + result.stderr
+
+
+# drift runs of the closed loop
+
+def cold_start_program(folder):
+    from benches import model as bench
+    return build(folder, bench.sources() + [ROOT / "tb" / "closed_loop.sv", ROOT / "tb" / "cold_start_tb.sv"],
+                 name="cold_start")
+
+
+def drift_params(folder, hertz_per_kelvin):
+    return temperature_params(folder, {t: hertz_per_kelvin * (t - 27.0) for t in (-40.0, 125.0)})
+
+
+def test_drift_run_moves_vctrl_by_the_drift_over_the_gain(tmp_path):
+    program = cold_start_program(tmp_path)
+    # -0.36 MHz/K: 59.4 MHz over 165 K at 330 MHz/V is 0.18 V
+    out = run(program, f"+params={drift_params(tmp_path, -0.36e6)}", "+fref_hz=312.5e6", "+stop_s=22e-6",
+              "+temp_c=-40", "+drift_to_c=125", "+ramp_s=5e-6", "+hold_s=3e-6").stdout
+    assert values(out, "temp_start_c")[0] == -40.0 and values(out, "temp_end_c")[0] == 125.0
+    assert values(out, "locked_before")[0] == 1 and values(out, "locked")[0] == 1
+    moved = values(out, "vctrl_after_v")[0] - values(out, "vctrl_before_v")[0]
+    assert moved == pytest.approx(0.18, abs=0.002)
+    assert values(out, "band")[0] == values(out, "band_before")[0]
+    assert values(out, "recalibrations")[0] == 0 and values(out, "losses")[0] == 0
+    assert values(out, "lost_lock")[0] == 0
+
+
+def test_drift_out_of_the_window_recalibrates(tmp_path):
+    program = cold_start_program(tmp_path)
+    # 1.5 MHz/K cooling from 125 C: 248 MHz, 0.75 V at 330 MHz/V
+    out = run(program, f"+params={drift_params(tmp_path, -1.5e6)}", "+fref_hz=312.5e6", "+stop_s=22e-6",
+              "+temp_c=125", "+drift_to_c=-40", "+ramp_s=5e-6", "+hold_s=3e-6", check=False).stdout
+    assert values(out, "locked_before")[0] == 1
+    assert values(out, "recalibrations")[0] >= 1
+    assert values(out, "losses")[0] >= 1
+    assert values(out, "lost_lock")[0] == 1
+
+
+def test_drift_run_needs_its_ramp(tmp_path):
+    program = cold_start_program(tmp_path)
+    result = run(program, f"+params={SYNTHETIC}", "+fref_hz=312.5e6", "+stop_s=22e-6", "+drift_to_c=125",
+                 check=False)
+    assert "needs +ramp_s and +hold_s" in result.stdout + result.stderr

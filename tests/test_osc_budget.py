@@ -216,3 +216,105 @@ def test_vdd_sources_disagree_raises(argument, environment):
 def test_missing_file_raises(tmp_path):
     with pytest.raises(OSError):
         osc_budget.main([str(tmp_path / "none.txt")] * 3 + ["--vdd", "1.2"])
+
+
+# two-table form: the tables at both ends of the temperature range
+
+def grid_table(step=100e6, gain=300e6, offset=0.0, slope_change=0.0, bands=range(16)):
+    volts = np.array([0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9])
+    return {band: (volts, 10.9e9 - step * band + gain * (volts - 0.6) + offset + slope_change * (volts - 0.6))
+            for band in bands}
+
+
+def test_travel_known_answer():
+    # cold 60 MHz above hot at 0.6 V, falling 40 MHz/V with vctrl, gains 280 and 320 MHz/V
+    cold = grid_table(offset=60e6, gain=280e6)
+    hot = grid_table(gain=320e6)
+    rows = osc_budget.travel({-40.0: cold, 125.0: hot}, [8], 10e6, 1.2)
+    by_end = {row["calibration"]: row for row in rows}
+    assert sorted(by_end) == [-40.0, 125.0]
+    # drift 60 - 40 x (v - 0.6): 72, 60, 48 MHz at 0.3, 0.6, 0.9 V
+    assert by_end[-40.0]["drift"] == pytest.approx([72e6, 60e6, 48e6])
+    assert by_end[125.0]["drift"] == pytest.approx([-72e6, -60e6, -48e6])
+    assert by_end[-40.0]["gain"] == pytest.approx(280e6)
+    assert by_end[125.0]["gain"] == pytest.approx(320e6)
+    # (50 + 10 + 72) x 1.1 = 145.2 against 84 and 96 MHz
+    assert by_end[-40.0]["need"] == pytest.approx(145.2e6)
+    assert by_end[-40.0]["margin"] == pytest.approx(84e6 - 145.2e6)
+    assert by_end[125.0]["margin"] == pytest.approx(96e6 - 145.2e6)
+
+
+@pytest.mark.parametrize("order", [(-40.0, 125.0), (125.0, -40.0)])
+def test_travel_same_rows_in_either_order(order):
+    tables = {-40.0: grid_table(offset=60e6, gain=280e6), 125.0: grid_table(gain=320e6)}
+    rows = osc_budget.travel({t: tables[t] for t in order}, [7, 8], 10e6, 1.2)
+    worst = min(rows, key=lambda row: row["margin"])
+    assert worst["calibration"] == -40.0
+    assert worst["margin"] == pytest.approx(84e6 - 145.2e6)
+    assert len(rows) == 4
+
+
+@pytest.mark.parametrize("vdd, bottom, top", [(1.14, 0.285, 0.855), (1.26, 0.315, 0.945)])
+def test_travel_window_follows_vdd(vdd, bottom, top):
+    table = grid_table()
+    row = osc_budget.travel({-40.0: table, 125.0: table}, [8], 0.0, vdd)[0]
+    assert row["window"] == pytest.approx((0.5 * vdd - bottom) * 300e6)
+    assert row["drift"] == pytest.approx([0.0, 0.0, 0.0])
+    assert row["need"] == pytest.approx(50e6 * 1.1)
+
+
+@pytest.mark.parametrize("first, second", [(40e6, 30e6), (30e6, 40e6)])
+def test_neighbour_step_takes_the_larger(first, second):
+    volts = np.array([0.3, 0.6, 0.9])
+    table = {7: (volts, np.full(3, 10.0e9 + first)), 8: (volts, np.full(3, 10.0e9)),
+             9: (volts, np.full(3, 10.0e9 - second))}
+    assert osc_budget.neighbour_step(table, 8, 1.2, "t") == pytest.approx(40e6)
+    # an edge band has one measured neighbour
+    assert osc_budget.neighbour_step(table, 9, 1.2, "t") == pytest.approx(second)
+
+
+def test_travel_needs_two_tables_and_the_band():
+    table = grid_table(bands=range(7, 9))
+    with pytest.raises(ValueError, match="two temperatures"):
+        osc_budget.travel({-40.0: table}, [8], 10e6, 1.2)
+    with pytest.raises(ValueError, match="band 9"):
+        osc_budget.travel({-40.0: table, 125.0: table}, [9], 10e6, 1.2)
+    with pytest.raises(ValueError, match="neighbour"):
+        osc_budget.travel({-40.0: grid_table(bands=[8]), 125.0: grid_table(bands=[8])}, [8], 10e6, 1.2)
+
+
+def test_local_gain_known_answer():
+    # 300 MHz/V with a 0.1 V segment at 0.5 to 0.6 V of 390 MHz/V
+    volts = np.array([0.3, 0.4, 0.5, 0.57, 0.6, 0.7, 0.8, 0.9])
+    hertz = 10e9 + 300e6 * (volts - 0.3)
+    hertz[volts >= 0.6] += 9e6
+    hertz[3] += 4e6
+    table = {8: (volts, hertz)}
+    gains = osc_budget.local_gain(table, [8], 1.2)
+    average = (hertz[-1] - hertz[0]) / 0.6
+    assert average == pytest.approx(315e6)
+    # the 0.57 V point is passed over
+    assert gains[8] == pytest.approx(np.array([300e6, 390e6, 300e6, 300e6]) / 315e6)
+
+
+def test_local_gain_chord_follows_vdd():
+    volts = np.array([0.285, 0.4, 0.5, 0.6, 0.7, 0.8, 0.855])
+    hertz = 10e9 + 300e6 * volts + 200e6 * (volts - 0.5) ** 2
+    gains = osc_budget.local_gain({3: (volts, hertz)}, [3], 1.14)
+    chord = (hertz[-1] - hertz[0]) / 0.57
+    slopes = np.diff(hertz[1:6]) / 0.1
+    assert gains[3] == pytest.approx(slopes / chord)
+    assert gains[3][0] < gains[3][-1]
+
+
+@pytest.mark.parametrize("volts", [(0.3, 0.4, 0.5, 0.6, 0.7, 0.9), (0.3, 0.5, 0.6, 0.7, 0.8, 0.9)])
+def test_local_gain_missing_point_raises(volts):
+    volts = np.array(volts)
+    with pytest.raises(ValueError, match="lacks"):
+        osc_budget.local_gain({8: (volts, 10e9 + 300e6 * volts)}, [8], 1.2)
+
+
+def test_local_gain_flat_band_raises():
+    volts = np.array([0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9])
+    with pytest.raises(ValueError, match="does not tune"):
+        osc_budget.local_gain({8: (volts, np.full(7, 10e9))}, [8], 1.2)

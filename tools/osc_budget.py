@@ -114,6 +114,72 @@ def budget(room, cold, hot, bands, count_hz, vdd):
     return rows
 
 
+def neighbour_step(table, band, vdd, name):
+    """Larger step at half vdd from band to a neighbour the table holds."""
+    middle = window_points(vdd)[1]
+    here = frequency(table, band, middle, name)
+    steps = [abs(frequency(table, other, middle, name) - here) for other in (band - 1, band + 1) if other in table]
+    if not steps:
+        raise ValueError(f"{name} table holds no neighbour of band {band}")
+    return max(steps)
+
+
+def travel(tables, bands, count_hz, vdd):
+    """The budget of a lock calibrated at either end of the temperature range, from the tables
+    at both ends ({temperature: table}, two of them). One row a band and a calibration end.
+
+    The step (to the farther measured neighbour) and the gain (the window's chord) come from the
+    calibration end's table, and the drift is that table less the other one at the same vctrl,
+    so it changes sign with the end. The rest is budget's rule.
+    """
+    if len(tables) != 2:
+        raise ValueError(f"travel takes the tables at two temperatures, not {len(tables)}")
+    bottom, middle, top = window_points(vdd)
+    rows = []
+    for band in bands:
+        for calibration, other in (tuple(tables), tuple(tables)[::-1]):
+            here_name, there_name = f"{calibration:g} C", f"{other:g} C"
+            here, there = tables[calibration], tables[other]
+            step = neighbour_step(here, band, vdd, here_name)
+            gain = (frequency(here, band, top, here_name) - frequency(here, band, bottom, here_name)) / (top - bottom)
+            inside = [float(v) for v in curve(here, band, here_name)[0] if bottom < v < top]
+            points = sorted({bottom, middle, top, *inside})
+            drift = {v: frequency(here, band, v, here_name) - frequency(there, band, v, there_name) for v in points}
+            largest = max(drift.values(), key=abs)
+            need = (step / 2 + count_hz + abs(largest)) * SPARE
+            window = (middle - bottom) * gain
+            rows.append({
+                "band": band, "calibration": calibration, "frequency": frequency(here, band, middle, here_name),
+                "gain": gain, "step": step, "drift": [drift[bottom], drift[middle], drift[top]],
+                "largest": largest, "need": need, "window": window, "margin": window - need,
+            })
+    return rows
+
+
+def local_gain(table, bands, vdd, points=(0.4, 0.5, 0.6, 0.7, 0.8), name="tuning"):
+    """Slope between neighbouring points over the band's chord between the trim's taps (a quarter
+    of vdd either side of half vdd): {band: array of ratios}. Every point must be in the table,
+    and other table points between them are passed over."""
+    bottom, _, top = window_points(vdd)
+    points = np.asarray(points, dtype=float)
+    if points.size < 2 or np.any(np.diff(points) <= 0):
+        raise ValueError("local gain needs two or more rising points")
+    gains = {}
+    for band in bands:
+        volts, hertz = curve(table, band, name)
+        picked = []
+        for point in points:
+            index = np.nonzero(np.abs(volts - point) < 1e-6)[0]
+            if index.size != 1:
+                raise ValueError(f"{name} table lacks {point:.2f} V in band {band}")
+            picked.append(hertz[index[0]])
+        average = (frequency(table, band, top, name) - frequency(table, band, bottom, name)) / (top - bottom)
+        if not average > 0:
+            raise ValueError(f"band {band} does not tune in the {name} table")
+        gains[band] = np.diff(picked) / np.diff(points) / average
+    return gains
+
+
 def print_table(rows, vdd):
     bottom, middle, top = window_points(vdd)
     print(f"vdd_v = {vdd:.3f}")

@@ -24,6 +24,8 @@ Xdiv bufp bufn d1p d1n vb vcc 0 cml_div2 itail=3m
 XCd1p d1p 0 cparasitic c=20f
 XCd1n d1n 0 cparasitic c=20f
 
+.include benches/model/thermometer.cir
+
 .ic v(tankp)={vcc-0.28} v(tankn)={vcc-0.36}
 .save v(tankp) v(tankn) v(vctrl)
 
@@ -31,6 +33,8 @@ XCd1n d1n 0 cparasitic c=20f
 .option method=trap klu
 .control
 run
+meas tran thermometer_v find v(therm) at=0.1n
+meas tran vbe_v find v(vbe) at=0.1n
 
 set wr_singlescale
 set wr_vecnames
