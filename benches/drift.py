@@ -95,6 +95,7 @@ def tuning(base, vdd):
     """Tables at both temperatures in every band the search can pick at either, and those bands."""
     workers = max(1, loopbench.RUNS)
     points = band_points(vdd)
+    turn = model.turn_point(vdd)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         placing = model.booked("placing", measure, base, pool, "place", lambda group: mid_plan(group, vdd),
                                PLACING_BANDS, 1)
@@ -111,9 +112,9 @@ def tuning(base, vdd):
             if not todo:
                 break
             found = model.booked("bands", measure, base, pool, f"bands{round_index}",
-                                 lambda group: model.tuning_plan(group, points, True), todo, workers)
+                                 lambda group: model.tuning_plan(group, points, True, turn), todo, workers)
             for temperature in TEMPERATURES:
-                tables[temperature].update(found[temperature])
+                tables[temperature].update(model.without_point(found[temperature], turn))
         else:
             picked = set()
             for temperature in TEMPERATURES:

@@ -171,10 +171,26 @@ def read_thermometer(log, temperature):
     return reads, found["vbe_v"]
 
 
-def tuning_plan(bands, points, both_ways=False):
-    """Each band's points in rising vctrl, and down again when both_ways is set."""
+def tuning_plan(bands, points, both_ways=False, turn=None):
+    """Each band's points in rising vctrl, and down again when both_ways is set. A turn point
+    above the last one makes the top point a reading of both legs too (see without_point)."""
     points = list(points)
+    if turn is not None:
+        if not both_ways or turn <= points[-1]:
+            raise ValueError("a turn point lies above the last point of a staircase both ways")
+        return [(band, points + [turn] + points[::-1]) for band in bands]
     return [(band, points + (points[-2::-1] if both_ways else [])) for band in bands]
+
+
+def without_point(result, vctrl):
+    """run_tuning's result with the readings at vctrl taken out of every band."""
+    kept = {}
+    for band, (volts, hertz) in result.items():
+        keep = np.abs(volts - vctrl) > 1e-6
+        if np.count_nonzero(~keep) != 1:
+            raise ValueError(f"band {band} has no single reading at {vctrl} V")
+        kept[band] = (volts[keep], hertz[keep])
+    return kept
 
 
 # pump DC, preset taps and filter
@@ -541,6 +557,12 @@ def temperature_points(vdd):
     return [round(0.25 * vdd, 4), round(0.5 * vdd, 4), round(0.75 * vdd, 4)]
 
 
+# A staircase that turns at its top point reads it once, on the rising leg alone, so it lags
+# there. The run turns 0.1 V higher and drops that reading.
+def turn_point(vdd):
+    return round(0.75 * vdd + 0.1, 4)
+
+
 def temperature_tables(base, site, table, fine, fine_bands):
     """The corner's table moved by the drift to each end of the temperature range that the corner
     is not at: {temperature: {band: (volts, hertz)}}.
@@ -551,13 +573,14 @@ def temperature_tables(base, site, table, fine, fine_bands):
     """
     others = [temperature for temperature in TEMPERATURES if temperature != site["temp"]]
     points = temperature_points(site["vdd"])
+    turn = turn_point(site["vdd"])
     jobs = [(temperature, group) for temperature in others for group in split(list(fine_bands))]
     runs = parallel([(run_tuning, (base, f"temp_{'m' if temperature < 0 else ''}{abs(temperature):.0f}_{k}",
-                                   tuning_plan(group, points, True), STEP_SETTLE, temperature))
+                                   tuning_plan(group, points, True, turn), STEP_SETTLE, temperature))
                      for k, (temperature, group) in enumerate(jobs)])
     measured = {temperature: {} for temperature in others}
     for (temperature, _), part in zip(jobs, runs):
-        measured[temperature].update(part)
+        measured[temperature].update(without_point(part, turn))
 
     tables = {}
     for temperature in others:

@@ -233,9 +233,10 @@ def test_temperature_tables_move_the_fine_table_by_the_measured_drift(monkeypatc
         seen.append((temperature, [band for band, _ in plan]))
         result = {}
         for band, points in plan:
-            assert points == [0.3, 0.6, 0.9, 0.6, 0.3]
-            volts = np.array([0.3, 0.6, 0.9])
-            result[band] = (volts, np.interp(volts, *fine[band]) + np.array(drift[band]))
+            # three quarters of 1.2 V and 0.1 V more as the turn, whose reading is dropped
+            assert points == [0.3, 0.6, 0.9, 1.0, 0.9, 0.6, 0.3]
+            volts = np.array([0.3, 0.6, 0.9, 1.0])
+            result[band] = (volts, np.interp(volts, *fine[band]) + np.array(drift[band] + (-500e6,)))
         return result
 
     monkeypatch.setattr(bench, "run_tuning", fake_run)
@@ -257,9 +258,33 @@ def test_temperature_tables_move_the_fine_table_by_the_measured_drift(monkeypatc
 def test_temperature_tables_at_tt_take_both_ends(monkeypatch):
     grid = np.round(np.arange(0.1, 1.1001, 0.05), 3)
     fine = {8: (grid, 10.0e9 + 330e6 * (grid - 0.6))}
+    volts = np.array([0.3, 0.6, 0.9, 1.0])
     monkeypatch.setattr(bench, "run_tuning", lambda base, name, plan, settle, temperature: {
-        8: (np.array([0.3, 0.6, 0.9]), 10.0e9 + 330e6 * (np.array([0.3, 0.6, 0.9]) - 0.6) - 0.36e6 * (temperature - 27))})
+        8: (volts, 10.0e9 + 330e6 * (volts - 0.6) - 0.36e6 * (temperature - 27))})
     tables = bench.temperature_tables("unused", {"temp": 27.0, "vdd": 1.2}, fine, fine, [8])
     assert sorted(tables) == [-40.0, 125.0]
     assert np.interp(0.6, *tables[-40.0][8]) - 10.0e9 == pytest.approx(24.12e6)
     assert np.interp(0.6, *tables[125.0][8]) - 10.0e9 == pytest.approx(-35.28e6)
+
+
+def test_tuning_plan_turns_above_the_top():
+    assert bench.tuning_plan([3], [0.3, 0.6, 0.9], True) == [(3, [0.3, 0.6, 0.9, 0.6, 0.3])]
+    assert bench.tuning_plan([3], [0.3, 0.6, 0.9], True, 1.0) == [(3, [0.3, 0.6, 0.9, 1.0, 0.9, 0.6, 0.3])]
+    with pytest.raises(ValueError, match="turn"):
+        bench.tuning_plan([3], [0.3, 0.6, 0.9], True, 0.9)
+    with pytest.raises(ValueError, match="turn"):
+        bench.tuning_plan([3], [0.3, 0.6, 0.9], False, 1.0)
+
+
+@pytest.mark.parametrize("vdd, turn", [(1.14, 0.955), (1.2, 1.0), (1.26, 1.045)])
+def test_turn_point(vdd, turn):
+    assert bench.turn_point(vdd) == pytest.approx(turn)
+
+
+def test_without_point():
+    volts = np.array([0.3, 0.6, 0.9, 1.0])
+    kept = bench.without_point({8: (volts, volts * 1e10)}, 1.0)
+    assert kept[8][0] == pytest.approx([0.3, 0.6, 0.9])
+    assert kept[8][1] == pytest.approx([3e9, 6e9, 9e9])
+    with pytest.raises(ValueError, match="no single reading"):
+        bench.without_point({8: (volts, volts)}, 1.1)
