@@ -184,9 +184,8 @@ def main():
     started = time.monotonic()
     site = model.corner()
     vdd = site["vdd"]
-    for tool in ("ngspice",):
-        if shutil.which(tool) is None:
-            raise RuntimeError(f"{tool} is not installed")
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not installed")
     base = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     print(f"# corner {site['name']}: process and supplies of the corner, tuning at {TEMPERATURES[0]:g} "
           f"and {TEMPERATURES[1]:g} C (schematic)")
