@@ -939,6 +939,19 @@ def drift_table(values, temperature):
     return values.tune_temps[temperature]
 
 
+def pulsed_current(values, pulses, code, vctrl):
+    """Pulsed current at (code, vctrl) as the model takes it: inside the pulsed points from them,
+    outside from the nearest one scaled by the DC currents (the mean of UP and DN)."""
+    volts = pulses[min(pulses)][0]
+    edge = float(np.clip(vctrl, volts[0], volts[-1]))
+    icp = model_fit.interpolate_pulse(pulses, code, edge)
+    if edge == vctrl:
+        return icp
+    dc_volts, i_up, i_dn = values.pump[code]
+    ratios = [np.interp(vctrl, dc_volts, current) / np.interp(edge, dc_volts, current) for current in (i_up, i_dn)]
+    return icp * float(np.mean(ratios))
+
+
 def drift_report(runs, values, pulses, vdd):
     print(f"drift_runs = {len(runs)}")
     print(f"drift_recalibrations = {sum(int(run['recalibrations']) for run in runs)}")
@@ -957,7 +970,7 @@ def drift_report(runs, values, pulses, vdd):
             continue
         volts, hertz = drift_table(values, run["end_c"])[int(run["band"])]
         kvco = model_fit.local_slope(volts, hertz, run["vctrl_after_v"])
-        icp = model_fit.interpolate_pulse(pulses, int(run["code"]), run["vctrl_after_v"])
+        icp = pulsed_current(values, pulses, int(run["code"]), run["vctrl_after_v"])
         figure = model_fit.loop_figures(icp, kvco, values.r_ohm, values.c1_f, values.c2_f, NDIV)
         figure.update(kvco=kvco, icp=icp, run=run)
         figures.append(figure)

@@ -288,3 +288,14 @@ def test_without_point():
     assert kept[8][1] == pytest.approx([3e9, 6e9, 9e9])
     with pytest.raises(ValueError, match="no single reading"):
         bench.without_point({8: (volts, volts)}, 1.1)
+
+
+def test_pulsed_current_outside_the_pulsed_points_follows_the_dc_current():
+    from model import params
+    values = params.synthetic()
+    pulses = {code: (rows[0], rows[1]) for code, rows in values.pulse.items()}
+    # inside 0.3 to 0.9 V the pulsed table, 160 uA at code 16
+    assert bench.pulsed_current(values, pulses, 16, 0.6) == pytest.approx(160e-6)
+    # the synthetic DC currents fall within 0.2 V of either rail: at 0.15 V DN has 0.75 of itself, UP all
+    assert bench.pulsed_current(values, pulses, 16, 0.15) == pytest.approx(160e-6 * (1 + 0.75) / 2)
+    assert bench.pulsed_current(values, pulses, 16, 1.1) == pytest.approx(160e-6 * (0.5 + 1) / 2)
