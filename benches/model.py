@@ -966,7 +966,8 @@ def drift_report(runs, values, pulses, vdd):
               f"band {run['band_before']:.0f} code {run['code_before']:.0f} at {run['vctrl_before_v']:.4f} V, "
               f"after the drift band {run['band']:.0f} code {run['code']:.0f} at {run['vctrl_after_v']:.4f} V, "
               f"{run['recalibrations']:.0f} recalibrations, locked {run['locked']:.0f}")
-        if run["locked"] != 1 or not 1 <= run["code"] <= 31:
+        # a run that recalibrated ends on a new calibration, not on a drifted lock point
+        if run["locked"] != 1 or run["recalibrations"] > 0 or not 1 <= run["code"] <= 31:
             continue
         volts, hertz = drift_table(values, run["end_c"])[int(run["band"])]
         kvco = model_fit.local_slope(volts, hertz, run["vctrl_after_v"])
@@ -981,7 +982,7 @@ def drift_report(runs, values, pulses, vdd):
     if landing:
         print(f"drift_landing_low_v = {min(landing):.4f}")
         print(f"drift_landing_high_v = {max(landing):.4f}")
-    after = [run["vctrl_after_v"] for run in runs if run["locked"] == 1]
+    after = [figure["run"]["vctrl_after_v"] for figure in figures]
     print(f"drift_vctrl_low_v = {min(after):.4f}")
     print(f"drift_vctrl_high_v = {max(after):.4f}")
     low = min(figures, key=lambda f: f["bandwidth"])

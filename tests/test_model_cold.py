@@ -210,7 +210,8 @@ def test_drift_report_counts_recalibrations_and_unlocked_runs(capsys):
     text = capsys.readouterr().out
     assert "drift_recalibrations = 2" in text
     assert "drift_unlocked = 1" in text
-    assert "drift_points = 2" in text
+    # run a recalibrated and locked again, so only c ends on a drifted lock point
+    assert "drift_points = 1" in text
 
 
 def test_drift_report_fails_when_no_run_ends_locked():
