@@ -27,6 +27,7 @@ SEARCH_COUNT_HZ = max(model.NDIV * fref / 1024 for fref in model.REFERENCES)
 GAIN_POINTS = (0.4, 0.5, 0.6, 0.7, 0.8)
 BANDS = 16
 PLACING_BANDS = (0, 5, 10, 15)
+PLACING_TEMPERATURE = TEMPERATURES[0]
 # a band not measured yet is drawn flat about its mid-window frequency over this gain
 GUESS_GAIN = 400e6
 ROUNDS = 3
@@ -62,6 +63,27 @@ def _extrapolate(band, measured, inverse):
     return inverse[k] + slope * (band - measured[k])
 
 
+def placed_at(placed, tables, vdd):
+    """Mid-window frequencies at both temperatures from those placed at PLACING_TEMPERATURE. The
+    other temperature takes the drift at half vdd of the nearest band measured at both, and no
+    drift before any band is measured."""
+    middle = osc_budget.window_points(vdd)[1]
+    measured = sorted(tables[PLACING_TEMPERATURE])
+    mids = {PLACING_TEMPERATURE: dict(placed)}
+    for temperature in TEMPERATURES:
+        if temperature == PLACING_TEMPERATURE:
+            continue
+        if sorted(tables[temperature]) != measured:
+            raise ValueError(f"bands measured at {temperature:g} C differ from those at {PLACING_TEMPERATURE:g} C")
+        drift = {band: np.interp(middle, *tables[temperature][band]) - np.interp(middle, *tables[PLACING_TEMPERATURE][band])
+                 for band in measured}
+        mids[temperature] = {}
+        for band, hertz in placed.items():
+            shift = drift[min(measured, key=lambda other: (abs(other - band), other))] if measured else 0.0
+            mids[temperature][band] = hertz + shift
+    return mids
+
+
 def pickable(curves, mid, vdd):
     """Bands the search can pick (model_fit.search_bands over the control window), with a band
     not measured yet drawn flat about its placed frequency."""
@@ -77,15 +99,15 @@ def pickable(curves, mid, vdd):
     return model_fit.search_bands(table, TARGETS, bottom, top)
 
 
-def measure(base, pool, name, plan_for, bands, workers):
-    """Run plan_for(bands) at both temperatures in up to `workers` runs a temperature."""
+def measure(base, pool, name, plan_for, bands, workers, temperatures=TEMPERATURES):
+    """Run plan_for(bands) at each temperature in up to `workers` runs a temperature."""
     jobs = []
-    for temperature in TEMPERATURES:
+    for temperature in temperatures:
         for k, group in enumerate(model.split(list(bands), workers)):
             tag = f"{name}_{'m' if temperature < 0 else ''}{abs(temperature):.0f}_{k}"
             jobs.append((temperature, pool.submit(model.run_tuning, base, tag, plan_for(group),
                                                   model.STEP_SETTLE, temperature)))
-    found = {temperature: {} for temperature in TEMPERATURES}
+    found = {temperature: {} for temperature in temperatures}
     for temperature, job in jobs:
         found[temperature].update(job.result())
     return found
@@ -97,14 +119,15 @@ def tuning(base, vdd):
     points = band_points(vdd)
     turn = model.turn_point(vdd)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        # band placing at one end only
         placing = model.booked("placing", measure, base, pool, "place", lambda group: mid_plan(group, vdd),
-                               PLACING_BANDS, 1)
-        mids = {temperature: placed_bands({band: float(hertz[0]) for band, (_, hertz) in table.items()})
-                for temperature, table in placing.items()}
+                               PLACING_BANDS, 1, (PLACING_TEMPERATURE,))
+        placed = placed_bands({band: float(hertz[0]) for band, (_, hertz) in placing[PLACING_TEMPERATURE].items()})
 
         tables = {temperature: {} for temperature in TEMPERATURES}
         picked = set()
         for round_index in range(ROUNDS):
+            mids = placed_at(placed, tables, vdd)
             picked = set()
             for temperature in TEMPERATURES:
                 picked |= set(pickable(tables[temperature], mids[temperature], vdd))
@@ -116,6 +139,7 @@ def tuning(base, vdd):
             for temperature in TEMPERATURES:
                 tables[temperature].update(model.without_point(found[temperature], turn))
         else:
+            mids = placed_at(placed, tables, vdd)
             picked = set()
             for temperature in TEMPERATURES:
                 picked |= set(pickable(tables[temperature], mids[temperature], vdd))

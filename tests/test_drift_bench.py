@@ -127,3 +127,62 @@ def test_report_fails_on_an_unmeasured_band():
     tables = {-40.0: {8: (volts, 10e9 + 300e6 * volts)}, 125.0: {}}
     with pytest.raises(RuntimeError, match="not measured at 125 C"):
         drift.report(tables, [8], 1.2)
+
+
+def mids_and_tables(cold_drift, hot_drift):
+    placed = {band: 10.9e9 - 100e6 * band for band in range(16)}
+    tables = {-40.0: {}, 125.0: {}}
+    for band, drift_hz in ((4, cold_drift), (8, hot_drift)):
+        tables[-40.0][band] = curve(placed[band])
+        tables[125.0][band] = curve(placed[band] + drift_hz)
+    return placed, tables
+
+
+@pytest.mark.parametrize("low, high", [(-20e6, -10e6), (-10e6, -20e6)])
+def test_placed_at_moves_the_other_end_by_the_nearest_drift(low, high):
+    placed, tables = mids_and_tables(low, high)
+    mids = drift.placed_at(placed, tables, 1.2)
+    assert mids[-40.0] == placed
+    # band 6 lies as near to 4 as to 8 and takes the lower band's drift
+    for band, shift in ((0, low), (4, low), (6, low), (7, high), (15, high)):
+        assert mids[125.0][band] == pytest.approx(placed[band] + shift, abs=1.0)
+
+
+def test_placed_at_takes_no_drift_before_any_band_is_measured():
+    placed = {band: 10.9e9 - 100e6 * band for band in range(16)}
+    mids = drift.placed_at(placed, {-40.0: {}, 125.0: {}}, 1.2)
+    assert mids[125.0] == placed
+
+
+def test_placed_at_refuses_a_band_measured_at_one_end():
+    placed, tables = mids_and_tables(-20e6, -10e6)
+    del tables[125.0][8]
+    with pytest.raises(ValueError, match="differ"):
+        drift.placed_at(placed, tables, 1.2)
+
+
+def fake_tuning(calls, hot_drift):
+    """run_tuning on an ideal bank: 10.9 GHz less 100 MHz a band, 300 MHz/V, and hot_drift at 125 C."""
+    def run(base, name, plan, settle, temperature):
+        calls.append((name, temperature, [band for band, _ in plan]))
+        shift = hot_drift if temperature > 0 else 0.0
+        found = {}
+        for band, points in plan:
+            volts = np.array(sorted(set(points)))
+            found[band] = (volts, 10.9e9 - 100e6 * band + shift + 300e6 * (volts - 0.6))
+        return found
+    return run
+
+
+def test_tuning_places_at_one_end_and_finds_a_band_through_the_drift(monkeypatch):
+    calls = []
+    # 125 C lies a whole band step below -40 C, so band 3 is picked only there
+    monkeypatch.setattr(bench, "run_tuning", fake_tuning(calls, -100e6))
+    monkeypatch.setattr(drift.loopbench, "RUNS", 2)
+    tables, picked = drift.tuning(None, 1.2)
+    assert [(name, temperature) for name, temperature, _ in calls if name.startswith("place")] == [("place_m40_0", -40.0)]
+    rounds = sorted({name.split("_")[0] for name, _, _ in calls if name.startswith("bands")})
+    assert rounds == ["bands0", "bands1"]
+    assert sorted(band for name, t, bands in calls if name.startswith("bands1") and t > 0 for band in bands) == [3]
+    assert picked == list(range(3, 11))
+    assert sorted(tables[125.0]) == sorted(tables[-40.0]) == list(range(3, 12))

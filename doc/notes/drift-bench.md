@@ -21,9 +21,10 @@ and fast.
 
 The bands come in three steps:
 
-1. A mid-window pass reads bands 0, 5, 10 and 15 at half vdd at each temperature, and the other
-   bands are placed between them linearly in 1/f^2, because the bank adds capacitance in equal
-   steps.
+1. A mid-window pass reads bands 0, 5, 10 and 15 at half vdd at -40 C, and the other bands are
+   placed between them linearly in 1/f^2, because the bank adds capacitance in equal steps. At
+   125 C every band is placed at its -40 C frequency plus the drift at half vdd of the nearest band
+   already measured at both ends, and with no drift before the first band is measured.
 2. `model_fit.search_bands` picks the bands at either temperature, over the control window (a
    quarter of vdd either side of half vdd). A band not measured yet is drawn flat about its placed
    frequency over 1.2 times the widest measured span (400 MHz/V before any band is measured).
@@ -177,9 +178,58 @@ The model bench's figures are User plus System time of `/usr/bin/time` around si
 others its own `cpu_*_s` lines. The budget for the drift bench and the model's tables together is
 8 minutes a corner, and these take 10.2 to 12.9 minutes. Most of it is the drift bench's staircases
 (16 to 18 band sweeps of 15 or 17 readings, about 30 ns each at about 1 s of CPU a simulated
-nanosecond). The model bench stays inside its 38 minutes (16.3 to 20.9). Two cuts would bring the
-pair near its budget: local gain over 0.4, 0.6 and 0.8 V alone (four readings fewer a band, about
-a quarter of the drift bench), and the placing pass at one temperature (about 25 s).
+nanosecond). The model bench stays inside its 38 minutes (16.3 to 20.9). The cuts judged on
+attempt 3 follow.
+
+## CPU on attempt 3
+
+On rel12 (commit e58abf6, attempt 3 of the temperature travel) the drift bench took 458, 432 and
+558 s of CPU at tt, slow and fast with `DUBCP_RUNS=2`, of which the placing pass was 37 to 45 s.
+With the model's tables at the ends (222, 91 and 106 s, from the CPU table above) the pair took
+523 to 680 s a corner against its 480 s.
+
+The placing pass now runs at -40 C alone, and the 125 C placement takes the drift of the nearest
+band measured at both ends (step 1 above). At every corner the first pick is the same as with
+both placing runs, so the bench measures the same bands in the same runs, and every figure it
+prints is the same to the last digit as on rel12. Only the count of thermometer runs drops from 6
+to 5.
+
+    DUBCP_RUNS=2 signoff sim signoff/dubcp.toml drift --corner C --out build/signoff/drift_C
+
+| Corner | Before, placing (s) | Before, in all (s) | After, placing (s) | After, in all (s) | Wall after (s) | Pair after (s) |
+|---|---|---|---|---|---|---|
+| tt | 40.7 | 458.2 | 21.7 | 420.5 | 224 | 643 |
+| slow | 37.4 | 431.9 | 23.2 | 418.6 | 224 | 510 |
+| fast | 44.6 | 558.2 | 23.3 | 538.8 | 285 | 645 |
+
+The band sweeps alone took 395 to 516 s in the same runs (the bands0 runs read 399, 395 and
+516 s after against 417, 394 and 514 s before, so the load on the machine moves a run by about
+5%). The pair stays over its budget at every corner, by 30 s at slow and by about 165 s at tt
+and fast.
+
+Four cuts were judged against the tolerances of a before and after comparison (0.3 MHz on the
+drift figures, 0.5 MHz on the margin, 0.005 on the local gain) and not taken:
+
+- Local gain from the rising leg alone, with the down leg through the window's three points. The
+  rising leg of that schedule is the one the bench walks now, so its readings are those of the
+  rel12 runs. Taken rising only, the local gain moves by up to 0.036 (slow, -40 C, 1.0335 to
+  1.0695), and at fast kvco_local_max_125 crosses 1.08 (1.0742 to 1.0812). The lag is not constant
+  along a leg, so it does not cancel in a slope. Half the difference between the two readings of
+  a point is 3.2 MHz at 0.3 V, 6.0 MHz at 0.5 V and 4.2 MHz at 0.9 V at tt (mean over the bands
+  and both ends).
+- A 0.7 ns window. Re-reading the rel12 waveforms over the first or the last 0.7 ns of every
+  window moved the local gain by up to 0.025 and the margin by up to 0.55 MHz. The bench itself
+  with `model.WINDOW` at 0.7 ns, run outside signoff on the tt run's header and netlist, took
+  352 s instead of 420 s and moved kvco_local_min_125 from 0.9811 to 0.9966, kvco_local_max_125
+  from 1.0196 to 1.0293, step_max_mhz by -0.22 MHz, drift_max_mhz by -0.29 MHz and the margin by
+  -0.16 MHz. A 0.6 ns window can hold only five rising edges at 9.8 GHz, fewer than the frequency
+  read accepts.
+- Local gain over 0.4, 0.6 and 0.8 V alone, four readings fewer a band. On the mean readings of
+  the rel12 runs the 0.2 V segments move the local gain by up to 0.038 (fast, -40 C, 0.8906 to
+  0.929), because they average over twice the span, and at slow and fast they would lift a
+  smallest gain from below 0.92 to above it. That reads as a change of the row, not of its cost.
+- Fewer bands. Every band measured at the three corners is picked by the search at one end at
+  least, so no row can go.
 
 ## Failures found
 
