@@ -75,8 +75,8 @@ def placed_at(placed, tables, vdd):
             continue
         if sorted(tables[temperature]) != measured:
             raise ValueError(f"bands measured at {temperature:g} C differ from those at {PLACING_TEMPERATURE:g} C")
-        drift = {band: np.interp(middle, *tables[temperature][band]) - np.interp(middle, *tables[PLACING_TEMPERATURE][band])
-                 for band in measured}
+        drift = {band: np.interp(middle, *tables[temperature][band])
+                 - np.interp(middle, *tables[PLACING_TEMPERATURE][band]) for band in measured}
         mids[temperature] = {}
         for band, hertz in placed.items():
             shift = drift[min(measured, key=lambda other: (abs(other - band), other))] if measured else 0.0

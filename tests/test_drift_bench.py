@@ -180,7 +180,8 @@ def test_tuning_places_at_one_end_and_finds_a_band_through_the_drift(monkeypatch
     monkeypatch.setattr(bench, "run_tuning", fake_tuning(calls, -100e6))
     monkeypatch.setattr(drift.loopbench, "RUNS", 2)
     tables, picked = drift.tuning(None, 1.2)
-    assert [(name, temperature) for name, temperature, _ in calls if name.startswith("place")] == [("place_m40_0", -40.0)]
+    placing = [(name, temperature) for name, temperature, _ in calls if name.startswith("place")]
+    assert placing == [("place_m40_0", -40.0)]
     rounds = sorted({name.split("_")[0] for name, _, _ in calls if name.startswith("bands")})
     assert rounds == ["bands0", "bands1"]
     assert sorted(band for name, t, bands in calls if name.startswith("bands1") and t > 0 for band in bands) == [3]
