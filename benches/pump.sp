@@ -144,7 +144,7 @@ let leadps = skew*1e12
 echo "lead_ps = $&leadps"
 
 if failed eq 0
-  foreach code 20 31
+  foreach code 13 17
     foreach vs 0.3 0.6 0.9
       alterparam code=$code
       alterparam vset=$vs

@@ -123,15 +123,15 @@ def test_worst_picks_largest_magnitude(order):
 def test_figures_report_the_worst_point(tmp_path):
     for code, voltages in pump_post.POINTS.items():
         for vctrl in voltages:
-            idn = 220e-6 if (code, vctrl) == (31, 0.9) else 204e-6
+            idn = 220e-6 if (code, vctrl) == (17, 0.9) else 204e-6
             write_point(pump_post.point_file(tmp_path, code, vctrl), idn=idn)
     write_enable(tmp_path / pump_post.ENABLE_FILE, step=-1.5e-3)
     figures = dict(line.split(" = ") for line in pump_post.figures(tmp_path))
     assert float(figures["phase_error_ps"]) == pytest.approx(15.0, abs=0.3)
-    assert float(figures["phase_error_c31_v90_ps"]) == pytest.approx(15.0, abs=0.3)
-    assert float(figures["phase_error_c20_v30_ps"]) == pytest.approx(3.0, abs=0.3)
-    assert float(figures["phase_error_c20_v60_ps"]) == pytest.approx(3.0, abs=0.3)
-    assert float(figures["icp_c20_ua"]) == pytest.approx(202, abs=2)
+    assert float(figures["phase_error_c17_v90_ps"]) == pytest.approx(15.0, abs=0.3)
+    assert float(figures["phase_error_c13_v30_ps"]) == pytest.approx(3.0, abs=0.3)
+    assert float(figures["phase_error_c13_v60_ps"]) == pytest.approx(3.0, abs=0.3)
+    assert float(figures["icp_c13_ua"]) == pytest.approx(202, abs=2)
     assert float(figures["overlap_ps"]) == pytest.approx(150, abs=1)
     assert float(figures["enable_step_mv"]) == pytest.approx(-1.5, abs=0.01)
     assert float(figures["enable_change_mv"]) == pytest.approx(-1.5, abs=0.01)
@@ -218,8 +218,8 @@ def test_missing_enable_run_fails(tmp_path):
 
 
 def test_missing_point_fails(tmp_path):
-    for vctrl in pump_post.POINTS[20][1:]:
-        write_point(pump_post.point_file(tmp_path, 20, vctrl))
+    for vctrl in pump_post.POINTS[13][1:]:
+        write_point(pump_post.point_file(tmp_path, 13, vctrl))
     with pytest.raises(OSError):
         pump_post.figures(tmp_path)
 

@@ -13,7 +13,7 @@ from tools.measure import crossings, read_wrdata  # noqa: E402
 PERIOD = 3.2e-9
 C1 = 50e-12
 C2 = 3.9e-12
-POINTS = {20: (0.3, 0.6, 0.9), 31: (0.3, 0.6, 0.9)}
+POINTS = {13: (0.3, 0.6, 0.9), 17: (0.3, 0.6, 0.9)}
 COLUMNS = ("ref", "fb", "up", "dn", "vctrl", "vc1", "cscale", "vddv")
 ENABLE_FILE = "pump_enable.dat"
 ENABLE_COLUMNS = ("ref", "en", "vctrl", "vddv")
