@@ -609,15 +609,16 @@ module logic_tb;
     wait_outcome(now_s() + 40.0e-6, outcome);
     if (outcome != LOCKED)
       report($sformatf("after the drift: %s within 40 us", outcome_name(outcome)), "");
-    // After a travel case vctrl may end anywhere inside the drift thresholds, near either end.
-    if (expected == EITHER)
+    // A lock that held may end anywhere inside the drift thresholds, near either end, while a
+    // new calibration must land as a cold start does.
+    path = last_search_s > ramp_start_s ? "recalibrated" : "held";
+    if (expected == EITHER && path == "recalibrated")
       problem = landing_problem(-1);
     else if (loop.vctrl < WINDOW_LOW_V || loop.vctrl > WINDOW_HIGH_V)
       problem = $sformatf("locked at %.3f V, outside the %.1f to %.1f V window (band %0d)", loop.vctrl,
                           WINDOW_LOW_V, WINDOW_HIGH_V, loop.band);
     else
       problem = "";
-    path = last_search_s > ramp_start_s ? "recalibrated" : "held";
     if (problem == "" && expected == HELD && path != "held")
       problem = $sformatf("recalibrated on a %.1f MHz drift from %.3f V, inside the designed travel",
                           span_hz * 1.0e-6, lock_v);
