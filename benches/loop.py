@@ -61,8 +61,8 @@ REFERENCE_DELAY = 1e-9
 # corner (doc/notes/loop-bench-schedule.md, doc/notes/osc-temperature-travel.md). The whole-deck
 # sweep confirms it. The bench runs at 312.5 MHz only.
 BANDS = {
-    "tt": {312.5e6: 9, 322.265625e6: 4},
-    "slow": {312.5e6: 5, 322.265625e6: 1},
+    "tt": {312.5e6: 7, 322.265625e6: 5},
+    "slow": {312.5e6: 4, 322.265625e6: 2},
     "fast": {312.5e6: 14, 322.265625e6: 9},
 }
 # a higher band number is a slower band

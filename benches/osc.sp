@@ -48,6 +48,7 @@ XCd1n d1n 0 cparasitic c=20f
 .save v(vccv) i(vccv) v(vddv) i(vddv) v(vccb) i(vccb) v(vcco) i(vcco) v(vb) v(xbias.e1)
 .save v(xvco.emit) v(xvco.te) v(xvco.vsa) v(xvco.vsb) v(xvco.vg3) v(xvco.vg4) v(xvco.vg5)
 .save v(xvco.vt1) v(xvco.vt2) v(xvco.vt3) v(xvco.vt4) v(xvco.vt5) v(xvco.vtd)
+.save v(xvco.n1) v(xvco.pg) v(xvco.e2) v(xvco.st) v(xvco.s3)
 .save v(xvco.v1p) v(xvco.v1n) v(xvco.v2p) v(xvco.v2n) v(xvco.v3p) v(xvco.v3n) v(xvco.v4p) v(xvco.v4n) v(xvco.v5p) v(xvco.v5n) v(xvco.v6p) v(xvco.v6n) v(xvco.v7p) v(xvco.v7n) v(xvco.v8p) v(xvco.v8n)
 .save v(xvco.d0p) v(xvco.d0n) v(xvco.d1p) v(xvco.d1n) v(xvco.d2p) v(xvco.d2n) v(xvco.d3p) v(xvco.d3n)
 .save v(bufp) v(bufn) v(xbuf.cfp) v(xbuf.fp) v(xbuf.cfn) v(xbuf.fn) v(xbuf.sp) v(xbuf.sep) v(xbuf.sn) v(xbuf.sen) v(xbuf.ce) v(xbuf.te)
@@ -119,6 +120,26 @@ let x = vecmax(v(xout.ce) - v(xout.te))
 echo "hbt xout.xqt $&x" >> osc_stress.txt
 let x = vecmax(v(vb) - v(xbias.e1))
 echo "hbt xbias.xqref $&x" >> osc_stress.txt
+let x = vecmax(v(xvco.n1))
+echo "hbt xvco.xqr1 $&x" >> osc_stress.txt
+let x = vecmax(v(xvco.pg) - v(xvco.e2))
+echo "hbt xvco.xqr2 $&x" >> osc_stress.txt
+
+* tap reference: delta-VBE, ladder feed drop and start-up node, first point, lowest and last
+let last = length(v(xvco.e2)) - 1
+let x = v(xvco.e2)[0]
+let y = vecmin(v(xvco.e2))
+let z = v(xvco.e2)[last]
+echo "reference delta_vbe_v $&x $&y $&z" > osc_reference.txt
+let feed = v(vccv) - v(xvco.s3)
+let x = feed[0]
+let y = vecmin(feed)
+let z = feed[last]
+echo "reference feed_drop_v $&x $&y $&z" >> osc_reference.txt
+let x = v(xvco.st)[0]
+let y = vecmax(v(xvco.st))
+let z = v(xvco.st)[last]
+echo "reference startup_v $&x $&y $&z" >> osc_reference.txt
 
 * largest voltage between any two terminals of every LV MOS (bulk is vss)
 * tap diode: gate and drain on vtd, source on vss

@@ -36,23 +36,48 @@ XCg3 vg3 vss cap_cmim w=36.5u l=36.5u
 XCg4 vg4 vss cap_cmim w=36.5u l=36.5u
 XCg5 vg5 vss cap_cmim w=36.5u l=36.5u
 
-* tracking gate taps of the vctrl-fed slices, 0.47, 0.60, 0.79, 0.96 and 1.13 V at tt and 27 C
+* tracking gate taps of the vctrl-fed slices, 0.47, 0.60, 0.79, 0.96 and 1.10 V at tt and 27 C
 * The ladder hangs from a diode of the slices' own 1 um fingers, so the taps fall with the slices'
-* threshold. It runs from vcc so that its current barely moves with the diode, and each tap
-* follows the diode by 0.68 (vt5) to 1 (vt1).
-* The taps fall 0.74 to 0.76 mV/K, 0.22 to 0.34 mV/K more than holds these steps still, so they
-* move down as the tank warms and cancel part of its drift. The diode sits in weak inversion and
-* the feed's rsil leg lowers the current as it warms.
-* At 600 uA the top tap sits behind about 750 ohm, which with 2 pF still settles in 1.5 ns.
-XRtf vcc vtf vss rsil w=3u l=142.19u b=0
-XRt1 vtf vt5 vss rppd w=3u l=22.54u b=0
-XRt2 vt5 vt4 vss rppd w=3u l=3.02u b=0
+* threshold. Its current comes from a reference, so the taps sit at nearly fixed offsets above the
+* diode, and the span (vt5 less vt1) moves by 4 to 5% over the corners. A feed resistor from vcc
+* made the span follow vcc by 1.8 times, which pulled the slow and fast steps apart.
+* The reference is a delta-VBE cell on rsil, whose 3100 ppm/K nearly cancels the thermal
+* voltage's, so the span grows only 0.034%/K and the taps fall 0.72 (vt1) to 0.50 mV/K (vt5).
+
+* reference core, 100 uA a leg
+* HV PMOS because their sources sit on vcc, 0.4 V of rppd degeneration for mirror accuracy and noise
+XRp1 vcc s1 vss rppd w=1u l=15.4u b=0
+XMp1 pg pg s1 vcc sg13_hv_pmos w=80u l=0.6u ng=8
+XRp2 vcc s2 vss rppd w=1u l=15.4u b=0
+XMp2 n1 pg s2 vcc sg13_hv_pmos w=80u l=0.6u ng=8
+XQr1 n1 n1 vss vss npn13G2 Nx=1
+XQr2 pg n1 e2 vss npn13G2 Nx=8
+* 58 mV of delta-VBE across about 580 ohm
+XRr1 e2 vss vss rsil w=1u l=83.6u b=0
+
+* start-up
+* With no current the ladder's top is low, so st rises to vcc and Ms pulls the mirror on. Once
+* the ladder runs, Mq holds st near ground and Ms is off. Mq senses vt5 rather than the core,
+* because n1 sits near a threshold already at a few nA and would let the core stall at fast and
+* -40 C. Both are HV because st reaches vcc at power-up.
+XRst vcc st vss rhigh w=0.5u l=140u b=0
+XMq st vt5 vss vss sg13_hv_nmos w=20u l=0.5u ng=4
+XMs pg st vss vss sg13_hv_nmos w=1u l=1u ng=1
+
+* 1 MOhm and 5 pF on the output gate keep the core's noise out of the taps above 32 kHz
+XRf pg pf vss rhigh w=0.5u l=370u b=0
+XCf pf vcc cap_cmim w=58u l=58u
+
+* ladder feed, six times the core, 600 uA
+XRp3 vcc s3 vss rppd w=6u l=15.4u b=0
+XMp3 vt5 pf s3 vcc sg13_hv_pmos w=480u l=0.6u ng=48
+XRt2 vt5 vt4 vss rppd w=3u l=2.60u b=0
 XRt3 vt4 vt3 vss rppd w=3u l=3.02u b=0
 XRt4 vt3 vt2 vss rppd w=3u l=3.49u b=0
 XRt5 vt2 vt1 vss rppd w=3u l=2.30u b=0
 * 110 mV above the diode
 XRtd vt1 vtd vss rppd w=3u l=1.87u b=0
-* 640 fingers at 600 uA (0.94 uA a finger) give the diode -0.76 mV/K
+* 640 fingers at 600 uA (0.94 uA a finger) give the diode -0.75 mV/K
 XMtd vtd vtd vss vss sg13_lv_nmos w=640u l=0.2u ng=640 as=192p ad=192p ps=768u pd=768u
 XCt1 vt1 vss cap_cmim w=36.5u l=36.5u
 XCt2 vt2 vss cap_cmim w=36.5u l=36.5u
@@ -103,27 +128,29 @@ XRv2p vctrl v2p vss rppd w=1u l=7.59u b=0
 XRv2n vctrl v2n vss rppd w=1u l=7.59u b=0
 XMv2p v2p vt2 v2p vss sg13_lv_nmos w=40u l=0.2u ng=40 as=12.0p ad=12.0p ps=48.0u pd=48.0u rfmode=1
 XMv2n v2n vt2 v2n vss sg13_lv_nmos w=40u l=0.2u ng=40 as=12.0p ad=12.0p ps=48.0u pd=48.0u rfmode=1
-* slice 3: step near 0.37 V, 61 fF, 2.4 kOhm, 32 fingers
-XCv3p tankp v3p cap_cmim w=6.303u l=6.303u
-XCv3n tankn v3n cap_cmim w=6.303u l=6.303u
-XRv3p vctrl v3p vss rppd w=1u l=9.38u b=0
-XRv3n vctrl v3n vss rppd w=1u l=9.38u b=0
-XMv3p v3p vt3 v3p vss sg13_lv_nmos w=32u l=0.2u ng=32 as=9.6p ad=9.6p ps=38.4u pd=38.4u rfmode=1
-XMv3n v3n vt3 v3n vss sg13_lv_nmos w=32u l=0.2u ng=32 as=9.6p ad=9.6p ps=38.4u pd=38.4u rfmode=1
-* slice 4: step near 0.5 V, 54 fF, 2.8 kOhm, 28 fingers
-XCv4p tankp v4p cap_cmim w=5.932u l=5.932u
-XCv4n tankn v4n cap_cmim w=5.932u l=5.932u
-XRv4p vctrl v4p vss rppd w=1u l=10.58u b=0
-XRv4n vctrl v4n vss rppd w=1u l=10.58u b=0
-XMv4p v4p vt4 v4p vss sg13_lv_nmos w=28u l=0.2u ng=28 as=8.4p ad=8.4p ps=33.6u pd=33.6u rfmode=1
-XMv4n v4n vt4 v4n vss sg13_lv_nmos w=28u l=0.2u ng=28 as=8.4p ad=8.4p ps=33.6u pd=33.6u rfmode=1
-* slice 5: step near 0.64 V, small because slice 6 overlaps it, 30 fF, 4.9 kOhm, 16 fingers
-XCv5p tankp v5p cap_cmim w=4.410u l=4.410u
-XCv5n tankn v5n cap_cmim w=4.410u l=4.410u
-XRv5p vctrl v5p vss rppd w=1u l=19.14u b=0
-XRv5n vctrl v5n vss rppd w=1u l=19.14u b=0
-XMv5p v5p vt5 v5p vss sg13_lv_nmos w=16u l=0.2u ng=16 as=4.8p ad=4.8p ps=19.2u pd=19.2u rfmode=1
-XMv5n v5n vt5 v5n vss sg13_lv_nmos w=16u l=0.2u ng=16 as=4.8p ad=4.8p ps=19.2u pd=19.2u rfmode=1
+* slice 3: step near 0.37 V, 67 fF, 2.2 kOhm, 35 fingers
+XCv3p tankp v3p cap_cmim w=6.592u l=6.592u
+XCv3n tankn v3n cap_cmim w=6.592u l=6.592u
+XRv3p vctrl v3p vss rppd w=1u l=8.58u b=0
+XRv3n vctrl v3n vss rppd w=1u l=8.58u b=0
+XMv3p v3p vt3 v3p vss sg13_lv_nmos w=35u l=0.2u ng=35 as=10.5p ad=10.5p ps=42.0u pd=42.0u rfmode=1
+XMv3n v3n vt3 v3n vss sg13_lv_nmos w=35u l=0.2u ng=35 as=10.5p ad=10.5p ps=42.0u pd=42.0u rfmode=1
+* slice 4: step near 0.5 V, 50 fF, 3.0 kOhm, 26 fingers
+XCv4p tankp v4p cap_cmim w=5.716u l=5.716u
+XCv4n tankn v4n cap_cmim w=5.716u l=5.716u
+XRv4p vctrl v4p vss rppd w=1u l=11.39u b=0
+XRv4n vctrl v4n vss rppd w=1u l=11.39u b=0
+XMv4p v4p vt4 v4p vss sg13_lv_nmos w=26u l=0.2u ng=26 as=7.8p ad=7.8p ps=31.2u pd=31.2u rfmode=1
+XMv4n v4n vt4 v4n vss sg13_lv_nmos w=26u l=0.2u ng=26 as=7.8p ad=7.8p ps=31.2u pd=31.2u rfmode=1
+* slice 5: step near 0.62 V, smaller than slice 4 because slice 6 overlaps it, 34 fF, 4.4 kOhm,
+* 18 fingers. It sits closer to slice 4 than before to fill the gap that opens at -40 C, where
+* the steps sharpen.
+XCv5p tankp v5p cap_cmim w=4.678u l=4.678u
+XCv5n tankn v5n cap_cmim w=4.678u l=4.678u
+XRv5p vctrl v5p vss rppd w=1u l=17.01u b=0
+XRv5n vctrl v5n vss rppd w=1u l=17.01u b=0
+XMv5p v5p vt5 v5p vss sg13_lv_nmos w=18u l=0.2u ng=18 as=5.4p ad=5.4p ps=21.6u pd=21.6u rfmode=1
+XMv5n v5n vt5 v5n vss sg13_lv_nmos w=18u l=0.2u ng=18 as=5.4p ad=5.4p ps=21.6u pd=21.6u rfmode=1
 * slice 6: step near 0.78 V, 79 fF, 1.9 kOhm, 18 fingers
 XCv6p tankp v6p cap_cmim w=7.190u l=7.190u
 XCv6n tankn v6n cap_cmim w=7.190u l=7.190u

@@ -18,8 +18,11 @@ def loop():
 
 
 def fake_sweep(loop, monkeypatch, locks):
-    """Sweeps whose lock point in each band is locks[band], 330 MHz/V; records the bands swept."""
+    """Sweeps whose lock point in each band is locks[band], 330 MHz/V; records the bands swept.
+    The presets are pinned (tt 9, slow 4), so the cases do not follow the design's table."""
     seen = []
+    monkeypatch.setitem(loop.BANDS, "tt", {loop.FREF: 9})
+    monkeypatch.setitem(loop.BANDS, "slow", {loop.FREF: 4})
 
     def sweep(base, band):
         seen.append(band)
@@ -75,8 +78,8 @@ def test_neighbour_that_misses_fails(loop, monkeypatch, tmp_path):
 
 
 def test_no_neighbour_beyond_the_last_band(loop, monkeypatch, tmp_path):
-    monkeypatch.setitem(loop.BANDS, "tt", {loop.FREF: 15})
     seen = fake_sweep(loop, monkeypatch, {15: 0.30})
+    monkeypatch.setitem(loop.BANDS, "tt", {loop.FREF: 15})
     with pytest.raises(RuntimeError, match="no neighbour"):
         loop.lock_band(tmp_path, "tt", 1.2)
     assert seen == [15]

@@ -98,6 +98,23 @@ def test_every_mos_pair_is_checked():
         assert when == 1e-9
 
 
+def test_thick_oxide_mos_has_its_own_limit():
+    text = (".subckt cell a b vcc vss\nXp a b vcc vcc sg13_hv_pmos w=1u l=0.6u\n"
+            "Xn m b vss vss sg13_lv_nmos w=1u l=0.2u\n.ends\nXtop n1 n2 vcc 0 cell\n")
+    devices = stress.flatten([text])
+    assert [kind for kind, _, _ in devices] == ["hv", "mos"]
+    time = np.array([0.0, 1e-9])
+    for vcc, above in ((2.5, False), (3.4, True)):
+        voltages = {"n1": np.zeros(2), "n2": np.zeros(2), "vcc": np.array([0.0, vcc]),
+                    "xtop.m": np.array([0.0, 1.2])}
+        figures, lines = stress.report(devices, stress.stress(devices, time, voltages), ["top"],
+                                       kinds=("mos",))
+        assert figures["stress_top_hv_mos_max_v"] == pytest.approx(vcc)
+        assert figures["stress_mos_max_v"] == pytest.approx(1.2)
+        limit = [line for line in lines if line.startswith("# worst top hv")]
+        assert len(limit) == 1 and limit[0].endswith("above the 3.3 V limit") == above
+
+
 # hierarchy
 
 def test_ports_map_through_two_levels():
@@ -181,8 +198,8 @@ def test_missing_raw_file_fails(tmp_path):
 
 
 def test_unknown_cell_fails():
-    text = ".subckt cell a b vss\nXm a b vss vss sg13_hv_nmos w=1u l=0.45u\n.ends\nXtop n1 n2 0 cell\n"
-    with pytest.raises(stress.StressError, match="sg13_hv_nmos"):
+    text = ".subckt cell a b vss\nXm a b vss vss nokit_nmos w=1u l=0.45u\n.ends\nXtop n1 n2 0 cell\n"
+    with pytest.raises(stress.StressError, match="nokit_nmos"):
         stress.flatten([text])
 
 

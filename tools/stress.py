@@ -13,8 +13,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 MOS_LIMIT_V = 1.32
 VCE_LIMIT_V = 1.6
+# thick-oxide devices are the kit's 3.3 V MOS
+HV_MOS_LIMIT_V = 3.3
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+HV_MOS = {"sg13_hv_nmos", "sg13_hv_pmos"}
 HBT = {"npn13g2"}
 # kit cells that carry no stress limit here
 PASSIVE = {"rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "cparasitic"}
@@ -145,7 +148,7 @@ def hierarchy(texts):
         for name, nodes, cell in instances:
             nets = [net(node, mapping, prefix) for node in nodes]
             here = path + [name]
-            if len(here) == 2 and cell not in MOS | HBT:
+            if len(here) == 2 and cell not in MOS | HV_MOS | HBT:
                 blocks.append(name[1:] if name.startswith("x") else name)
             if cell in cells:
                 definition = cells[cell]
@@ -154,10 +157,10 @@ def hierarchy(texts):
                                       f"{len(definition['ports'])} ports")
                 inner = dict(zip(definition["ports"], nets))
                 expand(definition["instances"], inner, ".".join(here) + ".", here)
-            elif cell in MOS:
+            elif cell in MOS | HV_MOS:
                 if len(nets) < 4:
                     raise StressError(f"{'.'.join(here)} has fewer than four nets")
-                devices.append(("mos", here, nets[:4]))
+                devices.append(("mos" if cell in MOS else "hv", here, nets[:4]))
             elif cell in HBT:
                 if len(nets) < 3:
                     raise StressError(f"{'.'.join(here)} has fewer than three nets")
@@ -273,7 +276,7 @@ def stress(devices, time, voltages):
     worst = {}
     for kind, path, nets in devices:
         waves = [zero if net == "0" else voltages[net] for net in nets]
-        if kind == "mos":
+        if kind in ("mos", "hv"):
             pairs = [(a, b) for a in range(4) for b in range(a + 1, 4)]
             spans = np.array([np.abs(waves[a] - waves[b]) for a, b in pairs])
             pair, index = np.unravel_index(np.argmax(spans), spans.shape)
@@ -299,8 +302,8 @@ def report(devices, worst, blocks=(), kinds=("mos", "hbt")):
             order.append(block(path))
     figures = {}
     lines = []
-    units = {"mos": "mos_max_v", "hbt": "vce_max_v"}
-    limits = {"mos": MOS_LIMIT_V, "hbt": VCE_LIMIT_V}
+    units = {"mos": "mos_max_v", "hbt": "vce_max_v", "hv": "hv_mos_max_v"}
+    limits = {"mos": MOS_LIMIT_V, "hbt": VCE_LIMIT_V, "hv": HV_MOS_LIMIT_V}
 
     def worst_line(label, kind, value, device, terminals, when):
         above = f", above the {limits[kind]} V limit" if value > limits[kind] else ""
@@ -309,7 +312,7 @@ def report(devices, worst, blocks=(), kinds=("mos", "hbt")):
     for name in order:
         if not any(key[0] == name for key in worst):
             lines.append(f"# {name} has no MOS or HBT device")
-        for kind in ("mos", "hbt"):
+        for kind in ("mos", "hbt", "hv"):
             if (name, kind) not in worst:
                 continue
             value, device, terminals, when = worst[(name, kind)]

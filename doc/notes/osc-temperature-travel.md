@@ -528,3 +528,255 @@ The budget closes at every corner with attempt 3, but the change is not applied:
 Attempts 1, 2 and 3 all read 0.906 to 0.910 at fast and -40 C, so none of them can replace the
 committed varactor without a fix for R13. The crossings of the specification's ranges, the model,
 loop, spur and jitter benches and the bank bench were not run on attempt 3 (the bank is unchanged).
+
+## Attempt 4: a ladder current from a reference
+
+The tracking ladder now takes its 600 uA from an HV PMOS mirror on vcc, fed by a delta-VBE cell
+on npn13G2 (one emitter against eight, 100 uA a leg, the eight-emitter side on 580 ohm of rsil).
+The ladder's top resistors from vcc (rsil and rppd) are gone and vt5 hangs on the mirror's drain.
+The mirror and the core have 0.4 V of rppd degeneration, and a 100 kOhm and 5 pF filter sits
+between the core's gate line and the output device's gate. The thermal voltage over rsil leaves
+the current almost flat with temperature, and a span of rppd over a current of rsil moves only
+with their ratio over the corners. The devices sit in circuits/vco.spice with the ladder, because
+the cell has no use outside it. It needs a start-up. A resistor pulls st to vcc while the core is
+off, and st turns on an HV NMOS that pulls the mirror's gate line down. Once the core runs, a
+second HV NMOS on n1 holds st near ground. The HV devices see at most vcc across their terminals,
+below the thick oxide's 3.3 V. Attempt 5 below moves that sensing to vt5 and the filter to 1 MOhm.
+
+Operating points of the ladder alone, as committed in attempt 5 (its vt5 leg of 2.60 um sets vt5
+12 mV lower than attempt 4's 2.83 um), span = vt5 less vt1:
+
+| Corner, temperature | vt1 to vt5 (V) | Span (V) | Diode (V) | Feed drop on 667 ohm (V) | Qr2 Vce (V) |
+|---|---|---|---|---|---|
+| slow, -40 C | 0.5599, 0.6827, 0.8627, 1.0201, 1.1573 | 0.5975 | 0.4576 | 0.3761 | 0.872 |
+| slow, 27 C | 0.5150, 0.6402, 0.8239, 0.9845, 1.1244 | 0.6094 | 0.4110 | 0.3854 | 0.887 |
+| slow, 125 C | 0.4409, 0.5696, 0.7592, 0.9247, 1.0688 | 0.6279 | 0.3342 | 0.4000 | 0.924 |
+| tt, -40 C | 0.5115, 0.6395, 0.8261, 0.9896, 1.1324 | 0.6208 | 0.4049 | 0.3882 | 1.034 |
+| tt, 27 C | 0.4665, 0.5971, 0.7883, 0.9556, 1.1015 | 0.6351 | 0.3576 | 0.3991 | 1.044 |
+| tt, 125 C | 0.3931, 0.5278, 0.7256, 0.8985, 1.0492 | 0.6561 | 0.2811 | 0.4156 | 1.074 |
+| fast, -40 C | 0.4670, 0.6012, 0.7965, 0.9676, 1.1173 | 0.6503 | 0.3547 | 0.4033 | 1.190 |
+| fast, 27 C | 0.4234, 0.5611, 0.7617, 0.9374, 1.0910 | 0.6675 | 0.3086 | 0.4163 | 1.194 |
+| fast, 125 C | 0.3523, 0.4946, 0.7028, 0.8850, 1.0439 | 0.6915 | 0.2339 | 0.4350 | 1.216 |
+
+Against attempt 3 (span 0.596, 0.663 and 0.717 V at slow, tt and fast and -40 C) the span at
+-40 C is 0.598, 0.621 and 0.650 V, so it moves -3.8% and +4.7% over the corners against -10% and
++8%. It grows 0.034%/K (0.021 V over 165 K at tt), so the taps fall 0.72 (vt1) to 0.50 mV/K (vt5)
+against 0.76 to 0.74 mV/K in attempt 3. The remaining corner term is the kit's rppd over rsil
+ratio (-3.5% at wcs, +4.7% at bcs).
+
+The first fit kept the slices and the taps of attempt 3 and was read in the scratch deck of the
+drift study above (the bench's loads and frequency rule, bands 0 and 15 at 0.3, 0.4 to 0.8 in
+0.05 V steps and 0.9 V, about 55 s a band). Scratch against bench on attempt 3 at fast and -40 C: band 8 read
+0.916 to 1.104 against the bench's 0.909 to 1.100. Each slice is scaled by a factor on its
+fingers, coupling capacitor area and feed conductance.
+
+| Scratch variant | slow, -40 C | tt, -40 C | fast, -40 C | fast, 27 C | slow, 27 C | slow, 125 C |
+|---|---|---|---|---|---|---|
+| attempt 3 | | | 0.898, 1.107 | | | |
+| reference ladder, attempt 3's slices | 0.892, 1.055 | 0.948, 1.053 | 0.937, 1.066 | | | |
+| slice 5 x1.3 | 0.914, 1.079 | | | | | |
+| slice 5 x1.3, vt5 10 mV lower | 0.941, 1.055 | 0.945, 1.054 | 0.906, 1.075 | 0.903, 1.079 | | |
+| slices 4 and 5 x1.2 | 0.966, 1.067 | 0.976, 1.083 | 0.927, 1.109 | 0.920, 1.085 | | |
+| slice 3 x1.1, slice 5 x1.15, vt5 5 mV lower | 0.910, 1.050 | | 0.953, 1.066 | 0.951, 1.052 | | |
+| slice 3 x1.1, slice 5 x1.3, vt5 10 mV lower | 0.936, 1.054 | | 0.931, 1.069 | 0.931, 1.059 | | |
+
+The last row went to the bench as attempt 4 (slice 3 of 35 fingers, 67 fF and 2.2 kOhm, slice 5
+of 21 fingers, 39 fF and 3.7 kOhm, the vt5 leg 2.83 um), nine runs on the schematic, one folder
+each, `-j 1`:
+
+    signoff sim signoff/dubcp.toml osc --corner slow --at temp=-40 -j 1 --out build/signoff/a4s_m40
+    signoff sim signoff/dubcp.toml osc --corner slow --at temp=27 -j 1 --out build/signoff/a4s_27
+    signoff sim signoff/dubcp.toml osc --corner slow -j 1 --out build/signoff/a4s_125
+    signoff sim signoff/dubcp.toml osc --corner tt --at temp=-40 -j 1 --out build/signoff/a4t_m40
+    signoff sim signoff/dubcp.toml osc --corner tt -j 1 --out build/signoff/a4t_27
+    signoff sim signoff/dubcp.toml osc --corner tt --at temp=125 -j 1 --out build/signoff/a4t_125
+    signoff sim signoff/dubcp.toml osc --corner fast -j 1 --out build/signoff/a4f_m40
+    signoff sim signoff/dubcp.toml osc --corner fast --at temp=27 -j 1 --out build/signoff/a4f_27
+    signoff sim signoff/dubcp.toml osc --corner fast --at temp=125 -j 1 --out build/signoff/a4f_125
+
+| Run | overlap_steps | kvco_local_min, max | f_low, f_high (GHz) | vce_max_v | mos_max_v | power_vco_mw | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| slow, -40 C | 1.099 | 0.930, 1.057 | 8.942, 10.596 | 1.505 | 1.179 | 10.71 | 333 |
+| slow, 27 C | 1.110 | 0.959, 1.085 | 8.939, 10.595 | 1.442 | 1.149 | 10.83 | 287 |
+| slow, 125 C | 1.109 | 0.966, 1.095 | 8.928, 10.572 | 1.368 | 1.151 | 10.98 | 282 |
+| tt, -40 C | 1.085 | 0.965, 1.050 | 9.312, 10.962 | 1.543 | 1.209 | 13.38 | 344 |
+| tt, 27 C | 1.116 | 0.958, 1.061 | 9.310, 10.963 | 1.474 | 1.210 | 13.61 | 301 |
+| tt, 125 C | 1.133 | 0.964, 1.074 | 9.299, 10.939 | 1.368 | 1.212 | 13.90 | 293 |
+| fast, -40 C | 1.096 | 0.939, 1.071 | 9.735, 11.379 | 1.573 | 1.270 | 16.72 | 361 |
+| fast, 27 C | 1.137 | 0.931, 1.073 | 9.733, 11.371 | 1.499 | 1.271 | 17.05 | 297 |
+| fast, 125 C | 1.198 | 0.949, 1.068 | 9.717, 11.297 | 1.388 | 1.274 | 17.49 | 302 |
+
+R13 now holds at -40 C at every corner and at fast and 27 C, but misses at slow and 27 C (1.085)
+and at slow and 125 C (1.095), where band 15 reads 0.966, 1.001, 1.026, 1.046, 1.081, 1.095,
+1.057 and 1.015 from 0.4 to 0.8 V. The larger slice 5 overlaps slice 6 once the steps soften
+when warm, and at slow slice 6 sits lowest (its tap follows vdd). The budget holds with 17.2 MHz
+to spare at slow (band 4), 24.5 MHz at tt (band 2) and 16.2 MHz at fast (band 8).
+
+## Attempt 5: slice 5 nearer slice 4
+
+Slice 5 goes back towards its earlier size and moves down, so that it fills the cold gap to
+slice 4 and stays clear of slice 6 when warm. Scratch scans on the same deck:
+
+| Scratch variant (slice 3 x1.1 in every row) | slow, -40 C | slow, 27 C | slow, 125 C | fast, -40 C | fast, 27 C | tt, -40 C |
+|---|---|---|---|---|---|---|
+| slice 5 x1.15, vt5 28 mV lower | 0.961, 1.044 | 0.972, 1.043 | 0.976, 1.068 | 0.947, 1.085 | 0.950, 1.068 | 0.939, 1.070 |
+| slice 5 x1.15, vt5 20 mV lower | 0.954, 1.034 | | 0.977, 1.067 | 0.958, 1.079 | | |
+| the same, slice 4 x0.95, vt5 22 mV lower | 0.944, 1.024 | 0.967, 1.045 | 0.969, 1.065 | 0.951, 1.056 | 0.950, 1.046 | |
+| slice 4 of 27, slice 5 of 18 fingers, vt5 22 mV lower | | | | 0.939, 1.080 | | |
+| slice 4 of 26, slice 5 of 18 fingers, vt5 22 mV lower | 0.935, 1.021 | | | 0.943, 1.068 | | |
+| slice 4 of 26, slice 5 of 19 fingers, vt5 22 mV lower | 0.938, 1.017 | | 0.963, 1.070 | 0.951, 1.071 | | |
+
+Whole fingers matter here. The row with slice 4 at 0.95 rounds to 27 fingers (0.964), and slice
+5 at 1.15 to 18 (1.125). On these sizes the bench (folders a5s_m40, a5s_125 and a5f_m40, CPU 327,
+263 and 357 s) read 0.941 to 1.031 at slow and -40 C, 0.967 to 1.067 at slow and 125 C and 0.938
+to exactly 1.0800 at fast and -40 C (band 15, 0.5 to 0.55 V), as the scratch deck did on the same
+sizes. Slice 4 of 26 fingers is the fit kept:
+
+| Slice | Fingers | Coupling capacitor | Feed resistor | Tap |
+|---|---|---|---|---|
+| 3 | 35 (32) | 6.592 um, 67 fF | 8.58 um, 2.2 kOhm | vt3 |
+| 4 | 26 (28) | 5.716 um, 50 fF | 11.39 um, 3.0 kOhm | vt4 |
+| 5 | 18 (16) | 4.678 um, 34 fF | 17.01 um, 4.4 kOhm | vt5, leg 2.60 um (3.02) |
+
+(attempt 3's values in parentheses). The first six bench runs of this fit (folders b5s_m40,
+b5s_27, b5s_125, b5t_m40, b5t_27 and b5f_m40, CPU 337, 291, 279, 353, 289 and 364 s) still had
+the start-up sensing n1 and a 100 kOhm gate filter, and read within 0.0012 of the final runs
+below in every local gain figure. A power-up transient of the ladder alone (vcc from 0 in
+1 us) then stalled at fast and -40 C with 3 uV of delta-VBE, because the sensing HV NMOS turned on
+while the core still ran at a few nA, and the tap noise below showed the filter too weak. Mq now
+senses vt5 and the filter is 1 MOhm. The same power-up starts at all nine corners and
+temperatures, with vt5 at 90% after 9 to 23 us and the delta-VBE within 0.2 mV of the bench's
+operating point (a scratch transient of the ladder and its reference with the kit's corner
+models, 60 us). The osc bench now writes the reference's
+delta-VBE, feed drop and start-up node at its first point, at their extreme and at its last point
+to `osc_reference.txt`, and prints Qr1 and Qr2 in its stress list.
+
+The nine runs on the schematic as committed, one folder each, `-j 1`, with the commands above and
+the folders named c5s_m40 to c5f_125:
+
+| Run | overlap_steps | kvco_local_min, max | f_low, f_high (GHz) | vce_max_v | mos_max_v | power_vco_mw | CPU (s) | delta-VBE first, lowest, last (mV) |
+|---|---|---|---|---|---|---|---|---|
+| slow, -40 C | 1.018 | 0.924, 1.022 | 8.962, 10.619 | 1.505 | 1.168 | 10.71 | 322 | 45.191, 45.190, 45.191 |
+| slow, 27 C | 1.030 | 0.961, 1.038 | 8.960, 10.618 | 1.442 | 1.149 | 10.83 | 270 | 57.890, 57.888, 57.890 |
+| slow, 125 C | 1.031 | 0.972, 1.064 | 8.948, 10.594 | 1.368 | 1.151 | 10.98 | 262 | 77.103, 77.102, 77.103 |
+| tt, -40 C | 1.002 | 0.949, 1.053 | 9.334, 10.986 | 1.544 | 1.209 | 13.38 | 339 | 44.934, 44.932, 44.934 |
+| tt, 27 C | 1.036 | 0.965, 1.031 | 9.332, 10.988 | 1.475 | 1.210 | 13.61 | 274 | 57.740, 57.739, 57.740 |
+| tt, 125 C | 1.056 | 0.970, 1.048 | 9.320, 10.963 | 1.369 | 1.212 | 13.90 | 268 | 77.121, 77.120, 77.121 |
+| fast, -40 C | 1.016 | 0.964, 1.049 | 9.759, 11.405 | 1.575 | 1.270 | 16.72 | 347 | 44.571, 44.569, 44.571 |
+| fast, 27 C | 1.062 | 0.959, 1.037 | 9.757, 11.396 | 1.500 | 1.271 | 17.05 | 280 | 57.488, 57.487, 57.488 |
+| fast, 125 C | 1.125 | 0.973, 1.053 | 9.740, 11.318 | 1.389 | 1.274 | 17.49 | 284 | 77.040, 77.039, 77.040 |
+
+The CPU times are `/usr/bin/time`'s user and system seconds of each `signoff sim`. Every run
+meets R13, every band row (f_low at most 9.759 GHz, f_high at least 10.594 GHz, overlap at
+least 1.002 steps) and stress (vce at most 1.575 V, LV MOS at most 1.274 V, slice 5 at slow
+and -40 C and the bank's bit 0 elsewhere). The tightest R13 figure is slow and -40 C, 0.924 in
+band 0 at 0.5 to 0.55 V. The reference's delta-VBE does not move over any run (first, lowest and
+last agree within 1 uV), and st stays within 4.5 mV of ground. Qr2 reads at most 1.216 V
+collector-emitter.
+
+The oscillator draws 0.45 to 0.62 mW more than attempt 3 (13.61 against 13.12 mW at tt and 27 C),
+the core's 200 uA and the start-up's 13 uA from vcc. The whole block with its buffers draws
+23.5 to 38.8 mW.
+
+The budget on the nine tables, with the bands that `model_fit.search_bands` picks on any of a
+corner's three tables (0 to 6 at slow, 3 to 10 at tt, 8 to 15 at fast at -40 and 27 C and 7 to 14 at
+125 C), from
+
+    python3 tools/osc_budget.py c5s_27 c5s_m40 c5s_125 --vdd 1.14 --bands 1-6
+    python3 tools/osc_budget.py c5t_27 c5t_m40 c5t_125 --vdd 1.2 --bands 3-10
+    python3 tools/osc_budget.py c5f_27 c5f_m40 c5f_125 --vdd 1.26 --bands 7-15
+
+(each argument being the run's `osc_tuning.txt`):
+
+Slow, 1.14 V, window 0.285 to 0.855 V, bands 1 to 6 (band 0 has no faster neighbour):
+
+| Band | f at 0.570 V (GHz) | Gain (MHz/V) | Step (MHz) | Drift at 0.285, 0.570, 0.855 V (MHz) | Largest drift (MHz) | Need (MHz) | 0.285 V of gain (MHz) | Margin (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 10.3400 | 426 | 121.1 | 26.3, 24.5, 24.6 | 26.3 | 106.3 | 121.5 | 15.2 |
+| 2 | 10.2145 | 425 | 125.5 | 26.8, 24.6, 24.4 | 26.8 | 109.3 | 121.1 | 11.8 |
+| 3 | 10.1091 | 403 | 105.4 | 24.9, 23.8, 23.8 | 24.9 | 96.2 | 114.9 | 18.8 |
+| 4 | 9.9958 | 396 | 113.3 | 25.1, 23.3, 23.1 | 25.1 | 100.7 | 112.8 | 12.2 |
+| 5 | 9.8979 | 385 | 97.9 | 24.2, 22.7, 22.3 | 24.2 | 91.3 | 109.6 | 18.3 |
+| 6 | 9.7966 | 370 | 101.3 | 22.8, 21.6, 21.3 | 22.8 | 91.6 | 105.3 | 13.7 |
+
+Typical, 1.2 V, window 0.3 to 0.9 V, bands 3 to 10:
+
+| Band | f at 0.600 V (GHz) | Gain (MHz/V) | Step (MHz) | Drift at 0.300, 0.600, 0.900 V (MHz) | Largest drift (MHz) | Need (MHz) | 0.300 V of gain (MHz) | Margin (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 3 | 10.4940 | 406 | 105.8 | 24.9, 23.7, 19.9 | 24.9 | 96.4 | 121.7 | 25.3 |
+| 4 | 10.3814 | 397 | 112.7 | 24.7, 22.9, 18.9 | 24.7 | 99.9 | 119.2 | 19.3 |
+| 5 | 10.2837 | 386 | 97.6 | 23.8, 22.1, 18.0 | 23.8 | 90.7 | 115.9 | 25.2 |
+| 6 | 10.1820 | 372 | 101.8 | 22.1, 20.8, 16.8 | 22.1 | 91.0 | 111.7 | 20.7 |
+| 7 | 10.0908 | 364 | 91.2 | 21.5, 19.9, 15.8 | 21.5 | 84.6 | 109.1 | 24.5 |
+| 8 | 9.9967 | 355 | 94.1 | 20.4, 18.9, 14.7 | 21.4 | 86.1 | 106.5 | 20.4 |
+| 9 | 9.9102 | 345 | 86.5 | 19.4, 17.9, 13.9 | 19.4 | 79.7 | 103.4 | 23.8 |
+| 10 | 9.8199 | 335 | 90.4 | 18.5, 16.9, 12.8 | 18.5 | 80.9 | 100.5 | 19.7 |
+
+Fast, 1.26 V, window 0.315 to 0.945 V, bands 7 to 15:
+
+| Band | f at 0.630 V (GHz) | Gain (MHz/V) | Step (MHz) | Drift at 0.315, 0.630, 0.945 V (MHz) | Largest drift (MHz) | Need (MHz) | 0.315 V of gain (MHz) | Margin (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 7 | 10.5254 | 366 | 90.1 | 38.7, 39.5, 35.3 | 40.0 | 104.3 | 115.3 | 10.9 |
+| 8 | 10.4320 | 357 | 93.4 | 35.4, 35.7, 31.2 | 36.9 | 102.8 | 112.5 | 9.8 |
+| 9 | 10.3459 | 348 | 86.0 | 32.2, 32.1, 27.3 | 32.6 | 93.9 | 109.6 | 15.7 |
+| 10 | 10.2554 | 339 | 90.5 | 29.5, 29.1, 23.9 | 29.6 | 93.2 | 106.6 | 13.5 |
+| 11 | 10.1746 | 331 | 80.8 | 26.9, 26.5, 21.3 | 27.0 | 84.9 | 104.1 | 19.2 |
+| 12 | 10.0868 | 322 | 87.8 | 24.4, 23.8, 18.5 | 24.4 | 85.9 | 101.4 | 15.5 |
+| 13 | 10.0099 | 315 | 76.8 | 22.5, 21.7, 16.3 | 22.5 | 77.8 | 99.1 | 21.3 |
+| 14 | 9.9282 | 306 | 81.7 | 20.5, 19.7, 14.4 | 20.5 | 78.2 | 96.3 | 18.1 |
+| 15 | 9.8553 | 301 | 73.0 | 19.1, 18.1, 12.4 | 19.9 | 72.8 | 94.7 | 21.9 |
+
+The budget holds in every picked band with 11.8 MHz to spare at slow (band 2), 19.3 MHz at tt
+(band 4) and 9.8 MHz at fast (band 8), against 10.9, 25.0 and 16.0 MHz in attempt 3. The gain is 4 to 5%
+higher than attempt 3's with the larger slice 3 and slice 5, and the drift is larger, because vt5 now falls 0.50 mV/K against
+0.74 mV/K, so slice 5 cancels less of the tank's drift. Fast band 7 is the largest, at 40.0 MHz against 35.6 MHz.
+
+## Bands for the loop and jitter tables, attempt 5
+
+From attempt 5's tables at the corners' own temperatures (tt 27 C, slow 125 C, fast -40 C),
+`twinrun.choose_band` with 32 times the reference, half of vdd and 50 mV picks:
+
+| Corner | Reference | Band | Lock point | Other bands |
+|---|---|---|---|---|
+| tt | 312.5 MHz | 7 | 0.3458 V | 8 at 0.6091 V (9 mV from the preset), 9 at 0.8559 V |
+| tt | 322.27 MHz | 5 | 0.6741 V | 4 at 0.4248 V, 6 at 0.9411 V (outside 0.88 V) |
+| slow | 312.5 MHz | 4 | 0.6308 V | 3 at 0.3438 V, 5 at 0.8782 V |
+| slow | 322.27 MHz | 2 | 0.8462 V | 1 at 0.5564 V (13 mV from the preset), 0 at 0.3040 V (outside 0.32 V) |
+| fast | 312.5 MHz | 14 | 0.8669 V | 13 at 0.5931 V (37 mV from the preset), 12 at 0.3503 V |
+| fast | 322.27 MHz | 9 | 0.5249 V | 8 at 0.2856 V (outside 0.32 V), 10 at 0.7966 V |
+
+The jitter bench's rule (the band whose frequency at half of vdd is nearest the target, read
+linearly on the three-point table) gives 8 (9.9967 GHz) and 5 (10.2837 GHz) at tt, 4 (9.9761 GHz)
+and 1 (10.3187 GHz) at slow, and 13 (10.0113 GHz) and 9 (10.3482 GHz) at fast. Against the tables
+of attempt 3 in benches/loop.py, tt moves from 9 to 7 and from 4 to 5, slow from 5 to 4 and from
+1 to 2, and fast stays at 14 and 9. The jitter bench's table already holds these bands (8 and 5, 4
+and 1, 13 and 9), and benches/loop.py now holds the bands above.
+
+## Noise of the taps, attempt 5
+
+The ladder with its reference alone in .noise at tt and 27 C (default solver, vcc the input),
+each tap loaded by its 2 pF, as for attempt 3:
+
+| Tap noise (nV/rtHz) | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 MHz |
+|---|---|---|---|---|---|
+| committed vdd ladder before attempt 1, vg1 to vg5 | 10.7 to 24.5 | 3.6 to 8.3 | 1.7 to 3.8 | 1.4 to 3.0 | 1.4 to 2.9 |
+| attempt 3, vt1 to vt5 (resistor feed from vcc) | 28.6 to 35.0 | 9.2 to 11.7 | 3.4 to 5.1 | 2.1 to 3.9 | 1.9 to 3.7 |
+| attempt 5 with a 100 kOhm gate filter, vt1 to vt5 | 52.0 to 227.2 | 21.5 to 102.1 | 15.0 to 76.9 | 4.1 to 18.8 | 2.2 to 7.0 |
+| attempt 5, vt1 to vt5 (reference and mirror) | 59.6 to 273.7 | 33.5 to 168.9 | 8.4 to 40.3 | 2.5 to 8.6 | 2.2 to 6.8 |
+
+The taps are now noisier than attempt 3's at every frequency. Tap for tap, vt1 reads 2.1 times
+attempt 3's at 1 kHz and 1.2 times at 1 MHz, and vt5 7.8 times at 1 kHz, 2.2 times at 1 MHz and
+1.8 times at 10 MHz. Below the filter's corner the 1 MOhm resistor's own noise
+on the output gate dominates, and above it the output device and its 667 ohm of degeneration
+inject about 6 pA/rtHz into the ladder, which vt5 sees behind about 1.1 kOhm, against 2.7 pA/rtHz
+from attempt 3's 2.3 kOhm feed. Tap noise reaches the phase through each tap's pushing gain,
+which the jitter bench measures, and that bench has not run on attempt 5. More degeneration would
+lower the floor but has no headroom left at slow (vcc 2.375 V less vt5 1.16 V).
+
+## Open after attempt 5
+
+Attempt 5 meets R13, the band rows, stress and the budget with at least 3 MHz in every picked
+band in the nine osc runs. The model, loop, spur, jitter and bank benches were not run on it. The
+loop bench's stress now counts the HV MOS on their own 3.3 V limit (tools/stress.py), which
+is tested in tests/test_stress.py but was not run in a loop bench. The jitter bench is the one to
+watch, because the taps are noisier than before.
