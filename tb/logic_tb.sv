@@ -563,7 +563,7 @@ module logic_tb;
   // 512 reference cycles) and band 8's largest drift from -40 to 125 C at tt, with the band plan's
   // 10% to spare. The case lands 0.4 of a step out, where the search surely keeps band 8, and
   // drifts by the rest. Twice that drift must leave the window and recalibrate.
-  localparam real TRAVEL_DRIFT_HZ = 14.6e6;
+  localparam real TRAVEL_DRIFT_HZ = 21.4e6;
   localparam real TRAVEL_SPARE = 1.1;
   localparam real SEARCH_COUNT_HZ = N * FREF_LOW_HZ / 1024.0;
   localparam real TRAVEL_LANDING = 0.4;

@@ -58,3 +58,22 @@ without a recalibration. The cold starts land at 0.449 to 0.734 V, so a lock bel
 125 C still recalibrates on the way to -40 C. With the old thresholds at 0.4 and 0.8 V the range
 was 0.560 to 0.684 V. The band plan's travel budget (osc-temperature-travel.md) is what closes the
 rest.
+
+## With the temperature travel in the band plan
+
+The varactor of osc-temperature-travel.md (attempt 5) drifts far less. The drift bench at tt
+(`signoff sim signoff/dubcp.toml drift --corner tt`, schematic, commit 720ee83) reads band 8 at
+9.9994 GHz and 349 MHz/V at -40 C and 359 MHz/V at 125 C, with 20.5, 19.1 and 14.9 MHz of drift
+at 0.3, 0.6 and 0.9 V and 21.4 MHz at most inside the window. The RTL's drift thresholds are the
+preset ladder's taps, 0.3006 V and 0.8993 V at tt. A lock made at -40 C rises by about
+14.9 MHz / 359 MHz/V = 0.04 V near the top of the window on the way to 125 C, so it survives if it
+sits at or below about 0.86 V. A lock made at 125 C falls by about 20.5 MHz / 349 MHz/V = 0.06 V
+near the bottom, so it survives from about 0.36 V up. Lock points between 0.36 and 0.86 V in
+band 8 therefore survive the whole swing in either direction, and the cold starts land well
+inside that (0.48 to 0.72 V at tt in the model bench). The comparators' leaving thresholds sit
+about 5 mV outside the taps (vctrl-monitor.md), which only adds margin.
+
+The logic bench checks this with the model at its nominal values (model/nominal.params). Its
+travel cases land band 8 0.4 of a step from the target and drift by the rest of the designed
+travel, (half a step + one count + 21.4 MHz) x 1.1, and must not recalibrate. The same cases with
+twice that drift must recalibrate.

@@ -9,6 +9,14 @@ comparators trip at the quarter and three-quarter taps, so the room is 0.285 V e
 (1.26 V). The comparators' measured thresholds (vctrl-monitor.md) sit 7 to 8 mV further out, so
 the quarter of vdd is the safe figure.
 
+The design in circuits/vco.spice is attempt 5 below. Slices 1 to 5 take their gates from a
+ladder that hangs from a diode-connected sg13_lv_nmos in weak inversion and is fed by a mirror of
+a delta-VBE reference, so the taps fall faster than the slices' threshold as the die warms and
+their span does not follow vcc. Slices 6 to 8 keep the vdd ladder behind their followers. The
+nine osc runs of attempt 5 hold the budget with 9.8 MHz or more to spare in every picked band and
+R13 at every corner and temperature. The earlier sections keep the attempts in the order they were
+made, and their remarks on what was applied describe the design at that time.
+
 `tools/osc_budget.py` takes the corner's vdd (`--vdd`, or `SIGNOFF_VDD` under signoff) and reads
 every band at the window's two ends and its middle, linearly between the bench's points. The osc
 bench stops at 0.3 and 0.9 V, so the slow window's bottom is carried 15 mV and the fast window's
@@ -124,9 +132,7 @@ The worst MOS is still the bank's bit 0 switch, and the new diode sees only its 
 The baseline power figure (11.62 mW) is the one in osc-varactor-gain-attempts.md, from the same
 design.
 
-Attempt 2 is not in circuits/vco.spice yet. Its change to the oscillator, the osc bench's stress
-list and the jitter bench's push is kept as osc-temperature-travel-attempt2.patch beside this
-note. It waits for the slow and fast budgets and R13 at fast below, and for the model, spur and
+Attempt 2 was first kept as a patch beside this note, not in circuits/vco.spice. It waited for the slow and fast budgets and R13 at fast below, and for the model, spur and
 jitter benches on it, because a change of tuning gain moves the trim's codes and the new taps are
 a new noise path into the tank.
 
@@ -327,9 +333,9 @@ tt and 27 C kept to within 1 mV so that the slices need no re-fit:
 The leg lengths came from operating points of the two ladders alone at -40, 27 and 125 C (tt),
 fitted for the voltages, the coefficients and 600 uA in each ladder. The ladders draw what they
 drew before (1.5 mW from vcc and 0.72 mW from vdd at tt). The osc bench's stress list now reads
-the diode on its own node (vtd), and the jitter bench's push list is attempt 2's. The change is
-kept as osc-temperature-travel-attempt3.patch beside this note and is not in circuits/vco.spice,
-for the reasons in the R13 section below. The patch contains attempt 2.
+the diode on its own node (vtd), and the jitter bench's push list is attempt 2's. The change was
+first kept as a patch (it contained attempt 2), for the reasons in the R13 section below, and
+attempts 4 and 5 were built on it.
 
 The scratch deck read band 2 at slow at 20.3, 19.8 and 21.6 MHz of drift, band 7 at fast at 32.9,
 31.0 and 37.0 MHz and band 4 at tt at 17.9, 14.9 and 18.4 MHz, close to the behavioural taps.
