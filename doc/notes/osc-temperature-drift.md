@@ -70,7 +70,7 @@ preset ladder's taps, 0.3006 V and 0.8993 V at tt. A lock made at -40 C rises by
 sits at or below about 0.86 V. A lock made at 125 C falls by about 20.5 MHz / 349 MHz/V = 0.06 V
 near the bottom, so it survives from about 0.36 V up. Lock points between 0.36 and 0.86 V in
 band 8 therefore survive the whole swing in either direction, and the cold starts land well
-inside that (0.48 to 0.72 V at tt in the model bench). The comparators' leaving thresholds sit
+inside that (0.479 to 0.739 V at tt in the model bench, commit 720ee83). The comparators' leaving thresholds sit
 about 5 mV outside the taps (vctrl-monitor.md), which only adds margin.
 
 The logic bench checks this with the model at its nominal values (model/nominal.params). Its
