@@ -183,7 +183,7 @@ attempt 3 follow.
 
 ## CPU on attempt 3
 
-On rel12 (commit e58abf6, attempt 3 of the temperature travel) the drift bench took 458, 432 and
+At commit e58abf6 (attempt 3 of the temperature travel) the drift bench took 458, 432 and
 558 s of CPU at tt, slow and fast with `DUBCP_RUNS=2`, of which the placing pass was 37 to 45 s.
 With the model's tables at the ends (222, 91 and 106 s, from the CPU table above) the pair took
 523 to 680 s a corner against its 480 s.
@@ -191,7 +191,7 @@ With the model's tables at the ends (222, 91 and 106 s, from the CPU table above
 The placing pass now runs at -40 C alone, and the 125 C placement takes the drift of the nearest
 band measured at both ends (step 1 above). At every corner the first pick is the same as with
 both placing runs, so the bench measures the same bands in the same runs, and every figure it
-prints is the same to the last digit as on rel12. Only the count of thermometer runs drops from 6
+prints is the same to the last digit as at e58abf6. Only the count of thermometer runs drops from 6
 to 5.
 
     DUBCP_RUNS=2 signoff sim signoff/dubcp.toml drift --corner C --out build/signoff/drift_C
@@ -212,12 +212,12 @@ drift figures, 0.5 MHz on the margin, 0.005 on the local gain) and not taken:
 
 - Local gain from the rising leg alone, with the down leg through the window's three points. The
   rising leg of that schedule is the one the bench walks now, so its readings are those of the
-  rel12 runs. Taken rising only, the local gain moves by up to 0.036 (slow, -40 C, 1.0335 to
+  runs at e58abf6. Taken rising only, the local gain moves by up to 0.036 (slow, -40 C, 1.0335 to
   1.0695), and at fast kvco_local_max_125 crosses 1.08 (1.0742 to 1.0812). The lag is not constant
   along a leg, so it does not cancel in a slope. Half the difference between the two readings of
   a point is 3.2 MHz at 0.3 V, 6.0 MHz at 0.5 V and 4.2 MHz at 0.9 V at tt (mean over the bands
   and both ends).
-- A 0.7 ns window. Re-reading the rel12 waveforms over the first or the last 0.7 ns of every
+- A 0.7 ns window. Re-reading the e58abf6 waveforms over the first or the last 0.7 ns of every
   window moved the local gain by up to 0.025 and the margin by up to 0.55 MHz. The bench itself
   with `model.WINDOW` at 0.7 ns, run outside signoff on the tt run's header and netlist, took
   352 s instead of 420 s and moved kvco_local_min_125 from 0.9811 to 0.9966, kvco_local_max_125
@@ -225,7 +225,7 @@ drift figures, 0.5 MHz on the margin, 0.005 on the local gain) and not taken:
   -0.16 MHz. A 0.6 ns window can hold only five rising edges at 9.8 GHz, fewer than the frequency
   read accepts.
 - Local gain over 0.4, 0.6 and 0.8 V alone, four readings fewer a band. On the mean readings of
-  the rel12 runs the 0.2 V segments move the local gain by up to 0.038 (fast, -40 C, 0.8906 to
+  the e58abf6 runs the 0.2 V segments move the local gain by up to 0.038 (fast, -40 C, 0.8906 to
   0.929), because they average over twice the span, and at slow and fast they would lift a
   smallest gain from below 0.92 to above it. That reads as a change of the row, not of its cost.
 - Fewer bands. Every band measured at the three corners is picked by the search at one end at
@@ -248,3 +248,35 @@ drift figures, 0.5 MHz on the margin, 0.005 on the local gain) and not taken:
 - The local gain first took every table point inside 0.4 to 0.8 V. At slow and fast the window's
   middle (0.57 or 0.63 V) lies 30 mV from a gain point, and a 30 mV segment turns a 0.5 MHz
   reading error into 5% of gain. The gain now uses the 0.1 V points alone.
+
+## Figures on attempt 5
+
+The oscillator of attempt 5 (osc-temperature-travel.md) was run at commit 720ee83 on the
+schematic, one corner at a time, with the same commands (`DUBCP_RUNS=2` for the drift bench,
+`DUBCP_RUNS=1` for the model bench).
+
+| Drift bench | tt | slow | fast |
+|---|---|---|---|
+| largest step (MHz) | 112.26 | 124.83 | 94.43 |
+| largest drift (MHz) | 26.48 | 28.22 | 40.58 |
+| margin (MHz), band | 17.08, band 10 | 11.59, band 4 | 6.39, band 7 |
+| local gain at -40 C | 0.955 to 1.035 | 0.945 to 1.026 | 0.961 to 1.044 |
+| local gain at 125 C | 0.993 to 1.038 | 0.954 to 1.103 | 0.971 to 1.077 |
+| CPU (s) | 445 | 424 | 558 |
+
+Every margin is set by a calibration at -40 C. The one local gain outside 0.92 to 1.08 is band 0
+at slow and 125 C, which the search reaches only through the trim's band step from band 1.
+
+| Model bench | tt | slow | fast |
+|---|---|---|---|
+| drift_recalibrations, drift_unlocked | 0, 0 | 0, 0 | 0, 0 |
+| lock points before the drift (V) | 0.469 to 0.744 | 0.451 to 0.716 | 0.481 to 0.761 |
+| lock points after the drift (V) | 0.406 to 0.793 | 0.378 to 0.766 | 0.415 to 0.850 |
+| drifted bandwidth (MHz) | 2.642 to 3.195 | 2.555 to 3.664 | 2.402 to 2.988 |
+| drifted phase margin (deg) | 59.51 | 58.20 | 57.38 |
+| CPU of the tables, the drift runs (s) | 249, 36 | 97, 32 | 127, 33 |
+
+No run recalibrates and every run holds its lock. The widest drifted point is band 1 at slow,
+calibrated at -40 C for 322.27 MHz and warmed to 0.631 V at 125 C (473.7 MHz/V, code 14), which
+leaves 2.3% to the bandwidth row. The pair of the drift bench and the model's tables takes 521 to
+694 s a corner, so it stays over its 480 s.
