@@ -55,10 +55,10 @@ def test_neighbour_faster_when_the_lock_point_is_high(loop, monkeypatch, tmp_pat
 
 
 def test_neighbour_slower_when_the_lock_point_is_low(loop, monkeypatch, tmp_path):
-    seen = fake_sweep(loop, monkeypatch, {5: 0.31, 6: 0.64})
+    seen = fake_sweep(loop, monkeypatch, {4: 0.31, 5: 0.64})
     swept = loop.lock_band(tmp_path, "slow", 1.14)
-    assert seen == [5, 6]
-    assert swept[-1][0] == 6
+    assert seen == [4, 5]
+    assert swept[-1][0] == 5
 
 
 def test_neighbour_across_the_preset(loop, monkeypatch, tmp_path):
