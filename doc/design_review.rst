@@ -12,7 +12,8 @@ The table keeps each fault with its failing case, its severity, the fix, and the
 covers it now. Where the covering part is not built or not yet met, the fault stands in
 ``signoff/pending`` under the key given in the last column. Figures marked CI 506a6c6 come from the
 ``signoff run`` on ``signoff/dubcp.toml`` and ``signoff/dubcp_pump.toml`` that ``.ci/run`` made in a
-clean clone of commit 506a6c6 (release 0.3), with the pump as its extracted layout.
+clean clone of commit 506a6c6 (release 0.3), with the pump as its extracted layout, and those
+marked CI c58fd08 from the same run on commit c58fd08 (release 1.2).
 
 .. list-table::
    :header-rows: 1
@@ -188,13 +189,14 @@ clean clone of commit 506a6c6 (release 0.3), with the pump as its extracted layo
      - An eight-slice varactor whose upper slices are fed through followers, so their steps do
        not move with vdd, and recalibration when vctrl leaves 0.4 to 0.8 V. The pump's pulsed
        charge was not mended. The trim constant is centred on the measured loop instead.
-     - The osc bench prints ``kvco_local_min`` and ``kvco_local_max``: 0.975 to 1.056 at tt,
-       0.961 to 1.068 at slow, 0.932 to 1.078 at fast (CI 506a6c6), 0.986 to 1.047 at 125 C, and
-       0.927 to 1.082 at -40 C (tt process, unmet by 0.002, pending as ``kvco_linearity``). The
-       bandwidth rows are the judge, met at 2.31 to 3.07 MHz in CI 506a6c6 but low in their
-       range, so the trim constant was raised from 610 to 660, and the model bench's design runs
-       give 2.42 to 3.24 MHz. The pump's pulsed charge stays a finding
-       (``pump_pulsed_gain``).
+     - The osc bench prints ``kvco_local_min`` and ``kvco_local_max``: 0.965 to 1.031 at tt,
+       0.972 to 1.064 at slow and 0.964 to 1.049 at fast (CI c58fd08), and the drift bench holds
+       the local gain at -40 and 125 C to the same range in every pickable band at every corner
+       (0.946 to 1.074), except band 0 at slow and 125 C (1.103, pending as
+       ``dubcp:spec:drift_kvco_hot_max``). The crossings of the ranges still miss (0.806 to 1.138,
+       ``kvco_crossings``). The bandwidth rows are the judge, met at 2.53 to 3.45 MHz at the
+       landing points and 2.40 to 3.66 MHz at the drifted points. The pump's pulsed charge stays a
+       finding (``pump_pulsed_gain``).
    * - R14
      - A model fitted at three voltages a band misses the local slope by up to 70%, and
        acquisition leaves the window.
@@ -252,13 +254,21 @@ clean clone of commit 506a6c6 (release 0.3), with the pump as its extracted layo
      - serious
      - Temperature travel reserved in the band plan, the drift check moved to the ends of the
        window, and the vctrl comparators built on transistors.
-     - Partly built. The drift check trips at the preset ladder's 0.3 and 0.9 V taps (model
-       thresholds from the model bench's tap fit, logic bench travel and twice-travel cases).
-       The comparators are the transistor cell vctrl_mon in the top level, with the vctrl_mon
-       bench at three corners (rows ``vctrl_mon_threshold`` and ``vctrl_mon_kick``) and the cell
-       as a load in the spur bench. The band plan's travel is not reserved yet, so the logic
-       bench's travel cases are listed misses and ``signoff/pending`` keeps temperature_travel,
-       logic_case_drift_travel_warming and logic_case_drift_travel_cooling.
+     - Built. The varactor's lower slices take their gates from a ladder that hangs from a
+       weak-inversion diode and is fed from a delta-VBE reference, which leaves room for half a
+       step, one count and the drift over 165 K, times 1.1, in every pickable band: the drift
+       bench (rows ``drift_budget_margin`` and the local gain at both ends) reads 16.9, 10.8 and
+       6.4 MHz to spare at tt, slow and fast (CI c58fd08). The model bench calibrates at -40 C and
+       at 125 C and ramps to the other end at 1 K/us with the band frozen, 32 runs a corner
+       (rows ``drift_recalibrations``, ``drift_unlocked``, ``drift_bandwidth_low``,
+       ``drift_bandwidth_high`` and ``drift_phase_margin``): no run recalibrates or loses lock,
+       and the drifted points read 2.40 to 3.66 MHz and at least 57.4 degrees. The drift check
+       trips at the preset ladder's 0.25 and 0.75 vdd taps, the comparators are the transistor
+       cell vctrl_mon in the top level (rows ``vctrl_mon_threshold`` and ``vctrl_mon_kick``, and
+       the cell as a load in the spur bench), and the logic bench's travel cases hold while its
+       twice-travel cases recalibrate. Band 0's local gain at slow and 125 C (1.103), R13 at the
+       crossings of the ranges and the drift bench's CPU stay in ``signoff/pending``
+       (``dubcp:spec:drift_kvco_hot_max``, ``kvco_crossings``, ``drift_cpu``).
    * - R20
      - The Gray counts that cross from fb and fb_monitor into clk_dig had no timing bound,
        because the three clocks were declared asynchronous, so a bit that arrives one fb period
@@ -337,8 +347,9 @@ clean clone of commit 506a6c6 (release 0.3), with the pump as its extracted layo
        8.4 MHz in bands 1 to 4 and 6, tt holds with 6.2 MHz and fast with 1.6 MHz to spare, so
        the next attempt at the travel aims at slow.
      - Known-answer tests of the script at 1.14 and 1.26 V (``tests/test_osc_budget.py``) and
-       the budget tables at three corners in ``doc/notes/osc-temperature-travel.md``.
-       ``signoff/pending`` keeps temperature_travel.
+       the budget tables at three corners in ``doc/notes/osc-temperature-travel.md``. Attempts 3
+       to 5 aimed at slow; attempt 5 holds 11.8 MHz at slow, 19.3 at tt and 9.8 at fast in the
+       nine osc runs, and the drift bench now works the same rule at every corner in CI (R19).
 
 Checks found sound
 ------------------

@@ -157,6 +157,14 @@ control window (below the preset ladder's 0.25 vdd tap or above its 0.75 vdd tap
 vctrl_mon comparators) for 128 clk_dig cycles (1.6 us) counts as drift. Both set
 STATUS.lost_lock and start a new calibration while CTRL.enable is set.
 
+After a calibration at any temperature the loop holds lock with its band frozen while the die
+moves to the other end of -40 to 125 C, so the drift check is a safety net and not part of normal
+operation. The band plan keeps half a band step, one search count and the band's drift over the
+range, times 1.1, inside the control window in every band the search can pick, and the model
+bench's drift runs (a calibration at one end and a ramp to the other at 1 K/us, at every corner
+and both references) see no recalibration, with the bandwidth and phase margin at the drifted
+lock points given under Electrical characteristics.
+
 The host can skip the search with CTRL.force_band and the trim with CTRL.force_code, using the
 values written to BAND and CODE. The sequence and its limits are worked through in
 `doc/notes/logic-calibration.md`.
@@ -165,55 +173,65 @@ values written to BAND and CODE. The sequence and its limits are worked through 
 
 Min and max are the extremes over the tt, slow and fast corners, and typ is the tt figure, or its
 range where the bench gives one. A row with no corners has its one figure under typ. Every figure with the
-run CI 10a7bf6 comes from the `signoff run` on `signoff/dubcp.toml` and `signoff/dubcp_pump.toml`
-that `.ci/run` made in a clean clone of commit 10a7bf6 (release 1.1.1). A limit marked design is a design target of the block, and the others are the
+run CI c58fd08 comes from the `signoff run` on `signoff/dubcp.toml` and `signoff/dubcp_pump.toml`
+that `.ci/run` made in a clean clone of commit c58fd08 (release 1.2). A limit marked design is a design target of the block, and the others are the
 specification's.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source, bench | Run |
 |---|---|---|---|---|---|---|---|
-| Lowest oscillator frequency, all bands, 0.3 to 0.9 V | at most 9.9 | 8.957 | 9.352 | 9.784 | GHz | schematic, osc | CI 10a7bf6 |
-| Highest oscillator frequency, all bands, 0.3 to 0.9 V | at least 10.4 | 10.563 | 10.981 | 11.416 | GHz | schematic, osc | CI 10a7bf6 |
-| Smallest overlap of adjacent bands | at least 0.333 | 0.712 | 0.771 | 0.855 | band steps | schematic, osc | CI 10a7bf6 |
-| Largest deviation of a band step's tank capacitance from the mean step, .ac at 0.6 V | at most 25 (project row) | 8.69 | 9.20 | 10.21 | % | schematic, bank | CI 10a7bf6 |
-| Band step | 80 to 125 (design) | 71.6 (slow, below 80) | 72.7 to 125.0 (below 80) | 125.2 | MHz | schematic, osc | CI 10a7bf6 |
-| Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (design) | 0.932 | 0.975 to 1.056 | 1.078 | | schematic, osc | CI 10a7bf6 |
-| Static phase error over 0.3 to 0.9 V, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 24.0 | 26.3 | 36.1 (slow, unmet) | ps | extracted pump, pump | CI 10a7bf6 |
-| UP/DN overlap, 12 mismatch samples | 120 to 200 (design) | 83 | 108 to 138 | 186 | ps | extracted pump, pump | CI 10a7bf6 |
-| Reference spur, worst of codes 20 and 31 at 0.3, 0.6 and 0.9 V, slow corner only | at most -40 (stretch -45) | | | -87.2 | dBc | extracted pump, spur | CI 10a7bf6 |
-| Closed-loop bandwidth after trim (K = 660), every lock point | 2.25 to 3.75 | 2.44 | 2.73 to 3.08 | 3.27 | MHz | model, model | CI 10a7bf6 |
-| Phase margin after trim, smallest | at least 55 | 57.6 | 59.6 | 59.6 | deg | model, model | CI 10a7bf6 |
-| Closed-loop bandwidth at the trim's target gain, 312.5 and 322.27 MHz | 2.25 to 3.75 | 2.57 | 2.81, 2.90 | 3.21 | MHz | schematic filter in the model's loop, filter | CI 10a7bf6 |
-| Phase margin at the trim's target gain, worse reference | at least 55 | 58.03 | 59.67 | 59.67 | deg | schematic filter in the model's loop, filter | CI 10a7bf6 |
-| Random jitter, 10 kHz to 100 MHz, estimate from device noise | at most 1.5 | 0.141 | 0.214 | 0.352 | ps rms | estimate from device noise through the fitted loop, jitter | CI 10a7bf6 |
-| Cold start to lock, worst of 128 | at most 20 | 18.29 | 18.43 | 18.44 | us | model with the RTL, model | CI 10a7bf6 |
-| Lock points of the cold starts | 0.35 to 0.85 (design) | 0.414 | 0.449 to 0.734 | 0.756 | V | model with the RTL, model | CI 10a7bf6 |
-| vctrl when the preset releases | | 0.571 | 0.601 | 0.630 | V | model, model | CI 10a7bf6 |
-| Reaches and holds lock | 1 | 1 | 1 | 1 | | extracted pump, loop (two-run form) | CI 10a7bf6 |
-| Lock time after preset release | | 0.39 | 0.59 | 0.76 | us | transistor PFD, extracted pump, filter and preset around a phase-domain oscillator, loop settling run | CI 10a7bf6 |
-| Model against transistors, 200 ps phase step | at most 20 | 7.9 | 10.6 | 12.2 | % | extracted pump and model, loop | CI 10a7bf6 |
-| Power, both supplies, in lock | at most 100 at tt | 39.8 | 50.6 | 62.6 | mW | extracted pump, loop transistor run | CI 10a7bf6 |
-| Monitor, deviations beyond 2000 ppm not flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 10a7bf6 |
-| Monitor, deviations under 1000 ppm flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 10a7bf6 |
-| Monitor div4 ratio, fb_logic at 270 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI 10a7bf6 |
-| Monitor div4 ratio, fb_logic at 370 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI 10a7bf6 |
-| Window detector width, smaller of UP and DN leading | at least 50 (design) | 66.7 | 93.9 | 138.7 | ps | schematic, window | CI 10a7bf6 |
-| Window detector width, larger of UP and DN leading | at most 150 (design) | 68.4 | 95.9 | 141.2 | ps | schematic, window | CI 10a7bf6 |
-| Failed checks of the logic bench | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 10a7bf6 |
-| Outputs unknown after reset, feedback and fb_monitor running and stopped | 0 | | 0 | | | Icarus, logic (no corners) | CI 10a7bf6 |
-| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.301 | | ns | OpenROAD, flow | CI 10a7bf6 |
-| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.116 | | ns | OpenROAD, flow | CI 10a7bf6 |
-| Worst slack of the Gray counts into clk_dig, one period of their own clock, slow and fast | at least 0 | | 2.231 | | ns | OpenROAD, flow | CI 10a7bf6 |
-| Violations after detailed routing | 0 | | 0 | | | OpenROAD, flow | CI 10a7bf6 |
+| Lowest oscillator frequency, all bands, 0.3 to 0.9 V | at most 9.9 | 8.948 | 9.333 | 9.759 | GHz | schematic, osc | CI c58fd08 |
+| Highest oscillator frequency, all bands, 0.3 to 0.9 V | at least 10.4 | 10.594 | 10.988 | 11.406 | GHz | schematic, osc | CI c58fd08 |
+| Smallest overlap of adjacent bands | at least 0.333 | 1.016 | 1.036 | 1.036 | band steps | schematic, osc | CI c58fd08 |
+| Largest deviation of a band step's tank capacitance from the mean step, .ac at 0.6 V | at most 25 (project row) | 8.70 | 9.21 | 10.22 | % | schematic, bank | CI c58fd08 |
+| Band step | 80 to 125 (design) | 72.2 (slow, below 80) | 73.1 to 124.8 (below 80) | 125.3 (slow) | MHz | schematic, osc | CI c58fd08 |
+| Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (design) | 0.964 | 0.965 to 1.031 | 1.064 | | schematic, osc | CI c58fd08 |
+| Local tuning gain at -40 and 125 C over 0.4 to 0.8 V, of the chord between the trim's taps, every pickable band | 0.92 to 1.08 (project rows) | 0.946 | 0.950 to 1.038 | 1.103 (slow, band 0 at 125 C, unmet) | | schematic, drift | CI c58fd08 |
+| Temperature travel margin, worst pickable band and calibration end | at least 0 (project row) | 6.4 | 16.9 | 16.9 | MHz | schematic, drift | CI c58fd08 |
+| Static phase error over 0.3 to 0.9 V at codes 13 and 17, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 29.2 | 29.2 | 30.2 (slow, unmet) | ps | extracted pump, pump | CI c58fd08 |
+| UP/DN overlap, 12 mismatch samples | 120 to 200 (design) | 94 | 117 to 140 | 180 | ps | extracted pump, pump | CI c58fd08 |
+| Reference spur, worst of codes 13 and 17 at 0.3, 0.6 and 0.9 V, slow corner only | at most -40 (stretch -45) | | | -87.9 | dBc | extracted pump, spur | CI c58fd08 |
+| Closed-loop bandwidth after trim (K = 660), every lock point | 2.25 to 3.75 | 2.53 | 2.65 to 3.01 | 3.45 | MHz | model, model | CI c58fd08 |
+| Phase margin after trim, smallest | at least 55 | 57.9 | 59.5 | 59.5 | deg | model, model | CI c58fd08 |
+| Drift runs that recalibrate or lose lock, 32 a corner, -40 to 125 C and back with the band frozen | 0 (project rows) | 0 | 0 | 0 | | model with the RTL, model | CI c58fd08 |
+| Closed-loop bandwidth at the drifted lock points | 2.25 to 3.75 (project rows) | 2.40 | 2.64 to 3.20 | 3.66 | MHz | model with the RTL, model | CI c58fd08 |
+| Phase margin at the drifted lock points, smallest | at least 55 (project row) | 57.4 | 59.5 | 59.5 | deg | model with the RTL, model | CI c58fd08 |
+| Closed-loop bandwidth at the trim's target gain, 312.5 and 322.27 MHz | 2.25 to 3.75 | 2.57 | 2.81, 2.90 | 3.21 | MHz | schematic filter in the model's loop, filter | CI c58fd08 |
+| Phase margin at the trim's target gain, worse reference | at least 55 | 58.03 | 59.67 | 59.67 | deg | schematic filter in the model's loop, filter | CI c58fd08 |
+| Random jitter, 10 kHz to 100 MHz, estimate from device noise | at most 1.5 | 0.148 | 0.222 | 0.365 | ps rms | estimate from device noise through the fitted loop, jitter | CI c58fd08 |
+| Cold start to lock, worst of 128 | at most 20 | 18.29 | 18.41 | 18.41 | us | model with the RTL, model | CI c58fd08 |
+| Lock points of the cold starts | 0.35 to 0.85 (design) | 0.461 | 0.479 to 0.739 | 0.761 | V | model with the RTL, model | CI c58fd08 |
+| vctrl when the preset releases | | 0.571 | 0.601 | 0.630 | V | model, model | CI c58fd08 |
+| Reaches and holds lock | 1 | 1 | 1 | 1 | | extracted pump, loop (two-run form) | CI c58fd08 |
+| Lock time after preset release | | 0.26 | 0.75 | 0.75 | us | transistor PFD, extracted pump, filter and preset around a phase-domain oscillator, loop settling run | CI c58fd08 |
+| Model against transistors, 200 ps phase step | at most 20 | 8.8 | 12.2 | 14.7 | % | extracted pump and model, loop | CI c58fd08 |
+| Power, both supplies, in lock | at most 100 at tt | 41.5 | 52.3 | 65.2 | mW | extracted pump, loop transistor run | CI c58fd08 |
+| vctrl_mon threshold, worst distance from its tap | at most 20 (project row) | 6.73 | 6.73 | 7.36 | mV | schematic, vctrl_mon | CI c58fd08 |
+| vctrl_mon switching charge as a step of vctrl on C2 | at most 0.1 (project row) | 0.019 | 0.028 | 0.045 | mV | schematic, vctrl_mon | CI c58fd08 |
+| Monitor, deviations beyond 2000 ppm not flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI c58fd08 |
+| Monitor, deviations under 1000 ppm flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI c58fd08 |
+| Monitor div4 ratio, fb_logic at 270 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI c58fd08 |
+| Monitor div4 ratio, fb_logic at 370 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI c58fd08 |
+| Window detector width, smaller of UP and DN leading | at least 50 (design) | 66.7 | 93.9 | 138.7 | ps | schematic, window | CI c58fd08 |
+| Window detector width, larger of UP and DN leading | at most 150 (design) | 68.4 | 95.9 | 141.2 | ps | schematic, window | CI c58fd08 |
+| Failed checks of the logic bench | 0 | | 0 | | | model with the RTL, logic (no corners) | CI c58fd08 |
+| Outputs unknown after reset, feedback and fb_monitor running and stopped | 0 | | 0 | | | Icarus, logic (no corners) | CI c58fd08 |
+| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.301 | | ns | OpenROAD, flow | CI c58fd08 |
+| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.116 | | ns | OpenROAD, flow | CI c58fd08 |
+| Worst slack of the Gray counts into clk_dig, one period of their own clock, slow and fast | at least 0 | | 2.231 | | ns | OpenROAD, flow | CI c58fd08 |
+| Violations after detailed routing | 0 | | 0 | | | OpenROAD, flow | CI c58fd08 |
 
 The trim constant K = 660 centres the bandwidth on the attempt-7 PFD and the extracted pump,
-which give about 12 uA a code near lock. The spur's
-worst point is code 31 at 0.3 V, at harmonic 1, with -87.19 dBc (CI run of commit 10a7bf6,
-extracted pump), and code 31 at 0.9 V follows at -87.43 dBc. The smallest band step is below the design's 80 MHz, because the step
-follows the cube of frequency and the steps between the slowest bands are the smallest. Coverage and overlap are
-measured directly and met, with every adjacent pair overlapping by at least 0.712 of its own step. The stretch limit of the spur is met, and that of the static phase
-error is missed at every corner. ngspice has no periodic noise analysis and its devices are
-silent in transient, so the random jitter is an estimate from .noise at the cycle's bias points
-and the oscillator's impulse sensitivity, taken through the fitted loop.
+which give about 12 uA a code near lock, and it holds the landing and drifted points within the
+limits with the varactor of this release. The spur's worst point is code 13 at 0.9 V, at
+harmonic 1, with -87.85 dBc (CI run of commit c58fd08, extracted pump). The smallest band step is
+below the design's 80 MHz, because the step follows the cube of frequency and the steps between the
+slowest bands are the smallest. Coverage and overlap are measured directly and met, with every
+adjacent pair overlapping by at least 1.016 of its own step. The stretch limit of the spur is met,
+and that of the static phase error is missed at every corner. ngspice has no periodic noise
+analysis and its devices are silent in transient, so the random jitter is an estimate from .noise
+at the cycle's bias points and the oscillator's impulse sensitivity, taken through the fitted
+loop. The drifted figures come from the model bench's drift runs, whose pump and filter are
+characterised at the corner's own temperature only.
 
 ## Device stress
 
@@ -224,32 +242,32 @@ in one band, with pump_en rising at 10 ns and a 200 ps reference step.
 
 | Devices | Limit | tt | slow | fast | Held | Source, bench |
 |---|---|---|---|---|---|---|
-| npn13G2 Vce, oscillator and buffers | 1.6 V | 1.479 | 1.370 | 1.580 | yes | schematic, osc |
-| LV MOS, oscillator and buffers | 1.32 V | 1.211 | 1.151 | 1.271 | yes | schematic, osc |
-| npn13G2 Vce, dividers and bias | 1.6 V | 0.991 | 0.899 | 1.042 | yes | schematic, loop step run |
-| LV MOS, preset and cml2cmos | 1.32 V | 1.246 | 1.178 | 1.308 | yes | schematic, loop step run |
-| LV MOS, refbuf, div4 and tspc_div2 | 1.32 V | 1.284 | 1.198 | 1.335 | no, at fast | schematic, loop step run |
+| npn13G2 Vce, oscillator and buffers | 1.6 V | 1.475 | 1.368 | 1.575 | yes | schematic, osc |
+| LV MOS, oscillator and buffers | 1.32 V | 1.210 | 1.151 | 1.270 | yes | schematic, osc |
+| HV MOS, oscillator's tap reference and mirror | 3.3 V (kit) | 1.710 | 1.679 | 1.775 | yes | schematic, loop step run |
+| npn13G2 Vce, dividers and bias | 1.6 V | 0.991 | 0.898 | 1.040 | yes | schematic, loop step run |
+| LV MOS, preset and cml2cmos | 1.32 V | 1.246 | 1.178 | 1.309 | yes | schematic, loop step run |
+| LV MOS, refbuf, div4 and tspc_div2 | 1.32 V | 1.268 | 1.198 | 1.335 | no, at fast | schematic, loop step run |
 | LV MOS, PFD | 1.32 V | 1.475 | 1.390 | 1.545 | no | schematic, loop step run |
-| LV MOS, pump | 1.32 V | 1.478 | 1.429 | 1.505 | no | extracted pump, loop step run |
+| LV MOS, pump | 1.32 V | 1.469 | 1.429 | 1.510 | no | extracted pump, loop step run |
 | LV MOS, window detector | 1.32 V | 1.265 | 1.197 | 1.331 | no, at fast | schematic, loop step run (window bench 1.252, 1.187, 1.318) |
 | LV MOS, monitor div4 | 1.32 V | 1.254 | 1.191 | 1.310 | yes | schematic, loop step run |
 | LV MOS, vctrl_mon | 1.32 V | 1.200 | 1.140 | 1.260 | yes | schematic, loop step run |
 
-All figures are from CI 10a7bf6. Four limits are not held. The PFD's floating stack node between
+All figures are from CI c58fd08. Four limits are not held. The PFD's floating stack node between
 its NOR pull-ups puts up to 1.545 V across an LV MOS (mpr2), and its kick on ref and fb puts
 1.335 V on refbuf, div4 and tspc_div2 at fast. In the extracted pump a device of the enable path
-sees up to 1.505 V for about 0.2 ns after pump_en rises, where the schematic read 1.25 V, and its
-cause is not yet found. The window detector reads 1.331 V at fast in the whole deck after the
-reference step, which it flags, where the PFD's own up overshoots vdd, and 1.318 V in its own
-bench.
+sees up to 1.510 V after pump_en rises, where the schematic read 1.25 V, and its cause is not yet
+found. The window detector reads 1.331 V at fast in the whole deck after the reference step,
+which it flags, where the PFD's own up overshoots vdd, and 1.318 V in its own bench.
 
 ## Plots
 
 ![oscillator tuning of every band at tt, schematic osc bench](plots/tuning_tt.png)
 
 Tuning curves of all 16 bands at tt and the local gain over each step against the band average.
-They come from an osc bench run at tt on the schematic, made when the eight-slice varactor went in
-(commit f64040f), and the oscillator has not changed since.
+They come from an osc bench run at tt on the schematic at commit c58fd08, with the varactor of
+release 1.2.
 
 ![loop bench settling run at tt](plots/lock_tt.png)
 
@@ -284,16 +302,16 @@ These entries of `signoff/pending` are not met or not built.
 
 | Key | What is open | Where it stands |
 |---|---|---|
-| phase_error | static phase error at the slow corner with mismatch, after seven attempts | 36.1 ps at slow, 2 of 12 samples over 30 ps, extracted pump, CI 10a7bf6 (the pump's own configuration meets the row at nominal) |
+| phase_error | static phase error at the slow corner with mismatch, after seven attempts | 30.2 ps at slow, 1 of 12 samples over 30 ps, at codes 13 and 17, extracted pump, CI c58fd08 (29.2 ps at tt and 29.5 ps at fast; the pump's own configuration meets the row at nominal) |
+| drift_kvco_hot_max | local gain of band 0 at slow and 125 C, drift bench | 1.103 against 1.08, CI c58fd08; band 0 is reached only through the trim's band step |
+| kvco_crossings | local gain at the crossings of the specification's ranges, osc and drift benches outside CI | 0.806 to 1.138 at worst (ff MOS against wcs passives); band rows and temperature budget hold |
+| drift_cpu | the drift bench with the model's own temperature tables over its CPU budget | 10.3 to 13.2 min a corner against 8, CI c58fd08 |
 | pfd_stress | LV MOS stress in the PFD and on its neighbours | 1.545 V at fast against 1.32 V, and none of nine tries went below 1.345 V there |
-| pump_stress | LV MOS stress in the extracted pump's enable path | 1.505 V at fast against 1.32 V |
+| pump_stress | LV MOS stress in the extracted pump's enable path | 1.510 V at fast against 1.32 V |
 | window_stress | LV MOS stress in the window detector in the whole deck at fast | 1.331 V against 1.32 V (1.318 V in its own bench) |
-| pfd_overlap | UP/DN overlap below 120 ps at tt and fast | 83 to 111 ps at fast |
-| kvco_linearity | local tuning gain at -40 C, osc bench outside CI | 0.927 to 1.082 against 0.92 to 1.08 at tt, 0.751 to 1.182 at slow |
+| pfd_overlap | UP/DN overlap below 120 ps at tt and fast | 94 to 112 ps at fast |
 | pump_pulsed_gain | pulsed pump current is 1.17 to 1.45 times code x 10 uA near lock, not mended | trim constant centred on the measured loop |
-| pump_enable_step | vctrl step when the pump is enabled, cause not known | -0.86 to -0.44 mV with mismatch, extracted pump |
+| pump_enable_step | vctrl step when the pump is enabled, cause not known | -0.82 to -0.28 mV with mismatch, extracted pump |
 | tspc | the feedback's last stage is a static transmission-gate divide-by-2 | TSPC versions read 1.349 V or more at fast |
-| temperature_travel | no temperature travel reserved in the band plan, so a lock near an end of the window recalibrates over -40 to 125 C | 27 to 38 MHz short at tt with the present varactor, logic bench's two travel cases listed misses |
 | bank_drain_bias | the bank's off bits share one drain-bias divider that sags as bits turn on | steps 9.4 to 11.0 fF about a 10.0 fF mean, 10.2% at fast against 25% |
-| loop_band_322_slow | the loop bench's band rule finds no band at 322.27 MHz at slow | the loop bench runs at 312.5 MHz |
-| ci_time | the whole of CI is inside 60 minutes but over the specification's aim of 30 | 1845 s and 3.9 h of CPU on 8 cores, CI 10a7bf6 |
+| ci_time | the whole of CI is inside 60 minutes but over the specification's aim of 30 | 2432 s and 5.1 h of CPU on 8 cores, CI c58fd08 |

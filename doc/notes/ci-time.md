@@ -120,3 +120,23 @@ Decks that did not change also took less CPU than in the run of c0d21d7 (the osc
 minutes against 7.5 to 10.9), which shared the machine with `make sim` for its first minutes, so
 part of the drop is the machine or its load. The budgets keep their room for a slower machine.
 
+
+## Release 1.2
+
+The drift bench (three corners) and the model bench's drift runs and temperature tables came in
+with release 1.2. The CI run of commit c58fd08 (clean clone, empty HOME, nothing else on the
+machine) took 2432 s and 305 minutes of CPU, and its rows ended at 38.5 minutes with the drift
+bench at fast, which signoff hands out after the locked rows' benches.
+
+| Where | CPU, commit 10a7bf6 | CPU, commit c58fd08 |
+|---|---|---|
+| loop benches | 71 min | 80 min |
+| model benches | 43 min | 63 min |
+| jitter benches | 20 min | 28 min |
+| drift benches | | 28 min |
+| whole run | 232 min, 1845 s | 305 min, 2432 s |
+
+The model bench grew by its tables at -40 and 125 C (1.9 to 4.4 minutes a corner) and its drift
+runs (about 0.5 minutes). The drift bench with the model's tables is over its 8-minute budget a
+corner (`drift_cpu` in `signoff/pending`). It starts last because signoff orders benches by the
+locked rows that first name them, and no locked row names it.
