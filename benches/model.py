@@ -952,6 +952,18 @@ def pulsed_current(values, pulses, code, vctrl):
     return icp * float(np.mean(ratios))
 
 
+def print_extremes(figures, prefix=""):
+    """Print the narrowest and widest bandwidth and the least margin of figures, and return them
+    labelled for their comment lines."""
+    low = min(figures, key=lambda f: f["bandwidth"])
+    high = max(figures, key=lambda f: f["bandwidth"])
+    margin = min(figures, key=lambda f: f["margin"])
+    print(f"{prefix}bandwidth_min_mhz = {low['bandwidth'] / 1e6:.4f}")
+    print(f"{prefix}bandwidth_max_mhz = {high['bandwidth'] / 1e6:.4f}")
+    print(f"{prefix}phase_margin_deg = {margin['margin']:.3f}")
+    return (("narrowest", low), ("widest", high), ("least margin", margin))
+
+
 def drift_report(runs, values, pulses, vdd):
     print(f"drift_runs = {len(runs)}")
     print(f"drift_recalibrations = {sum(int(run['recalibrations']) for run in runs)}")
@@ -985,13 +997,7 @@ def drift_report(runs, values, pulses, vdd):
     after = [figure["run"]["vctrl_after_v"] for figure in figures]
     print(f"drift_vctrl_low_v = {min(after):.4f}")
     print(f"drift_vctrl_high_v = {max(after):.4f}")
-    low = min(figures, key=lambda f: f["bandwidth"])
-    high = max(figures, key=lambda f: f["bandwidth"])
-    margin = min(figures, key=lambda f: f["margin"])
-    print(f"drift_bandwidth_min_mhz = {low['bandwidth'] / 1e6:.4f}")
-    print(f"drift_bandwidth_max_mhz = {high['bandwidth'] / 1e6:.4f}")
-    print(f"drift_phase_margin_deg = {margin['margin']:.3f}")
-    for label, figure in (("narrowest", low), ("widest", high), ("least margin", margin)):
+    for label, figure in print_extremes(figures, "drift_"):
         run = figure["run"]
         print(f"# drifted {label}: {run['name']} band {run['band']:.0f} code {run['code']:.0f} at "
               f"{run['vctrl_after_v']:.4f} V and {run['end_c']:g} C, Kvco {figure['kvco'] / 1e6:.1f} MHz/V, "
@@ -1107,13 +1113,7 @@ def report(results, values, pulses, vdd):
     print(f"loop_points = {len(figures)}")
     if not figures:
         raise RuntimeError("no cold start calibrated")
-    low = min(figures, key=lambda f: f["bandwidth"])
-    high = max(figures, key=lambda f: f["bandwidth"])
-    margin = min(figures, key=lambda f: f["margin"])
-    print(f"bandwidth_min_mhz = {low['bandwidth'] / 1e6:.4f}")
-    print(f"bandwidth_max_mhz = {high['bandwidth'] / 1e6:.4f}")
-    print(f"phase_margin_deg = {margin['margin']:.3f}")
-    for label, figure in (("narrowest", low), ("widest", high), ("least margin", margin)):
+    for label, figure in print_extremes(figures):
         case = figure["case"]
         print(f"# {label}: {case['name']} band {case['band']:.0f} code {case['code']:.0f} "
               f"at {case['vctrl_lock_v']:.4f} V, Kvco {figure['kvco'] / 1e6:.1f} MHz/V, "

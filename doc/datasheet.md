@@ -272,8 +272,9 @@ release 1.2.
 ![loop bench settling run at tt](plots/lock_tt.png)
 
 The loop bench's settling run at tt (`make sim`) puts the transistor PFD, extracted pump, filter
-and preset around a phase-domain oscillator fitted at the corner, in band 9. It locked 0.586 us
-after release, as in CI 10a7bf6.
+and preset around a phase-domain oscillator fitted at the corner, in band 7. It locked 0.752 us
+after release, as in CI c58fd08, in a clean clone of commit c58fd08 with an empty HOME (13.9
+minutes of wall time).
 
 ![cold start at tt, 312.5 MHz, model](plots/cold_start_tt.png)
 
@@ -291,8 +292,9 @@ The drawn pump with its replica leg and bias DAC (`make layout`).
 
 ![phase noise by source at tt, estimate from device noise](plots/phase_noise_tt.png)
 
-Phase noise at the output by source at tt and the worse reference, from the jitter bench's design
-run on the schematic with the extracted pump. Every curve is an estimate from .noise at the
+Phase noise at the output by source at tt and the worse reference, from the jitter bench run at tt
+(`make jitter`) on the schematic with the extracted pump at commit 012b8cf, which reads the CI run's
+0.222 ps. Every curve is an estimate from .noise at the
 blocks' bias points and the oscillator's impulse sensitivity, shaped by the loop fitted at the
 corner.
 
