@@ -215,7 +215,9 @@ catches it.
 
 Every figure below comes from the `signoff run` on `signoff/dubcp.toml` and
 `signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of this release (commit c58fd08,
-with an empty HOME). The commits after it change documents and plots only. The pump is its extracted layout (Magic's
+with an empty HOME). The commits after it change documents and plots, and the model bench's
+report now prints its extremes through one function, which printed the CI run's lines at tt
+unchanged. The pump is its extracted layout (Magic's
 capacitance-only extraction with its fingers merged) in every bench that uses it: pump, spur,
 window, jitter, model and loop. The other blocks are schematics with estimated wire loads. Model
 figures come from the real-number model fitted at that corner to that corner's transistor
