@@ -285,7 +285,7 @@ of its own step.
 
 The varactor of this release raised the tuning gain by about 14% (band 8 at tt reads 349 to
 359 MHz/V against 310), so the trim now picks codes 13 to 17 at every corner and temperature
-(16 to 20 before), and the pump and spur benches measure at codes 13 and 17. The trim constant
+(the model bench's lines on its extreme points named codes 16 to 20 in the CI run of commit 10a7bf6), and the pump and spur benches measure at codes 13 and 17. The trim constant
 K = 660 was checked against the model bench and left as it is: the landing points span 2.53 to
 3.45 MHz over the corners and the drifted points 2.40 to 3.66 MHz, whose geometric middle (about
 2.96 MHz) sits within 2% of the 2.90 MHz middle of the limits. The filter bench takes 12 uA a code
