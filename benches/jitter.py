@@ -553,16 +553,19 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(len(REFERENCES)) as oscillators:
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             filter_job = pool.submit(run_filter, base)
+            node_job = pool.submit(modelbench.run_node, base)
             with concurrent.futures.ThreadPoolExecutor(len(REFERENCES)) as outer:
                 points = list(outer.map(lambda fref: lock_point(base, fref, bands[fref], vdd, pool), REFERENCES))
             filt = filter_job.result()
+            node = node_job.result()
+            loaded = modelbench.node_filter(node, vdd)
 
             # the oscillator parts need only the lock points, so they share the slots with the blocks
             osc_jobs = [oscillators.submit(oscillator_sources, base, p) for p in points]
 
             edges_job = pool.submit(run_edges, base, points[0], points[0]["code"], vdd)
             pulse_points = sorted({(p["code"], round(p["vlock"], 2)) for p in points})
-            pulses = pool.submit(modelbench.run_pulses, base, "pulse", pulse_points, filt, vdd).result()
+            pulses = pool.submit(modelbench.run_pulses, base, "pulse", pulse_points, node, vdd).result()
             small = run_small(base, points, edges_job.result(), points[0]["code"], vdd)
             for p in points:
                 p["pulse"] = pulses[(p["code"], round(p["vlock"], 2))]
@@ -574,9 +577,10 @@ def main():
 
     # loop and block figures
     print(f"trim_constant = {model_fit.trim_constant(ROOT / 'rtl/dubcp_gain_code.sv')}")
-    print(f"filter_r_kohm = {filt['r'] / 1e3:.4f}")
-    print(f"filter_c1_pf = {filt['c1'] * 1e12:.3f}")
-    print(f"filter_c2_pf = {filt['c2'] * 1e12:.4f}")
+    print(f"filter_r_kohm = {loaded['r'] / 1e3:.4f}")
+    print(f"filter_c1_pf = {loaded['c1'] * 1e12:.3f}")
+    print(f"filter_alone_c2_pf = {filt['c2'] * 1e12:.4f}")
+    print("# the loop takes R, C1 and C2 from the vctrl node as the top level loads it, C2 at each lock point")
     groups = {}
     for group, name, timing, note in stages:
         groups.setdefault(group, []).append(timing)
@@ -588,13 +592,15 @@ def main():
         tag = reference_tag(point["fref"])
         pulse = point["pulse"]
         duty = pulse["overlap"] * point["fref"]
-        loop = loopcalc.Loop(pulse["icp"], point["kvco"], filt["r"], filt["c1"], filt["c2"], NDIV)
-        point.update(loop=loop, duty=duty)
+        c2 = float(np.interp(point["vlock"], *loaded["node_c2"]))
+        loop = loopcalc.Loop(pulse["icp"], point["kvco"], loaded["r"], loaded["c1"], c2, NDIV)
+        point.update(loop=loop, duty=duty, c2=c2)
         print(f"band_{tag} = {point['band']}")
         print(f"code_{tag} = {point['code']}")
         print(f"vctrl_lock_{tag}_v = {point['vlock']:.4f}")
         print(f"kvco_{tag}_mhz_v = {point['kvco'] / 1e6:.1f}")
         print(f"icp_{tag}_ua = {pulse['icp'] * 1e6:.1f}")
+        print(f"node_c2_{tag}_pf = {c2 * 1e12:.4f}")
         print(f"overlap_{tag}_ps = {pulse['overlap'] * 1e12:.1f}")
         print(f"bandwidth_{tag}_mhz = {loopcalc.bandwidth(loop) / 1e6:.3f}")
         print(f"phase_margin_{tag}_deg = {loopcalc.phase_margin(loop):.2f}")
@@ -620,7 +626,8 @@ def main():
             "dividers": {"kind": "edge", **dict(zip(("freq", "psd"), add_spectra(groups["dividers"])))},
             "pump": {"kind": "pump", "freq": point["pump_noise"][0], "psd": point["pump_noise"][1],
                      "duty": point["duty"]},
-            "filter_r": {"kind": "control", "freq": filt["noise"][0], "psd": filt["noise"][1]},
+            "filter_r": {"kind": "control", **dict(zip(("freq", "psd"), jitter.loaded_resistor_noise(
+                *filt["noise"], filt["r"], filt["c1"], filt["c2"], point["c2"])))},
             **osc,
         }
         result = jitter.budget(point["loop"], point["fref"], sources)

@@ -197,7 +197,7 @@ def lock_text(vlock):
     return "no lock point in 0.3 to 0.9 V" if vlock is None else f"its lock point at {vlock:.4f} V"
 
 
-def settle(base, vdd, band, volts, hertz):
+def settle(base, vdd, band, volts, hertz, cin):
     folder = base / "settle"
     f_preset = float(np.interp(0.5 * vdd, volts, hertz))
     first_edge = 1e-9 + 25e-12
@@ -205,7 +205,7 @@ def settle(base, vdd, band, volts, hertz):
     parts = [".include benches/behav/phase_osc.spice",
              twinrun.ftune_line(volts, hertz),
              controls(band, 1e-9, 1, T_RELEASE),
-             f".param phi0={phi0} tstop={SETTLE_STOP}",
+             f".param phi0={phi0} cin={cin:.6e} tstop={SETTLE_STOP}",
              (ROOT / "benches/loop/settle.cir").read_text()]
     run_deck(folder, "settle", "dubcp loop bench, settling run", parts)
     (folder / "loop.env").write_text(f"vdd = {vdd}\nwindow_ps = {WINDOW_PS}\n"
@@ -366,16 +366,29 @@ def model_step(base, params, band, vctrl, error0, cycles):
     return output, (int(settled.group(1)) if settled else None), usage.ru_utime + usage.ru_stime
 
 
-def main(characterise):
+def stand_in_load(node, vctrl):
+    """What the settling run's deck leaves off vctrl (the oscillator's tuning input and vctrl_mon):
+    the top-level node's C2 less the pump, filter and preset node's, at vctrl."""
+    volts = node["volts"]
+    load = float(np.interp(vctrl, volts, node["top"]["c2"]) - np.interp(vctrl, volts, node["pulse"]["c2"]))
+    if not load > 0:
+        raise RuntimeError(f"the oscillator's tuning input reads {load * 1e12:.3f} pF at {vctrl:.3f} V")
+    return load
+
+
+def main(characterise, run_node):
     """The loop bench at the corner in SIGNOFF_*, with characterise(base, bands, codes) giving
-    the model's parameter file."""
+    the model's parameter file and run_node(base) the vctrl node's admittance."""
     started = time.monotonic()
     base = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     target = NDIV * FREF
 
     # lock point on the whole deck, then the free-running start, on the critical path
-    swept = lock_band(base, os.environ["SIGNOFF_CORNER"], vdd)
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        node_job = pool.submit(run_node, base / "node_load")
+        swept = lock_band(base, os.environ["SIGNOFF_CORNER"], vdd)
+        node = node_job.result()
     band, volts, hertz, vlock = swept[-1]
     gain = twinrun.table_gain(volts, hertz, vlock)
     chosen, free_runs, rounds = refine(base, band, vlock)
@@ -386,7 +399,8 @@ def main(characterise):
         stepping = pool.submit(SLOTS.urgent, step, base, vdd, band, chosen["vctrl"], first_start,
                                delay)
         SLOTS.wait_busy(1, stepping)
-        settling = pool.submit(settle, base, vdd, band, volts, hertz)
+        cin = stand_in_load(node, vlock)
+        settling = pool.submit(settle, base, vdd, band, volts, hertz, cin)
         fitted = pool.submit(characterise, base / "model_fit", bands=[band], codes=[CODE])
         transistor = stepping.result()
         settled = settling.result()
@@ -424,6 +438,9 @@ def main(characterise):
     for volt, hert in zip(volts, hertz):
         print(f"# sweep {volt:.4f} V {hert / 1e9:.5f} GHz")
     print(f"vctrl_lock_sweep_v = {vlock:.4f}")
+    print(f"settle_osc_load_pf = {cin * 1e12:.4f}")
+    print("# settling run: the phase-domain oscillator loads vctrl with the top-level node's C2 less the "
+          "pump, filter and preset node's at the lock point")
     print(f"settle_vctrl_release_v = {settled['vctrl_release_v']:.4f}")
     print(f"settle_start_error_ps = {settled['start_error_ps']:.1f}")
     print(f"settle_locked = {int(settled['locked'])}")
@@ -477,12 +494,17 @@ def characterise_from_model_bench(base, bands, codes):
     return model.characterise(base, bands=bands, codes=codes)
 
 
+def node_from_model_bench(base):
+    import model
+    return model.run_node(base)
+
+
 if __name__ == "__main__":
     # The model bench imports this file as loop, and its runs must share our slots.
     sys.modules.setdefault("loop", sys.modules["__main__"])
     sys.path.insert(0, str(ROOT / "benches"))
     try:
-        main(characterise_from_model_bench)
+        main(characterise_from_model_bench, node_from_model_bench)
     except (OSError, ValueError, RuntimeError, KeyError, ImportError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

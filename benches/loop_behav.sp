@@ -5,7 +5,9 @@ dubcp behavioural loop at the plan's values
 Vdd vdd 0 {vdd}
 Vref refi 0 pulse(0 {vdd} 0 50p 50p {0.5/312.5meg-50p} {1/312.5meg})
 Rref refi ref 50
-Xosc vctrl fb vdd 0 phase_osc phi0=0.031
+* 2.9 pF is what the pump, the oscillator's tuning input and vctrl_mon add to vctrl at tt and 0.6 V
+* (filter bench), which the behavioural pump leaves out
+Xosc vctrl fb vdd 0 phase_osc phi0=0.031 cin=2.9p
 Xpp ref fb vctrl vdd 0 pfd_pump_behav
 Xfilter vctrl vc1 0 filter
 .ic v(vctrl)=0.65 v(vc1)=0.65

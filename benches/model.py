@@ -33,6 +33,10 @@ PULSE_OFFSETS = (-150e-12, -75e-12, 0.0, 75e-12, 150e-12)
 PULSE_SETTLE_CYCLES = 1
 PULSE_INNER = 100e-12
 PULSE_PERIOD = 3.2e-9
+# vctrl node admittance: every 0.1 V over the window and a step past it, at a code the trim picks
+NODE_POINTS = tuple(round(0.2 + 0.1 * k, 2) for k in range(9))
+NODE_CODE = 15
+NODE_TOP_HZ = 30e6
 DIV_STOP = 15.5e-9
 DIV_SETTLE = 5e-9
 CPU = {}
@@ -211,8 +215,7 @@ def blocks_control(codes, vdd):
                   f"wrdata tap{sel}_vctrl.dat itap",
                   f"dc Vtc {tap - 0.05:.4f} {tap + 0.05:.4f} 0.025", "let itap = i(vtc)",
                   f"wrdata tap{sel}_vc1.dat itap"]
-    lines += ["ac dec 20 10k 300meg", "let yr = real(-i(vf))", "let yi = imag(-i(vf))",
-              "wrdata filter_ac.dat yr yi", ".endc", ".end"]
+    lines += [".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -235,19 +238,21 @@ def run_blocks(base, codes, vdd):
         if np.any(up["iout"][window] <= 0) or np.any(dn["iout"][window] >= 0):
             raise RuntimeError(f"code {code}: a pump current has the wrong sign in the window")
 
-    taps, filt = read_filter(folder)
-    return pump, taps, filt
+    return pump, read_taps(folder)
 
 
 def run_filter(base, vdd):
-    """Preset taps and filter without the pump: the filter bench's part of run_blocks."""
+    """Preset taps and the vctrl node without the pump's DC sweeps: the filter bench's part of
+    the characterisation."""
     folder = base / "filter"
     parts = [(ROOT / "benches/model/filter.cir").read_text(), blocks_control([], vdd)]
-    loopbench.run_deck(folder, "filter", "dubcp filter bench, preset taps and filter", parts)
-    return read_filter(folder)
+    jobs = [(loopbench.run_deck, (folder, "filter", "dubcp filter bench, preset taps", parts)),
+            (run_node, (base,))]
+    node = parallel(jobs)[1]
+    return read_taps(folder), node
 
 
-def read_filter(folder):
+def read_taps(folder):
     taps = {}
     for sel in (1, 2, 3):
         fits = []
@@ -255,10 +260,64 @@ def read_filter(folder):
             data = model_fit.read_table(folder / f"tap{sel}_{node}.dat", "v-sweep", ["itap"])
             fits.append(model_fit.tap_source(data["v-sweep"], data["itap"]))
         taps[sel] = fits
+    return taps
 
-    ac = model_fit.read_table(folder / "filter_ac.dat", "frequency", ["yr", "yi"])
-    filt = model_fit.fit_filter(ac["frequency"], ac["yr"] + 1j * ac["yi"])
-    return taps, filt
+
+# vctrl node
+
+def node_tag(vctrl):
+    return f"v{round(vctrl * 100):03d}"
+
+
+def node_control(points):
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    for vctrl in points:
+        lines += [f"alter vnode dc = {vctrl}", f"alter vpnode dc = {vctrl}",
+                  f"ac dec 20 10k {NODE_TOP_HZ:.6g}",
+                  "let yr = real(-i(vnode))", "let yi = imag(-i(vnode))",
+                  "let qr = real(-i(vpnode))", "let qi = imag(-i(vpnode))",
+                  f"wrdata node_{node_tag(vctrl)}.dat yr yi qr qi", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def run_node(base, points=NODE_POINTS, code=NODE_CODE):
+    """Admittance of vctrl as the top level loads it and as the pulse deck loads it."""
+    folder = base / "node"
+    parts = [f".param code={code}", (ROOT / "benches/model/node.cir").read_text(), node_control(points)]
+    loopbench.run_deck(folder, "node", "dubcp model bench, vctrl node admittance", parts)
+    return read_node(folder, points)
+
+
+def read_node(folder, points=NODE_POINTS):
+    """R, C1 and C2 of both nodes at every vctrl point: {"volts": array, "top": fits, "pulse": fits},
+    each fits a dict of arrays r, c1, c2 and residual."""
+    fits = {"top": [], "pulse": []}
+    for vctrl in points:
+        data = model_fit.read_table(folder / f"node_{node_tag(vctrl)}.dat", "frequency",
+                                    ["yr", "yi", "qr", "qi"])
+        for name, real, imaginary in (("top", "yr", "yi"), ("pulse", "qr", "qi")):
+            fits[name].append(model_fit.fit_filter(data["frequency"], data[real] + 1j * data[imaginary]))
+    node = {"volts": np.array(points, dtype=float)}
+    for name, rows in fits.items():
+        node[name] = {key: np.array([row[key] for row in rows]) for key in ("r", "c1", "c2", "residual")}
+    return node
+
+
+def node_filter(node, vdd):
+    """The model's filter from the top-level node: R and C1 as the mean over the points, C2 at
+    each point and at mid-window."""
+    top = node["top"]
+    return {"r": float(np.mean(top["r"])), "c1": float(np.mean(top["c1"])),
+            "c2": float(np.interp(0.5 * vdd, node["volts"], top["c2"])),
+            "residual": float(np.max(top["residual"])), "node_c2": (node["volts"], top["c2"])}
+
+
+def pulse_caps(node, vctrl):
+    """C1 and C2 of the pulse deck's own node at vctrl, for its charge count."""
+    pulse = node["pulse"]
+    return {"c1": float(np.interp(vctrl, node["volts"], pulse["c1"])),
+            "c2": float(np.interp(vctrl, node["volts"], pulse["c2"]))}
 
 
 # dividers
@@ -341,7 +400,7 @@ def pulse_control(points, stop):
     return "\n".join(lines)
 
 
-def run_pulses(base, name, points, filt, vdd):
+def run_pulses(base, name, points, node, vdd):
     folder = base / name
     source, stop, offsets = pulse_sources()
     parts = [".param code=20 vset=0.6", source, (ROOT / "benches/model/pulse.cir").read_text(),
@@ -351,11 +410,11 @@ def run_pulses(base, name, points, filt, vdd):
     for code, vset in points:
         tag = f"c{code}_v{round(vset * 100):03d}"
         wave = measure.read_wrdata(folder / f"pulse_{tag}.dat", ["ref", "fb", "up", "dn", "vctrl", "vc1"])
-        results[(code, vset)] = pulse_point(wave, filt, vdd, len(offsets))
+        results[(code, vset)] = pulse_point(wave, pulse_caps(node, vset), vdd, len(offsets))
     return results
 
 
-def pulse_point(wave, filt, vdd, cycles):
+def pulse_point(wave, caps, vdd, cycles):
     time_s = wave["time"]
     ref = measure.crossings(time_s, wave["ref"], 0.5 * vdd, "rise")
     fb = measure.crossings(time_s, wave["fb"], 0.5 * vdd, "rise")
@@ -368,7 +427,7 @@ def pulse_point(wave, filt, vdd, cycles):
         raise RuntimeError("an fb edge is not paired with its ref edge")
     edges = np.append(ref, ref[-1] + PULSE_PERIOD)
     charges = model_fit.cycle_charges(time_s, wave["vctrl"], wave["vc1"], edges,
-                                      filt["c1"], filt["c2"], PULSE_PERIOD)
+                                      caps["c1"], caps["c2"], PULSE_PERIOD)
     # The loop in lock works on the slope about zero offset, which the PFD's reset timing makes
     # steeper than the slope across 150 ps, so the inner offsets set the effective current.
     offsets, charges = offsets[PULSE_SETTLE_CYCLES:], charges[PULSE_SETTLE_CYCLES:]
@@ -509,12 +568,13 @@ def characterise(base, bands=None, codes=None, temperatures=False):
         coarse_jobs = []
     dc_codes = list(range(1, 32))
     results = booked("coarse_blocks", parallel, coarse_jobs + [(run_blocks, (base, dc_codes, vdd)),
-                                                               (measure_window, (base, vdd))])
+                                                               (measure_window, (base, vdd)),
+                                                               (run_node, (base,))])
     coarse = {}
-    for part in results[:-2]:
+    for part in results[:-3]:
         coarse.update(part)
-    pump_dc, taps, filt = results[-2]
-    detector = results[-1]
+    (pump_dc, taps), detector, node = results[-3:]
+    filt = node_filter(node, vdd)
 
     # fine pass in the bands the search can pick, with the dividers beside it
     if bands is None:
@@ -540,7 +600,7 @@ def characterise(base, bands=None, codes=None, temperatures=False):
     else:
         pulse_codes = sorted(codes)
     points = [(code, vset) for code in pulse_codes for vset in PULSE_POINTS]
-    results = booked("pulse", parallel, [(run_pulses, (base, f"pulse{k}", group, filt, vdd))
+    results = booked("pulse", parallel, [(run_pulses, (base, f"pulse{k}", group, node, vdd))
                                          for k, group in enumerate(split(points))])
     pulses = {}
     for part in results:
@@ -611,21 +671,23 @@ def params_module():
 
 
 def block_values(site, taps, filt):
-    """Scalars and preset taps of the parameter file that come from filter.cir's run."""
+    """Scalars, preset taps and the node table of the parameter file that come from the tap and
+    node runs."""
     scalars = {"vdd": site["vdd"], "r_ohm": filt["r"], "c1_f": filt["c1"], "c2_f": filt["c2"],
                "vctrl_low_v": taps[1][1]["volts"], "vctrl_high_v": taps[3][1]["volts"]}
     preset_tap = {sel: (float(np.mean([fit["volts"] for fit in fits])),
                         float(np.mean([fit["ohms"] for fit in fits]))) for sel, fits in taps.items()}
-    return scalars, preset_tap
+    return scalars, preset_tap, tuple(np.array(column, dtype=float) for column in filt["node_c2"])
 
 
 def write_block_params(base, site, taps, filt):
-    """Parameter file of the filter and taps alone, read back as the model reads its own."""
+    """Parameter file of the filter node and taps alone, read back as the model reads its own."""
     params = params_module()
-    scalars, preset_tap = block_values(site, taps, filt)
+    scalars, preset_tap, node_c2 = block_values(site, taps, filt)
     values = params.Params(
-        header=f"generated by benches/filter.py at corner {site['name']}, run {base}: filter and preset taps",
-        corner=site["name"], scalars=scalars, preset_tap=preset_tap, tune={}, pump={}, pulse={})
+        header=f"generated by benches/filter.py at corner {site['name']}, run {base}: vctrl node and preset taps",
+        corner=site["name"], scalars=scalars, preset_tap=preset_tap, tune={}, pump={}, pulse={},
+        node_c2=node_c2)
     path = base / "filter.params"
     params.write(values, path)
     return params.read(path, blocks_only=True)
@@ -636,6 +698,11 @@ def print_blocks(taps, filt):
     print(f"filter_c1_pf = {filt['c1'] * 1e12:.3f}")
     print(f"filter_c2_pf = {filt['c2'] * 1e12:.4f}")
     print(f"filter_fit_residual_pct = {100 * filt['residual']:.3f}")
+    volts, capacitance = filt["node_c2"]
+    print(f"node_c2_min_pf = {np.min(capacitance) * 1e12:.4f}")
+    print(f"node_c2_max_pf = {np.max(capacitance) * 1e12:.4f}")
+    print("# vctrl node C2 as the top level loads it (pF): "
+          + " ".join(f"{v:.2f} V {c * 1e12:.3f}" for v, c in zip(volts, capacitance)))
     for sel, fits in taps.items():
         print(f"preset_tap{sel}_v = {np.mean([f['volts'] for f in fits]):.4f}")
         print(f"preset_tap{sel}_ohm = {np.mean([f['ohms'] for f in fits]):.0f}")
@@ -648,7 +715,7 @@ def write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, p
     pulse_rows = {}
     for (code, vset), fit in sorted(pulses.items()):
         pulse_rows.setdefault(code, []).append((vset, fit["icp"], fit["offset"]))
-    scalars, preset_tap = block_values(site, taps, filt)
+    scalars, preset_tap, node_c2 = block_values(site, taps, filt)
     scalars.update({
         "div_delay_s": dividers["div_delay"], "div4_delay_s": dividers["div4_delay"],
         "window_up_s": detector["up"], "window_dn_s": detector["dn"],
@@ -665,6 +732,7 @@ def write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, p
         pump={code: pump_dc[code] for code in sorted(pump_dc)},
         pulse={code: tuple(np.array(column) for column in zip(*rows)) for code, rows in pulse_rows.items()},
         tune_temps=tune_temps or {},
+        node_c2=node_c2,
     )
     path = base / "model.params"
     params.write(values, path)
@@ -984,7 +1052,8 @@ def drift_report(runs, values, pulses, vdd):
         volts, hertz = drift_table(values, run["end_c"])[int(run["band"])]
         kvco = model_fit.local_slope(volts, hertz, run["vctrl_after_v"])
         icp = pulsed_current(values, pulses, int(run["code"]), run["vctrl_after_v"])
-        figure = model_fit.loop_figures(icp, kvco, values.r_ohm, values.c1_f, values.c2_f, NDIV)
+        figure = model_fit.loop_figures(icp, kvco, values.r_ohm, values.c1_f,
+                                        values.c2_at(run["vctrl_after_v"]), NDIV)
         figure.update(kvco=kvco, icp=icp, run=run)
         figures.append(figure)
     print(f"drift_points = {len(figures)}")
@@ -1013,8 +1082,9 @@ def loop_at(values, pulses, case):
     volts, hertz = values.tune[int(case["band"])]
     kvco = model_fit.local_slope(volts, hertz, case["vctrl_lock_v"])
     icp = model_fit.interpolate_pulse(pulses, int(case["code"]), case["vctrl_lock_v"])
-    figures = model_fit.loop_figures(icp, kvco, values.r_ohm, values.c1_f, values.c2_f, NDIV)
-    figures.update(kvco=kvco, icp=icp)
+    c2 = values.c2_at(case["vctrl_lock_v"])
+    figures = model_fit.loop_figures(icp, kvco, values.r_ohm, values.c1_f, c2, NDIV)
+    figures.update(kvco=kvco, icp=icp, c2=c2)
     return figures
 
 
@@ -1053,7 +1123,7 @@ def step_check(base, params_path, values, pulses, case):
     after = errors[cycle >= STEP_CYCLE] - baseline
     figures = loop_at(values, pulses, case)
     linear = model_fit.linear_step(figures["icp"], figures["kvco"], values.r_ohm, values.c1_f,
-                                   values.c2_f, fref, STEP_SIZE, after.size - 1, NDIV)
+                                   figures["c2"], fref, STEP_SIZE, after.size - 1, NDIV)
     return model_fit.step_deviation_pct(after, linear, STEP_SIZE), settled
 
 
@@ -1061,9 +1131,9 @@ def add_pulse_codes(base, params_path, codes, vdd):
     """Measure more pulsed codes and add them to the parameter file."""
     params = params_module()
     values = params.read(params_path)
-    filt = {"c1": values.c1_f, "c2": values.c2_f}
+    node = read_node(base / "node")
     points = [(code, vset) for code in codes for vset in PULSE_POINTS]
-    results = booked("pulse", parallel, [(run_pulses, (base, f"pulse_more{k}", group, filt, vdd))
+    results = booked("pulse", parallel, [(run_pulses, (base, f"pulse_more{k}", group, node, vdd))
                                          for k, group in enumerate(split(points))])
     for part in results:
         for code in codes:
@@ -1144,7 +1214,7 @@ def main(argv=None):
     parser.add_argument("--params-only", action="store_true", help="stop after the parameter file")
     options = parser.parse_args(argv)
     if options.loop:
-        return loopbench.main(characterise)
+        return loopbench.main(characterise, run_node)
 
     base = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     vdd = corner()["vdd"]

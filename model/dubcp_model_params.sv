@@ -45,10 +45,14 @@ package dubcp_model_params;
   int pulse_start[0:31];
   int pulse_count[0:31];
 
+  // C2 of the vctrl node against vctrl, as the top level loads it; without rows C2 is c2_f
+  int node_start = 0;
+  int node_count = 0;
+
   bit band_warned[0:15];
 
   // raw rows as read, grouped after the whole file is in
-  localparam int KIND_TUNE = 0, KIND_PUMP = 1, KIND_PULSE = 2, KIND_TEMP = 3;
+  localparam int KIND_TUNE = 0, KIND_PUMP = 1, KIND_PULSE = 2, KIND_TEMP = 3, KIND_NODE = 4;
   int  raw_kind[0:MAX_ROWS-1];
   int  raw_key[0:MAX_ROWS-1];
   real raw_v[0:MAX_ROWS-1];
@@ -294,6 +298,14 @@ package dubcp_model_params;
           temps++;
         end
         add_raw(KIND_TEMP, slot * 16 + band, v, a, 0.0, path, line_number);
+      end else if (key == "node_c2") begin
+        ok = words == 3;
+        read_real(1, v, ok);
+        read_real(2, a, ok);
+        if (!ok)
+          fail(path, line_number, "node_c2 takes vctrl and capacitance");
+        if (a <= 0.0) fail(path, line_number, "node_c2 capacitance must be positive");
+        add_raw(KIND_NODE, 0, v, a, 0.0, path, line_number);
       end else if (key == "pump") begin
         ok = words == 5;
         read_int(1, code, ok);
@@ -374,6 +386,10 @@ package dubcp_model_params;
       end
     end
 
+    // node table, at least two points
+    group(KIND_NODE, 0, node_start, node_count, path, "node_c2");
+    if (node_count == 1) $fatal(1, "dubcp_model: %s: node_c2 has one point, needs 2", path);
+
     // pump and pulse tables in rising code, at least two points a code
     for (int kind = KIND_PUMP; kind <= KIND_PULSE; kind++) begin
       int found;
@@ -413,6 +429,11 @@ package dubcp_model_params;
     y0 = column_b ? store_b[i] : store_a[i];
     y1 = column_b ? store_b[i + 1] : store_a[i + 1];
     return y0 + (y1 - y0) * (v - store_v[i]) / (store_v[i + 1] - store_v[i]);
+  endfunction
+
+  function automatic real c2_at(input real v);
+    if (node_count == 0) return c2_f;
+    return interp(node_start, node_count, 0, v);
   endfunction
 
   // tuning, with a missing band taken from its two nearest measured neighbours

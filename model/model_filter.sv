@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 
 // Loop filter: R in series with C1, and C2, from vctrl to ground, with the preset tap driving
-// vctrl and the C1 node through its source resistance. The state moves by the exact solution
+// vctrl and the C1 node through its source resistance. C2 is the whole vctrl node's, which
+// follows vctrl through the node table. The state moves by the exact solution
 // for constant inputs, x(t + h) = x + F(h) (A x + b) with F(h) the integral of exp(A s) over
 // the step, at every change of the pump current or the preset and on a fixed tick while the
 // filter is not settled.
@@ -23,6 +24,7 @@ module model_filter #(
   localparam real PS = 1.0e-12;
   localparam real SETTLED_V = 1.0e-6;
   localparam real SAME_STEP_S = 1.0e-17;
+  localparam real C2_STEP = 1.0e-3;
 
   // A product such as $realtime * PS loses the fraction of $realtime in Verilator 5.046, so the
   // time goes through a variable.
@@ -47,6 +49,8 @@ module model_filter #(
   real a11, a12, a21, a22, b1, b2, lambda1, lambda2;
   real eigen_for_r = -1.0;
   bit  eigen_for_preset = 0;
+  real c2_now = 1.0;
+  real eigen_for_c2 = -1.0;
 
   // F of a tick and of half a tick, in scalars because arrays are slow to read in Icarus
   bit  tick_cached = 0;
@@ -65,25 +69,26 @@ module model_filter #(
   // the cached steps hold until the preset changes the system matrix
   task build_system();
     real half_trace, root;
-    a11 = -1.0 / (r_ohm * c2_f);
-    a12 = 1.0 / (r_ohm * c2_f);
+    a11 = -1.0 / (r_ohm * c2_now);
+    a12 = 1.0 / (r_ohm * c2_now);
     a21 = 1.0 / (r_ohm * c1_f);
     a22 = -1.0 / (r_ohm * c1_f);
-    b1 = current / c2_f;
+    b1 = current / c2_now;
     b2 = 0.0;
     if (preset_on) begin
-      a11 -= 1.0 / (tap_resistance * c2_f);
+      a11 -= 1.0 / (tap_resistance * c2_now);
       a22 -= 1.0 / (tap_resistance * c1_f);
-      b1 += tap_voltage / (tap_resistance * c2_f);
+      b1 += tap_voltage / (tap_resistance * c2_now);
       b2 += tap_voltage / (tap_resistance * c1_f);
     end
-    if (preset_on != eigen_for_preset || tap_resistance != eigen_for_r) begin
+    if (preset_on != eigen_for_preset || tap_resistance != eigen_for_r || c2_now != eigen_for_c2) begin
       half_trace = (a11 + a22) / 2.0;
       root = $sqrt(half_trace * half_trace - (a11 * a22 - a12 * a21));
       lambda1 = half_trace + root;
       lambda2 = half_trace - root;
       eigen_for_preset = preset_on;
       eigen_for_r = tap_resistance;
+      eigen_for_c2 = c2_now;
       tick_cached = 0;
       half_cached = 0;
     end
@@ -124,6 +129,16 @@ module model_filter #(
     v_c1 += f21 * d1 + f22 * d2;
   endtask
 
+  // C2 is held over a step and taken again once vctrl has moved it by C2_STEP
+  task follow_c2();
+    real c2;
+    c2 = c2_at(state_vctrl);
+    if (c2 - c2_now > C2_STEP * c2_now || c2_now - c2 > C2_STEP * c2_now) begin
+      c2_now = c2;
+      build_system();
+    end
+  endtask
+
   task advance();
     real h;
     now_s = time_s();
@@ -131,6 +146,7 @@ module model_filter #(
     state_time_s = now_s;
     step_start_v = state_vctrl;
     if (h > 0.0) propagate(h, state_vctrl, state_vc1);
+    follow_c2();
   endtask
 
   task publish();
@@ -153,6 +169,7 @@ module model_filter #(
       tap_voltage = tap_v[preset_sel];
       tap_resistance = tap_r[preset_sel];
     end
+    c2_now = c2_at(state_vctrl);
     build_system();
   endtask
 
@@ -162,6 +179,7 @@ module model_filter #(
     state_vc1 = v_c1;
     state_time_s = time_s();
     step_start_v = v_vctrl;
+    follow_c2();
     publish();
   endtask
 

@@ -21,6 +21,7 @@ MAX_TEMPERATURES = 2
 BLOCK_SCALARS = ("vdd", "r_ohm", "c1_f", "c2_f", "vctrl_low_v", "vctrl_high_v")
 MIN_TUNE_POINTS = 5
 MIN_PUMP_POINTS = 2
+MIN_NODE_POINTS = 2
 
 
 @dataclasses.dataclass
@@ -33,6 +34,13 @@ class Params:
     pump: dict  # code -> (vctrl, i_up, i_dn)
     pulse: dict  # code -> (vctrl, icp_eff, offset)
     tune_temps: dict = dataclasses.field(default_factory=dict)  # temperature -> {band: (vctrl, freq)}
+    node_c2: tuple = ()  # (vctrl, c2): the vctrl node's C2 as the top level loads it
+
+    def c2_at(self, vctrl):
+        """C2 at vctrl from the node table, held at its ends, or c2_f where there is no table."""
+        if not self.node_c2:
+            return self.scalars["c2_f"]
+        return float(np.interp(vctrl, *self.node_c2))
 
     def __getattr__(self, name):
         scalars = self.__dict__.get("scalars", {})
@@ -82,6 +90,7 @@ def parse(text, source="<text>", blocks_only=False):
     taps = {}
     rows = {"tune": {}, "pump": {}, "pulse": {}}
     temperature_rows = {}
+    node_rows = []
 
     for number, line in enumerate(lines, 1):
         words = line.split("#", 1)[0].split()
@@ -129,6 +138,13 @@ def parse(text, source="<text>", blocks_only=False):
             if temperature not in temperature_rows and len(temperature_rows) >= MAX_TEMPERATURES:
                 raise ValueError(f"{where}: more than {MAX_TEMPERATURES} tune_temp temperatures")
             temperature_rows.setdefault(temperature, {}).setdefault(band, []).append((vctrl, freq))
+        elif key == "node_c2":
+            if len(values) != 2:
+                raise ValueError(f"{where}: node_c2 takes vctrl and capacitance")
+            vctrl, capacitance = (_number(word, where) for word in values)
+            if capacitance <= 0:
+                raise ValueError(f"{where}: node_c2 capacitance must be positive")
+            node_rows.append((vctrl, capacitance))
         elif key in ("pump", "pulse"):
             if len(values) != 4:
                 raise ValueError(f"{where}: {key} takes code, vctrl and two numbers")
@@ -164,6 +180,8 @@ def parse(text, source="<text>", blocks_only=False):
                              f"tune has {sorted(tune)}")
         tune_temps[temperature] = _table(bands, f"tune_temp {temperature:g} C band", 2, MIN_TUNE_POINTS)
 
+    node_c2 = _table({"table": node_rows}, "node_c2", 2, MIN_NODE_POINTS)["table"] if node_rows else ()
+
     return Params(
         header=header,
         corner=corner,
@@ -173,6 +191,7 @@ def parse(text, source="<text>", blocks_only=False):
         pump=_table(rows["pump"], "pump code", 3, MIN_PUMP_POINTS),
         pulse=_table(rows["pulse"], "pulse code", 3, MIN_PUMP_POINTS),
         tune_temps=tune_temps,
+        node_c2=node_c2,
     )
 
 
@@ -186,6 +205,9 @@ def format_params(params):
     for key in SCALARS[:6]:
         if key in params.scalars:
             lines.append(f"{key} {params.scalars[key]:.9g}")
+    if params.node_c2:
+        for vctrl, capacitance in zip(*params.node_c2):
+            lines.append(f"node_c2 {vctrl:.6g} {capacitance:.9g}")
     for sel in sorted(params.preset_tap):
         voltage, resistance = params.preset_tap[sel]
         lines.append(f"preset_tap {sel} {voltage:.6g} {resistance:.6g}")

@@ -27,19 +27,19 @@ def taps(low=0.3, high=0.9, vdd=1.2):
     return {1: [fit(low), fit(low)], 2: [fit(0.5 * vdd), fit(0.5 * vdd)], 3: [fit(high), fit(high)]}
 
 
+def flat_node(filt):
+    """A filter dict with a node table that holds its C2 at every point."""
+    volts = np.array(bench.model.NODE_POINTS)
+    return dict(filt, residual=1e-4, node_c2=(volts, np.full(volts.size, filt["c2"])))
+
+
 def read_back(folder, filt, site=TT, **tap_options):
-    return bench.model.write_block_params(folder, site, taps(vdd=site["vdd"], **tap_options),
-                                          dict(filt, residual=1e-4))
+    return bench.model.write_block_params(folder, site, taps(vdd=site["vdd"], **tap_options), flat_node(filt))
 
 
-def write_run(folder, r, c1, c2, vdd=1.2):
-    """The files a filter.cir run writes: the filter's admittance and each tap's current."""
-    frequency = np.logspace(4, np.log10(300e6), 139)
-    admittance = model_fit.filter_admittance(frequency, r, c1, c2)
-    with open(folder / "filter_ac.dat", "w") as handle:
-        handle.write(" frequency yr yi\n")
-        for f, y in zip(frequency, admittance):
-            handle.write(f" {f:.10e} {y.real:.10e} {y.imag:.10e}\n")
+def write_run(folder, r, c1, c2, vdd=1.2, top_c2=None, pulse_c2=None):
+    """The files of a tap run and a node run: each tap's current, and the admittance of both
+    nodes at every point, C2 given as a function of vctrl or held."""
     for sel, tap in ((1, 0.25), (2, 0.5), (3, 0.75)):
         volts = tap * vdd + np.linspace(-0.05, 0.05, 5)
         for node in ("vctrl", "vc1"):
@@ -47,13 +47,29 @@ def write_run(folder, r, c1, c2, vdd=1.2):
                 handle.write(" v-sweep itap\n")
                 for v in volts:
                     handle.write(f" {v:.6e} {(tap * vdd - v) / 1900.0:.10e}\n")
+    frequency = np.logspace(4, np.log10(bench.model.NODE_TOP_HZ), 70)
+    (folder / "node").mkdir(exist_ok=True)
+    for vctrl in bench.model.NODE_POINTS:
+        top = model_fit.filter_admittance(frequency, r, c1, top_c2(vctrl) if top_c2 else c2)
+        pulse = model_fit.filter_admittance(frequency, r, c1, pulse_c2(vctrl) if pulse_c2 else c2)
+        with open(folder / "node" / f"node_{bench.model.node_tag(vctrl)}.dat", "w") as handle:
+            handle.write(" frequency yr yi qr qi\n")
+            for f, y, q in zip(frequency, top, pulse):
+                handle.write(f" {f:.10e} {y.real:.10e} {y.imag:.10e} {q.real:.10e} {q.imag:.10e}\n")
+
+
+def read_run(folder, vdd=1.2, site=TT):
+    found_taps = bench.model.read_taps(folder)
+    node = bench.model.read_node(folder / "node")
+    return bench.model.write_block_params(folder, site, found_taps, bench.model.node_filter(node, vdd)), node
 
 
 # known answers
 
 def test_architecture_loop_through_the_parameter_path(tmp_path):
     values = read_back(tmp_path, ARCHITECTURE)
-    low, high = bench.target_loops(values, ARCHITECTURE_K)
+    loops = bench.target_loops(values, ARCHITECTURE_K)
+    low, high = loops[0], loops[-1]
     assert low["icp_kvco"] == pytest.approx(200e-6 * 330e6, rel=1e-9)
     assert low["bandwidth"] == pytest.approx(2.87e6, rel=0.01)
     assert low["margin"] == pytest.approx(60.0, abs=0.6)
@@ -61,7 +77,8 @@ def test_architecture_loop_through_the_parameter_path(tmp_path):
 
 
 def test_target_gain_of_the_trim_constant(tmp_path):
-    low, high = bench.target_loops(read_back(tmp_path, ARCHITECTURE), 660)
+    loops = bench.target_loops(read_back(tmp_path, ARCHITECTURE), 660)
+    low, high = loops[0], loops[-1]
     assert low["icp_kvco"] == pytest.approx(12e-6 * 660 * 312.5e6 / (64 * 0.6), rel=1e-9)
     assert high["icp_kvco"] / low["icp_kvco"] == pytest.approx(322.265625 / 312.5, rel=1e-9)
 
@@ -83,13 +100,51 @@ def test_trim_target_is_the_trim_code_rule_solved_for_the_code(code):
 
 def test_the_files_of_a_run_reach_the_loop(tmp_path):
     write_run(tmp_path, **ARCHITECTURE)
-    found_taps, filt = bench.model.read_filter(tmp_path)
-    values = bench.model.write_block_params(tmp_path, TT, found_taps, filt)
+    values, _ = read_run(tmp_path)
     assert values.r_ohm == pytest.approx(6.0e3, rel=1e-4)
     assert values.c1_f == pytest.approx(50e-12, rel=1e-4)
     assert values.c2_f == pytest.approx(3.9e-12, rel=1e-4)
+    assert values.c2_at(0.3) == pytest.approx(3.9e-12, rel=1e-4)
     assert values.vctrl_high_v - values.vctrl_low_v == pytest.approx(0.6, rel=1e-6)
-    assert bench.target_loops(values, ARCHITECTURE_K)[0]["margin"] == pytest.approx(60.0, abs=0.6)
+    loops = bench.target_loops(values, ARCHITECTURE_K)
+    assert len(loops) == 2 * 7
+    assert [loop["vctrl"] for loop in loops[:7]] == pytest.approx([0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9])
+    assert loops[0]["margin"] == pytest.approx(60.0, abs=0.6)
+
+
+def test_the_node_table_is_read_at_each_point(tmp_path):
+    write_run(tmp_path, **ARCHITECTURE, top_c2=lambda v: 3.9e-12 + 5e-12 * v)
+    values, _ = read_run(tmp_path)
+    assert values.c2_at(0.2) == pytest.approx(4.9e-12, rel=1e-4)
+    assert values.c2_at(0.9) == pytest.approx(8.4e-12, rel=1e-4)
+    # the mid-window scalar is the table at half vdd
+    assert values.c2_f == pytest.approx(6.9e-12, rel=1e-4)
+    loops = bench.target_loops(values, ARCHITECTURE_K)
+    assert [loop["c2"] for loop in loops[:7]] == pytest.approx([3.9e-12 + 5e-12 * v for v in
+                                                                (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)], rel=1e-4)
+
+
+@pytest.mark.parametrize("slope, worst", [(5e-12, 0.9), (-5e-12, 0.3)])
+def test_the_least_margin_is_where_the_node_is_largest_either_way(tmp_path, capsys, slope, worst):
+    write_run(tmp_path, **ARCHITECTURE, top_c2=lambda v: 6.9e-12 + slope * (v - 0.6))
+    values, _ = read_run(tmp_path)
+    bench.report(bench.target_loops(values, ARCHITECTURE_K))
+    text = capsys.readouterr().out
+    figures = printed(text)
+    loaded = bench.target_loops(read_back(tmp_path / "..", dict(ARCHITECTURE, c2=8.4e-12)), ARCHITECTURE_K)
+    assert figures["phase_margin_deg"] == pytest.approx(min(loop["margin"] for loop in loaded), abs=0.01)
+    assert f"least margin at 322.266 MHz and {worst:.2f} V" in text
+    # C2 of 6.9 pF takes about 8 degrees off the 3.9 pF loop
+    assert figures["phase_margin_deg"] < 53
+
+
+def test_the_pulse_deck_counts_on_its_own_node(tmp_path):
+    write_run(tmp_path, **ARCHITECTURE, top_c2=lambda v: 6.8e-12, pulse_c2=lambda v: 5.0e-12 + 1e-12 * v)
+    _, node = read_run(tmp_path)
+    caps = bench.model.pulse_caps(node, 0.45)
+    assert caps["c2"] == pytest.approx(5.45e-12, rel=1e-4)
+    assert caps["c1"] == pytest.approx(50e-12, rel=1e-4)
+    assert bench.model.node_filter(node, 1.2)["c2"] == pytest.approx(6.8e-12, rel=1e-4)
 
 
 # wrong filters
@@ -110,7 +165,7 @@ def test_a_factor_of_two_on_each_part_moves_the_loop_its_own_way(tmp_path, chang
 
 def test_swapped_capacitors_lose_the_margin(tmp_path):
     write_run(tmp_path, 6.0e3, 3.9e-12, 50e-12)
-    values = bench.model.write_block_params(tmp_path, TT, *bench.model.read_filter(tmp_path))
+    values, _ = read_run(tmp_path)
     assert values.c1_f == pytest.approx(3.9e-12, rel=1e-3)
     assert values.c2_f == pytest.approx(50e-12, rel=1e-3)
     for loop in bench.target_loops(values, 660):
@@ -126,42 +181,55 @@ def printed(text):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_report_takes_the_worst_of_both_references_in_either_order(capsys, order):
-    first = {"fref": 312.5e6, "margin": 58.0, "bandwidth": 2.6e6, "crossover": 1.7e6,
-             "icp_kvco": 64e3, "unit": 12e-6, "span": 0.6}
+    first = {"fref": 312.5e6, "vctrl": 0.3, "c2": 4e-12, "margin": 58.0, "bandwidth": 2.6e6,
+             "crossover": 1.7e6, "icp_kvco": 64e3, "unit": 12e-6, "span": 0.6}
     second = dict(first, fref=322.265625e6, margin=57.0, bandwidth=2.9e6)
-    bench.report([first, second][::order])
+    third = dict(first, vctrl=0.9, margin=59.0, bandwidth=2.7e6)
+    bench.report([first, third, second][::order])
     figures = printed(capsys.readouterr().out)
     assert figures["phase_margin_deg"] == 57.0
     assert figures["bandwidth_low_mhz"] == 2.6
     assert figures["bandwidth_high_mhz"] == 2.9
     assert figures["phase_margin_312_deg"] == 58.0
-    assert figures["bandwidth_322_mhz"] == 2.9
+    assert figures["bandwidth_312_high_mhz"] == 2.7
+    assert figures["bandwidth_322_high_mhz"] == 2.9
 
 
 # missing and garbled inputs
 
 def test_missing_admittance_fails(tmp_path):
     write_run(tmp_path, **ARCHITECTURE)
-    (tmp_path / "filter_ac.dat").unlink()
+    (tmp_path / "node" / "node_v060.dat").unlink()
     with pytest.raises(OSError):
-        bench.model.read_filter(tmp_path)
+        read_run(tmp_path)
 
 
-def test_garbled_admittance_fails(tmp_path):
+@pytest.mark.parametrize("column", [2, 4])
+def test_garbled_admittance_fails(tmp_path, column):
     write_run(tmp_path, **ARCHITECTURE)
-    path = tmp_path / "filter_ac.dat"
+    path = tmp_path / "node" / "node_v040.dat"
     lines = path.read_text().splitlines()
-    lines[40] = " 1.0e6 garbled 1.0e-6"
+    fields = lines[30].split()
+    fields[column] = "garbled"
+    lines[30] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
-        bench.model.read_filter(tmp_path)
+        read_run(tmp_path)
 
 
 def test_missing_tap_fails(tmp_path):
     write_run(tmp_path, **ARCHITECTURE)
     (tmp_path / "tap3_vc1.dat").unlink()
     with pytest.raises(OSError):
-        bench.model.read_filter(tmp_path)
+        read_run(tmp_path)
+
+
+def test_a_table_without_window_points_fails(tmp_path):
+    values = bench.model.write_block_params(
+        tmp_path, TT, taps(), dict(ARCHITECTURE, residual=1e-4,
+                                   node_c2=(np.array([0.1, 0.2]), np.array([4e-12, 4e-12]))))
+    with pytest.raises(ValueError, match="inside"):
+        bench.target_loops(values, 660)
 
 
 @pytest.mark.parametrize("key, line", [("r_ohm", None), ("c2_f", "c2_f 3.9p"), ("vctrl_high_v", None)])

@@ -232,3 +232,36 @@ def test_worse_reference_in_either_order(order):
 def test_worse_needs_a_budget():
     with pytest.raises(ValueError):
         jitter.worse({})
+
+
+# resistor noise moved onto the loaded node
+
+def test_loaded_resistor_noise_known_answers():
+    freq = np.logspace(3, 10, 71)
+    psd = np.full(freq.size, 1e-16)
+    moved_f, moved = jitter.loaded_resistor_noise(freq, psd, 6e3, 65e-12, 2e-12, 5e-12)
+    assert np.all(moved_f == freq)
+    # far below the zero C1 and C2 divide the source, far above C2 alone loads R
+    assert moved[0] / psd[0] == pytest.approx(((65 + 2) / (65 + 5)) ** 2, rel=1e-3)
+    assert moved[-1] / psd[-1] == pytest.approx((2 / 5) ** 2, rel=1e-3)
+    same = jitter.loaded_resistor_noise(freq, psd, 6e3, 65e-12, 4e-12, 4e-12)[1]
+    assert same == pytest.approx(psd, rel=1e-12)
+
+
+def test_loaded_resistor_noise_swapped_capacitances_go_the_other_way():
+    freq = np.logspace(3, 10, 71)
+    psd = np.full(freq.size, 1e-16)
+    more = jitter.loaded_resistor_noise(freq, psd, 6e3, 65e-12, 2e-12, 5e-12)[1]
+    less = jitter.loaded_resistor_noise(freq, psd, 6e3, 65e-12, 5e-12, 2e-12)[1]
+    assert more[-1] < psd[-1] < less[-1]
+    assert more * less == pytest.approx(psd ** 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("args", [
+    (np.array([1e3, 1e4]), np.array([1e-16, np.nan]), 6e3, 65e-12, 2e-12, 5e-12),
+    (np.array([1e3, 1e4]), np.array([1e-16, 1e-16]), 6e3, 65e-12, 0.0, 5e-12),
+    (np.array([1e4, 1e3]), np.array([1e-16, 1e-16]), 6e3, 65e-12, 2e-12, 5e-12),
+])
+def test_loaded_resistor_noise_refuses_bad_input(args):
+    with pytest.raises(ValueError):
+        jitter.loaded_resistor_noise(*args)

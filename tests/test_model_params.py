@@ -195,3 +195,46 @@ def test_broken_temperature_tables_raise(tmp_path, change, message):
     params.write(with_temperatures(), path)
     with pytest.raises(ValueError, match=message):
         params.parse(change(path.read_text()))
+
+
+# vctrl node table
+
+def with_node(volts=(0.2, 0.6, 1.0), farads=(7.0e-12, 6.0e-12, 5.0e-12)):
+    values = params.synthetic()
+    values.node_c2 = (np.array(volts), np.array(farads))
+    return values
+
+
+def test_node_table_round_trip(tmp_path):
+    path = tmp_path / "node.params"
+    params.write(with_node(), path)
+    read = params.read(path)
+    assert read.c2_at(0.6) == pytest.approx(6.0e-12)
+    assert read.c2_at(0.4) == pytest.approx(6.5e-12)
+    assert read.c2_at(0.8) == pytest.approx(5.5e-12)
+    # held at the ends, not extrapolated
+    assert read.c2_at(0.0) == pytest.approx(7.0e-12)
+    assert read.c2_at(1.2) == pytest.approx(5.0e-12)
+    again = params.parse(params.format_params(read))
+    assert params.format_params(again) == params.format_params(read)
+
+
+def test_file_without_node_table_takes_c2_f():
+    read = params.read(SYNTHETIC)
+    assert read.node_c2 == ()
+    assert read.c2_at(0.3) == read.c2_at(0.9) == 3.9e-12
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text + "node_c2 0.5\n", "node_c2 takes"),
+    (lambda text: text + "node_c2 0.5 big\n", "not a number"),
+    (lambda text: text + "node_c2 0.7 -1e-12\n", "positive"),
+    (lambda text: text.replace("node_c2 1 5e-12\n", "node_c2 0.4 5e-12\n"), "not rising"),
+    (lambda text: "\n".join(line for line in text.splitlines()
+                            if not line.startswith(("node_c2 1 ", "node_c2 0.6 "))) + "\n", "needs 2"),
+])
+def test_broken_node_table_raises(tmp_path, change, message):
+    path = tmp_path / "node.params"
+    params.write(with_node(), path)
+    with pytest.raises(ValueError, match=message):
+        params.parse(change(path.read_text()))

@@ -97,6 +97,23 @@ def test_filter_current_step_matches_closed_form(tmp_path):
     assert expected[2] - expected[0] > 0.05
 
 
+@pytest.mark.parametrize("volts, farads, c2", [
+    ((0.2, 1.0), (7.8e-12, 7.8e-12), 7.8e-12),
+    # C2 is read where vctrl is: the rise far above the step's path must not show
+    ((0.2, 0.9, 1.0), (3.9e-12, 3.9e-12, 50e-12), 3.9e-12),
+])
+def test_filter_c2_follows_the_node_table(tmp_path, volts, farads, c2):
+    def change(values):
+        values.node_c2 = (np.array(volts), np.array(farads))
+    path = variant(tmp_path, change, "node")
+    program = build(tmp_path, MODEL, FILTER_BENCH)
+    out = run(program, f"+params={path}", "+mode=current").stdout
+    times = np.array([0.1, 1.0, 5.0, 20.0, 50.0, 100.0, 400.0]) * 1e-9
+    expected = filter_closed_form(times, 100e-6, 6000, 50e-12, c2, 0.5)
+    # vctrl stays under 0.85 V for 20 ns, where the table holds C2 within 0.1% of c2
+    assert values(out, "vctrl")[:4] == pytest.approx(expected[:4], rel=2e-3)
+
+
 def test_filter_preset_matches_matrix_exponential(tmp_path):
     program = build(tmp_path, MODEL, FILTER_BENCH)
     out = run(program, f"+params={SYNTHETIC}", "+mode=preset").stdout
@@ -490,6 +507,11 @@ def test_missing_params_file_fails(tmp_path):
         (lambda text: text.replace("corner tt\n", "corner tt ss\n"), "corner takes one word"),
         (lambda text: text.replace("pump 8 0.1 ", "pump 8.5 0.1 "), "pump takes"),
         (lambda text: text.replace("pulse 12 ", "pulse 12 0.1 ", 1), "pulse takes"),
+        (lambda text: text.replace("c2_f 3.9e-12\n", "c2_f 3.9e-12\nnode_c2 0.6\n"), "node_c2 takes"),
+        (lambda text: text.replace("c2_f 3.9e-12\n", "c2_f 3.9e-12\nnode_c2 0.6 0\n"), "must be positive"),
+        (lambda text: text.replace("c2_f 3.9e-12\n", "c2_f 3.9e-12\nnode_c2 0.6 4e-12\n"), "one point"),
+        (lambda text: text.replace("c2_f 3.9e-12\n", "c2_f 3.9e-12\nnode_c2 0.6 4e-12\nnode_c2 0.5 4e-12\n"),
+         "not rising"),
     ],
 )
 def test_broken_params_file_fails(tmp_path, edit, message):

@@ -104,6 +104,21 @@ def control_side(loop, f):
     return (loop.kvco / f) ** 2 * oscillator_side(loop, f)
 
 
+def loaded_resistor_noise(freq, psd, r, c1, c2_alone, c2_node):
+    """Open-circuit noise on vctrl of the filter's resistor, read on the filter alone (C2 of
+    c2_alone), moved onto the node as the top level loads it (C2 of c2_node). The resistor's
+    source reaches vctrl through Z_C2 / (R + Z_C1 + Z_C2)."""
+    freq, psd = spectrum(freq, psd, "resistor noise")
+    for value, label in ((r, "r"), (c1, "c1"), (c2_alone, "c2_alone"), (c2_node, "c2_node")):
+        _positive(value, label)
+    s = 2j * math.pi * freq
+
+    def divider(c2):
+        return (1 / (s * c2)) / (r + 1 / (s * c1) + 1 / (s * c2))
+
+    return freq, psd * np.abs(divider(c2_node) / divider(c2_alone)) ** 2
+
+
 def output_phase(source, loop, fref, f, name="source"):
     """Output phase density in rad^2/Hz of one source, given as a dict with kind, freq, psd
     (and duty for the pump):
