@@ -55,9 +55,10 @@ module dubcp_sequencer (
   localparam int TRIM_GUARD     = 2;
 
   // waits and limits, in clk_dig cycles
-  // A tap drives 50 pF through about 2.3 kOhm (tau near 0.12 us). The output register and the
-  // synchronizer take three of these cycles, so a count opens 53 cycles (0.66 us, 5.5 tau at
-  // 322 MHz) after the tap changes, and 3 cycles after a band change.
+  // A trim tap drives C1 and the vctrl node, about 70 pF, through about 1.9 kOhm (tau near
+  // 0.13 us). The output register and the synchronizer take three of these cycles, so a count
+  // opens 53 cycles (0.66 us, 5 tau at 322 MHz) after the tap changes, and 3 cycles after a band
+  // change.
   localparam int TAP_SETTLE   = 56;
   localparam int BAND_SETTLE  = 6;
   localparam int CLOSE_HOLD   = 84;     // 1.04 us at 322 MHz, 1.08 us at 312.5 MHz

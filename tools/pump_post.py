@@ -11,8 +11,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tools.measure import crossings, read_wrdata  # noqa: E402
 
 PERIOD = 3.2e-9
-C1 = 50e-12
-C2 = 3.9e-12
+# the filter's own plates (circuits/filter.spice)
+C1 = 65e-12
+C2 = 2.0e-12
 POINTS = {13: (0.3, 0.6, 0.9), 17: (0.3, 0.6, 0.9)}
 COLUMNS = ("ref", "fb", "up", "dn", "vctrl", "vc1", "cscale", "vddv")
 ENABLE_FILE = "pump_enable.dat"
