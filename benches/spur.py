@@ -17,7 +17,7 @@ for folder in (ROOT, ROOT / "benches"):
 
 import loop as loopbench  # noqa: E402
 from tools import model_fit, osc_post, spur  # noqa: E402
-from tools.pump_post import C1, C2  # noqa: E402
+from tools.pump_post import C1, vctrl_capacitance  # noqa: E402
 from tools.measure import read_wrdata  # noqa: E402
 
 # the loop bench's ngspice runner, with its three slots
@@ -117,7 +117,8 @@ def lock_run(folder, code, vset, tclk, cycles):
     scale = float(np.median(data["cscale"]))
     if not 0.5 < scale < 1.5:
         raise RuntimeError(f"{folder}: capacitor scale reads {scale}")
-    charges = spur.net_charges(data["time"], data["vctrl"], data["vc1"], ref, scale * C1, scale * C2, FREF)
+    charges = spur.net_charges(data["time"], data["vctrl"], data["vc1"], ref, scale * C1,
+                               vctrl_capacitance(vset, scale), FREF)
     offsets = offsets[1:]
     if np.ptp(offsets) > 2e-12:
         raise RuntimeError(f"{folder}: fb offset wanders by {np.ptp(offsets) * 1e12:.2f} ps")

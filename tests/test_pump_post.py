@@ -15,8 +15,11 @@ def _pulse(times, values, start, stop, high):
     values += [0.0, high, high, 0.0]
 
 
-def write_point(path, iup=200e-6, idn=200e-6, overlap=150e-12, q0=0.0, skew=0.0, vdd=1.2, scale=1.0):
-    """A pump bench waveform file for known pump currents, overlap and fixed charge per cycle."""
+def write_point(path, iup=200e-6, idn=200e-6, overlap=150e-12, q0=0.0, skew=0.0, vdd=1.2, scale=1.0,
+                r=None, lead_v=0.0, vset=0.6):
+    """A pump bench waveform file for known pump currents, overlap and fixed charge per cycle.
+    The charge lands on the whole vctrl node; with r given, vctrl starts lead_v above the C1 node
+    and R moves charge between them."""
     columns = {name: ([], []) for name in ("ref", "fb", "up", "dn")}
     steps = []
     for cycle, offset_ps in enumerate(OFFSETS_PS):
@@ -42,9 +45,22 @@ def write_point(path, iup=200e-6, idn=200e-6, overlap=150e-12, q0=0.0, skew=0.0,
     total = np.zeros_like(time)
     for when, charge in steps:
         total += np.where(time >= when, charge, 0.0)
-    capacitance = scale * (pump_post.C1 + pump_post.C2)
-    data["vctrl"] = 0.6 + total / capacitance
-    data["vc1"] = data["vctrl"]
+    node = pump_post.vctrl_capacitance(vset, scale)
+    c1 = scale * pump_post.C1
+    if r is None:
+        data["vctrl"] = vset + total / (c1 + node)
+        data["vc1"] = data["vctrl"]
+    else:
+        vctrl, vc1 = np.empty_like(time), np.empty_like(time)
+        v, v1 = vset + lead_v, vset
+        for k in range(time.size):
+            if k:
+                v += (total[k] - total[k - 1]) / node
+                moved = (v - v1) / r * (time[k] - time[k - 1])
+                v -= moved / node
+                v1 += moved / c1
+            vctrl[k], vc1[k] = v, v1
+        data["vctrl"], data["vc1"] = vctrl, vc1
     data["cscale"] = np.full_like(time, scale)
     data["vddv"] = np.full_like(time, vdd)
 
@@ -80,6 +96,25 @@ def test_capacitor_corner_scales_currents_only(tmp_path):
     point = pump_post.analyse_point(write_point(tmp_path / "p.dat", idn=210e-6, scale=1.1))
     assert point["phase_error"] * 1e12 == pytest.approx(7.5, abs=0.3)
     assert point["iup"] * 1e6 == pytest.approx(200, rel=0.01)
+
+
+@pytest.mark.parametrize("lead_v", [5e-3, -5e-3])
+def test_charge_that_r_moves_to_c1_is_counted_on_the_whole_node(tmp_path, lead_v):
+    path = write_point(tmp_path / "p.dat", idn=210e-6, r=6e3, lead_v=lead_v)
+    assert pump_post.analyse_point(path)["phase_error"] * 1e12 == pytest.approx(7.5, abs=0.3)
+
+
+def test_a_count_on_the_plate_alone_misses_the_zero(tmp_path, monkeypatch):
+    path = write_point(tmp_path / "p.dat", idn=210e-6, r=6e3, lead_v=5e-3)
+    monkeypatch.setattr(pump_post, "NODE_REST", ((0.3, 0.0), (0.9, 0.0)))
+    assert abs(pump_post.analyse_point(path)["phase_error"] * 1e12 - 7.5) > 2
+
+
+def test_node_capacitance_at_the_window_points():
+    assert pump_post.vctrl_capacitance(0.6, 1.0) == pytest.approx(pump_post.C2 + 1.48e-12)
+    assert pump_post.vctrl_capacitance(0.45, 1.1) == pytest.approx(1.1 * pump_post.C2 + 1.43e-12)
+    # held beyond the points
+    assert pump_post.vctrl_capacitance(1.0, 1.0) == pytest.approx(pump_post.C2 + 1.04e-12)
 
 
 def test_currents_from_late_and_early_cycles():

@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = {"tt": "model/nominal.params", "slow": "model/slow.params"}
 CELLS = ["refbuf", "pfd", "pump", "filter", "preset", "vco", "coil", "vcobuf", "outbuf",
-         "cml_div2", "cml2cmos", "tspc_div2", "div4", "bias", "window"]
+         "cml_div2", "cml2cmos", "tspc_div2", "div4", "bias", "window", "vctrl_mon"]
 
 
 def configuration(folder):

@@ -14,6 +14,12 @@ PERIOD = 3.2e-9
 # the filter's own plates (circuits/filter.spice)
 C1 = 65e-12
 C2 = 2.0e-12
+# The rest of the bench's vctrl node beside the C2 plate: the pump's output gate and dump-node
+# follower, and the preset's switches. It is MOS capacitance, so the cap corner does not scale it.
+# Leaving it out biases the zero-charge offset, because the charge that R moves from vctrl to C1
+# after each pulse is then counted only in part. The figures are the filter bench's pulse-deck
+# node less the plate, mean of tt, slow and fast (schematic, extracted pump, doc/notes/vctrl-node-load.md).
+NODE_REST = ((0.3, 1.38e-12), (0.6, 1.48e-12), (0.9, 1.04e-12))
 POINTS = {13: (0.3, 0.6, 0.9), 17: (0.3, 0.6, 0.9)}
 COLUMNS = ("ref", "fb", "up", "dn", "vctrl", "vc1", "cscale", "vddv")
 ENABLE_FILE = "pump_enable.dat"
@@ -49,6 +55,12 @@ def _pulses(t, v, level, edges):
     return np.array(result)
 
 
+def vctrl_capacitance(vctrl, scale):
+    """C2 of the bench's whole vctrl node at vctrl: the plate at the cap corner and the rest."""
+    volts, farads = zip(*NODE_REST)
+    return scale * C2 + float(np.interp(vctrl, volts, farads))
+
+
 def half_supply(data):
     vdd = float(np.median(data["vddv"]))
     if not vdd > 0.5:
@@ -81,15 +93,17 @@ def cycle_table(data):
     up = _pulses(t, data["up"], level, first)
     dn = _pulses(t, data["dn"], level, first)
 
-    # total filter charge is C1 v(vc1) + C2 v(vctrl); sample it a quarter period before
-    # each reference edge, where the pump is idle
+    # total charge is C1 v(vc1) plus the whole node's C2 times v(vctrl); sample it a quarter
+    # period before each reference edge, where the pump is idle
     scale = float(np.median(data["cscale"]))
     if not 0.5 < scale < 1.5:
         raise ValueError(f"capacitor scale reads {scale}")
     samples = np.append(ref - 0.25 * PERIOD, ref[-1] + 0.75 * PERIOD)
     if samples[0] < t[0] or samples[-1] > t[-1]:
         raise ValueError("waveform does not cover every charge sample")
-    charge = scale * (C1 * np.interp(samples, t, data["vc1"]) + C2 * np.interp(samples, t, data["vctrl"]))
+    vctrl = np.interp(samples, t, data["vctrl"])
+    node = vctrl_capacitance(float(np.median(vctrl)), scale)
+    charge = scale * C1 * np.interp(samples, t, data["vc1"]) + node * vctrl
 
     keep = slice(SETTLE_CYCLES, None)
     return {
