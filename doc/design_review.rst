@@ -350,6 +350,12 @@ marked CI c58fd08 from the same run on commit c58fd08 (release 1.2).
        the budget tables at three corners in ``doc/notes/osc-temperature-travel.md``. Attempts 3
        to 5 aimed at slow; attempt 5 holds 11.8 MHz at slow, 19.3 at tt and 9.8 at fast in the
        nine osc runs, and the drift bench now works the same rule at every corner in CI (R19).
+   * - R26
+     - vctrl carries 2.3 to 3.1 pF of pump and oscillator load beside the 3.9 pF plate, so the
+       best margin was near 51 degrees.
+     - serious
+     - C2 plate 2.0 pF, C1 65 pF.
+     - The filter bench on the loaded node.
 
 Checks found sound
 ------------------
@@ -406,7 +412,8 @@ time).
      - The logic bench's slow-corner targets and the model bench's landing range (R5).
    * - Filter area
      - About 36,000 um2 of cap_cmim for C1 and C2.
-     - No run is needed. The plates in ``circuits/filter.spice`` add up to about 35,900 um2.
+     - No run is needed. The plates in ``circuits/filter.spice`` add up to about 44,600 um2, since
+       C1 and C2 were sized for the whole vctrl node (R26).
 
 The same review saw in the waveforms of the whole transistor loop that vctrl leaves the window
 (0.19 V) during acquisition, where the pump's sink leaves saturation. R14's fix carries the pump's

@@ -24,7 +24,8 @@ module model_filter #(
   localparam real PS = 1.0e-12;
   localparam real SETTLED_V = 1.0e-6;
   localparam real SAME_STEP_S = 1.0e-17;
-  localparam real C2_STEP = 1.0e-3;
+  localparam real C2_STEP = 2.0e-2;
+  localparam real C2_MOVE_V = 20.0e-3;
 
   // A product such as $realtime * PS loses the fraction of $realtime in Verilator 5.046, so the
   // time goes through a variable.
@@ -50,6 +51,7 @@ module model_filter #(
   real eigen_for_r = -1.0;
   bit  eigen_for_preset = 0;
   real c2_now = 1.0;
+  real c2_taken_v = -1.0;
   real eigen_for_c2 = -1.0;
 
   // F of a tick and of half a tick, in scalars because arrays are slow to read in Icarus
@@ -129,9 +131,13 @@ module model_filter #(
     v_c1 += f21 * d1 + f22 * d2;
   endtask
 
-  // C2 is held over a step and taken again once vctrl has moved it by C2_STEP
+  // C2 is read again once vctrl has moved by C2_MOVE_V, and the system is rebuilt once C2 has
+  // moved by C2_STEP, so the C2 in use stays within about 2% of the table. Following it more
+  // closely made the logic bench's runs a fifth slower.
   task follow_c2();
     real c2;
+    if (state_vctrl - c2_taken_v < C2_MOVE_V && c2_taken_v - state_vctrl < C2_MOVE_V) return;
+    c2_taken_v = state_vctrl;
     c2 = c2_at(state_vctrl);
     if (c2 - c2_now > C2_STEP * c2_now || c2_now - c2 > C2_STEP * c2_now) begin
       c2_now = c2;
@@ -169,7 +175,10 @@ module model_filter #(
       tap_voltage = tap_v[preset_sel];
       tap_resistance = tap_r[preset_sel];
     end
-    c2_now = c2_at(state_vctrl);
+    if (c2_taken_v < 0.0) begin
+      c2_taken_v = state_vctrl;
+      c2_now = c2_at(state_vctrl);
+    end
     build_system();
   endtask
 

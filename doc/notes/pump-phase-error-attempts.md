@@ -178,3 +178,7 @@ The limit is met at tt and fast and missed at slow by two samples of 12 (attempt
 ## Overlap and the upper end of the window
 
 The PFD versions tried for device stress (pfd-stress-attempts.md) show how much the error depends on the overlap. In nominal pump bench runs with a slower reset loop, the overlap at tt grew from 105 to 115 ps to 240 to 265 ps, and every point at 0.6 V and 0.9 V moved from between -10 and -1 ps to between +31 and +42 ps. At those points the pulsed up current also reads 2 to 18% below the down current, but the shift is not simply overlap times that difference, and its cause is not yet separated. A longer overlap, as the plan's 120 to 200 ps asks for at tt and fast, should therefore not be taken without a nominal run of the six points. Attempts 6 and 7 measured this with mismatch samples, with the result given under attempt 6.
+
+## The charge count
+
+Every figure above was read with the charge counted as C1 v(vc1) plus the filter's C2 plate times v(vctrl), which leaves the pump's own output and the preset's switches out of the node (1.0 to 1.5 pF). After each pulse R moves charge from vctrl to C1, and only part of it was counted, so the zero-charge offset also carried the state that the earlier cycles of the run left behind. The bench now counts the whole node (`doc/notes/vctrl-node-load.md`). With the filter sized for that node (C1 65 pF, C2 plate 2.0 pF) and attempt 7's PFD unchanged, the worst of 12 samples at codes 13 and 17 reads 26.73 ps at tt, 28.32 ps at slow and 26.25 ps at fast (`signoff sim signoff/dubcp.toml pump --corner C`, extracted pump), inside 30 ps at every corner but not inside the 15 ps stretch limit. The random part from the driver chains and the follower's offset are unchanged, so the margin at slow is 1.7 ps.
