@@ -565,7 +565,7 @@ def main():
 
             edges_job = pool.submit(run_edges, base, points[0], points[0]["code"], vdd)
             pulse_points = sorted({(p["code"], round(p["vlock"], 2)) for p in points})
-            pulses = pool.submit(modelbench.run_pulses, base, "pulse", pulse_points, node, vdd).result()
+            pulses = pool.submit(modelbench.run_pulses, base, "pulse", pulse_points, vdd).result()
             small = run_small(base, points, edges_job.result(), points[0]["code"], vdd)
             for p in points:
                 p["pulse"] = pulses[(p["code"], round(p["vlock"], 2))]

@@ -29,9 +29,13 @@ FINE_POINTS = tuple(round(0.1 + 0.05 * k, 2) for k in range(21))
 COARSE_POINTS = (0.1, 0.3, 0.6, 0.9, 1.1)
 PUMP_CODES_SPAN = 1
 PULSE_POINTS = (0.3, 0.45, 0.6, 0.75, 0.9)
-PULSE_OFFSETS = (-150e-12, -75e-12, 0.0, 75e-12, 150e-12)
-PULSE_SETTLE_CYCLES = 1
-PULSE_INNER = 100e-12
+# fb offsets at the PFD: 5 ps apart and out of order about the lock point, so that the zero of
+# net charge and the points within PULSE_SPAN of it lie inside them at every corner and code,
+# then two a side past PULSE_OUTER for the flatter lines that large phase errors run on
+PULSE_OFFSETS = tuple(1e-12 * k for k in (0, 10, -10, 20, -20, 5, -5, 15, -15, 25, -25, 75, -75, 150, -150))
+PULSE_OUTER = 50e-12
+PULSE_SETTLE_CYCLES = 2
+PULSE_SPAN = 10e-12
 PULSE_PERIOD = 3.2e-9
 # vctrl node admittance: every 0.1 V over the window and a step past it, at a code the trim picks
 NODE_POINTS = tuple(round(0.2 + 0.1 * k, 2) for k in range(9))
@@ -313,13 +317,6 @@ def node_filter(node, vdd):
             "residual": float(np.max(top["residual"])), "node_c2": (node["volts"], top["c2"])}
 
 
-def pulse_caps(node, vctrl):
-    """C1 and C2 of the pulse deck's own node at vctrl, for its charge count."""
-    pulse = node["pulse"]
-    return {"c1": float(np.interp(vctrl, node["volts"], pulse["c1"])),
-            "c2": float(np.interp(vctrl, node["volts"], pulse["c2"]))}
-
-
 # dividers
 
 def run_dividers(base, band, vset, vdd):
@@ -394,13 +391,14 @@ def pulse_control(points, stop):
         lines += [f"alterparam code={code}", f"alterparam vset={vset}", "reset",
                   f"tran 5p {stop * 1e9:.4f}n 0 20p",
                   "let ref = v(ref)", "let fb = v(fb)", "let up = v(up)", "let dn = v(dn)",
-                  "let vctrl = v(vctrl)", "let vc1 = v(vc1)",
-                  f"wrdata pulse_{tag}.dat ref fb up dn vctrl vc1"]
+                  "let ihold = i(vhold)",
+                  f"wrdata pulse_{tag}.dat ref fb up dn ihold"]
     lines += [".endc", ".end"]
     return "\n".join(lines)
 
 
-def run_pulses(base, name, points, node, vdd):
+def run_pulses(base, name, points, vdd):
+    """The pump's charge slope near lock at each (code, vctrl) point, vctrl held by a source."""
     folder = base / name
     source, stop, offsets = pulse_sources()
     parts = [".param code=20 vset=0.6", source, (ROOT / "benches/model/pulse.cir").read_text(),
@@ -409,12 +407,15 @@ def run_pulses(base, name, points, node, vdd):
     results = {}
     for code, vset in points:
         tag = f"c{code}_v{round(vset * 100):03d}"
-        wave = measure.read_wrdata(folder / f"pulse_{tag}.dat", ["ref", "fb", "up", "dn", "vctrl", "vc1"])
-        results[(code, vset)] = pulse_point(wave, pulse_caps(node, vset), vdd, len(offsets))
+        wave = measure.read_wrdata(folder / f"pulse_{tag}.dat", ["ref", "fb", "up", "dn", "ihold"])
+        try:
+            results[(code, vset)] = pulse_point(wave, vdd, len(offsets))
+        except (ValueError, RuntimeError) as error:
+            raise RuntimeError(f"pulsed charge at code {code} and {vset} V: {error}") from error
     return results
 
 
-def pulse_point(wave, caps, vdd, cycles):
+def pulse_point(wave, vdd, cycles):
     time_s = wave["time"]
     ref = measure.crossings(time_s, wave["ref"], 0.5 * vdd, "rise")
     fb = measure.crossings(time_s, wave["fb"], 0.5 * vdd, "rise")
@@ -426,14 +427,14 @@ def pulse_point(wave, caps, vdd, cycles):
     if np.any(np.abs(offsets) > 0.25 * PULSE_PERIOD):
         raise RuntimeError("an fb edge is not paired with its ref edge")
     edges = np.append(ref, ref[-1] + PULSE_PERIOD)
-    charges = model_fit.cycle_charges(time_s, wave["vctrl"], wave["vc1"], edges,
-                                      caps["c1"], caps["c2"], PULSE_PERIOD)
-    # The loop in lock works on the slope about zero offset, which the PFD's reset timing makes
-    # steeper than the slope across 150 ps, so the inner offsets set the effective current.
+    charges = model_fit.held_charges(time_s, wave["ihold"], edges, PULSE_PERIOD)
+    # The loop in lock works on the slope about the offset of zero net charge, which is steeper
+    # than the slope across tens of ps, so the points within PULSE_SPAN of it set the gain.
     offsets, charges = offsets[PULSE_SETTLE_CYCLES:], charges[PULSE_SETTLE_CYCLES:]
-    inner = np.abs(offsets) <= PULSE_INNER
-    fit = model_fit.pulse_fit(offsets[inner], charges[inner])
+    fit = model_fit.near_lock_fit(offsets, charges, PULSE_SPAN)
     fit["icp_wide"] = model_fit.pulse_fit(offsets, charges)["icp"]
+    fit.update(model_fit.outer_lines(offsets, charges, PULSE_OUTER))
+    fit["charges"] = (offsets, charges)
 
     # overlap of UP and DN in the cycles with the smallest offset
     up_rise = measure.crossings(time_s, wave["up"], 0.5 * vdd, "rise")
@@ -600,7 +601,7 @@ def characterise(base, bands=None, codes=None, temperatures=False):
     else:
         pulse_codes = sorted(codes)
     points = [(code, vset) for code in pulse_codes for vset in PULSE_POINTS]
-    results = booked("pulse", parallel, [(run_pulses, (base, f"pulse{k}", group, node, vdd))
+    results = booked("pulse", parallel, [(run_pulses, (base, f"pulse{k}", group, vdd))
                                          for k, group in enumerate(split(points))])
     pulses = {}
     for part in results:
@@ -712,9 +713,10 @@ def print_blocks(taps, filt):
 def write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, pulses, detector,
                  tune_temps=None):
     params = params_module()
-    pulse_rows = {}
+    pulse_rows, outer_rows = {}, {}
     for (code, vset), fit in sorted(pulses.items()):
         pulse_rows.setdefault(code, []).append((vset, fit["icp"], fit["offset"]))
+        outer_rows.setdefault(code, []).append((vset, *fit["up"], *fit["dn"]))
     scalars, preset_tap, node_c2 = block_values(site, taps, filt)
     scalars.update({
         "div_delay_s": dividers["div_delay"], "div4_delay_s": dividers["div4_delay"],
@@ -733,6 +735,7 @@ def write_params(base, site, table, fine_bands, pump_dc, taps, filt, dividers, p
         pulse={code: tuple(np.array(column) for column in zip(*rows)) for code, rows in pulse_rows.items()},
         tune_temps=tune_temps or {},
         node_c2=node_c2,
+        pulse_outer={code: tuple(np.array(column) for column in zip(*rows)) for code, rows in outer_rows.items()},
     )
     path = base / "model.params"
     params.write(values, path)

@@ -45,6 +45,12 @@ package dubcp_model_params;
   int pulse_start[0:31];
   int pulse_count[0:31];
 
+  // outer lines of the pulsed charge (slope, charge at zero offset) at the pulse rows' codes and
+  // points, for fb late (up) and early (dn); without them the near-lock line is used throughout
+  bit outer_given = 0;
+  int up_start[0:31];
+  int dn_start[0:31];
+
   // C2 of the vctrl node against vctrl, as the top level loads it; without rows C2 is c2_f
   int node_start = 0;
   int node_count = 0;
@@ -53,6 +59,7 @@ package dubcp_model_params;
 
   // raw rows as read, grouped after the whole file is in
   localparam int KIND_TUNE = 0, KIND_PUMP = 1, KIND_PULSE = 2, KIND_TEMP = 3, KIND_NODE = 4;
+  localparam int KIND_UP = 5, KIND_DN = 6;
   int  raw_kind[0:MAX_ROWS-1];
   int  raw_key[0:MAX_ROWS-1];
   real raw_v[0:MAX_ROWS-1];
@@ -326,6 +333,21 @@ package dubcp_model_params;
           fail(path, line_number, "pulse takes code, vctrl, ICP_EFF and OFFSET");
         if (code < 1 || code > 31) fail(path, line_number, "pulse code outside 1 to 31");
         add_raw(KIND_PULSE, code, v, a, b, path, line_number);
+      end else if (key == "pulse_outer") begin
+        real up_slope, up_charge, dn_slope, dn_charge;
+        ok = words == 7;
+        read_int(1, code, ok);
+        read_real(2, v, ok);
+        read_real(3, up_slope, ok);
+        read_real(4, up_charge, ok);
+        read_real(5, dn_slope, ok);
+        read_real(6, dn_charge, ok);
+        if (!ok)
+          fail(path, line_number, "pulse_outer takes code, vctrl, UP_SLOPE, UP_CHARGE, DN_SLOPE and DN_CHARGE");
+        if (code < 1 || code > 31) fail(path, line_number, "pulse_outer code outside 1 to 31");
+        if (up_slope <= 0.0 || dn_slope <= 0.0) fail(path, line_number, "pulse_outer slopes must be positive");
+        add_raw(KIND_UP, code, v, up_slope, up_charge, path, line_number);
+        add_raw(KIND_DN, code, v, dn_slope, dn_charge, path, line_number);
       end else begin
         fail(path, line_number, {"unknown key '", key, "'"});
       end
@@ -412,6 +434,35 @@ package dubcp_model_params;
       if (found == 0 && kind == KIND_PUMP) $fatal(1, "dubcp_model: %s lacks pump rows", path);
       if (found == 0 && kind == KIND_PULSE) $fatal(1, "dubcp_model: %s lacks pulse rows", path);
       if (kind == KIND_PUMP) pump_codes = found; else pulse_codes = found;
+    end
+
+    // outer lines at exactly the pulse rows' codes and points
+    outer_given = 0;
+    for (int i = 0; i < raw_used; i++) if (raw_kind[i] == KIND_UP) outer_given = 1;
+    if (outer_given) begin
+      for (int c = 0; c < 32; c++) seen_code[c] = 0;
+      for (int i = 0; i < raw_used; i++) if (raw_kind[i] == KIND_UP) seen_code[raw_key[i]] = 1;
+      for (int c = 1; c < 32; c++) begin
+        bit listed;
+        listed = 0;
+        for (int k = 0; k < pulse_codes; k++) if (pulse_code[k] == c) listed = 1;
+        if (seen_code[c] != listed)
+          $fatal(1, "dubcp_model: %s: pulse_outer and pulse rows differ in code %0d", path, c);
+      end
+      for (int k = 0; k < pulse_codes; k++) begin
+        int start, count;
+        for (int kind = KIND_UP; kind <= KIND_DN; kind++) begin
+          group(kind, pulse_code[k], start, count, path, "pulse_outer code");
+          if (count != pulse_count[k])
+            $fatal(1, "dubcp_model: %s: pulse_outer code %0d has %0d points, pulse has %0d", path,
+                   pulse_code[k], count, pulse_count[k]);
+          for (int j = 0; j < count; j++)
+            if (store_v[start + j] != store_v[pulse_start[k] + j])
+              $fatal(1, "dubcp_model: %s: pulse_outer code %0d is not at the pulse rows' points", path,
+                     pulse_code[k]);
+          if (kind == KIND_UP) up_start[k] = start; else dn_start[k] = start;
+        end
+      end
     end
 
     loaded = 1;
@@ -571,6 +622,28 @@ package dubcp_model_params;
     return (1.0 - weight) * icp_at(low, pulse_code[low], sink, v)
            + weight * icp_at(low + 1, pulse_code[low + 1], sink, v);
   endfunction
+
+  // outer line of one side at (code, v): the slope and charge scale with code outside the
+  // measured codes, as the pulsed current does
+  task automatic pulse_outer(input int code, input bit sink, input real v, output real slope,
+                             output real charge);
+    int low, start_low, start_high;
+    real weight, scale;
+    low = code_low(code, 1);
+    weight = code_weight(code, 1);
+    scale = code_scale(code, 1);
+    start_low = sink ? dn_start[low] : up_start[low];
+    slope = interp(start_low, pulse_count[low], 0, v);
+    charge = interp(start_low, pulse_count[low], 1, v);
+    if (weight == 0.0) begin
+      slope = scale * slope;
+      charge = scale * charge;
+    end else begin
+      start_high = sink ? dn_start[low + 1] : up_start[low + 1];
+      slope = (1.0 - weight) * slope + weight * interp(start_high, pulse_count[low + 1], 0, v);
+      charge = (1.0 - weight) * charge + weight * interp(start_high, pulse_count[low + 1], 1, v);
+    end
+  endtask
 
   function automatic real pulse_offset(input int code, input real v);
     int low;

@@ -41,6 +41,10 @@ module model_pump (
   real pulse_up[0:MAX_POINTS-1];
   real pulse_dn[0:MAX_POINTS-1];
   real pulse_off[0:MAX_POINTS-1];
+  real up_slope[0:MAX_POINTS-1];
+  real up_charge[0:MAX_POINTS-1];
+  real dn_slope[0:MAX_POINTS-1];
+  real dn_charge[0:MAX_POINTS-1];
   int  dc_index = 0;
   int  pulse_index = 0;
 
@@ -66,6 +70,10 @@ module model_pump (
       pulse_up[i] = pulse_icp(pump_code, 0, pulse_v[i]);
       pulse_dn[i] = pulse_icp(pump_code, 1, pulse_v[i]);
       pulse_off[i] = pulse_offset(pump_code, pulse_v[i]);
+      if (outer_given) begin
+        pulse_outer(pump_code, 0, pulse_v[i], up_slope[i], up_charge[i]);
+        pulse_outer(pump_code, 1, pulse_v[i], dn_slope[i], dn_charge[i]);
+      end
     end
   endfunction
 
@@ -93,20 +101,24 @@ module model_pump (
                 : line(v, dc_v[i], dc_v[i + 1], dc_up[i], dc_up[i + 1]);
   endfunction
 
-  // pulsed current and offset; outside their vctrl span they follow the DC current
-  real icp, offset;
+  // pulsed current, offset and outer lines; outside their vctrl span they follow the DC current
+  real icp, offset, up_s, up_q, dn_s, dn_q;
 
   function void pulse_lookup(input bit sink, input real v);
     int i, last;
-    real edge_v, edge_icp;
+    real edge_v, edge_icp, scale;
     last = pulse_points - 1;
     if (v <= pulse_v[0] || v >= pulse_v[last]) begin
       i = (v <= pulse_v[0]) ? 0 : last;
       edge_v = pulse_v[i];
       edge_icp = sink ? pulse_dn[i] : pulse_up[i];
       offset = pulse_off[i];
-      icp = (dc_current(sink, edge_v) > 0.0)
-            ? edge_icp * dc_current(sink, v) / dc_current(sink, edge_v) : 0.0;
+      scale = (dc_current(sink, edge_v) > 0.0) ? dc_current(sink, v) / dc_current(sink, edge_v) : 0.0;
+      icp = edge_icp * scale;
+      up_s = up_slope[i] * scale;
+      up_q = up_charge[i] * scale;
+      dn_s = dn_slope[i] * scale;
+      dn_q = dn_charge[i] * scale;
       return;
     end
     i = pulse_index;
@@ -116,6 +128,24 @@ module model_pump (
     icp = sink ? line(v, pulse_v[i], pulse_v[i + 1], pulse_dn[i], pulse_dn[i + 1])
                : line(v, pulse_v[i], pulse_v[i + 1], pulse_up[i], pulse_up[i + 1]);
     offset = line(v, pulse_v[i], pulse_v[i + 1], pulse_off[i], pulse_off[i + 1]);
+    up_s = line(v, pulse_v[i], pulse_v[i + 1], up_slope[i], up_slope[i + 1]);
+    up_q = line(v, pulse_v[i], pulse_v[i + 1], up_charge[i], up_charge[i + 1]);
+    dn_s = line(v, pulse_v[i], pulse_v[i + 1], dn_slope[i], dn_slope[i + 1]);
+    dn_q = line(v, pulse_v[i], pulse_v[i + 1], dn_charge[i], dn_charge[i + 1]);
+  endfunction
+
+  // The near-lock line runs from its zero out to where it meets the outer line of that side,
+  // and the outer line beyond, as tools/model_fit.two_line_charge states it.
+  function real pulsed_charge(input real error_s);
+    real slope, charge, meet;
+    if (!outer_given) return icp * (error_s - offset);
+    slope = (error_s >= offset) ? up_s : dn_s;
+    charge = (error_s >= offset) ? up_q : dn_q;
+    if (icp != slope) begin
+      meet = (charge + icp * offset) / (icp - slope);
+      if ((meet - offset) * (error_s - meet) > 0.0) return slope * error_s + charge;
+    end
+    return icp * (error_s - offset);
   endfunction
 
   // net charge of a cycle with fb later than ref by error_s
@@ -125,11 +155,11 @@ module model_pump (
     sink = error_s < 0.0;
     pulse_lookup(sink, v);
     size = sink ? -error_s : error_s;
-    if (size <= span_s) return icp * (error_s - offset);
+    if (size <= span_s) return pulsed_charge(error_s);
 
     // beyond a reference period the switches run at their DC currents
-    if (sink) return icp * (-span_s - offset) - dc_current(1, v) * (size - span_s);
-    return icp * (span_s - offset) + dc_current(0, v) * (size - span_s);
+    if (sink) return pulsed_charge(-span_s) - dc_current(1, v) * (size - span_s);
+    return pulsed_charge(span_s) + dc_current(0, v) * (size - span_s);
   endfunction
 
   task first_edge(input bit sink);

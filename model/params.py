@@ -35,6 +35,9 @@ class Params:
     pulse: dict  # code -> (vctrl, icp_eff, offset)
     tune_temps: dict = dataclasses.field(default_factory=dict)  # temperature -> {band: (vctrl, freq)}
     node_c2: tuple = ()  # (vctrl, c2): the vctrl node's C2 as the top level loads it
+    # code -> (vctrl, up slope, up charge, dn slope, dn charge): the pulsed charge's outer lines
+    # on either side, charge at zero offset; without them the near-lock line runs out to a period
+    pulse_outer: dict = dataclasses.field(default_factory=dict)
 
     def c2_at(self, vctrl):
         """C2 at vctrl from the node table, held at its ends, or c2_f where there is no table."""
@@ -88,7 +91,7 @@ def parse(text, source="<text>", blocks_only=False):
     corner = None
     scalars = {}
     taps = {}
-    rows = {"tune": {}, "pump": {}, "pulse": {}}
+    rows = {"tune": {}, "pump": {}, "pulse": {}, "pulse_outer": {}}
     temperature_rows = {}
     node_rows = []
 
@@ -145,6 +148,14 @@ def parse(text, source="<text>", blocks_only=False):
             if capacitance <= 0:
                 raise ValueError(f"{where}: node_c2 capacitance must be positive")
             node_rows.append((vctrl, capacitance))
+        elif key == "pulse_outer":
+            if len(values) != 6:
+                raise ValueError(f"{where}: pulse_outer takes code, vctrl and two slopes and charges")
+            code = _integer(values[0], where, 1, 31)
+            numbers = tuple(_number(word, where) for word in values[1:])
+            if numbers[1] <= 0 or numbers[3] <= 0:
+                raise ValueError(f"{where}: pulse_outer slopes must be positive")
+            rows[key].setdefault(code, []).append(numbers)
         elif key in ("pump", "pulse"):
             if len(values) != 4:
                 raise ValueError(f"{where}: {key} takes code, vctrl and two numbers")
@@ -182,6 +193,15 @@ def parse(text, source="<text>", blocks_only=False):
 
     node_c2 = _table({"table": node_rows}, "node_c2", 2, MIN_NODE_POINTS)["table"] if node_rows else ()
 
+    pulse = _table(rows["pulse"], "pulse code", 3, MIN_PUMP_POINTS)
+    outer = _table(rows["pulse_outer"], "pulse_outer code", 5, MIN_PUMP_POINTS)
+    if outer:
+        if sorted(outer) != sorted(pulse):
+            raise ValueError(f"{source}: pulse_outer has codes {sorted(outer)}, pulse has {sorted(pulse)}")
+        for code in outer:
+            if not np.array_equal(outer[code][0], pulse[code][0]):
+                raise ValueError(f"{source}: pulse_outer code {code} is not at the pulse rows' vctrl points")
+
     return Params(
         header=header,
         corner=corner,
@@ -189,9 +209,10 @@ def parse(text, source="<text>", blocks_only=False):
         preset_tap=taps,
         tune=tune,
         pump=_table(rows["pump"], "pump code", 3, MIN_PUMP_POINTS),
-        pulse=_table(rows["pulse"], "pulse code", 3, MIN_PUMP_POINTS),
+        pulse=pulse,
         tune_temps=tune_temps,
         node_c2=node_c2,
+        pulse_outer=outer,
     )
 
 
@@ -220,6 +241,9 @@ def format_params(params):
     for code in sorted(params.pulse):
         for vctrl, icp, offset in zip(*params.pulse[code]):
             lines.append(f"pulse {code} {vctrl:.6g} {icp:.9g} {offset:.9g}")
+    for code in sorted(params.pulse_outer):
+        for vctrl, *values in zip(*params.pulse_outer[code]):
+            lines.append(f"pulse_outer {code} {vctrl:.6g} " + " ".join(f"{value:.9g}" for value in values))
     for key in SCALARS[6:] + tuple(OPTIONAL_SCALARS):
         if key in params.scalars:
             lines.append(f"{key} {params.scalars[key]:.9g}")

@@ -138,15 +138,6 @@ def test_the_least_margin_is_where_the_node_is_largest_either_way(tmp_path, caps
     assert figures["phase_margin_deg"] < 53
 
 
-def test_the_pulse_deck_counts_on_its_own_node(tmp_path):
-    write_run(tmp_path, **ARCHITECTURE, top_c2=lambda v: 6.8e-12, pulse_c2=lambda v: 5.0e-12 + 1e-12 * v)
-    _, node = read_run(tmp_path)
-    caps = bench.model.pulse_caps(node, 0.45)
-    assert caps["c2"] == pytest.approx(5.45e-12, rel=1e-4)
-    assert caps["c1"] == pytest.approx(50e-12, rel=1e-4)
-    assert bench.model.node_filter(node, 1.2)["c2"] == pytest.approx(6.8e-12, rel=1e-4)
-
-
 # wrong filters
 
 @pytest.mark.parametrize("change, bandwidth, margin", [

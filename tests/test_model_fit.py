@@ -74,13 +74,107 @@ def test_pulse_fit_refuses_missing_points():
         model_fit.pulse_fit([1e-12, 2e-12], [2e-16])
 
 
-def test_cycle_charges_known_steps():
-    time = np.linspace(0, 10e-9, 1001)
-    vc1 = 0.6 + 0.001 * np.floor(time / 3.2e-9)
-    vctrl = vc1.copy()
+# near lock: a slope of 380 uA within 12 ps of a zero at 3.7 ps, 250 uA beyond (a curve steeper
+# at its centre, as the pump's), and a 190 uA line across the whole span for contrast
+def curved(offsets, zero=3.7e-12, inner=380e-6, outer=250e-6, knee=12e-12):
+    x = np.asarray(offsets) - zero
+    return np.where(np.abs(x) <= knee, inner * x, np.sign(x) * (inner * knee + outer * (np.abs(x) - knee)))
+
+
+OFFSETS = np.array([0, 10, -10, 20, -20, 5, -5, 15, -15, 25, -25]) * 1e-12
+
+
+def test_near_lock_fit_reads_the_slope_at_the_zero():
+    fit = model_fit.near_lock_fit(OFFSETS, curved(OFFSETS))
+    assert fit["icp"] == pytest.approx(380e-6, rel=1e-6)
+    assert fit["zero"] == pytest.approx(3.7e-12, abs=1e-16)
+    assert fit["offset"] == pytest.approx(3.7e-12, abs=1e-16)
+    assert fit["points"] == 4
+    # the whole span's line is flatter, which the near-lock fit must not return
+    assert model_fit.pulse_fit(OFFSETS, curved(OFFSETS))["icp"] < 340e-6
+
+
+@pytest.mark.parametrize("zero", [-4e-12, 6e-12])
+def test_near_lock_fit_follows_the_zero_either_side(zero):
+    fit = model_fit.near_lock_fit(OFFSETS, curved(OFFSETS, zero=zero, knee=10.5e-12))
+    assert fit["icp"] == pytest.approx(380e-6, rel=1e-6)
+    assert fit["offset"] == pytest.approx(zero, abs=1e-16)
+
+
+def test_near_lock_fit_in_either_order_of_points():
+    charges = curved(OFFSETS)
+    forward = model_fit.near_lock_fit(OFFSETS, charges)
+    backward = model_fit.near_lock_fit(OFFSETS[::-1], charges[::-1])
+    assert forward["icp"] == pytest.approx(backward["icp"], rel=1e-12)
+
+
+def test_near_lock_fit_refuses_a_swapped_sign():
+    with pytest.raises(ValueError):
+        model_fit.near_lock_fit(OFFSETS, -curved(OFFSETS))
+
+
+def test_near_lock_fit_refuses_a_zero_near_the_span_end():
+    with pytest.raises(ValueError):
+        model_fit.near_lock_fit(OFFSETS, curved(OFFSETS, zero=18e-12))
+
+
+def test_near_lock_fit_refuses_no_zero_and_garbled_input():
+    with pytest.raises(ValueError):
+        model_fit.near_lock_fit(OFFSETS, curved(OFFSETS) + 1e-14)
+    with pytest.raises(ValueError):
+        model_fit.near_lock_fit(OFFSETS, curved(OFFSETS)[:-1])
+    garbled = curved(OFFSETS)
+    garbled[3] = np.nan
+    with pytest.raises(ValueError):
+        model_fit.near_lock_fit(OFFSETS, garbled)
+
+
+def test_outer_lines_read_each_side():
+    offsets = np.array([0, 10, -10, 75, -75, 150, -150]) * 1e-12
+    charges = curved(offsets, zero=0.0)
+    lines = model_fit.outer_lines(offsets, charges)
+    # 380 uA to the 12 ps knee, 250 uA beyond: 4.56 fC at the knee less 3.0 fC of the flatter line
+    assert lines["up"][0] == pytest.approx(250e-6, rel=1e-9)
+    assert lines["up"][1] == pytest.approx(1.56e-15, rel=1e-6)
+    assert lines["dn"][0] == pytest.approx(250e-6, rel=1e-9)
+    assert lines["dn"][1] == pytest.approx(-1.56e-15, rel=1e-6)
+
+
+def test_outer_lines_refuse_one_point_a_side_and_a_falling_line():
+    with pytest.raises(ValueError):
+        model_fit.outer_lines(np.array([0, 10, 75, -75, -150]) * 1e-12, np.arange(5) * 1e-15)
+    offsets = np.array([75, 150, -75, -150]) * 1e-12
+    with pytest.raises(ValueError):
+        model_fit.outer_lines(offsets, -curved(offsets))
+
+
+@pytest.mark.parametrize("error", [-200e-12, -30e-12, -12e-12, 0.0, 5e-12, 12e-12, 40e-12, 200e-12])
+def test_two_line_charge_retraces_the_curve(error):
+    up, dn = (250e-6, 1.56e-15), (250e-6, -1.56e-15)
+    assert model_fit.two_line_charge(error, 380e-6, 0.0, up, dn) == pytest.approx(
+        float(curved([error], zero=0.0)[0]), rel=1e-6, abs=1e-22)
+
+
+def test_two_line_charge_keeps_the_near_line_where_the_outer_never_meets_it():
+    # an outer line steeper and above the near line on its side meets it only past the zero
+    up = (500e-6, 1e-15)
+    assert model_fit.two_line_charge(50e-12, 380e-6, 0.0, up, up) == pytest.approx(380e-6 * 50e-12)
+
+
+def test_held_charges_known_pulses():
+    # 100 uA for 50 ps in the first cycle (5 fC into the node), -60 uA for 50 ps in the second
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where((time > 1.5e-9) & (time <= 1.55e-9), 100e-6, 0.0)
+    current += np.where((time > 4.7e-9) & (time <= 4.75e-9), -60e-6, 0.0)
     edges = np.array([1.0, 4.2, 7.4]) * 1e-9
-    charges = model_fit.cycle_charges(time, vctrl, vc1, edges, 50e-12, 3.9e-12, 3.2e-9)
-    assert charges == pytest.approx([53.9e-15, 53.9e-15], rel=1e-6)
+    charges = model_fit.held_charges(time, current, edges, 3.2e-9)
+    assert charges == pytest.approx([5e-15, -3e-15], rel=0.03)
+
+
+def test_held_charges_refuses_a_short_wave():
+    time = np.linspace(0, 5e-9, 101)
+    with pytest.raises(ValueError):
+        model_fit.held_charges(time, np.zeros(101), np.array([1.0, 4.2, 7.4]) * 1e-9, 3.2e-9)
 
 
 # dividers

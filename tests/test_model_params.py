@@ -238,3 +238,40 @@ def test_broken_node_table_raises(tmp_path, change, message):
     params.write(with_node(), path)
     with pytest.raises(ValueError, match=message):
         params.parse(change(path.read_text()))
+
+
+def with_outer():
+    values = params.read(SYNTHETIC)
+    for code, (vctrl, icp, _) in values.pulse.items():
+        values.pulse_outer[code] = (vctrl, 0.6 * icp, np.full(vctrl.size, 2e-15),
+                                    0.7 * icp, np.full(vctrl.size, -3e-15))
+    return values
+
+
+def test_outer_lines_round_trip(tmp_path):
+    path = tmp_path / "outer.params"
+    params.write(with_outer(), path)
+    read = params.read(path)
+    vctrl, up_slope, up_charge, dn_slope, dn_charge = read.pulse_outer[20]
+    assert np.all(vctrl == read.pulse[20][0])
+    assert up_slope == pytest.approx(0.6 * 200e-6)
+    assert dn_charge == pytest.approx(-3e-15)
+    assert params.format_params(read) == path.read_text()
+    # a file without them reads as before
+    assert params.read(SYNTHETIC).pulse_outer == {}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("pulse_outer 20 0.3 ", "pulse_outer 20 0.3 1e-4 ", 1), "pulse_outer takes"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("pulse_outer 20 "))
+     + "\n", "pulse_outer has codes"),
+    (lambda text: text.replace("pulse_outer 20 0.3 ", "pulse_outer 20 0.31 ", 1), "not at the pulse rows"),
+    (lambda text: text.replace("pulse_outer 20 0.3 0.00012", "pulse_outer 20 0.3 -0.00012", 1), "positive"),
+])
+def test_broken_outer_lines_raise(tmp_path, change, message):
+    path = tmp_path / "outer.params"
+    params.write(with_outer(), path)
+    text = change(path.read_text())
+    assert text != path.read_text()
+    with pytest.raises(ValueError, match=message):
+        params.parse(text)

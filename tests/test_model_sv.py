@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from model import params
+from tools import model_fit
 
 ROOT = params.ROOT
 SYNTHETIC = ROOT / "tests" / "cases" / "model_synthetic.params"
@@ -303,6 +304,54 @@ def test_pump_follows_dc_current_outside_window(tmp_path):
     source, _ = pump_charge(program, SYNTHETIC, 60e-12, vctrl=0.1)
     assert sink == pytest.approx(-100e-6 * 60e-12, rel=1e-6)
     assert source == pytest.approx(200e-6 * 60e-12, rel=1e-6)
+
+
+# outer lines: 200 uA near lock with its zero at 4 ps, 120 uA beyond the knees, the up side's
+# line 2 fC above and the dn side's 3 fC below zero at zero offset
+UP_LINE = (120e-6, 2e-15)
+DN_LINE = (120e-6, -3e-15)
+
+
+def with_outer(copy, up=UP_LINE, dn=DN_LINE, offset=4e-12):
+    for code, (vctrl, icp, _) in copy.pulse.items():
+        copy.pulse[code] = (vctrl, icp, np.full(vctrl.size, offset))
+        scale = code / 20
+        copy.pulse_outer[code] = (vctrl, np.full(vctrl.size, up[0] * scale), np.full(vctrl.size, up[1] * scale),
+                                  np.full(vctrl.size, dn[0] * scale), np.full(vctrl.size, dn[1] * scale))
+
+
+@pytest.mark.parametrize("offset_s", [10e-12, 40e-12, 200e-12, -10e-12, -60e-12, -200e-12])
+def test_pump_takes_the_outer_lines_past_their_knees(tmp_path, offset_s):
+    program = build(tmp_path, MODEL, PUMP_BENCH)
+    charge, _ = pump_charge(program, variant(tmp_path, with_outer, "outer"), offset_s)
+    expected = model_fit.two_line_charge(offset_s, 200e-6, 4e-12, UP_LINE, DN_LINE)
+    assert charge == pytest.approx(expected, rel=1e-6)
+    # knees at 29 ps (fb late) and -21.5 ps (fb early)
+    if abs(offset_s) < 20e-12:
+        assert charge == pytest.approx(200e-6 * (offset_s - 4e-12), rel=1e-6)
+    else:
+        line = UP_LINE if offset_s > 0 else DN_LINE
+        assert charge == pytest.approx(line[0] * offset_s + line[1], rel=1e-6)
+
+
+def test_pump_outer_lines_between_measured_codes(tmp_path):
+    program = build(tmp_path, MODEL, PUMP_BENCH)
+    charge, _ = pump_charge(program, variant(tmp_path, with_outer, "outer"), 100e-12, code=22)
+    # code 22 lies midway between the measured 20 and 24, so every line is 1.1 times code 20's
+    assert charge == pytest.approx(1.1 * (UP_LINE[0] * 100e-12 + UP_LINE[1]), rel=1e-6)
+
+
+def test_pump_outer_lines_at_other_points_fail(tmp_path):
+    def shifted(copy):
+        with_outer(copy)
+        vctrl, *lines = copy.pulse_outer[12]
+        copy.pulse_outer[12] = (vctrl + 0.01, *lines)
+
+    path = variant(tmp_path, shifted, "shifted")
+    program = build(tmp_path, MODEL, PUMP_BENCH)
+    result = run(program, f"+params={path}", "+vctrl=0.6", "+code=20", "+offset_s=1e-11", "+enable=1",
+                 check=False)
+    assert "pulse_outer code 12 is not at the pulse rows' points" in result.stdout + result.stderr
 
 
 def test_pump_disabled_gives_no_charge(tmp_path):

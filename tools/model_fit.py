@@ -140,15 +140,95 @@ def pulse_fit(offsets, charges):
     return {"icp": slope, "offset": -intercept / slope, "residual": residual}
 
 
-def cycle_charges(time, vctrl, vc1, ref_edges, c1, c2, period):
-    """Net charge into the filter over each reference cycle, sampled a quarter period before
-    each reference edge, where the pump is idle."""
+def near_lock_fit(offsets, charges, span=10e-12, least=3):
+    """Charge slope about the offset of zero net charge, where the loop sits in lock.
+
+    offsets and charges as pulse_fit's. The zero is read where the charges, taken in order of
+    offset, change sign (linear between the two points); the line is fitted through the points
+    within span of it, at least `least` of them, and gives the slope and its own zero.
+    """
+    offsets = _array(offsets, "offsets", 2)
+    charges = _array(charges, "charges", 2)
+    if offsets.size != charges.size:
+        raise ValueError("offsets and charges differ in length")
+    order = np.argsort(offsets)
+    x, y = offsets[order], charges[order]
+    if np.any(np.diff(x) == 0):
+        raise ValueError("two charges at one offset")
+    rising = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    falling = np.nonzero((y[:-1] > 0) & (y[1:] <= 0))[0]
+    if falling.size or rising.size != 1:
+        raise ValueError(f"the net charge does not cross zero once, rising, over {x[0] * 1e12:.1f} "
+                         f"to {x[-1] * 1e12:.1f} ps")
+    k = int(rising[0])
+    zero = x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+    if zero - span < x[0] or zero + span > x[-1]:
+        raise ValueError(f"the zero at {zero * 1e12:.2f} ps lies within {span * 1e12:.0f} ps of the "
+                         "measured offsets' end")
+    inner = np.abs(x - zero) <= span * (1 + 1e-9)
+    if np.count_nonzero(inner) < least:
+        raise ValueError(f"{np.count_nonzero(inner)} offsets lie within {span * 1e12:.0f} ps of the zero")
+    fit = pulse_fit(x[inner], y[inner])
+    fit["zero"] = float(zero)
+    fit["points"] = int(np.count_nonzero(inner))
+    return fit
+
+
+def outer_lines(offsets, charges, beyond=50e-12):
+    """Lines of charge against offset through the points beyond `beyond` on each side, where the
+    curve is flatter than near lock: {"up": (slope, charge at zero offset), "dn": (...)}, "up" for
+    fb late (positive offsets), at least two points a side."""
+    offsets = _array(offsets, "offsets", 4)
+    charges = _array(charges, "charges", 4)
+    if offsets.size != charges.size:
+        raise ValueError("offsets and charges differ in length")
+    lines = {}
+    for side, pick in (("up", offsets >= beyond), ("dn", offsets <= -beyond)):
+        if np.count_nonzero(pick) < 2:
+            raise ValueError(f"{np.count_nonzero(pick)} offsets lie beyond {beyond * 1e12:.0f} ps on the {side} side")
+        slope, intercept, _ = line_fit(offsets[pick], charges[pick])
+        if not slope > 0:
+            raise ValueError(f"net charge falls with the fb delay on the {side} side (slope {slope:.3g} A)")
+        lines[side] = (slope, intercept)
+    return lines
+
+
+def knee(near, offset, line):
+    """Offset at which the near-lock line near * (e - offset) meets an outer line (slope, charge
+    at zero offset), or None where they meet on the zero's far side or not at all."""
+    if near == line[0]:
+        return None
+    return (line[1] + near * offset) / (near - line[0])
+
+
+def two_line_charge(error, near, offset, up, dn):
+    """Net charge of a cycle at fb offset `error`: the near-lock line near * (error - offset) from
+    its zero out to where it meets the outer line of that side (up for fb late, dn for fb early,
+    each (slope, charge at zero offset)), and the outer line beyond. The model's pump takes the
+    same law."""
+    line = up if error >= offset else dn
+    meet = knee(near, offset, line)
+    if meet is not None and (meet - offset) * (error - meet) > 0:
+        return line[0] * error + line[1]
+    return near * (error - offset)
+
+
+def held_charges(time, current, ref_edges, period):
+    """Net charge into a node held by a source over each reference cycle: the source's current
+    (positive into the node) integrated between samples a quarter period before each reference
+    edge, where the pump is idle."""
+    time = _array(time, "time", 2)
+    current = _array(current, "current", 2)
+    if time.size != current.size:
+        raise ValueError("time and current differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not rise")
     ref_edges = _array(ref_edges, "reference edges", 2)
     samples = ref_edges - 0.25 * period
     if samples[0] < time[0] or samples[-1] > time[-1]:
         raise ValueError("waveform does not cover every charge sample")
-    charge = c1 * np.interp(samples, time, vc1) + c2 * np.interp(samples, time, vctrl)
-    return np.diff(charge)
+    total = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    return np.diff(np.interp(samples, time, total))
 
 
 # dividers

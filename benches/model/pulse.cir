@@ -1,4 +1,5 @@
-* pulsed charge of PFD, pump and filter, preset off
+* pulsed charge of PFD and pump into vctrl held at vset by a source, filter and idle preset on
+* the node; the source's current is the net charge, with the pump's own output charge in it
 * needs .param code vset and the fb source Vfb on fbsrc
 
 Vdd vdd 0 {vdd}
@@ -25,7 +26,8 @@ Xpump up upb dn dnb code4 code3 code2 code1 code0 en vctrl vref vdd 0 pump
 Xfilter vctrl vc1 0 filter
 Xpreset vctrl vc1 vref sel1 sel0 preset_en pre_t25 pre_t75 vdd 0 preset
 .ic v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd} v(xpfd.au)={vdd} v(xpfd.ad)={vdd}
-.ic v(vctrl)={vset} v(vc1)={vset}
-.save v(ref) v(fb) v(up) v(dn) v(vctrl) v(vc1)
+Vhold vctrl 0 {vset}
+.ic v(vc1)={vset}
+.save v(ref) v(fb) v(up) v(dn) i(vhold)
 
 .options method=trap reltol=1e-4
