@@ -51,6 +51,10 @@ STEP_RELEASE = 10e-9
 STEP_S = 200e-12
 STEP_CYCLE = 4
 CYCLES_AFTER = 32
+# A second run takes a step that keeps the PFD within the near-lock line's 10 ps, where the loop
+# sits, since the 200 ps step runs mostly on the pump's flatter outer lines.
+SMALL_STEP_S = 10e-12
+SMALL_CYCLES_AFTER = 24
 START_ERROR = 0.0
 SIGN_CYCLES = 8
 POWER_CYCLES = 5
@@ -274,18 +278,19 @@ def reference_placement(run, vdd):
                                    STEP_RELEASE, START_ERROR)
 
 
-def step(base, vdd, band, vctrl, first_start, delay):
-    """The whole deck released in lock at STEP_RELEASE, with the reference moved later by STEP_S
+def step(base, vdd, band, vctrl, first_start, delay, step_s=STEP_S, cycles_after=CYCLES_AFTER,
+         name="step"):
+    """The whole deck released in lock at STEP_RELEASE, with the reference moved later by step_s
     from cycle STEP_CYCLE on."""
     period = 1 / FREF
     earlier = int((first_start - REFERENCE_DELAY) // period)
-    last = STEP_CYCLE + CYCLES_AFTER
+    last = STEP_CYCLE + cycles_after
     starts = twinrun.reference_starts(first_start - earlier * period, period, earlier + last + 2,
-                                      earlier + STEP_CYCLE, STEP_S)
+                                      earlier + STEP_CYCLE, step_s)
     source = twinrun.pwl_source("Vref", "refsrc", "0",
                                 twinrun.reference_pwl(starts, period, vdd, REFERENCE_EDGE))
-    stop = first_start + REFERENCE_EDGE / 2 + delay + (last + 0.5) * period + STEP_S
-    folder = base / "step"
+    stop = first_start + REFERENCE_EDGE / 2 + delay + (last + 0.5) * period + step_s
+    folder = base / name
     fragment = (ROOT / "benches/loop/step.cir").read_text()
     parts = [".include circuits/dubcp.spice", parameters(band, 0, STEP_RELEASE),
              "* reference, 50 ohm source with 50 ps edges, later by the step from the step cycle on",
@@ -302,7 +307,7 @@ def step(base, vdd, band, vctrl, first_start, delay):
     ref = measure.crossings(time, data["ref"], vdd / 2, "rise")
     fb = measure.crossings(time, data["fb"], vdd / 2, "rise")
     first_ref = first_start + REFERENCE_EDGE / 2 + delay
-    times, errors = twinrun.step_errors(ref, fb, first_ref, last + 1, STEP_CYCLE, STEP_S)
+    times, errors = twinrun.step_errors(ref, fb, first_ref, last + 1, STEP_CYCLE, step_s)
 
     edges = times + errors
     counted = fb[(fb > edges[0] - 1.5 * period) & (fb <= edges[-1])]
@@ -331,9 +336,9 @@ def step(base, vdd, band, vctrl, first_start, delay):
     }
 
 
-def model_step(base, params, band, vctrl, error0, cycles):
+def model_step(base, params, band, vctrl, error0, cycles, step_s=STEP_S, name="model_step"):
     """The model's step_tb from the transistors' start, one line a reference cycle."""
-    folder = base / "model_step"
+    folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
     files = [path for path in sorted(MODEL_DIR.glob("*.sv"))
              if not path.name.endswith("_tb.sv") or path.name == "step_tb.sv"]
@@ -351,7 +356,7 @@ def model_step(base, params, band, vctrl, error0, cycles):
     output = folder / "step_model.txt"
     output.unlink(missing_ok=True)
     arguments = [f"+params={params}", f"+fref_hz={FREF:.1f}", f"+band={band}", f"+code={CODE}",
-                 f"+vctrl0={vctrl:.6f}", f"+error0_s={error0:.6e}", f"+step_s={STEP_S:.6e}",
+                 f"+vctrl0={vctrl:.6f}", f"+error0_s={error0:.6e}", f"+step_s={step_s:.6e}",
                  f"+step_cycle={STEP_CYCLE}", f"+cycles={cycles}", f"+out={output}"]
     log = folder / "vvp.log"
     with open(log, "w") as handle:
@@ -394,15 +399,19 @@ def main(characterise, run_node):
     chosen, free_runs, rounds = refine(base, band, vlock)
     first_start, delay = reference_placement(chosen, vdd)
 
-    # The step run is the longest, so it takes its slot before the runs beside it are queued.
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    # The step runs are the longest, so they take their slots before the runs beside them are queued.
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
         stepping = pool.submit(SLOTS.urgent, step, base, vdd, band, chosen["vctrl"], first_start,
                                delay)
         SLOTS.wait_busy(1, stepping)
+        stepping_small = pool.submit(SLOTS.urgent, step, base, vdd, band, chosen["vctrl"], first_start,
+                                     delay, SMALL_STEP_S, SMALL_CYCLES_AFTER, "step_small")
+        SLOTS.wait_busy(2, stepping_small)
         cin = stand_in_load(node, vlock)
         settling = pool.submit(settle, base, vdd, band, volts, hertz, cin)
         fitted = pool.submit(characterise, base / "model_fit", bands=[band], codes=[CODE])
         transistor = stepping.result()
+        small = stepping_small.result()
         settled = settling.result()
         params = fitted.result()
 
@@ -412,6 +421,11 @@ def main(characterise, run_node):
     transistor_sequence = stepcompare.read_sequence(transistor["sequence"])
     model_sequence = stepcompare.read_sequence(model_file)
     agreement = stepcompare.compare(transistor_sequence, model_sequence, STEP_CYCLE)
+    small_file, small_settled, small_cpu = model_step(base, params, band, chosen["vctrl"],
+                                                      float(small["errors"][0]), small["cycles"],
+                                                      SMALL_STEP_S, "model_step_small")
+    small_agreement = stepcompare.compare(stepcompare.read_sequence(small["sequence"]),
+                                          stepcompare.read_sequence(small_file), STEP_CYCLE)
 
     # error drift before the step, which shows a start off the model's own lock point
     def drift(sequence):
@@ -473,14 +487,25 @@ def main(characterise, run_node):
     print(f"step_difference_ps = {agreement['difference_s'] * 1e12:.2f}")
     print(f"step_worst_cycle = {agreement['worst_cycle']}")
     print(f"step_error_pct = {agreement['step_error_pct']:.2f}")
+    print(f"small_step_ps = {SMALL_STEP_S * 1e12:.0f}")
+    print(f"small_error_first_ps = {small['errors'][0] * 1e12:.2f}")
+    print(f"small_error_step_ps = {small['errors'][STEP_CYCLE] * 1e12:.2f}")
+    print(f"small_cycles_after_step = {small['cycles_after_step']}")
+    if small_settled is not None:
+        print(f"small_model_settled = {small_settled}")
+    print(f"small_step_peak_ps = {small_agreement['peak_s'] * 1e12:.3f}")
+    print(f"small_step_difference_ps = {small_agreement['difference_s'] * 1e12:.3f}")
+    print(f"small_step_worst_cycle = {small_agreement['worst_cycle']}")
+    print(f"small_step_error_pct = {small_agreement['step_error_pct']:.2f}")
     print(f"cpu_s_per_ns = {transistor['cpu_s_per_ns']:.3f}")
     print(f"cpu_ms_per_step = {transistor['cpu_ms_per_step']:.3f}")
     print(f"cpu_sweep_s = {cpu('sweep'):.0f}")
     print(f"cpu_settle_s = {cpu('settle'):.0f}")
     print(f"cpu_free_runs_s = {cpu('free'):.0f}")
     print(f"cpu_step_s = {cpu('step'):.0f}")
+    print(f"cpu_small_step_s = {cpu('step_small'):.0f}")
     print(f"cpu_model_fit_s = {cpu('model_fit'):.0f}")
-    print(f"cpu_model_step_s = {model_cpu:.2f}")
+    print(f"cpu_model_step_s = {model_cpu + small_cpu:.2f}")
     # device stress of every block, from the step run
     for line in transistor["stress_lines"]:
         print(line)

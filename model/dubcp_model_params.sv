@@ -625,8 +625,8 @@ package dubcp_model_params;
 
   // outer line of one side at (code, v): the slope and charge scale with code outside the
   // measured codes, as the pulsed current does
-  task automatic pulse_outer(input int code, input bit sink, input real v, output real slope,
-                             output real charge);
+  function automatic void pulse_outer(input int code, input bit sink, input real v, output real slope,
+                                      output real charge);
     int low, start_low, start_high;
     real weight, scale;
     low = code_low(code, 1);
@@ -643,7 +643,7 @@ package dubcp_model_params;
       slope = (1.0 - weight) * slope + weight * interp(start_high, pulse_count[low + 1], 0, v);
       charge = (1.0 - weight) * charge + weight * interp(start_high, pulse_count[low + 1], 1, v);
     end
-  endtask
+  endfunction
 
   function automatic real pulse_offset(input int code, input real v);
     int low;

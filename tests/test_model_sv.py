@@ -867,3 +867,16 @@ def test_drift_run_needs_its_ramp(tmp_path):
     result = run(program, f"+params={SYNTHETIC}", "+fref_hz=312.5e6", "+stop_s=22e-6", "+drift_to_c=125",
                  check=False)
     assert "needs +ramp_s and +hold_s" in result.stdout + result.stderr
+
+
+def test_cold_start_bench_passes_verilator_lint(tmp_path):
+    # the model bench builds its cold starts in Verilator, which refuses some things Icarus takes
+    import shutil
+    from benches import model as modelbench
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed")
+    files = [str(path) for path in modelbench.sources()]
+    files += [str(ROOT / "tb" / "closed_loop.sv"), str(ROOT / "tb" / "cold_start_tb.sv")]
+    result = subprocess.run(["verilator", "--lint-only", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                             "--top-module", "cold_start_tb"] + files, cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0 and "%Error" not in result.stderr, result.stderr
