@@ -623,26 +623,18 @@ package dubcp_model_params;
            + weight * icp_at(low + 1, pulse_code[low + 1], sink, v);
   endfunction
 
-  // outer line of one side at (code, v): the slope and charge scale with code outside the
-  // measured codes, as the pulsed current does
-  function automatic void pulse_outer(input int code, input bit sink, input real v, output real slope,
-                                      output real charge);
+  // outer line of one side at (code, v), column 0 the slope and 1 the charge at zero offset;
+  // outside the measured codes both scale with code, as the pulsed current does
+  function automatic real pulse_outer(input int code, input bit sink, input bit column, input real v);
     int low, start_low, start_high;
-    real weight, scale;
+    real weight, value;
     low = code_low(code, 1);
     weight = code_weight(code, 1);
-    scale = code_scale(code, 1);
     start_low = sink ? dn_start[low] : up_start[low];
-    slope = interp(start_low, pulse_count[low], 0, v);
-    charge = interp(start_low, pulse_count[low], 1, v);
-    if (weight == 0.0) begin
-      slope = scale * slope;
-      charge = scale * charge;
-    end else begin
-      start_high = sink ? dn_start[low + 1] : up_start[low + 1];
-      slope = (1.0 - weight) * slope + weight * interp(start_high, pulse_count[low + 1], 0, v);
-      charge = (1.0 - weight) * charge + weight * interp(start_high, pulse_count[low + 1], 1, v);
-    end
+    value = interp(start_low, pulse_count[low], column, v);
+    if (weight == 0.0) return code_scale(code, 1) * value;
+    start_high = sink ? dn_start[low + 1] : up_start[low + 1];
+    return (1.0 - weight) * value + weight * interp(start_high, pulse_count[low + 1], column, v);
   endfunction
 
   function automatic real pulse_offset(input int code, input real v);

@@ -71,8 +71,10 @@ module model_pump (
       pulse_dn[i] = pulse_icp(pump_code, 1, pulse_v[i]);
       pulse_off[i] = pulse_offset(pump_code, pulse_v[i]);
       if (outer_given) begin
-        pulse_outer(pump_code, 0, pulse_v[i], up_slope[i], up_charge[i]);
-        pulse_outer(pump_code, 1, pulse_v[i], dn_slope[i], dn_charge[i]);
+        up_slope[i] = pulse_outer(pump_code, 0, 0, pulse_v[i]);
+        up_charge[i] = pulse_outer(pump_code, 0, 1, pulse_v[i]);
+        dn_slope[i] = pulse_outer(pump_code, 1, 0, pulse_v[i]);
+        dn_charge[i] = pulse_outer(pump_code, 1, 1, pulse_v[i]);
       end
     end
   endfunction
