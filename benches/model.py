@@ -1134,17 +1134,27 @@ def add_pulse_codes(base, params_path, codes, vdd):
     """Measure more pulsed codes and add them to the parameter file."""
     params = params_module()
     values = params.read(params_path)
-    node = read_node(base / "node")
     points = [(code, vset) for code in codes for vset in PULSE_POINTS]
-    results = booked("pulse", parallel, [(run_pulses, (base, f"pulse_more{k}", group, node, vdd))
+    results = booked("pulse", parallel, [(run_pulses, (base, f"pulse_more{k}", group, vdd))
                                          for k, group in enumerate(split(points))])
+    fits = {}
     for part in results:
-        for code in codes:
-            rows = sorted((vset, fit["icp"], fit["offset"]) for (c, vset), fit in part.items() if c == code)
-            if rows:
-                old = values.pulse.get(code)
-                merged = sorted(set(rows) | (set(zip(*old)) if old else set()))
-                values.pulse[code] = tuple(np.array(column) for column in zip(*merged))
+        fits.update(part)
+    for code in codes:
+        near = {vset: (fit["icp"], fit["offset"]) for (c, vset), fit in fits.items() if c == code}
+        outer = {vset: (*fit["up"], *fit["dn"]) for (c, vset), fit in fits.items() if c == code}
+        if not near:
+            continue
+        if code in values.pulse:
+            for vset, *row in zip(*values.pulse[code]):
+                near.setdefault(vset, tuple(row))
+        if code in values.pulse_outer:
+            for vset, *row in zip(*values.pulse_outer[code]):
+                outer.setdefault(vset, tuple(row))
+        volts = sorted(near)
+        values.pulse[code] = tuple(np.array(column) for column in zip(*[(v, *near[v]) for v in volts]))
+        if sorted(outer) == volts:
+            values.pulse_outer[code] = tuple(np.array(column) for column in zip(*[(v, *outer[v]) for v in volts]))
     params.write(values, params_path)
     params.read(params_path)
 

@@ -300,3 +300,26 @@ def test_pulsed_current_outside_the_pulsed_points_follows_the_dc_current():
     # the synthetic DC currents fall within 0.2 V of either rail: at 0.15 V DN has 0.75 of itself, UP all
     assert bench.pulsed_current(values, pulses, 16, 0.15) == pytest.approx(160e-6 * (1 + 0.75) / 2)
     assert bench.pulsed_current(values, pulses, 16, 1.1) == pytest.approx(160e-6 * (0.5 + 1) / 2)
+
+
+def test_added_pulse_codes_carry_their_outer_lines(tmp_path, monkeypatch):
+    params = bench.params_module()
+    values = params.synthetic()
+    for code, (vctrl, icp, _) in values.pulse.items():
+        values.pulse_outer[code] = (vctrl, 0.6 * icp, np.full(vctrl.size, 2e-15),
+                                    0.7 * icp, np.full(vctrl.size, -3e-15))
+    path = tmp_path / "model.params"
+    params.write(values, path)
+
+    def measured(base, name, points, vdd):
+        return {(code, vset): {"icp": 11e-6 * code, "offset": 1e-12, "up": (7e-6 * code, 1e-15),
+                               "dn": (8e-6 * code, -1e-15)} for code, vset in points}
+
+    monkeypatch.setattr(bench, "run_pulses", measured)
+    bench.add_pulse_codes(tmp_path, path, [10], 1.2)
+    read = params.read(path)
+    assert np.allclose(read.pulse[10][0], bench.PULSE_POINTS)
+    assert np.allclose(read.pulse[10][1], 110e-6)
+    assert np.allclose(read.pulse_outer[10][1], 70e-6)
+    assert np.allclose(read.pulse_outer[10][4], -1e-15)
+    assert np.allclose(read.pulse_outer[12][1], 0.6 * 120e-6)
