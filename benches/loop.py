@@ -55,6 +55,10 @@ CYCLES_AFTER = 32
 # sits, since the 200 ps step runs mostly on the pump's flatter outer lines.
 SMALL_STEP_S = 10e-12
 SMALL_CYCLES_AFTER = 24
+# Its model run first settles to the model's own lock, since the model's tuning table and pump
+# offset start it drifting by a few tenths of a ps a cycle, which a 10 ps step cannot hide; the
+# two runs are then compared on their excursions from their own errors before the step.
+SMALL_SETTLE_CYCLES = 600
 START_ERROR = 0.0
 SIGN_CYCLES = 8
 POWER_CYCLES = 5
@@ -336,7 +340,8 @@ def step(base, vdd, band, vctrl, first_start, delay, step_s=STEP_S, cycles_after
     }
 
 
-def model_step(base, params, band, vctrl, error0, cycles, step_s=STEP_S, name="model_step"):
+def model_step(base, params, band, vctrl, error0, cycles, step_s=STEP_S, name="model_step",
+               step_cycle=STEP_CYCLE):
     """The model's step_tb from the transistors' start, one line a reference cycle."""
     folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -357,7 +362,7 @@ def model_step(base, params, band, vctrl, error0, cycles, step_s=STEP_S, name="m
     output.unlink(missing_ok=True)
     arguments = [f"+params={params}", f"+fref_hz={FREF:.1f}", f"+band={band}", f"+code={CODE}",
                  f"+vctrl0={vctrl:.6f}", f"+error0_s={error0:.6e}", f"+step_s={step_s:.6e}",
-                 f"+step_cycle={STEP_CYCLE}", f"+cycles={cycles}", f"+out={output}"]
+                 f"+step_cycle={step_cycle}", f"+cycles={cycles}", f"+out={output}"]
     log = folder / "vvp.log"
     with open(log, "w") as handle:
         process = subprocess.Popen(["vvp", "-n", str(program), *arguments], cwd=folder,
@@ -422,10 +427,12 @@ def main(characterise, run_node):
     model_sequence = stepcompare.read_sequence(model_file)
     agreement = stepcompare.compare(transistor_sequence, model_sequence, STEP_CYCLE)
     small_file, small_settled, small_cpu = model_step(base, params, band, chosen["vctrl"],
-                                                      float(small["errors"][0]), small["cycles"],
-                                                      SMALL_STEP_S, "model_step_small")
-    small_agreement = stepcompare.compare(stepcompare.read_sequence(small["sequence"]),
-                                          stepcompare.read_sequence(small_file), STEP_CYCLE)
+                                                      float(small["errors"][0]),
+                                                      small["cycles"] + SMALL_SETTLE_CYCLES, SMALL_STEP_S,
+                                                      "model_step_small", STEP_CYCLE + SMALL_SETTLE_CYCLES)
+    small_agreement = stepcompare.compare_excursions(stepcompare.read_sequence(small["sequence"]),
+                                                     stepcompare.read_sequence(small_file), STEP_CYCLE,
+                                                     STEP_CYCLE + SMALL_SETTLE_CYCLES)
 
     # error drift before the step, which shows a start off the model's own lock point
     def drift(sequence):
@@ -493,6 +500,8 @@ def main(characterise, run_node):
     print(f"small_cycles_after_step = {small['cycles_after_step']}")
     if small_settled is not None:
         print(f"small_model_settled = {small_settled}")
+    print(f"small_model_settle_cycles = {SMALL_SETTLE_CYCLES}")
+    print(f"small_model_drift_before_step_ps = {small_agreement['model_drift_s'] * 1e12:.4f}")
     print(f"small_step_peak_ps = {small_agreement['peak_s'] * 1e12:.3f}")
     print(f"small_step_difference_ps = {small_agreement['difference_s'] * 1e12:.3f}")
     print(f"small_step_worst_cycle = {small_agreement['worst_cycle']}")

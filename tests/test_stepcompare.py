@@ -158,3 +158,51 @@ def test_script(tmp_path):
                            str(tmp_path / "missing.txt"), "4"],
                           cwd=ROOT, capture_output=True, text=True, check=False)
     assert done.returncode != 0 and done.stdout == "" and "missing.txt" in done.stderr
+
+
+# excursions: the model settles to its own lock, at its own error, before its own step
+
+def excursion_figures(tmp_path, transistor_ps, model_ps, model_step):
+    transistor = stepcompare.read_sequence(write(tmp_path / "tr.txt", transistor_ps))
+    model = stepcompare.read_sequence(write(tmp_path / "model.txt", model_ps))
+    return stepcompare.compare_excursions(transistor, model, STEP_CYCLE, model_step)
+
+
+def late_response(settle, **keywords):
+    """The same response with `settle` more cycles before the step."""
+    full = response(cycles=36 + settle, **keywords)
+    return np.concatenate((np.full(settle, full[0]), full[:36]))
+
+
+def test_excursions_of_a_settled_model_agree(tmp_path):
+    # the model sits 7 ps from the transistors' lock and steps 100 cycles later
+    result = excursion_figures(tmp_path, response(step_ps=10), late_response(100, step_ps=10, start_ps=-2.0),
+                               STEP_CYCLE + 100)
+    assert result["step_error_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert result["peak_s"] == pytest.approx(10e-12, rel=1e-4)
+    assert result["model_drift_s"] == pytest.approx(0.0, abs=1e-18)
+    assert result["cycles_after_step"] == 31
+
+
+def test_excursions_catch_a_half_gain_model_in_both_orders(tmp_path):
+    fast, slow = response(step_ps=10, decay=0.80), late_response(20, step_ps=10, decay=0.90)
+    slow_alone = response(step_ps=10, decay=0.90)
+    expected = 100 * np.max(np.abs(fast - slow_alone)[STEP_CYCLE:]) / 10
+    assert excursion_figures(tmp_path, fast, slow, STEP_CYCLE + 20)["step_error_pct"] == pytest.approx(expected, rel=1e-4)
+    result = excursion_figures(tmp_path, response(step_ps=10), late_response(20, step_ps=5), STEP_CYCLE + 20)
+    assert result["step_error_pct"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_excursions_catch_a_swapped_sign_and_report_drift(tmp_path):
+    model = late_response(20, step_ps=-10)
+    assert excursion_figures(tmp_path, response(step_ps=10), model, STEP_CYCLE + 20)["step_error_pct"] > 190
+    drifting = late_response(20, step_ps=10)
+    drifting[:STEP_CYCLE + 20] += 0.5 * np.arange(STEP_CYCLE + 20)
+    assert excursion_figures(tmp_path, response(step_ps=10), drifting, STEP_CYCLE + 20)["model_drift_s"] == pytest.approx(0.5e-12)
+
+
+def test_excursions_refuse_a_step_without_settle_cycles(tmp_path):
+    with pytest.raises(ValueError):
+        excursion_figures(tmp_path, response(step_ps=10), response(step_ps=10), 2)
+    with pytest.raises(ValueError):
+        excursion_figures(tmp_path, response(step_ps=10), response(step_ps=10), 40)

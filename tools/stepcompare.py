@@ -100,6 +100,43 @@ def compare(transistor, model, step_cycle):
     }
 
 
+def compare_excursions(transistor, model, transistor_step, model_step, settle=3):
+    """The same figure on excursions, for a model run that settles to its own lock before its
+    step: each run's error less its own mean over the `settle` cycles before its step, compared
+    cycle by cycle from the step on, as a percentage of the transistors' peak excursion. Also
+    the model's error drift a cycle over those settle cycles, which must be near zero."""
+    runs = []
+    for sequence, step, name in ((transistor, transistor_step, "transistors"), (model, model_step, "model")):
+        cycles = sequence["cycle"]
+        if step != int(step):
+            raise ValueError(f"the {name}' step cycle {step} is not a whole number")
+        if not cycles[0] + settle <= step <= cycles[-1]:
+            raise ValueError(f"the {name}' step cycle {step} needs {settle} cycles before it and one "
+                             f"from it on, cycles run {cycles[0]} to {cycles[-1]}")
+        errors = sequence["error_s"]
+        before = errors[(cycles >= step - settle) & (cycles < step)]
+        runs.append((errors[cycles >= step] - float(np.mean(before)),
+                     float((before[-1] - before[0]) / (settle - 1)) if settle > 1 else 0.0))
+    (tr, _), (mo, model_drift) = runs
+    count = min(tr.size, mo.size)
+    if count < 2:
+        raise ValueError(f"{count} cycles from the step in common")
+    tr, mo = tr[:count], mo[:count]
+    peak = float(np.max(np.abs(tr)))
+    if peak <= 0:
+        raise ValueError("the transistors show no response to the step")
+    difference = np.abs(tr - mo)
+    worst = int(np.argmax(difference))
+    return {
+        "step_error_pct": 100.0 * float(difference[worst]) / peak,
+        "peak_s": peak,
+        "difference_s": float(difference[worst]),
+        "worst_cycle": worst,
+        "cycles_after_step": count - 1,
+        "model_drift_s": model_drift,
+    }
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3:
