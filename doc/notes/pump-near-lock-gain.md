@@ -1,0 +1,87 @@
+# Loop gain near lock about twice the pump's DC current
+
+## What was seen
+
+The trim sets the pump code so that code times 12 uA (at 1.2 V, scaled with vdd) times the band's
+tuning gain stays at its target, and the filter was sized for that gain. The gain bench holds vctrl
+with a source, steps the feedback edge at the PFD in 5 ps steps over -25 to +25 ps and at +-75 and
++-150 ps, integrates the source's current over each reference cycle and fits a line through the
+points within 10 ps of the zero of net charge, which is where the loop sits. At codes 12 to 17 and
+0.3, 0.6 and 0.9 V (`signoff sim signoff/dubcp.toml gain`, schematic blocks with the extracted
+pump, design runs of commit 8f37a49) it reads:
+
+| Corner | Slope over code x 12 uA x vdd/1.2 V | Zero of net charge | Bandwidth after trim | Least margin |
+|---|---|---|---|---|
+| tt | 1.27 to 2.01 | -11.2 to +7.3 ps | 3.39 to 5.75 MHz | 53.0 deg |
+| slow | 1.13 to 1.87 | -5.6 to +3.7 ps | 3.33 to 5.65 MHz | 49.7 deg |
+| fast | 1.42 to 2.31 | -15.0 to +7.8 ps | 3.41 to 5.95 MHz | 55.7 deg |
+
+The pump's DC current (UP alone) is about 10.3 uA a code at tt, so near lock the loop runs at 1.3
+(0.3 V) to 2.2 (0.6 to 0.9 V) times it. The slope over +-150 ps is about two thirds of the
+near-lock slope at 0.6 V. The bandwidth and margin above take Kvco from the trim's rule at either
+end of each code's rounding and C2 from the loaded vctrl node.
+
+## Why the benches passed
+
+The model bench used to fit its pulsed current through -75, 0 and +75 ps and count the charge on
+C1 and C2 of the pulse deck's node, so it took a secant across the flatter outer part of the curve
+(1.17 to 1.45 times code x 10 uA). The 200 ps phase step that compares the model with the
+transistors runs mostly on that outer part, so it agreed within 20% all the same.
+
+## Cause
+
+The PFD's output drivers, not the pump, make the width difference grow faster than the offset.
+The first stage of each driver (mpu1/mnu1 and mpd5/mnd5, 3 um and 1.5 um) drives the second
+inverter and, through the always-on pass gate, the 9 um or 18 um inverter that feeds the pump's
+switches. During the roughly 200 ps latch pulse it never settles (u1 peaks at 0.97 V, d1 at 0.94
+V and d3 behind the pass gate at 0.75 V), so a slightly longer pulse gets much further and comes
+out much longer. The UP minus DN width grows per ps of offset as follows (tt, code 15, 0.6 V):
+
+| Node pair | Width gain |
+|---|---|
+| qbu, qbd (latch) | 0.93 |
+| u1, d1 | 1.32 |
+| u3, d3 | 1.61 |
+| up, dn at the pump | 1.85 to 2.03 |
+
+The pump turns width into charge at about its DC current, so the slope comes out near twice that.
+Driven by copies of the output stage whose first node is driven hard, so that the pulse shape does
+not depend on its width, the same pump gives 157, 125 and 133 uA at 0.3, 0.6 and 0.9 V against
+about 150 uA of DC current. The switch pairs read the distorted pulses at thresholds that move
+with vctrl (the PMOS pair is the source follower at 0.3 V, the NMOS pair at 0.9 V), so the excess
+differs across the window. The output gate also lets the out node swing by up to 76 mV at 0.6 V,
+which makes the UP charge depend on when DN switches by about -45 uA a ps at 0.6 and 0.9 V.
+The pump's internal nodes recover within 1 ns and do not depend on the offset. These figures come
+from scratch decks built like the gain bench's, run once outside CI at tt (schematic pump unless
+stated).
+
+## Repair
+
+Centring K and the filter on the measured gain cannot close the rows alone. The near-lock gain
+spans 1.13 to 2.31 times its target over codes 12 to 17, the window and the corners, a ratio of
+2.05, and the bandwidth after trim spans 3.33 to 5.95 MHz, a ratio of 1.79, against the 1.67 that
+2.25 to 3.75 MHz allows. The spread has to come out of the drivers first.
+
+Attempt 1 (not adopted): the PFD's first driver stage three times wider (9 um and 4.5 um). The
+near-lock slope falls to 0.89 to 0.99 of the DC current at tt, flat in vctrl (120, 122 and 120 uA
+at code 12, 174, 155 and 153 uA at code 17), and with the pump's output gate four times wider as
+well it reads 0.96 to 1.00. The PFD's dynamic nodes no longer overshoot to 1.34 V (1.296 V at
+most). But with the slope halved, the pump's own UP/DN charge imbalance of 6 to 9 fC sets the zero
+of net charge at -30 ps (0.3 V) to +52 ps (0.6 to 0.9 V) at tt, +57 ps with the extracted pump and
++90 ps at slow. The base PFD's doubled gain had halved those offsets in ps. With them the static
+phase error row (30 ps with mismatch) cannot hold, so the wider stage waits for a fix of the
+imbalance. The effective widths (charge over DC current) show where it sits. UP and DN both arrive
+about 226 ps wide, the UP side delivers 199 to 207 ps, and the DN side 208 ps at 0.3 V but 239 to
+243 ps at 0.6 to 0.9 V, with fixed-shape drive as well, so the excess belongs to the pump's NMOS
+side. Its cause was not found. Extra capacitance at xn or xp and a wider output gate changed the
+charge at zero offset by less than 1.2 fC.
+
+## What the benches do now
+
+The model bench measures the pulsed charge the same way as the gain bench, at the codes the trim
+can pick and five points of the window, and the model's pump takes the near-lock line out to where
+it meets a flatter line fitted through +-75 and +-150 ps on each side (`model_fit.two_line_charge`).
+The loop bench compares the model with the transistors on a 10 ps step as well as the 200 ps one.
+The 10 ps run of the model first settles for 600 cycles to its own lock, because its start drifts
+by about 0.4 ps a cycle at the transistors' lock point, and the two runs are compared on their
+excursions from their own errors before the step.
