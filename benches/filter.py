@@ -16,8 +16,8 @@ if str(ROOT) not in sys.path:
 from benches import model  # noqa: E402
 from tools import model_fit  # noqa: E402
 
-# The trim sees Kvco alone. K = 660 was centred on the pulsed pump current near lock, about
-# 12 uA a code at 1.2 V, and the pump's step follows vdd as the trim span does.
+# The trim sees Kvco alone and aims at 12 uA a code at 1.2 V, the pump's design gain, whose step
+# follows vdd as the trim span does.
 UNIT_CURRENT = 12e-6
 UNIT_VDD = 1.2
 WINDOW = (0.3, 0.9)

@@ -13,9 +13,8 @@ module dubcp_gain_code #(
   output logic             in_range
 );
 
-  // code 17 at D = 38 (310 MHz/V over the 0.6 V span, both edges over 1024 cycles). Near lock
-  // the pump delivers about 1.2 to 1.45 times code x 10 uA, so K is set from the model bench's
-  // measured loop bandwidth, not from the pump's DC design current.
+  // code 17 at D = 38 (310 MHz/V over the 0.6 V span, both edges over 1024 cycles), for a loop
+  // gain of 12 uA a code at 1.2 V
   localparam int K = 660;
 
   logic signed [WIDTH+1:0] difference;

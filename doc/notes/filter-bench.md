@@ -6,7 +6,7 @@ The loop filter is R (6.0 kOhm of rppd) in series with C1 (five 13 pF MIM plates
 
 The bench runs the model bench's own decks. `benches/model/filter.cir` sweeps the preset taps at DC. `benches/model/node.cir` drives vctrl as the top level loads it (extracted pump enabled with UP and DN off, filter, preset idle on the mid tap, oscillator with coil and bias in band 8, vctrl_mon) by .ac to 30 MHz at every 0.1 V from 0.2 to 1.0 V. The bank sits across the tank and does not move this node, which a transient check under oscillation confirmed to 0.03 pF. The bench fits R, C1 and C2 at each point and the taps exactly as the model bench does, writes them through the model bench's parameter writer to `filter.params` in the run folder (R and C1 as the mean over the points, C2 as the node_c2 table) and reads them back as the model reads its own file.
 
-The loop figures then come from the fitted node at the gain that the trim aims at, at every point from 0.3 to 0.9 V. The trim sees Kvco alone, so the bench sets Kvco to the trim's target, K fref / (64 span), with K = 660 from `rtl/dubcp_gain_code.sv` and the span between the trim taps. The pump current is 12 uA a code at 1.2 V, scaled with vdd as the pump's step is. That is the gain the trim is designed for, not the pump's measured gain near lock, which is higher (`signoff/pending`, pump_pulsed_gain). This is done at both references (312.5 and 322.266 MHz), and the rows take the worst point.
+The loop figures then come from the fitted node at the gain that the trim aims at, at every point from 0.3 to 0.9 V. The trim sees Kvco alone, so the bench sets Kvco to the trim's target, K fref / (64 span), with K = 660 from `rtl/dubcp_gain_code.sv` and the span between the trim taps. The pump current is 12 uA a code at 1.2 V, scaled with vdd as the pump's step is. That is the gain the trim is designed for. The gain bench takes the pump's measured slope near lock instead, which is higher (`doc/notes/pump-near-lock-gain.md`). This is done at both references (312.5 and 322.266 MHz), and the rows take the worst point.
 
 | Row | Figure | Limit |
 |---|---|---|

@@ -42,9 +42,14 @@ positive and pumps up), the net charge is
 
     Q = ICP_EFF(code, vctrl) * (dt - OFFSET(code, vctrl))
 
-for |dt| up to one reference period, continued with the DC current of the active side beyond it.
+near lock, where ICP_EFF is the slope within 10 ps of the zero of net charge, measured with vctrl
+held by a source. Further out the charge grows more slowly, so each side has an outer line
+Q = S_UP * dt + Q_UP (fb late) or S_DN * dt + Q_DN (fb early), fitted through +-75 and +-150 ps,
+and Q follows the near-lock line out to where it meets the outer line of its side and the outer
+line beyond. This holds for |dt| up to one reference period and is continued with the DC current of
+the active side beyond it. A parameter file without outer lines keeps the near-lock line throughout.
 While one side is on alone its DC current flows (I_UP or -I_DN at the start vctrl), and the rest of
-Q flows during the reset overlap. Outside the vctrl span of the pulsed table, ICP_EFF is scaled by
+Q flows during the reset overlap. Outside the vctrl span of the pulsed table, ICP_EFF and the outer lines are scaled by
 the DC current of the same side against its value at the span's end, so the sink leaving
 saturation near the rail slows the loop as in the transistors. Below the first DC point the sink
 falls linearly to zero at 0 V, and above the last the source falls to zero at vdd. Codes between

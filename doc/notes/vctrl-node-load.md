@@ -54,10 +54,11 @@ as before. R stays at 6.0 kOhm, so the pump's Icp x R tracking and the bandwidth
 target gain do not move. The filter's cap_cmim area grows from about 35,900 to about 44,600 um2.
 
 The filter bench now runs on the loaded node at every 0.1 V of the window and both references.
-The model takes R and C1 from the same run and C2 from its node_c2 table at vctrl, the pulse deck
-counts its charge on its own node (pump, filter and preset), the settling run's phase-domain
-oscillator loads vctrl with the top-level node less the pulse deck's node at the lock point, and
-the jitter bench's loop and filter-resistor noise use the loaded node.
+The model takes R and C1 from the same run and C2 from its node_c2 table at vctrl, the settling
+run's phase-domain oscillator loads vctrl with the top-level node less the pulse deck's node at the
+lock point, and the jitter bench's loop and filter-resistor noise use the loaded node. The pulse
+deck counted its charge on its own node (pump, filter and preset) at first and now holds vctrl with
+a source, which needs no count at all (`doc/notes/pump-near-lock-gain.md`).
 
 After the fix (commit 5704aec, same command):
 
@@ -71,11 +72,9 @@ After the fix (commit 5704aec, same command):
 
 Counting the pulsed charge on the pump's own output raised the model's pump gain near lock to
 about 16 uA a code at tt (225 to 250 uA at codes 14 and 15), where the trim constant K = 660
-assumes 12 uA. The model bench at tt (commit 5704aec) then reads 3.45 to 3.96 MHz after trim and
-up to 4.20 MHz at the drifted lock points, over the 3.75 MHz limit, with 57.4 and 57.0 degrees of
-margin. That is the pump's gain near lock, which the model still reads from a line through -75, 0
-and +75 ps, while the slope within a few ps of zero offset is steeper again. It stays open in
-`signoff/pending` (pump_pulsed_gain and the bandwidth rows).
+assumes 12 uA, and the bandwidth after trim went over 3.75 MHz. The slope within 10 ps of the zero
+of net charge is steeper again, about twice the pump's DC current, which
+`doc/notes/pump-near-lock-gain.md` follows up.
 
 ## The pump bench's charge count
 
