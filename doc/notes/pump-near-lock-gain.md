@@ -76,6 +76,36 @@ about 226 ps wide, the UP side delivers 199 to 207 ps, and the DN side 208 ps at
 side. Its cause was not found. Extra capacitance at xn or xp and a wider output gate changed the
 charge at zero offset by less than 1.2 fC.
 
+Attempt 2 (not adopted) went after that imbalance. In attempt 1 dnb leads dn by about 15 ps at
+both edges, so at the start of DN the NMOS pair breaks before it makes. At 0.3 V the dump switch snd
+is deep in triode and holds on while dnb falls, but at 0.6 to 0.9 V it works as a source follower
+and lets go as soon as dnb leaves the rail. mno then pulls its current out of xn, which falls 120
+mV instead of 72 mV, and sno makes up that charge from the output later. About 6 fC of extra DN
+charge appears at the turn-on edge at 0.6 and 0.9 V against 0.3 V, more than half of it before dn
+starts to rise. The rule is that the NMOS pair switches when whichever gate moves first crosses a
+level that rises with vctrl. So we let dn lead instead. The down driver's pass gate (mtnd/mtpd)
+went from 3/6 um to 1/2 um and its first stage to 7.5/4.5 um (the up side keeps attempt 1's 9/4.5
+um), which makes dn lead dnb by 48 ps at the start and 30 ps at the end. Sixteen variants were run.
+
+| Run (tt unless stated) | Slope over DC current, codes 12 and 17 | Zero of net charge |
+|---|---|---|
+| PFD alone, schematic pump | 0.79 to 1.10 | -3.0 to +13.6 ps |
+| PFD alone, extracted pump | 0.81 to 0.94 | -14.1 to +12.2 ps |
+| PFD and a four-times-wider output gate, schematic pump | 1.05 to 1.12 | -3.1 to +8.4 ps |
+| same, slow | 1.01 to 1.12 | -11.8 to +22.8 ps |
+| same, fast | 1.08 to 1.13 | -2.0 to +9.4 ps |
+
+The project's pump bench with the PFD alone and the extracted pump (12 mismatch samples at tt, run
+once outside CI in a scratch copy) reads a worst static phase error of 27.81 ps, and one standard
+deviation of mismatch moves the zero by 5.3 to 7.0 ps. The worst samples sit at 0.3 V, where the
+mean zero is already -11 to -16 ps. Three things keep this attempt out. The slope at code 12 falls
+to 0.79 of the DC current at 0.6 V without the wider output gate, which is a pump change and needs
+a new layout. The slow corner keeps +22 ps at 0.9 V with it. And up and dn now overshoot to 1.33 V
+at fast (mnu3 and mnd7 at 1.329 V), on top of the latch and reset devices that already read up to
+1.52 V (pfd_stress). Noise, spur, dead zone and lock were not run with either attempt. With the
+slope at about the DC current, K would also have to rise by about a sixth to bring the loop back to
+12 uA a code, and the pump and spur benches would move to the codes that follow.
+
 ## What the benches do now
 
 The model bench measures the pulsed charge the same way as the gain bench, at the codes the trim
