@@ -74,6 +74,27 @@ def report(loops):
     print(f"bandwidth_high_mhz = {max(loop['bandwidth'] for loop in loops) / 1e6:.4f}")
 
 
+def node_values(base, site, taps, node):
+    """The loaded node and the taps through the model's parameter writer and reader, printed,
+    with the trim constant as the logic states it."""
+    filt = model.node_filter(node, site["vdd"])
+    model.print_blocks(taps, filt)
+    values = model.write_block_params(base, site, taps, filt)
+    constant = model_fit.trim_constant(ROOT / "rtl/dubcp_gain_code.sv")
+    print(f"trim_constant = {constant}")
+    print(f"trim_span_v = {values.vctrl_high_v - values.vctrl_low_v:.4f}")
+    return values, constant
+
+
+def report_time(started):
+    """CPU of the bench's ngspice runs and its own, and its wall time."""
+    spice = sum(model.loopbench.CPU_S.values())
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_spice_s = {spice:.1f}")
+    print(f"cpu_s = {spice + own.ru_utime + own.ru_stime:.1f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
+
+
 def main():
     started = time.monotonic()
     base = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -82,19 +103,10 @@ def main():
         raise RuntimeError("ngspice is not installed")
 
     taps, node = model.run_filter(base, site["vdd"])
-    filt = model.node_filter(node, site["vdd"])
-    model.print_blocks(taps, filt)
-    values = model.write_block_params(base, site, taps, filt)
-    constant = model_fit.trim_constant(ROOT / "rtl/dubcp_gain_code.sv")
-    print(f"trim_constant = {constant}")
-    print(f"trim_span_v = {values.vctrl_high_v - values.vctrl_low_v:.4f}")
+    values, constant = node_values(base, site, taps, node)
     report(target_loops(values, constant))
 
-    spice = sum(model.loopbench.CPU_S.values())
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_spice_s = {spice:.1f}")
-    print(f"cpu_s = {spice + own.ru_utime + own.ru_stime:.1f}")
-    print(f"wall_s = {time.monotonic() - started:.1f}")
+    report_time(started)
     return 0
 
 

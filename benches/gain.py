@@ -4,7 +4,6 @@ figures after trim that follow from it on the vctrl node as the top level loads 
 
 import os
 import pathlib
-import resource
 import shutil
 import sys
 import time
@@ -88,20 +87,11 @@ def main():
     pulses = {}
     for part in results[1:]:
         pulses.update(part)
-    filt = model.node_filter(node, site["vdd"])
-    model.print_blocks(taps, filt)
-    values = model.write_block_params(base, site, taps, filt)
-    constant = model_fit.trim_constant(ROOT / "rtl/dubcp_gain_code.sv")
-    print(f"trim_constant = {constant}")
-    print(f"trim_span_v = {values.vctrl_high_v - values.vctrl_low_v:.4f}")
+    values, constant = filterbench.node_values(base, site, taps, node)
     unit = filterbench.UNIT_CURRENT * values.vdd / filterbench.UNIT_VDD
     report(pulses, after_trim(pulses, values, constant), unit)
 
-    spice = sum(model.loopbench.CPU_S.values())
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_spice_s = {spice:.1f}")
-    print(f"cpu_s = {spice + own.ru_utime + own.ru_stime:.1f}")
-    print(f"wall_s = {time.monotonic() - started:.1f}")
+    filterbench.report_time(started)
     return 0
 
 

@@ -356,6 +356,11 @@ marked CI c58fd08 from the same run on commit c58fd08 (release 1.2).
      - serious
      - C2 plate 2.0 pF, C1 65 pF.
      - The filter bench on the loaded node.
+   * - R27
+     - The PFD's weak first driver stage doubles the loop gain near lock, by vctrl.
+     - serious
+     - Open, with two driver attempts recorded and neither adopted.
+     - The gain bench and the 10 ps model step.
 
 Checks found sound
 ------------------

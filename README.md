@@ -369,6 +369,15 @@ largest difference over the step cycle and the 32 after it, as a percentage of t
 largest excursion from their last error before the step. Every figure is printed under the name of
 its run (`settle_`, `tr_`, `model_`, `step_`).
 
+The 200 ps step runs mostly on the pump's outer lines, where the charge grows more slowly than near
+lock, so a second transistor run beside it takes a 10 ps step, which keeps the PFD on the
+near-lock line, and runs 24 cycles after it. At the transistors' lock point the model drifts by a
+few tenths of a ps a cycle (its tuning table and its zero of net charge differ slightly from the
+whole deck's), which a 10 ps step cannot hide. Its model run therefore settles for 600 cycles to its
+own lock before the step, and `small_step_error_pct` compares the two runs' excursions from their
+own errors before the step, as a percentage of the transistors' largest excursion
+(`stepcompare.compare_excursions`, project row model_agreement_small, at most 20%).
+
 ### The whole transistor loop in one run
 
 `make loop-full` runs the whole transistor deck (`benches/loop.sp`) at typical for 1.1 us: band 8,
