@@ -62,7 +62,7 @@ SIGNOFF OPEN, and the open rows are listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the closed loop at typical (loop bench, two-run form, about 15 minutes on 8 cores) and writes `doc/plots/lock_tt.png` |
+| `make sim` | runs the closed loop at typical (loop bench, two-run form, about 20 minutes on 8 cores) and writes `doc/plots/lock_tt.png` |
 | `make test` | what CI runs: the pytest suite, the pump's layout and extraction, then `signoff run` on `signoff/dubcp.toml` (8 jobs) with `signoff/dubcp_pump.toml` (1 job) beside it, then the wall time of every bench run and `signoff/pending` |
 | `make layout` | draws the pump into `build/layout/pump.gds` |
 | `make extract` | the pump's extraction for simulation, `build/layout/pump_extracted.spice` |
@@ -141,14 +141,15 @@ inputs, and vctrl drives only the gate on the diode side of each mirror. A small
 switched between the two sides gives about 10 mV of hysteresis around the tap. In the schematic
 runs `signoff sim signoff/dubcp.toml vctrl_mon --corner X` at tt, slow and fast, every threshold
 lies within 7.4 mV of its tap (8.2 mV at tt and 125 C), the cell draws 9.3 to 14.3 uA, and the
-charge of one switching event moves vctrl by at most 0.045 mV on C2 alone. The design, its sizes
+charge of one switching event moves vctrl by at most 0.088 mV on the 2.0 pF plate of C2 alone (CI run
+of commit af96dee). The design, its sizes
 and the failures met on the way are in `doc/notes/vctrl-monitor.md`.
 
 While locked, every flagged look also sets the sticky STATUS.phase_alarm. The window bench puts
 the window between 67 ps (fast) and 141 ps (slow), so a set phase_alarm means that the feedback
 and the reference edges were at least 67 ps apart at the PFD in some cycle after lock, and a
 static phase error above 141 ps always sets it. The static phase error of
-a healthy loop (at most about 36 ps with mismatch) never does.
+a healthy loop (at most about 28 ps with mismatch) never does.
 
 The frequency monitor runs while CTRL.monitor_enable is set. It counts fb_monitor, the transistor
 divide-by-4 of fb_logic, over 16384 reference cycles (4096 clk_dig cycles), so the nominal count
@@ -214,12 +215,12 @@ catches it.
 ## Results
 
 Every figure below comes from the `signoff run` on `signoff/dubcp.toml` and
-`signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of this release (commit c58fd08,
-with an empty HOME). The commits after it change documents and plots, and the model bench's
-report now prints its extremes through one function, which printed the CI run's lines at tt
-unchanged. The pump is its extracted layout (Magic's
+`signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of commit af96dee with an empty
+HOME. The commits after it change documents, plots, tests and the pending list's text, and the
+filter and gain benches now print their node report and time through shared functions, which
+printed the CI run's lines at tt unchanged. The pump is its extracted layout (Magic's
 capacitance-only extraction with its fingers merged) in every bench that uses it: pump, spur,
-window, jitter, model and loop. The other blocks are schematics with estimated wire loads. Model
+window, jitter, gain, filter, model and loop. The other blocks are schematics with estimated wire loads. Model
 figures come from the real-number model fitted at that corner to that corner's transistor
 benches, with the RTL around it. Random jitter is an estimate from device noise (.noise at the
 blocks' bias points and the oscillator's impulse sensitivity) through the loop fitted at the
@@ -235,26 +236,30 @@ corner, never a transient jitter.
 | Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (plan) | 0.965 to 1.031 | 0.972 to 1.064 | 0.964 to 1.049 | schematic, osc |
 | Local tuning gain at -40 and 125 C, of the chord between the trim's taps, every pickable band | 0.92 to 1.08 (project rows) | 0.950 to 1.038 | 0.946 to 1.103 (unmet, band 0 at 125 C) | 0.962 to 1.074 | schematic, drift |
 | Temperature travel margin, worst pickable band and calibration end | at least 0 MHz (project row) | 16.9 | 10.8 | 6.4 | schematic, drift |
-| Static phase error, worst of 12 mismatch samples, codes 13 and 17 | at most 30 ps (stretch 15) | 29.2 | 30.2 (unmet, 1 of 12) | 29.5 | extracted pump, pump |
-| UP/DN overlap | 120 to 200 ps (plan) | 117 to 140 | 158 to 180 | 94 to 112 | extracted pump, pump |
-| Reference spur, worst of codes 13 and 17 at 0.3, 0.6 and 0.9 V | at most -40 dBc (stretch -45) | | -87.9 | | extracted pump, spur |
-| Closed-loop bandwidth after trim, smallest | at least 2.25 MHz | 2.65 | 2.94 | 2.53 | model, model |
-| Closed-loop bandwidth after trim, largest | at most 3.75 MHz | 3.01 | 3.45 | 2.88 | model, model |
-| Phase margin after trim, smallest | at least 55 deg | 59.5 | 58.6 | 57.9 | model, model |
+| Static phase error, worst of 12 mismatch samples, codes 13 and 17 | at most 30 ps (stretch 15) | 26.7 | 28.3 | 26.3 | extracted pump, pump |
+| UP/DN overlap | 120 to 200 ps (plan) | 109 to 140 | 152 to 180 | 83 to 112 | extracted pump, pump |
+| Reference spur, worst of codes 13 and 17 at 0.3, 0.6 and 0.9 V | at most -40 dBc (stretch -45) | | -83.7 | | extracted pump, spur |
+| Closed-loop bandwidth after trim, smallest | at least 2.25 MHz | 4.52 | 4.57 | 4.39 | model, model |
+| Closed-loop bandwidth after trim, largest | at most 3.75 MHz | 5.24 (unmet) | 5.43 (unmet) | 5.17 (unmet) | model, model |
+| Phase margin after trim, smallest | at least 55 deg | 54.0 (unmet) | 50.4 (unmet) | 56.4 | model, model |
 | Drift runs that recalibrate or lose lock, of 32 a corner | 0 (project rows) | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model |
-| Closed-loop bandwidth at the drifted lock points | 2.25 to 3.75 MHz (project rows) | 2.64 to 3.20 | 2.55 to 3.66 | 2.40 to 2.99 | model with the RTL, model |
-| Phase margin at the drifted lock points, smallest | at least 55 deg (project row) | 59.5 | 58.2 | 57.4 | model with the RTL, model |
-| Phase margin at the trim's target gain, worse reference | at least 55 deg | 59.67 | 59.07 | 58.03 | schematic filter in the model's loop, filter |
-| Closed-loop bandwidth at the trim's target gain, 312.5 and 322.27 MHz | 2.25 to 3.75 MHz | 2.81, 2.90 | 3.12, 3.21 | 2.57, 2.64 | schematic filter in the model's loop, filter |
-| Random jitter, 10 kHz to 100 MHz, worse reference | at most 1.5 ps | 0.222 | 0.365 | 0.148 | estimate from device noise through the fitted loop, jitter |
-| Cold start to lock, worst of 128 | at most 20 us | 18.41 | 18.29 | 18.41 | model with the RTL, model |
+| Closed-loop bandwidth at the drifted lock points | 2.25 to 3.75 MHz (project rows) | 4.12 to 5.45 (unmet) | 3.71 to 5.65 (unmet) | 4.19 to 5.20 (unmet) | model with the RTL, model |
+| Phase margin at the drifted lock points, smallest | at least 55 deg (project row) | 53.2 (unmet) | 49.6 (unmet) | 56.3 | model with the RTL, model |
+| Loop gain near lock over code x 12 uA x vdd/1.2 V, codes 12 to 17, 0.3 to 0.9 V | 1 (design) | 1.27 to 2.01 | 1.13 to 1.87 | 1.42 to 2.31 | extracted pump, gain |
+| Closed-loop bandwidth after trim at the measured gain near lock, codes 12 to 17 at either end of their rounding, 0.3 to 0.9 V | 2.25 to 3.75 MHz (project rows) | 3.39 to 5.75 (unmet) | 3.33 to 5.65 (unmet) | 3.41 to 5.95 (unmet) | extracted pump in the model's loop, gain |
+| Phase margin after trim at the measured gain near lock, smallest | at least 55 deg (project row) | 53.0 (unmet) | 49.7 (unmet) | 55.7 | extracted pump in the model's loop, gain |
+| Phase margin at the trim's target gain, worse reference | at least 55 deg (project row) | 59.47 | 58.00 | 59.11 | loaded vctrl node in the model's loop, filter |
+| Closed-loop bandwidth at the trim's target gain, 312.5 and 322.27 MHz | 2.25 to 3.75 MHz (project rows) | 2.79 to 2.80, 2.87 to 2.89 | 3.10 to 3.12, 3.19 to 3.21 | 2.52 to 2.53, 2.60 to 2.61 | loaded vctrl node in the model's loop, filter |
+| Random jitter, 10 kHz to 100 MHz, worse reference | at most 1.5 ps | 0.220 | 0.380 | 0.136 | estimate from device noise through the fitted loop, jitter |
+| Cold start to lock, worst of 128 | at most 20 us | 18.45 | 18.34 | 18.45 | model with the RTL, model |
 | Model's window, UP and DN leading, fitted on the transistor cell | | 95.6, 96.0 | 142.1, 139.6 | 67.4, 67.9 | schematic window cell, model |
 | Lock points of the cold starts | 0.35 to 0.85 V | 0.479 to 0.739 | 0.461 to 0.699 | 0.523 to 0.761 | model with the RTL, model |
 | vctrl when the preset releases | | 0.601 V | 0.571 V | 0.630 V | model, model |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | extracted pump, loop, two-run form |
-| Lock time after preset release (settling run) | | 0.75 us | 0.26 us | 0.44 us | phase-domain oscillator, loop |
-| Model against transistors, 200 ps phase step | at most 20% | 12.2 | 14.7 | 8.8 | extracted pump and model, loop |
-| Power, both supplies, in lock | at most 100 mW at tt | 52.3 | 41.5 | 65.2 | extracted pump, loop, transistor run |
+| Lock time after preset release (settling run) | | 1.03 us | 0.51 us | 0.60 us | phase-domain oscillator, loop |
+| Model against transistors, 200 ps phase step | at most 20% | 2.9 | 4.3 | 3.0 | extracted pump and model, loop |
+| Model against transistors, 10 ps phase step, excursions after the model settles | at most 20% (project row) | 9.2 | 8.3 | 12.2 | extracted pump and model, loop |
+| Power, both supplies, in lock | at most 100 mW at tt | 52.2 | 41.5 | 65.2 | extracted pump, loop, transistor run |
 | Largest HBT collector-emitter voltage, oscillator and buffers, every band | at most 1.6 V | 1.475 | 1.368 | 1.575 | schematic, osc |
 | Largest LV MOS voltage, oscillator and buffers, every band | at most 1.32 V | 1.210 | 1.151 | 1.270 | schematic, osc |
 | Largest HV MOS voltage, oscillator's tap reference and mirror | at most 3.3 V (kit) | 1.710 | 1.679 | 1.775 | schematic, loop, step run |
@@ -283,21 +288,30 @@ because the osc bench measures them directly: the lowest and highest frequencies
 and above 10.4 GHz at every corner, and every pair of adjacent bands overlaps by at least 1.016
 of its own step.
 
-The varactor of this release raised the tuning gain by about 14% (band 8 at tt reads 349 to
-359 MHz/V against 310), so the trim now picks codes 13 to 17 at every corner and temperature
-(the model bench's lines on its extreme points named codes 16 to 20 in the CI run of commit 10a7bf6), and the pump and spur benches measure at codes 13 and 17. The trim constant
-K = 660 was checked against the model bench and left as it is: the landing points span 2.53 to
-3.45 MHz over the corners and the drifted points 2.40 to 3.66 MHz, whose geometric middle (about
-2.96 MHz) sits within 2% of the 2.90 MHz middle of the limits. The filter bench takes 12 uA a code
-as the trim's target and gives the loop's bandwidth and margin there with the transistor filter
-at the corner. The spur's worst point is code 13 at 0.9 V, at harmonic 1, with 56.1 uV of ripple,
-451.3 MHz/V of local gain and -87.85 dBc (same CI run, extracted pump).
+The trim picks codes 13 to 17 at every corner and temperature, with one cold start at slow on code
+12, and the pump and spur benches measure at codes 13 and 17 (`pump_codes` in `signoff/pending`).
+The spur's worst point is code 13 at 0.9 V, at harmonic 1, with 90.8 uV of ripple, 451.3 MHz/V of
+local gain and -83.66 dBc.
+
+The bandwidth and margin rows after trim are not met. The trim and the filter are designed for a
+loop gain of code x 12 uA (at 1.2 V), and at that gain the filter bench reads 2.52 to 3.21 MHz and
+at least 58.0 degrees on the loaded vctrl node. Near lock, though, the loop runs at 1.13 to 2.31
+times that gain over the codes, the window and the corners (gain bench), because the PFD's first
+driver stage does not settle within its pulse and passes on about 1.9 ps of UP minus DN width a ps
+of offset, by an amount that moves with vctrl. The model takes that gain from the same
+measurement, so the model bench reads up to 5.43 MHz after trim and 5.65 MHz at the drifted lock
+points, and 50.4 degrees at slow. The spread of that gain, 2.05 to 1, keeps a re-centred trim
+constant from closing the rows alone. Two attempts at the drivers are recorded in
+`doc/notes/pump-near-lock-gain.md`, and neither is adopted, because each moves the zero of net
+charge (the static phase offset) by tens of ps. With the near-lock line and the outer lines in the
+model's pump, the model follows the transistors within 4.3% on the 200 ps step and 12.2% on the 10
+ps step.
 
 The drift runs of the model bench calibrate at one end of -40 to 125 C, ramp the die to the other
 at 1 K/us with the band frozen and hold for 5 us, at both references and eight targets across a
 band step, in both directions (32 runs a corner). None recalibrates and every one holds its lock.
 The widest drifted point is band 1 at slow, calibrated at -40 C for 322.27 MHz and warmed to
-0.631 V (473.7 MHz/V, code 14), at 3.66 MHz. The pump's pulsed charge and the filter are
+0.631 V (473.7 MHz/V, code 14, 279.4 uA near lock), at 5.65 MHz. The pump's pulsed charge and the filter are
 characterised at the corner's own temperature only, so the drifted figures run on the corner's
 pump and filter, which the bench prints. The drift bench's one miss is band 0 at slow and 125 C,
 whose local gain reads 1.103 of its chord, a band that the search reaches only through the trim's
@@ -317,19 +331,22 @@ references, eight start phases and eight targets across one band step.
 
 In the same run every planted fault was caught on a bench of seconds: the bank-weight fault broke
 bank_step_deviation (619.5 to 633.4% against 25%), the band-search fault broke logic_search (14
-of its 18 cases failed), the swapped-C2 fault dropped the filter bench's phase margin to 0.50 to
-0.68 degrees, and the crossed-replica fault in the pump's configuration failed LVS. The whole
-configuration ended SIGNOFF OPEN with two open rows, both on the pending list: the static phase
-error at slow (30.22 ps, sample 7 of 12) and the drift bench's local gain of band 0 at slow and
-125 C. The pump's configuration, which holds the same phase-error row at nominal (11.29, 5.91 and
-16.03 ps at tt, slow and fast), ended SIGNOFF PASS.
+of its 18 cases failed), the swapped-C2 fault dropped the filter bench's phase margin to 0.09 to
+0.12 degrees, and the crossed-replica fault in the pump's configuration failed LVS. The whole
+configuration ended SIGNOFF OPEN, and every row it missed is on the pending list: the bandwidth
+and margin rows after trim and at the drifted lock points, the gain bench's widest bandwidth and
+least margin, and the drift bench's local gain of band 0 at slow and 125 C. The pump's
+configuration, which holds the same phase-error row at nominal (10.32, 5.68 and 14.37 ps at tt,
+slow and fast), ended SIGNOFF PASS.
 
 ![settling run of the loop bench at typical](doc/plots/lock_tt.png)
 
 ### Jitter
 
-The jitter budget is dominated by the feedback dividers' edges (41% at tt, 55% at slow), then the
-PFD, with the oscillator's own noise about a quarter at tt. The phase noise by source at typical
+The jitter budget is dominated by the feedback dividers' edges (54% at tt, 64% at slow, CI run of
+commit af96dee), then the PFD (18% at tt), with the oscillator's own noise about a sixth at tt. The
+loop takes the pump's gain near lock, so it runs at 5.1 to 5.2 MHz at tt rather than near 3 MHz,
+which lets more of the reference path's and dividers' noise through. The phase noise by source at typical
 is in `doc/plots/phase_noise_tt.png`, and the method and its assumptions are in
 `doc/notes/jitter-budget.md` and `doc/notes/jitter-oscillator.md`.
 
@@ -395,11 +412,11 @@ because it takes over an hour.
 
 ## CPU time
 
-The whole CI run of this release (`bash .ci/run` in a clean clone of commit c58fd08, with an empty
-HOME, nothing else on the machine, 8 cores) took 2432 s of wall time and 305 minutes (5.1 hours) of
-CPU, inside the plan's aim of 60 minutes. The rows of `dubcp` took 38.5 minutes from the start of
+The last whole CI run (`bash .ci/run` in a clean clone of commit af96dee, with an empty HOME,
+nothing else on the machine, 8 cores) took 3238 s of wall time and 408 minutes (6.8 hours) of CPU,
+inside the plan's aim of 60 minutes. The rows of `dubcp` took 51.4 minutes from the start of
 `signoff run` and its three fault reruns 0.3 minutes after them. The pump's configuration ran
-beside it for its first 5.3 minutes and ended SIGNOFF PASS. The pytest suite (958 tests) and the
+beside it for its first 6.3 minutes and ended SIGNOFF PASS. The pytest suite (1023 tests) and the
 pump's layout and extraction took the first 2 minutes.
 
 One ngspice run uses one thread. A command bench (model, loop, jitter, spur, window, logic) keeps
@@ -413,41 +430,46 @@ jitter, flow, osc, pump samples, spur, logic, then the project's own rows) and r
 benches after every row is done. Every fault runs on a bench of seconds (filter, bank and
 logic_search). `make test` prints the table below from signoff's run folders (`tools/ci_times.py`).
 
-Wall and CPU per corner in the CI run of commit c58fd08, in minutes, with each bench's CPU budget
+Wall and CPU per corner in the CI run of commit af96dee, in minutes, with each bench's CPU budget
 from the plan. The CPU is what a command bench prints about its own runs; a deck bench is one
 ngspice run on its own core, so its wall time is its CPU time. The start is counted from the start
 of `signoff run` on the whole configuration.
 
 | Bench | Runs | tt | slow | fast | Budget a corner | Started at |
 |---|---|---|---|---|---|---|
-| loop | up to 3 at once | 25.6 (25.4 CPU) | 23.0 (24.3 CPU) | 25.5 (29.9 CPU) | 55 CPU | 0 |
-| model | up to 3 at once | 23.4 (22.2 CPU) | 21.6 (16.3 CPU) | 22.7 (24.8 CPU) | 38 CPU | 0 |
-| jitter | up to 3 at once | 11.7 (8.4 CPU) | 12.6 (9.9 CPU) | 11.8 (9.9 CPU) | 20 CPU | 0 to 11.7 |
-| flow | OpenROAD, 2 threads | 5.4 | | | 30 CPU, no corners | 12.6 |
-| osc | deck | 5.3 | 4.9 | 6.4 | 10 | 18 to 23 |
-| pump | deck, 12 samples a corner | 1.3 to 1.4 a sample | 1.1 to 1.3 | 1.5 to 2.0 | 3 a sample | 23 to 30.5 |
-| spur | up to 3 at once | | 7.1 (8.0 CPU) | | 10 CPU | 30.5 |
-| logic | Icarus, up to 3 at once | 4.4 | | | 5, no corners | 30.7 |
-| drift | up to 3 at once | 6.5 (8.7 CPU) | 6.9 (8.4 CPU) | 7.3 (11.0 CPU) | 8 CPU with the model's tables (over) | 30.8 to 31.2 |
-| bank | deck | 0.1 | 0.2 | 0.1 | 0.5 | 31.6 |
-| logic_search | Icarus | 2.7 | | | 1, no corners | 31.8 |
-| mondiv, window, vctrl_mon | deck, 3 at once, deck | 0.7, 4.1 (2.7 CPU), 0.2 | 0.7, 3.9 (2.7 CPU), 0.3 | 0.7, 3.0 (2.8 CPU), 0.2 | 8 together | 32 to 35.5 |
-| filter | 1 run | 0.0 (1 s) | 0.0 | 0.0 | 0.5 | 35.8 |
-| pump, pump's configuration | deck, nominal, 1 job | 3.5 | 3.5 | 1.6 | 3 | 0 |
-| fault bank_weight (bank) | deck | 0.1 | 0.2 | 0.1 | | 38.6 |
-| fault swapped_c2 (filter) | 1 run | 0.0 | 0.0 | 0.0 | | 38.6 |
-| fault band_search_flip (logic_search) | Icarus | 0.2 | | | | 38.6 |
-| fault crossed_replica (LVS) | KLayout | 0.1 | | | | 5.2 in the pump's configuration |
+| loop | up to 3 at once | 34.3 (41.2 CPU) | 33.8 (38.9 CPU) | 41.8 (46.7 CPU) | 55 CPU | 0 |
+| model | up to 3 at once | 35.4 (30.6 CPU) | 32.8 (23.9 CPU) | 35.4 (34.5 CPU) | 38 CPU | 0 |
+| jitter | up to 3 at once | 12.8 (10.5 CPU) | 12.0 (11.9 CPU) | 19.7 (12.7 CPU) | 20 CPU | 0 to 12.0 |
+| flow | OpenROAD, 2 threads | 7.2 | | | 30 CPU, no corners | 12.8 |
+| osc | deck | 6.6 | 5.7 | 7.3 | 10 | 20 to 31.7 |
+| pump | deck, 12 samples a corner | 1.4 to 1.6 a sample | 1.2 to 1.5 | 1.3 to 2.0 | 3 a sample | 32.3 to 41.4 |
+| spur | up to 3 at once | | 8.0 (8.3 CPU) | | 10 CPU | 41.5 |
+| logic | Icarus, up to 3 at once | 5.2 | | | 5, no corners | 41.5 |
+| drift | up to 3 at once | 6.5 (9.0 CPU) | 7.1 (8.7 CPU) | 8.0 (11.3 CPU) | 8 CPU with the model's tables (over) | 41.8 to 42.3 |
+| bank | deck | 0.1 | 0.1 | 0.1 | 0.5 | 42.4 to 42.6 |
+| logic_search | Icarus | 2.8 | | | 1, no corners | 42.7 |
+| mondiv, window, vctrl_mon | deck, 3 at once, deck | 0.8, 4.8 (2.8 CPU), 0.3 | 0.7, 4.2 (2.8 CPU), 0.2 | 0.7, 3.5 (2.8 CPU), 0.2 | 8 together | 42.7 to 47.3 |
+| gain | up to 3 at once | 3.6 (4.4 CPU) | 2.8 (3.9 CPU) | 3.0 (4.7 CPU) | 8 CPU | 47.5 to 48.4 |
+| filter | 1 run | 1.1 (0.1 CPU) | 0.8 (0.1 CPU) | 0.6 (0.1 CPU) | 0.5 | 48.5 to 49.1 |
+| pump, pump's configuration | deck, nominal, 1 job | 4.3 | 4.2 | 1.9 | 3 | 0 |
+| fault bank_weight (bank) | deck | 0.1 | 0.2 | 0.1 | | 51.4 |
+| fault swapped_c2 (filter) | 1 run | 0.1 | 0.1 | 0.1 | | 51.4 |
+| fault band_search_flip (logic_search) | Icarus | 0.3 | | | | 51.4 |
+| fault crossed_replica (LVS) | KLayout | 0.1 | | | | 6.2 in the pump's configuration |
 
-The loop and model benches are the longest chains and start at once. The drift bench is the last
-to start, since signoff hands out the project's own rows after the locked ones, and its fast run
-ends the rows at 38.5 minutes. Together with the model bench's own tables at -40 and 125 C
-(2.2, 1.9 and 4.4 minutes at fast, slow and tt) it takes 10.3 to 13.2 minutes of CPU a corner
-against its budget of 8 (`drift_cpu` in `signoff/pending`). The logic_search bench took 2.7 minutes
-of wall time while the drift, window and spur benches filled the cores (0.6 minutes in the CI run
-of commit 10a7bf6), because its runs wait for a free core (`tools/cores.py`); the table has no CPU
-figure for it. The loop bench took 1 to 3 minutes more CPU a corner than in that run, with the new
-oscillator in the whole deck, and the cause was not separated. `doc/notes/ci-time.md` keeps the attempts.
+The loop and model benches are the longest chains and start at once. The loop bench now runs a
+second transistor step run (the 10 ps step, 9 to 10 minutes of CPU a corner) beside the 200 ps one,
+and the model bench's pulsed charge takes 15 offsets a point where it took 5 (7.7 to 9.0 minutes of
+CPU a corner). The gain bench is new, with a budget of 8 minutes of CPU a corner. The drift bench
+starts after the locked rows' benches, since signoff hands out the project's own rows after the
+locked ones. Together with the model bench's own tables at -40 and 125 C (4.5, 2.0 and 2.3 minutes
+at tt, slow and fast) it takes 10.7 to 13.6 minutes of CPU a corner against its budget of 8
+(`drift_cpu` in `signoff/pending`). The logic_search and filter benches took minutes of wall time
+while other benches filled the cores, because their runs wait for a free core (`tools/cores.py`).
+A deck bench's time is its wall time, which includes such waits. The whole run took 3238 s against
+2432 s for commit c58fd08. The 10 ps step runs, the model's longer pulse runs and the gain bench
+add about an hour of CPU together, and the rest of the difference was not separated.
+`doc/notes/ci-time.md` keeps the attempts.
 
 | Run | CPU per step | CPU per simulated ns | Minutes |
 |---|---|---|---|
@@ -458,13 +480,14 @@ oscillator in the whole deck, and the cause was not separated. `doc/notes/ci-tim
 ## Open items
 
 `signoff/pending` is the one list of what is not met or not built, and CI prints it. The binding
-row still missed on transistors is the static phase error at the slow corner. With a 2 kOhm rppd
-in the PFD's reset delay (attempt 7), measured at codes 13 and 17 where the trim now runs, the
-worst of 12 mismatch samples on the extracted pump reads 29.2 ps at tt and 29.5 ps at fast, inside
-30 ps with little margin, and 30.2 ps at slow, where one sample is over. The seven attempts are in
-`doc/notes/pump-phase-error-attempts.md`. The random part comes from the PFD's driver chains, whose
-first stages are still mid-swing when the reset arrives, and the dump node's follower keeps about
-10 mV of offset at the slow corner, which no size change removed.
+rows still missed are the closed-loop bandwidth and phase margin after trim. Near lock the loop
+runs at 1.13 to 2.31 times the gain that the trim and the filter are designed for, because the
+PFD's first driver stage widens the UP minus DN difference about 1.9 times on its way to the pump
+(`doc/notes/pump-near-lock-gain.md`). The model bench reads up to 5.43 MHz after trim (5.65 MHz
+at the drifted lock points) against 3.75, and 50.4 degrees at slow. Two attempts at the drivers
+made the gain follow the pump's DC current but moved the static phase offset by tens of ps, so
+neither is adopted. The static phase error itself now holds at every corner, 26.7, 28.3 and 26.3
+ps at tt, slow and fast, worst of 12 mismatch samples on the extracted pump at codes 13 and 17.
 
 These design findings stay open with their figures:
 - The PFD's floating stack node puts up to 1.48 V (tt), 1.39 V (slow) and 1.54 V (fast) across an
@@ -472,8 +495,6 @@ These design findings stay open with their figures:
   1.32 V. The window detector follows at 1.33 V at fast. The loop bench prints the stress of every
   block at every corner from its phase-step run, and nine PFD tries are recorded in
   `doc/notes/pfd-stress-attempts.md`.
-- Near lock the pump delivers 1.17 to 1.45 times code x 10 uA, so the trim constant is centred on
-  the measured loop instead of the pump's DC design current.
 - The drift bench reads the local gain of band 0 at slow and 125 C at 1.103 of its chord, against
   1.08. The search reaches band 0 only through the trim's band step from band 1.
 - At the crossings of the specification's ranges, run once outside CI, the local gain misses
@@ -481,15 +502,15 @@ These design findings stay open with their figures:
   MOS against wcs passives), because the tap reference's current is set across rsil and dropped
   across rppd (`doc/notes/crossings-osc-drift-monitor.md`). The band rows, the temperature budget
   and the vctrl_mon rows hold at every crossing.
-- The drift bench and the model's own tables at -40 and 125 C take 10.3 to 13.2 minutes of CPU a
+- The drift bench and the model's own tables at -40 and 125 C take 10.7 to 13.6 minutes of CPU a
   corner against their 8.
-- The UP/DN overlap is below 120 ps at tt and fast.
-- On the extracted pump the step of vctrl when the pump is enabled is -0.82 to -0.28 mV with
+- The UP/DN overlap is below 120 ps at tt and fast (83 ps at worst, at fast).
+- On the extracted pump the step of vctrl when the pump is enabled is -1.33 to -0.61 mV with
   mismatch, against +0.2 to +0.4 mV on the schematic, and a device of its enable path sees 1.47 V
   (tt) to 1.51 V (fast) after pump_en rises, for a reason not yet found.
 - The bank's off bits share one drain-bias divider, which sags from 0.60 V to 0.08 V as bits turn
   on, so the capacitance steps spread by up to 10% of their mean (`doc/notes/bank-drain-bias.md`).
-- The whole of CI takes 41 minutes on 8 cores, inside the plan's 60 but over the specification's
+- The whole of CI takes 54 minutes on 8 cores, inside the plan's 60 but over the specification's
   aim of 30.
 - The feedback's last stage is a static divide-by-2, because no TSPC stage held 1.32 V at fast.
 

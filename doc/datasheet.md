@@ -173,57 +173,65 @@ values written to BAND and CODE. The sequence and its limits are worked through 
 
 Min and max are the extremes over the tt, slow and fast corners, and typ is the tt figure, or its
 range where the bench gives one. A row with no corners has its one figure under typ. Every figure with the
-run CI c58fd08 comes from the `signoff run` on `signoff/dubcp.toml` and `signoff/dubcp_pump.toml`
-that `.ci/run` made in a clean clone of commit c58fd08 (release 1.2). A limit marked design is a design target of the block, and the others are the
+run CI af96dee comes from the `signoff run` on `signoff/dubcp.toml` and `signoff/dubcp_pump.toml`
+that `.ci/run` made in a clean clone of commit af96dee. A limit marked design is a design target of the block, and the others are the
 specification's.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source, bench | Run |
 |---|---|---|---|---|---|---|---|
-| Lowest oscillator frequency, all bands, 0.3 to 0.9 V | at most 9.9 | 8.948 | 9.333 | 9.759 | GHz | schematic, osc | CI c58fd08 |
-| Highest oscillator frequency, all bands, 0.3 to 0.9 V | at least 10.4 | 10.594 | 10.988 | 11.406 | GHz | schematic, osc | CI c58fd08 |
-| Smallest overlap of adjacent bands | at least 0.333 | 1.016 | 1.036 | 1.036 | band steps | schematic, osc | CI c58fd08 |
-| Largest deviation of a band step's tank capacitance from the mean step, .ac at 0.6 V | at most 25 (project row) | 8.70 | 9.21 | 10.22 | % | schematic, bank | CI c58fd08 |
-| Band step | 80 to 125 (design) | 72.2 (slow, below 80) | 73.1 to 124.8 (below 80) | 125.3 (slow) | MHz | schematic, osc | CI c58fd08 |
-| Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (design) | 0.964 | 0.965 to 1.031 | 1.064 | | schematic, osc | CI c58fd08 |
-| Local tuning gain at -40 and 125 C over 0.4 to 0.8 V, of the chord between the trim's taps, every pickable band | 0.92 to 1.08 (project rows) | 0.946 | 0.950 to 1.038 | 1.103 (slow, band 0 at 125 C, unmet) | | schematic, drift | CI c58fd08 |
-| Temperature travel margin, worst pickable band and calibration end | at least 0 (project row) | 6.4 | 16.9 | 16.9 | MHz | schematic, drift | CI c58fd08 |
-| Static phase error over 0.3 to 0.9 V at codes 13 and 17, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 29.2 | 29.2 | 30.2 (slow, unmet) | ps | extracted pump, pump | CI c58fd08 |
-| UP/DN overlap, 12 mismatch samples | 120 to 200 (design) | 94 | 117 to 140 | 180 | ps | extracted pump, pump | CI c58fd08 |
-| Reference spur, worst of codes 13 and 17 at 0.3, 0.6 and 0.9 V, slow corner only | at most -40 (stretch -45) | | | -87.9 | dBc | extracted pump, spur | CI c58fd08 |
-| Closed-loop bandwidth after trim (K = 660), every lock point | 2.25 to 3.75 | 2.53 | 2.65 to 3.01 | 3.45 | MHz | model, model | CI c58fd08 |
-| Phase margin after trim, smallest | at least 55 | 57.9 | 59.5 | 59.5 | deg | model, model | CI c58fd08 |
-| Drift runs that recalibrate or lose lock, 32 a corner, -40 to 125 C and back with the band frozen | 0 (project rows) | 0 | 0 | 0 | | model with the RTL, model | CI c58fd08 |
-| Closed-loop bandwidth at the drifted lock points | 2.25 to 3.75 (project rows) | 2.40 | 2.64 to 3.20 | 3.66 | MHz | model with the RTL, model | CI c58fd08 |
-| Phase margin at the drifted lock points, smallest | at least 55 (project row) | 57.4 | 59.5 | 59.5 | deg | model with the RTL, model | CI c58fd08 |
-| Closed-loop bandwidth at the trim's target gain, 312.5 and 322.27 MHz | 2.25 to 3.75 | 2.57 | 2.81, 2.90 | 3.21 | MHz | schematic filter in the model's loop, filter | CI c58fd08 |
-| Phase margin at the trim's target gain, worse reference | at least 55 | 58.03 | 59.67 | 59.67 | deg | schematic filter in the model's loop, filter | CI c58fd08 |
-| Random jitter, 10 kHz to 100 MHz, estimate from device noise | at most 1.5 | 0.148 | 0.222 | 0.365 | ps rms | estimate from device noise through the fitted loop, jitter | CI c58fd08 |
-| Cold start to lock, worst of 128 | at most 20 | 18.29 | 18.41 | 18.41 | us | model with the RTL, model | CI c58fd08 |
-| Lock points of the cold starts | 0.35 to 0.85 (design) | 0.461 | 0.479 to 0.739 | 0.761 | V | model with the RTL, model | CI c58fd08 |
-| vctrl when the preset releases | | 0.571 | 0.601 | 0.630 | V | model, model | CI c58fd08 |
-| Reaches and holds lock | 1 | 1 | 1 | 1 | | extracted pump, loop (two-run form) | CI c58fd08 |
-| Lock time after preset release | | 0.26 | 0.75 | 0.75 | us | transistor PFD, extracted pump, filter and preset around a phase-domain oscillator, loop settling run | CI c58fd08 |
-| Model against transistors, 200 ps phase step | at most 20 | 8.8 | 12.2 | 14.7 | % | extracted pump and model, loop | CI c58fd08 |
-| Power, both supplies, in lock | at most 100 at tt | 41.5 | 52.3 | 65.2 | mW | extracted pump, loop transistor run | CI c58fd08 |
-| vctrl_mon threshold, worst distance from its tap | at most 20 (project row) | 6.73 | 6.73 | 7.36 | mV | schematic, vctrl_mon | CI c58fd08 |
-| vctrl_mon switching charge as a step of vctrl on C2 | at most 0.1 (project row) | 0.019 | 0.028 | 0.045 | mV | schematic, vctrl_mon | CI c58fd08 |
-| Monitor, deviations beyond 2000 ppm not flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI c58fd08 |
-| Monitor, deviations under 1000 ppm flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI c58fd08 |
-| Monitor div4 ratio, fb_logic at 270 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI c58fd08 |
-| Monitor div4 ratio, fb_logic at 370 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI c58fd08 |
-| Window detector width, smaller of UP and DN leading | at least 50 (design) | 66.7 | 93.9 | 138.7 | ps | schematic, window | CI c58fd08 |
-| Window detector width, larger of UP and DN leading | at most 150 (design) | 68.4 | 95.9 | 141.2 | ps | schematic, window | CI c58fd08 |
-| Failed checks of the logic bench | 0 | | 0 | | | model with the RTL, logic (no corners) | CI c58fd08 |
-| Outputs unknown after reset, feedback and fb_monitor running and stopped | 0 | | 0 | | | Icarus, logic (no corners) | CI c58fd08 |
-| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.301 | | ns | OpenROAD, flow | CI c58fd08 |
-| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.116 | | ns | OpenROAD, flow | CI c58fd08 |
-| Worst slack of the Gray counts into clk_dig, one period of their own clock, slow and fast | at least 0 | | 2.231 | | ns | OpenROAD, flow | CI c58fd08 |
-| Violations after detailed routing | 0 | | 0 | | | OpenROAD, flow | CI c58fd08 |
+| Lowest oscillator frequency, all bands, 0.3 to 0.9 V | at most 9.9 | 8.948 | 9.333 | 9.759 | GHz | schematic, osc | CI af96dee |
+| Highest oscillator frequency, all bands, 0.3 to 0.9 V | at least 10.4 | 10.594 | 10.988 | 11.406 | GHz | schematic, osc | CI af96dee |
+| Smallest overlap of adjacent bands | at least 0.333 | 1.016 | 1.036 | 1.036 | band steps | schematic, osc | CI af96dee |
+| Largest deviation of a band step's tank capacitance from the mean step, .ac at 0.6 V | at most 25 (project row) | 8.70 | 9.21 | 10.22 | % | schematic, bank | CI af96dee |
+| Band step | 80 to 125 (design) | 72.2 (slow, below 80) | 73.1 to 124.8 (below 80) | 125.3 (slow) | MHz | schematic, osc | CI af96dee |
+| Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (design) | 0.964 | 0.965 to 1.031 | 1.064 | | schematic, osc | CI af96dee |
+| Local tuning gain at -40 and 125 C over 0.4 to 0.8 V, of the chord between the trim's taps, every pickable band | 0.92 to 1.08 (project rows) | 0.946 | 0.950 to 1.038 | 1.103 (slow, band 0 at 125 C, unmet) | | schematic, drift | CI af96dee |
+| Temperature travel margin, worst pickable band and calibration end | at least 0 (project row) | 6.4 | 16.9 | 16.9 | MHz | schematic, drift | CI af96dee |
+| Static phase error over 0.3 to 0.9 V at codes 13 and 17, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 26.3 | 26.7 | 28.3 (slow) | ps | extracted pump, pump | CI af96dee |
+| UP/DN overlap, 12 mismatch samples | 120 to 200 (design) | 83 | 109 to 140 | 180 | ps | extracted pump, pump | CI af96dee |
+| Reference spur, worst of codes 13 and 17 at 0.3, 0.6 and 0.9 V, slow corner only | at most -40 (stretch -45) | | | -83.7 | dBc | extracted pump, spur | CI af96dee |
+| Closed-loop bandwidth after trim, every lock point, unmet (the loop gain near lock is above the trim's target, pump_pulsed_gain) | 2.25 to 3.75 | 4.39 | 4.52 to 5.24 | 5.43 | MHz | model, model | CI af96dee |
+| Phase margin after trim, smallest, unmet at tt and slow (same cause) | at least 55 | 50.4 | 54.0 | 56.4 | deg | model, model | CI af96dee |
+| Drift runs that recalibrate or lose lock, 32 a corner, -40 to 125 C and back with the band frozen | 0 (project rows) | 0 | 0 | 0 | | model with the RTL, model | CI af96dee |
+| Closed-loop bandwidth at the drifted lock points, unmet (same cause) | 2.25 to 3.75 (project rows) | 3.71 | 4.12 to 5.45 | 5.65 | MHz | model with the RTL, model | CI af96dee |
+| Phase margin at the drifted lock points, smallest, unmet at tt and slow (same cause) | at least 55 (project row) | 49.6 | 53.2 | 56.3 | deg | model with the RTL, model | CI af96dee |
+| Closed-loop bandwidth at the trim's target gain, 312.5 and 322.27 MHz | 2.25 to 3.75 (project rows) | 2.52 | 2.79 to 2.89 | 3.21 | MHz | loaded vctrl node in the model's loop, filter | CI af96dee |
+| Phase margin at the trim's target gain, worse reference | at least 55 (project row) | 58.00 | 59.47 | 59.47 | deg | loaded vctrl node in the model's loop, filter |
+| Loop gain near lock over code x 12 uA x vdd/1.2 V, codes 12 to 17, 0.3 to 0.9 V | 1 (design) | 1.13 | 1.27 to 2.01 | 2.31 | | extracted pump, gain |
+| Closed-loop bandwidth after trim at the measured gain near lock, codes 12 to 17 at either end of their rounding, unmet (same cause) | 2.25 to 3.75 (project rows) | 3.33 | 3.39 to 5.75 | 5.95 | MHz | extracted pump in the model's loop, gain |
+| Phase margin after trim at the measured gain near lock, smallest, unmet at tt and slow (same cause) | at least 55 (project row) | 49.7 | 53.0 | 55.7 | deg | extracted pump in the model's loop, gain | CI af96dee |
+| Random jitter, 10 kHz to 100 MHz, estimate from device noise | at most 1.5 | 0.136 | 0.220 | 0.380 | ps rms | estimate from device noise through the fitted loop, jitter | CI af96dee |
+| Cold start to lock, worst of 128 | at most 20 | 18.34 | 18.45 | 18.45 | us | model with the RTL, model | CI af96dee |
+| Lock points of the cold starts | 0.35 to 0.85 (design) | 0.461 | 0.479 to 0.739 | 0.761 | V | model with the RTL, model | CI af96dee |
+| vctrl when the preset releases | | 0.571 | 0.601 | 0.630 | V | model, model | CI af96dee |
+| Reaches and holds lock | 1 | 1 | 1 | 1 | | extracted pump, loop (two-run form) | CI af96dee |
+| Lock time after preset release | | 0.51 | 1.03 | 1.03 | us | transistor PFD, extracted pump, filter and preset around a phase-domain oscillator, loop settling run | CI af96dee |
+| Model against transistors, 200 ps phase step | at most 20 | 2.9 | 2.9 | 4.3 | % | extracted pump and model, loop |
+| Model against transistors, 10 ps phase step, excursions after the model settles | at most 20 (project row) | 8.3 | 9.2 | 12.2 | % | extracted pump and model, loop | CI af96dee |
+| Power, both supplies, in lock | at most 100 at tt | 41.5 | 52.2 | 65.2 | mW | extracted pump, loop transistor run | CI af96dee |
+| vctrl_mon threshold, worst distance from its tap | at most 20 (project row) | 6.73 | 6.73 | 7.36 | mV | schematic, vctrl_mon | CI af96dee |
+| vctrl_mon switching charge as a step of vctrl on the 2.0 pF plate of C2 | at most 0.1 (project row) | 0.037 | 0.055 | 0.088 | mV | schematic, vctrl_mon | CI af96dee |
+| Monitor, deviations beyond 2000 ppm not flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI af96dee |
+| Monitor, deviations under 1000 ppm flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI af96dee |
+| Monitor div4 ratio, fb_logic at 270 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI af96dee |
+| Monitor div4 ratio, fb_logic at 370 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI af96dee |
+| Window detector width, smaller of UP and DN leading | at least 50 (design) | 66.7 | 93.9 | 138.7 | ps | schematic, window | CI af96dee |
+| Window detector width, larger of UP and DN leading | at most 150 (design) | 68.4 | 95.9 | 141.2 | ps | schematic, window | CI af96dee |
+| Failed checks of the logic bench | 0 | | 0 | | | model with the RTL, logic (no corners) | CI af96dee |
+| Outputs unknown after reset, feedback and fb_monitor running and stopped | 0 | | 0 | | | Icarus, logic (no corners) | CI af96dee |
+| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.301 | | ns | OpenROAD, flow | CI af96dee |
+| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.116 | | ns | OpenROAD, flow | CI af96dee |
+| Worst slack of the Gray counts into clk_dig, one period of their own clock, slow and fast | at least 0 | | 2.231 | | ns | OpenROAD, flow | CI af96dee |
+| Violations after detailed routing | 0 | | 0 | | | OpenROAD, flow | CI af96dee |
 
-The trim constant K = 660 centres the bandwidth on the attempt-7 PFD and the extracted pump,
-which give about 12 uA a code near lock, and it holds the landing and drifted points within the
-limits with the varactor of this release. The spur's worst point is code 13 at 0.9 V, at
-harmonic 1, with -87.85 dBc (CI run of commit c58fd08, extracted pump). The smallest band step is
+The closed-loop bandwidth and the phase margin after trim are not met. The trim and the filter are
+designed for a loop gain of code x 12 uA at 1.2 V, scaled with vdd, and at that gain the loop has
+2.52 to 3.21 MHz and at least 58.0 degrees on the loaded vctrl node (filter rows). Near lock the PFD's
+output drivers widen the UP minus DN difference about 1.9 times on the way to the pump, by an
+amount that moves with vctrl, so the loop runs at 1.13 to 2.31 times that gain (gain bench), and
+the model, which takes its pump from the same measurement, reads the bandwidths and margins above.
+The spur's worst point is code 13 at 0.9 V, at harmonic 1, with -83.66 dBc (CI run of commit
+af96dee, extracted pump). The smallest band step is
 below the design's 80 MHz, because the step follows the cube of frequency and the steps between the
 slowest bands are the smallest. Coverage and overlap are measured directly and met, with every
 adjacent pair overlapping by at least 1.016 of its own step. The stretch limit of the spur is met,
@@ -254,7 +262,7 @@ in one band, with pump_en rising at 10 ns and a 200 ps reference step.
 | LV MOS, monitor div4 | 1.32 V | 1.254 | 1.191 | 1.310 | yes | schematic, loop step run |
 | LV MOS, vctrl_mon | 1.32 V | 1.200 | 1.140 | 1.260 | yes | schematic, loop step run |
 
-All figures are from CI c58fd08. Four limits are not held. The PFD's floating stack node between
+All figures are from CI af96dee. Four limits are not held. The PFD's floating stack node between
 its NOR pull-ups puts up to 1.545 V across an LV MOS (mpr2), and its kick on ref and fb puts
 1.335 V on refbuf, div4 and tspc_div2 at fast. In the extracted pump a device of the enable path
 sees up to 1.510 V after pump_en rises, where the schematic read 1.25 V, and its cause is not yet
@@ -272,8 +280,8 @@ release 1.2.
 ![loop bench settling run at tt](plots/lock_tt.png)
 
 The loop bench's settling run at tt (`make sim`) puts the transistor PFD, extracted pump, filter
-and preset around a phase-domain oscillator fitted at the corner, in band 7. It locked 0.752 us
-after release, as in CI c58fd08, in a clean clone of commit c58fd08 with an empty HOME (13.9
+and preset around a phase-domain oscillator fitted at the corner, in band 7. It locked 1.034 us
+after release, as in CI af96dee, in a clean clone of commit af96dee with an empty HOME (18.4
 minutes of wall time).
 
 ![cold start at tt, 312.5 MHz, model](plots/cold_start_tt.png)
@@ -293,8 +301,8 @@ The drawn pump with its replica leg and bias DAC (`make layout`).
 ![phase noise by source at tt, estimate from device noise](plots/phase_noise_tt.png)
 
 Phase noise at the output by source at tt and the worse reference, from the jitter bench run at tt
-(`make jitter`) on the schematic with the extracted pump at commit 012b8cf, which reads the CI run's
-0.222 ps. Every curve is an estimate from .noise at the
+in CI af96dee (0.220 ps, schematic with the extracted pump), drawn from that run by
+`tools/plot_phase_noise.py` as `make jitter` does. Every curve is an estimate from .noise at the
 blocks' bias points and the oscillator's impulse sensitivity, shaped by the loop fitted at the
 corner.
 
@@ -304,16 +312,16 @@ These entries of `signoff/pending` are not met or not built.
 
 | Key | What is open | Where it stands |
 |---|---|---|
-| phase_error | static phase error at the slow corner with mismatch, after seven attempts | 30.2 ps at slow, 1 of 12 samples over 30 ps, at codes 13 and 17, extracted pump, CI c58fd08 (29.2 ps at tt and 29.5 ps at fast; the pump's own configuration meets the row at nominal) |
-| drift_kvco_hot_max | local gain of band 0 at slow and 125 C, drift bench | 1.103 against 1.08, CI c58fd08; band 0 is reached only through the trim's band step |
+| bandwidth_high, phase_margin, drift_bandwidth_high, drift_phase_margin, gain_bandwidth_high, gain_phase_margin | closed-loop bandwidth and phase margin after trim, at the landing and drifted lock points (model) and at the measured gain near lock (gain bench) | up to 5.43, 5.65 and 5.95 MHz against 3.75, and 50.4, 49.6 and 49.7 deg at slow against 55, CI af96dee |
+| drift_kvco_hot_max | local gain of band 0 at slow and 125 C, drift bench | 1.103 against 1.08, CI af96dee; band 0 is reached only through the trim's band step |
 | kvco_crossings | local gain at the crossings of the specification's ranges, osc and drift benches outside CI | 0.806 to 1.138 at worst (ff MOS against wcs passives); band rows and temperature budget hold |
-| drift_cpu | the drift bench with the model's own temperature tables over its CPU budget | 10.3 to 13.2 min a corner against 8, CI c58fd08 |
+| drift_cpu | the drift bench with the model's own temperature tables over its CPU budget | 10.7 to 13.6 min a corner against 8, CI af96dee |
 | pfd_stress | LV MOS stress in the PFD and on its neighbours | 1.545 V at fast against 1.32 V, and none of nine tries went below 1.345 V there |
 | pump_stress | LV MOS stress in the extracted pump's enable path | 1.510 V at fast against 1.32 V |
 | window_stress | LV MOS stress in the window detector in the whole deck at fast | 1.331 V against 1.32 V (1.318 V in its own bench) |
-| pfd_overlap | UP/DN overlap below 120 ps at tt and fast | 94 to 112 ps at fast |
-| pump_pulsed_gain | pulsed pump current is 1.17 to 1.45 times code x 10 uA near lock, not mended | trim constant centred on the measured loop |
-| pump_enable_step | vctrl step when the pump is enabled, cause not known | -0.82 to -0.28 mV with mismatch, extracted pump |
+| pfd_overlap | UP/DN overlap below 120 ps at tt and fast | 109 ps at tt and 83 to 112 ps at fast, CI af96dee |
+| pump_pulsed_gain | the loop gain near lock is 1.13 to 2.31 times the trim's target, because the PFD's first driver stage passes on about 1.9 ps of width difference a ps of offset | two driver attempts recorded (`doc/notes/pump-near-lock-gain.md`), neither adopted because each moves the static phase offset by tens of ps |
+| pump_enable_step | vctrl step when the pump is enabled, cause not known | -1.33 to -0.61 mV with mismatch, extracted pump, CI af96dee |
 | tspc | the feedback's last stage is a static transmission-gate divide-by-2 | TSPC versions read 1.349 V or more at fast |
 | bank_drain_bias | the bank's off bits share one drain-bias divider that sags as bits turn on | steps 9.4 to 11.0 fF about a 10.0 fF mean, 10.2% at fast against 25% |
-| ci_time | the whole of CI is inside 60 minutes but over the specification's aim of 30 | 2432 s and 5.1 h of CPU on 8 cores, CI c58fd08 |
+| ci_time | the whole of CI is inside 60 minutes but over the specification's aim of 30 | 3238 s and 6.8 h of CPU on 8 cores, CI af96dee |

@@ -140,3 +140,20 @@ The model bench grew by its tables at -40 and 125 C (1.9 to 4.4 minutes a corner
 runs (about 0.5 minutes). The drift bench with the model's tables is over its 8-minute budget a
 corner (`drift_cpu` in `signoff/pending`). It starts last because signoff orders benches by the
 locked rows that first name them, and no locked row names it.
+
+## The gain bench and the 10 ps step
+
+The CI run of commit af96dee (clean clone, empty HOME, nothing else on the machine) took 3238 s
+and 408 minutes of CPU, and its rows ended at 51.4 minutes. Three additions account for about an
+hour of that CPU. The loop bench runs a second whole-deck step run, the 10 ps step with 24 cycles
+after it, beside the 200 ps one (9.0 to 10.2 minutes of CPU a corner, against 11.8 to 14.1 for the
+200 ps run). The model bench's pulsed charge takes 15 fb offsets a point where it took 5 (7.7 to
+9.0 minutes a corner). The gain bench is new (3.9 to 4.7 minutes a corner, against its budget of
+8). The rest of the difference from the 2432 s of commit c58fd08 was not separated.
+
+| Where | CPU, commit c58fd08 | CPU, commit af96dee |
+|---|---|---|
+| loop benches | 80 min | 127 min |
+| model benches | 63 min | 89 min |
+| jitter benches | 28 min | 35 min |
+| whole run | 305 min, 2432 s | 408 min, 3238 s |

@@ -8,7 +8,7 @@ with a source, steps the feedback edge at the PFD in 5 ps steps over -25 to +25 
 +-150 ps, integrates the source's current over each reference cycle and fits a line through the
 points within 10 ps of the zero of net charge, which is where the loop sits. At codes 12 to 17 and
 0.3, 0.6 and 0.9 V (`signoff sim signoff/dubcp.toml gain`, schematic blocks with the extracted
-pump, design runs of commit 8f37a49) it reads:
+pump, CI run of commit af96dee, the same figures as the design runs of commit 8f37a49) it reads:
 
 | Corner | Slope over code x 12 uA x vdd/1.2 V | Zero of net charge | Bandwidth after trim | Least margin |
 |---|---|---|---|---|
