@@ -114,4 +114,8 @@ it meets a flatter line fitted through +-75 and +-150 ps on each side (`model_fi
 The loop bench compares the model with the transistors on a 10 ps step as well as the 200 ps one.
 The 10 ps run of the model first settles for 600 cycles to its own lock, because its start drifts
 by about 0.4 ps a cycle at the transistors' lock point, and the two runs are compared on their
-excursions from their own errors before the step.
+excursions from their own errors before the step. The transistor run is not perfectly still
+either. At slow it moves by about 0.4 ps a cycle before the step (its start lies within 0.1 MHz of
+32 times the reference), and the comparison keeps that drift in the difference. In the CI run of
+commit af96dee the 10 ps comparison reads 9.15%, 8.33% and 12.22% at tt, slow and fast, and the
+200 ps one 2.91%, 4.31% and 2.99%.
