@@ -240,14 +240,14 @@ corner, never a transient jitter.
 | UP/DN overlap | 120 to 200 ps (plan) | 109 to 140 | 152 to 180 | 83 to 112 | extracted pump, pump |
 | Reference spur, worst of codes 13 and 17 at 0.3, 0.6 and 0.9 V | at most -40 dBc (stretch -45) | | -83.7 | | extracted pump, spur |
 | Closed-loop bandwidth after trim, smallest | at least 2.25 MHz | 4.52 | 4.57 | 4.39 | model, model |
-| Closed-loop bandwidth after trim, largest | at most 3.75 MHz | 5.24 (unmet) | 5.43 (unmet) | 5.17 (unmet) | model, model |
-| Phase margin after trim, smallest | at least 55 deg | 54.0 (unmet) | 50.4 (unmet) | 56.4 | model, model |
+| Closed-loop bandwidth after trim, largest, unmet because the loop gain near lock is above the trim's target (pump_pulsed_gain) | at most 3.75 MHz | 5.24 (unmet) | 5.43 (unmet) | 5.17 (unmet) | model, model |
+| Phase margin after trim, smallest, unmet at tt and slow for the same reason | at least 55 deg | 54.0 (unmet) | 50.4 (unmet) | 56.4 | model, model |
 | Drift runs that recalibrate or lose lock, of 32 a corner | 0 (project rows) | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model |
-| Closed-loop bandwidth at the drifted lock points | 2.25 to 3.75 MHz (project rows) | 4.12 to 5.45 (unmet) | 3.71 to 5.65 (unmet) | 4.19 to 5.20 (unmet) | model with the RTL, model |
-| Phase margin at the drifted lock points, smallest | at least 55 deg (project row) | 53.2 (unmet) | 49.6 (unmet) | 56.3 | model with the RTL, model |
+| Closed-loop bandwidth at the drifted lock points, unmet for the same reason | 2.25 to 3.75 MHz (project rows) | 4.12 to 5.45 (unmet) | 3.71 to 5.65 (unmet) | 4.19 to 5.20 (unmet) | model with the RTL, model |
+| Phase margin at the drifted lock points, smallest, unmet at tt and slow for the same reason | at least 55 deg (project row) | 53.2 (unmet) | 49.6 (unmet) | 56.3 | model with the RTL, model |
 | Loop gain near lock over code x 12 uA x vdd/1.2 V, codes 12 to 17, 0.3 to 0.9 V | 1 (design) | 1.27 to 2.01 | 1.13 to 1.87 | 1.42 to 2.31 | extracted pump, gain |
-| Closed-loop bandwidth after trim at the measured gain near lock, codes 12 to 17 at either end of their rounding, 0.3 to 0.9 V | 2.25 to 3.75 MHz (project rows) | 3.39 to 5.75 (unmet) | 3.33 to 5.65 (unmet) | 3.41 to 5.95 (unmet) | extracted pump in the model's loop, gain |
-| Phase margin after trim at the measured gain near lock, smallest | at least 55 deg (project row) | 53.0 (unmet) | 49.7 (unmet) | 55.7 | extracted pump in the model's loop, gain |
+| Closed-loop bandwidth after trim at the measured gain near lock, codes 12 to 17 at either end of their rounding, 0.3 to 0.9 V, unmet for the same reason | 2.25 to 3.75 MHz (project rows) | 3.39 to 5.75 (unmet) | 3.33 to 5.65 (unmet) | 3.41 to 5.95 (unmet) | extracted pump in the model's loop, gain |
+| Phase margin after trim at the measured gain near lock, smallest, unmet at tt and slow for the same reason | at least 55 deg (project row) | 53.0 (unmet) | 49.7 (unmet) | 55.7 | extracted pump in the model's loop, gain |
 | Phase margin at the trim's target gain, worse reference | at least 55 deg (project row) | 59.47 | 58.00 | 59.11 | loaded vctrl node in the model's loop, filter |
 | Closed-loop bandwidth at the trim's target gain, 312.5 and 322.27 MHz | 2.25 to 3.75 MHz (project rows) | 2.79 to 2.80, 2.87 to 2.89 | 3.10 to 3.12, 3.19 to 3.21 | 2.52 to 2.53, 2.60 to 2.61 | loaded vctrl node in the model's loop, filter |
 | Random jitter, 10 kHz to 100 MHz, worse reference | at most 1.5 ps | 0.220 | 0.380 | 0.136 | estimate from device noise through the fitted loop, jitter |
