@@ -106,6 +106,51 @@ at fast (mnu3 and mnd7 at 1.329 V), on top of the latch and reset devices that a
 slope at about the DC current, K would also have to rise by about a sixth to bring the loop back to
 12 uA a code, and the pump and spur benches would move to the codes that follow.
 
+Attempt 3 (not adopted) shortened the latch pulse instead, so that the static offsets shrink in
+ps while the drivers still settle. It keeps attempt 2's drivers (up first stage 9/4.5 um, down
+first stage 8.6/4.5 um, down pass gate 1/2 um), drops the two delay inverters and the 2 kOhm rppd,
+so that the NOR drives the reset gates itself, and widens the pump's output gate to 64 um (8
+fingers). That gate fits in the present pump outline (73588 um2), and the regenerated layout
+passes DRC, LVS and extraction (`signoff run signoff/dubcp_pump.toml --only drc,lvs,pex`). We
+call the variant r14. Its pulses at the pump are 144, 199 and 104 ps wide at tt, slow and fast,
+against 213, 289 and 158 ps in attempt 2. Scratch decks (gain-bench offsets, codes 12 and 17, 0.3
+to 0.9 V, schematic pump with the wider gate) and the project's gain and pump benches in a scratch
+copy (extracted pump with the wider gate, run once outside CI) read:
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| Near-lock slope over the DC current (scratch) | 1.29 to 1.55 | 1.13 to 1.50 | 1.38 to 1.70 |
+| Zero of net charge (scratch) | -5.0 to 0.0 ps | -9.6 to +11.6 ps | -7.5 to +0.6 ps |
+| Pump bench, worst of 12 samples | 20.91 ps | 25.24 ps | 18.07 ps |
+| Pump bench, overlap at code 13, 0.6 V | 133 to 144 ps | 185 to 197 ps | 95 to 104 ps |
+| Gain bench, bandwidth after trim (K = 660) | 2.72 to 3.72 MHz | 2.38 to 3.24 MHz | 3.02 to 4.07 MHz |
+| Gain bench, least margin | 57.37 deg | 57.46 deg | 57.72 deg |
+
+The static phase error now holds at every corner, and the margin is well inside its row. But the
+bandwidth spans 2.38 to 4.07 MHz, a ratio of 1.71, so no K brings both ends inside 2.25 to 3.75
+MHz. About 1.3 of that ratio lies between the corners. Part of it is the near-lock excess, which
+is largest where the pulses are shortest (fast). The other part is the pump's DC current, which
+does not track the filter's rppd as intended. At code 12 and 0.6 V, the DC current times the
+filter R over vdd is 0.923 of tt at slow and 1.060 at fast. An operating point with monitors in
+the reference path splits this into the reference amplifier's offset (+7.9 mV at slow and -5.8 mV
+at fast, which is -2.5% and +2.1%), the ratio of mcopy to mvi (0.924, 0.962 and 0.970 at slow, tt
+and fast, because mcopy's drain sits at vbd, about 0.4 V below mvi's), and the output mirror
+(2.11, 2.14 and 2.19 times the master). Doubling the length of mvi and mcopy moved the slow figure
+by less than 0.1%, so it is not the fix.
+
+Variants around r14 show the trade. A more linear down path (pass gate 1.2/2.4 or 1.4/2.8 um)
+narrows the slope spread but raises the slow zero at 0.9 V to +22 to +32 ps. Putting an rppd of 2
+to 6 kOhm back between the NOR and the reset gates makes the slope 0.96 to 1.18 of the DC current
+(a bandwidth spread of about 1.4 by the same arithmetic), but lengthens the pulses and moves the
+slow zero to +28 to +43 ps. Attempt 2's drivers with the old reset path and only the rppd
+removed read 1.03 to 1.27 of the DC current at all corners, but the pump bench puts its slow
+corner at 45.82 ps.
+
+What remains is the pump's current across corners. With the DC current tracking the filter R
+within about 2%, r14's spread would fall to about 1.55, inside the 1.67 allowed. That is a change
+to the pump's reference path (its amplifier and the mirror from mcopy), with a new layout and
+every pump bench rerun, and it was not made.
+
 ## What the benches do now
 
 The model bench measures the pulsed charge the same way as the gain bench, at the codes the trim
