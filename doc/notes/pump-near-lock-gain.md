@@ -128,12 +128,13 @@ copy (extracted pump with the wider gate, run once outside CI) read:
 
 The static phase error now holds at every corner, and the margin is well inside its row. But the
 bandwidth spans 2.38 to 4.07 MHz, a ratio of 1.71, so no K brings both ends inside 2.25 to 3.75
-MHz. About 1.3 of that ratio lies between the corners. Part of it is the near-lock excess, which
+MHz. About 1.26 of that ratio lies between the corners (their geometric centres are 2.78 MHz at slow
+and 3.50 MHz at fast). Part of it is the near-lock excess, which
 is largest where the pulses are shortest (fast). The other part is the pump's DC current, which
-does not track the filter's rppd as intended. At code 12 and 0.6 V, the DC current times the
-filter R over vdd is 0.923 of tt at slow and 1.060 at fast. An operating point with monitors in
-the reference path splits this into the reference amplifier's offset (+7.9 mV at slow and -5.8 mV
-at fast, which is -2.5% and +2.1%), the ratio of mcopy to mvi (0.924, 0.962 and 0.970 at slow, tt
+does not track the filter's rppd as intended. At code 12 and 0.6 V, the UP current times the
+gain bench's fitted filter R over vdd is 0.923 of tt at slow and 1.060 at fast. An operating point with monitors in
+the reference path splits this into the reference amplifier's offset (s sits 7.9 mV above vref at slow
+and 5.8 mV below it at fast, so the reference current is 2.8% low and 1.8% high), the ratio of mcopy to mvi (0.924, 0.962 and 0.970 at slow, tt
 and fast, because mcopy's drain sits at vbd, about 0.4 V below mvi's), and the output mirror
 (2.11, 2.14 and 2.19 times the master). Doubling the length of mvi and mcopy moved the slow figure
 by less than 0.1%, so it is not the fix.
@@ -141,9 +142,10 @@ by less than 0.1%, so it is not the fix.
 Variants around r14 show the trade. A more linear down path (pass gate 1.2/2.4 or 1.4/2.8 um)
 narrows the slope spread but raises the slow zero at 0.9 V to +22 to +32 ps. Putting an rppd of 2
 to 6 kOhm back between the NOR and the reset gates makes the slope 0.96 to 1.18 of the DC current
-(a bandwidth spread of about 1.4 by the same arithmetic), but lengthens the pulses and moves the
-slow zero to +28 to +43 ps. Attempt 2's drivers with the old reset path and only the rppd
-removed read 1.03 to 1.27 of the DC current at all corners, but the pump bench puts its slow
+(a bandwidth spread of about 1.35, estimated from the slopes, the
+filter R and the trim's rounding, not run in the gain bench), but lengthens the pulses and moves the
+slow zero to +28 to +43 ps. Attempt 2's drivers with the old reset path, only the rppd
+removed and the wider output gate read 1.03 to 1.27 of the DC current at all corners, but the pump bench puts its slow
 corner at 45.82 ps.
 
 What remains is the pump's current across corners. With the DC current tracking the filter R
