@@ -148,10 +148,57 @@ slow zero to +28 to +43 ps. Attempt 2's drivers with the old reset path, only th
 removed and the wider output gate read 1.03 to 1.27 of the DC current at all corners, but the pump bench puts its slow
 corner at 45.82 ps.
 
-What remains is the pump's current across corners. With the DC current tracking the filter R
-within about 2%, r14's spread would fall to about 1.55, inside the 1.67 allowed. That is a change
-to the pump's reference path (its amplifier and the mirror from mcopy), with a new layout and
-every pump bench rerun, and it was not made.
+What remained was the pump's current across corners. With the DC current tracking the filter R
+within about 2%, r14's spread was estimated to fall to about 1.55, inside the 1.67 allowed.
+
+Attempt 4 (adopted) keeps r14 and changes the pump's reference path. A DC operating point of the
+pump with UP on and vctrl held at 0.6 V (code 12, schematic pump, scratch decks at tt, slow and
+fast) showed why the five-transistor amplifier had so much offset: its output gvi sat 144 mV above
+the diode node oa at slow and 125 mV below it at fast, and the amplifier's gain was only about 18
+at slow (its PMOS load near the edge of saturation at 1.14 V). Longer loads or pair, or a wider mvi
+alone, moved the offset from one corner to the other (up to -42 mV at fast) but did not remove
+it. A symmetrical amplifier fixes it: the pair works into two PMOS diodes, whose mirrors drive gvi
+up and, through a long NMOS mirror (4/4 um), down, so the pair's drains sit at the same voltage
+whatever gvi is. mvi and mcopy are two fingers wide (2.4/3 um), which lowers gvi by about 0.17 V
+and keeps mcopy saturated with its drain on vbd, and the follower's tail mftn keeps 25 times mvi
+(50 fingers). Of 84 variants of the amplifier and mirror sizes, the chosen one reads:
+
+| Part of the UP current x filter R / vdd, slow and fast over tt | r14 | Attempt 4 |
+|---|---|---|
+| Amplifier offset, s - vref | +7.9, -5.8 mV | +3.6, +1.9 mV (tt +2.6) |
+| mcopy over mvi | 0.924, 0.970 (tt 0.962) | 0.952, 0.962 (tt 0.957) |
+| Reference current x R / vdd | 0.935, 1.030 | 0.990, 1.009 |
+| Whole UP current x R / vdd | 0.922, 1.060 | 0.972, 1.040 |
+
+The rest is the output mirror: mnr's drain sits 0.22 to 0.33 V above mnm's in weak inversion, and
+its ratio reads 2.100, 2.129 and 2.177 at slow, tt and fast. Longer sinks (5 to 8 um) improved the whole
+ratio by at most 1.2%, and at the present area they lose up to a fifth of the DN current at 0.3 V
+(code 20), so they were not taken. The reference loop settles a 4 uA, 20 ns kick on s with one undershoot and no ringing
+at every corner (scratch transient). The new devices fit the generated layout, which grows to
+396.5 by 252.5 um (100110 um2) and passes DRC, LVS and extraction (`signoff run
+signoff/dubcp_pump.toml --only drc,lvs,pex`); the planted crossed-replica fault still fails LVS.
+
+With the filter R at 6.0 kOhm the gain bench (`signoff sim signoff/dubcp.toml gain --corner
+tt,slow,fast`, extracted pump, scratch copy) read 2.45 to 3.99 MHz, a spread of 1.633. Centring
+by a longer Rvi (a 7 to 8% smaller current) narrowed the low end in proportion but the high end
+less (2.29 to 3.77 MHz at 8%), because part of the near-lock excess does not scale with the
+current, so the spread grew to 1.648. Centring by the filter R scales both ends alike, and R =
+5.55 kOhm (2 by 42.68 um) gives 2.265 to 3.729 MHz with at least 58.4 degrees of margin in the
+same bench. The pump bench with the 6.0 kOhm filter read a worst static phase error of 26.56 ps
+(slow), with the overlap at 133 to 144 ps (tt), 184 to 198 ps (slow) and 94 to 103 ps (fast).
+
+The PFD's new drivers also moved its DN edge: with ref and fb aligned it now rises 6 to 11 ps
+before UP (a transient of the model bench's window deck at tt, slow and fast), where it rose about
+25 ps after it, so the window detector, whose up inverter was made the slower to centre it, read
+133 and 61 ps (UP and DN leading) at tt and did not flag an UP lead of 197 ps at slow, and the
+model bench stopped there. Its up inverter's pull-down is now 1 um and its dn inverter's 0.7 um,
+and a window deck with 20 ps steps of offset flags both sides between 80 and 101 ps at tt, 120
+and 140 ps at slow and 60 and 80 ps at fast.
+
+The rows now close with little room: 0.7% at the low end and 0.6% at the high end. The spread
+that is left is mostly within each corner (1.36 to 1.37), from the near-lock excess that does not
+scale with the code (largest at 0.3 V: about 82 uA at tt against 23 uA at 0.9 V, from a line
+through codes 12 to 17) and from the trim's rounding at the low codes (12/11.5 against 17/17.5).
 
 ## What the benches do now
 
