@@ -359,8 +359,7 @@ marked CI c58fd08 from the same run on commit c58fd08 (release 1.2).
    * - R27
      - The PFD's weak first driver stage doubles the loop gain near lock, by vctrl.
      - serious
-     - Wider first driver stages and the NOR on the reset gates; a symmetrical reference
-       amplifier so Icp x R tracks over corners; filter R 5.55 kOhm centres the loop.
+     - Open, with two driver attempts recorded and neither adopted.
      - The gain bench and the 10 ps model step.
 
 Checks found sound
