@@ -187,6 +187,12 @@ current, so the spread grew to 1.648. Centring by the filter R scales both ends 
 same bench. The pump bench with the 6.0 kOhm filter read a worst static phase error of 26.56 ps
 (slow), with the overlap at 133 to 144 ps (tt), 184 to 198 ps (slow) and 94 to 103 ps (fast).
 
+In the gain bench the rows close with little room: 0.7% at the low end and 0.6% at the high end. The
+spread that is left is mostly within each corner (1.36 to 1.37), from the near-lock excess that
+does not scale with the code (largest at 0.3 V: about 82 uA at tt against 23 uA at 0.9 V, from a
+line through codes 12 to 17) and from the trim's rounding at the low codes (12/11.5 against
+17/17.5).
+
 The PFD's new drivers also moved its DN edge: with ref and fb aligned it now rises 6 to 11 ps
 before UP (a transient of the model bench's window deck at tt, slow and fast), where it rose about
 25 ps after it, so the window detector, whose up inverter was made the slower to centre it, read
@@ -194,12 +200,6 @@ before UP (a transient of the model bench's window deck at tt, slow and fast), w
 model bench stopped there. Its up inverter's pull-down is now 1 um and its dn inverter's 0.7 um,
 and a window deck with 20 ps steps of offset flags both sides between 80 and 101 ps at tt, 120
 and 140 ps at slow and 60 and 80 ps at fast.
-
-In that bench the rows close with little room: 0.7% at the low end and 0.6% at the high end. The
-spread that is left is mostly within each corner (1.36 to 1.37), from the near-lock excess that
-does not scale with the code (largest at 0.3 V: about 82 uA at tt against 23 uA at 0.9 V, from a
-line through codes 12 to 17) and from the trim's rounding at the low codes (12/11.5 against
-17/17.5).
 
 The whole design with the re-centred window (commit fe34736) went through `.ci/run` in a clean
 clone, which was stopped after 87 minutes, before its pump bench had finished and before the spur,
@@ -212,12 +212,27 @@ the least margin 58.66 degrees, so those rows held. Two things keep the attempt 
   slow (fast had not finished), against 20% and the 9.15% and 8.33% of the design in use. The
   200 ps step agrees within 3.13% and 3.60%. The cause was not looked for.
 - The loop bench's transistor runs are slower. The 200 ps step took 1562, 1592 and 2079 s of
-  analysis at tt, slow and fast and the 10 ps step 1328, 1258 and 1681 s, and the run was at 87
+  analysis at tt, slow and fast and the 10 ps step 1328, 1258 and 1681 s (the bench prints 12.0
+  and 12.4 s of CPU a simulated ns at tt and slow, and 66.5 and 76.1 minutes of wall time), and the run was at 87
   minutes with those benches still to start, against 61 minutes for the whole of CI on
   the design in use. Which of the new PFD, the larger extracted pump and the window change costs
   the time was not separated.
 
 The loop bench also read the largest LV MOS voltage in the PFD at 1.467 V (tt) and 1.375 V (slow),
-in the pump at 1.411 and 1.379 V, and in the window detector at 1.275 and 1.201 V, and the
-window bench at fast read 1.327 V in the window detector (1.318 V before), from the PFD's up
-overshooting vdd.
+in the pump at 1.411 and 1.379 V, and in the window detector at 1.275 and 1.201 V. The window
+bench (scratch copy) read 1.327 V in the window detector at fast, against 1.318 V before, and its
+cause was not looked at.
+
+## What the benches do now
+
+The model bench measures the pulsed charge the same way as the gain bench, at the codes the trim
+can pick and five points of the window, and the model's pump takes the near-lock line out to where
+it meets a flatter line fitted through +-75 and +-150 ps on each side (`model_fit.two_line_charge`).
+The loop bench compares the model with the transistors on a 10 ps step as well as the 200 ps one.
+The 10 ps run of the model first settles for 600 cycles to its own lock, because its start drifts
+by about 0.4 ps a cycle at the transistors' lock point, and the two runs are compared on their
+excursions from their own errors before the step. The transistor run is not perfectly still
+either. At slow it moves by about 0.4 ps a cycle before the step (its start lies within 0.1 MHz of
+32 times the reference), and the comparison keeps that drift in the difference. In the CI run of
+commit af96dee the 10 ps comparison reads 9.15%, 8.33% and 12.22% at tt, slow and fast, and the
+200 ps one 2.91%, 4.31% and 2.99%.
