@@ -159,7 +159,7 @@ at slow (its PMOS load near the edge of saturation at 1.14 V). Longer loads or p
 alone, moved the offset from one corner to the other (up to -42 mV at fast) but did not remove
 it. A symmetrical amplifier fixes it: the pair works into two PMOS diodes, whose mirrors drive gvi
 up and, through a long NMOS mirror (4/4 um), down, so the pair's drains sit at the same voltage
-whatever gvi is. mvi and mcopy are two fingers wide (2.4/3 um), which lowers gvi by about 0.17 V
+whatever gvi is. mvi and mcopy are two fingers wide (2.4/3 um), which lowers gvi by 0.15 to 0.20 V
 and keeps mcopy saturated with its drain on vbd, and the follower's tail mftn keeps 25 times mvi
 (50 fingers). Of 84 variants of the amplifier and mirror sizes, the chosen one reads:
 
