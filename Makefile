@@ -10,17 +10,20 @@ PUMP_CONFIG := signoff/dubcp_pump.toml
 
 # The whole configuration's rows name the longest benches first (loop, model, jitter), so its eight
 # jobs start the long chains at once. The pump's configuration (three nominal runs, DRC, LVS and
-# the extraction) runs beside it on one job. A command bench takes more cores for its further
-# ngspice, vvp and verilated runs only while the machine has fewer heavy processes than cores
-# (tools/cores.py), so the machine holds at most nine runs for the pump's first minutes and eight
-# after.
-test: pytest extract
-	@status=0; rm -f build/signoff_pump.status; \
+# the extraction) runs beside it on one job, and so does the pytest suite, whose result is printed
+# and judged at the end. A command bench takes more cores for its further ngspice, vvp and
+# verilated runs only while the machine has fewer heavy processes than cores (tools/cores.py), so
+# the machine holds at most nine runs for the pump's first minutes and eight after.
+test: extract
+	@status=0; rm -f build/signoff_pump.status build/pytest.status; \
+	( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
 	( $(SIGNOFF) run $(PUMP_CONFIG) -j 1 > build/signoff_pump.log 2>&1; \
 	  echo $$? > build/signoff_pump.status ) & \
 	$(SIGNOFF) run $(CONFIG) -j 8 || status=$$?; \
 	wait; cat build/signoff_pump.log; \
 	[ "$$(cat build/signoff_pump.status)" = 0 ] || status=1; \
+	echo "== pytest"; cat build/pytest.log; \
+	[ "$$(cat build/pytest.status)" = 0 ] || status=1; \
 	echo "== bench times"; \
 	$(PYTHON) tools/ci_times.py build/signoff/dubcp build/signoff/dubcp_pump || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

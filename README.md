@@ -63,7 +63,7 @@ SIGNOFF OPEN, and the open rows are listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the closed loop at typical (loop bench, two-run form, about 20 minutes on 8 cores) and writes `doc/plots/lock_tt.png` |
-| `make test` | what CI runs: the pytest suite, the pump's layout and extraction, then `signoff run` on `signoff/dubcp.toml` (8 jobs) with `signoff/dubcp_pump.toml` (1 job) beside it, then the wall time of every bench run and `signoff/pending` |
+| `make test` | what CI runs: the pump's layout and extraction, then `signoff run` on `signoff/dubcp.toml` (8 jobs) with `signoff/dubcp_pump.toml` (1 job) and the pytest suite beside it, then the pytest output, the wall time of every bench run and `signoff/pending`; a failed pytest fails it |
 | `make layout` | draws the pump into `build/layout/pump.gds` |
 | `make extract` | the pump's extraction for simulation, `build/layout/pump_extracted.spice` |
 | `make loop-full` | the whole transistor loop at typical in one run (about 80 minutes), writes `doc/records/loop_full_tt.txt` and `doc/plots/lock_full_tt.png` |

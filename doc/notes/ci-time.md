@@ -1,6 +1,6 @@
 # CI time
 
-CI runs `make test`: the pytest suite, the pump's layout and extraction, then `signoff run` on
+CI runs `make test`: the pump's layout and extraction, then `signoff run` on
 `signoff/dubcp.toml` (8 jobs) with `signoff/dubcp_pump.toml` (1 job) beside it. signoff starts the
 benches in the order in which the locked rows first name them (loop, model, jitter, flow, osc, pump
 samples, spur, logic, then our own rows), every corner and sample of one bench before the next,
