@@ -206,17 +206,47 @@ clone, which was stopped after 87 minutes, before its pump bench had finished an
 drift, gain, window and later benches had started.
 The model bench had finished at every corner. Its bandwidth after trim reads 2.48 to 3.30 MHz
 (tt), 2.48 to 3.08 (slow) and 2.60 to 3.55 (fast), the drifted lock points 2.36 to 3.73 MHz, and
-the least margin 58.66 degrees, so those rows held. Two things keep the attempt out.
+the least margin 58.66 degrees, so those rows held. Two things kept the attempt out when it was
+reverted.
 
 - The loop bench's 10 ps phase step no longer agrees with the model: 57.31% at tt and 21.57% at
   slow (fast had not finished), against 20% and the 9.15% and 8.33% of the design in use. The
-  200 ps step agrees within 3.13% and 3.60%. The cause was not looked for.
-- The loop bench's transistor runs are slower. The 200 ps step took 1562, 1592 and 2079 s of
-  analysis at tt, slow and fast and the 10 ps step 1328, 1258 and 1681 s (the bench prints 12.0
-  and 12.4 s of CPU a simulated ns at tt and slow, and 66.5 and 76.1 minutes of wall time), and the run was at 87
-  minutes with those benches still to start, against 61 minutes for the whole of CI on
-  the design in use. Which of the new PFD, the larger extracted pump and the window change costs
-  the time was not separated.
+  200 ps step agrees within 3.13% and 3.60%.
+- The CI run was over 80 minutes, which at the time was put down to the new circuits. Its loop bench
+  printed 12.0 and 12.4 s of CPU a simulated ns at tt and slow (the 200 ps step took 1562, 1592 and
+  2079 s of analysis at tt, slow and fast, the 10 ps step 1328, 1258 and 1681 s). A later check
+  shows it is the machine, not the design. The tt step decks of this run and of the CI run of the
+  design in use (commit 686a1b2, same machine, stopped unfinished), cut to 12 ns and run side by
+  side with nothing else on the machine, took 117.2 and 113.2 s of analysis for the same 6079 time
+  points. A mismatch sample of the unchanged pump bench took 183 s of CPU on this machine (two such
+  runs at once, nothing else running), against 1.4 to 1.6 minutes in the CI run of commit af96dee,
+  so the machine ran about twice as slow as it did for that run.
+
+Why the 10 ps step disagrees, read from the run's own files afterwards. The loop bench places the
+reference so that the transistors start with fb on ref (0 ps), and the model's run first settles
+600 cycles to its own lock. The pump's zero of net charge at the lock point, which the model takes
+from the loop bench's own pulsed charge at code 20, lies at -9.97 ps at tt (0.3507 V) and -0.15 ps
+at slow (0.6222 V). A pulse deck with 1 ps steps of offset (code 20, 0.35 V, tt, scratch) reads a
+straight line of 271 uA through -20 to +9 ps with its zero at -8.4 ps (the design in use: 353 uA,
+zero at -1.8 ps), so there is no dead zone.
+
+- At tt the transistors started 9.8 ps off their zero of net charge, so before the step they were
+  already moving toward it, and the step took them to -10.8 ps, about 0.8 ps past it. They then
+  recovered 1.1 ps in 24 cycles, where the model, stepped 10 ps away from its own zero, recovered
+  7.0 ps. The same 10 ps step deck was run again with every reference edge 9.8 ps later (scratch,
+  once): the transistors then sit still at -10.0 to -10.2 ps before the step, step to -20.2 ps and
+  recover to -11.1 ps in 24 cycles, and the comparison reads 19.91% (a difference of 2.02 ps on a
+  peak of 10.15 ps at cycle 23). The start accounts for most of the 57.31%. What is left is a
+  transistor loop that recovers about 1.3 times faster than the model near lock, just inside the
+  20% row.
+- At slow the transistors started on their zero, but moved +0.45 ps a cycle before the step, and
+  vctrl fell 0.9 mV between the first two cycles after the pump's release (the cause of that fall
+  was not looked at). The difference builds up to about 1.5 ps over the first 13 cycles after the
+  step and ends at 2.03 ps; how much of it that drift makes was not separated.
+
+The bench should therefore place the reference at the pump's zero of net charge at the lock point,
+as the model bench's step check already starts its model, which needs the loop bench's pulsed
+charge before its step runs. This is not built yet.
 
 The loop bench also read the largest LV MOS voltage in the PFD at 1.467 V (tt) and 1.375 V (slow),
 in the pump at 1.411 and 1.379 V, and in the window detector at 1.275 and 1.201 V. The window
