@@ -412,12 +412,17 @@ because it takes over an hour.
 
 ## CPU time
 
-The last whole CI run (`bash .ci/run` in a clean clone of commit af96dee, with an empty HOME,
-nothing else on the machine, 8 cores) took 3238 s of wall time and 408 minutes (6.8 hours) of CPU,
-inside the plan's aim of 60 minutes. The rows of `dubcp` took 51.4 minutes from the start of
-`signoff run` and its three fault reruns 0.3 minutes after them. The pump's configuration ran
-beside it for its first 6.3 minutes and ended SIGNOFF PASS. The pytest suite (1023 tests) and the
-pump's layout and extraction took the first 2 minutes.
+The last whole CI run (`bash .ci/run` in a clean clone of commit c28f575, with an empty HOME, 8
+cores, one scratch ngspice run beside it for its first 35 minutes) took 5954 s of wall time and
+760 minutes (12.7 hours) of CPU, over the plan's bar of 80 minutes. Its design and benches are
+those of commit af96dee, whose CI run took 3238 s and 408 minutes of CPU on a faster machine: a
+mismatch sample of the unchanged pump bench takes 183 s of CPU on this one, against 84 to 96 s
+then, so the long benches are over their CPU budgets a corner (`ci_time` in `signoff/pending`). The rows of
+`dubcp` took 98.0 minutes from the start of `signoff run` and its three fault reruns 0.7 minutes
+after them. The pump's configuration ran beside it for its first 13.8 minutes and ended SIGNOFF
+PASS. The pump's layout and extraction come first; the pytest suite (1026 tests) runs beside
+`signoff run` and took 73.7 minutes of wall time there (about 2.5 minutes alone on an idle
+machine, why it waits that long beside the benches was not looked at).
 
 One ngspice run uses one thread. A command bench (model, loop, jitter, spur, window, logic) keeps
 up to three runs of its own going (`DUBCP_RUNS`, unset in CI). A run starts at once while its
@@ -430,46 +435,41 @@ jitter, flow, osc, pump samples, spur, logic, then the project's own rows) and r
 benches after every row is done. Every fault runs on a bench of seconds (filter, bank and
 logic_search). `make test` prints the table below from signoff's run folders (`tools/ci_times.py`).
 
-Wall and CPU per corner in the CI run of commit af96dee, in minutes, with each bench's CPU budget
-from the plan. The CPU is what a command bench prints about its own runs; a deck bench is one
-ngspice run on its own core, so its wall time is its CPU time. The start is counted from the start
-of `signoff run` on the whole configuration.
+Wall and CPU per corner in the CI run of commit c28f575, in minutes, with each bench's CPU budget
+from the plan, which was set on the faster machine. The CPU is what a command bench prints about
+its own runs; a deck bench is one ngspice run on its own core, so its wall time is its CPU time.
+The start is counted from the start of `signoff run` on the whole configuration.
 
 | Bench | Runs | tt | slow | fast | Budget a corner | Started at |
 |---|---|---|---|---|---|---|
-| loop | up to 3 at once | 34.3 (41.2 CPU) | 33.8 (38.9 CPU) | 41.8 (46.7 CPU) | 55 CPU | 0 |
-| model | up to 3 at once | 35.4 (30.6 CPU) | 32.8 (23.9 CPU) | 35.4 (34.5 CPU) | 38 CPU | 0 |
-| jitter | up to 3 at once | 12.8 (10.5 CPU) | 12.0 (11.9 CPU) | 19.7 (12.7 CPU) | 20 CPU | 0 to 12.0 |
-| flow | OpenROAD, 2 threads | 7.2 | | | 30 CPU, no corners | 12.8 |
-| osc | deck | 6.6 | 5.7 | 7.3 | 10 | 20 to 31.7 |
-| pump | deck, 12 samples a corner | 1.4 to 1.6 a sample | 1.2 to 1.5 | 1.3 to 2.0 | 3 a sample | 32.3 to 41.4 |
-| spur | up to 3 at once | | 8.0 (8.3 CPU) | | 10 CPU | 41.5 |
-| logic | Icarus, up to 3 at once | 5.2 | | | 5, no corners | 41.5 |
-| drift | up to 3 at once | 6.5 (9.0 CPU) | 7.1 (8.7 CPU) | 8.0 (11.3 CPU) | 8 CPU with the model's tables (over) | 41.8 to 42.3 |
-| bank | deck | 0.1 | 0.1 | 0.1 | 0.5 | 42.4 to 42.6 |
-| logic_search | Icarus | 2.8 | | | 1, no corners | 42.7 |
-| mondiv, window, vctrl_mon | deck, 3 at once, deck | 0.8, 4.8 (2.8 CPU), 0.3 | 0.7, 4.2 (2.8 CPU), 0.2 | 0.7, 3.5 (2.8 CPU), 0.2 | 8 together | 42.7 to 47.3 |
-| gain | up to 3 at once | 3.6 (4.4 CPU) | 2.8 (3.9 CPU) | 3.0 (4.7 CPU) | 8 CPU | 47.5 to 48.4 |
-| filter | 1 run | 1.1 (0.1 CPU) | 0.8 (0.1 CPU) | 0.6 (0.1 CPU) | 0.5 | 48.5 to 49.1 |
-| pump, pump's configuration | deck, nominal, 1 job | 4.3 | 4.2 | 1.9 | 3 | 0 |
-| fault bank_weight (bank) | deck | 0.1 | 0.2 | 0.1 | | 51.4 |
-| fault swapped_c2 (filter) | 1 run | 0.1 | 0.1 | 0.1 | | 51.4 |
-| fault band_search_flip (logic_search) | Icarus | 0.3 | | | | 51.4 |
-| fault crossed_replica (LVS) | KLayout | 0.1 | | | | 6.2 in the pump's configuration |
+| loop | up to 3 at once | 76.0 (74.2 CPU) | 65.7 (71.5 CPU) | 71.9 (89.6 CPU) | 55 CPU | 0 |
+| model | up to 3 at once | 66.3 (57.8 CPU) | 63.7 (43.8 CPU) | 64.7 (65.6 CPU) | 38 CPU | 0 |
+| jitter | up to 3 at once | 27.5 (19.6 CPU) | 31.3 (23.0 CPU) | 36.5 (22.7 CPU) | 20 CPU | 0 to 27.5 |
+| flow | OpenROAD, 2 threads | 13.0 | | | 30 CPU, no corners | 31.3 |
+| osc | deck | 12.7 | 11.1 | 14.5 | 10 | 44.3 to 63.7 |
+| pump | deck, 12 samples a corner | 2.7 to 3.4 a sample | 2.0 to 3.2 | 2.4 to 3.3 | 3 a sample | 63.9 to 80.2 |
+| spur | up to 3 at once | | 14.6 (14.9 CPU) | | 10 CPU | 80.3 |
+| logic | Icarus, up to 3 at once | 10.5 | | | 5, no corners | 80.5 |
+| drift | up to 3 at once | 13.3 (17.8 CPU) | 11.9 (16.2 CPU) | 14.6 (21.1 CPU) | 8 CPU with the model's tables (over) | 80.6 to 82.2 |
+| bank | deck | 0.3 | 0.3 | 0.3 | 0.5 | 82.2 to 82.5 |
+| logic_search | Icarus | 4.9 | | | 1, no corners | 82.7 |
+| mondiv, window, vctrl_mon | deck, 3 at once, deck | 1.6, 8.1 (5.2 CPU), 0.4 | 1.4, 7.2 (4.5 CPU), 0.4 | 1.3, 6.4 (4.8 CPU), 0.4 | 8 together | 82.7 to 91.9 |
+| gain | up to 3 at once | 5.5 (7.2 CPU) | 5.0 (6.8 CPU) | 5.4 (8.3 CPU) | 8 CPU | 92.3 to 92.6 |
+| filter | 1 run | 2.2 (0.2 CPU) | 1.0 (0.2 CPU) | 1.0 (0.2 CPU) | 0.5 | 92.8 to 94.0 |
+| pump, pump's configuration | deck, nominal, 1 job | 9.0 | 9.0 | 4.5 | 3 | 0 to 9.0 |
+| fault bank_weight (bank) | deck | 0.2 | 0.4 | 0.3 | | 98.0 to 98.2 |
+| fault swapped_c2 (filter) | 1 run | 0.2 | 0.3 | 0.2 | | 98.1 to 98.4 |
+| fault band_search_flip (logic_search) | Icarus | 0.7 | | | | 98.0 |
+| fault crossed_replica (LVS) | KLayout | 0.2 | | | | 13.6 in the pump's configuration |
 
-The loop and model benches are the longest chains and start at once. The loop bench now runs a
-second transistor step run (the 10 ps step, 9 to 10 minutes of CPU a corner) beside the 200 ps one,
-and the model bench's pulsed charge takes 15 offsets a point where it took 5 (7.7 to 9.0 minutes of
-CPU a corner). The gain bench is new, with a budget of 8 minutes of CPU a corner. The drift bench
-starts after the locked rows' benches, since signoff hands out the project's own rows after the
-locked ones. Together with the model bench's own tables at -40 and 125 C (4.5, 2.0 and 2.3 minutes
-at tt, slow and fast) it takes 10.7 to 13.6 minutes of CPU a corner against its budget of 8
+The loop and model benches are the longest chains and start at once. The loop bench runs the 10 ps
+step run beside the 200 ps one, and the model bench's pulsed charge takes 15 offsets a point. The
+drift bench starts after the locked rows' benches, since signoff hands out the project's own rows
+after the locked ones, and with the model bench's own tables at -40 and 125 C it is over its budget
 (`drift_cpu` in `signoff/pending`). The logic_search and filter benches took minutes of wall time
 while other benches filled the cores, because their runs wait for a free core (`tools/cores.py`).
-A deck bench's time is its wall time, which includes such waits. The whole run took 3238 s against
-2432 s for commit c58fd08. The 10 ps step runs, the model's longer pulse runs and the gain bench
-add about an hour of CPU together, and the rest of the difference was not separated.
-`doc/notes/ci-time.md` keeps the attempts.
+A deck bench's time is its wall time, which includes such waits. On the faster machine the same
+benches took 3238 s (commit af96dee). `doc/notes/ci-time.md` keeps the attempts.
 
 | Run | CPU per step | CPU per simulated ns | Minutes |
 |---|---|---|---|

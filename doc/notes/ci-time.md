@@ -157,3 +157,34 @@ after it, beside the 200 ps one (9.0 to 10.2 minutes of CPU a corner, against 11
 | model benches | 63 min | 89 min |
 | jitter benches | 28 min | 35 min |
 | whole run | 305 min, 2432 s | 408 min, 3238 s |
+
+## A slower machine
+
+The design and benches of commit af96dee ran CI again as commit c28f575 (clean clone, empty HOME,
+one scratch ngspice run beside it for its first 35 minutes). The only change is that the pytest
+suite now runs beside `signoff run` instead of before it. It took 5954 s and 760 minutes of CPU,
+and its seven open rows read the figures of that run (the other rows were not compared). A CI run of commit 545a370, the same design, did not finish within
+CI's hard limit of 120 minutes; its pytest suite took 232 s where this machine takes 152 s alone.
+
+The machine is slower per core, not more loaded: a mismatch sample of the pump bench, a deck that
+did not change, takes 183 s of CPU here (two such runs at once, nothing else running) against 84 to
+96 s in the run of commit af96dee, and the loop bench's whole deck runs its first 12 ns in 113 to
+117 s of analysis.
+
+| Where | CPU, commit af96dee | CPU, commit c28f575 |
+|---|---|---|
+| loop benches | 127 min | 235 min |
+| model benches | 89 min | 167 min |
+| jitter benches | 35 min | 65 min |
+| drift benches | 29 min | 55 min |
+| whole run | 408 min, 3238 s | 760 min, 5954 s |
+
+The ratio is 1.8 to 1.9 on every long bench, so the CPU budgets of the plan, set on the faster
+machine, are missed by the same factor, and on such a machine the 80-minute bar needs the CPU
+roughly halved (`ci_time` in `signoff/pending`). No cut has been made yet. The largest shares are
+the loop benches (31%), the model benches (22%) and the 36 pump samples (about 14%); their runs are
+bound by the 2 ps maximum step (R12), and the cuts tried before moved figures
+(`model-bench-time.md`, `pump-bench-convergence.md`).
+
+Running pytest beside the benches saves its 2.5 minutes at the start. Beside them it took 73.7
+minutes of wall time and ended before the rows; why it waits that long was not looked at.

@@ -215,12 +215,14 @@ reverted.
 - The CI run was over 80 minutes, which at the time was put down to the new circuits. Its loop bench
   printed 12.0 and 12.4 s of CPU a simulated ns at tt and slow (the 200 ps step took 1562, 1592 and
   2079 s of analysis at tt, slow and fast, the 10 ps step 1328, 1258 and 1681 s). A later check
-  shows it is the machine, not the design. The tt step decks of this run and of the CI run of the
-  design in use (commit 686a1b2, same machine, stopped unfinished), cut to 12 ns and run side by
-  side with nothing else on the machine, took 117.2 and 113.2 s of analysis for the same 6079 time
-  points. A mismatch sample of the unchanged pump bench took 183 s of CPU on this machine (two such
-  runs at once, nothing else running), against 1.4 to 1.6 minutes in the CI run of commit af96dee,
-  so the machine ran about twice as slow as it did for that run.
+  shows it is mostly the machine. The tt step decks of this run and of the CI run of the design in
+  use (commit 686a1b2, same machine, stopped unfinished), cut to 12 ns and run side by side with
+  nothing else on the machine, took 117.2 and 113.2 s of analysis for the same 6079 time points. A
+  mismatch sample of the unchanged pump bench took 183 s of CPU on this machine (two such runs at
+  once, nothing else running), against 1.4 to 1.6 minutes in the CI run of commit af96dee, so the
+  machine ran about twice as slow as it did for that run. On the same machine the design in use took
+  74.2 and 71.5 minutes of loop-bench CPU at tt and slow (CI run of commit c28f575), where this
+  attempt took 80.3 and 77.4, about 8% more, and the whole of CI took 5954 s (`ci-time.md`).
 
 Why the 10 ps step disagrees, read from the run's own files afterwards. The loop bench places the
 reference so that the transistors start with fb on ref (0 ps), and the model's run first settles
