@@ -247,8 +247,17 @@ zero at -1.8 ps), so there is no dead zone.
   step and ends at 2.03 ps; how much of it that drift makes was not separated.
 
 The bench should therefore place the reference at the pump's zero of net charge at the lock point,
-as the model bench's step check already starts its model, which needs the loop bench's pulsed
-charge before its step runs. This is not built yet.
+as the model bench's step check already starts its model, which needs the loop bench's pulsed charge
+before its step runs. That version of the loop bench is on the branch loop-start-on-zero (commit
+f3adc7e) and has not been through CI. With attempt 4's circuits it was run once outside CI (`signoff
+sim signoff/dubcp.toml loop --corner tt,slow,fast -j 3`, schematic blocks with the extracted pump,
+the three corners side by side). It started the transistors at -9.97, -0.15 and -3.39 ps, and their
+drift before the step read -0.020 ps a cycle at tt (0.449 at slow, 0.120 at fast). The 10 ps
+comparison read 21.29%, 22.20% and 2.87% at tt, slow and fast, and the 200 ps one 3.17%, 3.60% and
+2.64%. The start removes most of the tt figure, but tt and slow still miss the 20% row, so attempt 4
+is still not adopted. At tt the transistors recover 9.2 of their 10.1 ps in 24 cycles after the
+step, where the model recovers 7.0 of 10.0. At slow the drift before the step is unchanged. Neither
+cause is found yet.
 
 The loop bench also read the largest LV MOS voltage in the PFD at 1.467 V (tt) and 1.375 V (slow),
 in the pump at 1.411 and 1.379 V, and in the window detector at 1.275 and 1.201 V. The window
