@@ -257,7 +257,13 @@ comparison read 21.29%, 22.20% and 2.87% at tt, slow and fast, and the 200 ps on
 2.64%. The start removes most of the tt figure, but tt and slow still miss the 20% row, so attempt 4
 is still not adopted. At tt the transistors recover 9.2 of their 10.1 ps in 24 cycles after the
 step, where the model recovers 7.0 of 10.0. At slow the drift before the step is unchanged. Neither
-cause is found yet.
+cause is found yet. The same branch with the design in use, run the same way, started at -3.07,
++1.90 and +0.13 ps and read 25.03%, 27.18% and 13.71% at tt, slow and fast (200 ps: 3.03%, 4.33% and
+3.00%), against 9.15%, 8.33% and 12.22% when it starts on fb (CI run of commit af96dee). So starting
+on the zero does not by itself bring the 10 ps comparison in: with either design the figure moves
+with the start by more than the row allows, and why the transistor loop's response to a 10 ps step
+depends so much on where in the pump's curve it starts has not been found. The branch is therefore
+not merged.
 
 The loop bench also read the largest LV MOS voltage in the PFD at 1.467 V (tt) and 1.375 V (slow),
 in the pump at 1.411 and 1.379 V, and in the window detector at 1.275 and 1.201 V. The window
