@@ -246,8 +246,8 @@ zero at -1.8 ps), so there is no dead zone.
   was not looked at). The difference builds up to about 1.5 ps over the first 13 cycles after the
   step and ends at 2.03 ps; how much of it that drift makes was not separated.
 
-The bench should therefore place the reference at the pump's zero of net charge at the lock point,
-as the model bench's step check already starts its model, which needs the loop bench's pulsed charge
+One repair tried is to place the reference at the pump's zero of net charge at the lock point, as
+the model bench's step check already starts its model, which needs the loop bench's pulsed charge
 before its step runs. That version of the loop bench is on the branch loop-start-on-zero (commit
 f3adc7e) and has not been through CI. With attempt 4's circuits it was run once outside CI (`signoff
 sim signoff/dubcp.toml loop --corner tt,slow,fast -j 3`, schematic blocks with the extracted pump,
