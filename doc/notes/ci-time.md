@@ -179,12 +179,15 @@ did not change, takes 183 s of CPU here (two such runs at once, nothing else run
 | drift benches | 29 min | 55 min |
 | whole run | 408 min, 3238 s | 760 min, 5954 s |
 
-The ratio is 1.8 to 1.9 on every long bench, so the CPU budgets of the plan, set on the faster
-machine, are missed by the same factor, and on such a machine the 80-minute bar needs the CPU
-roughly halved (`ci_time` in `signoff/pending`). No cut has been made yet. The largest shares are
-the loop benches (31%), the model benches (22%) and the 36 pump samples (about 14%); their runs are
-bound by the 2 ps maximum step (R12), and the cuts tried before moved figures
-(`model-bench-time.md`, `pump-bench-convergence.md`).
+The ratio is 1.85 to 1.9 on each of these four, so benches that sat inside their CPU budgets on the
+faster machine now miss them (the loop bench at 71.5 to 89.6 minutes a corner against 55, the model
+bench at 43.8 to 65.6 against 38). The rows ended at 98.0 minutes, close to the 95 minutes that 760
+minutes of CPU take on 8 cores, so CI's wall time here is set by its CPU: the 80-minute bar needs
+about a fifth less CPU on such a machine and the 60-minute aim about two fifths less (`ci_time` in
+`signoff/pending`). No cut has been made yet. The largest shares are the loop benches (31%), the
+model benches (22%) and the 36 pump samples (about 14%); their runs are bound by the 2 ps maximum
+step (R12), and the cuts tried before moved figures (`model-bench-time.md`, `pump-bench-
+convergence.md`).
 
-Running pytest beside the benches saves its 2.5 minutes at the start. Beside them it took 73.7
+Running pytest beside the benches takes its 2.5 minutes alone off the start. Beside them it took 73.7
 minutes of wall time and ended before the rows; why it waits that long was not looked at.
