@@ -186,8 +186,8 @@ minutes of CPU take on 8 cores, so CI's wall time here is set by its CPU: the 80
 about a fifth less CPU on such a machine and the 60-minute aim about two fifths less (`ci_time` in
 `signoff/pending`). No cut has been made yet. The largest shares are the loop benches (31%), the
 model benches (22%) and the 36 pump samples (about 14%); their runs are bound by the 2 ps maximum
-step (R12), and the cuts tried before moved figures (`model-bench-time.md`, `pump-bench-
-convergence.md`).
+step (R12), and the cuts tried before moved figures (`model-bench-time.md`,
+`pump-bench-convergence.md`).
 
 Running pytest beside the benches takes its 2.5 minutes alone off the start. Beside them it took 73.7
 minutes of wall time and ended before the rows; why it waits that long was not looked at.
