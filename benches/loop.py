@@ -55,10 +55,9 @@ CYCLES_AFTER = 32
 # sits, since the 200 ps step runs mostly on the pump's flatter outer lines.
 SMALL_STEP_S = 10e-12
 SMALL_CYCLES_AFTER = 24
-# Its model run first settles to the model's own lock, since the model's tuning table and pump
-# offset start it drifting by a few tenths of a ps a cycle, which a 10 ps step cannot hide; the
-# two runs are then compared on their excursions from their own errors before the step.
-SMALL_SETTLE_CYCLES = 600
+# Neither side starts at rest to a tenth of the step (the pump's release kicks vctrl, and the
+# start sits a few ps off the pump's zero of net charge), so each side also runs from the same
+# start without the step, and the responses (with less without) are compared.
 START_ERROR = 0.0
 SIGN_CYCLES = 8
 POWER_CYCLES = 5
@@ -283,7 +282,7 @@ def reference_placement(run, vdd):
 
 
 def step(base, vdd, band, vctrl, first_start, delay, step_s=STEP_S, cycles_after=CYCLES_AFTER,
-         name="step"):
+         name="step", jump_tolerance_s=None):
     """The whole deck released in lock at STEP_RELEASE, with the reference moved later by step_s
     from cycle STEP_CYCLE on."""
     period = 1 / FREF
@@ -311,7 +310,8 @@ def step(base, vdd, band, vctrl, first_start, delay, step_s=STEP_S, cycles_after
     ref = measure.crossings(time, data["ref"], vdd / 2, "rise")
     fb = measure.crossings(time, data["fb"], vdd / 2, "rise")
     first_ref = first_start + REFERENCE_EDGE / 2 + delay
-    times, errors = twinrun.step_errors(ref, fb, first_ref, last + 1, STEP_CYCLE, step_s)
+    times, errors = twinrun.step_errors(ref, fb, first_ref, last + 1, STEP_CYCLE, step_s,
+                                        jump_tolerance_s)
 
     edges = times + errors
     counted = fb[(fb > edges[0] - 1.5 * period) & (fb <= edges[-1])]
@@ -405,18 +405,22 @@ def main(characterise, run_node):
     first_start, delay = reference_placement(chosen, vdd)
 
     # The step runs are the longest, so they take their slots before the runs beside them are queued.
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(5) as pool:
         stepping = pool.submit(SLOTS.urgent, step, base, vdd, band, chosen["vctrl"], first_start,
                                delay)
         SLOTS.wait_busy(1, stepping)
         stepping_small = pool.submit(SLOTS.urgent, step, base, vdd, band, chosen["vctrl"], first_start,
                                      delay, SMALL_STEP_S, SMALL_CYCLES_AFTER, "step_small")
         SLOTS.wait_busy(2, stepping_small)
+        stepping_still = pool.submit(SLOTS.urgent, step, base, vdd, band, chosen["vctrl"], first_start,
+                                     delay, 0.0, SMALL_CYCLES_AFTER, "step_small_still", SMALL_STEP_S / 4)
+        SLOTS.wait_busy(3, stepping_still)
         cin = stand_in_load(node, vlock)
         settling = pool.submit(settle, base, vdd, band, volts, hertz, cin)
         fitted = pool.submit(characterise, base / "model_fit", bands=[band], codes=[CODE])
         transistor = stepping.result()
         small = stepping_small.result()
+        still = stepping_still.result()
         settled = settling.result()
         params = fitted.result()
 
@@ -426,13 +430,15 @@ def main(characterise, run_node):
     transistor_sequence = stepcompare.read_sequence(transistor["sequence"])
     model_sequence = stepcompare.read_sequence(model_file)
     agreement = stepcompare.compare(transistor_sequence, model_sequence, STEP_CYCLE)
-    small_file, small_settled, small_cpu = model_step(base, params, band, chosen["vctrl"],
-                                                      float(small["errors"][0]),
-                                                      small["cycles"] + SMALL_SETTLE_CYCLES, SMALL_STEP_S,
-                                                      "model_step_small", STEP_CYCLE + SMALL_SETTLE_CYCLES)
-    small_agreement = stepcompare.compare_excursions(stepcompare.read_sequence(small["sequence"]),
-                                                     stepcompare.read_sequence(small_file), STEP_CYCLE,
-                                                     STEP_CYCLE + SMALL_SETTLE_CYCLES)
+    small_files, small_cpu = [], 0.0
+    for step_s, name in ((SMALL_STEP_S, "model_step_small"), (0.0, "model_step_small_still")):
+        path, _, seconds = model_step(base, params, band, chosen["vctrl"], float(small["errors"][0]),
+                                      small["cycles"], step_s, name)
+        small_files.append(path)
+        small_cpu += seconds
+    small_agreement = stepcompare.compare_responses(
+        stepcompare.read_sequence(small["sequence"]), stepcompare.read_sequence(still["sequence"]),
+        *[stepcompare.read_sequence(path) for path in small_files], STEP_CYCLE)
 
     # error drift before the step, which shows a start off the model's own lock point
     def drift(sequence):
@@ -498,10 +504,9 @@ def main(characterise, run_node):
     print(f"small_error_first_ps = {small['errors'][0] * 1e12:.2f}")
     print(f"small_error_step_ps = {small['errors'][STEP_CYCLE] * 1e12:.2f}")
     print(f"small_cycles_after_step = {small['cycles_after_step']}")
-    if small_settled is not None:
-        print(f"small_model_settled = {small_settled}")
-    print(f"small_model_settle_cycles = {SMALL_SETTLE_CYCLES}")
-    print(f"small_model_drift_before_step_ps = {small_agreement['model_drift_s'] * 1e12:.4f}")
+    print(f"small_runs_apart_before_step_ps = {small_agreement['apart_before_s'] * 1e12:.4f}")
+    print(f"small_tr_drift_before_step_ps = {small_agreement['transistor_drift_s'] * 1e12:.3f}")
+    print(f"small_model_drift_before_step_ps = {small_agreement['model_drift_s'] * 1e12:.3f}")
     print(f"small_step_peak_ps = {small_agreement['peak_s'] * 1e12:.3f}")
     print(f"small_step_difference_ps = {small_agreement['difference_s'] * 1e12:.3f}")
     print(f"small_step_worst_cycle = {small_agreement['worst_cycle']}")
@@ -513,6 +518,7 @@ def main(characterise, run_node):
     print(f"cpu_free_runs_s = {cpu('free'):.0f}")
     print(f"cpu_step_s = {cpu('step'):.0f}")
     print(f"cpu_small_step_s = {cpu('step_small'):.0f}")
+    print(f"cpu_small_still_s = {cpu('step_small_still'):.0f}")
     print(f"cpu_model_fit_s = {cpu('model_fit'):.0f}")
     print(f"cpu_model_step_s = {model_cpu + small_cpu:.2f}")
     # device stress of every block, from the step run

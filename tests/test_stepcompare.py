@@ -160,49 +160,77 @@ def test_script(tmp_path):
     assert done.returncode != 0 and done.stdout == "" and "missing.txt" in done.stderr
 
 
-# excursions: the model settles to its own lock, at its own error, before its own step
+# responses: each side's run with the step less its run without it, from a start off lock
 
-def excursion_figures(tmp_path, transistor_ps, model_ps, model_step):
-    transistor = stepcompare.read_sequence(write(tmp_path / "tr.txt", transistor_ps))
-    model = stepcompare.read_sequence(write(tmp_path / "model.txt", model_ps))
-    return stepcompare.compare_excursions(transistor, model, STEP_CYCLE, model_step)
-
-
-def late_response(settle, **keywords):
-    """The same response with `settle` more cycles before the step."""
-    full = response(cycles=36 + settle, **keywords)
-    return np.concatenate((np.full(settle, full[0]), full[:36]))
+def settling(cycles=28, start_ps=0.0, rest_ps=-6.0, decay=0.9):
+    """Error in ps of a loop released start_ps from its rest point, with no step."""
+    return rest_ps + (start_ps - rest_ps) * decay ** np.arange(cycles)
 
 
-def test_excursions_of_a_settled_model_agree(tmp_path):
-    # the model sits 7 ps from the transistors' lock and steps 100 cycles later
-    result = excursion_figures(tmp_path, response(step_ps=10), late_response(100, step_ps=10, start_ps=-2.0),
-                               STEP_CYCLE + 100)
+def response_figures(tmp_path, transistor_ps, transistor_base_ps, model_ps, model_base_ps):
+    runs = [stepcompare.read_sequence(write(tmp_path / f"{name}.txt", errors)) for name, errors in
+            (("tr", transistor_ps), ("trb", transistor_base_ps), ("mo", model_ps), ("mob", model_base_ps))]
+    return stepcompare.compare_responses(*runs, STEP_CYCLE)
+
+
+def stepped(base_ps, step_ps=10.0, decay=0.85):
+    return base_ps + response(cycles=base_ps.size, step_ps=step_ps, decay=decay, start_ps=0.0)
+
+
+def test_responses_remove_each_start(tmp_path):
+    # both settle from their own starts at their own rates, and step alike
+    tr_base, mo_base = settling(), settling(rest_ps=-1.0, decay=0.7)
+    result = response_figures(tmp_path, stepped(tr_base), tr_base, stepped(mo_base), mo_base)
     assert result["step_error_pct"] == pytest.approx(0.0, abs=1e-4)
     assert result["peak_s"] == pytest.approx(10e-12, rel=1e-4)
-    assert result["model_drift_s"] == pytest.approx(0.0, abs=1e-18)
-    assert result["cycles_after_step"] == 31
+    assert result["cycles_after_step"] == 24
+    assert result["transistor_drift_s"] == pytest.approx((tr_base[3] - tr_base[0]) / 3 * 1e-12, rel=1e-4)
+    assert result["model_drift_s"] == pytest.approx((mo_base[3] - mo_base[0]) / 3 * 1e-12, rel=1e-4)
 
 
-def test_excursions_catch_a_half_gain_model_in_both_orders(tmp_path):
-    fast, slow = response(step_ps=10, decay=0.80), late_response(20, step_ps=10, decay=0.90)
-    slow_alone = response(step_ps=10, decay=0.90)
-    expected = 100 * np.max(np.abs(fast - slow_alone)[STEP_CYCLE:]) / 10
-    assert excursion_figures(tmp_path, fast, slow, STEP_CYCLE + 20)["step_error_pct"] == pytest.approx(expected, rel=1e-4)
-    result = excursion_figures(tmp_path, response(step_ps=10), late_response(20, step_ps=5), STEP_CYCLE + 20)
-    assert result["step_error_pct"] == pytest.approx(50.0, abs=0.01)
+def test_responses_catch_a_half_gain_model_in_both_orders(tmp_path):
+    base = settling()
+    full, half = stepped(base), stepped(base, step_ps=5.0)
+    assert response_figures(tmp_path, full, base, half, base)["step_error_pct"] == pytest.approx(50.0, abs=0.01)
+    assert response_figures(tmp_path, half, base, full, base)["step_error_pct"] == pytest.approx(100.0, abs=0.01)
+    fast, slow = stepped(base, decay=0.80), stepped(base, decay=0.90)
+    expected = 100 * np.max(np.abs((fast - slow)[STEP_CYCLE:])) / 10
+    assert response_figures(tmp_path, fast, base, slow, base)["step_error_pct"] == pytest.approx(expected, rel=1e-4)
+    assert response_figures(tmp_path, slow, base, fast, base)["step_error_pct"] == pytest.approx(expected, rel=1e-4)
 
 
-def test_excursions_catch_a_swapped_sign_and_report_drift(tmp_path):
-    model = late_response(20, step_ps=-10)
-    assert excursion_figures(tmp_path, response(step_ps=10), model, STEP_CYCLE + 20)["step_error_pct"] > 190
-    drifting = late_response(20, step_ps=10)
-    drifting[:STEP_CYCLE + 20] += 0.5 * np.arange(STEP_CYCLE + 20)
-    assert excursion_figures(tmp_path, response(step_ps=10), drifting, STEP_CYCLE + 20)["model_drift_s"] == pytest.approx(0.5e-12)
+def test_responses_catch_a_swapped_sign_and_swapped_runs(tmp_path):
+    base = settling()
+    result = response_figures(tmp_path, stepped(base), base, stepped(base, step_ps=-10.0), base)
+    assert result["step_error_pct"] == pytest.approx(200.0, abs=0.01)
+    # the model's runs swapped, with and without the step
+    assert response_figures(tmp_path, stepped(base), base, base, stepped(base))["step_error_pct"] > 190
 
 
-def test_excursions_refuse_a_step_without_settle_cycles(tmp_path):
-    with pytest.raises(ValueError):
-        excursion_figures(tmp_path, response(step_ps=10), response(step_ps=10), 2)
-    with pytest.raises(ValueError):
-        excursion_figures(tmp_path, response(step_ps=10), response(step_ps=10), 40)
+def test_responses_refuse_runs_apart_before_the_step(tmp_path):
+    base = settling()
+    moved = base.copy()
+    moved[1] += 1.0
+    with pytest.raises(ValueError, match="apart before the step"):
+        response_figures(tmp_path, stepped(base), moved, stepped(base), base)
+    with pytest.raises(ValueError, match="apart before the step"):
+        response_figures(tmp_path, stepped(base), base, stepped(base), moved)
+
+
+def test_responses_refuse_other_numbering_or_step(tmp_path):
+    base = settling()
+    runs = [stepcompare.read_sequence(write(tmp_path / f"r{k}.txt", errors)) for k, errors in
+            enumerate((stepped(base), base, stepped(base), base))]
+    runs[3] = stepcompare.read_sequence(write(tmp_path / "late.txt", base, first_cycle=1))
+    with pytest.raises(ValueError, match="numbers its cycles"):
+        stepcompare.compare_responses(*runs, STEP_CYCLE)
+    runs[3] = runs[1]
+    for step_cycle in (0, 28, 4.5):
+        with pytest.raises(ValueError):
+            stepcompare.compare_responses(*runs, step_cycle)
+
+
+def test_responses_refuse_no_response(tmp_path):
+    base = settling()
+    with pytest.raises(ValueError, match="no response"):
+        response_figures(tmp_path, base, base, stepped(base), base)

@@ -319,6 +319,19 @@ def test_step_errors_wrong_step():
         twinrun.step_errors(ref, fb, 13.5e-9, 10, 4, 200e-12)
 
 
+def test_step_errors_without_a_step():
+    # a run without the step keeps its drift at the step cycle, held to the given tolerance
+    errors_ps = [0.0, -0.5, -1.0, -1.5, -2.0, -2.5, -3.0, -3.5, -4.0, -4.5]
+    ref, fb = stepped_edges(errors_ps, step_s=0.0)
+    times, errors = twinrun.step_errors(ref, fb, 13.5e-9, 10, 4, 0.0, 2.5e-12)
+    assert errors * 1e12 == pytest.approx(errors_ps, abs=1e-3)
+    with pytest.raises(ValueError, match="step cycle"):
+        twinrun.step_errors(ref, fb, 13.5e-9, 10, 4, 0.0, 0.2e-12)
+    ref, fb = stepped_edges([0.0] * 4 + [-10.0] * 6, step_s=10e-12)
+    with pytest.raises(ValueError, match="step cycle"):
+        twinrun.step_errors(ref, fb, 13.5e-9, 10, 4, 0.0, 2.5e-12)
+
+
 def test_step_errors_missing_cycles():
     errors_ps = [5, 5, 4, 4, -195, -170, -140, -110, -80, -60]
     ref, fb = stepped_edges(errors_ps)

@@ -9,6 +9,10 @@ error, and the reference steps at the same cycle K. The figure is
 
 that is the largest difference over the step cycle and every cycle after it, as a percentage of
 the transistors' peak excursion from their last error before the step.
+
+A small step is compared on responses instead, since a start a few ps off lock moves the error by
+as much as the step does: each side runs from the same start once with the step and once without
+it, and r[k] = e[k] - e_without[k] takes the place of the excursion on both sides.
 """
 
 import math
@@ -100,40 +104,50 @@ def compare(transistor, model, step_cycle):
     }
 
 
-def compare_excursions(transistor, model, transistor_step, model_step, settle=3):
-    """The same figure on excursions, for a model run that settles to its own lock before its
-    step: each run's error less its own mean over the `settle` cycles before its step, compared
-    cycle by cycle from the step on, as a percentage of the transistors' peak excursion. Also
-    the model's error drift a cycle over those settle cycles, which must be near zero."""
-    runs = []
-    for sequence, step, name in ((transistor, transistor_step, "transistors"), (model, model_step, "model")):
-        cycles = sequence["cycle"]
-        if step != int(step):
-            raise ValueError(f"the {name}' step cycle {step} is not a whole number")
-        if not cycles[0] + settle <= step <= cycles[-1]:
-            raise ValueError(f"the {name}' step cycle {step} needs {settle} cycles before it and one "
-                             f"from it on, cycles run {cycles[0]} to {cycles[-1]}")
-        errors = sequence["error_s"]
-        before = errors[(cycles >= step - settle) & (cycles < step)]
-        runs.append((errors[cycles >= step] - float(np.mean(before)),
-                     float((before[-1] - before[0]) / (settle - 1)) if settle > 1 else 0.0))
-    (tr, _), (mo, model_drift) = runs
-    count = min(tr.size, mo.size)
-    if count < 2:
-        raise ValueError(f"{count} cycles from the step in common")
-    tr, mo = tr[:count], mo[:count]
+def compare_responses(transistor, transistor_base, model, model_base, step_cycle):
+    """The same figure on step responses, for runs that need not start at rest: each side's run
+    with the step less its run without it from the same start, compared from the step cycle on,
+    as a percentage of the transistors' peak response. The pairs must agree before the step."""
+    cycles = transistor["cycle"]
+    for sequence, name in ((transistor_base, "transistors' run without the step"), (model, "model"),
+                           (model_base, "model's run without the step")):
+        if sequence["cycle"].size != cycles.size or np.any(sequence["cycle"] != cycles):
+            raise ValueError(f"the {name} numbers its cycles differently from the transistors")
+    if step_cycle != int(step_cycle):
+        raise ValueError(f"step cycle {step_cycle} is not a whole number")
+    if not cycles[0] < step_cycle <= cycles[-1]:
+        raise ValueError(f"step cycle {step_cycle} needs a cycle before it and one from it on, "
+                         f"cycles run {cycles[0]} to {cycles[-1]}")
+
+    before = cycles < step_cycle
+    after = ~before
+    responses = []
+    for stepped, still, name in ((transistor, transistor_base, "transistors"), (model, model_base, "model")):
+        response = stepped["error_s"] - still["error_s"]
+        apart = float(np.max(np.abs(response[before])))
+        if apart > EDGE_TOLERANCE_S:
+            raise ValueError(f"the {name}' two runs are {apart * 1e12:.2f} ps apart before the step")
+        responses.append((response[after], apart))
+    (tr, tr_apart), (mo, mo_apart) = responses
     peak = float(np.max(np.abs(tr)))
     if peak <= 0:
         raise ValueError("the transistors show no response to the step")
     difference = np.abs(tr - mo)
     worst = int(np.argmax(difference))
+
+    def drift(sequence):
+        errors = sequence["error_s"][before]
+        return float((errors[-1] - errors[0]) / (errors.size - 1)) if errors.size > 1 else 0.0
+
     return {
         "step_error_pct": 100.0 * float(difference[worst]) / peak,
         "peak_s": peak,
         "difference_s": float(difference[worst]),
-        "worst_cycle": worst,
-        "cycles_after_step": count - 1,
-        "model_drift_s": model_drift,
+        "worst_cycle": int(cycles[after][worst]),
+        "cycles_after_step": int(np.sum(after)),
+        "apart_before_s": max(tr_apart, mo_apart),
+        "transistor_drift_s": drift(transistor_base),
+        "model_drift_s": drift(model_base),
     }
 
 

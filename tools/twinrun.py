@@ -280,9 +280,10 @@ def reference_start(ref_edges, fb_edges, period, source_delay, edge, settle, rel
     return float(after[0] - start_error - delay - edge / 2), delay
 
 
-def step_errors(ref_edges, fb_edges, first_ref, count, step_cycle, step_s):
+def step_errors(ref_edges, fb_edges, first_ref, count, step_cycle, step_s, jump_tolerance_s=None):
     """Reference edges at the PFD from cycle 0 (the one at first_ref) on, and fb minus ref in each
-    of count cycles, checked for a feedback edge in every cycle and for the step at step_cycle."""
+    of count cycles, checked for a feedback edge in every cycle and for the step at step_cycle,
+    within a quarter of the step unless jump_tolerance_s is given (a run without the step)."""
     ref = np.asarray(ref_edges, dtype=float)
     if ref.size < 2:
         raise ValueError("fewer than two reference edges")
@@ -296,7 +297,8 @@ def step_errors(ref_edges, fb_edges, first_ref, count, step_cycle, step_s):
     if times.size != ref.size:
         raise ValueError(f"only {times.size} of {ref.size} cycles have a feedback edge within half a period")
     jump = errors[step_cycle] - errors[step_cycle - 1]
-    if abs(jump + step_s) > abs(step_s) / 4:
+    tolerance = abs(step_s) / 4 if jump_tolerance_s is None else jump_tolerance_s
+    if abs(jump + step_s) > tolerance:
         raise ValueError(f"the error moved {jump * 1e12:.1f} ps at the step cycle, "
                          f"not {-step_s * 1e12:.0f} ps")
     return times, errors

@@ -388,12 +388,15 @@ its run (`settle_`, `tr_`, `model_`, `step_`).
 
 The 200 ps step runs mostly on the pump's outer lines, where the charge grows more slowly than near
 lock, so a second transistor run beside it takes a 10 ps step, which keeps the PFD on the
-near-lock line, and runs 24 cycles after it. At the transistors' lock point the model drifts by a
-few tenths of a ps a cycle (its tuning table and its zero of net charge differ slightly from the
-whole deck's), which a 10 ps step cannot hide. Its model run therefore settles for 600 cycles to its
-own lock before the step, and `small_step_error_pct` compares the two runs' excursions from their
-own errors before the step, as a percentage of the transistors' largest excursion
-(`stepcompare.compare_excursions`, project row model_agreement_small, at most 20%).
+near-lock line, and runs 24 cycles after it. Neither side starts at rest to a tenth of that step.
+The pump's release kicks vctrl by about a millivolt, and the start lies a few ps off the pump's
+zero of net charge, so the transistors' error moves by up to half a ps a cycle before the step,
+and the model's by a few tenths. A third transistor run therefore starts the same way without the
+step, and the model runs once with the step and once without it. `small_step_error_pct` compares
+the two responses (each side's error with the step less its error without it) from the step cycle
+on, as a percentage of the transistors' largest response (`stepcompare.compare_responses`, project
+row model_agreement_small, at most 20%). The runs of each pair must agree within 0.5 ps before the
+step.
 
 ### The whole transistor loop in one run
 
