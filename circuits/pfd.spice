@@ -19,23 +19,19 @@ Xmp4d qbd ad vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u
 Xmn5d qbd fb n2d vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 Xmn6d n2d ad vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 
-* reset, NOR of both latch nodes and a delay chain that sets the overlap
-* The first delay inverter sees rst0 through XRd (listed last), so part of the loop delay is
-* an rppd RC and the overlap moves less with the MOS corner.
+* reset, NOR of both latch nodes driving the reset gates itself
+* No delay stages: a short latch pulse keeps the pump's static charge offsets small in ps, and
+* the first driver stages below settle within it.
 Xmpr1 nr1 qbu vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ series NOR pull-up, twice the nmos
-Xmpr2 rst0 qbd nr1 vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Xmnr1 rst0 qbu vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xmnr2 rst0 qbd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xmpd1 rd1 rr vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ delay stages, gate of about 7 fF for the RC
-Xmnd1 rd1 rr vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
-Xmpd2 rst rd1 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ drives both reset gates
-Xmnd2 rst rd1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Xmpr2 rst qbd nr1 vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xmnr1 rst qbu vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xmnr2 rst qbd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * up drivers, complementary with a pass gate matching one inverter
 * The last stages are only mildly skewed. A slow edge crosses the switch threshold at a
 * time that moves with vctrl, and that was the largest error at the ends of the window.
-Xmpu1 u1 qbu vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ first stage off the dynamic node
-Xmnu1 u1 qbu vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xmpu1 u1 qbu vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ first stage off the dynamic node, wide so u1 settles within the pulse
+Xmnu1 u1 qbu vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 Xmpu2 u2 u1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Xmnu2 u2 u1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 Xmpu3 up u2 vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ rise slower than fall, so the pmos pair makes before it breaks
@@ -46,14 +42,14 @@ Xmpu4 upb u3 vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u 
 Xmnu4 upb u3 vss vss sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
 * down drivers, same structure
-Xmpd5 d1 qbd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xmnd5 d1 qbd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xmpd5 d1 qbd vdd vdd sg13_lv_pmos w=8.6u l=0.13u ng=1 as=2.924p ad=2.924p ps=17.88u pd=17.88u $ a little weaker than mpu1, so dn leads dnb
+Xmnd5 d1 qbd vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 Xmpd6 d2 d1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Xmnd6 d2 d1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 Xmpd7 dn d2 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ rise faster than fall, so the nmos pair makes before it breaks
 Xmnd7 dn d2 vss vss sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-Xmtnd d1 vdd d3 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xmtpd d1 vss d3 vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xmtnd d1 vdd d3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow pass gate: dn leads dnb, so the nmos pair switches on dn
+Xmtpd d1 vss d3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xmpd8 dnb d3 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 Xmnd8 dnb d3 vss vss sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
@@ -63,7 +59,4 @@ XCwub upb vss cparasitic c=10f
 XCwd dn vss cparasitic c=10f
 XCwdb dnb vss cparasitic c=10f
 XCwr rst vss cparasitic c=3f
-
-* reset delay resistor, last so that the other devices keep their mismatch draws
-XRd rst0 rr vss rppd w=0.5u l=3.58u b=0 $ 2 kOhm, about 15 ps with the inverter gate
 .ends pfd

@@ -4,12 +4,16 @@
 
 * step reference, vdd - vref = vdd/4 across rppd, so Icp x R tracks the filter R
 XRvi vdd s vss rppd w=2u l=112.6u b=0 $ 14.6 kOhm, same width as the filter R
-Xmvi s gvi vss vss sg13_lv_nmos w=1.2u l=3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 20 uA, narrow so gvi sits near oa
-Xmcopy vbd gvi vss vss sg13_lv_nmos w=1.2u l=3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ copy of mvi into the pmos mirror
+Xmvi s gvi vss vss sg13_lv_nmos w=2.4u l=3u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u $ 20 uA, two fingers so mcopy stays saturated at vbd in every corner
+Xmcopy vbd gvi vss vss sg13_lv_nmos w=2.4u l=3u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u $ copy of mvi into the pmos mirror
 Xmota1 oa s ot vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ error amplifier pair, s is the non-inverting input
-Xmota2 gvi vref ot vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-Xmload1 oa oa vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ wide, leaves the pair in saturation
-Xmload2 gvi oa vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+Xmota2 ob vref ot vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xmload1 oa oa vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ both pair drains on diodes, so the pair is balanced whatever gvi is
+Xmload2 ob ob vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+Xmout1 gvi oa vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ output mirrors, gvi is free to sit where mvi needs it
+Xmout2 nn ob vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+Xmsk1 nn nn vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long sink mirror, its drain mismatch is the largest offset term
+Xmsk2 gvi nn vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRtail ot vss vss rppd w=1u l=78u b=0 $ 20 kOhm tail, the amplifier needs no other bias
 XCc gvi vss cap_cmim w=36.5u l=36.5u $ 2 pF, dominant pole of the reference loop
 
@@ -41,8 +45,8 @@ Xmic4n cb4 code4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 * only the output gate opens, so enabling the pump moves no bias node.
 Xmpen enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xmnen enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xmgon out en vctrl vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ output gate, both halves alike so their gate feedthrough cancels
-Xmgop out enb vctrl vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+Xmgon out en vctrl vss sg13_lv_nmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ output gate, both halves alike so their gate feedthrough cancels; wide, so out moves less from vctrl while UP and DN overlap
+Xmgop out enb vctrl vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 Xmgdn out enb dump vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ parks out on the dump node while disabled
 Xmgdp out en dump vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -66,7 +70,7 @@ Xsnd dump dnb xn vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u
 * dump node follower, complementary inputs cover 0.3 to 0.9 V
 Xmfn1 fa vctrl ftn vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ nmos pair, works above about 0.5 V
 Xmfn2 dump dump ftn vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-Xmftn ftn gvi vss vss sg13_lv_nmos w=30u l=3u ng=25 as=5.88p ad=5.88p ps=41u pd=41u $ twenty-five times mvi, 500 uA, for gm against the dump node's mismatch current
+Xmftn ftn gvi vss vss sg13_lv_nmos w=60u l=3u ng=50 as=11.76p ad=11.4p ps=82u pd=79u $ twenty-five times mvi, 500 uA, for gm against the dump node's mismatch current
 Xmfl1 fa fa vdd vdd sg13_lv_pmos w=800u l=1u ng=160 as=153.5p ad=152p ps=871.4u pd=860.8u $ wide, keeps the pair out of triode at 0.9 V with 250 uA
 Xmfl2 dump fa vdd vdd sg13_lv_pmos w=800u l=1u ng=160 as=153.5p ad=152p ps=871.4u pd=860.8u
 Xmfp1 fpl vctrl ftp vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ pmos pair, works below about 0.6 V

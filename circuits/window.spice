@@ -4,11 +4,11 @@
 .subckt window up dn clear flag vdd vss
 
 * input inverters
-* The PFD's DN rises about 25 ps after its UP when ref and fb are aligned. The up inverter is
-* made slower than the dn one by about as much, which centres the window on zero offset.
-Xmuln ua up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ half the dn inverter, the slow side
+* The PFD's DN rises 6 to 11 ps before its UP when ref and fb are aligned (tt, slow, fast). The
+* dn inverter's pull-down is made weaker than the up one, which centres the window on zero offset.
+Xmuln ua up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xmulp ua up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-Xmdln dl dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives both pass gates and the pull-up
+Xmdln dl dn vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.21p ad=0.21p ps=2u pd=2u $ drives both pass gates and the pull-up; weaker than the up side, the slow side
 Xmdlp dl dn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ only the reset edge, so small to kick dl little
 
 * local copies of up and dn for the pass-gate pmos

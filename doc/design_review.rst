@@ -359,7 +359,8 @@ marked CI c58fd08 from the same run on commit c58fd08 (release 1.2).
    * - R27
      - The PFD's weak first driver stage doubles the loop gain near lock, by vctrl.
      - serious
-     - Open, with two driver attempts recorded and neither adopted.
+     - Wider first driver stages and the NOR on the reset gates; a symmetrical reference
+       amplifier so Icp x R tracks over corners; filter R 5.55 kOhm centres the loop.
      - The gain bench and the 10 ps model step.
 
 Checks found sound

@@ -303,7 +303,7 @@ down = {"flip": True, "gate_dir": "down"}
 ROWS = [
     ("nmos", dummy("mfl3", 2) + interleave("mfl3", "mfl4", 2) + dummy("mfl3", 2)),
     ("nmos", resistor("Rtail", ("down", "up")) + parts("mvi", 1) + parts("mcopy", 1)
-     + parts("mota1", 1) + parts("mota2", 1) + parts("mftn", 1)
+     + parts("mota1", 1) + parts("mota2", 1) + parts("msk1", 1) + parts("msk2", 1) + parts("mftn", 1)
      + dummy("mfn1", 1) + interleave("mfn1", "mfn2", 2) + dummy("mfn1", 1)),
     ("nmos", dummy("mno", 1) + parts("mnm", 2)[:1] + interleave("mno", "mnr", 4)
      + parts("mnm", 2)[1:] + dummy("mno", 1)),
@@ -313,7 +313,7 @@ ROWS = [
      + parts("snd", 1, gate_side="left", gate_dir="down")
      + parts("sno", 1, gate_side="right", gate_dir="down")
      + parts("snr", 1, gate_side="right")),
-    ("pmos", parts("mload1", 1) + parts("mload2", 1)
+    ("pmos", parts("mload1", 1) + parts("mload2", 1) + parts("mout1", 1) + parts("mout2", 1)
      + dummy("mfp1", 1) + interleave("mfp1", "mfp2", 2, flip=True) + dummy("mfp1", 1)
      + parts("mgdp", 1, flip=True) + parts("mgop", 1, flip=True)
      + parts("spd", 1, gate_side="left", flip=True) + parts("spo", 1, gate_side="right", flip=True)

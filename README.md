@@ -36,7 +36,7 @@ through the kit's stock OpenROAD flow. Everything not yet met is listed in `sign
 | refbuf | vdd | CMOS inverter chain for the PFD and div4 |
 | pfd | vdd | dynamic tri-state PFD with a short NOR reset path |
 | pump | vdd | current-steering switches, replica leg, dump-node follower, 5-bit bias DAC from the preset ladder; drawn (`layout/pump.py`) |
-| filter | vdd | rppd R = 6.0 kOhm, cap_cmim C1 = 65 pF and a 2.0 pF C2 plate, which the pump, the oscillator and vctrl_mon bring to 4.1 to 5.1 pF on vctrl (tt) |
+| filter | vdd | rppd R = 5.55 kOhm, cap_cmim C1 = 65 pF and a 2.0 pF C2 plate, which the pump, the oscillator and vctrl_mon bring to 4.1 to 5.1 pF on vctrl (tt) |
 | preset | vdd | rppd ladder at 0.25, 0.5 and 0.75 vdd, switched onto vctrl and the C1 node |
 | vco | vcc | npn13G2 cross-coupled pair, 4-bit cap_cmim bank, eight-slice AC-coupled sg13_lv_nmos varactor |
 | coil | none | pi model, Q = 10 at 10 GHz, outside the drawn cells |

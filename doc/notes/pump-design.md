@@ -4,13 +4,13 @@ The pump follows the bias-controlled charge pump of Jo et al., Low Phase-Noise D
 
 ## Blocks
 
-**pfd** has two dynamic TSPC latches, one clocked by ref and one by fb. A NOR of the two latch nodes, followed by a 2 kOhm rppd and two inverters, resets both latches, so UP and DN overlap by about 119 ps at typical (96 ps at fast, 158 ps at slow, nominal devices). Each latch drives its steering pair through a pass gate path and an inverter path, so that the complementary gate signals arrive together. The last stage is mildly skewed (see pump-switch-drivers.md), so each switch pair makes before it breaks. Every device is three times as wide as speed alone needs, because delay mismatch between the up and down paths is the largest random term in the static phase error.
+**pfd** has two dynamic TSPC latches, one clocked by ref and one by fb. A NOR of the two latch nodes drives both reset gates itself, with no delay stages, so UP and DN overlap by 132 to 144 ps at typical (93 to 103 ps at fast, 183 to 197 ps at slow, extracted pump, pump bench with mismatch at codes 13 and 17). The short pulse keeps the pump's static charge offsets small in ps. Each latch drives its steering pair through a pass gate path and an inverter path, so that the complementary gate signals arrive together. The first stage off each latch node is wide (9/4.5 um up, 8.6/4.5 um down), so that it settles within the pulse and the width of UP minus DN follows the offset, and the down side's pass gate is narrow (1/2 um), so that dn leads dnb and the NMOS pair switches on dn. The last stage is mildly skewed (see pump-switch-drivers.md), so each switch pair makes before it breaks. The latches are three times as wide as speed alone needs, because delay mismatch between the up and down paths is the largest random term in the static phase error. The repair of the loop gain near lock that led here is in pump-near-lock-gain.md.
 
 **pump** steers a PMOS source (600 um by 3 um) and an NMOS sink (100 um by 4 um) either to an output node (out) or to a dump node. A transmission gate joins out to vctrl while en is high. A complementary-input follower (500 uA a half) holds the dump node at vctrl, so the steering nodes do not move when a switch pair changes over. The follower only holds that node and sets no ratio. With the pump idle it sits 6 mV above vctrl at 0.3 V and 18 mV below at 0.9 V (slow corner, code 31, DC). About 10 mV of that remains with no load current at all, so it is not only the up/down mismatch current that the dump node carries. The replica leg repeats the source, both switches (always on) and the sink, and the PMOS source is diode-connected through its switch copy, so the up and down currents are equal when vctrl equals vbp (about 0.65 V at typical).
 
-The step current comes from the preset ladder. An amplifier forces vdd - vref, which is vdd/4, across a 14.6 kOhm rppd resistor of the filter R's width, and the resulting 20 uA reference feeds a PMOS mirror with binary branches of 5 uA units. The selected branches sum into a master NMOS of half the sink's width, so one code step is 10 uA at the output. Icp x R therefore tracks the resistor corner and scales with vdd.
+The step current comes from the preset ladder. An amplifier forces vdd - vref, which is vdd/4, across a 14.6 kOhm rppd resistor of the filter R's width, and the resulting 20 uA reference feeds a PMOS mirror with binary branches of 5 uA units. The selected branches sum into a master NMOS of half the sink's width, so one code step is about 10 uA at the output. Icp x R therefore tracks the resistor corner and scales with vdd. The amplifier has an NMOS pair on two PMOS diodes with mirrored outputs (a symmetrical amplifier), so the pair's drains sit at the same voltage whatever gate voltage mvi needs, and its systematic offset stays at 1.9 to 3.6 mV over the corners (DC operating point, schematic pump, scratch deck). mvi and mcopy are two fingers wide, so mcopy stays saturated with its drain on vbd, 0.4 V below mvi's. The UP current times the filter R over vdd reads 0.972 (slow) and 1.040 (fast) of tt at code 12 and 0.6 V, most of the rest being the output mirror (mnr against mnm, whose drains sit 0.22 to 0.33 V apart in weak inversion).
 
-**filter** is R = 6.0 kOhm (rppd, 2 um by 46.16 um), C1 = 50 pF (four cap_cmim plates of 91.23 um) and C2 = 3.9 pF (one plate of 50.94 um).
+**filter** is R = 5.55 kOhm (rppd, 2 um by 42.68 um), C1 = 65 pF (five cap_cmim plates of 93.04 um) and a 2.0 pF C2 plate (36.46 um), with the rest of C2 from the loads on vctrl (filter-bench.md). R sets the bandwidth at the pump's measured gain near lock (pump-near-lock-gain.md).
 
 **preset** is a ladder of four 2 kOhm rppd segments with transmission gates from the selected tap onto vctrl and onto the C1 node. The pump reference vref is the 0.75 tap through 2 kOhm and 1 pF. From mid-window a step to the 0.25 tap has gone about 85% of the way after 200 ns at typical and has settled after 1 us.
 

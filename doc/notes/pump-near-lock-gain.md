@@ -270,16 +270,42 @@ in the pump at 1.411 and 1.379 V, and in the window detector at 1.275 and 1.201 
 bench (scratch copy) read 1.327 V in the window detector at fast, against 1.318 V before, and its
 cause was not looked at.
 
+## Why the 10 ps figure moved with the start
+
+The loop was not at fault but the comparison was. Neither run starts at rest. After the pump's
+release the transistors' error moves by itself, and the model, started at the transistors' first
+error a few ps off its own zero of net charge, drifts by 0.1 to 0.5 ps a cycle. The excursion form
+took away only the mean error before the step, so whatever the unstepped error did after the step
+was counted as disagreement, and a different start gave a different unstepped motion and a
+different figure. With attempt 4 at tt the transistors start at -0.17 ps, 9.8 ps off their zero,
+and without a step their error runs on to -7.3 ps over the next 28 cycles. At slow it climbs from
+-0.09 to +2.9 ps in 15 cycles and turns back, because the release kicks vctrl down by about 0.9 mV
+(pump_enable_step in `signoff/pending`).
+
+The loop bench now makes a third whole-deck run that starts like the 10 ps run but takes no step,
+and runs the model with and without the step from the transistors' start. Each side's response is
+its error with the step less its error without it (`stepcompare.compare_responses`), and the
+transistor pair agrees to within 0.0001 ps before the step, so the two runs are one run until
+then. At tt the transistors' response falls from 10.0 to 2.3 ps in 24 cycles and the model's to
+3.0 ps. Run once outside CI (`signoff sim signoff/dubcp.toml loop --corner tt,slow,fast`,
+schematic blocks with the extracted pump):
+
+| Design | 10 ps step, tt | slow | fast | 200 ps step, tt | slow | fast |
+|---|---|---|---|---|---|---|
+| Attempt 4 | 7.14% | 1.37% | 2.26% | 3.13% | 3.60% | 2.61% |
+| Design of commit af96dee | 1.68% | 11.35% | not run | 2.91% | 4.31% | not run |
+
+The gain bench on attempt 4 with the re-centred window reads 2.265 to 3.729 MHz with at least 58.40
+degrees, as before the window change (`signoff sim signoff/dubcp.toml gain --corner tt,slow,fast`).
+With the comparison made on responses, attempt 4 is the design in use.
+
+The third run adds 8.4 to 11.4 minutes of CPU a corner to the loop bench, which then takes 43 to
+56 minutes a corner on this machine against its budget of 55 (`ci_time` in `signoff/pending`).
+
 ## What the benches do now
 
 The model bench measures the pulsed charge the same way as the gain bench, at the codes the trim
 can pick and five points of the window, and the model's pump takes the near-lock line out to where
 it meets a flatter line fitted through +-75 and +-150 ps on each side (`model_fit.two_line_charge`).
-The loop bench compares the model with the transistors on a 10 ps step as well as the 200 ps one.
-The 10 ps run of the model first settles for 600 cycles to its own lock, because its start drifts
-by about 0.4 ps a cycle at the transistors' lock point, and the two runs are compared on their
-excursions from their own errors before the step. The transistor run is not perfectly still
-either. At slow it moves by about 0.4 ps a cycle before the step (its start lies within 0.1 MHz of
-32 times the reference), and the comparison keeps that drift in the difference. In the CI run of
-commit af96dee the 10 ps comparison reads 9.15%, 8.33% and 12.22% at tt, slow and fast, and the
-200 ps one 2.91%, 4.31% and 2.99%.
+The loop bench compares the model with the transistors on a 10 ps step as well as the 200 ps one,
+on the responses of runs with and without the step from the same start.
