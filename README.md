@@ -142,7 +142,7 @@ switched between the two sides gives about 10 mV of hysteresis around the tap. I
 runs `signoff sim signoff/dubcp.toml vctrl_mon --corner X` at tt, slow and fast, every threshold
 lies within 7.4 mV of its tap (8.2 mV at tt and 125 C), the cell draws 9.3 to 14.3 uA, and the
 charge of one switching event moves vctrl by at most 0.088 mV on the 2.0 pF plate of C2 alone (CI run
-of commit af96dee). The design, its sizes
+of commit 412103f). The design, its sizes
 and the failures met on the way are in `doc/notes/vctrl-monitor.md`.
 
 While locked, every flagged look also sets the sticky STATUS.phase_alarm. The window bench puts
@@ -215,10 +215,9 @@ catches it.
 ## Results
 
 Every figure below comes from the `signoff run` on `signoff/dubcp.toml` and
-`signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of commit af96dee with an empty
-HOME. The commits after it change documents, plots, tests and the pending list's text, and the
-filter and gain benches now print their node report and time through shared functions, which
-printed the CI run's lines at tt unchanged. The pump is its extracted layout (Magic's
+`signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of commit 412103f with an empty
+HOME. The commits after it change documents, plots and the pending list, and regenerate the logic
+bench's parameter files from this design (`doc/notes/logic-slip-approach.md`). The pump is its extracted layout (Magic's
 capacitance-only extraction with its fingers merged) in every bench that uses it: pump, spur,
 window, jitter, gain, filter, model and loop. The other blocks are schematics with estimated wire loads. Model
 figures come from the real-number model fitted at that corner to that corner's transistor
@@ -236,47 +235,47 @@ corner, never a transient jitter.
 | Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (plan) | 0.965 to 1.031 | 0.972 to 1.064 | 0.964 to 1.049 | schematic, osc |
 | Local tuning gain at -40 and 125 C, of the chord between the trim's taps, every pickable band | 0.92 to 1.08 (project rows) | 0.950 to 1.038 | 0.946 to 1.103 (unmet, band 0 at 125 C) | 0.962 to 1.074 | schematic, drift |
 | Temperature travel margin, worst pickable band and calibration end | at least 0 MHz (project row) | 16.9 | 10.8 | 6.4 | schematic, drift |
-| Static phase error, worst of 12 mismatch samples, codes 13 and 17 | at most 30 ps (stretch 15) | 26.7 | 28.3 | 26.3 | extracted pump, pump |
-| UP/DN overlap | 120 to 200 ps (plan) | 109 to 140 | 152 to 180 | 83 to 112 | extracted pump, pump |
-| Reference spur, worst of codes 13 and 17 at 0.3, 0.6 and 0.9 V | at most -40 dBc (stretch -45) | | -83.7 | | extracted pump, spur |
-| Closed-loop bandwidth after trim, smallest | at least 2.25 MHz | 4.52 | 4.57 | 4.39 | model, model |
-| Closed-loop bandwidth after trim, largest, unmet because the loop gain near lock is above the trim's target (pump_pulsed_gain) | at most 3.75 MHz | 5.24 (unmet) | 5.43 (unmet) | 5.17 (unmet) | model, model |
-| Phase margin after trim, smallest, unmet at tt and slow for the same reason | at least 55 deg | 54.0 (unmet) | 50.4 (unmet) | 56.4 | model, model |
+| Static phase error, worst of 12 mismatch samples, codes 13 and 17 | at most 30 ps (stretch 15) | 18.6 | 26.7 | 16.0 | extracted pump, pump |
+| UP/DN overlap | 120 to 200 ps (plan) | 132 to 144 | 183 to 197 | 93 to 103 (below 120) | extracted pump, pump |
+| Reference spur, worst of codes 13 and 17 at 0.3, 0.6 and 0.9 V | at most -40 dBc (stretch -45) | | -86.5 | | extracted pump, spur |
+| Closed-loop bandwidth after trim, smallest | at least 2.25 MHz | 2.48 | 2.48 | 2.60 | model, model |
+| Closed-loop bandwidth after trim, largest | at most 3.75 MHz | 3.30 | 3.08 | 3.55 | model, model |
+| Phase margin after trim, smallest | at least 55 deg | 59.0 | 58.8 | 58.9 | model, model |
 | Drift runs that recalibrate or lose lock, of 32 a corner | 0 (project rows) | 0, 0 | 0, 0 | 0, 0 | model with the RTL, model |
-| Closed-loop bandwidth at the drifted lock points, unmet for the same reason | 2.25 to 3.75 MHz (project rows) | 4.12 to 5.45 (unmet) | 3.71 to 5.65 (unmet) | 4.19 to 5.20 (unmet) | model with the RTL, model |
-| Phase margin at the drifted lock points, smallest, unmet at tt and slow for the same reason | at least 55 deg (project row) | 53.2 (unmet) | 49.6 (unmet) | 56.3 | model with the RTL, model |
-| Loop gain near lock over code x 12 uA x vdd/1.2 V, codes 12 to 17, 0.3 to 0.9 V | 1 (design) | 1.27 to 2.01 | 1.13 to 1.87 | 1.42 to 2.31 | extracted pump, gain |
-| Closed-loop bandwidth after trim at the measured gain near lock, codes 12 to 17 at either end of their rounding, 0.3 to 0.9 V, unmet for the same reason | 2.25 to 3.75 MHz (project rows) | 3.39 to 5.75 (unmet) | 3.33 to 5.65 (unmet) | 3.41 to 5.95 (unmet) | extracted pump in the model's loop, gain |
-| Phase margin after trim at the measured gain near lock, smallest, unmet at tt and slow for the same reason | at least 55 deg (project row) | 53.0 (unmet) | 49.7 (unmet) | 55.7 | extracted pump in the model's loop, gain |
-| Phase margin at the trim's target gain, worse reference | at least 55 deg (project row) | 59.47 | 58.00 | 59.11 | loaded vctrl node in the model's loop, filter |
-| Closed-loop bandwidth at the trim's target gain, 312.5 and 322.27 MHz | 2.25 to 3.75 MHz (project rows) | 2.79 to 2.80, 2.87 to 2.89 | 3.10 to 3.12, 3.19 to 3.21 | 2.52 to 2.53, 2.60 to 2.61 | loaded vctrl node in the model's loop, filter |
-| Random jitter, 10 kHz to 100 MHz, worse reference | at most 1.5 ps | 0.220 | 0.380 | 0.136 | estimate from device noise through the fitted loop, jitter |
-| Cold start to lock, worst of 128 | at most 20 us | 18.45 | 18.34 | 18.45 | model with the RTL, model |
-| Model's window, UP and DN leading, fitted on the transistor cell | | 95.6, 96.0 | 142.1, 139.6 | 67.4, 67.9 | schematic window cell, model |
+| Closed-loop bandwidth at the drifted lock points | 2.25 to 3.75 MHz (project rows) | 2.55 to 3.16 | 2.36 to 3.14 | 2.71 to 3.73 | model with the RTL, model |
+| Phase margin at the drifted lock points, smallest | at least 55 deg (project row) | 59.2 | 58.8 | 58.7 | model with the RTL, model |
+| Loop gain near lock over code x 12 uA x vdd/1.2 V, codes 12 to 17, 0.3 to 0.9 V | 1 (design) | 0.990 to 1.246 | 0.805 to 1.013 | 1.205 to 1.498 | extracted pump, gain |
+| Closed-loop bandwidth after trim at the measured gain near lock, codes 12 to 17 at either end of their rounding, 0.3 to 0.9 V | 2.25 to 3.75 MHz (project rows) | 2.49 to 3.45 | 2.27 to 3.13 | 2.74 to 3.73 | extracted pump in the model's loop, gain |
+| Phase margin after trim at the measured gain near lock, smallest | at least 55 deg (project row) | 58.5 | 58.4 | 58.6 | extracted pump in the model's loop, gain |
+| Phase margin at the trim's target gain, worse reference | at least 55 deg (project row) | 59.50 | 58.81 | 58.16 | loaded vctrl node in the model's loop, filter |
+| Closed-loop bandwidth at the trim's target gain, 312.5 and 322.27 MHz | 2.25 to 3.75 MHz (project rows) | 2.59 to 2.61, 2.67 to 2.69 | 2.89, 2.98 | 2.36 to 2.37, 2.43 to 2.44 | loaded vctrl node in the model's loop, filter |
+| Random jitter, 10 kHz to 100 MHz, worse reference | at most 1.5 ps | 0.209 | 0.345 | 0.130 | estimate from device noise through the fitted loop, jitter |
+| Cold start to lock, worst of 128 | at most 20 us | 18.53 | 18.52 | 18.53 | model with the RTL, model |
+| Model's window, UP and DN leading, fitted on the transistor cell | | 89.1, 89.3 | 132.9, 136.2 | 61.3, 64.4 | schematic window cell, model |
 | Lock points of the cold starts | 0.35 to 0.85 V | 0.479 to 0.739 | 0.461 to 0.699 | 0.523 to 0.761 | model with the RTL, model |
 | vctrl when the preset releases | | 0.601 V | 0.571 V | 0.630 V | model, model |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | extracted pump, loop, two-run form |
-| Lock time after preset release (settling run) | | 1.03 us | 0.51 us | 0.60 us | phase-domain oscillator, loop |
-| Model against transistors, 200 ps phase step | at most 20% | 2.9 | 4.3 | 3.0 | extracted pump and model, loop |
-| Model against transistors, 10 ps phase step, excursions after the model settles | at most 20% (project row) | 9.2 | 8.3 | 12.2 | extracted pump and model, loop |
-| Power, both supplies, in lock | at most 100 mW at tt | 52.2 | 41.5 | 65.2 | extracted pump, loop, transistor run |
+| Lock time after preset release (settling run) | | 1.08 us | 0.70 us | 0.59 us | phase-domain oscillator, loop |
+| Model against transistors, 200 ps phase step | at most 20% | 3.1 | 3.6 | 2.6 | extracted pump and model, loop |
+| Model against transistors, 10 ps phase step, responses of runs with and without the step | at most 20% (project row) | 7.1 | 1.4 | 2.3 | extracted pump and model, loop |
+| Power, both supplies, in lock | at most 100 mW at tt | 52.3 | 41.6 | 65.2 | extracted pump, loop, transistor run |
 | Largest HBT collector-emitter voltage, oscillator and buffers, every band | at most 1.6 V | 1.475 | 1.368 | 1.575 | schematic, osc |
 | Largest LV MOS voltage, oscillator and buffers, every band | at most 1.32 V | 1.210 | 1.151 | 1.270 | schematic, osc |
 | Largest HV MOS voltage, oscillator's tap reference and mirror | at most 3.3 V (kit) | 1.710 | 1.679 | 1.775 | schematic, loop, step run |
-| Largest LV MOS voltage, PFD | at most 1.32 V | 1.475 (unmet) | 1.390 (unmet) | 1.545 (unmet) | schematic, loop, step run |
-| Largest LV MOS voltage, pump | at most 1.32 V | 1.469 (unmet) | 1.429 (unmet) | 1.510 (unmet) | extracted pump, loop, step run |
-| Largest LV MOS voltage, refbuf, div4, tspc_div2 | at most 1.32 V | 1.268 | 1.198 | 1.335 (unmet) | schematic, loop, step run |
-| Largest LV MOS voltage, window detector, monitor div4, vctrl_mon | at most 1.32 V | 1.265, 1.254, 1.200 | 1.197, 1.191, 1.140 | 1.331 (unmet), 1.310, 1.260 | schematic, loop, step run |
+| Largest LV MOS voltage, PFD | at most 1.32 V | 1.467 (unmet) | 1.375 (unmet) | 1.534 (unmet) | schematic, loop, step run |
+| Largest LV MOS voltage, pump | at most 1.32 V | 1.411 (unmet) | 1.379 (unmet) | 1.471 (unmet) | extracted pump, loop, step run |
+| Largest LV MOS voltage, refbuf, div4, tspc_div2 | at most 1.32 V | 1.256 | 1.204 | 1.328 (unmet) | schematic, loop, step run |
+| Largest LV MOS voltage, window detector, monitor div4, vctrl_mon | at most 1.32 V | 1.275, 1.254, 1.200 | 1.201, 1.191, 1.140 | 1.337 (unmet), 1.310, 1.260 | schematic, loop, step run |
 | Largest LV MOS voltage, preset, cml2cmos | at most 1.32 V | 1.246 | 1.178 | 1.309 | schematic, loop, step run |
 | Largest HBT collector-emitter voltage, dividers and bias | at most 1.6 V | 0.991 | 0.898 | 1.040 | schematic, loop, step run |
-| pump.area_um2, pump.wiring_fF | | 73588 um2, 3375 fF | | | extracted pump, dubcp_pump |
+| pump.area_um2, pump.wiring_fF | | 100106 um2, 3655 fF | | | extracted pump, dubcp_pump |
 | Failed checks of the logic bench | 0 | 0 | | | model with the RTL, logic (no corners) |
 | Outputs unknown after reset, feedback and fb_monitor running and stopped | 0 | 0 | | | Icarus, logic (no corners) |
 | Monitor deviations beyond 2000 ppm not flagged, under 1000 ppm flagged | 0, 0 | 0, 0 | | | model with the RTL, logic (no corners) |
 | Monitor divider ratio at 270 and 370 MHz fb_logic | 4 | 4, 4 | 4, 4 | 4, 4 | schematic, mondiv |
-| Window detector threshold, UP and DN leading | 50 to 150 ps (design) | 93.9, 95.9 | 138.7, 141.2 | 66.7, 68.4 | schematic, window |
+| Window detector threshold, UP and DN leading | 50 to 150 ps (design) | 88.0, 90.0 | 129.0, 135.1 | 60.7, 64.5 | schematic, window |
 | Window flag taken by the clk_dig flop and cleared, stopped feedback flagged | 1 | 1, 1 | 1, 1 | 1, 1 | schematic, window |
-| Largest LV MOS voltage, window detector (window bench) | at most 1.32 V | 1.252 | 1.187 | 1.318 | schematic, window |
+| Largest LV MOS voltage, window detector (window bench) | at most 1.32 V | 1.267 | 1.202 | 1.327 (unmet) | schematic, window |
 | Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.301, 0.116 | | | OpenROAD, flow (no corners) |
 | Worst slack of the 39 Gray bits into clk_dig against one period of their clock, slow and fast | at least 0 ns | 2.231, 2.565 | | | OpenROAD, flow (no corners) |
 | Violations after detailed routing | 0 | 0 | | | OpenROAD, flow (no corners) |
@@ -290,28 +289,29 @@ of its own step.
 
 The trim picks codes 13 to 17 at every corner and temperature, with one cold start at slow on code
 12, and the pump and spur benches measure at codes 13 and 17 (`pump_codes` in `signoff/pending`).
-The spur's worst point is code 13 at 0.9 V, at harmonic 1, with 90.8 uV of ripple, 451.3 MHz/V of
-local gain and -83.66 dBc.
+The spur's worst point is code 17 at 0.3 V, at harmonic 1, with 63.0 uV of ripple, 471.9 MHz/V of
+local gain and -86.45 dBc.
 
-The bandwidth and margin rows after trim are not met. The trim and the filter are designed for a
-loop gain of code x 12 uA (at 1.2 V), and at that gain the filter bench reads 2.52 to 3.21 MHz and
-at least 58.0 degrees on the loaded vctrl node. Near lock, though, the loop runs at 1.13 to 2.31
-times that gain over the codes, the window and the corners (gain bench), because the PFD's first
-driver stage does not settle within its pulse and passes on about 1.9 ps of UP minus DN width a ps
-of offset, by an amount that moves with vctrl. The model takes that gain from the same
-measurement, so the model bench reads up to 5.43 MHz after trim and 5.65 MHz at the drifted lock
-points, and 50.4 degrees at slow. The spread of that gain, 2.05 to 1, keeps a re-centred trim
-constant from closing the rows alone. Two attempts at the drivers are recorded in
-`doc/notes/pump-near-lock-gain.md`, and neither is adopted, because each moves the zero of net
-charge (the static phase offset) by tens of ps. With the near-lock line and the outer lines in the
-model's pump, the model follows the transistors within 4.3% on the 200 ps step and 12.2% on the 10
-ps step.
+The trim and the filter were first designed for a loop gain of code x 12 uA (at 1.2 V), but near
+lock the pump turns a ps of offset into more charge than its DC current suggests. The gain bench
+reads 0.81 to 1.50 times that gain over the codes, the window and the corners. Three changes keep
+the loop on its design bandwidth. The PFD's first driver stages are wide enough to settle within
+the latch pulse, and the NOR drives the reset gates itself, so the pulse stays short and the
+pump's static charge offsets stay small in ps. The pump's reference amplifier is symmetrical, so
+the pump current times the filter R tracks within 4% over the corners. The filter R (5.55 kOhm)
+is centred on the measured gain. The gain bench then reads 2.27 to 3.73 MHz after trim with at
+least 58.4 degrees, and the model bench, whose pump takes the same near-lock line, reads 2.48 to
+3.55 MHz at the landing points and 2.36 to 3.73 MHz at the drifted ones. The gain bench's rows
+close with little room, 0.7% at the low end and 0.6% at the high end. At the trim's target gain
+the filter bench reads 2.36 to 2.98 MHz and at least 58.2 degrees on the loaded vctrl node. The
+model follows the transistors within 3.6% on the 200 ps step and 7.1% on the 10 ps step. The
+attempts are in `doc/notes/pump-near-lock-gain.md`.
 
 The drift runs of the model bench calibrate at one end of -40 to 125 C, ramp the die to the other
 at 1 K/us with the band frozen and hold for 5 us, at both references and eight targets across a
 band step, in both directions (32 runs a corner). None recalibrates and every one holds its lock.
-The widest drifted point is band 1 at slow, calibrated at -40 C for 322.27 MHz and warmed to
-0.631 V (473.7 MHz/V, code 14, 279.4 uA near lock), at 5.65 MHz. The pump's pulsed charge and the filter are
+The widest drifted point is band 9 at fast, calibrated at 125 C for 322.27 MHz and cooled to
+0.460 V (356.6 MHz/V, code 16, 291.8 uA near lock), at 3.73 MHz. The pump's pulsed charge and the filter are
 characterised at the corner's own temperature only, so the drifted figures run on the corner's
 pump and filter, which the bench prints. The drift bench's one miss is band 0 at slow and 125 C,
 whose local gain reads 1.103 of its chord, a band that the search reaches only through the trim's
@@ -322,8 +322,7 @@ deck in lock at the loop bench's band, with pump_en rising at 10 ns and the 200 
 Its oscillator and buffer figures hold for that band alone, and the osc bench's rows cover every
 band. The pump's figure is a device of its enable path in the first 0.2 ns after pump_en rises,
 which read 1.25 V on the schematic, an open finding in `signoff/pending`. The window detector
-reads higher than in the former 20 ns stress run at fast (1.331 V against 1.322 V), after the
-reference step, which it flags. The bank bench reads the tank's capacitance in every code by .ac
+reads 1.337 V at fast after the reference step, which it flags, and 1.327 V in its own bench. The bank bench reads the tank's capacitance in every code by .ac
 at the balanced operating point. Its steps (68.1 to 114.4 MHz at tt) are 7 to 9% smaller than the
 running oscillator's, and they spread 9.4 to 11.0 fF about a 10.0 fF mean, because the off bits'
 shared drain bias sags as bits turn on (`doc/notes/bank-drain-bias.md`). The cold starts are both
@@ -331,22 +330,21 @@ references, eight start phases and eight targets across one band step.
 
 In the same run every planted fault was caught on a bench of seconds: the bank-weight fault broke
 bank_step_deviation (619.5 to 633.4% against 25%), the band-search fault broke logic_search (14
-of its 18 cases failed), the swapped-C2 fault dropped the filter bench's phase margin to 0.09 to
+of its 18 cases failed), the swapped-C2 fault dropped the filter bench's phase margin to 0.08 to
 0.12 degrees, and the crossed-replica fault in the pump's configuration failed LVS. The whole
-configuration ended SIGNOFF OPEN, and every row it missed is on the pending list: the bandwidth
-and margin rows after trim and at the drifted lock points, the gain bench's widest bandwidth and
-least margin, and the drift bench's local gain of band 0 at slow and 125 C. The pump's
-configuration, which holds the same phase-error row at nominal (10.32, 5.68 and 14.37 ps at tt,
-slow and fast), ended SIGNOFF PASS.
+configuration ended SIGNOFF OPEN with 48 of its 49 rows met, and the one it missed is on the
+pending list: the drift bench's local gain of band 0 at slow and 125 C. The pump's configuration,
+which holds the same phase-error row at nominal (12.78, 17.64 and 11.08 ps at tt, slow and fast),
+ended SIGNOFF PASS.
 
 ![settling run of the loop bench at typical](doc/plots/lock_tt.png)
 
 ### Jitter
 
-The jitter budget is dominated by the feedback dividers' edges (54% at tt, 64% at slow, CI run of
-commit af96dee), then the PFD (18% at tt), with the oscillator's own noise about a sixth at tt. The
-loop takes the pump's gain near lock, so it runs at 5.1 to 5.2 MHz at tt rather than near 3 MHz,
-which lets more of the reference path's and dividers' noise through. The phase noise by source at typical
+The jitter budget is dominated by the feedback dividers' edges (45% at tt, 56% at slow, CI run of
+commit 412103f), then the pump (15% at tt), with the oscillator's own noise about 30% at tt. The
+PFD's wider first driver stages brought its share from 18% to 2%. The loop takes the pump's gain
+near lock and runs at 2.75 to 2.88 MHz at tt. The phase noise by source at typical
 is in `doc/plots/phase_noise_tt.png`, and the method and its assumptions are in
 `doc/notes/jitter-budget.md` and `doc/notes/jitter-oscillator.md`.
 
@@ -415,17 +413,16 @@ because it takes over an hour.
 
 ## CPU time
 
-The last whole CI run (`bash .ci/run` in a clean clone of commit c28f575, with an empty HOME, 8
-cores, one scratch ngspice run beside it for its first 35 minutes) took 5954 s of wall time and
-760 minutes (12.7 hours) of CPU, over the plan's bar of 80 minutes. Its design and benches are
-those of commit af96dee, whose CI run took 3238 s and 408 minutes of CPU on a faster machine: a
-mismatch sample of the unchanged pump bench takes 183 s of CPU on this one, against 84 to 96 s
-then, so the long benches are over their CPU budgets a corner (`ci_time` in `signoff/pending`). The rows of
-`dubcp` took 98.0 minutes from the start of `signoff run` and its three fault reruns 0.7 minutes
-after them. The pump's configuration ran beside it for its first 13.8 minutes and ended SIGNOFF
-PASS. The pump's layout and extraction come first; the pytest suite (1026 tests) runs beside
-`signoff run` and took 73.7 minutes of wall time there (about 2.5 minutes alone on an idle
-machine, why it waits that long beside the benches was not looked at).
+The last whole CI run (`bash .ci/run` in a clean clone of commit 412103f, with an empty HOME, 8
+cores, nothing else on the machine) took 2915 s of wall time and 381 minutes (6.3 hours) of CPU,
+inside the plan's 60 minutes but over the specification's aim of 30 (`ci_time` in
+`signoff/pending`). The rows of `dubcp` took 48.1 minutes from the start of `signoff run` and its
+three fault reruns 0.2 minutes after them. The pump's configuration ran beside it for its first
+5.9 minutes and ended SIGNOFF PASS. The pump's layout and extraction come first; the pytest suite
+(1029 tests) runs beside `signoff run` and took 37.2 minutes of wall time there, where it takes
+about 2 minutes alone, because its ngspice and Icarus runs wait for free cores. The CI runs of
+commit c28f575 (5954 s) and of commit 545a370 (over CI's limit of 120 minutes) had the design of
+commit af96dee on a machine about 1.9 times slower per core (`doc/notes/ci-time.md`).
 
 One ngspice run uses one thread. A command bench (model, loop, jitter, spur, window, logic) keeps
 up to three runs of its own going (`DUBCP_RUNS`, unset in CI). A run starts at once while its
@@ -438,41 +435,41 @@ jitter, flow, osc, pump samples, spur, logic, then the project's own rows) and r
 benches after every row is done. Every fault runs on a bench of seconds (filter, bank and
 logic_search). `make test` prints the table below from signoff's run folders (`tools/ci_times.py`).
 
-Wall and CPU per corner in the CI run of commit c28f575, in minutes, with each bench's CPU budget
-from the plan, which was set on the faster machine. The CPU is what a command bench prints about
-its own runs; a deck bench is one ngspice run on its own core, so its wall time is its CPU time.
-The start is counted from the start of `signoff run` on the whole configuration.
+Wall and CPU per corner in the CI run of commit 412103f, in minutes, with each bench's CPU budget
+from the plan. The CPU is what a command bench prints about its own runs; a deck bench is one
+ngspice run on its own core, so its wall time is its CPU time. The start is counted from the start
+of `signoff run` on the whole configuration.
 
 | Bench | Runs | tt | slow | fast | Budget a corner | Started at |
 |---|---|---|---|---|---|---|
-| loop | up to 3 at once | 76.0 (74.2 CPU) | 65.7 (71.5 CPU) | 71.9 (89.6 CPU) | 55 CPU | 0 |
-| model | up to 3 at once | 66.3 (57.8 CPU) | 63.7 (43.8 CPU) | 64.7 (65.6 CPU) | 38 CPU | 0 |
-| jitter | up to 3 at once | 27.5 (19.6 CPU) | 31.3 (23.0 CPU) | 36.5 (22.7 CPU) | 20 CPU | 0 to 27.5 |
-| flow | OpenROAD, 2 threads | 13.0 | | | 30 CPU, no corners | 31.3 |
-| osc | deck | 12.7 | 11.1 | 14.5 | 10 | 44.3 to 63.7 |
-| pump | deck, 12 samples a corner | 2.7 to 3.4 a sample | 2.0 to 3.2 | 2.4 to 3.3 | 3 a sample | 63.9 to 80.2 |
-| spur | up to 3 at once | | 14.6 (14.9 CPU) | | 10 CPU | 80.3 |
-| logic | Icarus, up to 3 at once | 10.5 | | | 5, no corners | 80.5 |
-| drift | up to 3 at once | 13.3 (17.8 CPU) | 11.9 (16.2 CPU) | 14.6 (21.1 CPU) | 8 CPU with the model's tables (over) | 80.6 to 82.2 |
-| bank | deck | 0.3 | 0.3 | 0.3 | 0.5 | 82.2 to 82.5 |
-| logic_search | Icarus | 4.9 | | | 1, no corners | 82.7 |
-| mondiv, window, vctrl_mon | deck, 3 at once, deck | 1.6, 8.1 (5.2 CPU), 0.4 | 1.4, 7.2 (4.5 CPU), 0.4 | 1.3, 6.4 (4.8 CPU), 0.4 | 8 together | 82.7 to 91.9 |
-| gain | up to 3 at once | 5.5 (7.2 CPU) | 5.0 (6.8 CPU) | 5.4 (8.3 CPU) | 8 CPU | 92.3 to 92.6 |
-| filter | 1 run | 2.2 (0.2 CPU) | 1.0 (0.2 CPU) | 1.0 (0.2 CPU) | 0.5 | 92.8 to 94.0 |
-| pump, pump's configuration | deck, nominal, 1 job | 9.0 | 9.0 | 4.5 | 3 | 0 to 9.0 |
-| fault bank_weight (bank) | deck | 0.2 | 0.4 | 0.3 | | 98.0 to 98.2 |
-| fault swapped_c2 (filter) | 1 run | 0.2 | 0.3 | 0.2 | | 98.1 to 98.4 |
-| fault band_search_flip (logic_search) | Icarus | 0.7 | | | | 98.0 |
-| fault crossed_replica (LVS) | KLayout | 0.2 | | | | 13.6 in the pump's configuration |
+| loop | up to 3 at once | 35.6 (44.6 CPU) | 34.6 (44.1 CPU) | 39.9 (54.2 CPU) | 55 CPU | 0 |
+| model | up to 3 at once | 33.8 (25.0 CPU) | 31.0 (18.7 CPU) | 33.1 (27.5 CPU) | 38 CPU | 0 |
+| jitter | up to 3 at once | 10.9 (7.5 CPU) | 10.9 (9.4 CPU) | 17.6 (9.9 CPU) | 20 CPU | 0 to 10.9 |
+| flow | OpenROAD, 2 threads | 6.0 | | | 30 CPU, no corners | 10.9 |
+| osc | deck | 5.2 | 5.3 | 6.4 | 10 | 16.9 to 27.3 |
+| pump | deck, 12 samples a corner | 1.1 to 1.5 a sample | 1.2 to 1.6 | 1.3 to 2.3 | 3 a sample | 28.5 to 39.4 |
+| spur | up to 3 at once | | 6.3 (6.5 CPU) | | 10 CPU | 39.7 |
+| logic | Icarus, up to 3 at once | 4.0 | | | 5, no corners | 39.7 |
+| drift | up to 3 at once | 6.0 (6.8 CPU) | 5.7 (6.6 CPU) | 6.8 (8.7 CPU) | 8 CPU with the model's tables (over) | 39.9 to 40.5 |
+| bank | deck | 0.1 | 0.1 | 0.1 | 0.5 | 40.6 to 40.7 |
+| logic_search | Icarus | 2.0 | | | 1, no corners | 40.8 |
+| mondiv, window, vctrl_mon | deck, 3 at once, deck | 0.6, 5.4 (4.7 CPU), 0.2 | 0.6, 5.4 (5.2 CPU), 0.2 | 0.5, 4.0 (3.4 CPU), 0.2 | 8 together | 40.8 to 44.1 |
+| gain | up to 3 at once | 3.2 (3.1 CPU) | 2.1 (3.0 CPU) | 2.1 (3.5 CPU) | 8 CPU | 44.3 to 46.0 |
+| filter | 1 run | 0.7 (0.1 CPU) | 0.1 (0.1 CPU) | 0.1 (0.1 CPU) | 0.5 | 46.2 to 46.7 |
+| pump, pump's configuration | deck, nominal, 1 job | 4.1 | 4.1 | 1.6 | 3 | 0 to 4.1 |
+| fault bank_weight (bank) | deck | 0.1 | 0.1 | 0.1 | | 48.1 to 48.2 |
+| fault swapped_c2 (filter) | 1 run | 0.1 | 0.1 | 0.1 | | 48.2 to 48.3 |
+| fault band_search_flip (logic_search) | Icarus | 0.2 | | | | 48.1 |
+| fault crossed_replica (LVS) | KLayout | 0.1 | | | | 5.8 in the pump's configuration |
 
-The loop and model benches are the longest chains and start at once. The loop bench runs the 10 ps
-step run beside the 200 ps one, and the model bench's pulsed charge takes 15 offsets a point. The
-drift bench starts after the locked rows' benches, since signoff hands out the project's own rows
-after the locked ones, and with the model bench's own tables at -40 and 125 C it is over its budget
-(`drift_cpu` in `signoff/pending`). The logic_search and filter benches took minutes of wall time
-while other benches filled the cores, because their runs wait for a free core (`tools/cores.py`).
-A deck bench's time is its wall time, which includes such waits. On the faster machine the same
-benches took 3238 s (commit af96dee). `doc/notes/ci-time.md` keeps the attempts.
+The loop and model benches are the longest chains and start at once. The loop bench runs its two
+10 ps runs, with and without the step, beside the 200 ps one, and at fast it takes 54.2 of its 55
+minutes. The drift bench starts after the locked rows' benches, since signoff hands out the
+project's own rows after the locked ones, and with the model bench's own tables at -40 and 125 C it
+is over its budget (`drift_cpu` in `signoff/pending`). The logic_search bench and the pump's
+nominal runs took more wall time than their budgets while other benches filled the cores, because
+their runs wait for a free core (`tools/cores.py`). A deck bench's time is its wall time, which
+includes such waits. `doc/notes/ci-time.md` keeps the attempts.
 
 | Run | CPU per step | CPU per simulated ns | Minutes |
 |---|---|---|---|
@@ -482,20 +479,18 @@ benches took 3238 s (commit af96dee). `doc/notes/ci-time.md` keeps the attempts.
 
 ## Open items
 
-`signoff/pending` is the one list of what is not met or not built, and CI prints it. The binding
-rows still missed are the closed-loop bandwidth and phase margin after trim. Near lock the loop
-runs at 1.13 to 2.31 times the gain that the trim and the filter are designed for, because the
-PFD's first driver stage widens the UP minus DN difference about 1.9 times on its way to the pump
-(`doc/notes/pump-near-lock-gain.md`). The model bench reads up to 5.43 MHz after trim (5.65 MHz
-at the drifted lock points) against 3.75, and 50.4 degrees at slow. Two attempts at the drivers
-made the gain follow the pump's DC current but moved the static phase offset by tens of ps, so
-neither is adopted. The static phase error itself now holds at every corner, 26.7, 28.3 and 26.3
-ps at tt, slow and fast, worst of 12 mismatch samples on the extracted pump at codes 13 and 17.
+`signoff/pending` is the one list of what is not met or not built, and CI prints it. The
+closed-loop bandwidth and phase margin after trim are met at every corner, at the landing and the
+drifted lock points and at the gain bench's measured gain near lock, with little room in the gain
+bench (2.265 and 3.729 MHz against 2.25 and 3.75). The static phase error holds at every corner,
+18.6, 26.7 and 16.0 ps at tt, slow and fast, worst of 12 mismatch samples on the extracted pump at
+codes 13 and 17. The one row of the specification still missed is the drift bench's local gain of
+band 0 at slow and 125 C.
 
 These design findings stay open with their figures:
-- The PFD's floating stack node puts up to 1.48 V (tt), 1.39 V (slow) and 1.54 V (fast) across an
-  LV MOS, and its kick on ref and fb puts 1.34 V on refbuf, div4 and tspc_div2 at fast, against
-  1.32 V. The window detector follows at 1.33 V at fast. The loop bench prints the stress of every
+- The PFD's floating stack node puts up to 1.47 V (tt), 1.38 V (slow) and 1.53 V (fast) across an
+  LV MOS, and its kick on ref and fb puts 1.33 V on refbuf, div4 and tspc_div2 at fast, against
+  1.32 V. The window detector follows at 1.34 V at fast (1.33 V in its own bench). The loop bench prints the stress of every
   block at every corner from its phase-step run, and nine PFD tries are recorded in
   `doc/notes/pfd-stress-attempts.md`.
 - The drift bench reads the local gain of band 0 at slow and 125 C at 1.103 of its chord, against
@@ -505,17 +500,20 @@ These design findings stay open with their figures:
   MOS against wcs passives), because the tap reference's current is set across rsil and dropped
   across rppd (`doc/notes/crossings-osc-drift-monitor.md`). The band rows, the temperature budget
   and the vctrl_mon rows hold at every crossing.
-- The drift bench and the model's own tables at -40 and 125 C take 10.7 to 13.6 minutes of CPU a
+- The drift bench and the model's own tables at -40 and 125 C take 8.3 to 10.8 minutes of CPU a
   corner against their 8.
-- The UP/DN overlap is below 120 ps at tt and fast (83 ps at worst, at fast).
-- On the extracted pump the step of vctrl when the pump is enabled is -1.33 to -0.61 mV with
-  mismatch, against +0.2 to +0.4 mV on the schematic, and a device of its enable path sees 1.47 V
-  (tt) to 1.51 V (fast) after pump_en rises, for a reason not yet found.
+- The UP/DN overlap is below 120 ps at fast (93 to 103 ps).
+- On the extracted pump the step of vctrl when the pump is enabled is -1.79 to -0.63 mV with
+  mismatch, against +0.2 to +0.4 mV on the schematic, and a device of its enable path sees 1.41 V
+  (tt) to 1.47 V (fast) after pump_en rises, for a reason not yet found.
 - The bank's off bits share one drain-bias divider, which sags from 0.60 V to 0.08 V as bits turn
   on, so the capacitance steps spread by up to 10% of their mean (`doc/notes/bank-drain-bias.md`).
-- The whole of CI takes 54 minutes on 8 cores, inside the plan's 60 but over the specification's
+- The whole of CI takes 49 minutes on 8 cores, inside the plan's 60 but over the specification's
   aim of 30.
 - The feedback's last stage is a static divide-by-2, because no TSPC stage held 1.32 V at fast.
+- Twelve of the logic bench's sixteen slip cases at slow lose lock on their approach ramp, before
+  their step, since the loop's bandwidth came down to its design value, and are listed misses
+  (`doc/notes/logic-slip-approach.md`).
 
 The design review of the plan and the cases found since are in `doc/design_review.rst`, and every
 design failure met so far is a short note in `doc/notes/`.

@@ -11,7 +11,7 @@ and phase margin in all 16 oscillator bands. Logic clocked at a quarter of the r
 the loop after reset, detects lock and loss of lock, and reports the output frequency and static
 phase error through a register port.
 
-The pump, with its replica and bias DAC, is drawn from the kit's PCells (73588 um2, no DRC
+The pump, with its replica and bias DAC, is drawn from the kit's PCells (100106 um2, no DRC
 errors, LVS match), and every bench that uses it simulates its extraction. Every other block is a
 schematic with estimated wire loads. Each figure below says whether it comes from the model, the
 schematic or the extracted pump, and which run made it.
@@ -173,65 +173,64 @@ values written to BAND and CODE. The sequence and its limits are worked through 
 
 Min and max are the extremes over the tt, slow and fast corners, and typ is the tt figure, or its
 range where the bench gives one. A row with no corners has its one figure under typ. Every figure with the
-run CI af96dee comes from the `signoff run` on `signoff/dubcp.toml` and `signoff/dubcp_pump.toml`
-that `.ci/run` made in a clean clone of commit af96dee. A limit marked design is a design target of the block, and the others are the
+run CI 412103f comes from the `signoff run` on `signoff/dubcp.toml` and `signoff/dubcp_pump.toml`
+that `.ci/run` made in a clean clone of commit 412103f. A limit marked design is a design target of the block, and the others are the
 specification's.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source, bench | Run |
 |---|---|---|---|---|---|---|---|
-| Lowest oscillator frequency, all bands, 0.3 to 0.9 V | at most 9.9 | 8.948 | 9.333 | 9.759 | GHz | schematic, osc | CI af96dee |
-| Highest oscillator frequency, all bands, 0.3 to 0.9 V | at least 10.4 | 10.594 | 10.988 | 11.406 | GHz | schematic, osc | CI af96dee |
-| Smallest overlap of adjacent bands | at least 0.333 | 1.016 | 1.036 | 1.036 | band steps | schematic, osc | CI af96dee |
-| Largest deviation of a band step's tank capacitance from the mean step, .ac at 0.6 V | at most 25 (project row) | 8.70 | 9.21 | 10.22 | % | schematic, bank | CI af96dee |
-| Band step | 80 to 125 (design) | 72.2 (slow, below 80) | 73.1 to 124.8 (below 80) | 125.3 (slow) | MHz | schematic, osc | CI af96dee |
-| Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (design) | 0.964 | 0.965 to 1.031 | 1.064 | | schematic, osc | CI af96dee |
-| Local tuning gain at -40 and 125 C over 0.4 to 0.8 V, of the chord between the trim's taps, every pickable band | 0.92 to 1.08 (project rows) | 0.946 | 0.950 to 1.038 | 1.103 (slow, band 0 at 125 C, unmet) | | schematic, drift | CI af96dee |
-| Temperature travel margin, worst pickable band and calibration end | at least 0 (project row) | 6.4 | 16.9 | 16.9 | MHz | schematic, drift | CI af96dee |
-| Static phase error over 0.3 to 0.9 V at codes 13 and 17, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 26.3 | 26.7 | 28.3 (slow) | ps | extracted pump, pump | CI af96dee |
-| UP/DN overlap, 12 mismatch samples | 120 to 200 (design) | 83 | 109 to 140 | 180 | ps | extracted pump, pump | CI af96dee |
-| Reference spur, worst of codes 13 and 17 at 0.3, 0.6 and 0.9 V, slow corner only | at most -40 (stretch -45) | | | -83.7 | dBc | extracted pump, spur | CI af96dee |
-| Closed-loop bandwidth after trim, every lock point, unmet (the loop gain near lock is above the trim's target, pump_pulsed_gain) | 2.25 to 3.75 | 4.39 | 4.52 to 5.24 | 5.43 | MHz | model, model | CI af96dee |
-| Phase margin after trim, smallest, unmet at tt and slow (same cause) | at least 55 | 50.4 | 54.0 | 56.4 | deg | model, model | CI af96dee |
-| Drift runs that recalibrate or lose lock, 32 a corner, -40 to 125 C and back with the band frozen | 0 (project rows) | 0 | 0 | 0 | | model with the RTL, model | CI af96dee |
-| Closed-loop bandwidth at the drifted lock points, unmet (same cause) | 2.25 to 3.75 (project rows) | 3.71 | 4.12 to 5.45 | 5.65 | MHz | model with the RTL, model | CI af96dee |
-| Phase margin at the drifted lock points, smallest, unmet at tt and slow (same cause) | at least 55 (project row) | 49.6 | 53.2 | 56.3 | deg | model with the RTL, model | CI af96dee |
-| Closed-loop bandwidth at the trim's target gain, 312.5 and 322.27 MHz | 2.25 to 3.75 (project rows) | 2.52 | 2.79 to 2.89 | 3.21 | MHz | loaded vctrl node in the model's loop, filter | CI af96dee |
-| Phase margin at the trim's target gain, worse reference | at least 55 (project row) | 58.00 | 59.47 | 59.47 | deg | loaded vctrl node in the model's loop, filter |
-| Loop gain near lock over code x 12 uA x vdd/1.2 V, codes 12 to 17, 0.3 to 0.9 V | 1 (design) | 1.13 | 1.27 to 2.01 | 2.31 | | extracted pump, gain |
-| Closed-loop bandwidth after trim at the measured gain near lock, codes 12 to 17 at either end of their rounding, unmet (same cause) | 2.25 to 3.75 (project rows) | 3.33 | 3.39 to 5.75 | 5.95 | MHz | extracted pump in the model's loop, gain |
-| Phase margin after trim at the measured gain near lock, smallest, unmet at tt and slow (same cause) | at least 55 (project row) | 49.7 | 53.0 | 55.7 | deg | extracted pump in the model's loop, gain | CI af96dee |
-| Random jitter, 10 kHz to 100 MHz, estimate from device noise | at most 1.5 | 0.136 | 0.220 | 0.380 | ps rms | estimate from device noise through the fitted loop, jitter | CI af96dee |
-| Cold start to lock, worst of 128 | at most 20 | 18.34 | 18.45 | 18.45 | us | model with the RTL, model | CI af96dee |
-| Lock points of the cold starts | 0.35 to 0.85 (design) | 0.461 | 0.479 to 0.739 | 0.761 | V | model with the RTL, model | CI af96dee |
-| vctrl when the preset releases | | 0.571 | 0.601 | 0.630 | V | model, model | CI af96dee |
-| Reaches and holds lock | 1 | 1 | 1 | 1 | | extracted pump, loop (two-run form) | CI af96dee |
-| Lock time after preset release | | 0.51 | 1.03 | 1.03 | us | transistor PFD, extracted pump, filter and preset around a phase-domain oscillator, loop settling run | CI af96dee |
-| Model against transistors, 200 ps phase step | at most 20 | 2.9 | 2.9 | 4.3 | % | extracted pump and model, loop |
-| Model against transistors, 10 ps phase step, excursions after the model settles | at most 20 (project row) | 8.3 | 9.2 | 12.2 | % | extracted pump and model, loop | CI af96dee |
-| Power, both supplies, in lock | at most 100 at tt | 41.5 | 52.2 | 65.2 | mW | extracted pump, loop transistor run | CI af96dee |
-| vctrl_mon threshold, worst distance from its tap | at most 20 (project row) | 6.73 | 6.73 | 7.36 | mV | schematic, vctrl_mon | CI af96dee |
-| vctrl_mon switching charge as a step of vctrl on the 2.0 pF plate of C2 | at most 0.1 (project row) | 0.037 | 0.055 | 0.088 | mV | schematic, vctrl_mon | CI af96dee |
-| Monitor, deviations beyond 2000 ppm not flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI af96dee |
-| Monitor, deviations under 1000 ppm flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI af96dee |
-| Monitor div4 ratio, fb_logic at 270 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI af96dee |
-| Monitor div4 ratio, fb_logic at 370 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI af96dee |
-| Window detector width, smaller of UP and DN leading | at least 50 (design) | 66.7 | 93.9 | 138.7 | ps | schematic, window | CI af96dee |
-| Window detector width, larger of UP and DN leading | at most 150 (design) | 68.4 | 95.9 | 141.2 | ps | schematic, window | CI af96dee |
-| Failed checks of the logic bench | 0 | | 0 | | | model with the RTL, logic (no corners) | CI af96dee |
-| Outputs unknown after reset, feedback and fb_monitor running and stopped | 0 | | 0 | | | Icarus, logic (no corners) | CI af96dee |
-| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.301 | | ns | OpenROAD, flow | CI af96dee |
-| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.116 | | ns | OpenROAD, flow | CI af96dee |
-| Worst slack of the Gray counts into clk_dig, one period of their own clock, slow and fast | at least 0 | | 2.231 | | ns | OpenROAD, flow | CI af96dee |
-| Violations after detailed routing | 0 | | 0 | | | OpenROAD, flow | CI af96dee |
+| Lowest oscillator frequency, all bands, 0.3 to 0.9 V | at most 9.9 | 8.948 | 9.333 | 9.759 | GHz | schematic, osc | CI 412103f |
+| Highest oscillator frequency, all bands, 0.3 to 0.9 V | at least 10.4 | 10.594 | 10.988 | 11.406 | GHz | schematic, osc | CI 412103f |
+| Smallest overlap of adjacent bands | at least 0.333 | 1.016 | 1.036 | 1.036 | band steps | schematic, osc | CI 412103f |
+| Largest deviation of a band step's tank capacitance from the mean step, .ac at 0.6 V | at most 25 (project row) | 8.70 | 9.21 | 10.22 | % | schematic, bank | CI 412103f |
+| Band step | 80 to 125 (design) | 72.2 (slow, below 80) | 73.1 to 124.8 (below 80) | 125.3 (slow) | MHz | schematic, osc | CI 412103f |
+| Local tuning gain over 0.4 to 0.8 V, of the band average | 0.92 to 1.08 (design) | 0.964 | 0.965 to 1.031 | 1.064 | | schematic, osc | CI 412103f |
+| Local tuning gain at -40 and 125 C over 0.4 to 0.8 V, of the chord between the trim's taps, every pickable band | 0.92 to 1.08 (project rows) | 0.946 | 0.950 to 1.038 | 1.103 (slow, band 0 at 125 C, unmet) | | schematic, drift | CI 412103f |
+| Temperature travel margin, worst pickable band and calibration end | at least 0 (project row) | 6.4 | 16.9 | 16.9 | MHz | schematic, drift | CI 412103f |
+| Static phase error over 0.3 to 0.9 V at codes 13 and 17, untrimmed, worst of 12 mismatch samples | at most 30 (stretch 15) | 16.0 | 18.6 | 26.7 (slow) | ps | extracted pump, pump | CI 412103f |
+| UP/DN overlap, 12 mismatch samples | 120 to 200 (design) | 93 (fast, below 120) | 132 to 144 | 197 | ps | extracted pump, pump | CI 412103f |
+| Reference spur, worst of codes 13 and 17 at 0.3, 0.6 and 0.9 V, slow corner only | at most -40 (stretch -45) | | | -86.5 | dBc | extracted pump, spur | CI 412103f |
+| Closed-loop bandwidth after trim, every lock point | 2.25 to 3.75 | 2.48 | 2.48 to 3.30 | 3.55 | MHz | model, model | CI 412103f |
+| Phase margin after trim, smallest | at least 55 | 58.8 | 59.0 | 59.0 | deg | model, model | CI 412103f |
+| Drift runs that recalibrate or lose lock, 32 a corner, -40 to 125 C and back with the band frozen | 0 (project rows) | 0 | 0 | 0 | | model with the RTL, model | CI 412103f |
+| Closed-loop bandwidth at the drifted lock points | 2.25 to 3.75 (project rows) | 2.36 | 2.55 to 3.16 | 3.73 | MHz | model with the RTL, model | CI 412103f |
+| Phase margin at the drifted lock points, smallest | at least 55 (project row) | 58.7 | 59.2 | 59.2 | deg | model with the RTL, model | CI 412103f |
+| Closed-loop bandwidth at the trim's target gain, 312.5 and 322.27 MHz | 2.25 to 3.75 (project rows) | 2.36 | 2.59 to 2.69 | 2.98 | MHz | loaded vctrl node in the model's loop, filter | CI 412103f |
+| Phase margin at the trim's target gain, worse reference | at least 55 (project row) | 58.16 | 59.50 | 59.50 | deg | loaded vctrl node in the model's loop, filter |
+| Loop gain near lock over code x 12 uA x vdd/1.2 V, codes 12 to 17, 0.3 to 0.9 V | 1 (design) | 0.805 | 0.990 to 1.246 | 1.498 | | extracted pump, gain |
+| Closed-loop bandwidth after trim at the measured gain near lock, codes 12 to 17 at either end of their rounding | 2.25 to 3.75 (project rows) | 2.27 | 2.49 to 3.45 | 3.73 | MHz | extracted pump in the model's loop, gain |
+| Phase margin after trim at the measured gain near lock, smallest | at least 55 (project row) | 58.4 | 58.5 | 58.6 | deg | extracted pump in the model's loop, gain | CI 412103f |
+| Random jitter, 10 kHz to 100 MHz, estimate from device noise | at most 1.5 | 0.130 | 0.209 | 0.345 | ps rms | estimate from device noise through the fitted loop, jitter | CI 412103f |
+| Cold start to lock, worst of 128 | at most 20 | 18.52 | 18.53 | 18.53 | us | model with the RTL, model | CI 412103f |
+| Lock points of the cold starts | 0.35 to 0.85 (design) | 0.461 | 0.479 to 0.739 | 0.761 | V | model with the RTL, model | CI 412103f |
+| vctrl when the preset releases | | 0.571 | 0.601 | 0.630 | V | model, model | CI 412103f |
+| Reaches and holds lock | 1 | 1 | 1 | 1 | | extracted pump, loop (two-run form) | CI 412103f |
+| Lock time after preset release | | 0.59 | 1.08 | 1.08 | us | transistor PFD, extracted pump, filter and preset around a phase-domain oscillator, loop settling run | CI 412103f |
+| Model against transistors, 200 ps phase step | at most 20 | 2.6 | 3.1 | 3.6 | % | extracted pump and model, loop |
+| Model against transistors, 10 ps phase step, responses of runs with and without the step | at most 20 (project row) | 1.4 | 7.1 | 7.1 | % | extracted pump and model, loop | CI 412103f |
+| Power, both supplies, in lock | at most 100 at tt | 41.6 | 52.3 | 65.2 | mW | extracted pump, loop transistor run | CI 412103f |
+| vctrl_mon threshold, worst distance from its tap | at most 20 (project row) | 6.73 | 6.73 | 7.36 | mV | schematic, vctrl_mon | CI 412103f |
+| vctrl_mon switching charge as a step of vctrl on the 2.0 pF plate of C2 | at most 0.1 (project row) | 0.037 | 0.055 | 0.088 | mV | schematic, vctrl_mon | CI 412103f |
+| Monitor, deviations beyond 2000 ppm not flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 412103f |
+| Monitor, deviations under 1000 ppm flagged | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 412103f |
+| Monitor div4 ratio, fb_logic at 270 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI 412103f |
+| Monitor div4 ratio, fb_logic at 370 MHz | 4 (design) | 4.00 | 4.00 | 4.00 | | schematic, mondiv | CI 412103f |
+| Window detector width, smaller of UP and DN leading | at least 50 (design) | 60.7 | 88.0 | 129.0 | ps | schematic, window | CI 412103f |
+| Window detector width, larger of UP and DN leading | at most 150 (design) | 64.5 | 90.0 | 135.1 | ps | schematic, window | CI 412103f |
+| Failed checks of the logic bench | 0 | | 0 | | | model with the RTL, logic (no corners) | CI 412103f |
+| Outputs unknown after reset, feedback and fb_monitor running and stopped | 0 | | 0 | | | Icarus, logic (no corners) | CI 412103f |
+| Worst setup slack, slow and fast with a 5% derate | at least 0 | | 0.301 | | ns | OpenROAD, flow | CI 412103f |
+| Worst hold slack, slow and fast with a 5% derate | at least 0 | | 0.116 | | ns | OpenROAD, flow | CI 412103f |
+| Worst slack of the Gray counts into clk_dig, one period of their own clock, slow and fast | at least 0 | | 2.231 | | ns | OpenROAD, flow | CI 412103f |
+| Violations after detailed routing | 0 | | 0 | | | OpenROAD, flow | CI 412103f |
 
-The closed-loop bandwidth and the phase margin after trim are not met. The trim and the filter are
-designed for a loop gain of code x 12 uA at 1.2 V, scaled with vdd, and at that gain the loop has
-2.52 to 3.21 MHz and at least 58.0 degrees on the loaded vctrl node (filter rows). Near lock the PFD's
-output drivers widen the UP minus DN difference about 1.9 times on the way to the pump, by an
-amount that moves with vctrl, so the loop runs at 1.13 to 2.31 times that gain (gain bench), and
-the model, which takes its pump from the same measurement, reads the bandwidths and margins above.
-The spur's worst point is code 13 at 0.9 V, at harmonic 1, with -83.66 dBc (CI run of commit
-af96dee, extracted pump). The smallest band step is
+The trim and the filter were first designed for a loop gain of code x 12 uA at 1.2 V, scaled with
+vdd. Near lock the pump gives 0.81 to 1.50 times that gain (gain bench), so the filter R of 5.55
+kOhm is centred on the measured gain, and the model, which takes its pump from the same
+measurement, reads the bandwidths and margins above. At the design gain itself the loop has 2.36
+to 2.98 MHz and at least 58.16 degrees on the loaded vctrl node (filter rows). The spur's worst
+point is code 17 at 0.3 V, at harmonic 1, with -86.45 dBc (CI run of commit 412103f, extracted
+pump). The smallest band step is
 below the design's 80 MHz, because the step follows the cube of frequency and the steps between the
 slowest bands are the smallest. Coverage and overlap are measured directly and met, with every
 adjacent pair overlapping by at least 1.016 of its own step. The stretch limit of the spur is met,
@@ -255,19 +254,19 @@ in one band, with pump_en rising at 10 ns and a 200 ps reference step.
 | HV MOS, oscillator's tap reference and mirror | 3.3 V (kit) | 1.710 | 1.679 | 1.775 | yes | schematic, loop step run |
 | npn13G2 Vce, dividers and bias | 1.6 V | 0.991 | 0.898 | 1.040 | yes | schematic, loop step run |
 | LV MOS, preset and cml2cmos | 1.32 V | 1.246 | 1.178 | 1.309 | yes | schematic, loop step run |
-| LV MOS, refbuf, div4 and tspc_div2 | 1.32 V | 1.268 | 1.198 | 1.335 | no, at fast | schematic, loop step run |
-| LV MOS, PFD | 1.32 V | 1.475 | 1.390 | 1.545 | no | schematic, loop step run |
-| LV MOS, pump | 1.32 V | 1.469 | 1.429 | 1.510 | no | extracted pump, loop step run |
-| LV MOS, window detector | 1.32 V | 1.265 | 1.197 | 1.331 | no, at fast | schematic, loop step run (window bench 1.252, 1.187, 1.318) |
+| LV MOS, refbuf, div4 and tspc_div2 | 1.32 V | 1.256 | 1.204 | 1.328 | no, at fast | schematic, loop step run |
+| LV MOS, PFD | 1.32 V | 1.467 | 1.375 | 1.534 | no | schematic, loop step run |
+| LV MOS, pump | 1.32 V | 1.411 | 1.379 | 1.471 | no | extracted pump, loop step run |
+| LV MOS, window detector | 1.32 V | 1.275 | 1.201 | 1.337 | no, at fast | schematic, loop step run (window bench 1.267, 1.202, 1.327) |
 | LV MOS, monitor div4 | 1.32 V | 1.254 | 1.191 | 1.310 | yes | schematic, loop step run |
 | LV MOS, vctrl_mon | 1.32 V | 1.200 | 1.140 | 1.260 | yes | schematic, loop step run |
 
-All figures are from CI af96dee. Four limits are not held. The PFD's floating stack node between
-its NOR pull-ups puts up to 1.545 V across an LV MOS (mpr2), and its kick on ref and fb puts
-1.335 V on refbuf, div4 and tspc_div2 at fast. In the extracted pump a device of the enable path
-sees up to 1.510 V after pump_en rises, where the schematic read 1.25 V, and its cause is not yet
-found. The window detector reads 1.331 V at fast in the whole deck after the reference step,
-which it flags, where the PFD's own up overshoots vdd, and 1.318 V in its own bench.
+All figures are from CI 412103f. Four limits are not held. The PFD's floating stack node between
+its NOR pull-ups puts up to 1.534 V across an LV MOS (mpr2), and its kick on ref and fb puts
+1.328 V on refbuf, div4 and tspc_div2 at fast. In the extracted pump a device of the enable path
+sees up to 1.471 V after pump_en rises, where the schematic read 1.25 V, and its cause is not yet
+found. The window detector reads 1.337 V at fast in the whole deck after the reference step,
+which it flags, where the PFD's own up overshoots vdd, and 1.327 V in its own bench.
 
 ## Plots
 
@@ -280,8 +279,8 @@ release 1.2.
 ![loop bench settling run at tt](plots/lock_tt.png)
 
 The loop bench's settling run at tt (`make sim`) puts the transistor PFD, extracted pump, filter
-and preset around a phase-domain oscillator fitted at the corner, in band 7. It locked 1.034 us
-after release, as in CI af96dee, in a clean clone of commit af96dee with an empty HOME (18.4
+and preset around a phase-domain oscillator fitted at the corner, in band 7. It locked 1.085 us
+after release, as in CI 412103f, in a clean clone of commit 412103f with an empty HOME (15.1
 minutes of wall time).
 
 ![cold start at tt, 312.5 MHz, model](plots/cold_start_tt.png)
@@ -301,7 +300,7 @@ The drawn pump with its replica leg and bias DAC (`make layout`).
 ![phase noise by source at tt, estimate from device noise](plots/phase_noise_tt.png)
 
 Phase noise at the output by source at tt and the worse reference, from the jitter bench run at tt
-in CI af96dee (0.220 ps, schematic with the extracted pump), drawn from that run by
+in CI 412103f (0.209 ps, schematic with the extracted pump), drawn from that run by
 `tools/plot_phase_noise.py` as `make jitter` does. Every curve is an estimate from .noise at the
 blocks' bias points and the oscillator's impulse sensitivity, shaped by the loop fitted at the
 corner.
@@ -312,16 +311,16 @@ These entries of `signoff/pending` are not met or not built.
 
 | Key | What is open | Where it stands |
 |---|---|---|
-| bandwidth_high, phase_margin, drift_bandwidth_high, drift_phase_margin, gain_bandwidth_high, gain_phase_margin | closed-loop bandwidth and phase margin after trim, at the landing and drifted lock points (model) and at the measured gain near lock (gain bench) | up to 5.43, 5.65 and 5.95 MHz against 3.75, and 50.4, 49.6 and 49.7 deg at slow against 55, CI af96dee |
-| drift_kvco_hot_max | local gain of band 0 at slow and 125 C, drift bench | 1.103 against 1.08, CI af96dee; band 0 is reached only through the trim's band step |
+| drift_kvco_hot_max | local gain of band 0 at slow and 125 C, drift bench | 1.103 against 1.08, CI 412103f; band 0 is reached only through the trim's band step |
 | kvco_crossings | local gain at the crossings of the specification's ranges, osc and drift benches outside CI | 0.806 to 1.138 at worst (ff MOS against wcs passives); band rows and temperature budget hold |
-| drift_cpu | the drift bench with the model's own temperature tables over its CPU budget | 10.7 to 13.6 min a corner against 8, CI af96dee |
-| pfd_stress | LV MOS stress in the PFD and on its neighbours | 1.545 V at fast against 1.32 V, and none of nine tries went below 1.345 V there |
-| pump_stress | LV MOS stress in the extracted pump's enable path | 1.510 V at fast against 1.32 V |
-| window_stress | LV MOS stress in the window detector in the whole deck at fast | 1.331 V against 1.32 V (1.318 V in its own bench) |
-| pfd_overlap | UP/DN overlap below 120 ps at tt and fast | 109 ps at tt and 83 to 112 ps at fast, CI af96dee |
-| pump_pulsed_gain | the loop gain near lock is 1.13 to 2.31 times the trim's target, because the PFD's first driver stage passes on about 1.9 ps of width difference a ps of offset | two driver attempts recorded (`doc/notes/pump-near-lock-gain.md`), neither adopted because each moves the static phase offset by tens of ps |
-| pump_enable_step | vctrl step when the pump is enabled, cause not known | -1.33 to -0.61 mV with mismatch, extracted pump, CI af96dee |
+| drift_cpu | the drift bench with the model's own temperature tables over its CPU budget | 8.3 to 10.8 min a corner against 8, CI 412103f |
+| pfd_stress | LV MOS stress in the PFD and on its neighbours | 1.534 V at fast against 1.32 V, CI 412103f, and none of nine tries went below 1.345 V there |
+| pump_stress | LV MOS stress in the extracted pump's enable path | 1.471 V at fast against 1.32 V, CI 412103f |
+| window_stress | LV MOS stress in the window detector at fast | 1.337 V in the whole deck and 1.327 V in its own bench against 1.32 V, CI 412103f |
+| pfd_overlap | UP/DN overlap below 120 ps at fast | 93 to 103 ps at fast, CI 412103f |
+| pump_enable_step | vctrl step when the pump is enabled, cause not known | -1.79 to -0.63 mV with mismatch, extracted pump, CI 412103f |
+| pump_codes | a cold start at slow trimmed to code 12 in the CI run of commit c58fd08, below the codes 13 and 17 at which the pump and spur benches measure | run once outside CI at codes 12 and 17 on an earlier pump: 30.9 ps at fast |
 | tspc | the feedback's last stage is a static transmission-gate divide-by-2 | TSPC versions read 1.349 V or more at fast |
+| logic_case_slow_slip116, slip25clk and slip29clk, phases 0 to 3 | logic bench slip cases at slow that lose lock on their approach to the band's bottom before their step | listed misses since model/slow.params follows this design |
 | bank_drain_bias | the bank's off bits share one drain-bias divider that sags as bits turn on | steps 9.4 to 11.0 fF about a 10.0 fF mean, 10.2% at fast against 25% |
-| ci_time | the whole of CI is inside 60 minutes but over the specification's aim of 30 | 3238 s and 6.8 h of CPU on 8 cores, CI af96dee |
+| ci_time | the whole of CI is inside 60 minutes but over the specification's aim of 30 | 2915 s and 6.3 h of CPU on 8 cores, CI 412103f |

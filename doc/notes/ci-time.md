@@ -191,3 +191,24 @@ step (R12), and the cuts tried before moved figures (`model-bench-time.md`,
 
 Running pytest beside the benches takes its 2.5 minutes alone off the start. Beside them it took 73.7
 minutes of wall time and ended before the rows; why it waits that long was not looked at.
+
+## The design of commit 412103f
+
+The CI run of commit 412103f (clean clone, empty HOME, nothing else on the machine, an AMD EPYC
+machine of 8 cores) took 2915 s and 381 minutes of CPU, and its rows ended at 48.1 minutes. The
+loop bench now makes a third whole-deck run, the 10 ps step's run without the step (8.5 to 11.4
+minutes of CPU a corner), and the PFD, pump and window of the fourth near-lock attempt
+(`pump-near-lock-gain.md`). This machine is about a fifth faster per core than the one of commit
+af96dee: the gain bench took 3.1 to 3.5 minutes of CPU a corner against 3.9 to 4.7, and the model
+bench, whose runs changed only with the circuits, 71 minutes against 89.
+
+| Where | CPU, commit af96dee | CPU, commit 412103f |
+|---|---|---|
+| loop benches | 127 min | 143 min |
+| model benches | 89 min | 71 min |
+| jitter benches | 35 min | 27 min |
+| drift benches | 29 min | 22 min |
+| whole run | 408 min, 3238 s | 381 min, 2915 s |
+
+At fast the loop bench takes 54.2 of its 55 minutes. On the machine of commit c28f575, about 1.9
+times slower per core, the same CPU would take about 90 minutes, over the 80-minute bar.

@@ -1,6 +1,6 @@
 # Filter bench
 
-The loop filter is R (6.0 kOhm of rppd) in series with C1 (five 13 pF MIM plates, 65 pF) and a 2.0 pF plate of C2 across vctrl, with the preset's taps on vctrl and the C1 node. The extracted pump, the oscillator's tuning input and vctrl_mon add 2.3 to 3.1 pF more to vctrl, so the loop's C2 is the whole node's, about 4 to 5.5 pF (`doc/notes/vctrl-node-load.md`). The model bench fits R, C1 and C2 from a transistor run and the whole loop model then depends on them, but that bench is given 38 minutes a corner. The filter bench (`python3 benches/filter.py`) runs only that part of it and takes about 15 seconds.
+The loop filter is R (5.55 kOhm of rppd, centred on the pump's measured gain near lock) in series with C1 (five 13 pF MIM plates, 65 pF) and a 2.0 pF plate of C2 across vctrl, with the preset's taps on vctrl and the C1 node. The extracted pump, the oscillator's tuning input and vctrl_mon add 2.3 to 3.1 pF more to vctrl, so the loop's C2 is the whole node's, about 4 to 5.5 pF (`doc/notes/vctrl-node-load.md`). The model bench fits R, C1 and C2 from a transistor run and the whole loop model then depends on them, but that bench is given 38 minutes a corner. The filter bench (`python3 benches/filter.py`) runs only that part of it and takes about 15 seconds.
 
 ## What it measures
 

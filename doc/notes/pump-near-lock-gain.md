@@ -297,10 +297,15 @@ schematic blocks with the extracted pump):
 
 The gain bench on attempt 4 with the re-centred window reads 2.265 to 3.729 MHz with at least 58.40
 degrees, as before the window change (`signoff sim signoff/dubcp.toml gain --corner tt,slow,fast`).
-With the comparison made on responses, attempt 4 is the design in use.
+With the comparison made on responses, attempt 4 is the design in use. Its CI run (commit 412103f,
+clean clone) read the same loop and gain figures, and the model bench 2.48 to 3.55 MHz after trim
+(2.36 to 3.73 MHz at the drifted lock points) with at least 58.66 degrees. The static phase error
+reads 18.6, 26.7 and 16.0 ps at tt, slow and fast (worst of 12 samples), the spur -86.45 dBc, the
+cold starts 18.53 us at worst, and the jitter estimate 0.209, 0.345 and 0.130 ps. The overlap is
+still under 120 ps at fast (93 to 103 ps, `pfd_overlap`).
 
-The third run adds 8.4 to 11.4 minutes of CPU a corner to the loop bench, which then takes 43 to
-56 minutes a corner on this machine against its budget of 55 (`ci_time` in `signoff/pending`).
+The third run adds 8.5 to 11.4 minutes of CPU a corner to the loop bench, which took 44.1 to 54.2
+minutes a corner in that run against its budget of 55 (`doc/notes/ci-time.md`).
 
 ## What the benches do now
 

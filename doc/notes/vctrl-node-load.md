@@ -50,7 +50,7 @@ the current through the 50 ohm. Under oscillation the tuning input reads 0.01 to
 C2 and C1 are now sized for the whole node. The plate of C2 drops to 2.0 pF. That is the least
 that keeps the vctrl_mon bench's kick, which it counts on the plate alone, under 0.1 mV (0.0875 mV
 at fast). C1 grows to five 13 pF plates (65 pF), so that the zero sits as far below the crossover
-as before. R stays at 6.0 kOhm, so the pump's Icp x R tracking and the bandwidth at the trim's
+as before. R stayed at 6.0 kOhm in that repair (5.55 kOhm since, pump-near-lock-gain.md), so the pump's Icp x R tracking and the bandwidth at the trim's
 target gain do not move. The filter's cap_cmim area grows from about 35,900 to about 44,600 um2.
 
 The filter bench now runs on the loaded node at every 0.1 V of the window and both references.
