@@ -217,8 +217,9 @@ catches it.
 Every figure below comes from the `signoff run` on `signoff/dubcp.toml` and
 `signoff/dubcp_pump.toml` that `.ci/run` made in a clean clone of commit 412103f with an empty
 HOME. The commits after it change documents, plots and the pending list, and regenerate the logic
-bench's parameter files from this design (`doc/notes/logic-slip-approach.md`). The pump is its extracted layout (Magic's
-capacitance-only extraction with its fingers merged) in every bench that uses it: pump, spur,
+bench's parameter files from this design (`doc/notes/logic-slip-approach.md`). The pump is its
+extracted layout (Magic's capacitance-only extraction with its fingers merged) in every bench that
+uses it: pump, spur,
 window, jitter, gain, filter, model and loop. The other blocks are schematics with estimated wire loads. Model
 figures come from the real-number model fitted at that corner to that corner's transistor
 benches, with the RTL around it. Random jitter is an estimate from device noise (.noise at the
@@ -420,9 +421,13 @@ inside the plan's 60 minutes but over the specification's aim of 30 (`ci_time` i
 three fault reruns 0.2 minutes after them. The pump's configuration ran beside it for its first
 5.9 minutes and ended SIGNOFF PASS. The pump's layout and extraction come first; the pytest suite
 (1029 tests) runs beside `signoff run` and took 37.2 minutes of wall time there, where it takes
-about 2 minutes alone, because its ngspice and Icarus runs wait for free cores. The CI runs of
-commit c28f575 (5954 s) and of commit 545a370 (over CI's limit of 120 minutes) had the design of
-commit af96dee on a machine about 1.9 times slower per core (`doc/notes/ci-time.md`).
+about 2 minutes alone, because its ngspice and Icarus runs wait for free cores. A second CI run on the
+same machine (commit 8a5ae65, which changes documents, the pending list and the logic bench's
+parameter files) printed every row's figure unchanged and took 3202 s and 417 minutes. In it the
+unchanged gain bench took 17 to 26% more CPU and the loop bench at fast 58.9 minutes, over its
+budget of 55, so the machine's speed moves by about a fifth between runs. The CI runs of commit
+c28f575 (5954 s) and of commit 545a370 (over CI's limit of 120 minutes) had the design of commit
+af96dee on a machine about 1.9 times slower per core (`doc/notes/ci-time.md`).
 
 One ngspice run uses one thread. A command bench (model, loop, jitter, spur, window, logic) keeps
 up to three runs of its own going (`DUBCP_RUNS`, unset in CI). A run starts at once while its
@@ -464,7 +469,7 @@ of `signoff run` on the whole configuration.
 
 The loop and model benches are the longest chains and start at once. The loop bench runs its two
 10 ps runs, with and without the step, beside the 200 ps one, and at fast it takes 54.2 of its 55
-minutes. The drift bench starts after the locked rows' benches, since signoff hands out the
+minutes in this run and 58.9 in the second. The drift bench starts after the locked rows' benches, since signoff hands out the
 project's own rows after the locked ones, and with the model bench's own tables at -40 and 125 C it
 is over its budget (`drift_cpu` in `signoff/pending`). The logic_search bench and the pump's
 nominal runs took more wall time than their budgets while other benches filled the cores, because

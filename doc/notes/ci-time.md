@@ -210,5 +210,9 @@ bench, whose runs changed only with the circuits, 71 minutes against 89.
 | drift benches | 29 min | 22 min |
 | whole run | 408 min, 3238 s | 381 min, 2915 s |
 
-At fast the loop bench takes 54.2 of its 55 minutes. On the machine of commit c28f575, about 1.9
+At fast the loop bench takes 54.2 of its 55 minutes. A second CI run on the same machine (commit
+8a5ae65, documents, the pending list and the logic bench's parameter files) printed every row's
+figure unchanged and took 3202 s and 417 minutes of CPU. There the unchanged gain bench took 17 to
+26% more CPU a corner and the loop bench at fast 58.9 minutes, over its budget, so the machine's
+speed moves by about a fifth from run to run and the loop bench's budget has no room left. On the machine of commit c28f575, about 1.9
 times slower per core, the same CPU would take about 90 minutes, over the 80-minute bar.
