@@ -505,6 +505,10 @@ These design findings stay open with their figures:
   MOS against wcs passives), because the tap reference's current is set across rsil and dropped
   across rppd (`doc/notes/crossings-osc-drift-monitor.md`). The band rows, the temperature budget
   and the vctrl_mon rows hold at every crossing.
+- At the cold slow crossing of the specification's ranges (ss, -40 C), run once outside CI, the
+  gain bench's bandwidth after trim reaches down to 2.157 MHz against 2.25
+  (`doc/notes/crossings-pump-gain.md`). The pump, filter and window benches hold at both
+  supply and temperature crossings.
 - The drift bench and the model's own tables at -40 and 125 C take 8.3 to 10.8 minutes of CPU a
   corner against their 8.
 - The UP/DN overlap is below 120 ps at fast (93 to 103 ps).

@@ -313,6 +313,7 @@ These entries of `signoff/pending` are not met or not built.
 |---|---|---|
 | drift_kvco_hot_max | local gain of band 0 at slow and 125 C, drift bench | 1.103 against 1.08, CI 412103f; band 0 is reached only through the trim's band step |
 | kvco_crossings | local gain at the crossings of the specification's ranges, osc and drift benches outside CI | 0.806 to 1.138 at worst (ff MOS against wcs passives); band rows and temperature budget hold |
+| gain_crossings | gain bench bandwidth after trim at the cold slow crossing (ss, -40 C), outside CI | 2.157 MHz against 2.25; the pump, filter and window benches hold at both supply and temperature crossings |
 | drift_cpu | the drift bench with the model's own temperature tables over its CPU budget | 8.3 to 10.8 min a corner against 8, CI 412103f |
 | pfd_stress | LV MOS stress in the PFD and on its neighbours | 1.534 V at fast against 1.32 V, CI 412103f, and none of nine tries went below 1.345 V there |
 | pump_stress | LV MOS stress in the extracted pump's enable path | 1.471 V at fast against 1.32 V, CI 412103f |
