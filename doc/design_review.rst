@@ -194,9 +194,9 @@ marked CI c58fd08 from the same run on commit c58fd08 (release 1.2).
        the local gain at -40 and 125 C to the same range in every pickable band at every corner
        (0.946 to 1.074), except band 0 at slow and 125 C (1.103, pending as
        ``dubcp:spec:drift_kvco_hot_max``). The crossings of the ranges still miss (0.806 to 1.138,
-       ``kvco_crossings``). The bandwidth rows are the judge, met at 2.53 to 3.45 MHz at the
-       landing points and 2.40 to 3.66 MHz at the drifted points. The pump's pulsed charge stays a
-       finding (``pump_pulsed_gain``).
+       ``kvco_crossings``). The bandwidth rows are the judge, met at 2.48 to 3.55 MHz at the
+       landing points and 2.36 to 3.73 MHz at the drifted points (CI 412103f), with the pump's
+       pulsed charge near lock in the model (R27).
    * - R14
      - A model fitted at three voltages a band misses the local slope by up to 70%, and
        acquisition leaves the window.
