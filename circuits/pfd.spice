@@ -42,7 +42,7 @@ Xmpu4 upb u3 vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u 
 Xmnu4 upb u3 vss vss sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
 * down drivers, same structure
-Xmpd5 d1 qbd vdd vdd sg13_lv_pmos w=8.6u l=0.13u ng=1 as=2.924p ad=2.924p ps=17.88u pd=17.88u $ a little weaker than mpu1, so dn leads dnb
+Xmpd5 d1 qbd vdd vdd sg13_lv_pmos w=8.6u l=0.13u ng=1 as=2.924p ad=2.924p ps=17.88u pd=17.88u $ first stage off the dynamic node, wide so d1 settles within the pulse; the pass gate below sets the dn lead
 Xmnd5 d1 qbd vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 Xmpd6 d2 d1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Xmnd6 d2 d1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
